@@ -1,7 +1,6 @@
 import os
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).absolute().parents[1]
@@ -272,15 +271,9 @@ def measure_blocks(setting):
     line_deck(setting, "coarse", COARSE_SETTINGS)
     line_deck(setting, "fine", FINE_SETTINGS)
 
-    def fine_then_sampler():
-        run_ngspice(setting["dir"], "fine")
-        return sampler_offset(setting)
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        coarse_job = pool.submit(run_ngspice, setting["dir"], "coarse")
-        sampler_job = pool.submit(fine_then_sampler)
-        offset = sampler_job.result()
-        coarse_job.result()
+    run_ngspice(setting["dir"], "coarse")
+    run_ngspice(setting["dir"], "fine")
+    offset = sampler_offset(setting)
 
     phases, first = line_phases(setting, "coarse", COARSE_SETTINGS)
     positions = [10 * b + t for b, t, _, _ in COARSE_SETTINGS]

@@ -3,7 +3,6 @@ import re
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -244,6 +243,8 @@ def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM):
         f".include {ROOT / 'spice' / 'div16.sp'}",
         f".include {ROOT / 'spice' / 'dll.sp'}",
         ".options method=trap",
+        "* The bridges would otherwise cut trtol to 1 for the whole deck.",
+        ".options xtrtol=7",
         "",
         "* SUPPLY AND REFERENCE",
         f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP_PS}p {vdd:.4f})",
@@ -541,16 +542,13 @@ def pd_offset_seed(workdir, header, netlist, vdd, period_ps, seed):
     return threshold(skews[RAMP_SETTLE:], levels[RAMP_SETTLE:]), cpu_s
 
 
-def pd_offset(workdir, header, netlist, vdd, period_ps=PERIOD_PS, seeds=MISMATCH_SEEDS, workers=2):
+def pd_offset(workdir, header, netlist, vdd, period_ps=PERIOD_PS, seeds=MISMATCH_SEEDS):
     """Sampler offset over fixed mismatch seeds. Returns each seed's offset, the offset without
     mismatch, and three times the standard deviation over the seeds, in ps."""
     seeds = list(seeds)
     if len(seeds) < 2:
         raise LoopError("need two seeds or more for a spread")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(pd_offset_seed, workdir, header, netlist, vdd, period_ps, seed)
-                for seed in [None] + seeds]
-        results = [job.result() for job in jobs]
+    results = [pd_offset_seed(workdir, header, netlist, vdd, period_ps, seed) for seed in [None] + seeds]
     nominal = results[0][0] * 1e12
     offsets = [r[0] * 1e12 for r in results[1:]]
     return {"nominal_ps": nominal, "offsets_ps": offsets, "seeds": seeds,
@@ -580,13 +578,9 @@ def run_loop(setting, parameters, period_ps=PERIOD_PS, stop_ns=STOP_NS, preset=N
     if preset is None:
         band, tap, fine = lock_codes(parameters, period_ps)
         preset = (band, tap, fine + PRESET_OFFSET)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        loop_job = pool.submit(run, folder / "loop", setting["header"], setting["netlist"],
-                               setting["vdd"], period_ps, preset, stop_ns)
-        offset_job = pool.submit(pd_offset, folder / "offset", setting["header"],
-                                 setting["netlist"], setting["vdd"], period_ps, MISMATCH_SEEDS, 1)
-        result = loop_job.result()
-        offset = offset_job.result()
+    result = run(folder / "loop", setting["header"], setting["netlist"], setting["vdd"], period_ps, preset, stop_ns)
+    offset = pd_offset(folder / "offset", setting["header"], setting["netlist"], setting["vdd"], period_ps,
+                       MISMATCH_SEEDS)
     result["offset"] = offset
     result["offset_3sigma_ps"] = offset["three_sigma_ps"]
     for line in describe(result):

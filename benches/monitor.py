@@ -22,7 +22,9 @@ LOADS = 64
 GUESS_CELLS = 11
 FILL = 6                      # clock edges before the first edge that crosses both lines
 GAP = 7                       # edges dropped after m or mode changes
-STEP = 1e-12
+STEP = 2e-12                  # step cap, checked against 0.5 ps in doc/monitor.md
+SKEWS = [1e-12 * s for s in range(-1, 24)]   # ref_end after del_end, skew run
+ZERO_WINDOW = 6e-12
 START = 300e-12               # first clock edge, after the power-up transient
 
 
@@ -47,8 +49,9 @@ def environment():
 # One slot is one clock edge with the settings it meets on its way through the
 # lines; use names the sweep and code whose histogram it counts in.
 class Slot:
-    def __init__(self, mode, cells, code, use=None, lag=0.0):
+    def __init__(self, mode, cells, code, use=None, lag=0.0, slow=None):
         self.mode, self.cells, self.code, self.use, self.lag = mode, cells, code, use, lag
+        self.slow = mode if slow is None else slow
         self.clk = self.ref = 0.0
 
 
@@ -156,12 +159,12 @@ def controls(slots, delay_of):
             # waits for the last edge with the old setting, and the slots in flight
             # across it must be dropped ones.
             t_code = t_settings = previous.clk + delay_of(previous) + 20e-12
-            if (slot.mode, slot.cells) != (previous.mode, previous.cells):
+            if (slot.mode, slot.cells, slot.slow) != (previous.mode, previous.cells, previous.slow):
                 changed = t_settings + CODE_EDGE
         if slot.use is not None and slot.clk < changed:
             fail(f"sample slot at {1e9 * slot.clk:.3f} ns enters the lines before m or mode settles")
         set_level("mode", t_settings, slot.mode)
-        set_level("ref_slow", t_settings, slot.mode)
+        set_level("ref_slow", t_settings, slot.slow)
         for i in range(1, CELLS + 1):
             set_level(f"m{i}", t_settings, 1 if i <= slot.cells else 0)
         for i in range(1, LOADS + 1):
@@ -251,17 +254,61 @@ def settled_delays(env, vdd, name, plan):
     return result
 
 
+def read_hit(time, hit, t, vdd, what):
+    level = value_at(time, hit, t)
+    if not (level <= 0.2 * vdd or level >= 0.8 * vdd):
+        fail(f"hit flop output at {level:.3f} V in {what}")
+    return 1 if level > vdd / 2 else 0
+
+
+def decision_offset(pairs):
+    """Largest lag of ref_end behind del_end at which the hit flop still reads 1,
+    from (skew, hit) pairs that bracket it."""
+    for skew, hit in pairs:
+        if isinstance(hit, bool) or hit not in (0, 1) or not math.isfinite(skew):
+            fail(f"skew run gave a garbled decision ({skew!r}, {hit!r})")
+    ones = [skew for skew, hit in pairs if hit == 1]
+    zeros = [skew for skew, hit in pairs if hit == 0]
+    if not ones or not zeros:
+        fail("the skew run does not bracket the hit flop's decision point")
+    if max(ones) > min(zeros):
+        fail(f"hit flop reads 1 at {1e12 * max(ones):.2f} ps and 0 at {1e12 * min(zeros):.2f} ps")
+    return (max(ones) + min(zeros)) / 2
+
+
+def skew_run(env, vdd):
+    """Phase mode with both lines fast: the sources set a known skew on every slot,
+    and the line-end edges and the hit flop show where the flop decides."""
+    slots = [Slot(1, 0, 0, lag=-SKEWS[0], slow=0) for _ in range(FILL)]
+    slots += [Slot(1, 0, 0, ("skew", k), lag=-skew, slow=0) for k, skew in enumerate(SKEWS)]
+    slots += [Slot(1, 0, 0, slow=0) for _ in range(2)]
+    clock_times(slots, START)
+    waves = run(env, "placement_c", slots, lambda slot: 1.6e-9,
+                ["v(xmon.del_end)", "v(xmon.ref_end)", "v(hit)"])
+    delayed, reference = line_edges(waves, slots, vdd)
+    picks = [k for k, slot in enumerate(slots) if slot.use is not None]
+    if any(delayed[k] is None or reference[k] is None for k in picks):
+        fail("skew run lost a line edge")
+    pairs = []
+    for k in picks:
+        level = read_hit(waves["time"], waves["v(hit)"], delayed[k + 1] - 10e-12, vdd, f"skew run slot {k}")
+        pairs.append((reference[k] - delayed[k], level))
+    fast = np.mean([delayed[k] - slots[k].clk for k in picks])
+    reference_fast = np.mean([reference[k] - slots[k].ref for k in picks])
+    return fast, reference_fast, decision_offset(pairs)
+
+
 def place(env, vdd):
     (at_zero, reference_delay), (at_load, _) = settled_delays(
         env, vdd, "placement_a", [(GUESS_CELLS, 0)] * 10 + [(GUESS_CELLS, 32)] * 10)
     (one_less, _), = settled_delays(env, vdd, "placement_b", [(GUESS_CELLS - 1, 32)] * 10)
-    (fast, _), = settled_delays(env, vdd, "placement_c", [(0, 0)] * 10)
+    fast, reference_fast, offset = skew_run(env, vdd)
     load_step = (at_load - at_zero) / 32
     cell_step = at_load - one_less
     base = at_zero - GUESS_CELLS * cell_step
     if not 0.3e-12 < load_step < 3e-12 or not 5e-12 < cell_step < 50e-12:
         fail(f"placement gave a load step of {1e12 * load_step:.2f} ps and T_O of {1e12 * cell_step:.1f} ps")
-    return base, cell_step, load_step, reference_delay, fast
+    return base, cell_step, load_step, reference_delay, fast, reference_fast, offset
 
 
 def stride_for(load_step):
@@ -271,27 +318,36 @@ def stride_for(load_step):
     return stride
 
 
-def choose(base, cell_step, load_step, reference_delay):
+def choose(base, cell_step, load_step, reference_delay, offset):
     stride = stride_for(load_step)
     code_step = stride * load_step
     top = (LOADS // stride - 1) * code_step
     # Take the m that needs the fewest loads. Every load narrows the high phase of
     # the delayed line by about half a step, and at ss a code of 55 loads swallowed
-    # the pulse.
+    # the pulse. The flop still reads 1 with ref_end up to the offset behind
+    # del_end, so the transition needs that much less vernier delay.
     best = None
     for cells in range(1, CELLS + 1):
-        centre = PERIOD - (base + cells * cell_step - reference_delay)
-        low = centre - WINDOW
-        high = centre - SWING + cell_step + 6e-12
-        if low >= 2 * code_step and high <= top and (best is None or high < best[0]):
-            best = (high, cells, centre)
+        centre = PERIOD - offset - (base + cells * cell_step - reference_delay)
+        if fits(centre, cell_step, code_step, top) and (best is None or centre < best[1]):
+            best = (cells, centre)
     if best is None:
         fail("no m puts the period window and the gain window inside the vernier")
-    _, cells, centre = best
-    phase_high = cell_step + WINDOW
-    if cell_step - WINDOW < code_step or phase_high > top:
-        fail("the phase window does not fit the vernier")
-    return stride, code_step, cells, centre
+    return (stride, code_step) + best
+
+
+def fits(centre, cell_step, code_step, top):
+    """Period window at least two codes above zero, gain window inside the vernier."""
+    return centre - WINDOW >= 2 * code_step and centre - SWING + cell_step + 6e-12 <= top
+
+
+def zero_lag(cell_step, fast, reference_fast, offset, code_step, top):
+    """Vernier delay at which the phase sweeps see a zero lag: the slow first
+    reference cell, less the flop offset, plus the line mismatch at code 0."""
+    zero = cell_step + reference_fast - fast - offset
+    if zero - ZERO_WINDOW < code_step or zero + WINDOW > top:
+        fail(f"the phase windows around {1e12 * zero:.1f} ps do not fit the vernier")
+    return zero
 
 
 def window(centre, half, code_step):
@@ -304,11 +360,25 @@ def window(centre, half, code_step):
 def main():
     env = environment()
     vdd = float(env["SIGNOFF_VDD"])
-    base, cell_step, load_step, reference_delay, fast = place(env, vdd)
-    stride, code_step, cells, centre = choose(base, cell_step, load_step, reference_delay)
+    base, cell_step, load_step, reference_delay, fast, reference_fast, offset = place(env, vdd)
+    stride, code_step, cells, centre = choose(base, cell_step, load_step, reference_delay, offset)
+    top = (LOADS // stride - 1) * code_step
+
+    # The cell increments differ along the line, so an m away from the placement
+    # runs is measured once more rather than extrapolated by whole cells.
+    correction = 0.0
+    if cells != GUESS_CELLS:
+        (at_cells, _), = settled_delays(env, vdd, "placement_d", [(cells, 0)] * 10)
+        correction = at_cells - (base + cells * cell_step)
+        centre -= correction
+        if not fits(centre, cell_step, code_step, top):
+            fail(f"m = {cells} measured {1e12 * correction:.1f} ps off its prediction, "
+                 "and the windows no longer fit the vernier")
+    zero = zero_lag(cell_step, fast, reference_fast, offset, code_step, top)
     codes_a = window(centre, WINDOW, code_step)
     codes_b = window(centre - SWING + cell_step, 6e-12, code_step)
-    codes_c = window(cell_step, WINDOW, code_step)
+    codes_z = window(zero, ZERO_WINDOW, code_step)
+    codes_c = window(zero, WINDOW, code_step)
 
     slots = [Slot(0, cells, codes_a[0]) for _ in range(FILL)]
     for code in codes_a:
@@ -316,6 +386,9 @@ def main():
     slots += [Slot(0, cells - 1, codes_b[0]) for _ in range(GAP)]
     for code in codes_b:
         slots += [Slot(0, cells - 1, code, ("b", code)) for _ in range(2)]
+    slots += [Slot(0, 0, codes_z[0], slow=1) for _ in range(GAP)]
+    for code in codes_z:
+        slots += [Slot(0, 0, code, ("z", code), slow=1) for _ in range(2)]
     slots += [Slot(1, 0, codes_c[0]) for _ in range(GAP + 1)]
     for code in codes_c:
         slots += [Slot(1, 0, code, ("c", code)) for _ in range(2)]
@@ -330,7 +403,7 @@ def main():
     def delay_of(slot):
         if slot.mode == 1 or slot.cells == 0:
             return fast + slot.code * load_step
-        return base + slot.cells * cell_step + slot.code * load_step
+        return base + correction + slot.cells * cell_step + slot.code * load_step
 
     probes = ["v(xmon.del_end)", "v(xmon.ref_end)", "v(hit)", "v(smp)", "v(sample)", "i(vdd)"]
     waves = run(env, "sweep", slots, delay_of, probes)
@@ -348,10 +421,8 @@ def main():
         index = edge_near(edges, slot.clk + delay_of(slot), f"slot {k}")
         if index + 1 >= len(edges) or edges[index + 1] - edges[index] < 0.5 * PERIOD:
             fail(f"slot {k} has no quiet time to read the hit flop")
-        level = value_at(time, waves["v(hit)"], edges[index + 1] - 10e-12)
-        if 0.2 * vdd < level < 0.8 * vdd:
-            fail(f"hit flop output at {level:.3f} V in slot {k}")
-        decisions.setdefault(slot.use, []).append(1 if level > vdd / 2 else 0)
+        level = read_hit(time, waves["v(hit)"], edges[index + 1] - 10e-12, vdd, f"slot {k}")
+        decisions.setdefault(slot.use, []).append(level)
 
     # STROBE
     # The counter flop clocked by smp must hold the hit seen just before each strobe,
@@ -388,12 +459,14 @@ def main():
 
     period_hits = counts("a", codes_a)
     gain_hits = counts("b", codes_b)
+    zero_hits = counts("z", codes_z)
     phase_hits = counts("c", codes_c)
     record = {
         "corner": env["SIGNOFF_CORNER"], "period_ps": 1e12 * PERIOD, "swing_ps": 1e12 * SWING,
         "lags_ps": [1e12 * lag for lag in LAGS], "cells": cells, "stride": stride,
         "period_start": codes_a[0], "period_hits": period_hits,
         "gain_start": codes_b[0], "gain_hits": gain_hits,
+        "zero_start": codes_z[0], "zero_hits": zero_hits,
         "phase_start": codes_c[0], "phase_hits": phase_hits,
     }
     with open(os.path.join(env["SIGNOFF_DIR"], "counts.json"), "w") as handle:
@@ -415,10 +488,12 @@ def main():
     power_mw = 1e3 * vdd * current
 
     corner = env["SIGNOFF_CORNER"]
-    print(f"monitor {corner}: placement run gave a load step of {1e12 * load_step:.3f} ps "
-          f"and T_O of {1e12 * cell_step:.2f} ps")
-    print(f"monitor {corner}: m {cells}, stride {stride}, shift {shift:.2f} codes, T_F {step_ps:.3f} ps, "
-          f"T_O {shift * step_ps:.2f} ps")
+    print(f"monitor {corner}: placement runs gave a load step of {1e12 * load_step:.3f} ps, "
+          f"T_O of {1e12 * cell_step:.2f} ps and a flop offset of {1e12 * offset:.2f} ps")
+    print(f"monitor {corner}: m {cells} ({1e12 * correction:+.2f} ps from the extrapolation), stride {stride}, "
+          f"shift {shift:.2f} codes, T_F {step_ps:.3f} ps, T_O {shift * step_ps:.2f} ps")
+    print(f"monitor {corner}: windows from codes {codes_a[0]}, {codes_b[0]}, {codes_z[0]} and {codes_c[0]}, "
+          f"zero lag at code {figures['zero']:.2f}")
     print(f"monitor {corner}: periods {measured[0]:.2f} and {measured[1]:.2f} ps, "
           f"lags {skews[0]:.2f} and {skews[1]:.2f} ps")
     print(f"error_ps = {figures['error_ps']:.3f}")

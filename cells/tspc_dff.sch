@@ -53,16 +53,16 @@ C {lab_pin.sym} 1920 100 0 0 {name=l28 lab=vdd}
 T {2 fins: short aperture at the line edges} 1840 160 0 0 0.2 0.2 {}
 C {nfet.sym} 2200 100 0 0 {name=8 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 2220 70 0 0 {name=l29 lab=qb}
-C {lab_pin.sym} 2180 100 0 0 {name=l30 lab=y}
+C {lab_pin.sym} 2180 100 0 0 {name=l30 lab=clk}
 C {lab_pin.sym} 2220 130 0 0 {name=l31 lab=s3}
 C {lab_pin.sym} 2220 100 0 0 {name=l32 lab=vss}
-T {2 fins: short aperture at the line edges} 2140 160 0 0 0.2 0.2 {}
+T {2 fins: clk device next to qb, so qb is cut from s3 while clk is low} 2140 160 0 0 0.2 0.2 {}
 C {nfet.sym} 100 400 0 0 {name=9 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 120 370 0 0 {name=l33 lab=s3}
-C {lab_pin.sym} 80 400 0 0 {name=l34 lab=clk}
+C {lab_pin.sym} 80 400 0 0 {name=l34 lab=y}
 C {lab_pin.sym} 120 430 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 120 400 0 0 {name=l36 lab=vss}
-T {2 fins: short aperture at the line edges} 40 460 0 0 0.2 0.2 {}
+T {2 fins: short aperture at the line edges; s3 stays low while clk is low} 40 460 0 0 0.2 0.2 {}
 C {pfet.sym} 400 400 0 0 {name=10 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 420 370 0 0 {name=l37 lab=q}
 C {lab_pin.sym} 380 400 0 0 {name=l38 lab=qb}
@@ -96,3 +96,48 @@ C {lab_pin.sym} 850 830 0 0 {name=l56 lab=vss}
 C {capa.sym} 1000 800 0 0 {name=C7 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
 C {lab_pin.sym} 1000 770 0 0 {name=l57 lab=q}
 C {lab_pin.sym} 1000 830 0 0 {name=l58 lab=vss}
+C {pfet.sym} 1000 400 0 0 {name=12 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1020 370 0 0 {name=l59 lab=ckb}
+C {lab_pin.sym} 980 400 0 0 {name=l60 lab=clk}
+C {lab_pin.sym} 1020 430 0 0 {name=l61 lab=vdd}
+C {lab_pin.sym} 1020 400 0 0 {name=l62 lab=vdd}
+T {1 fin: local clk inverter for the keeper, its load matched by the mirror flop} 940 460 0 0 0.2 0.2 {}
+C {nfet.sym} 1300 400 0 0 {name=13 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 1320 370 0 0 {name=l63 lab=ckb}
+C {lab_pin.sym} 1280 400 0 0 {name=l64 lab=clk}
+C {lab_pin.sym} 1320 430 0 0 {name=l65 lab=vss}
+C {lab_pin.sym} 1320 400 0 0 {name=l66 lab=vss}
+T {1 fin: local clk inverter for the keeper, its load matched by the mirror flop} 1240 460 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 400 0 0 {name=14 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1620 370 0 0 {name=l67 lab=k1}
+C {lab_pin.sym} 1580 400 0 0 {name=l68 lab=q}
+C {lab_pin.sym} 1620 430 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 1620 400 0 0 {name=l70 lab=vdd}
+T {1 fin: keeper, off while clk is high so the decision never fights it} 1540 460 0 0 0.2 0.2 {}
+C {pfet.sym} 1900 400 0 0 {name=15 model=pmos_lvt nfin=1}
+C {lab_pin.sym} 1920 370 0 0 {name=l71 lab=qb}
+C {lab_pin.sym} 1880 400 0 0 {name=l72 lab=clk}
+C {lab_pin.sym} 1920 430 0 0 {name=l73 lab=k1}
+C {lab_pin.sym} 1920 400 0 0 {name=l74 lab=vdd}
+T {1 fin: keeper, off while clk is high so the decision never fights it} 1840 460 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 400 0 0 {name=16 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 2220 370 0 0 {name=l75 lab=qb}
+C {lab_pin.sym} 2180 400 0 0 {name=l76 lab=ckb}
+C {lab_pin.sym} 2220 430 0 0 {name=l77 lab=k2}
+C {lab_pin.sym} 2220 400 0 0 {name=l78 lab=vss}
+T {1 fin: keeper, off while clk is high so the decision never fights it} 2140 460 0 0 0.2 0.2 {}
+C {nfet.sym} 100 600 0 0 {name=17 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 120 570 0 0 {name=l79 lab=k2}
+C {lab_pin.sym} 80 600 0 0 {name=l80 lab=q}
+C {lab_pin.sym} 120 630 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} 120 600 0 0 {name=l82 lab=vss}
+T {1 fin: keeper, off while clk is high so the decision never fights it} 40 660 0 0 0.2 0.2 {}
+C {capa.sym} 1150 800 0 0 {name=C8 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
+C {lab_pin.sym} 1150 770 0 0 {name=l83 lab=k1}
+C {lab_pin.sym} 1150 830 0 0 {name=l84 lab=vss}
+C {capa.sym} 1300 800 0 0 {name=C9 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
+C {lab_pin.sym} 1300 770 0 0 {name=l85 lab=k2}
+C {lab_pin.sym} 1300 830 0 0 {name=l86 lab=vss}
+C {capa.sym} 1450 800 0 0 {name=C10 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
+C {lab_pin.sym} 1450 770 0 0 {name=l87 lab=ckb}
+C {lab_pin.sym} 1450 830 0 0 {name=l88 lab=vss}

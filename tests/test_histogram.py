@@ -113,11 +113,13 @@ def test_garbled_numbers_fail():
 
 
 def sweep_record():
-    # Gain step half a code below code 35, 23 codes above the short period
+    # Gain step half a code below code 35, 23 codes above the short period; zero lag
+    # at 22.5, phase steps at 16.5 and 24.5
     return {
         "period_ps": 250.0, "swing_ps": 8.0, "lags_ps": [6.0, -2.0], "cells": 10,
         "period_start": START, "period_hits": list(HITS),
         "gain_start": 30, "gain_hits": [0] * 5 + [1] * 5,
+        "zero_start": 20, "zero_hits": [0] * 3 + [2] * 4,
         "phase_start": 10, "phase_hits": [0] * 7 + [1] * 8 + [2] * 5,
     }
 
@@ -126,17 +128,35 @@ def test_record_decodes_to_known_figures():
     step = 250.0 / 249.5
     figures = histogram.decode(sweep_record())
     assert figures["shift"] == pytest.approx(23.0)
+    assert figures["zero"] == pytest.approx(22.5)
     assert figures["step_ps"] == pytest.approx(step)
     assert figures["periods_ps"] == pytest.approx([250.0 - 8 * step, 250.0 + 8 * step])
-    assert figures["lags_ps"] == pytest.approx([6.5 * step, -1.5 * step])
+    assert figures["lags_ps"] == pytest.approx([6 * step, -2 * step])
     assert figures["error_ps"] == pytest.approx(8 * step - 8.0)
-    assert figures["phase_error_ps"] == pytest.approx(6.5 * step - 6.0)
+    assert figures["phase_error_ps"] == pytest.approx(6 * step - 6.0)
 
 
-def test_record_with_a_missing_sweep_fails():
+def test_zero_lag_moves_both_lags():
     record = sweep_record()
-    del record["gain_hits"]
-    with pytest.raises(DecodeError, match="gain_hits"):
+    record["zero_hits"] = [0] * 2 + [2] * 5
+    figures = histogram.decode(record)
+    step = 250.0 / 249.5
+    assert figures["lags_ps"] == pytest.approx([5 * step, -3 * step])
+    assert figures["phase_error_ps"] == pytest.approx(3 * step - 2.0)
+
+
+def test_zero_sweep_with_a_transition_at_its_start_fails():
+    record = sweep_record()
+    record["zero_hits"] = [1] + [2] * 6
+    with pytest.raises(DecodeError, match="start of the window"):
+        histogram.decode(record)
+
+
+@pytest.mark.parametrize("name", ["gain_hits", "zero_hits", "zero_start"])
+def test_record_with_a_missing_sweep_fails(name):
+    record = sweep_record()
+    del record[name]
+    with pytest.raises(DecodeError, match=name):
         histogram.decode(record)
 
 

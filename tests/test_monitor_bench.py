@@ -36,15 +36,70 @@ def test_window_covers_both_ends():
 
 
 def test_placement_picks_a_fitting_m():
-    stride, code_step, cells, centre = monitor.choose(700e-12, 20e-12, 1e-12, 690e-12)
+    stride, code_step, cells, centre = monitor.choose(700e-12, 20e-12, 1e-12, 690e-12, 0.0)
     assert stride == 1 and code_step == pytest.approx(1e-12)
-    assert 12e-12 < centre < 63e-12 - 20e-12 + 2e-12
-    assert cells == 11
+    assert cells == 11 and centre == pytest.approx(20e-12)
+
+
+def test_flop_offset_lowers_the_window():
+    # 5 ps moves the window down at the same m; 8 ps leaves too little room below it
+    _, _, cells, centre = monitor.choose(700e-12, 20e-12, 1e-12, 690e-12, 5e-12)
+    assert cells == 11 and centre == pytest.approx(15e-12)
+    _, _, cells, centre = monitor.choose(700e-12, 20e-12, 1e-12, 690e-12, 8e-12)
+    assert cells == 10 and centre == pytest.approx(32e-12)
 
 
 def test_vernier_too_short_for_both_windows_fails():
     with pytest.raises(SystemExit):
-        monitor.choose(700e-12, 20e-12, 0.5e-12, 690e-12)
+        monitor.choose(700e-12, 20e-12, 0.5e-12, 690e-12, 0.0)
+
+
+PAIRS = [(1e-12 * skew, 1 if skew < 9 else 0) for skew in range(-1, 24)]
+
+
+def test_decision_offset_between_the_last_one_and_the_first_zero():
+    assert monitor.decision_offset(PAIRS) == pytest.approx(8.5e-12)
+    assert monitor.decision_offset(list(reversed(PAIRS))) == pytest.approx(8.5e-12)
+    assert monitor.decision_offset([(2e-12, 1), (7e-12, 0)]) == pytest.approx(4.5e-12)
+
+
+@pytest.mark.parametrize("pairs", [
+    [(skew, 1 - hit) for skew, hit in PAIRS],
+    [(skew, 1) for skew, _ in PAIRS],
+    [(skew, 0) for skew, _ in PAIRS],
+    [],
+    PAIRS[:5] + [(20e-12, 1)] + PAIRS[5:],
+    PAIRS + [(float("nan"), 1)],
+    PAIRS + [(3e-12, 0.5)],
+    PAIRS + [(3e-12, True)],
+])
+def test_decision_offset_fails_on_reversed_unbracketed_or_garbled_pairs(pairs):
+    with pytest.raises(SystemExit):
+        monitor.decision_offset(pairs)
+
+
+def test_zero_lag_known_answer():
+    zero = monitor.zero_lag(20e-12, 801e-12, 802e-12, 9e-12, 1e-12, 63e-12)
+    assert zero == pytest.approx(12e-12)
+    assert monitor.zero_lag(20e-12, 802e-12, 801e-12, 9e-12, 1e-12, 63e-12) == pytest.approx(10e-12)
+
+
+def test_zero_lag_outside_the_vernier_fails():
+    with pytest.raises(SystemExit):
+        monitor.zero_lag(20e-12, 800e-12, 800e-12, 15e-12, 1e-12, 63e-12)
+    with pytest.raises(SystemExit):
+        monitor.zero_lag(60e-12, 800e-12, 800e-12, 5e-12, 1e-12, 63e-12)
+
+
+def test_hit_level_read_and_checked():
+    time = np.array([0.0, 10e-12, 20e-12])
+    hit = np.array([0.01, 0.69, float("nan")])
+    assert monitor.read_hit(time, hit, 0.0, 0.7, "test") == 0
+    assert monitor.read_hit(time, hit, 10e-12, 0.7, "test") == 1
+    with pytest.raises(SystemExit):
+        monitor.read_hit(time, hit, 5e-12, 0.7, "test")
+    with pytest.raises(SystemExit):
+        monitor.read_hit(time, hit, 20e-12, 0.7, "test")
 
 
 def test_stride_keeps_a_code_between_limits():

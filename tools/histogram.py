@@ -81,15 +81,16 @@ def periods(nominal_ps, positions, step_ps):
     return [nominal_ps + (p - mean) * step_ps for p in values]
 
 
-def lags(positions, shift, step_ps):
-    """Lag of the sample clock behind the reference, T_O - n T_F."""
-    shift = _number(shift, "shift")
+def lags(positions, zero, step_ps):
+    """Lag of the sample clock behind the reference, (n0 - n) T_F, where n0 is the
+    transition seen with the sample clock on both lines."""
+    zero = _number(zero, "zero-lag position")
     step_ps = _number(step_ps, "vernier step")
-    if step_ps <= 0 or shift <= 0:
-        raise DecodeError("vernier step and shift must be positive")
+    if step_ps <= 0:
+        raise DecodeError(f"vernier step must be positive, got {step_ps:g}")
     if not positions:
         raise DecodeError("no transitions to decode")
-    return [(shift - _number(p, "position")) * step_ps for p in positions]
+    return [(zero - _number(p, "position")) * step_ps for p in positions]
 
 
 def worst_error(measured, truth):
@@ -101,7 +102,7 @@ def worst_error(measured, truth):
 def decode(record):
     """Periods, lags and their errors from one sweep's counts, as the bench saves them."""
     names = ("period_ps", "swing_ps", "lags_ps", "cells", "period_start", "period_hits",
-             "gain_start", "gain_hits", "phase_start", "phase_hits")
+             "gain_start", "gain_hits", "zero_start", "zero_hits", "phase_start", "phase_hits")
     if not isinstance(record, dict):
         raise DecodeError("counts record is not a mapping")
     missing = [name for name in names if name not in record]
@@ -112,7 +113,7 @@ def decode(record):
     known_lags = record["lags_ps"]
     if not isinstance(known_lags, list) or len(known_lags) != 2:
         raise DecodeError(f"two known lags are needed, got {known_lags!r}")
-    starts = [record[name] for name in ("period_start", "gain_start", "phase_start")]
+    starts = [record[name] for name in ("period_start", "gain_start", "zero_start", "phase_start")]
     if any(isinstance(s, bool) or not isinstance(s, int) or s < 0 for s in starts):
         raise DecodeError(f"window starts must be codes, got {starts!r}")
 
@@ -121,10 +122,12 @@ def decode(record):
     shift = gain_positions[0] - period_positions[0]
     step_ps = vernier_step(nominal, record["cells"], period_positions, shift)
     measured = periods(nominal, period_positions, step_ps)
+    zero = transitions(record["zero_start"], record["zero_hits"], 2, components=1)[0]
     phase_positions = transitions(record["phase_start"], record["phase_hits"], 2)
-    skews = lags(phase_positions, shift, step_ps)
+    skews = lags(phase_positions, zero, step_ps)
     return {
         "shift": shift,
+        "zero": zero,
         "step_ps": step_ps,
         "periods_ps": measured,
         "lags_ps": skews,

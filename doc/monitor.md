@@ -14,10 +14,12 @@ The monitor measures the period and the phase of the sample clock on the die. It
 | mon_in | clk ref en mode a b vdd vss | NAND3 into NAND2 on each line. The a path muxes clk (mode 0) or ref (mode 1), and the b path is a copy with its unused inputs tied on. en = 0 holds a and b low, so the idle monitor draws leakage only. |
 | opd_cell | in out slow vdd vss | Pair of 1-fin inverters. Each node carries a 23-fin pmos whose gate is the node and whose source and drain are `slow`. |
 | ver_load | node on vdd vss | One 2-fin pmos, gate on the line node, source and drain on `on`. |
-| tspc_dff | d clk q vdd vss | Nine-transistor TSPC flop (rising edge) and an output inverter. |
+| tspc_dff | d clk q vdd vss | Nine-transistor TSPC flop (rising edge), an output inverter, and a keeper on qb that is switched off while clk is high. |
 | div9 | clk smp vdd vss | Five inverting TSPC stages with a NOR and a NAND in the ring, clocked on the falling edge of clk. |
 
 A pmos whose channel is tied to the control net inverts only when the control is high and the node is low, so the load is in or out with no series switch. It slows the node's rising edge much more than its falling edge. In opd_cell the load on `mid` slows the falling output edge and the load on `out` the rising one, and equal sizes keep both edges within 0.1 ps a cell along a chain of slow cells (doc/failures/monitor_opd_duty.md). In the vernier all loads sit on nodes whose rising edge is the one the hit flop uses, so a load moves the measured edge by a full step and the falling edge by about 0.4 of it.
+
+The hit flop output must stay static between decisions, because it is read half a cycle later. In tspc_dff the clk device of the output stack sits next to qb, so qb is cut from the stack node while clk is low, and a keeper from q holds qb through the low phase (monitor_hit_flop.md). The keeper's pull-up is gated by clk and its pull-down by a local inverted clock, so it is off while the output stage decides. A keeper that stayed on made each decision lean towards the previous one by 2.6 ps at tt, and the clocked keeper leaves about 0.5 ps (doc/failures/monitor_flop_memory.md).
 
 In mon_in each output NAND2 has two stacks with the inputs in opposite order, so that x1 (clk) and x2 (ref) reach a with the same delay. In a hand run at tt (schematic, unloaded outputs) the rising edges at a and b differed by 0.1 ps in both modes, where a single stack gave 1.5 ps in phase mode.
 
@@ -53,11 +55,13 @@ The hit flop reads the reference line's level at the delayed edge, so it reads 1
 
 The equation takes every slow cell as adding exactly T_O and the lines as equal at code 0. In the placement runs the line delay difference at code 0 differed from m T_O by -3 ps at tt and +12 ps at ss (the increments are not exactly equal along the line). This offset enters T_F as a gain error of offset / T_nom, under 5%, which is at most 0.4 ps on an 8 ps swing.
 
-**Phase mode.** The reference line carries ref and the delayed line carries clk. The delayed line is kept fast and the first reference-line cell is slow, so the window spans lags of either sign. A step at code n gives a lag of the sample clock behind the reference of
+**Decision offset.** The TSPC hit flop still reads 1 when ref_end rises a few picoseconds after del_end (9.5 ps at tt, 13.2 ps at ss and 6.5 ps at ff in the skew runs of the first bench runs with the final flop). Period mode does not see it, because both periods are read against their mean, and the gain sees it only as part of the code-0 offset below. Window placement and phase mode must allow for it.
 
-    lag = T_O - n T_F = (s - n) T_F
+**Phase mode.** The reference line carries ref and the delayed line carries clk. The delayed line is kept fast and the first reference-line cell is slow, so the window spans lags of either sign. A zero sweep first finds the code n0 at which the monitor sees no lag: mode 0 (clk on both lines), m = 0 and the first reference cell slow. A step at code n of the phase sweep then gives a lag of the sample clock behind the reference of
 
-with s and T_F from the gain sweep.
+    lag = (n0 - n) T_F
+
+with T_F from the gain sweep. The flop offset, the slow first cell and the mismatch of the fast lines are the same in both sweeps, so they cancel. Only the mon_in paths differ, and they match to 0.1 ps.
 
 **Stride.** A code is 1 or 2 loads, whichever keeps a code between 0.8 and 1.5 ps. On these cells one load is near 1 ps at every corner, so the stride is 1.
 
@@ -80,20 +84,24 @@ Decoding fails when:
 - the CDF is not 0 at the first code of the window or not at its expected top at the last code, which means a transition sits at an end of the window
 - a count is missing, negative, above the sample count or not an integer, or a number is not finite
 
-tests/test_histogram.py holds known-answer cases: two clean steps at codes 12 and 28 that decode to exactly 242 and 258 ps, the periods exchanged, T_F off by a factor of 2, lags of +6 and -2 ps and their sign reversed, the worst error with the larger term first and last, a whole sweep record, and garbled input or a record with a sweep missing.
+tests/test_histogram.py holds known-answer cases: two clean steps at codes 12 and 28 that decode to exactly 242 and 258 ps, the periods exchanged, T_F off by a factor of 2, lags of +6 and -2 ps and their sign reversed, the worst error with the larger term first and last, a whole sweep record, a zero sweep moved by one code, a zero sweep with a transition at its start, and garbled input or a record with a sweep missing.
 
 ## Testbench
 
-benches/monitor.py is the `monitor` command bench. Every run holds mon_in, opd, vernier, the hit and mirror flops and div9 from spice/monitor.sp, driven from 50 ohm sources with 15 ps edges. The hit output drives a tspc_dff clocked by smp, as the logic's first counter flop, on its own supply. Codes and modes come from PWL sources, as the logic would set them. Both runs start from rest (`uic`) because the TSPC stages leave no operating point (doc/failures/monitor_operating_point.md).
+benches/monitor.py is the `monitor` command bench. Every run holds mon_in, opd, vernier, the hit and mirror flops and div9 from spice/monitor.sp, driven from 50 ohm sources with 15 ps edges. The hit output drives a tspc_dff clocked by smp, as the logic's first counter flop, on its own supply. Codes and modes come from PWL sources, as the logic would set them. Every run starts from rest (`uic`) because the TSPC stages leave no operating point (doc/failures/monitor_operating_point.md). The runs go one after another, one ngspice process at a time.
 
-1. **Placement runs.** Three short runs at 250 ps, each with one OPD setting: m = 11 at code 0 and then code 32, m = 10 at code 32, and m = 0 at code 0. The line-end delays give the load step, T_O and the delays at code 0. From these the bench picks the stride and, of the m whose period window and gain window both fit the 64 loads, the one that needs the fewest loads (doc/failures/monitor_vernier_duty.md). The logic would reach the same setting after its OPD search and one more back-off where the window allows it.
-2. **Sweep run.** The clock period alternates 242 and 258 ps. Sweep A holds m and steps the vernier over ±12 ps around the nominal transition. Sweep B holds m - 1 and covers ±6 ps around the shorter period's transition. Sweep C is phase mode with a 250 ps reference and the sample clock 6 ps behind it on even cycles and 2 ps ahead on odd cycles, over ±12 ps around T_O.
+1. **Placement runs.** Short runs at 250 ps, each with one OPD setting. placement_a holds m = 11 at code 0 and then code 32, and placement_b holds m = 10 at code 32. Their line-end delays give the load step, T_O and the delays at code 0.
+2. **Skew run.** placement_c is phase mode with m = 0, code 0 and both lines fast. The sample clock leads the reference by 1 ps more on every slot, so that ref_end trails del_end by -1 to +23 ps. The bench measures that skew on the line-end edges of each slot and reads the hit flop, and the decision offset is taken halfway between the last skew that reads 1 and the first that reads 0. The run fails if the readings are not all 1 below and all 0 above one point, or if they do not change at all. It also gives the delays of both fast lines.
+3. **Choice of m.** The bench picks the stride and, of the m whose period window and gain window both fit the 64 loads, the one that needs the fewest loads (doc/failures/monitor_vernier_duty.md). The period window is centred where the delayed line trails the next reference edge by the decision offset, not where the two edges coincide (doc/failures/monitor_window_offset.md). If this m is not 11, placement_d measures it at code 0, because the cell increments are not equal along the line, and the windows are placed from that delay. The logic would reach the same setting after its OPD search and one more back-off where the window allows it.
+4. **Sweep run.** The clock period alternates 242 and 258 ps. Sweep A holds m and steps the vernier over ±12 ps around the nominal transition. Sweep B holds m - 1 and covers ±6 ps around the shorter period's transition. Sweep Z (the zero sweep) is mode 0 with m = 0 and the first reference cell slow, over ±6 ps around the predicted zero lag. Sweep C is phase mode with a 250 ps reference and the sample clock 6 ps behind it on even cycles and 2 ps ahead on odd cycles, over ±12 ps around the predicted zero lag. The phase window is cut at code 0, so it spans lags from -12 ps up to the zero-lag delay (about +11 ps).
 
 Every code gets two samples, one on an even and one on an odd cycle, so each period or lag is sampled once a code. The hit flop decides at every del_end edge, and the bench reads each decision half a period after its edge rather than only at the strobe. For a clock that repeats every two cycles, two consecutive decisions equal two strobed samples nine cycles apart, and this cuts the run by a factor of 9. The strobe is still checked in the same run: smp must rise every ninth del_end edge (two strobe intervals may span the dropped edges of the setting changes), and the counter flop must hold the hit that preceded each strobe.
 
-Power-up leaves a few stray edges at the line ends, and a change of m can drop an edge from the delayed line, so no edge is paired by counting across a change. A placement run is paired from its last edge back, and in the sweep run every sample takes the delayed-line edge nearest to its predicted time (doc/failures/monitor_edge_pairing.md). Every setting changes 20 ps after the previous slot's edge leaves del_end, so no sample edge meets a load or an OPD cell while it switches. A change of m or mode therefore waits for the last edge launched with the old setting, and the seven slots that follow it are dropped. The bench fails before simulating if a sample slot would enter the lines before such a change has settled (doc/failures/monitor_vernier_duty.md). Waveforms stay in the run folder as placement_a.txt to placement_c.txt and sweep.txt, and the hit counts as counts.json.
+The transient step is capped at 2 ps. The line edges take 15 to 60 ps, and the cap sets the run time because a line edge is always in flight somewhere. A comparison with a 0.5 ps cap at tt is under Results.
 
-The bench fails on any ngspice error in its logs, a waveform file that is short or garbled, a line edge more than 0.4 of a period from its expected time, a hit output between 20% and 80% of vdd when read, a wrong strobe spacing or capture, or any decoding error.
+Power-up leaves a few stray edges at the line ends, and a change of m can drop an edge from the delayed line, so no edge is paired by counting across a change. A placement run is paired from its last edge back, and in the sweep run every sample takes the delayed-line edge nearest to its predicted time (doc/failures/monitor_edge_pairing.md). Every setting changes 20 ps after the previous slot's edge leaves del_end, so no sample edge meets a load or an OPD cell while it switches. A change of m or mode therefore waits for the last edge launched with the old setting, and the seven slots that follow it are dropped. The bench fails before simulating if a sample slot would enter the lines before such a change has settled (doc/failures/monitor_vernier_duty.md). Waveforms stay in the run folder as placement_a.txt to placement_d.txt and sweep.txt, and the hit counts as counts.json.
+
+The bench fails on any ngspice error in its logs, a waveform file that is short or garbled, a line edge more than 0.4 of a period from its expected time, a hit output between 20% and 80% of vdd when read (in the skew run too), a skew run that does not bracket one decision point, windows that no longer fit after placement_d, a wrong strobe spacing or capture, or any decoding error.
 
 | figure | meaning |
 |---|---|

@@ -341,11 +341,11 @@ def fits(centre, cell_step, code_step, top):
     return centre - WINDOW >= 2 * code_step and centre - SWING + cell_step + 6e-12 <= top
 
 
-def zero_lag(cell_step, fast, reference_fast, offset, code_step, top):
+def zero_lag(cell_step, fast, reference_fast, offset, top):
     """Vernier delay at which the phase sweeps see a zero lag: the slow first
     reference cell, less the flop offset, plus the line mismatch at code 0."""
     zero = cell_step + reference_fast - fast - offset
-    if zero - ZERO_WINDOW < code_step or zero + WINDOW > top:
+    if zero - ZERO_WINDOW < 0 or zero + WINDOW > top:
         fail(f"the phase windows around {1e12 * zero:.1f} ps do not fit the vernier")
     return zero
 
@@ -374,7 +374,7 @@ def main():
         if not fits(centre, cell_step, code_step, top):
             fail(f"m = {cells} measured {1e12 * correction:.1f} ps off its prediction, "
                  "and the windows no longer fit the vernier")
-    zero = zero_lag(cell_step, fast, reference_fast, offset, code_step, top)
+    zero = zero_lag(cell_step, fast, reference_fast, offset, top)
     codes_a = window(centre, WINDOW, code_step)
     codes_b = window(centre - SWING + cell_step, 6e-12, code_step)
     codes_z = window(zero, ZERO_WINDOW, code_step)

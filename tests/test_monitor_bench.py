@@ -79,16 +79,17 @@ def test_decision_offset_fails_on_reversed_unbracketed_or_garbled_pairs(pairs):
 
 
 def test_zero_lag_known_answer():
-    zero = monitor.zero_lag(20e-12, 801e-12, 802e-12, 9e-12, 1e-12, 63e-12)
+    zero = monitor.zero_lag(20e-12, 801e-12, 802e-12, 9e-12, 63e-12)
     assert zero == pytest.approx(12e-12)
-    assert monitor.zero_lag(20e-12, 802e-12, 801e-12, 9e-12, 1e-12, 63e-12) == pytest.approx(10e-12)
+    assert monitor.zero_lag(20e-12, 802e-12, 801e-12, 9e-12, 63e-12) == pytest.approx(10e-12)
+    assert monitor.zero_lag(20e-12, 800e-12, 800e-12, 14e-12, 63e-12) == pytest.approx(6e-12)
 
 
 def test_zero_lag_outside_the_vernier_fails():
     with pytest.raises(SystemExit):
-        monitor.zero_lag(20e-12, 800e-12, 800e-12, 15e-12, 1e-12, 63e-12)
+        monitor.zero_lag(20e-12, 800e-12, 800e-12, 14.5e-12, 63e-12)
     with pytest.raises(SystemExit):
-        monitor.zero_lag(60e-12, 800e-12, 800e-12, 5e-12, 1e-12, 63e-12)
+        monitor.zero_lag(60e-12, 800e-12, 800e-12, 5e-12, 63e-12)
 
 
 def test_hit_level_read_and_checked():

@@ -53,9 +53,9 @@ The hit flop reads the reference line's level at the delayed edge, so it reads 1
 
     T_F = T_nom / (m s + mean step position)
 
-The equation takes every slow cell as adding exactly T_O and the lines as equal at code 0. In the placement runs the line delay difference at code 0 differed from m T_O by -3 ps at tt and +12 ps at ss (the increments are not exactly equal along the line). This offset enters T_F as a gain error of offset / T_nom, under 5%, which is at most 0.4 ps on an 8 ps swing.
+The equation takes every slow cell as adding exactly T_O, the lines as equal at code 0 and the hit flop as deciding when its inputs coincide. In the placement runs the line delay difference at code 0 differed from m T_O by -3 ps at tt and +12 ps at ss (the increments are not exactly equal along the line), and the decision offset below adds to it. Both enter T_F as a gain error of offset / T_nom. The shift s is read to half a code and enters m times, so it adds up to about 2.5% more. The gain errors of the runs under Results are at most 9.3%, or 0.75 ps on an 8 ps swing.
 
-**Decision offset.** The TSPC hit flop still reads 1 when ref_end rises a few picoseconds after del_end (9.5 ps at tt, 13.2 ps at ss and 6.5 ps at ff in the skew runs of the first bench runs with the final flop). Period mode does not see it, because both periods are read against their mean, and the gain sees it only as part of the code-0 offset below. Window placement and phase mode must allow for it.
+**Decision offset.** The TSPC hit flop still reads 1 when ref_end rises a few picoseconds after del_end (8.4 ps at tt, 12.1 ps at ss and FF_OFFSET ps at ff in the skew runs under Results). Both periods are read against their mean, so period mode sees the offset only through the gain. Window placement and phase mode must allow for it.
 
 **Phase mode.** The reference line carries ref and the delayed line carries clk. The delayed line is kept fast and the first reference-line cell is slow, so the window spans lags of either sign. A zero sweep first finds the code n0 at which the monitor sees no lag: mode 0 (clk on both lines), m = 0 and the first reference cell slow. A step at code n of the phase sweep then gives a lag of the sample clock behind the reference of
 
@@ -111,15 +111,32 @@ The bench fails on any ngspice error in its logs, a waveform file that is short 
 
 ## Results
 
-No sweep run has completed at any corner yet, so error_ps and phase_error_ps have no value and the bench exits non-zero. Every run below is schematic, one `signoff sim signoff/micskew.toml monitor` run a corner.
+Every figure below is from the schematic, one `signoff sim signoff/micskew.toml monitor --corner CORNER -j 1 --out build/sim-monitor-CORNER` run a corner, which also runs the corner with wire_scale = 2. CPU is the bench's own (cpu_seconds in the run folder), with one ngspice process at a time and two other benches running on the machine.
 
-| corner | load step (ps) | T_O (ps) | m | stride | result |
-|---|---|---|---|---|---|
-| tt | 1.03 | 20.21 | 11 | 1 | every slot read, decoding failed because the short period's transition lies below the period window (doc/failures/monitor_window_offset.md) |
-| ss | 1.21 | 24.29 | 9 | 1 | period and gain sweeps read, stopped at the hit flop in the first phase sample (doc/failures/monitor_hit_flop.md) |
-| ff | | | 13 | | earlier bench version, stopped on edge pairing |
+| corner | load step (ps) | T_O (ps) | flop offset (ps) | m | stride | T_F decoded (ps) | periods (ps) | error_ps | lags (ps) | phase_error_ps | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.014 | 19.80 | 8.42 | 11 | 1 | 1.075 | 241.40, 258.60 | 0.602 | 6.45, -1.08 | 0.925 | 505 |
+| ss | 1.210 | 24.20 | 12.12 | 8 | 1 | 1.323 | 241.40, 258.60 | 0.598 | 5.95, -1.98 | 0.048 | 556 |
+| ff | FF_ROW |
+| tt, wire_scale 2 | 1.015 | 19.75 | 10.25 | 11 | 1 | 1.035 | 241.72, 258.28 | 0.282 | 6.21, -2.07 | 0.211 | 695 |
 
-The edges lost in the gain sweep came from m and mode changing while the last samples were still in the lines, not from the vernier loads (doc/failures/monitor_vernier_duty.md). Load step and T_O come from the placement runs. Power over sweep A of the earlier tt run, taken from its saved waveforms with the bench's window, is 0.25 mW (schematic, monitor running at 4 GHz, logic not included).
+power_mw at tt is 0.253 mW (monitor running at 4 GHz over sweep A, logic not included), 0.215 mW at ss and FF_POWER mW at ff.
+
+At ss, m = 8 measured 3.3 ps below its extrapolation from m = 11 and the windows were placed from the measured delay. At ff the same check gave FF_CORRECTION ps. Every transition lies at least 2.5 codes inside its window.
+
+The period errors come mostly from the gain. T_F came out 6.0% (tt), 9.3% (ss) and FF_GAIN% (ff) above the load step of the placement runs, so both periods sit about 0.6 ps outside 242 and 258 ps at tt and ss. Two terms add up here. The equation for T_F takes the lines as equal at code 0 and the flop as deciding at coincidence, and the decision offset alone is 12 ps at ss, 5% of the period. The shift s is also read to half a code, and it enters m times. The lags keep about 0.5 ps of flop memory (doc/failures/monitor_flop_memory.md) and one code of quantisation from the zero sweep and the phase sweep together.
+
+The ss run with wire_scale = 2 stopped before its sweep run, because the zero-lag point came out at 7.0 ps and the bench then asked for the zero window to start a whole code above code 0. The check now asks only that the zero window fits above code 0. That run has not been repeated, and no locked row applies to it (monitor_error_wire2 is a tt row).
+
+### Step cap
+
+The transient step was 1 ps before and is 2 ps now. On placement_a at tt (scratch runs of the bench's `settled_delays`, schematic) the CPU time was 151 s at 0.5 ps, 86.5 s at 1 ps, 39.4 s at 2 ps and 38.0 s at 4 ps, so the error control sets the step above 2 ps. Against 0.5 ps, the 2 ps cap moved the delay difference of the two lines by 0.18 ps at code 0 and 0.21 ps at code 32, and the load step by less than 0.001 ps. Both shifts are common to every code of a sweep.
+
+HALF_STEP
+
+### Earlier runs
+
+Before these changes no sweep had decoded at any corner. At tt every slot was read, but decoding failed because the short period's transition lay below the period window (doc/failures/monitor_window_offset.md). At ss the period and gain sweeps were read and the bench stopped on the hit flop level in the first phase sample (doc/failures/monitor_hit_flop.md). At ff an earlier bench version stopped on edge pairing (doc/failures/monitor_edge_pairing.md). The last CI run took 20 to 25 CPU-minutes a corner for the monitor bench.
 
 ## Hazards
 

@@ -56,7 +56,9 @@ build/signoff/micskew/report.json); hand runs are named in the block documents.
 | power_locked (loop.power_mw) | <= 1.2 mW | 0.204 tt | closed loop, CI |
 | lock_time (model.lock_time_us) | <= 2 us | 1.009 tt, 0.78 ss, 1.18 ff | model, fitted to schematic block runs, CI |
 | logic_power (flow.power_mw) | stretch | 0.130 | flow estimate, routed logic, typical library, CI |
-| monitor_error (monitor.error_ps) | <= 2 ps | no figure yet | monitor bench, CI |
+| monitor_error (monitor.error_ps) | <= 2 ps | 0.602 tt, 0.598 ss, 0.452 ff; 0.282 tt with wire_scale 2 | monitor bench, hand runs named in doc/monitor.md |
+| monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 tt, 0.048 ss, 0.228 ff | monitor bench, hand runs |
+| monitor_power (monitor.power_mw, stretch) | no limit | 0.253 tt, monitor running at 4 GHz | monitor bench, hand run |
 | logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench (model), Icarus, CI |
 | flow_setup_slack, flow_hold_slack, flow_violations | >= 0, >= 0, 0 | +81.3 ps, +20.0 ps, 0 | flow, routed and extracted logic, CI |
 

@@ -19,7 +19,7 @@ The monitor measures the period and the phase of the sample clock on the die. It
 
 A pmos whose channel is tied to the control net inverts only when the control is high and the node is low, so the load is in or out with no series switch. It slows the node's rising edge much more than its falling edge. In opd_cell the load on `mid` slows the falling output edge and the load on `out` the rising one, and equal sizes keep both edges within 0.1 ps a cell along a chain of slow cells (doc/failures/monitor_opd_duty.md). In the vernier all loads sit on nodes whose rising edge is the one the hit flop uses, so a load moves the measured edge by a full step and the falling edge by about 0.4 of it.
 
-The hit flop output must stay static between decisions, because it is read half a cycle later. In tspc_dff the clk device of the output stack sits next to qb, so qb is cut from the stack node while clk is low, and a keeper from q holds qb through the low phase (monitor_hit_flop.md). The keeper's pull-up is gated by clk and its pull-down by a local inverted clock, so it is off while the output stage decides. A keeper that stayed on made each decision lean towards the previous one by 2.6 ps at tt, and the clocked keeper leaves about 0.5 ps (doc/failures/monitor_flop_memory.md).
+The hit flop output must stay static between decisions, because it is read half a cycle later. In tspc_dff the clk device of the output stack sits next to qb, so qb is cut from the stack node while clk is low, and a keeper from q holds qb through the low phase (doc/failures/monitor_hit_flop.md). The keeper's pull-up is gated by clk and its pull-down by a local inverted clock, so it is off while the output stage decides. A keeper that stayed on made each decision lean towards the previous one by 2.6 ps at tt, and the clocked keeper leaves about 0.5 ps (doc/failures/monitor_flop_memory.md).
 
 In mon_in each output NAND2 has two stacks with the inputs in opposite order, so that x1 (clk) and x2 (ref) reach a with the same delay. In a hand run at tt (schematic, unloaded outputs) the rising edges at a and b differed by 0.1 ps in both modes, where a single stack gave 1.5 ps in phase mode.
 
@@ -35,7 +35,7 @@ spice/monitor.sp connects mon_in, opd, vernier, the hit flop (d = ref_end, clk =
 |---|---|
 | clk, ref | sample clock and reference |
 | en, mode | enable; 0 for period mode, 1 for phase mode |
-| ref_slow | first reference-line cell slow (phase mode) |
+| ref_slow | first reference-line cell slow (phase mode and zero sweep) |
 | m1 .. m24 | OPD thermometer code, m1 first |
 | n1 .. n64 | vernier thermometer code, stride applied by the logic |
 | hit | hit flop output, set by each del_end rising edge and held until the next |
@@ -55,7 +55,7 @@ The hit flop reads the reference line's level at the delayed edge, so it reads 1
 
 The equation takes every slow cell as adding exactly T_O, the lines as equal at code 0 and the hit flop as deciding when its inputs coincide. In the placement runs the line delay difference at code 0 differed from m T_O by -3 ps at tt and +12 ps at ss (the increments are not exactly equal along the line), and the decision offset below adds to it. Both enter T_F as a gain error of offset / T_nom. The shift s is read to half a code and enters m times, so it adds up to about 2.5% more. The gain errors of the runs under Results are at most 9.3%, or 0.75 ps on an 8 ps swing.
 
-**Decision offset.** The TSPC hit flop still reads 1 when ref_end rises a few picoseconds after del_end (8.4 ps at tt, 12.1 ps at ss and FF_OFFSET ps at ff in the skew runs under Results). Both periods are read against their mean, so period mode sees the offset only through the gain. Window placement and phase mode must allow for it.
+**Decision offset.** The TSPC hit flop still reads 1 when ref_end rises a few picoseconds after del_end (8.4 ps at tt, 12.1 ps at ss and 6.5 ps at ff in the skew runs under Results). Both periods are read against their mean, so period mode sees the offset only through the gain. Window placement and phase mode must allow for it.
 
 **Phase mode.** The reference line carries ref and the delayed line carries clk. The delayed line is kept fast and the first reference-line cell is slow, so the window spans lags of either sign. A zero sweep first finds the code n0 at which the monitor sees no lag: mode 0 (clk on both lines), m = 0 and the first reference cell slow. A step at code n of the phase sweep then gives a lag of the sample clock behind the reference of
 
@@ -72,6 +72,7 @@ These rules bind the monitor sequencer, which is not built yet.
 - At 4 GHz div9 gives a sample every 2.25 ns while lclk ticks every 4 ns, so lclk logic would miss samples. The sample and hit counts must be kept in a small counter clocked by smp, and its total after 16 samples is handed to the lclk domain with a synchronised done flag.
 - smp rises about half a cycle after the del_end edge that updated hit. A sample taken close to a transition leaves hit resolving for 100 ps or more (seen at ss), so hit must pass a second flop before it is counted.
 - The OPD search steps m from 0 and stops at the first m with half the samples hitting or more after an m with none, then backs off one cell. At small m the hit flop reads 1 because the delay is below half a period, so "half hits" alone would stop at m = 1.
+- Phase mode is read against a zero sweep taken first at the same stride: mode 0, m = 0 and ref_slow = 1, over ±6 ps around its transition. The lag of each phase transition is its distance below the zero transition, times T_F.
 - The vernier steps one code every 16 samples. Because 9 is odd, consecutive samples alternate between even and odd cycles, so each code sees 8 samples of each phase of a pattern that repeats every two cycles.
 
 ## Decoding
@@ -111,20 +112,20 @@ The bench fails on any ngspice error in its logs, a waveform file that is short 
 
 ## Results
 
-Every figure below is from the schematic, one `signoff sim signoff/micskew.toml monitor --corner CORNER -j 1 --out build/sim-monitor-CORNER` run a corner, which also runs the corner with wire_scale = 2. CPU is the bench's own (cpu_seconds in the run folder), with one ngspice process at a time and two other benches running on the machine.
+Every figure below is from the schematic, one `signoff sim signoff/micskew.toml monitor --corner CORNER -j 1 --out build/sim-monitor-CORNER` run a corner, which also runs the corner with wire_scale = 2. CPU is the bench's own (cpu_seconds in the run folder), with one ngspice process at a time inside the bench while other benches ran on the machine. In a scratch run of the same bench on a less loaded machine ff took 720 s.
 
 | corner | load step (ps) | T_O (ps) | flop offset (ps) | m | stride | T_F decoded (ps) | periods (ps) | error_ps | lags (ps) | phase_error_ps | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 1.014 | 19.80 | 8.42 | 11 | 1 | 1.075 | 241.40, 258.60 | 0.602 | 6.45, -1.08 | 0.925 | 505 |
 | ss | 1.210 | 24.20 | 12.12 | 8 | 1 | 1.323 | 241.40, 258.60 | 0.598 | 5.95, -1.98 | 0.048 | 556 |
-| ff | FF_ROW |
+| ff | 0.884 | 17.30 | 6.54 | 13 | 1 | 0.890 | 241.55, 258.45 | 0.452 | 6.23, -1.78 | 0.228 | 856 |
 | tt, wire_scale 2 | 1.015 | 19.75 | 10.25 | 11 | 1 | 1.035 | 241.72, 258.28 | 0.282 | 6.21, -2.07 | 0.211 | 695 |
 
-power_mw at tt is 0.253 mW (monitor running at 4 GHz over sweep A, logic not included), 0.215 mW at ss and FF_POWER mW at ff.
+power_mw at tt is 0.253 mW (monitor running at 4 GHz over sweep A, logic not included), 0.215 mW at ss and 0.307 mW at ff.
 
-At ss, m = 8 measured 3.3 ps below its extrapolation from m = 11 and the windows were placed from the measured delay. At ff the same check gave FF_CORRECTION ps. Every transition lies at least 2.5 codes inside its window.
+At ss, m = 8 measured 3.3 ps below its extrapolation from m = 11 and the windows were placed from the measured delay. At ff (m = 13) the same check gave +0.01 ps. Every transition lies inside its window, but not by the same margin at every corner. The period window sits centred within a code at ss, and the period transitions sit 2 codes (tt) and 3 codes (ff) above the window centre, so at ff the long period's transition is 1.5 codes below the window end. The rest of that shift at tt and ff has not been traced. In the ff sweep waveforms the flop decided at 5.9 ps, 0.6 ps below the skew run, which accounts for less than one code.
 
-The period errors come mostly from the gain. T_F came out 6.0% (tt), 9.3% (ss) and FF_GAIN% (ff) above the load step of the placement runs, so both periods sit about 0.6 ps outside 242 and 258 ps at tt and ss. Two terms add up here. The equation for T_F takes the lines as equal at code 0 and the flop as deciding at coincidence, and the decision offset alone is 12 ps at ss, 5% of the period. The shift s is also read to half a code, and it enters m times. The lags keep about 0.5 ps of flop memory (doc/failures/monitor_flop_memory.md) and one code of quantisation from the zero sweep and the phase sweep together.
+The period errors come mostly from the gain. T_F came out 6.0% (tt), 9.3% (ss) and 0.7% (ff) above the load step of the placement runs, so both periods sit about 0.6 ps outside 242 and 258 ps at tt and ss. Three terms add up here. The equation for T_F takes the lines as equal at code 0 and the flop as deciding at coincidence, and the decision offset alone is 12 ps at ss, 5% of the period. The shift s is also read to half a code, and it enters m times. The vernier step also depends on the low phase that precedes the edge. Read from the line-end edges of sweep A, a code moved the edges that follow a 258 ps period by 1.070 ps at tt, 1.358 ps at ss and 0.914 ps at ff, and those that follow a 242 ps period by 0.966, 1.169 and 0.820 ps. The likely cause is the loads' inversion charge, which builds up while the node is low and is less complete after a 117 ps low phase than after a 133 ps one. The two periods are therefore read with steps about 10% apart, which is the main term at ff and widens the decoded swing there. The lags keep about 0.5 ps of flop memory (doc/failures/monitor_flop_memory.md) and one code of quantisation from the zero sweep and the phase sweep together.
 
 The ss run with wire_scale = 2 stopped before its sweep run, because the zero-lag point came out at 7.0 ps and the bench then asked for the zero window to start a whole code above code 0. The check now asks only that the zero window fits above code 0. That run has not been repeated, and no locked row applies to it (monitor_error_wire2 is a tt row).
 

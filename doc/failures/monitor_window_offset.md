@@ -25,4 +25,4 @@ The windows are not widened, and decoding still fails when a transition sits at 
 - An m other than 11 is measured once more at code 0 (placement_d) rather than extrapolated.
 - Phase mode is decoded against a zero sweep (clk on both lines, first reference cell slow), so the offset cancels in the lags and needs no analog figure.
 
-In the runs of doc/monitor.md every transition now lies at least 3 codes inside its window at every corner.
+In the runs of doc/monitor.md every transition lies inside its window at tt, ss and ff, the closest 1.5 codes from an end (ff, long period).

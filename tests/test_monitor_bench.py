@@ -142,3 +142,23 @@ def test_sample_slot_inside_a_setting_change_fails():
     monitor.clock_times(slots, 0.0)
     with pytest.raises(SystemExit):
         monitor.controls(slots, lambda slot: 1.1e-9)
+
+
+def test_zero_sweep_sets_ref_slow_in_period_mode():
+    slots = [monitor.Slot(0, 10, 5, ("b", 5)) for _ in range(2)]
+    slots += [monitor.Slot(0, 0, 5, slow=1) for _ in range(monitor.GAP)]
+    slots += [monitor.Slot(0, 0, 6, ("z", 6), slow=1) for _ in range(2)]
+    monitor.clock_times(slots, 0.0)
+    delay = 1.1e-9
+    nets = monitor.controls(slots, lambda slot: delay)
+    assert nets["mode"] == [(0.0, 0)]
+    assert nets["ref_slow"][0] == (0.0, 0)
+    assert nets["ref_slow"][1] == (pytest.approx(slots[1].clk + delay + 20e-12), 1)
+
+
+def test_sample_slot_inside_a_ref_slow_change_fails():
+    slots = [monitor.Slot(0, 0, 5, ("b", 5)) for _ in range(2)]
+    slots += [monitor.Slot(0, 0, 5, ("z", 5), slow=1) for _ in range(2)]
+    monitor.clock_times(slots, 0.0)
+    with pytest.raises(SystemExit):
+        monitor.controls(slots, lambda slot: 1.1e-9)

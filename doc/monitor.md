@@ -104,6 +104,8 @@ Power-up leaves a few stray edges at the line ends, and a change of m can drop a
 
 The bench fails on any ngspice error in its logs, a waveform file that is short or garbled, a line edge more than 0.4 of a period from its expected time, a hit output between 20% and 80% of vdd when read (in the skew run too), a skew run that does not bracket one decision point, windows that no longer fit after placement_d, a wrong strobe spacing or capture, or any decoding error.
 
+tests/test_monitor_bench.py checks the bench's own arithmetic without ngspice: slot timing and settings, edge crossings, windows, the choice of m with and without a decision offset, the decision offset from known readings in either order (readings reversed, never changing or garbled must fail), the zero-lag point and its fit, and the hit level check.
+
 | figure | meaning |
 |---|---|
 | error_ps | worst error of the two decoded periods against 242 and 258 ps |
@@ -123,7 +125,7 @@ Every figure below is from the schematic, one `signoff sim signoff/micskew.toml 
 
 power_mw at tt is 0.253 mW (monitor running at 4 GHz over sweep A, logic not included), 0.215 mW at ss and 0.307 mW at ff.
 
-At ss, m = 8 measured 3.3 ps below its extrapolation from m = 11 and the windows were placed from the measured delay. At ff (m = 13) the same check gave +0.01 ps. Every transition lies inside its window, but not by the same margin at every corner. The period window sits centred within a code at ss, and the period transitions sit 2 codes (tt) and 3 codes (ff) above the window centre, so at ff the long period's transition is 1.5 codes below the window end. The rest of that shift at tt and ff has not been traced. In the ff sweep waveforms the flop decided at 5.9 ps, 0.6 ps below the skew run, which accounts for less than one code.
+At ss, m = 8 measured 3.3 ps below its extrapolation from m = 11 and the windows were placed from the measured delay. At ff (m = 13) the same check gave +0.01 ps. Every transition lies inside its window, but not by the same margin at every corner. The period window sits centred within a code at ss, and the period transitions sit 2 codes (tt) and 3 codes (ff) above the window centre, so at ff the long period's transition is 1.5 codes below the window end. The line-end edges of the tt sweep show three parts of that shift. The flop decided at 7.3 ps for the short period, whose transition follows a 0, and at 8.2 ps for the long period, whose transition follows a 1, while the skew run (stepped upwards, so each transition follows a 1) gave 8.42 ps. The skew at the window start was 0.46 ps above the prediction from placement_a. The step that differs between the two periods (below) moves their mean up by about 0.6 code. In the ff sweep the flop decided at 5.9 ps, 0.6 ps below the skew run.
 
 The period errors come mostly from the gain. T_F came out 6.0% (tt), 9.3% (ss) and 0.7% (ff) above the load step of the placement runs, so both periods sit about 0.6 ps outside 242 and 258 ps at tt and ss. Three terms add up here. The equation for T_F takes the lines as equal at code 0 and the flop as deciding at coincidence, and the decision offset alone is 12 ps at ss, 5% of the period. The shift s is also read to half a code, and it enters m times. The vernier step also depends on the low phase that precedes the edge. Read from the line-end edges of sweep A, a code moved the edges that follow a 258 ps period by 1.070 ps at tt, 1.358 ps at ss and 0.914 ps at ff, and those that follow a 242 ps period by 0.966, 1.169 and 0.820 ps. The likely cause is the loads' inversion charge, which builds up while the node is low and is less complete after a 117 ps low phase than after a 133 ps one. The two periods are therefore read with steps about 10% apart, which is the main term at ff and widens the decoded swing there. The lags keep about 0.5 ps of flop memory (doc/failures/monitor_flop_memory.md) and one code of quantisation from the zero sweep and the phase sweep together.
 

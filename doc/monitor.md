@@ -19,7 +19,7 @@ The monitor measures the period and the phase of the sample clock on the die. It
 
 A pmos whose channel is tied to the control net inverts only when the control is high and the node is low, so the load is in or out with no series switch. It slows the node's rising edge much more than its falling edge. In opd_cell the load on `mid` slows the falling output edge and the load on `out` the rising one, and equal sizes keep both edges within 0.1 ps a cell along a chain of slow cells (doc/failures/monitor_opd_duty.md). In the vernier all loads sit on nodes whose rising edge is the one the hit flop uses, so a load moves the measured edge by a full step and the falling edge by about 0.4 of it.
 
-The hit flop output must stay static between decisions, because it is read half a cycle later. In tspc_dff the clk device of the output stack sits next to qb, so qb is cut from the stack node while clk is low, and a keeper from q holds qb through the low phase (doc/failures/monitor_hit_flop.md). The keeper's pull-up is gated by clk and its pull-down by a local inverted clock, so it is off while the output stage decides. A keeper that stayed on made each decision lean towards the previous one by 2.6 ps at tt, and the clocked keeper leaves about 0.5 ps (doc/failures/monitor_flop_memory.md).
+The hit flop output must stay static between decisions, because it is read half a cycle later. In tspc_dff the clk device of the output stack sits next to qb, so qb is cut from the stack node while clk is low, and a keeper from q holds qb through the low phase (doc/failures/monitor_hit_flop.md). The keeper's pull-up is gated by clk and its pull-down by a local inverted clock, so it is off while the output stage decides. A keeper that stayed on made each decision lean towards the previous one by 2.6 ps at tt, and the clocked keeper leaves 0.4 to 0.6 ps in a scratch flop deck and 0.9 ps in the tt sweep under Results (doc/failures/monitor_flop_memory.md).
 
 In mon_in each output NAND2 has two stacks with the inputs in opposite order, so that x1 (clk) and x2 (ref) reach a with the same delay. In a hand run at tt (schematic, unloaded outputs) the rising edges at a and b differed by 0.1 ps in both modes, where a single stack gave 1.5 ps in phase mode.
 
@@ -122,14 +122,16 @@ Every figure below is from the schematic, one `signoff sim signoff/micskew.toml 
 | ss | 1.210 | 24.20 | 12.12 | 8 | 1 | 1.323 | 241.40, 258.60 | 0.598 | 5.95, -1.98 | 0.048 | 556 |
 | ff | 0.884 | 17.30 | 6.54 | 13 | 1 | 0.890 | 241.55, 258.45 | 0.452 | 6.23, -1.78 | 0.228 | 856 |
 | tt, wire_scale 2 | 1.015 | 19.75 | 10.25 | 11 | 1 | 1.035 | 241.72, 258.28 | 0.282 | 6.21, -2.07 | 0.211 | 695 |
+| ss, wire_scale 2 | 1.226 | 24.08 | 14.99 | 8 | 1 | 1.520 | 240.88, 259.12 | 1.119 | 6.08, -3.04 | 1.040 | 588 |
+| ff, wire_scale 2 | 0.886 | 17.30 | 7.52 | 13 | 1 | 0.894 | 241.95, 258.05 | 0.050 | 6.26, -1.79 | 0.261 | 656 |
 
 power_mw at tt is 0.253 mW (monitor running at 4 GHz over sweep A, logic not included), 0.215 mW at ss and 0.307 mW at ff.
 
 At ss, m = 8 measured 3.3 ps below its extrapolation from m = 11 and the windows were placed from the measured delay. At ff (m = 13) the same check gave +0.01 ps. Every transition lies inside its window, but not by the same margin at every corner. The period window sits centred within a code at ss, and the period transitions sit 2 codes (tt) and 3 codes (ff) above the window centre, so at ff the long period's transition is 1.5 codes below the window end. The line-end edges of the tt sweep show three parts of that shift. The flop decided at 7.3 ps for the short period, whose transition follows a 0, and at 8.2 ps for the long period, whose transition follows a 1, while the skew run (stepped upwards, so each transition follows a 1) gave 8.42 ps. The skew at the window start was 0.46 ps above the prediction from placement_a. The step that differs between the two periods (below) moves their mean up by about 0.6 code. In the ff sweep the flop decided at 5.9 ps, 0.6 ps below the skew run.
 
-The period errors come mostly from the gain. T_F came out 6.0% (tt), 9.3% (ss) and 0.7% (ff) above the load step of the placement runs, so both periods sit about 0.6 ps outside 242 and 258 ps at tt and ss. Three terms add up here. The equation for T_F takes the lines as equal at code 0 and the flop as deciding at coincidence, and the decision offset alone is 12 ps at ss, 5% of the period. The shift s is also read to half a code, and it enters m times. The vernier step also depends on the low phase that precedes the edge. Read from the line-end edges of sweep A, a code moved the edges that follow a 258 ps period by 1.070 ps at tt, 1.358 ps at ss and 0.914 ps at ff, and those that follow a 242 ps period by 0.966, 1.169 and 0.820 ps. The likely cause is the loads' inversion charge, which builds up while the node is low and is less complete after a 117 ps low phase than after a 133 ps one. The two periods are therefore read with steps about 10% apart, which is the main term at ff and widens the decoded swing there. The lags keep about 0.5 ps of flop memory (doc/failures/monitor_flop_memory.md) and one code of quantisation from the zero sweep and the phase sweep together.
+The period errors come mostly from the gain. T_F came out 6.0% (tt), 9.3% (ss) and 0.7% (ff) above the load step of the placement runs, so both periods sit about 0.6 ps outside 242 and 258 ps at tt and ss. Three terms add up here. The equation for T_F takes the lines as equal at code 0 and the flop as deciding at coincidence, and the decision offset alone is 12 ps at ss, 5% of the period. The shift s is also read to half a code, and it enters m times. The vernier step also depends on the low phase that precedes the edge. Read from the line-end edges of sweep A, a code moved the edges that follow a 258 ps period by 1.070 ps at tt, 1.358 ps at ss and 0.914 ps at ff, and those that follow a 242 ps period by 0.966, 1.169 and 0.820 ps. The likely cause is the loads' inversion charge, which builds up while the node is low and is less complete after a 117 ps low phase than after a 133 ps one. The two periods are therefore read with steps about 10% apart, which is the main term at ff and widens the decoded swing there. The lags keep up to 0.9 ps of flop memory (doc/failures/monitor_flop_memory.md) and one code of quantisation from the zero sweep and the phase sweep together.
 
-The ss run with wire_scale = 2 stopped before its sweep run, because the zero-lag point came out at 7.0 ps and the bench then asked for the zero window to start a whole code above code 0. The check now asks only that the zero window fits above code 0. That run has not been repeated, and no locked row applies to it (monitor_error_wire2 is a tt row).
+The first ss run with wire_scale = 2 stopped before its sweep run, because the zero-lag point came out at 7.0 ps and the bench then asked for the zero window to start a whole code above code 0. The check now asks only that the zero window fits above code 0. The ss rows of the table come from the repeated run (`signoff sim signoff/micskew.toml monitor --corner ss -j 2 --out build/sim-monitor-ss2`), whose ss figures equal the first run's (644 s of CPU this time). With wire_scale = 2 at ss the gain is 24% high, because the shift came out at 17 codes where T_O over the load step gives 19.6, and the error is 1.12 ps. Only monitor_error_wire2 at tt is a locked row.
 
 ### Step cap
 

@@ -25,4 +25,4 @@ Each point is the mean of the last skew with one reading and the first with the 
 
 ## Fix
 
-The keeper is switched off while clk is high: its pull-up branch is gated by clk and its pull-down branch by ckb from a local inverter. The output stage then decides alone, and the keeper only holds the result through the low phase. The memory left, about 0.5 ps, is inside the 0.5 ps that the error budget gives to the flop and line mismatch.
+The keeper is switched off while clk is high: its pull-up branch is gated by clk and its pull-down branch by ckb from a local inverter. The output stage then decides alone, and the keeper only holds the result through the low phase. The memory left is 0.4 to 0.6 ps in the flop deck. In the final tt sweep (doc/monitor.md) the flop decided at 7.3 ps after a 0 and 8.2 ps after a 1, so 0.9 ps, above the 0.5 ps that the error budget gives to the flop and line mismatch. The period and phase errors still came out at 0.93 ps or less at tt, ss and ff.

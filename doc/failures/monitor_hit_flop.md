@@ -15,14 +15,19 @@ Two changes were made to tspc_dff:
 - N8 and N9 are swapped, so the clk device sits next to qb and cuts it from s3 while clk is low.
 - qb carries a keeper (a feedback inverter from q) that is switched off while clk is high. The pull-up branch is gated by clk and the pull-down branch by a local inverted clock (ckb), so the keeper holds qb through the low phase but never fights the output stage while it decides.
 
-The keeper is clocked because a plain keeper made each decision depend on the one before it (monitor_flop_memory.md).
+The keeper is clocked because a plain keeper made each decision depend on the one before it (doc/failures/monitor_flop_memory.md).
 
 The fix was checked in a scratch deck at tt, ss and ff (schematic): the hit flop, the mirror flop and div9, with d and clk each driven through three fast opd_cell stages from 15 ps source edges, and the d edge stepped against the clk edge in 0.5 ps steps up and then down through the decision point. hit was read 10 ps before the next clk edge.
 
-| flop | corner | worst hit level read next to the decision point (V) |
-|---|---|---|
-| original | ss | 0.437 |
-| original | tt | 0.682 on a 0.70 V supply, 0.259 V mid-phase |
-| swapped stack and clocked keeper | tt, ss, ff | within 1 mV of a rail |
+| flop | corner | skew steps | hit read, furthest from a rail (V) |
+|---|---|---|---|
+| original | tt | up, down | 0.018, 0.307 |
+| original | ss | up | 0.228 |
+| original | ff | up | 0.032 |
+| swapped stack, clocked keeper | tt | up, down | 0.000, 0.000 |
+| swapped stack, clocked keeper | ss | up, down | 0.000, 0.000 |
+| swapped stack, clocked keeper | ff | up, down | 0.001, 0.001 |
 
-After a close decision at ss the keeper takes up to about 100 ps to resolve qb, so hit is still read just before the next del_end edge. The bench runs in doc/monitor.md read every sample without a hit level failure.
+A reading more than 20% of vdd from both rails (0.14 V at tt, 0.133 V at ss) fails the bench.
+
+After a close decision hit can still be resolving more than 60 ps after the clk edge (up to 0.37 V from a rail at ff, 0.24 V at ss and 0.10 V at tt in the deck above), so hit is still read just before the next del_end edge. The bench runs in doc/monitor.md read every sample without a hit level failure.

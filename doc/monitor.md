@@ -137,7 +137,7 @@ The first ss run with wire_scale = 2 stopped before its sweep run, because the z
 
 The transient step was 1 ps before and is 2 ps now. On placement_a at tt (scratch runs of the bench's `settled_delays`, schematic) the CPU time was 151 s at 0.5 ps, 86.5 s at 1 ps, 39.4 s at 2 ps and 38.0 s at 4 ps, so the error control sets the step above 2 ps. Against 0.5 ps, the 2 ps cap moved the delay difference of the two lines by 0.18 ps at code 0 and 0.21 ps at code 32, and the load step by less than 0.001 ps. Both shifts are common to every code of a sweep.
 
-HALF_STEP
+The whole bench was also run at tt with the cap set to 0.5 ps (STEP = 0.5e-12 set before `main()` in a scratch copy of the command, same header and netlists as the tt run above, schematic). Every hit count in counts.json came out the same, so the decoded figures are the same: error_ps 0.602, phase_error_ps 0.925, m = 11 and the same windows. The decision offset was 8.37 ps against 8.42 ps, T_O 19.81 ps against 19.80 ps and power_mw 0.2528 against 0.2529. That run took 2043 s of CPU against 505 s.
 
 ### Earlier runs
 

@@ -131,11 +131,11 @@ At ss, m = 8 measured 3.3 ps below its extrapolation from m = 11 and the windows
 
 The period errors come mostly from the gain. T_F came out 6.0% (tt), 9.3% (ss) and 0.7% (ff) above the load step of the placement runs, so both periods sit about 0.6 ps outside 242 and 258 ps at tt and ss. Three terms add up here. The equation for T_F takes the lines as equal at code 0 and the flop as deciding at coincidence, and the decision offset alone is 12 ps at ss, 5% of the period. The shift s is also read to half a code, and it enters m times. The vernier step also depends on the low phase that precedes the edge. Read from the line-end edges of sweep A, a code moved the edges that follow a 258 ps period by 1.070 ps at tt, 1.358 ps at ss and 0.914 ps at ff, and those that follow a 242 ps period by 0.966, 1.169 and 0.820 ps. The likely cause is the loads' inversion charge, which builds up while the node is low and is less complete after a 117 ps low phase than after a 133 ps one. The two periods are therefore read with steps about 10% apart, which is the main term at ff and widens the decoded swing there. The lags keep up to 0.9 ps of flop memory (doc/failures/monitor_flop_memory.md) and one code of quantisation from the zero sweep and the phase sweep together.
 
-The first ss run with wire_scale = 2 stopped before its sweep run, because the zero-lag point came out at 7.0 ps and the bench then asked for the zero window to start a whole code above code 0. The check now asks only that the zero window fits above code 0. The ss rows of the table come from the repeated run (`signoff sim signoff/micskew.toml monitor --corner ss -j 2 --out build/sim-monitor-ss2`), whose ss figures equal the first run's (644 s of CPU this time). With wire_scale = 2 at ss the gain is 24% high, because the shift came out at 17 codes where T_O over the load step gives 19.6, and the error is 1.12 ps. Only monitor_error_wire2 at tt is a locked row.
+The first ss run with wire_scale = 2 stopped before its sweep run, because the zero-lag point came out at 7.0 ps and the bench then asked for the zero window to start a whole code above code 0. The check now asks only that the zero window fits above code 0. The ss wire_scale 2 row is from a repeated run (`signoff sim signoff/micskew.toml monitor --corner ss -j 2 --out build/sim-monitor-ss2`), which gave the same ss figures as the first run with 644 s of CPU. With wire_scale = 2 at ss the gain is 24% high, because the shift came out at 17 codes where T_O over the load step gives 19.6, and the error is 1.12 ps. Only monitor_error_wire2 at tt is a locked row.
 
 ### Step cap
 
-The transient step was 1 ps before and is 2 ps now. On placement_a at tt (scratch runs of the bench's `settled_delays`, schematic) the CPU time was 151 s at 0.5 ps, 86.5 s at 1 ps, 39.4 s at 2 ps and 38.0 s at 4 ps, so the error control sets the step above 2 ps. Against 0.5 ps, the 2 ps cap moved the delay difference of the two lines by 0.18 ps at code 0 and 0.21 ps at code 32, and the load step by less than 0.001 ps. Both shifts are common to every code of a sweep.
+The transient step was 1 ps before and is 2 ps now. On placement_a at tt (scratch runs of the bench's `settled_delays`, schematic, with the first, unclocked keeper in the hit flop) the CPU time was 151 s at 0.5 ps, 86.5 s at 1 ps, 39.4 s at 2 ps and 38.0 s at 4 ps, so the error control sets the step above 2 ps. Against 0.5 ps, the 2 ps cap moved the delay difference of the two lines by 0.18 ps at code 0 and 0.21 ps at code 32, and the load step by less than 0.001 ps. Both shifts are common to every code of a sweep.
 
 The whole bench was also run at tt with the cap set to 0.5 ps (STEP = 0.5e-12 set before `main()` in a scratch copy of the command, same header and netlists as the tt run above, schematic). Every hit count in counts.json came out the same, so the decoded figures are the same: error_ps 0.602, phase_error_ps 0.925, m = 11 and the same windows. The decision offset was 8.37 ps against 8.42 ps, T_O 19.81 ps against 19.80 ps and power_mw 0.2528 against 0.2529. That run took 2043 s of CPU against 505 s.
 

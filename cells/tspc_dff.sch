@@ -62,7 +62,7 @@ C {lab_pin.sym} 120 370 0 0 {name=l33 lab=s3}
 C {lab_pin.sym} 80 400 0 0 {name=l34 lab=y}
 C {lab_pin.sym} 120 430 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 120 400 0 0 {name=l36 lab=vss}
-T {2 fins: short aperture at the line edges; s3 stays low while clk is low} 40 460 0 0 0.2 0.2 {}
+T {2 fins: short aperture at the line edges, and it holds s3 low while clk is low} 40 460 0 0 0.2 0.2 {}
 C {pfet.sym} 400 400 0 0 {name=10 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 420 370 0 0 {name=l37 lab=q}
 C {lab_pin.sym} 380 400 0 0 {name=l38 lab=qb}

@@ -14,10 +14,12 @@ The monitor measures the period and the phase of the sample clock on the die. It
 | mon_in | clk ref en mode a b vdd vss | NAND3 into NAND2 on each line. The a path muxes clk (mode 0) or ref (mode 1), and the b path is a copy with its unused inputs tied on. en = 0 holds a and b low, so the idle monitor draws leakage only. |
 | opd_cell | in out slow vdd vss | Pair of 1-fin inverters. Each node carries a 23-fin pmos whose gate is the node and whose source and drain are `slow`. |
 | ver_load | node on vdd vss | One 2-fin pmos, gate on the line node, source and drain on `on`. |
-| tspc_dff | d clk q vdd vss | Nine-transistor TSPC flop (rising edge) and an output inverter. |
+| tspc_dff | d clk q vdd vss | Nine-transistor TSPC flop (rising edge), an output inverter, and a keeper on qb that is switched off while clk is high. |
 | div9 | clk smp vdd vss | Five inverting TSPC stages with a NOR and a NAND in the ring, clocked on the falling edge of clk. |
 
 A pmos whose channel is tied to the control net inverts only when the control is high and the node is low, so the load is in or out with no series switch. It slows the node's rising edge much more than its falling edge. In opd_cell the load on `mid` slows the falling output edge and the load on `out` the rising one, and equal sizes keep both edges within 0.1 ps a cell along a chain of slow cells (doc/failures/monitor_opd_duty.md). In the vernier all loads sit on nodes whose rising edge is the one the hit flop uses, so a load moves the measured edge by a full step and the falling edge by about 0.4 of it.
+
+The hit flop output must stay static between decisions, because it is read half a cycle later. In tspc_dff the clk device of the output stack sits next to qb, so qb is cut from the stack node while clk is low, and a keeper from q holds qb through the low phase (doc/failures/monitor_hit_flop.md). The keeper's pull-up is gated by clk and its pull-down by a local inverted clock, so it is off while the output stage decides. A keeper that stayed on made each decision lean towards the previous one by 2.6 ps at tt, and the clocked keeper leaves 0.4 to 0.6 ps in a scratch flop deck and 0.9 ps in the tt sweep under Results (doc/failures/monitor_flop_memory.md).
 
 In mon_in each output NAND2 has two stacks with the inputs in opposite order, so that x1 (clk) and x2 (ref) reach a with the same delay. In a hand run at tt (schematic, unloaded outputs) the rising edges at a and b differed by 0.1 ps in both modes, where a single stack gave 1.5 ps in phase mode.
 
@@ -33,7 +35,7 @@ spice/monitor.sp connects mon_in, opd, vernier, the hit flop (d = ref_end, clk =
 |---|---|
 | clk, ref | sample clock and reference |
 | en, mode | enable; 0 for period mode, 1 for phase mode |
-| ref_slow | first reference-line cell slow (phase mode) |
+| ref_slow | first reference-line cell slow (phase mode and zero sweep) |
 | m1 .. m24 | OPD thermometer code, m1 first |
 | n1 .. n64 | vernier thermometer code, stride applied by the logic |
 | hit | hit flop output, set by each del_end rising edge and held until the next |
@@ -51,13 +53,15 @@ The hit flop reads the reference line's level at the delayed edge, so it reads 1
 
     T_F = T_nom / (m s + mean step position)
 
-The equation takes every slow cell as adding exactly T_O and the lines as equal at code 0. In the placement runs the line delay difference at code 0 differed from m T_O by -3 ps at tt and +12 ps at ss (the increments are not exactly equal along the line). This offset enters T_F as a gain error of offset / T_nom, under 5%, which is at most 0.4 ps on an 8 ps swing.
+The equation takes every slow cell as adding exactly T_O, the lines as equal at code 0 and the hit flop as deciding when its inputs coincide. In the placement runs the line delay difference at code 0 differed from m T_O by -3 ps at tt and +12 ps at ss (the increments are not exactly equal along the line), and the decision offset below adds to it. Both enter T_F as a gain error of offset / T_nom. The shift s is read to half a code and enters m times, so it adds up to about 2.5% more. The gain errors of the runs under Results are at most 9.3%, or 0.75 ps on an 8 ps swing.
 
-**Phase mode.** The reference line carries ref and the delayed line carries clk. The delayed line is kept fast and the first reference-line cell is slow, so the window spans lags of either sign. A step at code n gives a lag of the sample clock behind the reference of
+**Decision offset.** The TSPC hit flop still reads 1 when ref_end rises a few picoseconds after del_end (8.4 ps at tt, 12.1 ps at ss and 6.5 ps at ff in the skew runs under Results). Both periods are read against their mean, so period mode sees the offset only through the gain. Window placement and phase mode must allow for it.
 
-    lag = T_O - n T_F = (s - n) T_F
+**Phase mode.** The reference line carries ref and the delayed line carries clk. The delayed line is kept fast and the first reference-line cell is slow, so the window spans lags of either sign. A zero sweep first finds the code n0 at which the monitor sees no lag: mode 0 (clk on both lines), m = 0 and the first reference cell slow. A step at code n of the phase sweep then gives a lag of the sample clock behind the reference of
 
-with s and T_F from the gain sweep.
+    lag = (n0 - n) T_F
+
+with T_F from the gain sweep. The flop offset, the slow first cell and the mismatch of the fast lines are the same in both sweeps, so they cancel. Only the mon_in paths differ, and they match to 0.1 ps.
 
 **Stride.** A code is 1 or 2 loads, whichever keeps a code between 0.8 and 1.5 ps. On these cells one load is near 1 ps at every corner, so the stride is 1.
 
@@ -68,6 +72,7 @@ These rules bind the monitor sequencer, which is not built yet.
 - At 4 GHz div9 gives a sample every 2.25 ns while lclk ticks every 4 ns, so lclk logic would miss samples. The sample and hit counts must be kept in a small counter clocked by smp, and its total after 16 samples is handed to the lclk domain with a synchronised done flag.
 - smp rises about half a cycle after the del_end edge that updated hit. A sample taken close to a transition leaves hit resolving for 100 ps or more (seen at ss), so hit must pass a second flop before it is counted.
 - The OPD search steps m from 0 and stops at the first m with half the samples hitting or more after an m with none, then backs off one cell. At small m the hit flop reads 1 because the delay is below half a period, so "half hits" alone would stop at m = 1.
+- Phase mode is read against a zero sweep taken first at the same stride: mode 0, m = 0 and ref_slow = 1, over ±6 ps around its transition. The lag of each phase transition is its distance below the zero transition, times T_F.
 - The vernier steps one code every 16 samples. Because 9 is odd, consecutive samples alternate between even and odd cycles, so each code sees 8 samples of each phase of a pattern that repeats every two cycles.
 
 ## Decoding
@@ -80,20 +85,26 @@ Decoding fails when:
 - the CDF is not 0 at the first code of the window or not at its expected top at the last code, which means a transition sits at an end of the window
 - a count is missing, negative, above the sample count or not an integer, or a number is not finite
 
-tests/test_histogram.py holds known-answer cases: two clean steps at codes 12 and 28 that decode to exactly 242 and 258 ps, the periods exchanged, T_F off by a factor of 2, lags of +6 and -2 ps and their sign reversed, the worst error with the larger term first and last, a whole sweep record, and garbled input or a record with a sweep missing.
+tests/test_histogram.py holds known-answer cases: two clean steps at codes 12 and 28 that decode to exactly 242 and 258 ps, the periods exchanged, T_F off by a factor of 2, lags of +6 and -2 ps and their sign reversed, the worst error with the larger term first and last, a whole sweep record, a zero sweep moved by one code, a zero sweep with a transition at its start, and garbled input or a record with a sweep missing.
 
 ## Testbench
 
-benches/monitor.py is the `monitor` command bench. Every run holds mon_in, opd, vernier, the hit and mirror flops and div9 from spice/monitor.sp, driven from 50 ohm sources with 15 ps edges. The hit output drives a tspc_dff clocked by smp, as the logic's first counter flop, on its own supply. Codes and modes come from PWL sources, as the logic would set them. Both runs start from rest (`uic`) because the TSPC stages leave no operating point (doc/failures/monitor_operating_point.md).
+benches/monitor.py is the `monitor` command bench. Every run holds mon_in, opd, vernier, the hit and mirror flops and div9 from spice/monitor.sp, driven from 50 ohm sources with 15 ps edges. The hit output drives a tspc_dff clocked by smp, as the logic's first counter flop, on its own supply. Codes and modes come from PWL sources, as the logic would set them. Every run starts from rest (`uic`) because the TSPC stages leave no operating point (doc/failures/monitor_operating_point.md). The runs go one after another, one ngspice process at a time.
 
-1. **Placement runs.** Three short runs at 250 ps, each with one OPD setting: m = 11 at code 0 and then code 32, m = 10 at code 32, and m = 0 at code 0. The line-end delays give the load step, T_O and the delays at code 0. From these the bench picks the stride and, of the m whose period window and gain window both fit the 64 loads, the one that needs the fewest loads (doc/failures/monitor_vernier_duty.md). The logic would reach the same setting after its OPD search and one more back-off where the window allows it.
-2. **Sweep run.** The clock period alternates 242 and 258 ps. Sweep A holds m and steps the vernier over ±12 ps around the nominal transition. Sweep B holds m - 1 and covers ±6 ps around the shorter period's transition. Sweep C is phase mode with a 250 ps reference and the sample clock 6 ps behind it on even cycles and 2 ps ahead on odd cycles, over ±12 ps around T_O.
+1. **Placement runs.** Short runs at 250 ps, each with one OPD setting. placement_a holds m = 11 at code 0 and then code 32, and placement_b holds m = 10 at code 32. Their line-end delays give the load step, T_O and the delays at code 0.
+2. **Skew run.** placement_c is phase mode with m = 0, code 0 and both lines fast. The sample clock leads the reference by 1 ps more on every slot, so that ref_end trails del_end by -1 to +23 ps. The bench measures that skew on the line-end edges of each slot and reads the hit flop, and the decision offset is taken halfway between the last skew that reads 1 and the first that reads 0. The run fails if the readings are not all 1 below and all 0 above one point, or if they do not change at all. It also gives the delays of both fast lines.
+3. **Choice of m.** The bench picks the stride and, of the m whose period window and gain window both fit the 64 loads, the one that needs the fewest loads (doc/failures/monitor_vernier_duty.md). The period window is centred where the delayed line trails the next reference edge by the decision offset, not where the two edges coincide (doc/failures/monitor_window_offset.md). If this m is not 11, placement_d measures it at code 0, because the cell increments are not equal along the line, and the windows are placed from that delay. The logic would reach the same setting after its OPD search and one more back-off where the window allows it.
+4. **Sweep run.** The clock period alternates 242 and 258 ps. Sweep A holds m and steps the vernier over ±12 ps around the nominal transition. Sweep B holds m - 1 and covers ±6 ps around the shorter period's transition. Sweep Z (the zero sweep) is mode 0 with m = 0 and the first reference cell slow, over ±6 ps around the predicted zero lag. Sweep C is phase mode with a 250 ps reference and the sample clock 6 ps behind it on even cycles and 2 ps ahead on odd cycles, over ±12 ps around the predicted zero lag. The phase window is cut at code 0, so it spans lags from -12 ps up to the zero-lag delay (about +11 ps).
 
 Every code gets two samples, one on an even and one on an odd cycle, so each period or lag is sampled once a code. The hit flop decides at every del_end edge, and the bench reads each decision half a period after its edge rather than only at the strobe. For a clock that repeats every two cycles, two consecutive decisions equal two strobed samples nine cycles apart, and this cuts the run by a factor of 9. The strobe is still checked in the same run: smp must rise every ninth del_end edge (two strobe intervals may span the dropped edges of the setting changes), and the counter flop must hold the hit that preceded each strobe.
 
-Power-up leaves a few stray edges at the line ends, and a change of m can drop an edge from the delayed line, so no edge is paired by counting across a change. A placement run is paired from its last edge back, and in the sweep run every sample takes the delayed-line edge nearest to its predicted time (doc/failures/monitor_edge_pairing.md). Every setting changes 20 ps after the previous slot's edge leaves del_end, so no sample edge meets a load or an OPD cell while it switches. A change of m or mode therefore waits for the last edge launched with the old setting, and the seven slots that follow it are dropped. The bench fails before simulating if a sample slot would enter the lines before such a change has settled (doc/failures/monitor_vernier_duty.md). Waveforms stay in the run folder as placement_a.txt to placement_c.txt and sweep.txt, and the hit counts as counts.json.
+The transient step is capped at 2 ps. The line edges take 15 to 60 ps, and the cap sets the run time because a line edge is always in flight somewhere. A comparison with a 0.5 ps cap at tt is under Results.
 
-The bench fails on any ngspice error in its logs, a waveform file that is short or garbled, a line edge more than 0.4 of a period from its expected time, a hit output between 20% and 80% of vdd when read, a wrong strobe spacing or capture, or any decoding error.
+Power-up leaves a few stray edges at the line ends, and a change of m can drop an edge from the delayed line, so no edge is paired by counting across a change. A placement run is paired from its last edge back, and in the sweep run every sample takes the delayed-line edge nearest to its predicted time (doc/failures/monitor_edge_pairing.md). Every setting changes 20 ps after the previous slot's edge leaves del_end, so no sample edge meets a load or an OPD cell while it switches. A change of m or mode therefore waits for the last edge launched with the old setting, and the seven slots that follow it are dropped. The bench fails before simulating if a sample slot would enter the lines before such a change has settled (doc/failures/monitor_vernier_duty.md). Waveforms stay in the run folder as placement_a.txt to placement_d.txt and sweep.txt, and the hit counts as counts.json.
+
+The bench fails on any ngspice error in its logs, a waveform file that is short or garbled, a line edge more than 0.4 of a period from its expected time, a hit output between 20% and 80% of vdd when read (in the skew run too), a skew run that does not bracket one decision point, windows that no longer fit after placement_d, a wrong strobe spacing or capture, or any decoding error.
+
+tests/test_monitor_bench.py checks the bench's own arithmetic without ngspice: slot timing and settings, edge crossings, windows, the choice of m with and without a decision offset, the decision offset from known readings in either order (readings reversed, never changing or garbled must fail), the zero-lag point and its fit, and the hit level check.
 
 | figure | meaning |
 |---|---|
@@ -103,15 +114,34 @@ The bench fails on any ngspice error in its logs, a waveform file that is short 
 
 ## Results
 
-No sweep run has completed at any corner yet, so error_ps and phase_error_ps have no value and the bench exits non-zero. Every run below is schematic, one `signoff sim signoff/micskew.toml monitor` run a corner.
+Every figure below is from the schematic, one `signoff sim signoff/micskew.toml monitor --corner CORNER -j 1 --out build/sim-monitor-CORNER` run a corner, which also runs the corner with wire_scale = 2. CPU is the bench's own (cpu_seconds in the run folder), with one ngspice process at a time inside the bench while other benches ran on the machine. In a scratch run of the same bench on a less loaded machine ff took 720 s.
 
-| corner | load step (ps) | T_O (ps) | m | stride | result |
-|---|---|---|---|---|---|
-| tt | 1.03 | 20.21 | 11 | 1 | every slot read, decoding failed because the short period's transition lies below the period window (doc/failures/monitor_window_offset.md) |
-| ss | 1.21 | 24.29 | 9 | 1 | period and gain sweeps read, stopped at the hit flop in the first phase sample (doc/failures/monitor_hit_flop.md) |
-| ff | | | 13 | | earlier bench version, stopped on edge pairing |
+| corner | load step (ps) | T_O (ps) | flop offset (ps) | m | stride | T_F decoded (ps) | periods (ps) | error_ps | lags (ps) | phase_error_ps | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.014 | 19.80 | 8.42 | 11 | 1 | 1.075 | 241.40, 258.60 | 0.602 | 6.45, -1.08 | 0.925 | 505 |
+| ss | 1.210 | 24.20 | 12.12 | 8 | 1 | 1.323 | 241.40, 258.60 | 0.598 | 5.95, -1.98 | 0.048 | 556 |
+| ff | 0.884 | 17.30 | 6.54 | 13 | 1 | 0.890 | 241.55, 258.45 | 0.452 | 6.23, -1.78 | 0.228 | 856 |
+| tt, wire_scale 2 | 1.015 | 19.75 | 10.25 | 11 | 1 | 1.035 | 241.72, 258.28 | 0.282 | 6.21, -2.07 | 0.211 | 695 |
+| ss, wire_scale 2 | 1.226 | 24.08 | 14.99 | 8 | 1 | 1.520 | 240.88, 259.12 | 1.119 | 6.08, -3.04 | 1.040 | 588 |
+| ff, wire_scale 2 | 0.886 | 17.30 | 7.52 | 13 | 1 | 0.894 | 241.95, 258.05 | 0.050 | 6.26, -1.79 | 0.261 | 656 |
 
-The edges lost in the gain sweep came from m and mode changing while the last samples were still in the lines, not from the vernier loads (doc/failures/monitor_vernier_duty.md). Load step and T_O come from the placement runs. Power over sweep A of the earlier tt run, taken from its saved waveforms with the bench's window, is 0.25 mW (schematic, monitor running at 4 GHz, logic not included).
+power_mw at tt is 0.253 mW (monitor running at 4 GHz over sweep A, logic not included), 0.215 mW at ss and 0.307 mW at ff.
+
+At ss, m = 8 measured 3.3 ps below its extrapolation from m = 11 and the windows were placed from the measured delay. At ff (m = 13) the same check gave +0.01 ps. Every transition lies inside its window, but not by the same margin at every corner. The period window sits centred within a code at ss, and the period transitions sit 2 codes (tt) and 3 codes (ff) above the window centre, so at ff the long period's transition is 1.5 codes below the window end. The line-end edges of the tt sweep show three parts of that shift. The flop decided at 7.3 ps for the short period, whose transition follows a 0, and at 8.2 ps for the long period, whose transition follows a 1, while the skew run (stepped upwards, so each transition follows a 1) gave 8.42 ps. The skew at the window start was 0.46 ps above the prediction from placement_a. The step that differs between the two periods (below) moves their mean up by about 0.6 code. In the ff sweep the flop decided at 5.9 ps, 0.6 ps below the skew run.
+
+The period errors come mostly from the gain. T_F came out 6.0% (tt), 9.3% (ss) and 0.7% (ff) above the load step of the placement runs, so both periods sit about 0.6 ps outside 242 and 258 ps at tt and ss. Three terms add up here. The equation for T_F takes the lines as equal at code 0 and the flop as deciding at coincidence, and the decision offset alone is 12 ps at ss, 5% of the period. The shift s is also read to half a code, and it enters m times. The vernier step also depends on the low phase that precedes the edge. Read from the line-end edges of sweep A, a code moved the edges that follow a 258 ps period by 1.070 ps at tt, 1.358 ps at ss and 0.914 ps at ff, and those that follow a 242 ps period by 0.966, 1.169 and 0.820 ps. The likely cause is the loads' inversion charge, which builds up while the node is low and is less complete after a 117 ps low phase than after a 133 ps one. The two periods are therefore read with steps about 10% apart, which is the main term at ff and widens the decoded swing there. The lags keep up to 0.9 ps of flop memory (doc/failures/monitor_flop_memory.md) and one code of quantisation from the zero sweep and the phase sweep together.
+
+The first ss run with wire_scale = 2 stopped before its sweep run, because the zero-lag point came out at 7.0 ps and the bench then asked for the zero window to start a whole code above code 0. The check now asks only that the zero window fits above code 0. The ss wire_scale 2 row is from a repeated run (`signoff sim signoff/micskew.toml monitor --corner ss -j 2 --out build/sim-monitor-ss2`), which gave the same ss figures as the first run with 644 s of CPU. With wire_scale = 2 at ss the gain is 24% high, because the shift came out at 17 codes where T_O over the load step gives 19.6, and the error is 1.12 ps. Only monitor_error_wire2 at tt is a locked row.
+
+### Step cap
+
+The transient step was 1 ps before and is 2 ps now. On placement_a at tt (scratch runs of the bench's `settled_delays`, schematic, with the first, unclocked keeper in the hit flop) the CPU time was 151 s at 0.5 ps, 86.5 s at 1 ps, 39.4 s at 2 ps and 38.0 s at 4 ps, so the error control sets the step above 2 ps. Against 0.5 ps, the 2 ps cap moved the delay difference of the two lines by 0.18 ps at code 0 and 0.21 ps at code 32, and the load step by less than 0.001 ps. Both shifts are common to every code of a sweep.
+
+The whole bench was also run at tt with the cap set to 0.5 ps (STEP = 0.5e-12 set before `main()` in a scratch copy of the command, same header and netlists as the tt run above, schematic). Every hit count in counts.json came out the same, so the decoded figures are the same: error_ps 0.602, phase_error_ps 0.925, m = 11 and the same windows. The decision offset was 8.37 ps against 8.42 ps, T_O 19.81 ps against 19.80 ps and power_mw 0.2528 against 0.2529. That run took 2043 s of CPU against 505 s.
+
+### Earlier runs
+
+Before these changes no sweep had decoded at any corner. At tt every slot was read, but decoding failed because the short period's transition lay below the period window (doc/failures/monitor_window_offset.md). At ss the period and gain sweeps were read and the bench stopped on the hit flop level in the first phase sample (doc/failures/monitor_hit_flop.md). At ff an earlier bench version stopped on edge pairing (doc/failures/monitor_edge_pairing.md). The last CI run took 20 to 25 CPU-minutes a corner for the monitor bench.
 
 ## Hazards
 

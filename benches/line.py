@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -14,8 +15,9 @@ STROBE_AT = 1.2         # upd rises this many periods after the codes change
 SLOT = 3.5              # periods between code changes
 PHASE_STEP = 5e-12      # added to every slot of the change run: 880 ps moves the phase 130 ps
 BEFORE = 100e-12        # edges leaving the mux this close to a latch opening see a change
-AFTER = 40e-12
+AFTER = PERIOD          # at ss the edge 48 to 91 ps after an opening still carries the old tap
 HANDOFF = 20            # fine codes moved at a hand-off
+PROBES = "v(ref) v(clk_out) v(xline.tout) v(xline.clkf) v(xline.clkt)"
 BITS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
         "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
 
@@ -79,6 +81,8 @@ def deck(env, name, codes, times, stop):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {os.path.join(ROOT, 'spice', 'dll_line.sp')}",
         ".options method=trap",
+        # keeping only the probes saves memory and time, and leaves every time point as it was
+        f".save {PROBES}",
         f"vdd vdd 0 {vdd}",
         "vss vss 0 0",
         f"vref src 0 pulse(0 {vdd} 50p {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
@@ -117,31 +121,31 @@ def deck(env, name, codes, times, stop):
         ".control",
         "set num_threads=1",
         "run",
-        f"wrdata {name}.dat v(ref) v(clk_out) v(xline.tout) v(xline.clkf) v(xline.clkt)",
+        f"wrdata {name}.dat {PROBES}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def start(env, name, text):
+def simulate(env, name, text, stop):
     folder = env["SIGNOFF_DIR"]
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
-    log = open(os.path.join(folder, f"{name}.log"), "w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(env, name, process):
-    code = process.wait()
-    with open(os.path.join(env["SIGNOFF_DIR"], f"{name}.log")) as handle:
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
+    with open(os.path.join(folder, f"{name}.log")) as handle:
         text = handle.read()
     if code != 0:
         raise BenchError(f"ngspice exit {code} in {name}")
     for word in ("Error", "error:", "Timestep too small", "aborted"):
         if word in text:
             raise BenchError(f"ngspice reported '{word}' in {name}")
-    return lm.read_table(os.path.join(env["SIGNOFF_DIR"], f"{name}.dat"), 5)
+    table = lm.read_table(os.path.join(folder, f"{name}.dat"), 5)
+    if table[0][-1] < stop - 1e-12:
+        raise BenchError(f"ngspice stopped {name} at {table[0][-1]:.4e} s of {stop:.4e} s")
+    return table
 
 
 # MEASUREMENT
@@ -168,9 +172,12 @@ def edges(table, vdd, codes, times):
             raise BenchError(f"latches opened at {at:.4e} while the codes were changing")
         applied.append(codes[index])
 
+    # Every rising edge is kept for the transition error. One next to a runt, or next to the pulse
+    # that a band hold stretches, is marked like one near an opening, so that it never sets the
+    # delay of its code.
+    settled = set(lm.drop_runts(out_rise, out_fall, PERIOD, longest=PERIOD))
     records = []
-    kept = [t for t in lm.drop_runts(out_rise, out_fall, PERIOD) if t > opens[0] + PERIOD]
-    for t_out in kept:
+    for t_out in (t for t in out_rise if t > opens[0] + PERIOD):
         mux = max((m for m in mux_rise if m < t_out), default=None)
         ref_edge = max((r for r in ref_rise if r < t_out), default=None)
         if mux is None or ref_edge is None:
@@ -178,14 +185,16 @@ def edges(table, vdd, codes, times):
         k = sum(1 for at in opens if at <= mux) - 1
         if k < 0:
             continue
-        near = (k + 1 < len(opens) and opens[k + 1] - mux < BEFORE) or mux - opens[k] < AFTER
-        records.append((k, t_out - ref_edge, near))
+        # an opening that applies the code already held changes nothing
+        near = (k + 1 < len(opens) and applied[k + 1] != applied[k] and opens[k + 1] - mux < BEFORE) or \
+            ((k == 0 or applied[k] != applied[k - 1]) and mux - opens[k] < AFTER)
+        records.append((k, t_out - ref_edge, near or t_out not in settled))
     runts = lm.runts([t for t in out_rise if t > opens[0]], [t for t in out_fall if t > opens[0]], PERIOD)
     return applied, records, runts
 
 
 def code_delays(applied, records):
-    """Median delay of every code over the edges that left the mux well away from a latch opening."""
+    """Median delay of every code over its settled edges that left the mux well away from a latch opening."""
     by_code = {}
     for k, delay, near in records:
         if not near:
@@ -193,51 +202,107 @@ def code_delays(applied, records):
     return {code: lm.circular_median(values, PERIOD) for code, values in by_code.items()}
 
 
-def sweep_figures(delays):
-    need = [(0, 0, 32)] + [(0, t, 0) for t in range(16)] + [(b, t, 0) for b in (1, 2, 3) for t in (0, 15)]
-    need += [(0, 0, f) for f in range(64)]
-    missing = [c for c in need if c not in delays]
-    if missing:
-        raise BenchError(f"no settled edge for codes {missing[:4]}")
+def setting(code):
+    band, tap, fine = code
+    return f"band {band} tap {tap} fine {fine}"
 
+
+def sweep_figures(delays):
+    """Figures of the static sweep, and a note for each figure that unsettled settings leave open."""
+    if (0, 0, 0) not in delays:
+        raise BenchError("no settled edge at band 0 tap 0 fine 0, which anchors every delay")
+    garbled = [c for c, v in delays.items() if not isinstance(v, float) or not math.isfinite(v)]
+    if garbled:
+        raise BenchError(f"garbled delay for {setting(garbled[0])}")
+
+    figures, notes = {}, []
+
+    def open_codes(name, codes):
+        absent = [c for c in codes if c not in delays]
+        if absent:
+            notes.append(f"{name} not printed: no settled edge at " + ", ".join(setting(c) for c in absent))
+        return absent
+
+    # RAMPS
     base = delays[(0, 0, 0)]
-    taps = lm.unwrap_chain([delays[(0, t, 0)] for t in range(16)], PERIOD, base)
-    step = (taps[15] - taps[0]) / 15
-    fine = lm.unwrap_chain([delays[(0, 0, f)] for f in range(64)], PERIOD, base)
-    start_delay = lm.unwrap_near(delays[(0, 0, 32)], fine[32], PERIOD)
-    ends = [(taps[0], taps[15])]
-    for band in (1, 2, 3):
-        low = lm.unwrap_near(delays[(band, 0, 0)], base + 10 * band * step, PERIOD)
-        high = lm.unwrap_near(delays[(band, 15, 0)], base + (10 * band + 15) * step, PERIOD)
-        ends.append((low, high))
-    fine_span = fine[63] - fine[0]
-    return {
-        "span_ps": (ends[3][1] + fine_span - taps[0]) * 1e12,
-        "band_overlap_steps": lm.band_overlap(ends, step),
-        "coarse_reversals": lm.reversals(taps) + lm.reversals([e[0] for e in ends])
-        + lm.reversals([e[1] for e in ends]),
-        "fine_step_max_ps": lm.max_step(fine) * 1e12,
-        "fine_reversals": lm.reversals(fine),
-        "fine_span_steps": fine_span / max(b - a for a, b in zip(taps, taps[1:])),
-        "start_delay_ps": start_delay * 1e12,
-    }
+    taps = lm.unwrap_gaps([delays.get((0, t, 0)) for t in range(16)], PERIOD, base)
+    fine = lm.unwrap_gaps([delays.get((0, 0, f)) for f in range(64)], PERIOD, base)
+    measured = [(t, d) for t, d in enumerate(taps) if d is not None]
+    step = (measured[-1][1] - base) / measured[-1][0] if len(measured) > 1 else None
+
+    # BAND ENDS
+    # Segment cells are faster than section cells, so each band start is placed from the one below
+    # it and each band end from its own start, never from band 0 across 30 cells.
+    starts, ends = [taps[0]], [taps[15]]
+    if step is not None:
+        guess = base
+        for band in (1, 2, 3):
+            guess += 10 * step
+            low, high = delays.get((band, 0, 0)), delays.get((band, 15, 0))
+            if low is not None:
+                guess = lm.unwrap_near(low, guess, PERIOD)
+            starts.append(None if low is None else guess)
+            ends.append(None if high is None else lm.unwrap_near(high, guess + 15 * step, PERIOD))
+
+    # COARSE FIGURES
+    ramp = [(0, t, 0) for t in range(16)]
+    band_codes = [(b, t, 0) for b in (1, 2, 3) for t in (0, 15)]
+    if step is None:
+        notes.append("coarse_reversals and span_ps not printed: fewer than two band 0 taps have a settled edge")
+    else:
+        # a setting with no settled edge counts as a reversal, and the next one is compared with the last measured
+        absent = [c for c in ramp + band_codes if c not in delays]
+        figures["coarse_reversals"] = len(absent) + sum(
+            lm.reversals([d for d in chain if d is not None]) for chain in (taps, starts, ends))
+    fine_span = None if fine[63] is None else fine[63] - fine[0]
+    if step is not None and not open_codes("span_ps", [(3, 15, 0), (0, 0, 63)]):
+        figures["span_ps"] = (ends[3] + fine_span - taps[0]) * 1e12
+    if not open_codes("band_overlap_steps", [(0, 15, 0)] + band_codes[:-1]):
+        figures["band_overlap_steps"] = lm.band_overlap(list(zip(starts, ends)), (taps[15] - taps[0]) / 15)
+
+    # FINE FIGURES
+    figures["fine_reversals"] = fine.count(None) + lm.reversals([d for d in fine if d is not None])
+    if not open_codes("fine_step_max_ps", [(0, 0, f) for f in range(64)]):
+        figures["fine_step_max_ps"] = lm.max_step(fine) * 1e12
+    if not open_codes("fine_span_steps", ramp + [(0, 0, 63)]):
+        figures["fine_span_steps"] = fine_span / max(b - a for a, b in zip(taps, taps[1:]))
+    if not open_codes("start_delay_ps", [(0, 0, 32)]):
+        figures["start_delay_ps"] = fine[32] * 1e12
+    return figures, notes
 
 
 def transition_error(delays, applied, records):
     """Worst edge outside the delays of the codes on either side of the opening it follows or precedes."""
-    worst = 0.0
+    worst, unsettled = 0.0, set()
     for k, delay, _ in records:
         pairs = [(applied[j], applied[j + 1]) for j in (k - 1, k) if 0 <= j and j + 1 < len(applied)]
         errors = []
         for old, new in pairs:
             if old not in delays or new not in delays:
-                raise BenchError(f"no settled delay for {old} or {new}")
+                unsettled.update(c for c in (old, new) if c not in delays)
+                continue
             d_old = delays[old]
             d_new = lm.unwrap_near(delays[new], d_old, PERIOD)
             errors.append(lm.outside(lm.unwrap_near(delay, d_old, PERIOD), d_old, d_new))
         if errors:
             worst = max(worst, min(errors))
+    if unsettled:
+        # an edge that cannot be judged must not leave a smaller worst case behind
+        raise BenchError(f"no settled edge at {', '.join(setting(c) for c in sorted(unsettled))} "
+                         f"(the edges that could be judged reach {worst * 1e12:.3g} ps)")
     return worst
+
+
+ORDER = ["span_ps", "band_overlap_steps", "coarse_reversals", "fine_step_max_ps", "fine_reversals",
+         "fine_span_steps", "runt_pulses", "transition_error_ps", "start_delay_ps"]
+
+
+def report(figures, notes):
+    for name in ORDER:
+        if name in figures:
+            print(f"{name} = {figures[name]:.4g}")
+    for note in notes:
+        print(f"line bench: {note}", file=sys.stderr)
 
 
 def main():
@@ -257,30 +322,31 @@ def main():
               file=sys.stderr)
         return 1
 
+    # RUNS
+    # The sweep and change transients run one after the other, to keep one ngspice per bench.
     vdd = float(env["SIGNOFF_VDD"])
-    runs = {}
-    for name, codes, shift in (("sweep", sweep_codes(), 0.0), ("change", change_codes(), PHASE_STEP)):
-        times, stop = update_times(len(codes), PERIOD, shift)
-        runs[name] = (codes, times, start(env, name, deck(env, name, codes, times, stop)))
+    figures, notes, errors, runt_count = {}, [], [], 0
     try:
-        results = {name: finish(env, name, run[2]) for name, run in runs.items()}
-        applied, records, runts = edges(results["sweep"], vdd, *runs["sweep"][:2])
-        delays = code_delays(applied, records)
-        figures = sweep_figures(delays)
-        error = transition_error(delays, applied, records)
-        applied, records, more = edges(results["change"], vdd, *runs["change"][:2])
-        error = max(error, transition_error(code_delays(applied, records), applied, records))
+        for name, codes, shift in (("sweep", sweep_codes(), 0.0), ("change", change_codes(), PHASE_STEP)):
+            times, stop = update_times(len(codes), PERIOD, shift)
+            table = simulate(env, name, deck(env, name, codes, times, stop), stop)
+            applied, records, runts = edges(table, vdd, codes, times)
+            runt_count += runts
+            delays = code_delays(applied, records)
+            if name == "sweep":
+                figures, notes = sweep_figures(delays)
+            try:
+                errors.append(transition_error(delays, applied, records))
+            except BenchError as problem:
+                notes.append(f"transition_error_ps not printed: {problem} in the {name} run")
     except (BenchError, ValueError, OSError) as problem:
-        for run in runs.values():
-            run[2].kill()
         print(f"line bench failed: {problem}", file=sys.stderr)
         return 1
-    figures["runt_pulses"] = runts + more
-    figures["transition_error_ps"] = error * 1e12
-    order = ["span_ps", "band_overlap_steps", "coarse_reversals", "fine_step_max_ps", "fine_reversals",
-             "fine_span_steps", "runt_pulses", "transition_error_ps", "start_delay_ps"]
-    for name in order:
-        print(f"{name} = {figures[name]:.4g}")
+
+    figures["runt_pulses"] = runt_count
+    if len(errors) == 2:
+        figures["transition_error_ps"] = max(errors) * 1e12
+    report(figures, notes)
     return 0
 
 

@@ -49,8 +49,8 @@ def runts(rises, falls, period, fraction=0.4):
     return sum(1 for width, _ in pulses(rises, falls) if width < fraction * period)
 
 
-def drop_runts(rises, falls, period, fraction=0.4):
-    """Rising edges that start or end a full-width pulse, in order."""
+def drop_runts(rises, falls, period, fraction=0.4, longest=None):
+    """Rising edges with a pulse of at least fraction of the period on both sides, none longer than longest."""
     edges = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
     keep = []
     for i, (t, kind) in enumerate(edges):
@@ -58,7 +58,7 @@ def drop_runts(rises, falls, period, fraction=0.4):
             continue
         before = t - edges[i - 1][0] if i > 0 else period
         after = edges[i + 1][0] - t if i + 1 < len(edges) else period
-        if before >= fraction * period and after >= fraction * period:
+        if min(before, after) >= fraction * period and (longest is None or max(before, after) <= longest):
             keep.append(t)
     return keep
 
@@ -113,6 +113,16 @@ def unwrap_chain(values, period, first):
     out = []
     for v in values:
         out.append(unwrap_near(v, out[-1] if out else first, period))
+    return out
+
+
+def unwrap_gaps(values, period, first):
+    """unwrap_chain over the values that are not None, leaving None in place."""
+    out, last = [], first
+    for v in values:
+        if v is not None:
+            last = unwrap_near(v, last, period)
+        out.append(None if v is None else last)
     return out
 
 

@@ -107,7 +107,8 @@ def test_sweep_figures_known_answer():
     for fine in range(64):
         delays[(0, 0, fine)] = (base + fine * fine_step) % PERIOD
     delays[(0, 0, 32)] = (base + 32 * fine_step) % PERIOD
-    figures = line.sweep_figures(delays)
+    figures, notes = line.sweep_figures(delays)
+    assert notes == []
     assert figures["span_ps"] == pytest.approx((45 * step - 2e-12 + 63 * fine_step) * 1e12)
     assert figures["band_overlap_steps"] == pytest.approx(5.0)
     assert figures["coarse_reversals"] == 0
@@ -123,17 +124,220 @@ def test_sweep_figures_counts_a_fine_reversal():
     delays.update({(0, 0, f): 150e-12 + f * 0.6e-12 for f in range(64)})
     delays[(0, 0, 8)] = delays[(0, 0, 7)] - 0.5e-12
     delays[(0, 0, 32)] = delays[(0, 0, 32)]
-    figures = line.sweep_figures(delays)
+    figures, _ = line.sweep_figures(delays)
     assert figures["fine_reversals"] == 1
     assert figures["fine_step_max_ps"] == pytest.approx(1.7)
 
 
+def ramp_delays(section=12e-12, segment=12e-12, base=150e-12, fine_step=0.6e-12):
+    """Delays modulo the period of a line whose segment cells and section cells may differ."""
+    delays = {(0, t, 0): base + t * section for t in range(16)}
+    for band in (1, 2, 3):
+        for tap in (0, 15):
+            delays[(band, tap, 0)] = base + 10 * band * segment + tap * section
+    delays.update({(0, 0, f): base + f * fine_step for f in range(64)})
+    return {code: value % PERIOD for code, value in delays.items()}
+
+
 def test_sweep_figures_missing_code_fails():
     with pytest.raises(line.BenchError):
-        line.sweep_figures({(0, 0, 0): 1e-10})
+        line.sweep_figures({})
+    delays = ramp_delays()
+    del delays[(0, 0, 0)]
+    with pytest.raises(line.BenchError):
+        line.sweep_figures(delays)
+
+
+def test_sweep_figures_garbled_delay_fails():
+    delays = ramp_delays()
+    delays[(0, 7, 0)] = float("nan")
+    with pytest.raises(line.BenchError):
+        line.sweep_figures(delays)
+    delays[(0, 7, 0)] = "1e-10"
+    with pytest.raises(line.BenchError):
+        line.sweep_figures(delays)
+
+
+def test_unsettled_taps_count_as_reversals_and_leave_the_span_open():
+    delays = ramp_delays(section=20e-12, segment=15e-12, base=177e-12, fine_step=0.65e-12)
+    for band in range(4):
+        for tap in (13, 14, 15):
+            delays.pop((band, tap, 0), None)
+    figures, notes = line.sweep_figures(delays)
+    # band 0 taps 13 to 15 and the ends of bands 1 to 3
+    assert figures["coarse_reversals"] == 6
+    assert figures["fine_reversals"] == 0
+    assert figures["fine_step_max_ps"] == pytest.approx(0.65)
+    assert figures["start_delay_ps"] == pytest.approx(177 + 32 * 0.65)
+    for name in ("span_ps", "band_overlap_steps", "fine_span_steps"):
+        assert name not in figures
+        assert any(note.startswith(name) and "band 3 tap 15" in note or note.startswith(name) and
+                   "band 0 tap 15" in note for note in notes)
+    assert not any(note.startswith("coarse_reversals") for note in notes)
+
+
+def test_reversal_after_a_gap_is_judged_against_the_last_settled_tap():
+    delays = ramp_delays()
+    del delays[(0, 6, 0)]
+    figures, notes = line.sweep_figures(delays)
+    assert figures["coarse_reversals"] == 1
+    assert any(note.startswith("fine_span_steps") and "band 0 tap 6" in note for note in notes)
+    # tap 7 below tap 5 is a second reversal, and tap 6 still counts
+    delays[(0, 7, 0)] = delays[(0, 5, 0)] - 1e-12
+    figures, _ = line.sweep_figures(delays)
+    assert figures["coarse_reversals"] == 2
+
+
+def test_unsettled_fine_codes_count_and_leave_the_step_open():
+    delays = ramp_delays()
+    del delays[(0, 0, 40)]
+    del delays[(0, 0, 41)]
+    figures, notes = line.sweep_figures(delays)
+    assert figures["fine_reversals"] == 2
+    assert "fine_step_max_ps" not in figures
+    assert any(note.startswith("fine_step_max_ps") and "fine 40" in note and "fine 41" in note for note in notes)
+    assert figures["fine_span_steps"] == pytest.approx(63 * 0.6 / 12)
+
+
+def test_band_ends_follow_fast_segment_cells():
+    # Thirty segment cells 5 ps faster than section cells put band 3 150 ps below its place on band 0's
+    # step, more than half a period, so it must be placed band by band.
+    delays = ramp_delays(section=20e-12, segment=15e-12, base=177e-12)
+    figures, notes = line.sweep_figures(delays)
+    assert notes == []
+    assert figures["coarse_reversals"] == 0
+    assert figures["span_ps"] == pytest.approx(30 * 15 + 15 * 20 + 63 * 0.6)
+    # band b tap 15 less band b+1 tap 0 is 15 section steps less 10 segment steps
+    assert figures["band_overlap_steps"] == pytest.approx((15 * 20 - 10 * 15) / 20)
+
+
+def test_unwrap_gaps_keeps_the_gaps():
+    true = [150e-12 + 20e-12 * k for k in range(12)]
+    wrapped = [t % PERIOD for t in true]
+    wrapped[5] = wrapped[6] = None
+    out = lm.unwrap_gaps(wrapped, PERIOD, 150e-12)
+    assert out[5] is None and out[6] is None
+    assert [v for v in out if v is not None] == pytest.approx([t for k, t in enumerate(true) if k not in (5, 6)])
+
+
+def test_transition_error_names_every_unsettled_code():
+    delays = {(0, 4, 31): 100e-12, (0, 4, 32): 101e-12}
+    applied = [(0, 4, 31), (0, 4, 32), (0, 15, 32), (0, 4, 31)]
+    records = [(0, 100e-12, False), (1, 101e-12, False), (2, 140e-12, True), (3, 100e-12, False)]
+    with pytest.raises(line.BenchError, match="band 0 tap 15 fine 32"):
+        line.transition_error(delays, applied, records)
+
+
+def clock(edges, time, vdd, rise=10e-12):
+    """Piecewise-linear levels at the given times; edges are (time, rising) in order."""
+    values = []
+    for t in time:
+        level = 0.0
+        for at, rising in edges:
+            if t < at:
+                break
+            fraction = min(1.0, (t - at) / rise)
+            level = vdd * fraction if rising else vdd * (1 - fraction)
+        values.append(level)
+    return values
+
+
+def test_edges_keep_unsettled_edges_for_the_transition_error_only():
+    vdd = 0.7
+    codes = [(0, 0, 0), (0, 0, 0), (0, 0, 1), (0, 0, 1)]
+    times, _ = line.update_times(len(codes), PERIOD, 0.0)
+    time = [k * 1e-12 for k in range(5000)]
+    ref = sorted([(50e-12 + k * PERIOD, True) for k in range(20)] + [(175e-12 + k * PERIOD, False) for k in range(20)])
+    mux = [(t + 60e-12, rising) for t, rising in ref]
+    # 130 ps for the first code and 136 ps for the second, from the second edge after the opening at 3230 ps
+    out = [(t + (136e-12 if t > 3400e-12 else 130e-12), rising) for t, rising in ref]
+    # a 70 ps low pulse ahead of the edge at 2190 ps, which comes 10 ps late
+    out = sorted([(2120e-12, False) if abs(t - 2055e-12) < 1e-15 else (2190e-12, True) if abs(t - 2180e-12) < 1e-15
+                  else (t, rising) for t, rising in out])
+    opens = sorted([(1230e-12 + j * 1e-9, True) for j in range(4)] + [(1280e-12 + j * 1e-9, False) for j in range(4)])
+    table = (time, [clock(e, time, vdd) for e in (ref, out, mux, [], opens)])
+
+    applied, records, runts = line.edges(table, vdd, codes, times)
+    assert applied == codes
+    assert runts == 1
+    marked = {round(delay * 1e12, 1) for k, delay, near in records if near}
+    assert 140.0 in marked
+    # the first edge after the opening that changes the code is marked, the one after a same-code opening is not
+    first = {}
+    for k, delay, near in records:
+        first.setdefault(k, (round(delay * 1e12, 1), near))
+    assert first[1] == (130.0, False)
+    assert first[2] == (130.0, True)
+    delays = line.code_delays(applied, records)
+    assert delays[(0, 0, 0)] == pytest.approx(130e-12, abs=0.05e-12)
+    assert delays[(0, 0, 1)] == pytest.approx(136e-12, abs=0.05e-12)
+    assert line.transition_error(delays, applied, records) == pytest.approx(10e-12, abs=0.05e-12)
+
+
+def test_report_leaves_open_figures_unprinted(capsys):
+    line.report({"runt_pulses": 3, "coarse_reversals": 6}, ["span_ps not printed: no settled edge at band 3 tap 15 fine 0"])
+    out, err = capsys.readouterr()
+    assert out.split("\n")[:2] == ["coarse_reversals = 6", "runt_pulses = 3"]
+    assert "span_ps" not in out
+    assert "span_ps not printed" in err
 
 
 def test_bench_without_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert line.main() == 1
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# stands in for ngspice -b DECK: one table row a picosecond up to STOP, and LOGTEXT in the log
+sleep 0.2
+python3 -c "
+import sys
+rows = int(float(sys.argv[1]) / 1e-12) + 1
+with open(sys.argv[2], 'w') as out:
+    for k in range(rows):
+        out.write(' '.join(['%e 0.0' % (k * 1e-12)] * 5) + chr(10))
+" "$STOP" "${2%.sp}.dat"
+echo "$LOGTEXT"
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    (tool / "ngspice").write_text(FAKE_NGSPICE)
+    (tool / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
+    monkeypatch.setenv("LOGTEXT", "Note: Simulation executed from .control section")
+    return {"SIGNOFF_DIR": str(tmp_path)}
+
+
+def test_simulate_waits_for_the_whole_table(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("STOP", "200e-12")
+    time, columns = line.simulate(fake_ngspice, "sweep", "* deck\n", 200e-12)
+    assert time[-1] == pytest.approx(200e-12)
+    assert len(columns) == 5
+
+
+def test_simulate_fails_on_a_short_table(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("STOP", "120e-12")
+    with pytest.raises(line.BenchError, match="stopped"):
+        line.simulate(fake_ngspice, "sweep", "* deck\n", 200e-12)
+
+
+def test_simulate_fails_on_an_abort_with_exit_0(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("STOP", "200e-12")
+    monkeypatch.setenv("LOGTEXT", "doAnalyses: TRAN:  Timestep too small")
+    with pytest.raises(line.BenchError, match="Timestep too small"):
+        line.simulate(fake_ngspice, "sweep", "* deck\n", 200e-12)
+
+
+def test_deck_saves_and_writes_the_same_probes():
+    env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    codes = line.sweep_codes()
+    times, stop = line.update_times(len(codes), PERIOD, 0.0)
+    text = line.deck(env, "sweep", codes, times, stop)
+    assert f".save {line.PROBES}\n" in text
+    assert f"wrdata sweep.dat {line.PROBES}\n" in text
+    assert f".tran 1p {stop:.5e} uic\n" in text

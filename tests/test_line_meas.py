@@ -110,3 +110,12 @@ def test_crossings_rejects_bad_input():
 def test_merge_drops_close_times_in_any_order():
     assert lm.merge([0.0, 10.0, 200.0, 205.0, 400.0], 100.0) == [0.0, 200.0, 400.0]
     assert lm.merge([400.0, 205.0, 200.0, 10.0, 0.0], 100.0) == [0.0, 200.0, 400.0]
+
+
+def test_drop_runts_drops_the_edge_after_a_held_pulse():
+    period = 250e-12
+    rises = [0.0, 250e-12, 1000e-12, 1250e-12]
+    falls = [125e-12, 375e-12, 1125e-12, 1375e-12]
+    # the low pulse from 375 to 1000 ps is a held pulse, not a clock pulse
+    assert lm.drop_runts(rises, falls, period, longest=period) == [0.0, 250e-12, 1250e-12]
+    assert lm.drop_runts(rises, falls, period) == rises

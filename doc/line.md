@@ -86,8 +86,9 @@ This is well above the 330 devices planned for the line. The latches (120), the 
 benches/line.py is a command bench. It drives rx from a 50 ohm source with 15 ps edges at 4 GHz,
 loads clk_out with 20 fF, and presents the codes as the logic would: each bit through 50 ohm with
 20 ps edges and 5 ps more delay than the bit before it (55 ps from the first bit to the last), and
-upd rising 1.2 periods after the codes. A code changes every 3.5 periods. Two transients run side
-by side, both from power-up (`uic`) at 1 ps steps:
+upd rising 1.2 periods after the codes. A code changes every 3.5 periods. Two transients run one
+after the other, so the bench never holds more than one ngspice. Both start from power-up (`uic`)
+at 1 ps steps and save only the five probed nodes:
 
 - sweep: band 0 at every tap, the ends of bands 1 to 3 (every step between them is a band change),
   and fine 0 to 63 at band 0 tap 0 (95 updates, 84.6 ns)
@@ -96,12 +97,15 @@ by side, both from power-up (`uic`) at 1 ps steps:
   period in 10 ps steps (108 updates, 96.5 ns)
 
 The latch clocks clkt and clkf are recorded, and each output edge is given the code of the last
-latch opening before it left the tap mux. Edges that left the mux more than 100 ps before and
-40 ps after every opening set the delay of their code (median). Every edge is then checked
-against the delays of the codes on either side of the opening it follows or precedes. Delays are
-taken modulo the period and unwrapped along the tap and fine ramps, and across bands by the
-expected position, so the only assumption is that band 0, tap 0, fine 0 is shorter than one
-period.
+latch opening before it left the tap mux. An edge is settled when the pulses on both sides of it
+are at least 40% of the period and it left the mux more than 100 ps before and 40 ps after every
+opening. The settled edges of a code set its delay (median). Every rising edge, settled or not,
+is then checked against the delays of the codes on either side of the opening it follows or
+precedes. Delays are taken modulo the period and unwrapped along the tap and fine ramps. Each band
+start is placed ten mean coarse steps above the start of the band below, and each band end fifteen
+steps above its own start, because the segment cells are faster than the section cells and 30 of
+them can be more than half a period short of 30 section steps at ss. The only assumption is that
+band 0, tap 0, fine 0 is shorter than one period.
 
 | figure | meaning |
 |---|---|
@@ -113,6 +117,28 @@ period.
 | runt_pulses | high or low pulses under 40% of the period in both runs |
 | transition_error_ps | worst edge outside the old and new delays in both runs |
 | start_delay_ps | reference pin to clk_out at band 0, tap 0, fine 32 |
+
+### Settings with no settled edge
+
+At ss the tapped section loses its low pulse at the upper taps, and a setting whose every output
+pulse is a runt has no settled edge and no delay. Such a setting must never help a figure, so the
+bench applies these rules:
+
+| figure | a setting with no settled edge |
+|---|---|
+| coarse_reversals, fine_reversals | counts as one reversal, and the next measured setting is compared with the last measured one |
+| runt_pulses | its runts are counted like any other |
+| transition_error_ps | its edges are still judged, but an edge whose old or new code has no delay leaves the figure unprinted |
+| span_ps | unprinted without band 3 tap 15 or fine 63 |
+| band_overlap_steps | unprinted without band 0 to 2 tap 15 or band 1 to 3 tap 0 |
+| fine_step_max_ps | unprinted without every fine code |
+| fine_span_steps | unprinted without fine 63 and every band 0 tap, since the largest coarse step is then unknown |
+| start_delay_ps | unprinted without band 0 tap 0 fine 32 |
+
+A figure left unprinted is named on stderr with the settings it lacks, so its row fails in
+sign-off. The bench still exits 0 when both transients ran, and prints every other figure. A
+missing band 0 tap 0 fine 0, which anchors every delay, a delay that is not a number, an ngspice
+error or a table that stops short of the run's end fails the bench.
 
 ## Results
 

@@ -346,6 +346,8 @@ def main():
     figures["runt_pulses"] = runt_count
     if len(errors) == 2:
         figures["transition_error_ps"] = max(errors) * 1e12
+    elif errors:
+        notes.append(f"transition_error_ps: the run judged in full reaches {max(errors) * 1e12:.3g} ps")
     report(figures, notes)
     return 0
 

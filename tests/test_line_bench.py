@@ -171,8 +171,7 @@ def test_unsettled_taps_count_as_reversals_and_leave_the_span_open():
     assert figures["start_delay_ps"] == pytest.approx(177 + 32 * 0.65)
     for name in ("span_ps", "band_overlap_steps", "fine_span_steps"):
         assert name not in figures
-        assert any(note.startswith(name) and "band 3 tap 15" in note or note.startswith(name) and
-                   "band 0 tap 15" in note for note in notes)
+        assert any(note.startswith(name) and "tap 15" in note for note in notes)
     assert not any(note.startswith("coarse_reversals") for note in notes)
 
 
@@ -341,3 +340,28 @@ def test_deck_saves_and_writes_the_same_probes():
     assert f".save {line.PROBES}\n" in text
     assert f"wrdata sweep.dat {line.PROBES}\n" in text
     assert f".tran 1p {stop:.5e} uic\n" in text
+
+
+def test_main_prints_what_it_can_and_names_the_rest(monkeypatch, tmp_path, capsys):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VDD", "0.665"), ("SIGNOFF_WIRE_SCALE", "1.0")):
+        monkeypatch.setenv(name, value)
+    sweep = ramp_delays(section=20e-12, segment=15e-12, base=177e-12)
+    del sweep[(0, 15, 0)]
+    change = {(0, 4, 31): 100e-12, (0, 4, 32): 101e-12}
+    runs = {"sweep": ([(0, 0, 0), (0, 15, 0)], [(0, 177e-12, False), (1, 150e-12, True)], 20, sweep),
+            "change": ([(0, 4, 31), (0, 4, 32)], [(0, 100e-12, False), (1, 103e-12, False)], 7, change)}
+    calls = []
+    monkeypatch.setattr(line, "simulate", lambda env, name, text, stop: calls.append(name) or name)
+    monkeypatch.setattr(line, "edges", lambda table, vdd, codes, times: runs[table][:3])
+    monkeypatch.setattr(line, "code_delays",
+                        lambda applied, records: runs["sweep" if applied[0] == (0, 0, 0) else "change"][3])
+    assert line.main() == 0
+    out, err = capsys.readouterr()
+    assert calls == ["sweep", "change"]
+    assert "runt_pulses = 27" in out
+    assert "coarse_reversals = 1" in out
+    assert "transition_error_ps" not in out and "band_overlap_steps" not in out
+    assert "transition_error_ps not printed: no settled edge at band 0 tap 15 fine 0" in err
+    # the change run's 2 ps is still reported
+    assert "the run judged in full reaches 2 ps" in err

@@ -172,11 +172,13 @@ def edges(table, vdd, codes, times):
             raise BenchError(f"latches opened at {at:.4e} while the codes were changing")
         applied.append(codes[index])
 
-    # Every rising edge is kept for the transition error. One next to a runt, or next to the pulse
-    # that a band hold stretches, is marked like one near an opening, so that it never sets the
-    # delay of its code.
-    settled = set(lm.drop_runts(out_rise, out_fall, PERIOD, longest=PERIOD))
-    records = []
+    # Every rising edge is kept for the transition error, but only steady edges set the delay of a
+    # code: away from the openings that change it and from the pulse that a band hold stretches.
+    # A code is spoiled when one of its steady edges borders a runt, because at ss the few full
+    # pulses left at such a setting come right after a change or a hold and lie 3 to 15 ps off.
+    full = set(lm.drop_runts(out_rise, out_fall, PERIOD))
+    clean = set(lm.drop_runts(out_rise, out_fall, PERIOD, longest=PERIOD))
+    records, spoiled = [], set()
     for t_out in (t for t in out_rise if t > opens[0] + PERIOD):
         mux = max((m for m in mux_rise if m < t_out), default=None)
         ref_edge = max((r for r in ref_rise if r < t_out), default=None)
@@ -188,16 +190,18 @@ def edges(table, vdd, codes, times):
         # an opening that applies the code already held changes nothing
         near = (k + 1 < len(opens) and applied[k + 1] != applied[k] and opens[k + 1] - mux < BEFORE) or \
             ((k == 0 or applied[k] != applied[k - 1]) and mux - opens[k] < AFTER)
-        records.append((k, t_out - ref_edge, near or t_out not in settled))
+        if not near and t_out not in full:
+            spoiled.add(applied[k])
+        records.append((k, t_out - ref_edge, near or t_out not in clean))
     runts = lm.runts([t for t in out_rise if t > opens[0]], [t for t in out_fall if t > opens[0]], PERIOD)
-    return applied, records, runts
+    return applied, records, runts, spoiled
 
 
-def code_delays(applied, records):
-    """Median delay of every code over its settled edges that left the mux well away from a latch opening."""
+def code_delays(applied, records, spoiled=()):
+    """Median delay of every code but the spoiled ones, over the edges that are not marked."""
     by_code = {}
     for k, delay, near in records:
-        if not near:
+        if not near and applied[k] not in spoiled:
             by_code.setdefault(applied[k], []).append(delay)
     return {code: lm.circular_median(values, PERIOD) for code, values in by_code.items()}
 
@@ -210,7 +214,7 @@ def setting(code):
 def sweep_figures(delays):
     """Figures of the static sweep, and a note for each figure that unsettled settings leave open."""
     if (0, 0, 0) not in delays:
-        raise BenchError("no settled edge at band 0 tap 0 fine 0, which anchors every delay")
+        raise BenchError("no settled delay at band 0 tap 0 fine 0, which anchors every delay")
     garbled = [c for c, v in delays.items() if not isinstance(v, float) or not math.isfinite(v)]
     if garbled:
         raise BenchError(f"garbled delay for {setting(garbled[0])}")
@@ -220,7 +224,7 @@ def sweep_figures(delays):
     def open_codes(name, codes):
         absent = [c for c in codes if c not in delays]
         if absent:
-            notes.append(f"{name} not printed: no settled edge at " + ", ".join(setting(c) for c in absent))
+            notes.append(f"{name} not printed: no settled delay at " + ", ".join(setting(c) for c in absent))
         return absent
 
     # RAMPS
@@ -248,9 +252,9 @@ def sweep_figures(delays):
     ramp = [(0, t, 0) for t in range(16)]
     band_codes = [(b, t, 0) for b in (1, 2, 3) for t in (0, 15)]
     if step is None:
-        notes.append("coarse_reversals and span_ps not printed: fewer than two band 0 taps have a settled edge")
+        notes.append("coarse_reversals and span_ps not printed: fewer than two band 0 taps have a settled delay")
     else:
-        # a setting with no settled edge counts as a reversal, and the next one is compared with the last measured
+        # a setting with no settled delay counts as a reversal, and the next one is compared with the last measured
         absent = [c for c in ramp + band_codes if c not in delays]
         figures["coarse_reversals"] = len(absent) + sum(
             lm.reversals([d for d in chain if d is not None]) for chain in (taps, starts, ends))
@@ -288,7 +292,7 @@ def transition_error(delays, applied, records):
             worst = max(worst, min(errors))
     if unsettled:
         # an edge that cannot be judged must not leave a smaller worst case behind
-        raise BenchError(f"no settled edge at {', '.join(setting(c) for c in sorted(unsettled))} "
+        raise BenchError(f"no settled delay at {', '.join(setting(c) for c in sorted(unsettled))} "
                          f"(the edges that could be judged reach {worst * 1e12:.3g} ps)")
     return worst
 
@@ -330,9 +334,9 @@ def main():
         for name, codes, shift in (("sweep", sweep_codes(), 0.0), ("change", change_codes(), PHASE_STEP)):
             times, stop = update_times(len(codes), PERIOD, shift)
             table = simulate(env, name, deck(env, name, codes, times, stop), stop)
-            applied, records, runts = edges(table, vdd, codes, times)
+            applied, records, runts, spoiled = edges(table, vdd, codes, times)
             runt_count += runts
-            delays = code_delays(applied, records)
+            delays = code_delays(applied, records, spoiled)
             if name == "sweep":
                 figures, notes = sweep_figures(delays)
             try:

@@ -241,40 +241,78 @@ def clock(edges, time, vdd, rise=10e-12):
     return values
 
 
-def test_edges_keep_unsettled_edges_for_the_transition_error_only():
+def line_table(moves):
+    """Bench table of a line at 130 ps that turns 136 ps from the second edge after the opening at
+    3230 ps; moves maps an output edge's time to its new time, or to None to drop it."""
     vdd = 0.7
-    codes = [(0, 0, 0), (0, 0, 0), (0, 0, 1), (0, 0, 1)]
-    times, _ = line.update_times(len(codes), PERIOD, 0.0)
     time = [k * 1e-12 for k in range(5000)]
     ref = sorted([(50e-12 + k * PERIOD, True) for k in range(20)] + [(175e-12 + k * PERIOD, False) for k in range(20)])
     mux = [(t + 60e-12, rising) for t, rising in ref]
-    # 130 ps for the first code and 136 ps for the second, from the second edge after the opening at 3230 ps
-    out = [(t + (136e-12 if t > 3400e-12 else 130e-12), rising) for t, rising in ref]
-    # a 70 ps low pulse ahead of the edge at 2190 ps, which comes 10 ps late
-    out = sorted([(2120e-12, False) if abs(t - 2055e-12) < 1e-15 else (2190e-12, True) if abs(t - 2180e-12) < 1e-15
-                  else (t, rising) for t, rising in out])
+    out = []
+    for t, rising in ref:
+        at = round((t + (136e-12 if t > 3400e-12 else 130e-12)) * 1e12)
+        at = moves.get(at, at)
+        if at is not None:
+            out.append((at * 1e-12, rising))
     opens = sorted([(1230e-12 + j * 1e-9, True) for j in range(4)] + [(1280e-12 + j * 1e-9, False) for j in range(4)])
-    table = (time, [clock(e, time, vdd) for e in (ref, out, mux, [], opens)])
+    return (time, [clock(e, time, vdd) for e in (ref, out, mux, [], opens)]), vdd
 
-    applied, records, runts = line.edges(table, vdd, codes, times)
-    assert applied == codes
-    assert runts == 1
-    marked = {round(delay * 1e12, 1) for k, delay, near in records if near}
-    assert 140.0 in marked
+
+EDGE_CODES = [(0, 0, 0), (0, 0, 0), (0, 0, 1), (0, 0, 1)]
+
+
+def test_edges_mark_the_first_edge_after_a_change_only():
+    table, vdd = line_table({})
+    times, _ = line.update_times(len(EDGE_CODES), PERIOD, 0.0)
+    applied, records, runts, spoiled = line.edges(table, vdd, EDGE_CODES, times)
+    assert applied == EDGE_CODES
+    assert runts == 0 and spoiled == set()
     # the first edge after the opening that changes the code is marked, the one after a same-code opening is not
     first = {}
     for k, delay, near in records:
         first.setdefault(k, (round(delay * 1e12, 1), near))
     assert first[1] == (130.0, False)
     assert first[2] == (130.0, True)
-    delays = line.code_delays(applied, records)
+    delays = line.code_delays(applied, records, spoiled)
     assert delays[(0, 0, 0)] == pytest.approx(130e-12, abs=0.05e-12)
     assert delays[(0, 0, 1)] == pytest.approx(136e-12, abs=0.05e-12)
-    assert line.transition_error(delays, applied, records) == pytest.approx(10e-12, abs=0.05e-12)
+
+
+def test_glitch_at_a_change_is_judged_but_sets_no_delay():
+    # a 70 ps low pulse ahead of the first edge after the change, which comes 10 ps late
+    table, vdd = line_table({3305: 3370, 3430: 3440})
+    times, _ = line.update_times(len(EDGE_CODES), PERIOD, 0.0)
+    applied, records, runts, spoiled = line.edges(table, vdd, EDGE_CODES, times)
+    assert runts == 1 and spoiled == set()
+    assert [near for k, delay, near in records if abs(delay - 140e-12) < 0.1e-12] == [True]
+    delays = line.code_delays(applied, records, spoiled)
+    assert delays[(0, 0, 1)] == pytest.approx(136e-12, abs=0.05e-12)
+    assert line.transition_error(delays, applied, records) == pytest.approx(4e-12, abs=0.05e-12)
+
+
+def test_runt_in_a_held_code_spoils_it():
+    # a 70 ps low pulse ahead of a steady edge of the first code
+    table, vdd = line_table({2055: 2120, 2180: 2190})
+    times, _ = line.update_times(len(EDGE_CODES), PERIOD, 0.0)
+    applied, records, runts, spoiled = line.edges(table, vdd, EDGE_CODES, times)
+    assert runts == 1 and spoiled == {(0, 0, 0)}
+    delays = line.code_delays(applied, records, spoiled)
+    assert (0, 0, 0) not in delays
+    with pytest.raises(line.BenchError, match="band 0 tap 0 fine 0"):
+        line.transition_error(delays, applied, records)
+
+
+def test_edge_after_a_held_pulse_is_set_aside_without_spoiling():
+    # two clock pulses missing, as in a band hold, and the edge after them 4 ps late
+    table, vdd = line_table({1930: None, 2055: None, 2180: None, 2305: None, 2430: 2434})
+    times, _ = line.update_times(len(EDGE_CODES), PERIOD, 0.0)
+    applied, records, runts, spoiled = line.edges(table, vdd, EDGE_CODES, times)
+    assert runts == 0 and spoiled == set()
+    assert [near for k, delay, near in records if abs(delay - 134e-12) < 0.1e-12] == [True]
 
 
 def test_report_leaves_open_figures_unprinted(capsys):
-    line.report({"runt_pulses": 3, "coarse_reversals": 6}, ["span_ps not printed: no settled edge at band 3 tap 15 fine 0"])
+    line.report({"runt_pulses": 3, "coarse_reversals": 6}, ["span_ps not printed: no settled delay at band 3 tap 15 fine 0"])
     out, err = capsys.readouterr()
     assert out.split("\n")[:2] == ["coarse_reversals = 6", "runt_pulses = 3"]
     assert "span_ps" not in out
@@ -353,15 +391,15 @@ def test_main_prints_what_it_can_and_names_the_rest(monkeypatch, tmp_path, capsy
             "change": ([(0, 4, 31), (0, 4, 32)], [(0, 100e-12, False), (1, 103e-12, False)], 7, change)}
     calls = []
     monkeypatch.setattr(line, "simulate", lambda env, name, text, stop: calls.append(name) or name)
-    monkeypatch.setattr(line, "edges", lambda table, vdd, codes, times: runs[table][:3])
+    monkeypatch.setattr(line, "edges", lambda table, vdd, codes, times: runs[table][:3] + (set(),))
     monkeypatch.setattr(line, "code_delays",
-                        lambda applied, records: runs["sweep" if applied[0] == (0, 0, 0) else "change"][3])
+                        lambda applied, records, spoiled: runs["sweep" if applied[0] == (0, 0, 0) else "change"][3])
     assert line.main() == 0
     out, err = capsys.readouterr()
     assert calls == ["sweep", "change"]
     assert "runt_pulses = 27" in out
     assert "coarse_reversals = 1" in out
     assert "transition_error_ps" not in out and "band_overlap_steps" not in out
-    assert "transition_error_ps not printed: no settled edge at band 0 tap 15 fine 0" in err
+    assert "transition_error_ps not printed: no settled delay at band 0 tap 15 fine 0" in err
     # the change run's 2 ps is still reported
     assert "the run judged in full reaches 2 ps" in err

@@ -97,15 +97,17 @@ at 1 ps steps and save only the five probed nodes:
   period in 10 ps steps (108 updates, 96.5 ns)
 
 The latch clocks clkt and clkf are recorded, and each output edge is given the code of the last
-latch opening before it left the tap mux. An edge is settled when the pulses on both sides of it
-are at least 40% of the period and it left the mux more than 100 ps before and 40 ps after every
-opening. The settled edges of a code set its delay (median). Every rising edge, settled or not,
-is then checked against the delays of the codes on either side of the opening it follows or
-precedes. Delays are taken modulo the period and unwrapped along the tap and fine ramps. Each band
-start is placed ten mean coarse steps above the start of the band below, and each band end fifteen
-steps above its own start, because the segment cells are faster than the section cells and 30 of
-them can be more than half a period short of 30 section steps at ss. The only assumption is that
-band 0, tap 0, fine 0 is shorter than one period.
+latch opening before it left the tap mux. An edge is steady when it left the mux at least one
+period after an opening that changed the code and more than 100 ps before the next such opening,
+and when neither pulse beside it is longer than one period (the first edge after a band hold is
+not steady). A code is settled when it has steady edges and every one of them has pulses of at
+least 40% of the period on both sides. Its delay is then the median of its steady edges. Every
+rising edge, steady or not, is checked against the delays of the codes on either side of the
+opening it follows or precedes. Delays are taken modulo the period and unwrapped along the tap and fine
+ramps. Each band start is placed ten mean coarse steps above the start of the band below, and each
+band end fifteen steps above its own start, because the segment cells are faster than the section
+cells and 30 of them fall 114 ps short of 30 section steps at ss, close to half a period. The
+only assumption is that band 0, tap 0, fine 0 is shorter than one period.
 
 | figure | meaning |
 |---|---|
@@ -118,15 +120,17 @@ band 0, tap 0, fine 0 is shorter than one period.
 | transition_error_ps | worst edge outside the old and new delays in both runs |
 | start_delay_ps | reference pin to clk_out at band 0, tap 0, fine 32 |
 
-### Settings with no settled edge
+### Settings with no settled delay
 
-At ss the tapped section loses its low pulse at the upper taps, and a setting whose every output
-pulse is a runt has no settled edge and no delay. Such a setting must never help a figure, so the
-bench applies these rules:
+At ss the tapped section loses its low pulse from tap 9 upward, so the held output of those
+settings has runts. The few full-width edges left there come right after a code change or a band
+hold, and lie 3 to 15 ps off the setting's steady edges (doc/failures/line_ss_settled_edges.md),
+so such a setting is given no delay at all. It must never help a figure, and the bench applies
+these rules:
 
-| figure | a setting with no settled edge |
+| figure | a setting with no settled delay |
 |---|---|
-| coarse_reversals, fine_reversals | counts as one reversal, and the next measured setting is compared with the last measured one |
+| coarse_reversals, fine_reversals | counts as one reversal, and the next settled setting is compared with the last settled one |
 | runt_pulses | its runts are counted like any other |
 | transition_error_ps | its edges are still judged, but an edge whose old or new code has no delay leaves the figure unprinted |
 | span_ps | unprinted without band 3 tap 15 or fine 63 |
@@ -136,66 +140,116 @@ bench applies these rules:
 | start_delay_ps | unprinted without band 0 tap 0 fine 32 |
 
 A figure left unprinted is named on stderr with the settings it lacks, so its row fails in
-sign-off. The bench still exits 0 when both transients ran, and prints every other figure. A
-missing band 0 tap 0 fine 0, which anchors every delay, a delay that is not a number, an ngspice
+sign-off. When only one of the two runs could be judged in full, its transition error is given on
+stderr as well. The bench still exits 0 when both transients ran, and prints every other figure.
+A missing band 0 tap 0 fine 0, which anchors every delay, a delay that is not a number, an ngspice
 error or a table that stops short of the run's end fails the bench.
 
 ## Results
 
-All figures are schematic simulations at 4 GHz. The tt column is the full bench run (both
-transients, 61 CPU-minutes and 35 minutes of wall time). The ss and ff columns are hand runs of
-the sweep transient alone with the same code, so they have no change-run figures.
+Every figure below is from the schematic at 4 GHz, printed by the full bench (both transients,
+one after the other) with `signoff sim signoff/micskew.toml line --corner C --out build/sim-line-C`
+for C = tt, ss and ff. The CPU time is the bench's own (cpu_seconds), with three corners running
+at once on a shared 8-core machine.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| span_ps | 551.5 | no figure | 408.0 | at least 333.4 |
-| band_overlap_steps | 7.15 | no figure | 7.33 | at least 2 |
-| coarse_reversals | 0 | no figure | 0 | 0 |
-| fine_step_max_ps | 0.64 | 0.72 | 0.61 | at most 1.5 at ss |
+| span_ps | 551.7 | not printed (band 3 tap 15) | 408.2 | at least 333.4 |
+| band_overlap_steps | 7.158 | not printed (band 0 to 2 tap 15) | 7.343 | at least 2 |
+| coarse_reversals | 0 | 10 | 0 | 0 |
+| fine_step_max_ps | 0.6446 | 0.7125 | 0.6104 | at most 1.5 at ss |
 | fine_reversals | 0 | 0 | 0 | 0 |
-| fine_span_steps | 2.14 | 1.67 (taps 0 to 8) | 2.77 | at least 1.5 |
-| runt_pulses | 2 | 26 (sweep only) | 0 (sweep only) | 0 |
-| transition_error_ps | 3.62 | not run | 0.40 (sweep only) | at most 0.5 |
-| start_delay_ps | 150.2 | 197.4 | 117.7 | below 200 |
+| fine_span_steps | 2.145 | not printed (band 0 taps 9 to 15) | 2.772 | at least 1.5 |
+| runt_pulses | 0 | 55 | 0 | 0 |
+| transition_error_ps | 3.101 | not printed (see below) | 3.536 | at most 0.5 |
+| start_delay_ps | 150.3 | 197.4 | 117.9 | below 200 |
+| CPU seconds | TT_CPU | SS_CPU | FF_CPU | |
 
-Other tt figures from the same run:
+Other figures from the same runs, read from the sweep:
 
-- Band 0, tap 0, fine 0 is 131.5 ps from the reference pin, rx included.
-- The coarse step averages 13.8 ps over band 0 but repeats a four-tap pattern from 11.5 to 17.5 ps.
-  Edges on the unselected branches of the tap mux couple through the off pass gates, so each tap's
-  delay depends on the phase of its neighbours.
-- The segment cells carry no tap load, so a segment cell is about 10.8 ps (band 1 tap 0 less
-  band 0 tap 0, over ten cells) against 13.8 ps in the section.
-- The fine step is 0.62 ps, and the span 37.3 ps, so k is about 23 codes at tt. Carries into a
-  thermometer segment are smaller steps (0.12 to 0.59 ps), because a segment adds about 6% less
-  than eight binary units.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band 0, tap 0, fine 0 from the reference pin (rx included) | 131.7 ps | 176.9 ps | 100.1 ps |
+| coarse step, mean over band 0 | 13.80 ps | 19.39 ps (taps 0 to 8) | 10.15 ps |
+| coarse steps of band 0 | 11.6 to 17.4 ps | 16.2 to 24.5 ps (taps 0 to 8) | 8.4 to 12.8 ps |
+| segment cell (band 1 tap 0 less band 0 tap 0, over ten) | 10.82 ps | 15.58 ps | 7.77 ps |
+| fine span, fine 0 to 63 | 37.30 ps | 40.86 ps | 35.60 ps |
+| fine steps | 0.13 to 0.65 ps | 0.11 to 0.71 ps | 0.12 to 0.61 ps |
 
-At ss the sweep run shows the same timing fault much worse. Every tap step from tap 9 upward gave
-two to four runt pulses, taps 14 and 15 left no settled edge, and so span, band overlap and the
-coarse reversals could not be measured. The fine sweep was clean: span 40.9 ps, largest step
-0.72 ps, no reversal. Band 0, tap 0, fine 0 was 176.9 ps and the tap steps up to tap 8 ran from
-16.1 to 24.5 ps.
+- The coarse step repeats a four-tap pattern. Edges on the unselected branches of the tap mux
+  couple through the off pass gates, so each tap's delay depends on the phase of its neighbours.
+- The segment cells carry no tap load, so they are faster than the section cells.
+- The mean fine step is 0.59 ps at tt, so k is about 23 codes. Carries into a thermometer segment
+  are the smallest steps, because a segment adds about 6% less than eight binary units.
 
-At ff the sweep run was clean, with no runt pulse and every edge of its code changes within
-0.40 ps of the old and new delays. Band 0, tap 0, fine 0 was 100.0 ps and the tap steps ran from
-8.4 to 12.9 ps (10.2 ps on average).
+At ss the tapped section loses its low pulse from tap 9 upward. With the codes held, every one of
+band 0 taps 9 to 15 gives output low pulses under 100 ps (86 to 100 ps), and so do the tap 15 ends
+of bands 1 to 3 once the band hold has passed (95 to 100 ps). These ten settings have no settled
+delay. They are the ten coarse reversals, and they leave span_ps, band_overlap_steps and
+fine_span_steps unprinted. The settled taps 0 to 8 and the band starts are in order, and the fine
+sweep at tap 0 is clean. Every one of the 55 runts is a short low pulse at an upper tap: 27 in the
+sweep, while band 0 taps 10 to 15 and the tap 15 ends are held or being left, and 28 in the change
+run, around the band changes between band 0 tap 15 and band 1 tap 6.
 
-The runs give three problems with code changes at tt:
+transition_error_ps is not printed at ss, because band 0 tap 15 fine 32 in the change run and the
+ten settings above in the sweep have no settled delay. The edges that could be judged reach
+3.82 ps in the sweep and 9.46 ps in the change run, where the first edge after a hand-off step
+down lies 9.46 ps beyond both codes at every phase. The mid-scale carry stays within 0.36 ps.
 
-- The first edge after a hand-off lies 3.6 ps beyond both codes' delays when the tap steps down,
-  and 0.9 ps short of both when it steps up, at every phase. The latches open 33 ps after the tap
-  mux output falls, and the new tap of a step down starts to rise about 50 ps later. The mid-scale
-  carry alone stays within 0.47 ps. These figures are from the 2-fin latch outputs; the Limits
-  below give the change.
-- The first edge after a band change hold is up to 1.4 ps late.
-- The two runt pulses both came from a tap jump from 5 to 15 without a band change in the change
-  schedule. The schedule now passes through a band change there, and the bench has not been run
-  again since.
+The change run gives two problems with code changes at tt and ff, with no runt pulse at either
+corner:
 
-The bench printed transition_error_ps = 0 in that run, because its measurement then checked only
-edges that left the mux within 100 ps of a latch opening. The figure above is the same run read
-again with the current measurement, which checks every edge.
+- The first edge after a band change lies 3.10 ps outside both codes at tt (1.98 ps at ff).
+- The first edge after a hand-off lies 1.68 ps outside both codes at tt (3.54 ps at ff). The
+  mid-scale carry stays within 0.04 ps at tt and 0.02 ps at ff.
 
+## Run time
+
+The bench used to start its two transients side by side. It took 3440 CPU seconds at tt in CI, and
+2199.9 s at ss on this machine (`--out build/sim-line-ss-old`, the bench before these changes). It
+now runs them one after the other, so a corner takes about twice the wall time for the same CPU,
+about 40 minutes. The schedule holds each code once and makes each change once at each of the 25
+phases, so there is little to cut there, and we looked at the simulator instead:
+
+- The decks now save only the five probed nodes. Every time point and every written sample stay
+  exactly the same (the trial deck below wrote the same 9024 rows), and a full transient no longer
+  keeps about 1 GB of vectors. The CPU time it saves was within the spread of repeated runs on the
+  shared machine (86 to 134 s for the same trial deck).
+- A larger maximum time step cuts the time but moves the delays, so we kept 1 ps. The table below
+  is from a trial deck at tt (band 0 fine 32, taps 0 to 3 at fine 0, fine 1 and 2 at tap 3,
+  8 updates, 8.5 ns), run by hand with `.tran 1p STOP 0 TMAX uic`. The spread is the largest
+  difference between the steady edges of one code, and the shift is that of every code's delay
+  against the 1 ps run.
+
+| TMAX | CPU | time points | delay shift | spread |
+|---|---|---|---|---|
+| 1 ps | 97.6 s | 9024 | | 0.017 ps |
+| 1.5 ps | 82.3 s | 6167 | +0.08 to +0.18 ps | 0.051 ps |
+| 2 ps | 52.6 s | 4728 | +0.18 to +0.43 ps | 0.075 ps |
+| 2.5 ps | 41.2 s | 3926 | +0.30 to +0.77 ps | 0.144 ps |
+
+At 2 ps the spread is more than half of the smallest fine step at tt (0.13 ps), so fine_reversals
+could count a reversal that the line does not have, and every delay moves by more than the
+0.1 ps that two approaches to one code are meant to agree within.
+
+The measurement changed for ss, so we compared it with the old one on the same tt run. The old
+measurement read from the tt waveforms of this run gives span 551.69, overlap 7.156, fine step
+0.645, fine span 2.146, start delay 150.31 and transition error 3.096, with no reversal or runt.
+These are the CI figures at tt (551.7, 7.16, 0.64, 2.15, 150.3, 3.10), so the decks are unchanged,
+and the new measurement differs from them by at most 0.01 in every figure.
+
+| figure | tt, CI (old bench) | tt, this run |
+|---|---|---|
+| span_ps | 551.7 | 551.7 |
+| band_overlap_steps | 7.16 | 7.158 |
+| coarse_reversals | 0 | 0 |
+| fine_step_max_ps | 0.64 | 0.6446 |
+| fine_reversals | 0 | 0 |
+| fine_span_steps | 2.15 | 2.145 |
+| runt_pulses | 0 | 0 |
+| transition_error_ps | 3.10 | 3.101 |
+| start_delay_ps | 150.3 | 150.3 |
+| CPU seconds | 3440 | TT_CPU |
 
 ## Limits
 

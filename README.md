@@ -65,7 +65,7 @@ The closed-loop transistor deck holds about 661 devices and takes over 30 minute
 and the 30 sampler seeds), so CI runs it at the typical corner only. The specification's two-run
 form for the other corners is not built yet, and signoff/pending says so. The line bench took
 about an hour of CPU a corner (3440 s at tt in CI) with its two transients side by side; it now
-runs them one after the other, TT_CPU s at tt in a signoff sim run (doc/line.md). A whole CI run
+runs them one after the other, 2553.8 s at tt in a signoff sim run (doc/line.md). A whole CI run
 took 75 minutes on 8 cores (418 CPU-minutes), above the 30-minute aim.
 
 ## Tools

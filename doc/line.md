@@ -163,7 +163,7 @@ at once on a shared 8-core machine.
 | runt_pulses | 0 | 55 | 0 | 0 |
 | transition_error_ps | 3.101 | not printed (see below) | 3.536 | at most 0.5 |
 | start_delay_ps | 150.3 | 197.4 | 117.9 | below 200 |
-| CPU seconds | TT_CPU | SS_CPU | FF_CPU | |
+| CPU seconds | 2553.8 | 2386.7 | 2861.6 | |
 
 Other figures from the same runs, read from the sweep:
 
@@ -207,9 +207,13 @@ corner:
 
 The bench used to start its two transients side by side. It took 3440 CPU seconds at tt in CI, and
 2199.9 s at ss on this machine (`--out build/sim-line-ss-old`, the bench before these changes). It
-now runs them one after the other, so a corner takes about twice the wall time for the same CPU,
-about 40 minutes. The schedule holds each code once and makes each change once at each of the 25
-phases, so there is little to cut there, and we looked at the simulator instead:
+now runs them one after the other, which took 40 to 49 minutes of wall time a corner here. The
+CPU time did not fall: the runs above took 2553.8, 2386.7 and 2861.6 s, and an earlier run of the
+same decks at tt, ss and ff took 2588.6, 2439.8 and 2890.7 s, so the ss figure against the old
+bench's 2199.9 s is within the spread of this shared machine. The 3440 s from CI came from another
+machine under an 8-job sign-off and cannot be compared directly. The schedule holds each code once
+and makes each change once at each of the 25 phases, so there is little to cut there, and we
+looked at the simulator instead:
 
 - The decks now save only the five probed nodes. Every time point and every written sample stay
   exactly the same (the trial deck below wrote the same 9024 rows), and a full transient no longer
@@ -229,8 +233,8 @@ phases, so there is little to cut there, and we looked at the simulator instead:
 | 2.5 ps | 41.2 s | 3926 | +0.30 to +0.77 ps | 0.144 ps |
 
 At 2 ps the spread is more than half of the smallest fine step at tt (0.13 ps), so fine_reversals
-could count a reversal that the line does not have, and every delay moves by more than the
-0.1 ps that two approaches to one code are meant to agree within.
+could count a reversal that the line does not have, and the delays move by up to 0.43 ps, two
+thirds of a mean fine step.
 
 The measurement changed for ss, so we compared it with the old one on the same tt run. The old
 measurement read from the tt waveforms of this run gives span 551.69, overlap 7.156, fine step
@@ -249,7 +253,7 @@ and the new measurement differs from them by at most 0.01 in every figure.
 | runt_pulses | 0 | 0 |
 | transition_error_ps | 3.10 | 3.101 |
 | start_delay_ps | 150.3 | 150.3 |
-| CPU seconds | 3440 | TT_CPU |
+| CPU seconds | 3440 | 2553.8 |
 
 ## Limits
 

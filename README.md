@@ -41,14 +41,14 @@ build/signoff/micskew/report.json); hand runs are named in the block documents.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| delay_range (line.span_ps) | >= 333.4 ps | 551.7 tt, 408.2 ff; not printed at ss (band 3 tap 15 has no settled delay) | line bench, CI; ss from signoff sim (doc/line.md) |
-| band_overlap (line.band_overlap_steps) | >= 2 | 7.16 tt, 7.34 ff; not printed at ss | line bench, CI; ss from signoff sim |
-| coarse_monotonic, fine_monotonic | 0 | 0 tt, 0 ff; 10 and 0 at ss | line bench, CI; ss from signoff sim |
-| fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.71 ss; 0.64 tt, 0.61 ff | line bench, signoff sim and CI |
-| fine_span (line.fine_span_steps) | >= 1.5 | 2.15 tt, 2.77 ff; not printed at ss | line bench, CI; ss from signoff sim |
-| code_glitch (line.runt_pulses) | 0 | 0 tt, 0 ff, 55 ss | line bench, CI; ss from signoff sim |
-| code_transition (line.transition_error_ps) | <= 0.5 ps | 3.10 tt, 3.54 ff, not printed at ss, unmet | line bench, CI; ss from signoff sim |
-| start_delay (line.start_delay_ps, project row) | < 200 ps | 150.3 tt, 117.9 ff, 197.4 ss | line bench, CI; ss from signoff sim |
+| delay_range (line.span_ps) | >= 333.4 ps | 551.7 tt, 408.2 ff; not printed at ss (band 3 tap 15 has no settled delay) | line bench, signoff sim at each corner (doc/line.md) |
+| band_overlap (line.band_overlap_steps) | >= 2 | 7.16 tt, 7.34 ff; not printed at ss | line bench, signoff sim at each corner |
+| coarse_monotonic, fine_monotonic | 0 | 0 tt, 0 ff; 10 and 0 at ss | line bench, signoff sim at each corner |
+| fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.71 ss; 0.64 tt, 0.61 ff | line bench, signoff sim at each corner |
+| fine_span (line.fine_span_steps) | >= 1.5 | 2.15 tt, 2.77 ff; not printed at ss | line bench, signoff sim at each corner |
+| code_glitch (line.runt_pulses) | 0 | 0 tt, 0 ff, 55 ss | line bench, signoff sim at each corner |
+| code_transition (line.transition_error_ps) | <= 0.5 ps | 3.10 tt, 3.54 ff, not printed at ss, unmet | line bench, signoff sim at each corner |
+| start_delay (line.start_delay_ps, project row) | < 200 ps | 150.3 tt, 117.9 ff, 197.4 ss | line bench, signoff sim at each corner |
 | supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | 3.82 ss | supply bench, CI |
 | lock_typical (loop.locked) | 1 at tt | 1 (lock held from update 20) | closed loop, CI, schematic with the logic in d_cosim |
 | static_phase_error (loop.phase_error_ps) | <= 3 ps | 1.41 tt (mean -0.56 ps over whole dither cycles, 102.9 to 142.9 ns, plus 0.84 ps sampler 3σ from 30 seeds) | closed loop, CI |

@@ -377,8 +377,8 @@ def loop_preset(parameters, period_ps):
 
 
 def loop_bench(setting):
-    # The transistor deck costs about an hour of CPU a corner, so CI runs it at the typical
-    # corner with nominal wires alone; ss, ff and the wire-doubled rows are listed as pending.
+    # The whole bench costs about 55 CPU-minutes a corner, so CI runs it at the typical corner
+    # with nominal wires alone. ss, ff and the wire-doubled rows are listed as pending.
     scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
     if setting["name"] not in TRANSISTOR_CORNERS or scale != 1.0:
         raise BenchError(f"the closed loop on transistors is run at tt with wire_scale 1 only, "

@@ -377,7 +377,7 @@ def loop_preset(parameters, period_ps):
 
 
 def loop_bench(setting):
-    # The whole bench costs about 55 CPU-minutes a corner, so CI runs it at the typical corner
+    # The whole bench costs about an hour of CPU a corner, so CI runs it at the typical corner
     # with nominal wires alone. ss, ff and the wire-doubled rows are listed as pending.
     scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
     if setting["name"] not in TRANSISTOR_CORNERS or scale != 1.0:

@@ -57,7 +57,7 @@ and the item is listed in ``signoff/pending``.
      - Twenty-five codes of 0.6 ps span only ±7.2 ps at ff and miss the ±8 ps transitions.
      - Misses monitor_error at ff
      - A vernier stride of 1 or 2 loads a code keeps a code between 0.8 and 1.5 ps.
-     - Monitor bench: the stride is chosen from the measured load step, and the decoding fails when a transition sits at an end of the window (unit tests). Built. The bench figures are pending.
+     - Monitor bench: the stride is chosen from the measured load step, the windows are centred with the hit flop's decision offset measured at each corner, and the decoding fails when a transition sits at an end of the window (unit tests). Covered: the bench decodes at tt, ss and ff, with error_ps 0.602, 0.598 and 0.452 ps (schematic, signoff sim runs named in doc/monitor.md).
    * - R8
      - Four-fin sampler devices with 15 ps edges gave 3.1 ps of offset at 3σ at ss.
      - Misses static_phase_error at ss
@@ -112,7 +112,7 @@ and the item is listed in ``signoff/pending``.
      - Locks at the wrong period at 5 GHz
      - The line bench prints the absolute delay at band 0, tap 0, fine 32, held below 200 ps by the
        project's row start_delay.
-     - Fixed: the line bench prints start_delay_ps, held below 200 ps by the project row start_delay at every corner (schematic).
+     - Fixed: the line bench prints start_delay_ps, held below 200 ps by the project row start_delay at every corner (schematic). 150.3 ps at tt, 197.4 ps at ss and 117.9 ps at ff in the signoff sim runs of doc/line.md, so the ss margin is 2.6 ps.
    * - S5
      - After a preset start k has never been calibrated, so a hand-off at fine 55 leaves fine at 55
        and the edge jumps by a coarse step.

@@ -41,14 +41,14 @@ build/signoff/micskew/report.json); hand runs are named in the block documents.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| delay_range (line.span_ps) | >= 333.4 ps | 551.7 tt, 408.2 ff; not printed at ss (band 3 tap 15 has no settled delay) | line bench, signoff sim at each corner (doc/line.md) |
-| band_overlap (line.band_overlap_steps) | >= 2 | 7.16 tt, 7.34 ff; not printed at ss | line bench, signoff sim at each corner |
-| coarse_monotonic, fine_monotonic | 0 | 0 tt, 0 ff; 10 and 0 at ss | line bench, signoff sim at each corner |
-| fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.71 ss; 0.64 tt, 0.61 ff | line bench, signoff sim at each corner |
-| fine_span (line.fine_span_steps) | >= 1.5 | 2.15 tt, 2.77 ff; not printed at ss | line bench, signoff sim at each corner |
-| code_glitch (line.runt_pulses) | 0 | 0 tt, 0 ff, 55 ss | line bench, signoff sim at each corner |
-| code_transition (line.transition_error_ps) | <= 0.5 ps | 3.10 tt, 3.54 ff, not printed at ss, unmet | line bench, signoff sim at each corner |
-| start_delay (line.start_delay_ps, project row) | < 200 ps | 150.3 tt, 117.9 ff, 197.4 ss | line bench, signoff sim at each corner |
+| delay_range (line.span_ps) | >= 333.4 ps | 551.7 tt, 408.2 ff; not printed at ss (band 3 tap 15 has no settled delay) | line bench, CI |
+| band_overlap (line.band_overlap_steps) | >= 2 | 7.16 tt, 7.34 ff; not printed at ss | line bench, CI |
+| coarse_monotonic, fine_monotonic | 0 | 0 tt, 0 ff; 10 and 0 at ss | line bench, CI |
+| fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.71 ss; 0.64 tt, 0.61 ff | line bench, CI |
+| fine_span (line.fine_span_steps) | >= 1.5 | 2.15 tt, 2.77 ff; not printed at ss | line bench, CI |
+| code_glitch (line.runt_pulses) | 0 | 0 tt, 0 ff, 55 ss | line bench, CI |
+| code_transition (line.transition_error_ps) | <= 0.5 ps | 3.10 tt, 3.54 ff, not printed at ss, unmet | line bench, CI |
+| start_delay (line.start_delay_ps, project row) | < 200 ps | 150.3 tt, 117.9 ff, 197.4 ss | line bench, CI |
 | supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | 3.82 ss | supply bench, CI |
 | lock_typical (loop.locked) | 1 at tt | 1 (lock held from update 20) | closed loop, CI, schematic with the logic in d_cosim |
 | static_phase_error (loop.phase_error_ps) | <= 3 ps | 1.41 tt (mean -0.56 ps over whole dither cycles, 102.9 to 142.9 ns, plus 0.84 ps sampler 3σ from 30 seeds) | closed loop, CI |
@@ -56,19 +56,23 @@ build/signoff/micskew/report.json); hand runs are named in the block documents.
 | power_locked (loop.power_mw) | <= 1.2 mW | 0.204 tt | closed loop, CI |
 | lock_time (model.lock_time_us) | <= 2 us | 1.009 tt, 0.78 ss, 1.18 ff | model, fitted to schematic block runs, CI |
 | logic_power (flow.power_mw) | stretch | 0.130 | flow estimate, routed logic, typical library, CI |
-| monitor_error (monitor.error_ps) | <= 2 ps | 0.602 tt, 0.598 ss, 0.452 ff; 0.282 tt with wire_scale 2 | monitor bench, hand runs named in doc/monitor.md |
-| monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 tt, 0.048 ss, 0.228 ff | monitor bench, hand runs |
-| monitor_power (monitor.power_mw, stretch) | no limit | 0.253 tt, monitor running at 4 GHz | monitor bench, hand run |
+| monitor_error (monitor.error_ps) | <= 2 ps | 0.602 tt, 0.598 ss, 0.452 ff; 0.282 tt with wire_scale 2 | monitor bench, CI |
+| monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 tt, 0.048 ss, 0.228 ff | monitor bench, CI |
+| monitor_power (monitor.power_mw, stretch) | no limit | 0.253 tt, monitor running at 4 GHz, logic not included | monitor bench, CI |
+| power_monitor_total_mw (goal) | <= 2.0 mW | 0.587 tt (loop 0.204, logic 0.130, monitor 0.253) | sign-off goal from the three rows, CI |
 | logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench (model), Icarus, CI |
 | flow_setup_slack, flow_hold_slack, flow_violations | >= 0, >= 0, 0 | +81.3 ps, +20.0 ps, 0 | flow, routed and extracted logic, CI |
 
-The closed-loop transistor deck holds about 661 devices and takes over 30 minutes a corner
-(3794 s of CPU for the 144 ns deck at tt in CI, 4438 s for the whole loop bench with the block fit
-and the 30 sampler seeds), so CI runs it at the typical corner only. The specification's two-run
-form for the other corners is not built yet, and signoff/pending says so. The line bench took
-about an hour of CPU a corner (3440 s at tt in CI) with its two transients side by side; it now
-runs them one after the other, 2553.8 s at tt in a signoff sim run (doc/line.md). A whole CI run
-took 75 minutes on 8 cores (418 CPU-minutes), above the 30-minute aim.
+The closed-loop transistor deck holds about 661 devices. In CI it took 2574 s of CPU for the
+144 ns deck at tt and 3744 s for the whole loop bench with the block fit and the 30 sampler seeds,
+so CI runs it at the typical corner only. The specification's two-run form for the other corners
+is not built yet, and signoff/pending says so. Every bench runs one ngspice at a time. The line
+bench runs its sweep and change transients one after the other, 45 to 51 CPU-minutes a corner.
+
+The last clean-clone run of `.ci/run` (8 cores, empty HOME) took 68 minutes and 333 CPU-minutes
+and ended SIGNOFF OPEN. That is above the budget of 45 minutes and 240 CPU-minutes, and the
+pending row ci_budget says so. The line bench (144 CPU-minutes over three corners) and the tt loop
+bench (62 CPU-minutes) are most of it.
 
 ## Tools
 

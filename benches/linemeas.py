@@ -110,10 +110,7 @@ def unwrap_near(value, target, period):
 
 def unwrap_chain(values, period, first):
     """Each value unwrapped next to the one before it, the first next to first."""
-    out = []
-    for v in values:
-        out.append(unwrap_near(v, out[-1] if out else first, period))
-    return out
+    return unwrap_gaps(values, period, first)
 
 
 def unwrap_gaps(values, period, first):

@@ -26,7 +26,6 @@ LOCK_PERIOD_PS = 1e12 / 3.0e9
 COARSE_SETTINGS = [(0, 0, 0, 10), (0, 8, 0, 9), (0, 15, 0, 10), (1, 15, 0, 11), (2, 15, 0, 12),
                    (3, 15, 0, 13)]
 FINE_SETTINGS = [(0, 0, 0, 8), (0, 0, 21, 8), (0, 0, 42, 8), (0, 0, 63, 8)]
-SKEW_HOLD = 4        # fb cycles a sampler skew
 PRESET_STEPS = 6
 LOCK_SPAN = (4, 8)   # fine codes below and above the lock code
 CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
@@ -193,75 +192,23 @@ def line_phases(setting, name, settings):
 
 # SAMPLER OFFSET
 
-def sampler_deck(setting, name, skews):
-    """pd with ref from its own source and fb from rx and out_buf, as fine_stage would drive it.
-    Each skew is held for SKEW_HOLD cycles so that the retimed decision has settled."""
-    vdd = setting["vdd"]
-    period = PERIOD_4G
-    lines = deck_head(setting, f"* micskew model bench: sampler offset, {name}")
-    lines += clock_source("ref", "ref", vdd, period, FIRST_EDGE)
-    lines += ["xrxr ref rxo vdd vss rx"]
-    points = [(0.0, 0.0)]
-    cycle = 0
-    for skew in skews:
-        for _ in range(SKEW_HOLD):
-            rise = FIRST_EDGE + cycle * period + skew
-            fall = rise + period / 2
-            points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
-            cycle += 1
-    lines += pwl("fb", "fb_src", points)
-    lines += ["Rfb fb_src fbin 50",
-              "xrxf fbin fbrx vdd vss rx",
-              "xbuf fbrx clk_out vdd vss out_buf",
-              f"Cload clk_out 0 {CLK_LOAD}",
-              "xpd ref clk_out late vdd vss pd",
-              f"Clate late 0 {LOGIC_LOAD}"]
-    stop = FIRST_EDGE + (cycle + 0.5) * period
-    lines += deck_tail(stop, f"{name}.dat", ["ref", "clk_out", "late"])
-    (setting["dir"] / f"{name}.sp").write_text("\n".join(lines) + "\n")
-
-
-def sampler_read(setting, name, skews):
-    """Measured skew at the pins and the settled decision for each held skew."""
-    vdd = setting["vdd"]
-    period = PERIOD_4G
-    time, wave = fit.read_wrdata(setting["dir"] / f"{name}.dat", ["v(ref)", "v(clk_out)", "v(late)"])
-    ref_edges = fit.crossings(time, wave["v(ref)"], vdd / 2)
-    out_edges = fit.crossings(time, wave["v(clk_out)"], vdd / 2)
-    measured, decisions = [], []
-    for k in range(len(skews)):
-        start = FIRST_EDGE + k * SKEW_HOLD * period - period / 2
-        stop = start + SKEW_HOLD * period
-        edges = out_edges[(out_edges >= start) & (out_edges < stop)]
-        if len(edges) < 2:
-            raise BenchError(f"{name}: skew {k} has fewer than two clk_out edges")
-        offsets = [edge - ref_edges[abs(ref_edges - edge).argmin()] for edge in edges[1:]]
-        if max(offsets) - min(offsets) > 0.1e-12:
-            raise BenchError(f"{name}: skew {k} is not steady at the pins")
-        measured.append(sum(offsets) / len(offsets))
-        decisions.append(fit.level_at(time, wave["v(late)"], stop - 0.05e-9, vdd))
-    return measured, decisions
-
-
 def sampler_offset(setting):
-    """Three short runs: the path delay at zero skew, a 1.5 ps sweep, then 0.1 ps steps across
-    the change of decision."""
-    sampler_deck(setting, "pd_zero", [0.0])
-    run_ngspice(setting["dir"], "pd_zero")
-    base, _ = sampler_read(setting, "pd_zero", [0.0])
-
-    wide = [-base[0] + 1.5e-12 * i for i in range(-8, 9)]
-    sampler_deck(setting, "pd_wide", wide)
-    run_ngspice(setting["dir"], "pd_wide")
-    skews, decisions = sampler_read(setting, "pd_wide", wide)
-    coarse = fit.threshold(skews, decisions)
-
-    source = -base[0] + coarse
-    narrow = [source + 0.1e-12 * i for i in range(-10, 11)]
-    sampler_deck(setting, "pd_narrow", narrow)
-    run_ngspice(setting["dir"], "pd_narrow")
-    skews, decisions = sampler_read(setting, "pd_narrow", narrow)
-    return fit.threshold(skews, decisions)
+    """Sampler offset with the loop's edges at its pins, in seconds. The mismatch spread and the
+    offset with the first cut's 15 ps fb edge are printed beside it."""
+    try:
+        result = loopdeck.pd_offset(setting["dir"] / "pd", setting["header"], setting["netlist"],
+                                    setting["vdd"], PERIOD_4G * 1e12)
+    except loopdeck.LoopError as error:
+        raise BenchError(f"sampler offset: {error}") from None
+    print_figure("pd_offset_ps", result["nominal_ps"])
+    print_figure("pd_seed_mean_ps", result["mean_ps"])
+    print_figure("pd_seed_3sigma_ps", result["three_sigma_ps"])
+    print_figure("pd_offset_15ps_fb_ps", result["first_cut_ps"])
+    edges = result["edges_ps"]
+    print(f"loop.py: sampler edges 20 to 80%: ref {edges['ref']:.2f} ps, fb {edges['fb']:.2f} ps, "
+          f"dref {edges['dref']:.2f} ps, ck {edges['ck']:.2f} ps; replayed offset "
+          f"{result['replay_ps']:.3f} ps; {result['cpu_s']:.0f} s of CPU")
+    return result["nominal_ps"] * 1e-12
 
 
 # BLOCK FIT

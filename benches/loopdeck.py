@@ -38,10 +38,6 @@ WAVES = ["v(ref)", "v(clk_out)", "v(lclk)", "i(vdd)"]
 
 MISMATCH_SEEDS = range(1, 31)
 MISMATCH_SIGMA_V = 0.025   # one fin
-RAMP_SPAN_PS = 9.0         # skew swept from -span/2 to +span/2
-RAMP_CYCLES = 60
-RAMP_SETTLE = 4            # cycles before the ramp counts
-OFFSET_STEP_PS = 0.5       # time step, finer than the loop's for a sub-ps threshold
 
 LOG_ERRORS = ("Error", "error:", "Timestep too small", "aborted", "fatal", "Icarus shim failed",
               "Transient op failed")
@@ -449,38 +445,172 @@ def mismatch_subckt(text, new_name, seed):
     return "\n".join(lines) + "\n"
 
 
-def offset_deck(header, netlist, vdd, period_ps, subckt_text, subckt_name):
-    """pd with ref and fb from their own 50 ohm sources. fb runs slightly slow, so the skew
-    ramps across the sampler's threshold by RAMP_SPAN_PS / RAMP_CYCLES a cycle."""
+# SAMPLER OFFSET
+# The sampler is benched with the edges that the loop gives it. A short run of the loaded pins
+# records one cycle of ref and clk_out, and every ramp after it replays those cycles into pd alone.
+
+OFFSET_STEP_PS = 0.5       # time step, finer than the loop's for a sub-ps threshold
+RAMP_SETTLE = 3            # cycles before the ramp counts
+WIDE_RAMP = (9.0, 60)      # span in ps and cycles
+NOMINAL_RAMP = (1.6, 32)
+SEED_RAMP = (2.0, 20)
+PIN_CYCLES = 8
+FIRST_REF_PS = 150.0
+SHAPE_STEP_PS = 0.25
+SHAPE_TOLERANCE_V = 0.2e-3
+REPLAY_AGREEMENT_PS = 0.1
+PD_PROBES = ["xdll.xpd.dref", "xdll.xpd.ck"]
+
+
+class RampMiss(LoopError):
+    pass
+
+
+def rise_times(time, value, vdd, start):
+    """20 to 80% rise time of every rising edge after start."""
+    low = rising_edges(time, value, 0.2 * vdd)
+    high = rising_edges(time, value, 0.8 * vdd)
+    rises = []
+    for edge in low[low >= start]:
+        later = high[high > edge]
+        if len(later):
+            rises.append(later[0] - edge)
+    if not rises:
+        raise LoopError("no whole rising edge to time")
+    return np.array(rises)
+
+
+def simplify(times, volts, tolerance):
+    """Fewest of the points whose straight segments stay within tolerance of every point."""
+    times = np.asarray(times, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    keep = [0]
+    anchor = 0
+    while anchor < len(times) - 1:
+        reach = anchor + 1
+        while reach + 1 < len(times):
+            span = slice(anchor, reach + 2)
+            line = np.interp(times[span], [times[anchor], times[reach + 1]],
+                             [volts[anchor], volts[reach + 1]])
+            if np.max(np.abs(line - volts[span])) > tolerance:
+                break
+            reach += 1
+        keep.append(reach)
+        anchor = reach
+    return times[keep], volts[keep]
+
+
+def pin_shape(time, value, vdd, period):
+    """One cycle of a periodic pin waveform around its last whole rising edge, as times from the
+    edge's mid-supply crossing (from -period/4) and volts."""
+    time = np.asarray(time, dtype=float)
+    edges = rising_edges(time, value, vdd / 2)
+    whole = edges[(edges - period / 4 >= time[0]) & (edges + 0.75 * period <= time[-1])]
+    if len(whole) == 0:
+        raise LoopError("no whole cycle to record")
+    edge = whole[-1]
+    step = SHAPE_STEP_PS * 1e-12
+    offsets = -period / 4 + step * np.arange(int(round(period / step)))
+    volts = np.interp(edge + offsets, time, value)
+    if abs(volts[0] - volts[-1]) > 0.01 * vdd or volts[0] > 0.1 * vdd:
+        raise LoopError("the recorded cycle does not start and end low")
+    return simplify(offsets, volts, SHAPE_TOLERANCE_V)
+
+
+def shape_source(name, node, shape, cycle_ps, first_edge_ps):
+    """Source repeating a recorded cycle every cycle_ps, its first edge at first_edge_ps.
+
+    A B source is used because a PWL source puts a breakpoint on every point, and the short
+    steps after each breakpoint doubled the run time."""
+    offsets, volts = shape
+    start_ps = offsets[0] * 1e12
+    delay_ps = first_edge_ps + start_ps
+    if delay_ps < 0 or cycle_ps <= (offsets[-1] - offsets[0]) * 1e12:
+        raise LoopError(f"{name}: a cycle of {cycle_ps:.3f} ps can't hold the recorded shape")
+    points = [(t * 1e12 - start_ps, v) for t, v in zip(offsets, volts)] + [(cycle_ps, volts[0])]
+    since = f"max(time-{delay_ps:.4f}p,0)"
+    lines = [f"B{name} {node} 0 V=pwl({since}-{cycle_ps:.4f}p*floor({since}/{cycle_ps:.4f}p)"]
+    for i in range(0, len(points), 8):
+        lines.append("+ " + " ".join(f", {t:.4f}p, {v:.5f}" for t, v in points[i:i + 8]))
+    lines.append("+ )")
+    return lines
+
+
+def ramp_timing(period_ps, center_ps, ramp):
+    """Cycle of fb, skew of its first edge and stop time for a ramp centred on center_ps."""
+    span, cycles = ramp
+    step = span / cycles
+    first = center_ps - span / 2 - RAMP_SETTLE * step
+    stop = FIRST_REF_PS + (RAMP_SETTLE + cycles + 1) * (period_ps + step)
+    return period_ps + step, first, stop
+
+
+def stub_line(vdd, fb_cycle_ps, fb_delay_ps):
+    """dll_line in place of the line: rxo carries the line's first cell, and clk_out comes from
+    its own 15 ps source through rx and out_buf, as the fine stage would drive it."""
+    return [".subckt dll_line rxo clk_out " + " ".join(CODE_PINS) + " upd vdd vss",
+            "xc1 rxo p1 vdd vss coarse_cell",
+            f"Vfb fb_src 0 PULSE(0 {vdd:.4f} {fb_delay_ps:.4f}p {EDGE_PS:.0f}p {EDGE_PS:.0f}p "
+            f"{fb_cycle_ps / 2 - EDGE_PS:.4f}p {fb_cycle_ps:.4f}p)",
+            "Rfb fb_src fbin 50",
+            "xrx fbin fbrx vdd vss rx",
+            "xbuf fbrx clk_out vdd vss out_buf",
+            ".ends dll_line"]
+
+
+def deck_control(stop_ps, vectors):
+    return [".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"tran {OFFSET_STEP_PS}p {stop_ps:.3f}p 0 {OFFSET_STEP_PS}p uic",
+            "wrdata offset.dat " + " ".join(vectors),
+            "quit",
+            ".endc",
+            ".end"]
+
+
+def pins_deck(header, netlist, vdd, period_ps, fb_cycle_ps, fb_delay_ps, stop_ps, probes=()):
+    """The dll level as the loop holds it, with the line replaced by stub_line: ref from its
+    50 ohm source loaded by rx, the divider and mon_in, clk_out into 20 fF, mon_in and pd."""
     width = period_ps / 2 - EDGE_PS
-    fb_period = period_ps + RAMP_SPAN_PS / RAMP_CYCLES
-    fb_delay = 100.0 - RAMP_SPAN_PS / 2 - RAMP_SETTLE * RAMP_SPAN_PS / RAMP_CYCLES
-    stop_ps = 100.0 + (RAMP_SETTLE + RAMP_CYCLES + 2) * period_ps
+    codes = " ".join("vss" for _ in CODE_PINS)
+    lines = ["* micskew sampler with the loop's edges",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {ROOT / 'spice' / 'div16.sp'}",
+             f".include {ROOT / 'spice' / 'dll.sp'}"]
+    lines += stub_line(vdd, fb_cycle_ps, fb_delay_ps)
+    lines += [".options method=trap",
+              f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP_PS}p {vdd:.4f})",
+              "Vss vss 0 0",
+              f"Vref ref_src 0 PULSE(0 {vdd:.4f} {FIRST_REF_PS - EDGE_PS / 2:.3f}p {EDGE_PS:.0f}p "
+              f"{EDGE_PS:.0f}p {width:.3f}p {period_ps:.3f}p)",
+              "Rref ref_src ref 50",
+              f"xdll ref clk_out lclk late {codes} vss vdd vss dll",
+              f"Cload clk_out vss {CLK_LOAD}",
+              f"Clate late vss {LOGIC_LOAD}",
+              f"Clclk lclk vss {LOGIC_LOAD}",
+              "xmon clk_out ref vss vss mon_a mon_b vdd vss mon_in",
+              f"Cmona mon_a vss {MONITOR_LOAD}",
+              f"Cmonb mon_b vss {MONITOR_LOAD}"]
+    vectors = ["v(ref)", "v(clk_out)", "v(late)"] + [f"v({p})" for p in probes]
+    return "\n".join(lines + deck_control(stop_ps, vectors)) + "\n"
+
+
+def offset_deck(header, netlist, vdd, subckt_text, subckt_name, sources, stop_ps):
+    """pd alone, its pins driven by the given sources."""
     lines = ["* micskew sampler offset",
              f".include {header}",
              f".include {netlist}",
              subckt_text,
              ".options method=trap",
              f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP_PS}p {vdd:.4f})",
-             "Vss vss 0 0",
-             f"Vref ref_src 0 PULSE(0 {vdd:.4f} 100p {EDGE_PS:.0f}p {EDGE_PS:.0f}p "
-             f"{width:.3f}p {period_ps:.3f}p)",
-             "Rref ref_src ref 50",
-             f"Vfb fb_src 0 PULSE(0 {vdd:.4f} {fb_delay:.4f}p {EDGE_PS:.0f}p {EDGE_PS:.0f}p "
-             f"{fb_period / 2 - EDGE_PS:.4f}p {fb_period:.4f}p)",
-             "Rfb fb_src fb 50",
-             f"xpd ref fb late vdd vss {subckt_name}",
-             f"Clate late vss {LOGIC_LOAD}",
-             ".control",
-             "set num_threads=1",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             f"tran {OFFSET_STEP_PS}p {stop_ps:.3f}p 0 {OFFSET_STEP_PS}p uic",
-             "wrdata offset.dat v(ref) v(fb) v(late)",
-             "quit",
-             ".endc",
-             ".end"]
-    return "\n".join(lines) + "\n"
+             "Vss vss 0 0"]
+    lines += sources
+    lines += [f"xpd ref fb late vdd vss {subckt_name}",
+              f"Clate late vss {LOGIC_LOAD}"]
+    return "\n".join(lines + deck_control(stop_ps, ["v(ref)", "v(fb)", "v(late)"])) + "\n"
 
 
 def decisions(time, ref, fb, late, vdd, period):
@@ -516,45 +646,142 @@ def threshold(skews, levels):
     if np.any(np.diff(skews) <= 0):
         raise LoopError("skew does not ramp upwards")
     if levels[0] != 0 or levels[-1] != 1:
-        raise LoopError("the threshold lies outside the skew ramp")
+        raise RampMiss("the threshold lies outside the skew ramp")
     early = int(np.count_nonzero(levels == 0))
     step = float(np.mean(np.diff(skews)))
     return float(skews[0] + (early - 0.5) * step)
 
 
-def pd_offset_seed(workdir, header, netlist, vdd, period_ps, seed):
-    """Input-referred offset of the sampler, in seconds, for one seed (None: no mismatch)."""
-    workdir = Path(workdir) / (f"pd_seed{seed}" if seed is not None else "pd_nominal")
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "offset.dat").unlink(missing_ok=True)
-    text = read_subckt(netlist, "pd")
-    name = "pd"
-    if seed is not None:
-        name = f"pd_seed{seed}"
-        text = mismatch_subckt(text, name, seed)
+def ramp_result(folder, vdd, period_ps, fb_node, cycles):
+    """Threshold over the ramp's decisions. Edges before half a period ahead of the first ref edge
+    are left out, because out_buf's output rises with the supply."""
+    time, wave = read_wrdata(folder / "offset.dat", ["v(ref)", f"v({fb_node})", "v(late)"])
+    after = time >= (FIRST_REF_PS - period_ps / 2) * 1e-12
+    skews, levels = decisions(time[after], wave["v(ref)"][after], wave[f"v({fb_node})"][after],
+                              wave["v(late)"][after], vdd, period_ps * 1e-12)
+    if len(skews) < RAMP_SETTLE + cycles:
+        raise LoopError(f"{folder}: {len(skews)} decisions for a ramp of {cycles}")
+    return threshold(skews[RAMP_SETTLE:RAMP_SETTLE + cycles], levels[RAMP_SETTLE:RAMP_SETTLE + cycles])
+
+
+def replay_ramp(folder, header, netlist, vdd, period_ps, subckt, pins, center_ps, ramp,
+                first_cut=False):
+    """Threshold of pd (subckt: text and name) in seconds, and CPU seconds, with ref replayed and
+    fb either replayed or, for the first cut's bench, from a 50 ohm source with 15 ps edges."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "offset.dat").unlink(missing_ok=True)
+    cycle, first, stop = ramp_timing(period_ps, center_ps, ramp)
+    sources = shape_source("ref", "ref", pins["ref"], period_ps, FIRST_REF_PS)
+    if first_cut:
+        sources += [f"Vfb fb_src 0 PULSE(0 {vdd:.4f} {FIRST_REF_PS + first - EDGE_PS / 2:.4f}p "
+                    f"{EDGE_PS:.0f}p {EDGE_PS:.0f}p {cycle / 2 - EDGE_PS:.4f}p {cycle:.4f}p)",
+                    "Rfb fb_src fb 50"]
     else:
-        text = ""
-    (workdir / "offset.sp").write_text(offset_deck(header, netlist, vdd, period_ps, text, name))
-    cpu_s = run_ngspice(workdir, "offset")
-    time, wave = read_wrdata(workdir / "offset.dat", ["v(ref)", "v(fb)", "v(late)"])
-    skews, levels = decisions(time, wave["v(ref)"], wave["v(fb)"], wave["v(late)"], vdd,
-                              period_ps * 1e-12)
-    return threshold(skews[RAMP_SETTLE:], levels[RAMP_SETTLE:]), cpu_s
+        sources += shape_source("fb", "fb", pins["fb"], cycle, FIRST_REF_PS + first)
+    text, name = subckt
+    (folder / "offset.sp").write_text(offset_deck(header, netlist, vdd, text, name, sources, stop))
+    cpu_s = run_ngspice(folder, "offset")
+    return ramp_result(folder, vdd, period_ps, "fb", ramp[1]), cpu_s
+
+
+def narrow_then_wide(run, center_ps, ramp):
+    """A ramp about center_ps, and the wide ramp when the threshold falls outside it."""
+    try:
+        return run(center_ps, ramp)
+    except RampMiss:
+        return run(center_ps, WIDE_RAMP)
+
+
+def loop_pins(folder, header, netlist, vdd, period_ps):
+    """Short run of the loaded pins. Returns the recorded ref and fb cycles, the skew at which
+    the stub's source puts fb, the 20 to 80% edges in ps and the CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "offset.dat").unlink(missing_ok=True)
+    stop = FIRST_REF_PS + PIN_CYCLES * period_ps
+    (folder / "offset.sp").write_text(pins_deck(header, netlist, vdd, period_ps, period_ps,
+                                               FIRST_REF_PS, stop, PD_PROBES))
+    cpu_s = run_ngspice(folder, "offset")
+    names = ["v(ref)", "v(clk_out)", "v(late)"] + [f"v({p})" for p in PD_PROBES]
+    time, wave = read_wrdata(folder / "offset.dat", names)
+    period = period_ps * 1e-12
+    settled = time[-1] - 3 * period
+    ref_edges = rising_edges(time, wave["v(ref)"], vdd / 2)
+    fb_edges = rising_edges(time, wave["v(clk_out)"], vdd / 2)
+    fb_edges = fb_edges[fb_edges > settled]
+    if len(ref_edges) == 0 or len(fb_edges) == 0:
+        raise LoopError(f"{folder}: no settled edges on ref or clk_out")
+    skew = fb_edges[-1] - ref_edges[np.abs(ref_edges - fb_edges[-1]).argmin()]
+    edges = {key: float(np.mean(rise_times(time, wave[f"v({node})"], vdd, settled))) * 1e12
+             for key, node in [("ref", "ref"), ("fb", "clk_out"), ("dref", PD_PROBES[0]),
+                               ("ck", PD_PROBES[1])]}
+    return {"ref": pin_shape(time, wave["v(ref)"], vdd, period),
+            "fb": pin_shape(time, wave["v(clk_out)"], vdd, period),
+            "skew_ps": skew * 1e12, "edges_ps": edges, "cpu_s": cpu_s}
+
+
+def loaded_ramp(folder, header, netlist, vdd, period_ps, pins, center_ps, ramp):
+    """Threshold of the nominal pd in the loaded deck, in seconds, and CPU seconds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "offset.dat").unlink(missing_ok=True)
+    cycle, first, stop = ramp_timing(period_ps, center_ps, ramp)
+    delay = FIRST_REF_PS + (first - pins["skew_ps"]) % period_ps
+    stop += 2 * period_ps  # the stub's first edges can reach clk_out a cycle or two later
+    (folder / "offset.sp").write_text(pins_deck(header, netlist, vdd, period_ps, cycle, delay, stop))
+    cpu_s = run_ngspice(folder, "offset")
+    return ramp_result(folder, vdd, period_ps, "clk_out", ramp[1]), cpu_s
 
 
 def pd_offset(workdir, header, netlist, vdd, period_ps=PERIOD_PS, seeds=MISMATCH_SEEDS):
-    """Sampler offset over fixed mismatch seeds. Returns each seed's offset, the offset without
-    mismatch, and three times the standard deviation over the seeds, in ps."""
+    """Sampler offset at the loop's edges, over fixed mismatch seeds. Returns, in ps, the offset
+    of the nominal pd in the loaded deck and replayed, each seed's offset, their mean and three
+    standard deviations, the nominal offset with the first cut's 15 ps fb edge, the edges at the
+    pins and the sampling nodes, and the CPU seconds of every run."""
     seeds = list(seeds)
     if len(seeds) < 2:
         raise LoopError("need two seeds or more for a spread")
-    results = [pd_offset_seed(workdir, header, netlist, vdd, period_ps, seed) for seed in [None] + seeds]
-    nominal = results[0][0] * 1e12
-    offsets = [r[0] * 1e12 for r in results[1:]]
-    return {"nominal_ps": nominal, "offsets_ps": offsets, "seeds": seeds,
-            "mean_ps": float(np.mean(offsets)), "sigma_ps": float(np.std(offsets, ddof=1)),
-            "three_sigma_ps": 3 * float(np.std(offsets, ddof=1)),
-            "cpu_s": sum(r[1] for r in results)}
+    workdir = Path(workdir)
+    for name in ("pd", "mon_in"):
+        try:
+            read_subckt(netlist, name)
+        except LoopError:
+            raise LoopError(f"the bench netlist {netlist} lacks {name}, which the loop puts on "
+                            f"the sampler's pins") from None
+    pins = loop_pins(workdir / "pd_pins", header, netlist, vdd, period_ps)
+    cpu = [pins["cpu_s"]]
+    nominal = (read_subckt(netlist, "pd"), "pd")
+
+    def replayed(subckt, folder, first_cut=False):
+        def run(center_ps, ramp):
+            found, cpu_s = replay_ramp(workdir / folder, header, netlist, vdd, period_ps, subckt,
+                                       pins, center_ps, ramp, first_cut)
+            cpu.append(cpu_s)
+            return found * 1e12
+        return run
+
+    coarse = replayed(nominal, "pd_replay_wide")(0.0, WIDE_RAMP)
+    replay = narrow_then_wide(replayed(nominal, "pd_replay"), coarse, NOMINAL_RAMP)
+
+    found, cpu_s = loaded_ramp(workdir / "pd_loaded", header, netlist, vdd, period_ps, pins,
+                               replay, NOMINAL_RAMP)
+    cpu.append(cpu_s)
+    loaded = found * 1e12
+    if abs(loaded - replay) > REPLAY_AGREEMENT_PS:
+        raise LoopError(f"replayed pins give {replay:.3f} ps and the loaded deck {loaded:.3f} ps")
+
+    offsets = []
+    for seed in seeds:
+        subckt = (mismatch_subckt(nominal[0], f"pd_seed{seed}", seed), f"pd_seed{seed}")
+        offsets.append(narrow_then_wide(replayed(subckt, f"pd_seed{seed}"), replay, SEED_RAMP))
+
+    first_cut = narrow_then_wide(replayed(nominal, "pd_first_cut", first_cut=True), replay,
+                                 NOMINAL_RAMP)
+    spread = float(np.std(offsets, ddof=1))
+    return {"nominal_ps": loaded, "replay_ps": replay, "offsets_ps": offsets, "seeds": seeds,
+            "mean_ps": float(np.mean(offsets)), "sigma_ps": spread, "three_sigma_ps": 3 * spread,
+            "first_cut_ps": first_cut, "edges_ps": pins["edges_ps"], "cpu_s": sum(cpu)}
 
 
 # ENTRY FROM THE LOOP BENCH

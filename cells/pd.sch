@@ -14,13 +14,13 @@ C {lab_pin.sym} 120 70 0 0 {name=l1 lab=refb}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=ref}
 C {lab_pin.sym} 120 130 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 120 100 0 0 {name=l4 lab=vdd}
-T {16 fins: 3 sigma offset near 1.2 ps} 40 160 0 0 0.2 0.2 {}
-C {nfet.sym} 400 100 0 0 {name=br1n model=nmos_lvt nfin=16}
+T {16 fins: mismatch floor, a third of the pull-down} 40 160 0 0 0.2 0.2 {}
+C {nfet.sym} 400 100 0 0 {name=br1n model=nmos_lvt nfin=52}
 C {lab_pin.sym} 420 70 0 0 {name=l5 lab=refb}
 C {lab_pin.sym} 380 100 0 0 {name=l6 lab=ref}
 C {lab_pin.sym} 420 130 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 420 100 0 0 {name=l8 lab=vss}
-T {16 fins: 3 sigma offset near 1.2 ps} 340 160 0 0 0.2 0.2 {}
+T {52 fins: low trip point, delay flat over 9 to 18 ps input edges} 340 160 0 0 0.2 0.2 {}
 C {pfet.sym} 700 100 0 0 {name=br2p model=pmos_lvt nfin=16}
 C {lab_pin.sym} 720 70 0 0 {name=l9 lab=dref}
 C {lab_pin.sym} 680 100 0 0 {name=l10 lab=refb}
@@ -38,13 +38,13 @@ C {lab_pin.sym} 1320 70 0 0 {name=l17 lab=fbb}
 C {lab_pin.sym} 1280 100 0 0 {name=l18 lab=fb}
 C {lab_pin.sym} 1320 130 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1320 100 0 0 {name=l20 lab=vdd}
-T {16 fins: 3 sigma offset near 1.2 ps} 1240 160 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 100 0 0 {name=bf1n model=nmos_lvt nfin=16}
+T {16 fins: mismatch floor, a third of the pull-down} 1240 160 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 100 0 0 {name=bf1n model=nmos_lvt nfin=52}
 C {lab_pin.sym} 1620 70 0 0 {name=l21 lab=fbb}
 C {lab_pin.sym} 1580 100 0 0 {name=l22 lab=fb}
 C {lab_pin.sym} 1620 130 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1620 100 0 0 {name=l24 lab=vss}
-T {16 fins: 3 sigma offset near 1.2 ps} 1540 160 0 0 0.2 0.2 {}
+T {52 fins: low trip point, delay flat over 9 to 18 ps input edges} 1540 160 0 0 0.2 0.2 {}
 C {pfet.sym} 1900 100 0 0 {name=bf2p model=pmos_lvt nfin=16}
 C {lab_pin.sym} 1920 70 0 0 {name=l25 lab=ck}
 C {lab_pin.sym} 1880 100 0 0 {name=l26 lab=fbb}

@@ -201,18 +201,18 @@ C {lab_pin.sym} 2180 1000 0 0 {name=l126 lab=tz}
 C {lab_pin.sym} 2220 1030 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 2220 1000 0 0 {name=l128 lab=vss}
 T {4 fins: drives the logic input} 2140 1060 0 0 0.2 0.2 {}
-C {pfet.sym} 100 1300 0 0 {name=dmp model=pmos_lvt nfin=21}
+C {pfet.sym} 100 1300 0 0 {name=dmp model=pmos_lvt nfin=24}
 C {lab_pin.sym} 120 1270 0 0 {name=l129 lab=dmo}
 C {lab_pin.sym} 80 1300 0 0 {name=l130 lab=dref}
 C {lab_pin.sym} 120 1330 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 120 1300 0 0 {name=l132 lab=vdd}
-T {21 fins: dummy, matches the clock load} 40 1360 0 0 0.2 0.2 {}
-C {nfet.sym} 400 1300 0 0 {name=dmn model=nmos_lvt nfin=21}
+T {24 fins: dummy, centres the offset over the corners} 40 1360 0 0 0.2 0.2 {}
+C {nfet.sym} 400 1300 0 0 {name=dmn model=nmos_lvt nfin=24}
 C {lab_pin.sym} 420 1270 0 0 {name=l133 lab=dmo}
 C {lab_pin.sym} 380 1300 0 0 {name=l134 lab=dref}
 C {lab_pin.sym} 420 1330 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 420 1300 0 0 {name=l136 lab=vss}
-T {21 fins: dummy, matches the clock load} 340 1360 0 0 0.2 0.2 {}
+T {24 fins: dummy, centres the offset over the corners} 340 1360 0 0 0.2 0.2 {}
 C {capa.sym} 100 1700 0 0 {name=C1 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
 C {lab_pin.sym} 100 1670 0 0 {name=l137 lab=refb}
 C {lab_pin.sym} 100 1730 0 0 {name=l138 lab=vss}

@@ -14,39 +14,85 @@ together, and benches/loopdeck.py runs that level on transistors with the logic 
 | late | out | 1 when fb rose after ref, retimed |
 | vdd, vss | supply | |
 
-ref and fb each pass through two matched inverters of 16 fins. A TSPC flop clocked by the
-buffered fb samples the buffered ref, so `late` is the level of ref at the rising fb edge. The
-decision is therefore late whenever fb lands in the high half of ref, and below half a period of
-delay every decision is late, which the search relies on. The first two TSPC stages are 16 fins
-as well, because their mismatch adds to the buffers'.
+ref and fb each pass through two inverters, the same on both sides. A TSPC flop clocked by the
+buffered fb (ck) samples the buffered ref (dref), so `late` is the level of ref at the rising fb
+edge. The decision is therefore late whenever fb lands in the high half of ref, and below half a
+period of delay every decision is late, which the search relies on. The first two TSPC stages
+have 16 fins, because their mismatch adds to the buffers'.
+
+The first inverter on each side has 52 pull-down fins against 16 pull-up fins. In the loop the
+two pins do not see the same edge: ref comes from the 50 ohm source at about 9 ps (20 to 80%),
+while clk_out comes from out_buf into 20 fF at 9 to 20 ps depending on the corner. With a
+mid-supply trip point the first inverter takes longer to follow a slow edge, and for that reason
+the first cut's threshold moved 0.45 ps earlier at tt and 1.5 ps earlier at ss
+(doc/failures/pd_input_edges.md). The low trip point makes a slow edge switch the stage earlier by
+about as much as the output takes longer to follow, so the buffer delay no longer depends on the
+input edge. The second inverters (16 fins each) and their loads set the edges at the sampling
+nodes, which change by less than 0.1 ps when the fb edge goes from 9 to 12 ps. The 16-fin
+pull-up keeps every matched device at 16 fins or more.
 
 The retime flop is a small TSPC clocked by the inverted fb, so it takes the sample on the falling
 edge. The sampler's output then has half a period to settle, and the retime flop has no hold race
-against a sampler output that moves a few ps after the rising edge. A 21-fin dummy inverter on the
-ref side matches the load of the clock side, which sets the systematic offset of the bare cell
-near zero.
+against a sampler output that moves a few ps after the rising edge. A 24-fin dummy inverter on
+dref slows the ref side to cancel the flop's setup time, and its size centres the offset between
+the slow and fast corners.
+
+Each input draws the charge of 4.0 fF at tt, 3.5 fF at ss and 4.75 fF at ff over a full rising
+edge (Miller charge included), against 1.9, 1.7 and 2.2 fF in the first cut. These come from a
+scratch deck of the first two inverters driven by an ideal 9 ps ramp (schematic).
+
+### Offset measurement
 
 The offset is the skew (fb minus ref, at the pins) at which the decision turns from early to
-late. `loopdeck.pd_offset` finds it with a slow ramp: ref and fb come from their own 50 ohm
-sources with 15 ps edges, fb runs 0.15 ps a cycle slower than ref, and the early decisions over
-60 cycles are counted. Mismatch is delvtrand on every device of pd, drawn with
-25 mV/sqrt(nfin) for seeds 1 to 30.
+late. `loopdeck.pd_offset` measures it with the edges that the loop gives the sampler:
+
+- A short run of the dll level records ref and clk_out. ref comes from its 50 ohm source with
+  15 ps edges and is loaded as in the loop by rx (with the line's first cell on its output), the
+  divider as spice/dll.sp connects it, mon_in (held idle) and pd. clk_out comes from out_buf into
+  20 fF with mon_in and pd on it. A stand-in for dll_line drives out_buf from its own 15 ps source
+  through rx, so fb can be placed at any skew.
+- One recorded cycle of each pin is replayed into pd alone by B sources, with fb running slightly
+  slow so that the skew ramps across the threshold. The early decisions are counted, which puts
+  the threshold within half a ramp step. The nominal pd is ramped at 0.05 ps a cycle.
+- The same ramp is run on the loaded deck with the nominal pd, and the bench fails when the
+  loaded and replayed offsets differ by more than 0.1 ps.
+- Mismatch is delvtrand on every device of pd, drawn with 25 mV/sqrt(nfin) for seeds 1 to 30,
+  and each seed is ramped at 0.1 ps a cycle over 2 ps about the nominal offset. A seed whose
+  threshold falls outside is ramped again over 9 ps.
+- The nominal pd is ramped once more with ref replayed and fb from a 50 ohm source with 15 ps
+  edges, as the first cut's bench drove it.
+
+The model bench prints pd_offset_ps (loaded deck), pd_seed_mean_ps, pd_seed_3sigma_ps and
+pd_offset_15ps_fb_ps at every corner, and the fit takes pd_offset_ps as the lock target.
+
+### Results
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| offset without mismatch | -0.08 ps | -0.37 ps | +0.08 ps |
-| mean offset, 30 seeds | -0.03 ps | -0.31 ps | +0.13 ps |
-| 3 sigma offset, 30 seeds | 0.84 ps | 0.93 ps | 0.72 ps |
-| ref edge at the sampler, 20 to 80% | 5.6 ps | 7.7 ps | not run |
-| fb edge at the sampler, 20 to 80% | 4.3 ps | 5.9 ps | not run |
+| offset without mismatch, loaded deck | +0.06 ps | -0.15 ps | +0.20 ps |
+| offset without mismatch, replayed | +0.06 ps | -0.15 ps | +0.20 ps |
+| mean offset, 30 seeds | +0.11 ps | -0.10 ps | +0.26 ps |
+| 3 sigma offset, 30 seeds | 0.66 ps | 0.86 ps | 0.50 ps |
+| offset with the first cut's 15 ps fb edge | +0.16 ps | -0.02 ps | +0.27 ps |
+| loop's edge against the 15 ps edge | -0.11 ps | -0.12 ps | -0.06 ps |
+| ref edge at the pin | 9.1 ps | 9.1 ps | 9.1 ps |
+| fb edge at the pin | 13.3 ps | 19.8 ps | 9.4 ps |
+| dref edge | 5.8 ps | 8.0 ps | 4.5 ps |
+| ck edge | 4.1 ps | 5.9 ps | 3.2 ps |
+| CPU, whole measurement | 265 s | 347 s | 308 s |
 
-These come from the offset run (`pd_offset`, schematic) at each corner, with the edges taken from
-the same deck. The ramp step limits each seed's offset to 0.15 ps.
+These come from `loopdeck.pd_offset` called by hand at each corner on the schematic (the cell
+netlists of `make netlists` with the corner's models, temperature, supply and wire load as
+signoff sets them), seeds 1 to 30, one ngspice at a time with other jobs on the machine. The
+edges are 20 to 80% and come from the loaded run. In these runs spice/dll.sp still hung div16 on
+rx's output, so ref carried no divider buffer. The threshold moves by 0.12 ps or less between
+the first cut's fb edge and the loop's, against 0.45 ps at tt and 1.5 ps at ss in the first cut.
 
-In the loop the sampler sees clk_out from out_buf and the reference pin loaded by rx and mon_in,
-and its threshold moves. At tt the decision turned to late between codes whose clock error was
--1.1 ps and -0.7 ps, and at ss pd read late with the clock 1.1 ps early (dll context run, static
-codes band 0 tap 3 fine 24). This part of the offset is inside the loop's mean phase error.
+The model bench calls the same function, but it was not run through signoff here. Its cell list
+does not hold mon_in yet, and pd_offset stops when the netlist lacks mon_in or pd.
+
+The closed loop has not been run with this sampler. The in-loop threshold is expected at the
+loaded-deck offset above, because that deck holds every load the loop puts on the two pins.
 
 ## Dividers
 

@@ -18,5 +18,6 @@ These come from a scratch deck of two inverter stages (second stage 16 : 16 into
 
 ## Fix
 
-- The first inverter on each side now has 52 pull-down fins against 16 pull-up fins. Its trip point is low enough that a slow edge crosses it earlier, by as much as the output takes longer to follow, so the delay no longer depends on the input edge over the range the loop gives. The pull-up keeps 16 fins for mismatch.
+- The first inverter on each side now has 52 pull-down fins against 16 pull-up fins. Its trip point is low enough that a slow edge crosses it earlier, by about as much as the output takes longer to follow, so the delay no longer depends on the input edge over the range the loop gives. The pull-up keeps 16 fins for mismatch. In whole-pd runs with ideal fb ramps, 48 fins left the ss threshold 0.07 ps early at the loop's edge and 56 fins 0.07 ps late, so 52 was taken.
+- The ref-side dummy went from 21 to 24 fins, which moved the offset later by 0.15 to 0.3 ps and centres it between ss (-0.15 ps) and ff (+0.20 ps).
 - The offset bench now records ref and clk_out in a deck loaded as the loop loads them and replays those cycles into pd for the 30 mismatch seeds. It also runs the nominal pd with the first cut's 15 ps fb edge, so a change of edge dependence shows as a figure (doc/loop.md, Sampler).

@@ -88,8 +88,11 @@ edges are 20 to 80% and come from the loaded run. In these runs spice/dll.sp sti
 rx's output, so ref carried no divider buffer. The threshold moves by 0.12 ps or less between
 the first cut's fb edge and the loop's, against 0.45 ps at tt and 1.5 ps at ss in the first cut.
 
-The model bench calls the same function, but it was not run through signoff here. Its cell list
-does not hold mon_in yet, and pd_offset stops when the netlist lacks mon_in or pd.
+The model bench calls the same function. With mon_in added to its cell list,
+`signoff sim signoff/micskew.toml model --corner tt` printed the same four figures at tt, and the
+sampler took 276 s of its 772 s of CPU (lock_time_us 0.999). The committed cell list of the model bench does not hold mon_in
+yet, and pd_offset stops when the netlist lacks mon_in or pd, so the model bench fails until it
+does. ss and ff were not run through signoff.
 
 The closed loop has not been run with this sampler. The in-loop threshold is expected at the
 loaded-deck offset above, because that deck holds every load the loop puts on the two pins.

@@ -34,6 +34,9 @@ module micskew_logic (
   localparam logic [5:0] K_MIN       = 6'd8;
   localparam logic [5:0] K_MAX       = 6'd40;
   localparam logic [1:0] LATENCY     = 2'd3;   // updates from a code change to the decision that sees it
+  localparam logic [7:0] RUN_OVERRIDE = 8'd6;  // decisions of one sign that end the locked skipping
+  localparam logic [5:0] FLOOR       = 6'd3;   // lowest position a search may end at
+  localparam logic [6:0] STRAY_MAX   = 7'd3;   // codes outside the locked swing that clear lock
   localparam logic [7:0] SETTLE_TIME = 8'd16;  // updates for the dividers after reset
   localparam logic [7:0] DWELL       = 8'd4;   // search updates per position
   localparam logic [3:0] LIMIT_HOLD  = 4'd12;  // updates at 0 or 63 that fail a calibration
@@ -47,7 +50,8 @@ module micskew_logic (
     CAL_F1 = 3'd3,
     CAL_F2 = 3'd4,
     TRACK  = 3'd5,
-    FAIL   = 3'd6
+    FAIL   = 3'd6,
+    SLEW   = 3'd7
   } state_t;
 
   // DECISION SYNCHRONISER
@@ -135,6 +139,12 @@ module micskew_logic (
   logic        cal_down_q, cal_down_d;
   logic        f1_pending_q, f1_pending_d;  // the divider result is f1
   logic        mean_wait_q, mean_wait_d;    // f2 in the divider
+  logic        k_cal_q, k_cal_d;            // k calibrated since reset
+  logic        two_code_q, two_code_d;
+  logic [1:0]  skip_q, skip_d;              // locked decisions still to skip after a fine move
+  logic [5:0]  extreme_q, extreme_d;        // fine code at the last reversal
+  logic [5:0]  extreme_prev_q, extreme_prev_d;
+  logic        slew_up_q, slew_up_d;
   logic        changed_q;
 
   // STEP ARITHMETIC
@@ -228,6 +238,36 @@ module micskew_logic (
   assign fine_down_k = fine_minus_k[6] ? 6'd0 : fine_minus_k[5:0];
   assign fine_up_k   = fine_plus_k[6] ? FINE_MAX : fine_plus_k[5:0];
 
+  // LOCKED DITHER
+  logic [5:0] swing_centre;
+  logic       f1_below_half;
+
+  assign swing_centre  = 6'(({1'b0, fine_q} + {1'b0, extreme_q} + {6'd0, step_up}) >> 1);
+  assign f1_below_half = sum_next < {1'b0, samples_next, 5'd0};
+
+  // Shift a reversal code by k with the hand-off, saturated
+  function automatic logic [5:0] shift_by_k(input logic [5:0] code, input logic up);
+    logic [6:0] moved;
+    moved = up ? {1'b0, code} + {1'b0, k_q} : {1'b0, code} - {1'b0, k_q};
+    shift_by_k = moved[6] ? (up ? FINE_MAX : 6'd0) : moved[5:0];
+  endfunction
+
+  // Half a coarse step back toward the previous tap, saturated
+  logic [6:0] fine_half_back;
+  logic [5:0] slew_back;
+
+  assign fine_half_back = slew_up_q ? {1'b0, fine_q} - {2'b00, k_q[5:1]} : {1'b0, fine_q} + {2'b00, k_q[5:1]};
+  assign slew_back      = fine_half_back[6] ? (slew_up_q ? 6'd0 : FINE_MAX) : fine_half_back[5:0];
+
+  // The locked centre is the span of the last two reversal codes, so slow drift moves it
+  // while a step leaves it behind.
+  function automatic logic stray_of(input logic [5:0] code, input logic [5:0] first, input logic [5:0] second);
+    logic [6:0] low, high;
+    low      = first < second ? {1'b0, first} : {1'b0, second};
+    high     = first < second ? {1'b0, second} : {1'b0, first};
+    stray_of = {1'b0, code} + STRAY_MAX < low || {1'b0, code} > high + STRAY_MAX;
+  endfunction
+
   // SEQUENCER
   always_comb begin
     state_d      = state_q;
@@ -255,6 +295,12 @@ module micskew_logic (
     cal_tap_d    = cal_tap_q;
     cal_down_d   = cal_down_q;
     f1_pending_d = f1_pending_q;
+    k_cal_d      = k_cal_q;
+    two_code_d   = two_code_q;
+    skip_d       = skip_q;
+    extreme_d    = extreme_q;
+    extreme_prev_d = extreme_prev_q;
+    slew_up_d    = slew_up_q;
     mean_wait_d  = 1'b0;
     divide_start = 1'b0;
 
@@ -272,20 +318,26 @@ module micskew_logic (
       count_d    = 8'd0;
       cal_fail_d = 1'b0;
       lock_d     = 1'b0;
+      two_code_d = 1'b0;
       lol_d      = lol_q || (lock_q && !alive_sync);
     end else if (!enable_q) begin
-      state_d = IDLE;
-      lock_d  = 1'b0;
+      state_d    = IDLE;
+      lock_d     = 1'b0;
+      two_code_d = 1'b0;
     end else if (preset_req) begin
       state_d      = TRACK;
       {band_d, tap_d, fine_d} = preset_q;
       cal_fail_d   = 1'b0;
       lock_d       = 1'b0;
+      two_code_d   = 1'b0;
+      skip_d       = 2'd0;
       ignore_d     = LATENCY;
       dir_valid_d  = 1'b0;
       reversals_d  = 2'd0;
       since_move_d = 8'd0;
       run_d        = 8'd0;
+      extreme_d    = preset_q[5:0];
+      extreme_prev_d = preset_q[5:0];
     end else begin
       case (state_q)
         IDLE: begin
@@ -306,24 +358,24 @@ module micskew_logic (
         end
 
         // The decision read at the end of a dwell is the first one that saw this position.
+        // A transition below the floor leaves no room for drift, so the search forgets the
+        // early decisions and goes on to the next period.
         SEARCH: begin
           count_d = count_q + 8'd1;
           if (count_q == DWELL - 8'd1) begin
             count_d = 8'd0;
-            if (seen_early_q && late_sync) begin
+            if (seen_early_q && late_sync && position >= FLOOR) begin
               state_d      = CAL_F1;
               band_d       = shift_band;
               tap_d        = shift_tap;
               cal_tap_d    = shift_tap;
-              cal_down_d   = shift_tap != 4'd0;
               ignore_d     = LATENCY;
               dir_valid_d  = 1'b0;
               reversals_d  = 2'd0;
               window_d     = 1'b0;
               limit_d      = 4'd0;
             end else begin
-              if (!late_sync)
-                seen_early_d = 1'b1;
+              seen_early_d = !late_sync || (seen_early_q && position >= FLOOR);
               if (tap_q != 4'd15) begin
                 tap_d = tap_q + 4'd1;
               end else if (band_q != 2'd3) begin
@@ -349,10 +401,18 @@ module micskew_logic (
               end else begin
                 state_d      = TRACK;
                 k_d          = k_value;
+                k_cal_d      = 1'b1;
                 tap_d        = cal_tap_q;
                 fine_d       = 6'((f1_q + 8'd2) >> 2);
+                ignore_d     = LATENCY;
+                dir_valid_d  = 1'b0;
+                reversals_d  = 2'd0;
                 since_move_d = 8'd0;
                 run_d        = 8'd0;
+                two_code_d   = 1'b0;
+                skip_d       = 2'd0;
+                extreme_d    = 6'((f1_q + 8'd2) >> 2);
+                extreme_prev_d = 6'((f1_q + 8'd2) >> 2);
               end
             end
           end else begin
@@ -386,9 +446,12 @@ module micskew_logic (
                 count_d      = 8'd0;
                 divide_start = 1'b1;
                 if (state_q == CAL_F1) begin
+                  // Step toward the middle of the fine range, so f2 stays inside the
+                  // tracking range whichever way the found tap sits in its band.
                   state_d      = CAL_F2;
                   f1_pending_d = 1'b1;
-                  if (cal_down_q) begin
+                  cal_down_d   = tap_q == 4'd15 || (f1_below_half && tap_q != 4'd0);
+                  if (cal_down_d) begin
                     tap_d  = tap_q - 4'd1;
                     fine_d = fine_up_k;
                   end else begin
@@ -410,47 +473,120 @@ module micskew_logic (
         end
 
         TRACK: begin
-          run_late_d = late_sync;
-          run_d      = (run_q != 8'd0 && run_late_q == late_sync) ? (run_q == 8'hff ? run_q : run_q + 8'd1) : 8'd1;
+          run_late_d   = late_sync;
+          run_d        = (run_q != 8'd0 && run_late_q == late_sync) ? (run_q == 8'hff ? run_q : run_q + 8'd1) : 8'd1;
           since_move_d = since_move_q == 8'hff ? since_move_q : since_move_q + 8'd1;
 
           if (ignore_q != 2'd0) begin
             ignore_d = ignore_q - 2'd1;
+          end else if (two_code_q && skip_q != 2'd0 && run_d < RUN_OVERRIDE) begin
+            skip_d = skip_q - 2'd1;
           end else begin
             fine_d      = fine_step;
             dir_valid_d = 1'b1;
             dir_up_d    = step_up;
             reversals_d = reversals_inc;
-            if (step_up && fine_step >= FINE_HIGH && tap_q != 4'd15) begin
+            skip_d      = two_code_q ? LATENCY - 2'd1 : 2'd0;
+            if (reversal) begin
+              extreme_d      = fine_q;
+              extreme_prev_d = extreme_q;
+            end
+
+            // The two-code mode starts from the centre of the plain bang-bang swing.
+            if (lock_q && !two_code_q && reversal) begin
+              two_code_d = 1'b1;
+              fine_d     = swing_centre;
+              skip_d     = LATENCY - 2'd1;
+            end
+
+            // Without a calibrated k a hand-off would move the phase by an unknown step.
+            if (k_cal_q && step_up && fine_step >= FINE_HIGH && tap_q != 4'd15) begin
               tap_d  = tap_q + 4'd1;
               fine_d = fine_down_k;
-            end else if (!step_up && fine_step <= FINE_LOW && tap_q != 4'd0) begin
+            end else if (k_cal_q && !step_up && fine_step <= FINE_LOW && tap_q != 4'd0) begin
               tap_d  = tap_q - 4'd1;
               fine_d = fine_up_k;
             end
             if (tap_d != tap_q) begin
-              ignore_d     = LATENCY;
-              reversals_d  = 2'd0;
-              since_move_d = 8'd0;
+              ignore_d       = LATENCY;
+              skip_d         = 2'd0;
+              reversals_d    = 2'd0;
+              since_move_d   = 8'd0;
+              extreme_d      = shift_by_k(extreme_d, !step_up);
+              extreme_prev_d = shift_by_k(extreme_prev_d, !step_up);
             end
           end
 
-          if (since_move_d >= lock_count_q && reversals_d >= 2'd2) begin
+          if (!lock_q && since_move_d >= lock_count_q && reversals_d >= 2'd2) begin
             lock_d = 1'b1;
             lol_d  = 1'b0;
+          end else if (lock_q && stray_of(fine_d, extreme_d, extreme_prev_d)) begin
+            lock_d       = 1'b0;
+            two_code_d   = 1'b0;
+            reversals_d  = 2'd0;
+            since_move_d = 8'd0;
           end
 
-          // A long run of one sign is a false lock point or a saturated code. Restart
-          // from band 0 tap 0, because slewing inside the band can settle two periods long.
+          // A long run of one sign is a step or a false lock point, and the tap slews
+          // in the direction of the decisions.
           if (run_d >= loss_count_q) begin
-            state_d      = SEARCH;
             lock_d       = 1'b0;
             lol_d        = 1'b1;
-            band_d       = 2'd0;
-            tap_d        = 4'd0;
-            fine_d       = FINE_START;
+            two_code_d   = 1'b0;
+            slew_up_d    = step_up;
             count_d      = 8'd0;
-            seen_early_d = 1'b0;
+            if (step_up ? tap_q == 4'd15 : tap_q == 4'd0) begin
+              state_d      = SEARCH;
+              band_d       = 2'd0;
+              tap_d        = 4'd0;
+              fine_d       = FINE_START;
+              seen_early_d = 1'b0;
+            end else begin
+              state_d = SLEW;
+              fine_d  = fine_q;
+              tap_d   = step_up ? tap_q + 4'd1 : tap_q - 4'd1;
+            end
+          end
+        end
+
+        // One tap every dwell until the first decision of the other sign. Tracking
+        // resumes there, or calibration starts when k has not been calibrated.
+        SLEW: begin
+          count_d = count_q + 8'd1;
+          if (count_q == DWELL - 8'd1) begin
+            count_d = 8'd0;
+            if (step_up != slew_up_q) begin
+              ignore_d     = 2'd0;
+              dir_valid_d  = 1'b0;
+              reversals_d  = 2'd0;
+              since_move_d = 8'd0;
+              run_d        = 8'd0;
+              skip_d       = 2'd0;
+              extreme_d    = fine_q;
+              extreme_prev_d = fine_q;
+              // The lock point lies within one coarse step behind the reversal tap, so
+              // tracking starts half a step back to stay clear of the slew rule.
+              if (k_cal_q) begin
+                state_d        = TRACK;
+                fine_d         = slew_back;
+                ignore_d       = LATENCY;
+                extreme_d      = slew_back;
+                extreme_prev_d = slew_back;
+              end else begin
+                state_d   = CAL_F1;
+                cal_tap_d = tap_q;
+                window_d  = 1'b0;
+                limit_d   = 4'd0;
+              end
+            end else if (slew_up_q ? tap_q == 4'd15 : tap_q == 4'd0) begin
+              state_d      = SEARCH;
+              band_d       = 2'd0;
+              tap_d        = 4'd0;
+              fine_d       = FINE_START;
+              seen_early_d = 1'b0;
+            end else begin
+              tap_d = slew_up_q ? tap_q + 4'd1 : tap_q - 4'd1;
+            end
           end
         end
 
@@ -492,6 +628,12 @@ module micskew_logic (
       cal_down_q   <= 1'b0;
       f1_pending_q <= 1'b0;
       mean_wait_q  <= 1'b0;
+      k_cal_q      <= 1'b0;
+      two_code_q   <= 1'b0;
+      skip_q       <= 2'd0;
+      extreme_q    <= FINE_START;
+      extreme_prev_q <= FINE_START;
+      slew_up_q    <= 1'b0;
       changed_q    <= 1'b1;
     end else begin
       state_q      <= state_d;
@@ -520,6 +662,12 @@ module micskew_logic (
       cal_down_q   <= cal_down_d;
       f1_pending_q <= f1_pending_d;
       mean_wait_q  <= mean_wait_d;
+      k_cal_q      <= k_cal_d;
+      two_code_q   <= two_code_d;
+      skip_q       <= skip_d;
+      extreme_q    <= extreme_d;
+      extreme_prev_q <= extreme_prev_d;
+      slew_up_q    <= slew_up_d;
       changed_q    <= {band_d, tap_d, fine_d} != {band_q, tap_q, fine_q};
     end
 
@@ -545,7 +693,7 @@ module micskew_logic (
       ADDR_PRESET:   reg_rdata = {4'd0, preset_q};
       ADDR_CODES:    reg_rdata = {4'd0, band_q, tap_q, fine_q};
       ADDR_LOCK_CFG: reg_rdata = {loss_count_q, lock_count_q};
-      ADDR_CAL:      reg_rdata = {f1_q, 2'b00, k_q};
+      ADDR_CAL:      reg_rdata = {f1_q, 1'b0, k_cal_q, k_q};
       default:       reg_rdata = 16'd0;
     endcase
 

@@ -11,6 +11,7 @@ module logic_tb;
   int     flag_missed = 0;
   int     log_file;
   int     only_case;
+  bit     trace;
   string  case_name;
 
   // CASE RECORD
@@ -32,6 +33,7 @@ module logic_tb;
   logic [5:0] prev_position;
   logic [2:0] prev_state;
   real k_expected;
+  bit  second_allowed;   // the case may lock on the second period
 
   function automatic int position_now();
     return 10 * loop.band + loop.tap;
@@ -39,6 +41,15 @@ module logic_tb;
 
   function automatic logic [2:0] state_now();
     return loop.logic_core.state_q;
+  endfunction
+
+  // Error against the nearest whole number of periods, at least one
+  function automatic real whole_err();
+    int periods;
+    periods = $rtoi(loop.delay_ps / loop.period_ps + 0.5);
+    if (periods < 1)
+      periods = 1;
+    return loop.delay_ps - periods * loop.period_ps;
   endfunction
 
   task automatic begin_case(input string name);
@@ -56,6 +67,7 @@ module logic_tb;
     err_peak      = 0.0;
     lock_rises    = 0;
     lol_falls     = 0;
+    second_allowed = 0;
     prev_lock     = loop.lock;
     prev_lol      = loop.lol;
     prev_position = 6'(position_now());
@@ -84,12 +96,16 @@ module logic_tb;
         tap_moves++;
       if (state_now() == 3'd2 && prev_state != 3'd2)
         restarts++;
-      if (loop.lock && (loop.err_ps > err_peak || -loop.err_ps > err_peak))
-        err_peak = loop.err_ps > 0.0 ? loop.err_ps : -loop.err_ps;
+      if (loop.lock && (whole_err() > err_peak || -whole_err() > err_peak))
+        err_peak = whole_err() > 0.0 ? whole_err() : -whole_err();
       if (loop.lock && first_lock >= 0) begin
-        err_sum += loop.err_ps;
+        err_sum += whole_err();
         err_count++;
       end
+      if (trace)
+        $fdisplay(log_file, "    update %0d state %0d band %0d tap %0d fine %0d late %0d lock %0d lol %0d err_ps %0.2f",
+                  case_updates, state_now(), loop.band, loop.tap, loop.fine, loop.late_logic, loop.lock,
+                  loop.lol, loop.err_ps);
       prev_lock     = loop.lock;
       prev_lol      = loop.lol;
       prev_position = 6'(position_now());
@@ -170,9 +186,14 @@ module logic_tb;
     check(first_lock >= 0 && first_lock <= budget,
           $sformatf("lock within %0d updates (at %0d)", budget, first_lock));
     check(cal_fail_seen == 0, "no cal_fail");
-    check(lock_at_two == 0, "never locked at two periods");
-    check(loop.delay_ps > 0.5 * loop.period_ps && loop.delay_ps < 1.5 * loop.period_ps,
-          $sformatf("delay of one period (%0.1f ps at %0.1f ps)", loop.delay_ps, loop.period_ps));
+    if (second_allowed) begin
+      check(loop.delay_ps > 0.5 * loop.period_ps && loop.delay_ps < 2.5 * loop.period_ps,
+            $sformatf("delay of one or two periods (%0.1f ps at %0.1f ps)", loop.delay_ps, loop.period_ps));
+    end else begin
+      check(lock_at_two == 0, "never locked at two periods");
+      check(loop.delay_ps > 0.5 * loop.period_ps && loop.delay_ps < 1.5 * loop.period_ps,
+            $sformatf("delay of one period (%0.1f ps at %0.1f ps)", loop.delay_ps, loop.period_ps));
+    end
     check(mean_err() < err_bound && mean_err() > -err_bound,
           $sformatf("mean locked error %0.2f ps within %0.2f ps", mean_err(), err_bound));
   endtask
@@ -209,8 +230,14 @@ module logic_tb;
       start_cold($sformatf("lock position %0d", position));
       run_to_lock(LOCK_BUDGET + 50, 20);
       note($sformatf("lock at update %0d, position %0d fine %0d", first_lock, position_now(), loop.fine));
-      check_locked(LOCK_BUDGET, 2.0 * t_fine);
-      check(position_now() == position, $sformatf("locked at position %0d", position_now()));
+      // Below the range floor the search goes on to the second period, which lies past
+      // the end of this short line.
+      if (position < 3) begin
+        check(first_lock < 0 && loop.logic_core.cal_fail_q, "search passed the transition below the floor");
+      end else begin
+        check_locked(LOCK_BUDGET, 2.0 * t_fine);
+        check(position_now() == position, $sformatf("locked at position %0d", position_now()));
+      end
     end
   endtask
 
@@ -260,8 +287,14 @@ module logic_tb;
     check(first_lock >= 0, "locked at 3.0 GHz before the step");
     loop.period_ps = 200.0;
     begin_case(case_name);
+    second_allowed = 1;
+    while (loop.lock && case_updates < 40)
+      run_updates(1);
+    note($sformatf("lock cleared %0d updates after the step", case_updates));
+    check(!loop.lock && case_updates <= 12, $sformatf("lock cleared within 12 updates (%0d)", case_updates));
     run_to_lock(LOCK_BUDGET + 100, 40);
-    note($sformatf("relock at update %0d after the step, restarts %0d", first_lock, restarts));
+    note($sformatf("relock at update %0d after the step, restarts %0d, delay %0.1f ps", first_lock, restarts,
+                   loop.delay_ps));
     check(lol_events >= 1, "lol asserted after the step");
     check_locked(LOCK_BUDGET + 50, 2.0 * 0.8);
   endtask
@@ -311,6 +344,7 @@ module logic_tb;
       check(first_lock >= 0, "locked before the ramp");
       start_band = loop.band;
       begin_case(case_name);
+      second_allowed = position < 3;
       ramp_scale(1.0, 1.1, 300);
       ramp_scale(1.1, 0.9, 600);
       ramp_scale(0.9, 1.0, 300);
@@ -348,15 +382,37 @@ module logic_tb;
                                                        lock_rises, lol_falls));
   endtask
 
+  // A preset start with no calibrated k takes no hand-off, and one after a calibration
+  // hands off by the calibrated k. k is 20 on this line, away from the reset value of 15.
   task automatic case_preset_handoff();
-    int fine_before, fine_after, tap_before, i;
-    set_line(250.0, fixed_for(250.0, 10, 62.0, 12.0, 0.8), 12.0, 0.8);
-    start_cold("hand-off after a preset start");
+    int fine_before, fine_after, tap_before, i, fine_peak;
+    logic [15:0] calibration;
+    set_line(250.0, fixed_for(250.0, 10, 60.0, 12.0, 0.6), 12.0, 0.6);
+    start_cold("preset start with no calibrated k");
     loop.reg_addr = 7'h05;
     #1;
-    check(loop.reg_rdata[5:0] == 6'd15, $sformatf("k is 15 after reset (%0d)", loop.reg_rdata[5:0]));
+    calibration = loop.reg_rdata;
     loop.reg_addr = 7'h01;
-    loop.load_preset(2'd0, 4'd10, 6'd46);
+    check(calibration[5:0] == 6'd15 && !calibration[6],
+          $sformatf("k is 15 and not calibrated after reset (k %0d, calibrated %0d)", calibration[5:0], calibration[6]));
+    loop.load_preset(2'd0, 4'd10, 6'd48);
+    begin_case(case_name);
+    fine_peak = 0;
+    for (i = 0; i < 60; i++) begin
+      run_updates(1);
+      if (loop.fine > fine_peak)
+        fine_peak = loop.fine;
+    end
+    note($sformatf("tap %0d fine %0d, highest fine %0d, tap moves %0d, lock at %0d", loop.tap, loop.fine, fine_peak,
+                   tap_moves, first_lock));
+    check(tap_moves == 0 && fine_peak > 55, $sformatf("no hand-off above fine 55 (peak %0d, %0d tap moves)",
+                                                      fine_peak, tap_moves));
+    check(first_lock >= 0 && lol_events == 0, "locked at the preset tap");
+
+    start_cold("preset start with the kept k");
+    run_to_lock(LOCK_BUDGET, 20);
+    check(first_lock >= 0 && loop.logic_core.k_cal_q, "calibrated before the preset");
+    loop.load_preset(2'd0, 4'd10, 6'd48);
     begin_case(case_name);
     tap_before  = loop.tap;
     fine_before = loop.fine;
@@ -365,10 +421,11 @@ module logic_tb;
       run_updates(1);
     end
     fine_after = loop.fine;
-    note($sformatf("tap %0d to %0d, fine %0d to %0d", tap_before, loop.tap, fine_before, fine_after));
+    note($sformatf("k %0d, tap %0d to %0d, fine %0d to %0d", loop.logic_core.k_q, tap_before, loop.tap, fine_before,
+                   fine_after));
     check(loop.tap == tap_before + 1, "tap stepped up at the top of the fine range");
-    check(fine_before - fine_after >= 13 && fine_before - fine_after <= 16,
-          $sformatf("fine moved by about k (%0d)", fine_before - fine_after));
+    check(fine_before + 1 - fine_after == loop.logic_core.k_q && loop.logic_core.k_q >= 18 && loop.logic_core.k_q <= 22,
+          $sformatf("fine moved by the calibrated k (%0d, k %0d)", fine_before + 1 - fine_after, loop.logic_core.k_q));
     run_to_lock(60, 20);
     check(first_lock >= 0 && lol_events == 0, "locked after the hand-off");
   endtask
@@ -406,6 +463,7 @@ module logic_tb;
     // A single case can be picked with +case=N while debugging.
     if (!$value$plusargs("case=%d", only_case))
       only_case = 0;
+    trace = $test$plusargs("trace");
     if (only_case == 0 || only_case == 1)  case_cold_starts();
     if (only_case == 0 || only_case == 2)  case_position_sweep();
     if (only_case == 0 || only_case == 3)  case_preset_six_codes();

@@ -8,7 +8,10 @@ module micskew_sampler #(
   output logic late
 );
 
-  real offset_ps = 0.0;   // the loop settles with fb this far after the reference edge
+  real offset_ps    = 0.0;   // the loop settles with fb this far after the reference edge
+  real noise_rms_ps = 0.0;   // Gaussian timing noise on each decision
+  int  noise_seed   = 1;
+  real noise_ps     = 0.0;
   real rise_time [0:HISTORY-1];
   real fall_time [0:HISTORY-1];
   int  rises = 0;
@@ -53,8 +56,11 @@ module micskew_sampler #(
   always @(fb)
     fb_lookup <= #(LOOKUP_PS) fb;
 
-  always @(posedge fb_lookup)
-    sample <= level_at($realtime - LOOKUP_PS - offset_ps);
+  // $dist_normal returns integers, so it is drawn in micro-rms units.
+  always @(posedge fb_lookup) begin
+    noise_ps = noise_rms_ps > 0.0 ? noise_rms_ps * $dist_normal(noise_seed, 0, 1000000) / 1.0e6 : 0.0;
+    sample <= level_at($realtime - LOOKUP_PS - offset_ps - noise_ps);
+  end
 
   always @(posedge fb)
     late <= sample;

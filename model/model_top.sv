@@ -6,7 +6,9 @@ module model_top;
 
   real   period_ps, t_fixed_ps, t_coarse_ps, t_fine_ps, pd_offset_ps, period2_ps;
   int    extra_latency, preset, preset_band, preset_tap, preset_fine, max_updates, period_step_at;
-  string coarse_file, fine_file;
+  int    latency_edges, band_blank_edges, noise_seed;
+  real   noise_rms_ps;
+  string coarse_file, fine_file, tables_file;
 
   // TABLE FILES
   real table_values [0:63];
@@ -45,6 +47,9 @@ module model_top;
     if (!$value$plusargs("max_updates=%d", max_updates))   max_updates = 600;
     if (!$value$plusargs("period_step_at=%d", period_step_at)) period_step_at = -1;
     if (!$value$plusargs("period2_ps=%f", period2_ps))     period2_ps = period_ps;
+    if (!$value$plusargs("band_blank_edges=%d", band_blank_edges)) band_blank_edges = 0;
+    if (!$value$plusargs("noise_rms_ps=%f", noise_rms_ps)) noise_rms_ps = 0.0;
+    if (!$value$plusargs("noise_seed=%d", noise_seed))     noise_seed = 1;
 
     if (period_ps <= 0.0 || period2_ps <= 0.0 || t_coarse_ps <= 0.0 || t_fine_ps <= 0.0)
       $fatal(1, "period, t_coarse and t_fine must be positive");
@@ -52,6 +57,10 @@ module model_top;
       $fatal(1, "extra_latency must be 0 to 15");
     if (preset_band < 0 || preset_band > 3 || preset_tap < 0 || preset_tap > 15 || preset_fine < 0 || preset_fine > 63)
       $fatal(1, "preset codes out of range");
+    if (band_blank_edges < 0 || band_blank_edges > 64)
+      $fatal(1, "band_blank_edges must be 0 to 64");
+    if (noise_rms_ps < 0.0)
+      $fatal(1, "noise_rms_ps must not be negative");
 
     loop.period_ps      = period_ps;
     loop.period2_ps     = period2_ps;
@@ -61,6 +70,9 @@ module model_top;
     loop.line.t_coarse  = t_coarse_ps;
     loop.line.t_fine    = t_fine_ps;
     loop.sampler.offset_ps = pd_offset_ps;
+    loop.sampler.noise_rms_ps = noise_rms_ps;
+    loop.sampler.noise_seed   = noise_seed;
+    loop.line.band_blank_edges = band_blank_edges;
 
     if ($value$plusargs("coarse_table=%s", coarse_file)) begin
       read_table(coarse_file, 46);
@@ -73,6 +85,18 @@ module model_top;
       for (i = 0; i < 64; i++)
         loop.line.fine_table[i] = table_values[i];
       loop.line.use_fine_table = 1'b1;
+    end
+    if ($value$plusargs("line_tables=%s", tables_file)) begin
+      if (loop.line.use_coarse_table || loop.line.use_fine_table)
+        $fatal(1, "line_tables replaces coarse_table and fine_table, so give one or the other");
+      loop.line.load_tables(tables_file);
+    end
+
+    // A latency given here overrides the latency record of the table file.
+    if ($value$plusargs("latency_edges=%d", latency_edges)) begin
+      if (latency_edges < 1 || latency_edges > 15)
+        $fatal(1, "latency_edges must be 1 to 15");
+      loop.line.latency_edges = latency_edges;
     end
 
     // RUN

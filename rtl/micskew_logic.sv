@@ -144,7 +144,10 @@ module micskew_logic (
   logic [1:0]  skip_q, skip_d;              // locked decisions still to skip after a fine move
   logic [5:0]  extreme_q, extreme_d;        // fine code at the last reversal
   logic [5:0]  extreme_prev_q, extreme_prev_d;
+  logic [5:0]  extreme_old_q, extreme_old_d;
   logic        slew_up_q, slew_up_d;
+  logic        probe_q, probe_d;            // the slew reads its direction first
+  logic        search_slew_q, search_slew_d;  // slew after a range shift, ending in calibration
   logic        changed_q;
 
   // STEP ARITHMETIC
@@ -247,9 +250,12 @@ module micskew_logic (
 
   // Shift a reversal code by k with the hand-off, saturated
   function automatic logic [5:0] shift_by_k(input logic [5:0] code, input logic up);
-    logic [6:0] moved;
-    moved = up ? {1'b0, code} + {1'b0, k_q} : {1'b0, code} - {1'b0, k_q};
-    shift_by_k = moved[6] ? (up ? FINE_MAX : 6'd0) : moved[5:0];
+    logic [6:0] raised;
+    raised = {1'b0, code} + {1'b0, k_q};
+    if (up)
+      shift_by_k = raised > 7'd63 ? FINE_MAX : 6'(raised);
+    else
+      shift_by_k = code < k_q ? 6'd0 : code - k_q;
   endfunction
 
   // Half a coarse step back toward the previous tap, saturated
@@ -259,13 +265,17 @@ module micskew_logic (
   assign fine_half_back = slew_up_q ? {1'b0, fine_q} - {2'b00, k_q[5:1]} : {1'b0, fine_q} + {2'b00, k_q[5:1]};
   assign slew_back      = fine_half_back[6] ? (slew_up_q ? 6'd0 : FINE_MAX) : fine_half_back[5:0];
 
-  // The locked centre is the span of the last two reversal codes, so slow drift moves it
-  // while a step leaves it behind.
-  function automatic logic stray_of(input logic [5:0] code, input logic [5:0] first, input logic [5:0] second);
-    logic [6:0] low, high;
-    low      = first < second ? {1'b0, first} : {1'b0, second};
-    high     = first < second ? {1'b0, second} : {1'b0, first};
-    stray_of = {1'b0, code} + STRAY_MAX < low || {1'b0, code} > high + STRAY_MAX;
+  // The locked centre is the span of the last three reversal codes, a whole dither cycle,
+  // so slow drift moves it while a step leaves it behind. A single wrong decision shifts
+  // one reversal code, and the span still holds the codes before it.
+  function automatic logic stray_of(input logic [5:0] code, input logic [5:0] first, input logic [5:0] second,
+                                    input logic [5:0] third);
+    logic [5:0] low, high;
+    low  = first < second ? first : second;
+    low  = third < low ? third : low;
+    high = first > second ? first : second;
+    high = third > high ? third : high;
+    stray_of = {1'b0, code} + STRAY_MAX < {1'b0, low} || {1'b0, code} > {1'b0, high} + STRAY_MAX;
   endfunction
 
   // SEQUENCER
@@ -300,7 +310,10 @@ module micskew_logic (
     skip_d       = skip_q;
     extreme_d    = extreme_q;
     extreme_prev_d = extreme_prev_q;
+    extreme_old_d  = extreme_old_q;
     slew_up_d    = slew_up_q;
+    probe_d      = probe_q;
+    search_slew_d = search_slew_q;
     mean_wait_d  = 1'b0;
     divide_start = 1'b0;
 
@@ -336,8 +349,9 @@ module micskew_logic (
       reversals_d  = 2'd0;
       since_move_d = 8'd0;
       run_d        = 8'd0;
-      extreme_d    = preset_q[5:0];
-      extreme_prev_d = preset_q[5:0];
+      extreme_d      = fine_d;
+      extreme_prev_d = fine_d;
+      extreme_old_d  = fine_d;
     end else begin
       case (state_q)
         IDLE: begin
@@ -364,6 +378,8 @@ module micskew_logic (
           count_d = count_q + 8'd1;
           if (count_q == DWELL - 8'd1) begin
             count_d = 8'd0;
+            // A band that is not exactly ten taps long moves the delay at the range
+            // shift, so the tap slews to the transition again in the new band.
             if (seen_early_q && late_sync && position >= FLOOR) begin
               state_d      = CAL_F1;
               band_d       = shift_band;
@@ -374,6 +390,11 @@ module micskew_logic (
               reversals_d  = 2'd0;
               window_d     = 1'b0;
               limit_d      = 4'd0;
+              if (shift_band != band_q) begin
+                state_d       = SLEW;
+                probe_d       = 1'b1;
+                search_slew_d = 1'b1;
+              end
             end else begin
               seen_early_d = !late_sync || (seen_early_q && position >= FLOOR);
               if (tap_q != 4'd15) begin
@@ -413,6 +434,7 @@ module micskew_logic (
                 skip_d       = 2'd0;
                 extreme_d    = 6'((f1_q + 8'd2) >> 2);
                 extreme_prev_d = 6'((f1_q + 8'd2) >> 2);
+                extreme_old_d  = 6'((f1_q + 8'd2) >> 2);
               end
             end
           end else begin
@@ -490,6 +512,7 @@ module micskew_logic (
             if (reversal) begin
               extreme_d      = fine_q;
               extreme_prev_d = extreme_q;
+              extreme_old_d  = extreme_prev_q;
             end
 
             // The two-code mode starts from the centre of the plain bang-bang swing.
@@ -514,13 +537,14 @@ module micskew_logic (
               since_move_d   = 8'd0;
               extreme_d      = shift_by_k(extreme_d, !step_up);
               extreme_prev_d = shift_by_k(extreme_prev_d, !step_up);
+              extreme_old_d  = shift_by_k(extreme_old_d, !step_up);
             end
           end
 
           if (!lock_q && since_move_d >= lock_count_q && reversals_d >= 2'd2) begin
             lock_d = 1'b1;
             lol_d  = 1'b0;
-          end else if (lock_q && stray_of(fine_d, extreme_d, extreme_prev_d)) begin
+          end else if (lock_q && stray_of(fine_d, extreme_d, extreme_prev_d, extreme_old_d)) begin
             lock_d       = 1'b0;
             two_code_d   = 1'b0;
             reversals_d  = 2'd0;
@@ -542,8 +566,10 @@ module micskew_logic (
               fine_d       = FINE_START;
               seen_early_d = 1'b0;
             end else begin
-              state_d = SLEW;
-              fine_d  = fine_q;
+              state_d       = SLEW;
+              search_slew_d = 1'b0;
+              probe_d       = 1'b0;
+              fine_d        = fine_q;
               tap_d   = step_up ? tap_q + 4'd1 : tap_q - 4'd1;
             end
           end
@@ -551,11 +577,27 @@ module micskew_logic (
 
         // One tap every dwell until the first decision of the other sign. Tracking
         // resumes there, or calibration starts when k has not been calibrated.
+        // After a range shift the first dwell only reads the direction, and the slew
+        // ends in calibration even at the end of the band.
         SLEW: begin
           count_d = count_q + 8'd1;
           if (count_q == DWELL - 8'd1) begin
             count_d = 8'd0;
-            if (step_up != slew_up_q) begin
+            probe_d = 1'b0;
+            if (probe_q) begin
+              slew_up_d = step_up;
+              if (step_up ? tap_q == 4'd15 : tap_q == 4'd0) begin
+                state_d     = CAL_F1;
+                cal_tap_d   = tap_q;
+                ignore_d    = 2'd0;
+                dir_valid_d = 1'b0;
+                reversals_d = 2'd0;
+                window_d    = 1'b0;
+                limit_d     = 4'd0;
+              end else begin
+                tap_d = step_up ? tap_q + 4'd1 : tap_q - 4'd1;
+              end
+            end else if (step_up != slew_up_q || (search_slew_q && (slew_up_q ? tap_q == 4'd15 : tap_q == 4'd0))) begin
               ignore_d     = 2'd0;
               dir_valid_d  = 1'b0;
               reversals_d  = 2'd0;
@@ -564,19 +606,32 @@ module micskew_logic (
               skip_d       = 2'd0;
               extreme_d    = fine_q;
               extreme_prev_d = fine_q;
+              extreme_old_d  = fine_q;
               // The lock point lies within one coarse step behind the reversal tap, so
               // tracking starts half a step back to stay clear of the slew rule.
-              if (k_cal_q) begin
+              if (k_cal_q && !search_slew_q) begin
                 state_d        = TRACK;
                 fine_d         = slew_back;
                 ignore_d       = LATENCY;
                 extreme_d      = slew_back;
                 extreme_prev_d = slew_back;
+                extreme_old_d  = slew_back;
               end else begin
                 state_d   = CAL_F1;
                 cal_tap_d = tap_q;
                 window_d  = 1'b0;
                 limit_d   = 4'd0;
+                // The lock point lies within one coarse step of the reversal, so the
+                // calibration tap is the one that puts it inside the fine range.
+                if (step_up != slew_up_q && slew_up_q && fine_q < FINE_START && tap_q != 4'd0) begin
+                  tap_d     = tap_q - 4'd1;
+                  cal_tap_d = tap_q - 4'd1;
+                  ignore_d  = LATENCY;
+                end else if (step_up != slew_up_q && !slew_up_q && fine_q >= FINE_START && tap_q != 4'd15) begin
+                  tap_d     = tap_q + 4'd1;
+                  cal_tap_d = tap_q + 4'd1;
+                  ignore_d  = LATENCY;
+                end
               end
             end else if (slew_up_q ? tap_q == 4'd15 : tap_q == 4'd0) begin
               state_d      = SEARCH;
@@ -633,7 +688,10 @@ module micskew_logic (
       skip_q       <= 2'd0;
       extreme_q    <= FINE_START;
       extreme_prev_q <= FINE_START;
+      extreme_old_q  <= FINE_START;
       slew_up_q    <= 1'b0;
+      probe_q      <= 1'b0;
+      search_slew_q <= 1'b0;
       changed_q    <= 1'b1;
     end else begin
       state_q      <= state_d;
@@ -667,7 +725,10 @@ module micskew_logic (
       skip_q       <= skip_d;
       extreme_q    <= extreme_d;
       extreme_prev_q <= extreme_prev_d;
+      extreme_old_q  <= extreme_old_d;
       slew_up_q    <= slew_up_d;
+      probe_q      <= probe_d;
+      search_slew_q <= search_slew_d;
       changed_q    <= {band_d, tap_d, fine_d} != {band_q, tap_q, fine_q};
     end
 

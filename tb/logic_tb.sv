@@ -27,6 +27,8 @@ module logic_tb;
   real err_sum;
   int  err_count;
   real err_peak;
+  int  dither_low, dither_high, dither_updates;
+  bit  dither_on;
   int  lock_rises;
   int  lol_falls;
   bit  prev_lock, prev_lol;
@@ -68,6 +70,10 @@ module logic_tb;
     lock_rises    = 0;
     lol_falls     = 0;
     second_allowed = 0;
+    dither_on     = 0;
+    dither_low    = 63;
+    dither_high   = 0;
+    dither_updates = 0;
     prev_lock     = loop.lock;
     prev_lol      = loop.lol;
     prev_position = 6'(position_now());
@@ -102,10 +108,19 @@ module logic_tb;
         err_sum += whole_err();
         err_count++;
       end
+      if (dither_on && loop.lock) begin
+        if (position_now() != prev_position) begin
+          dither_low  = 63;
+          dither_high = 0;
+        end
+        if (loop.fine < dither_low)  dither_low  = loop.fine;
+        if (loop.fine > dither_high) dither_high = loop.fine;
+        dither_updates++;
+      end
       if (trace)
-        $fdisplay(log_file, "    update %0d state %0d band %0d tap %0d fine %0d late %0d lock %0d lol %0d err_ps %0.2f",
-                  case_updates, state_now(), loop.band, loop.tap, loop.fine, loop.late_logic, loop.lock,
-                  loop.lol, loop.err_ps);
+        $fdisplay(log_file, "    update %0d state %0d band %0d tap %0d fine %0d late %0d run %0d lock %0d lol %0d err_ps %0.2f",
+                  case_updates, state_now(), loop.band, loop.tap, loop.fine, loop.logic_core.run_late_q,
+                  loop.logic_core.run_q, loop.lock, loop.lol, loop.err_ps);
       prev_lock     = loop.lock;
       prev_lol      = loop.lol;
       prev_position = 6'(position_now());
@@ -142,8 +157,84 @@ module logic_tb;
     loop.sampler.offset_ps = 0.0;
     loop.extra_latency     = 0;
     loop.ref_run           = 1'b1;
+    loop.line.use_tables   = 0;
+    loop.line.latency_edges    = 2;
+    loop.line.band_blank_edges = 0;
+    loop.sampler.noise_rms_ps  = 0.0;
     k_expected             = t_coarse / t_fine;
   endtask
+
+  // MEASURED LINE TABLES
+  // Every corner's file is read once and copied into the line for each start, with band b
+  // moved by b times the band offset in mean coarse steps.
+  localparam int BLANK_EDGES = 4;   // a band change holds the output for up to 1 ns
+  string table_corners [0:2] = '{"tt", "ss", "ff"};
+  real   table_coarse [0:2][0:3][0:15];
+  real   table_fine   [0:2][0:63];
+  real   table_step   [0:2];         // mean coarse step over band 0
+  real   table_fine_step [0:2];      // mean fine step
+
+  task automatic read_line_tables();
+    int corner, b, t, f;
+    for (corner = 0; corner < 3; corner++) begin
+      loop.line.load_tables($sformatf("tests/cases/line_tables/%s.txt", table_corners[corner]));
+      for (b = 0; b < 4; b++)
+        for (t = 0; t < 16; t++)
+          table_coarse[corner][b][t] = loop.line.coarse_delay[b][t];
+      for (f = 0; f < 64; f++)
+        table_fine[corner][f] = loop.line.fine_delay[f];
+      table_step[corner]      = (table_coarse[corner][0][15] - table_coarse[corner][0][0]) / 15.0;
+      table_fine_step[corner] = table_fine[corner][63] / 63.0;
+    end
+    loop.line.use_tables = 0;
+  endtask
+
+  task automatic set_tables(input real period, input int corner, input real band_offset);
+    int b, t, f;
+    set_line(period, 0.0, table_step[corner], table_fine_step[corner]);
+    for (b = 0; b < 4; b++)
+      for (t = 0; t < 16; t++)
+        loop.line.coarse_delay[b][t] = table_coarse[corner][b][t] + b * band_offset * table_step[corner];
+    for (f = 0; f < 64; f++)
+      loop.line.fine_delay[f] = table_fine[corner][f];
+    loop.line.use_tables       = 1;
+    loop.line.band_blank_edges = BLANK_EDGES;
+  endtask
+
+  function automatic real table_delay(input int band, input int tap, input int fine);
+    return loop.line.coarse_delay[band][tap] + loop.line.fine_delay[fine];
+  endfunction
+
+  // Codes whose delay is nearest a target, in the band that tracking uses for the position
+  task automatic table_codes_for(input real target, output logic [1:0] band, output logic [3:0] tap,
+                                 output logic [5:0] fine);
+    int  position, band_index, code;
+    real best, distance;
+    best = 1.0e9;
+    for (position = 0; position <= 45; position++) begin
+      band_index = position < 13 ? 0 : position < 23 ? 1 : position < 33 ? 2 : 3;
+      if (position - 10 * band_index > 15)
+        continue;
+      for (code = 0; code < 64; code++) begin
+        distance = table_delay(band_index, position - 10 * band_index, code) - target;
+        distance = distance < 0.0 ? -distance : distance;
+        // prefer codes near the middle of the fine range when two positions reach the target
+        distance += 0.001 * (code > 32 ? code - 32 : 32 - code);
+        if (distance < best) begin
+          best = distance;
+          band = 2'(band_index);
+          tap  = 4'(position - 10 * band_index);
+          fine = 6'(code);
+        end
+      end
+    end
+  endtask
+
+  // Whole periods of delay a cold start locks on: the first, unless the search meets its
+  // first transition below position 3
+  function automatic int periods_expected(input real period);
+    return table_delay(0, 2, 32) >= period ? 2 : 1;
+  endfunction
 
   task automatic run_updates(input int count);
     repeat (count) @(posedge loop.lclk);
@@ -454,6 +545,203 @@ module logic_tb;
     check(first_lock < 0, "lock never asserted");
   endtask
 
+  // CASES ON THE MEASURED LINE TABLES
+  real band_offsets [0:2] = '{0.0, 1.5, -1.5};
+
+  // Lock on a whole number of periods with the error of a locked loop
+  task automatic check_table_lock(input int budget, input int corner, input int periods);
+    int held;
+    check(first_lock >= 0 && first_lock <= budget, $sformatf("lock within %0d updates (at %0d)", budget, first_lock));
+    check(cal_fail_seen == 0, "no cal_fail");
+    held = $rtoi(loop.delay_ps / loop.period_ps + 0.5);
+    check(held == periods, $sformatf("lock on %0d period(s) (%0.1f ps at %0.1f ps)", periods, loop.delay_ps,
+                                     loop.period_ps));
+    check(mean_err() < 2.0 * table_fine_step[corner] && mean_err() > -2.0 * table_fine_step[corner],
+          $sformatf("mean locked error %0.2f ps within two fine steps", mean_err()));
+  endtask
+
+  task automatic case_table_cold_starts();
+    int  corner, offset, step, periods;
+    real frequency;
+    for (corner = 0; corner < 3; corner++)
+      for (offset = 0; offset < 3; offset++)
+        for (step = 0; step <= 8; step++) begin
+          frequency = 3.0 + 0.25 * step;
+          set_tables(1000.0 / frequency, corner, band_offsets[offset]);
+          periods = periods_expected(1000.0 / frequency);
+          start_cold($sformatf("table cold start %s, bands %+0.1f steps, %0.2f GHz", table_corners[corner],
+                               band_offsets[offset], frequency));
+          run_to_lock(LOCK_BUDGET + 50, 40);
+          note($sformatf("lock at update %0d, band %0d tap %0d fine %0d, k %0d, f1 %0.2f, %0d period(s)", first_lock,
+                         loop.band, loop.tap, loop.fine, loop.logic_core.k_q, loop.logic_core.f1_q / 4.0, periods));
+          check_table_lock(LOCK_BUDGET, corner, periods);
+          check(lock_drops == 0 && lol_events == 0, "lock held");
+        end
+  endtask
+
+  task automatic case_table_range_floor();
+    set_tables(200.0, 1, 0.0);
+    start_cold("5.0 GHz on the ss tables");
+    run_to_lock(LOCK_BUDGET + 50, 40);
+    note($sformatf("band 0 tap 2 fine 32 is %0.1f ps; lock at update %0d, band %0d tap %0d fine %0d", table_delay(0, 2, 32),
+                   first_lock, loop.band, loop.tap, loop.fine));
+    check(periods_expected(200.0) == 2, "the first transition lies below position 3");
+    check_table_lock(LOCK_BUDGET, 1, 2);
+    check(loop.tap >= 3, $sformatf("three taps below the lock tap (tap %0d)", loop.tap));
+  endtask
+
+  task automatic case_table_dither();
+    int  corner, step;
+    real frequency;
+    for (corner = 0; corner < 3; corner++)
+      for (step = 0; step <= 2; step++) begin
+        frequency = 3.0 + 1.0 * step;
+        set_tables(1000.0 / frequency, corner, 0.0);
+        start_cold($sformatf("locked dither %s %0.1f GHz", table_corners[corner], frequency));
+        run_to_lock(LOCK_BUDGET + 50, 20);
+        dither_on = 1;
+        run_updates(300);
+        note($sformatf("fine %0d to %0d over %0d locked updates, lock drops %0d", dither_low, dither_high,
+                       dither_updates, lock_drops));
+        check(first_lock >= 0 && dither_updates == 300 && lock_drops == 0, "lock held for 300 updates");
+        check(dither_high - dither_low <= 1, $sformatf("dither of two codes peak-to-peak (%0d to %0d)", dither_low,
+                                                        dither_high));
+      end
+  endtask
+
+  // Lock must follow the rules from every way into it: 8 updates with no tap move before
+  // it rises, and the two-code dither within 20 updates after.
+  task automatic check_entry(input string entry);
+    int previous, still;
+    still = 0;
+    while (!loop.lock && case_updates < LOCK_BUDGET + 100) begin
+      previous = position_now();
+      run_updates(1);
+      if (position_now() != previous)
+        still = 0;
+      else
+        still++;
+    end
+    check(loop.lock && still >= 7, $sformatf("%s: lock with no tap move in the 8 updates before (%0d)", entry, still));
+    run_updates(20);
+    dither_on   = 1;
+    dither_low  = 63;
+    dither_high = 0;
+    run_updates(60);
+    dither_on = 0;
+    note($sformatf("%s: fine %0d to %0d after the entry", entry, dither_low, dither_high));
+    check(loop.lock && dither_high - dither_low <= 1, $sformatf("%s: two-code dither after the entry", entry));
+  endtask
+
+  task automatic case_table_lock_rules();
+    logic [1:0] band;
+    logic [3:0] tap;
+    logic [5:0] fine;
+    int start;
+
+    // entries into lock
+    set_tables(250.0, 0, 0.0);
+    start_cold("lock entry from a cold start");
+    check_entry("cold start");
+
+    table_codes_for(250.0 + 6.0 * table_fine_step[0], band, tap, fine);
+    loop.load_preset(band, tap, fine);
+    begin_case("lock entry from a preset 6 codes late with the kept k");
+    check_entry("kept-k preset");
+
+    start_cold("lock entry from a half-period preset");
+    table_codes_for(375.0, band, tap, fine);
+    loop.load_preset(band, tap, fine);
+    begin_case(case_name);
+    check_entry("half-period preset");
+    check(loop.logic_core.k_cal_q, "k calibrated after the slew");
+
+    // 4.0 to 3.8 GHz: the code leaves the locked swing
+    loop.period_ps = 1000.0 / 3.8;
+    begin_case("reference step 4.0 to 3.8 GHz on the tt tables");
+    while (loop.lock && case_updates < 40)
+      run_updates(1);
+    note($sformatf("lock cleared %0d updates after the step", case_updates));
+    check(!loop.lock && case_updates <= 12, $sformatf("lock cleared within 12 updates (%0d)", case_updates));
+    check_entry("relock after 4.0 to 3.8 GHz");
+    check_table_lock(LOCK_BUDGET, 0, 1);
+
+    // 3 to 5 GHz
+    set_tables(1000.0 / 3.0, 0, 0.0);
+    start_cold("reference step 3.0 to 5.0 GHz on the tt tables");
+    run_to_lock(LOCK_BUDGET, 20);
+    check(first_lock >= 0, "locked at 3.0 GHz before the step");
+    loop.period_ps = 200.0;
+    begin_case(case_name);
+    while (loop.lock && case_updates < 40)
+      run_updates(1);
+    note($sformatf("lock cleared %0d updates after the step", case_updates));
+    check(!loop.lock && case_updates <= 12, $sformatf("lock cleared within 12 updates (%0d)", case_updates));
+    run_to_lock(LOCK_BUDGET + 50, 40);
+    note($sformatf("relock at update %0d, band %0d tap %0d fine %0d, delay %0.1f ps", first_lock, loop.band, loop.tap,
+                   loop.fine, loop.delay_ps));
+    check(lol_events >= 1, "lol asserted after the step");
+    check(first_lock >= 0 && cal_fail_seen == 0, "relocked");
+  endtask
+
+  // Sampler noise of 0.3 ps rms on a fixed seed must not clear lock.
+  task automatic case_table_noise();
+    int corner;
+    for (corner = 0; corner < 3; corner++) begin
+      set_tables(250.0, corner, 0.0);
+      start_cold($sformatf("2000 locked updates with 0.3 ps rms noise, %s", table_corners[corner]));
+      loop.sampler.noise_seed   = 7 + corner;
+      loop.sampler.noise_rms_ps = 0.3;
+      run_to_lock(LOCK_BUDGET + 50, 20);
+      check(first_lock >= 0, "locked with noise");
+      begin_case(case_name);
+      dither_on = 1;
+      run_updates(2000);
+      note($sformatf("lock drops %0d, lol %0d, fine %0d to %0d, peak error %0.2f ps", lock_drops, lol_events,
+                     dither_low, dither_high, err_peak));
+      check(lock_drops == 0 && lol_events == 0 && loop.lock, $sformatf("lock held for 2000 updates (%0d drops)",
+                                                                        lock_drops));
+    end
+  endtask
+
+  // Presets at 0.5 T and 1.5 T and one fine code either side, with no calibrated k
+  task automatic case_table_presets();
+    int  corner, half, side, periods;
+    real period, target;
+    logic [1:0] band;
+    logic [3:0] tap;
+    logic [5:0] fine;
+    int code;
+    period = 1000.0 / 3.0;
+    for (corner = 0; corner < 3; corner++)
+      for (half = 0; half < 2; half++)
+        for (side = -1; side <= 1; side++) begin
+          set_tables(period, corner, 0.0);
+          target = (half == 0 ? 0.5 : 1.5) * period;
+          table_codes_for(target, band, tap, fine);
+          code = fine + side;
+          if (code < 0)  code = 0;
+          if (code > 63) code = 63;
+          start_cold($sformatf("preset %s T %+0d code, %s 3.0 GHz", half == 0 ? "0.5" : "1.5", side,
+                               table_corners[corner]));
+          loop.load_preset(band, tap, 6'(code));
+          begin_case(case_name);
+          // a preset just above 1.5 T reads early and may lock on the second period
+          second_allowed = half == 1 && table_delay(band, tap, code) >= target;
+          run_to_lock(LOCK_BUDGET + 100, 40);
+          periods = $rtoi(loop.delay_ps / period + 0.5);
+          note($sformatf("band %0d tap %0d fine %0d is %0.1f ps for %0.1f ps; lock at update %0d, %0d period(s), restarts %0d, k %0d",
+                         band, tap, code, table_delay(band, tap, code), target, first_lock, periods, restarts,
+                         loop.logic_core.k_q));
+          check(first_lock >= 0 && first_lock <= LOCK_BUDGET, $sformatf("lock within %0d updates (at %0d)",
+                                                                        LOCK_BUDGET, first_lock));
+          check(cal_fail_seen == 0, "no cal_fail");
+          check(periods == 1 || (second_allowed && periods == 2), $sformatf("lock on %0d period(s)", periods));
+          check(mean_err() < 2.0 * table_fine_step[corner] && mean_err() > -2.0 * table_fine_step[corner],
+                $sformatf("mean locked error %0.2f ps within two fine steps", mean_err()));
+        end
+  endtask
+
   // SEQUENCE
   initial begin
     log_file = $fopen("build/logic/logic_cases.log", "w");
@@ -474,6 +762,14 @@ module logic_tb;
     if (only_case == 0 || only_case == 8)  case_stopped_reference();
     if (only_case == 0 || only_case == 9)  case_preset_handoff();
     if (only_case == 0 || only_case == 10) case_cal_fail();
+
+    read_line_tables();
+    if (only_case == 0 || only_case == 11) case_table_cold_starts();
+    if (only_case == 0 || only_case == 12) case_table_range_floor();
+    if (only_case == 0 || only_case == 13) case_table_dither();
+    if (only_case == 0 || only_case == 14) case_table_lock_rules();
+    if (only_case == 0 || only_case == 15) case_table_noise();
+    if (only_case == 0 || only_case == 16) case_table_presets();
 
     if (loop.assert_failures != 0) begin
       failures += loop.assert_failures;

@@ -34,7 +34,7 @@ module micskew_logic (
   localparam logic [5:0] K_MIN       = 6'd8;
   localparam logic [5:0] K_MAX       = 6'd40;
   localparam logic [1:0] LATENCY     = 2'd3;   // updates from a code change to the decision that sees it
-  localparam logic [7:0] RUN_OVERRIDE = 8'd6;  // decisions of one sign that end the locked skipping
+  localparam logic [2:0] RUN_OVERRIDE = 3'd6;  // acted decisions of one sign that end the locked skipping
   localparam logic [5:0] FLOOR       = 6'd3;   // lowest position a search may end at
   localparam logic [6:0] STRAY_MAX   = 7'd3;   // codes outside the locked swing that clear lock
   localparam logic [7:0] SETTLE_TIME = 8'd16;  // updates for the dividers after reset
@@ -146,6 +146,7 @@ module micskew_logic (
   logic [5:0]  extreme_prev_q, extreme_prev_d;
   logic [5:0]  extreme_old_q, extreme_old_d;
   logic        slew_up_q, slew_up_d;
+  logic [2:0]  moves_q, moves_d;            // acted decisions of one sign, saturating
   logic        probe_q, probe_d;            // the slew reads its direction first
   logic        search_slew_q, search_slew_d;  // slew after a range shift, ending in calibration
   logic        changed_q;
@@ -312,6 +313,7 @@ module micskew_logic (
     extreme_prev_d = extreme_prev_q;
     extreme_old_d  = extreme_old_q;
     slew_up_d    = slew_up_q;
+    moves_d      = moves_q;
     probe_d      = probe_q;
     search_slew_d = search_slew_q;
     mean_wait_d  = 1'b0;
@@ -501,9 +503,12 @@ module micskew_logic (
 
           if (ignore_q != 2'd0) begin
             ignore_d = ignore_q - 2'd1;
-          end else if (two_code_q && skip_q != 2'd0 && run_d < RUN_OVERRIDE) begin
+          // Only acted decisions count toward the override. Counting the skipped ones
+          // too lets the return from one overshoot fire the next, a six-code cycle.
+          end else if (two_code_q && skip_q != 2'd0 && moves_q < RUN_OVERRIDE) begin
             skip_d = skip_q - 2'd1;
           end else begin
+            moves_d     = reversal || !dir_valid_q ? 3'd1 : (moves_q == 3'd7 ? moves_q : moves_q + 3'd1);
             fine_d      = fine_step;
             dir_valid_d = 1'b1;
             dir_up_d    = step_up;
@@ -690,6 +695,7 @@ module micskew_logic (
       extreme_prev_q <= FINE_START;
       extreme_old_q  <= FINE_START;
       slew_up_q    <= 1'b0;
+      moves_q      <= 3'd0;
       probe_q      <= 1'b0;
       search_slew_q <= 1'b0;
       changed_q    <= 1'b1;
@@ -727,6 +733,7 @@ module micskew_logic (
       extreme_prev_q <= extreme_prev_d;
       extreme_old_q  <= extreme_old_d;
       slew_up_q    <= slew_up_d;
+      moves_q      <= moves_d;
       probe_q      <= probe_d;
       search_slew_q <= search_slew_d;
       changed_q    <= {band_d, tap_d, fine_d} != {band_q, tap_q, fine_q};

@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic (rtl/micskew_logic.sv, module `micskew_logic`) runs on lclk, the reference divided by 16, and makes one update a cycle. It reads the sampler decision `late` through two flops, searches for the coarse position one period long, calibrates k (fine codes in one coarse step), then tracks with the fine code and hands off to the tap at the ends of the fine range. Every flop is reset asynchronously by `rst_n`, and the two ref_alive synchroniser flops are also cleared by ref_alive.
+The loop logic (rtl/micskew_logic.sv, module `micskew_logic`) runs on lclk, the reference divided by 16, and makes one update a cycle. It reads the sampler decision `late` through two flops, searches for the coarse position one period long, calibrates k (fine codes in one coarse step), then tracks with the fine code and hands off to the tap at the ends of the fine range. Once locked it holds a two-code dither. Every flop is reset asynchronously by `rst_n`, and the two ref_alive synchroniser flops are also cleared by ref_alive.
 
 ## Registers
 
@@ -13,7 +13,7 @@ The register port is synchronous to lclk. A write takes effect at the rising edg
 | 0x02 | PRESET | read/write | 11:10 band, 9:6 tap, 5:0 fine | 0x0020 |
 | 0x03 | CODES | read only | 11:10 band, 9:6 tap, 5:0 fine | 0x0020 |
 | 0x04 | LOCK_CFG | read/write | 7:0 lock count, 15:8 loss count | 0x1808 |
-| 0x05 | CAL | read only | 5:0 k, 15:8 f1 in quarter codes | 0x000f |
+| 0x05 | CAL | read only | 5:0 k, 6 k calibrated since reset, 15:8 f1 in quarter codes | 0x000f |
 | 0x08 | MON_CFG | reserved | window start, vernier stride, sweeps | 0 |
 | 0x09 | PERIOD_NOM | reserved | nominal period in 0.1 ps | 0 |
 | 0x0a | MON_OPD | reserved | OPD code | 0 |
@@ -26,8 +26,10 @@ The monitor registers have addresses but are not built yet, and they read 0. Eve
 - restart and preset_load are strobes. They act in the cycle of the write and read back as 0.
 - A write to CTRL also writes enable, so a preset load is written as 0x0005 and a restart as 0x0003.
 - enable = 0 holds the codes and clears lock. Setting it again restarts from the divider wait.
-- A preset load starts tracking from the PRESET codes with the last calibrated k, and clears cal_fail.
+- A preset load starts tracking from the PRESET codes and clears cal_fail. It keeps k and the calibrated flag.
 - STATUS lock and lol read the pin values, which include ref_alive.
+- lol is latched. It is set when a slew starts, and when the reference stops while locked, and it stays set until the next lock asserts. A restart does not clear it.
+- The loss count is compared with a saturating count of decisions of one sign, so a count held at 255 never wraps back below the setting.
 
 | state | code | meaning |
 |---|---|---|
@@ -36,22 +38,30 @@ The monitor registers have addresses but are not built yet, and they read 0. Eve
 | SEARCH | 2 | coarse search |
 | CAL_F1 | 3 | fine tracking at the found tap, f1 |
 | CAL_F2 | 4 | fine tracking one tap away, f2 |
-| TRACK | 5 | tracking with hand-off, lock and loss of lock |
+| TRACK | 5 | tracking with hand-off, lock and the locked dither |
 | FAIL | 6 | cal_fail, codes held |
+| SLEW | 7 | one tap every four updates until the first decision of the other sign |
 
 ## Sequencer
 
-After reset the codes sit at band 0, tap 0, fine 32 for 16 updates while the dividers settle. The other steps are described below.
+After reset the codes sit at band 0, tap 0, fine 32 for 16 updates while the dividers settle. The latency L from a code change to the first decision that sees it is three updates.
 
-- **Search.** The position p = 10 band + tap moves up one coarse step every four updates. The decision is read only at the fourth update of each position, since with a latency of three updates it is the first one that saw that position. Until an early decision has been seen, the search steps whatever the decision, because a delay below half a period reads late (the fb edge lands in the high half of ref). The search ends at the first late decision after that. After tap 15 the band steps and the tap goes to 6, so each step adds exactly one coarse step. Stepping past band 3 tap 15 sets cal_fail.
-- **Range shift.** Before calibration, p is re-expressed in the band that leaves at least three taps on either side (band 0 below p = 13, band 1 below 23, band 2 below 33, else band 3). The delay does not change, and drift while locked can then be absorbed by hand-offs inside one band.
-- **Calibration.** The fine code tracks at the found tap until a dither cycle starts (a turn from rising to falling after at least two reversals), and f1 is the mean code over that whole cycle in quarter codes. The tap then steps down (up from tap 0), the fine code is moved by the present k, and f2 is taken the same way. The codes return to the found tap with fine at f1, and k = f2 - f1, rounded. k outside 8 to 40, a fine code held at 0 or 63 for 12 updates, a dither cycle longer than 31 updates or 120 updates without a result sets cal_fail.
-- **Mean division.** A sequential restoring divider gives two quotient bits an update, so each mean is ready four updates after its dither cycle closes. f1 is divided while the loop already tracks at the second tap, and it reaches the CAL register five updates after the tap step. The step back to the found tap (or cal_fail) comes five updates after the f2 cycle closes, and meanwhile the codes hold and the decisions are dropped. The divider adds these five updates to every calibration and does not change the means.
-- **Tracking.** The fine code moves one step per update in the direction of the decision (late moves it down). When it would reach 55 the tap goes up and the fine code drops by k, and when it would reach 8 the tap goes down and the fine code rises by k. Codes saturate and never wrap. The three decisions after any tap move are ignored.
-- **Lock.** lock is asserted after LOCK_CFG lock count updates (8) with no tap move and at least two reversals, and stays asserted through later hand-offs.
-- **Loss of lock.** After LOCK_CFG loss count (24) decisions of one sign, lol is asserted, lock clears and the search restarts from band 0 tap 0. We do not slew inside the band, because a preset half a period long, or a reference step from 3 to 5 GHz, would slew to two periods and lock there. lol clears at the next lock.
+- **Search.** The position p = 10 band + tap moves up one coarse step every four updates. The decision is read only at the fourth update of each position, the first one that saw it. Until an early decision has been seen, the search steps whatever the decision, because a delay below half a period reads late. The search ends at the first late decision after that. After tap 15 the band steps and the tap goes to 6, so each step adds exactly one coarse step. Stepping past band 3 tap 15 sets cal_fail.
+- **Range floor.** A search that would end below position 3 forgets the early decisions and goes on to the next early-to-late transition, so the loop locks on the second period with room for drift below it. This serves 5 GHz at ss, where the fixed path leaves too few taps below one period.
+- **Range shift.** Before calibration, p is re-expressed in the band that leaves at least three taps on either side (band 0 below p = 13, band 1 below 23, band 2 below 33, else band 3). A band is not exactly ten taps long on the line, so when the band changes the logic reads one decision at the new tap and slews toward the transition before it calibrates (see Slew).
+- **Calibration.** The fine code tracks at the found tap until a dither cycle starts (a turn from rising to falling after at least two reversals), and f1 is the mean code over that whole cycle in quarter codes. The tap then steps down when f1 is below 32 and up otherwise (up from tap 0, down from tap 15), the fine code is moved by the present k, and f2 is taken the same way. f2 then stays within 8 to 55 for any k up to 23, whichever way the range shift or a band offset moved the found tap. The codes return to the found tap with fine at f1, and k = |f2 - f1|, rounded. k outside 8 to 40, a fine code held at 0 or 63 for 12 updates, a dither cycle longer than 31 updates or 120 updates without a result sets cal_fail.
+- **Mean division.** A sequential restoring divider gives two quotient bits an update, so each mean is ready four updates after its dither cycle closes. The calibration direction is taken at the close from the window sum (sum below 32 times the sample count), so it does not wait for the division. The step back to the found tap comes five updates after the f2 cycle closes, and meanwhile the codes hold and the decisions are dropped.
+- **Tracking.** The fine code moves one step per update in the direction of the decision (late moves it down). When it would reach 55 the tap goes up and the fine code drops by k, and when it would reach 8 the tap goes down and the fine code rises by k. Codes saturate and never wrap. The L decisions after any tap move are ignored. With no calibrated k since reset no hand-off is taken, and the fine code saturates instead.
+- **Locked dither.** Once locked, the two decisions (L - 1) after each fine move are skipped unless six acted decisions of one sign have come. The two-code mode starts at the first reversal after lock, with the fine code set to the centre of the swing between that reversal and the one before. A plain bang-bang loop with a latency of three updates settles in a five-step, ten-update cycle, and the two-code mode holds the code on two adjacent codes instead.
+- **Lock.** lock is asserted after LOCK_CFG lock count updates (8) with no tap move and at least two reversals. It stays asserted through hand-offs. It clears when the fine code is more than three codes outside the span of the last three reversal codes (one whole dither cycle), or when a slew starts. A hand-off moves the stored reversal codes by k with the fine code. Lock never clears on a count of decisions.
+- **Loss of lock.** After LOCK_CFG loss count (24) decisions of one sign, lol is asserted, lock clears and the tap slews in the direction of the decisions.
+- **Slew.** The tap steps one every four updates and the fourth decision is read. The slew ends at the first decision of the other sign. With k calibrated, tracking resumes there with the fine code k / 2 back toward the previous tap, because the lock point lies within one coarse step behind the reversal. With no calibrated k, or after a range shift, calibration follows at the tap that puts the lock point inside the fine range (slewing up, the tap below when the fine code is under 32, and slewing down, the tap above when it is 32 or more). A slew that meets the end of its band restarts the search, except after a range shift, where it calibrates at the band end.
+- **Preset.** A preset load starts tracking from the PRESET codes. With k calibrated since reset, hand-offs use that k. Without it, a preset near the lock point locks with the fine code alone, and one that is further off slews after 24 decisions of one sign and calibrates after the first reversal.
 
-k resets to 15, the planned value at every corner, and a preset load keeps the last calibrated k. A preset start therefore hands off by a sensible amount before any calibration has run.
+Two details of these rules are our own reading:
+
+- Only acted decisions count toward the six that end the skipping. Counting the skipped ones as well let the return from one overshoot fire the next, and one wrong decision started a six-code cycle (doc/failures/logic_override_cycle.md).
+- A step is therefore seen after six acted decisions at the most, and lock clears 15 updates after a 3.0 to 5.0 GHz or 4.0 to 3.8 GHz step: three updates of latency and four moves, one every three updates.
 
 When ref_alive falls, the lock pin clears and the lol pin is asserted at once without a clock, because lclk stops with the reference. The two ref_alive synchroniser flops clear asynchronously with it and return high only two lclk edges after the reference does. Until then the logic holds in restart, clears lock_q and sets lol_q if it had been locked, and the pins are gated so that lock cannot pulse and lol cannot drop during those edges. The whole start-up then runs again.
 
@@ -61,92 +71,69 @@ Codes change at a rising lclk edge and hold for the whole cycle. upd is high for
 
 ## Model
 
-The real-number models in model/ close the loop around the RTL in Icarus. They run with 1 ps time units.
-
-| file | module | behaviour |
-|---|---|---|
-| micskew_line.sv | micskew_line | delay = scale (t_fixed + coarse(p) + fine(f)), coarse(p) = p t_coarse and fine(f) = f t_fine unless tables are given; codes taken two line cycles after an upd pulse |
-| micskew_sampler.sv | micskew_sampler | at each fb rising edge, late = level of ref at the fb edge minus the offset, retimed by one fb cycle |
-| micskew_div16.sv | micskew_div16 | lclk from the receiver output divided by 16 |
-| micskew_loop.sv | micskew_loop | reference source, line, sampler, divider, optional added latency and micskew_logic, with the phase error and the assertions |
-| model_top.sv | model_top | the loop configured from plusargs, one line per update |
-
-The latency of three updates comes out of this pipeline, as on transistors: a code set at update n is latched by the line during the following low phase, the sampler sees it before update n + 1, and the two synchroniser flops hand it to the logic at update n + 3. A positive pd_offset_ps makes the loop settle with clk_out that much after the reference edge.
-
-The model asserts that no code changes while upd is high, that no code is unknown, that the fine code never jumps by more than 32 and the tap never passes between 0 and 15 within one band, and that lock is never asserted with cal_fail.
-
-### Running model_top
-
-`make model-top` compiles build/logic/model_top.vvp, which is run as `vvp -n build/logic/model_top.vvp +period_ps=250 ...`. Reals are in ps.
-
-| plusarg | default | meaning |
-|---|---|---|
-| +period_ps | 250 | reference period |
-| +t_fixed_ps | 100 | delay at band 0, tap 0, fine 0 from the ref pin to clk_out |
-| +t_coarse_ps | 12 | coarse step |
-| +t_fine_ps | 0.8 | fine step |
-| +pd_offset_ps | 0 | sampler offset |
-| +extra_latency | 0 | whole updates added between sampler and logic (0 to 15) |
-| +coarse_table | none | file of 46 delays, the coarse part at p = 0 to 45, replacing p t_coarse |
-| +fine_table | none | file of 64 delays, the fine part at codes 0 to 63, replacing f t_fine |
-| +preset | 0 | 1 loads PRESET and starts tracking from it right after reset |
-| +preset_band, +preset_tap, +preset_fine | 0, 0, 32 | preset codes |
-| +max_updates | 600 | length of the run |
-| +period_step_at | none | update index at which the period changes |
-| +period2_ps | period_ps | period after the change |
-
-Table files hold one delay in ps a line. Default line parameters follow the planned corners: tt 100/12/0.8, ss 150/18/1.3 and ff 70/8/0.5 (t_fixed, t_coarse, t_fine in ps).
-
-Each update prints one line after the logic has acted:
-
-```
-update N t_ns T band B tap P fine F late L lock K lol O cal_fail C err_ps E
-```
-
-N counts updates from the end of reset, late is the decision the logic used, and E is the last clk_out edge minus the reference edge one period after the edge that launched it. At the end the run prints `lock_time_us = X`, the time from the end of reset to the first lock. The run exits non-zero when lock never asserts, when a model assertion fails, or when a plusarg or table is invalid.
+The loop model that closes the RTL in Icarus, its table files and its plusargs are described in doc/model.md (SystemVerilog model).
 
 ## Logic bench
 
-`make -s logic-bench` lints and compiles the RTL (`make rtl`, into build/rtl/), runs the reset test and then tb/logic_tb.sv, which closes the loop around the model in Icarus. It prints `failures`, `cal_fail_flagged` and `reset_unknown_outputs`, and a line for every check that fails. Each case and check is written to build/logic/logic_cases.log, and `+case=N` on the vvp command line runs a single case. The bench exits non-zero only when it could not run to the end. It takes under two minutes of CPU.
+`make -s logic-bench` lints and compiles the RTL (`make rtl`, into build/rtl/), runs the reset test and then tb/logic_tb.sv, which closes the loop around the model in Icarus. It prints `failures`, `cal_fail_flagged` and `reset_unknown_outputs`, and a line for every check that fails. Each case and check is written to build/logic/logic_cases.log. On the vvp command line, `+case=N` runs a single case and `+trace` adds one line an update to the log. The bench exits non-zero only when it could not run to the end, and a missing or garbled table file stops it.
 
-Unless a case says otherwise the line uses the tt set (100/12/0.8 ps) at 4 GHz, and the tt, ff and ss sets are those given under Model. A case that locks also checks that cal_fail never rose, that lock was never asserted with the delay above 1.5 periods, that the final delay is one period, and that the mean error while locked is within two fine steps.
+Cases 1 to 10 use the parametric line (tt 100/12/0.8, ff 70/8/0.5 and ss 150/18/1.3 for t_fixed, t_coarse and t_fine in ps) at 4 GHz unless they say otherwise. Cases 11 to 16 use the line tables in tests/cases/line_tables/{tt,ss,ff}.txt with four reference cycles of band blanking and the default latency. The tables there now are interim ones, built by tools/line_tables.py from the first-cut line's model bench at each corner, and the line's static bench will replace them. A case that locks checks that cal_fail never rose, that the lock is on the expected period, and that the mean error while locked is within two fine steps.
 
 | case | what it shows | checks |
 |---|---|---|
 | 1 cold starts | 3.0 to 5.0 GHz in 0.25 GHz steps at tt and ff lock within 375 updates and hold lock (R1) | 18 starts |
-| 2 lock position sweep | with t_coarse 4.5 ps and t_fine 0.3 ps the lock point is placed at each of positions 1 to 45, and each locks at exactly that position (R2) | 45 starts |
+| 2 lock position sweep | with t_coarse 4.5 ps and t_fine 0.3 ps the lock point is placed at each of positions 1 to 45. From 3 up each locks at exactly that position (R2), and at 1 and 2 the search passes the transition and, since the second period lies beyond this short line, sets cal_fail (R16) | 45 starts |
 | 3 preset 6 codes | presets 6.5 codes early and late lock within 20 updates with no tap move (R3) | 2 presets |
-| 4 half-period presets | presets half a period long and short at 3.0 GHz and tt, ff, ss relock at one period within 375 updates and never lock at two (R3) | 6 presets |
-| 5 reference step | after lock at 3.0 GHz the reference steps to 5.0 GHz, lol is asserted and the loop relocks at one period | 1 step |
+| 4 half-period presets | presets half a period long and short at 3.0 GHz and tt, ff, ss lock at one period within 375 updates (R3) | 6 presets |
+| 5 reference step | after lock at 3.0 GHz the reference steps to 5.0 GHz, lock clears within 15 updates, lol is asserted, and the loop relocks on a whole number of periods (R18) | 1 step |
 | 6 lock point sweep | the fixed delay steps in 0.1 fine codes across one coarse step at tt and ss, with no cal_fail and k within 2 codes of t_coarse / t_fine (R4) | 289 starts |
-| 7 drift ramps | after lock from end positions 1 to 15 (every tap of band 0), all delays ramp to +10%, to -10% and back over 1200 updates, and lock holds without a restart, with the error within 6 fine steps (R11) | 15 ramps |
+| 7 drift ramps | after lock from end positions 1 to 15, all delays ramp to +10%, to -10% and back over 1200 updates, and lock holds without a restart, with the error within 6 fine steps (R11); positions 1 and 2 lock on the second period | 15 ramps |
 | 8 stopped reference | with the reference stopped, lock clears and lol is asserted within 25 ns while lclk is still, the search restarts when it returns, and the pins do not pulse on the return (R12) | 1 stop |
-| 9 hand-off after a preset | k reads 15 after reset, and a preset start below the top of the fine range hands off with a fine step of about k | 1 preset |
+| 9 preset k | with k 20 on the line, k reads 15 and uncalibrated after reset and a preset start takes no hand-off above fine 55, while a preset after a cold start hands off by the calibrated k (R19) | 2 presets |
 | 10 calibration cannot succeed | t_fine of 0.25 ps (k = 48), 2.4 ps (k = 5) and a line shorter than one period at 3.0 GHz set cal_fail and never lock; `cal_fail_flagged` is 1 when all three do | 3 starts |
+| 11 table cold starts | 3.0 to 5.0 GHz in 0.25 GHz steps on each corner's tables, as measured and with band b moved by +1.5 b and -1.5 b mean coarse steps, lock within 375 updates and hold lock; on the second period where band 0 tap 2 fine 32 is already a period long (R15) | 81 starts |
+| 12 range floor | 5 GHz on the ss tables locks on the second period with at least three taps below the lock tap (R16) | 1 start |
+| 13 locked dither | at 3.0, 4.0 and 5.0 GHz on each corner's tables the fine code stays on two codes over 300 locked updates (R17) | 9 starts |
+| 14 lock entries and steps | on the tt tables lock rises only after 8 updates with no tap move and is followed by the two-code dither, from a cold start, a kept-k preset 6 codes late, a half-period preset (slew then calibration) and a 4.0 to 3.8 GHz step; that step and a 3.0 to 5.0 GHz step clear lock within 15 updates (R18) | 5 entries, 2 steps |
+| 15 sampler noise | 2000 locked updates at 4 GHz with 0.3 ps rms sampler noise (seeds 7, 8 and 9) hold lock at every corner (R18) | 3 runs |
+| 16 table presets | presets at 0.5 T and 1.5 T at 3.0 GHz and one fine code either side, with no calibrated k, lock within 375 updates on each corner's tables (R19) | 18 presets |
 
 The reset test (tb/reset_tb.sv) drives every register address with reset held and no clock edge, with lclk high and low, then releases reset while `late` is still unknown and runs 80 updates with a seeded random decision. `reset_unknown_outputs` counts the output ports that were unknown at any of these points.
 
-Two presets cannot be placed exactly half a period away. At ss the shortest delay (150 ps fixed plus fine 32) is already above half a period at 3.0 GHz, so the short preset starts at band 0 tap 0, and at ff the longest delay is 1.38 periods, so the long preset starts at band 3 tap 15.
+Some presets cannot be placed where the case asks:
+
+- In case 4 at ss the shortest delay is above half a period at 3.0 GHz, so the short preset starts at band 0 tap 0, and at ff the longest delay is 1.38 periods, so the long preset starts at band 3 tap 15.
+- In case 16 at ss the shortest delay (179.5 ps) is above 0.5 T, so the three short presets are band 0 tap 0 fine 0, 0 and 1.
+
+Cases 2, 5, 7 and 9 changed with the rules. The range floor moved positions 1 and 2 of cases 2 and 7 to the second period, a loss of lock now slews instead of restarting the search, so the 3.0 to 5.0 GHz step of case 5 relocks on the second period (400 ps), and a preset start with no calibrated k no longer hands off, which case 9 used to check with k 15.
 
 ### Results
 
-Logic bench, model, all cases as above:
+Logic bench, model, `make -s logic-bench`, all cases as above, 60 s of CPU:
 
 | figure | value |
 |---|---|
-| failures | 0 of 506 checks |
+| failures | 2 of 1024 checks |
 | cal_fail_flagged | 1 |
 | reset_unknown_outputs | 0 |
 
 | case | result |
 |---|---|
-| cold starts | lock at 124 to 166 updates at tt and 153 to 208 at ff, k 15 at tt and 16 at ff |
-| lock position sweep | lock at 90 updates (position 1) to 266 updates (position 45) |
+| cold starts | lock at 124 to 166 updates at tt and 153 to 208 at ff |
+| lock position sweep | positions 3 to 45 lock at their own position by update 266, positions 1 and 2 pass their transition and set cal_fail |
 | preset 6 codes | lock at 18 updates either side, no tap move |
-| half-period presets | lock at 124 to 214 updates after one restart each |
-| reference step | relock 132 updates after the step |
+| half-period presets | lock at 117 to 254 updates, with one restart in four of the six |
+| reference step | lock cleared 15 updates after the step, relock at 58 updates on the second period (400.0 ps) |
 | lock point sweep | 150 points at tt and 139 at ss, no cal_fail, every k within 2 codes |
-| drift ramps | lock held from every end position, peak error 2.8 ps |
-| stopped reference | lock cleared 20.3 ns after the stop, relock at 137 updates |
-| hand-off after a preset | tap 10 to 11 with fine 54 to 40 |
+| drift ramps | lock held from end positions 3 to 15, peak error 1.23 ps; from positions 1 and 2, on the second period, lock cleared 19 times (listed miss) |
+| stopped reference | lock cleared 20.5 ns after the stop, relock at 137 updates |
+| preset k | no hand-off up to fine 62 with k uncalibrated, a hand-off of exactly 20 codes with k 20 |
 | calibration cannot succeed | all three flagged, no lock |
+| table cold starts | all 81 lock, at 116 to 178 updates on the tt tables, 126 to 197 on ss and 127 to 223 on ff |
+| range floor | ss 5 GHz locks at band 0 tap 11 on the second period at update 161 |
+| locked dither | two codes peak-to-peak at all nine points |
+| lock entries and steps | all five entries followed by the two-code dither, both steps cleared lock 15 updates after the step |
+| sampler noise | no lock drop in 2000 updates at tt, ss and ff, fine code within five codes, peak error 1.42 ps |
+| table presets | all 18 lock at one period, at 146 to 277 updates |
+
+The two failures are case 7 from positions 1 and 2. There the lock point moves 0.21 fine codes an update on the second period, the loop follows it without a reversal, and lock clears by its own rule each time the code has left the last dither cycle by more than three codes (doc/failures/logic_second_period_drift.md). Neither lol nor a restart came, and the error stayed within 2.61 ps. The case stays in as a listed miss.

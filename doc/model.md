@@ -88,3 +88,73 @@ The block parameters are schematic figures and the lock times are model figures.
 - The model bench takes 8 to 14 CPU-minutes a corner, most of it in the coarse run.
 
 The last `loop` run at tt (model against schematic) started from band 0, tap 7, fine 41, six codes late of the lock code 35 from the lock-point run. It gave `agreement_pct = 6.5` over 12 updates, against the specification's 20%. The transistor loop held lock from update 20, but the closed-loop deck stopped at 112 ns before a whole dither cycle had followed, so the run printed `locked = 0` and no phase error or power.
+
+## SystemVerilog model
+
+The real-number models in model/ close the loop around the RTL in Icarus. They run with 1 ps time units.
+
+| file | module | behaviour |
+|---|---|---|
+| micskew_line.sv | micskew_line | delay from the ref pin to clk_out, from the line tables by band, tap and fine code, or from t_fixed, t_coarse and t_fine; codes taken a set number of line edges after upd; band blanking |
+| micskew_sampler.sv | micskew_sampler | at each fb rising edge, late = level of ref at the fb edge minus the offset and a Gaussian noise draw, retimed by one fb cycle |
+| micskew_div16.sv | micskew_div16 | lclk from the receiver output divided by 16 |
+| micskew_loop.sv | micskew_loop | reference source, line, sampler, divider, optional added latency and micskew_logic, with the phase error and the assertions |
+| model_top.sv | model_top | the loop configured from plusargs, one line per update |
+
+With tables loaded the delay is `scale (coarse_delay[band][tap] + fine_delay[fine])`, where coarse_delay is the delay at fine 0 and fine_delay the delay over fine 0. Without them it is `scale (t_fixed + coarse(p) + fine(f))` with p = 10 band + tap, as before, and the older 46-entry coarse table and 64-entry fine table still replace p t_coarse and f t_fine. `scale` is 1 except in drift ramps.
+
+The line synchronises upd to its own clock and takes the codes `latency_edges` edges after the edge that first sees upd high (2 by default). The latency of three updates comes out of this pipeline, as on transistors: a code set at update n is latched by the line during the following low phase, the sampler sees it before update n + 1, and the two synchroniser flops hand it to the logic at update n + 3. When the band changes, the next `band_blank_edges` input cycles launch no edge and the output stays low, as the band change holds the tapped section's input on transistors. Edges already in flight keep the delay they started with.
+
+The sampler's noise is `noise_rms_ps` times a draw of `$dist_normal` on `noise_seed`, taken once per fb edge, so a run is repeatable for a given seed. A positive pd_offset_ps makes the loop settle with clk_out that much after the reference edge.
+
+The model asserts that no code changes while upd is high, that no code is unknown, that the fine code never jumps by more than 32 and the tap never passes between 0 and 15 within one band, and that lock is never asserted with cal_fail.
+
+### Line tables
+
+`load_tables(path)` in micskew_line reads the line table file, in which '#' starts a comment and each record is one line:
+
+| record | meaning |
+|---|---|
+| corner NAME | corner of the measurement |
+| coarse B T PS | delay from the ref pin to clk_out at band B (0 to 3), tap T (0 to 15), fine 0, in ps; all 64 |
+| fine F PS | delay at fine F (0 to 63) less the delay at fine 0, at band 0 tap 0, in ps; all 64 |
+| latency N | optional, reference cycles from upd rising to the first clk_out edge with the new code |
+
+A missing, repeated or unparsed record, a delay that is not a positive number, or a file that cannot be opened stops the run with $fatal. A latency record sets `latency_edges` to N - 2, because the edge that first sees upd comes up to a cycle after it and the clk_out edge with the new code leaves one period after the edge that launched it, at lock. N must be 3 to 17.
+
+tests/cases/line_tables/{tt,ss,ff}.txt hold interim tables until the line's static bench writes measured ones. `python3 tools/line_tables.py` builds them from the first-cut line's model bench (delays.txt and command.log of `python3 benches/loop.py model` in the clean-clone CI run of commit 2ac22d1). That bench measured band 0 at taps 0, 8 and 15, bands 1 to 3 at tap 15, and fine codes 0, 21, 42 and 63 at band 0 tap 0, so the taps and fine codes in between are interpolated linearly and every band carries band 0's tap profile. Each file's first lines name the run and the command. tools/line_tables.py has its own reader of the format until benches/line_static.py is in the tree.
+
+### Running model_top
+
+`make model-top` compiles build/logic/model_top.vvp, which is run as `vvp -n build/logic/model_top.vvp +period_ps=250 ...`. Reals are in ps.
+
+| plusarg | default | meaning |
+|---|---|---|
+| +period_ps | 250 | reference period |
+| +t_fixed_ps | 100 | delay at band 0, tap 0, fine 0 from the ref pin to clk_out |
+| +t_coarse_ps | 12 | coarse step |
+| +t_fine_ps | 0.8 | fine step |
+| +pd_offset_ps | 0 | sampler offset |
+| +extra_latency | 0 | whole updates added between sampler and logic (0 to 15) |
+| +coarse_table | none | file of 46 delays, the coarse part at p = 0 to 45, replacing p t_coarse |
+| +fine_table | none | file of 64 delays, the fine part at codes 0 to 63, replacing f t_fine |
+| +line_tables | none | line table file as above, replacing t_fixed, t_coarse, t_fine and the two files before |
+| +latency_edges | 2, or from the table file | line edges from the one that first sees upd to the one that takes the codes (1 to 15), overriding the file's latency |
+| +band_blank_edges | 0 | input cycles with no output edge after a band change (0 to 64) |
+| +noise_rms_ps | 0 | rms of the sampler's Gaussian timing noise |
+| +noise_seed | 1 | seed of the noise |
+| +preset | 0 | 1 loads PRESET and starts tracking from it right after reset |
+| +preset_band, +preset_tap, +preset_fine | 0, 0, 32 | preset codes |
+| +max_updates | 600 | length of the run |
+| +period_step_at | none | update index at which the period changes |
+| +period2_ps | period_ps | period after the change |
+
+The 46 and 64 delay files hold one delay in ps a line. Default line parameters follow the planned corners: tt 100/12/0.8, ss 150/18/1.3 and ff 70/8/0.5 (t_fixed, t_coarse, t_fine in ps).
+
+Each update prints one line after the logic has acted:
+
+```
+update N t_ns T band B tap P fine F late L lock K lol O cal_fail C err_ps E
+```
+
+N counts updates from the end of reset, late is the decision the logic used, and E is the last clk_out edge minus the reference edge one period after the edge that launched it. At the end the run prints `lock_time_us = X`, the time from the end of reset to the first lock. The run exits non-zero when lock never asserts, when a model assertion fails, or when a plusarg or table is invalid. tests/test_model_tables.py checks the table delays at three presets, garbled table files, the settings that must fail, and that the noise repeats on one seed and changes with another.

@@ -242,12 +242,15 @@ module micskew_logic (
   assign fine_down_k = fine_minus_k[6] ? 6'd0 : fine_minus_k[5:0];
   assign fine_up_k   = fine_plus_k[6] ? FINE_MAX : fine_plus_k[5:0];
 
+  // CALIBRATION DIRECTION
+  logic f1_below_half;
+
+  assign f1_below_half = sum_next < {1'b0, samples_next, 5'd0};
+
   // LOCKED DITHER
   logic [5:0] swing_centre;
-  logic       f1_below_half;
 
-  assign swing_centre  = 6'(({1'b0, fine_q} + {1'b0, extreme_q} + {6'd0, step_up}) >> 1);
-  assign f1_below_half = sum_next < {1'b0, samples_next, 5'd0};
+  assign swing_centre = 6'(({1'b0, fine_q} + {1'b0, extreme_q} + {6'd0, step_up}) >> 1);
 
   // Shift a reversal code by k with the hand-off, saturated
   function automatic logic [5:0] shift_by_k(input logic [5:0] code, input logic up);

@@ -109,7 +109,7 @@ Cases 2, 5, 7 and 9 changed with the rules. The range floor moved positions 1 an
 
 ### Results
 
-Logic bench, model, `make -s logic-bench`, all cases as above, 60 s of CPU:
+Logic bench, model, all cases as above. `make -s logic-bench` took 60 to 80 s of CPU (80 s with the RTL linted and compiled again), and `signoff sim signoff/micskew.toml logic --out build/sim-logic` 62.6 s, with the same figures:
 
 | figure | value |
 |---|---|

@@ -58,10 +58,11 @@ After reset the codes sit at band 0, tap 0, fine 32 for 16 updates while the div
 - **Slew.** The tap steps one every four updates and the fourth decision is read. The slew ends at the first decision of the other sign. With k calibrated, tracking resumes there with the fine code k / 2 back toward the previous tap, because the lock point lies within one coarse step behind the reversal. With no calibrated k, or after a range shift, calibration follows at the tap that puts the lock point inside the fine range (slewing up, the tap below when the fine code is under 32, and slewing down, the tap above when it is 32 or more). A slew that meets the end of its band restarts the search, except after a range shift, where it calibrates at the band end.
 - **Preset.** A preset load starts tracking from the PRESET codes. With k calibrated since reset, hand-offs use that k. Without it, a preset near the lock point locks with the fine code alone, and one that is further off slews after 24 decisions of one sign and calibrates after the first reversal.
 
-Two details of these rules are our own reading:
+Three choices in these rules are ours:
 
-- Only acted decisions count toward the six that end the skipping. Counting the skipped ones as well let the return from one overshoot fire the next, and one wrong decision started a six-code cycle (doc/failures/logic_override_cycle.md).
-- A step is therefore seen after six acted decisions at the most, and lock clears 15 updates after a 3.0 to 5.0 GHz or 4.0 to 3.8 GHz step: three updates of latency and four moves, one every three updates.
+- Only acted decisions count toward the six that end the skipping. Counting the skipped ones as well let the return from one overshoot fire the next, and one wrong decision started a six-code cycle (doc/failures/logic_override_cycle.md). Lock now clears 15 updates after a 3.0 to 5.0 GHz or 4.0 to 3.8 GHz step (three updates of latency and four moves, one every three updates), against 10 updates for the 3.0 to 5.0 GHz step of case 5 with every decision counted.
+- The locked centre is taken as the span of the last three reversal codes, so that it follows slow drift and one wrong decision does not move it past the codes before it.
+- The slew after a range shift, and the choice of calibration tap at a slew reversal, came from the measured tables, where a band is up to 2.4 coarse steps shorter than ten taps (doc/failures/logic_range_shift_band.md, doc/failures/logic_slew_calibration.md).
 
 When ref_alive falls, the lock pin clears and the lol pin is asserted at once without a clock, because lclk stops with the reference. The two ref_alive synchroniser flops clear asynchronously with it and return high only two lclk edges after the reference does. Until then the logic holds in restart, clears lock_q and sets lol_q if it had been locked, and the pins are gated so that lock cannot pulse and lol cannot drop during those edges. The whole start-up then runs again.
 

@@ -9,7 +9,7 @@ The register port is synchronous to lclk. A write takes effect at the rising edg
 | address | name | access | bits | reset |
 |---|---|---|---|---|
 | 0x00 | CTRL | read/write | 0 enable, 1 restart, 2 preset_load, 3 mon_enable, 4 mon_mode | 0x0001 |
-| 0x01 | STATUS | read only | 0 lock, 1 lol, 2 cal_fail, 3 ref_alive, 6:4 state | |
+| 0x01 | STATUS | read only | 0 lock, 1 lol (latched, cleared by the next lock), 2 cal_fail, 3 ref_alive, 6:4 state | |
 | 0x02 | PRESET | read/write | 11:10 band, 9:6 tap, 5:0 fine | 0x0020 |
 | 0x03 | CODES | read only | 11:10 band, 9:6 tap, 5:0 fine | 0x0020 |
 | 0x04 | LOCK_CFG | read/write | 7:0 lock count, 15:8 loss count | 0x1808 |

@@ -36,7 +36,7 @@ module micskew_logic (
   localparam logic [1:0] LATENCY     = 2'd3;   // updates from a code change to the decision that sees it
   localparam logic [2:0] RUN_OVERRIDE = 3'd6;  // acted decisions of one sign that end the locked skipping
   localparam logic [5:0] FLOOR       = 6'd3;   // lowest position a search may end at
-  localparam logic [6:0] STRAY_MAX   = 7'd3;   // codes outside the locked swing that clear lock
+  localparam logic signed [7:0] STRAY_MAX = 8'sd3;  // codes outside the locked centre that clear lock
   localparam logic [7:0] SETTLE_TIME = 8'd16;  // updates for the dividers after reset
   localparam logic [7:0] DWELL       = 8'd4;   // search updates per position
   localparam logic [3:0] LIMIT_HOLD  = 4'd12;  // updates at 0 or 63 that fail a calibration
@@ -150,6 +150,10 @@ module micskew_logic (
   logic        probe_q, probe_d;            // the slew reads its direction first
   logic        search_slew_q, search_slew_d;  // slew after a range shift, ending in calibration
   logic        changed_q;
+  logic [5:0]  fine_previous_q;          // fine code one update back
+  logic [5:0]  fine_seen_q;              // fine code seen by the present decision
+  logic        acted;
+  logic signed [7:0] asked;              // code the present decision asks for, less the moves in flight
 
   // STEP ARITHMETIC
   logic       step_up;
@@ -270,16 +274,23 @@ module micskew_logic (
   assign slew_back      = fine_half_back[6] ? (slew_up_q ? 6'd0 : FINE_MAX) : fine_half_back[5:0];
 
   // The locked centre is the span of the last three reversal codes, a whole dither cycle,
-  // so slow drift moves it while a step leaves it behind. A single wrong decision shifts
-  // one reversal code, and the span still holds the codes before it.
-  function automatic logic stray_of(input logic [5:0] code, input logic [5:0] first, input logic [5:0] second,
-                                    input logic [5:0] third);
-    logic [5:0] low, high;
-    low  = first < second ? first : second;
-    low  = third < low ? third : low;
-    high = first > second ? first : second;
-    high = third > high ? third : high;
-    stray_of = {1'b0, code} + STRAY_MAX < {1'b0, low} || {1'b0, code} > {1'b0, high} + STRAY_MAX;
+  // carried on by the drift between the last two reversals of one kind. A ramp the gated
+  // moves can just follow needs up to five moves of one sign a cycle, one more than the
+  // bare span allows, while a step from a still dither leaves the span after four codes.
+  // A single wrong decision shifts one reversal code, and the span still holds the others.
+  function automatic logic stray_of(input logic signed [7:0] level, input logic [5:0] last, input logic [5:0] middle,
+                                    input logic [5:0] first);
+    logic signed [7:0] low, high, drift;
+    low      = $signed({2'b00, last < middle ? last : middle});
+    low      = $signed({2'b00, first}) < low ? $signed({2'b00, first}) : low;
+    high     = $signed({2'b00, last > middle ? last : middle});
+    high     = $signed({2'b00, first}) > high ? $signed({2'b00, first}) : high;
+    drift    = $signed({2'b00, last}) - $signed({2'b00, first});
+    if (drift > 8'sd0)
+      high = high + drift;
+    else
+      low = low + drift;
+    stray_of = level + STRAY_MAX < low || level > high + STRAY_MAX;
   endfunction
 
   // SEQUENCER
@@ -321,6 +332,8 @@ module micskew_logic (
     search_slew_d = search_slew_q;
     mean_wait_d  = 1'b0;
     divide_start = 1'b0;
+    acted        = 1'b0;
+    asked        = $signed({2'b00, fine_q});
 
     // f1 is written one update after its division ends, well before f2 can be taken.
     if (f1_pending_q && divide_left_q == 3'd0) begin
@@ -511,6 +524,7 @@ module micskew_logic (
           end else if (two_code_q && skip_q != 2'd0 && moves_q < RUN_OVERRIDE) begin
             skip_d = skip_q - 2'd1;
           end else begin
+            acted       = 1'b1;
             moves_d     = reversal || !dir_valid_q ? 3'd1 : (moves_q == 3'd7 ? moves_q : moves_q + 3'd1);
             fine_d      = fine_step;
             dir_valid_d = 1'b1;
@@ -547,12 +561,17 @@ module micskew_logic (
               extreme_prev_d = shift_by_k(extreme_prev_d, !step_up);
               extreme_old_d  = shift_by_k(extreme_old_d, !step_up);
             end
+
+            // Moves made since the code this decision saw are not evidence of where the
+            // lock point lies. They are up to two codes when the override has ended the
+            // skipping, and none in the two-code mode.
+            asked = $signed({2'b00, fine_d}) - ($signed({2'b00, fine_q}) - $signed({2'b00, fine_seen_q}));
           end
 
           if (!lock_q && since_move_d >= lock_count_q && reversals_d >= 2'd2) begin
             lock_d = 1'b1;
             lol_d  = 1'b0;
-          end else if (lock_q && stray_of(fine_d, extreme_d, extreme_prev_d, extreme_old_d)) begin
+          end else if (lock_q && acted && stray_of(asked, extreme_d, extreme_prev_d, extreme_old_d)) begin
             lock_d       = 1'b0;
             two_code_d   = 1'b0;
             reversals_d  = 2'd0;
@@ -662,6 +681,15 @@ module micskew_logic (
       endcase
     end
   end
+
+  always_ff @(posedge lclk or negedge rst_n)
+    if (!rst_n) begin
+      fine_previous_q <= FINE_START;
+      fine_seen_q     <= FINE_START;
+    end else begin
+      fine_previous_q <= fine_q;
+      fine_seen_q     <= fine_previous_q;
+    end
 
   always_ff @(posedge lclk or negedge rst_n)
     if (!rst_n) begin

@@ -142,9 +142,7 @@ module micskew_logic (
   logic        k_cal_q, k_cal_d;            // k calibrated since reset
   logic        two_code_q, two_code_d;
   logic [1:0]  skip_q, skip_d;              // locked decisions still to skip after a fine move
-  logic [5:0]  extreme_q, extreme_d;        // fine code at the last reversal
-  logic [5:0]  extreme_prev_q, extreme_prev_d;
-  logic [5:0]  extreme_old_q, extreme_old_d;
+  logic [4:0][5:0] turn_q, turn_d;         // fine codes at the last five reversals, latest first
   logic        slew_up_q, slew_up_d;
   logic [2:0]  moves_q, moves_d;            // acted decisions of one sign, saturating
   logic        probe_q, probe_d;            // the slew reads its direction first
@@ -254,7 +252,7 @@ module micskew_logic (
   // LOCKED DITHER
   logic [5:0] swing_centre;
 
-  assign swing_centre = 6'(({1'b0, fine_q} + {1'b0, extreme_q} + {6'd0, step_up}) >> 1);
+  assign swing_centre = 6'(({1'b0, fine_q} + {1'b0, turn_q[0]} + {6'd0, step_up}) >> 1);
 
   // Shift a reversal code by k with the hand-off, saturated
   function automatic logic [5:0] shift_by_k(input logic [5:0] code, input logic up);
@@ -274,23 +272,25 @@ module micskew_logic (
   assign slew_back      = fine_half_back[6] ? (slew_up_q ? 6'd0 : FINE_MAX) : fine_half_back[5:0];
 
   // The locked centre is the span of the last three reversal codes, a whole dither cycle,
-  // carried on by the drift between the last two reversals of one kind. A ramp the gated
-  // moves can just follow needs up to five moves of one sign a cycle, one more than the
-  // bare span allows, while a step from a still dither leaves the span after four codes.
-  // A single wrong decision shifts one reversal code, and the span still holds the others.
-  function automatic logic stray_of(input logic signed [7:0] level, input logic [5:0] last, input logic [5:0] middle,
-                                    input logic [5:0] first);
+  // widened on both sides by the largest change between reversals of one kind over the
+  // last two cycles. A ramp the gated moves can just follow needs up to six moves of one
+  // sign a cycle, and it can turn within one cycle, while a step from a still dither
+  // leaves the bare span after four codes. A single wrong decision shifts one reversal
+  // code, and the span still holds the others.
+  function automatic logic signed [7:0] turn_change(input logic [5:0] later, input logic [5:0] earlier);
+    turn_change = later > earlier ? $signed({2'b00, later - earlier}) : $signed({2'b00, earlier - later});
+  endfunction
+
+  function automatic logic stray_of(input logic signed [7:0] level, input logic [4:0][5:0] turns);
     logic signed [7:0] low, high, drift;
-    low      = $signed({2'b00, last < middle ? last : middle});
-    low      = $signed({2'b00, first}) < low ? $signed({2'b00, first}) : low;
-    high     = $signed({2'b00, last > middle ? last : middle});
-    high     = $signed({2'b00, first}) > high ? $signed({2'b00, first}) : high;
-    drift    = $signed({2'b00, last}) - $signed({2'b00, first});
-    if (drift > 8'sd0)
-      high = high + drift;
-    else
-      low = low + drift;
-    stray_of = level + STRAY_MAX < low || level > high + STRAY_MAX;
+    low   = $signed({2'b00, turns[0] < turns[1] ? turns[0] : turns[1]});
+    low   = $signed({2'b00, turns[2]}) < low ? $signed({2'b00, turns[2]}) : low;
+    high  = $signed({2'b00, turns[0] > turns[1] ? turns[0] : turns[1]});
+    high  = $signed({2'b00, turns[2]}) > high ? $signed({2'b00, turns[2]}) : high;
+    drift = turn_change(turns[0], turns[2]);
+    drift = turn_change(turns[1], turns[3]) > drift ? turn_change(turns[1], turns[3]) : drift;
+    drift = turn_change(turns[2], turns[4]) > drift ? turn_change(turns[2], turns[4]) : drift;
+    stray_of = level + STRAY_MAX < low - drift || level > high + drift + STRAY_MAX;
   endfunction
 
   // SEQUENCER
@@ -323,9 +323,7 @@ module micskew_logic (
     k_cal_d      = k_cal_q;
     two_code_d   = two_code_q;
     skip_d       = skip_q;
-    extreme_d    = extreme_q;
-    extreme_prev_d = extreme_prev_q;
-    extreme_old_d  = extreme_old_q;
+    turn_d       = turn_q;
     slew_up_d    = slew_up_q;
     moves_d      = moves_q;
     probe_d      = probe_q;
@@ -367,9 +365,7 @@ module micskew_logic (
       reversals_d  = 2'd0;
       since_move_d = 8'd0;
       run_d        = 8'd0;
-      extreme_d      = fine_d;
-      extreme_prev_d = fine_d;
-      extreme_old_d  = fine_d;
+      turn_d       = {5{fine_d}};
     end else begin
       case (state_q)
         IDLE: begin
@@ -450,9 +446,7 @@ module micskew_logic (
                 run_d        = 8'd0;
                 two_code_d   = 1'b0;
                 skip_d       = 2'd0;
-                extreme_d    = 6'((f1_q + 8'd2) >> 2);
-                extreme_prev_d = 6'((f1_q + 8'd2) >> 2);
-                extreme_old_d  = 6'((f1_q + 8'd2) >> 2);
+                turn_d       = {5{6'((f1_q + 8'd2) >> 2)}};
               end
             end
           end else begin
@@ -532,9 +526,7 @@ module micskew_logic (
             reversals_d = reversals_inc;
             skip_d      = two_code_q ? LATENCY - 2'd1 : 2'd0;
             if (reversal) begin
-              extreme_d      = fine_q;
-              extreme_prev_d = extreme_q;
-              extreme_old_d  = extreme_prev_q;
+              turn_d = {turn_q[3:0], fine_q};
             end
 
             // The two-code mode starts from the centre of the plain bang-bang swing.
@@ -557,9 +549,8 @@ module micskew_logic (
               skip_d         = 2'd0;
               reversals_d    = 2'd0;
               since_move_d   = 8'd0;
-              extreme_d      = shift_by_k(extreme_d, !step_up);
-              extreme_prev_d = shift_by_k(extreme_prev_d, !step_up);
-              extreme_old_d  = shift_by_k(extreme_old_d, !step_up);
+              for (int i = 0; i < 5; i++)
+                turn_d[i] = shift_by_k(turn_d[i], !step_up);
             end
 
             // Moves made since the code this decision saw are not evidence of where the
@@ -571,7 +562,7 @@ module micskew_logic (
           if (!lock_q && since_move_d >= lock_count_q && reversals_d >= 2'd2) begin
             lock_d = 1'b1;
             lol_d  = 1'b0;
-          end else if (lock_q && acted && stray_of(asked, extreme_d, extreme_prev_d, extreme_old_d)) begin
+          end else if (lock_q && acted && stray_of(asked, turn_d)) begin
             lock_d       = 1'b0;
             two_code_d   = 1'b0;
             reversals_d  = 2'd0;
@@ -631,18 +622,14 @@ module micskew_logic (
               since_move_d = 8'd0;
               run_d        = 8'd0;
               skip_d       = 2'd0;
-              extreme_d    = fine_q;
-              extreme_prev_d = fine_q;
-              extreme_old_d  = fine_q;
+              turn_d       = {5{fine_q}};
               // The lock point lies within one coarse step behind the reversal tap, so
               // tracking starts half a step back to stay clear of the slew rule.
               if (k_cal_q && !search_slew_q) begin
                 state_d        = TRACK;
                 fine_d         = slew_back;
                 ignore_d       = LATENCY;
-                extreme_d      = slew_back;
-                extreme_prev_d = slew_back;
-                extreme_old_d  = slew_back;
+                turn_d         = {5{slew_back}};
               end else begin
                 state_d   = CAL_F1;
                 cal_tap_d = tap_q;
@@ -722,9 +709,7 @@ module micskew_logic (
       k_cal_q      <= 1'b0;
       two_code_q   <= 1'b0;
       skip_q       <= 2'd0;
-      extreme_q    <= FINE_START;
-      extreme_prev_q <= FINE_START;
-      extreme_old_q  <= FINE_START;
+      turn_q       <= {5{FINE_START}};
       slew_up_q    <= 1'b0;
       moves_q      <= 3'd0;
       probe_q      <= 1'b0;
@@ -760,9 +745,7 @@ module micskew_logic (
       k_cal_q      <= k_cal_d;
       two_code_q   <= two_code_d;
       skip_q       <= skip_d;
-      extreme_q    <= extreme_d;
-      extreme_prev_q <= extreme_prev_d;
-      extreme_old_q  <= extreme_old_d;
+      turn_q       <= turn_d;
       slew_up_q    <= slew_up_d;
       moves_q      <= moves_d;
       probe_q      <= probe_d;

@@ -122,11 +122,11 @@ module logic_tb;
       end
       if (trace)
         $fdisplay(log_file, {"    update %0d state %0d band %0d tap %0d fine %0d late %0d run %0d lock %0d lol %0d err_ps %0.2f",
-                             " two_code %0d moves %0d reversal_codes %0d %0d %0d"},
+                             " two_code %0d moves %0d reversal_codes %0d %0d %0d %0d %0d"},
                   case_updates, state_now(), loop.band, loop.tap, loop.fine, loop.logic_core.run_late_q,
                   loop.logic_core.run_q, loop.lock, loop.lol, loop.err_ps, loop.logic_core.two_code_q,
-                  loop.logic_core.moves_q, loop.logic_core.extreme_old_q, loop.logic_core.extreme_prev_q,
-                  loop.logic_core.extreme_q);
+                  loop.logic_core.moves_q, loop.logic_core.turn_q[4], loop.logic_core.turn_q[3],
+                  loop.logic_core.turn_q[2], loop.logic_core.turn_q[1], loop.logic_core.turn_q[0]);
       prev_lock     = loop.lock;
       prev_lol      = loop.lol;
       prev_position = 6'(position_now());

@@ -142,7 +142,11 @@ module micskew_logic (
   logic        k_cal_q, k_cal_d;            // k calibrated since reset
   logic        two_code_q, two_code_d;
   logic [1:0]  skip_q, skip_d;              // locked decisions still to skip after a fine move
-  logic [4:0][5:0] turn_q, turn_d;         // fine codes at the last five reversals, latest first
+  logic [5:0]  turn0_q, turn0_d;            // fine codes at the last five reversals, turn0 the latest
+  logic [5:0]  turn1_q, turn1_d;
+  logic [5:0]  turn2_q, turn2_d;
+  logic [5:0]  turn3_q, turn3_d;
+  logic [5:0]  turn4_q, turn4_d;
   logic        slew_up_q, slew_up_d;
   logic [2:0]  moves_q, moves_d;            // acted decisions of one sign, saturating
   logic        probe_q, probe_d;            // the slew reads its direction first
@@ -252,7 +256,7 @@ module micskew_logic (
   // LOCKED DITHER
   logic [5:0] swing_centre;
 
-  assign swing_centre = 6'(({1'b0, fine_q} + {1'b0, turn_q[0]} + {6'd0, step_up}) >> 1);
+  assign swing_centre = 6'(({1'b0, fine_q} + {1'b0, turn0_q} + {6'd0, step_up}) >> 1);
 
   // Shift a reversal code by k with the hand-off, saturated
   function automatic logic [5:0] shift_by_k(input logic [5:0] code, input logic up);
@@ -272,24 +276,26 @@ module micskew_logic (
   assign slew_back      = fine_half_back[6] ? (slew_up_q ? 6'd0 : FINE_MAX) : fine_half_back[5:0];
 
   // The locked centre is the span of the last three reversal codes, a whole dither cycle,
-  // widened on both sides by the largest change between reversals of one kind over the
-  // last two cycles. A ramp the gated moves can just follow needs up to six moves of one
-  // sign a cycle, and it can turn within one cycle, while a step from a still dither
-  // leaves the bare span after four codes. A single wrong decision shifts one reversal
-  // code, and the span still holds the others.
+  // widened on both sides by the largest change between reversals of one kind over two
+  // cycles. A ramp near the rate the gated moves can follow runs up to six moves between
+  // reversals and can turn within a cycle. A still dither shows no change, so a step from
+  // it clears lock after four codes, and one wrong decision moves only one reversal code.
   function automatic logic signed [7:0] turn_change(input logic [5:0] later, input logic [5:0] earlier);
     turn_change = later > earlier ? $signed({2'b00, later - earlier}) : $signed({2'b00, earlier - later});
   endfunction
 
-  function automatic logic stray_of(input logic signed [7:0] level, input logic [4:0][5:0] turns);
+  function automatic logic signed [7:0] larger(input logic signed [7:0] first, input logic signed [7:0] second);
+    larger = first > second ? first : second;
+  endfunction
+
+  function automatic logic stray_of(input logic signed [7:0] level, input logic [5:0] turn0, input logic [5:0] turn1,
+                                    input logic [5:0] turn2, input logic [5:0] turn3, input logic [5:0] turn4);
     logic signed [7:0] low, high, drift;
-    low   = $signed({2'b00, turns[0] < turns[1] ? turns[0] : turns[1]});
-    low   = $signed({2'b00, turns[2]}) < low ? $signed({2'b00, turns[2]}) : low;
-    high  = $signed({2'b00, turns[0] > turns[1] ? turns[0] : turns[1]});
-    high  = $signed({2'b00, turns[2]}) > high ? $signed({2'b00, turns[2]}) : high;
-    drift = turn_change(turns[0], turns[2]);
-    drift = turn_change(turns[1], turns[3]) > drift ? turn_change(turns[1], turns[3]) : drift;
-    drift = turn_change(turns[2], turns[4]) > drift ? turn_change(turns[2], turns[4]) : drift;
+    low   = $signed({2'b00, turn0 < turn1 ? turn0 : turn1});
+    low   = $signed({2'b00, turn2}) < low ? $signed({2'b00, turn2}) : low;
+    high  = $signed({2'b00, turn0 > turn1 ? turn0 : turn1});
+    high  = $signed({2'b00, turn2}) > high ? $signed({2'b00, turn2}) : high;
+    drift = larger(larger(turn_change(turn0, turn2), turn_change(turn1, turn3)), turn_change(turn2, turn4));
     stray_of = level + STRAY_MAX < low - drift || level > high + drift + STRAY_MAX;
   endfunction
 
@@ -323,7 +329,11 @@ module micskew_logic (
     k_cal_d      = k_cal_q;
     two_code_d   = two_code_q;
     skip_d       = skip_q;
-    turn_d       = turn_q;
+    turn0_d      = turn0_q;
+    turn1_d      = turn1_q;
+    turn2_d      = turn2_q;
+    turn3_d      = turn3_q;
+    turn4_d      = turn4_q;
     slew_up_d    = slew_up_q;
     moves_d      = moves_q;
     probe_d      = probe_q;
@@ -365,7 +375,11 @@ module micskew_logic (
       reversals_d  = 2'd0;
       since_move_d = 8'd0;
       run_d        = 8'd0;
-      turn_d       = {5{fine_d}};
+      turn0_d      = fine_d;
+      turn1_d      = fine_d;
+      turn2_d      = fine_d;
+      turn3_d      = fine_d;
+      turn4_d      = fine_d;
     end else begin
       case (state_q)
         IDLE: begin
@@ -446,7 +460,11 @@ module micskew_logic (
                 run_d        = 8'd0;
                 two_code_d   = 1'b0;
                 skip_d       = 2'd0;
-                turn_d       = {5{6'((f1_q + 8'd2) >> 2)}};
+                turn0_d      = fine_d;
+                turn1_d      = fine_d;
+                turn2_d      = fine_d;
+                turn3_d      = fine_d;
+                turn4_d      = fine_d;
               end
             end
           end else begin
@@ -526,7 +544,11 @@ module micskew_logic (
             reversals_d = reversals_inc;
             skip_d      = two_code_q ? LATENCY - 2'd1 : 2'd0;
             if (reversal) begin
-              turn_d = {turn_q[3:0], fine_q};
+              turn0_d = fine_q;
+              turn1_d = turn0_q;
+              turn2_d = turn1_q;
+              turn3_d = turn2_q;
+              turn4_d = turn3_q;
             end
 
             // The two-code mode starts from the centre of the plain bang-bang swing.
@@ -549,8 +571,11 @@ module micskew_logic (
               skip_d         = 2'd0;
               reversals_d    = 2'd0;
               since_move_d   = 8'd0;
-              for (int i = 0; i < 5; i++)
-                turn_d[i] = shift_by_k(turn_d[i], !step_up);
+              turn0_d        = shift_by_k(turn0_d, !step_up);
+              turn1_d        = shift_by_k(turn1_d, !step_up);
+              turn2_d        = shift_by_k(turn2_d, !step_up);
+              turn3_d        = shift_by_k(turn3_d, !step_up);
+              turn4_d        = shift_by_k(turn4_d, !step_up);
             end
 
             // Moves made since the code this decision saw are not evidence of where the
@@ -562,7 +587,7 @@ module micskew_logic (
           if (!lock_q && since_move_d >= lock_count_q && reversals_d >= 2'd2) begin
             lock_d = 1'b1;
             lol_d  = 1'b0;
-          end else if (lock_q && acted && stray_of(asked, turn_d)) begin
+          end else if (lock_q && acted && stray_of(asked, turn0_d, turn1_d, turn2_d, turn3_d, turn4_d)) begin
             lock_d       = 1'b0;
             two_code_d   = 1'b0;
             reversals_d  = 2'd0;
@@ -622,14 +647,22 @@ module micskew_logic (
               since_move_d = 8'd0;
               run_d        = 8'd0;
               skip_d       = 2'd0;
-              turn_d       = {5{fine_q}};
+              turn0_d      = fine_q;
+              turn1_d      = fine_q;
+              turn2_d      = fine_q;
+              turn3_d      = fine_q;
+              turn4_d      = fine_q;
               // The lock point lies within one coarse step behind the reversal tap, so
               // tracking starts half a step back to stay clear of the slew rule.
               if (k_cal_q && !search_slew_q) begin
                 state_d        = TRACK;
                 fine_d         = slew_back;
                 ignore_d       = LATENCY;
-                turn_d         = {5{slew_back}};
+                turn0_d      = slew_back;
+                turn1_d      = slew_back;
+                turn2_d      = slew_back;
+                turn3_d      = slew_back;
+                turn4_d      = slew_back;
               end else begin
                 state_d   = CAL_F1;
                 cal_tap_d = tap_q;
@@ -709,7 +742,11 @@ module micskew_logic (
       k_cal_q      <= 1'b0;
       two_code_q   <= 1'b0;
       skip_q       <= 2'd0;
-      turn_q       <= {5{FINE_START}};
+      turn0_q      <= FINE_START;
+      turn1_q      <= FINE_START;
+      turn2_q      <= FINE_START;
+      turn3_q      <= FINE_START;
+      turn4_q      <= FINE_START;
       slew_up_q    <= 1'b0;
       moves_q      <= 3'd0;
       probe_q      <= 1'b0;
@@ -745,7 +782,11 @@ module micskew_logic (
       k_cal_q      <= k_cal_d;
       two_code_q   <= two_code_d;
       skip_q       <= skip_d;
-      turn_q       <= turn_d;
+      turn0_q      <= turn0_d;
+      turn1_q      <= turn1_d;
+      turn2_q      <= turn2_d;
+      turn3_q      <= turn3_d;
+      turn4_q      <= turn4_d;
       slew_up_q    <= slew_up_d;
       moves_q      <= moves_d;
       probe_q      <= probe_d;

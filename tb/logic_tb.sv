@@ -125,8 +125,8 @@ module logic_tb;
                              " two_code %0d moves %0d reversal_codes %0d %0d %0d %0d %0d"},
                   case_updates, state_now(), loop.band, loop.tap, loop.fine, loop.logic_core.run_late_q,
                   loop.logic_core.run_q, loop.lock, loop.lol, loop.err_ps, loop.logic_core.two_code_q,
-                  loop.logic_core.moves_q, loop.logic_core.turn_q[4], loop.logic_core.turn_q[3],
-                  loop.logic_core.turn_q[2], loop.logic_core.turn_q[1], loop.logic_core.turn_q[0]);
+                  loop.logic_core.moves_q, loop.logic_core.turn4_q, loop.logic_core.turn3_q,
+                  loop.logic_core.turn2_q, loop.logic_core.turn1_q, loop.logic_core.turn0_q);
       prev_lock     = loop.lock;
       prev_lol      = loop.lol;
       prev_position = 6'(position_now());

@@ -53,7 +53,7 @@ After reset the codes sit at band 0, tap 0, fine 32 for 16 updates while the div
 - **Mean division.** A sequential restoring divider gives two quotient bits an update, so each mean is ready four updates after its dither cycle closes. The calibration direction is taken at the close from the window sum (sum below 32 times the sample count), so it does not wait for the division. The step back to the found tap comes five updates after the f2 cycle closes, and meanwhile the codes hold and the decisions are dropped.
 - **Tracking.** The fine code moves one step per update in the direction of the decision (late moves it down). When it would reach 55 the tap goes up and the fine code drops by k, and when it would reach 8 the tap goes down and the fine code rises by k. Codes saturate and never wrap. The L decisions after any tap move are ignored. With no calibrated k since reset no hand-off is taken, and the fine code saturates instead.
 - **Locked dither.** Once locked, the two decisions (L - 1) after each fine move are skipped unless six acted decisions of one sign have come. The two-code mode starts at the first reversal after lock, with the fine code set to the centre of the swing between that reversal and the one before. A plain bang-bang loop with a latency of three updates settles in a five-step, ten-update cycle, and the two-code mode holds the code on two adjacent codes instead.
-- **Lock.** lock is asserted after LOCK_CFG lock count updates (8) with no tap move and at least two reversals. It stays asserted through hand-offs. It clears when the fine code is more than three codes outside the span of the last three reversal codes (one whole dither cycle), or when a slew starts. A hand-off moves the stored reversal codes by k with the fine code. Lock never clears on a count of decisions.
+- **Lock.** lock is asserted after LOCK_CFG lock count updates (8) with no tap move and at least two reversals. It stays asserted through hand-offs. It clears when an acted decision asks for a code more than three codes outside the locked centre, or when a slew starts. The locked centre is the span of the last three reversal codes (one whole dither cycle), widened on both sides by the largest change between reversals of one kind over the last two cycles. The code asked for is the code the decision saw, moved by one step, so moves still in flight after the override are not counted. A hand-off moves the five stored reversal codes by k with the fine code. Lock never clears on a count of decisions.
 - **Loss of lock.** After LOCK_CFG loss count (24) decisions of one sign, lol is asserted, lock clears and the tap slews in the direction of the decisions.
 - **Slew.** The tap steps one every four updates and the fourth decision is read. The slew ends at the first decision of the other sign. With k calibrated, tracking resumes there with the fine code k / 2 back toward the previous tap, because the lock point lies within one coarse step behind the reversal. With no calibrated k, or after a range shift, calibration follows at the tap that puts the lock point inside the fine range (slewing up, the tap below when the fine code is under 32, and slewing down, the tap above when it is 32 or more). A slew that meets the end of its band restarts the search, except after a range shift, where it calibrates at the band end.
 - **Preset.** A preset load starts tracking from the PRESET codes. With k calibrated since reset, hand-offs use that k. Without it, a preset near the lock point locks with the fine code alone, and one that is further off slews after 24 decisions of one sign and calibrates after the first reversal.
@@ -61,7 +61,7 @@ After reset the codes sit at band 0, tap 0, fine 32 for 16 updates while the div
 Three choices in these rules are ours:
 
 - Only acted decisions count toward the six that end the skipping. Counting the skipped ones as well let the return from one overshoot fire the next, and one wrong decision started a six-code cycle (doc/failures/logic_override_cycle.md). Lock now clears 15 updates after a 3.0 to 5.0 GHz or 4.0 to 3.8 GHz step (three updates of latency and four moves, one every three updates), against 10 updates for the 3.0 to 5.0 GHz step of case 5 with every decision counted.
-- The locked centre is taken as the span of the last three reversal codes, so that it follows slow drift and one wrong decision does not move it past the codes before it.
+- The locked centre is taken as the span of the last three reversal codes, so that one wrong decision does not move it past the codes before it. On the second period a ramp can move the lock point as fast as the gated moves follow it, so the span is widened by the recent drift between reversals and the moves in flight are left out (doc/failures/logic_second_period_drift.md). A still dither shows no drift, so a step from it clears lock after the same four codes.
 - The slew after a range shift, and the choice of calibration tap at a slew reversal, came from the measured tables, where a band is up to 2.4 coarse steps shorter than ten taps (doc/failures/logic_range_shift_band.md, doc/failures/logic_slew_calibration.md).
 
 When ref_alive falls, the lock pin clears and the lol pin is asserted at once without a clock, because lclk stops with the reference. The two ref_alive synchroniser flops clear asynchronously with it and return high only two lclk edges after the reference does. Until then the logic holds in restart, clears lock_q and sets lol_q if it had been locked, and the pins are gated so that lock cannot pulse and lol cannot drop during those edges. The whole start-up then runs again.
@@ -76,7 +76,7 @@ The loop model that closes the RTL in Icarus, its table files and its plusargs a
 
 ## Logic bench
 
-`make -s logic-bench` lints and compiles the RTL (`make rtl`, into build/rtl/), runs the reset test and then tb/logic_tb.sv, which closes the loop around the model in Icarus. It prints `failures`, `cal_fail_flagged` and `reset_unknown_outputs`, and a line for every check that fails. Each case and check is written to build/logic/logic_cases.log. On the vvp command line, `+case=N` runs a single case and `+trace` adds one line an update to the log. The bench exits non-zero only when it could not run to the end, and a missing or garbled table file stops it.
+`make -s logic-bench` lints and compiles the RTL (`make rtl`, into build/rtl/), runs the reset test and then tb/logic_tb.sv, which closes the loop around the model in Icarus. It prints `failures`, `cal_fail_flagged` and `reset_unknown_outputs`, and a line for every check that fails. Each case and check is written to build/logic/logic_cases.log. On the vvp command line, `+case=N` runs a single case and `+trace` adds one line an update to the log, with the codes, the decision, lock and the five stored reversal codes. The bench exits non-zero only when it could not run to the end, and a missing or garbled table file stops it.
 
 Cases 1 to 10 use the parametric line (tt 100/12/0.8, ff 70/8/0.5 and ss 150/18/1.3 for t_fixed, t_coarse and t_fine in ps) at 4 GHz unless they say otherwise. Cases 11 to 16 use the line tables in tests/cases/line_tables/{tt,ss,ff}.txt with four reference cycles of band blanking and the default latency. The tables there now are interim ones, built by tools/line_tables.py from the first-cut line's model bench at each corner, and the line's static bench will replace them. A case that locks checks that cal_fail never rose, that the lock is on the expected period, and that the mean error while locked is within two fine steps.
 
@@ -110,11 +110,11 @@ Cases 2, 5, 7 and 9 changed with the rules. The range floor moved positions 1 an
 
 ### Results
 
-Logic bench, model, all cases as above. `make -s logic-bench` took 60 to 80 s of CPU (80 s with the RTL linted and compiled again), and `signoff sim signoff/micskew.toml logic --out build/sim-logic` 62.6 s, with the same figures:
+Logic bench, model, all cases as above. `make -s logic-bench` took 70.0 s of CPU with the RTL already compiled, and `signoff sim signoff/micskew.toml logic --out build/sim-logic` 60.5 s, with the same figures:
 
 | figure | value |
 |---|---|
-| failures | 2 of 1024 checks |
+| failures | 0 of 1024 checks |
 | cal_fail_flagged | 1 |
 | reset_unknown_outputs | 0 |
 
@@ -126,7 +126,7 @@ Logic bench, model, all cases as above. `make -s logic-bench` took 60 to 80 s of
 | half-period presets | lock at 117 to 254 updates, with one restart in four of the six |
 | reference step | lock cleared 15 updates after the step, relock at 58 updates on the second period (400.0 ps) |
 | lock point sweep | 150 points at tt and 139 at ss, no cal_fail, every k within 2 codes |
-| drift ramps | lock held from end positions 3 to 15, peak error 1.23 ps; from positions 1 and 2, on the second period, lock cleared 19 times (listed miss) |
+| drift ramps | lock held from every end position, peak error 1.23 ps from positions 3 to 15 and 1.71 ps from positions 1 and 2 on the second period |
 | stopped reference | lock cleared 20.5 ns after the stop, relock at 137 updates |
 | preset k | no hand-off up to fine 62 with k uncalibrated, a hand-off of exactly 20 codes with k 20 |
 | calibration cannot succeed | all three flagged, no lock |
@@ -137,4 +137,4 @@ Logic bench, model, all cases as above. `make -s logic-bench` took 60 to 80 s of
 | sampler noise | no lock drop in 2000 updates at tt, ss and ff, fine code within five codes, peak error 1.42 ps |
 | table presets | all 18 lock at one period, at 146 to 277 updates |
 
-The two failures are case 7 from positions 1 and 2. There the lock point moves 0.21 fine codes an update on the second period, the loop follows it without a reversal, and lock clears by its own rule each time the code has left the last dither cycle by more than three codes (doc/failures/logic_second_period_drift.md). Neither lol nor a restart came, and the error stayed within 2.61 ps. The case stays in as a listed miss.
+Case 7 from positions 1 and 2 failed with lock cleared 19 times in each ramp before the locked centre was widened. The three attempts and the margin left are in doc/failures/logic_second_period_drift.md.

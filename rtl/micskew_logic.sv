@@ -658,11 +658,11 @@ module micskew_logic (
                 state_d        = TRACK;
                 fine_d         = slew_back;
                 ignore_d       = LATENCY;
-                turn0_d      = slew_back;
-                turn1_d      = slew_back;
-                turn2_d      = slew_back;
-                turn3_d      = slew_back;
-                turn4_d      = slew_back;
+                turn0_d        = slew_back;
+                turn1_d        = slew_back;
+                turn2_d        = slew_back;
+                turn3_d        = slew_back;
+                turn4_d        = slew_back;
               end else begin
                 state_d   = CAL_F1;
                 cal_tap_d = tap_q;

@@ -27,3 +27,5 @@ Logic bench, model, tt parameter set, 4 GHz, `vvp -n build/logic/logic_tb.vvp +c
 With attempt 3 the whole logic bench has 0 failures in 1024 checks. Both reference steps still clear lock 15 updates after the step, and the noise runs hold lock for 2000 updates at every corner.
 
 The margin is small. The first cycle of the ramp starts from a still dither at full rate and carries the code exactly three codes past the span, the limit, and the two turns of the ramp leave one code. With a stray limit of two codes lock cleared twice in each ramp. A step that comes during a fast ramp clears lock later, by up to the widening, and the loss rule of 24 decisions still applies to it.
+
+We also ran the ramps from positions 1 and 2 by hand with the ss and ff parameter sets, which the bench does not. With ss (0.13 codes an update) lock held. With ff (t_coarse 8 ps, t_fine 0.5 ps) the ramp asks for 0.33 to 0.37 codes an update, as fast as the gated moves go with no reversal at all, and for six coarse steps either way, while the range shift leaves three taps below the lock tap. Lock cleared 5 times in each ramp (21 and 20 before the fix), and twice the fine code ran out at band 3 tap 0, the tap slewed to the band end and the search restarted. Drift of this size on the second period at ff is beyond the range the band leaves, whatever the lock rule.

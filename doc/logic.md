@@ -138,3 +138,14 @@ Logic bench, model, all cases as above. `make -s logic-bench` took 70.0 s of CPU
 | table presets | all 18 lock at one period, at 146 to 277 updates |
 
 Case 7 from positions 1 and 2 failed with lock cleared 19 times in each ramp before the locked centre was widened. The three attempts and the margin left are in doc/failures/logic_second_period_drift.md.
+
+### Layout
+
+The flow was run once on this RTL (`signoff sim signoff/micskew.toml flow --out build/sim-flow`, routed and extracted layout, doc/flow.md) and took 1310 s of CPU.
+
+| figure | value | library |
+|---|---|---|
+| setup slack | +61.1 ps | slow (worst), on the path from ref_alive to `reg_rdata` |
+| hold slack | +19.4 ps | fast (worst) |
+| detailed-route violations | 0 | |
+| power | 0.177 mW | typical, 250 MHz |

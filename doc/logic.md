@@ -149,3 +149,5 @@ The flow was run once on this RTL (`signoff sim signoff/micskew.toml flow --out 
 | hold slack | +19.4 ps | fast (worst) |
 | detailed-route violations | 0 | |
 | power | 0.177 mW | typical, 250 MHz |
+
+The same flow on the RTL before the lock rule was widened (`bash flow/run.sh` with MICSKEW_RTL pointing at a copy of it) gave +73.7 ps of setup slack, +20.2 ps of hold slack, 0 violations and 0.159 mW. The two added reversal codes and the two registers of fine code history therefore cost about 0.018 mW, and the worst setup path does not pass through them.

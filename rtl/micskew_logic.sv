@@ -34,6 +34,9 @@ module micskew_logic (
   localparam logic [5:0] K_MIN       = 6'd8;
   localparam logic [5:0] K_MAX       = 6'd40;
   localparam logic [1:0] LATENCY     = 2'd3;   // updates from a code change to the decision that sees it
+  localparam logic [2:0] RUN_OVERRIDE = 3'd6;  // acted decisions of one sign that end the locked skipping
+  localparam logic [5:0] FLOOR       = 6'd3;   // lowest position a search may end at
+  localparam logic signed [7:0] STRAY_MAX = 8'sd3;  // codes outside the locked centre that clear lock
   localparam logic [7:0] SETTLE_TIME = 8'd16;  // updates for the dividers after reset
   localparam logic [7:0] DWELL       = 8'd4;   // search updates per position
   localparam logic [3:0] LIMIT_HOLD  = 4'd12;  // updates at 0 or 63 that fail a calibration
@@ -47,7 +50,8 @@ module micskew_logic (
     CAL_F1 = 3'd3,
     CAL_F2 = 3'd4,
     TRACK  = 3'd5,
-    FAIL   = 3'd6
+    FAIL   = 3'd6,
+    SLEW   = 3'd7
   } state_t;
 
   // DECISION SYNCHRONISER
@@ -135,7 +139,23 @@ module micskew_logic (
   logic        cal_down_q, cal_down_d;
   logic        f1_pending_q, f1_pending_d;  // the divider result is f1
   logic        mean_wait_q, mean_wait_d;    // f2 in the divider
+  logic        k_cal_q, k_cal_d;            // k calibrated since reset
+  logic        two_code_q, two_code_d;
+  logic [1:0]  skip_q, skip_d;              // locked decisions still to skip after a fine move
+  logic [5:0]  turn0_q, turn0_d;            // fine codes at the last five reversals, turn0 the latest
+  logic [5:0]  turn1_q, turn1_d;
+  logic [5:0]  turn2_q, turn2_d;
+  logic [5:0]  turn3_q, turn3_d;
+  logic [5:0]  turn4_q, turn4_d;
+  logic        slew_up_q, slew_up_d;
+  logic [2:0]  moves_q, moves_d;            // acted decisions of one sign, saturating
+  logic        probe_q, probe_d;            // the slew reads its direction first
+  logic        search_slew_q, search_slew_d;  // slew after a range shift, ending in calibration
   logic        changed_q;
+  logic [5:0]  fine_previous_q;          // fine code one update back
+  logic [5:0]  fine_seen_q;              // fine code seen by the present decision
+  logic        acted;
+  logic signed [7:0] asked;              // code the present decision asks for, less the moves in flight
 
   // STEP ARITHMETIC
   logic       step_up;
@@ -228,6 +248,57 @@ module micskew_logic (
   assign fine_down_k = fine_minus_k[6] ? 6'd0 : fine_minus_k[5:0];
   assign fine_up_k   = fine_plus_k[6] ? FINE_MAX : fine_plus_k[5:0];
 
+  // CALIBRATION DIRECTION
+  logic f1_below_half;
+
+  assign f1_below_half = sum_next < {1'b0, samples_next, 5'd0};
+
+  // LOCKED DITHER
+  logic [5:0] swing_centre;
+
+  assign swing_centre = 6'(({1'b0, fine_q} + {1'b0, turn0_q} + {6'd0, step_up}) >> 1);
+
+  // Shift a reversal code by k with the hand-off, saturated
+  function automatic logic [5:0] shift_by_k(input logic [5:0] code, input logic up);
+    logic [6:0] raised;
+    raised = {1'b0, code} + {1'b0, k_q};
+    if (up)
+      shift_by_k = raised > 7'd63 ? FINE_MAX : 6'(raised);
+    else
+      shift_by_k = code < k_q ? 6'd0 : code - k_q;
+  endfunction
+
+  // Half a coarse step back toward the previous tap, saturated
+  logic [6:0] fine_half_back;
+  logic [5:0] slew_back;
+
+  assign fine_half_back = slew_up_q ? {1'b0, fine_q} - {2'b00, k_q[5:1]} : {1'b0, fine_q} + {2'b00, k_q[5:1]};
+  assign slew_back      = fine_half_back[6] ? (slew_up_q ? 6'd0 : FINE_MAX) : fine_half_back[5:0];
+
+  // The locked centre is the span of the last three reversal codes, a whole dither cycle,
+  // widened on both sides by the largest change between reversals of one kind over two
+  // cycles. A ramp near the rate the gated moves can follow runs up to six moves between
+  // reversals and can turn within a cycle. A still dither shows no change, so a step from
+  // it clears lock after four codes, and one wrong decision moves only one reversal code.
+  function automatic logic signed [7:0] turn_change(input logic [5:0] later, input logic [5:0] earlier);
+    turn_change = later > earlier ? $signed({2'b00, later - earlier}) : $signed({2'b00, earlier - later});
+  endfunction
+
+  function automatic logic signed [7:0] larger(input logic signed [7:0] first, input logic signed [7:0] second);
+    larger = first > second ? first : second;
+  endfunction
+
+  function automatic logic stray_of(input logic signed [7:0] level, input logic [5:0] turn0, input logic [5:0] turn1,
+                                    input logic [5:0] turn2, input logic [5:0] turn3, input logic [5:0] turn4);
+    logic signed [7:0] low, high, drift;
+    low   = $signed({2'b00, turn0 < turn1 ? turn0 : turn1});
+    low   = $signed({2'b00, turn2}) < low ? $signed({2'b00, turn2}) : low;
+    high  = $signed({2'b00, turn0 > turn1 ? turn0 : turn1});
+    high  = $signed({2'b00, turn2}) > high ? $signed({2'b00, turn2}) : high;
+    drift = larger(larger(turn_change(turn0, turn2), turn_change(turn1, turn3)), turn_change(turn2, turn4));
+    stray_of = level + STRAY_MAX < low - drift || level > high + drift + STRAY_MAX;
+  endfunction
+
   // SEQUENCER
   always_comb begin
     state_d      = state_q;
@@ -255,8 +326,22 @@ module micskew_logic (
     cal_tap_d    = cal_tap_q;
     cal_down_d   = cal_down_q;
     f1_pending_d = f1_pending_q;
+    k_cal_d      = k_cal_q;
+    two_code_d   = two_code_q;
+    skip_d       = skip_q;
+    turn0_d      = turn0_q;
+    turn1_d      = turn1_q;
+    turn2_d      = turn2_q;
+    turn3_d      = turn3_q;
+    turn4_d      = turn4_q;
+    slew_up_d    = slew_up_q;
+    moves_d      = moves_q;
+    probe_d      = probe_q;
+    search_slew_d = search_slew_q;
     mean_wait_d  = 1'b0;
     divide_start = 1'b0;
+    acted        = 1'b0;
+    asked        = $signed({2'b00, fine_q});
 
     // f1 is written one update after its division ends, well before f2 can be taken.
     if (f1_pending_q && divide_left_q == 3'd0) begin
@@ -272,20 +357,29 @@ module micskew_logic (
       count_d    = 8'd0;
       cal_fail_d = 1'b0;
       lock_d     = 1'b0;
+      two_code_d = 1'b0;
       lol_d      = lol_q || (lock_q && !alive_sync);
     end else if (!enable_q) begin
-      state_d = IDLE;
-      lock_d  = 1'b0;
+      state_d    = IDLE;
+      lock_d     = 1'b0;
+      two_code_d = 1'b0;
     end else if (preset_req) begin
       state_d      = TRACK;
       {band_d, tap_d, fine_d} = preset_q;
       cal_fail_d   = 1'b0;
       lock_d       = 1'b0;
+      two_code_d   = 1'b0;
+      skip_d       = 2'd0;
       ignore_d     = LATENCY;
       dir_valid_d  = 1'b0;
       reversals_d  = 2'd0;
       since_move_d = 8'd0;
       run_d        = 8'd0;
+      turn0_d      = fine_d;
+      turn1_d      = fine_d;
+      turn2_d      = fine_d;
+      turn3_d      = fine_d;
+      turn4_d      = fine_d;
     end else begin
       case (state_q)
         IDLE: begin
@@ -306,24 +400,31 @@ module micskew_logic (
         end
 
         // The decision read at the end of a dwell is the first one that saw this position.
+        // A transition below the floor leaves no room for drift, so the search forgets the
+        // early decisions and goes on to the next period.
         SEARCH: begin
           count_d = count_q + 8'd1;
           if (count_q == DWELL - 8'd1) begin
             count_d = 8'd0;
-            if (seen_early_q && late_sync) begin
+            // A band that is not exactly ten taps long moves the delay at the range
+            // shift, so the tap slews to the transition again in the new band.
+            if (seen_early_q && late_sync && position >= FLOOR) begin
               state_d      = CAL_F1;
               band_d       = shift_band;
               tap_d        = shift_tap;
               cal_tap_d    = shift_tap;
-              cal_down_d   = shift_tap != 4'd0;
               ignore_d     = LATENCY;
               dir_valid_d  = 1'b0;
               reversals_d  = 2'd0;
               window_d     = 1'b0;
               limit_d      = 4'd0;
+              if (shift_band != band_q) begin
+                state_d       = SLEW;
+                probe_d       = 1'b1;
+                search_slew_d = 1'b1;
+              end
             end else begin
-              if (!late_sync)
-                seen_early_d = 1'b1;
+              seen_early_d = !late_sync || (seen_early_q && position >= FLOOR);
               if (tap_q != 4'd15) begin
                 tap_d = tap_q + 4'd1;
               end else if (band_q != 2'd3) begin
@@ -349,10 +450,21 @@ module micskew_logic (
               end else begin
                 state_d      = TRACK;
                 k_d          = k_value;
+                k_cal_d      = 1'b1;
                 tap_d        = cal_tap_q;
                 fine_d       = 6'((f1_q + 8'd2) >> 2);
+                ignore_d     = LATENCY;
+                dir_valid_d  = 1'b0;
+                reversals_d  = 2'd0;
                 since_move_d = 8'd0;
                 run_d        = 8'd0;
+                two_code_d   = 1'b0;
+                skip_d       = 2'd0;
+                turn0_d      = fine_d;
+                turn1_d      = fine_d;
+                turn2_d      = fine_d;
+                turn3_d      = fine_d;
+                turn4_d      = fine_d;
               end
             end
           end else begin
@@ -386,9 +498,12 @@ module micskew_logic (
                 count_d      = 8'd0;
                 divide_start = 1'b1;
                 if (state_q == CAL_F1) begin
+                  // Step toward the middle of the fine range, so f2 stays inside the
+                  // tracking range whichever way the found tap sits in its band.
                   state_d      = CAL_F2;
                   f1_pending_d = 1'b1;
-                  if (cal_down_q) begin
+                  cal_down_d   = tap_q == 4'd15 || (f1_below_half && tap_q != 4'd0);
+                  if (cal_down_d) begin
                     tap_d  = tap_q - 4'd1;
                     fine_d = fine_up_k;
                   end else begin
@@ -410,47 +525,170 @@ module micskew_logic (
         end
 
         TRACK: begin
-          run_late_d = late_sync;
-          run_d      = (run_q != 8'd0 && run_late_q == late_sync) ? (run_q == 8'hff ? run_q : run_q + 8'd1) : 8'd1;
+          run_late_d   = late_sync;
+          run_d        = (run_q != 8'd0 && run_late_q == late_sync) ? (run_q == 8'hff ? run_q : run_q + 8'd1) : 8'd1;
           since_move_d = since_move_q == 8'hff ? since_move_q : since_move_q + 8'd1;
 
           if (ignore_q != 2'd0) begin
             ignore_d = ignore_q - 2'd1;
+          // Only acted decisions count toward the override. Counting the skipped ones
+          // too lets the return from one overshoot fire the next, a six-code cycle.
+          end else if (two_code_q && skip_q != 2'd0 && moves_q < RUN_OVERRIDE) begin
+            skip_d = skip_q - 2'd1;
           end else begin
+            acted       = 1'b1;
+            moves_d     = reversal || !dir_valid_q ? 3'd1 : (moves_q == 3'd7 ? moves_q : moves_q + 3'd1);
             fine_d      = fine_step;
             dir_valid_d = 1'b1;
             dir_up_d    = step_up;
             reversals_d = reversals_inc;
-            if (step_up && fine_step >= FINE_HIGH && tap_q != 4'd15) begin
+            skip_d      = two_code_q ? LATENCY - 2'd1 : 2'd0;
+            if (reversal) begin
+              turn0_d = fine_q;
+              turn1_d = turn0_q;
+              turn2_d = turn1_q;
+              turn3_d = turn2_q;
+              turn4_d = turn3_q;
+            end
+
+            // The two-code mode starts from the centre of the plain bang-bang swing.
+            if (lock_q && !two_code_q && reversal) begin
+              two_code_d = 1'b1;
+              fine_d     = swing_centre;
+              skip_d     = LATENCY - 2'd1;
+            end
+
+            // Without a calibrated k a hand-off would move the phase by an unknown step.
+            if (k_cal_q && step_up && fine_step >= FINE_HIGH && tap_q != 4'd15) begin
               tap_d  = tap_q + 4'd1;
               fine_d = fine_down_k;
-            end else if (!step_up && fine_step <= FINE_LOW && tap_q != 4'd0) begin
+            end else if (k_cal_q && !step_up && fine_step <= FINE_LOW && tap_q != 4'd0) begin
               tap_d  = tap_q - 4'd1;
               fine_d = fine_up_k;
             end
             if (tap_d != tap_q) begin
-              ignore_d     = LATENCY;
-              reversals_d  = 2'd0;
-              since_move_d = 8'd0;
+              ignore_d       = LATENCY;
+              skip_d         = 2'd0;
+              reversals_d    = 2'd0;
+              since_move_d   = 8'd0;
+              turn0_d        = shift_by_k(turn0_d, !step_up);
+              turn1_d        = shift_by_k(turn1_d, !step_up);
+              turn2_d        = shift_by_k(turn2_d, !step_up);
+              turn3_d        = shift_by_k(turn3_d, !step_up);
+              turn4_d        = shift_by_k(turn4_d, !step_up);
             end
+
+            // Moves made since the code this decision saw are not evidence of where the
+            // lock point lies. They are up to two codes when the override has ended the
+            // skipping, and none in the two-code mode.
+            asked = $signed({2'b00, fine_d}) - ($signed({2'b00, fine_q}) - $signed({2'b00, fine_seen_q}));
           end
 
-          if (since_move_d >= lock_count_q && reversals_d >= 2'd2) begin
+          if (!lock_q && since_move_d >= lock_count_q && reversals_d >= 2'd2) begin
             lock_d = 1'b1;
             lol_d  = 1'b0;
+          end else if (lock_q && acted && stray_of(asked, turn0_d, turn1_d, turn2_d, turn3_d, turn4_d)) begin
+            lock_d       = 1'b0;
+            two_code_d   = 1'b0;
+            reversals_d  = 2'd0;
+            since_move_d = 8'd0;
           end
 
-          // A long run of one sign is a false lock point or a saturated code. Restart
-          // from band 0 tap 0, because slewing inside the band can settle two periods long.
+          // A long run of one sign is a step or a false lock point, and the tap slews
+          // in the direction of the decisions.
           if (run_d >= loss_count_q) begin
-            state_d      = SEARCH;
             lock_d       = 1'b0;
             lol_d        = 1'b1;
-            band_d       = 2'd0;
-            tap_d        = 4'd0;
-            fine_d       = FINE_START;
+            two_code_d   = 1'b0;
+            slew_up_d    = step_up;
             count_d      = 8'd0;
-            seen_early_d = 1'b0;
+            if (step_up ? tap_q == 4'd15 : tap_q == 4'd0) begin
+              state_d      = SEARCH;
+              band_d       = 2'd0;
+              tap_d        = 4'd0;
+              fine_d       = FINE_START;
+              seen_early_d = 1'b0;
+            end else begin
+              state_d       = SLEW;
+              search_slew_d = 1'b0;
+              probe_d       = 1'b0;
+              fine_d        = fine_q;
+              tap_d   = step_up ? tap_q + 4'd1 : tap_q - 4'd1;
+            end
+          end
+        end
+
+        // One tap every dwell until the first decision of the other sign. Tracking
+        // resumes there, or calibration starts when k has not been calibrated.
+        // After a range shift the first dwell only reads the direction, and the slew
+        // ends in calibration even at the end of the band.
+        SLEW: begin
+          count_d = count_q + 8'd1;
+          if (count_q == DWELL - 8'd1) begin
+            count_d = 8'd0;
+            probe_d = 1'b0;
+            if (probe_q) begin
+              slew_up_d = step_up;
+              if (step_up ? tap_q == 4'd15 : tap_q == 4'd0) begin
+                state_d     = CAL_F1;
+                cal_tap_d   = tap_q;
+                ignore_d    = 2'd0;
+                dir_valid_d = 1'b0;
+                reversals_d = 2'd0;
+                window_d    = 1'b0;
+                limit_d     = 4'd0;
+              end else begin
+                tap_d = step_up ? tap_q + 4'd1 : tap_q - 4'd1;
+              end
+            end else if (step_up != slew_up_q || (search_slew_q && (slew_up_q ? tap_q == 4'd15 : tap_q == 4'd0))) begin
+              ignore_d     = 2'd0;
+              dir_valid_d  = 1'b0;
+              reversals_d  = 2'd0;
+              since_move_d = 8'd0;
+              run_d        = 8'd0;
+              skip_d       = 2'd0;
+              turn0_d      = fine_q;
+              turn1_d      = fine_q;
+              turn2_d      = fine_q;
+              turn3_d      = fine_q;
+              turn4_d      = fine_q;
+              // The lock point lies within one coarse step behind the reversal tap, so
+              // tracking starts half a step back to stay clear of the slew rule.
+              if (k_cal_q && !search_slew_q) begin
+                state_d        = TRACK;
+                fine_d         = slew_back;
+                ignore_d       = LATENCY;
+                turn0_d        = slew_back;
+                turn1_d        = slew_back;
+                turn2_d        = slew_back;
+                turn3_d        = slew_back;
+                turn4_d        = slew_back;
+              end else begin
+                state_d   = CAL_F1;
+                cal_tap_d = tap_q;
+                window_d  = 1'b0;
+                limit_d   = 4'd0;
+                // The lock point lies within one coarse step of the reversal, so the
+                // calibration tap is the one that puts it inside the fine range.
+                if (step_up != slew_up_q && slew_up_q && fine_q < FINE_START && tap_q != 4'd0) begin
+                  tap_d     = tap_q - 4'd1;
+                  cal_tap_d = tap_q - 4'd1;
+                  ignore_d  = LATENCY;
+                end else if (step_up != slew_up_q && !slew_up_q && fine_q >= FINE_START && tap_q != 4'd15) begin
+                  tap_d     = tap_q + 4'd1;
+                  cal_tap_d = tap_q + 4'd1;
+                  ignore_d  = LATENCY;
+                end
+              end
+            end else if (slew_up_q ? tap_q == 4'd15 : tap_q == 4'd0) begin
+              state_d      = SEARCH;
+              band_d       = 2'd0;
+              tap_d        = 4'd0;
+              fine_d       = FINE_START;
+              seen_early_d = 1'b0;
+            end else begin
+              tap_d = slew_up_q ? tap_q + 4'd1 : tap_q - 4'd1;
+            end
           end
         end
 
@@ -463,6 +701,15 @@ module micskew_logic (
       endcase
     end
   end
+
+  always_ff @(posedge lclk or negedge rst_n)
+    if (!rst_n) begin
+      fine_previous_q <= FINE_START;
+      fine_seen_q     <= FINE_START;
+    end else begin
+      fine_previous_q <= fine_q;
+      fine_seen_q     <= fine_previous_q;
+    end
 
   always_ff @(posedge lclk or negedge rst_n)
     if (!rst_n) begin
@@ -492,6 +739,18 @@ module micskew_logic (
       cal_down_q   <= 1'b0;
       f1_pending_q <= 1'b0;
       mean_wait_q  <= 1'b0;
+      k_cal_q      <= 1'b0;
+      two_code_q   <= 1'b0;
+      skip_q       <= 2'd0;
+      turn0_q      <= FINE_START;
+      turn1_q      <= FINE_START;
+      turn2_q      <= FINE_START;
+      turn3_q      <= FINE_START;
+      turn4_q      <= FINE_START;
+      slew_up_q    <= 1'b0;
+      moves_q      <= 3'd0;
+      probe_q      <= 1'b0;
+      search_slew_q <= 1'b0;
       changed_q    <= 1'b1;
     end else begin
       state_q      <= state_d;
@@ -520,6 +779,18 @@ module micskew_logic (
       cal_down_q   <= cal_down_d;
       f1_pending_q <= f1_pending_d;
       mean_wait_q  <= mean_wait_d;
+      k_cal_q      <= k_cal_d;
+      two_code_q   <= two_code_d;
+      skip_q       <= skip_d;
+      turn0_q      <= turn0_d;
+      turn1_q      <= turn1_d;
+      turn2_q      <= turn2_d;
+      turn3_q      <= turn3_d;
+      turn4_q      <= turn4_d;
+      slew_up_q    <= slew_up_d;
+      moves_q      <= moves_d;
+      probe_q      <= probe_d;
+      search_slew_q <= search_slew_d;
       changed_q    <= {band_d, tap_d, fine_d} != {band_q, tap_q, fine_q};
     end
 
@@ -545,7 +816,7 @@ module micskew_logic (
       ADDR_PRESET:   reg_rdata = {4'd0, preset_q};
       ADDR_CODES:    reg_rdata = {4'd0, band_q, tap_q, fine_q};
       ADDR_LOCK_CFG: reg_rdata = {loss_count_q, lock_count_q};
-      ADDR_CAL:      reg_rdata = {f1_q, 2'b00, k_q};
+      ADDR_CAL:      reg_rdata = {f1_q, 1'b0, k_cal_q, k_q};
       default:       reg_rdata = 16'd0;
     endcase
 

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -33,7 +34,11 @@ CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
              "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
 
 
-TRANSISTOR_CORNERS = ("tt",)
+WHOLE_LOOP_CORNERS = ("tt",)
+SHORT_PRESET_STEPS = 3
+SHORT_STOP_NS = 40.0      # preset taken at 12 ns, first move at 28 ns, then three updates
+SETTLE_UPDATES = 200
+DIVIDE = 16
 
 
 class BenchError(Exception):
@@ -376,34 +381,132 @@ def loop_preset(parameters, period_ps):
     return band, tap, fine + PRESET_STEPS
 
 
-def loop_bench(setting):
-    # The whole bench costs about an hour of CPU a corner, so CI runs it at the typical corner
-    # with nominal wires alone. ss, ff and the wire-doubled rows are listed as pending.
-    scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
-    if setting["name"] not in TRANSISTOR_CORNERS or scale != 1.0:
-        raise BenchError(f"the closed loop on transistors is run at tt with wire_scale 1 only, "
-                         f"not at {setting['name']} with wire_scale {scale:g}")
-    parameters, model = model_bench(setting)
-    try:
-        preset = loop_preset(parameters, PERIOD_4G * 1e12)
-        result = loopdeck.run_loop(setting, parameters, preset=preset)
-    except loopdeck.LoopError as error:
-        raise BenchError(f"closed loop: {error}") from None
+def note(text):
+    print(f"loop.py: {text}", file=sys.stderr, flush=True)
+
+
+def model_settling(setting, parameters, model, preset):
+    """The model fitted at this corner from preset to lock, with the mean error and the dither
+    over whole dither cycles after lock."""
+    run = model.run(parameters, PERIOD_4G * 1e12, preset=preset, max_updates=SETTLE_UPDATES,
+                    log=setting["dir"] / "model_settle.log", allow_unlocked=True)
+    trace = agreement.end_of_update(run.trace)
+    held = loopdeck.lock_held(trace)
+    window = loopdeck.dither_window(trace, held) if held is not None else None
+    if window is None:
+        return {"locked": False}
+    first, last = window
+    return {"locked": True, "lock_update": trace[held].index,
+            "window": (trace[first].index, trace[last].index),
+            "mean_error_ps": sum(u.err_ps for u in trace[first:last]) / (last - first),
+            "dither_codes": loopdeck.dither_codes([(u.band, u.tap, u.fine) for u in trace[first:last]])}
+
+
+def whole_loop(setting, parameters, model, settle):
+    preset = loop_preset(parameters, PERIOD_4G * 1e12)
+    result = loopdeck.run_loop(setting, parameters, preset=preset)
     if tuple(result["preset"]) != preset:
         raise BenchError(f"the transistor run started from {result['preset']}, not {preset}")
     percent, count, _ = agreement.compare(model, parameters, PERIOD_4G * 1e12, preset,
                                           result["trace"], log=setting["dir"] / "model_step.log")
-    print(f"loop.py: agreement over {count} updates from the first move off the preset")
-
-    print_figure("locked", 1 if result["locked"] else 0)
-    if result["locked"]:
-        print_figure("phase_error_ps", abs(result["mean_error_ps"]) + result["offset_3sigma_ps"])
-        print_figure("power_mw", result["power_mw"])
-        print_figure("window_start_ns", result["window_start_ns"])
-        print_figure("window_end_ns", result["window_end_ns"])
+    run = f"whole loop on transistors from {preset}, {loopdeck.STOP_NS:.0f} ns"
+    note(f"agreement_pct: {run}, against the model over {count} updates from the first move")
     print_figure("agreement_pct", percent)
+
+    note(f"locked: {run}, lock held to the end and one whole dither cycle after it")
+    print_figure("locked", 1 if result["locked"] else 0)
     if not result["locked"]:
         raise BenchError("the transistor loop did not hold lock for a whole dither cycle")
+    offset = result["offset"]
+    window = f"{run}, over whole dither cycles {result['window_start_ns']:.1f} to {result['window_end_ns']:.1f} ns"
+    note(f"phase_error_ps: mean error {window}, plus the sampler's 3 sigma offset over "
+         f"{len(offset['seeds'])} seeds")
+    print_figure("phase_error_ps", abs(result["mean_error_ps"]) + result["offset_3sigma_ps"])
+    note(f"sampler_error_ps: mean error {window}, less the sampler's offset in its own bench "
+         f"({offset['nominal_ps']:.3f} ps)")
+    print_figure("sampler_error_ps", result["mean_error_ps"] - offset["nominal_ps"])
+    note(f"power_mw, alternate_edge_ps: {window}")
+    print_figure("power_mw", result["power_mw"])
+    print_figure("alternate_edge_ps", result["alternate_edge_ps"])
+    print_figure("window_start_ns", result["window_start_ns"])
+    print_figure("window_end_ns", result["window_end_ns"])
+    if not settle["locked"]:
+        raise BenchError("the model settling run did not hold lock for a whole dither cycle, "
+                         "so it gives no dither")
+    note(f"dither_codes: the worse of {result['dither_codes']} ({window}) and "
+         f"{settle['dither_codes']} (model settling run)")
+    print_figure("dither_codes", max(result["dither_codes"], settle["dither_codes"]))
+
+
+def short_loop(setting, parameters, model, settle, lock):
+    """The transistor half of the two-run form: a few codes from lock, through the preset and
+    three updates after the first move."""
+    band, tap, fine = lock
+    preset = (band, tap, fine + SHORT_PRESET_STEPS)
+    result = loopdeck.run_loop(setting, parameters, stop_ns=SHORT_STOP_NS, preset=preset)
+    run = f"short run on transistors from {preset}, {SHORT_STOP_NS:.0f} ns"
+
+    counts = result["divider_counts"]
+    if len(counts) < 2 or any(count != DIVIDE for count in counts):
+        raise BenchError(f"{run}: lclk cycles of {counts} reference periods, not {DIVIDE}")
+    move = result["correction"]
+    if move is None:
+        raise BenchError(f"{run}: the codes never left the preset")
+    note(f"{run}: {len(counts)} lclk cycles of {DIVIDE} reference periods, first move "
+         f"{'up' if move['direction'] > 0 else 'down'} against {move['error_ps']:+.2f} ps")
+
+    # An update whose last quarter the run did not reach has no error.
+    trace = list(result["trace"])
+    while trace and not math.isfinite(trace[-1].err_ps):
+        trace.pop()
+    percent, count, _ = agreement.compare(model, parameters, PERIOD_4G * 1e12, preset, trace,
+                                          log=setting["dir"] / "model_short.log",
+                                          measure=agreement.held_agreement)
+    note(f"agreement_pct: {run}, against the model on all {count} updates from the first move")
+    print_figure("agreement_pct", percent)
+
+    locked = settle["locked"] and move["right"]
+    note(f"locked: model settling run from {loop_preset(parameters, PERIOD_4G * 1e12)} "
+         f"({'held lock' if settle['locked'] else 'no lock held'}), and the {run} with the "
+         f"divider count and a correction {'of the right sign' if move['right'] else 'of the wrong sign'}")
+    print_figure("locked", 1 if locked else 0)
+    if not settle["locked"]:
+        raise BenchError("the model did not hold lock for a whole dither cycle")
+    offset = result["offset"]
+    note(f"phase_error_ps: model settling run, mean error over updates {settle['window'][0]} "
+         f"to {settle['window'][1]}, plus the sampler's 3 sigma offset over "
+         f"{len(offset['seeds'])} seeds on transistors")
+    print_figure("phase_error_ps", abs(settle["mean_error_ps"]) + result["offset_3sigma_ps"])
+    note(f"dither_codes: model settling run, updates {settle['window'][0]} to {settle['window'][1]}")
+    print_figure("dither_codes", settle["dither_codes"])
+    note(f"alternate_edge_ps: {run}, clk_out edges while the preset codes stand")
+    print_figure("alternate_edge_ps", result["held_alternate_edge_ps"])
+    if not move["right"]:
+        raise BenchError(f"{run}: the first move went with the error, not against it")
+
+
+def loop_bench(setting):
+    # The wire-doubled loop is not built, so the bench stops there instead of giving a figure.
+    scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
+    if scale != 1.0:
+        raise BenchError(f"the closed loop is run with wire_scale 1 only, not {scale:g}")
+    parameters, model = model_bench(setting)
+    lock = lock_codes(parameters, PERIOD_4G * 1e12)
+    settle = model_settling(setting, parameters, model, loop_preset(parameters, PERIOD_4G * 1e12))
+    if settle["locked"]:
+        note(f"model settling run: lock held from update {settle['lock_update']}, mean error "
+             f"{settle['mean_error_ps']:.3f} ps and {settle['dither_codes']} codes peak-to-peak "
+             f"over updates {settle['window'][0]} to {settle['window'][1]}")
+    else:
+        note("model settling run: no lock held for a whole dither cycle")
+
+    try:
+        if setting["name"] in WHOLE_LOOP_CORNERS:
+            whole_loop(setting, parameters, model, settle)
+        else:
+            short_loop(setting, parameters, model, settle, lock)
+    except loopdeck.LoopError as error:
+        raise BenchError(f"closed loop: {error}") from None
 
 
 def main(argv):

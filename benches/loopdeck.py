@@ -26,13 +26,17 @@ PRESET_OFFSET = 6          # fine codes from lock at the start
 BRIDGE_DELAY_PS = 1.0
 LOGIC_DELAY_PS = 20.0      # clock to output of the logic's flops
 LOGIC_EDGE_PS = 10.0
+CODE_EDGE_PS = 20.0        # code and upd drivers, as in the line bench
+CODE_SOURCE_OHMS = 50
+PROGRESS_SECONDS = 20
 SUPPLY_RAMP_PS = 50.0      # decks start from zero (uic): the TSPC nodes have no DC operating point
 RESET_FALL_NS = 0.2
 RESET_RISE_NS = 1.0
 
 CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
              "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
-LOGIC_OUTPUTS = CODE_PINS + ["upd", "lock", "lol"]
+LINE_INPUTS = CODE_PINS + ["upd"]
+LOGIC_OUTPUTS = LINE_INPUTS + ["lock", "lol"]
 LOGIC_INPUTS = ["lclk", "rst_n", "late"]
 WAVES = ["v(ref)", "v(clk_out)", "v(lclk)", "i(vdd)"]
 
@@ -66,24 +70,58 @@ class Update:
 
 # NGSPICE
 
-def run_ngspice(folder, name):
+def run_ngspice(folder, name, progress=None):
     """Run folder/name.sp in batch mode and return the CPU seconds it took.
 
-    ngspice can stop early and still exit 0, so its log is searched for errors as well."""
+    ngspice can stop early and still exit 0, so its log is searched for errors as well.
+    progress, if given, is called every PROGRESS_SECONDS while ngspice runs."""
     folder = Path(folder)
     log = folder / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT)
+        job = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
+                               stderr=subprocess.STDOUT)
+        while True:
+            try:
+                job.wait(timeout=PROGRESS_SECONDS)
+                break
+            except subprocess.TimeoutExpired:
+                if progress is not None:
+                    progress()
+    if progress is not None:
+        progress()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace")
     for word in LOG_ERRORS:
         if word in text:
             raise LoopError(f"{name}: ngspice reports '{word}' (see {log})")
-    if done.returncode != 0:
-        raise LoopError(f"{name}: ngspice exit code {done.returncode} (see {log})")
+    if job.returncode != 0:
+        raise LoopError(f"{name}: ngspice exit code {job.returncode} (see {log})")
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+class TraceProgress:
+    """Prints each new update line of a running loop deck to stderr."""
+
+    def __init__(self, path, stop_ns):
+        self.path = Path(path)
+        self.stop_ns = stop_ns
+        self.lines = 0
+
+    def __call__(self):
+        if not self.path.is_file():
+            return
+        # The last line may still be half written.
+        lines = self.path.read_text().split("\n")[:-1]
+        for line in lines[self.lines:]:
+            match = TRACE_LINE.match(line.strip())
+            if match is None:
+                continue
+            index, t_ps, band, tap, fine, late, lock, _ = match.groups()
+            print(f"loopdeck: {int(t_ps) * 1e-3:7.2f} of {self.stop_ns:.0f} ns, update {index}, "
+                  f"band {band} tap {tap} fine {fine}, late {late} lock {lock}",
+                  file=sys.stderr, flush=True)
+        self.lines = len(lines)
 
 
 def read_wrdata(path, names):
@@ -218,6 +256,60 @@ def dither_window(trace, start):
     return same[0], same[-1]
 
 
+# LOCKED AND SHORT-RUN MEASURES
+
+def dither_codes(codes):
+    """Fine codes peak-to-peak over (band, tap, fine) codes. A tap or band move inside the
+    codes fails, because its size in fine codes is not known here."""
+    if len(codes) < 2:
+        raise LoopError("fewer than two updates for the dither")
+    if len({(band, tap) for band, tap, _ in codes}) != 1:
+        raise LoopError("the tap or band moved while locked")
+    fines = [fine for _, _, fine in codes]
+    return max(fines) - min(fines)
+
+
+def alternate_edge_ps(clk_edges, start, stop):
+    """Half the difference between the mean even and odd clk_out periods in [start, stop), in ps.
+
+    That is how far every second edge sits from the middle of its two neighbours. An odd
+    period at the end is dropped so that both kinds count alike."""
+    edges = np.asarray(clk_edges, dtype=float)
+    edges = edges[(edges >= start) & (edges < stop)]
+    periods = np.diff(edges)
+    if len(periods) % 2:
+        periods = periods[:-1]
+    if len(periods) < 4:
+        raise LoopError("fewer than four clk_out periods for the alternate-edge difference")
+    return abs(float(np.mean(periods[0::2]) - np.mean(periods[1::2]))) / 2 * 1e12
+
+
+def divider_counts(ref_edges, lclk_edges):
+    """Length of each whole lclk cycle in reference periods, rounded."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    lclk_edges = np.asarray(lclk_edges, dtype=float)
+    if len(ref_edges) < 2 or len(lclk_edges) < 3:
+        raise LoopError("fewer than two whole lclk cycles")
+    period = float(np.median(np.diff(ref_edges)))
+    return [int(round(length / period)) for length in np.diff(lclk_edges)]
+
+
+def correction(trace):
+    """Phase error before the first move off the preset, and the direction of that move
+    (+1 up, -1 down). Right when the move is against the error. None before any move."""
+    preset = (trace[0].band, trace[0].tap, trace[0].fine)
+    for i in range(1, len(trace)):
+        codes = (trace[i].band, trace[i].tap, trace[i].fine)
+        if codes != preset:
+            if codes[:2] != preset[:2]:
+                raise LoopError("the first move off the preset moved the tap or band")
+            step = trace[i - 1].err_ps
+            direction = 1 if codes[2] > preset[2] else -1
+            return {"error_ps": step, "direction": direction,
+                    "right": math.isfinite(step) and step != 0 and direction * step < 0}
+    return None
+
+
 # DECKS
 
 def bridge_models(vdd):
@@ -225,7 +317,9 @@ def bridge_models(vdd):
     return [f".model loop_in adc_bridge in_low={half:.4f} in_high={half:.4f} "
             f"rise_delay={BRIDGE_DELAY_PS}p fall_delay={BRIDGE_DELAY_PS}p",
             f".model loop_out dac_bridge out_low=0 out_high={vdd:.4f} "
-            f"t_rise={LOGIC_EDGE_PS}p t_fall={LOGIC_EDGE_PS}p"]
+            f"t_rise={LOGIC_EDGE_PS}p t_fall={LOGIC_EDGE_PS}p",
+            f".model loop_code dac_bridge out_low=0 out_high={vdd:.4f} "
+            f"t_rise={CODE_EDGE_PS}p t_fall={CODE_EDGE_PS}p"]
 
 
 def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM):
@@ -273,8 +367,12 @@ def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM):
         + " ".join(f"d_{n}" for n in LOGIC_OUTPUTS) + "] logic",
         f".model logic d_cosim simulation=\"ivlng\" delay={LOGIC_DELAY_PS}p sim_args=["
         + " ".join(f'"{a}"' for a in sim_args) + "]",
-        "aloop_out [" + " ".join(f"d_{n}" for n in LOGIC_OUTPUTS) + "] ["
-        + " ".join(LOGIC_OUTPUTS) + "] loop_out",
+        "aloop_code [" + " ".join(f"d_{n}" for n in LINE_INPUTS) + "] ["
+        + " ".join(f"s_{n}" for n in LINE_INPUTS) + "] loop_code",
+        "aloop_out [d_lock d_lol] [lock lol] loop_out",
+    ]
+    lines += [f"Rs_{n} s_{n} {n} {CODE_SOURCE_OHMS}" for n in LINE_INPUTS]
+    lines += [
         f"Clock lock vss {LOGIC_LOAD}",
         f"Clol lol vss {LOGIC_LOAD}",
     ]
@@ -306,7 +404,7 @@ def run(workdir, header, netlist, vdd, period_ps=PERIOD_PS, preset=(0, 0, 32), s
     for name in ("loop_trace.txt", "loop.dat"):
         (workdir / name).unlink(missing_ok=True)
     (workdir / "loop.sp").write_text(loop_deck(header, netlist, vdd, period_ps, preset, stop_ns))
-    cpu_s = run_ngspice(workdir, "loop")
+    cpu_s = run_ngspice(workdir, "loop", TraceProgress(workdir / "loop_trace.txt", stop_ns))
     return analyse(workdir, vdd, period_ps, preset, cpu_s)
 
 
@@ -352,7 +450,16 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan):
               "lock_update": trace[held].index if held is not None else None,
               "cpu_s": cpu_s, "mean_error_ps": math.nan, "power_mw": math.nan,
               "window": None, "window_start_ns": math.nan, "window_end_ns": math.nan,
-              "window_codes": []}
+              "window_codes": [], "dither_codes": math.nan, "alternate_edge_ps": math.nan,
+              "divider_counts": divider_counts(ref_edges, lclk_edges[lclk_edges >= starts[0]]),
+              "correction": correction(trace)}
+
+    # Until the first move the preset codes stand still, which the short runs use for the
+    # alternate-edge difference.
+    move = next((i for i, u in enumerate(trace) if (u.band, u.tap, u.fine) != tuple(preset)), None)
+    if move is not None:
+        result["held_alternate_edge_ps"] = alternate_edge_ps(
+            clk_edges, starts[0] + 0.75 * update_period, starts[move])
     if held is None:
         return result
     window = dither_window(trace, held)
@@ -369,9 +476,11 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan):
         result["locked"] = False
         return result
     inside = (edge_time >= start) & (edge_time < stop)
+    codes = [(u.band, u.tap, u.fine) for u in trace[first:last]]
     result.update(window=(trace[first].index, trace[last].index),
                   window_start_ns=start * 1e9, window_end_ns=stop * 1e9,
-                  window_codes=[(u.band, u.tap, u.fine) for u in trace[first:last]],
+                  window_codes=codes, dither_codes=dither_codes(codes),
+                  alternate_edge_ps=alternate_edge_ps(clk_edges, start, stop),
                   mean_error_ps=float(np.mean(error[inside])) * 1e12,
                   power_mw=mean_power(time, wave["i(vdd)"], vdd, start, stop) * 1e3)
     return result

@@ -232,6 +232,34 @@ def agreement_pct(reference, candidate, preset):
     return 100.0 * worst / step, count
 
 
+def held_agreement(reference, candidate, preset):
+    """Model against a short reference run on every update the reference holds.
+
+    Both traces are lined up at their first fine step after the preset, and the step is the
+    reference's phase error just before that move, as in agreement_pct. Every reference update
+    from there to its end is compared, and a reference update without a phase error fails."""
+    if not reference or not candidate:
+        raise AgreementError("an empty trace")
+    reference_move = first_move(reference, preset)
+    candidate_move = first_move(candidate, preset)
+    step = abs(reference[reference_move - 1].err_ps)
+    if not math.isfinite(step) or step == 0:
+        raise AgreementError("the reference has no phase error before its first move")
+    count = len(reference) - reference_move + 1
+    if count < 3:
+        raise AgreementError(f"only {count} updates from the first move to the end of the reference")
+    if candidate_move - 1 + count > len(candidate):
+        raise AgreementError("the candidate trace ends before the reference does")
+    worst = 0.0
+    for j in range(count):
+        r = reference[reference_move - 1 + j]
+        c = candidate[candidate_move - 1 + j]
+        if not (math.isfinite(r.err_ps) and math.isfinite(c.err_ps)):
+            raise AgreementError(f"no phase error at update {r.index}")
+        worst = max(worst, abs(c.err_ps - r.err_ps))
+    return 100.0 * worst / step, count
+
+
 def end_of_update(trace):
     """The model's trace with each update carrying the error seen at the end of its own cycle.
 
@@ -250,7 +278,8 @@ def step_error(trace, preset):
     return trace[first_move(trace, preset) - 1].err_ps
 
 
-def compare(model, parameters, period_ps, preset, reference, extra_latency=0, log=None):
+def compare(model, parameters, period_ps, preset, reference, extra_latency=0, log=None,
+            measure=agreement_pct):
     """Run the model from the reference's preset with its fixed delay set so that it starts from
     the reference's phase error, and return the agreement, the updates compared and the run.
     The reference takes its errors at the end of each update, as the transistor trace does.
@@ -269,5 +298,5 @@ def compare(model, parameters, period_ps, preset, reference, extra_latency=0, lo
                              - step_error(end_of_update(first.trace), preset))
     run = model.run(aligned, period_ps, preset=preset, max_updates=length,
                     extra_latency=extra_latency, log=log, allow_unlocked=True)
-    percent, count = agreement_pct(reference, end_of_update(run.trace), preset)
+    percent, count = measure(reference, end_of_update(run.trace), preset)
     return percent, count, run

@@ -501,7 +501,8 @@ def loop_bench(setting):
         note("model settling run: no lock held for a whole dither cycle")
 
     try:
-        if setting["name"] in WHOLE_LOOP_CORNERS:
+        # make loop-corners asks for the whole loop at ss and ff.
+        if setting["name"] in WHOLE_LOOP_CORNERS or os.environ.get("LOOP_FORM") == "whole":
             whole_loop(setting, parameters, model, settle)
         else:
             short_loop(setting, parameters, model, settle, lock)

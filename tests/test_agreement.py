@@ -1,3 +1,4 @@
+import math
 import shutil
 import sys
 from pathlib import Path
@@ -139,6 +140,45 @@ def test_no_turn_or_short_candidate_fails():
         agreement.agreement_pct(reference, trace(errors[:5], fines[:5]), PRESET)
     with pytest.raises(AgreementError):
         agreement.agreement_pct(reference, trace(errors, fines, preset=(1, 0, 30)), (1, 0, 30 + 9))
+
+
+# AGREEMENT ON A SHORT RUN
+
+def test_held_agreement_known_answer():
+    errors = [-4.0, -3.0, -2.0, -1.0]
+    fines = [31, 32, 33, 34]
+    reference = trace(errors, fines)
+    moved = list(errors)
+    moved[2] += 1.0
+    percent, count = agreement.held_agreement(reference, trace(moved, fines), PRESET)
+    assert percent == pytest.approx(25.0)
+    assert count == 4
+
+
+def test_held_agreement_either_order():
+    errors = [-4.0, -3.0, -2.0, -1.0]
+    fines = [31, 32, 33, 34]
+    high, low = list(errors), list(errors)
+    high[1] += 0.4
+    low[1] -= 0.4
+    reference = trace(errors, fines)
+    assert agreement.held_agreement(reference, trace(high, fines), PRESET)[0] == pytest.approx(10.0)
+    assert agreement.held_agreement(reference, trace(low, fines), PRESET)[0] == pytest.approx(10.0)
+    assert agreement.held_agreement(trace(high, fines), reference, PRESET)[0] == pytest.approx(10.0)
+
+
+def test_held_agreement_fails_short_or_missing():
+    errors = [-4.0, -3.0, -2.0, -1.0]
+    fines = [31, 32, 33, 34]
+    reference = trace(errors, fines)
+    with pytest.raises(AgreementError):
+        agreement.held_agreement(trace(errors[:1], fines[:1]), reference, PRESET)
+    with pytest.raises(AgreementError):
+        agreement.held_agreement(reference, trace(errors[:2], fines[:2]), PRESET)
+    with pytest.raises(AgreementError):
+        agreement.held_agreement(reference, trace([-4.0, math.nan, -2.0, -1.0], fines), PRESET)
+    with pytest.raises(AgreementError):
+        agreement.held_agreement(trace([0.0] + errors[1:], fines), reference, PRESET)
 
 
 # ICARUS RUNS

@@ -253,6 +253,14 @@ def test_deck_rejects_a_bad_preset():
 
 # DECK
 
+def test_code_pins_driven_through_50_ohm():
+    deck = loopdeck.loop_deck("h.sp", "n.sp", 0.7, 250.0, (1, 5, 26), 10.0).splitlines()
+    for pin in loopdeck.LINE_INPUTS:
+        assert f"Rs_{pin} s_{pin} {pin} 50" in deck
+    code_model = next(line for line in deck if line.startswith(".model loop_code"))
+    assert "t_rise=20.0p" in code_model and "t_fall=20.0p" in code_model
+
+
 def test_bridges_have_ps_delays():
     deck = loopdeck.loop_deck("h.sp", "n.sp", 0.7, 250.0, (1, 5, 26), 10.0)
     models = [line for line in deck.splitlines() if line.startswith(".model")]
@@ -314,6 +322,10 @@ def test_analysis_known_run(tmp_path, offset_ps):
     assert result["power_mw"] == pytest.approx(0.7, rel=1e-3)
     errors = {u.fine: u.err_ps for u in result["trace"]}
     assert errors[27] - errors[23] == pytest.approx(1.6, abs=0.02)
+    assert result["dither_codes"] == 4
+    assert set(result["divider_counts"]) == {16}
+    assert result["correction"]["direction"] == 1
+    assert result["correction"]["right"]
 
 
 def test_analysis_without_lock(tmp_path):
@@ -348,3 +360,76 @@ def test_decisions_read_the_retimed_level():
     skews, levels = loopdeck.decisions(time, ref, fb, late, vdd, period)
     assert skews[0] == pytest.approx(-2e-12, abs=0.01e-12)
     assert list(levels[:6]) == [0, 0, 0, 0, 0, 1]
+
+
+# DITHER, ALTERNATE EDGES, DIVIDER AND CORRECTION
+
+def test_dither_peak_to_peak():
+    assert loopdeck.dither_codes([(1, 5, f) for f in (33, 34, 35, 34, 33)]) == 2
+    assert loopdeck.dither_codes([(1, 5, f) for f in (35, 34, 33, 34, 35)]) == 2
+    assert loopdeck.dither_codes([(1, 5, f) for f in (30, 35, 32)]) == 5
+
+
+def test_dither_fails_on_a_tap_move_or_one_update():
+    with pytest.raises(LoopError):
+        loopdeck.dither_codes([(1, 5, 33), (1, 6, 20), (1, 5, 33)])
+    with pytest.raises(LoopError):
+        loopdeck.dither_codes([(1, 5, 33)])
+
+
+def alternating(first, second, count=40):
+    periods = [first, second] * (count // 2)
+    return np.concatenate([[0.0], np.cumsum(periods)]) + 1e-9
+
+
+@pytest.mark.parametrize("order", [(250.34e-12, 249.66e-12), (249.66e-12, 250.34e-12)])
+def test_alternate_edge_known_answer(order):
+    edges = alternating(*order)
+    assert loopdeck.alternate_edge_ps(edges, 0.0, 1.0) == pytest.approx(0.34, abs=1e-6)
+
+
+def test_alternate_edge_odd_span_and_even_periods():
+    edges = alternating(250.2e-12, 249.8e-12, 41)
+    assert loopdeck.alternate_edge_ps(edges, 0.0, 1.0) == pytest.approx(0.2, abs=1e-6)
+    even = np.arange(40) * PERIOD
+    assert loopdeck.alternate_edge_ps(even, -1.0, 1.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_alternate_edge_needs_periods():
+    edges = alternating(250.34e-12, 249.66e-12)
+    with pytest.raises(LoopError):
+        loopdeck.alternate_edge_ps(edges, 0.0, edges[3])
+    with pytest.raises(LoopError):
+        loopdeck.alternate_edge_ps([], 0.0, 1.0)
+
+
+def test_divider_counts_reference_periods():
+    ref = 100e-12 + np.arange(200) * PERIOD
+    lclk = 130e-12 + np.arange(0, 190, 16) * PERIOD
+    assert loopdeck.divider_counts(ref, lclk) == [16] * (len(lclk) - 1)
+    assert set(loopdeck.divider_counts(ref, 130e-12 + np.arange(0, 190, 15) * PERIOD)) == {15}
+    with pytest.raises(LoopError):
+        loopdeck.divider_counts(ref, lclk[:2])
+
+
+def steps(fines, errors):
+    return [Update(index=i, t_ns=4.0 * i, band=1, tap=5, fine=f, late=0, lock=0, lol=0, err_ps=e)
+            for i, (f, e) in enumerate(zip(fines, errors))]
+
+
+def test_correction_sign():
+    late_down = loopdeck.correction(steps([30, 30, 29, 28], [1.8, 1.8, 1.2, 0.6]))
+    assert (late_down["direction"], late_down["right"]) == (-1, True)
+    assert late_down["error_ps"] == pytest.approx(1.8)
+    assert not loopdeck.correction(steps([30, 30, 31], [1.8, 1.8, 2.4]))["right"]
+    assert loopdeck.correction(steps([30, 30, 31], [-1.8, -1.8, -1.2]))["right"]
+    assert not loopdeck.correction(steps([30, 30, 29], [-1.8, -1.8, -2.4]))["right"]
+
+
+def test_correction_without_move_or_error():
+    assert loopdeck.correction(steps([30, 30, 30], [1.8, 1.8, 1.8])) is None
+    assert not loopdeck.correction(steps([30, 30, 29], [1.8, math.nan, 1.2]))["right"]
+    moved = steps([30, 30, 29], [1.8, 1.8, 1.2])
+    moved[2].tap = 6
+    with pytest.raises(LoopError):
+        loopdeck.correction(moved)

@@ -92,54 +92,64 @@ def test_segments_set_the_band_step():
 
 # AGREEMENT
 
+# Three turns: a peak at 36, a trough at 33 and a peak at 36 again.
+ERRORS = [-4.0, -3.0, -2.0, -1.0, 0.0, 1.0, 0.0, -1.0, -2.0, -1.0, 0.0, 1.0, 0.0, -1.0]
+FINES = [31, 32, 33, 34, 35, 36, 35, 34, 33, 34, 35, 36, 35, 34]
+
+
 def test_identical_traces_agree():
-    run = agreement.parse_model_output((CASES / "model_step_trace.txt").read_text())
-    percent, count = agreement.agreement_pct(run.trace, run.trace, PRESET)
+    percent, count = agreement.agreement_pct(trace(ERRORS, FINES), trace(ERRORS, FINES), PRESET)
     assert percent == 0
-    assert count == 12
+    assert count == 14
+
+
+def test_one_turn_is_too_short():
+    run = agreement.parse_model_output((CASES / "model_step_trace.txt").read_text())
+    with pytest.raises(AgreementError):
+        agreement.agreement_pct(run.trace, run.trace, PRESET)
 
 
 def test_known_difference_as_share_of_step():
-    errors = [-4.0, -3.0, -2.0, -1.0, 0.0, 1.0, 0.0, -1.0]
-    fines = [31, 32, 33, 34, 35, 36, 35, 34]
-    reference = trace(errors, fines)
-    moved = [e for e in errors]
+    reference = trace(ERRORS, FINES)
+    moved = list(ERRORS)
     moved[3] += 1.0
-    percent, _ = agreement.agreement_pct(reference, trace(moved, fines), PRESET)
+    percent, _ = agreement.agreement_pct(reference, trace(moved, FINES), PRESET)
     assert percent == pytest.approx(25.0)
 
 
+def test_difference_after_the_approach_counts():
+    reference = trace(ERRORS, FINES)
+    moved = list(ERRORS)
+    moved[10] -= 0.6
+    percent, _ = agreement.agreement_pct(reference, trace(moved, FINES), PRESET)
+    assert percent == pytest.approx(15.0)
+
+
 def test_worst_difference_in_either_order():
-    errors = [-4.0, -3.0, -2.0, -1.0, 0.0, 1.0, 0.0, -1.0]
-    fines = [31, 32, 33, 34, 35, 36, 35, 34]
-    reference = trace(errors, fines)
-    early, late = list(errors), list(errors)
+    reference = trace(ERRORS, FINES)
+    early, late = list(ERRORS), list(ERRORS)
     early[1] += 0.4
     early[5] -= 0.2
     late[1] += 0.2
     late[5] -= 0.4
-    assert agreement.agreement_pct(reference, trace(early, fines), PRESET)[0] == pytest.approx(10.0)
-    assert agreement.agreement_pct(reference, trace(late, fines), PRESET)[0] == pytest.approx(10.0)
+    assert agreement.agreement_pct(reference, trace(early, FINES), PRESET)[0] == pytest.approx(10.0)
+    assert agreement.agreement_pct(reference, trace(late, FINES), PRESET)[0] == pytest.approx(10.0)
 
 
 def test_traces_line_up_at_first_move():
-    errors = [-4.0, -3.0, -2.0, -1.0, 0.0, 1.0, 0.0, -1.0]
-    fines = [31, 32, 33, 34, 35, 36, 35, 34]
-    reference = trace(errors, fines, lead=1)
-    later = trace(errors, fines, lead=4)
+    reference = trace(ERRORS, FINES, lead=1)
+    later = trace(ERRORS, FINES, lead=4)
     assert agreement.agreement_pct(reference, later, PRESET)[0] == 0
 
 
 def test_no_turn_or_short_candidate_fails():
-    errors = [-4.0, -3.0, -2.0, -1.0, 0.0, 1.0, 0.0, -1.0]
-    fines = [31, 32, 33, 34, 35, 36, 35, 34]
-    reference = trace(errors, fines)
+    reference = trace(ERRORS, FINES)
     with pytest.raises(AgreementError):
-        agreement.agreement_pct(trace(errors[:6], fines[:6]), reference, PRESET)
+        agreement.agreement_pct(trace(ERRORS[:6], FINES[:6]), reference, PRESET)
     with pytest.raises(AgreementError):
-        agreement.agreement_pct(reference, trace(errors[:5], fines[:5]), PRESET)
+        agreement.agreement_pct(reference, trace(ERRORS[:12], FINES[:12]), PRESET)
     with pytest.raises(AgreementError):
-        agreement.agreement_pct(reference, trace(errors, fines, preset=(1, 0, 30)), (1, 0, 30 + 9))
+        agreement.agreement_pct(reference, trace(ERRORS, FINES, preset=(1, 0, 30)), (1, 0, 30 + 9))
 
 
 # AGREEMENT ON A SHORT RUN
@@ -190,28 +200,48 @@ def model(tmp_path_factory):
     return agreement.Model(ROOT, tmp_path_factory.mktemp("model"))
 
 
-@pytest.fixture(scope="module")
-def nominal(model):
-    run = model.run(NOMINAL, 250.0, preset=PRESET, max_updates=80, allow_unlocked=True)
-    return agreement.end_of_update(run.trace)
+STEPS = [6.0, 9.5, 12.5]
 
 
-def test_nominal_model_agrees_with_itself(model, nominal):
-    shifted = dict(NOMINAL, t_fixed_ps=NOMINAL["t_fixed_ps"] + 0.3)
-    percent, count, run = agreement.compare(model, shifted, 250.0, PRESET, nominal)
+def line_for(step_codes):
+    """NOMINAL with the lock point step_codes above the preset's fine code."""
+    coarse = 10 * NOMINAL["t_coarse_ps"]
+    return dict(NOMINAL, t_fixed_ps=250.0 - coarse - (PRESET[2] + step_codes) * NOMINAL["t_fine_ps"])
+
+
+@pytest.fixture(scope="module", params=STEPS)
+def step_run(request, model):
+    line = line_for(request.param)
+    run = model.run(line, 250.0, preset=PRESET, max_updates=80, allow_unlocked=True)
+    return line, agreement.end_of_update(run.trace)
+
+
+def test_step_size(model, step_run):
+    line, reference = step_run
+    codes = -agreement.step_error(reference, PRESET) / NOMINAL["t_fine_ps"]
+    assert codes in [pytest.approx(step) for step in STEPS]
+
+
+def test_nominal_model_agrees_with_itself(model, step_run):
+    line, reference = step_run
+    shifted = dict(line, t_fixed_ps=line["t_fixed_ps"] + 0.3)
+    percent, count, run = agreement.compare(model, shifted, 250.0, PRESET, reference)
     assert percent < 1.0
-    assert count >= 10
+    assert count >= 18
     assert run.lock_time_us is not None
 
 
-def test_double_fine_step_disagrees(model, nominal):
-    doubled = dict(NOMINAL, t_fine_ps=2 * NOMINAL["t_fine_ps"])
-    percent, _, _ = agreement.compare(model, doubled, 250.0, PRESET, nominal)
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_fine_step_off_by_two_disagrees(model, step_run, factor):
+    line, reference = step_run
+    off = dict(line, t_fine_ps=factor * line["t_fine_ps"])
+    percent, _, _ = agreement.compare(model, off, 250.0, PRESET, reference)
     assert percent > 20
 
 
-def test_extra_latency_disagrees(model, nominal):
-    percent, _, _ = agreement.compare(model, NOMINAL, 250.0, PRESET, nominal, extra_latency=1)
+def test_extra_latency_disagrees(model, step_run):
+    line, reference = step_run
+    percent, _, _ = agreement.compare(model, line, 250.0, PRESET, reference, extra_latency=1)
     assert percent > 20
 
 

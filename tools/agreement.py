@@ -189,19 +189,25 @@ def first_move(trace, preset):
     raise AgreementError("the trace never leaves its preset codes")
 
 
-def approach_end(trace, move):
-    """Position of the last update of the approach: one after the fine code first turns back."""
+def approach_end(trace, move, turns=3):
+    """Position of the last update compared: one after the fine code's third turn.
+
+    The first turn ends the approach, and the next two close one whole dither cycle. An extra
+    update of latency shows mostly as a longer overshoot at each turn, which the approach alone
+    hides behind a large step."""
     direction = 0
+    seen = 0
     for i in range(move, len(trace)):
         step = trace[i].fine - trace[i - 1].fine
         if step == 0:
             continue
         sign = 1 if step > 0 else -1
-        if direction == 0:
-            direction = sign
-        elif sign != direction:
-            return min(i + 1, len(trace) - 1)
-    raise AgreementError("the reference trace never turns back, so its approach has no end")
+        if direction != 0 and sign != direction:
+            seen += 1
+            if seen == turns:
+                return min(i + 1, len(trace) - 1)
+        direction = sign
+    raise AgreementError(f"the reference trace turns {seen} times, short of {turns}")
 
 
 def agreement_pct(reference, candidate, preset):
@@ -209,8 +215,8 @@ def agreement_pct(reference, candidate, preset):
 
     Both traces are lined up at their first fine step after the preset. The step is the
     reference's phase error just before that move. From there to one update after the
-    reference's fine code first turns back, the largest difference in phase error at the same
-    update is returned as a percentage of the step, with the number of updates compared."""
+    reference's third turn, the largest difference in phase error at the same update is
+    returned as a percentage of the step, with the number of updates compared."""
     if not reference or not candidate:
         raise AgreementError("an empty trace")
     reference_move = first_move(reference, preset)

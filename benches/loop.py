@@ -385,33 +385,43 @@ def note(text):
     print(f"loop.py: {text}", file=sys.stderr, flush=True)
 
 
-def model_settling(setting, parameters, model, preset):
-    """The model fitted at this corner from preset to lock, with the mean error and the dither
-    over whole dither cycles after lock."""
+def model_settling(setting, parameters, model, extra_latency):
+    """The model fitted at this corner from the whole loop's preset to lock, with the mean error
+    and the dither over whole dither cycles after lock."""
+    preset = loop_preset(parameters, PERIOD_4G * 1e12)
     run = model.run(parameters, PERIOD_4G * 1e12, preset=preset, max_updates=SETTLE_UPDATES,
-                    log=setting["dir"] / "model_settle.log", allow_unlocked=True)
+                    extra_latency=extra_latency, log=setting["dir"] / "model_settle.log",
+                    allow_unlocked=True)
     trace = agreement.end_of_update(run.trace)
     held = loopdeck.lock_held(trace)
     window = loopdeck.dither_window(trace, held) if held is not None else None
     if window is None:
-        return {"locked": False}
+        note(f"model settling run from {preset}: no lock held for a whole dither cycle")
+        return {"locked": False, "preset": preset}
     first, last = window
-    return {"locked": True, "lock_update": trace[held].index,
+    settle = {"locked": True, "preset": preset, "lock_update": trace[held].index,
             "window": (trace[first].index, trace[last].index),
             "mean_error_ps": sum(u.err_ps for u in trace[first:last]) / (last - first),
             "dither_codes": loopdeck.dither_codes([(u.band, u.tap, u.fine) for u in trace[first:last]])}
+    note(f"model settling run from {preset}: lock held from update {settle['lock_update']}, mean "
+         f"error {settle['mean_error_ps']:.3f} ps and {settle['dither_codes']} codes peak-to-peak "
+         f"over updates {settle['window'][0]} to {settle['window'][1]}")
+    return settle
 
 
-def whole_loop(setting, parameters, model, settle):
+def whole_loop(setting, parameters, model):
     preset = loop_preset(parameters, PERIOD_4G * 1e12)
     result = loopdeck.run_loop(setting, parameters, preset=preset)
     if tuple(result["preset"]) != preset:
         raise BenchError(f"the transistor run started from {result['preset']}, not {preset}")
-    percent, count, _ = agreement.compare(model, parameters, PERIOD_4G * 1e12, preset,
-                                          result["trace"], log=setting["dir"] / "model_step.log")
+    extra, percent, count, _ = agreement.fit_latency(model, parameters, PERIOD_4G * 1e12, preset,
+                                                     result["trace"], log=setting["dir"] / "model_step.log")
     run = f"whole loop on transistors from {preset}, {loopdeck.STOP_NS:.0f} ns"
-    note(f"agreement_pct: {run}, against the model over {count} updates from the first move")
+    note(f"agreement_pct: {run}, against the model with {extra} added updates of latency over "
+         f"{count} updates from the first move")
+    print_figure("model_added_latency", extra)
     print_figure("agreement_pct", percent)
+    settle = model_settling(setting, parameters, model, extra)
 
     note(f"locked: {run}, lock held to the end and one whole dither cycle after it")
     print_figure("locked", 1 if result["locked"] else 0)
@@ -438,7 +448,7 @@ def whole_loop(setting, parameters, model, settle):
     print_figure("dither_codes", max(result["dither_codes"], settle["dither_codes"]))
 
 
-def short_loop(setting, parameters, model, settle, lock):
+def short_loop(setting, parameters, model, lock):
     """The transistor half of the two-run form: a few codes from lock, through the preset and
     three updates after the first move."""
     band, tap, fine = lock
@@ -459,11 +469,14 @@ def short_loop(setting, parameters, model, settle, lock):
     trace = list(result["trace"])
     while trace and not math.isfinite(trace[-1].err_ps):
         trace.pop()
-    percent, count, _ = agreement.compare(model, parameters, PERIOD_4G * 1e12, preset, trace,
-                                          log=setting["dir"] / "model_short.log",
-                                          measure=agreement.held_agreement)
-    note(f"agreement_pct: {run}, against the model on all {count} updates from the first move")
+    extra, percent, count, _ = agreement.fit_latency(model, parameters, PERIOD_4G * 1e12, preset,
+                                                     trace, log=setting["dir"] / "model_short.log",
+                                                     measure=agreement.held_agreement)
+    note(f"agreement_pct: {run}, against the model with {extra} added updates of latency on all "
+         f"{count} updates from the first move")
+    print_figure("model_added_latency", extra)
     print_figure("agreement_pct", percent)
+    settle = model_settling(setting, parameters, model, extra)
 
     locked = settle["locked"] and move["right"]
     note(f"locked: model settling run from {loop_preset(parameters, PERIOD_4G * 1e12)} "
@@ -492,20 +505,12 @@ def loop_bench(setting):
         raise BenchError(f"the closed loop is run with wire_scale 1 only, not {scale:g}")
     parameters, model = model_bench(setting)
     lock = lock_codes(parameters, PERIOD_4G * 1e12)
-    settle = model_settling(setting, parameters, model, loop_preset(parameters, PERIOD_4G * 1e12))
-    if settle["locked"]:
-        note(f"model settling run: lock held from update {settle['lock_update']}, mean error "
-             f"{settle['mean_error_ps']:.3f} ps and {settle['dither_codes']} codes peak-to-peak "
-             f"over updates {settle['window'][0]} to {settle['window'][1]}")
-    else:
-        note("model settling run: no lock held for a whole dither cycle")
-
     try:
         # make loop-corners asks for the whole loop at ss and ff.
         if setting["name"] in WHOLE_LOOP_CORNERS or os.environ.get("LOOP_FORM") == "whole":
-            whole_loop(setting, parameters, model, settle)
+            whole_loop(setting, parameters, model)
         else:
-            short_loop(setting, parameters, model, settle, lock)
+            short_loop(setting, parameters, model, lock)
     except loopdeck.LoopError as error:
         raise BenchError(f"closed loop: {error}") from None
 

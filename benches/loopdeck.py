@@ -322,7 +322,7 @@ def bridge_models(vdd):
             f"t_rise={CODE_EDGE_PS}p t_fall={CODE_EDGE_PS}p"]
 
 
-def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM):
+def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM, step_ps=STEP_PS):
     band, tap, fine = preset
     if not (0 <= band <= 3 and 0 <= tap <= 15 and 0 <= fine <= 63):
         raise LoopError(f"preset {preset} is outside the code ranges")
@@ -382,7 +382,7 @@ def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM):
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p uic",
+              f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p uic",
               "wrdata loop.dat " + " ".join(WAVES),
               "quit",
               ".endc",
@@ -392,7 +392,8 @@ def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM):
 
 # CLOSED LOOP
 
-def run(workdir, header, netlist, vdd, period_ps=PERIOD_PS, preset=(0, 0, 32), stop_ns=STOP_NS):
+def run(workdir, header, netlist, vdd, period_ps=PERIOD_PS, preset=(0, 0, 32), stop_ns=STOP_NS,
+        step_ps=STEP_PS):
     """Closed loop from preset codes. Returns the trace, the phase error of every clk_out edge,
     lock, the mean phase error and supply power over whole dither cycles after lock, and the
     CPU seconds of the run."""
@@ -403,7 +404,8 @@ def run(workdir, header, netlist, vdd, period_ps=PERIOD_PS, preset=(0, 0, 32), s
         raise LoopError("make cosim failed:\n" + build.stdout + build.stderr)
     for name in ("loop_trace.txt", "loop.dat"):
         (workdir / name).unlink(missing_ok=True)
-    (workdir / "loop.sp").write_text(loop_deck(header, netlist, vdd, period_ps, preset, stop_ns))
+    (workdir / "loop.sp").write_text(loop_deck(header, netlist, vdd, period_ps, preset, stop_ns,
+                                               step_ps=step_ps))
     cpu_s = run_ngspice(workdir, "loop", TraceProgress(workdir / "loop_trace.txt", stop_ns))
     return analyse(workdir, vdd, period_ps, preset, cpu_s)
 

@@ -266,3 +266,19 @@ def test_missing_error_in_approach_fails():
 def test_model_that_never_locks_fails(model):
     with pytest.raises(AgreementError):
         model.run(NOMINAL, 250.0, preset=PRESET, max_updates=6)
+
+
+def test_latency_taken_from_the_trace(model):
+    line = line_for(9.5)
+    slow = model.run(line, 250.0, preset=PRESET, max_updates=80, extra_latency=1, allow_unlocked=True)
+    reference = agreement.end_of_update(slow.trace)
+    extra, percent, _, _ = agreement.fit_latency(model, line, 250.0, PRESET, reference)
+    assert (extra, percent) == (1, pytest.approx(0.0, abs=1.0))
+    nominal = agreement.end_of_update(model.run(line, 250.0, preset=PRESET, max_updates=80,
+                                                allow_unlocked=True).trace)
+    assert agreement.fit_latency(model, line, 250.0, PRESET, nominal)[0] == 0
+
+
+def test_latency_fit_needs_a_comparison(model):
+    with pytest.raises(AgreementError):
+        agreement.fit_latency(model, NOMINAL, 250.0, PRESET, trace(ERRORS[:6], FINES[:6]))

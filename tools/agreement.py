@@ -306,3 +306,25 @@ def compare(model, parameters, period_ps, preset, reference, extra_latency=0, lo
                     extra_latency=extra_latency, log=log, allow_unlocked=True)
     percent, count = measure(reference, end_of_update(run.trace), preset)
     return percent, count, run
+
+
+def fit_latency(model, parameters, period_ps, preset, reference, log=None, measure=agreement_pct,
+                choices=(0, 1, 2)):
+    """The model's added latency taken from the transistor trace: the number of whole updates,
+    out of choices, with which the model agrees best with the reference. Returns the added
+    latency, the agreement, the updates compared and the model run."""
+    best = None
+    for extra in choices:
+        try:
+            percent, count, run = compare(model, parameters, period_ps, preset, reference,
+                                          extra_latency=extra, measure=measure)
+        except AgreementError:
+            continue
+        if best is None or percent < best[1]:
+            best = (extra, percent, count, run)
+    if best is None:
+        raise AgreementError(f"no added latency of {list(choices)} gives a comparison")
+    if log is not None:
+        compare(model, parameters, period_ps, preset, reference, extra_latency=best[0], log=log,
+                measure=measure)
+    return best

@@ -282,3 +282,17 @@ def test_latency_taken_from_the_trace(model):
 def test_latency_fit_needs_a_comparison(model):
     with pytest.raises(AgreementError):
         agreement.fit_latency(model, NOMINAL, 250.0, PRESET, trace(ERRORS[:6], FINES[:6]))
+
+
+def test_line_tables_replace_the_coarse_table(model, tmp_path):
+    tables = tmp_path / "line_tables.txt"
+    line = dict(NOMINAL, band_ps=[0.0, 106.0, 206.0, 306.0], tap_ps=[14.0 * t for t in range(16)],
+                line_tables=str(tables))
+    log = tmp_path / "run.log"
+    try:
+        model.run(line, 250.0, preset=PRESET, max_updates=4, log=log, allow_unlocked=True)
+    except AgreementError:
+        pass
+    arguments = log.read_text().splitlines()[0].split()
+    assert f"+line_tables={tables}" in arguments
+    assert not any(a.startswith("+coarse_table=") for a in arguments)

@@ -105,7 +105,9 @@ class Model:
                      f"+pd_offset_ps={parameters['pd_offset_ps']:.4f}",
                      f"+extra_latency={extra_latency}",
                      f"+max_updates={max_updates}"]
-        if "t_segment_ps" in parameters or "band_ps" in parameters:
+        if "line_tables" in parameters:
+            arguments.append(f"+line_tables={parameters['line_tables']}")
+        elif "t_segment_ps" in parameters or "band_ps" in parameters:
             table = self.folder / "coarse_table.txt"
             table.write_text("".join(f"{d:.4f}\n" for d in coarse_table(parameters)))
             arguments.append(f"+coarse_table={table}")

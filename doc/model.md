@@ -58,16 +58,21 @@ A lock two periods long looks the same to the sampler. Each run's final error mu
 
 ## Agreement with the transistors
 
-The `loop` bench takes the lock codes at 4 GHz from the lock-point run and starts the transistor loop of `benches/loopdeck.py` six fine codes late of them. It then runs the model from the same preset codes at the same corner's fit. The transistor trace gives each update the mean error of the clk_out edges in the last quarter of its lclk cycle. The model prints the error of the last edge before each rising lclk edge, so its errors are moved back by one update to match.
+At tt the `loop` bench takes the lock codes at 4 GHz from the lock-point run and starts the transistor loop of `benches/loopdeck.py` six fine codes late of them. At ss and ff the transistor run is the short one of the two-run form (doc/loop.md), three codes late. The model then runs from the same preset codes on the same corner's fit. The transistor trace gives each update the mean error of the clk_out edges in the last quarter of its lclk cycle. The model prints the error of the last edge before each rising lclk edge, so its errors are moved back by one update to match.
 
 The two runs are compared on the response to the phase step:
 
 - Both traces are lined up at their first fine move away from the preset.
 - The step is the transistor error just before that move.
 - The model's fixed delay is set so that its error before the move equals the transistors'. The comparison is on the response, so the fit's error in t_fixed must not count.
-- The comparison runs from the update before the first move to one update after the transistor fine code first turns back, which covers the approach and the first overshoot.
+- The whole run is compared from the update before the first move to one update after the third turn of the transistor fine code. That covers the approach and one whole dither cycle after it.
+- A short run is compared on every update it holds from the update before the first move.
 
-`agreement_pct` is the largest difference in phase error at the same update over that span, as a percentage of the step. A model whose fine step is twice the fit's, or whose decisions come one update later (`+extra_latency=1`), gives more than 20% against the nominal model's run, as tests/test_agreement.py shows.
+`agreement_pct` is the largest difference in phase error at the same update over that span, as a percentage of the step. The span runs past the approach because an extra update of latency shows as one more code of overshoot at each turn, which a large step hides (doc/failures/model_agreement_large_step.md). tests/test_agreement.py runs the nominal model at steps of 6, 9.5 and 12.5 codes. At each of them a model whose fine step is twice or half the fit's, or whose decisions come one update later (`+extra_latency=1`), gives more than 20%.
+
+The model's latency is taken from the transistor trace. The bench runs the comparison with 0, 1 and 2 added updates of latency and keeps the one that agrees best, and prints it as `model_added_latency`. agreement_pct therefore judges the line and the shape of the response, not the latency, and the model's settling run uses the same added latency.
+
+When the fit holds a line table file (`line_tables` in the parameters, in the format that the static line run writes), the model is given `+line_tables=PATH` in place of the coarse table. The model side of that option and the static line run are not on this branch yet, so every figure below comes from the block runs described above.
 
 ## Figures
 

@@ -296,3 +296,21 @@ def test_line_tables_replace_the_coarse_table(model, tmp_path):
     arguments = log.read_text().splitlines()[0].split()
     assert f"+line_tables={tables}" in arguments
     assert not any(a.startswith("+coarse_table=") for a in arguments)
+
+
+def test_shifted_tables_move_coarse_records_only(tmp_path):
+    source = tmp_path / "tables.txt"
+    source.write_text("# made here\ncorner tt\ncoarse 0 0 150.0\ncoarse 1 3 270.5\nfine 0 0.0\nfine 9 5.4\n")
+    shifted = Path(agreement.shift_tables(source, -1.25, tmp_path / "shifted.txt")).read_text().splitlines()
+    assert shifted == ["# made here", "corner tt", "coarse 0 0 148.7500", "coarse 1 3 269.2500",
+                       "fine 0 0.0", "fine 9 5.4"]
+
+
+def test_shifted_tables_fail_on_a_garbled_record(tmp_path):
+    source = tmp_path / "tables.txt"
+    source.write_text("corner tt\ncoarse 0 0 15O.0\n")
+    with pytest.raises(AgreementError):
+        agreement.shift_tables(source, 1.0, tmp_path / "shifted.txt")
+    source.write_text("corner tt\ncoarse 0 150.0\n")
+    with pytest.raises(AgreementError):
+        agreement.shift_tables(source, 1.0, tmp_path / "shifted.txt")

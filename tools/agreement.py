@@ -281,6 +281,25 @@ def end_of_update(trace):
     return shifted
 
 
+def shift_tables(source, shift_ps, target):
+    """A copy of a line table file with every coarse delay moved by shift_ps. The model with
+    tables has no fixed delay of its own, so the coarse records carry the alignment."""
+    lines = []
+    for text in Path(source).read_text().splitlines():
+        words = text.split()
+        if words[:1] == ["coarse"]:
+            if len(words) != 4:
+                raise AgreementError(f"{source}: garbled coarse record {text!r}")
+            try:
+                value = float(words[3]) + shift_ps
+            except ValueError:
+                raise AgreementError(f"{source}: garbled coarse record {text!r}") from None
+            text = f"coarse {words[1]} {words[2]} {value:.4f}"
+        lines.append(text)
+    Path(target).write_text("\n".join(lines) + "\n")
+    return str(target)
+
+
 def step_error(trace, preset):
     """Phase error just before the first move from the preset codes."""
     return trace[first_move(trace, preset) - 1].err_ps
@@ -301,9 +320,12 @@ def compare(model, parameters, period_ps, preset, reference, extra_latency=0, lo
     length = len(reference) + 64
     first = model.run(parameters, period_ps, preset=preset, max_updates=length,
                       extra_latency=extra_latency, allow_unlocked=True)
+    shift = target - step_error(end_of_update(first.trace), preset)
     aligned = dict(parameters)
-    aligned["t_fixed_ps"] = (parameters["t_fixed_ps"] + target
-                             - step_error(end_of_update(first.trace), preset))
+    aligned["t_fixed_ps"] = parameters["t_fixed_ps"] + shift
+    if "line_tables" in parameters:
+        aligned["line_tables"] = shift_tables(parameters["line_tables"], shift,
+                                              model.folder / "line_tables_aligned.txt")
     run = model.run(aligned, period_ps, preset=preset, max_updates=length,
                     extra_latency=extra_latency, log=log, allow_unlocked=True)
     percent, count = measure(reference, end_of_update(run.trace), preset)

@@ -348,12 +348,16 @@ def print_figure(name, value):
     print(f"{name} = {value:.4g}")
 
 
-def model_bench(setting):
+def fitted_model(setting):
     parameters = measure_blocks(setting)
     for key in ("t_fixed_ps", "t_coarse_ps", "t_segment_ps", "t_fine_ps", "pd_offset_ps",
                 "residual_ps"):
         print_figure(f"fit_{key}", parameters[key])
-    model = agreement.Model(ROOT, setting["dir"] / "model_sim")
+    return parameters, agreement.Model(ROOT, setting["dir"] / "model_sim")
+
+
+def model_bench(setting):
+    parameters, model = fitted_model(setting)
     lock_time = model_lock_time(setting, parameters, model)
     print_figure("lock_time_us", lock_time)
     return parameters, model
@@ -503,7 +507,9 @@ def loop_bench(setting):
     scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
     if scale != 1.0:
         raise BenchError(f"the closed loop is run with wire_scale 1 only, not {scale:g}")
-    parameters, model = model_bench(setting)
+
+    # lock_time belongs to the model bench, so the loop bench leaves out its 3 GHz runs.
+    parameters, model = fitted_model(setting)
     lock = lock_codes(parameters, PERIOD_4G * 1e12)
     try:
         # make loop-corners asks for the whole loop at ss and ff.

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import agreement  # noqa: E402
 import fit  # noqa: E402
+import line_tables  # noqa: E402
 import loopdeck  # noqa: E402
 
 PERIOD_4G = 250e-12
@@ -356,9 +357,25 @@ def fitted_model(setting):
     return parameters, agreement.Model(ROOT, setting["dir"] / "model_sim")
 
 
+def block_tables(setting, parameters):
+    """The fit with a line table file made from this corner's block delays.
+
+    The search and calibration visit taps 13 to 15 of bands 0 to 2, which the coarse table of
+    46 positions gives the next band's delay, so the lock-time runs take per-band tables."""
+    path = setting["dir"] / "line_tables.txt"
+    try:
+        tables = line_tables.build_tables(line_tables.read_delays(setting["dir"] / "delays.txt"),
+                                          setting["name"])
+        line_tables.write_tables(path, tables, ["block delays of this model bench run"])
+        line_tables.read_tables(path)
+    except ValueError as error:
+        raise BenchError(f"line tables: {error}") from None
+    return dict(parameters, line_tables=str(path))
+
+
 def model_bench(setting):
     parameters, model = fitted_model(setting)
-    lock_time = model_lock_time(setting, parameters, model)
+    lock_time = model_lock_time(setting, block_tables(setting, parameters), model)
     print_figure("lock_time_us", lock_time)
     return parameters, model
 

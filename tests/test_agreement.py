@@ -314,3 +314,21 @@ def test_shifted_tables_fail_on_a_garbled_record(tmp_path):
     source.write_text("corner tt\ncoarse 0 150.0\n")
     with pytest.raises(AgreementError):
         agreement.shift_tables(source, 1.0, tmp_path / "shifted.txt")
+
+
+def test_step_is_taken_from_the_lock_point():
+    reference = trace(ERRORS, FINES)
+    moved = list(ERRORS)
+    moved[3] += 1.0
+    # error -4 before the move, lock at -1: a step of 3 ps, of which 1 ps is a third
+    percent, _ = agreement.agreement_pct(reference, trace(moved, FINES), PRESET, lock_ps=-1.0)
+    assert percent == pytest.approx(100.0 / 3)
+    percent, _ = agreement.agreement_pct(reference, trace(moved, FINES), PRESET, lock_ps=1.0)
+    assert percent == pytest.approx(20.0)
+    short = trace(ERRORS[:4], FINES[:4])
+    shifted = trace([e + 0.5 for e in ERRORS[:4]], FINES[:4])
+    assert agreement.held_agreement(short, shifted, PRESET, lock_ps=-2.0)[0] == pytest.approx(25.0)
+    with pytest.raises(AgreementError):
+        agreement.agreement_pct(reference, reference, PRESET, lock_ps=-4.0)
+    with pytest.raises(AgreementError):
+        agreement.held_agreement(short, short, PRESET, lock_ps=-4.0)

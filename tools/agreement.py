@@ -212,20 +212,21 @@ def approach_end(trace, move, turns=3):
     raise AgreementError(f"the reference trace turns {seen} times, short of {turns}")
 
 
-def agreement_pct(reference, candidate, preset):
+def agreement_pct(reference, candidate, preset, lock_ps=0.0):
     """Model against reference on the response to the preset's phase step.
 
     Both traces are lined up at their first fine step after the preset. The step is the
-    reference's phase error just before that move. From there to one update after the
+    reference's phase error just before that move, taken from lock_ps, the error at which the
+    loop settles (the sampler's offset). From there to one update after the
     reference's third turn, the largest difference in phase error at the same update is
     returned as a percentage of the step, with the number of updates compared."""
     if not reference or not candidate:
         raise AgreementError("an empty trace")
     reference_move = first_move(reference, preset)
     candidate_move = first_move(candidate, preset)
-    step = abs(reference[reference_move - 1].err_ps)
-    if step == 0:
-        raise AgreementError("the reference starts with no phase error")
+    step = abs(reference[reference_move - 1].err_ps - lock_ps)
+    if not math.isfinite(step) or step == 0:
+        raise AgreementError("the reference starts at its lock point, with no phase step")
     end = approach_end(reference, reference_move)
     count = end - reference_move + 2
     if candidate_move - 1 + count > len(candidate):
@@ -240,17 +241,17 @@ def agreement_pct(reference, candidate, preset):
     return 100.0 * worst / step, count
 
 
-def held_agreement(reference, candidate, preset):
+def held_agreement(reference, candidate, preset, lock_ps=0.0):
     """Model against a short reference run on every update the reference holds.
 
     Both traces are lined up at their first fine step after the preset, and the step is the
-    reference's phase error just before that move, as in agreement_pct. Every reference update
+    reference's phase error just before that move from lock_ps, as in agreement_pct. Every reference update
     from there to its end is compared, and a reference update without a phase error fails."""
     if not reference or not candidate:
         raise AgreementError("an empty trace")
     reference_move = first_move(reference, preset)
     candidate_move = first_move(candidate, preset)
-    step = abs(reference[reference_move - 1].err_ps)
+    step = abs(reference[reference_move - 1].err_ps - lock_ps)
     if not math.isfinite(step) or step == 0:
         raise AgreementError("the reference has no phase error before its first move")
     count = len(reference) - reference_move + 1
@@ -312,7 +313,8 @@ def compare(model, parameters, period_ps, preset, reference, extra_latency=0, lo
     The reference takes its errors at the end of each update, as the transistor trace does.
 
     The comparison is on the response to a phase step, so the fit's error in the fixed delay
-    must not count. The error before the first move depends only on the preset codes and the
+    must not count. The step is measured from the model's sampler offset, where the loop
+    settles. The error before the first move depends only on the preset codes and the
     fixed delay, so one corrected run is enough."""
     target = step_error(reference, preset)
     if not math.isfinite(target):
@@ -328,7 +330,8 @@ def compare(model, parameters, period_ps, preset, reference, extra_latency=0, lo
                                               model.folder / "line_tables_aligned.txt")
     run = model.run(aligned, period_ps, preset=preset, max_updates=length,
                     extra_latency=extra_latency, log=log, allow_unlocked=True)
-    percent, count = measure(reference, end_of_update(run.trace), preset)
+    percent, count = measure(reference, end_of_update(run.trace), preset,
+                             lock_ps=parameters["pd_offset_ps"])
     return percent, count, run
 
 

@@ -72,15 +72,21 @@ not exactly 50%.
 The deck holds the reference source (4 GHz, 50 ohm, 15 ps edges), the dll level with clk_out
 loaded by 20 fF, mon_in held idle (en = 0, its two outputs loaded by 1 fF) and the logic. The
 logic is tb/cosim/loop_cosim.sv around rtl/micskew_logic.sv, compiled by `make cosim` into
-build/cosim and run by d_cosim in Icarus. lclk, rst_n and late enter through adc bridges, and the
-codes, upd, lock and lol leave through dac bridges. Every bridge has its delays in ps (1 ps in,
-10 ps edges out) and the logic's outputs follow lclk by 20 ps.
+build/cosim and run by d_cosim in Icarus. lclk, rst_n and late enter through adc bridges with
+1 ps delays, and the logic's outputs follow lclk by 20 ps. The codes and upd leave through dac
+bridges with 20 ps edges and reach the line's pins through 50 ohm, as in the line bench. lock and
+lol leave through dac bridges with 10 ps edges into 1 fF.
 
 The deck starts from zero volts with a 50 ps supply ramp, because the TSPC nodes have no DC
 operating point. rst_n is pulsed low from 0.2 to 1 ns. The wrapper then writes PRESET and a
 preset load through the register port on the second and third falling lclk edges, so tracking
 starts from the preset at the second or third update. It writes one line per rising lclk edge to
-loop_trace.txt with the decision it sampled and the codes it set.
+loop_trace.txt with the decision it sampled and the codes it set. While ngspice runs, the bench
+prints each new line of that trace to stderr (simulated time, update, codes, late and lock), so
+a run of tens of minutes can be followed.
+
+The deck sets `.options xtrtol=7`, because the bridges would otherwise cut trtol to 1 for the
+whole deck. The time step is capped at 1.25 ps (see Time step below).
 
 `loopdeck.run` returns:
 
@@ -88,15 +94,64 @@ loop_trace.txt with the decision it sampled and the codes it set.
   clock error in the last quarter of each update;
 - the error of every clk_out edge against the nearest reference edge, positive when late;
 - where lock was asserted and held to the end of the run;
-- the mean error and the supply power over whole dither cycles after lock, with the window and
-  the codes in it;
+- the mean error, the supply power, the dither and the alternate-edge difference over whole
+  dither cycles after lock, with the window and the codes in it;
+- the length of every lclk cycle in reference periods, and the first move off the preset with
+  the error before it;
 - the CPU time of the ngspice run.
 
 A dither cycle runs from one turn of the fine code to the next turn of the same kind, starting
 at the first turn after lock. Codes act in the low half of lclk, so both the window and each
 update's error are taken three quarters of an lclk cycle after the edge. `loopdeck.run_loop` is
-the entry from the loop bench: it picks the preset 6 codes late of the lock codes that the fitted
-line gives, and runs the 30 sampler seeds beside the loop.
+the entry from the loop bench. It runs the deck from the given preset and then the 30 sampler
+seeds.
+
+## Loop bench at each corner
+
+At tt the bench runs the whole loop on transistors. It starts 6 fine codes late of the lock codes
+from the fitted line, lasts 144 ns, and must hold lock to the end with one whole dither cycle
+after lock. At ss and ff it runs the two-run form instead:
+
+- the settling run, on the model fitted at that corner, from the same 6-code preset for 200
+  updates;
+- a short run on transistors that starts 3 codes late of the lock codes and lasts 40 ns. The
+  preset takes hold at update 2 (12 ns) and the first move comes at update 6 (28 ns). From the
+  preset to the end the run spans 112 reference cycles, and updates 2 to 8 have an error, which
+  covers three moves.
+
+The short run must show lclk cycles of exactly 16 reference periods and a first move against the
+error before it, or the bench fails. The model is compared with it on every update it holds.
+
+| figure | tt | ss, ff |
+|---|---|---|
+| locked | whole loop: lock held to the end, one whole dither cycle after lock | settling run holds lock for a whole dither cycle, and the short run shows the divider count and a correction of the right sign |
+| phase_error_ps | whole loop: mean error over whole dither cycles, plus the sampler's 3σ offset over 30 seeds | settling run: mean error over whole dither cycles, plus the sampler's 3σ offset over 30 seeds on transistors |
+| agreement_pct | whole loop against the model, from the update before the first move to one update after the third turn | short run against the model on every update it holds |
+| dither_codes | the larger of the whole loop and the settling run, fine codes peak-to-peak over whole dither cycles | settling run |
+| alternate_edge_ps | whole loop, over whole dither cycles | short run, while the preset codes stand (updates 2 to 6) |
+| sampler_error_ps | whole loop: mean error over whole dither cycles less the sampler's offset in its own bench | not printed |
+| power_mw | whole loop, over whole dither cycles | not printed |
+| model_added_latency | updates of latency added to the model, chosen on the whole loop | chosen on the short run |
+
+Each printed figure is preceded on stderr by a `loop.py:` line that names its run. The model's
+added latency (0, 1 or 2 updates) is the one that agrees best with the transistor trace
+(doc/model.md), and the settling run uses it.
+
+`alternate_edge_ps` is half the difference between the mean even and odd clk_out periods, which
+is how far every second edge sits from the middle of its neighbours. An odd period at the end of
+the span is dropped. In the first cut's CI run at tt the periods alternated 250.34 and 249.66 ps,
+which gives 0.33 ps.
+
+`sampler_error_ps` is where the sampler's threshold sits in the loop against its own bench. The
+mean error over whole dither cycles is the clock error at the pd input, since pd takes ref and
+clk_out at the pins, and the offset from pd_offset (no mismatch, 50 ohm sources with 15 ps edges)
+is taken off. The budget is 0.5 ps. The short runs do not reach lock, so it has no figure at ss
+and ff from the two-run form, only from `make loop-corners`.
+
+`make loop-corners` runs the whole loop on transistors at ss and then ff, one ngspice at a time,
+into build/loop-corners, and collects every figure and note line in
+build/loop-corners/figures.txt, with the exit status of each corner. It is about an hour of CPU
+a corner and is not part of CI.
 
 ## Results
 

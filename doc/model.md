@@ -63,7 +63,7 @@ At tt the `loop` bench takes the lock codes at 4 GHz from the lock-point run and
 The two runs are compared on the response to the phase step:
 
 - Both traces are lined up at their first fine move away from the preset.
-- The step is the transistor error just before that move.
+- The step is the transistor error just before that move, measured from the fitted sampler offset (pd_offset_ps), where the loop settles. At ss the sampler turns about 2 ps early, so a preset three codes late put the clock only 0.2 ps late of the reference edge but 2.2 ps from lock.
 - The model's fixed delay is set so that its error before the move equals the transistors'. The comparison is on the response, so the fit's error in t_fixed must not count.
 - The whole run is compared from the update before the first move to one update after the third turn of the transistor fine code. That covers the approach and one whole dither cycle after it.
 - A short run is compared on every update it holds from the update before the first move.

@@ -25,9 +25,11 @@ LOCK_PERIOD_PS = 1e12 / 3.0e9
 # Band, tap, fine and the reference cycles each is held. Coarse positions run upward so that
 # each delay can be unwrapped from the ones before it. A band change stops the line for a few
 # cycles and the first edges after it run up to 3 ps slow, so long settings get more cycles.
-COARSE_SETTINGS = [(0, 0, 0, 10), (0, 8, 0, 9), (0, 15, 0, 10), (1, 15, 0, 11), (2, 15, 0, 12),
+COARSE_SETTINGS = [(0, 0, 0, 12), (0, 8, 0, 9), (0, 15, 0, 10), (1, 15, 0, 11), (2, 15, 0, 12),
                    (3, 15, 0, 13)]
-FINE_SETTINGS = [(0, 0, 0, 8), (0, 0, 21, 8), (0, 0, 42, 8), (0, 0, 63, 8)]
+# The balanced line gives its first clk_out edge about 0.9 ns after the first reference edge,
+# so the first setting of every run is held long enough for four edges after that.
+FINE_SETTINGS = [(0, 0, 0, 12), (0, 0, 21, 8), (0, 0, 42, 8), (0, 0, 63, 8)]
 PRESET_STEPS = 6
 LOCK_SPAN = (4, 8)   # fine codes below and above the lock code
 CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",

@@ -8,7 +8,7 @@ The first closed-loop run at ss (preset band 0 tap 3 fine 24, 132 ns deck, schem
 - The twelve code pins and upd were driven straight from dac bridges with 10 ps edges, so every update stepped ideal sources onto the latch inputs.
 - The step cap was 1.25 ps with trap integration, as now.
 
-The tt runs of the same deck never stopped, and the ss run had passed some 25 code updates before the abort, so a code update alone does not trigger it.
+The tt runs of the same deck never stopped, and the ss run had passed more than 20 code updates before the abort, so a code update alone does not trigger it.
 
 ## Reproduction attempt
 

@@ -155,6 +155,40 @@ a corner and is not part of CI.
 
 ## Results
 
+Every run below is a transistor run of the schematic with the logic in d_cosim, except where a
+figure says model.
+
+### Two-run form at ss, first-cut line
+
+`signoff sim signoff/micskew.toml loop --corner ss` at commit 967e7a5 (first-cut line and logic,
+sampler offset with 15 ps edges, agreement step taken from the reference edge). 1708 s of CPU for
+the bench, of which 571 s for the 40 ns short run.
+
+| figure | value | run |
+|---|---|---|
+| fit (model bench part) | t_fixed 179.5 ps, t_coarse 19.04 ps, t_segment 14.85 ps, t_fine 0.636 ps, pd_offset -2.00 ps | block runs |
+| lock codes, presets | band 0 tap 2 fine 48; short run from fine 51, settling run from fine 54 | fit |
+| lclk cycles | 7 of 16 reference periods each | short run |
+| first move | down, against +0.20 ps | short run |
+| errors after the moves | -0.49, -1.17, -1.86 ps (model -0.44, -1.07, -1.71 ps) | short run, model |
+| locked | 1 | settling run (model, lock from update 22) and short run |
+| phase_error_ps | 3.04 (mean -2.11 ps, model, plus 0.93 ps 3σ over 30 seeds) | settling run and sampler seeds |
+| agreement_pct | 76.9 printed, 6.9 with the step taken from the sampler offset | short run against the model |
+| dither_codes | 5 | settling run (model, logic before the two-code mode) |
+| alternate_edge_ps | 0.505 | short run, updates 2 to 6 |
+
+The printed agreement divided a worst difference of 0.15 ps by a step of 0.20 ps, because at ss
+the sampler turns about 2 ps early and the preset three codes late put the clock only 0.2 ps
+late of the reference edge. The step is now taken from the fitted sampler offset (doc/model.md),
+which gives 2.2 ps and 6.9% on the same traces. The phase error misses the 3 ps limit because the
+model settles where its sampler turns, 2 ps early. The pd branch moves that threshold, and its
+effect on this figure has not been run at ss.
+
+### First-cut runs
+
+These came before the two-run form, with the first-cut line and logic, the code pins driven
+straight from the bridges, and no xtrtol (the tt 132 ns run and the ss run) or xtrtol=7 (CI).
+
 | run | corner | preset | lock held from | window | mean error | power | CPU |
 |---|---|---|---|---|---|---|---|
 | tt, 132 ns | tt | band 1 tap 0 fine 14 | update 16 | updates 20 to 30 (86.9 to 126.9 ns), fine 9 to 14 | -0.86 ps | 0.202 mW | 3178 s |
@@ -170,6 +204,12 @@ cycle in that run gave the same mean.
 With the 3 sigma sampler offsets above, the static phase error is 0.86 + 0.84 = 1.70 ps at tt and
 1.87 + 0.93 = 2.80 ps at ss. The dither runs over six fine codes at both corners, and lock
 asserted 14 updates after the preset at tt and 13 at ss.
+
+The CI run at tt (first cut, `.ci/run` on a clean clone) held lock from update 20 and gave a mean
+error of -0.56 ps over 102.9 to 142.9 ns, with codes 32 to 37. Re-read with the measures above,
+its saved waveform gives dither_codes 5, alternate_edge_ps 0.332 and sampler_error_ps -0.49
+(against -0.075 ps in the sampler's bench then), and agreement_pct 6.3 over 22 updates against the
+model with the first-cut logic and the step taken from the reference edge.
 
 ## Limits
 

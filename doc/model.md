@@ -56,6 +56,16 @@ The model then runs at 3.0 GHz from four presets, and `lock_time_us` is the long
 
 A lock two periods long looks the same to the sampler. Each run's final error must therefore lie within a quarter period of the reference edge, or the bench fails.
 
+These runs take the line from a table file (`line_tables.txt` in the bench folder) built from the same block delays by tools/line_tables.py, with a delay for every band and tap. The search and calibration visit taps 13 to 15 of bands 0 to 2, where the coarse table of 46 positions gives the next band's delay, about 30 ps short at tt. With the logic's calibration rules, the early preset at tt then ended in cal_fail at band 0 tap 13 fine 63 with -12.9 ps of error. On the per-band tables every preset locks:
+
+| corner | worst preset | lock_time_us (model) |
+|---|---|---|
+| tt | band 0 tap 0 fine 55 | 1.121 |
+| ss | band 1 tap 7 fine 47 | 0.945 |
+| ff | band 0 tap 4 fine 43 | 1.426 |
+
+These are model figures from the block runs of the first-cut line in the clean-clone CI run (commit 2ac22d1, build/signoff/micskew/spec/model), refitted by `model_lock_time` with the logic of merge 99e23ff and the per-band tables. The model bench has not been run on the balanced line for lock time.
+
 ## Agreement with the transistors
 
 At tt the `loop` bench takes the lock codes at 4 GHz from the lock-point run and starts the transistor loop of `benches/loopdeck.py` six fine codes late of them. At ss and ff the transistor run is the short one of the two-run form (doc/loop.md), three codes late. The model then runs from the same preset codes on the same corner's fit. The transistor trace gives each update the mean error of the clk_out edges in the last quarter of its lclk cycle. The model prints the error of the last edge before each rising lclk edge, so its errors are moved back by one update to match.

@@ -60,7 +60,7 @@ These runs take the line from a table file (`line_tables.txt` in the bench folde
 
 | corner | worst preset | lock_time_us (model) |
 |---|---|---|
-| tt | band 0 tap 0 fine 55 | 1.121 |
+| tt | band 2 tap 10 fine 33 | 1.121 |
 | ss | band 1 tap 7 fine 47 | 0.945 |
 | ff | band 0 tap 4 fine 43 | 1.426 |
 

@@ -30,6 +30,7 @@ COARSE_SETTINGS = [(0, 0, 0, 12), (0, 8, 0, 9), (0, 15, 0, 10), (1, 15, 0, 11), 
 # The balanced line gives its first clk_out edge about 0.9 ns after the first reference edge,
 # so the first setting of every run is held long enough for four edges after that.
 FINE_SETTINGS = [(0, 0, 0, 12), (0, 0, 21, 8), (0, 0, 42, 8), (0, 0, 63, 8)]
+FIRST_LOAD = 4       # periods before the first setting's upd pulse
 PRESET_STEPS = 6
 LOCK_SPAN = (4, 8)   # fine codes below and above the lock code
 CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
@@ -150,11 +151,12 @@ def code_sources(settings, vdd):
             points += [(start, vdd * levels[k - 1][bit]), (start + EDGE, vdd * levels[k][bit])]
         lines += pwl(f"code_{pin}", pin, points)
 
-    # upd starts high so that the latches take the first setting from the start.
-    points = [(0.0, vdd), (PERIOD_4G / 2, vdd), (PERIOD_4G / 2 + EDGE, 0.0)]
-    for start, _ in spans[1:]:
-        rise = start + PERIOD_4G
-        fall = start + 3 * PERIOD_4G
+    # The balanced line's latches take no code before its own clock runs, so the first setting
+    # is loaded by a pulse four periods in, as the line bench does.
+    points = [(0.0, 0.0)]
+    for k, (start, _) in enumerate(spans):
+        rise = start + (FIRST_LOAD if k == 0 else 1) * PERIOD_4G
+        fall = rise + 2 * PERIOD_4G
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     lines += pwl("upd", "upd", points)
     return lines
@@ -195,7 +197,12 @@ def line_phases(setting, name, settings):
         raise BenchError(f"{name}: no edges on clk_out")
     phases = [fit.settled_phase(ref_edges, out_edges, start, stop)
               for start, stop in windows(settings)]
-    return phases, out_edges[0] - ref_edges[0]
+
+    # The balanced line drops its first few edges after power-up, so the first output edge need
+    # not belong to the first reference edge. The coarse and fine runs start at band 0, tap 0,
+    # fine 0, which is shorter than a period at every corner (start_delay is below 200 ps), so
+    # that setting's settled phase is its whole delay.
+    return phases, phases[0]
 
 
 # SAMPLER OFFSET

@@ -211,18 +211,57 @@ its saved waveform gives dither_codes 5, alternate_edge_ps 0.332 and sampler_err
 (against -0.075 ps in the sampler's bench then), and agreement_pct 6.3 over 22 updates against the
 model with the first-cut logic and the step taken from the reference edge.
 
+## Time step
+
+The loop deck caps the step at 1.25 ps and the model bench's line decks at 1 ps. Neither cap has
+been checked against a 0.5 ps run of the same deck on the balanced line. The comparison planned
+for it (a short loop deck at tt from the whole run's preset, at 0.5 and 1.25 ps, compared update
+by update) was not run, because both ngspice slots went to the corner runs. What the caps rest
+on now is the 10-cell coarse_cell chain at tt, whose tenth edge moved by +0.22 ps at 1 ps and
++0.38 ps at 1.25 ps against 0.5 ps. The loop's figures are differences between codes and means
+of errors against the same reference, which cancel much of that, but this has not been shown on
+the loop.
+
+## CPU
+
+| run | corner | CPU |
+|---|---|---|
+| two-run form, first-cut line | ss | 1708 s (28.5 min), of which 571 s for the 40 ns short run |
+| whole loop, first-cut line (CI) | tt | 3744 s, of which 2574 s for the 144 ns deck |
+| model bench coarse run, balanced line | tt | about 600 s, against about 240 s on the first-cut line |
+
+Both are above the budget of about 20 CPU-minutes at ss and ff and 45 at tt. In the two-run form
+the model fit takes about 9 minutes, the short run about 10 and the 30 sampler seeds about 10.
+On the balanced line the sampler's offset bench runs its 30 seeds inside the fit (about 250 s at
+tt and ff) and the loop runs them again after the deck, so a loop bench repeats about 4 minutes
+of seeds. The 12 ns before the preset takes hold (reset, dividers and two register writes) are a
+quarter of each short run.
+
 ## Limits
 
-- The dll level had 607 devices in these runs and mon_in 32, so the deck held 639 against the
-  500 it was planned for. Most of it is the line (517 with its sync and decode, 539 since).
-- At tt the deck cost about 24 s of CPU for each simulated ns with other jobs on the machine,
-  3178 s for 132 ns. A run that starts 6 codes from lock and ends one whole dither cycle after
-  lock needs about 130 ns, so the closed loop on transistors takes over 30 minutes a corner.
-- In the loop the sampler turns to late with the clock 0.9 ps early at tt and 1.9 ps early at ss,
-  against -0.08 ps and -0.37 ps in its own bench, because the edges at its inputs differ there.
-  At ss this uses most of the margin of the static phase error. Making the ref side's dummy load
-  larger would move the threshold later, and it has not been tried.
-- The same codes gave different delays in the two tt runs: band 1 tap 0 fine 10 was 0.60 ps late
-  in the 120 ns run and 1.80 ps early in the 132 ns run. Within each run the delay follows the
-  code, so the loop still locks, but its lock point depends on the history of the codes.
-- ff has not been run in the closed loop.
+- The balanced line makes the deck heavier. The model bench's coarse run took about 600 s at tt
+  against about 240 s on the first cut, and the whole loop at tt is expected to exceed an hour of
+  CPU, so the bench's time-out is 150 minutes.
+- At ss the loop settles where its sampler turns, which the fit put 2.0 ps early on the first cut,
+  so the settling run's mean error alone was -2.1 ps. The sampler was rebuilt with a low trip
+  point and benched with the loop's edges, and its offset at tt is now -0.18 ps in the loaded
+  deck (model bench fit of the balanced line, 30 seeds give 0.64 ps 3σ). The loop at ss has not
+  been run with it.
+- The alternate-edge difference was 0.33 ps at tt (CI) and 0.50 ps at ss (short run) on the first
+  cut, against 0.05 ps. The balanced line gives the divider its own receiver, and its figure is
+  still to come from the runs below.
+- The same codes gave different delays in two first-cut tt runs (band 1 tap 0 fine 10 was 0.60 ps
+  late in one and 1.80 ps early in the other). The line's history run measures this on the
+  balanced line.
+- The whole loop at ss and ff (`make loop-corners`) has not been run.
+
+## Runs on the balanced line
+
+The tt whole loop and the ff two-run form on the balanced line with the current logic and sampler
+(commit 866e778) were still running when these notes were written:
+
+    signoff sim signoff/micskew.toml loop --corner tt --out build/sim-loop-tt
+    signoff sim signoff/micskew.toml loop --corner ff --out build/sim-loop-ff
+
+Earlier attempts at both stopped in the block fit (doc/failures/model_first_setting.md). The ss
+two-run form has not been run on the balanced line.

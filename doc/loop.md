@@ -228,7 +228,7 @@ the loop.
 |---|---|---|
 | two-run form, first-cut line | ss | 1708 s (28.5 min), of which 571 s for the 40 ns short run |
 | whole loop, first-cut line (CI) | tt | 3744 s, of which 2574 s for the 144 ns deck |
-| model bench coarse run, balanced line | tt | about 600 s, against about 240 s on the first-cut line |
+| model bench coarse and fine runs, balanced line | tt | 566 s and 246 s of wall time, one thread each |
 
 Both are above the budget of about 20 CPU-minutes at ss and ff and 45 at tt. In the two-run form
 the model fit takes about 9 minutes, the short run about 10 and the 30 sampler seeds about 10.
@@ -239,9 +239,9 @@ quarter of each short run.
 
 ## Limits
 
-- The balanced line makes the deck heavier. The model bench's coarse run took about 600 s at tt
-  against about 240 s on the first cut, and the whole loop at tt is expected to exceed an hour of
-  CPU, so the bench's time-out is 150 minutes.
+- The balanced line makes every deck heavier (up to 180 more devices in the line). The model
+  bench's coarse run alone took 566 s at tt, and the bench's time-out is now 150 minutes because
+  the whole loop at tt is likely to take well over an hour.
 - At ss the loop settles where its sampler turns, which the fit put 2.0 ps early on the first cut,
   so the settling run's mean error alone was -2.1 ps. The sampler was rebuilt with a low trip
   point and benched with the loop's edges, and its offset at tt is now -0.18 ps in the loaded

@@ -144,8 +144,8 @@ which gives 0.33 ps.
 
 `sampler_error_ps` is where the sampler's threshold sits in the loop against its own bench. The
 mean error over whole dither cycles is the clock error at the pd input, since pd takes ref and
-clk_out at the pins, and the offset from pd_offset (no mismatch, 50 ohm sources with 15 ps edges)
-is taken off. The budget is 0.5 ps. The short runs do not reach lock, so it has no figure at ss
+clk_out at the pins, and the nominal offset (no mismatch) from the sampler's own bench
+(`pd_offset`) is taken off. The budget is 0.5 ps. The short runs do not reach lock, so it has no figure at ss
 and ff from the two-run form, only from `make loop-corners`.
 
 `make loop-corners` runs the whole loop on transistors at ss and then ff, one ngspice at a time,
@@ -181,8 +181,8 @@ The printed agreement divided a worst difference of 0.15 ps by a step of 0.20 ps
 the sampler turns about 2 ps early and the preset three codes late put the clock only 0.2 ps
 late of the reference edge. The step is now taken from the fitted sampler offset (doc/model.md),
 which gives 2.2 ps and 6.9% on the same traces. The phase error misses the 3 ps limit because the
-model settles where its sampler turns, 2 ps early. The pd branch moves that threshold, and its
-effect on this figure has not been run at ss.
+model settles where its sampler turns, 2 ps early. The sampler has since been rebuilt with a low
+trip point and is benched with the loop's edges, and the loop at ss has not been run with it.
 
 ### First-cut runs
 

@@ -265,3 +265,21 @@ The tt whole loop and the ff two-run form on the balanced line with the current 
 
 Earlier attempts at both stopped in the block fit (doc/failures/model_first_setting.md). The ss
 two-run form has not been run on the balanced line.
+
+The ff run's block fit (schematic, balanced line) finished before the notes were committed:
+
+| figure | ff |
+|---|---|
+| delay at band 0, tap 0, fine 0 | 87.0 ps |
+| tap step, band 0 tap 0 to 15 | 8.21 ps |
+| segment cell (band 3 over 30) | 8.24 ps |
+| fine step (lock-point slope) | 0.333 ps |
+| largest distance from one straight line | 0.06 ps |
+| sampler offset, loaded deck, no mismatch | +0.069 ps |
+| sampler offset, 30 seeds | mean +0.083 ps, 3σ 0.49 ps |
+| lock codes at 4 GHz | band 1 tap 9 fine 21 |
+| short run preset | band 1 tap 9 fine 24 |
+
+The tap step and the segment cell are now equal, and the line fits one straight line to 0.06 ps,
+against 3.2 ps on the first cut at ff. The lock-point run measured 248.8 ps at fine 17 and
+252.8 ps at fine 29.

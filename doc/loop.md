@@ -258,7 +258,7 @@ quarter of each short run.
 ## Runs on the balanced line
 
 The tt whole loop and the ff two-run form on the balanced line with the current logic and sampler
-(commit 866e778) were still running when these notes were written:
+(commit 866e778) were started with:
 
     signoff sim signoff/micskew.toml loop --corner tt --out build/sim-loop-tt
     signoff sim signoff/micskew.toml loop --corner ff --out build/sim-loop-ff
@@ -266,7 +266,14 @@ The tt whole loop and the ff two-run form on the balanced line with the current 
 Earlier attempts at both stopped in the block fit (doc/failures/model_first_setting.md). The ss
 two-run form has not been run on the balanced line.
 
-The ff run's block fit (schematic, balanced line) finished before the notes were committed:
+The tt run stopped in its block fit with "fine step -0.370 ps at the lock point is not positive".
+Its lock-point run held band 0 tap 11 from fine 39 and then twelve codes higher, and clk_out
+settled 257.2 ps and then 252.8 ps after the reference edge, so the higher code read 4.5 ps
+shorter. The coarse and fine runs of the same bench had passed. The cause was not found before
+these notes were committed, so there is no closed-loop figure at tt on the balanced line.
+
+The ff run's block fit (schematic, balanced line) finished before the notes were committed, and
+its short run was still going:
 
 | figure | ff |
 |---|---|

@@ -287,6 +287,10 @@ its short run was still going:
 | lock codes at 4 GHz | band 1 tap 9 fine 21 |
 | short run preset | band 1 tap 9 fine 24 |
 
+When the notes were committed the ff short run had reached 32 ns: the preset took hold at update
+2 (11.9 ns), the decisions were late throughout, and the fine code moved down at updates 6 and 7.
+Its figures will be in build/sim-loop-ff/spec/loop/ff/command.log.
+
 The tap step and the segment cell are now equal, and the line fits one straight line to 0.06 ps,
 against 3.2 ps on the first cut at ff. The lock-point run measured 248.8 ps at fine 17 and
 252.8 ps at fine 29.

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -9,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import agreement  # noqa: E402
 import fit  # noqa: E402
+import line_tables  # noqa: E402
 import loopdeck  # noqa: E402
 
 PERIOD_4G = 250e-12
@@ -23,16 +25,23 @@ LOCK_PERIOD_PS = 1e12 / 3.0e9
 # Band, tap, fine and the reference cycles each is held. Coarse positions run upward so that
 # each delay can be unwrapped from the ones before it. A band change stops the line for a few
 # cycles and the first edges after it run up to 3 ps slow, so long settings get more cycles.
-COARSE_SETTINGS = [(0, 0, 0, 10), (0, 8, 0, 9), (0, 15, 0, 10), (1, 15, 0, 11), (2, 15, 0, 12),
+COARSE_SETTINGS = [(0, 0, 0, 12), (0, 8, 0, 9), (0, 15, 0, 10), (1, 15, 0, 11), (2, 15, 0, 12),
                    (3, 15, 0, 13)]
-FINE_SETTINGS = [(0, 0, 0, 8), (0, 0, 21, 8), (0, 0, 42, 8), (0, 0, 63, 8)]
+# The balanced line gives its first clk_out edge about 0.9 ns after the first reference edge,
+# so the first setting of every run is held long enough for four edges after that.
+FINE_SETTINGS = [(0, 0, 0, 12), (0, 0, 21, 8), (0, 0, 42, 8), (0, 0, 63, 8)]
+FIRST_LOAD = 4       # periods before the first setting's upd pulse
 PRESET_STEPS = 6
 LOCK_SPAN = (4, 8)   # fine codes below and above the lock code
 CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
              "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
 
 
-TRANSISTOR_CORNERS = ("tt",)
+WHOLE_LOOP_CORNERS = ("tt",)
+SHORT_PRESET_STEPS = 3
+SHORT_STOP_NS = 40.0      # preset taken at 12 ns, first move at 28 ns, then three updates
+SETTLE_UPDATES = 200
+DIVIDE = 16
 
 
 class BenchError(Exception):
@@ -142,11 +151,12 @@ def code_sources(settings, vdd):
             points += [(start, vdd * levels[k - 1][bit]), (start + EDGE, vdd * levels[k][bit])]
         lines += pwl(f"code_{pin}", pin, points)
 
-    # upd starts high so that the latches take the first setting from the start.
-    points = [(0.0, vdd), (PERIOD_4G / 2, vdd), (PERIOD_4G / 2 + EDGE, 0.0)]
-    for start, _ in spans[1:]:
-        rise = start + PERIOD_4G
-        fall = start + 3 * PERIOD_4G
+    # The balanced line's latches take no code before its own clock runs, so the first setting
+    # is loaded by a pulse four periods in, as the line bench does.
+    points = [(0.0, 0.0)]
+    for k, (start, _) in enumerate(spans):
+        rise = start + (FIRST_LOAD if k == 0 else 1) * PERIOD_4G
+        fall = rise + 2 * PERIOD_4G
         points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     lines += pwl("upd", "upd", points)
     return lines
@@ -187,7 +197,12 @@ def line_phases(setting, name, settings):
         raise BenchError(f"{name}: no edges on clk_out")
     phases = [fit.settled_phase(ref_edges, out_edges, start, stop)
               for start, stop in windows(settings)]
-    return phases, out_edges[0] - ref_edges[0]
+
+    # The balanced line drops its first few edges after power-up, so the first output edge need
+    # not belong to the first reference edge. The coarse and fine runs start at band 0, tap 0,
+    # fine 0, which is shorter than a period at every corner (start_delay is below 200 ps), so
+    # that setting's settled phase is its whole delay.
+    return phases, phases[0]
 
 
 # SAMPLER OFFSET
@@ -290,13 +305,33 @@ def print_figure(name, value):
     print(f"{name} = {value:.4g}")
 
 
-def model_bench(setting):
+def fitted_model(setting):
     parameters = measure_blocks(setting)
     for key in ("t_fixed_ps", "t_coarse_ps", "t_segment_ps", "t_fine_ps", "pd_offset_ps",
                 "residual_ps"):
         print_figure(f"fit_{key}", parameters[key])
-    model = agreement.Model(ROOT, setting["dir"] / "model_sim")
-    lock_time = model_lock_time(setting, parameters, model)
+    return parameters, agreement.Model(ROOT, setting["dir"] / "model_sim")
+
+
+def block_tables(setting, parameters):
+    """The fit with a line table file made from this corner's block delays.
+
+    The search and calibration visit taps 13 to 15 of bands 0 to 2, which the coarse table of
+    46 positions gives the next band's delay, so the lock-time runs take per-band tables."""
+    path = setting["dir"] / "line_tables.txt"
+    try:
+        tables = line_tables.build_tables(line_tables.read_delays(setting["dir"] / "delays.txt"),
+                                          setting["name"])
+        line_tables.write_tables(path, tables, ["block delays of this model bench run"])
+        line_tables.read_tables(path)
+    except ValueError as error:
+        raise BenchError(f"line tables: {error}") from None
+    return dict(parameters, line_tables=str(path))
+
+
+def model_bench(setting):
+    parameters, model = fitted_model(setting)
+    lock_time = model_lock_time(setting, block_tables(setting, parameters), model)
     print_figure("lock_time_us", lock_time)
     return parameters, model
 
@@ -323,34 +358,140 @@ def loop_preset(parameters, period_ps):
     return band, tap, fine + PRESET_STEPS
 
 
-def loop_bench(setting):
-    # The whole bench costs about an hour of CPU a corner, so CI runs it at the typical corner
-    # with nominal wires alone. ss, ff and the wire-doubled rows are listed as pending.
-    scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
-    if setting["name"] not in TRANSISTOR_CORNERS or scale != 1.0:
-        raise BenchError(f"the closed loop on transistors is run at tt with wire_scale 1 only, "
-                         f"not at {setting['name']} with wire_scale {scale:g}")
-    parameters, model = model_bench(setting)
-    try:
-        preset = loop_preset(parameters, PERIOD_4G * 1e12)
-        result = loopdeck.run_loop(setting, parameters, preset=preset)
-    except loopdeck.LoopError as error:
-        raise BenchError(f"closed loop: {error}") from None
+def note(text):
+    print(f"loop.py: {text}", file=sys.stderr, flush=True)
+
+
+def model_settling(setting, parameters, model, extra_latency):
+    """The model fitted at this corner from the whole loop's preset to lock, with the mean error
+    and the dither over whole dither cycles after lock."""
+    preset = loop_preset(parameters, PERIOD_4G * 1e12)
+    run = model.run(parameters, PERIOD_4G * 1e12, preset=preset, max_updates=SETTLE_UPDATES,
+                    extra_latency=extra_latency, log=setting["dir"] / "model_settle.log",
+                    allow_unlocked=True)
+    trace = agreement.end_of_update(run.trace)
+    held = loopdeck.lock_held(trace)
+    window = loopdeck.dither_window(trace, held) if held is not None else None
+    if window is None:
+        note(f"model settling run from {preset}: no lock held for a whole dither cycle")
+        return {"locked": False, "preset": preset}
+    first, last = window
+    settle = {"locked": True, "preset": preset, "lock_update": trace[held].index,
+            "window": (trace[first].index, trace[last].index),
+            "mean_error_ps": sum(u.err_ps for u in trace[first:last]) / (last - first),
+            "dither_codes": loopdeck.dither_codes([(u.band, u.tap, u.fine) for u in trace[first:last]])}
+    note(f"model settling run from {preset}: lock held from update {settle['lock_update']}, mean "
+         f"error {settle['mean_error_ps']:.3f} ps and {settle['dither_codes']} codes peak-to-peak "
+         f"over updates {settle['window'][0]} to {settle['window'][1]}")
+    return settle
+
+
+def whole_loop(setting, parameters, model):
+    preset = loop_preset(parameters, PERIOD_4G * 1e12)
+    result = loopdeck.run_loop(setting, parameters, preset=preset)
     if tuple(result["preset"]) != preset:
         raise BenchError(f"the transistor run started from {result['preset']}, not {preset}")
-    percent, count, _ = agreement.compare(model, parameters, PERIOD_4G * 1e12, preset,
-                                          result["trace"], log=setting["dir"] / "model_step.log")
-    print(f"loop.py: agreement over {count} updates from the first move off the preset")
-
-    print_figure("locked", 1 if result["locked"] else 0)
-    if result["locked"]:
-        print_figure("phase_error_ps", abs(result["mean_error_ps"]) + result["offset_3sigma_ps"])
-        print_figure("power_mw", result["power_mw"])
-        print_figure("window_start_ns", result["window_start_ns"])
-        print_figure("window_end_ns", result["window_end_ns"])
+    extra, percent, count, _ = agreement.fit_latency(model, parameters, PERIOD_4G * 1e12, preset,
+                                                     result["trace"], log=setting["dir"] / "model_step.log")
+    run = f"whole loop on transistors from {preset}, {loopdeck.STOP_NS:.0f} ns"
+    note(f"agreement_pct: {run}, against the model with {extra} added updates of latency over "
+         f"{count} updates from the first move")
+    print_figure("model_added_latency", extra)
     print_figure("agreement_pct", percent)
+    settle = model_settling(setting, parameters, model, extra)
+
+    note(f"locked: {run}, lock held to the end and one whole dither cycle after it")
+    print_figure("locked", 1 if result["locked"] else 0)
     if not result["locked"]:
         raise BenchError("the transistor loop did not hold lock for a whole dither cycle")
+    offset = result["offset"]
+    window = f"{run}, over whole dither cycles {result['window_start_ns']:.1f} to {result['window_end_ns']:.1f} ns"
+    note(f"phase_error_ps: mean error {window}, plus the sampler's 3 sigma offset over "
+         f"{len(offset['seeds'])} seeds")
+    print_figure("phase_error_ps", abs(result["mean_error_ps"]) + result["offset_3sigma_ps"])
+    note(f"sampler_error_ps: mean error {window}, less the sampler's offset in its own bench "
+         f"({offset['nominal_ps']:.3f} ps)")
+    print_figure("sampler_error_ps", result["mean_error_ps"] - offset["nominal_ps"])
+    note(f"power_mw, alternate_edge_ps: {window}")
+    print_figure("power_mw", result["power_mw"])
+    print_figure("alternate_edge_ps", result["alternate_edge_ps"])
+    print_figure("window_start_ns", result["window_start_ns"])
+    print_figure("window_end_ns", result["window_end_ns"])
+    if not settle["locked"]:
+        raise BenchError("the model settling run did not hold lock for a whole dither cycle, "
+                         "so it gives no dither")
+    note(f"dither_codes: the worse of {result['dither_codes']} ({window}) and "
+         f"{settle['dither_codes']} (model settling run)")
+    print_figure("dither_codes", max(result["dither_codes"], settle["dither_codes"]))
+
+
+def short_loop(setting, parameters, model, lock):
+    """The transistor half of the two-run form: a few codes from lock, through the preset and
+    three updates after the first move."""
+    band, tap, fine = lock
+    preset = (band, tap, fine + SHORT_PRESET_STEPS)
+    result = loopdeck.run_loop(setting, parameters, stop_ns=SHORT_STOP_NS, preset=preset)
+    run = f"short run on transistors from {preset}, {SHORT_STOP_NS:.0f} ns"
+
+    counts = result["divider_counts"]
+    if len(counts) < 2 or any(count != DIVIDE for count in counts):
+        raise BenchError(f"{run}: lclk cycles of {counts} reference periods, not {DIVIDE}")
+    move = result["correction"]
+    if move is None:
+        raise BenchError(f"{run}: the codes never left the preset")
+    note(f"{run}: {len(counts)} lclk cycles of {DIVIDE} reference periods, first move "
+         f"{'up' if move['direction'] > 0 else 'down'} against {move['error_ps']:+.2f} ps")
+
+    # An update whose last quarter the run did not reach has no error.
+    trace = list(result["trace"])
+    while trace and not math.isfinite(trace[-1].err_ps):
+        trace.pop()
+    extra, percent, count, _ = agreement.fit_latency(model, parameters, PERIOD_4G * 1e12, preset,
+                                                     trace, log=setting["dir"] / "model_short.log",
+                                                     measure=agreement.held_agreement)
+    note(f"agreement_pct: {run}, against the model with {extra} added updates of latency on all "
+         f"{count} updates from the first move")
+    print_figure("model_added_latency", extra)
+    print_figure("agreement_pct", percent)
+    settle = model_settling(setting, parameters, model, extra)
+
+    locked = settle["locked"] and move["right"]
+    note(f"locked: model settling run from {loop_preset(parameters, PERIOD_4G * 1e12)} "
+         f"({'held lock' if settle['locked'] else 'no lock held'}), and the {run} with the "
+         f"divider count and a correction {'of the right sign' if move['right'] else 'of the wrong sign'}")
+    print_figure("locked", 1 if locked else 0)
+    if not settle["locked"]:
+        raise BenchError("the model did not hold lock for a whole dither cycle")
+    offset = result["offset"]
+    note(f"phase_error_ps: model settling run, mean error over updates {settle['window'][0]} "
+         f"to {settle['window'][1]}, plus the sampler's 3 sigma offset over "
+         f"{len(offset['seeds'])} seeds on transistors")
+    print_figure("phase_error_ps", abs(settle["mean_error_ps"]) + result["offset_3sigma_ps"])
+    note(f"dither_codes: model settling run, updates {settle['window'][0]} to {settle['window'][1]}")
+    print_figure("dither_codes", settle["dither_codes"])
+    note(f"alternate_edge_ps: {run}, clk_out edges while the preset codes stand")
+    print_figure("alternate_edge_ps", result["held_alternate_edge_ps"])
+    if not move["right"]:
+        raise BenchError(f"{run}: the first move went with the error, not against it")
+
+
+def loop_bench(setting):
+    # The wire-doubled loop is not built, so the bench stops there instead of giving a figure.
+    scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
+    if scale != 1.0:
+        raise BenchError(f"the closed loop is run with wire_scale 1 only, not {scale:g}")
+
+    # lock_time belongs to the model bench, so the loop bench leaves out its 3 GHz runs.
+    parameters, model = fitted_model(setting)
+    lock = lock_codes(parameters, PERIOD_4G * 1e12)
+    try:
+        # make loop-corners asks for the whole loop at ss and ff.
+        if setting["name"] in WHOLE_LOOP_CORNERS or os.environ.get("LOOP_FORM") == "whole":
+            whole_loop(setting, parameters, model)
+        else:
+            short_loop(setting, parameters, model, lock)
+    except loopdeck.LoopError as error:
+        raise BenchError(f"closed loop: {error}") from None
 
 
 def main(argv):

@@ -105,7 +105,9 @@ class Model:
                      f"+pd_offset_ps={parameters['pd_offset_ps']:.4f}",
                      f"+extra_latency={extra_latency}",
                      f"+max_updates={max_updates}"]
-        if "t_segment_ps" in parameters or "band_ps" in parameters:
+        if "line_tables" in parameters:
+            arguments.append(f"+line_tables={parameters['line_tables']}")
+        elif "t_segment_ps" in parameters or "band_ps" in parameters:
             table = self.folder / "coarse_table.txt"
             table.write_text("".join(f"{d:.4f}\n" for d in coarse_table(parameters)))
             arguments.append(f"+coarse_table={table}")
@@ -189,35 +191,42 @@ def first_move(trace, preset):
     raise AgreementError("the trace never leaves its preset codes")
 
 
-def approach_end(trace, move):
-    """Position of the last update of the approach: one after the fine code first turns back."""
+def approach_end(trace, move, turns=3):
+    """Position of the last update compared: one after the fine code's third turn.
+
+    The first turn ends the approach, and the next two close one whole dither cycle. An extra
+    update of latency shows mostly as a longer overshoot at each turn, which the approach alone
+    hides behind a large step."""
     direction = 0
+    seen = 0
     for i in range(move, len(trace)):
         step = trace[i].fine - trace[i - 1].fine
         if step == 0:
             continue
         sign = 1 if step > 0 else -1
-        if direction == 0:
-            direction = sign
-        elif sign != direction:
-            return min(i + 1, len(trace) - 1)
-    raise AgreementError("the reference trace never turns back, so its approach has no end")
+        if direction != 0 and sign != direction:
+            seen += 1
+            if seen == turns:
+                return min(i + 1, len(trace) - 1)
+        direction = sign
+    raise AgreementError(f"the reference trace turns {seen} times, short of {turns}")
 
 
-def agreement_pct(reference, candidate, preset):
+def agreement_pct(reference, candidate, preset, lock_ps=0.0):
     """Model against reference on the response to the preset's phase step.
 
     Both traces are lined up at their first fine step after the preset. The step is the
-    reference's phase error just before that move. From there to one update after the
-    reference's fine code first turns back, the largest difference in phase error at the same
-    update is returned as a percentage of the step, with the number of updates compared."""
+    reference's phase error just before that move, taken from lock_ps, the error at which the
+    loop settles (the sampler's offset). From there to one update after the
+    reference's third turn, the largest difference in phase error at the same update is
+    returned as a percentage of the step, with the number of updates compared."""
     if not reference or not candidate:
         raise AgreementError("an empty trace")
     reference_move = first_move(reference, preset)
     candidate_move = first_move(candidate, preset)
-    step = abs(reference[reference_move - 1].err_ps)
-    if step == 0:
-        raise AgreementError("the reference starts with no phase error")
+    step = abs(reference[reference_move - 1].err_ps - lock_ps)
+    if not math.isfinite(step) or step == 0:
+        raise AgreementError("the reference starts at its lock point, with no phase step")
     end = approach_end(reference, reference_move)
     count = end - reference_move + 2
     if candidate_move - 1 + count > len(candidate):
@@ -228,6 +237,34 @@ def agreement_pct(reference, candidate, preset):
         c = candidate[candidate_move - 1 + j]
         if not (math.isfinite(r.err_ps) and math.isfinite(c.err_ps)):
             raise AgreementError(f"no phase error at update {r.index} of the approach")
+        worst = max(worst, abs(c.err_ps - r.err_ps))
+    return 100.0 * worst / step, count
+
+
+def held_agreement(reference, candidate, preset, lock_ps=0.0):
+    """Model against a short reference run on every update the reference holds.
+
+    Both traces are lined up at their first fine step after the preset, and the step is the
+    reference's phase error just before that move from lock_ps, as in agreement_pct. Every reference update
+    from there to its end is compared, and a reference update without a phase error fails."""
+    if not reference or not candidate:
+        raise AgreementError("an empty trace")
+    reference_move = first_move(reference, preset)
+    candidate_move = first_move(candidate, preset)
+    step = abs(reference[reference_move - 1].err_ps - lock_ps)
+    if not math.isfinite(step) or step == 0:
+        raise AgreementError("the reference has no phase error before its first move")
+    count = len(reference) - reference_move + 1
+    if count < 3:
+        raise AgreementError(f"only {count} updates from the first move to the end of the reference")
+    if candidate_move - 1 + count > len(candidate):
+        raise AgreementError("the candidate trace ends before the reference does")
+    worst = 0.0
+    for j in range(count):
+        r = reference[reference_move - 1 + j]
+        c = candidate[candidate_move - 1 + j]
+        if not (math.isfinite(r.err_ps) and math.isfinite(c.err_ps)):
+            raise AgreementError(f"no phase error at update {r.index}")
         worst = max(worst, abs(c.err_ps - r.err_ps))
     return 100.0 * worst / step, count
 
@@ -245,18 +282,39 @@ def end_of_update(trace):
     return shifted
 
 
+def shift_tables(source, shift_ps, target):
+    """A copy of a line table file with every coarse delay moved by shift_ps. The model with
+    tables has no fixed delay of its own, so the coarse records carry the alignment."""
+    lines = []
+    for text in Path(source).read_text().splitlines():
+        words = text.split()
+        if words[:1] == ["coarse"]:
+            if len(words) != 4:
+                raise AgreementError(f"{source}: garbled coarse record {text!r}")
+            try:
+                value = float(words[3]) + shift_ps
+            except ValueError:
+                raise AgreementError(f"{source}: garbled coarse record {text!r}") from None
+            text = f"coarse {words[1]} {words[2]} {value:.4f}"
+        lines.append(text)
+    Path(target).write_text("\n".join(lines) + "\n")
+    return str(target)
+
+
 def step_error(trace, preset):
     """Phase error just before the first move from the preset codes."""
     return trace[first_move(trace, preset) - 1].err_ps
 
 
-def compare(model, parameters, period_ps, preset, reference, extra_latency=0, log=None):
+def compare(model, parameters, period_ps, preset, reference, extra_latency=0, log=None,
+            measure=agreement_pct):
     """Run the model from the reference's preset with its fixed delay set so that it starts from
     the reference's phase error, and return the agreement, the updates compared and the run.
     The reference takes its errors at the end of each update, as the transistor trace does.
 
     The comparison is on the response to a phase step, so the fit's error in the fixed delay
-    must not count. The error before the first move depends only on the preset codes and the
+    must not count. The step is measured from the model's sampler offset, where the loop
+    settles. The error before the first move depends only on the preset codes and the
     fixed delay, so one corrected run is enough."""
     target = step_error(reference, preset)
     if not math.isfinite(target):
@@ -264,10 +322,36 @@ def compare(model, parameters, period_ps, preset, reference, extra_latency=0, lo
     length = len(reference) + 64
     first = model.run(parameters, period_ps, preset=preset, max_updates=length,
                       extra_latency=extra_latency, allow_unlocked=True)
+    shift = target - step_error(end_of_update(first.trace), preset)
     aligned = dict(parameters)
-    aligned["t_fixed_ps"] = (parameters["t_fixed_ps"] + target
-                             - step_error(end_of_update(first.trace), preset))
+    aligned["t_fixed_ps"] = parameters["t_fixed_ps"] + shift
+    if "line_tables" in parameters:
+        aligned["line_tables"] = shift_tables(parameters["line_tables"], shift,
+                                              model.folder / "line_tables_aligned.txt")
     run = model.run(aligned, period_ps, preset=preset, max_updates=length,
                     extra_latency=extra_latency, log=log, allow_unlocked=True)
-    percent, count = agreement_pct(reference, end_of_update(run.trace), preset)
+    percent, count = measure(reference, end_of_update(run.trace), preset,
+                             lock_ps=parameters["pd_offset_ps"])
     return percent, count, run
+
+
+def fit_latency(model, parameters, period_ps, preset, reference, log=None, measure=agreement_pct,
+                choices=(0, 1, 2)):
+    """The model's added latency taken from the transistor trace: the number of whole updates,
+    out of choices, with which the model agrees best with the reference. Returns the added
+    latency, the agreement, the updates compared and the model run."""
+    best = None
+    for extra in choices:
+        try:
+            percent, count, run = compare(model, parameters, period_ps, preset, reference,
+                                          extra_latency=extra, measure=measure)
+        except AgreementError:
+            continue
+        if best is None or percent < best[1]:
+            best = (extra, percent, count, run)
+    if best is None:
+        raise AgreementError(f"no added latency of {list(choices)} gives a comparison")
+    if log is not None:
+        compare(model, parameters, period_ps, preset, reference, extra_latency=best[0], log=log,
+                measure=measure)
+    return best

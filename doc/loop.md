@@ -121,15 +121,21 @@ not exactly 50%.
 The deck holds the reference source (4 GHz, 50 ohm, 15 ps edges), the dll level with clk_out
 loaded by 20 fF, mon_in held idle (en = 0, its two outputs loaded by 1 fF) and the logic. The
 logic is tb/cosim/loop_cosim.sv around rtl/micskew_logic.sv, compiled by `make cosim` into
-build/cosim and run by d_cosim in Icarus. lclk, rst_n and late enter through adc bridges, and the
-codes, upd, lock and lol leave through dac bridges. Every bridge has its delays in ps (1 ps in,
-10 ps edges out) and the logic's outputs follow lclk by 20 ps.
+build/cosim and run by d_cosim in Icarus. lclk, rst_n and late enter through adc bridges with
+1 ps delays, and the logic's outputs follow lclk by 20 ps. The codes and upd leave through dac
+bridges with 20 ps edges and reach the line's pins through 50 ohm, as in the line bench. lock and
+lol leave through dac bridges with 10 ps edges into 1 fF.
 
 The deck starts from zero volts with a 50 ps supply ramp, because the TSPC nodes have no DC
 operating point. rst_n is pulsed low from 0.2 to 1 ns. The wrapper then writes PRESET and a
 preset load through the register port on the second and third falling lclk edges, so tracking
 starts from the preset at the second or third update. It writes one line per rising lclk edge to
-loop_trace.txt with the decision it sampled and the codes it set.
+loop_trace.txt with the decision it sampled and the codes it set. While ngspice runs, the bench
+prints each new line of that trace to stderr (simulated time, update, codes, late and lock), so
+a run of tens of minutes can be followed.
+
+The deck sets `.options xtrtol=7`, because the bridges would otherwise cut trtol to 1 for the
+whole deck. The time step is capped at 1.25 ps (see Time step below).
 
 `loopdeck.run` returns:
 
@@ -137,17 +143,100 @@ loop_trace.txt with the decision it sampled and the codes it set.
   clock error in the last quarter of each update;
 - the error of every clk_out edge against the nearest reference edge, positive when late;
 - where lock was asserted and held to the end of the run;
-- the mean error and the supply power over whole dither cycles after lock, with the window and
-  the codes in it;
+- the mean error, the supply power, the dither and the alternate-edge difference over whole
+  dither cycles after lock, with the window and the codes in it;
+- the length of every lclk cycle in reference periods, and the first move off the preset with
+  the error before it;
 - the CPU time of the ngspice run.
 
 A dither cycle runs from one turn of the fine code to the next turn of the same kind, starting
 at the first turn after lock. Codes act in the low half of lclk, so both the window and each
 update's error are taken three quarters of an lclk cycle after the edge. `loopdeck.run_loop` is
-the entry from the loop bench: it picks the preset 6 codes late of the lock codes that the fitted
-line gives, and runs the 30 sampler seeds beside the loop.
+the entry from the loop bench. It runs the deck from the given preset and then the 30 sampler
+seeds.
+
+## Loop bench at each corner
+
+At tt the bench runs the whole loop on transistors. It starts 6 fine codes late of the lock codes
+from the fitted line, lasts 144 ns, and must hold lock to the end with one whole dither cycle
+after lock. At ss and ff it runs the two-run form instead:
+
+- the settling run, on the model fitted at that corner, from the same 6-code preset for 200
+  updates;
+- a short run on transistors that starts 3 codes late of the lock codes and lasts 40 ns. The
+  preset takes hold at update 2 (12 ns) and the first move comes at update 6 (28 ns). From the
+  preset to the end the run spans 112 reference cycles, and updates 2 to 8 have an error, which
+  covers three moves.
+
+The short run must show lclk cycles of exactly 16 reference periods and a first move against the
+error before it, or the bench fails. The model is compared with it on every update it holds.
+
+| figure | tt | ss, ff |
+|---|---|---|
+| locked | whole loop: lock held to the end, one whole dither cycle after lock | settling run holds lock for a whole dither cycle, and the short run shows the divider count and a correction of the right sign |
+| phase_error_ps | whole loop: mean error over whole dither cycles, plus the sampler's 3σ offset over 30 seeds | settling run: mean error over whole dither cycles, plus the sampler's 3σ offset over 30 seeds on transistors |
+| agreement_pct | whole loop against the model, from the update before the first move to one update after the third turn | short run against the model on every update it holds |
+| dither_codes | the larger of the whole loop and the settling run, fine codes peak-to-peak over whole dither cycles | settling run |
+| alternate_edge_ps | whole loop, over whole dither cycles | short run, while the preset codes stand (updates 2 to 6) |
+| sampler_error_ps | whole loop: mean error over whole dither cycles less the sampler's offset in its own bench | not printed |
+| power_mw | whole loop, over whole dither cycles | not printed |
+| model_added_latency | updates of latency added to the model, chosen on the whole loop | chosen on the short run |
+
+Each printed figure is preceded on stderr by a `loop.py:` line that names its run. The model's
+added latency (0, 1 or 2 updates) is the one that agrees best with the transistor trace
+(doc/model.md), and the settling run uses it.
+
+`alternate_edge_ps` is half the difference between the mean even and odd clk_out periods, which
+is how far every second edge sits from the middle of its neighbours. An odd period at the end of
+the span is dropped. In the first cut's CI run at tt the periods alternated 250.34 and 249.66 ps,
+which gives 0.33 ps.
+
+`sampler_error_ps` is where the sampler's threshold sits in the loop against its own bench. The
+mean error over whole dither cycles is the clock error at the pd input, since pd takes ref and
+clk_out at the pins, and the nominal offset (no mismatch) from the sampler's own bench
+(`pd_offset`) is taken off. The budget is 0.5 ps. The short runs do not reach lock, so it has no figure at ss
+and ff from the two-run form, only from `make loop-corners`.
+
+`make loop-corners` runs the whole loop on transistors at ss and then ff, one ngspice at a time,
+into build/loop-corners, and collects every figure and note line in
+build/loop-corners/figures.txt, with the exit status of each corner. It is about an hour of CPU
+a corner and is not part of CI.
 
 ## Results
+
+Every run below is a transistor run of the schematic with the logic in d_cosim, except where a
+figure says model.
+
+### Two-run form at ss, first-cut line
+
+`signoff sim signoff/micskew.toml loop --corner ss` at commit 967e7a5 (first-cut line and logic,
+sampler offset with 15 ps edges, agreement step taken from the reference edge). 1708 s of CPU for
+the bench, of which 571 s for the 40 ns short run.
+
+| figure | value | run |
+|---|---|---|
+| fit (model bench part) | t_fixed 179.5 ps, t_coarse 19.04 ps, t_segment 14.85 ps, t_fine 0.636 ps, pd_offset -2.00 ps | block runs |
+| lock codes, presets | band 0 tap 2 fine 48; short run from fine 51, settling run from fine 54 | fit |
+| lclk cycles | 7 of 16 reference periods each | short run |
+| first move | down, against +0.20 ps | short run |
+| errors after the moves | -0.49, -1.17, -1.86 ps (model -0.44, -1.07, -1.71 ps) | short run, model |
+| locked | 1 | settling run (model, lock from update 22) and short run |
+| phase_error_ps | 3.04 (mean -2.11 ps, model, plus 0.93 ps 3σ over 30 seeds) | settling run and sampler seeds |
+| agreement_pct | 76.9 printed, 6.9 with the step taken from the sampler offset | short run against the model |
+| dither_codes | 5 | settling run (model, logic before the two-code mode) |
+| alternate_edge_ps | 0.505 | short run, updates 2 to 6 |
+
+The printed agreement divided a worst difference of 0.15 ps by a step of 0.20 ps, because at ss
+the sampler turns about 2 ps early and the preset three codes late put the clock only 0.2 ps
+late of the reference edge. The step is now taken from the fitted sampler offset (doc/model.md),
+which gives 2.2 ps and 6.9% on the same traces. The phase error misses the 3 ps limit because the
+model settles where its sampler turns, 2 ps early. The sampler has since been rebuilt with a low
+trip point and is benched with the loop's edges, and the loop at ss has not been run with it.
+
+### First-cut runs
+
+These came before the two-run form, with the first-cut line and logic, the code pins driven
+straight from the bridges, and no xtrtol (the tt 132 ns run and the ss run) or xtrtol=7 (CI).
 
 | run | corner | preset | lock held from | window | mean error | power | CPU |
 |---|---|---|---|---|---|---|---|
@@ -165,18 +254,92 @@ With the 3 sigma sampler offsets above, the static phase error is 0.86 + 0.84 = 
 1.87 + 0.93 = 2.80 ps at ss. The dither runs over six fine codes at both corners, and lock
 asserted 14 updates after the preset at tt and 13 at ss.
 
+The CI run at tt (first cut, `.ci/run` on a clean clone) held lock from update 20 and gave a mean
+error of -0.56 ps over 102.9 to 142.9 ns, with codes 32 to 37. Re-read with the measures above,
+its saved waveform gives dither_codes 5, alternate_edge_ps 0.332 and sampler_error_ps -0.49
+(against -0.075 ps in the sampler's bench then), and agreement_pct 6.3 over 22 updates against the
+model with the first-cut logic and the step taken from the reference edge.
+
+## Time step
+
+The loop deck caps the step at 1.25 ps and the model bench's line decks at 1 ps. Neither cap has
+been checked against a 0.5 ps run of the same deck on the balanced line. The comparison planned
+for it (a short loop deck at tt from the whole run's preset, at 0.5 and 1.25 ps, compared update
+by update) was not run, because both ngspice slots went to the corner runs. What the caps rest
+on now is the 10-cell coarse_cell chain at tt, whose tenth edge moved by +0.22 ps at 1 ps and
++0.38 ps at 1.25 ps against 0.5 ps. The loop's figures are differences between codes and means
+of errors against the same reference, which cancel much of that, but this has not been shown on
+the loop.
+
+## CPU
+
+| run | corner | CPU |
+|---|---|---|
+| two-run form, first-cut line | ss | 1708 s (28.5 min), of which 571 s for the 40 ns short run |
+| whole loop, first-cut line (CI) | tt | 3744 s, of which 2574 s for the 144 ns deck |
+| model bench coarse and fine runs, balanced line | tt | 566 s and 246 s of wall time, one thread each |
+
+Both are above the budget of about 20 CPU-minutes at ss and ff and 45 at tt. In the two-run form
+the model fit takes about 9 minutes, the short run about 10 and the 30 sampler seeds about 10.
+On the balanced line the sampler's offset bench runs its 30 seeds inside the fit (about 250 s at
+tt and ff) and the loop runs them again after the deck, so a loop bench repeats about 4 minutes
+of seeds. The 12 ns before the preset takes hold (reset, dividers and two register writes) are a
+quarter of each short run.
+
 ## Limits
 
-- The dll level had 607 devices in these runs and mon_in 32, so the deck held 639 against the
-  500 it was planned for. Most of it is the line (517 with its sync and decode, 539 since).
-- At tt the deck cost about 24 s of CPU for each simulated ns with other jobs on the machine,
-  3178 s for 132 ns. A run that starts 6 codes from lock and ends one whole dither cycle after
-  lock needs about 130 ns, so the closed loop on transistors takes over 30 minutes a corner.
-- In the loop the sampler turns to late with the clock 0.9 ps early at tt and 1.9 ps early at ss,
-  against -0.08 ps and -0.37 ps in its own bench, because the edges at its inputs differ there.
-  At ss this uses most of the margin of the static phase error. Making the ref side's dummy load
-  larger would move the threshold later, and it has not been tried.
-- The same codes gave different delays in the two tt runs: band 1 tap 0 fine 10 was 0.60 ps late
-  in the 120 ns run and 1.80 ps early in the 132 ns run. Within each run the delay follows the
-  code, so the loop still locks, but its lock point depends on the history of the codes.
-- ff has not been run in the closed loop.
+- The balanced line makes every deck heavier (up to 180 more devices in the line). The model
+  bench's coarse run alone took 566 s at tt, and the bench's time-out is now 150 minutes because
+  the whole loop at tt is likely to take well over an hour.
+- At ss the loop settles where its sampler turns, which the fit put 2.0 ps early on the first cut,
+  so the settling run's mean error alone was -2.1 ps. The sampler was rebuilt with a low trip
+  point and benched with the loop's edges, and its offset at tt is now -0.18 ps in the loaded
+  deck (model bench fit of the balanced line, 30 seeds give 0.64 ps 3σ). The loop at ss has not
+  been run with it.
+- The alternate-edge difference was 0.33 ps at tt (CI) and 0.50 ps at ss (short run) on the first
+  cut, against 0.05 ps. The balanced line gives the divider its own receiver, and its figure is
+  still to come from the runs below.
+- The same codes gave different delays in two first-cut tt runs (band 1 tap 0 fine 10 was 0.60 ps
+  late in one and 1.80 ps early in the other). The line's history run measures this on the
+  balanced line.
+- The whole loop at ss and ff (`make loop-corners`) has not been run.
+
+## Runs on the balanced line
+
+The tt whole loop and the ff two-run form on the balanced line with the current logic and sampler
+(commit 866e778) were started with:
+
+    signoff sim signoff/micskew.toml loop --corner tt --out build/sim-loop-tt
+    signoff sim signoff/micskew.toml loop --corner ff --out build/sim-loop-ff
+
+Earlier attempts at both stopped in the block fit (doc/failures/model_first_setting.md). The ss
+two-run form has not been run on the balanced line.
+
+The tt run stopped in its block fit with "fine step -0.370 ps at the lock point is not positive".
+Its lock-point run held band 0 tap 11 from fine 39 and then twelve codes higher, and clk_out
+settled 257.2 ps and then 252.8 ps after the reference edge, so the higher code read 4.5 ps
+shorter. The coarse and fine runs of the same bench had passed. The cause was not found before
+these notes were committed, so there is no closed-loop figure at tt on the balanced line.
+
+The ff run's block fit (schematic, balanced line) finished before the notes were committed, and
+its short run was still going:
+
+| figure | ff |
+|---|---|
+| delay at band 0, tap 0, fine 0 | 87.0 ps |
+| tap step, band 0 tap 0 to 15 | 8.21 ps |
+| segment cell (band 3 over 30) | 8.24 ps |
+| fine step (lock-point slope) | 0.333 ps |
+| largest distance from one straight line | 0.06 ps |
+| sampler offset, loaded deck, no mismatch | +0.069 ps |
+| sampler offset, 30 seeds | mean +0.083 ps, 3σ 0.49 ps |
+| lock codes at 4 GHz | band 1 tap 9 fine 21 |
+| short run preset | band 1 tap 9 fine 24 |
+
+When the notes were committed the ff short run had reached 32 ns: the preset took hold at update
+2 (11.9 ns), the decisions were late throughout, and the fine code moved down at updates 6 and 7.
+Its figures will be in build/sim-loop-ff/spec/loop/ff/command.log.
+
+The tap step and the segment cell are now equal, and the line fits one straight line to 0.06 ps,
+against 3.2 ps on the first cut at ff. The lock-point run measured 248.8 ps at fine 17 and
+252.8 ps at fine 29.

@@ -8,33 +8,48 @@ C {ipin.sym} -200 0 0 0 {name=pin1 lab=in}
 C {opin.sym} -200 40 0 0 {name=pin2 lab=out}
 C {iopin.sym} -200 80 0 0 {name=pin3 lab=vdd}
 C {iopin.sym} -200 120 0 0 {name=pin4 lab=vss}
-C {pfet.sym} 200 100 0 0 {name=p1 model=pmos_lvt nfin=8}
+C {pfet.sym} 200 100 0 0 {name=p1 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 220 70 0 0 {name=lab1 lab=o1}
 C {lab_pin.sym} 180 100 0 0 {name=lab2 lab=in}
 C {lab_pin.sym} 220 130 0 0 {name=lab3 lab=vdd}
 C {lab_pin.sym} 220 100 0 0 {name=lab4 lab=vdd}
-T {8 fins: taper of four from 32} 260 140 0 0 0.2 0.2 {}
-C {nfet.sym} 600 100 0 0 {name=n1 model=nmos_lvt nfin=8}
+T {2 fins: light load on the fine stage} 260 140 0 0 0.2 0.2 {}
+C {nfet.sym} 600 100 0 0 {name=n1 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 620 70 0 0 {name=lab5 lab=o1}
 C {lab_pin.sym} 580 100 0 0 {name=lab6 lab=in}
 C {lab_pin.sym} 620 130 0 0 {name=lab7 lab=vss}
 C {lab_pin.sym} 620 100 0 0 {name=lab8 lab=vss}
-T {8 fins: taper of four from 32} 660 140 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 100 0 0 {name=p2 model=pmos_lvt nfin=32}
-C {lab_pin.sym} 1020 70 0 0 {name=lab9 lab=out}
+T {2 fins: light load on the fine stage} 660 140 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 100 0 0 {name=p2 model=pmos_lvt nfin=8}
+C {lab_pin.sym} 1020 70 0 0 {name=lab9 lab=o2}
 C {lab_pin.sym} 980 100 0 0 {name=lab10 lab=o1}
 C {lab_pin.sym} 1020 130 0 0 {name=lab11 lab=vdd}
 C {lab_pin.sym} 1020 100 0 0 {name=lab12 lab=vdd}
-T {32 fins: 20 fF in under 15 ps} 1060 140 0 0 0.2 0.2 {}
-C {nfet.sym} 1400 100 0 0 {name=n2 model=nmos_lvt nfin=32}
-C {lab_pin.sym} 1420 70 0 0 {name=lab13 lab=out}
+T {8 fins: taper of four} 1060 140 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 100 0 0 {name=n2 model=nmos_lvt nfin=8}
+C {lab_pin.sym} 1420 70 0 0 {name=lab13 lab=o2}
 C {lab_pin.sym} 1380 100 0 0 {name=lab14 lab=o1}
 C {lab_pin.sym} 1420 130 0 0 {name=lab15 lab=vss}
 C {lab_pin.sym} 1420 100 0 0 {name=lab16 lab=vss}
-T {32 fins: 20 fF in under 15 ps} 1460 140 0 0 0.2 0.2 {}
+T {8 fins: taper of four} 1460 140 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 100 0 0 {name=p3 model=pmos_lvt nfin=32}
+C {lab_pin.sym} 1820 70 0 0 {name=lab17 lab=out}
+C {lab_pin.sym} 1780 100 0 0 {name=lab18 lab=o2}
+C {lab_pin.sym} 1820 130 0 0 {name=lab19 lab=vdd}
+C {lab_pin.sym} 1820 100 0 0 {name=lab20 lab=vdd}
+T {32 fins: 20 fF in under 15 ps} 1860 140 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 100 0 0 {name=n3 model=nmos_lvt nfin=32}
+C {lab_pin.sym} 2220 70 0 0 {name=lab21 lab=out}
+C {lab_pin.sym} 2180 100 0 0 {name=lab22 lab=o2}
+C {lab_pin.sym} 2220 130 0 0 {name=lab23 lab=vss}
+C {lab_pin.sym} 2220 100 0 0 {name=lab24 lab=vss}
+T {32 fins: 20 fF in under 15 ps} 2260 140 0 0 0.2 0.2 {}
 C {capa.sym} 200 420 0 0 {name=C1 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 200 390 0 0 {name=lab17 lab=o1}
-C {lab_pin.sym} 200 450 0 0 {name=lab18 lab=vss}
+C {lab_pin.sym} 200 390 0 0 {name=lab25 lab=o1}
+C {lab_pin.sym} 200 450 0 0 {name=lab26 lab=vss}
 C {capa.sym} 350 420 0 0 {name=C2 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 350 390 0 0 {name=lab19 lab=out}
-C {lab_pin.sym} 350 450 0 0 {name=lab20 lab=vss}
+C {lab_pin.sym} 350 390 0 0 {name=lab27 lab=o2}
+C {lab_pin.sym} 350 450 0 0 {name=lab28 lab=vss}
+C {capa.sym} 500 420 0 0 {name=C3 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
+C {lab_pin.sym} 500 390 0 0 {name=lab29 lab=out}
+C {lab_pin.sym} 500 450 0 0 {name=lab30 lab=vss}

@@ -1,74 +1,40 @@
 .subckt dll_line rxo clk_out band1 band0 tap3 tap2 tap1 tap0 fine5 fine4 fine3 fine2 fine1 fine0 upd vdd vss
 
 * COARSE SEGMENTS
-* Every coarse node drives the next cell and one tap_buf (tap buffer, band buffer or dummy), so
-* every cell carries the same load whatever the codes.
 xc1 rxo p1 vdd vss coarse_cell
-xd1 p1 pd1 vdd vss tap_buf
 xc2 p1 p2 vdd vss coarse_cell
-xd2 p2 pd2 vdd vss tap_buf
 xc3 p2 p3 vdd vss coarse_cell
-xd3 p3 pd3 vdd vss tap_buf
 xc4 p3 p4 vdd vss coarse_cell
-xd4 p4 pd4 vdd vss tap_buf
 xc5 p4 p5 vdd vss coarse_cell
-xd5 p5 pd5 vdd vss tap_buf
 xc6 p5 p6 vdd vss coarse_cell
-xd6 p6 pd6 vdd vss tap_buf
 xc7 p6 p7 vdd vss coarse_cell
-xd7 p7 pd7 vdd vss tap_buf
 xc8 p7 p8 vdd vss coarse_cell
-xd8 p8 pd8 vdd vss tap_buf
 xc9 p8 p9 vdd vss coarse_cell
-xd9 p9 pd9 vdd vss tap_buf
 xc10 p9 p10 vdd vss coarse_cell
 xc11 p10 p11 vdd vss coarse_cell
-xd11 p11 pd11 vdd vss tap_buf
 xc12 p11 p12 vdd vss coarse_cell
-xd12 p12 pd12 vdd vss tap_buf
 xc13 p12 p13 vdd vss coarse_cell
-xd13 p13 pd13 vdd vss tap_buf
 xc14 p13 p14 vdd vss coarse_cell
-xd14 p14 pd14 vdd vss tap_buf
 xc15 p14 p15 vdd vss coarse_cell
-xd15 p15 pd15 vdd vss tap_buf
 xc16 p15 p16 vdd vss coarse_cell
-xd16 p16 pd16 vdd vss tap_buf
 xc17 p16 p17 vdd vss coarse_cell
-xd17 p17 pd17 vdd vss tap_buf
 xc18 p17 p18 vdd vss coarse_cell
-xd18 p18 pd18 vdd vss tap_buf
 xc19 p18 p19 vdd vss coarse_cell
-xd19 p19 pd19 vdd vss tap_buf
 xc20 p19 p20 vdd vss coarse_cell
 xc21 p20 p21 vdd vss coarse_cell
-xd21 p21 pd21 vdd vss tap_buf
 xc22 p21 p22 vdd vss coarse_cell
-xd22 p22 pd22 vdd vss tap_buf
 xc23 p22 p23 vdd vss coarse_cell
-xd23 p23 pd23 vdd vss tap_buf
 xc24 p23 p24 vdd vss coarse_cell
-xd24 p24 pd24 vdd vss tap_buf
 xc25 p24 p25 vdd vss coarse_cell
-xd25 p25 pd25 vdd vss tap_buf
 xc26 p25 p26 vdd vss coarse_cell
-xd26 p26 pd26 vdd vss tap_buf
 xc27 p26 p27 vdd vss coarse_cell
-xd27 p27 pd27 vdd vss tap_buf
 xc28 p27 p28 vdd vss coarse_cell
-xd28 p28 pd28 vdd vss tap_buf
 xc29 p28 p29 vdd vss coarse_cell
-xd29 p29 pd29 vdd vss tap_buf
 xc30 p29 p30 vdd vss coarse_cell
-xd30 p30 pd30 vdd vss tap_buf
 
 * BAND SELECT
 * A band change holds the section high until the new band has been latched.
-xbb0 rxo bb0 vdd vss tap_buf
-xbb1 p10 bb1 vdd vss tap_buf
-xbb2 p20 bb2 vdd vss tap_buf
-xbb3 p30 bb3 vdd vss tap_buf
-xband bb0 bb1 bb2 bb3 bq0 bq1 t0 bqb0 bqb1 band0 band1 open holdb vdd vss band_mux
+xband rxo p10 p20 p30 bq0 bq1 t0 bqb0 bqb1 band0 band1 open holdb vdd vss band_mux
 
 * TAPPED SECTION
 xs1 t0 t1 vdd vss coarse_cell
@@ -86,25 +52,9 @@ xs12 t11 t12 vdd vss coarse_cell
 xs13 t12 t13 vdd vss coarse_cell
 xs14 t13 t14 vdd vss coarse_cell
 xs15 t14 t15 vdd vss coarse_cell
-* stands in for a sixteenth cell, so tap 15 is loaded like every other tap
-xd31 t15 tend vdd vss tap_buf
-xtb0 t0 tb0 vdd vss tap_buf
-xtb1 t1 tb1 vdd vss tap_buf
-xtb2 t2 tb2 vdd vss tap_buf
-xtb3 t3 tb3 vdd vss tap_buf
-xtb4 t4 tb4 vdd vss tap_buf
-xtb5 t5 tb5 vdd vss tap_buf
-xtb6 t6 tb6 vdd vss tap_buf
-xtb7 t7 tb7 vdd vss tap_buf
-xtb8 t8 tb8 vdd vss tap_buf
-xtb9 t9 tb9 vdd vss tap_buf
-xtb10 t10 tb10 vdd vss tap_buf
-xtb11 t11 tb11 vdd vss tap_buf
-xtb12 t12 tb12 vdd vss tap_buf
-xtb13 t13 tb13 vdd vss tap_buf
-xtb14 t14 tb14 vdd vss tap_buf
-xtb15 t15 tb15 vdd vss tap_buf
-xtap tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tq0 tq1 tq2 tq3 tout
+* last cell loads tap 15 like every other tap
+xs16 t15 tend vdd vss coarse_cell
+xtap t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tq0 tq1 tq2 tq3 tout
 + tqb0 tqb1 tqb2 tqb3 vdd vss tap_mux
 
 * FINE STAGE AND OUTPUT
@@ -126,88 +76,5 @@ xlfine3 fine3 clkf fq3 fqb3 vdd vss code_latch
 xlfine2 fine2 clkf fq2 fqb2 vdd vss code_latch
 xlfine1 fine1 clkf fq1 fqb1 vdd vss code_latch
 xlfine0 fine0 clkf fq0 fqb0 vdd vss code_latch
-
-* WIRE LOADS
-* A net between cells carries 0.15 fF, plus 0.1 fF for every device terminal it reaches.
-cw_rxo rxo vss {0.55f*wire_scale*wire_spread}
-cw_tb0 tb0 vss {0.35f*wire_scale*wire_spread}
-cw_tb1 tb1 vss {0.35f*wire_scale*wire_spread}
-cw_tb2 tb2 vss {0.35f*wire_scale*wire_spread}
-cw_tb3 tb3 vss {0.35f*wire_scale*wire_spread}
-cw_tb4 tb4 vss {0.35f*wire_scale*wire_spread}
-cw_tb5 tb5 vss {0.35f*wire_scale*wire_spread}
-cw_tb6 tb6 vss {0.35f*wire_scale*wire_spread}
-cw_tb7 tb7 vss {0.35f*wire_scale*wire_spread}
-cw_tb8 tb8 vss {0.35f*wire_scale*wire_spread}
-cw_tb9 tb9 vss {0.35f*wire_scale*wire_spread}
-cw_tb10 tb10 vss {0.35f*wire_scale*wire_spread}
-cw_tb11 tb11 vss {0.35f*wire_scale*wire_spread}
-cw_tb12 tb12 vss {0.35f*wire_scale*wire_spread}
-cw_tb13 tb13 vss {0.35f*wire_scale*wire_spread}
-cw_tb14 tb14 vss {0.35f*wire_scale*wire_spread}
-cw_tb15 tb15 vss {0.35f*wire_scale*wire_spread}
-cw_bb0 bb0 vss {0.35f*wire_scale*wire_spread}
-cw_bb1 bb1 vss {0.35f*wire_scale*wire_spread}
-cw_bb2 bb2 vss {0.35f*wire_scale*wire_spread}
-cw_bb3 bb3 vss {0.35f*wire_scale*wire_spread}
-cw_tq0 tq0 vss {0.55f*wire_scale*wire_spread}
-cw_tq1 tq1 vss {0.55f*wire_scale*wire_spread}
-cw_tq2 tq2 vss {0.55f*wire_scale*wire_spread}
-cw_tq3 tq3 vss {0.55f*wire_scale*wire_spread}
-cw_tqb0 tqb0 vss {0.55f*wire_scale*wire_spread}
-cw_tqb1 tqb1 vss {0.55f*wire_scale*wire_spread}
-cw_tqb2 tqb2 vss {0.55f*wire_scale*wire_spread}
-cw_tqb3 tqb3 vss {0.55f*wire_scale*wire_spread}
-cw_bq0 bq0 vss {0.75f*wire_scale*wire_spread}
-cw_bqb0 bqb0 vss {0.75f*wire_scale*wire_spread}
-cw_bq1 bq1 vss {0.75f*wire_scale*wire_spread}
-cw_bqb1 bqb1 vss {0.75f*wire_scale*wire_spread}
-cw_th0 th0 vss {0.55f*wire_scale*wire_spread}
-cw_th1 th1 vss {0.55f*wire_scale*wire_spread}
-cw_th2 th2 vss {0.55f*wire_scale*wire_spread}
-cw_th3 th3 vss {0.55f*wire_scale*wire_spread}
-cw_th4 th4 vss {0.55f*wire_scale*wire_spread}
-cw_th5 th5 vss {0.55f*wire_scale*wire_spread}
-cw_th6 th6 vss {0.55f*wire_scale*wire_spread}
-cw_fq0 fq0 vss {0.55f*wire_scale*wire_spread}
-cw_fq1 fq1 vss {0.55f*wire_scale*wire_spread}
-cw_fq2 fq2 vss {0.55f*wire_scale*wire_spread}
-cw_fqb5 fqb5 vss {1.55f*wire_scale*wire_spread}
-cw_fqb4 fqb4 vss {1.35f*wire_scale*wire_spread}
-cw_fqb3 fqb3 vss {0.95f*wire_scale*wire_spread}
-cw_tout tout vss {0.55f*wire_scale*wire_spread}
-cw_fout fout vss {0.35f*wire_scale*wire_spread}
-cw_clkt clkt vss {1.95f*wire_scale*wire_spread}
-cw_clkf clkf vss {1.95f*wire_scale*wire_spread}
-* Dummy outputs carry a tap net's load, so every tap_buf switches the same charge.
-cw_pd1 pd1 vss {0.35f*wire_scale*wire_spread}
-cw_pd2 pd2 vss {0.35f*wire_scale*wire_spread}
-cw_pd3 pd3 vss {0.35f*wire_scale*wire_spread}
-cw_pd4 pd4 vss {0.35f*wire_scale*wire_spread}
-cw_pd5 pd5 vss {0.35f*wire_scale*wire_spread}
-cw_pd6 pd6 vss {0.35f*wire_scale*wire_spread}
-cw_pd7 pd7 vss {0.35f*wire_scale*wire_spread}
-cw_pd8 pd8 vss {0.35f*wire_scale*wire_spread}
-cw_pd9 pd9 vss {0.35f*wire_scale*wire_spread}
-cw_pd11 pd11 vss {0.35f*wire_scale*wire_spread}
-cw_pd12 pd12 vss {0.35f*wire_scale*wire_spread}
-cw_pd13 pd13 vss {0.35f*wire_scale*wire_spread}
-cw_pd14 pd14 vss {0.35f*wire_scale*wire_spread}
-cw_pd15 pd15 vss {0.35f*wire_scale*wire_spread}
-cw_pd16 pd16 vss {0.35f*wire_scale*wire_spread}
-cw_pd17 pd17 vss {0.35f*wire_scale*wire_spread}
-cw_pd18 pd18 vss {0.35f*wire_scale*wire_spread}
-cw_pd19 pd19 vss {0.35f*wire_scale*wire_spread}
-cw_pd21 pd21 vss {0.35f*wire_scale*wire_spread}
-cw_pd22 pd22 vss {0.35f*wire_scale*wire_spread}
-cw_pd23 pd23 vss {0.35f*wire_scale*wire_spread}
-cw_pd24 pd24 vss {0.35f*wire_scale*wire_spread}
-cw_pd25 pd25 vss {0.35f*wire_scale*wire_spread}
-cw_pd26 pd26 vss {0.35f*wire_scale*wire_spread}
-cw_pd27 pd27 vss {0.35f*wire_scale*wire_spread}
-cw_pd28 pd28 vss {0.35f*wire_scale*wire_spread}
-cw_pd29 pd29 vss {0.35f*wire_scale*wire_spread}
-cw_pd30 pd30 vss {0.35f*wire_scale*wire_spread}
-cw_tend tend vss {0.35f*wire_scale*wire_spread}
 
 .ends dll_line

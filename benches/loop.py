@@ -27,8 +27,8 @@ LOCK_PERIOD_PS = 1e12 / 3.0e9
 # cycles and the first edges after it run up to 3 ps slow, so long settings get more cycles.
 COARSE_SETTINGS = [(0, 0, 0, 12), (0, 8, 0, 9), (0, 15, 0, 10), (1, 15, 0, 11), (2, 15, 0, 12),
                    (3, 15, 0, 13)]
-# The balanced line gives its first clk_out edge about 0.9 ns after the first reference edge,
-# so the first setting of every run is held long enough for four edges after that.
+# The first clk_out edge can come up to about 0.9 ns after the first reference edge, so the
+# first setting of every run is held long enough for four edges after that.
 FINE_SETTINGS = [(0, 0, 0, 12), (0, 0, 21, 8), (0, 0, 42, 8), (0, 0, 63, 8)]
 FIRST_LOAD = 4       # periods before the first setting's upd pulse
 PRESET_STEPS = 6
@@ -151,8 +151,8 @@ def code_sources(settings, vdd):
             points += [(start, vdd * levels[k - 1][bit]), (start + EDGE, vdd * levels[k][bit])]
         lines += pwl(f"code_{pin}", pin, points)
 
-    # The balanced line's latches take no code before its own clock runs, so the first setting
-    # is loaded by a pulse four periods in, as the line bench does.
+    # The latches take no code before the line's own clock runs, so the first setting is loaded
+    # by a pulse four periods in, as the line bench does.
     points = [(0.0, 0.0)]
     for k, (start, _) in enumerate(spans):
         rise = start + (FIRST_LOAD if k == 0 else 1) * PERIOD_4G
@@ -198,8 +198,8 @@ def line_phases(setting, name, settings):
     phases = [fit.settled_phase(ref_edges, out_edges, start, stop)
               for start, stop in windows(settings)]
 
-    # The balanced line drops its first few edges after power-up, so the first output edge need
-    # not belong to the first reference edge. The coarse and fine runs start at band 0, tap 0,
+    # The line can drop its first few edges after power-up, so the first output edge need not
+    # belong to the first reference edge. The coarse and fine runs start at band 0, tap 0,
     # fine 0, which is shorter than a period at every corner (start_delay is below 200 ps), so
     # that setting's settled phase is its whole delay.
     return phases, phases[0]

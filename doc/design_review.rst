@@ -126,3 +126,136 @@ and the item is listed in ``signoff/pending``.
      - A gate timed from rx holds the tapped section's input low while band and tap change, and
        reopens in a low phase.
      - Built: band_mux holds the tapped section while band and tap change, and releases it on a falling edge of the new band. The first edge after a band change was 1.4 ps outside the old and new delays at tt, so code_transition is pending.
+
+Review of the first transistor landing
+--------------------------------------
+
+The first landing (the loop locked at tt on transistors) was read as a designer would read it,
+with short schematic runs at tt, ss and ff and a script of the loop rules. The plan was then read
+once more by one reviewer given only the requirements and the changed plan. The cases below came
+from both readings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - With the P/N current ratio at 0.78 (ss, 125 °C), a cell carrying the whole tap mux tree put
+       12.0 ps between its rising and falling delays, and the section's high pulse fell from 125 to
+       95 ps over band 0 at 4 GHz.
+     - Blocks every line row at ss
+     - A 1-fin buffer on every tap, an equal dummy gate on every mid node, the same loads on the
+       segment cells.
+     - Line bench at ss over all 46 positions with runt_pulses 0, and the duty cycle at the lock
+       codes per corner. Not in the tree: a balanced line ran by hand at ss with clk_out high for
+       124.8 ps at band 3 tap 15, but it is held back (doc/failures/line_balanced_attempt.md), and
+       the ss line rows are pending.
+   * - R14
+     - A tap step moved eight level-1 mux nodes under an edge in flight, and the latches opened in
+       the selected tap's high phase, so a hand-off moved the sampling edge by up to 3.6 ps.
+     - Misses code_transition
+     - Tap buffers, and the latch window in the tap-low phase.
+     - code_transition at most 0.5 ps at every corner (line bench). Pending: the first cut gives
+       3.10 ps at tt and 3.54 ps at ff; the balanced line attempt gave 1.20 ps on a band change at
+       ss in hand runs.
+   * - R15
+     - Segment cells were faster than section cells, so a band was up to 31 ps short of ten taps,
+       and a cold start at 3.0 GHz tt on band and tap tables set cal_fail.
+     - Blocks lock at some frequencies
+     - Equal cells, and calibration steps the tap down when f1 is below 32 and up otherwise.
+     - Logic bench: cold starts from 3.0 to 5.0 GHz on the tt, ss and ff tables, and on tables with
+       every band offset by ±1.5 steps (model). Passing on tables from the first-cut line's model
+       bench runs.
+   * - R16
+     - Band 0 tap 0 fine 0 was 177 ps at ss, so the first period at 5 GHz sat near band 0 tap 1
+       with no room for drift below it.
+     - Weakens range and drift margin
+     - A fixed path under 150 ps at ss, and a search that ends below position 3 locks on the
+       second period.
+     - Logic bench: 5 GHz on the ss tables locks on the second period with three taps below
+       (model), passing. The fixed path is still the first cut's (176.9 ps at ss); the balanced line
+       attempt gave 158.2 ps, and neither meets 150 ps.
+   * - R17
+     - With latency L = 3 the bang-bang code follows a five-step, ten-update limit cycle, a 25 MHz
+       tone at 4 GHz (2.98 ps peak-to-peak in the model at tt, six codes on transistors).
+     - Degrades the converter
+     - Once locked, the L - 1 decisions after each fine move are ignored unless six of one sign
+       have come; the mode starts at a reversal with the code at the swing's centre.
+     - Project row locked_dither (at most two codes) from the loop bench at every corner, and the
+       logic bench's dither cases on every corner's tables (model). The logic bench passes; the
+       row is pending with the figures of the first CI run on the rule.
+   * - R18
+     - With the two-code mode, a rule that clears lock after 8 decisions of one sign cleared it 36
+       times in 600 updates at 0.3 ps rms of sampler noise; the first cut kept lock for 80 ns with
+       150 ps of error after a 3 to 5 GHz step.
+     - Blocks holding lock
+     - Lock clears when the code strays more than three codes from its locked centre or a slew
+       starts.
+     - Logic bench: each entry into lock, a 3 to 5 GHz and a 4.0 to 3.8 GHz step (lock cleared in
+       15 updates), 2000 locked updates with 0.3 ps rms sampler noise on a fixed seed at every
+       corner, and drift ramps of 10% over 300 updates from every end position (model). Passing. A
+       hand run of the second-period ramps on the ff parameter set cleared lock 5 times a ramp
+       (doc/failures/logic_second_period_drift.md).
+   * - R19
+     - k reset to 15 against fitted values of about 23, 29.5 and 18, so one hand-off after a preset
+       moved the error from -1.58 to +3.84 ps.
+     - Misses lock_time, breaks glitch-free hand-offs
+     - No hand-off before k is calibrated since reset; a preset start slews first and calibrates
+       after the first reversal.
+     - Logic bench: presets at 0.5 T and 1.5 T and one fine code either side on each corner's
+       tables, and the kept-k case (model). Passing.
+   * - R20
+     - clk_out's edge at the pd was 12.2 ps at tt and 18.2 ps at ss against ref's 9.0 ps, and the
+       in-loop threshold sat 0.9 ps (tt) and 1.9 ps (ss) early.
+     - Uses most of the static phase error at ss
+     - Matched edges at both pd inputs, benched with the loop's edges.
+     - pd offset bench replaying the loop's edges at each corner (schematic): the offset with the
+       first cut's 15 ps fb edge is within 0.12 ps of the loop's edge. The loop bench prints the
+       in-loop sampler error at tt (sampler_error_ps); the budget is 0.5 ps.
+   * - R21
+     - Two tt loop runs gave band 1 tap 0 fine 10 at +0.60 and -1.80 ps.
+     - Unknown until found
+     - A band change in the first cut opens only the tap and band latches, so a fine code sent in
+       the same update is applied one update late.
+     - A history row (at most 0.1 ps) that approaches one code from both sides. Not in the tree
+       (pending code_history); the attempt gave 0.0007 ps at tt on the first cut, and the change
+       run of that attempt found the late fine code (15 ps at tt).
+   * - R22
+     - The line is nearly all 1-fin devices and was never run with mismatch.
+     - Unknown k error at hand-offs
+     - A 10-seed static run at tt and ss.
+     - Run by hand on the balanced line attempt: worst hand-off error 1.74 ps at tt and 2.88 ps
+       at ss, well above one fine code, so the logic needs a correction. Pending (line_mismatch).
+   * - R23
+     - A model with a linear fine step, three-point taps, built-in latency and no band blanking
+       agreed only near a six-code step (an extra update of latency scored 30.8% at 6.5 codes but
+       16% at 12.5).
+     - Misses model_agreement at other corners
+     - Tables per band, tap and fine code, latency from the transistor trace, band blanking.
+     - Agreement unit tests at 6, 9.5 and 12.5 codes (over 20% for a factor-2 fine step or one more
+       update of latency), and the model takes +line_tables. The model bench still fits its tables
+       from its own block runs.
+   * - R24
+     - CI needed 418 CPU-minutes.
+     - CI fails its 120 minutes on a smaller machine
+     - One ngspice a bench, the line bench split, the two-run form at ss and ff.
+     - .ci/run prints CPU per bench and corner. One ngspice a bench and the two-run form are built;
+       the split is held back (doc/failures/line_split_attempt.md), and ci_budget is pending.
+   * - R25
+     - Select lines, tap nets, thermometer lines and ref carried only their driver's 0.15 fF.
+     - Optimistic delays
+     - Wire loads from fan-out at the SPICE level.
+     - In the balanced line attempt only (0.15 fF plus 0.1 fF a terminal reached); pending
+       (balanced_line).
+   * - R26
+     - The first divider stage loads rx's output differently on alternate cycles, so alternate
+       clk_out periods were 250.34 and 249.66 ps at tt.
+     - Degrades the converter
+     - div16 from its own receiver off the reference pin.
+     - Project row alternate_edge (at most 0.05 ps) from the loop bench at every corner. Pending:
+       the receiver is in the balanced line attempt only.

@@ -263,7 +263,7 @@ model with the first-cut logic and the step taken from the reference edge.
 ## Time step
 
 The loop deck caps the step at 1.25 ps and the model bench's line decks at 1 ps. Neither cap has
-been checked against a 0.5 ps run of the same deck on the balanced line. The comparison planned
+been checked against a 0.5 ps run of the same deck. The comparison planned
 for it (a short loop deck at tt from the whole run's preset, at 0.5 and 1.25 ps, compared update
 by update) was not run, because both ngspice slots went to the corner runs. What the caps rest
 on now is the 10-cell coarse_cell chain at tt, whose tenth edge moved by +0.22 ps at 1 ps and
@@ -277,18 +277,18 @@ the loop.
 |---|---|---|
 | two-run form, first-cut line | ss | 1708 s (28.5 min), of which 571 s for the 40 ns short run |
 | whole loop, first-cut line (CI) | tt | 3744 s, of which 2574 s for the 144 ns deck |
-| model bench coarse and fine runs, balanced line | tt | 566 s and 246 s of wall time, one thread each |
+| model bench coarse and fine runs, balanced line attempt | tt | 566 s and 246 s of wall time, one thread each |
 
 Both are above the budget of about 20 CPU-minutes at ss and ff and 45 at tt. In the two-run form
 the model fit takes about 9 minutes, the short run about 10 and the 30 sampler seeds about 10.
-On the balanced line the sampler's offset bench runs its 30 seeds inside the fit (about 250 s at
+The sampler's offset bench runs its 30 seeds inside the fit (about 250 s at
 tt and ff) and the loop runs them again after the deck, so a loop bench repeats about 4 minutes
 of seeds. The 12 ns before the preset takes hold (reset, dividers and two register writes) are a
 quarter of each short run.
 
 ## Limits
 
-- The balanced line makes every deck heavier (up to 180 more devices in the line). The model
+- The balanced line attempt (doc/failures/line_balanced_attempt.md) makes every deck heavier (up to 180 more devices in the line). The model
   bench's coarse run alone took 566 s at tt, and the bench's time-out is now 150 minutes because
   the whole loop at tt is likely to take well over an hour.
 - At ss the loop settles where its sampler turns, which the fit put 2.0 ps early on the first cut,
@@ -297,16 +297,16 @@ quarter of each short run.
   deck (model bench fit of the balanced line, 30 seeds give 0.64 ps 3σ). The loop at ss has not
   been run with it.
 - The alternate-edge difference was 0.33 ps at tt (CI) and 0.50 ps at ss (short run) on the first
-  cut, against 0.05 ps. The balanced line gives the divider its own receiver, and its figure is
-  still to come from the runs below.
+  cut, against 0.05 ps. The balanced line attempt gives the divider its own receiver, and it is
+  not in the line yet.
 - The same codes gave different delays in two first-cut tt runs (band 1 tap 0 fine 10 was 0.60 ps
-  late in one and 1.80 ps early in the other). The line's history run measures this on the
-  balanced line.
+  late in one and 1.80 ps early in the other). The history run of the static line bench attempt gave 0.0007 ps at tt
+  on the first cut (doc/failures/line_split_attempt.md), and it is not in the tree yet.
 - The whole loop at ss and ff (`make loop-corners`) has not been run.
 
-## Runs on the balanced line
+## Runs on the balanced line attempt
 
-The tt whole loop and the ff two-run form on the balanced line with the current logic and sampler
+The balanced line is not in this tree (doc/failures/line_balanced_attempt.md). The tt whole loop and the ff two-run form on the balanced line with the current logic and sampler
 (commit 866e778) were started with:
 
     signoff sim signoff/micskew.toml loop --corner tt --out build/sim-loop-tt

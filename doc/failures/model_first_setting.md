@@ -1,5 +1,7 @@
 # Model bench fit failed on the balanced line
 
+These runs used the balanced line attempt (line_balanced_attempt.md), which is not in the line yet. The three fixes below are kept in the model bench, since they hold for any line.
+
 The first loop bench runs at tt and ff on the balanced line stopped in the block fit, three times over, each for its own reason. All three came from the first cut's start-up, which the decks and the fit had assumed.
 
 ## First edges

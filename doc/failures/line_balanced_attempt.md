@@ -1,0 +1,69 @@
+# Balanced line, first attempt held back
+
+The line in this tree is still the first cut, whose tap mux loads only each cell's out node, so the
+tapped section loses its low pulse at ss (line_ss_settled_edges.md). A balanced line was built and
+run by hand, but it is not in the product yet, because its loop and bench runs are not clean.
+
+## What was built
+
+- Every coarse cell is a pair of 2-fin inverters with a 2-fin dummy inverter on its mid node, and
+  every cell output drives the next cell and one 2-fin tap buffer (or a dummy), segment cells
+  included, so both nodes of every cell carry two 2-fin gates whatever the codes.
+- The band and tap muxes take the buffered taps through decoded 4-fin tristate inverters (the tap
+  mux in four rows of four, then four row tristates), so no select change reaches the line.
+- The section is inverted against clk_out, so the latches open in the selected tap's low phase.
+- The fine stage became two inverters carrying slvt pmos loads, and out_buf two stages of 8 and
+  32 fins.
+- Nets between cells carry 0.15 fF plus 0.1 fF for every device terminal they reach.
+- div16 takes the reference through its own rx off the reference pin.
+
+The line grew from 539 to 809 devices, about 29 ms a time step.
+
+## Hand runs
+
+Schematic hand decks at the dll level, 4 GHz, 50 ohm and 15 ps edges on ref, 20 fF on clk_out,
+codes through 50 ohm, 1 ps steps, 58 to 564 s of CPU each.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fixed path, band 0 tap 0 fine 0 | 114.3 ps | 158.2 ps | 85.1 ps |
+| start delay, fine 32 | 124.9 ps | 171.9 ps | 94.7 ps |
+| coarse step, section cells 1 to 15 | 10.63 ps | 14.47 ps | 8.19 ps |
+| fine span | 22.8 ps | 26.9 ps | 20.5 ps |
+| fine span in coarse steps | 2.14 | 1.86 | 2.51 |
+| clk_out high pulse, band 0 tap 0 | 125.5 ps | 124.1 ps | 126.6 ps |
+
+- At ss, band 3 tap 15 (fine 0) gave 812.7 ps with clk_out high for 124.8 ps, so the duty cycle
+  loss of the first cut is gone (about 0.1 ps of high pulse a cell).
+- The fine sweep at ss had every step positive, the largest 0.49 ps.
+- The tap-to-tout delay spread 0.98 ps over the 16 inputs at ss, against the 0.3 ps planned,
+  because unselected rows keep switching and couple into tout through the disabled row tristates.
+- A hand-off up lay between the old and new delays at every corner. A hand-off down lay 0.51 ps
+  outside at ss, and a band change 1.20 ps outside at ss (0.28 ps at tt, 0.10 ps at ff).
+- The same code reached from band 0 tap 15 and from band 2 tap 0 gave 224.83 and 224.82 ps at tt.
+  In the first cut a band change opened only the tap and band latches, so a fine code sent in the
+  same update waited one more update. That can explain the 2.4 ps between two first-cut loop runs
+  at band 1 tap 0, and the balanced line opens the fine latches on a band change too.
+
+Ten mismatch seeds (delvtrand of 25 mV over the root of the fin count on every line device, static
+band 0 tap 8) gave a coarse step standard deviation of 0.42 ps at tt and 0.60 ps at ss, a clk_out
+high pulse of 120.7 to 132.7 ps at tt and 113.8 to 131.6 ps at ss, and a worst hand-off error
+(neighbouring steps apart) of 1.74 ps at tt and 2.88 ps at ss, 4.8 and 6.7 fine codes. That is
+well above one fine code, so the logic will need a correction for it.
+
+## Why it is held back
+
+- The fine span is about two coarse steps instead of four, so k is 29 to 34 codes. Calibration
+  keeps f2 within 8 to 55 only for k up to 23, so a lock point with f1 near mid-scale cannot be
+  calibrated. A larger span costs about as much again in the fixed path, which is already 158.2 ps
+  at ss against the 150 ps planned.
+- The loop bench's block fit at tt (hand run of `signoff sim signoff/micskew.toml loop --corner tt`
+  on the balanced line) read band 0 tap 11 fine 51 as 4.5 ps shorter than fine 39 (252.8 against
+  257.2 ps) and stopped. The ff fit of the same bench was clean (delay at band 0 tap 0 fine 0
+  87.0 ps, tap step 8.21 ps, segment cell 8.24 ps, fine step 0.333 ps, 0.06 ps from one straight
+  line). The cause at tt is not known (model_first_setting.md).
+- No closed-loop figure and no line bench figure exist on the balanced line at any corner.
+
+The fixes needed before it goes in are a fine stage with about four coarse steps of span inside the
+fixed path, the tt lock-point reading explained, and the line, loop and model benches run on it at
+every corner.

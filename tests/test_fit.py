@@ -69,6 +69,16 @@ def test_settled_phase_known_answer():
     assert fit.settled_phase(ref, late, 0, 2.5e-9) == pytest.approx(50e-12)
 
 
+def test_settled_phase_across_the_reference_edge():
+    # Alternate edges 0.34 ps after and 0.09 ps before a reference edge: the delay is 0.125 ps
+    # past whole periods, not the mean of the two phases (about half a period).
+    ref = np.arange(12) * PERIOD + 100e-12
+    out = ref + PERIOD + np.tile([0.34e-12, -0.09e-12], 6)
+    assert fit.settled_phase(ref, out, 0, 3.2e-9) == pytest.approx(0.125e-12, abs=1e-15)
+    out = ref + PERIOD - 0.2e-12 + np.tile([0.1e-12, -0.1e-12], 6)
+    assert fit.settled_phase(ref, out, 0, 3.2e-9) == pytest.approx(PERIOD - 0.2e-12, abs=1e-15)
+
+
 def test_unsettled_or_missing_edges_fail():
     ref = np.arange(10) * PERIOD + 100e-12
     drifting = ref + 180e-12 + np.arange(10) * 0.2e-12

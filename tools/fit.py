@@ -74,11 +74,18 @@ def settled_phase(ref_edges, out_edges, start, stop, tolerance=0.3e-12):
         if len(before) == 0:
             raise FitError(f"output edge at {edge * 1e9:.3f} ns has no reference edge before it")
         phases.append(edge - before[-1])
+
+    # A delay within a few tenths of a ps of whole periods gives phases on both sides of the
+    # reference edge, so they are unwrapped against the first before they are averaged.
+    if len(ref_edges) < 2:
+        raise FitError("fewer than two reference edges, so the period is unknown")
+    period = float(np.median(np.diff(ref_edges)))
+    phases = [p - period * round((p - phases[0]) / period) for p in phases]
     early, late = 0.5 * (phases[0] + phases[1]), 0.5 * (phases[2] + phases[3])
     if abs(late - early) > tolerance:
         raise FitError(f"delay not settled before {stop * 1e9:.2f} ns "
                        f"({early * 1e12:.2f} then {late * 1e12:.2f} ps)")
-    return 0.5 * (early + late)
+    return (0.5 * (early + late)) % period
 
 
 def unwrap(phases, predictions, period):

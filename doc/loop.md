@@ -318,8 +318,9 @@ two-run form has not been run on the balanced line.
 The tt run stopped in its block fit with "fine step -0.370 ps at the lock point is not positive".
 Its lock-point run held band 0 tap 11 from fine 39 and then twelve codes higher, and clk_out
 settled 257.2 ps and then 252.8 ps after the reference edge, so the higher code read 4.5 ps
-shorter. The coarse and fine runs of the same bench had passed. The cause was not found before
-these notes were committed, so there is no closed-loop figure at tt on the balanced line.
+shorter. The coarse and fine runs of the same bench had passed. That version of the line did not
+open the fine latches on the band change that follows power-up (doc/failures/line_balanced_attempt.md),
+so there is no closed-loop figure at tt on the balanced line.
 
 The ff run's block fit (schematic, balanced line) finished before the notes were committed, and
 its short run was still going:

@@ -61,9 +61,20 @@ well above one fine code, so the logic will need a correction for it.
   on the balanced line) read band 0 tap 11 fine 51 as 4.5 ps shorter than fine 39 (252.8 against
   257.2 ps) and stopped. The ff fit of the same bench was clean (delay at band 0 tap 0 fine 0
   87.0 ps, tap step 8.21 ps, segment cell 8.24 ps, fine step 0.333 ps, 0.06 ps from one straight
-  line). The cause at tt is not known (model_first_setting.md).
+  line). Hand runs of the same deck found the cause. The latches come up holding band 3, so the
+  first upd is a band change, and that version of the line opened only the tap and band latches
+  on a band change. The fine latches kept fine 63 through the fine 39 window (256.75 ps in the
+  hand run). A later version opens the fine latches on a band change too, and the same deck then
+  read 247.21 ps at fine 39 and 251.37 ps at fine 51 at tt (schematic hand runs, 143 and 165 s).
+- With that version, the first edge after a band hold lands 1.20 ps outside the old and new delays
+  at ss with a fine change and 1.66 ps with fine 55 held (0.16 and 0.41 ps at tt). Probing every
+  stage put 1.0 ps in the tap mux, whose tristate stacks settle nearer the rail during the hold,
+  and 0.7 ps in the fine stage, whose high code lines are no longer pulled by the edges before.
+- tools/fit.py averaged the last four phases of a setting modulo the period. At ss one lock-point
+  setting sat within 0.4 ps of a period, its edges alternated between 0.34 and 249.91 ps of phase,
+  and the mean read 125.12 ps. The phases are now unwrapped against the first before averaging.
 - No closed-loop figure and no line bench figure exist on the balanced line at any corner.
 
 The fixes needed before it goes in are a fine stage with about four coarse steps of span inside the
-fixed path, the tt lock-point reading explained, and the line, loop and model benches run on it at
-every corner.
+fixed path, tap mux stacks and fine code drivers that settle the same after a band hold, and the
+line, loop and model benches run on it at every corner.

@@ -16,9 +16,10 @@ The next run fitted t_fixed = 887 ps and t_fine = 0.07 ps at tt, and stopped wit
 
 With the delays unwrapped, the fine run read 136.9, 124.4, 131.9 and 139.5 ps at fine 0, 21, 42 and 63. Fine 0 was 20 ps long because its code never reached the latches. The deck raised upd from time zero so that the latches took the first setting at once, and the balanced line's latches take no code before its own clock runs. The first setting is now loaded by an upd pulse four periods in, as the line bench does. The same fine deck then read 116.7, 124.4, 131.9 and 139.5 ps (tt, hand run of `line_deck` with the tt loop bench's netlists, schematic).
 
-## Open
+## Lock-point run
 
 The next tt run passed the coarse and fine runs and stopped in the lock-point run, which read the
 delay at band 0 tap 11 as 4.5 ps shorter twelve codes above fine 39 (257.2 ps, then 252.8 ps).
-The ff run on the same code passed its lock-point run (248.8 ps at fine 17, 252.8 ps at fine 29).
-The cause at tt is not known yet.
+This was a fault of that version of the line, whose first upd after power-up is a band change
+that did not open the fine latches, so the fine 39 window ran at fine 63
+(line_balanced_attempt.md).

@@ -36,43 +36,55 @@ real-number SystemVerilog block models around that same logic.
 ## Results
 
 Every figure below is from the schematic (transistor netlists of the xschem leaves, no layout)
-unless it says model. "CI" is the sign-off run of `.ci/run` on a clean clone (report in
-build/signoff/micskew/report.json); hand runs are named in the block documents.
+unless it says model. They come from the clean-clone run of `.ci/run` on commit 9b5173d (8 cores,
+empty HOME; report in build/signoff/micskew/report.json), whose sign-off failed only on three
+pending rows that it showed met (lock_corners, static_phase_error and model_agreement), since
+removed from signoff/pending. Hand runs are named in the block documents.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| delay_range (line.span_ps) | >= 333.4 ps | 551.7 tt, 408.2 ff; not printed at ss (band 3 tap 15 has no settled delay) | line bench, CI |
-| band_overlap (line.band_overlap_steps) | >= 2 | 7.16 tt, 7.34 ff; not printed at ss | line bench, CI |
-| coarse_monotonic, fine_monotonic | 0 | 0 tt, 0 ff; 10 and 0 at ss | line bench, CI |
-| fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.71 ss; 0.64 tt, 0.61 ff | line bench, CI |
-| fine_span (line.fine_span_steps) | >= 1.5 | 2.15 tt, 2.77 ff; not printed at ss | line bench, CI |
-| code_glitch (line.runt_pulses) | 0 | 0 tt, 0 ff, 55 ss | line bench, CI |
-| code_transition (line.transition_error_ps) | <= 0.5 ps | 3.10 tt, 3.54 ff, not printed at ss, unmet | line bench, CI |
-| start_delay (line.start_delay_ps, project row) | < 200 ps | 150.3 tt, 117.9 ff, 197.4 ss | line bench, CI |
-| supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | 3.82 ss | supply bench, CI |
-| lock_typical (loop.locked) | 1 at tt | 1 (lock held from update 20) | closed loop, CI, schematic with the logic in d_cosim |
-| static_phase_error (loop.phase_error_ps) | <= 3 ps | 1.41 tt (mean -0.56 ps over whole dither cycles, 102.9 to 142.9 ns, plus 0.84 ps sampler 3σ from 30 seeds) | closed loop, CI |
-| model_agreement (loop.agreement_pct) | <= 20% | 6.3 tt, over 12 updates from the first move | closed loop against the model, CI |
-| power_locked (loop.power_mw) | <= 1.2 mW | 0.204 tt | closed loop, CI |
-| lock_time (model.lock_time_us) | <= 2 us | 1.009 tt, 0.78 ss, 1.18 ff | model, fitted to schematic block runs, CI |
-| logic_power (flow.power_mw) | stretch | 0.130 | flow estimate, routed logic, typical library, CI |
-| monitor_error (monitor.error_ps) | <= 2 ps | 0.602 tt, 0.598 ss, 0.452 ff; 0.282 tt with wire_scale 2 | monitor bench, CI |
-| monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 tt, 0.048 ss, 0.228 ff | monitor bench, CI |
-| monitor_power (monitor.power_mw, stretch) | no limit | 0.253 tt, monitor running at 4 GHz, logic not included | monitor bench, CI |
-| power_monitor_total_mw (goal) | <= 2.0 mW | 0.587 tt (loop 0.204, logic 0.130, monitor 0.253) | sign-off goal from the three rows, CI |
-| logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 0, 1, 0 | logic bench (model), Icarus, CI |
-| flow_setup_slack, flow_hold_slack, flow_violations | >= 0, >= 0, 0 | +81.3 ps, +20.0 ps, 0 | flow, routed and extracted logic, CI |
+At ss and ff the closed loop runs in the specification's two-run form: a settling run of the model
+fitted at that corner, then 40 ns on transistors started three codes from lock, which must show
+16 reference periods in every lclk cycle and a first move against the error. At tt the whole loop
+runs on transistors. doc/loop.md says which run gives each figure.
 
-The closed-loop transistor deck holds about 661 devices. In CI it took 2574 s of CPU for the
-144 ns deck at tt and 3744 s for the whole loop bench with the block fit and the 30 sampler seeds,
-so CI runs it at the typical corner only. The specification's two-run form for the other corners
-is not built yet, and signoff/pending says so. Every bench runs one ngspice at a time. The line
-bench runs its sweep and change transients one after the other, 45 to 51 CPU-minutes a corner.
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| delay_range (line.span_ps) | >= 333.4 ps | 551.7 | not printed (band 3 tap 15 has no settled delay) | 408.2 |
+| band_overlap (line.band_overlap_steps) | >= 2 | 7.16 | not printed | 7.34 |
+| coarse_monotonic (line.coarse_reversals) | 0 | 0 | 10 | 0 |
+| fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.645 | 0.713 | 0.610 |
+| fine_monotonic (line.fine_reversals) | 0 | 0 | 0 | 0 |
+| fine_span (line.fine_span_steps) | >= 1.5 | 2.15 | not printed | 2.77 |
+| code_glitch (line.runt_pulses) | 0 | 0 | 55 | 0 |
+| code_transition (line.transition_error_ps) | <= 0.5 ps | 3.10 | not printed | 3.54 |
+| start_delay (line.start_delay_ps, project row) | < 200 ps | 150.3 | 197.4 | 117.9 |
+| supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | | 3.82 (3.69 with wire_scale 2) | |
+| lock_typical, lock_corners (loop.locked) | 1 | 1, lock held from update 20 (whole loop) | 1 (two-run form) | 1 (two-run form) |
+| static_phase_error (loop.phase_error_ps) | <= 3 ps | 0.94 (mean -0.28 over whole dither cycles, plus 0.66 sampler 3σ) | 0.90 (model mean -0.04, plus 0.86) | 0.82 (model mean +0.32, plus 0.50) |
+| model_agreement (loop.agreement_pct) | <= 20% | 5.5 over 22 updates | 11.6 over 4 updates | 7.95 over 4 updates |
+| locked_dither (loop.dither_codes, project row) | <= 2 | 3 | 3 (model) | 3 (model) |
+| alternate_edge (loop.alternate_edge_ps, project row) | <= 0.05 ps | 0.34 | 0.47 | 0.25 |
+| power_locked (loop.power_mw) | <= 1.2 mW | 0.213 | | |
+| lock_time (model.lock_time_us) | <= 2 us | 1.21 | 0.93 | 1.42 | 
+| monitor_error (monitor.error_ps) | <= 2 ps | 0.602 (0.282 with wire_scale 2) | 0.598 | 0.452 |
+| monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 | 0.048 | 0.228 |
+| monitor_power (monitor.power_mw, stretch) | no limit | 0.253 | | |
+| logic_power (flow.power_mw, stretch) | no limit | 0.177 (flow estimate, routed logic) | | |
+| power_monitor_total_mw (goal) | <= 2.0 mW | 0.643 (loop 0.213, logic 0.177, monitor 0.253) | | |
+| logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 0, 1, 0 (model, Icarus) | | |
+| flow_setup_slack, flow_hold_slack, flow_violations | >= 0, >= 0, 0 | +61.1 ps, +19.4 ps, 0 (routed and extracted logic) | | |
 
-The last clean-clone run of `.ci/run` (8 cores, empty HOME) took 68 minutes and 333 CPU-minutes
-and ended SIGNOFF OPEN. That is above the budget of 45 minutes and 240 CPU-minutes, and the
-pending row ci_budget says so. The line bench (144 CPU-minutes over three corners) and the tt loop
-bench (62 CPU-minutes) are most of it.
+The sampler's in-loop error (the whole loop's mean error less the pd bench's offset) is -0.34 ps
+at tt against a budget of 0.5 ps. The wire-doubled model bench does not lock in 2000 updates at
+any corner, and the wire-doubled line and loop runs are not made in CI (pending wire2).
+
+The line in this tree is still the first cut. A balanced line was built and run by hand, and is
+held back with its reasons in doc/failures/line_balanced_attempt.md; the line rows at ss, the
+alternate-edge row and the review cases R13, R14, R21, R22, R25 and R26 wait for it.
+
+The clean-clone run took 73 minutes and 451.6 CPU-minutes of benches on 8 cores, with 462 s of fault runs on top.
+That is well above the budget of 45 minutes and 240 CPU-minutes, and the pending row ci_budget
+says so. The line bench (151 CPU-minutes over three corners), the loop bench (130, of which 64 at
+tt) and the model bench (95, half of it at wire_scale 2) are most of it.
 
 ## Tools
 

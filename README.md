@@ -36,7 +36,7 @@ real-number SystemVerilog block models around that same logic.
 ## Results
 
 Every figure below is from the schematic (transistor netlists of the xschem leaves, no layout)
-unless it says model. They come from the clean-clone run of `.ci/run` on commit 9b5173d (8 cores,
+unless it says model. They come from the clean-clone run of `.ci/run` on commit 42a42f4 (8 cores,
 empty HOME; report in build/signoff/micskew/report.json), whose sign-off failed only on three
 pending rows that it showed met (lock_corners, static_phase_error and model_agreement), since
 removed from signoff/pending. Hand runs are named in the block documents.

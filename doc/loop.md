@@ -207,6 +207,31 @@ a corner and is not part of CI.
 Every run below is a transistor run of the schematic with the logic in d_cosim, except where a
 figure says model.
 
+### Sign-off run at every corner
+
+The clean-clone run of `.ci/run` on commit 42a42f4 (first-cut line, two-code logic, matched-edge
+sampler). At tt the whole loop ran on transistors for 144 ns from band 0 tap 7 fine 41; at ss and
+ff the two-run form ran, with the short transistor run 40 ns long.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fit: t_fixed, t_coarse, t_fine | 134.1, 13.79, 0.598 ps | 180.2, 19.04, 0.618 ps | 102.1, 10.15, 0.552 ps |
+| sampler offset, no mismatch; 3σ over 30 seeds | +0.055; 0.66 ps | -0.148; 0.86 ps | +0.201; 0.50 ps |
+| transistor run | whole loop, lock from update 20 | from band 0 tap 3 fine 27, first move down against +1.81 ps | from band 1 tap 5 fine 38, first move down against +2.21 ps |
+| locked | 1 (whole loop) | 1 (model settling run from fine 30, lock from update 21, and the short run) | 1 (model settling run from fine 41, lock from update 21, and the short run) |
+| mean error over whole dither cycles | -0.283 ps (102.9 to 126.9 ns) | -0.037 ps (model, updates 25 to 193) | +0.318 ps (model, updates 25 to 193) |
+| phase_error_ps | 0.943 | 0.899 | 0.815 |
+| agreement_pct | 5.50 over 22 updates | 11.6 over 4 updates | 7.95 over 4 updates |
+| dither_codes | 3 (transistors and model) | 3 (model) | 3 (model) |
+| alternate_edge_ps | 0.344 | 0.471 (short run) | 0.251 (short run) |
+| sampler_error_ps | -0.338 | not printed | not printed |
+| power_mw | 0.213 | | |
+| bench CPU | 3837 s (deck 2597 s) | 1926 s | 2086 s |
+
+The dither window at tt holds codes 32, 35, 35, 35, 34 and 34, so its first update is the move
+into the two-code mode, and the figure counts that move. The logic bench counts its dither over
+300 updates after lock and finds two codes, so the two measures are not yet the same.
+
 ### Two-run form at ss, first-cut line
 
 `signoff sim signoff/micskew.toml loop --corner ss` at commit 967e7a5 (first-cut line and logic,
@@ -231,7 +256,7 @@ the sampler turns about 2 ps early and the preset three codes late put the clock
 late of the reference edge. The step is now taken from the fitted sampler offset (doc/model.md),
 which gives 2.2 ps and 6.9% on the same traces. The phase error misses the 3 ps limit because the
 model settles where its sampler turns, 2 ps early. The sampler has since been rebuilt with a low
-trip point and is benched with the loop's edges, and the loop at ss has not been run with it.
+trip point and is benched with the loop's edges, and the sign-off run above gives 0.90 ps at ss.
 
 ### First-cut runs
 

@@ -38,8 +38,9 @@ real-number SystemVerilog block models around that same logic.
 Every figure below is from the schematic (transistor netlists of the xschem leaves, no layout)
 unless it says model. They come from the clean-clone run of `.ci/run` on commit 42a42f4 (8 cores,
 empty HOME; report in build/signoff/micskew/report.json), whose sign-off failed only on three
-pending rows that it showed met (lock_corners, static_phase_error and model_agreement), since
-removed from signoff/pending. Hand runs are named in the block documents.
+pending rows that it showed met (lock_corners, static_phase_error and model_agreement). Those rows
+were removed, and a second clean-clone run on commit 1103de4 gave the same figures and ended SIGNOFF
+OPEN. Hand runs are named in the block documents.
 
 At ss and ff the closed loop runs in the specification's two-run form: a settling run of the model
 fitted at that corner, then 40 ns on transistors started three codes from lock, which must show
@@ -81,10 +82,11 @@ The line in this tree is still the first cut. A balanced line was built and run 
 held back with its reasons in doc/failures/line_balanced_attempt.md; the line rows at ss, the
 alternate-edge row and the review cases R13, R14, R21, R22, R25 and R26 wait for it.
 
-The clean-clone run took 73 minutes and 451.6 CPU-minutes of benches on 8 cores, with 462 s of fault runs on top.
+The second clean-clone run took 66 minutes and 401.2 CPU-minutes of benches on 8 cores, with
+465 s of fault runs on top (the first took 73 minutes and 451.6 CPU-minutes on a busier machine).
 That is well above the budget of 45 minutes and 240 CPU-minutes, and the pending row ci_budget
-says so. The line bench (151 CPU-minutes over three corners), the loop bench (130, of which 64 at
-tt) and the model bench (95, half of it at wire_scale 2) are most of it.
+says so. The line bench (134 CPU-minutes over three corners), the loop bench (118, of which 58 at
+tt) and the model bench (76, half of it at wire_scale 2) are most of it.
 
 ## Tools
 

@@ -212,6 +212,18 @@ def approach_end(trace, move, turns=3):
     raise AgreementError(f"the reference trace turns {seen} times, short of {turns}")
 
 
+def worst_difference(reference, candidate, reference_move, candidate_move, count, where=""):
+    """Largest phase-error difference over count updates from each trace's first move."""
+    worst = 0.0
+    for j in range(count):
+        r = reference[reference_move - 1 + j]
+        c = candidate[candidate_move - 1 + j]
+        if not (math.isfinite(r.err_ps) and math.isfinite(c.err_ps)):
+            raise AgreementError(f"no phase error at update {r.index}{where}")
+        worst = max(worst, abs(c.err_ps - r.err_ps))
+    return worst
+
+
 def agreement_pct(reference, candidate, preset, lock_ps=0.0):
     """Model against reference on the response to the preset's phase step.
 
@@ -231,13 +243,8 @@ def agreement_pct(reference, candidate, preset, lock_ps=0.0):
     count = end - reference_move + 2
     if candidate_move - 1 + count > len(candidate):
         raise AgreementError("the candidate trace ends before the reference's approach does")
-    worst = 0.0
-    for j in range(count):
-        r = reference[reference_move - 1 + j]
-        c = candidate[candidate_move - 1 + j]
-        if not (math.isfinite(r.err_ps) and math.isfinite(c.err_ps)):
-            raise AgreementError(f"no phase error at update {r.index} of the approach")
-        worst = max(worst, abs(c.err_ps - r.err_ps))
+    worst = worst_difference(reference, candidate, reference_move, candidate_move, count,
+                             " of the approach")
     return 100.0 * worst / step, count
 
 
@@ -259,13 +266,7 @@ def held_agreement(reference, candidate, preset, lock_ps=0.0):
         raise AgreementError(f"only {count} updates from the first move to the end of the reference")
     if candidate_move - 1 + count > len(candidate):
         raise AgreementError("the candidate trace ends before the reference does")
-    worst = 0.0
-    for j in range(count):
-        r = reference[reference_move - 1 + j]
-        c = candidate[candidate_move - 1 + j]
-        if not (math.isfinite(r.err_ps) and math.isfinite(c.err_ps)):
-            raise AgreementError(f"no phase error at update {r.index}")
-        worst = max(worst, abs(c.err_ps - r.err_ps))
+    worst = worst_difference(reference, candidate, reference_move, candidate_move, count)
     return 100.0 * worst / step, count
 
 

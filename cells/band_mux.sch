@@ -19,150 +19,150 @@ C {opin.sym} -200 440 0 0 {name=pin12 lab=open}
 C {opin.sym} -200 480 0 0 {name=pin13 lab=holdb}
 C {iopin.sym} -200 520 0 0 {name=pin14 lab=vdd}
 C {iopin.sym} -200 560 0 0 {name=pin15 lab=vss}
-C {pfet.sym} 200 100 0 0 {name=pe0a model=pmos_lvt nfin=1}
+C {pfet.sym} 200 100 0 0 {name=pe0a model=pmos_lvt nfin=2}
 C {lab_pin.sym} 220 70 0 0 {name=lab1 lab=ex0}
 C {lab_pin.sym} 180 100 0 0 {name=lab2 lab=s0}
 C {lab_pin.sym} 220 130 0 0 {name=lab3 lab=vdd}
 C {lab_pin.sym} 220 100 0 0 {name=lab4 lab=vdd}
-T {1 fin: select decode, off the clock path} 260 140 0 0 0.2 0.2 {}
-C {pfet.sym} 600 100 0 0 {name=pe0b model=pmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 260 140 0 0 0.2 0.2 {}
+C {pfet.sym} 600 100 0 0 {name=pe0b model=pmos_lvt nfin=2}
 C {lab_pin.sym} 620 70 0 0 {name=lab5 lab=e0}
 C {lab_pin.sym} 580 100 0 0 {name=lab6 lab=s1}
 C {lab_pin.sym} 620 130 0 0 {name=lab7 lab=ex0}
 C {lab_pin.sym} 620 100 0 0 {name=lab8 lab=vdd}
-T {1 fin: select decode, off the clock path} 660 140 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 100 0 0 {name=ne0a model=nmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 660 140 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 100 0 0 {name=ne0a model=nmos_lvt nfin=2}
 C {lab_pin.sym} 1020 70 0 0 {name=lab9 lab=e0}
 C {lab_pin.sym} 980 100 0 0 {name=lab10 lab=s0}
 C {lab_pin.sym} 1020 130 0 0 {name=lab11 lab=vss}
 C {lab_pin.sym} 1020 100 0 0 {name=lab12 lab=vss}
-T {1 fin: select decode, off the clock path} 1060 140 0 0 0.2 0.2 {}
-C {nfet.sym} 1400 100 0 0 {name=ne0b model=nmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 1060 140 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 100 0 0 {name=ne0b model=nmos_lvt nfin=2}
 C {lab_pin.sym} 1420 70 0 0 {name=lab13 lab=e0}
 C {lab_pin.sym} 1380 100 0 0 {name=lab14 lab=s1}
 C {lab_pin.sym} 1420 130 0 0 {name=lab15 lab=vss}
 C {lab_pin.sym} 1420 100 0 0 {name=lab16 lab=vss}
-T {1 fin: select decode, off the clock path} 1460 140 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 100 0 0 {name=pe0i model=pmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 1460 140 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 100 0 0 {name=pe0i model=pmos_lvt nfin=3}
 C {lab_pin.sym} 1820 70 0 0 {name=lab17 lab=e0b}
 C {lab_pin.sym} 1780 100 0 0 {name=lab18 lab=e0}
 C {lab_pin.sym} 1820 130 0 0 {name=lab19 lab=vdd}
 C {lab_pin.sym} 1820 100 0 0 {name=lab20 lab=vdd}
-T {1 fin: enable complement} 1860 140 0 0 0.2 0.2 {}
-C {nfet.sym} 2200 100 0 0 {name=ne0i model=nmos_lvt nfin=1}
+T {3 fins: enable complement into four 4-fin gates} 1860 140 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 100 0 0 {name=ne0i model=nmos_lvt nfin=3}
 C {lab_pin.sym} 2220 70 0 0 {name=lab21 lab=e0b}
 C {lab_pin.sym} 2180 100 0 0 {name=lab22 lab=e0}
 C {lab_pin.sym} 2220 130 0 0 {name=lab23 lab=vss}
 C {lab_pin.sym} 2220 100 0 0 {name=lab24 lab=vss}
-T {1 fin: enable complement} 2260 140 0 0 0.2 0.2 {}
-C {pfet.sym} 200 320 0 0 {name=pe1a model=pmos_lvt nfin=1}
+T {3 fins: enable complement into four 4-fin gates} 2260 140 0 0 0.2 0.2 {}
+C {pfet.sym} 200 320 0 0 {name=pe1a model=pmos_lvt nfin=2}
 C {lab_pin.sym} 220 290 0 0 {name=lab25 lab=ex1}
 C {lab_pin.sym} 180 320 0 0 {name=lab26 lab=s0b}
 C {lab_pin.sym} 220 350 0 0 {name=lab27 lab=vdd}
 C {lab_pin.sym} 220 320 0 0 {name=lab28 lab=vdd}
-T {1 fin: select decode, off the clock path} 260 360 0 0 0.2 0.2 {}
-C {pfet.sym} 600 320 0 0 {name=pe1b model=pmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 260 360 0 0 0.2 0.2 {}
+C {pfet.sym} 600 320 0 0 {name=pe1b model=pmos_lvt nfin=2}
 C {lab_pin.sym} 620 290 0 0 {name=lab29 lab=e1}
 C {lab_pin.sym} 580 320 0 0 {name=lab30 lab=s1}
 C {lab_pin.sym} 620 350 0 0 {name=lab31 lab=ex1}
 C {lab_pin.sym} 620 320 0 0 {name=lab32 lab=vdd}
-T {1 fin: select decode, off the clock path} 660 360 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 320 0 0 {name=ne1a model=nmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 660 360 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 320 0 0 {name=ne1a model=nmos_lvt nfin=2}
 C {lab_pin.sym} 1020 290 0 0 {name=lab33 lab=e1}
 C {lab_pin.sym} 980 320 0 0 {name=lab34 lab=s0b}
 C {lab_pin.sym} 1020 350 0 0 {name=lab35 lab=vss}
 C {lab_pin.sym} 1020 320 0 0 {name=lab36 lab=vss}
-T {1 fin: select decode, off the clock path} 1060 360 0 0 0.2 0.2 {}
-C {nfet.sym} 1400 320 0 0 {name=ne1b model=nmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 1060 360 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 320 0 0 {name=ne1b model=nmos_lvt nfin=2}
 C {lab_pin.sym} 1420 290 0 0 {name=lab37 lab=e1}
 C {lab_pin.sym} 1380 320 0 0 {name=lab38 lab=s1}
 C {lab_pin.sym} 1420 350 0 0 {name=lab39 lab=vss}
 C {lab_pin.sym} 1420 320 0 0 {name=lab40 lab=vss}
-T {1 fin: select decode, off the clock path} 1460 360 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 320 0 0 {name=pe1i model=pmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 1460 360 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 320 0 0 {name=pe1i model=pmos_lvt nfin=3}
 C {lab_pin.sym} 1820 290 0 0 {name=lab41 lab=e1b}
 C {lab_pin.sym} 1780 320 0 0 {name=lab42 lab=e1}
 C {lab_pin.sym} 1820 350 0 0 {name=lab43 lab=vdd}
 C {lab_pin.sym} 1820 320 0 0 {name=lab44 lab=vdd}
-T {1 fin: enable complement} 1860 360 0 0 0.2 0.2 {}
-C {nfet.sym} 2200 320 0 0 {name=ne1i model=nmos_lvt nfin=1}
+T {3 fins: enable complement into four 4-fin gates} 1860 360 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 320 0 0 {name=ne1i model=nmos_lvt nfin=3}
 C {lab_pin.sym} 2220 290 0 0 {name=lab45 lab=e1b}
 C {lab_pin.sym} 2180 320 0 0 {name=lab46 lab=e1}
 C {lab_pin.sym} 2220 350 0 0 {name=lab47 lab=vss}
 C {lab_pin.sym} 2220 320 0 0 {name=lab48 lab=vss}
-T {1 fin: enable complement} 2260 360 0 0 0.2 0.2 {}
-C {pfet.sym} 200 540 0 0 {name=pe2a model=pmos_lvt nfin=1}
+T {3 fins: enable complement into four 4-fin gates} 2260 360 0 0 0.2 0.2 {}
+C {pfet.sym} 200 540 0 0 {name=pe2a model=pmos_lvt nfin=2}
 C {lab_pin.sym} 220 510 0 0 {name=lab49 lab=ex2}
 C {lab_pin.sym} 180 540 0 0 {name=lab50 lab=s0}
 C {lab_pin.sym} 220 570 0 0 {name=lab51 lab=vdd}
 C {lab_pin.sym} 220 540 0 0 {name=lab52 lab=vdd}
-T {1 fin: select decode, off the clock path} 260 580 0 0 0.2 0.2 {}
-C {pfet.sym} 600 540 0 0 {name=pe2b model=pmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 260 580 0 0 0.2 0.2 {}
+C {pfet.sym} 600 540 0 0 {name=pe2b model=pmos_lvt nfin=2}
 C {lab_pin.sym} 620 510 0 0 {name=lab53 lab=e2}
 C {lab_pin.sym} 580 540 0 0 {name=lab54 lab=s1b}
 C {lab_pin.sym} 620 570 0 0 {name=lab55 lab=ex2}
 C {lab_pin.sym} 620 540 0 0 {name=lab56 lab=vdd}
-T {1 fin: select decode, off the clock path} 660 580 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 540 0 0 {name=ne2a model=nmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 660 580 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 540 0 0 {name=ne2a model=nmos_lvt nfin=2}
 C {lab_pin.sym} 1020 510 0 0 {name=lab57 lab=e2}
 C {lab_pin.sym} 980 540 0 0 {name=lab58 lab=s0}
 C {lab_pin.sym} 1020 570 0 0 {name=lab59 lab=vss}
 C {lab_pin.sym} 1020 540 0 0 {name=lab60 lab=vss}
-T {1 fin: select decode, off the clock path} 1060 580 0 0 0.2 0.2 {}
-C {nfet.sym} 1400 540 0 0 {name=ne2b model=nmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 1060 580 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 540 0 0 {name=ne2b model=nmos_lvt nfin=2}
 C {lab_pin.sym} 1420 510 0 0 {name=lab61 lab=e2}
 C {lab_pin.sym} 1380 540 0 0 {name=lab62 lab=s1b}
 C {lab_pin.sym} 1420 570 0 0 {name=lab63 lab=vss}
 C {lab_pin.sym} 1420 540 0 0 {name=lab64 lab=vss}
-T {1 fin: select decode, off the clock path} 1460 580 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 540 0 0 {name=pe2i model=pmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 1460 580 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 540 0 0 {name=pe2i model=pmos_lvt nfin=3}
 C {lab_pin.sym} 1820 510 0 0 {name=lab65 lab=e2b}
 C {lab_pin.sym} 1780 540 0 0 {name=lab66 lab=e2}
 C {lab_pin.sym} 1820 570 0 0 {name=lab67 lab=vdd}
 C {lab_pin.sym} 1820 540 0 0 {name=lab68 lab=vdd}
-T {1 fin: enable complement} 1860 580 0 0 0.2 0.2 {}
-C {nfet.sym} 2200 540 0 0 {name=ne2i model=nmos_lvt nfin=1}
+T {3 fins: enable complement into four 4-fin gates} 1860 580 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 540 0 0 {name=ne2i model=nmos_lvt nfin=3}
 C {lab_pin.sym} 2220 510 0 0 {name=lab69 lab=e2b}
 C {lab_pin.sym} 2180 540 0 0 {name=lab70 lab=e2}
 C {lab_pin.sym} 2220 570 0 0 {name=lab71 lab=vss}
 C {lab_pin.sym} 2220 540 0 0 {name=lab72 lab=vss}
-T {1 fin: enable complement} 2260 580 0 0 0.2 0.2 {}
-C {pfet.sym} 200 760 0 0 {name=pe3a model=pmos_lvt nfin=1}
+T {3 fins: enable complement into four 4-fin gates} 2260 580 0 0 0.2 0.2 {}
+C {pfet.sym} 200 760 0 0 {name=pe3a model=pmos_lvt nfin=2}
 C {lab_pin.sym} 220 730 0 0 {name=lab73 lab=ex3}
 C {lab_pin.sym} 180 760 0 0 {name=lab74 lab=s0b}
 C {lab_pin.sym} 220 790 0 0 {name=lab75 lab=vdd}
 C {lab_pin.sym} 220 760 0 0 {name=lab76 lab=vdd}
-T {1 fin: select decode, off the clock path} 260 800 0 0 0.2 0.2 {}
-C {pfet.sym} 600 760 0 0 {name=pe3b model=pmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 260 800 0 0 0.2 0.2 {}
+C {pfet.sym} 600 760 0 0 {name=pe3b model=pmos_lvt nfin=2}
 C {lab_pin.sym} 620 730 0 0 {name=lab77 lab=e3}
 C {lab_pin.sym} 580 760 0 0 {name=lab78 lab=s1b}
 C {lab_pin.sym} 620 790 0 0 {name=lab79 lab=ex3}
 C {lab_pin.sym} 620 760 0 0 {name=lab80 lab=vdd}
-T {1 fin: select decode, off the clock path} 660 800 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 760 0 0 {name=ne3a model=nmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 660 800 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 760 0 0 {name=ne3a model=nmos_lvt nfin=2}
 C {lab_pin.sym} 1020 730 0 0 {name=lab81 lab=e3}
 C {lab_pin.sym} 980 760 0 0 {name=lab82 lab=s0b}
 C {lab_pin.sym} 1020 790 0 0 {name=lab83 lab=vss}
 C {lab_pin.sym} 1020 760 0 0 {name=lab84 lab=vss}
-T {1 fin: select decode, off the clock path} 1060 800 0 0 0.2 0.2 {}
-C {nfet.sym} 1400 760 0 0 {name=ne3b model=nmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 1060 800 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 760 0 0 {name=ne3b model=nmos_lvt nfin=2}
 C {lab_pin.sym} 1420 730 0 0 {name=lab85 lab=e3}
 C {lab_pin.sym} 1380 760 0 0 {name=lab86 lab=s1b}
 C {lab_pin.sym} 1420 790 0 0 {name=lab87 lab=vss}
 C {lab_pin.sym} 1420 760 0 0 {name=lab88 lab=vss}
-T {1 fin: select decode, off the clock path} 1460 800 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 760 0 0 {name=pe3i model=pmos_lvt nfin=1}
+T {2 fins: select decode, switches early in the window} 1460 800 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 760 0 0 {name=pe3i model=pmos_lvt nfin=3}
 C {lab_pin.sym} 1820 730 0 0 {name=lab89 lab=e3b}
 C {lab_pin.sym} 1780 760 0 0 {name=lab90 lab=e3}
 C {lab_pin.sym} 1820 790 0 0 {name=lab91 lab=vdd}
 C {lab_pin.sym} 1820 760 0 0 {name=lab92 lab=vdd}
-T {1 fin: enable complement} 1860 800 0 0 0.2 0.2 {}
-C {nfet.sym} 2200 760 0 0 {name=ne3i model=nmos_lvt nfin=1}
+T {3 fins: enable complement into four 4-fin gates} 1860 800 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 760 0 0 {name=ne3i model=nmos_lvt nfin=3}
 C {lab_pin.sym} 2220 730 0 0 {name=lab93 lab=e3b}
 C {lab_pin.sym} 2180 760 0 0 {name=lab94 lab=e3}
 C {lab_pin.sym} 2220 790 0 0 {name=lab95 lab=vss}
 C {lab_pin.sym} 2220 760 0 0 {name=lab96 lab=vss}
-T {1 fin: enable complement} 2260 800 0 0 0.2 0.2 {}
+T {3 fins: enable complement into four 4-fin gates} 2260 800 0 0 0.2 0.2 {}
 C {pfet.sym} 200 980 0 0 {name=pb0i model=pmos_lvt nfin=4}
 C {lab_pin.sym} 220 950 0 0 {name=lab97 lab=b0p}
 C {lab_pin.sym} 180 980 0 0 {name=lab98 lab=in0}

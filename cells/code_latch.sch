@@ -10,30 +10,30 @@ C {opin.sym} -200 80 0 0 {name=pin3 lab=q}
 C {opin.sym} -200 120 0 0 {name=pin4 lab=qb}
 C {iopin.sym} -200 160 0 0 {name=pin5 lab=vdd}
 C {iopin.sym} -200 200 0 0 {name=pin6 lab=vss}
-C {pfet.sym} 200 100 0 0 {name=p1 model=pmos_lvt nfin=1}
+C {pfet.sym} 200 100 0 0 {name=p1 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 220 70 0 0 {name=lab1 lab=clkb}
 C {lab_pin.sym} 180 100 0 0 {name=lab2 lab=clk}
 C {lab_pin.sym} 220 130 0 0 {name=lab3 lab=vdd}
 C {lab_pin.sym} 220 100 0 0 {name=lab4 lab=vdd}
-T {1 fin: local clock complement} 260 140 0 0 0.2 0.2 {}
-C {nfet.sym} 600 100 0 0 {name=n1 model=nmos_lvt nfin=1}
+T {2 fins: local clock complement, opens the pmos side early} 260 140 0 0 0.2 0.2 {}
+C {nfet.sym} 600 100 0 0 {name=n1 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 620 70 0 0 {name=lab5 lab=clkb}
 C {lab_pin.sym} 580 100 0 0 {name=lab6 lab=clk}
 C {lab_pin.sym} 620 130 0 0 {name=lab7 lab=vss}
 C {lab_pin.sym} 620 100 0 0 {name=lab8 lab=vss}
-T {1 fin: local clock complement} 660 140 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 100 0 0 {name=n2 model=nmos_lvt nfin=2}
+T {2 fins: local clock complement, opens the pmos side early} 660 140 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 100 0 0 {name=n2 model=nmos_lvt nfin=3}
 C {lab_pin.sym} 1020 70 0 0 {name=lab9 lab=s}
 C {lab_pin.sym} 980 100 0 0 {name=lab10 lab=clk}
 C {lab_pin.sym} 1020 130 0 0 {name=lab11 lab=d}
 C {lab_pin.sym} 1020 100 0 0 {name=lab12 lab=vss}
-T {2 fins: overdrives the keeper} 1060 140 0 0 0.2 0.2 {}
-C {pfet.sym} 1400 100 0 0 {name=p2 model=pmos_lvt nfin=2}
+T {3 fins: overdrives the keeper} 1060 140 0 0 0.2 0.2 {}
+C {pfet.sym} 1400 100 0 0 {name=p2 model=pmos_lvt nfin=3}
 C {lab_pin.sym} 1420 70 0 0 {name=lab13 lab=s}
 C {lab_pin.sym} 1380 100 0 0 {name=lab14 lab=clkb}
 C {lab_pin.sym} 1420 130 0 0 {name=lab15 lab=d}
 C {lab_pin.sym} 1420 100 0 0 {name=lab16 lab=vdd}
-T {2 fins: overdrives the keeper} 1460 140 0 0 0.2 0.2 {}
+T {3 fins: overdrives the keeper} 1460 140 0 0 0.2 0.2 {}
 C {pfet.sym} 1800 100 0 0 {name=p3 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 1820 70 0 0 {name=lab17 lab=qb}
 C {lab_pin.sym} 1780 100 0 0 {name=lab18 lab=s}

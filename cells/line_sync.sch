@@ -132,24 +132,24 @@ C {lab_pin.sym} 580 760 0 0 {name=lab78 lab=f2y}
 C {lab_pin.sym} 620 790 0 0 {name=lab79 lab=vss}
 C {lab_pin.sym} 620 760 0 0 {name=lab80 lab=vss}
 T {1 fin: dynamic flop, light load} 660 800 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 760 0 0 {name=pe1 model=pmos_lvt nfin=3}
+C {pfet.sym} 1000 760 0 0 {name=pe1 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 1020 730 0 0 {name=lab81 lab=e1}
 C {lab_pin.sym} 980 760 0 0 {name=lab82 lab=s1b}
 C {lab_pin.sym} 1020 790 0 0 {name=lab83 lab=vdd}
 C {lab_pin.sym} 1020 760 0 0 {name=lab84 lab=vdd}
-T {3 fins: stack of three} 1060 800 0 0 0.2 0.2 {}
-C {pfet.sym} 1400 760 0 0 {name=pe2 model=pmos_lvt nfin=3}
+T {4 fins: stack of three} 1060 800 0 0 0.2 0.2 {}
+C {pfet.sym} 1400 760 0 0 {name=pe2 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 1420 730 0 0 {name=lab85 lab=e2}
 C {lab_pin.sym} 1380 760 0 0 {name=lab86 lab=s2}
 C {lab_pin.sym} 1420 790 0 0 {name=lab87 lab=e1}
 C {lab_pin.sym} 1420 760 0 0 {name=lab88 lab=vdd}
-T {3 fins: stack of three} 1460 800 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 760 0 0 {name=pe3 model=pmos_lvt nfin=3}
+T {4 fins: stack of three} 1460 800 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 760 0 0 {name=pe3 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 1820 730 0 0 {name=lab89 lab=en}
 C {lab_pin.sym} 1780 760 0 0 {name=lab90 lab=lcd}
 C {lab_pin.sym} 1820 790 0 0 {name=lab91 lab=e2}
 C {lab_pin.sym} 1820 760 0 0 {name=lab92 lab=vdd}
-T {3 fins: stack of three} 1860 800 0 0 0.2 0.2 {}
+T {4 fins: stack of three} 1860 800 0 0 0.2 0.2 {}
 C {nfet.sym} 2200 760 0 0 {name=ne1 model=nmos_lvt nfin=1}
 C {lab_pin.sym} 2220 730 0 0 {name=lab93 lab=en}
 C {lab_pin.sym} 2180 760 0 0 {name=lab94 lab=s1b}
@@ -168,141 +168,156 @@ C {lab_pin.sym} 580 980 0 0 {name=lab102 lab=lcd}
 C {lab_pin.sym} 620 1010 0 0 {name=lab103 lab=vss}
 C {lab_pin.sym} 620 980 0 0 {name=lab104 lab=vss}
 T {1 fin: pulls the enable low} 660 1020 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 980 0 0 {name=pf1 model=pmos_lvt nfin=2}
-C {lab_pin.sym} 1020 950 0 0 {name=lab105 lab=enb}
+C {pfet.sym} 1000 980 0 0 {name=pf1 model=pmos_lvt nfin=3}
+C {lab_pin.sym} 1020 950 0 0 {name=lab105 lab=fx}
 C {lab_pin.sym} 980 980 0 0 {name=lab106 lab=en}
 C {lab_pin.sym} 1020 1010 0 0 {name=lab107 lab=vdd}
 C {lab_pin.sym} 1020 980 0 0 {name=lab108 lab=vdd}
-T {2 fins: drives both latch clock buffers} 1060 1020 0 0 0.2 0.2 {}
-C {nfet.sym} 1400 980 0 0 {name=nf1 model=nmos_lvt nfin=2}
+T {3 fins: series pair, clkf follows en or open} 1060 1020 0 0 0.2 0.2 {}
+C {pfet.sym} 1400 980 0 0 {name=pk1 model=pmos_lvt nfin=3}
 C {lab_pin.sym} 1420 950 0 0 {name=lab109 lab=enb}
-C {lab_pin.sym} 1380 980 0 0 {name=lab110 lab=en}
-C {lab_pin.sym} 1420 1010 0 0 {name=lab111 lab=vss}
-C {lab_pin.sym} 1420 980 0 0 {name=lab112 lab=vss}
-T {2 fins: drives both latch clock buffers} 1460 1020 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 980 0 0 {name=pf2 model=pmos_lvt nfin=4}
-C {lab_pin.sym} 1820 950 0 0 {name=lab113 lab=clkf}
-C {lab_pin.sym} 1780 980 0 0 {name=lab114 lab=enb}
-C {lab_pin.sym} 1820 1010 0 0 {name=lab115 lab=vdd}
-C {lab_pin.sym} 1820 980 0 0 {name=lab116 lab=vdd}
-T {4 fins: six latch clocks} 1860 1020 0 0 0.2 0.2 {}
-C {nfet.sym} 2200 980 0 0 {name=nf2 model=nmos_lvt nfin=4}
-C {lab_pin.sym} 2220 950 0 0 {name=lab117 lab=clkf}
-C {lab_pin.sym} 2180 980 0 0 {name=lab118 lab=enb}
+C {lab_pin.sym} 1380 980 0 0 {name=lab110 lab=open}
+C {lab_pin.sym} 1420 1010 0 0 {name=lab111 lab=fx}
+C {lab_pin.sym} 1420 980 0 0 {name=lab112 lab=vdd}
+T {3 fins: series pair, clkf follows en or open} 1460 1020 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 980 0 0 {name=nf1 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 1820 950 0 0 {name=lab113 lab=enb}
+C {lab_pin.sym} 1780 980 0 0 {name=lab114 lab=en}
+C {lab_pin.sym} 1820 1010 0 0 {name=lab115 lab=vss}
+C {lab_pin.sym} 1820 980 0 0 {name=lab116 lab=vss}
+T {2 fins: clkf follows en or open} 1860 1020 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 980 0 0 {name=nk1 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 2220 950 0 0 {name=lab117 lab=enb}
+C {lab_pin.sym} 2180 980 0 0 {name=lab118 lab=open}
 C {lab_pin.sym} 2220 1010 0 0 {name=lab119 lab=vss}
 C {lab_pin.sym} 2220 980 0 0 {name=lab120 lab=vss}
-T {4 fins: six latch clocks} 2260 1020 0 0 0.2 0.2 {}
-C {pfet.sym} 200 1200 0 0 {name=po1 model=pmos_lvt nfin=2}
-C {lab_pin.sym} 220 1170 0 0 {name=lab121 lab=o1}
-C {lab_pin.sym} 180 1200 0 0 {name=lab122 lab=en}
+T {2 fins: a band change loads the fine code too} 2260 1020 0 0 0.2 0.2 {}
+C {pfet.sym} 200 1200 0 0 {name=pf2 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 220 1170 0 0 {name=lab121 lab=clkf}
+C {lab_pin.sym} 180 1200 0 0 {name=lab122 lab=enb}
 C {lab_pin.sym} 220 1230 0 0 {name=lab123 lab=vdd}
 C {lab_pin.sym} 220 1200 0 0 {name=lab124 lab=vdd}
-T {2 fins: series with the open pull-up} 260 1240 0 0 0.2 0.2 {}
-C {pfet.sym} 600 1200 0 0 {name=po2 model=pmos_lvt nfin=2}
-C {lab_pin.sym} 620 1170 0 0 {name=lab125 lab=o1}
-C {lab_pin.sym} 580 1200 0 0 {name=lab126 lab=holdb}
-C {lab_pin.sym} 620 1230 0 0 {name=lab127 lab=vdd}
-C {lab_pin.sym} 620 1200 0 0 {name=lab128 lab=vdd}
-T {2 fins: parallel pair} 660 1240 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 1200 0 0 {name=po3 model=pmos_lvt nfin=2}
-C {lab_pin.sym} 1020 1170 0 0 {name=lab129 lab=ob}
-C {lab_pin.sym} 980 1200 0 0 {name=lab130 lab=open}
-C {lab_pin.sym} 1020 1230 0 0 {name=lab131 lab=o1}
+T {4 fins: six latch clocks} 260 1240 0 0 0.2 0.2 {}
+C {nfet.sym} 600 1200 0 0 {name=nf2 model=nmos_lvt nfin=4}
+C {lab_pin.sym} 620 1170 0 0 {name=lab125 lab=clkf}
+C {lab_pin.sym} 580 1200 0 0 {name=lab126 lab=enb}
+C {lab_pin.sym} 620 1230 0 0 {name=lab127 lab=vss}
+C {lab_pin.sym} 620 1200 0 0 {name=lab128 lab=vss}
+T {4 fins: six latch clocks} 660 1240 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 1200 0 0 {name=po1 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 1020 1170 0 0 {name=lab129 lab=o1}
+C {lab_pin.sym} 980 1200 0 0 {name=lab130 lab=en}
+C {lab_pin.sym} 1020 1230 0 0 {name=lab131 lab=vdd}
 C {lab_pin.sym} 1020 1200 0 0 {name=lab132 lab=vdd}
-T {2 fins: series pull-up} 1060 1240 0 0 0.2 0.2 {}
-C {nfet.sym} 1400 1200 0 0 {name=no1 model=nmos_lvt nfin=1}
-C {lab_pin.sym} 1420 1170 0 0 {name=lab133 lab=ob}
-C {lab_pin.sym} 1380 1200 0 0 {name=lab134 lab=en}
-C {lab_pin.sym} 1420 1230 0 0 {name=lab135 lab=o2}
-C {lab_pin.sym} 1420 1200 0 0 {name=lab136 lab=vss}
-T {1 fin: series pair} 1460 1240 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 1200 0 0 {name=no2 model=nmos_lvt nfin=1}
-C {lab_pin.sym} 1820 1170 0 0 {name=lab137 lab=o2}
-C {lab_pin.sym} 1780 1200 0 0 {name=lab138 lab=holdb}
-C {lab_pin.sym} 1820 1230 0 0 {name=lab139 lab=vss}
-C {lab_pin.sym} 1820 1200 0 0 {name=lab140 lab=vss}
-T {1 fin: series pair} 1860 1240 0 0 0.2 0.2 {}
-C {nfet.sym} 2200 1200 0 0 {name=no3 model=nmos_lvt nfin=1}
+T {2 fins: series with the open pull-up} 1060 1240 0 0 0.2 0.2 {}
+C {pfet.sym} 1400 1200 0 0 {name=po2 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 1420 1170 0 0 {name=lab133 lab=o1}
+C {lab_pin.sym} 1380 1200 0 0 {name=lab134 lab=holdb}
+C {lab_pin.sym} 1420 1230 0 0 {name=lab135 lab=vdd}
+C {lab_pin.sym} 1420 1200 0 0 {name=lab136 lab=vdd}
+T {2 fins: parallel pair} 1460 1240 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 1200 0 0 {name=po3 model=pmos_lvt nfin=2}
+C {lab_pin.sym} 1820 1170 0 0 {name=lab137 lab=ob}
+C {lab_pin.sym} 1780 1200 0 0 {name=lab138 lab=open}
+C {lab_pin.sym} 1820 1230 0 0 {name=lab139 lab=o1}
+C {lab_pin.sym} 1820 1200 0 0 {name=lab140 lab=vdd}
+T {2 fins: series pull-up} 1860 1240 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 1200 0 0 {name=no1 model=nmos_lvt nfin=3}
 C {lab_pin.sym} 2220 1170 0 0 {name=lab141 lab=ob}
-C {lab_pin.sym} 2180 1200 0 0 {name=lab142 lab=open}
-C {lab_pin.sym} 2220 1230 0 0 {name=lab143 lab=vss}
+C {lab_pin.sym} 2180 1200 0 0 {name=lab142 lab=en}
+C {lab_pin.sym} 2220 1230 0 0 {name=lab143 lab=o2}
 C {lab_pin.sym} 2220 1200 0 0 {name=lab144 lab=vss}
-T {1 fin: parallel pull-down} 2260 1240 0 0 0.2 0.2 {}
-C {pfet.sym} 200 1420 0 0 {name=po model=pmos_lvt nfin=4}
-C {lab_pin.sym} 220 1390 0 0 {name=lab145 lab=clkt}
-C {lab_pin.sym} 180 1420 0 0 {name=lab146 lab=ob}
-C {lab_pin.sym} 220 1450 0 0 {name=lab147 lab=vdd}
-C {lab_pin.sym} 220 1420 0 0 {name=lab148 lab=vdd}
-T {4 fins: six latch clocks} 260 1460 0 0 0.2 0.2 {}
-C {nfet.sym} 600 1420 0 0 {name=no model=nmos_lvt nfin=4}
-C {lab_pin.sym} 620 1390 0 0 {name=lab149 lab=clkt}
-C {lab_pin.sym} 580 1420 0 0 {name=lab150 lab=ob}
+T {3 fins: series pair, opens clkt early in the window} 2260 1240 0 0 0.2 0.2 {}
+C {nfet.sym} 200 1420 0 0 {name=no2 model=nmos_lvt nfin=3}
+C {lab_pin.sym} 220 1390 0 0 {name=lab145 lab=o2}
+C {lab_pin.sym} 180 1420 0 0 {name=lab146 lab=holdb}
+C {lab_pin.sym} 220 1450 0 0 {name=lab147 lab=vss}
+C {lab_pin.sym} 220 1420 0 0 {name=lab148 lab=vss}
+T {3 fins: series pair, opens clkt early in the window} 260 1460 0 0 0.2 0.2 {}
+C {nfet.sym} 600 1420 0 0 {name=no3 model=nmos_lvt nfin=1}
+C {lab_pin.sym} 620 1390 0 0 {name=lab149 lab=ob}
+C {lab_pin.sym} 580 1420 0 0 {name=lab150 lab=open}
 C {lab_pin.sym} 620 1450 0 0 {name=lab151 lab=vss}
 C {lab_pin.sym} 620 1420 0 0 {name=lab152 lab=vss}
-T {4 fins: six latch clocks} 660 1460 0 0 0.2 0.2 {}
+T {1 fin: parallel pull-down} 660 1460 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 1420 0 0 {name=po model=pmos_lvt nfin=4}
+C {lab_pin.sym} 1020 1390 0 0 {name=lab153 lab=clkt}
+C {lab_pin.sym} 980 1420 0 0 {name=lab154 lab=ob}
+C {lab_pin.sym} 1020 1450 0 0 {name=lab155 lab=vdd}
+C {lab_pin.sym} 1020 1420 0 0 {name=lab156 lab=vdd}
+T {4 fins: six latch clocks} 1060 1460 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 1420 0 0 {name=no model=nmos_lvt nfin=4}
+C {lab_pin.sym} 1420 1390 0 0 {name=lab157 lab=clkt}
+C {lab_pin.sym} 1380 1420 0 0 {name=lab158 lab=ob}
+C {lab_pin.sym} 1420 1450 0 0 {name=lab159 lab=vss}
+C {lab_pin.sym} 1420 1420 0 0 {name=lab160 lab=vss}
+T {4 fins: six latch clocks} 1460 1460 0 0 0.2 0.2 {}
 C {capa.sym} 200 1740 0 0 {name=C1 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 200 1710 0 0 {name=lab153 lab=lcd}
-C {lab_pin.sym} 200 1770 0 0 {name=lab154 lab=vss}
+C {lab_pin.sym} 200 1710 0 0 {name=lab161 lab=lcd}
+C {lab_pin.sym} 200 1770 0 0 {name=lab162 lab=vss}
 C {capa.sym} 350 1740 0 0 {name=C2 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 350 1710 0 0 {name=lab155 lab=f1x1}
-C {lab_pin.sym} 350 1770 0 0 {name=lab156 lab=vss}
+C {lab_pin.sym} 350 1710 0 0 {name=lab163 lab=f1x1}
+C {lab_pin.sym} 350 1770 0 0 {name=lab164 lab=vss}
 C {capa.sym} 500 1740 0 0 {name=C3 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 500 1710 0 0 {name=lab157 lab=f1x}
-C {lab_pin.sym} 500 1770 0 0 {name=lab158 lab=vss}
+C {lab_pin.sym} 500 1710 0 0 {name=lab165 lab=f1x}
+C {lab_pin.sym} 500 1770 0 0 {name=lab166 lab=vss}
 C {capa.sym} 650 1740 0 0 {name=C4 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 650 1710 0 0 {name=lab159 lab=f1y}
-C {lab_pin.sym} 650 1770 0 0 {name=lab160 lab=vss}
+C {lab_pin.sym} 650 1710 0 0 {name=lab167 lab=f1y}
+C {lab_pin.sym} 650 1770 0 0 {name=lab168 lab=vss}
 C {capa.sym} 800 1740 0 0 {name=C5 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 800 1710 0 0 {name=lab161 lab=f1x2}
-C {lab_pin.sym} 800 1770 0 0 {name=lab162 lab=vss}
+C {lab_pin.sym} 800 1710 0 0 {name=lab169 lab=f1x2}
+C {lab_pin.sym} 800 1770 0 0 {name=lab170 lab=vss}
 C {capa.sym} 950 1740 0 0 {name=C6 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 950 1710 0 0 {name=lab163 lab=s1b}
-C {lab_pin.sym} 950 1770 0 0 {name=lab164 lab=vss}
+C {lab_pin.sym} 950 1710 0 0 {name=lab171 lab=s1b}
+C {lab_pin.sym} 950 1770 0 0 {name=lab172 lab=vss}
 C {capa.sym} 1100 1740 0 0 {name=C7 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1100 1710 0 0 {name=lab165 lab=f1x3}
-C {lab_pin.sym} 1100 1770 0 0 {name=lab166 lab=vss}
+C {lab_pin.sym} 1100 1710 0 0 {name=lab173 lab=f1x3}
+C {lab_pin.sym} 1100 1770 0 0 {name=lab174 lab=vss}
 C {capa.sym} 1250 1740 0 0 {name=C8 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1250 1710 0 0 {name=lab167 lab=f2x1}
-C {lab_pin.sym} 1250 1770 0 0 {name=lab168 lab=vss}
+C {lab_pin.sym} 1250 1710 0 0 {name=lab175 lab=f2x1}
+C {lab_pin.sym} 1250 1770 0 0 {name=lab176 lab=vss}
 C {capa.sym} 1400 1740 0 0 {name=C9 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1400 1710 0 0 {name=lab169 lab=f2x}
-C {lab_pin.sym} 1400 1770 0 0 {name=lab170 lab=vss}
+C {lab_pin.sym} 1400 1710 0 0 {name=lab177 lab=f2x}
+C {lab_pin.sym} 1400 1770 0 0 {name=lab178 lab=vss}
 C {capa.sym} 1550 1740 0 0 {name=C10 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1550 1710 0 0 {name=lab171 lab=f2y}
-C {lab_pin.sym} 1550 1770 0 0 {name=lab172 lab=vss}
+C {lab_pin.sym} 1550 1710 0 0 {name=lab179 lab=f2y}
+C {lab_pin.sym} 1550 1770 0 0 {name=lab180 lab=vss}
 C {capa.sym} 200 1890 0 0 {name=C11 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 200 1860 0 0 {name=lab173 lab=f2x2}
-C {lab_pin.sym} 200 1920 0 0 {name=lab174 lab=vss}
+C {lab_pin.sym} 200 1860 0 0 {name=lab181 lab=f2x2}
+C {lab_pin.sym} 200 1920 0 0 {name=lab182 lab=vss}
 C {capa.sym} 350 1890 0 0 {name=C12 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 350 1860 0 0 {name=lab175 lab=s2}
-C {lab_pin.sym} 350 1920 0 0 {name=lab176 lab=vss}
+C {lab_pin.sym} 350 1860 0 0 {name=lab183 lab=s2}
+C {lab_pin.sym} 350 1920 0 0 {name=lab184 lab=vss}
 C {capa.sym} 500 1890 0 0 {name=C13 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 500 1860 0 0 {name=lab177 lab=f2x3}
-C {lab_pin.sym} 500 1920 0 0 {name=lab178 lab=vss}
+C {lab_pin.sym} 500 1860 0 0 {name=lab185 lab=f2x3}
+C {lab_pin.sym} 500 1920 0 0 {name=lab186 lab=vss}
 C {capa.sym} 650 1890 0 0 {name=C14 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 650 1860 0 0 {name=lab179 lab=e1}
-C {lab_pin.sym} 650 1920 0 0 {name=lab180 lab=vss}
+C {lab_pin.sym} 650 1860 0 0 {name=lab187 lab=e1}
+C {lab_pin.sym} 650 1920 0 0 {name=lab188 lab=vss}
 C {capa.sym} 800 1890 0 0 {name=C15 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 800 1860 0 0 {name=lab181 lab=e2}
-C {lab_pin.sym} 800 1920 0 0 {name=lab182 lab=vss}
+C {lab_pin.sym} 800 1860 0 0 {name=lab189 lab=e2}
+C {lab_pin.sym} 800 1920 0 0 {name=lab190 lab=vss}
 C {capa.sym} 950 1890 0 0 {name=C16 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 950 1860 0 0 {name=lab183 lab=en}
-C {lab_pin.sym} 950 1920 0 0 {name=lab184 lab=vss}
+C {lab_pin.sym} 950 1860 0 0 {name=lab191 lab=en}
+C {lab_pin.sym} 950 1920 0 0 {name=lab192 lab=vss}
 C {capa.sym} 1100 1890 0 0 {name=C17 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1100 1860 0 0 {name=lab185 lab=enb}
-C {lab_pin.sym} 1100 1920 0 0 {name=lab186 lab=vss}
+C {lab_pin.sym} 1100 1860 0 0 {name=lab193 lab=fx}
+C {lab_pin.sym} 1100 1920 0 0 {name=lab194 lab=vss}
 C {capa.sym} 1250 1890 0 0 {name=C18 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1250 1860 0 0 {name=lab187 lab=clkf}
-C {lab_pin.sym} 1250 1920 0 0 {name=lab188 lab=vss}
+C {lab_pin.sym} 1250 1860 0 0 {name=lab195 lab=enb}
+C {lab_pin.sym} 1250 1920 0 0 {name=lab196 lab=vss}
 C {capa.sym} 1400 1890 0 0 {name=C19 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1400 1860 0 0 {name=lab189 lab=o1}
-C {lab_pin.sym} 1400 1920 0 0 {name=lab190 lab=vss}
+C {lab_pin.sym} 1400 1860 0 0 {name=lab197 lab=clkf}
+C {lab_pin.sym} 1400 1920 0 0 {name=lab198 lab=vss}
 C {capa.sym} 1550 1890 0 0 {name=C20 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1550 1860 0 0 {name=lab191 lab=ob}
-C {lab_pin.sym} 1550 1920 0 0 {name=lab192 lab=vss}
+C {lab_pin.sym} 1550 1860 0 0 {name=lab199 lab=o1}
+C {lab_pin.sym} 1550 1920 0 0 {name=lab200 lab=vss}
 C {capa.sym} 200 2040 0 0 {name=C21 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 200 2010 0 0 {name=lab193 lab=o2}
-C {lab_pin.sym} 200 2070 0 0 {name=lab194 lab=vss}
+C {lab_pin.sym} 200 2010 0 0 {name=lab201 lab=ob}
+C {lab_pin.sym} 200 2070 0 0 {name=lab202 lab=vss}
 C {capa.sym} 350 2040 0 0 {name=C22 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 350 2010 0 0 {name=lab195 lab=clkt}
-C {lab_pin.sym} 350 2070 0 0 {name=lab196 lab=vss}
+C {lab_pin.sym} 350 2010 0 0 {name=lab203 lab=o2}
+C {lab_pin.sym} 350 2070 0 0 {name=lab204 lab=vss}
+C {capa.sym} 500 2040 0 0 {name=C23 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
+C {lab_pin.sym} 500 2010 0 0 {name=lab205 lab=clkt}
+C {lab_pin.sym} 500 2070 0 0 {name=lab206 lab=vss}

@@ -3,7 +3,8 @@
 The delay line takes the reference after rx through a coarse line of inverter-pair cells, a band
 mux, a 16-cell tapped section, a tap mux, a fine stage and an output buffer into the 20 fF
 sampling-switch load. The code latches and the update logic sit in the same subcircuit, so the
-logic only has to present its codes and the upd strobe. spice/dll_line.sp holds the subcircuit.
+logic only has to present its codes and the upd strobe. spice/dll_line.sp holds the subcircuit,
+and spice/dll.sp places it behind rx, beside pd and div16.
 
 | port | direction | meaning |
 |---|---|---|
@@ -17,69 +18,178 @@ logic only has to present its codes and the upd strobe. spice/dll_line.sp holds 
 
 ## Coarse line
 
-Three 10-cell segments feed the band mux inputs 1 to 3, and rx feeds input 0 directly, so band b
-starts the tapped section 10b cells after rx. Tap t is the output of t section cells, with tap 0
-at the band mux output. A sixteenth section cell loads tap 15 like every other tap. Position
-p = 10b + t therefore runs from 0 to 45 coarse steps.
+A coarse cell is a pair of 2-fin inverters with a third 2-fin inverter on its mid node as a dummy.
+Its output drives the next cell and one tap_buf, a 2-fin inverter that serves as a tap buffer, a
+band buffer or a dummy. Both nodes of every cell therefore drive two 2-fin inverter inputs
+whatever the codes, and the P/N imbalance of the first inverter cancels in the second at every
+corner. Dummy outputs carry the same wire load as a tap net, so every tap_buf switches the same
+charge.
 
-The band mux is a two-level pass-gate tree followed by a NAND with the hold signal, so the section
-is inverted and a held section sits high. The tap mux is a four-level pass-gate tree ending in one
-inverter, which restores the polarity. Both trees are balanced, and every select comes from a
-latch output driven by an inverter.
+Three 10-cell segments feed band inputs 1 to 3, and rxo feeds input 0, so band b starts the
+tapped section 10b cells after rx. Segment and section cells are the same cell with the same
+loads, so a band is ten coarse steps. Tap t is the output of t section cells, with tap 0 at the
+band mux output, and a tap_buf stands in for a sixteenth cell on tap 15. Position p = 10b + t
+therefore runs from 0 to 45 coarse steps.
+
+The band path has three inversions (band buffer, band tristate and the hold NAND), so the section
+is inverted against rxo and clk_out. A tap's low phase comes just before clk_out's falling edge,
+which is where the code update needs it.
+
+## Band and tap selection
+
+Both muxes take buffered inputs, so a select change never reaches the coarse line. Every mux input
+is a tristate inverter with its input devices at the rails and its enable devices at the shared
+node, so a disabled input keeps its edges off that node. The enables come from a one-hot decode of
+two select bits (a NOR and an inverter for each line), which sits off the clock path.
+
+- band_mux: four 4-fin tristates on node m, then a NAND with holdb that drives tap 0 like a
+  coarse cell (2-fin pull-ups, 4-fin series pull-downs). The hold logic is unchanged.
+- tap_mux: sixteen 4-fin tristates in four rows of four, enabled by the decode of tap1 and tap0,
+  then four 4-fin row tristates, enabled by the decode of tap3 and tap2, onto tout. Every path has
+  the same devices and loads.
+
+tout is inverted against the tap, and line_sync clocks from it through one 2-fin inverter.
 
 ## Fine stage
 
-The fine stage is five inverters whose four inner nodes carry slvt nmos loads with the gate on a
-code line and the channel on the node. A load with its line high adds channel charge to the rising
-edge of its node. Each code line loads one node that rises on the clock edge and one that rises
-on the other edge, so both output edges move by the same amount and the duty cycle holds. The
-three binary bits weigh 1, 2 and 4 units and the seven thermometer segments 8 units each. All
-binary loads share node pair 1 and 2 with four of the segments, and the other three segments sit
-on node pair 3 and 4, so every carry changes the delay by about one unit.
+The fine stage is two inverters (3-fin pull-up, 2-fin pull-down) whose nodes n1 and out carry the
+loads. Each load is an slvt pmos with its gate on the node and its source and drain on a code
+line. With the line high, a channel forms while the node is low and adds charge to both edges of
+the node. With the line low, only the overlap is left. Each code line loads n1 and out, which move
+in opposite directions on every clock edge, so both clk_out edges move by the same amount. The
+three binary bits weigh 1, 2 and 4 fins and the seven thermometer segments 8 fins each, all on the
+same two nodes, so a carry changes the delay by about one unit.
 
 fine_decode turns fine5 .. fine3 into the thermometer lines t0 .. t6 after the latches, from the
-latch complements only.
+latch complements only. The true outputs of those three latches are left open.
+
+out_buf is an 8-fin inverter and a 32-fin inverter into the 20 fF load. The fine stage's output
+is its first stage.
 
 ## Code update
 
 The logic changes its codes at a rising lclk edge, and upd rises at the next falling edge. The
 line never uses a code until upd has been taken into its own clock domain:
 
-1. line_sync samples upd on two TSPC flops clocked by the tap mux output (through two small
-   inverters, which keep the flops' state-dependent load off the line).
-2. The enable is high for the first low half-period of the tap mux output after upd was seen.
-   During it the taps on either side of the selected one are low, and the rising edge that
-   follows is the first to see the new code.
+1. line_sync samples upd on two TSPC flops clocked by the inverse of tout through one 2-fin
+   inverter, which keeps the flops' state-dependent load off the line. The enable stack (4 fins)
+   and the clkt pull-down pair (3 fins) are sized for the ss corner, where clkt opens about 92 ps
+   after the old tap falls.
+2. The enable is high for the first low phase of the selected tap after upd was seen. During it
+   the taps on either side of the selected one are low as well, and the edge that follows is
+   clk_out's falling edge. The sampling edge comes half a period later.
 3. All twelve latches open in that window: clkt for band and tap, clkf for fine.
 
-A band change needs more, because adjacent band inputs are ten cells apart and can be in
-opposite phase. The band mux compares the band code from the logic with the latched band. On a
-difference, a flop clocked on the falling band edge holds the section high, two more falling
-edges later (enough for the section to empty at every corner) open the band and tap latches
-through clkt, and the next falling edge of the new band releases the section. The hold also
-blocks the ordinary enable from clkt, so the tap mux cannot switch while edges are still in the
-section. The clock pulses lost during a band change are acceptable, since band changes happen only
-during the search.
+A band change needs more, because adjacent band inputs are ten cells apart and can be in opposite
+phase. The band mux compares the band code from the logic with the latched band. On a difference,
+a flop clocked on the falling edge of m holds the section high, two more falling edges later
+(enough for the section to empty at every corner) open all twelve latches through clkt and clkf,
+and the next falling edge of m releases the section. The fine latches open as well, because the
+logic may change the fine code in the same update, and the fine stage is empty by then. The hold also blocks the ordinary enable from
+clkt, so the tap mux cannot switch while edges are still in the section. The clock pulses lost
+during a band change are acceptable, since band changes happen only during the search.
 
 Note that the latches can change a tap safely only by one step at a time unless the band changes
 too. A tap jump within one band (a preset or a restart) can give one short output pulse.
+
+div16 takes the reference from its own rx off the reference pin (spice/dll.sp), so the divider's
+state never loads the line's input.
+
+## Wire loads
+
+Nets between cells carry 0.15 fF plus 0.1 fF for every device terminal they reach, times
+wire_scale and wire_spread. These are the tap and band buffer outputs, rxo, the select and code
+lines, tout, the fine stage output, and clkt and clkf, each of which reaches eighteen terminals.
+Coarse nodes are abutted and carry only their cell's own 0.15 fF.
 
 ## Device count
 
 | block | devices | count | total |
 |---|---|---|---|
-| coarse_cell | 4 | 46 | 184 |
-| band_mux | 63 | 1 | 63 |
-| tap_mux | 62 | 1 | 62 |
-| fine_stage | 30 | 1 | 30 |
+| coarse_cell | 6 | 45 | 270 |
+| tap_buf | 2 | 49 | 98 |
+| band_mux | 91 | 1 | 91 |
+| tap_mux | 128 | 1 | 128 |
+| fine_stage | 24 | 1 | 24 |
 | fine_decode | 34 | 1 | 34 |
-| out_buf | 6 | 1 | 6 |
+| out_buf | 4 | 1 | 4 |
 | code_latch | 10 | 12 | 120 |
 | line_sync | 40 | 1 | 40 |
-| dll_line | | | 539 |
+| dll_line | | | 809 |
 
-This is well above the 330 devices planned for the line. The latches (120), the band hold (about
-45 in band_mux) and the synchroniser (40) make up most of the excess.
+The first cut had 539 devices. Balancing the cells costs 184 (a dummy on every mid node and a
+tap_buf on every cell output), and the decoded tristate muxes cost 94 more than the pass-gate trees
+they replaced. The fine stage and out_buf lost 8. At 36 us per device and time step the line
+costs about 29 ms a step.
+
+## Hand runs
+
+The figures in this section are from schematic hand decks at the spice/dll.sp level, not from the
+line bench. Each deck drives rx from a 50 ohm source with 15 ps edges at 4 GHz, loads clk_out with
+20 fF, presents the codes as sources through 50 ohm and raises upd once after each code change. It
+runs at 1 ps steps from `uic`. Corners are tt (0.70 V, 25 C, wire spread 1.0), ss (0.665 V,
+125 C, 1.1) and ff (0.735 V, -40 C, 0.9). Delays are taken from the reference pin at half supply.
+
+Static runs (band 0 tap 0, codes held, 2.2 ns):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fixed path (fine 0) | 114.3 ps | 158.2 ps | 85.1 ps |
+| fine 63 | 137.0 ps | 185.1 ps | 105.6 ps |
+| fine span | 22.8 ps | 26.9 ps | 20.5 ps |
+| coarse step, section cells 1 to 15 | 10.63 ps | 14.47 ps | 8.19 ps |
+| fine span in coarse steps | 2.14 | 1.86 | 2.51 |
+| rising less falling delay of a section cell | -0.13 ps | -0.15 ps | -0.07 ps |
+| tap high pulse, tap 1 to tap 15 | 123.8 to 124.7 ps | 123.7 to 125.3 ps | 123.9 to 124.2 ps |
+| clk_out high pulse | 125.5 ps | 124.1 ps | 126.6 ps |
+
+The fixed path splits at ss into rx 14.9 ps, band path 32.3 ps (band buffer, band tristate and
+NAND), tap path 42.5 ps (tap_buf, column and row tristates), fine stage 41.8 ps and out_buf
+27.4 ps. With the 45 coarse steps and the fine span, the delay range at ff is 389 ps.
+
+At band 3 tap 15 (ss, fine 0) clk_out rose 812.7 ps after the reference pin, 45 steps of
+14.54 ps above band 0 tap 0. After the thirty segment cells and the band mux the section input was
+high for 120.8 ps (123.6 ps at band 0), so a segment cell loses 0.09 ps of high pulse like a
+section cell, and clk_out was still high for 124.8 ps.
+
+Sweeps at ss, one code every 1.25 ns, steady delay from the last two edges of each code:
+
+- Fine 0, 1, 7, 8, 15, 16, 31, 32, 47, 48, 55, 56, 62 and 63 at band 0 tap 0 gave 158.15, 158.64,
+  161.51, 161.61, 164.94, 165.08, 171.78, 171.93, 178.47, 178.62, 181.74, 182.05, 184.65 and
+  185.08 ps. Every step is positive, the largest is the least significant bit (0.49 ps), and a
+  carry into a thermometer segment is the smallest (0.10 ps at 7 to 8). The mean step is 0.43 ps.
+  The start delay (fine 32) is 171.9 ps at ss.
+- Taps 0 to 15 at fine 0 gave coarse steps of 14.29 to 15.36 ps at clk_out. The delay from a tap's
+  falling edge to tout is 42.0 to 42.2 ps in rows 0 and 1 (42.5 ps at tap 0, which the NAND
+  drives) and 42.7 to 43.0 ps in rows 2 and 3, so the spread over all 16 inputs is 0.98 ps. The
+  three unselected row nodes keep switching, because a column enable reaches every row, and they
+  couple into tout through the disabled row tristates. The step across a row boundary carries this
+  offset (15.36 ps from tap 7 to 8).
+
+Code changes, the first clk_out rising edge after each latch opening against the steady delays of
+the old and new codes (2 ns a code at tt, 1.25 ns at ss). "Between" means that the edge lay
+between the two delays.
+
+| change | tt | ss |
+|---|---|---|
+| hand-off up, tap 4 fine 55 to tap 5 fine 35 | between | between |
+| hand-off down, tap 5 fine 35 to tap 4 fine 55 | 0.01 ps out | 1.47 ps out |
+| carry, fine 55 to 31 and 31 to 32 | between | between |
+| band change, band 0 tap 4 to band 1 tap 6, fine 32 | 0.28 ps out | BANDUPSS |
+| band change, band 1 tap 6 to band 0 tap 15, fine 32 | 0.21 ps out | BANDDNSS |
+| row crossing, tap 3 to 4 at fine 55 | | 0.01 ps out |
+| row crossing, tap 4 to 3 at fine 55 | | 0.22 ps out |
+
+No change gave a clk_out pulse shorter than 40% of the period.
+
+Approached from band 0 tap 15 and from band 2 tap 0, band 1 tap 0 fine 10 gave 224.83 and
+224.82 ps at tt (the same deck, 2.5 ns a code). The same setting with an XSPICE device in the deck
+(trtol cut to 1), with `.options xtrtol=7`, and with no XSPICE device gave 242.08 ps in all three,
+so at a 1 ps step cap the trtol setting does not move the line. Those three runs took their codes
+from power-up, and the band-change opening did not yet open clkf, so the fine latches kept their
+power-up state and the figure is not that of fine 10.
+
+We did not run the 10-seed mismatch check or the line bench on this line.
 
 ## Testbench
 
@@ -257,23 +367,17 @@ and the new measurement differs from them by at most 0.01 in every figure.
 
 ## Limits
 
-- A hand-off tap step still moves one edge outside the old and new delays. With the latch
-  outputs at 4 fins the first edge after a hand-off is 1.67 ps out at tt (it was 3.62 ps with
-  2 fins), and the first edge after a band change 1.46 ps. Faster selects or an earlier window
-  only move the error from one step direction to the other, which points to charge sharing in the
-  level-1 nodes of the tap mux tree rather than to late selects. An inverter on every tap ahead of
-  the mux is the likely fix (32 more devices), not yet tried. doc/failures/line_tap_step.md has
-  the runs.
-- At ss the tap mux output's low pulse is 82 to 105 ps at taps 8 to 15 with the codes held, below
-  the 100 ps (40% of the period) that the runt count allows, so the ss runts are a duty-cycle loss
-  along the section and not a code-change fault.
-- The fixed path is too slow for the plan. Band 0, tap 0, fine 0 is 176.9 ps at ss against the
-  150 ps that 5 GHz needs, and the start delay at ss (197.4 ps) has almost no margin to 200 ps.
-  The fine stage alone is about 52 ps at code 0 at tt, because the off-state load of the switched
-  devices is about as large as the switched part.
-- The coarse step is 13.8 ps at tt on average and up to 24.5 ps at ss, above the 12 ps and 18 ps of
-  the plan, and the tap mux is far from equal delay on every path.
-- Section cells carry the tap mux load and the segment cells do not, so band b+1 tap 6 is about
-  one coarse step earlier than band b tap 15 rather than one step later. Each search step across
-  a band change therefore does not add a coarse step.
+- The fixed path is 158.2 ps at ss against the 150 ps of the plan (doc/failures/line_fixed_path.md
+  has every version we tried). The fine stage is the largest part (41.8 ps at code 0), because the
+  off-state overlap of its loads costs about as much delay as the span they give. The start delay
+  at ss (171.9 ps) leaves 28 ps to its 200 ps row.
+- The fine span is about two coarse steps (1.86 at ss, 2.14 at tt, 2.51 at ff), so k is about 29
+  codes at tt and 34 at ss, not the four steps and k near 15 of the plan. A larger span would add
+  about as much again to the fixed path.
+- The tap mux is not equal on every path. At ss the delay from a tap to tout spreads by 0.98 ps,
+  against 0.3 ps in the plan, because the unselected rows keep switching.
+- At ss the update is late in the tap-low window. clkt opens about 92 ps after the old tap falls,
+  and the selects settle 40 to 60 ps later. A hand-off down with a fine change (tap 5 fine 35 to
+  tap 4 fine 55) then put the first edge 1.47 ps outside both codes, and the first edge after a
+  band change lay 1.6 ps outside. At 5 GHz the window would be shorter still.
 - A deck holding dll_line has no DC operating point and must start with `uic`.

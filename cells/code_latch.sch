@@ -39,13 +39,13 @@ C {lab_pin.sym} 1820 70 0 0 {name=lab17 lab=qb}
 C {lab_pin.sym} 1780 100 0 0 {name=lab18 lab=s}
 C {lab_pin.sym} 1820 130 0 0 {name=lab19 lab=vdd}
 C {lab_pin.sym} 1820 100 0 0 {name=lab20 lab=vdd}
-T {4 fins: drives 32 fins of tap mux selects} 1860 140 0 0 0.2 0.2 {}
+T {4 fins: drives the select decode or a code line} 1860 140 0 0 0.2 0.2 {}
 C {nfet.sym} 2200 100 0 0 {name=n3 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 2220 70 0 0 {name=lab21 lab=qb}
 C {lab_pin.sym} 2180 100 0 0 {name=lab22 lab=s}
 C {lab_pin.sym} 2220 130 0 0 {name=lab23 lab=vss}
 C {lab_pin.sym} 2220 100 0 0 {name=lab24 lab=vss}
-T {4 fins: drives 32 fins of tap mux selects} 2260 140 0 0 0.2 0.2 {}
+T {4 fins: drives the select decode or a code line} 2260 140 0 0 0.2 0.2 {}
 C {pfet.sym} 200 320 0 0 {name=p4 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 220 290 0 0 {name=lab25 lab=s}
 C {lab_pin.sym} 180 320 0 0 {name=lab26 lab=qb}
@@ -63,13 +63,13 @@ C {lab_pin.sym} 1020 290 0 0 {name=lab33 lab=q}
 C {lab_pin.sym} 980 320 0 0 {name=lab34 lab=qb}
 C {lab_pin.sym} 1020 350 0 0 {name=lab35 lab=vdd}
 C {lab_pin.sym} 1020 320 0 0 {name=lab36 lab=vdd}
-T {4 fins: drives 32 fins of tap mux selects} 1060 360 0 0 0.2 0.2 {}
+T {4 fins: drives the select decode or a code line} 1060 360 0 0 0.2 0.2 {}
 C {nfet.sym} 1400 320 0 0 {name=n5 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 1420 290 0 0 {name=lab37 lab=q}
 C {lab_pin.sym} 1380 320 0 0 {name=lab38 lab=qb}
 C {lab_pin.sym} 1420 350 0 0 {name=lab39 lab=vss}
 C {lab_pin.sym} 1420 320 0 0 {name=lab40 lab=vss}
-T {4 fins: drives 32 fins of tap mux selects} 1460 360 0 0 0.2 0.2 {}
+T {4 fins: drives the select decode or a code line} 1460 360 0 0 0.2 0.2 {}
 C {capa.sym} 200 640 0 0 {name=C1 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
 C {lab_pin.sym} 200 610 0 0 {name=lab41 lab=clkb}
 C {lab_pin.sym} 200 670 0 0 {name=lab42 lab=vss}

@@ -158,7 +158,7 @@ Sweeps at ss, one code every 1.25 ns, steady delay from the last two edges of ea
   161.51, 161.61, 164.94, 165.08, 171.78, 171.93, 178.47, 178.62, 181.74, 182.05, 184.65 and
   185.08 ps. Every step is positive, the largest is the least significant bit (0.49 ps), and a
   carry into a thermometer segment is the smallest (0.10 ps at 7 to 8). The mean step is 0.43 ps.
-  The start delay (fine 32) is 171.9 ps at ss.
+  The start delay (fine 32) is 171.9 ps at ss, 124.9 ps at tt and 94.7 ps at ff (static runs).
 - Taps 0 to 15 at fine 0 gave coarse steps of 14.29 to 15.36 ps at clk_out. The delay from a tap's
   falling edge to tout is 42.0 to 42.2 ps in rows 0 and 1 (42.5 ps at tap 0, which the NAND
   drives) and 42.7 to 43.0 ps in rows 2 and 3, so the spread over all 16 inputs is 0.98 ps. The
@@ -167,18 +167,18 @@ Sweeps at ss, one code every 1.25 ns, steady delay from the last two edges of ea
   offset (15.36 ps from tap 7 to 8).
 
 Code changes, the first clk_out rising edge after each latch opening against the steady delays of
-the old and new codes (2 ns a code at tt, 1.25 ns at ss). "Between" means that the edge lay
+the old and new codes (2 ns a code at tt and ff, 1.25 ns at ss). "Between" means that the edge lay
 between the two delays.
 
-| change | tt | ss |
-|---|---|---|
-| hand-off up, tap 4 fine 55 to tap 5 fine 35 | between | between |
-| hand-off down, tap 5 fine 35 to tap 4 fine 55 | 0.01 ps out | 1.47 ps out |
-| carry, fine 55 to 31 and 31 to 32 | between | between |
-| band change, band 0 tap 4 to band 1 tap 6, fine 32 | 0.28 ps out | BANDUPSS |
-| band change, band 1 tap 6 to band 0 tap 15, fine 32 | 0.21 ps out | BANDDNSS |
-| row crossing, tap 3 to 4 at fine 55 | | 0.01 ps out |
-| row crossing, tap 4 to 3 at fine 55 | | 0.22 ps out |
+| change | tt | ss | ff |
+|---|---|---|---|
+| hand-off up, tap 4 fine 55 to tap 5 fine 35 | between | between | between |
+| hand-off down, tap 5 fine 35 to tap 4 fine 55 | 0.01 ps out | 1.47 ps out | between |
+| carry, fine 55 to 31 and 31 to 32 | between | between | between |
+| band change, band 0 tap 4 to band 1 tap 6, fine 32 | 0.28 ps out | 1.20 ps out | 0.10 ps out |
+| band change, band 1 tap 6 to band 0 tap 15, fine 32 | 0.21 ps out | 0.51 ps out | 0.10 ps out |
+| row crossing, tap 3 to 4 at fine 55 | | 0.01 ps out | |
+| row crossing, tap 4 to 3 at fine 55 | | 0.22 ps out | |
 
 No change gave a clk_out pulse shorter than 40% of the period.
 
@@ -378,6 +378,9 @@ and the new measurement differs from them by at most 0.01 in every figure.
   against 0.3 ps in the plan, because the unselected rows keep switching.
 - At ss the update is late in the tap-low window. clkt opens about 92 ps after the old tap falls,
   and the selects settle 40 to 60 ps later. A hand-off down with a fine change (tap 5 fine 35 to
-  tap 4 fine 55) then put the first edge 1.47 ps outside both codes, and the first edge after a
-  band change lay 1.6 ps outside. At 5 GHz the window would be shorter still.
+  tap 4 fine 55) then put the first edge 1.47 ps outside both codes. At 5 GHz the window would be
+  shorter still.
+- The first edge after a band change lies 1.20 ps outside both codes at ss (0.28 ps at tt). It is
+  the first edge into a section that has been held for about 0.9 ns, and we have not found which
+  node remembers the pause.
 - A deck holding dll_line has no DC operating point and must start with `uic`.

@@ -85,9 +85,10 @@ phase. The band mux compares the band code from the logic with the latched band.
 a flop clocked on the falling edge of m holds the section high, two more falling edges later
 (enough for the section to empty at every corner) open all twelve latches through clkt and clkf,
 and the next falling edge of m releases the section. The fine latches open as well, because the
-logic may change the fine code in the same update, and the fine stage is empty by then. The hold also blocks the ordinary enable from
-clkt, so the tap mux cannot switch while edges are still in the section. The clock pulses lost
-during a band change are acceptable, since band changes happen only during the search.
+logic may change the fine code in the same update, and the fine stage is empty by then. The hold
+also blocks the ordinary enable from clkt, so the tap mux cannot switch while edges are still in
+the section. The clock pulses lost during a band change are acceptable, since band changes happen
+only during the search.
 
 Note that the latches can change a tap safely only by one step at a time unless the band changes
 too. A tap jump within one band (a preset or a restart) can give one short output pulse.
@@ -139,13 +140,14 @@ Static runs (band 0 tap 0, codes held, 2.2 ns):
 | fine span | 22.8 ps | 26.9 ps | 20.5 ps |
 | coarse step, section cells 1 to 15 | 10.63 ps | 14.47 ps | 8.19 ps |
 | fine span in coarse steps | 2.14 | 1.86 | 2.51 |
-| rising less falling delay of a section cell | -0.13 ps | -0.15 ps | -0.07 ps |
+| rising less falling delay of a section cell | -0.08 ps | -0.15 ps | -0.03 ps |
 | tap high pulse, tap 1 to tap 15 | 123.8 to 124.7 ps | 123.7 to 125.3 ps | 123.9 to 124.2 ps |
 | clk_out high pulse | 125.5 ps | 124.1 ps | 126.6 ps |
 
-The fixed path splits at ss into rx 14.9 ps, band path 32.3 ps (band buffer, band tristate and
+At ss the fixed path splits into rx 14.9 ps, band path 32.3 ps (band buffer, band tristate and
 NAND), tap path 42.5 ps (tap_buf, column and row tristates), fine stage 41.8 ps and out_buf
-27.4 ps. With the 45 coarse steps and the fine span, the delay range at ff is 389 ps.
+27.4 ps. These parts are from a run with slightly smaller wire loads on the code lines, which gave
+158.8 ps in all. With the 45 coarse steps and the fine span, the delay range at ff is 389 ps.
 
 At band 3 tap 15 (ss, fine 0) clk_out rose 812.7 ps after the reference pin, 45 steps of
 14.54 ps above band 0 tap 0. After the thirty segment cells and the band mux the section input was

@@ -29,4 +29,5 @@ What we learned on the way:
 - The off-state overlap of the fine loads costs about as much delay as the span they give. The
   fine stage is 42 ps of the fixed path at ss for 27 ps of span, and it is the largest single part.
 
-The last row is the schematic. It is 9 ps over the 150 ps limit at ss.
+The last row is the schematic. With its final wire loads it gives 158.2 ps, 8 ps over the 150 ps
+limit at ss.

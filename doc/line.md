@@ -191,7 +191,25 @@ so at a 1 ps step cap the trtol setting does not move the line. Those three runs
 from power-up, and the band-change opening did not yet open clkf, so the fine latches kept their
 power-up state and the figure is not that of fine 10.
 
-We did not run the 10-seed mismatch check or the line bench on this line.
+### Mismatch
+
+Every device of dll_line was given its own delvtrand, drawn with a sigma of 25 mV over the root of
+its fin count, in ten seeds at tt and ss (numpy's default generator, seed 1000 times the seed plus
+1 at tt and 2 at ss). Each is a static hand run at band 0 tap 8 fine 0, 2.2 ns, as above. The
+coarse steps are those of section cells 1 to 15, from tap to tap, so the tap mux's own mismatch is
+not in them. The hand-off error is the largest difference between two neighbouring steps, which is
+what a k calibrated at one tap misses at the next.
+
+| figure | tt | ss |
+|---|---|---|
+| coarse step, nominal | 10.63 ps | 14.47 ps |
+| standard deviation of the steps within one line, mean over seeds | 0.42 ps | 0.60 ps |
+| smallest and largest step over all seeds | 9.59 to 11.97 ps | 13.08 to 16.52 ps |
+| clk_out high pulse at band 0 tap 8 | 120.7 to 132.7 ps | 113.8 to 131.6 ps |
+| hand-off error, worst seed | 1.74 ps (4.8 fine codes) | 2.88 ps (6.7 fine codes) |
+
+The hand-off error is well above one fine code, so a k calibrated at one tap does not hold at the
+next to within a code. The line bench was not run on this line.
 
 ## Testbench
 
@@ -385,4 +403,6 @@ and the new measurement differs from them by at most 0.01 in every figure.
 - The first edge after a band change lies 1.20 ps outside both codes at ss (0.28 ps at tt). It is
   the first edge into a section that has been held for about 0.9 ns, and we have not found which
   node remembers the pause.
+- With mismatch, neighbouring coarse steps differ by up to 1.74 ps at tt and 2.88 ps at ss (ten
+  seeds), 5 to 7 fine codes, so k calibrated at one tap is off by that much at the next.
 - A deck holding dll_line has no DC operating point and must start with `uic`.

@@ -132,24 +132,24 @@ C {lab_pin.sym} 580 760 0 0 {name=lab78 lab=f2y}
 C {lab_pin.sym} 620 790 0 0 {name=lab79 lab=vss}
 C {lab_pin.sym} 620 760 0 0 {name=lab80 lab=vss}
 T {1 fin: dynamic flop, light load} 660 800 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 760 0 0 {name=pe1 model=pmos_lvt nfin=4}
+C {pfet.sym} 1000 760 0 0 {name=pe1 model=pmos_lvt nfin=6}
 C {lab_pin.sym} 1020 730 0 0 {name=lab81 lab=e1}
 C {lab_pin.sym} 980 760 0 0 {name=lab82 lab=s1b}
 C {lab_pin.sym} 1020 790 0 0 {name=lab83 lab=vdd}
 C {lab_pin.sym} 1020 760 0 0 {name=lab84 lab=vdd}
-T {4 fins: stack of three} 1060 800 0 0 0.2 0.2 {}
-C {pfet.sym} 1400 760 0 0 {name=pe2 model=pmos_lvt nfin=4}
+T {6 fins: stack of three} 1060 800 0 0 0.2 0.2 {}
+C {pfet.sym} 1400 760 0 0 {name=pe2 model=pmos_lvt nfin=6}
 C {lab_pin.sym} 1420 730 0 0 {name=lab85 lab=e2}
 C {lab_pin.sym} 1380 760 0 0 {name=lab86 lab=s2}
 C {lab_pin.sym} 1420 790 0 0 {name=lab87 lab=e1}
 C {lab_pin.sym} 1420 760 0 0 {name=lab88 lab=vdd}
-T {4 fins: stack of three} 1460 800 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 760 0 0 {name=pe3 model=pmos_lvt nfin=4}
+T {6 fins: stack of three} 1460 800 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 760 0 0 {name=pe3 model=pmos_lvt nfin=6}
 C {lab_pin.sym} 1820 730 0 0 {name=lab89 lab=en}
 C {lab_pin.sym} 1780 760 0 0 {name=lab90 lab=lcd}
 C {lab_pin.sym} 1820 790 0 0 {name=lab91 lab=e2}
 C {lab_pin.sym} 1820 760 0 0 {name=lab92 lab=vdd}
-T {4 fins: stack of three} 1860 800 0 0 0.2 0.2 {}
+T {6 fins: stack of three} 1860 800 0 0 0.2 0.2 {}
 C {nfet.sym} 2200 760 0 0 {name=ne1 model=nmos_lvt nfin=1}
 C {lab_pin.sym} 2220 730 0 0 {name=lab93 lab=en}
 C {lab_pin.sym} 2180 760 0 0 {name=lab94 lab=s1b}
@@ -180,30 +180,30 @@ C {lab_pin.sym} 1380 980 0 0 {name=lab110 lab=open}
 C {lab_pin.sym} 1420 1010 0 0 {name=lab111 lab=fx}
 C {lab_pin.sym} 1420 980 0 0 {name=lab112 lab=vdd}
 T {3 fins: series pair, clkf follows en or open} 1460 1020 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 980 0 0 {name=nf1 model=nmos_lvt nfin=2}
+C {nfet.sym} 1800 980 0 0 {name=nf1 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 1820 950 0 0 {name=lab113 lab=enb}
 C {lab_pin.sym} 1780 980 0 0 {name=lab114 lab=en}
 C {lab_pin.sym} 1820 1010 0 0 {name=lab115 lab=vss}
 C {lab_pin.sym} 1820 980 0 0 {name=lab116 lab=vss}
-T {2 fins: clkf follows en or open} 1860 1020 0 0 0.2 0.2 {}
-C {nfet.sym} 2200 980 0 0 {name=nk1 model=nmos_lvt nfin=2}
+T {4 fins: clkf follows en or open} 1860 1020 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 980 0 0 {name=nk1 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 2220 950 0 0 {name=lab117 lab=enb}
 C {lab_pin.sym} 2180 980 0 0 {name=lab118 lab=open}
 C {lab_pin.sym} 2220 1010 0 0 {name=lab119 lab=vss}
 C {lab_pin.sym} 2220 980 0 0 {name=lab120 lab=vss}
-T {2 fins: a band change loads the fine code too} 2260 1020 0 0 0.2 0.2 {}
-C {pfet.sym} 200 1200 0 0 {name=pf2 model=pmos_lvt nfin=4}
+T {4 fins: a band change loads the fine code too} 2260 1020 0 0 0.2 0.2 {}
+C {pfet.sym} 200 1200 0 0 {name=pf2 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 220 1170 0 0 {name=lab121 lab=clkf}
 C {lab_pin.sym} 180 1200 0 0 {name=lab122 lab=enb}
 C {lab_pin.sym} 220 1230 0 0 {name=lab123 lab=vdd}
 C {lab_pin.sym} 220 1200 0 0 {name=lab124 lab=vdd}
-T {4 fins: six latch clocks} 260 1240 0 0 0.2 0.2 {}
-C {nfet.sym} 600 1200 0 0 {name=nf2 model=nmos_lvt nfin=4}
+T {8 fins: six latch clocks, opens them early in the window} 260 1240 0 0 0.2 0.2 {}
+C {nfet.sym} 600 1200 0 0 {name=nf2 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 620 1170 0 0 {name=lab125 lab=clkf}
 C {lab_pin.sym} 580 1200 0 0 {name=lab126 lab=enb}
 C {lab_pin.sym} 620 1230 0 0 {name=lab127 lab=vss}
 C {lab_pin.sym} 620 1200 0 0 {name=lab128 lab=vss}
-T {4 fins: six latch clocks} 660 1240 0 0 0.2 0.2 {}
+T {8 fins: six latch clocks, opens them early in the window} 660 1240 0 0 0.2 0.2 {}
 C {pfet.sym} 1000 1200 0 0 {name=po1 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1020 1170 0 0 {name=lab129 lab=o1}
 C {lab_pin.sym} 980 1200 0 0 {name=lab130 lab=en}
@@ -222,36 +222,36 @@ C {lab_pin.sym} 1780 1200 0 0 {name=lab138 lab=open}
 C {lab_pin.sym} 1820 1230 0 0 {name=lab139 lab=o1}
 C {lab_pin.sym} 1820 1200 0 0 {name=lab140 lab=vdd}
 T {2 fins: series pull-up} 1860 1240 0 0 0.2 0.2 {}
-C {nfet.sym} 2200 1200 0 0 {name=no1 model=nmos_lvt nfin=3}
+C {nfet.sym} 2200 1200 0 0 {name=no1 model=nmos_lvt nfin=5}
 C {lab_pin.sym} 2220 1170 0 0 {name=lab141 lab=ob}
 C {lab_pin.sym} 2180 1200 0 0 {name=lab142 lab=en}
 C {lab_pin.sym} 2220 1230 0 0 {name=lab143 lab=o2}
 C {lab_pin.sym} 2220 1200 0 0 {name=lab144 lab=vss}
-T {3 fins: series pair, opens clkt early in the window} 2260 1240 0 0 0.2 0.2 {}
-C {nfet.sym} 200 1420 0 0 {name=no2 model=nmos_lvt nfin=3}
+T {5 fins: series pair, opens clkt early in the window} 2260 1240 0 0 0.2 0.2 {}
+C {nfet.sym} 200 1420 0 0 {name=no2 model=nmos_lvt nfin=5}
 C {lab_pin.sym} 220 1390 0 0 {name=lab145 lab=o2}
 C {lab_pin.sym} 180 1420 0 0 {name=lab146 lab=holdb}
 C {lab_pin.sym} 220 1450 0 0 {name=lab147 lab=vss}
 C {lab_pin.sym} 220 1420 0 0 {name=lab148 lab=vss}
-T {3 fins: series pair, opens clkt early in the window} 260 1460 0 0 0.2 0.2 {}
+T {5 fins: series pair, opens clkt early in the window} 260 1460 0 0 0.2 0.2 {}
 C {nfet.sym} 600 1420 0 0 {name=no3 model=nmos_lvt nfin=1}
 C {lab_pin.sym} 620 1390 0 0 {name=lab149 lab=ob}
 C {lab_pin.sym} 580 1420 0 0 {name=lab150 lab=open}
 C {lab_pin.sym} 620 1450 0 0 {name=lab151 lab=vss}
 C {lab_pin.sym} 620 1420 0 0 {name=lab152 lab=vss}
 T {1 fin: parallel pull-down} 660 1460 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 1420 0 0 {name=po model=pmos_lvt nfin=4}
+C {pfet.sym} 1000 1420 0 0 {name=po model=pmos_lvt nfin=8}
 C {lab_pin.sym} 1020 1390 0 0 {name=lab153 lab=clkt}
 C {lab_pin.sym} 980 1420 0 0 {name=lab154 lab=ob}
 C {lab_pin.sym} 1020 1450 0 0 {name=lab155 lab=vdd}
 C {lab_pin.sym} 1020 1420 0 0 {name=lab156 lab=vdd}
-T {4 fins: six latch clocks} 1060 1460 0 0 0.2 0.2 {}
-C {nfet.sym} 1400 1420 0 0 {name=no model=nmos_lvt nfin=4}
+T {8 fins: six latch clocks, opens them early in the window} 1060 1460 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 1420 0 0 {name=no model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1420 1390 0 0 {name=lab157 lab=clkt}
 C {lab_pin.sym} 1380 1420 0 0 {name=lab158 lab=ob}
 C {lab_pin.sym} 1420 1450 0 0 {name=lab159 lab=vss}
 C {lab_pin.sym} 1420 1420 0 0 {name=lab160 lab=vss}
-T {4 fins: six latch clocks} 1460 1460 0 0 0.2 0.2 {}
+T {8 fins: six latch clocks, opens them early in the window} 1460 1460 0 0 0.2 0.2 {}
 C {capa.sym} 200 1740 0 0 {name=C1 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
 C {lab_pin.sym} 200 1710 0 0 {name=lab161 lab=lcd}
 C {lab_pin.sym} 200 1770 0 0 {name=lab162 lab=vss}

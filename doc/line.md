@@ -72,9 +72,9 @@ The logic changes its codes at a rising lclk edge, and upd rises at the next fal
 line never uses a code until upd has been taken into its own clock domain:
 
 1. line_sync samples upd on two TSPC flops clocked by the inverse of tout through one 2-fin
-   inverter, which keeps the flops' state-dependent load off the line. The enable stack (4 fins)
-   and the clkt pull-down pair (3 fins) are sized for the ss corner, where clkt opens about 92 ps
-   after the old tap falls.
+   inverter, which keeps the flops' state-dependent load off the line. The enable stack
+   (6 fins), the clkt pull-down pair (5 fins) and the 8-fin clock drivers are sized for the ss
+   corner, where the window is tightest.
 2. The enable is high for the first low phase of the selected tap after upd was seen. During it
    the taps on either side of the selected one are low as well, and the edge that follows is
    clk_out's falling edge. The sampling edge comes half a period later.
@@ -175,14 +175,17 @@ between the two delays.
 | change | tt | ss | ff |
 |---|---|---|---|
 | hand-off up, tap 4 fine 55 to tap 5 fine 35 | between | between | between |
-| hand-off down, tap 5 fine 35 to tap 4 fine 55 | 0.01 ps out | 1.47 ps out | between |
+| hand-off down, tap 5 fine 35 to tap 4 fine 55 | 0.01 ps out | 0.51 ps out | between |
 | carry, fine 55 to 31 and 31 to 32 | between | between | between |
 | band change, band 0 tap 4 to band 1 tap 6, fine 32 | 0.28 ps out | 1.20 ps out | 0.10 ps out |
 | band change, band 1 tap 6 to band 0 tap 15, fine 32 | 0.21 ps out | 0.51 ps out | 0.10 ps out |
 | row crossing, tap 3 to 4 at fine 55 | | 0.01 ps out | |
 | row crossing, tap 4 to 3 at fine 55 | | 0.22 ps out | |
 
-No change gave a clk_out pulse shorter than 40% of the period.
+No change gave a clk_out pulse shorter than 40% of the period. The tt entries for the carry and the
+band changes and the row crossings at ss come from runs before the last line_sync sizing (enable
+stack 4 fins, clkt pull-down pair 3 fins, 4-fin clock drivers). Every other entry is from the
+present schematic.
 
 Approached from band 0 tap 15 and from band 2 tap 0, band 1 tap 0 fine 10 gave 224.83 and
 224.82 ps at tt (the same deck, 2.5 ns a code). The same setting with an XSPICE device in the deck
@@ -396,10 +399,11 @@ and the new measurement differs from them by at most 0.01 in every figure.
   about as much again to the fixed path.
 - The tap mux is not equal on every path. At ss the delay from a tap to tout spreads by 0.98 ps,
   against 0.3 ps in the plan, because the unselected rows keep switching.
-- At ss the update is late in the tap-low window. clkt opens about 92 ps after the old tap falls,
-  and the selects settle 40 to 60 ps later. A hand-off down with a fine change (tap 5 fine 35 to
-  tap 4 fine 55) then put the first edge 1.47 ps outside both codes. At 5 GHz the window would be
-  shorter still.
+- At ss the update is late in the tap-low window. With the earlier line_sync sizes clkt opened
+  about 92 ps after the old tap fell and the selects settled 40 to 60 ps later, and a hand-off down
+  with a fine change (tap 5 fine 35 to tap 4 fine 55) put the first edge 1.47 ps outside both
+  codes. The present sizes bring that to 0.51 ps, still just over 0.5 ps. At 5 GHz the window
+  would be shorter still.
 - The first edge after a band change lies 1.20 ps outside both codes at ss (0.28 ps at tt). It is
   the first edge into a section that has been held for about 0.9 ns, and we have not found which
   node remembers the pause.

@@ -16,7 +16,9 @@ The clkt pull-down pair in line_sync went from 1 to 3 fins and the enable stack 
 The same hand steps across the row (3 to 4, back to 3, and to 4 again, 1.25 ns apart) then gave no
 short pulse, and every first edge lay within 0.14 ps of its new code. We then made the select path faster as well: the latch clock complement 2 fins, the latch pass gate
 3 fins, and the decode NOR 2 fins with a 3-fin inverter. With those, the step back from tap 4 to
-3 at fine 55 gave its first edge 0.22 ps outside the two delays and the step up 0.01 ps. The
-margin stays thin at ss.
+3 at fine 55 gave its first edge 0.22 ps outside the two delays and the step up 0.01 ps. Last, the
+enable stack went to 6 fins, the clkt pull-down pair to 5 fins and the clkt and clkf drivers to
+8 fins, which brought the first edge after a hand-off down with a fine change (tap 5 fine 35 to
+tap 4 fine 55) from 1.47 ps to 0.51 ps outside at ss. The margin stays thin at ss.
 clkt still opens 92 ps after the old tap falls, and the row and column enables switch 132 to 150 ps
 after it, just before the old tap's rising edge reaches the mux.

@@ -406,7 +406,9 @@ and the new measurement differs from them by at most 0.01 in every figure.
   would be shorter still.
 - The first edge after a band change lies 1.20 ps outside both codes at ss (0.28 ps at tt). It is
   the first edge into a section that has been held for about 0.9 ns, and we have not found which
-  node remembers the pause.
+  node remembers the pause. It is not the fine code lines: with 20 fF added on each of them (hand
+  run at ss), every delay moved by +1.67 ps and the two band-change errors stayed at 1.14 and
+  0.50 ps.
 - With mismatch, neighbouring coarse steps differ by up to 1.74 ps at tt and 2.88 ps at ss (ten
   seeds), 5 to 7 fine codes, so k calibrated at one tap is off by that much at the next.
 - A deck holding dll_line has no DC operating point and must start with `uic`.

@@ -187,12 +187,26 @@ band changes and the row crossings at ss come from runs before the last line_syn
 stack 4 fins, clkt pull-down pair 3 fins, 4-fin clock drivers). Every other entry is from the
 present schematic.
 
+The band changes above keep fine 32. A band change with a fine change was run at tt and ss in
+the line_change bench's form (skewed code bits, upd held until the next change, slots of 3.5
+periods, 8 ns). Band 0 tap 4 fine 55 to band 1 tap 6 fine 32 gave its first edge 0.16 ps (tt) and
+1.20 ps (ss) outside, with all twelve latches holding the new code, and the way back lay between
+the two delays at both corners. The same band change with fine 55 held gave 0.41 and 1.66 ps out.
+doc/failures/line_band_change_first_slot.md has the figures.
+
 Approached from band 0 tap 15 and from band 2 tap 0, band 1 tap 0 fine 10 gave 224.83 and
 224.82 ps at tt (the same deck, 2.5 ns a code). The same setting with an XSPICE device in the deck
 (trtol cut to 1), with `.options xtrtol=7`, and with no XSPICE device gave 242.08 ps in all three,
 so at a 1 ps step cap the trtol setting does not move the line. Those three runs took their codes
 from power-up, and the band-change opening did not yet open clkf, so the fine latches kept their
 power-up state and the figure is not that of fine 10.
+
+The first load after power-up is a band change whenever the latches come up in another band. In a
+deck built like the model bench's line deck (tt, band 0 tap 11 at fine 39 for 12 periods, then
+fine 51 for 8), the latches came up at band 3, and the first upd opened clkt and clkf together.
+Fine 39 read 247.21 ps and fine 51 read 251.37 ps. The line before the clkf change read 256.75 ps
+in the first window, because its fine latches kept fine 63
+(doc/failures/line_lock_point_first_load.md).
 
 ### Mismatch
 

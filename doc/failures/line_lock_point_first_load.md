@@ -1,0 +1,38 @@
+# Fine codes read in reverse at the lock point
+
+The model bench's lock-point run at tt held band 0 tap 11 at fine 39 and then at fine 51, and read
+257.2 ps and then 252.8 ps, so the higher code read 4.5 ps shorter. The ff run read fine 17 and 29
+in the right order. The line was the one before the band-change opening loaded the fine latches
+(642cbaa).
+
+This is a line fault, the one in line_band_fine_code.md, reached through the first load after
+power-up. The run starts from `uic`, and the code latches come up holding a code of their own. At
+tt with band 0 tap 11 fine 39 on the code pins they came up at band 3, so the first upd was a band
+change. On the old line that opening drove clkt only. The band and tap latches took band 0 tap 11,
+the fine latches kept fine 63, and the first window read tap 11 at fine 63. The second window was
+an ordinary opening, which drove clkf, so fine 51 was read correctly.
+
+## Runs
+
+Hand decks built like the model bench's line deck: ref through 50 ohm with 15 ps edges at 4 GHz,
+first edge at 500 ps, supply ramped in 50 ps, rx, dll_line, pd and two tspc_div2 stages on rxo,
+20 fF on clk_out. The codes are PWL sources that move at the start of each window, and upd is two
+periods wide, four periods into the first window and one period into the second. Band 0 tap 11
+is held at fine 39 for 12 periods and then at fine 51 for 8 periods, 1 ps steps from `uic`,
+schematic, tt. The delay is read as the bench reads it, from the last four clk_out rising edges
+of each window, and the latch state is read from the latch outputs at the end of each window.
+
+| line | power-up latches | fine 39 window | fine 51 window | CPU |
+|---|---|---|---|---|
+| 642cbaa | band 3 tap 15 fine 63 | 256.75 ps, latches hold fine 63 | 252.32 ps, fine 51 | 143 s |
+| present schematic | band 3 tap 15 fine 55 | 247.21 ps, fine 39 | 251.37 ps, fine 51 | 165 s |
+
+On the old line clkt opened at 1.035 ns and clkf not at all until the second window (3.474 ns).
+On the present schematic both opened at 1.04 ns. The old-line deck gives the bench's figures to
+within 0.5 ps. The rest was not traced, since the deck uses this line's pd cell and a hand-written
+corner header rather than the bench's. The ff case was not repeated. On the present schematic the step is 4.16 ps for 12 codes (0.35 ps a code).
+
+## Fix
+
+None was needed on the present line. Since clkf follows the band-change opening as well, the
+first load applies all three codes whatever band the latches come up in.

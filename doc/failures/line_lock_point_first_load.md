@@ -12,6 +12,12 @@ change. On the old line that opening drove clkt only. The band and tap latches t
 the fine latches kept fine 63, and the first window read tap 11 at fine 63. The second window was
 an ordinary opening, which drove clkf, so fine 51 was read correctly.
 
+A band change starts as soon as the band pins differ from the latched band, without waiting for
+upd, and the hold blocks the ordinary opening while it runs. At ff the band-change opening came
+before the first upd pulse, and that pulse then gave an ordinary opening that loaded the fine
+code. At tt the band-change opening fell inside the upd pulse and took its place. Which corner
+lost its first fine code was therefore a matter of timing.
+
 ## Runs
 
 Hand decks built like the model bench's line deck: ref through 50 ohm with 15 ps edges at 4 GHz,
@@ -30,7 +36,13 @@ of each window, and the latch state is read from the latch outputs at the end of
 On the old line clkt opened at 1.035 ns and clkf not at all until the second window (3.474 ns).
 On the present schematic both opened at 1.04 ns. The old-line deck gives the bench's figures to
 within 0.5 ps. The rest was not traced, since the deck uses this line's pd cell and a hand-written
-corner header rather than the bench's. The ff case was not repeated. On the present schematic the step is 4.16 ps for 12 codes (0.35 ps a code).
+corner header rather than the bench's. On the present schematic the step is 4.16 ps for 12 codes
+(0.35 ps a code).
+
+The same deck at ff with the bench's ff codes (band 1 tap 9, fine 17 for 12 periods, then fine 29
+for 8) on the old line came up at band 3 tap 15 fine 57 as well. The band-change opening drove
+clkt at 0.941 ns, the first upd gave clkt and clkf at 1.49 ns, and the two windows read 248.50 ps
+at fine 17 and 252.50 ps at fine 29 (182 CPU seconds), within 0.3 ps of the bench.
 
 ## Fix
 

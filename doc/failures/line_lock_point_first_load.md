@@ -44,6 +44,14 @@ for 8) on the old line came up at band 3 tap 15 fine 57 as well. The band-change
 clkt at 0.941 ns, the first upd gave clkt and clkf at 1.49 ns, and the two windows read 248.50 ps
 at fine 17 and 252.50 ps at fine 29 (182 CPU seconds), within 0.3 ps of the bench.
 
+At ss on the present schematic (band 0 tap 5, fine 28 for 12 periods, then fine 40 for 8,
+147 CPU seconds) the latches came up at band 3 again, and both latch clocks opened at 1.18 ns.
+Fine 28 read 245.23 ps. Fine 40 lay within half a ps of one period, so its rising edges came
+alternately 0.34 ps after and 0.09 ps before a reference edge (250.34 and 249.91 ps, mean
+250.13 ps). Averaged as phases modulo the period, as the model bench's settled phase takes them,
+the same four edges give 125.12 ps, and both pairs agree, so the settling check passes. The phases
+of a delay this close to a whole period must be unwrapped before they are averaged.
+
 ## Fix
 
 None was needed on the present line. Since clkf follows the band-change opening as well, the

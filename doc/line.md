@@ -192,6 +192,8 @@ the line_change bench's form (skewed code bits, upd held until the next change, 
 periods, 8 ns). Band 0 tap 4 fine 55 to band 1 tap 6 fine 32 gave its first edge 0.16 ps (tt) and
 1.20 ps (ss) outside, with all twelve latches holding the new code, and the way back lay between
 the two delays at both corners. The same band change with fine 55 held gave 0.41 and 1.66 ps out.
+That error comes from the tap mux and the fine stage, whose tristate stack nodes and fine code
+lines settle differently after the 1 ns hold than in steady running.
 doc/failures/line_band_change_first_slot.md has the figures.
 
 Approached from band 0 tap 15 and from band 2 tap 0, band 1 tap 0 fine 10 gave 224.83 and

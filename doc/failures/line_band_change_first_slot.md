@@ -37,6 +37,33 @@ delay. The first edge after a band hold is later still when the fine code is hel
 and 1.66 ps at ss), so that error belongs to the band hold and not to the fine latches. It is the
 band-change row of the change table in doc/line.md.
 
+## First edge after a band hold
+
+The error left after a band hold does not come from the codes. We probed the band 0 tap 4 to
+band 1 tap 6 change at ss with fine 55 held (same deck form, 4.5 ns, 123 CPU seconds) and
+compared the first edge through each node with the steady edges that follow. The band mux output
+and the section up to tap 6 and its tap_buf were within 0.1 ps. tout was 1.0 ps late, and the
+fine stage added 0.7 ps, so clk_out was 1.66 ps late. Two kinds of node remember how long the
+line has been idle:
+
+- The internal nodes of the tristates' series stacks. The enable device passes its weak level
+  (a pmos passing low, an nmos passing high), so the node keeps creeping toward the rail long
+  after an edge. When tb6 rose, the row tristate's internal node y1p sat at 0.035 V after the
+  hold and at 0.083 V in steady running, and the column tristate's t6n at 0.544 V against 0.510 V.
+- The fine code lines. Every edge on n1 and out pulls the high code lines down through the
+  gates of the slvt loads, and the lines do not recover within a period, so in steady running
+  th5 sat 37 mV below vdd at the edge and th0 13 mV below. After the hold they were at vdd,
+  which loads the fine stage more.
+
+As a check we added 50 fF to each of the ten fine code lines (hand experiment, not kept, 83 CPU
+seconds). The first edge then took the same time through the fine stage as the steady ones to
+within 0.3 ps, while the tap mux part stayed at 1.0 ps. The capacitors also slowed the fine stage
+by about 2 ps, so they are no fix. Both effects are open. The code-line part needs drivers strong
+enough to hold the lines at the rail, and the tap mux part needs stacks whose internal nodes do
+not depend on the idle time.
+
 ## Fix
 
-line_sync drives clkf from en or open (line_band_fine_code.md). No further change was needed.
+line_sync drives clkf from en or open (line_band_fine_code.md). No further change was needed for
+the fine code. The first edge after a band hold is still 0.16 to 0.41 ps out at tt and 1.2 to
+1.7 ps out at ss, for the reasons above.

@@ -1,8 +1,9 @@
 # Fine codes read in reverse at the lock point
 
-The model bench's lock-point run at tt held band 0 tap 11 at fine 39 and then at fine 51, and read
-257.2 ps and then 252.8 ps, so the higher code read 4.5 ps shorter. The ff run read fine 17 and 29
-in the right order. The line was the one before the band-change opening loaded the fine latches
+The lock-point run of the loop bench's block fit at tt (`signoff sim signoff/micskew.toml loop
+--corner tt`, schematic) held band 0 tap 11 at fine 39 and then at fine 51, and read 257.2 ps and
+then 252.8 ps, so the higher code read 4.5 ps shorter. The ff run read fine 17 and 29 in the right
+order (248.8 and 252.8 ps). The line was the one before the band-change opening loaded the fine latches
 (642cbaa).
 
 This is a line fault, the one in line_band_fine_code.md, reached through the first load after

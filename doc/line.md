@@ -420,11 +420,14 @@ and the new measurement differs from them by at most 0.01 in every figure.
   with a fine change (tap 5 fine 35 to tap 4 fine 55) put the first edge 1.47 ps outside both
   codes. The present sizes bring that to 0.51 ps, still just over 0.5 ps. At 5 GHz the window
   would be shorter still.
-- The first edge after a band change lies 1.20 ps outside both codes at ss (0.28 ps at tt). It is
-  the first edge into a section that has been held for about 0.9 ns, and we have not found which
-  node remembers the pause. It is not the fine code lines: with 20 fF added on each of them (hand
-  run at ss), every delay moved by +1.67 ps and the two band-change errors stayed at 1.14 and
-  0.50 ps.
+- The first edge after a band change lies 1.20 ps outside both codes at ss (0.28 ps at tt) at
+  fine 32, and 1.66 ps (0.41 ps at tt) at fine 55. It is the first edge into a section that has
+  been held for about 0.9 ns. At ss the section and the tap buffers pass it on time, and the
+  tap mux makes it 1.0 ps late, because the internal nodes of its tristate stacks sit closer to the
+  rail after the pause. At fine 55 the fine stage adds 0.7 ps, because its high code lines are no
+  longer pulled down by the edges before. At fine 32 the code lines are a small part: with 20 fF
+  added on each of them (hand run at ss), every delay moved by +1.67 ps and the two band-change
+  errors stayed at 1.14 and 0.50 ps (doc/failures/line_band_change_first_slot.md).
 - With mismatch, neighbouring coarse steps differ by up to 1.74 ps at tt and 2.88 ps at ss (ten
   seeds), 5 to 7 fine codes, so k calibrated at one tap is off by that much at the next.
 - A deck holding dll_line has no DC operating point and must start with `uic`.

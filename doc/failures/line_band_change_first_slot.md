@@ -58,7 +58,9 @@ line has been idle:
 As a check we added 50 fF to each of the ten fine code lines (hand experiment, not kept, 83 CPU
 seconds). The first edge then took the same time through the fine stage as the steady ones to
 within 0.3 ps, while the tap mux part stayed at 1.0 ps. The capacitors also slowed the fine stage
-by about 2 ps, so they are no fix. Both effects are open. The code-line part needs drivers strong
+by about 2 ps, so they are no fix. An earlier run at fine 32 with 20 fF on each line kept the
+band-change errors at 1.14 and 0.50 ps, so with fewer lines high the tap mux part is most of the
+error. Both effects are open. The code-line part needs drivers strong
 enough to hold the lines at the rail, and the tap mux part needs stacks whose internal nodes do
 not depend on the idle time.
 

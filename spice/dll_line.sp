@@ -108,8 +108,8 @@ xtap tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tq0 t
 + tqb0 tqb1 tqb2 tqb3 vdd vss tap_mux
 
 * FINE STAGE AND OUTPUT
-xfine tout fout th0 th1 th2 th3 th4 th5 th6 fq0 fq1 fq2 vdd vss fine_stage
-xdec fqb5 fqb4 fqb3 th0 th1 th2 th3 th4 th5 th6 vdd vss fine_decode
+xfine tout fout th0 th1 th2 fq5 th4 th5 th6 fq0 fq1 fq2 vdd vss fine_stage
+xdec fqb5 fqb4 fqb3 th0 th1 th2 th4 th5 th6 vdd vss fine_decode
 xbuf fout clk_out vdd vss out_buf
 
 * CODE UPDATE
@@ -162,17 +162,17 @@ cw_bq0 bq0 vss {0.75f*wire_scale*wire_spread}
 cw_bqb0 bqb0 vss {0.75f*wire_scale*wire_spread}
 cw_bq1 bq1 vss {0.75f*wire_scale*wire_spread}
 cw_bqb1 bqb1 vss {0.75f*wire_scale*wire_spread}
-cw_th0 th0 vss {0.55f*wire_scale*wire_spread}
-cw_th1 th1 vss {0.55f*wire_scale*wire_spread}
-cw_th2 th2 vss {0.55f*wire_scale*wire_spread}
-cw_th3 th3 vss {0.55f*wire_scale*wire_spread}
-cw_th4 th4 vss {0.55f*wire_scale*wire_spread}
-cw_th5 th5 vss {0.55f*wire_scale*wire_spread}
-cw_th6 th6 vss {0.55f*wire_scale*wire_spread}
-cw_fq0 fq0 vss {0.55f*wire_scale*wire_spread}
-cw_fq1 fq1 vss {0.55f*wire_scale*wire_spread}
+cw_th0 th0 vss {0.95f*wire_scale*wire_spread}
+cw_th1 th1 vss {0.95f*wire_scale*wire_spread}
+cw_th2 th2 vss {0.95f*wire_scale*wire_spread}
+cw_th4 th4 vss {0.95f*wire_scale*wire_spread}
+cw_th5 th5 vss {0.95f*wire_scale*wire_spread}
+cw_th6 th6 vss {0.95f*wire_scale*wire_spread}
+cw_fq0 fq0 vss {0.25f*wire_scale*wire_spread}
+cw_fq1 fq1 vss {0.35f*wire_scale*wire_spread}
 cw_fq2 fq2 vss {0.55f*wire_scale*wire_spread}
-cw_fqb5 fqb5 vss {1.55f*wire_scale*wire_spread}
+cw_fq5 fq5 vss {0.95f*wire_scale*wire_spread}
+cw_fqb5 fqb5 vss {1.35f*wire_scale*wire_spread}
 cw_fqb4 fqb4 vss {1.35f*wire_scale*wire_spread}
 cw_fqb3 fqb3 vss {0.95f*wire_scale*wire_spread}
 cw_tout tout vss {0.55f*wire_scale*wire_spread}

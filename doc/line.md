@@ -46,25 +46,35 @@ two select bits (a NOR and an inverter for each line), which sits off the clock 
   coarse cell (2-fin pull-ups, 4-fin series pull-downs). The hold logic is unchanged.
 - tap_mux: sixteen 4-fin tristates in four rows of four, enabled by the decode of tap1 and tap0,
   then four 4-fin row tristates, enabled by the decode of tap3 and tap2, onto tout. Every path has
-  the same devices and loads.
+  the same devices and loads, but not the same delay, because the unselected rows keep switching
+  (0.98 ps spread over the 16 inputs at ss, see Hand runs).
 
 tout is inverted against the tap, and line_sync clocks from it through one 2-fin inverter.
 
 ## Fine stage
 
-The fine stage is two inverters (3-fin pull-up, 2-fin pull-down) whose nodes n1 and out carry the
-loads. Each load is an slvt pmos with its gate on the node and its source and drain on a code
-line. With the line high, a channel forms while the node is low and adds charge to both edges of
-the node. With the line low, only the overlap is left. Each code line loads n1 and out, which move
-in opposite directions on every clock edge, so both clk_out edges move by the same amount. The
-three binary bits weigh 1, 2 and 4 fins and the seven thermometer segments 8 fins each, all on the
-same two nodes, so a carry changes the delay by about one unit.
+The fine stage is a chain of eight inverters (6-fin pull-up, 5-fin pull-down) whose nodes n1 to
+n7 and out carry the loads. A load unit is a 1-fin nmos switch with its gate on a code line, in
+series with an slvt pmos whose gate forms the capacitor (2 fins, source and drain at vdd). With
+the line high the switch connects the capacitor to the node, and with the line low the node sees
+only the switch's overlap and junction, so the off-state load is small and most of the fine
+stage's delay at code 0 is the eight inverters.
 
-fine_decode turns fine5 .. fine3 into the thermometer lines t0 .. t6 after the latches, from the
-latch complements only. The true outputs of those three latches are left open.
+Every thermometer segment is eight units, one on each node. b2 is four units (n5 to n7 and out),
+b1 two (n3, n4) and b0 one (n1). Because every segment is spread over the whole chain, it sees
+the same edges as the binary units below it, and a carry changes the delay by about one unit.
+Loads grouped on a few nodes did not behave this way (doc/failures/line_fine_switched_load.md).
+Each segment loads four rising and four falling nodes, so both clk_out edges move by the same
+amount. b0 loads n1 alone, which moves the rising edge of clk_out less than the falling edge
+(0.55 and 1.11 ps at ss).
 
-out_buf is an 8-fin inverter and a 32-fin inverter into the 20 fF load. The fine stage's output
-is its first stage.
+fine_decode turns fine5 .. fine3 into the thermometer lines after the latches, from the latch
+complements. t3 is fine5 itself, so the fine5 latch's true output drives that line directly. The
+true outputs of the fine4 and fine3 latches stay open. Their output inverters remain, so every
+latch's qb carries the same load. Each thermometer line reaches eight switch gates and is static
+between updates.
+
+out_buf is an 8-fin inverter and a 32-fin inverter into the 20 fF load.
 
 ## Code update
 
@@ -111,17 +121,18 @@ Coarse nodes are abutted and carry only their cell's own 0.15 fF.
 | tap_buf | 2 | 49 | 98 |
 | band_mux | 91 | 1 | 91 |
 | tap_mux | 128 | 1 | 128 |
-| fine_stage | 24 | 1 | 24 |
-| fine_decode | 34 | 1 | 34 |
+| fine_stage | 142 | 1 | 142 |
+| fine_decode | 32 | 1 | 32 |
 | out_buf | 4 | 1 | 4 |
 | code_latch | 10 | 12 | 120 |
 | line_sync | 40 | 1 | 40 |
-| dll_line | | | 809 |
+| dll_line | | | 925 |
 
 The first cut had 539 devices. Balancing the cells costs 184 (a dummy on every mid node and a
 tap_buf on every cell output), and the decoded tristate muxes cost 94 more than the pass-gate trees
-they replaced. The fine stage and out_buf lost 8. At 36 us per device and time step the line
-costs about 29 ms a step.
+they replaced. The switched-load fine stage has 118 more devices than the two-inverter stage before
+it, and fine_decode lost the inverter that made t3. At 36 us per device and time step the line
+costs about 33 ms a step.
 
 ## Hand runs
 

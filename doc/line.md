@@ -142,6 +142,81 @@ line bench. Each deck drives rx from a 50 ohm source with 15 ps edges at 4 GHz, 
 runs at 1 ps steps from `uic`. Corners are tt (0.70 V, 25 C, wire spread 1.0), ss (0.665 V,
 125 C, 1.1) and ff (0.735 V, -40 C, 0.9). Delays are taken from the reference pin at half supply.
 
+### Switched-load fine stage
+
+The present fine stage was measured in two decks:
+
+- The fine-stage deck holds two coarse cells and a tap buffer into the tap mux at tap 0, the
+  line_sync inverter on tout, the fine stage with fine_decode and out_buf into 20 fF, and the
+  codes as DC levels through 4-fin latch output inverters. It runs 2.5 ns a code, and delays are
+  taken from the tap buffer output to clk_out.
+- The static line deck is the dll-level deck above, with band 0 tap 0 at fine 0, 32 and 63 and
+  then band 3 tap 15 at fine 0, 1.75 ns a code after a 2.5 ns start (8.5 ns in all).
+
+Static line deck:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fixed path (band 0 tap 0 fine 0) | 111.5 ps | 153.8 ps | 84.0 ps |
+| start delay (fine 32) | 127.4 ps | 176.7 ps | 95.7 ps |
+| fine 63 | 146.2 ps | 203.7 ps | 109.7 ps |
+| fine span | 34.65 ps | 49.87 ps | 25.68 ps |
+| coarse step, taps 0 to 15 | 10.70 ps | 14.60 ps | 8.23 ps |
+| fine span in coarse steps | 3.24 | 3.42 | 3.12 |
+| k, fine codes in a coarse step | 19.8 | 18.7 | 20.5 |
+| band 3 tap 15, fine 0 | 592.1 ps | 809.1 ps | 454.5 ps |
+| clk_out high pulse, band 0 tap 0 | 124.4 ps | 123.0 ps | 125.5 ps |
+| clk_out high pulse, band 3 tap 15 | 125.2 ps | 123.8 ps | 125.8 ps |
+| CPU seconds | 252 | 221 | 274 |
+
+The fine-stage deck at ss over all 64 codes gave a span of 49.87 ps on the rising edge of clk_out,
+the same as the line deck. Every step is positive, from 0.49 to 1.07 ps with a mean of 0.79 ps,
+and the largest steps are the carries into a thermometer segment (1.03 to 1.07 ps from fine 31
+up). The falling edge has two steps below zero (-0.12 ps at fine 1 to 2, -0.06 ps at fine 5 to
+6), because b0 loads one node only. The slowest node edge is 19.0 ps (20 to 80%, at fine 63) and
+clk_out's edge 16.5 ps. Against the two-inverter stage in the same deck, fine 0 is 3.4 ps faster
+(97.7 against 101.1 ps) and the span 1.85 times larger (49.87 against 26.98 ps), and that stage's
+slowest node edge was 41.5 ps at fine 63.
+
+The same units on 5/4-fin inverters (fine-stage deck, ss) gave 62.48 ps of span, 4.28 coarse
+steps, but fine 0 was 2.2 ps slower (99.9 ps) and the slowest node edge reached 21.0 ps at
+fine 63. We kept 6/5 fins, so the span is about 3.3 coarse steps at every corner instead of four.
+
+The fixed path at ss is 153.8 ps, 3.8 ps over the 150 ps of the plan. The stage is now about
+3.4 ps faster than before at fine 0, and rx, the band path, the tap path and out_buf are
+unchanged (their split below).
+
+Code changes, first clk_out rising edge after each latch opening against the steady delays of the
+old and new codes (dll-level deck, 2 ns a code after a 2.5 ns start, upd 1.2 periods after each
+change):
+
+| change | tt | ss | ff |
+|---|---|---|---|
+| band change, band 0 tap 4 to band 1 tap 6, fine 32 | 0.94 ps beyond new | 2.43 ps beyond new | 0.43 ps beyond new |
+| band change back, band 1 tap 6 to band 0 tap 4 | between | between | between |
+| fine 32 to 55 at tap 4 | between | between | between |
+| hand-off up, tap 4 fine 55 to tap 5 fine 35 | 0.39 ps beyond new | between | 0.53 ps beyond new |
+| hand-off down, tap 5 fine 35 to tap 4 fine 55 | between | between | between |
+| CPU seconds | 417 | 398 | 459 |
+
+These runs used rx with 2-fin and 4-fin stages, before the change below. No change gave a clk_out
+high pulse shorter than 120 ps. The hand-off up was made twice with the same result. The first
+edge after the fine change from 32 to 55 still had the old delay (within 0.04 ps), because the
+latches open while that edge is already past the loaded nodes. The next edge lay between the two
+delays (0.37 ps short of the new one at ss, within 0.03 ps of it at tt and ff).
+
+The band change up is worse than on the two-inverter stage (1.20 ps at ss, 0.28 ps at tt), and it
+is the largest error here. doc/failures/line_fine_band_hold.md has the figures and a likely
+cause in the units' nmos switches, which is not confirmed. The hand-off up at ff (0.53 ps) is just
+over the 0.5 ps of code_transition.
+
+### Two-inverter fine stage
+
+The figures from here to the end of this section are from the line with the two-inverter fine
+stage. The coarse cells, muxes, latches and out_buf are the same in the present line, so the
+coarse, tap and band figures still describe it. The fine, fixed-path and code-change figures do
+not.
+
 Static runs (band 0 tap 0, codes held, 2.2 ns):
 
 | figure | tt | ss | ff |
@@ -417,13 +492,14 @@ and the new measurement differs from them by at most 0.01 in every figure.
 
 ## Limits
 
-- The fixed path is 158.2 ps at ss against the 150 ps of the plan (doc/failures/line_fixed_path.md
-  has every version we tried). The fine stage is the largest part (41.8 ps at code 0), because the
-  off-state overlap of its loads costs about as much delay as the span they give. The start delay
-  at ss (171.9 ps) leaves 28 ps to its 200 ps row.
-- The fine span is about two coarse steps (1.86 at ss, 2.14 at tt, 2.51 at ff), so k is about 29
-  codes at tt and 34 at ss, not the four steps and k near 15 of the plan. A larger span would add
-  about as much again to the fixed path.
+- The fixed path is 153.8 ps at ss against the 150 ps of the plan (doc/failures/line_fixed_path.md
+  has every version we tried). The switched-load fine stage took 3.4 ps off it, and rx, the band
+  path, the tap path and out_buf were not changed. The start delay at ss (176.7 ps) leaves 23 ps
+  to its 200 ps row.
+- The fine span is about 3.3 coarse steps (3.42 at ss, 3.24 at tt, 3.12 at ff), so k is 18.7
+  to 20.5 codes, not the four steps and k near 15 of the plan. It meets the three steps (k at most
+  21) that calibration needs at every corner. More span needs weaker drivers or more units on a
+  node, which pass the 20 ps edge limit at ss.
 - The tap mux is not equal on every path. At ss the delay from a tap to tout spreads by 0.98 ps,
   against 0.3 ps in the plan, because the unselected rows keep switching.
 - At ss the update is late in the tap-low window. With the earlier line_sync sizes clkt opened

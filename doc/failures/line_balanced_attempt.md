@@ -75,6 +75,34 @@ well above one fine code, so the logic will need a correction for it.
   and the mean read 125.12 ps. The phases are now unwrapped against the first before averaging.
 - No closed-loop figure and no line bench figure exist on the balanced line at any corner.
 
-The fixes needed before it goes in are a fine stage with about four coarse steps of span inside the
-fixed path, tap mux stacks and fine code drivers that settle the same after a band hold, and the
-line, loop and model benches run on it at every corner.
+The fixes needed before it goes in were a fine stage with about four coarse steps of span inside
+the fixed path, tap mux stacks and fine code drivers that settle the same after a band hold, and
+the line, loop and model benches run on it at every corner.
+
+## Switched-load fine stage
+
+The fine stage is now eight inverters whose nodes carry switched units (a 1-fin nmos switch and a
+2-fin pmos gate behind it), each thermometer segment spread over all eight nodes
+(line_fine_switched_load.md). Static line decks at the dll level (8.5 ns, 221 to 274 s of CPU)
+gave:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fixed path, band 0 tap 0 fine 0 | 111.5 ps | 153.8 ps | 84.0 ps |
+| start delay, fine 32 | 127.4 ps | 176.7 ps | 95.7 ps |
+| fine span | 34.65 ps | 49.87 ps | 25.68 ps |
+| fine span in coarse steps | 3.24 | 3.42 | 3.12 |
+| k | 19.8 | 18.7 | 20.5 |
+
+- k is now inside the 8 to 23 that calibration can hold at every corner, but above the 15 of the
+  plan, and the span is about 3.3 coarse steps, not four.
+- The fixed path fell by 4.4 ps at ss and is still 3.8 ps over 150 ps.
+- At ss every rising-edge step over the 64 codes is positive (0.49 to 1.07 ps) in the fine-stage
+  deck, and the slowest node edge is 19.0 ps.
+
+Code-change decks at the dll level (2 ns a code, 398 to 459 s of CPU, rx before its upsizing)
+put the first edge after a band change up 2.43 ps beyond the new delay at ss (0.94 ps at tt,
+0.43 ps at ff), worse than the 1.20 ps of the two-inverter stage (line_fine_band_hold.md). The way
+back, the fine change and the hand-off down lay between the old and new delays at every corner.
+The hand-off up lay between at ss and 0.39 and 0.53 ps beyond the new delay at tt and ff. The
+line, loop and model benches have not been run on this line.

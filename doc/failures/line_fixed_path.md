@@ -13,6 +13,7 @@ to the clk_out rising edge at fine 0.
 | as above with the inverter after the rows removed | tout swung only 0.04 to 0.54 V | | |
 | tap_buf per tap, 4-fin tristates on local rows, pass-gate rows, fine stage of three inverters | 37.3 ps | 160.5 ps | 27.8 ps |
 | as above with decoded 4-fin tristates for the rows and a fine stage of two inverters | 42.5 ps | 158.8 ps | 26.9 ps |
+| as above with the switched-load fine stage of eight inverters (line_fine_switched_load.md) | not split | 153.8 ps | 49.9 ps |
 
 What we learned on the way:
 
@@ -29,5 +30,5 @@ What we learned on the way:
 - The off-state overlap of the fine loads costs about as much delay as the span they give. The
   fine stage is 42 ps of the fixed path at ss for 27 ps of span, and it is the largest single part.
 
-The last row is the schematic. With its final wire loads it gives 158.2 ps, 8 ps over the 150 ps
-limit at ss.
+The two-inverter stage with its final wire loads gave 158.2 ps. The last row is the schematic, a
+static line deck at band 0 tap 0 (8.5 ns), 3.8 ps over the 150 ps limit at ss.

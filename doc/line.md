@@ -153,21 +153,25 @@ The present fine stage was measured in two decks:
 - The static line deck is the dll-level deck above, with band 0 tap 0 at fine 0, 32 and 63 and
   then band 3 tap 15 at fine 0, 1.75 ns a code after a 2.5 ns start (8.5 ns in all).
 
-Static line deck:
+Static line deck, with rx at 4 and 8 fins:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| fixed path (band 0 tap 0 fine 0) | 111.5 ps | 153.8 ps | 84.0 ps |
-| start delay (fine 32) | 127.4 ps | 176.7 ps | 95.7 ps |
-| fine 63 | 146.2 ps | 203.7 ps | 109.7 ps |
-| fine span | 34.65 ps | 49.87 ps | 25.68 ps |
+| fixed path (band 0 tap 0 fine 0) | 108.5 ps | 149.2 ps | 82.0 ps |
+| start delay (fine 32) | 124.4 ps | 172.1 ps | 93.7 ps |
+| fine 63 | 143.2 ps | 199.1 ps | 107.7 ps |
+| fine span | 34.66 ps | 49.86 ps | 25.68 ps |
 | coarse step, taps 0 to 15 | 10.70 ps | 14.60 ps | 8.23 ps |
-| fine span in coarse steps | 3.24 | 3.42 | 3.12 |
+| fine span in coarse steps | 3.24 | 3.41 | 3.12 |
 | k, fine codes in a coarse step | 19.8 | 18.7 | 20.5 |
-| band 3 tap 15, fine 0 | 592.1 ps | 809.1 ps | 454.5 ps |
-| clk_out high pulse, band 0 tap 0 | 124.4 ps | 123.0 ps | 125.5 ps |
-| clk_out high pulse, band 3 tap 15 | 125.2 ps | 123.8 ps | 125.8 ps |
-| CPU seconds | 252 | 221 | 274 |
+| band 3 tap 15, fine 0 | 589.2 ps | 804.7 ps | 452.5 ps |
+| clk_out high pulse, band 0 tap 0 | 124.6 ps | 123.5 ps | 125.6 ps |
+| clk_out high pulse, band 3 tap 15 | 125.3 ps | 124.2 ps | 125.9 ps |
+| CPU seconds | 254 | 247 | 309 |
+
+With rx at 2 and 4 fins the same deck gave a fixed path of 111.5, 153.8 and 84.0 ps and start
+delays of 127.4, 176.7 and 95.7 ps (tt, ss, ff), with the same span and coarse step to within
+0.02 ps.
 
 The fine-stage deck at ss over all 64 codes gave a span of 49.87 ps on the rising edge of clk_out,
 the same as the line deck. Every step is positive, from 0.49 to 1.07 ps with a mean of 0.79 ps,
@@ -182,9 +186,10 @@ The same units on 5/4-fin inverters (fine-stage deck, ss) gave 62.48 ps of span,
 steps, but fine 0 was 2.2 ps slower (99.9 ps) and the slowest node edge reached 21.0 ps at
 fine 63. We kept 6/5 fins, so the span is about 3.3 coarse steps at every corner instead of four.
 
-The fixed path at ss is 153.8 ps, 3.8 ps over the 150 ps of the plan. The stage is now about
-3.4 ps faster than before at fine 0, and rx, the band path, the tap path and out_buf are
-unchanged (their split below).
+The fixed path at ss is 149.2 ps, under the 150 ps of the plan. The fine stage took 4.4 ps off it
+at fine 0 (153.8 against 158.2 ps, with the new code-line wire loads), and rx at 4 and 8 fins took 4.6 ps more (a deck of rx alone with the first coarse cell,
+band buffer 0 and the divider's receiver on the pin gave 3.5 ps of it at the band buffer
+output). The band path, the tap path and out_buf are unchanged.
 
 Code changes, first clk_out rising edge after each latch opening against the steady delays of the
 old and new codes (dll-level deck, 2 ns a code after a 2.5 ns start, upd 1.2 periods after each
@@ -199,10 +204,10 @@ change):
 | hand-off down, tap 5 fine 35 to tap 4 fine 55 | between | between | between |
 | CPU seconds | 417 | 398 | 459 |
 
-These runs used rx with 2-fin and 4-fin stages, before the change below. No change gave a clk_out
+These runs used rx with 2-fin and 4-fin stages, before rx was enlarged. No change gave a clk_out
 high pulse shorter than 120 ps. The hand-off up was made twice with the same result. The first
-edge after the fine change from 32 to 55 still had the old delay (within 0.04 ps), because the
-latches open while that edge is already past the loaded nodes. The next edge lay between the two
+edge after the fine change from 32 to 55 still had the old delay (within 0.04 ps), probably because
+the fine latches open after that edge has passed most of the loaded nodes. The next edge lay between the two
 delays (0.37 ps short of the new one at ss, within 0.03 ps of it at tt and ff).
 
 The band change up is worse than on the two-inverter stage (1.20 ps at ss, 0.28 ps at tt), and it
@@ -492,11 +497,10 @@ and the new measurement differs from them by at most 0.01 in every figure.
 
 ## Limits
 
-- The fixed path is 153.8 ps at ss against the 150 ps of the plan (doc/failures/line_fixed_path.md
-  has every version we tried). The switched-load fine stage took 3.4 ps off it, and rx, the band
-  path, the tap path and out_buf were not changed. The start delay at ss (176.7 ps) leaves 23 ps
-  to its 200 ps row.
-- The fine span is about 3.3 coarse steps (3.42 at ss, 3.24 at tt, 3.12 at ff), so k is 18.7
+- The fixed path is 149.2 ps at ss, 0.8 ps under the 150 ps of the plan
+  (doc/failures/line_fixed_path.md has every version we tried). The start delay at ss (172.1 ps)
+  leaves 28 ps to its 200 ps row.
+- The fine span is about 3.3 coarse steps (3.41 at ss, 3.24 at tt, 3.12 at ff), so k is 18.7
   to 20.5 codes, not the four steps and k near 15 of the plan. It meets the three steps (k at most
   21) that calibration needs at every corner. More span needs weaker drivers or more units on a
   node, which pass the 20 ps edge limit at ss.

@@ -83,20 +83,23 @@ the line, loop and model benches run on it at every corner.
 
 The fine stage is now eight inverters whose nodes carry switched units (a 1-fin nmos switch and a
 2-fin pmos gate behind it), each thermometer segment spread over all eight nodes
-(line_fine_switched_load.md). Static line decks at the dll level (8.5 ns, 221 to 274 s of CPU)
+(line_fine_switched_load.md). Static line decks at the dll level (8.5 ns, 247 to 309 s of CPU)
 gave:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| fixed path, band 0 tap 0 fine 0 | 111.5 ps | 153.8 ps | 84.0 ps |
-| start delay, fine 32 | 127.4 ps | 176.7 ps | 95.7 ps |
-| fine span | 34.65 ps | 49.87 ps | 25.68 ps |
-| fine span in coarse steps | 3.24 | 3.42 | 3.12 |
+| fixed path, band 0 tap 0 fine 0 | 108.5 ps | 149.2 ps | 82.0 ps |
+| start delay, fine 32 | 124.4 ps | 172.1 ps | 93.7 ps |
+| fine span | 34.66 ps | 49.86 ps | 25.68 ps |
+| fine span in coarse steps | 3.24 | 3.41 | 3.12 |
 | k | 19.8 | 18.7 | 20.5 |
+
+These are with rx at 4 and 8 fins (it was 2 and 4).
 
 - k is now inside the 8 to 23 that calibration can hold at every corner, but above the 15 of the
   plan, and the span is about 3.3 coarse steps, not four.
-- The fixed path fell by 4.4 ps at ss and is still 3.8 ps over 150 ps.
+- The fixed path fell by 9.0 ps at ss, 4.4 ps from the fine stage and 4.6 ps from rx, and is now
+  0.8 ps under 150 ps.
 - At ss every rising-edge step over the 64 codes is positive (0.49 to 1.07 ps) in the fine-stage
   deck, and the slowest node edge is 19.0 ps.
 

@@ -14,6 +14,7 @@ to the clk_out rising edge at fine 0.
 | tap_buf per tap, 4-fin tristates on local rows, pass-gate rows, fine stage of three inverters | 37.3 ps | 160.5 ps | 27.8 ps |
 | as above with decoded 4-fin tristates for the rows and a fine stage of two inverters | 42.5 ps | 158.8 ps | 26.9 ps |
 | as above with the switched-load fine stage of eight inverters (line_fine_switched_load.md) | not split | 153.8 ps | 49.9 ps |
+| as above with rx at 4 and 8 fins instead of 2 and 4 | not split | 149.2 ps | 49.9 ps |
 
 What we learned on the way:
 
@@ -30,5 +31,6 @@ What we learned on the way:
 - The off-state overlap of the fine loads costs about as much delay as the span they give. The
   fine stage is 42 ps of the fixed path at ss for 27 ps of span, and it is the largest single part.
 
-The two-inverter stage with its final wire loads gave 158.2 ps. The last row is the schematic, a
-static line deck at band 0 tap 0 (8.5 ns), 3.8 ps over the 150 ps limit at ss.
+The two-inverter stage with its final wire loads gave 158.2 ps. The last two rows are static line
+decks at band 0 tap 0 (8.5 ns), and the last one is the schematic, 0.8 ps under the 150 ps limit
+at ss.

@@ -197,18 +197,18 @@ change):
 
 | change | tt | ss | ff |
 |---|---|---|---|
-| band change, band 0 tap 4 to band 1 tap 6, fine 32 | 0.94 ps beyond new | 2.43 ps beyond new | 0.43 ps beyond new |
+| band change, band 0 tap 4 to band 1 tap 6, fine 32 | 0.94 ps beyond new | 2.40 ps beyond new | 0.43 ps beyond new |
 | band change back, band 1 tap 6 to band 0 tap 4 | between | between | between |
 | fine 32 to 55 at tap 4 | between | between | between |
-| hand-off up, tap 4 fine 55 to tap 5 fine 35 | 0.39 ps beyond new | between | 0.53 ps beyond new |
+| hand-off up, tap 4 fine 55 to tap 5 fine 35 | 0.38 ps beyond new | between | 0.53 ps beyond new |
 | hand-off down, tap 5 fine 35 to tap 4 fine 55 | between | between | between |
-| CPU seconds | 417 | 398 | 459 |
+| CPU seconds | 416 | 439 | 481 |
 
-These runs used rx with 2-fin and 4-fin stages, before rx was enlarged. No change gave a clk_out
-high pulse shorter than 120 ps. The hand-off up was made twice with the same result. The first
-edge after the fine change from 32 to 55 still had the old delay (within 0.04 ps), probably because
-the fine latches open after that edge has passed most of the loaded nodes. The next edge lay between the two
-delays (0.37 ps short of the new one at ss, within 0.03 ps of it at tt and ff).
+Before rx was enlarged the same deck gave the same results to within 0.03 ps at every corner. No
+change gave a clk_out high pulse shorter than 120 ps. The hand-off up was made twice with the same result. The first edge after the fine change from 32 to 55 still
+had the old delay (within 0.04 ps), probably because the fine latches open after that edge has
+passed most of the loaded nodes. The next edge lay between the two delays (0.37 ps short of the
+new one at ss, within 0.03 ps of it at tt and ff, before rx was enlarged).
 
 The band change up is worse than on the two-inverter stage (1.20 ps at ss, 0.28 ps at tt), and it
 is the largest error here. doc/failures/line_fine_band_hold.md has the figures and a likely
@@ -218,8 +218,8 @@ over the 0.5 ps of code_transition.
 ### Two-inverter fine stage
 
 The figures from here to the end of this section are from the line with the two-inverter fine
-stage. The coarse cells, muxes, latches and out_buf are the same in the present line, so the
-coarse, tap and band figures still describe it. The fine, fixed-path and code-change figures do
+stage and rx at 2 and 4 fins. The coarse cells, muxes, latches and out_buf are the same in the
+present line, so the coarse, tap and band figures still describe it. The fine, fixed-path and code-change figures do
 not.
 
 Static runs (band 0 tap 0, codes held, 2.2 ns):
@@ -506,19 +506,21 @@ and the new measurement differs from them by at most 0.01 in every figure.
   node, which pass the 20 ps edge limit at ss.
 - The tap mux is not equal on every path. At ss the delay from a tap to tout spreads by 0.98 ps,
   against 0.3 ps in the plan, because the unselected rows keep switching.
-- At ss the update is late in the tap-low window. With the earlier line_sync sizes clkt opened
-  about 92 ps after the old tap fell and the selects settled 40 to 60 ps later, and a hand-off down
-  with a fine change (tap 5 fine 35 to tap 4 fine 55) put the first edge 1.47 ps outside both
-  codes. The present sizes bring that to 0.51 ps, still just over 0.5 ps. At 5 GHz the window
-  would be shorter still.
-- The first edge after a band change lies 1.20 ps outside both codes at ss (0.28 ps at tt) at
-  fine 32, and 1.66 ps (0.41 ps at tt) at fine 55. It is the first edge into a section that has
-  been held for about 0.9 ns. At ss the section and the tap buffers pass it on time, and the
-  tap mux makes it 1.0 ps late, because the internal nodes of its tristate stacks sit closer to the
-  rail after the pause. At fine 55 the fine stage adds 0.7 ps, because its high code lines are no
-  longer pulled down by the edges before. At fine 32 the code lines are a small part: with 20 fF
-  added on each of them (hand run at ss), every delay moved by +1.67 ps and the two band-change
-  errors stayed at 1.14 and 0.50 ps (doc/failures/line_band_change_first_slot.md).
+- At ss the update is late in the tap-low window. On the two-inverter stage, a hand-off down with
+  a fine change (tap 5 fine 35 to tap 4 fine 55) put the first edge 1.47 ps outside both codes
+  with the earlier line_sync sizes and 0.51 ps with the present ones. With the present fine stage
+  that hand-off lies between the two delays at every corner, and the hand-off up lies 0.53 ps
+  beyond the new delay at ff (0.38 ps at tt), just over the 0.5 ps of code_transition. At 5 GHz
+  the window would be shorter still.
+- The first edge after a band change up lies 2.40 ps beyond the new delay at ss (0.94 ps at tt,
+  0.43 ps at ff) at fine 32, against 1.20 ps at ss on the two-inverter stage. It is the first edge
+  into a section that has been held for about 0.9 ns. On the two-inverter stage the tap mux made
+  1.0 ps of it, because the internal nodes of its tristate stacks sit closer to the rail after the
+  pause (doc/failures/line_band_change_first_slot.md). The present fine stage adds about 1.2 ps
+  more, probably through its units on the nodes that stand high during the hold
+  (doc/failures/line_fine_band_hold.md). The band change back lies between the two delays.
 - With mismatch, neighbouring coarse steps differ by up to 1.74 ps at tt and 2.88 ps at ss (ten
-  seeds), 5 to 7 fine codes, so k calibrated at one tap is off by that much at the next.
+  seeds, run on the line with the two-inverter fine stage). That is 3 to 4 codes of the present
+  fine stage (0.55 ps a code at tt, 0.79 ps at ss), so k calibrated at one tap is off by that much
+  at the next. The new fine stage has not been run with mismatch.
 - A deck holding dll_line has no DC operating point and must start with `uic`.

@@ -103,9 +103,9 @@ These are with rx at 4 and 8 fins (it was 2 and 4).
 - At ss every rising-edge step over the 64 codes is positive (0.49 to 1.07 ps) in the fine-stage
   deck, and the slowest node edge is 19.0 ps.
 
-Code-change decks at the dll level (2 ns a code, 398 to 459 s of CPU, rx before its upsizing)
-put the first edge after a band change up 2.43 ps beyond the new delay at ss (0.94 ps at tt,
-0.43 ps at ff), worse than the 1.20 ps of the two-inverter stage (line_fine_band_hold.md). The way
-back, the fine change and the hand-off down lay between the old and new delays at every corner.
-The hand-off up lay between at ss and 0.39 and 0.53 ps beyond the new delay at tt and ff. The
+Code-change decks at the dll level (2 ns a code, 416 to 481 s of CPU) put the first edge after a
+band change up 2.40 ps beyond the new delay at ss (0.94 ps at tt, 0.43 ps at ff), worse than the
+1.20 ps of the two-inverter stage (line_fine_band_hold.md). The way back, the fine change and the
+hand-off down lay between the old and new delays at every corner. The hand-off up lay between at
+ss, 0.38 ps beyond the new delay at tt and 0.53 ps beyond the new delay at ff. The
 line, loop and model benches have not been run on this line.

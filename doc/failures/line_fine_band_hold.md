@@ -7,8 +7,11 @@ upd 1.2 periods after each change, 2 ns a code after a 2.5 ns start, 1 ps steps 
 
 | change, ss | old | new | first edge | outside |
 |---|---|---|---|---|
-| band 0 tap 4 to band 1 tap 6, fine 32 | 234.93 ps | 409.53 ps | 411.96 ps | 2.43 ps, beyond the new delay |
-| band 1 tap 6 to band 0 tap 4, fine 32 | 409.53 ps | 234.93 ps | 237.33 ps | between |
+| band 0 tap 4 to band 1 tap 6, fine 32 | 230.38 ps | 405.15 ps | 407.55 ps | 2.40 ps, beyond the new delay |
+| band 1 tap 6 to band 0 tap 4, fine 32 | 405.15 ps | 230.39 ps | 232.78 ps | between |
+
+The same deck gave 0.94 ps at tt and 0.43 ps at ff for the change up. Before rx was enlarged it
+gave 2.43 ps at ss.
 
 The same change on the two-inverter fine stage was 1.20 ps outside at ss, of which about 1.0 ps
 came from the tap mux stacks (line_band_change_first_slot.md), so the new stage adds about 1.2 ps.

@@ -205,10 +205,11 @@ change):
 | CPU seconds | 416 | 439 | 481 |
 
 Before rx was enlarged the same deck gave the same results to within 0.03 ps at every corner. No
-change gave a clk_out high pulse shorter than 120 ps. The hand-off up was made twice with the same result. The first edge after the fine change from 32 to 55 still
-had the old delay (within 0.04 ps), probably because the fine latches open after that edge has
-passed most of the loaded nodes. The next edge lay between the two delays (0.37 ps short of the
-new one at ss, within 0.03 ps of it at tt and ff, before rx was enlarged).
+change gave a clk_out high pulse shorter than 120 ps. The hand-off up was made twice with the same
+result. The first edge after the fine change from 32 to 55 still had the old delay (within 0.04
+ps), probably because the fine latches open after that edge has passed most of the loaded nodes.
+The next edge lay between the two delays (0.37 ps short of the new one at ss, within 0.03 ps of it
+at tt and ff, before rx was enlarged).
 
 The band change up is worse than on the two-inverter stage (1.20 ps at ss, 0.28 ps at tt), and it
 is the largest error here. doc/failures/line_fine_band_hold.md has the figures and a likely

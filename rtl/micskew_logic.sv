@@ -42,6 +42,7 @@ module micskew_logic (
   localparam logic [3:0] LIMIT_HOLD  = 4'd12;  // updates at 0 or 63 that fail a calibration
   localparam logic [7:0] CAL_TIMEOUT = 8'd120; // updates allowed for one calibration point
   localparam logic [4:0] WINDOW_MAX  = 5'd31;  // longest dither cycle accepted
+  localparam logic signed [7:0] LEARN_MIN = 8'sd4;  // settling error that is learned, half codes
 
   typedef enum logic [2:0] {
     IDLE   = 3'd0,
@@ -140,7 +141,6 @@ module micskew_logic (
   logic        f1_pending_q, f1_pending_d;  // the divider result is f1
   logic        mean_wait_q, mean_wait_d;    // f2 in the divider
   logic        k_cal_q, k_cal_d;            // k calibrated since reset
-  logic        two_code_q, two_code_d;
   logic [1:0]  skip_q, skip_d;              // locked decisions still to skip after a fine move
   logic [5:0]  turn0_q, turn0_d;            // fine codes at the last five reversals, turn0 the latest
   logic [5:0]  turn1_q, turn1_d;
@@ -156,6 +156,13 @@ module micskew_logic (
   logic [5:0]  fine_seen_q;              // fine code seen by the present decision
   logic        acted;
   logic signed [7:0] asked;              // code the present decision asks for, less the moves in flight
+  logic        learn_armed_q, learn_armed_d;   // a hand-off from a still dither waits for its settling
+  logic        learn_up_q, learn_up_d;
+  logic [3:0]  learn_boundary_q, learn_boundary_d;
+  logic [6:0]  learn_expect_q, learn_expect_d;  // swing centre the shift predicts, half codes
+  logic        learn_write;
+  logic signed [4:0] learn_value;
+  logic        adjust_clear;
 
   // STEP ARITHMETIC
   logic       step_up;
@@ -248,6 +255,51 @@ module micskew_logic (
   assign fine_down_k = fine_minus_k[6] ? 6'd0 : fine_minus_k[5:0];
   assign fine_up_k   = fine_plus_k[6] ? FINE_MAX : fine_plus_k[5:0];
 
+  // HAND-OFF CORRECTION
+  // Each tap boundary of the band keeps the step it showed last, as a correction to k, so a
+  // boundary whose step differs from the calibrated one is crossed right the second time.
+  logic signed [4:0] adjust_q [0:14];
+
+  function automatic logic signed [4:0] adjust_at(input logic [3:0] boundary);
+    adjust_at = 5'sd0;
+    for (int i = 0; i < 15; i++)
+      if (boundary == 4'(i))
+        adjust_at = adjust_q[i];
+  endfunction
+
+  function automatic logic [5:0] k_at(input logic [3:0] boundary);
+    logic signed [7:0] sum;
+    sum = $signed({2'b00, k_q}) + 8'(adjust_at(boundary));
+    k_at = sum < $signed({2'b00, K_MIN}) ? K_MIN : sum > $signed({2'b00, K_MAX}) ? K_MAX : sum[5:0];
+  endfunction
+
+  logic [5:0] k_up, k_down;
+
+  assign k_up   = k_at(tap_q);
+  assign k_down = k_at(tap_q - 4'd1);
+
+  always_ff @(posedge lclk or negedge rst_n)
+    if (!rst_n) begin
+      for (int i = 0; i < 15; i++)
+        adjust_q[i] <= 5'sd0;
+    end else if (adjust_clear) begin
+      for (int i = 0; i < 15; i++)
+        adjust_q[i] <= 5'sd0;
+    end else if (learn_write) begin
+      for (int i = 0; i < 15; i++)
+        if (learn_boundary_q == 4'(i))
+          adjust_q[i] <= learn_value;
+    end
+
+  // Settling error of the hand-off under judgement, in half codes and in codes toward zero
+  logic signed [7:0] settle_half;
+  logic signed [6:0] settle, adjusted;
+
+  assign settle_half = $signed({1'b0, {1'b0, fine_q} + {1'b0, turn0_q}}) - $signed({1'b0, learn_expect_q});
+  assign settle      = 7'((settle_half + (settle_half < 0 ? 8'sd1 : 8'sd0)) >>> 1);
+  assign adjusted    = 7'(adjust_at(learn_boundary_q)) + (learn_up_q ? -settle : settle);
+  assign learn_value = adjusted > 7'sd15 ? 5'sd15 : adjusted < -7'sd16 ? -5'sd16 : adjusted[4:0];
+
   // CALIBRATION DIRECTION
   logic f1_below_half;
 
@@ -258,14 +310,14 @@ module micskew_logic (
 
   assign swing_centre = 6'(({1'b0, fine_q} + {1'b0, turn0_q} + {6'd0, step_up}) >> 1);
 
-  // Shift a reversal code by k with the hand-off, saturated
-  function automatic logic [5:0] shift_by_k(input logic [5:0] code, input logic up);
+  // Shift a reversal code with the hand-off, saturated
+  function automatic logic [5:0] shift_code(input logic [5:0] code, input logic up, input logic [5:0] amount);
     logic [6:0] raised;
-    raised = {1'b0, code} + {1'b0, k_q};
+    raised = {1'b0, code} + {1'b0, amount};
     if (up)
-      shift_by_k = raised > 7'd63 ? FINE_MAX : 6'(raised);
+      shift_code = raised > 7'd63 ? FINE_MAX : 6'(raised);
     else
-      shift_by_k = code < k_q ? 6'd0 : code - k_q;
+      shift_code = code < amount ? 6'd0 : code - amount;
   endfunction
 
   // Half a coarse step back toward the previous tap, saturated
@@ -327,7 +379,6 @@ module micskew_logic (
     cal_down_d   = cal_down_q;
     f1_pending_d = f1_pending_q;
     k_cal_d      = k_cal_q;
-    two_code_d   = two_code_q;
     skip_d       = skip_q;
     turn0_d      = turn0_q;
     turn1_d      = turn1_q;
@@ -338,6 +389,12 @@ module micskew_logic (
     moves_d      = moves_q;
     probe_d      = probe_q;
     search_slew_d = search_slew_q;
+    learn_armed_d    = learn_armed_q;
+    learn_up_d       = learn_up_q;
+    learn_boundary_d = learn_boundary_q;
+    learn_expect_d   = learn_expect_q;
+    learn_write      = 1'b0;
+    adjust_clear     = 1'b0;
     mean_wait_d  = 1'b0;
     divide_start = 1'b0;
     acted        = 1'b0;
@@ -357,18 +414,16 @@ module micskew_logic (
       count_d    = 8'd0;
       cal_fail_d = 1'b0;
       lock_d     = 1'b0;
-      two_code_d = 1'b0;
       lol_d      = lol_q || (lock_q && !alive_sync);
     end else if (!enable_q) begin
       state_d    = IDLE;
       lock_d     = 1'b0;
-      two_code_d = 1'b0;
     end else if (preset_req) begin
       state_d      = TRACK;
       {band_d, tap_d, fine_d} = preset_q;
+      adjust_clear = 1'b1;
       cal_fail_d   = 1'b0;
       lock_d       = 1'b0;
-      two_code_d   = 1'b0;
       skip_d       = 2'd0;
       ignore_d     = LATENCY;
       dir_valid_d  = 1'b0;
@@ -451,6 +506,7 @@ module micskew_logic (
                 state_d      = TRACK;
                 k_d          = k_value;
                 k_cal_d      = 1'b1;
+                adjust_clear = 1'b1;
                 tap_d        = cal_tap_q;
                 fine_d       = 6'((f1_q + 8'd2) >> 2);
                 ignore_d     = LATENCY;
@@ -458,8 +514,7 @@ module micskew_logic (
                 reversals_d  = 2'd0;
                 since_move_d = 8'd0;
                 run_d        = 8'd0;
-                two_code_d   = 1'b0;
-                skip_d       = 2'd0;
+                          skip_d       = 2'd0;
                 turn0_d      = fine_d;
                 turn1_d      = fine_d;
                 turn2_d      = fine_d;
@@ -533,7 +588,7 @@ module micskew_logic (
             ignore_d = ignore_q - 2'd1;
           // Only acted decisions count toward the override. Counting the skipped ones
           // too lets the return from one overshoot fire the next, a six-code cycle.
-          end else if (two_code_q && skip_q != 2'd0 && moves_q < RUN_OVERRIDE) begin
+          end else if (lock_q && skip_q != 2'd0 && moves_q < RUN_OVERRIDE) begin
             skip_d = skip_q - 2'd1;
           end else begin
             acted       = 1'b1;
@@ -542,7 +597,7 @@ module micskew_logic (
             dir_valid_d = 1'b1;
             dir_up_d    = step_up;
             reversals_d = reversals_inc;
-            skip_d      = two_code_q ? LATENCY - 2'd1 : 2'd0;
+            skip_d      = lock_q ? LATENCY - 2'd1 : 2'd0;
             if (reversal) begin
               turn0_d = fine_q;
               turn1_d = turn0_q;
@@ -551,31 +606,38 @@ module micskew_logic (
               turn4_d = turn3_q;
             end
 
-            // The two-code mode starts from the centre of the plain bang-bang swing.
-            if (lock_q && !two_code_q && reversal) begin
-              two_code_d = 1'b1;
-              fine_d     = swing_centre;
-              skip_d     = LATENCY - 2'd1;
-            end
-
             // Without a calibrated k a hand-off would move the phase by an unknown step.
+            // The shift cannot leave the code range, because k_up and k_down lie in 8 to 40.
             if (k_cal_q && step_up && fine_step >= FINE_HIGH && tap_q != 4'd15) begin
               tap_d  = tap_q + 4'd1;
-              fine_d = fine_down_k;
+              fine_d = fine_step - k_up;
             end else if (k_cal_q && !step_up && fine_step <= FINE_LOW && tap_q != 4'd0) begin
               tap_d  = tap_q - 4'd1;
-              fine_d = fine_up_k;
+              fine_d = fine_step + k_down;
             end
+
+            // Judge the hand-off by the third reversal after it. Only a hand-off from a still
+            // dither and a still settling are judged, so drift is not learned as a step error.
+            if (learn_armed_q && reversal && reversals_q == 2'd2 && tap_d == tap_q) begin
+              learn_armed_d = 1'b0;
+              learn_write   = turn_change(fine_q, turn1_q) <= 8'sd1
+                              && (settle_half >= LEARN_MIN || settle_half <= -LEARN_MIN);
+            end
+
             if (tap_d != tap_q) begin
-              ignore_d       = LATENCY;
-              skip_d         = 2'd0;
-              reversals_d    = 2'd0;
-              since_move_d   = 8'd0;
-              turn0_d        = shift_by_k(turn0_d, !step_up);
-              turn1_d        = shift_by_k(turn1_d, !step_up);
-              turn2_d        = shift_by_k(turn2_d, !step_up);
-              turn3_d        = shift_by_k(turn3_d, !step_up);
-              turn4_d        = shift_by_k(turn4_d, !step_up);
+              ignore_d         = LATENCY;
+              skip_d           = 2'd0;
+              reversals_d      = 2'd0;
+              since_move_d     = 8'd0;
+              learn_armed_d    = reversals_inc == 2'd3 && turn_change(turn0_d, turn2_d) <= 8'sd1;
+              learn_up_d       = step_up;
+              learn_boundary_d = step_up ? tap_q : tap_q - 4'd1;
+              turn0_d          = shift_code(turn0_d, !step_up, step_up ? k_up : k_down);
+              turn1_d          = shift_code(turn1_d, !step_up, step_up ? k_up : k_down);
+              turn2_d          = shift_code(turn2_d, !step_up, step_up ? k_up : k_down);
+              turn3_d          = shift_code(turn3_d, !step_up, step_up ? k_up : k_down);
+              turn4_d          = shift_code(turn4_d, !step_up, step_up ? k_up : k_down);
+              learn_expect_d   = {1'b0, turn0_d} + {1'b0, turn1_d};
             end
 
             // Moves made since the code this decision saw are not evidence of where the
@@ -584,13 +646,18 @@ module micskew_logic (
             asked = $signed({2'b00, fine_d}) - ($signed({2'b00, fine_q}) - $signed({2'b00, fine_seen_q}));
           end
 
-          if (!lock_q && since_move_d >= lock_count_q && reversals_d >= 2'd2) begin
+          // Lock asserts only at a reversal, where the two-code mode starts from the centre
+          // of the plain bang-bang swing, so the update that asserts lock already holds the
+          // locked code.
+          if (!lock_q && acted && reversal && tap_d == tap_q && since_move_d >= lock_count_q
+              && reversals_d >= 2'd2) begin
             lock_d = 1'b1;
             lol_d  = 1'b0;
+            fine_d = swing_centre;
+            skip_d = LATENCY - 2'd1;
           end else if (lock_q && acted && stray_of(asked, turn0_d, turn1_d, turn2_d, turn3_d, turn4_d)) begin
             lock_d       = 1'b0;
-            two_code_d   = 1'b0;
-            reversals_d  = 2'd0;
+                  reversals_d  = 2'd0;
             since_move_d = 8'd0;
           end
 
@@ -599,8 +666,7 @@ module micskew_logic (
           if (run_d >= loss_count_q) begin
             lock_d       = 1'b0;
             lol_d        = 1'b1;
-            two_code_d   = 1'b0;
-            slew_up_d    = step_up;
+                  slew_up_d    = step_up;
             count_d      = 8'd0;
             if (step_up ? tap_q == 4'd15 : tap_q == 4'd0) begin
               state_d      = SEARCH;
@@ -700,6 +766,9 @@ module micskew_logic (
         default: state_d = SETTLE;
       endcase
     end
+
+    if (state_d != TRACK || preset_req)
+      learn_armed_d = 1'b0;
   end
 
   always_ff @(posedge lclk or negedge rst_n)
@@ -740,7 +809,6 @@ module micskew_logic (
       f1_pending_q <= 1'b0;
       mean_wait_q  <= 1'b0;
       k_cal_q      <= 1'b0;
-      two_code_q   <= 1'b0;
       skip_q       <= 2'd0;
       turn0_q      <= FINE_START;
       turn1_q      <= FINE_START;
@@ -751,6 +819,10 @@ module micskew_logic (
       moves_q      <= 3'd0;
       probe_q      <= 1'b0;
       search_slew_q <= 1'b0;
+      learn_armed_q    <= 1'b0;
+      learn_up_q       <= 1'b0;
+      learn_boundary_q <= 4'd0;
+      learn_expect_q   <= 7'd0;
       changed_q    <= 1'b1;
     end else begin
       state_q      <= state_d;
@@ -780,7 +852,6 @@ module micskew_logic (
       f1_pending_q <= f1_pending_d;
       mean_wait_q  <= mean_wait_d;
       k_cal_q      <= k_cal_d;
-      two_code_q   <= two_code_d;
       skip_q       <= skip_d;
       turn0_q      <= turn0_d;
       turn1_q      <= turn1_d;
@@ -791,6 +862,10 @@ module micskew_logic (
       moves_q      <= moves_d;
       probe_q      <= probe_d;
       search_slew_q <= search_slew_d;
+      learn_armed_q    <= learn_armed_d;
+      learn_up_q       <= learn_up_d;
+      learn_boundary_q <= learn_boundary_d;
+      learn_expect_q   <= learn_expect_d;
       changed_q    <= {band_d, tap_d, fine_d} != {band_q, tap_q, fine_q};
     end
 

@@ -32,6 +32,7 @@ module logic_tb;
   real err_peak;
   int  dither_low, dither_high, dither_updates;
   bit  dither_on;
+  int  held_low, held_high, held_updates, held_tap_moves;  // from the lock update to the first drop
   int  lock_rises;
   int  lol_falls;
   bit  prev_lock, prev_lol;
@@ -77,6 +78,10 @@ module logic_tb;
     dither_low    = 63;
     dither_high   = 0;
     dither_updates = 0;
+    held_low      = 63;
+    held_high     = 0;
+    held_updates  = 0;
+    held_tap_moves = 0;
     prev_lock     = loop.lock;
     prev_lol      = loop.lol;
     prev_position = 6'(position_now());
@@ -111,6 +116,13 @@ module logic_tb;
         err_sum += whole_err();
         err_count++;
       end
+      if (loop.lock && first_lock >= 0 && lock_drops == 0) begin
+        if (held_updates > 0 && position_now() != prev_position)
+          held_tap_moves++;
+        if (loop.fine < held_low)  held_low  = loop.fine;
+        if (loop.fine > held_high) held_high = loop.fine;
+        held_updates++;
+      end
       if (dither_on && loop.lock) begin
         if (position_now() != prev_position) begin
           dither_low  = 63;
@@ -122,9 +134,9 @@ module logic_tb;
       end
       if (trace)
         $fdisplay(log_file, {"    update %0d state %0d band %0d tap %0d fine %0d late %0d run %0d lock %0d lol %0d err_ps %0.2f",
-                             " two_code %0d moves %0d reversal_codes %0d %0d %0d %0d %0d"},
+                             " moves %0d reversal_codes %0d %0d %0d %0d %0d"},
                   case_updates, state_now(), loop.band, loop.tap, loop.fine, loop.logic_core.run_late_q,
-                  loop.logic_core.run_q, loop.lock, loop.lol, loop.err_ps, loop.logic_core.two_code_q,
+                  loop.logic_core.run_q, loop.lock, loop.lol, loop.err_ps,
                   loop.logic_core.moves_q, loop.logic_core.turn4_q, loop.logic_core.turn3_q,
                   loop.logic_core.turn2_q, loop.logic_core.turn1_q, loop.logic_core.turn0_q);
       prev_lock     = loop.lock;
@@ -710,6 +722,40 @@ module logic_tb;
     end
   endtask
 
+  // The locked dither counted from the update that asserts lock, without noise and with
+  // 0.3 ps rms sampler noise on three seeds
+  task automatic case_table_lock_dither();
+    int  corner, step, seed;
+    real frequency;
+    for (corner = 0; corner < 3; corner++) begin
+      for (step = 0; step <= 2; step++) begin
+        frequency = 3.0 + 1.0 * step;
+        set_tables(1000.0 / frequency, corner, 0.0);
+        start_cold($sformatf("dither from the lock update, %s %0.1f GHz", table_corners[corner], frequency));
+        check_from_lock(0);
+      end
+      for (seed = 0; seed < 3; seed++) begin
+        set_tables(250.0, corner, 0.0);
+        start_cold($sformatf("dither from the lock update with 0.3 ps rms noise, %s seed %0d", table_corners[corner],
+                             21 + seed));
+        loop.sampler.noise_seed   = 21 + seed;
+        loop.sampler.noise_rms_ps = 0.3;
+        check_from_lock(1);
+      end
+    end
+  endtask
+
+  task automatic check_from_lock(input bit noisy);
+    run_to_lock(LOCK_BUDGET + 50, 0);
+    run_updates(300);
+    note($sformatf("lock at update %0d, fine %0d to %0d over %0d locked updates, lock drops %0d, tap moves %0d",
+                   first_lock, held_low, held_high, held_updates, lock_drops, held_tap_moves));
+    check(first_lock >= 0 && held_updates >= 300 && held_tap_moves == 0, $sformatf(
+          "lock held for 300 updates with no tap move (%0d, %0d moves)", held_updates, held_tap_moves));
+    check(held_high - held_low <= (noisy ? 2 : 1), $sformatf("fine codes high less low from the lock update %0d (%0d to %0d)",
+                                                             held_high - held_low, held_low, held_high));
+  endtask
+
   // Presets at 0.5 T and 1.5 T and one fine code either side, with no calibrated k
   task automatic case_table_presets();
     int  corner, half, side, periods;
@@ -776,6 +822,7 @@ module logic_tb;
     if (only_case == 0 || only_case == 14) case_table_lock_rules();
     if (only_case == 0 || only_case == 15) case_table_noise();
     if (only_case == 0 || only_case == 16) case_table_presets();
+    if (only_case == 0 || only_case == 17) case_table_lock_dither();
 
     if (loop.assert_failures != 0) begin
       failures += loop.assert_failures;

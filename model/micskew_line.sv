@@ -45,6 +45,20 @@ module micskew_line (
     return scale * (t_fixed + coarse + fine_part);
   endfunction
 
+  // TAP STEP ERROR
+  // Moves the step from tap - 1 to tap of one band by ps in the loaded tables. The taps on the
+  // far side from the held one move, so a lock point on the held side keeps its delay.
+  task automatic move_tap_step(input int band_index, input int tap_index, input real ps, input bit hold_below);
+    int t;
+    if (!use_tables || band_index < 0 || band_index > 3 || tap_index < 1 || tap_index > 15)
+      $fatal(1, "tap step error at band %0d tap %0d needs loaded tables", band_index, tap_index);
+    for (t = 0; t < 16; t++)
+      if (hold_below && t >= tap_index)
+        coarse_delay[band_index][t] += ps;
+      else if (!hold_below && t < tap_index)
+        coarse_delay[band_index][t] -= ps;
+  endtask
+
   // TABLE FILE
   // A latency record counts reference cycles from upd to the first clk_out edge with the new
   // code. That edge leaves one period after the edge that took the code, at lock, and the edge

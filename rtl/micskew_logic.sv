@@ -43,6 +43,7 @@ module micskew_logic (
   localparam logic [7:0] CAL_TIMEOUT = 8'd120; // updates allowed for one calibration point
   localparam logic [4:0] WINDOW_MAX  = 5'd31;  // longest dither cycle accepted
   localparam logic signed [7:0] LEARN_MIN = 8'sd4;  // settling error that is learned, half codes
+  localparam logic [7:0] LEARN_WINDOW = 8'd64;      // updates after a hand-off in which it is judged
 
   typedef enum logic [2:0] {
     IDLE   = 3'd0,
@@ -122,7 +123,7 @@ module micskew_logic (
   logic        cal_fail_q, cal_fail_d;
   logic        lock_q, lock_d;
   logic        lol_q, lol_d;
-  logic [7:0]  count_q, count_d;         // settle, dwell or calibration time
+  logic [7:0]  count_q, count_d;         // settle, dwell, calibration or hand-off time
   logic        seen_early_q, seen_early_d;
   logic [1:0]  ignore_q, ignore_d;       // decisions still to ignore after a move
   logic        dir_valid_q, dir_valid_d;
@@ -159,7 +160,7 @@ module micskew_logic (
   logic        learn_armed_q, learn_armed_d;   // a hand-off from a still dither waits for its settling
   logic        learn_up_q, learn_up_d;
   logic [3:0]  learn_boundary_q, learn_boundary_d;
-  logic [6:0]  learn_expect_q, learn_expect_d;  // swing centre the shift predicts, half codes
+  logic [6:0]  learn_expect_q, learn_expect_d;  // lock point the shift predicts, half codes
   logic        learn_write;
   logic signed [4:0] learn_value;
   logic        adjust_clear;
@@ -260,23 +261,34 @@ module micskew_logic (
   // boundary whose step differs from the calibrated one is crossed right the second time.
   logic signed [4:0] adjust_q [0:14];
 
-  function automatic logic signed [4:0] adjust_at(input logic [3:0] boundary);
-    adjust_at = 5'sd0;
-    for (int i = 0; i < 15; i++)
-      if (boundary == 4'(i))
-        adjust_at = adjust_q[i];
-  endfunction
+  logic signed [4:0] adjust_up, adjust_down, adjust_learn;
 
-  function automatic logic [5:0] k_at(input logic [3:0] boundary);
+  // The table is read in a process, not in a function, because a simulator re-evaluates a
+  // function in a continuous assignment only when its arguments change.
+  always_comb begin
+    adjust_up    = 5'sd0;
+    adjust_down  = 5'sd0;
+    adjust_learn = 5'sd0;
+    for (int i = 0; i < 15; i++) begin
+      if (tap_q == 4'(i))
+        adjust_up = adjust_q[i];
+      if (tap_q == 4'(i + 1))
+        adjust_down = adjust_q[i];
+      if (learn_boundary_q == 4'(i))
+        adjust_learn = adjust_q[i];
+    end
+  end
+
+  function automatic logic [5:0] k_with(input logic [5:0] k, input logic signed [4:0] adjust);
     logic signed [7:0] sum;
-    sum = $signed({2'b00, k_q}) + 8'(adjust_at(boundary));
-    k_at = sum < $signed({2'b00, K_MIN}) ? K_MIN : sum > $signed({2'b00, K_MAX}) ? K_MAX : sum[5:0];
+    sum = $signed({2'b00, k}) + 8'(adjust);
+    k_with = sum < $signed({2'b00, K_MIN}) ? K_MIN : sum > $signed({2'b00, K_MAX}) ? K_MAX : sum[5:0];
   endfunction
 
   logic [5:0] k_up, k_down;
 
-  assign k_up   = k_at(tap_q);
-  assign k_down = k_at(tap_q - 4'd1);
+  assign k_up   = k_with(k_q, adjust_up);
+  assign k_down = k_with(k_q, adjust_down);
 
   always_ff @(posedge lclk or negedge rst_n)
     if (!rst_n) begin
@@ -291,13 +303,13 @@ module micskew_logic (
           adjust_q[i] <= learn_value;
     end
 
-  // Settling error of the hand-off under judgement, in half codes and in codes toward zero
+  // Settling error of the hand-off under judgement, in half codes and in codes rounded away from zero
   logic signed [7:0] settle_half;
   logic signed [6:0] settle, adjusted;
 
   assign settle_half = $signed({1'b0, {1'b0, fine_q} + {1'b0, turn0_q}}) - $signed({1'b0, learn_expect_q});
-  assign settle      = 7'((settle_half + (settle_half < 0 ? 8'sd1 : 8'sd0)) >>> 1);
-  assign adjusted    = 7'(adjust_at(learn_boundary_q)) + (learn_up_q ? -settle : settle);
+  assign settle      = 7'((settle_half + (settle_half < 0 ? -8'sd1 : 8'sd1)) / 8'sd2);
+  assign adjusted    = 7'(adjust_learn) + (learn_up_q ? -settle : settle);
   assign learn_value = adjusted > 7'sd15 ? 5'sd15 : adjusted < -7'sd16 ? -5'sd16 : adjusted[4:0];
 
   // CALIBRATION DIRECTION
@@ -583,6 +595,9 @@ module micskew_logic (
           run_late_d   = late_sync;
           run_d        = (run_q != 8'd0 && run_late_q == late_sync) ? (run_q == 8'hff ? run_q : run_q + 8'd1) : 8'd1;
           since_move_d = since_move_q == 8'hff ? since_move_q : since_move_q + 8'd1;
+          count_d      = count_q == 8'hff ? count_q : count_q + 8'd1;
+          if (count_q >= LEARN_WINDOW)
+            learn_armed_d = 1'b0;
 
           if (ignore_q != 2'd0) begin
             ignore_d = ignore_q - 2'd1;
@@ -616,12 +631,13 @@ module micskew_logic (
               fine_d = fine_step + k_down;
             end
 
-            // Judge the hand-off by the third reversal after it. Only a hand-off from a still
-            // dither and a still settling are judged, so drift is not learned as a step error.
-            if (learn_armed_q && reversal && reversals_q == 2'd2 && tap_d == tap_q) begin
+            // Judge the hand-off by the first still swing after it, at least three reversals
+            // on. Only a hand-off from a still dither is armed, so drift is not learned as a
+            // step error.
+            if (learn_armed_q && reversal && reversals_q >= 2'd2 && tap_d == tap_q
+                && turn_change(fine_q, turn1_q) <= 8'sd1) begin
               learn_armed_d = 1'b0;
-              learn_write   = turn_change(fine_q, turn1_q) <= 8'sd1
-                              && (settle_half >= LEARN_MIN || settle_half <= -LEARN_MIN);
+              learn_write   = settle_half >= LEARN_MIN || settle_half <= -LEARN_MIN;
             end
 
             if (tap_d != tap_q) begin
@@ -629,7 +645,10 @@ module micskew_logic (
               skip_d           = 2'd0;
               reversals_d      = 2'd0;
               since_move_d     = 8'd0;
-              learn_armed_d    = reversals_inc == 2'd3 && turn_change(turn0_d, turn2_d) <= 8'sd1;
+              // From a still two-code dither the hand-off fires as the lock point passes the
+              // code next to the hand-off point, which is then the best estimate of it.
+              learn_armed_d    = lock_q && reversals_inc == 2'd3 && turn0_d == turn2_d && turn1_d == turn3_d;
+              count_d          = 8'd0;
               learn_up_d       = step_up;
               learn_boundary_d = step_up ? tap_q : tap_q - 4'd1;
               turn0_d          = shift_code(turn0_d, !step_up, step_up ? k_up : k_down);
@@ -637,7 +656,7 @@ module micskew_logic (
               turn2_d          = shift_code(turn2_d, !step_up, step_up ? k_up : k_down);
               turn3_d          = shift_code(turn3_d, !step_up, step_up ? k_up : k_down);
               turn4_d          = shift_code(turn4_d, !step_up, step_up ? k_up : k_down);
-              learn_expect_d   = {1'b0, turn0_d} + {1'b0, turn1_d};
+              learn_expect_d   = step_up ? {fine_d, 1'b0} - 7'd2 : {fine_d, 1'b0} + 7'd2;
             end
 
             // Moves made since the code this decision saw are not evidence of where the

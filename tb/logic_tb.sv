@@ -134,11 +134,11 @@ module logic_tb;
       end
       if (trace)
         $fdisplay(log_file, {"    update %0d state %0d band %0d tap %0d fine %0d late %0d run %0d lock %0d lol %0d err_ps %0.2f",
-                             " moves %0d reversal_codes %0d %0d %0d %0d %0d"},
+                             " moves %0d reversal_codes %0d %0d %0d %0d %0d learn %0d %0d %0d %0d"},
                   case_updates, state_now(), loop.band, loop.tap, loop.fine, loop.logic_core.run_late_q,
                   loop.logic_core.run_q, loop.lock, loop.lol, loop.err_ps,
                   loop.logic_core.moves_q, loop.logic_core.turn4_q, loop.logic_core.turn3_q,
-                  loop.logic_core.turn2_q, loop.logic_core.turn1_q, loop.logic_core.turn0_q);
+                  loop.logic_core.turn2_q, loop.logic_core.turn1_q, loop.logic_core.turn0_q, loop.logic_core.learn_armed_q, loop.logic_core.learn_boundary_q, loop.logic_core.learn_expect_q, loop.logic_core.reversals_q);
       prev_lock     = loop.lock;
       prev_lol      = loop.lol;
       prev_position = 6'(position_now());
@@ -756,6 +756,92 @@ module logic_tb;
                                                              held_high - held_low, held_low, held_high));
   endtask
 
+  // Fine code at which a tap's delay equals the period, interpolated, or -1 outside the fine range
+  function automatic real lock_code(input int band, input int tap, input real period);
+    int f;
+    for (f = 0; f < 63; f++)
+      if (table_delay(band, tap, f) <= period && table_delay(band, tap, f + 1) > period)
+        return f + (period - table_delay(band, tap, f)) / (table_delay(band, tap, f + 1) - table_delay(band, tap, f));
+    return -1.0;
+  endfunction
+
+  // Ramp the period by rate ps an update until the tap moves, then hold it for settle updates.
+  // The shift is the fine code change the hand-off made against the move it stood for.
+  task automatic cross_boundary(input real rate, input int settle, output int shift, output real step,
+                                output real landing);
+    int  i, tap_from, fine_from;
+    real lock_from;
+    tap_from  = loop.tap;
+    fine_from = loop.fine;
+    lock_from = 0.0;
+    // The ramp slows to a tenth within six codes of a hand-off point, so the hand-off comes
+    // from a still dither.
+    for (i = 0; i < 4000 && loop.tap == tap_from; i++) begin
+      fine_from = loop.fine;
+      lock_from = lock_code(loop.band, tap_from, loop.period_ps);
+      loop.period_ps += loop.fine > 14 && loop.fine < 49 ? rate : 0.1 * rate;
+      run_updates(1);
+    end
+    if (loop.tap == tap_from) begin
+      shift   = -1;
+      step    = 0.0;
+      landing = 99.0;
+    end else begin
+      shift   = loop.tap > tap_from ? fine_from + 1 - loop.fine : loop.fine - (fine_from - 1);
+      step    = loop.tap > tap_from ? lock_from - lock_code(loop.band, loop.tap, loop.period_ps)
+                                    : lock_code(loop.band, loop.tap, loop.period_ps) - lock_from;
+      landing = loop.fine - lock_code(loop.band, loop.tap, loop.period_ps);
+    end
+    run_updates(settle);
+  endtask
+
+  // Hand-offs across one tap boundary, up and down and up again, with the boundary's step
+  // moved by 5 codes either way from the measured tables and with it as measured
+  int step_errors [0:2] = '{0, 5, -5};
+
+  task automatic case_table_handoff();
+    int  corner, error, crossing, lock_tap, boundary, shift, drops_before, k;
+    bit  up_first;
+    real rate, step, landing;
+    for (corner = 0; corner < 3; corner++) begin
+      set_tables(250.0, corner, 0.0);
+      start_cold($sformatf("calibration for the hand-off cases, %s", table_corners[corner]));
+      run_to_lock(LOCK_BUDGET + 50, 20);
+      lock_tap = loop.tap;
+      up_first = loop.logic_core.cal_down_q;
+      boundary = up_first ? lock_tap + 1 : lock_tap;
+      check(first_lock >= 0 && boundary >= 1 && boundary <= 15, $sformatf(
+            "locked with a boundary on the side away from the calibration (tap %0d)", lock_tap));
+      for (error = 0; error < 3; error++) begin
+        set_tables(250.0, corner, 0.0);
+        loop.line.move_tap_step(loop.band, boundary, step_errors[error] * table_fine_step[corner], up_first);
+        start_cold($sformatf("hand-offs at band %0d taps %0d and %0d, step %+0d codes from the tables, %s",
+                             loop.band, boundary - 1, boundary, step_errors[error], table_corners[corner]));
+        run_to_lock(LOCK_BUDGET + 50, 20);
+        k = loop.logic_core.k_q;
+        check(first_lock >= 0 && loop.tap == lock_tap, $sformatf("locked at tap %0d (tap %0d)", lock_tap, loop.tap));
+        rate = (up_first ? 0.1 : -0.1) * table_fine_step[corner];
+        for (crossing = 1; crossing <= 3; crossing++) begin
+          drops_before = lock_drops;
+          cross_boundary(rate, 80, shift, step, landing);
+          note($sformatf("crossing %0d %s: shift %0d codes for a step of %0.2f, k %0d, lands %+0.2f codes from lock, lock drops %0d, learned %0d",
+                         crossing, rate > 0.0 ? "up" : "down", shift, step, k, landing, lock_drops - drops_before,
+                         loop.logic_core.adjust_q[boundary - 1]));
+          if (step_errors[error] == 0)
+            check(shift == k, $sformatf("crossing %0d shifted by k (%0d, k %0d)", crossing, shift, k));
+          else if (crossing == 1)
+            check(shift == k, $sformatf("first crossing shifted by k (%0d, k %0d)", shift, k));
+          else
+            check(shift - step <= 1.0 && shift - step >= -1.0, $sformatf(
+                  "crossing %0d shifted within one code of the step (%0d for %0.2f)", crossing, shift, step));
+          rate = -rate;
+        end
+        if (step_errors[error] == 0)
+          check(loop.logic_core.adjust_q[boundary - 1] == 0, "nothing learned without a step error");
+      end
+    end
+  endtask
+
   // Presets at 0.5 T and 1.5 T and one fine code either side, with no calibrated k
   task automatic case_table_presets();
     int  corner, half, side, periods;
@@ -823,6 +909,7 @@ module logic_tb;
     if (only_case == 0 || only_case == 15) case_table_noise();
     if (only_case == 0 || only_case == 16) case_table_presets();
     if (only_case == 0 || only_case == 17) case_table_lock_dither();
+    if (only_case == 0 || only_case == 18) case_table_handoff();
 
     if (loop.assert_failures != 0) begin
       failures += loop.assert_failures;

@@ -143,6 +143,7 @@ module micskew_logic (
   logic        mean_wait_q, mean_wait_d;    // f2 in the divider
   logic        k_cal_q, k_cal_d;            // k calibrated since reset
   logic [1:0]  skip_q, skip_d;              // locked decisions still to skip after a fine move
+  logic        held_q, held_d;              // a locked move away from the two codes waits for a second decision
   logic [5:0]  turn0_q, turn0_d;            // fine codes at the last five reversals, turn0 the latest
   logic [5:0]  turn1_q, turn1_d;
   logic [5:0]  turn2_q, turn2_d;
@@ -352,6 +353,11 @@ module micskew_logic (
     larger = first > second ? first : second;
   endfunction
 
+  logic signed [7:0] turn_drift;  // largest change between reversals of one kind over two cycles
+
+  assign turn_drift = larger(larger(turn_change(turn0_q, turn2_q), turn_change(turn1_q, turn3_q)),
+                             turn_change(turn2_q, turn4_q));
+
   function automatic logic stray_of(input logic signed [7:0] level, input logic [5:0] turn0, input logic [5:0] turn1,
                                     input logic [5:0] turn2, input logic [5:0] turn3, input logic [5:0] turn4);
     logic signed [7:0] low, high, drift;
@@ -392,6 +398,7 @@ module micskew_logic (
     f1_pending_d = f1_pending_q;
     k_cal_d      = k_cal_q;
     skip_d       = skip_q;
+    held_d       = held_q;
     turn0_d      = turn0_q;
     turn1_d      = turn1_q;
     turn2_d      = turn2_q;
@@ -605,8 +612,14 @@ module micskew_logic (
           // too lets the return from one overshoot fire the next, a six-code cycle.
           end else if (lock_q && skip_q != 2'd0 && moves_q < RUN_OVERRIDE) begin
             skip_d = skip_q - 2'd1;
+          // A wrong decision near the lock point would leave the two codes, so in a still
+          // dither the first two moves that continue the last one wait for the next decision
+          // to agree. A drifting lock point needs every move, and is not held.
+          end else if (lock_q && dir_valid_q && !reversal && moves_q < 3'd3 && !held_q && turn_drift <= 8'sd1) begin
+            held_d = 1'b1;
           end else begin
             acted       = 1'b1;
+            held_d      = 1'b0;
             moves_d     = reversal || !dir_valid_q ? 3'd1 : (moves_q == 3'd7 ? moves_q : moves_q + 3'd1);
             fine_d      = fine_step;
             dir_valid_d = 1'b1;
@@ -829,6 +842,7 @@ module micskew_logic (
       mean_wait_q  <= 1'b0;
       k_cal_q      <= 1'b0;
       skip_q       <= 2'd0;
+      held_q       <= 1'b0;
       turn0_q      <= FINE_START;
       turn1_q      <= FINE_START;
       turn2_q      <= FINE_START;
@@ -872,6 +886,7 @@ module micskew_logic (
       mean_wait_q  <= mean_wait_d;
       k_cal_q      <= k_cal_d;
       skip_q       <= skip_d;
+      held_q       <= held_d;
       turn0_q      <= turn0_d;
       turn1_q      <= turn1_d;
       turn2_q      <= turn2_d;

@@ -533,7 +533,7 @@ module micskew_logic (
                 reversals_d  = 2'd0;
                 since_move_d = 8'd0;
                 run_d        = 8'd0;
-                          skip_d       = 2'd0;
+                skip_d       = 2'd0;
                 turn0_d      = fine_d;
                 turn1_d      = fine_d;
                 turn2_d      = fine_d;
@@ -689,7 +689,7 @@ module micskew_logic (
             skip_d = LATENCY - 2'd1;
           end else if (lock_q && acted && stray_of(asked, turn0_d, turn1_d, turn2_d, turn3_d, turn4_d)) begin
             lock_d       = 1'b0;
-                  reversals_d  = 2'd0;
+            reversals_d  = 2'd0;
             since_move_d = 8'd0;
           end
 
@@ -698,7 +698,7 @@ module micskew_logic (
           if (run_d >= loss_count_q) begin
             lock_d       = 1'b0;
             lol_d        = 1'b1;
-                  slew_up_d    = step_up;
+            slew_up_d    = step_up;
             count_d      = 8'd0;
             if (step_up ? tap_q == 4'd15 : tap_q == 4'd0) begin
               state_d      = SEARCH;

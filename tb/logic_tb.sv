@@ -622,8 +622,8 @@ module logic_tb;
         note($sformatf("fine %0d to %0d over %0d locked updates, lock drops %0d", dither_low, dither_high,
                        dither_updates, lock_drops));
         check(first_lock >= 0 && dither_updates == 300 && lock_drops == 0, "lock held for 300 updates");
-        check(dither_high - dither_low <= 1, $sformatf("dither of two codes peak-to-peak (%0d to %0d)", dither_low,
-                                                        dither_high));
+        check(dither_high - dither_low <= 1, $sformatf("dither on two adjacent codes (%0d to %0d)", dither_low,
+                                                       dither_high));
       end
   endtask
 
@@ -719,6 +719,8 @@ module logic_tb;
                      dither_low, dither_high, err_peak));
       check(lock_drops == 0 && lol_events == 0 && loop.lock, $sformatf("lock held for 2000 updates (%0d drops)",
                                                                         lock_drops));
+      check(dither_high - dither_low <= 2, $sformatf("fine codes high less low %0d (%0d to %0d)", dither_high - dither_low,
+                                                     dither_low, dither_high));
     end
   endtask
 

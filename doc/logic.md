@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic (rtl/micskew_logic.sv, module `micskew_logic`) runs on lclk, the reference divided by 16, and makes one update a cycle. It reads the sampler decision `late` through two flops, searches for the coarse position one period long, calibrates k (fine codes in one coarse step), then tracks with the fine code and hands off to the tap at the ends of the fine range. Once locked it holds a two-code dither. Every flop is reset asynchronously by `rst_n`, and the two ref_alive synchroniser flops are also cleared by ref_alive.
+The loop logic (rtl/micskew_logic.sv, module `micskew_logic`) runs on lclk, the reference divided by 16, and makes one update a cycle. It reads the sampler decision `late` through two flops, searches for the coarse position one period long, calibrates k (fine codes in one coarse step), then tracks with the fine code and hands off to the tap at the ends of the fine range. Once locked it holds a two-code dither, and it learns the step of every tap boundary it hands off across. Every flop is reset asynchronously by `rst_n`, and the two ref_alive synchroniser flops are also cleared by ref_alive.
 
 ## Registers
 
@@ -51,17 +51,22 @@ After reset the codes sit at band 0, tap 0, fine 32 for 16 updates while the div
 - **Range shift.** Before calibration, p is re-expressed in the band that leaves at least three taps on either side (band 0 below p = 13, band 1 below 23, band 2 below 33, else band 3). A band is not exactly ten taps long on the line, so when the band changes the logic reads one decision at the new tap and slews toward the transition before it calibrates (see Slew).
 - **Calibration.** The fine code tracks at the found tap until a dither cycle starts (a turn from rising to falling after at least two reversals), and f1 is the mean code over that whole cycle in quarter codes. The tap then steps down when f1 is below 32 and up otherwise (up from tap 0, down from tap 15), the fine code is moved by the present k, and f2 is taken the same way. f2 then stays within 8 to 55 for any k up to 23, whichever way the range shift or a band offset moved the found tap. The codes return to the found tap with fine at f1, and k = |f2 - f1|, rounded. k outside 8 to 40, a fine code held at 0 or 63 for 12 updates, a dither cycle longer than 31 updates or 120 updates without a result sets cal_fail.
 - **Mean division.** A sequential restoring divider gives two quotient bits an update, so each mean is ready four updates after its dither cycle closes. The calibration direction is taken at the close from the window sum (sum below 32 times the sample count), so it does not wait for the division. The step back to the found tap comes five updates after the f2 cycle closes, and meanwhile the codes hold and the decisions are dropped.
-- **Tracking.** The fine code moves one step per update in the direction of the decision (late moves it down). When it would reach 55 the tap goes up and the fine code drops by k, and when it would reach 8 the tap goes down and the fine code rises by k. Codes saturate and never wrap. The L decisions after any tap move are ignored. With no calibrated k since reset no hand-off is taken, and the fine code saturates instead.
-- **Locked dither.** Once locked, the two decisions (L - 1) after each fine move are skipped unless six acted decisions of one sign have come. The two-code mode starts at the first reversal after lock, with the fine code set to the centre of the swing between that reversal and the one before. A plain bang-bang loop with a latency of three updates settles in a five-step, ten-update cycle, and the two-code mode holds the code on two adjacent codes instead.
-- **Lock.** lock is asserted after LOCK_CFG lock count updates (8) with no tap move and at least two reversals. It stays asserted through hand-offs. It clears when an acted decision asks for a code more than three codes outside the locked centre, or when a slew starts. The locked centre is the span of the last three reversal codes (one whole dither cycle), widened on both sides by the largest change between reversals of one kind over the last two cycles. The code asked for is the code the decision saw, moved by one step, so moves still in flight after the override are not counted. A hand-off moves the five stored reversal codes by k with the fine code. Lock never clears on a count of decisions.
+- **Tracking.** The fine code moves one step per update in the direction of the decision (late moves it down). When it would reach 55 the tap goes up and the fine code drops by the step of that tap boundary, and when it would reach 8 the tap goes down and the fine code rises by it. The step is k until a correction has been learned for the boundary (see Hand-off correction). Codes saturate and never wrap. The L decisions after any tap move are ignored. With no calibrated k since reset no hand-off is taken, and the fine code saturates instead.
+- **Locked dither.** The two-code mode starts in the update that asserts lock, which is always a reversal, and the fine code is set there to the centre of the swing between that reversal and the one before. From then on the two decisions (L - 1) after each fine move are skipped unless six acted decisions of one sign have come. A plain bang-bang loop with a latency of three updates settles in a five-step, ten-update cycle, and the two-code mode holds the code on two adjacent codes instead. The code of the lock update is already the locked one, so the dither counted from lock has no swing in it.
+- **Held moves.** While locked in a still dither, the first two moves that continue the previous move (not a reversal) each wait for the next decision, and are made only if it agrees. A still dither is one in which no two reversals of one kind over the last two cycles differ by more than one code. A drifting lock point is followed without the wait.
+- **Lock.** lock is asserted at the first acted reversal after LOCK_CFG lock count updates (8) with no tap move and at least two reversals. It stays asserted through hand-offs. It clears when an acted decision asks for a code more than three codes outside the locked centre, or when a slew starts. The locked centre is the span of the last three reversal codes (one whole dither cycle), widened on both sides by the largest change between reversals of one kind over the last two cycles. The code asked for is the code the decision saw, moved by one step, so moves still in flight after the override are not counted. A hand-off moves the five stored reversal codes with the fine code. Lock never clears on a count of decisions.
 - **Loss of lock.** After LOCK_CFG loss count (24) decisions of one sign, lol is asserted, lock clears and the tap slews in the direction of the decisions.
 - **Slew.** The tap steps one every four updates and the fourth decision is read. The slew ends at the first decision of the other sign. With k calibrated, tracking resumes there with the fine code k / 2 back toward the previous tap, because the lock point lies within one coarse step behind the reversal. With no calibrated k, or after a range shift, calibration follows at the tap that puts the lock point inside the fine range (slewing up, the tap below when the fine code is under 32, and slewing down, the tap above when it is 32 or more). A slew that meets the end of its band restarts the search, except after a range shift, where it calibrates at the band end.
+- **Hand-off correction.** The logic keeps a signed 5-bit correction to k for each of the 15 tap boundaries of the band, cleared when k is calibrated and at a preset load. A hand-off across boundary b (between taps b and b + 1) shifts the fine code by k plus the correction of b, limited to 8 to 40, so the code lands inside 15 to 48 and never reaches a hand-off point. A hand-off is judged when it fires while locked from a still dither (three reversals at the old tap, the last two of each kind equal). The lock point is then taken to be the code next to the hand-off point (54 going up, 9 going down), moved by the shift. Within 64 updates of the hand-off, at the first reversal that is at least the third since the move and whose swing is still (the last two reversals of its kind within one code), the centre of the last swing is compared with that estimate. When they differ by two codes or more, the difference, rounded to whole codes, is added to the correction of b with the sign that would have made the shift right. Another tap move, a slew or a restart drops the judgement.
 - **Preset.** A preset load starts tracking from the PRESET codes. With k calibrated since reset, hand-offs use that k. Without it, a preset near the lock point locks with the fine code alone, and one that is further off slews after 24 decisions of one sign and calibrates after the first reversal.
 
-Three choices in these rules are ours:
+Several choices in these rules are ours:
 
 - Only acted decisions count toward the six that end the skipping. Counting the skipped ones as well let the return from one overshoot fire the next, and one wrong decision started a six-code cycle (doc/failures/logic_override_cycle.md). Lock now clears 15 updates after a 3.0 to 5.0 GHz or 4.0 to 3.8 GHz step (three updates of latency and four moves, one every three updates), against 10 updates for the 3.0 to 5.0 GHz step of case 5 with every decision counted.
 - The locked centre is taken as the span of the last three reversal codes, so that one wrong decision does not move it past the codes before it. On the second period a ramp can move the lock point as fast as the gated moves follow it, so the span is widened by the recent drift between reversals and the moves in flight are left out (doc/failures/logic_second_period_drift.md). A still dither shows no drift, so a step from it clears lock after the same four codes.
+- Lock waits for a reversal so that the two-code mode can start with it. Before, lock asserted at the eighth update with no tap move and the two-code mode followed at the next reversal, so the first locked updates held part of a five-code swing, and the locked_dither row read three codes from lock (doc/loop.md). The wait costs at most half a swing, and the cold starts still lock within the same 124 to 166 updates at tt.
+- The held moves came from the sampler noise. With 0.3 ps rms of noise, about half a fine code, a lock point near one code makes single wrong decisions common, and each one moved the code off the pair. Holding every continuing move also made the steps clear lock later and the second-period ramps lose it, so the hold is limited to the first two moves and to a still dither (doc/failures/logic_noise_dither.md).
+- The hand-off correction is judged only from a still dither and against the code next to the hand-off point, because drift during the judgement would be learned as a step error, and the swing centre before the hand-off lies half a code behind the lock point that has just crossed it (doc/failures/logic_handoff_judging.md). A correction below two codes is not learned, so a line without mismatch keeps k at every boundary.
 - The slew after a range shift, and the choice of calibration tap at a slew reversal, came from the measured tables, where a band is up to 2.4 coarse steps shorter than ten taps (doc/failures/logic_range_shift_band.md, doc/failures/logic_slew_calibration.md).
 
 When ref_alive falls, the lock pin clears and the lol pin is asserted at once without a clock, because lclk stops with the reference. The two ref_alive synchroniser flops clear asynchronously with it and return high only two lclk edges after the reference does. Until then the logic holds in restart, clears lock_q and sets lol_q if it had been locked, and the pins are gated so that lock cannot pulse and lol cannot drop during those edges. The whole start-up then runs again.
@@ -78,7 +83,7 @@ The loop model that closes the RTL in Icarus, its table files and its plusargs a
 
 `make -s logic-bench` lints and compiles the RTL (`make rtl`, into build/rtl/), runs the reset test and then tb/logic_tb.sv, which closes the loop around the model in Icarus. It prints `failures`, `cal_fail_flagged` and `reset_unknown_outputs`, and a line for every check that fails. Each case and check is written to build/logic/logic_cases.log. On the vvp command line, `+case=N` runs a single case and `+trace` adds one line an update to the log, with the codes, the decision, lock and the five stored reversal codes. The bench exits non-zero only when it could not run to the end, and a missing or garbled table file stops it.
 
-Cases 1 to 10 use the parametric line (tt 100/12/0.8, ff 70/8/0.5 and ss 150/18/1.3 for t_fixed, t_coarse and t_fine in ps) at 4 GHz unless they say otherwise. Cases 11 to 16 use the line tables in tests/cases/line_tables/{tt,ss,ff}.txt with four reference cycles of band blanking and the default latency. The tables there now are interim ones, built by tools/line_tables.py from the first-cut line's model bench at each corner, and the line's static bench will replace them. A case that locks checks that cal_fail never rose, that the lock is on the expected period, and that the mean error while locked is within two fine steps.
+Cases 1 to 10 use the parametric line (tt 100/12/0.8, ff 70/8/0.5 and ss 150/18/1.3 for t_fixed, t_coarse and t_fine in ps) at 4 GHz unless they say otherwise. Cases 11 to 18 use the line tables in tests/cases/line_tables/{tt,ss,ff}.txt with four reference cycles of band blanking and the default latency. The tables there now are interim ones, built by tools/line_tables.py from the first-cut line's model bench at each corner, and the line's static bench will replace them. A case that locks checks that cal_fail never rose, that the lock is on the expected period, and that the mean error while locked is within two fine steps.
 
 | case | what it shows | checks |
 |---|---|---|
@@ -94,10 +99,14 @@ Cases 1 to 10 use the parametric line (tt 100/12/0.8, ff 70/8/0.5 and ss 150/18/
 | 10 calibration cannot succeed | t_fine of 0.25 ps (k = 48), 2.4 ps (k = 5) and a line shorter than one period at 3.0 GHz set cal_fail and never lock; `cal_fail_flagged` is 1 when all three do | 3 starts |
 | 11 table cold starts | 3.0 to 5.0 GHz in 0.25 GHz steps on each corner's tables, as measured and with band b moved by +1.5 b and -1.5 b mean coarse steps, lock within 375 updates and hold lock; on the second period where band 0 tap 2 fine 32 is already a period long (R15) | 81 starts |
 | 12 range floor | 5 GHz on the ss tables locks on the second period with at least three taps below the lock tap (R16) | 1 start |
-| 13 locked dither | at 3.0, 4.0 and 5.0 GHz on each corner's tables the fine code stays on two codes over 300 locked updates (R17) | 9 starts |
+| 13 locked dither | at 3.0, 4.0 and 5.0 GHz on each corner's tables the fine code stays on two adjacent codes over 300 locked updates, counted from 20 updates after lock (R17) | 9 starts |
 | 14 lock entries and steps | on the tt tables lock rises only after 8 updates with no tap move and is followed by the two-code dither, from a cold start, a kept-k preset 6 codes late, a half-period preset (slew then calibration) and a 4.0 to 3.8 GHz step; that step and a 3.0 to 5.0 GHz step clear lock within 15 updates (R18) | 5 entries, 2 steps |
-| 15 sampler noise | 2000 locked updates at 4 GHz with 0.3 ps rms sampler noise (seeds 7, 8 and 9) hold lock at every corner (R18) | 3 runs |
+| 15 sampler noise | 2000 locked updates at 4 GHz with 0.3 ps rms sampler noise (seeds 7, 8 and 9) hold lock at every corner (R18), with the fine code high less low at most 2 | 3 runs |
 | 16 table presets | presets at 0.5 T and 1.5 T at 3.0 GHz and one fine code either side, with no calibrated k, lock within 375 updates on each corner's tables (R19) | 18 presets |
+| 17 dither from lock | from the update that asserts lock, over 300 updates, the fine code high less low is at most 1 without noise (3.0, 4.0 and 5.0 GHz) and at most 2 with 0.3 ps rms sampler noise (4 GHz, seeds 21, 22 and 23), with lock held and no tap move, on each corner's tables (R17) | 18 starts |
+| 18 hand-off correction | at 4 GHz on each corner's tables, the period is ramped so that the lock point crosses the tap boundary away from the calibration taps up, down and up again (0.1 fine codes an update, a tenth of that within six codes of a hand-off point, held for 80 updates after each crossing). With the tables as measured every crossing shifts the fine code by exactly k and nothing is learned. With that boundary's step moved by +5 and by -5 fine codes, the first crossing shifts by k and the second and third shift within one code of the step (R22) | 9 starts, 27 crossings |
+
+In case 18 the step of a crossing is the difference between the lock codes of the two taps at the period of the crossing, interpolated in the fine table. The tap step is moved with `move_tap_step` of the line model (doc/model.md), on the side of the boundary away from the lock tap, so that calibration and the lock point do not change. Each crossing also prints where the code lands against the lock code of the new tap. That figure also holds the distance of the lock point from the hand-off code when the hand-off fired, up to about one code, so it is not checked.
 
 The reset test (tb/reset_tb.sv) drives every register address with reset held and no clock edge, with lclk high and low, then releases reset while `late` is still unknown and runs 80 updates with a seeded random decision. `reset_unknown_outputs` counts the output ports that were unknown at any of these points.
 

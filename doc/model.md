@@ -110,7 +110,7 @@ The real-number models in model/ close the loop around the RTL in Icarus. They r
 
 | file | module | behaviour |
 |---|---|---|
-| micskew_line.sv | micskew_line | delay from the ref pin to clk_out, from the line tables by band, tap and fine code, or from t_fixed, t_coarse and t_fine; codes taken a set number of line edges after upd; band blanking |
+| micskew_line.sv | micskew_line | delay from the ref pin to clk_out, from the line tables by band, tap and fine code, or from t_fixed, t_coarse and t_fine; a tap step error in the tables; codes taken a set number of line edges after upd; band blanking |
 | micskew_sampler.sv | micskew_sampler | at each fb rising edge, late = level of ref at the fb edge minus the offset and a Gaussian noise draw, retimed by one fb cycle |
 | micskew_div16.sv | micskew_div16 | lclk from the receiver output divided by 16 |
 | micskew_loop.sv | micskew_loop | reference source, line, sampler, divider, optional added latency and micskew_logic, with the phase error and the assertions |
@@ -136,6 +136,8 @@ The model asserts that no code changes while upd is high, that no code is unknow
 | latency N | optional, reference cycles from upd rising to the first clk_out edge with the new code |
 
 A missing, repeated or unparsed record, a delay that is not a positive number, or a file that cannot be opened stops the run with $fatal. A latency record sets `latency_edges` to N - 2, because the edge that first sees upd comes up to a cycle after it and the clk_out edge with the new code leaves one period after the edge that launched it, at lock. N must be 3 to 17.
+
+A tap step of the loaded tables can be moved to model mismatch between coarse cells. `move_tap_step(band, tap, ps, hold_below)` makes the step from tap - 1 to tap of that band longer by ps (shorter for a negative ps). With hold_below set the taps from tap up move by ps, and otherwise the taps below it move by -ps, so a lock point on the held side keeps its delay. The task stops the run with $fatal when no tables are loaded or the tap is outside 1 to 15. The logic bench uses it for the hand-off correction (doc/logic.md, case 18).
 
 tests/cases/line_tables/{tt,ss,ff}.txt hold interim tables until the line's static bench writes measured ones. `python3 tools/line_tables.py` builds them from the first-cut line's model bench (delays.txt and command.log of `python3 benches/loop.py model` in the clean-clone CI run of commit 2ac22d1). That bench measured band 0 at taps 0, 8 and 15, bands 1 to 3 at tap 15, and fine codes 0, 21, 42 and 63 at band 0 tap 0, so the taps and fine codes in between are interpolated linearly and every band carries band 0's tap profile. Each file's first lines name the run and the command. tools/line_tables.py has its own reader of the format until benches/line_static.py is in the tree.
 

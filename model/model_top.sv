@@ -9,6 +9,9 @@ module model_top;
   int    latency_edges, band_blank_edges, noise_seed;
   real   noise_rms_ps;
   string coarse_file, fine_file, tables_file;
+  string tap_step_text, step_rest;
+  int    step_band, step_tap;
+  real   step_ps;
 
   // TABLE FILES
   real table_values [0:63];
@@ -90,6 +93,11 @@ module model_top;
       if (loop.line.use_coarse_table || loop.line.use_fine_table)
         $fatal(1, "line_tables replaces coarse_table and fine_table, so give one or the other");
       loop.line.load_tables(tables_file);
+    end
+    if ($value$plusargs("tap_step=%s", tap_step_text)) begin
+      if ($sscanf(tap_step_text, "%d,%d,%f%s", step_band, step_tap, step_ps, step_rest) != 3)
+        $fatal(1, "tap_step must be BAND,TAP,PS");
+      loop.line.move_tap_step(step_band, step_tap, step_ps, 1'b1);
     end
 
     // A latency given here overrides the latency record of the table file.

@@ -111,3 +111,26 @@ def test_noise_on_a_fixed_seed(model):
 def test_bad_settings_fail(model, args):
     result, _ = run(model, *args, "+max_updates=20")
     assert result.returncode != 0
+
+
+@pytest.mark.parametrize("tap, moved", [(8, 3.0), (7, 0.0), (15, 3.0)])
+def test_tap_step_moves_the_taps_above(model, tap, moved):
+    expected = table_delay("tt", 0, tap, 25) + moved - 250.0
+    result, updates = run(model, f"+line_tables={TABLES / 'tt'}.txt", "+tap_step=0,8,3.0", "+preset=1",
+                          "+preset_band=0", f"+preset_tap={tap}", "+preset_fine=25", "+max_updates=12")
+    held = [float(u[8]) for u in updates if u[1:4] == ("0", str(tap), "25")]
+    assert held, "preset codes never applied"
+    assert any(abs(err - expected) < 0.01 for err in held), (held, expected)
+
+
+@pytest.mark.parametrize("args", [
+    ("+tap_step=0,8,3.0",),
+    (f"+line_tables={TABLES / 'tt'}.txt", "+tap_step=0,16,3.0"),
+    (f"+line_tables={TABLES / 'tt'}.txt", "+tap_step=0,0,3.0"),
+    (f"+line_tables={TABLES / 'tt'}.txt", "+tap_step=0,8"),
+    (f"+line_tables={TABLES / 'tt'}.txt", "+tap_step=0,8,3.0ps"),
+])
+def test_tap_step_refused(model, args):
+    result, _ = run(model, *args, "+max_updates=12")
+    assert result.returncode != 0
+    assert "tap step" in result.stderr + result.stdout or "tap_step" in result.stderr + result.stdout

@@ -158,6 +158,7 @@ tests/cases/line_tables/{tt,ss,ff}.txt hold interim tables until the line's stat
 | +line_tables | none | line table file as above, replacing t_fixed, t_coarse, t_fine and the two files before |
 | +latency_edges | 2, or from the table file | line edges from the one that first sees upd to the one that takes the codes (1 to 15), overriding the file's latency |
 | +band_blank_edges | 0 | input cycles with no output edge after a band change (0 to 64) |
+| +tap_step | none | BAND,TAP,PS: the step from TAP - 1 to TAP of BAND made PS longer, the taps from TAP up moved (needs +line_tables) |
 | +noise_rms_ps | 0 | rms of the sampler's Gaussian timing noise |
 | +noise_seed | 1 | seed of the noise |
 | +preset | 0 | 1 loads PRESET and starts tracking from it right after reset |
@@ -174,4 +175,4 @@ Each update prints one line after the logic has acted:
 update N t_ns T band B tap P fine F late L lock K lol O cal_fail C err_ps E
 ```
 
-N counts updates from the end of reset, late is the decision the logic used, and E is the last clk_out edge minus the reference edge one period after the edge that launched it. At the end the run prints `lock_time_us = X`, the time from the end of reset to the first lock. The run exits non-zero when lock never asserts, when a model assertion fails, or when a plusarg or table is invalid. tests/test_model_tables.py checks the table delays at three presets, garbled table files, the settings that must fail, and that the noise repeats on one seed and changes with another.
+N counts updates from the end of reset, late is the decision the logic used, and E is the last clk_out edge minus the reference edge one period after the edge that launched it. At the end the run prints `lock_time_us = X`, the time from the end of reset to the first lock. The run exits non-zero when lock never asserts, when a model assertion fails, or when a plusarg or table is invalid. tests/test_model_tables.py checks the table delays at three presets, a tap step error on both sides of its boundary, garbled table files and tap step settings, the settings that must fail, and that the noise repeats on one seed and changes with another.

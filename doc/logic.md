@@ -119,11 +119,11 @@ Cases 2, 5, 7 and 9 changed with the rules. The range floor moved positions 1 an
 
 ### Results
 
-Logic bench, model, all cases as above. `make -s logic-bench` took 70.0 s of CPU with the RTL already compiled, and `signoff sim signoff/micskew.toml logic --out build/sim-logic` 60.5 s, with the same figures:
+Logic bench, model, all cases as above, on the RTL with the lock at a reversal, the held moves and the hand-off correction. `make -s logic-bench` took 97.9 s of CPU with the flow running beside it, and `signoff sim signoff/micskew.toml logic --out build/sim-logic` 79.0 s, with the same figures:
 
 | figure | value |
 |---|---|
-| failures | 0 of 1024 checks |
+| failures | 0 of 1105 checks |
 | cal_fail_flagged | 1 |
 | reset_unknown_outputs | 0 |
 
@@ -133,20 +133,36 @@ Logic bench, model, all cases as above. `make -s logic-bench` took 70.0 s of CPU
 | lock position sweep | positions 3 to 45 lock at their own position by update 266, positions 1 and 2 pass their transition and set cal_fail |
 | preset 6 codes | lock at 18 updates either side, no tap move |
 | half-period presets | lock at 117 to 254 updates, with one restart in four of the six |
-| reference step | lock cleared 15 updates after the step, relock at 58 updates on the second period (400.0 ps) |
+| reference step | lock cleared 15 updates after the step, relock at 58 updates on the second period (399.2 ps) |
 | lock point sweep | 150 points at tt and 139 at ss, no cal_fail, every k within 2 codes |
-| drift ramps | lock held from every end position, peak error 1.23 ps from positions 3 to 15 and 1.71 ps from positions 1 and 2 on the second period |
+| drift ramps | lock held from every end position, peak error 1.22 ps from positions 3 to 15 and 1.63 ps from positions 1 and 2 on the second period |
 | stopped reference | lock cleared 20.5 ns after the stop, relock at 137 updates |
 | preset k | no hand-off up to fine 62 with k uncalibrated, a hand-off of exactly 20 codes with k 20 |
 | calibration cannot succeed | all three flagged, no lock |
-| table cold starts | all 81 lock, at 116 to 178 updates on the tt tables, 126 to 197 on ss and 127 to 223 on ff |
+| table cold starts | all 81 lock, at 116 to 178 updates on the tt tables, 126 to 201 on ss and 127 to 223 on ff |
 | range floor | ss 5 GHz locks at band 0 tap 11 on the second period at update 161 |
-| locked dither | two codes peak-to-peak at all nine points |
-| lock entries and steps | all five entries followed by the two-code dither, both steps cleared lock 15 updates after the step |
-| sampler noise | no lock drop in 2000 updates at tt, ss and ff, fine code within five codes, peak error 1.42 ps |
+| locked dither | two adjacent codes at all nine points |
+| lock entries and steps | all five entries followed by the two-code dither, the three steps cleared lock 15 updates after the step |
+| sampler noise | no lock drop in 2000 updates at tt, ss and ff, fine code high less low 2 at every corner, peak error 0.77 ps |
 | table presets | all 18 lock at one period, at 146 to 277 updates |
+| dither from lock | high less low 1 at all nine points without noise, 2 in all nine noise runs, no tap move and no lock drop |
+| hand-off correction | see below |
 
-Case 7 from positions 1 and 2 failed with lock cleared 19 times in each ramp before the locked centre was widened. The three attempts and the margin left are in doc/failures/logic_second_period_drift.md.
+Case 18 gave these shifts of the fine code on the boundary next to the lock tap (band 0 taps 7 and 8 at tt, band 0 taps 3 and 4 at ss, band 1 taps 6 and 7 at ff), as the shift less the step in fine codes.
+
+| corner | k | step as measured, crossings 1, 2, 3 | step +5 codes, crossings 1, 2, 3 | step -5 codes, crossings 1, 2, 3 |
+|---|---|---|---|---|
+| tt | 24 | +0.23, +0.03, +0.23 | -4.82, -0.03, +0.18 | +5.29, -0.91, -0.71 |
+| ss | 30 | -0.08, -0.08, -0.08 | -5.11, +0.89, +0.89 | +5.01, -0.99, -0.99 |
+| ff | 18 | -0.29, -0.54, -0.29 | -5.33, +0.42, +0.67 | +4.76, -0.50, -0.24 |
+
+- With the tables as measured, nothing was learned and every crossing shifted by exactly k.
+- With a step error, the first crossing learned 5 or 6 codes (-6 or -5 for the shorter step). The second and third crossings held lock at every corner.
+- The first crossing cleared lock and relocked in five of the six runs with a step error, because the code then strays more than three codes from the locked centre.
+- Calibration stepped down at every corner, so every run crossed up first and the step error was always put above the lock tap. The bench's other branch, with the error below the lock tap, was not used.
+- Where the code landed against the lock code of the new tap was within 0.69 to 1.51 codes on the line as measured, and within 0.04 to 1.94 codes on the second and third crossings with a step error.
+
+Case 7 from positions 1 and 2 failed with lock cleared 19 times in each ramp before the locked centre was widened. The three attempts and the margin left are in doc/failures/logic_second_period_drift.md. The attempts at the held moves, with the margin left against sampler noise, are in doc/failures/logic_noise_dither.md.
 
 ### Layout
 

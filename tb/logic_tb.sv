@@ -134,11 +134,12 @@ module logic_tb;
       end
       if (trace)
         $fdisplay(log_file, {"    update %0d state %0d band %0d tap %0d fine %0d late %0d run %0d lock %0d lol %0d err_ps %0.2f",
-                             " moves %0d reversal_codes %0d %0d %0d %0d %0d learn %0d %0d %0d %0d"},
+                             " moves %0d reversal_codes %0d %0d %0d %0d %0d judged %0d boundary %0d expect_half %0d"},
                   case_updates, state_now(), loop.band, loop.tap, loop.fine, loop.logic_core.run_late_q,
                   loop.logic_core.run_q, loop.lock, loop.lol, loop.err_ps,
                   loop.logic_core.moves_q, loop.logic_core.turn4_q, loop.logic_core.turn3_q,
-                  loop.logic_core.turn2_q, loop.logic_core.turn1_q, loop.logic_core.turn0_q, loop.logic_core.learn_armed_q, loop.logic_core.learn_boundary_q, loop.logic_core.learn_expect_q, loop.logic_core.reversals_q);
+                  loop.logic_core.turn2_q, loop.logic_core.turn1_q, loop.logic_core.turn0_q,
+                  loop.logic_core.learn_armed_q, loop.logic_core.learn_boundary_q, loop.logic_core.learn_expect_q);
       prev_lock     = loop.lock;
       prev_lol      = loop.lol;
       prev_position = 6'(position_now());
@@ -833,9 +834,11 @@ module logic_tb;
             check(shift == k, $sformatf("crossing %0d shifted by k (%0d, k %0d)", crossing, shift, k));
           else if (crossing == 1)
             check(shift == k, $sformatf("first crossing shifted by k (%0d, k %0d)", shift, k));
-          else
+          else begin
             check(shift - step <= 1.0 && shift - step >= -1.0, $sformatf(
                   "crossing %0d shifted within one code of the step (%0d for %0.2f)", crossing, shift, step));
+            check(lock_drops == drops_before, $sformatf("lock held through crossing %0d", crossing));
+          end
           rate = -rate;
         end
         if (step_errors[error] == 0)

@@ -81,7 +81,7 @@ The loop model that closes the RTL in Icarus, its table files and its plusargs a
 
 ## Logic bench
 
-`make -s logic-bench` lints and compiles the RTL (`make rtl`, into build/rtl/), runs the reset test and then tb/logic_tb.sv, which closes the loop around the model in Icarus. It prints `failures`, `cal_fail_flagged` and `reset_unknown_outputs`, and a line for every check that fails. Each case and check is written to build/logic/logic_cases.log. On the vvp command line, `+case=N` runs a single case and `+trace` adds one line an update to the log, with the codes, the decision, lock and the five stored reversal codes. The bench exits non-zero only when it could not run to the end, and a missing or garbled table file stops it.
+`make -s logic-bench` lints and compiles the RTL (`make rtl`, into build/rtl/), runs the reset test and then tb/logic_tb.sv, which closes the loop around the model in Icarus. It prints `failures`, `cal_fail_flagged` and `reset_unknown_outputs`, and a line for every check that fails. Each case and check is written to build/logic/logic_cases.log. On the vvp command line, `+case=N` runs a single case and `+trace` adds one line an update to the log, with the codes, the decision, lock, the five stored reversal codes and the hand-off under judgement. The bench exits non-zero only when it could not run to the end, and a missing or garbled table file stops it.
 
 Cases 1 to 10 use the parametric line (tt 100/12/0.8, ff 70/8/0.5 and ss 150/18/1.3 for t_fixed, t_coarse and t_fine in ps) at 4 GHz unless they say otherwise. Cases 11 to 18 use the line tables in tests/cases/line_tables/{tt,ss,ff}.txt with four reference cycles of band blanking and the default latency. The tables there now are interim ones, built by tools/line_tables.py from the first-cut line's model bench at each corner, and the line's static bench will replace them. A case that locks checks that cal_fail never rose, that the lock is on the expected period, and that the mean error while locked is within two fine steps.
 
@@ -104,7 +104,7 @@ Cases 1 to 10 use the parametric line (tt 100/12/0.8, ff 70/8/0.5 and ss 150/18/
 | 15 sampler noise | 2000 locked updates at 4 GHz with 0.3 ps rms sampler noise (seeds 7, 8 and 9) hold lock at every corner (R18), with the fine code high less low at most 2 | 3 runs |
 | 16 table presets | presets at 0.5 T and 1.5 T at 3.0 GHz and one fine code either side, with no calibrated k, lock within 375 updates on each corner's tables (R19) | 18 presets |
 | 17 dither from lock | from the update that asserts lock, over 300 updates, the fine code high less low is at most 1 without noise (3.0, 4.0 and 5.0 GHz) and at most 2 with 0.3 ps rms sampler noise (4 GHz, seeds 21, 22 and 23), with lock held and no tap move, on each corner's tables (R17) | 18 starts |
-| 18 hand-off correction | at 4 GHz on each corner's tables, the period is ramped so that the lock point crosses the tap boundary away from the calibration taps up, down and up again (0.1 fine codes an update, a tenth of that within six codes of a hand-off point, held for 80 updates after each crossing). With the tables as measured every crossing shifts the fine code by exactly k and nothing is learned. With that boundary's step moved by +5 and by -5 fine codes, the first crossing shifts by k and the second and third shift within one code of the step (R22) | 9 starts, 27 crossings |
+| 18 hand-off correction | at 4 GHz on each corner's tables, the period is ramped so that the lock point crosses the tap boundary away from the calibration taps up, down and up again (0.1 fine codes an update, a tenth of that within six codes of a hand-off point, held for 80 updates after each crossing). With the tables as measured every crossing shifts the fine code by exactly k and nothing is learned. With that boundary's step moved by +5 and by -5 fine codes, the first crossing shifts by k, and the second and third shift within one code of the step and hold lock (R22) | 9 starts, 27 crossings |
 
 In case 18 the step of a crossing is the difference between the lock codes of the two taps at the period of the crossing, interpolated in the fine table. The tap step is moved with `move_tap_step` of the line model (doc/model.md), on the side of the boundary away from the lock tap, so that calibration and the lock point do not change. Each crossing also prints where the code lands against the lock code of the new tap. That figure also holds the distance of the lock point from the hand-off code when the hand-off fired, up to about one code, so it is not checked.
 

@@ -286,10 +286,20 @@ module micskew_logic (
     k_with = sum < $signed({2'b00, K_MIN}) ? K_MIN : sum > $signed({2'b00, K_MAX}) ? K_MAX : sum[5:0];
   endfunction
 
-  logic [5:0] k_up, k_down;
+  // The steps are registered, so they lag the tap, k and the table by one update. A hand-off
+  // needs an acted decision, and three decisions are ignored after every tap move, calibration
+  // and preset. A correction is written at a still swing inside 15 to 48, from which the code
+  // cannot reach a hand-off point in one update.
+  logic [5:0] k_up_q, k_down_q;
 
-  assign k_up   = k_with(k_q, adjust_up);
-  assign k_down = k_with(k_q, adjust_down);
+  always_ff @(posedge lclk or negedge rst_n)
+    if (!rst_n) begin
+      k_up_q   <= K_RESET;
+      k_down_q <= K_RESET;
+    end else begin
+      k_up_q   <= k_with(k_q, adjust_up);
+      k_down_q <= k_with(k_q, adjust_down);
+    end
 
   always_ff @(posedge lclk or negedge rst_n)
     if (!rst_n) begin
@@ -354,6 +364,13 @@ module micskew_logic (
   endfunction
 
   logic signed [7:0] turn_drift;  // largest change between reversals of one kind over two cycles
+  logic [5:0] recent0, recent1, recent2, recent3, recent4;  // reversal codes with this update's reversal
+
+  assign recent0 = reversal ? fine_q : turn0_q;
+  assign recent1 = reversal ? turn0_q : turn1_q;
+  assign recent2 = reversal ? turn1_q : turn2_q;
+  assign recent3 = reversal ? turn2_q : turn3_q;
+  assign recent4 = reversal ? turn3_q : turn4_q;
 
   assign turn_drift = larger(larger(turn_change(turn0_q, turn2_q), turn_change(turn1_q, turn3_q)),
                              turn_change(turn2_q, turn4_q));
@@ -626,22 +643,20 @@ module micskew_logic (
             dir_up_d    = step_up;
             reversals_d = reversals_inc;
             skip_d      = lock_q ? LATENCY - 2'd1 : 2'd0;
-            if (reversal) begin
-              turn0_d = fine_q;
-              turn1_d = turn0_q;
-              turn2_d = turn1_q;
-              turn3_d = turn2_q;
-              turn4_d = turn3_q;
-            end
+            turn0_d     = recent0;
+            turn1_d     = recent1;
+            turn2_d     = recent2;
+            turn3_d     = recent3;
+            turn4_d     = recent4;
 
             // Without a calibrated k a hand-off would move the phase by an unknown step.
-            // The shift cannot leave the code range, because k_up and k_down lie in 8 to 40.
+            // The shift cannot leave the code range, because k_up_q and k_down_q lie in 8 to 40.
             if (k_cal_q && step_up && fine_step >= FINE_HIGH && tap_q != 4'd15) begin
               tap_d  = tap_q + 4'd1;
-              fine_d = fine_step - k_up;
+              fine_d = fine_step - k_up_q;
             end else if (k_cal_q && !step_up && fine_step <= FINE_LOW && tap_q != 4'd0) begin
               tap_d  = tap_q - 4'd1;
-              fine_d = fine_step + k_down;
+              fine_d = fine_step + k_down_q;
             end
 
             // Judge the hand-off by the first still swing after it, at least three reversals
@@ -664,18 +679,18 @@ module micskew_logic (
               count_d          = 8'd0;
               learn_up_d       = step_up;
               learn_boundary_d = step_up ? tap_q : tap_q - 4'd1;
-              turn0_d          = shift_code(turn0_d, !step_up, step_up ? k_up : k_down);
-              turn1_d          = shift_code(turn1_d, !step_up, step_up ? k_up : k_down);
-              turn2_d          = shift_code(turn2_d, !step_up, step_up ? k_up : k_down);
-              turn3_d          = shift_code(turn3_d, !step_up, step_up ? k_up : k_down);
-              turn4_d          = shift_code(turn4_d, !step_up, step_up ? k_up : k_down);
+              turn0_d          = shift_code(turn0_d, !step_up, step_up ? k_up_q : k_down_q);
+              turn1_d          = shift_code(turn1_d, !step_up, step_up ? k_up_q : k_down_q);
+              turn2_d          = shift_code(turn2_d, !step_up, step_up ? k_up_q : k_down_q);
+              turn3_d          = shift_code(turn3_d, !step_up, step_up ? k_up_q : k_down_q);
+              turn4_d          = shift_code(turn4_d, !step_up, step_up ? k_up_q : k_down_q);
               learn_expect_d   = step_up ? {fine_d, 1'b0} - 7'd2 : {fine_d, 1'b0} + 7'd2;
             end
 
             // Moves made since the code this decision saw are not evidence of where the
             // lock point lies. They are up to two codes when the override has ended the
             // skipping, and none in the two-code mode.
-            asked = $signed({2'b00, fine_d}) - ($signed({2'b00, fine_q}) - $signed({2'b00, fine_seen_q}));
+            asked = $signed({2'b00, fine_step}) - ($signed({2'b00, fine_q}) - $signed({2'b00, fine_seen_q}));
           end
 
           // Lock asserts only at a reversal, where the two-code mode starts from the centre
@@ -687,7 +702,10 @@ module micskew_logic (
             lol_d  = 1'b0;
             fine_d = swing_centre;
             skip_d = LATENCY - 2'd1;
-          end else if (lock_q && acted && stray_of(asked, turn0_d, turn1_d, turn2_d, turn3_d, turn4_d)) begin
+          // A hand-off lands on the shifted reversal codes by construction, so the stray is
+          // judged only without one, against the codes before any shift. That keeps the
+          // shift out of the stray logic.
+          end else if (lock_q && acted && tap_d == tap_q && stray_of(asked, recent0, recent1, recent2, recent3, recent4)) begin
             lock_d       = 1'b0;
             reversals_d  = 2'd0;
             since_move_d = 8'd0;

@@ -119,7 +119,7 @@ Cases 2, 5, 7 and 9 changed with the rules. The range floor moved positions 1 an
 
 ### Results
 
-Logic bench, model, all cases as above, on the RTL with the lock at a reversal, the held moves and the hand-off correction. `make -s logic-bench` took 67.2 s of CPU with the lint and compile, and `signoff sim signoff/micskew.toml logic --out build/sim-logic` 79.0 s, with the same figures:
+Logic bench, model, all cases as above, on the RTL with the lock at a reversal, the held moves and the hand-off correction. `make -s logic-bench` took 67.2 s of CPU with the lint and compile, and `signoff sim signoff/micskew.toml logic --out build/sim-logic` 84.5 s with the flow running beside it, with the same figures:
 
 | figure | value |
 |---|---|

@@ -43,7 +43,7 @@ lclk is the reference divided by 16, so the period is 3200 ps at 5 GHz. The SDC 
 
 `upd` is `changed_q` gated by the low phase of lclk, and the line synchronises it to its own clock. The paths from the lclk port through the gate to `upd` are therefore false paths, since those edges are the clock itself. The data path from `changed_q` is kept and timed against the falling edge.
 
-Note that OpenSTA infers no clock gating check at that gate, because its output reaches a port and no register. The hold side (changed_q must not move before lclk rises at the gate) holds by structure. The gate takes lclk from near the root of the tree, while changed_q leaves its flop only after the whole tree and the clock-to-output delay. In the run under Results, at the fast library, lclk reaches the gate by 46 ps and changed_q no earlier than 114 ps. The script does not check this margin.
+Note that OpenSTA infers no clock gating check at that gate, because its output reaches a port and no register. The hold side (changed_q must not move before lclk rises at the gate) holds by structure. The gate takes lclk from near the root of the tree, while changed_q leaves its flop only after the whole tree and the clock-to-output delay. In an earlier run (RTL sha1 460c7d3811), at the fast library, lclk reached the gate by 46 ps and changed_q no earlier than 114 ps. The script does not check this margin, and it was not read again for the run under Results.
 
 ## Power
 
@@ -51,28 +51,42 @@ Power is the OpenSTA estimate on the routed layout at the typical library, with 
 
 ## Results
 
-Run `signoff sim signoff/micskew.toml flow --corner tt` on rtl/micskew_logic.sv with sha1 460c7d3811, extracted layout.
+Run `bash flow/run.sh`, as the flow bench runs it, on rtl/micskew_logic.sv with sha1 7729d9c2d9 (the lock at a reversal, the held moves and the hand-off correction), extracted layout.
 
 | figure | value | corner |
 |---|---|---|
-| setup slack | 81 ps | slow (worst) |
-| setup slack | 206 ps | fast |
-| setup slack | 161 ps | typical |
-| hold slack | 64 ps | slow |
-| hold slack | 20 ps | fast (worst) |
-| hold slack | 38 ps | typical |
+| setup slack | 97.7 ps | slow (worst) |
+| setup slack | 215.9 ps | fast |
+| setup slack | 174.1 ps | typical |
+| hold slack | 60.3 ps | slow |
+| hold slack | 19.1 ps | fast (worst) |
+| hold slack | 36.1 ps | typical |
 | detailed-route violations | 0 | |
-| power | 0.130 mW | typical, 250 MHz |
+| power | 0.254 mW | typical, 250 MHz |
 
-The block has 1,773 standard cells besides fill and tap cells (149 of them flops) on a 27.4 µm square die, with the core at 34% after repair. The stock flow took 734 s on 4 cores, and the whole bench used 1,077 s of CPU time.
+The block has 4,544 standard cells besides fill and tap cells (300 of them flops and 301 tie cells), 526.8 µm² of them, on a 42.7 µm square die with the core at 32% after repair. The stock flow took 871 s on 4 cores, and the whole run used 1,567 s of CPU time.
 
-The worst setup path at every library runs from ref_alive through the status read to `reg_rdata`, within the 1600 ps bound of the asynchronous inputs. The longest register-to-register path (`fine_q` to `changed_q`) has 1670 ps of slack at the slow library, since the dither mean is now divided over four updates (doc/failures/flow_divider_setup.md). The fast hold slack sits on the 20 ps repair margin.
+The worst setup path at every library runs from ref_alive through the status read to `reg_rdata`, within the 1600 ps bound of the asynchronous inputs. The longest register-to-register path (`late_sync` to `since_move_q`) has 500.3 ps of slack at the slow library, from a separate OpenSTA session on the same layout (`report_checks` from all registers to all registers). The fast hold slack of 19.1 ps is just under the 20 ps repair margin, which is a repair target and not a limit.
 
-Power is 44% clock tree, 25% combinational and 31% registers.
+Power is 32% clock tree, 37% combinational and 32% registers.
+
+The same script on the RTL before these rules (`bash flow/run.sh` with MICSKEW_RTL pointing at a copy of rtl/micskew_logic.sv from commit e7634f4, 1,181 s of CPU) gave the figures below. The hand-off correction is most of the difference: 75 flops of correction table, 12 of registered steps and 13 for the hand-off under judgement.
+
+| figure | before | now |
+|---|---|---|
+| setup slack, slow | 61.1 ps | 97.7 ps |
+| hold slack, fast | 19.4 ps | 19.1 ps |
+| detailed-route violations | 0 | 0 |
+| power | 0.177 mW | 0.254 mW |
+| flops | 201 | 300 |
+| cell area | 371.4 µm² | 526.8 µm² |
+| die | 36.1 µm square | 42.7 µm square |
+
+The first run with the hand-off correction failed setup by 257.2 ps at the slow library, because the step was computed and used in one cycle (doc/failures/logic_handoff_timing.md).
 
 ## Fault
 
-tests/faults/flow_status_budget.patch gives the status outputs (`reg_rdata`, `lock`, `lol`) the 1800 ps output budget of the code outputs, a copy-paste slip in flow/constraint.sdc. The read paths into those outputs are combinational, so 1280 ps at the register inputs and 1800 ps at the outputs leave 70 ps of the period after the setup uncertainty, and the 1600 ps bound from ref_alive ends before the output budget starts. No repair can meet that. On the same RTL (`bash flow/run.sh` on a patched copy) the setup slack fell to -411 ps at the slow library, -340 ps at the typical and -301 ps at the fast one, all on paths from ref_alive to `reg_rdata`, so the flow_setup_slack row fails. Hold and routing stayed clean (20 ps, 0 violations).
+tests/faults/flow_status_budget.patch gives the status outputs (`reg_rdata`, `lock`, `lol`) the 1800 ps output budget of the code outputs, a copy-paste slip in flow/constraint.sdc. The read paths into those outputs are combinational, so 1280 ps at the register inputs and 1800 ps at the outputs leave 70 ps of the period after the setup uncertainty, and the 1600 ps bound from ref_alive ends before the output budget starts. No repair can meet that. On the RTL of the earlier run with sha1 460c7d3811 (`bash flow/run.sh` on a patched copy) the setup slack fell to -411 ps at the slow library, -340 ps at the typical and -301 ps at the fast one, all on paths from ref_alive to `reg_rdata`, so the flow_setup_slack row fails. Hold and routing stayed clean (20 ps, 0 violations).
 
 ## Running
 
@@ -87,6 +101,6 @@ The per-corner reports are build/flow/sta_slow.rpt, sta_fast.rpt and sta_typical
 
 The flow's `make lvs` fails as installed, so the script does not run LVS on the logic.
 
-The plot below shows M2 to M7 of the layout from the run under Results, drawn by flow/plot.py (the script behind `make flow-plot`).
+The plot below shows M2 to M7 of the layout from the earlier run with sha1 460c7d3811, drawn by flow/plot.py (the script behind `make flow-plot`).
 
 ![Routed logic, M2 to M7](plots/logic_layout.png)

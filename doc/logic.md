@@ -166,13 +166,15 @@ Case 7 from positions 1 and 2 failed with lock cleared 19 times in each ramp bef
 
 ### Layout
 
-The flow was run once on this RTL (`signoff sim signoff/micskew.toml flow --out build/sim-flow`, routed and extracted layout, doc/flow.md) and took 1310 s of CPU.
+The flow was run once on this RTL (`bash flow/run.sh`, as the flow bench runs it, routed and extracted layout, doc/flow.md) and took 1,567 s of CPU.
 
 | figure | value | library |
 |---|---|---|
-| setup slack | +61.1 ps | slow (worst), on the path from ref_alive to `reg_rdata` |
-| hold slack | +19.4 ps | fast (worst) |
+| setup slack | +97.7 ps | slow (worst), on the path from ref_alive to `reg_rdata` |
+| hold slack | +19.1 ps | fast (worst) |
 | detailed-route violations | 0 | |
-| power | 0.177 mW | typical, 250 MHz |
+| power | 0.254 mW | typical, 250 MHz |
+| flops | 300 | |
+| cell area | 526.8 µm² | |
 
-The same flow on the RTL before the lock rule was widened (`bash flow/run.sh` with MICSKEW_RTL pointing at a copy of it) gave +73.7 ps of setup slack, +20.2 ps of hold slack, 0 violations and 0.159 mW. The two added reversal codes and the two registers of fine code history therefore cost about 0.018 mW, and the worst setup path does not pass through them.
+The same flow on the RTL before the lock at a reversal, the held moves and the hand-off correction (commit e7634f4) gave +61.1 ps of setup slack, +19.4 ps of hold slack, 0 violations, 0.177 mW, 201 flops and 371.4 µm². The correction table (75 flops), its registered steps (12) and the hand-off under judgement (13) add 100 flops, the held-move flag adds one and the two-code flag went, so the correction is most of the added 0.077 mW and 155 µm². A first run failed setup by 257.2 ps at the slow library before the steps were registered (doc/failures/logic_handoff_timing.md).

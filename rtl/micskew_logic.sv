@@ -286,10 +286,9 @@ module micskew_logic (
     k_with = sum < $signed({2'b00, K_MIN}) ? K_MIN : sum > $signed({2'b00, K_MAX}) ? K_MAX : sum[5:0];
   endfunction
 
-  // The steps are registered, so they lag the tap, k and the table by one update. A hand-off
-  // needs an acted decision, and three decisions are ignored after every tap move, calibration
-  // and preset. A correction is written at a still swing inside 15 to 48, from which the code
-  // cannot reach a hand-off point in one update.
+  // The steps are registered, so they lag the tap, k and the table by one update. Three
+  // decisions are ignored after every tap move, calibration and preset, so only a hand-off
+  // right after a correction is written could use the step from before the write.
   logic [5:0] k_up_q, k_down_q;
 
   always_ff @(posedge lclk or negedge rst_n)

@@ -51,7 +51,7 @@ Power is the OpenSTA estimate on the routed layout at the typical library, with 
 
 ## Results
 
-Run `bash flow/run.sh`, as the flow bench runs it, on rtl/micskew_logic.sv with sha1 7729d9c2d9 (the lock at a reversal, the held moves and the hand-off correction), extracted layout.
+Run `bash flow/run.sh`, as the flow bench runs it, on rtl/micskew_logic.sv with sha1 7729d9c2d9 (commit 0148e7a, the lock at a reversal, the held moves and the hand-off correction), extracted layout. Later commits changed only comments in the RTL.
 
 | figure | value | corner |
 |---|---|---|

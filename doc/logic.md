@@ -57,7 +57,7 @@ After reset the codes sit at band 0, tap 0, fine 32 for 16 updates while the div
 - **Lock.** lock is asserted at the first acted reversal after LOCK_CFG lock count updates (8) with no tap move and at least two reversals. It stays asserted through hand-offs. It clears when an acted decision asks for a code more than three codes outside the locked centre, or when a slew starts. The locked centre is the span of the last three reversal codes (one whole dither cycle), widened on both sides by the largest change between reversals of one kind over the last two cycles. The code asked for is the code the decision saw, moved by one step, so moves still in flight after the override are not counted. A hand-off moves the five stored reversal codes with the fine code, and the stray is not judged in the update of a hand-off, which lands on the shifted codes by construction. Lock never clears on a count of decisions.
 - **Loss of lock.** After LOCK_CFG loss count (24) decisions of one sign, lol is asserted, lock clears and the tap slews in the direction of the decisions.
 - **Slew.** The tap steps one every four updates and the fourth decision is read. The slew ends at the first decision of the other sign. With k calibrated, tracking resumes there with the fine code k / 2 back toward the previous tap, because the lock point lies within one coarse step behind the reversal. With no calibrated k, or after a range shift, calibration follows at the tap that puts the lock point inside the fine range (slewing up, the tap below when the fine code is under 32, and slewing down, the tap above when it is 32 or more). A slew that meets the end of its band restarts the search, except after a range shift, where it calibrates at the band end.
-- **Hand-off correction.** The logic keeps a signed 5-bit correction to k for each of the 15 tap boundaries of the band, cleared when k is calibrated and at a preset load. A hand-off across boundary b (between taps b and b + 1) shifts the fine code by k plus the correction of b, limited to 8 to 40, so the code lands inside 15 to 48 and never reaches a hand-off point. The two steps next to the tap are registered and lag the tap, k and the table by one update. That is safe because three decisions are ignored after every tap move, calibration and preset, and a correction is written at a still swing from which the code cannot reach a hand-off point in one update. A hand-off is judged when it fires while locked from a still dither (three reversals at the old tap, the last two of each kind equal). The lock point is then taken to be the code next to the hand-off point (54 going up, 9 going down), moved by the shift. Within 64 updates of the hand-off, at the first reversal that is at least the third since the move and whose swing is still (the last two reversals of its kind within one code), the centre of the last swing is compared with that estimate. When they differ by two codes or more, the difference, rounded to whole codes, is added to the correction of b with the sign that would have made the shift right. Another tap move, a slew or a restart drops the judgement.
+- **Hand-off correction.** The logic keeps a signed 5-bit correction to k for each of the 15 tap boundaries of the band, cleared when k is calibrated and at a preset load. A hand-off across boundary b (between taps b and b + 1) shifts the fine code by k plus the correction of b, limited to 8 to 40, so the code lands inside 15 to 48 and never reaches a hand-off point. The two steps next to the tap are registered and lag the tap, k and the table by one update. Three decisions are ignored after every tap move, calibration and preset, so the lag matters only for a hand-off in the update after a correction is written. That needs the code to run from the landing point to a hand-off point and sit still there within the 64 updates of the judgement, and that hand-off would then use the step from before the write. A hand-off is judged when it fires while locked from a still dither (three reversals at the old tap, the last two of each kind equal). The lock point is then taken to be the code next to the hand-off point (54 going up, 9 going down), moved by the shift. Within 64 updates of the hand-off, at the first reversal that is at least the third since the move and whose swing is still (the last two reversals of its kind within one code), the centre of the last swing is compared with that estimate. When they differ by two codes or more, the difference, rounded to whole codes, is added to the correction of b with the sign that would have made the shift right. Another tap move, a slew or a restart drops the judgement.
 - **Preset.** A preset load starts tracking from the PRESET codes. With k calibrated since reset, hand-offs use that k. Without it, a preset near the lock point locks with the fine code alone, and one that is further off slews after 24 decisions of one sign and calibrates after the first reversal.
 
 Several choices in these rules are ours:

@@ -8,7 +8,7 @@ The step of a hand-off was combinational: the tap selected the boundary's correc
 
 ## Fix
 
-- The two steps (the boundary above the tap and the one below) are registered, one update behind the tap, k and the table. A hand-off needs an acted decision, three decisions are ignored after every tap move, calibration and preset, and a correction is written at a still swing well inside the fine range, so the registered step is always the current one when a hand-off fires.
+- The two steps (the boundary above the tap and the one below) are registered, one update behind the tap, k and the table. Three decisions are ignored after every tap move, calibration and preset, so only a hand-off in the update right after a correction is written could use the step from before the write.
 - The stray test is made only in updates without a hand-off, against the reversal codes before any shift, and the code asked for is taken from the fine step before the hand-off. A hand-off lands on the shifted reversal codes by construction, so it never strayed.
 
 The logic bench gave the same figures in every case, and the next flow run gave +97.7 ps of setup slack at the slow library, on the path from ref_alive to `reg_rdata` as before, with +500.3 ps on the worst register-to-register path (`late_sync` to `since_move_q`).

@@ -42,6 +42,8 @@ module micskew_logic (
   localparam logic [3:0] LIMIT_HOLD  = 4'd12;  // updates at 0 or 63 that fail a calibration
   localparam logic [7:0] CAL_TIMEOUT = 8'd120; // updates allowed for one calibration point
   localparam logic [4:0] WINDOW_MAX  = 5'd31;  // longest dither cycle accepted
+  localparam logic signed [7:0] LEARN_MIN = 8'sd4;  // settling error that is learned, half codes
+  localparam logic [7:0] LEARN_WINDOW = 8'd64;      // updates after a hand-off in which it is judged
 
   typedef enum logic [2:0] {
     IDLE   = 3'd0,
@@ -121,7 +123,7 @@ module micskew_logic (
   logic        cal_fail_q, cal_fail_d;
   logic        lock_q, lock_d;
   logic        lol_q, lol_d;
-  logic [7:0]  count_q, count_d;         // settle, dwell or calibration time
+  logic [7:0]  count_q, count_d;         // settle, dwell, calibration or hand-off time
   logic        seen_early_q, seen_early_d;
   logic [1:0]  ignore_q, ignore_d;       // decisions still to ignore after a move
   logic        dir_valid_q, dir_valid_d;
@@ -140,8 +142,8 @@ module micskew_logic (
   logic        f1_pending_q, f1_pending_d;  // the divider result is f1
   logic        mean_wait_q, mean_wait_d;    // f2 in the divider
   logic        k_cal_q, k_cal_d;            // k calibrated since reset
-  logic        two_code_q, two_code_d;
   logic [1:0]  skip_q, skip_d;              // locked decisions still to skip after a fine move
+  logic        held_q, held_d;              // a locked move away from the two codes waits for a second decision
   logic [5:0]  turn0_q, turn0_d;            // fine codes at the last five reversals, turn0 the latest
   logic [5:0]  turn1_q, turn1_d;
   logic [5:0]  turn2_q, turn2_d;
@@ -156,6 +158,13 @@ module micskew_logic (
   logic [5:0]  fine_seen_q;              // fine code seen by the present decision
   logic        acted;
   logic signed [7:0] asked;              // code the present decision asks for, less the moves in flight
+  logic        learn_armed_q, learn_armed_d;   // a hand-off from a still dither waits for its settling
+  logic        learn_up_q, learn_up_d;
+  logic [3:0]  learn_boundary_q, learn_boundary_d;
+  logic [6:0]  learn_expect_q, learn_expect_d;  // lock point the shift predicts, half codes
+  logic        learn_write;
+  logic signed [4:0] learn_value;
+  logic        adjust_clear;
 
   // STEP ARITHMETIC
   logic       step_up;
@@ -248,6 +257,71 @@ module micskew_logic (
   assign fine_down_k = fine_minus_k[6] ? 6'd0 : fine_minus_k[5:0];
   assign fine_up_k   = fine_plus_k[6] ? FINE_MAX : fine_plus_k[5:0];
 
+  // HAND-OFF CORRECTION
+  // Each tap boundary of the band keeps the step it showed last, as a correction to k, so a
+  // boundary whose step differs from the calibrated one is crossed right the second time.
+  logic signed [4:0] adjust_q [0:14];
+
+  logic signed [4:0] adjust_up, adjust_down, adjust_learn;
+
+  // The table is read in a process, not in a function, because a simulator re-evaluates a
+  // function in a continuous assignment only when its arguments change.
+  always_comb begin
+    adjust_up    = 5'sd0;
+    adjust_down  = 5'sd0;
+    adjust_learn = 5'sd0;
+    for (int i = 0; i < 15; i++) begin
+      if (tap_q == 4'(i))
+        adjust_up = adjust_q[i];
+      if (tap_q == 4'(i + 1))
+        adjust_down = adjust_q[i];
+      if (learn_boundary_q == 4'(i))
+        adjust_learn = adjust_q[i];
+    end
+  end
+
+  function automatic logic [5:0] k_with(input logic [5:0] k, input logic signed [4:0] adjust);
+    logic signed [7:0] sum;
+    sum = $signed({2'b00, k}) + 8'(adjust);
+    k_with = sum < $signed({2'b00, K_MIN}) ? K_MIN : sum > $signed({2'b00, K_MAX}) ? K_MAX : sum[5:0];
+  endfunction
+
+  // The steps are registered, so they lag the tap, k and the table by one update. Three
+  // decisions are ignored after every tap move, calibration and preset, so only a hand-off
+  // right after a correction is written could use the step from before the write.
+  logic [5:0] k_up_q, k_down_q;
+
+  always_ff @(posedge lclk or negedge rst_n)
+    if (!rst_n) begin
+      k_up_q   <= K_RESET;
+      k_down_q <= K_RESET;
+    end else begin
+      k_up_q   <= k_with(k_q, adjust_up);
+      k_down_q <= k_with(k_q, adjust_down);
+    end
+
+  always_ff @(posedge lclk or negedge rst_n)
+    if (!rst_n) begin
+      for (int i = 0; i < 15; i++)
+        adjust_q[i] <= 5'sd0;
+    end else if (adjust_clear) begin
+      for (int i = 0; i < 15; i++)
+        adjust_q[i] <= 5'sd0;
+    end else if (learn_write) begin
+      for (int i = 0; i < 15; i++)
+        if (learn_boundary_q == 4'(i))
+          adjust_q[i] <= learn_value;
+    end
+
+  // Settling error of the hand-off under judgement, in half codes and in codes rounded away from zero
+  logic signed [7:0] settle_half;
+  logic signed [6:0] settle, adjusted;
+
+  assign settle_half = $signed({1'b0, {1'b0, fine_q} + {1'b0, turn0_q}}) - $signed({1'b0, learn_expect_q});
+  assign settle      = 7'((settle_half + (settle_half < 0 ? -8'sd1 : 8'sd1)) / 8'sd2);
+  assign adjusted    = 7'(adjust_learn) + (learn_up_q ? -settle : settle);
+  assign learn_value = adjusted > 7'sd15 ? 5'sd15 : adjusted < -7'sd16 ? -5'sd16 : adjusted[4:0];
+
   // CALIBRATION DIRECTION
   logic f1_below_half;
 
@@ -258,14 +332,14 @@ module micskew_logic (
 
   assign swing_centre = 6'(({1'b0, fine_q} + {1'b0, turn0_q} + {6'd0, step_up}) >> 1);
 
-  // Shift a reversal code by k with the hand-off, saturated
-  function automatic logic [5:0] shift_by_k(input logic [5:0] code, input logic up);
+  // Shift a reversal code with the hand-off, saturated
+  function automatic logic [5:0] shift_code(input logic [5:0] code, input logic up, input logic [5:0] amount);
     logic [6:0] raised;
-    raised = {1'b0, code} + {1'b0, k_q};
+    raised = {1'b0, code} + {1'b0, amount};
     if (up)
-      shift_by_k = raised > 7'd63 ? FINE_MAX : 6'(raised);
+      shift_code = raised > 7'd63 ? FINE_MAX : 6'(raised);
     else
-      shift_by_k = code < k_q ? 6'd0 : code - k_q;
+      shift_code = code < amount ? 6'd0 : code - amount;
   endfunction
 
   // Half a coarse step back toward the previous tap, saturated
@@ -287,6 +361,18 @@ module micskew_logic (
   function automatic logic signed [7:0] larger(input logic signed [7:0] first, input logic signed [7:0] second);
     larger = first > second ? first : second;
   endfunction
+
+  logic signed [7:0] turn_drift;  // largest change between reversals of one kind over two cycles
+  logic [5:0] recent0, recent1, recent2, recent3, recent4;  // reversal codes with this update's reversal
+
+  assign recent0 = reversal ? fine_q : turn0_q;
+  assign recent1 = reversal ? turn0_q : turn1_q;
+  assign recent2 = reversal ? turn1_q : turn2_q;
+  assign recent3 = reversal ? turn2_q : turn3_q;
+  assign recent4 = reversal ? turn3_q : turn4_q;
+
+  assign turn_drift = larger(larger(turn_change(turn0_q, turn2_q), turn_change(turn1_q, turn3_q)),
+                             turn_change(turn2_q, turn4_q));
 
   function automatic logic stray_of(input logic signed [7:0] level, input logic [5:0] turn0, input logic [5:0] turn1,
                                     input logic [5:0] turn2, input logic [5:0] turn3, input logic [5:0] turn4);
@@ -327,8 +413,8 @@ module micskew_logic (
     cal_down_d   = cal_down_q;
     f1_pending_d = f1_pending_q;
     k_cal_d      = k_cal_q;
-    two_code_d   = two_code_q;
     skip_d       = skip_q;
+    held_d       = held_q;
     turn0_d      = turn0_q;
     turn1_d      = turn1_q;
     turn2_d      = turn2_q;
@@ -338,6 +424,12 @@ module micskew_logic (
     moves_d      = moves_q;
     probe_d      = probe_q;
     search_slew_d = search_slew_q;
+    learn_armed_d    = learn_armed_q;
+    learn_up_d       = learn_up_q;
+    learn_boundary_d = learn_boundary_q;
+    learn_expect_d   = learn_expect_q;
+    learn_write      = 1'b0;
+    adjust_clear     = 1'b0;
     mean_wait_d  = 1'b0;
     divide_start = 1'b0;
     acted        = 1'b0;
@@ -357,18 +449,16 @@ module micskew_logic (
       count_d    = 8'd0;
       cal_fail_d = 1'b0;
       lock_d     = 1'b0;
-      two_code_d = 1'b0;
       lol_d      = lol_q || (lock_q && !alive_sync);
     end else if (!enable_q) begin
       state_d    = IDLE;
       lock_d     = 1'b0;
-      two_code_d = 1'b0;
     end else if (preset_req) begin
       state_d      = TRACK;
       {band_d, tap_d, fine_d} = preset_q;
+      adjust_clear = 1'b1;
       cal_fail_d   = 1'b0;
       lock_d       = 1'b0;
-      two_code_d   = 1'b0;
       skip_d       = 2'd0;
       ignore_d     = LATENCY;
       dir_valid_d  = 1'b0;
@@ -451,6 +541,7 @@ module micskew_logic (
                 state_d      = TRACK;
                 k_d          = k_value;
                 k_cal_d      = 1'b1;
+                adjust_clear = 1'b1;
                 tap_d        = cal_tap_q;
                 fine_d       = 6'((f1_q + 8'd2) >> 2);
                 ignore_d     = LATENCY;
@@ -458,7 +549,6 @@ module micskew_logic (
                 reversals_d  = 2'd0;
                 since_move_d = 8'd0;
                 run_d        = 8'd0;
-                two_code_d   = 1'b0;
                 skip_d       = 2'd0;
                 turn0_d      = fine_d;
                 turn1_d      = fine_d;
@@ -528,68 +618,94 @@ module micskew_logic (
           run_late_d   = late_sync;
           run_d        = (run_q != 8'd0 && run_late_q == late_sync) ? (run_q == 8'hff ? run_q : run_q + 8'd1) : 8'd1;
           since_move_d = since_move_q == 8'hff ? since_move_q : since_move_q + 8'd1;
+          count_d      = count_q == 8'hff ? count_q : count_q + 8'd1;
+          if (count_q >= LEARN_WINDOW)
+            learn_armed_d = 1'b0;
 
           if (ignore_q != 2'd0) begin
             ignore_d = ignore_q - 2'd1;
           // Only acted decisions count toward the override. Counting the skipped ones
           // too lets the return from one overshoot fire the next, a six-code cycle.
-          end else if (two_code_q && skip_q != 2'd0 && moves_q < RUN_OVERRIDE) begin
+          end else if (lock_q && skip_q != 2'd0 && moves_q < RUN_OVERRIDE) begin
             skip_d = skip_q - 2'd1;
+          // A wrong decision near the lock point would leave the two codes, so in a still
+          // dither the first two moves that continue the last one wait for the next decision
+          // to agree. A drifting lock point needs every move, and is not held.
+          end else if (lock_q && dir_valid_q && !reversal && moves_q < 3'd3 && !held_q && turn_drift <= 8'sd1) begin
+            held_d = 1'b1;
           end else begin
             acted       = 1'b1;
+            held_d      = 1'b0;
             moves_d     = reversal || !dir_valid_q ? 3'd1 : (moves_q == 3'd7 ? moves_q : moves_q + 3'd1);
             fine_d      = fine_step;
             dir_valid_d = 1'b1;
             dir_up_d    = step_up;
             reversals_d = reversals_inc;
-            skip_d      = two_code_q ? LATENCY - 2'd1 : 2'd0;
-            if (reversal) begin
-              turn0_d = fine_q;
-              turn1_d = turn0_q;
-              turn2_d = turn1_q;
-              turn3_d = turn2_q;
-              turn4_d = turn3_q;
-            end
-
-            // The two-code mode starts from the centre of the plain bang-bang swing.
-            if (lock_q && !two_code_q && reversal) begin
-              two_code_d = 1'b1;
-              fine_d     = swing_centre;
-              skip_d     = LATENCY - 2'd1;
-            end
+            skip_d      = lock_q ? LATENCY - 2'd1 : 2'd0;
+            turn0_d     = recent0;
+            turn1_d     = recent1;
+            turn2_d     = recent2;
+            turn3_d     = recent3;
+            turn4_d     = recent4;
 
             // Without a calibrated k a hand-off would move the phase by an unknown step.
+            // The shift cannot leave the code range, because k_up_q and k_down_q lie in 8 to 40.
             if (k_cal_q && step_up && fine_step >= FINE_HIGH && tap_q != 4'd15) begin
               tap_d  = tap_q + 4'd1;
-              fine_d = fine_down_k;
+              fine_d = fine_step - k_up_q;
             end else if (k_cal_q && !step_up && fine_step <= FINE_LOW && tap_q != 4'd0) begin
               tap_d  = tap_q - 4'd1;
-              fine_d = fine_up_k;
+              fine_d = fine_step + k_down_q;
             end
+
+            // Judge the hand-off by the first still swing after it, at least three reversals
+            // on. Only a hand-off from a still dither is armed, so drift is not learned as a
+            // step error.
+            if (learn_armed_q && reversal && reversals_q >= 2'd2 && tap_d == tap_q
+                && turn_change(fine_q, turn1_q) <= 8'sd1) begin
+              learn_armed_d = 1'b0;
+              learn_write   = settle_half >= LEARN_MIN || settle_half <= -LEARN_MIN;
+            end
+
             if (tap_d != tap_q) begin
-              ignore_d       = LATENCY;
-              skip_d         = 2'd0;
-              reversals_d    = 2'd0;
-              since_move_d   = 8'd0;
-              turn0_d        = shift_by_k(turn0_d, !step_up);
-              turn1_d        = shift_by_k(turn1_d, !step_up);
-              turn2_d        = shift_by_k(turn2_d, !step_up);
-              turn3_d        = shift_by_k(turn3_d, !step_up);
-              turn4_d        = shift_by_k(turn4_d, !step_up);
+              ignore_d         = LATENCY;
+              skip_d           = 2'd0;
+              reversals_d      = 2'd0;
+              since_move_d     = 8'd0;
+              // From a still two-code dither the hand-off fires as the lock point passes the
+              // code next to the hand-off point, which is then the best estimate of it.
+              learn_armed_d    = lock_q && reversals_inc == 2'd3 && turn0_d == turn2_d && turn1_d == turn3_d;
+              count_d          = 8'd0;
+              learn_up_d       = step_up;
+              learn_boundary_d = step_up ? tap_q : tap_q - 4'd1;
+              turn0_d          = shift_code(turn0_d, !step_up, step_up ? k_up_q : k_down_q);
+              turn1_d          = shift_code(turn1_d, !step_up, step_up ? k_up_q : k_down_q);
+              turn2_d          = shift_code(turn2_d, !step_up, step_up ? k_up_q : k_down_q);
+              turn3_d          = shift_code(turn3_d, !step_up, step_up ? k_up_q : k_down_q);
+              turn4_d          = shift_code(turn4_d, !step_up, step_up ? k_up_q : k_down_q);
+              learn_expect_d   = step_up ? {fine_d, 1'b0} - 7'd2 : {fine_d, 1'b0} + 7'd2;
             end
 
             // Moves made since the code this decision saw are not evidence of where the
             // lock point lies. They are up to two codes when the override has ended the
             // skipping, and none in the two-code mode.
-            asked = $signed({2'b00, fine_d}) - ($signed({2'b00, fine_q}) - $signed({2'b00, fine_seen_q}));
+            asked = $signed({2'b00, fine_step}) - ($signed({2'b00, fine_q}) - $signed({2'b00, fine_seen_q}));
           end
 
-          if (!lock_q && since_move_d >= lock_count_q && reversals_d >= 2'd2) begin
+          // Lock asserts only at a reversal, where the two-code mode starts from the centre
+          // of the plain bang-bang swing, so the update that asserts lock already holds the
+          // locked code.
+          if (!lock_q && acted && reversal && tap_d == tap_q && since_move_d >= lock_count_q
+              && reversals_d >= 2'd2) begin
             lock_d = 1'b1;
             lol_d  = 1'b0;
-          end else if (lock_q && acted && stray_of(asked, turn0_d, turn1_d, turn2_d, turn3_d, turn4_d)) begin
+            fine_d = swing_centre;
+            skip_d = LATENCY - 2'd1;
+          // A hand-off lands on the shifted reversal codes by construction, so the stray is
+          // judged only without one, against the codes before any shift. That keeps the
+          // shift out of the stray logic.
+          end else if (lock_q && acted && tap_d == tap_q && stray_of(asked, recent0, recent1, recent2, recent3, recent4)) begin
             lock_d       = 1'b0;
-            two_code_d   = 1'b0;
             reversals_d  = 2'd0;
             since_move_d = 8'd0;
           end
@@ -599,7 +715,6 @@ module micskew_logic (
           if (run_d >= loss_count_q) begin
             lock_d       = 1'b0;
             lol_d        = 1'b1;
-            two_code_d   = 1'b0;
             slew_up_d    = step_up;
             count_d      = 8'd0;
             if (step_up ? tap_q == 4'd15 : tap_q == 4'd0) begin
@@ -700,6 +815,9 @@ module micskew_logic (
         default: state_d = SETTLE;
       endcase
     end
+
+    if (state_d != TRACK || preset_req)
+      learn_armed_d = 1'b0;
   end
 
   always_ff @(posedge lclk or negedge rst_n)
@@ -740,8 +858,8 @@ module micskew_logic (
       f1_pending_q <= 1'b0;
       mean_wait_q  <= 1'b0;
       k_cal_q      <= 1'b0;
-      two_code_q   <= 1'b0;
       skip_q       <= 2'd0;
+      held_q       <= 1'b0;
       turn0_q      <= FINE_START;
       turn1_q      <= FINE_START;
       turn2_q      <= FINE_START;
@@ -751,6 +869,10 @@ module micskew_logic (
       moves_q      <= 3'd0;
       probe_q      <= 1'b0;
       search_slew_q <= 1'b0;
+      learn_armed_q    <= 1'b0;
+      learn_up_q       <= 1'b0;
+      learn_boundary_q <= 4'd0;
+      learn_expect_q   <= 7'd0;
       changed_q    <= 1'b1;
     end else begin
       state_q      <= state_d;
@@ -780,8 +902,8 @@ module micskew_logic (
       f1_pending_q <= f1_pending_d;
       mean_wait_q  <= mean_wait_d;
       k_cal_q      <= k_cal_d;
-      two_code_q   <= two_code_d;
       skip_q       <= skip_d;
+      held_q       <= held_d;
       turn0_q      <= turn0_d;
       turn1_q      <= turn1_d;
       turn2_q      <= turn2_d;
@@ -791,6 +913,10 @@ module micskew_logic (
       moves_q      <= moves_d;
       probe_q      <= probe_d;
       search_slew_q <= search_slew_d;
+      learn_armed_q    <= learn_armed_d;
+      learn_up_q       <= learn_up_d;
+      learn_boundary_q <= learn_boundary_d;
+      learn_expect_q   <= learn_expect_d;
       changed_q    <= {band_d, tap_d, fine_d} != {band_q, tap_q, fine_q};
     end
 

@@ -110,7 +110,7 @@ The real-number models in model/ close the loop around the RTL in Icarus. They r
 
 | file | module | behaviour |
 |---|---|---|
-| micskew_line.sv | micskew_line | delay from the ref pin to clk_out, from the line tables by band, tap and fine code, or from t_fixed, t_coarse and t_fine; codes taken a set number of line edges after upd; band blanking |
+| micskew_line.sv | micskew_line | delay from the ref pin to clk_out, from the line tables by band, tap and fine code, or from t_fixed, t_coarse and t_fine; a tap step error in the tables; codes taken a set number of line edges after upd; band blanking |
 | micskew_sampler.sv | micskew_sampler | at each fb rising edge, late = level of ref at the fb edge minus the offset and a Gaussian noise draw, retimed by one fb cycle |
 | micskew_div16.sv | micskew_div16 | lclk from the receiver output divided by 16 |
 | micskew_loop.sv | micskew_loop | reference source, line, sampler, divider, optional added latency and micskew_logic, with the phase error and the assertions |
@@ -137,6 +137,8 @@ The model asserts that no code changes while upd is high, that no code is unknow
 
 A missing, repeated or unparsed record, a delay that is not a positive number, or a file that cannot be opened stops the run with $fatal. A latency record sets `latency_edges` to N - 2, because the edge that first sees upd comes up to a cycle after it and the clk_out edge with the new code leaves one period after the edge that launched it, at lock. N must be 3 to 17.
 
+A tap step of the loaded tables can be moved to model mismatch between coarse cells. `move_tap_step(band, tap, ps, hold_below)` makes the step from tap - 1 to tap of that band longer by ps (shorter for a negative ps). With hold_below set the taps from tap up move by ps, and otherwise the taps below it move by -ps, so a lock point on the held side keeps its delay. The task stops the run with $fatal when no tables are loaded or the tap is outside 1 to 15. The logic bench uses it for the hand-off correction (doc/logic.md, case 18).
+
 tests/cases/line_tables/{tt,ss,ff}.txt hold interim tables until the line's static bench writes measured ones. `python3 tools/line_tables.py` builds them from the first-cut line's model bench (delays.txt and command.log of `python3 benches/loop.py model` in the clean-clone CI run of commit 2ac22d1). That bench measured band 0 at taps 0, 8 and 15, bands 1 to 3 at tap 15, and fine codes 0, 21, 42 and 63 at band 0 tap 0, so the taps and fine codes in between are interpolated linearly and every band carries band 0's tap profile. Each file's first lines name the run and the command. tools/line_tables.py has its own reader of the format until benches/line_static.py is in the tree.
 
 ### Running model_top
@@ -156,6 +158,7 @@ tests/cases/line_tables/{tt,ss,ff}.txt hold interim tables until the line's stat
 | +line_tables | none | line table file as above, replacing t_fixed, t_coarse, t_fine and the two files before |
 | +latency_edges | 2, or from the table file | line edges from the one that first sees upd to the one that takes the codes (1 to 15), overriding the file's latency |
 | +band_blank_edges | 0 | input cycles with no output edge after a band change (0 to 64) |
+| +tap_step | none | BAND,TAP,PS: the step from TAP - 1 to TAP of BAND made PS longer, the taps from TAP up moved (needs +line_tables) |
 | +noise_rms_ps | 0 | rms of the sampler's Gaussian timing noise |
 | +noise_seed | 1 | seed of the noise |
 | +preset | 0 | 1 loads PRESET and starts tracking from it right after reset |
@@ -172,4 +175,4 @@ Each update prints one line after the logic has acted:
 update N t_ns T band B tap P fine F late L lock K lol O cal_fail C err_ps E
 ```
 
-N counts updates from the end of reset, late is the decision the logic used, and E is the last clk_out edge minus the reference edge one period after the edge that launched it. At the end the run prints `lock_time_us = X`, the time from the end of reset to the first lock. The run exits non-zero when lock never asserts, when a model assertion fails, or when a plusarg or table is invalid. tests/test_model_tables.py checks the table delays at three presets, garbled table files, the settings that must fail, and that the noise repeats on one seed and changes with another.
+N counts updates from the end of reset, late is the decision the logic used, and E is the last clk_out edge minus the reference edge one period after the edge that launched it. At the end the run prints `lock_time_us = X`, the time from the end of reset to the first lock. The run exits non-zero when lock never asserts, when a model assertion fails, or when a plusarg or table is invalid. tests/test_model_tables.py checks the table delays at three presets, a tap step error on both sides of its boundary, garbled table files and tap step settings, the settings that must fail, and that the noise repeats on one seed and changes with another.

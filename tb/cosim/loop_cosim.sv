@@ -9,7 +9,8 @@ module loop_cosim (
   output logic [5:0] fine,
   output logic       upd,
   output logic       lock,
-  output logic       lol
+  output logic       lol,
+  output logic       done       // a whole locked dither cycle is on record, so the deck can stop
 );
 
   // SETTINGS
@@ -98,5 +99,14 @@ module loop_cosim (
       $fflush(trace_file);
       update_index = update_index + 1;
     end
+
+  // RUN END
+  run_end #(.EXTRA(2)) run_end_mark (
+    .lclk   (lclk),
+    .active (reset_seen && rst_n),
+    .lock   (lock),
+    .fine   (fine),
+    .done   (done)
+  );
 
 endmodule

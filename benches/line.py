@@ -16,48 +16,32 @@ SLOT = 3.5              # periods between code changes
 PHASE_STEP = 5e-12      # added to every slot of the change run: 880 ps moves the phase 130 ps
 BEFORE = 100e-12        # edges leaving the mux this close to a latch opening see a change
 AFTER = PERIOD          # at ss the edge 48 to 91 ps after an opening still carries the old tap
-HANDOFF = 20            # fine codes moved at a hand-off
+STEP = 1e-12            # step cap, from the comparison with 0.5 ps at tt
 PROBES = "v(ref) v(clk_out) v(xline.tout) v(xline.clkf) v(xline.clkt)"
 BITS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
         "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
+LATCHES = {"band1": ("xlband1", "bq1", "bqb1"), "band0": ("xlband0", "bq0", "bqb0"),
+           "tap3": ("xltap3", "tq3", "tqb3"), "tap2": ("xltap2", "tq2", "tqb2"),
+           "tap1": ("xltap1", "tq1", "tqb1"), "tap0": ("xltap0", "tq0", "tqb0"),
+           "fine5": ("xlfine5", "fq5", "fqb5"), "fine4": ("xlfine4", "fq4", "fqb4"),
+           "fine3": ("xlfine3", "fq3", "fqb3"), "fine2": ("xlfine2", "fq2", "fqb2"),
+           "fine1": ("xlfine1", "fq1", "fqb1"), "fine0": ("xlfine0", "fq0", "fqb0")}
 
 
-class BenchError(Exception):
-    pass
+BenchError = lm.BenchError
 
 
 # SCHEDULES
 
-def sweep_codes():
-    codes = [(0, 0, 32), (0, 0, 32)]
-    codes += [(0, tap, 0) for tap in range(16)]
-    # every change between band ends is a band change, so the held section covers the tap jump
-    for code in [(1, 0, 0), (2, 0, 0), (3, 0, 0), (1, 15, 0), (2, 15, 0), (3, 15, 0), (0, 0, 0)]:
-        codes += [code, code]
-    codes += [(0, 0, fine) for fine in range(1, 64)]
-    return codes
-
-
-def change_codes():
-    codes = [(0, 4, 31), (0, 4, 31)]
-    for k in range(25):
-        codes.append((0, 4, 32) if k % 2 == 0 else (0, 4, 31))
-    codes += [(0, 4, 55), (0, 4, 55)]
-    for k in range(25):
-        codes.append((0, 5, 55 - HANDOFF) if k % 2 == 0 else (0, 4, 55))
-    # leave the hand-off taps through a band change, so the held section covers the tap jump
-    codes += [(1, 6, 32), (1, 6, 32), (0, 15, 32), (0, 15, 32)]
-    for k in range(25):
-        code = (1, 6, 32) if k % 2 == 0 else (0, 15, 32)
-        codes += [code, code]
-    return codes
-
-
-def update_times(count, period, shift):
-    times, t = [], 4 * period
-    for _ in range(count):
+def update_times(count, period, shift, first=4, slot=SLOT):
+    """Code change times, one slot apart plus shift (a number, or one a slot), and the stop time."""
+    shifts = shift if isinstance(shift, (list, tuple)) else [shift] * count
+    if len(shifts) != count:
+        raise ValueError(f"{len(shifts)} slot shifts for {count} updates")
+    times, t = [], first * period
+    for extra in shifts:
         times.append(t)
-        t += SLOT * period + shift
+        t += slot * period + extra
     return times, t + 2 * period
 
 
@@ -73,7 +57,17 @@ def pwl(points):
     return " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
 
 
-def deck(env, name, codes, times, stop):
+def preset(code, vdd):
+    """Initial conditions that start every code latch holding code."""
+    lines = []
+    for bit, level in zip(BITS, bits_of(code)):
+        latch, q, qb = LATCHES[bit]
+        lines.append(f".ic v(xline.{latch}.s)={level * vdd:g} v(xline.{q})={level * vdd:g} "
+                     f"v(xline.{qb})={(1 - level) * vdd:g}")
+    return lines
+
+
+def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
         f"micskew line bench {name}",
@@ -82,7 +76,7 @@ def deck(env, name, codes, times, stop):
         f".include {os.path.join(ROOT, 'spice', 'dll_line.sp')}",
         ".options method=trap",
         # keeping only the probes saves memory and time, and leaves every time point as it was
-        f".save {PROBES}",
+        f".save {probes}",
         f"vdd vdd 0 {vdd}",
         "vss vss 0 0",
         f"vref src 0 pulse(0 {vdd} 50p {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
@@ -116,19 +110,22 @@ def deck(env, name, codes, times, stop):
 
     # The TSPC flops leave dynamic nodes floating at DC, where the operating point does not
     # converge, so the run starts from zero and the first slots let the line settle.
+    # A held run starts with the latches already holding its first code, so it needs no upd.
+    if held:
+        lines += preset(codes[0], vdd)
     lines += [
-        f".tran 1p {stop:.5e} uic",
+        f".tran {step * 1e12:g}p {stop:.5e} uic",
         ".control",
         "set num_threads=1",
         "run",
-        f"wrdata {name}.dat {PROBES}",
+        f"wrdata {name}.dat {probes}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def simulate(env, name, text, stop):
+def simulate(env, name, text, stop, columns=5):
     folder = env["SIGNOFF_DIR"]
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
@@ -142,7 +139,7 @@ def simulate(env, name, text, stop):
     for word in ("Error", "error:", "Timestep too small", "aborted"):
         if word in text:
             raise BenchError(f"ngspice reported '{word}' in {name}")
-    table = lm.read_table(os.path.join(folder, f"{name}.dat"), 5)
+    table = lm.read_table(os.path.join(folder, f"{name}.dat"), columns)
     if table[0][-1] < stop - 1e-12:
         raise BenchError(f"ngspice stopped {name} at {table[0][-1]:.4e} s of {stop:.4e} s")
     return table
@@ -298,61 +295,132 @@ def transition_error(delays, applied, records):
 
 
 ORDER = ["span_ps", "band_overlap_steps", "coarse_reversals", "fine_step_max_ps", "fine_reversals",
-         "fine_span_steps", "runt_pulses", "transition_error_ps", "start_delay_ps"]
+         "fine_span_steps", "runt_pulses", "transition_error_ps", "start_delay_ps", "history_diff_ps",
+         "fixed_delay_ps", "duty_pct"]
 
 
-def report(figures, notes):
+def report(figures, notes, bench="line"):
     for name in ORDER:
         if name in figures:
             print(f"{name} = {figures[name]:.4g}")
     for note in notes:
-        print(f"line bench: {note}", file=sys.stderr)
+        print(f"{bench} bench: {note}", file=sys.stderr)
 
 
-def main():
+def environment(bench):
+    """The signoff environment, or None after saying what is missing or why the bench does not run."""
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
     missing = [n for n in names if not os.environ.get(n)]
     if missing:
-        print("line bench failed: missing " + " ".join(missing), file=sys.stderr)
-        return 1
-    env = os.environ
+        print(f"{bench} bench failed: missing " + " ".join(missing), file=sys.stderr)
+        return None
 
     # WIRE-DOUBLED RUNS
-    # Two runs of about 30 CPU-minutes each a corner, so the wire-doubled stretch rows are not
-    # run in CI. They wait for make wire2, which is not built yet.
-    scale = float(env.get("SIGNOFF_WIRE_SCALE", "1"))
+    # The wire-doubled stretch rows are not run in CI. They wait for make wire2, which is not built yet.
+    scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
     if scale != 1.0:
-        print(f"line bench not run at wire_scale {scale:g}: the wire-doubled line runs are not made in CI",
+        print(f"{bench} bench not run at wire_scale {scale:g}: the wire-doubled line runs are not made in CI",
               file=sys.stderr)
-        return 1
+        return None
+    return os.environ
 
-    # RUNS
-    # The sweep and change transients run one after the other, to keep one ngspice per bench.
+
+def held_run(env, name, code, stop, probes, columns, step=STEP):
+    text = deck(env, name, [code], [], stop, probes=probes, step=step, held=True)
+    return simulate(env, name, text, stop, columns)
+
+
+def static_runs(env):
+    """Every simulation of the static bench, measured as it comes."""
+    import line_static as ls
     vdd = float(env["SIGNOFF_VDD"])
-    figures, notes, errors, runt_count = {}, [], [], 0
+    notes, measured = [], {}
+
+    # BAND RUNS
+    bands = []
+    for band, code in enumerate(ls.BAND_CODES):
+        stop = 50e-12 + ls.BAND_PERIODS[band] * PERIOD
+        table = held_run(env, f"band{band}", code, stop, ls.band_probes(), 22)
+        run = ls.band_read(table, vdd, band, stop)
+        bands.append(run)
+        measured[code] = run["out"]["delay"]
+
+    # PART RUNS
+    text, stop = ls.tap_deck(env)
+    taps = ls.tap_read(simulate(env, "taps", text, stop, 18), vdd)
+    phase = ls.fine_phase(ls.fine_source_delay(bands[0], taps))
+    text, stop = ls.fine_deck(env, phase)
+    fine = ls.fine_read(simulate(env, "fine", text, stop, 2), vdd, phase)
+    coarse, runts = ls.compose(bands, taps)
+
+    # LOCK CODES
+    lock = ls.lock_code(coarse, fine, runts)
+    duty = None
+    if lock is None:
+        notes.append("duty_pct not printed: no band and tap with taps 3 to 12 and fine 8 to 55 reach one period")
+    else:
+        stop = 50e-12 + ls.BAND_PERIODS[lock[0]] * PERIOD
+        table = held_run(env, "lock", lock, stop, "v(ref) v(clk_out)", 2)
+        time, (ref, out) = table
+        output = ls.settled(ls.held_timing(time, ref, out, vdd, stop - 2.2 * PERIOD, stop), "clk_out at the lock codes")
+        measured[lock] = output["delay"]
+        duty = 100 * output["high"] / PERIOD
+        notes.append(f"lock codes at 4 GHz: {setting(lock)}")
+
+    # HISTORY
+    diffs = []
+    for cap in (STEP, ls.HISTORY_CAP):
+        name = f"history_{cap * 1e12:g}ps"
+        times, stop = ls.history_times()
+        text = deck(env, name, ls.HISTORY_CODES, times, stop, step=cap, held=True)
+        applied, records, _, spoiled = edges(simulate(env, name, text, stop), vdd, ls.HISTORY_CODES, times)
+        if spoiled:
+            raise BenchError(f"runt beside a held edge of {', '.join(setting(c) for c in sorted(spoiled))} in {name}")
+        diff, delays = ls.history_diff(applied, records)
+        diffs.append(diff)
+        notes.append(f"history difference {diff * 1e12:+.3f} ps at a {cap * 1e12:g} ps step cap")
+        if cap == STEP:
+            measured.update(delays)
+    return bands, coarse, fine, runts, lock, duty, diffs, measured, notes
+
+
+def main():
+    import line_static as ls
+    env = environment("line")
+    if env is None:
+        return 1
     try:
-        for name, codes, shift in (("sweep", sweep_codes(), 0.0), ("change", change_codes(), PHASE_STEP)):
-            times, stop = update_times(len(codes), PERIOD, shift)
-            table = simulate(env, name, deck(env, name, codes, times, stop), stop)
-            applied, records, runts, spoiled = edges(table, vdd, codes, times)
-            runt_count += runts
-            delays = code_delays(applied, records, spoiled)
-            if name == "sweep":
-                figures, notes = sweep_figures(delays)
-            try:
-                errors.append(transition_error(delays, applied, records))
-            except BenchError as problem:
-                notes.append(f"transition_error_ps not printed: {problem} in the {name} run")
+        bands, coarse, fine, runts, lock, duty, diffs, measured, notes = static_runs(env)
+
+        # TABLE FILE
+        path = os.path.join(env["SIGNOFF_DIR"], "line_tables.txt")
+        ls.write_tables(path, {"corner": env.get("SIGNOFF_CORNER", "unknown"), "latency": None,
+                               "coarse": {k: v * 1e12 for k, v in coarse.items()},
+                               "fine": {k: v * 1e12 for k, v in enumerate(fine)}})
+        print(f"line bench: line table file {path}", file=sys.stderr)
+
+        # COMPOSITION CHECK
+        worst, where = ls.agreement(coarse, fine, measured)
+        print(f"line bench: composed delays within {worst * 1e12:+.3f} ps of the whole line "
+              f"({len(measured)} settings, worst at {setting(where)})", file=sys.stderr)
+        if abs(worst) > ls.TOLERANCE:
+            raise BenchError(f"composed delay {worst * 1e12:+.3f} ps off the whole line at {setting(where)}, "
+                             f"more than {ls.TOLERANCE * 1e12:g} ps")
+
+        delays = ls.sweep_delays(coarse, fine, runts)
+        figures, more = sweep_figures(delays)
     except (BenchError, ValueError, OSError) as problem:
         print(f"line bench failed: {problem}", file=sys.stderr)
         return 1
 
-    figures["runt_pulses"] = runt_count
-    if len(errors) == 2:
-        figures["transition_error_ps"] = max(errors) * 1e12
-    elif errors:
-        notes.append(f"transition_error_ps: the run judged in full reaches {max(errors) * 1e12:.3g} ps")
-    report(figures, notes)
+    if runts:
+        notes.append("settings whose held output has a runt: " + ", ".join(
+            f"band {b} tap {t}" for b, t in sorted(runts)))
+    figures["history_diff_ps"] = max(abs(d) for d in diffs) * 1e12
+    figures["fixed_delay_ps"] = lm.unwrap_near(measured[(0, 0, 0)], coarse[(0, 0)], PERIOD) * 1e12
+    if duty is not None:
+        figures["duty_pct"] = duty
+    report(figures, more + notes)
     return 0
 
 

@@ -2,6 +2,10 @@ import math
 import statistics
 
 
+class BenchError(Exception):
+    pass
+
+
 def read_table(path, columns):
     """Read an ngspice wrdata file: pairs of time and value for each vector."""
     rows = []

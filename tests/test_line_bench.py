@@ -28,37 +28,6 @@ def test_circular_median_across_the_wrap():
         lm.circular_median([], PERIOD)
 
 
-@pytest.mark.parametrize("codes", [line.sweep_codes(), line.change_codes()])
-def test_taps_move_by_one_unless_the_band_changes(codes):
-    for old, new in zip(codes, codes[1:]):
-        if old[0] == new[0]:
-            assert abs(old[1] - new[1]) <= 1
-
-
-def test_band_changes_are_followed_by_a_settling_slot():
-    for codes in (line.sweep_codes(), line.change_codes()):
-        for k in range(1, len(codes) - 1):
-            if codes[k][0] != codes[k - 1][0]:
-                assert codes[k + 1] == codes[k]
-
-
-def test_change_run_covers_every_phase_in_10_ps_steps():
-    codes = line.change_codes()
-    times, _ = line.update_times(len(codes), PERIOD, line.PHASE_STEP)
-    for kind in ("carry", "handoff", "band"):
-        phases = set()
-        for k, (old, new) in enumerate(zip(codes, codes[1:])):
-            if old == new:
-                continue
-            if kind == "carry" and {old[2], new[2]} == {31, 32}:
-                phases.add(round((times[k + 1] % PERIOD) * 1e12) % 250)
-            if kind == "handoff" and old[1] != new[1] and old[0] == new[0]:
-                phases.add(round((times[k + 1] % PERIOD) * 1e12) % 250)
-            if kind == "band" and old[0] != new[0] and old[1] in (15, 6):
-                phases.add(round((times[k + 1] % PERIOD) * 1e12) % 250)
-        assert len({p // 10 for p in phases}) == 25, kind
-
-
 def test_transition_error_against_old_and_new():
     delays = {(0, 4, 31): 100e-12, (0, 4, 32): 101e-12}
     applied = [(0, 4, 31), (0, 4, 32), (0, 4, 31)]
@@ -372,34 +341,86 @@ def test_simulate_fails_on_an_abort_with_exit_0(fake_ngspice, monkeypatch):
 
 def test_deck_saves_and_writes_the_same_probes():
     env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
-    codes = line.sweep_codes()
+    codes = [(0, 4, 31), (0, 4, 32)]
     times, stop = line.update_times(len(codes), PERIOD, 0.0)
     text = line.deck(env, "sweep", codes, times, stop)
     assert f".save {line.PROBES}\n" in text
     assert f"wrdata sweep.dat {line.PROBES}\n" in text
     assert f".tran 1p {stop:.5e} uic\n" in text
+    assert ".ic" not in text
+    text = line.deck(env, "history", codes, times, stop, step=0.5e-12, held=True)
+    assert f".tran 0.5p {stop:.5e} uic\n" in text
 
 
-def test_main_prints_what_it_can_and_names_the_rest(monkeypatch, tmp_path, capsys):
+def test_held_deck_presets_every_latch_to_the_first_code():
+    env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    text = line.deck(env, "band1", [(2, 9, 33)], [], 1e-9, held=True)
+    assert ".ic v(xline.xlband1.s)=0.7 v(xline.bq1)=0.7 v(xline.bqb1)=0\n" in text
+    assert ".ic v(xline.xlband0.s)=0 v(xline.bq0)=0 v(xline.bqb0)=0.7\n" in text
+    assert ".ic v(xline.xltap3.s)=0.7 " in text and ".ic v(xline.xltap0.s)=0.7 " in text
+    assert ".ic v(xline.xltap1.s)=0 " in text
+    assert ".ic v(xline.xlfine5.s)=0.7 " in text and ".ic v(xline.xlfine0.s)=0.7 " in text
+    assert ".ic v(xline.xlfine1.s)=0 " in text
+    # a held run has no strobe edge
+    strobe = [l for l in text.split("\n") if l.startswith("vs_upd")][0]
+    assert strobe == "vs_upd s_upd 0 pwl(0.00000e+00 0.0000)"
+
+
+def test_update_times_take_a_shift_for_every_slot():
+    times, stop = line.update_times(3, PERIOD, [10e-12, 0.0, 5e-12], first=2)
+    assert times == pytest.approx([500e-12, 1385e-12, 2260e-12])
+    assert stop == pytest.approx(2260e-12 + 880e-12 + 500e-12)
+    with pytest.raises(ValueError):
+        line.update_times(3, PERIOD, [0.0, 0.0])
+
+
+def static_results(runts=frozenset(), diffs=(0.02e-12, -0.05e-12), lock=(0, 8, 30), off=0.0):
+    coarse = {(b, t): 130e-12 + 14e-12 * (10 * b + t) for b in range(4) for t in range(16)}
+    fine = [0.6e-12 * f for f in range(64)]
+    measured = {(0, 0, 0): 130e-12 + off, (1, 8, 63): (130e-12 + 14e-12 * 18 + 37.8e-12) % PERIOD}
+    return [], coarse, fine, set(runts), lock, 49.0, list(diffs), measured, []
+
+
+def test_main_prints_the_static_figures_and_writes_the_table(monkeypatch, tmp_path, capsys):
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
-                        ("SIGNOFF_VDD", "0.665"), ("SIGNOFF_WIRE_SCALE", "1.0")):
+                        ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_WIRE_SCALE", "1.0")):
         monkeypatch.setenv(name, value)
-    sweep = ramp_delays(section=20e-12, segment=15e-12, base=177e-12)
-    del sweep[(0, 15, 0)]
-    change = {(0, 4, 31): 100e-12, (0, 4, 32): 101e-12}
-    runs = {"sweep": ([(0, 0, 0), (0, 15, 0)], [(0, 177e-12, False), (1, 150e-12, True)], 20, sweep),
-            "change": ([(0, 4, 31), (0, 4, 32)], [(0, 100e-12, False), (1, 103e-12, False)], 7, change)}
-    calls = []
-    monkeypatch.setattr(line, "simulate", lambda env, name, text, stop: calls.append(name) or name)
-    monkeypatch.setattr(line, "edges", lambda table, vdd, codes, times: runs[table][:3] + (set(),))
-    monkeypatch.setattr(line, "code_delays",
-                        lambda applied, records, spoiled: runs["sweep" if applied[0] == (0, 0, 0) else "change"][3])
+    monkeypatch.setattr(line, "static_runs", lambda env: static_results())
     assert line.main() == 0
     out, err = capsys.readouterr()
-    assert calls == ["sweep", "change"]
-    assert "runt_pulses = 27" in out
-    assert "coarse_reversals = 1" in out
-    assert "transition_error_ps" not in out and "band_overlap_steps" not in out
-    assert "transition_error_ps not printed: no settled delay at band 0 tap 15 fine 0" in err
-    # the change run's 2 ps is still reported
-    assert "the run judged in full reaches 2 ps" in err
+    printed = dict(l.split(" = ") for l in out.strip().split("\n"))
+    assert float(printed["history_diff_ps"]) == pytest.approx(0.05)
+    assert float(printed["fixed_delay_ps"]) == pytest.approx(130.0)
+    assert float(printed["start_delay_ps"]) == pytest.approx(130 + 32 * 0.6)
+    assert float(printed["duty_pct"]) == pytest.approx(49.0)
+    assert float(printed["coarse_reversals"]) == 0
+    assert "runt_pulses" not in printed and "transition_error_ps" not in printed
+    path = tmp_path / "line_tables.txt"
+    assert str(path) in err
+    import line_static
+    tables = line_static.read_tables(path)
+    assert tables["coarse"][(3, 15)] == pytest.approx(130 + 14 * 45)
+    assert tables["fine"][63] == pytest.approx(37.8)
+
+
+def test_main_fails_when_the_composition_is_off(monkeypatch, tmp_path, capsys):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VDD", "0.7")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(line, "static_runs", lambda env: static_results(off=1.5e-12))
+    assert line.main() == 1
+    assert "band 0 tap 0 fine 0" in capsys.readouterr().err
+    monkeypatch.setattr(line, "static_runs", lambda env: static_results(off=-0.9e-12))
+    assert line.main() == 0
+
+
+def test_main_leaves_runt_settings_out_of_the_figures(monkeypatch, tmp_path, capsys):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VDD", "0.665")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(line, "static_runs", lambda env: static_results(runts={(0, 12), (3, 15)}))
+    assert line.main() == 0
+    out, err = capsys.readouterr()
+    assert "coarse_reversals = 2" in out
+    assert "span_ps" not in out and "fine_span_steps" not in out
+    assert "span_ps not printed" in err and "band 0 tap 12, band 3 tap 15" in err

@@ -1,0 +1,275 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import line
+import line_static as ls
+import linemeas as lm
+
+PERIOD = line.PERIOD
+VDD = 0.7
+
+
+def tables(corner="tt", latency=None):
+    coarse = {(b, t): 130.0 + 14.0 * (10 * b + t) for b in range(4) for t in range(16)}
+    fine = {f: 0.6 * f for f in range(64)}
+    return {"corner": corner, "coarse": coarse, "fine": fine, "latency": latency}
+
+
+def square(edges, stop, step=1e-12, rise=10e-12):
+    """Levels on a 1 ps grid; edges are (time, rising) in order."""
+    time, values, level, index = [], [], 0.0, 0
+    ordered = sorted(edges)
+    t, k = 0.0, 0
+    while t <= stop:
+        while index < len(ordered) and ordered[index][0] + rise <= t:
+            level = VDD if ordered[index][1] else 0.0
+            index += 1
+        value = level
+        if index < len(ordered) and ordered[index][0] <= t:
+            fraction = (t - ordered[index][0]) / rise
+            value = VDD * fraction if ordered[index][1] else VDD * (1 - fraction)
+        time.append(t)
+        values.append(value)
+        k += 1
+        t = k * step
+    return time, values
+
+
+def clock(first, high, count, start_high=False):
+    """Edges of a clock whose first rise (or fall) is at first, with a high pulse of high."""
+    edges = []
+    for k in range(count):
+        at = first + k * PERIOD
+        if start_high:
+            edges += [(at, False), (at + PERIOD - high, True)]
+        else:
+            edges += [(at, True), (at + high, False)]
+    return edges
+
+
+# TABLE FILE
+
+def test_tables_round_trip(tmp_path):
+    path = tmp_path / "line_tables.txt"
+    ls.write_tables(path, tables(latency=3))
+    back = ls.read_tables(path)
+    assert back["corner"] == "tt" and back["latency"] == 3
+    assert back["coarse"][(3, 15)] == pytest.approx(130 + 14 * 45)
+    assert back["coarse"][(1, 0)] == pytest.approx(270.0)
+    assert back["fine"][63] == pytest.approx(37.8)
+    ls.write_tables(path, tables())
+    assert ls.read_tables(path)["latency"] is None
+
+
+def test_tables_read_the_shared_case():
+    case = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "line_tables_ss.txt")
+    read = ls.read_tables(case)
+    assert read["corner"] == "ss"
+    assert read["coarse"][(2, 5)] == pytest.approx(617.5)
+    assert read["fine"][1] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("coarse 2 7 ", "# coarse 2 7 "),
+    lambda text: text.replace("fine 40 ", "# fine 40 "),
+    lambda text: text.replace("corner tt\n", ""),
+    lambda text: text.replace("fine 12 7.2000", "fine 12 7,2"),
+    lambda text: text.replace("fine 12 7.2000", "fine 12 nan"),
+    lambda text: text + "coarse 0 0 130.0\n",
+    lambda text: text + "coarse 4 0 130.0\n",
+    lambda text: text + "stray record\n",
+    lambda text: text + "latency three\n",
+])
+def test_tables_missing_or_garbled_record_fails(tmp_path, change):
+    path = tmp_path / "line_tables.txt"
+    ls.write_tables(path, tables())
+    path.write_text(change(path.read_text()))
+    with pytest.raises(ValueError):
+        ls.read_tables(path)
+
+
+# HELD TIMING
+
+def test_held_timing_known_delay_edge_and_pulses():
+    stop = 2000e-12
+    ref = square(clock(50e-12, 125e-12, 8), stop)
+    # a node that falls 130 ps after each ref rise and stays high 110 ps
+    node = square(clock(70e-12, 110e-12, 9), stop)
+    time = ref[0]
+    found = ls.held_timing(time, ref[1], node[1], VDD, 1000e-12, stop, falling=True)
+    assert found["delay"] == pytest.approx(130e-12, abs=0.05e-12)
+    assert found["high"] == pytest.approx(110e-12, abs=0.05e-12)
+    assert found["low"] == pytest.approx(140e-12, abs=0.05e-12)
+    assert found["spread"] == pytest.approx(0.0, abs=0.01e-12)
+    rising = ls.held_timing(time, ref[1], node[1], VDD, 1000e-12, stop)
+    assert rising["delay"] == pytest.approx(130e-12 + 140e-12 - PERIOD, abs=0.05e-12)
+
+
+def test_held_timing_against_a_falling_reference():
+    stop = 1500e-12
+    ref = square(clock(50e-12, 125e-12, 6, start_high=True), stop)
+    node = square(clock(50e-12 + 60e-12, 125e-12, 6), stop)
+    found = ls.held_timing(ref[0], ref[1], node[1], VDD, 600e-12, stop, ref_rising=False)
+    assert found["delay"] == pytest.approx(60e-12 + PERIOD - 125e-12 - PERIOD + 125e-12, abs=0.05e-12)
+
+
+def test_settled_needs_two_close_edges():
+    assert ls.settled({"count": 2, "spread": 0.05e-12}, "x")
+    with pytest.raises(lm.BenchError, match="did not settle"):
+        ls.settled({"count": 2, "spread": 0.3e-12}, "x")
+    with pytest.raises(lm.BenchError):
+        ls.settled({"count": 1, "spread": 0.0}, "x")
+
+
+def test_held_timing_without_edges_fails():
+    time = [k * 1e-12 for k in range(500)]
+    flat = [0.0] * 500
+    ref = square(clock(50e-12, 125e-12, 2), 499e-12)[1]
+    with pytest.raises(lm.BenchError):
+        ls.held_timing(time, ref, flat, VDD, 0.0, 499e-12)
+
+
+# FINE RUN
+
+def fine_table(step_ps, moved=0.0, drop=None, source_delay=140e-12):
+    phase = ls.fine_phase(source_delay)
+    codes, times = ls.fine_times(phase)
+    stop = times[-1] + PERIOD
+    source = square(clock(50e-12, 125e-12, int(stop / PERIOD) + 1, start_high=True), stop)
+    edges = []
+    for k, (code, at) in enumerate(zip(codes, times)):
+        if k == drop:
+            continue
+        extra = moved if k == len(codes) - 1 else code * step_ps * 1e-12
+        rise = at + ls.FINE_LEAD + extra
+        edges += [(rise, True), (rise + 120e-12, False)]
+    out = square(edges, stop)
+    return (source[0], [source[1], out[1]]), phase
+
+
+def test_fine_read_known_steps():
+    table, phase = fine_table(0.6)
+    fine = ls.fine_read(table, VDD, phase)
+    assert len(fine) == 64
+    assert fine[0] == pytest.approx(0.0, abs=1e-15)
+    assert fine[1] == pytest.approx(0.6e-12, abs=0.02e-12)
+    assert fine[63] == pytest.approx(37.8e-12, abs=0.02e-12)
+
+
+def test_fine_read_fails_on_a_missing_edge_or_a_moved_fine_0():
+    table, phase = fine_table(0.6, drop=20)
+    with pytest.raises(lm.BenchError, match="fine 20"):
+        ls.fine_read(table, VDD, phase)
+    table, phase = fine_table(0.6, moved=0.3e-12)
+    with pytest.raises(lm.BenchError, match="moved"):
+        ls.fine_read(table, VDD, phase)
+
+
+# COMPOSITION
+
+def band_run(base, step=14e-12, high=125e-12):
+    return {"taps": [base + k * step for k in range(16)], "high": [high] * 16, "low": [PERIOD - high] * 16}
+
+
+def tap_parts(path=100e-12, stretch=0.0, load=0.0):
+    """Tap run results: every node 15 ps after the one before, plus load when it is the selected one."""
+    nodes = [[20e-12 + 15e-12 * k + (load if k == select else 0.0) for k in range(16)] for select in range(16)]
+    return {"path": [path + k * 0.5e-12 for k in range(16)],
+            "out_high": [125e-12 - stretch] * 16, "out_low": [125e-12 + stretch] * 16,
+            "node": nodes, "node_high": [[125e-12] * 16 for _ in range(16)],
+            "node_low": [[125e-12] * 16 for _ in range(16)]}
+
+
+def test_compose_adds_tap_path_and_flags_runts():
+    bands = [band_run(30e-12 + 140e-12 * b) for b in range(4)]
+    bands[3]["high"][12] = 95e-12        # output low pulse 95 ps at band 3 tap 12
+    coarse, runts = ls.compose(bands, tap_parts())
+    assert coarse[(0, 0)] == pytest.approx(130e-12)
+    assert coarse[(2, 5)] == pytest.approx(30e-12 + 280e-12 + 70e-12 + 100e-12 + 2.5e-12)
+    assert runts == {(3, 12)}
+    # a tap path that widens the output high pulse by 30 ps leaves a 95 ps low pulse everywhere
+    coarse, runts = ls.compose(bands, tap_parts(stretch=30e-12))
+    assert len(runts) == 64
+    bands[0]["low"][3] = None
+    assert (0, 3) in ls.compose(bands, tap_parts())[1]
+
+
+def test_compose_moves_each_tap_by_its_own_select():
+    # a selected node is 2 ps late; the band runs held taps 0, 8, 15 and 15
+    bands = [band_run(30e-12 + 140e-12 * b) for b in range(4)]
+    for band, held in enumerate([0, 8, 15, 15]):
+        bands[band]["taps"][held] += 2e-12
+    coarse, _ = ls.compose(bands, tap_parts(load=2e-12))
+    assert coarse[(1, 8)] == pytest.approx(30e-12 + 140e-12 + 112e-12 + 2e-12 + 104e-12)
+    assert coarse[(1, 3)] == pytest.approx(30e-12 + 140e-12 + 42e-12 + 2e-12 + 101.5e-12)
+    assert coarse[(0, 0)] == pytest.approx(132e-12)
+
+
+def test_agreement_picks_the_worst_in_either_order():
+    coarse = {(b, t): 130e-12 + 14e-12 * (10 * b + t) for b in range(4) for t in range(16)}
+    fine = [0.6e-12 * f for f in range(64)]
+    good = ls.composed(coarse, fine, (1, 8, 63))
+    low = ls.composed(coarse, fine, (0, 0, 0))
+    for measured in ({(1, 8, 63): (good + 0.3e-12) % PERIOD, (0, 0, 0): low - 0.8e-12},
+                     {(0, 0, 0): low - 0.8e-12, (1, 8, 63): (good + 0.3e-12) % PERIOD}):
+        worst, where = ls.agreement(coarse, fine, measured)
+        assert worst == pytest.approx(-0.8e-12)
+        assert where == (0, 0, 0)
+
+
+def test_lock_code_reaches_one_period_near_mid_fine():
+    coarse = {(b, t): 130e-12 + 14e-12 * (10 * b + t) for b in range(4) for t in range(16)}
+    fine = [0.6e-12 * f for f in range(64)]
+    band, tap, code = ls.lock_code(coarse, fine, set())
+    assert abs(coarse[(band, tap)] + fine[code] - PERIOD) <= 0.3e-12
+    assert 3 <= tap <= 12
+    assert (band, tap, code) == (0, 7, 37)
+    # band 0 tap 7 with a runt leaves tap 8 at the low end of the fine range
+    assert ls.lock_code(coarse, fine, {(0, 7)}) == (0, 8, 13)
+    assert ls.lock_code({k: v + PERIOD for k, v in coarse.items()}, fine, set()) is None
+
+
+def test_sweep_delays_leave_out_runts():
+    coarse = {(b, t): 130e-12 + 14e-12 * (10 * b + t) for b in range(4) for t in range(16)}
+    fine = [0.6e-12 * f for f in range(64)]
+    delays = ls.sweep_delays(coarse, fine, {(0, 12)})
+    assert (0, 12, 0) not in delays and (0, 11, 0) in delays
+    assert delays[(0, 0, 63)] == pytest.approx(130e-12 + 37.8e-12)
+    figures, notes = line.sweep_figures(delays)
+    assert figures["coarse_reversals"] == 1
+    assert "fine_span_steps" not in figures
+    assert figures["start_delay_ps"] == pytest.approx(130 + 32 * 0.6)
+    assert ls.sweep_delays(coarse, fine, {(0, 0)}).get((0, 0, 5)) is None
+
+
+# HISTORY
+
+def test_history_difference_sign_and_slots():
+    applied = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
+    records = [(0, 300e-12 % PERIOD, False), (1, 294.1e-12 % PERIOD, False), (1, 294.3e-12 % PERIOD, False),
+               (1, 200e-12, True), (2, 288e-12 % PERIOD, False), (3, 294.0e-12 % PERIOD, False)]
+    diff, delays = ls.history_diff(applied, records)
+    assert diff == pytest.approx(0.2e-12, abs=1e-16)
+    assert delays[(1, 0, 10)] == pytest.approx(44.2e-12)
+    # the other order of approach gives the other sign
+    applied = [(1, 0, 0), (1, 0, 10), (1, 0, 20), (1, 0, 10)]
+    diff, _ = ls.history_diff(applied, records)
+    assert diff == pytest.approx(-0.2e-12, abs=1e-16)
+
+
+def test_history_needs_both_approaches():
+    applied = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
+    records = [(1, 44e-12, False), (3, 44e-12, True)]
+    with pytest.raises(lm.BenchError, match="below"):
+        ls.history_diff(applied, records)
+
+
+def test_history_schedule_approaches_from_both_sides():
+    codes = ls.HISTORY_CODES
+    assert codes[1] == codes[3] == (1, 0, 10)
+    assert codes[0] > codes[1] > codes[2]
+    times, stop = ls.history_times()
+    assert len(times) == len(codes) and stop > times[-1] + 2 * PERIOD

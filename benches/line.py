@@ -16,7 +16,8 @@ SLOT = 3.5              # periods between code changes
 PHASE_STEP = 5e-12      # added to every slot of the change run: 880 ps moves the phase 130 ps
 BEFORE = 100e-12        # edges leaving the mux this close to a latch opening see a change
 AFTER = PERIOD          # at ss the edge 48 to 91 ps after an opening still carries the old tap
-STEP = 1e-12            # step cap, from the comparison with 0.5 ps at tt
+# The step cap comes from one comparison with a 0.5 ps run at tt, made with LINE_STEP_CAP=0.5e-12.
+STEP = float(os.environ.get("LINE_STEP_CAP", "1e-12"))
 PROBES = "v(ref) v(clk_out) v(xline.tout) v(xline.clkf) v(xline.clkt)"
 BITS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
         "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
@@ -67,13 +68,13 @@ def preset(code, vdd):
     return lines
 
 
-def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False):
+def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, line_file=None):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
         f"micskew line bench {name}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {os.path.join(ROOT, 'spice', 'dll_line.sp')}",
+        f".include {line_file or os.path.join(ROOT, 'spice', 'dll_line.sp')}",
         ".options method=trap",
         # keeping only the probes saves memory and time, and leaves every time point as it was
         f".save {probes}",
@@ -389,6 +390,16 @@ def main():
     env = environment("line")
     if env is None:
         return 1
+
+    # MISMATCH RUN
+    # make line-mismatch names a nominal table file here, and the bench then runs the seeds only.
+    if os.environ.get("LINE_MISMATCH_TABLES"):
+        try:
+            ls.mismatch_main(env, os.environ["LINE_MISMATCH_TABLES"])
+        except (BenchError, ValueError, OSError) as problem:
+            print(f"line mismatch run failed: {problem}", file=sys.stderr)
+            return 1
+        return 0
     try:
         bands, coarse, fine, runts, lock, duty, diffs, measured, notes = static_runs(env)
 

@@ -1,7 +1,10 @@
 import math
 import os
+import re
 import statistics
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import line
@@ -22,6 +25,8 @@ BAND_PERIODS = (6, 7, 7, 8)
 BAND_CODES = [(0, 0, 0), (1, 8, 63), (2, 15, 0), (3, 15, 63)]
 HISTORY_CODES = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
 HISTORY_CAP = 0.5e-12
+MISMATCH_SIGMA = 0.025  # V on one fin
+MISMATCH_SEEDS = range(1, 11)
 
 
 def setting(code):
@@ -395,3 +400,95 @@ def history_diff(applied, records, target=(1, 0, 10)):
         raise lm.BenchError(f"no settled delay at {setting(target)} from "
                               + " and ".join(sorted({"above", "below"} - set(reached))))
     return lm.unwrap_near(reached["above"], reached["below"], PERIOD) - reached["below"], delays
+
+
+# MISMATCH
+
+def subckts(text):
+    """Every .subckt in a netlist by name."""
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        found[match.group(1)] = match.group(0)
+    return found
+
+
+def mismatched(cell_text, name, rng):
+    """A cell renamed, with delvtrand drawn for every device (MISMATCH_SIGMA over root nfin)."""
+    lines = cell_text.splitlines()
+    head = lines[0].split()
+    lines[0] = " ".join([head[0], name] + head[2:])
+    for index, text in enumerate(lines):
+        if text[:1] in "Nn":
+            match = re.search(r"\bnfin=(\d+)", text)
+            if not match:
+                raise lm.BenchError(f"device without nfin: {text}")
+            lines[index] = f"{text} delvtrand={rng.normal(0.0, MISMATCH_SIGMA / math.sqrt(int(match.group(1)))):.6f}"
+    return "\n".join(lines)
+
+
+def mismatched_line(line_text, cells, seed):
+    """dll_line with every leaf instance given its own copy of its cell and its own draws."""
+    rng = np.random.default_rng(seed)
+    joined = re.sub(r"\n\+", " ", line_text)
+    copies, body = [], []
+    for text in joined.splitlines():
+        fields = text.split()
+        if fields and fields[0][:1] in "xX":
+            cell = fields[-1]
+            if cell not in cells:
+                raise lm.BenchError(f"no cell {cell} in the netlist for {fields[0]}")
+            copy = f"{cell}_{fields[0]}"
+            copies.append(mismatched(cells[cell], copy, rng))
+            text = " ".join(fields[:-1] + [copy])
+        body.append(text)
+    if not copies:
+        raise lm.BenchError("no cell instance in dll_line")
+    return "\n".join(copies + body) + "\n"
+
+
+def mismatch_figures(runs, lock_tap):
+    """Coarse step spread over band 0, hand-off error of k taken at the lock tap and used at the next, duty."""
+    steps, handoffs, worst, duties = [], [], 0.0, []
+    for run in runs:
+        taps = run["taps"]
+        step = [b - a for a, b in zip(taps, taps[1:])]
+        steps += step
+        handoffs.append(step[lock_tap] - step[lock_tap - 1])
+        worst = max(worst, max(abs(b - a) for a, b in zip(step, step[1:])))
+        duties.append(100 * run["out"]["high"] / PERIOD)
+    return {"step_mean_ps": statistics.mean(steps) * 1e12, "step_sigma_ps": statistics.stdev(steps) * 1e12,
+            "step_min_ps": min(steps) * 1e12, "step_max_ps": max(steps) * 1e12,
+            "handoff_sigma_ps": statistics.stdev(handoffs) * 1e12,
+            "handoff_worst_ps": max(abs(h) for h in handoffs) * 1e12,
+            "handoff_any_tap_worst_ps": worst * 1e12,
+            "duty_min_pct": min(duties), "duty_max_pct": max(duties)}
+
+
+def mismatch_main(env, tables_path):
+    """Ten seeds of the whole line held at the lock codes of a nominal table file."""
+    vdd = float(env["SIGNOFF_VDD"])
+    tables = read_tables(tables_path)
+    coarse = {k: v * 1e-12 for k, v in tables["coarse"].items()}
+    fine = [tables["fine"][f] * 1e-12 for f in range(64)]
+    lock = lock_code(coarse, fine, set())
+    if lock is None or lock[0] != 0:
+        raise lm.BenchError(f"the table's lock codes are not in band 0: {lock}")
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        cells = subckts(handle.read())
+    with open(os.path.join(line.ROOT, "spice", "dll_line.sp")) as handle:
+        line_text = handle.read()
+    runs = []
+    stop = 50e-12 + BAND_PERIODS[0] * PERIOD
+    for seed in MISMATCH_SEEDS:
+        path = os.path.join(env["SIGNOFF_DIR"], f"dll_line_seed{seed}.sp")
+        with open(path, "w") as handle:
+            handle.write(mismatched_line(line_text, cells, seed))
+        name = f"seed{seed}"
+        text = line.deck(env, name, [lock], [], stop, probes=band_probes(), held=True, line_file=path)
+        run = band_read(line.simulate(env, name, text, stop, 22), vdd, 0, stop)
+        runs.append(run)
+        print(f"seed {seed}: steps {', '.join(f'{(b - a) * 1e12:.2f}' for a, b in zip(run['taps'], run['taps'][1:]))} ps, "
+              f"duty {100 * run['out']['high'] / PERIOD:.2f}%")
+    print(f"lock codes {setting(lock)}, {len(runs)} seeds")
+    for name, value in mismatch_figures(runs, lock[1]).items():
+        print(f"{name} = {value:.4g}")

@@ -1,6 +1,7 @@
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
@@ -273,3 +274,79 @@ def test_history_schedule_approaches_from_both_sides():
     assert codes[0] > codes[1] > codes[2]
     times, stop = ls.history_times()
     assert len(times) == len(codes) and stop > times[-1] + 2 * PERIOD
+
+
+# MISMATCH
+
+CELLS = """.subckt inv in out vdd vss
+Np1 out in vdd vdd pmos_lvt nfin=1
+Nn1 out in vss vss nmos_lvt nfin=4
+C1 out vss {0.15f*wire_scale*wire_spread} m=1
+.ends
+.subckt buf in out vdd vss
+Np1 mid in vdd vdd pmos_lvt nfin=2
+Nn1 mid in vss vss nmos_lvt nfin=2
+.ends
+"""
+
+LINE = """.subckt dll_line a b vdd vss
+xa a m vdd vss inv
+xb m n vdd vss inv
+xc n b
++ vdd vss buf
+.ends dll_line
+"""
+
+
+def draws(text):
+    return [float(l.split("delvtrand=")[1]) for l in text.splitlines() if "delvtrand=" in l]
+
+
+def test_mismatched_line_gives_every_instance_its_own_draws():
+    cells = ls.subckts(CELLS)
+    assert set(cells) == {"inv", "buf"}
+    text = ls.mismatched_line(LINE, cells, 1)
+    assert ".subckt inv_xa in out vdd vss" in text and ".subckt inv_xb in out vdd vss" in text
+    assert "xa a m vdd vss inv_xa" in text and "xc n b vdd vss buf_xc" in text
+    assert all("delvtrand=" in l for l in text.splitlines() if l.startswith("N"))
+    assert "delvtrand" not in "".join(l for l in text.splitlines() if l.startswith("C"))
+    values = draws(text)
+    assert len(values) == 6 and len(set(values)) == 6
+    assert draws(ls.mismatched_line(LINE, cells, 1)) == values
+    assert draws(ls.mismatched_line(LINE, cells, 2)) != values
+
+
+def test_mismatch_sigma_falls_with_root_nfin():
+    rng = np.random.default_rng(5)
+    one, four = [], []
+    for _ in range(2000):
+        values = draws(ls.mismatched(ls.subckts(CELLS)["inv"], "inv_x", rng))
+        one.append(values[0])
+        four.append(values[1])
+    assert np.std(one) == pytest.approx(0.025, rel=0.08)
+    assert np.std(four) == pytest.approx(0.0125, rel=0.08)
+
+
+def test_mismatched_line_fails_on_an_unknown_cell_or_device_without_fins():
+    with pytest.raises(lm.BenchError, match="buf"):
+        ls.mismatched_line(LINE, {"inv": ls.subckts(CELLS)["inv"]}, 1)
+    with pytest.raises(lm.BenchError, match="nfin"):
+        ls.mismatched(".subckt inv a b\nNn1 b a vss vss nmos_lvt\n.ends", "x", np.random.default_rng(1))
+
+
+def test_mismatch_figures_known_answer():
+    steps = [14e-12] * 15
+    first = [20e-12 + sum(steps[:k]) for k in range(16)]
+    second = list(first)
+    for k in range(9, 16):
+        second[k] += 1e-12          # step 8 to 9 is 15 ps
+    runs = [{"taps": first, "out": {"high": 125e-12}}, {"taps": second, "out": {"high": 120e-12}}]
+    figures = ls.mismatch_figures(runs, 9)
+    assert figures["step_min_ps"] == pytest.approx(14.0)
+    assert figures["step_max_ps"] == pytest.approx(15.0)
+    assert figures["step_mean_ps"] == pytest.approx(14 + 1 / 30)
+    # k taken from tap 8 to 9 (15 ps) and used from 9 to 10 (14 ps)
+    assert figures["handoff_worst_ps"] == pytest.approx(1.0)
+    assert figures["handoff_any_tap_worst_ps"] == pytest.approx(1.0)
+    assert figures["duty_min_pct"] == pytest.approx(48.0)
+    assert figures["duty_max_pct"] == pytest.approx(50.0)

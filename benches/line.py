@@ -285,7 +285,8 @@ def transition_error(delays, applied, records):
                 continue
             d_old = delays[old]
             d_new = lm.unwrap_near(delays[new], d_old, PERIOD)
-            errors.append(lm.outside(lm.unwrap_near(delay, d_old, PERIOD), d_old, d_new))
+            # a band change moves the delay by up to half a period, so the edge is placed near the middle
+            errors.append(lm.outside(lm.unwrap_near(delay, (d_old + d_new) / 2, PERIOD), d_old, d_new))
         if errors:
             worst = max(worst, min(errors))
     if unsettled:

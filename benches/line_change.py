@@ -52,6 +52,27 @@ def change_phases(codes, times):
     return phases
 
 
+def kind_errors(delays, applied, records):
+    """Worst edge outside its two codes for each kind of change, by the opening the edge follows or precedes."""
+    worst = {}
+    for k, delay, _ in records:
+        errors = []
+        for j in (k - 1, k):
+            if j < 0 or j + 1 >= len(applied) or applied[j] == applied[j + 1]:
+                continue
+            old, new = applied[j], applied[j + 1]
+            if old not in delays or new not in delays:
+                continue
+            d_old = delays[old]
+            d_new = lm.unwrap_near(delays[new], d_old, PERIOD)
+            middle = (d_old + d_new) / 2
+            errors.append((lm.outside(lm.unwrap_near(delay, middle, PERIOD), d_old, d_new), kind(old, new)))
+        if errors:
+            error, name = min(errors)
+            worst[name] = max(worst.get(name, 0.0), error)
+    return worst
+
+
 # RUN
 
 def main():
@@ -68,6 +89,8 @@ def main():
         applied, records, runts, spoiled = line.edges(table, vdd, codes, times)
         delays = line.code_delays(applied, records, spoiled)
         figures["runt_pulses"] = runts
+        notes.append("worst edge by change: " + ", ".join(
+            f"{name} {error * 1e12:.3g} ps" for name, error in sorted(kind_errors(delays, applied, records).items())))
         try:
             figures["transition_error_ps"] = line.transition_error(delays, applied, records) * 1e12
         except lm.BenchError as problem:

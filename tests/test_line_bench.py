@@ -424,3 +424,11 @@ def test_main_leaves_runt_settings_out_of_the_figures(monkeypatch, tmp_path, cap
     assert "coarse_reversals = 2" in out
     assert "span_ps" not in out and "fine_span_steps" not in out
     assert "span_ps not printed" in err and "band 0 tap 12, band 3 tap 15" in err
+
+
+def test_transition_error_places_the_edge_between_codes_far_apart():
+    # a band change of 121 ps: an edge 13.7 ps above the new code is 134.5 ps from the old one
+    delays = {(0, 4, 55): 220.93e-12, (1, 6, 32): 341.69e-12 - PERIOD}
+    applied = [(0, 4, 55), (1, 6, 32)]
+    records = [(1, 355.39e-12 - PERIOD, False)]
+    assert line.transition_error(delays, applied, records) == pytest.approx(13.7e-12, abs=0.01e-12)

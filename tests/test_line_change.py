@@ -95,3 +95,16 @@ def test_main_fails_on_a_failed_run(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(line, "simulate", stopped)
     assert line_change.main() == 1
     assert "line_change bench failed" in capsys.readouterr().err
+
+
+def test_kind_errors_name_the_change_each_edge_borders():
+    delays = {(0, 4, 31): 100e-12, (0, 4, 32): 101e-12, (0, 5, 35): 114e-12}
+    applied = [(0, 4, 31), (0, 4, 32), (0, 4, 31), (0, 5, 35)]
+    records = [(1, 98e-12, True), (2, 100e-12, False), (3, 116e-12, True), (3, 114e-12, False)]
+    worst = line_change.kind_errors(delays, applied, records)
+    assert worst["carry"] == pytest.approx(2e-12)
+    assert worst["handoff"] == pytest.approx(2e-12)
+    records = [(1, 101.5e-12, True), (3, 113e-12, True)]
+    worst = line_change.kind_errors(delays, applied, records)
+    assert worst["carry"] == pytest.approx(0.5e-12)
+    assert worst["handoff"] == pytest.approx(0.0)

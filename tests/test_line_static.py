@@ -350,3 +350,85 @@ def test_mismatch_figures_known_answer():
     assert figures["handoff_any_tap_worst_ps"] == pytest.approx(1.0)
     assert figures["duty_min_pct"] == pytest.approx(48.0)
     assert figures["duty_max_pct"] == pytest.approx(50.0)
+
+
+# BAND AND TAP RUNS
+
+def falling_clock(fall, stop, high=125e-12):
+    """A clock that falls at fall + k periods and rises high before each fall."""
+    count = int(stop / PERIOD) + 3
+    first = fall % PERIOD
+    edges = []
+    for k in range(-1, count):
+        at = first + k * PERIOD
+        edges += [(at - high, True), (at, False)]
+    return sorted(e for e in edges if e[0] > -PERIOD)
+
+
+def rising_clock(rise, stop, high=125e-12):
+    count = int(stop / PERIOD) + 3
+    first = rise % PERIOD
+    edges = []
+    for k in range(-1, count):
+        at = first + k * PERIOD
+        edges += [(at, True), (at + high, False)]
+    return sorted(edges)
+
+
+def test_band_read_unwraps_along_the_line():
+    band, stop = 2, 50e-12 + 7 * PERIOD
+    ref = square(rising_clock(50e-12, stop), stop)
+    rxo = rising_clock(50e-12 + 12e-12, stop)
+    segments = [rising_clock(50e-12 + 12e-12 + 118e-12 * (k + 1), stop) for k in range(3)]
+    # band 2 starts 30 ps after p20 and each tap is 14 ps after the one before, tap 3 with a 110 ps high pulse
+    taps = [falling_clock(50e-12 + 12e-12 + 236e-12 + 30e-12 + 14e-12 * k, stop, 110e-12 if k == 3 else 125e-12)
+            for k in range(16)]
+    out = rising_clock(50e-12 + 12e-12 + 236e-12 + 30e-12 + 14e-12 * 15 + 105e-12, stop)
+    columns = [ref[1], square(out, stop)[1], square(rxo, stop)[1]]
+    columns += [square(e, stop)[1] for e in segments + taps]
+    run = ls.band_read((ref[0], columns), VDD, band, stop)
+    assert run["rxo"] == pytest.approx(12e-12, abs=0.05e-12)
+    assert run["taps"][0] == pytest.approx(278e-12, abs=0.05e-12)
+    assert run["taps"][15] == pytest.approx(278e-12 + 210e-12, abs=0.05e-12)
+    assert run["cell"] == pytest.approx(14e-12, abs=0.05e-12)
+    assert run["high"][3] == pytest.approx(110e-12, abs=0.05e-12)
+    assert run["low"][3] == pytest.approx(140e-12, abs=0.05e-12)
+    assert run["out"]["delay"] == pytest.approx((593e-12) % PERIOD, abs=0.05e-12)
+
+
+def test_band_read_fails_on_a_node_that_does_not_repeat():
+    band, stop = 0, 50e-12 + 6 * PERIOD
+    ref = square(rising_clock(50e-12, stop), stop)
+    flat = [0.0] * len(ref[0])
+    columns = [ref[1]] + [flat] * 21
+    with pytest.raises(lm.BenchError):
+        ls.band_read((ref[0], columns), VDD, band, stop)
+
+
+def test_tap_read_path_and_move_at_every_select():
+    times = ls.tap_times()
+    stop = times[-1] + ls.TAP_SLOT * PERIOD
+    ref = square(rising_clock(50e-12, stop), stop)
+
+    def select_at(t):
+        return max([0] + [k for k, at in enumerate(times) if at <= t])
+
+    def wave(delay, high):
+        edges = []
+        for n in range(int(stop / PERIOD) + 1):
+            base = 50e-12 + n * PERIOD
+            at = base + delay(select_at(base))
+            edges += [(at, True), (at + high, False)]
+        return square(edges, stop)[1]
+
+    # the selected node is 2 ps late, and node k falls 23 + 15k ps after the reference
+    nodes = [wave(lambda select, k=k: 23e-12 + 15e-12 * k + (2e-12 if select == k else 0.0) - 125e-12, 125e-12)
+             for k in range(16)]
+    out = wave(lambda select: 23e-12 + 15e-12 * select + 2e-12 + 100e-12 + 0.5e-12 * select, 120e-12)
+    taps = ls.tap_read((ref[0], [ref[1], out] + nodes), VDD)
+    assert taps["path"][0] == pytest.approx(100e-12, abs=0.05e-12)
+    assert taps["path"][15] == pytest.approx(107.5e-12, abs=0.05e-12)
+    assert taps["node"][4][4] - taps["node"][0][4] == pytest.approx(2e-12, abs=0.05e-12)
+    assert taps["out_high"][7] == pytest.approx(120e-12, abs=0.05e-12)
+    assert taps["out_low"][7] == pytest.approx(130e-12, abs=0.05e-12)
+    assert taps["node_high"][3][3] == pytest.approx(125e-12, abs=0.05e-12)

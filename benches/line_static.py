@@ -19,7 +19,8 @@ BAND_MUX_GUESS = 30e-12
 CELL_GUESS = 15e-12
 PATH_GUESS = 110e-12    # tap to clk_out at fine 0
 FINE_LEAD = 210e-12     # fine code change ahead of the clk_out rise it is read on
-TAP_SLOT = 3            # periods a tap select is held in the tap run
+TAP_SLOT = 5            # periods a tap select is held in the tap run
+TAP_SETTLE = 3          # periods from a select change to the first edge read
 LEAD = 3                # periods before the first setting of a part run
 BAND_PERIODS = (6, 7, 7, 8)
 BAND_CODES = [(0, 0, 0), (1, 8, 63), (2, 15, 0), (3, 15, 63)]
@@ -226,10 +227,12 @@ def tap_read(table, vdd):
     times = tap_times() + [tap_times()[-1] + TAP_SLOT * PERIOD]
     result = {"path": [], "out_high": [], "out_low": [], "node": [], "node_high": [], "node_low": []}
     for tap in range(16):
-        # The first edge of a tap node after a select change still carries the old select's load,
-        # so the nodes are read from the second period and clk_out from edges that left them there.
-        start, stop = times[tap] + 1.6 * PERIOD, times[tap + 1] + 60e-12
-        found = [settled(held_timing(time, source, values, vdd, times[tap] + PERIOD, times[tap + 1], True),
+        # A select change moves the tap nodes for up to three periods at ss (the mux nodes settle and
+        # the disturbed edges travel down the section), so the nodes are read after that and clk_out
+        # from edges that left them then.
+        begin = times[tap] + TAP_SETTLE * PERIOD
+        start, stop = begin + 0.6 * PERIOD, times[tap + 1] + 60e-12
+        found = [settled(held_timing(time, source, values, vdd, begin, times[tap + 1], True),
                          f"tap run node {k} at tap {tap}") for k, values in enumerate(nodes)]
         output = held_timing(time, source, out, vdd, start, stop)
         if output["high"] is None or output["low"] is None:

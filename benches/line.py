@@ -339,13 +339,14 @@ def static_runs(env):
     notes, measured = [], {}
 
     # BAND RUNS
-    bands = []
-    for band, code in enumerate(ls.BAND_CODES):
+    runs = {}
+    for code in ls.BAND_CODES:
+        band = code[0]
         stop = 50e-12 + ls.BAND_PERIODS[band] * PERIOD
         table = held_run(env, f"band{band}", code, stop, ls.band_probes(), 22)
-        run = ls.band_read(table, vdd, band, stop)
-        bands.append(run)
-        measured[code] = run["out"]["delay"]
+        runs[band] = ls.band_read(table, vdd, band, stop)
+        measured[code] = runs[band]["out"]["delay"]
+    bands = [runs[0], ls.other_band(runs[3], 1), ls.other_band(runs[3], 2), runs[3]]
 
     # PART RUNS
     text, stop = ls.tap_deck(env)

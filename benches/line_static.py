@@ -18,12 +18,13 @@ SEGMENT_GUESS = 140e-12 # ten cells, within half a period of every corner
 BAND_MUX_GUESS = 30e-12
 CELL_GUESS = 15e-12
 PATH_GUESS = 110e-12    # tap to clk_out at fine 0
-FINE_LEAD = 210e-12     # fine code change ahead of the clk_out rise it is read on
+FINE_LEAD = 210e-12     # fine code change ahead of the first clk_out rise after it
+FINE_SLOT = 2           # periods a fine code is held; the last rise is read
 TAP_SLOT = 5            # periods a tap select is held in the tap run
 TAP_SETTLE = 3          # periods from a select change to the first edge read
 LEAD = 3                # periods before the first setting of a part run
-BAND_PERIODS = (6, 7, 7, 8)
-BAND_CODES = [(0, 0, 0), (1, 8, 63), (2, 15, 0), (3, 15, 63)]
+BAND_PERIODS = {0: 6, 1: 7, 2: 7, 3: 8}
+BAND_CODES = [(0, 0, 0), (3, 15, 63)]   # bands 1 and 2 are read from the band 3 run
 HISTORY_CODES = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
 HISTORY_CAP = 0.5e-12
 MISMATCH_SIGMA = 0.025  # V on one fin
@@ -154,7 +155,16 @@ def band_read(table, vdd, band, stop):
         guess += CELL_GUESS
     output = timing(out, "clk_out")
     return {"taps": tap_delays, "high": highs, "low": lows, "out": output, "rxo": ends[0],
-            "cell": tap_delays[1] - tap_delays[0]}
+            "cell": tap_delays[1] - tap_delays[0], "ends": ends}
+
+
+def other_band(run, band):
+    """Band band from a run of a higher band: its segment end and the same band mux and section after it.
+
+    The section is driven by the band mux in every band, so only its start moves. The pulses are
+    those of the higher band, which has lost more duty cycle on its way."""
+    shift = run["ends"][band] - run["ends"][len(run["ends"]) - 1]
+    return {"taps": [t + shift for t in run["taps"]], "high": run["high"], "low": run["low"]}
 
 
 # PART DECKS
@@ -248,7 +258,7 @@ def tap_read(table, vdd):
 
 def fine_times(phase):
     codes = list(range(64)) + [0]
-    return codes, [(LEAD + k) * PERIOD + 50e-12 + phase for k in range(len(codes))]
+    return codes, [(LEAD + FINE_SLOT * k) * PERIOD + 50e-12 + phase for k in range(len(codes))]
 
 
 def fine_phase(source_delay):
@@ -262,13 +272,15 @@ def fine_source_delay(band, taps):
 
 
 def fine_deck(env, phase, step=line.STEP):
-    """Tap mux at tap 0, fine stage, decode, transparent fine latches and out_buf, one fine code a period."""
+    """The tap mux output inverter, fine stage, decode, transparent fine latches and out_buf, one fine code a slot."""
     # This deck has no band mux, so its reference falls where the line's rises and the mux
     # input falls on it as tap 0 does in the line.
     vdd, lines = part_header(env, "micskew line fine run", True)
+    # the output inverter of tap_mux (4 fins each), driven by a section cell
     lines += ["xdrive rxo t0 vdd vss coarse_cell",
               "xload t0 tl vdd vss coarse_cell",
-              "xtap t0 " + " ".join(["vss"] * 15) + " vss vss vss vss tout vdd vdd vdd vdd vdd vss tap_mux",
+              "Nmp tout t0 vdd vdd pmos_lvt nfin=4",
+              "Nmn tout t0 vss vss nmos_lvt nfin=4",
               "xfine tout fout th0 th1 th2 th3 th4 th5 th6 fq0 fq1 fq2 vdd vss fine_stage",
               "xdec fqb5 fqb4 fqb3 th0 th1 th2 th3 th4 th5 th6 vdd vss fine_decode",
               "xbuf fout clk_out vdd vss out_buf",
@@ -285,23 +297,23 @@ def fine_deck(env, phase, step=line.STEP):
         lines += [f"vf{bit} sf{bit} 0 pwl({line.pwl(points)})",
                   f"rf{bit} sf{bit} f{bit} 50",
                   f"xl{bit} f{bit} vdd fq{bit} fqb{bit} vdd vss code_latch"]
-    stop = times[-1] + PERIOD
+    stop = times[-1] + FINE_SLOT * PERIOD
     probes = "v(src) v(clk_out)"
     return "\n".join(lines + part_tail("fine", stop, step, probes)) + "\n", stop
 
 
 def fine_read(table, vdd, phase):
-    """Delay of every fine code over fine 0, from the one clk_out rise each code is read on."""
+    """Delay of every fine code over fine 0, from the last clk_out rise of each code's slot."""
     time, (source, out) = table
     codes, times = fine_times(phase)
     rises = lm.crossings(time, out, vdd / 2, True)
     marks = lm.crossings(time, source, vdd / 2, False)
     delays = []
     for code, at in zip(codes, times):
-        expected = at + FINE_LEAD
+        expected = at + FINE_LEAD + (FINE_SLOT - 1) * PERIOD
         found = [t for t in rises if expected - 0.35 * PERIOD <= t < expected + 0.25 * PERIOD]
         if len(found) != 1:
-            raise lm.BenchError(f"fine run: {len(found)} clk_out rises read for fine {code}")
+            raise lm.BenchError(f"fine run: {len(found)} clk_out rises read for fine {code} in slot {len(delays)}")
         mark = max((m for m in marks if m <= found[0]), default=None)
         if mark is None:
             raise lm.BenchError("fine run: clk_out rise with no reference edge before it")
@@ -316,12 +328,11 @@ def fine_read(table, vdd, phase):
 
 # COMPOSITION
 
-def compose(bands, taps, held=None):
+def compose(bands, taps, held=(0, 15, 15, 15)):
     """Delay of every band and tap at fine 0, and the settings whose held output has a runt.
 
     A band run sees its taps with its own select held, so each tap is moved by what the tap run
     shows between that select and its own."""
-    held = held or [code[1] for code in BAND_CODES]
     coarse, runts = {}, set()
     for band, run in enumerate(bands):
         fixed = held[band]

@@ -138,15 +138,18 @@ def test_held_timing_without_edges_fails():
 def fine_table(step_ps, moved=0.0, drop=None, source_delay=140e-12):
     phase = ls.fine_phase(source_delay)
     codes, times = ls.fine_times(phase)
-    stop = times[-1] + PERIOD
+    stop = times[-1] + ls.FINE_SLOT * PERIOD
     source = square(clock(50e-12, 125e-12, int(stop / PERIOD) + 1, start_high=True), stop)
     edges = []
     for k, (code, at) in enumerate(zip(codes, times)):
-        if k == drop:
-            continue
         extra = moved if k == len(codes) - 1 else code * step_ps * 1e-12
-        rise = at + ls.FINE_LEAD + extra
-        edges += [(rise, True), (rise + 120e-12, False)]
+        for period in range(ls.FINE_SLOT):
+            last = period == ls.FINE_SLOT - 1
+            if k == drop and last:
+                continue
+            # the first rise of a slot is 0.3 ps early, as if the code had not settled
+            rise = at + ls.FINE_LEAD + period * PERIOD + extra - (0.0 if last else 0.3e-12)
+            edges += [(rise, True), (rise + 120e-12, False)]
     out = square(edges, stop)
     return (source[0], [source[1], out[1]]), phase
 
@@ -203,7 +206,7 @@ def test_compose_moves_each_tap_by_its_own_select():
     bands = [band_run(30e-12 + 140e-12 * b) for b in range(4)]
     for band, held in enumerate([0, 8, 15, 15]):
         bands[band]["taps"][held] += 2e-12
-    coarse, _ = ls.compose(bands, tap_parts(load=2e-12))
+    coarse, _ = ls.compose(bands, tap_parts(load=2e-12), held=(0, 8, 15, 15))
     assert coarse[(1, 8)] == pytest.approx(30e-12 + 140e-12 + 112e-12 + 2e-12 + 104e-12)
     assert coarse[(1, 3)] == pytest.approx(30e-12 + 140e-12 + 42e-12 + 2e-12 + 101.5e-12)
     assert coarse[(0, 0)] == pytest.approx(132e-12)
@@ -394,6 +397,16 @@ def test_band_read_unwraps_along_the_line():
     assert run["high"][3] == pytest.approx(110e-12, abs=0.05e-12)
     assert run["low"][3] == pytest.approx(140e-12, abs=0.05e-12)
     assert run["out"]["delay"] == pytest.approx((593e-12) % PERIOD, abs=0.05e-12)
+
+
+def test_other_band_moves_the_section_to_its_segment_end():
+    run = {"taps": [600e-12 + 14e-12 * k for k in range(16)], "high": [110e-12] * 16, "low": [140e-12] * 16,
+           "ends": [12e-12, 130e-12, 250e-12, 372e-12]}
+    band = ls.other_band(run, 1)
+    assert band["taps"][0] == pytest.approx(358e-12)
+    assert band["taps"][15] == pytest.approx(358e-12 + 210e-12)
+    assert band["high"][4] == pytest.approx(110e-12)
+    assert ls.other_band(run, 2)["taps"][0] == pytest.approx(478e-12)
 
 
 def test_band_read_fails_on_a_node_that_does_not_repeat():

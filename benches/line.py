@@ -339,14 +339,12 @@ def static_runs(env):
     notes, measured = [], {}
 
     # BAND RUNS
-    runs = {}
-    for code in ls.BAND_CODES:
-        band = code[0]
+    bands = []
+    for band, code in enumerate(ls.BAND_CODES):
         stop = 50e-12 + ls.BAND_PERIODS[band] * PERIOD
         table = held_run(env, f"band{band}", code, stop, ls.band_probes(), 22)
-        runs[band] = ls.band_read(table, vdd, band, stop)
-        measured[code] = runs[band]["out"]["delay"]
-    bands = [runs[0], ls.other_band(runs[3], 1), ls.other_band(runs[3], 2), runs[3]]
+        bands.append(ls.band_read(table, vdd, band, stop))
+        measured[code] = bands[-1]["out"]["delay"]
 
     # PART RUNS
     text, stop = ls.tap_deck(env)

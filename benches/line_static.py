@@ -20,11 +20,12 @@ CELL_GUESS = 15e-12
 PATH_GUESS = 110e-12    # tap to clk_out at fine 0
 FINE_LEAD = 210e-12     # fine code change ahead of the first clk_out rise after it
 FINE_SLOT = 2           # periods a fine code is held; the last rise is read
-TAP_SLOT = 5            # periods a tap select is held in the tap run
-TAP_SETTLE = 3          # periods from a select change to the first edge read
+TAP_SLOT = 3            # periods a tap select is held in the tap run
 LEAD = 3                # periods before the first setting of a part run
-BAND_PERIODS = {0: 6, 1: 7, 2: 7, 3: 8}
-BAND_CODES = [(0, 0, 0), (3, 15, 63)]   # bands 1 and 2 are read from the band 3 run
+BAND_PERIODS = {0: 5, 1: 6, 2: 7, 3: 8}
+# The band runs hold tap 0 or tap 15, the first and last selects of the tap run, since a select
+# change moves the section below it for up to three periods at ss.
+BAND_CODES = [(0, 0, 0), (1, 15, 63), (2, 0, 63), (3, 15, 0)]
 HISTORY_CODES = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
 HISTORY_CAP = 0.5e-12
 MISMATCH_SIGMA = 0.025  # V on one fin
@@ -158,15 +159,6 @@ def band_read(table, vdd, band, stop):
             "cell": tap_delays[1] - tap_delays[0], "ends": ends}
 
 
-def other_band(run, band):
-    """Band band from a run of a higher band: its segment end and the same band mux and section after it.
-
-    The section is driven by the band mux in every band, so only its start moves. The pulses are
-    those of the higher band, which has lost more duty cycle on its way."""
-    shift = run["ends"][band] - run["ends"][len(run["ends"]) - 1]
-    return {"taps": [t + shift for t in run["taps"]], "high": run["high"], "low": run["low"]}
-
-
 # PART DECKS
 
 def part_header(env, title, inverted):
@@ -237,13 +229,18 @@ def tap_read(table, vdd):
     times = tap_times() + [tap_times()[-1] + TAP_SLOT * PERIOD]
     result = {"path": [], "out_high": [], "out_low": [], "node": [], "node_high": [], "node_low": []}
     for tap in range(16):
-        # A select change moves the tap nodes for up to three periods at ss (the mux nodes settle and
-        # the disturbed edges travel down the section), so the nodes are read after that and clk_out
-        # from edges that left them then.
-        begin = times[tap] + TAP_SETTLE * PERIOD
+        # The first edge of a tap node after a select change still carries the old select's load,
+        # so the nodes are read from the second period and clk_out from edges that left them there.
+        # Nodes further down the section move for longer at ss, and only the first and last selects
+        # (held from the start, or below no other node) are read at every node.
+        begin = times[tap] + PERIOD
         start, stop = begin + 0.6 * PERIOD, times[tap + 1] + 60e-12
-        found = [settled(held_timing(time, source, values, vdd, begin, times[tap + 1], True),
-                         f"tap run node {k} at tap {tap}") for k, values in enumerate(nodes)]
+        found = []
+        for k, values in enumerate(nodes):
+            timing = held_timing(time, source, values, vdd, begin, times[tap + 1], True)
+            if k == tap or tap in {code[1] for code in BAND_CODES}:
+                settled(timing, f"tap run node {k} at tap {tap}")
+            found.append(timing)
         output = held_timing(time, source, out, vdd, start, stop)
         if output["high"] is None or output["low"] is None:
             raise lm.BenchError(f"tap run: too few clk_out edges at tap {tap}")
@@ -328,7 +325,7 @@ def fine_read(table, vdd, phase):
 
 # COMPOSITION
 
-def compose(bands, taps, held=(0, 15, 15, 15)):
+def compose(bands, taps, held=tuple(code[1] for code in BAND_CODES)):
     """Delay of every band and tap at fine 0, and the settings whose held output has a runt.
 
     A band run sees its taps with its own select held, so each tap is moved by what the tap run
@@ -393,7 +390,7 @@ def sweep_delays(coarse, fine, runts):
 # HISTORY
 
 def history_times():
-    return line.update_times(len(HISTORY_CODES), PERIOD, 0.0, first=1)
+    return line.update_times(len(HISTORY_CODES), PERIOD, 0.0, first=0)
 
 
 def history_diff(applied, records, target=(1, 0, 10)):

@@ -399,16 +399,6 @@ def test_band_read_unwraps_along_the_line():
     assert run["out"]["delay"] == pytest.approx((593e-12) % PERIOD, abs=0.05e-12)
 
 
-def test_other_band_moves_the_section_to_its_segment_end():
-    run = {"taps": [600e-12 + 14e-12 * k for k in range(16)], "high": [110e-12] * 16, "low": [140e-12] * 16,
-           "ends": [12e-12, 130e-12, 250e-12, 372e-12]}
-    band = ls.other_band(run, 1)
-    assert band["taps"][0] == pytest.approx(358e-12)
-    assert band["taps"][15] == pytest.approx(358e-12 + 210e-12)
-    assert band["high"][4] == pytest.approx(110e-12)
-    assert ls.other_band(run, 2)["taps"][0] == pytest.approx(478e-12)
-
-
 def test_band_read_fails_on_a_node_that_does_not_repeat():
     band, stop = 0, 50e-12 + 6 * PERIOD
     ref = square(rising_clock(50e-12, stop), stop)

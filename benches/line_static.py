@@ -20,7 +20,7 @@ CELL_GUESS = 15e-12
 PATH_GUESS = 110e-12    # tap to clk_out at fine 0
 FINE_LEAD = 210e-12     # fine code change ahead of the first clk_out rise after it
 FINE_SLOT = 2           # periods a fine code is held; the last rise is read
-TAP_SLOT = 3            # periods a tap select is held in the tap run
+TAP_SLOT = 4            # periods a tap select is held in the tap run
 LEAD = 3                # periods before the first setting of a part run
 BAND_PERIODS = {0: 5, 1: 6, 2: 7, 3: 8}
 # The band runs hold tap 0 or tap 15, the first and last selects of the tap run, since a select
@@ -229,11 +229,11 @@ def tap_read(table, vdd):
     times = tap_times() + [tap_times()[-1] + TAP_SLOT * PERIOD]
     result = {"path": [], "out_high": [], "out_low": [], "node": [], "node_high": [], "node_low": []}
     for tap in range(16):
-        # The first edge of a tap node after a select change still carries the old select's load,
-        # so the nodes are read from the second period and clk_out from edges that left them there.
-        # Nodes further down the section move for longer at ss, and only the first and last selects
-        # (held from the start, or below no other node) are read at every node.
-        begin = times[tap] + PERIOD
+        # The edges of a tap node after a select change carry the old select's load for up to two
+        # periods at ss, so the nodes are read from the third period and clk_out from edges that
+        # left them there. Nodes further down the section move for longer, and only the first and
+        # last selects (held from the start, or below no other node) are read at every node.
+        begin = times[tap] + 2 * PERIOD
         start, stop = begin + 0.6 * PERIOD, times[tap + 1] + 60e-12
         found = []
         for k, values in enumerate(nodes):
@@ -390,7 +390,7 @@ def sweep_delays(coarse, fine, runts):
 # HISTORY
 
 def history_times():
-    return line.update_times(len(HISTORY_CODES), PERIOD, 0.0, first=0)
+    return line.update_times(len(HISTORY_CODES), PERIOD, 0.0, first=1)
 
 
 def history_diff(applied, records, target=(1, 0, 10)):

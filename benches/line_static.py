@@ -20,12 +20,10 @@ CELL_GUESS = 15e-12
 PATH_GUESS = 110e-12    # tap to clk_out at fine 0
 FINE_LEAD = 210e-12     # fine code change ahead of the first clk_out rise after it
 FINE_SLOT = 2           # periods a fine code is held; the last rise is read
-TAP_SLOT = 4            # periods a tap select is held in the tap run
+TAP_SLOT = 5            # periods a tap select is held in the tap run
 LEAD = 3                # periods before the first setting of a part run
 BAND_PERIODS = {0: 5, 1: 6, 2: 7, 3: 8}
-# The band runs hold tap 0 or tap 15, the first and last selects of the tap run, since a select
-# change moves the section below it for up to three periods at ss.
-BAND_CODES = [(0, 0, 0), (1, 15, 63), (2, 0, 63), (3, 15, 0)]
+BAND_CODES = [(0, 0, 0), (1, 8, 63), (2, 15, 0), (3, 15, 63)]
 HISTORY_CODES = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
 HISTORY_CAP = 0.5e-12
 MISMATCH_SIGMA = 0.025  # V on one fin
@@ -229,11 +227,10 @@ def tap_read(table, vdd):
     times = tap_times() + [tap_times()[-1] + TAP_SLOT * PERIOD]
     result = {"path": [], "out_high": [], "out_low": [], "node": [], "node_high": [], "node_low": []}
     for tap in range(16):
-        # The edges of a tap node after a select change carry the old select's load for up to two
-        # periods at ss, so the nodes are read from the third period and clk_out from edges that
-        # left them there. Nodes further down the section move for longer, and only the first and
-        # last selects (held from the start, or below no other node) are read at every node.
-        begin = times[tap] + 2 * PERIOD
+        # A select change moves the tap nodes for up to three periods at ss (the mux nodes settle and
+        # the disturbed edges travel down the section), so the nodes are read after that and clk_out
+        # from edges that left them then.
+        begin = times[tap] + 3 * PERIOD
         start, stop = begin + 0.6 * PERIOD, times[tap + 1] + 60e-12
         found = []
         for k, values in enumerate(nodes):

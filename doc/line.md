@@ -83,50 +83,102 @@ This is well above the 330 devices planned for the line. The latches (120), the 
 
 ## Testbench
 
-benches/line.py is a command bench. It drives rx from a 50 ohm source with 15 ps edges at 4 GHz,
-loads clk_out with 20 fF, and presents the codes as the logic would: each bit through 50 ohm with
-20 ps edges and 5 ps more delay than the bit before it (55 ps from the first bit to the last), and
-upd rising 1.2 periods after the codes. A code changes every 3.5 periods. Two transients run one
-after the other, so the bench never holds more than one ngspice. Both start from power-up (`uic`)
-at 1 ps steps and save only the five probed nodes:
+Two command benches hold the line. Both drive rx from a 50 ohm source with 15 ps edges at 4 GHz,
+load clk_out with 20 fF and run one ngspice at a time with `uic`, one thread, a 1 ps step cap
+and trap integration. A held run starts with every code latch already holding its code (an `.ic`
+on the latch's storage node and both outputs), so it needs no upd. A run that changes codes
+presents them as the logic would: each bit through 50 ohm with 20 ps edges and 5 ps more delay
+than the bit before it, and upd rising 1.2 periods after the codes.
 
-- sweep: band 0 at every tap, the ends of bands 1 to 3 (every step between them is a band change),
-  and fine 0 to 63 at band 0 tap 0 (95 updates, 84.6 ns)
-- change: the mid-scale carry (fine 31 and 32), a hand-off (tap 4 fine 55 and tap 5 fine 35) and a
-  band change (band 0 tap 15 and band 1 tap 6), each in both directions at every phase of the
-  period in 10 ps steps (108 updates, 96.5 ns)
+### Static bench (line)
 
-The latch clocks clkt and clkf are recorded, and each output edge is given the code of the last
-latch opening before it left the tap mux. An edge is steady when it left the mux at least one
-period after an opening that changed the code and more than 100 ps before the next such opening,
-and when neither pulse beside it is longer than one period (the first edge after a band hold is
-not steady). A code is settled when it has steady edges and every one of them has pulses of at
-least 40% of the period on both sides. Its delay is then the median of its steady edges. Every
-rising edge, steady or not, is checked against the delays of the codes on either side of the
-opening it follows or precedes. Delays are taken modulo the period and unwrapped along the tap and fine
-ramps. Each band start is placed ten mean coarse steps above the start of the band below, and each
-band end fifteen steps above its own start, because the segment cells are faster than the section
-cells and 30 of them fall 114 ps short of 30 section steps at ss, close to half a period. The
-only assumption is that band 0, tap 0, fine 0 is shorter than one period.
+benches/line.py measures the line by parts with the codes held and checks the parts against the
+whole line. The parts are:
+
+| run | deck | codes | length |
+|---|---|---|---|
+| band0 .. band3 | whole line | band 0 tap 0 fine 0, band 1 tap 8 fine 63, band 2 tap 15 fine 0, band 3 tap 15 fine 63 | 5, 6, 7 and 8 periods |
+| taps | rx, band mux at band 0, the 16 section cells and the load cell, tap mux, fine stage at fine 0, out_buf | select stepped through taps 0 to 15 from ideal sources, 5 periods each | 83 periods |
+| fine | rx, one section cell with one cell of load, an inverter like the tap mux output stage (4 fins), fine stage, fine_decode, the six fine latches held transparent, out_buf | fine 0 to 63 and fine 0 again, two periods each | 133 periods |
+| lock | whole line | the lock codes found from the parts | 6 to 8 periods |
+| history | whole line through the latches | band 1 tap 0 at fine 20, 10, 0 and 10, 3.5 periods an update | at 1 ps and again at 0.5 ps |
+
+A band run reads the segment ends (p10, p20, p30) and every tap node (t0 .. t15) over its last
+2.2 periods, and each node must repeat within 0.1 ps. Every band needs its own run. Bands 1 and 2
+read from the band 3 run (its p10 and p20 ends with the band 3 section after them) came out
+6.5 ps short at tt, because the selected segment end also drives the band mux tree. The tap run gives the delay from each
+tap node to clk_out with that tap selected, and also how far each tap node moves when its own tap
+is selected instead of the one its band run held. On the current line this move is up to 6 ps,
+because the tap mux loads the selected tap's cell. After a select change the nodes move for up to
+three periods at ss (the mux nodes settle, and the disturbed edges travel down the section), so
+each select is read from its fourth period. The fine run changes the code 210 ps ahead of a clk_out
+rise and reads the rise one period later, and fine 0 must come back within 0.1 ps at the end. A
+reading one period after the change put the first code of a thermometer segment (24 and 40) about
+0.3 ps low at ss, which made a fine reversal that the line does not have when the code is held.
+
+The delay at band b, tap t and fine f is then composed as the band run's tap t node, plus the
+tap run's move of that node, plus the tap run's path from the node to clk_out, plus the fine run's
+delay of fine f over fine 0. A held setting has a runt when the composed high or low pulse of
+clk_out is under 40% of the period. The composition is checked against every whole-line delay
+that the bench measures (the four band runs, the lock run and the three codes of the history run).
+The bench fails when any of them differs by more than 1.0 ps, which is under two fine steps at
+every corner and keeps the table file within the resolution the model and the logic bench need.
+
+The bench writes the line table file line_tables.txt into its run folder (corner, 64 coarse and
+64 fine records, in ps, no latency record) and names it on stderr. benches/line_static.py holds
+write_tables and read_tables for the model fit and the logic bench.
 
 | figure | meaning |
 |---|---|
 | span_ps | band 3 tap 15 plus the fine span, less band 0 tap 0, at fine 0 |
-| band_overlap_steps | least of band b tap 15 less band b+1 tap 0, in mean coarse steps |
+| band_overlap_steps | least of band b tap 15 less band b+1 tap 0, in mean coarse steps of band 0 |
 | coarse_reversals | non-increasing steps along band 0's taps, band starts and band ends |
-| fine_step_max_ps, fine_reversals | over fine 0 to 63 |
+| fine_step_max_ps, fine_reversals | over fine 0 to 63 at band 0 tap 0 |
 | fine_span_steps | fine 63 less fine 0, over the largest coarse step of band 0 |
-| runt_pulses | high or low pulses under 40% of the period in both runs |
-| transition_error_ps | worst edge outside the old and new delays in both runs |
-| start_delay_ps | reference pin to clk_out at band 0, tap 0, fine 32 |
+| start_delay_ps | ref pin to clk_out at band 0, tap 0, fine 32 |
+| history_diff_ps | band 1 tap 0 fine 10 reached from fine 20 less that reached from fine 0, the larger of the 1 ps and 0.5 ps runs (row code_history) |
+| fixed_delay_ps | ref pin to clk_out at band 0, tap 0, fine 0, from the band 0 run (no row) |
+| duty_pct | clk_out high time over the period at the lock codes, from the lock run (no row) |
+
+The lock codes are the band and tap with taps 3 to 12 free of runts, whose fine code between 8
+and 55 comes within one fine step of 250 ps, with the fine code nearest 32. The history run reaches
+each setting through the latches, so it also covers the code update that the held runs skip.
+
+### Change bench (line_change)
+
+benches/line_change.py runs the whole line once with codes changed at speed. It makes the
+mid-scale carry (fine 31 and 32 at band 0 tap 4), a hand-off (band 0 tap 4 fine 55 and tap 5
+fine 35) and a band change (band 0 tap 15 and band 1 tap 6, fine 32), each four times in each
+direction, with a settling slot after every band change. A slot is 3.5 periods, and every change
+slot is 31.25 ps longer, so each kind of change in one direction lands at four phases of the
+reference 62.5 ps apart, and the two directions together cover the period in 31.25 ps steps.
+The run has 38 slots (35.2 ns).
+
+We chose this from the budget. At about 14 CPU-seconds a nanosecond of the whole line, 10
+CPU-minutes hold about 40 slots. The previous run (25 phases of each change in 10 ps steps,
+96.5 ns) took 2387 to 2862 CPU-seconds with its sweep. The latches open in the line's own clock,
+so the phase of a change against the reference moves only where upd falls against the
+synchroniser's clock. A finer phase step therefore mostly tests the synchroniser, and a phase
+between our steps is not tested. A band change that also changes the fine code is made only once,
+on the way into the band changes, and a tap change of more than one step only with a band change.
+
+Each rising edge is given the code of the last latch opening before it left the tap mux. An edge is
+steady when it left the mux at least one period after an opening that changed the code and more than
+100 ps before the next such opening, and when neither pulse beside it is longer than one period. A
+code is settled when it has steady edges and every one of them has pulses of at least 40% of the
+period on both sides, and its delay is the median of its steady edges. Every rising edge is checked
+against the delays of the codes on either side of the opening it follows or precedes, taken
+modulo the period nearest the middle of the two delays. The bench prints runt_pulses (high or low pulses under 40% of
+the period) and transition_error_ps (the worst such edge), and names the worst edge for each kind
+of change on stderr.
 
 ### Settings with no settled delay
 
-At ss the tapped section loses its low pulse from tap 9 upward, so the held output of those
-settings has runts. The few full-width edges left there come right after a code change or a band
-hold, and lie 3 to 15 ps off the setting's steady edges (doc/failures/line_ss_settled_edges.md),
-so such a setting is given no delay at all. It must never help a figure, and the bench applies
-these rules:
+At ss the tapped section of the current line loses its low pulse from tap 9 upward, so the held
+output of those settings has runts. The few full-width edges left there come right after a code
+change or a band hold and lie 3 to 15 ps off the setting's steady edges
+(doc/failures/line_ss_settled_edges.md), so such a setting is given no delay at all. It must never
+help a figure, and the benches apply these rules:
 
 | figure | a setting with no settled delay |
 |---|---|
@@ -139,121 +191,130 @@ these rules:
 | fine_span_steps | unprinted without fine 63 and every band 0 tap, since the largest coarse step is then unknown |
 | start_delay_ps | unprinted without band 0 tap 0 fine 32 |
 
-A figure left unprinted is named on stderr with the settings it lacks, so its row fails in
-sign-off. When only one of the two runs could be judged in full, its transition error is given on
-stderr as well. The bench still exits 0 when both transients ran, and prints every other figure.
-A missing band 0 tap 0 fine 0, which anchors every delay, a delay that is not a number, an ngspice
-error or a table that stops short of the run's end fails the bench.
+In the static bench a held setting with a runt is one with no settled delay. The fine run reads
+one rise a code, so a runt at a fine code other than 0 is seen only at the codes of the whole-line
+runs. A figure left unprinted is named on stderr with the settings it lacks, so its row fails in
+sign-off, and the bench still exits 0. A node that does not repeat in a held run, a composition
+more than 1.0 ps off the whole line, a history code with no settled delay from either side, a
+delay that is not a number, an ngspice error or a table that stops short of the run's end fails
+the bench.
+
+### Line mismatch
+
+`make line-mismatch` runs the whole line at tt and ss over seeds 1 to 10, with delvtrand drawn
+with sigma 25 mV/sqrt(nfin) on every one of its devices (each cell instance gets its own copy of
+its cell). Each seed is a band 0 run held at the lock codes of that corner's table file (made by
+`signoff sim` first if absent) and prints the coarse steps of band 0 and the duty cycle. The run
+ends with the spread of the coarse step, the hand-off error of a k calibrated from the step below
+the lock tap and used on the step above it, and the duty cycle range.
 
 ## Results
 
-Every figure below is from the schematic at 4 GHz, printed by the full bench (both transients,
-one after the other) with `signoff sim signoff/micskew.toml line --corner C --out build/sim-line-C`
-for C = tt, ss and ff. The CPU time is the bench's own (cpu_seconds), with three corners running
-at once on a shared 8-core machine.
+Every figure below is from the schematic of the current line (before the balanced line) at
+4 GHz, printed by `signoff sim signoff/micskew.toml line --corner C --out build/sim-line-C` and
+`signoff sim signoff/micskew.toml line_change --corner C --out build/sim-line_change-C` for
+C = tt, ss and ff. The CPU time is the bench's own (cpu_seconds), on a shared 8-core machine with
+other runs going.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| span_ps | 551.7 | not printed (band 3 tap 15) | 408.2 | at least 333.4 |
-| band_overlap_steps | 7.158 | not printed (band 0 to 2 tap 15) | 7.343 | at least 2 |
-| coarse_reversals | 0 | 10 | 0 | 0 |
-| fine_step_max_ps | 0.6446 | 0.7125 | 0.6104 | at most 1.5 at ss |
-| fine_reversals | 0 | 0 | 0 | 0 |
-| fine_span_steps | 2.145 | not printed (band 0 taps 9 to 15) | 2.772 | at least 1.5 |
-| runt_pulses | 0 | 55 | 0 | 0 |
-| transition_error_ps | 3.101 | not printed (see below) | 3.536 | at most 0.5 |
-| start_delay_ps | 150.3 | 197.4 | 117.9 | below 200 |
-| CPU seconds | 2553.8 | 2386.7 | 2861.6 | |
+| span_ps | 551.6 | not printed (band 3 tap 15) | to follow | at least 333.4 |
+| band_overlap_steps | 7.157 | not printed (band 0 to 2 tap 15) | to follow | at least 2 |
+| coarse_reversals | 0 | 10 | to follow | 0 |
+| fine_step_max_ps | 0.6367 | 0.7101 | to follow | at most 1.5 at ss |
+| fine_reversals | 0 | 0 | to follow | 0 |
+| fine_span_steps | 2.157 | not printed (band 0 taps 9 to 15) | to follow | at least 1.5 |
+| start_delay_ps | 150.2 | 197.2 | to follow | below 200 |
+| history_diff_ps | 0.0007 | 0.0063 | to follow | at most 0.1 |
+| fixed_delay_ps | 131.7 | 176.9 | to follow | |
+| duty_pct at the lock codes | 50.65 | 54.04 | to follow | |
+| lock codes | band 0 tap 7 fine 39 | band 0 tap 3 fine 30 | to follow | |
+| worst composed delay less the whole line | +0.170 ps | -0.800 ps | to follow | 1.0 ps either way |
+| CPU seconds | 536.2 | 513.0 | to follow | 480 |
 
-Other figures from the same runs, read from the sweep:
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| runt_pulses | 0 | 11 | to follow | 0 |
+| transition_error_ps | 15.00 | not printed (band 0 tap 15 fine 32) | to follow | at most 0.5 |
+| worst edge at the carry | 0.039 ps | 0.359 ps | to follow | |
+| worst edge at a hand-off | 1.673 ps | 9.46 ps | to follow | |
+| worst edge at a band change | 15.00 ps (1.46 ps where fine stays 32) | no band change judged | to follow | |
+| CPU seconds | 443.1 | 528.1 | to follow | 600 |
+
+Other figures from the same static runs, read from the table files:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band 0, tap 0, fine 0 from the reference pin (rx included) | 131.7 ps | 176.9 ps | 100.1 ps |
-| coarse step, mean over band 0 | 13.80 ps | 19.39 ps (taps 0 to 8) | 10.15 ps |
-| coarse steps of band 0 | 11.6 to 17.4 ps | 16.2 to 24.5 ps (taps 0 to 8) | 8.4 to 12.8 ps |
-| segment cell (band 1 tap 0 less band 0 tap 0, over ten) | 10.82 ps | 15.58 ps | 7.77 ps |
-| fine span, fine 0 to 63 | 37.30 ps | 40.86 ps | 35.60 ps |
-| fine steps | 0.13 to 0.65 ps | 0.11 to 0.71 ps | 0.12 to 0.61 ps |
+| coarse step, mean over band 0 | 13.79 ps | 19.03 ps | to follow |
+| coarse steps, all bands | 11.54 to 17.33 ps | 16.07 to 24.60 ps | to follow |
+| segment cell (band b+1 tap 0 less band b tap 0, over ten) | 9.80 to 10.82 ps | 14.16 to 15.60 ps | to follow |
+| band b tap 15 less band b+1 tap 0 | 98.7 to 109.5 ps | 129.5 to 145.0 ps | to follow |
+| fine span, fine 0 to 63 | 37.27 ps | 40.89 ps | to follow |
+| fine steps | 0.12 to 0.64 ps | 0.11 to 0.71 ps | to follow |
 
-- The coarse step repeats a four-tap pattern. Edges on the unselected branches of the tap mux
-  couple through the off pass gates, so each tap's delay depends on the phase of its neighbours.
-- The segment cells carry no tap load, so they are faster than the section cells.
-- The mean fine step is 0.59 ps at tt, so k is about 23 codes. Carries into a thermometer segment
-  are the smallest steps, because a segment adds about 6% less than eight binary units.
+- The static figures at tt agree with the previous whole-line sweep within 0.01 in every figure
+  but fine_step_max_ps (0.6367 against 0.6446 ps), which the fine run reads on a smaller deck.
+  At ss they agree within 0.2 ps and give the same ten settings with no settled delay.
+- At ss the held output has a runt at band 0 taps 9 to 15 and at taps 13 to 15 of bands 1 to 3,
+  since the section loses its low pulse. The ten of these settings on the coarse ramp are the ten
+  coarse reversals and leave span_ps, band_overlap_steps and fine_span_steps unprinted.
+- The history difference is far below 0.1 ps at every corner run, so the 2.4 ps seen between two
+  loop runs does not come from the line's code history at band 1 tap 0 fine 10.
+- The tt change run was made before the bench named the worst edge for each kind of change, and
+  those three figures were read from its waveforms with the same function (kind_errors).
+- The 15.0 ps at tt comes from the one change that moves the band and the fine code together
+  (band 0 tap 4 fine 55 to band 1 tap 6 fine 32). Its whole first slot lies at the delay of fine
+  55, and the next update with the same code corrects it (doc/failures/linebench_band_fine_change.md).
+  The other band changes stay within 1.46 ps, and the hand-off within 1.67 ps.
+- At ss band 0 tap 15 fine 32 has no settled delay in the change run, so the band changes cannot be
+  judged and transition_error_ps is not printed. The judged edges reach 9.46 ps after a hand-off.
+  All 11 runts are low pulses of 93 to 96 ps while band 0 tap 15 is held or being left.
+- Both benches are over their CPU budget on this line. The static bench spends about a quarter of
+  its time in the tap run, which holds each select five periods because a select change moves the
+  unbuffered section for three periods at ss. With a buffer on every tap a select change should not
+  reach the section, and the tap run can then hold each select two or three periods.
 
-At ss the tapped section loses its low pulse from tap 9 upward. With the codes held, every one of
-band 0 taps 9 to 15 gives output low pulses under 100 ps (86 to 100 ps), and so do the tap 15 ends
-of bands 1 to 3 once the band hold has passed (95 to 100 ps). These ten settings have no settled
-delay. They are the ten coarse reversals, and they leave span_ps, band_overlap_steps and
-fine_span_steps unprinted. The settled taps 0 to 8 and the band starts are in order, and the fine
-sweep at tap 0 is clean. Every one of the 55 runts is a short low pulse at an upper tap: 27 in the
-sweep, while band 0 taps 10 to 15 and the tap 15 ends are held or being left, and 28 in the change
-run, around the band changes between band 0 tap 15 and band 1 tap 6.
+### Step cap
 
-transition_error_ps is not printed at ss, because band 0 tap 15 fine 32 in the change run and the
-ten settings above in the sweep have no settled delay. The edges that could be judged reach
-3.82 ps in the sweep and 9.46 ps in the change run, where the first edge after a hand-off step
-down lies 9.46 ps beyond both codes at every phase. The mid-scale carry stays within 0.36 ps.
+We compared each bench at tt with the 1 ps cap against the same bench at 0.5 ps
+(`LINE_STEP_CAP=0.5e-12 signoff sim ...`, schematic). The static comparison was made with an
+earlier form of the static bench (tap run 3 periods a select, fine run one period a code), whose
+decks were otherwise those above.
 
-The change run gives two problems with code changes at tt and ff, with no runt pulse at either
-corner:
-
-- The first edge after a band change lies 3.10 ps outside both codes at tt (1.98 ps at ff).
-- The first edge after a hand-off lies 1.68 ps outside both codes at tt (3.54 ps at ff). The
-  mid-scale carry stays within 0.04 ps at tt and 0.02 ps at ff.
-
-## Run time
-
-The bench used to start its two transients side by side. It took 3440 CPU seconds at tt in CI, and
-2199.9 s at ss on this machine (`--out build/sim-line-ss-old`, the bench before these changes). It
-now runs them one after the other, which took 40 to 49 minutes of wall time a corner here. The
-CPU time did not fall: the runs above took 2553.8, 2386.7 and 2861.6 s, and an earlier run of the
-same decks at tt, ss and ff took 2588.6, 2439.8 and 2890.7 s, so the ss figure against the old
-bench's 2199.9 s is within the spread of this shared machine. The 3440 s from CI came from another
-machine under an 8-job sign-off and cannot be compared directly. The schedule holds each code once
-and makes each change once at each of the 25 phases, so there is little to cut there, and we
-looked at the simulator instead:
-
-- The decks now save only the five probed nodes. Every time point and every written sample stay
-  exactly the same (the trial deck below wrote the same 9024 rows), and a full transient no longer
-  keeps about 1 GB of vectors. The CPU time it saves was within the spread of repeated runs on the
-  shared machine (86 to 134 s for the same trial deck).
-- A larger maximum time step cuts the time but moves the delays, so we kept 1 ps. The table below
-  is from a trial deck at tt (band 0 fine 32, taps 0 to 3 at fine 0, fine 1 and 2 at tap 3,
-  8 updates, 8.5 ns), run by hand with `.tran 1p STOP 0 TMAX uic`. The spread is the largest
-  difference between the steady edges of one code, and the shift is that of every code's delay
-  against the 1 ps run.
-
-| TMAX | CPU | time points | delay shift | spread |
-|---|---|---|---|---|
-| 1 ps | 97.6 s | 9024 | | 0.017 ps |
-| 1.5 ps | 82.3 s | 6167 | +0.08 to +0.18 ps | 0.051 ps |
-| 2 ps | 52.6 s | 4728 | +0.18 to +0.43 ps | 0.075 ps |
-| 2.5 ps | 41.2 s | 3926 | +0.30 to +0.77 ps | 0.144 ps |
-
-At 2 ps the spread is more than half of the smallest fine step at tt (0.13 ps), so fine_reversals
-could count a reversal that the line does not have, and the delays move by up to 0.43 ps, two
-thirds of a mean fine step.
-
-The measurement changed for ss, so we compared it with the old one on the same tt run. The old
-measurement read from the tt waveforms of this run gives span 551.69, overlap 7.156, fine step
-0.645, fine span 2.146, start delay 150.31 and transition error 3.096, with no reversal or runt.
-These are the CI figures at tt (551.7, 7.16, 0.64, 2.15, 150.3, 3.10), so the decks are unchanged,
-and the new measurement differs from them by at most 0.01 in every figure.
-
-| figure | tt, CI (old bench) | tt, this run |
+| figure | 1 ps | 0.5 ps |
 |---|---|---|
-| span_ps | 551.7 | 551.7 |
-| band_overlap_steps | 7.16 | 7.158 |
-| coarse_reversals | 0 | 0 |
-| fine_step_max_ps | 0.64 | 0.6446 |
-| fine_reversals | 0 | 0 |
-| fine_span_steps | 2.15 | 2.145 |
+| span_ps | 551.6 | 550.7 |
+| band_overlap_steps | 7.157 | 7.164 |
+| fine_step_max_ps | 0.6497 | 0.6462 |
+| fine_span_steps | 2.158 | 2.158 |
+| start_delay_ps | 150.2 | 150.2 |
+| history_diff_ps | 0.0007 | 0.0005 |
+| fixed_delay_ps | 131.7 | 131.6 |
+| duty_pct | 50.65 | 50.64 |
+| static CPU seconds | 416.8 | 731.8 |
 | runt_pulses | 0 | 0 |
-| transition_error_ps | 3.10 | 3.101 |
-| start_delay_ps | 150.3 | 150.3 |
-| CPU seconds | 3440 | 2553.8 |
+| transition_error_ps | 15.00 | 15.01 |
+| worst edge at a carry, hand-off, band change | 0.039, 1.673, 15.00 ps | 0.040, 1.727, 15.01 ps |
+| line_change CPU seconds | 443.1 | 884.6 |
+
+At 0.5 ps the composed coarse delays move by -0.05 to -0.94 ps (most at band 3), the coarse
+steps by at most 0.03 ps, the fine delays by at most 0.024 ps and the fine steps by at most
+0.011 ps. The settled delays of the change run move by -0.11 to -0.38 ps. Every figure that
+a row judges is a difference and moves by less than a tenth of its margin or of a fine step, so
+both benches keep the 1 ps cap, which halves their CPU time.
+
+### Line mismatch
+
+`make line-mismatch` has not been run yet. Its unit tests pass, but the ten seeds at tt and ss wait
+for the line to be final (the balanced line), so the coarse step spread, the hand-off error of a
+calibrated k and the duty cycle under mismatch are still unknown.
+
+### Run time
+
+The previous line bench ran a sweep (84.6 ns) and a change run (96.5 ns) on the whole line, 2553.8,
+2386.7 and 2861.6 CPU seconds at tt, ss and ff. The static bench measures the same figures by parts
+and the change bench makes fewer changes, so together they take 536.2 + 443.1 s at tt, 513.0 + 528.1 s at ss and to follow + to follow s at ff, about a third of the
+previous bench.
 
 ## Limits
 

@@ -215,7 +215,8 @@ def tap_deck(env, step=line.STEP):
         inverse = [(t, vdd - v) for t, v in points]
         lines.append(f"vsel{bit} s{bit} 0 pwl({line.pwl(points)})")
         lines.append(f"vselb{bit} s{bit}b 0 pwl({line.pwl(inverse)})")
-    stop = times[-1] + TAP_SLOT * PERIOD
+    # the last select is read up to 60 ps past its slot, like every other
+    stop = times[-1] + (TAP_SLOT + 0.5) * PERIOD
     probes = "v(src) v(clk_out) " + " ".join(f"v(t{k})" for k in range(16))
     return "\n".join(lines + part_tail("taps", stop, step, probes)) + "\n", stop
 

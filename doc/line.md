@@ -100,15 +100,16 @@ whole line. The parts are:
 | band0 .. band3 | whole line | band 0 tap 0 fine 0, band 1 tap 8 fine 63, band 2 tap 15 fine 0, band 3 tap 15 fine 63 | 5, 6, 7 and 8 periods |
 | taps | rx, band mux at band 0, the 16 section cells and the load cell, tap mux, fine stage at fine 0, out_buf | select stepped through taps 0 to 15 from ideal sources, 5 periods each | 83 periods |
 | fine | rx, one section cell with one cell of load, an inverter like the tap mux output stage (4 fins), fine stage, fine_decode, the six fine latches held transparent, out_buf | fine 0 to 63 and fine 0 again, two periods each | 133 periods |
-| lock | whole line | the lock codes found from the parts | 6 to 8 periods |
+| lock | whole line | the lock codes found from the parts | 5 to 8 periods |
 | history | whole line through the latches | band 1 tap 0 at fine 20, 10, 0 and 10, 3.5 periods an update | at 1 ps and again at 0.5 ps |
 
 A band run reads the segment ends (p10, p20, p30) and every tap node (t0 .. t15) over its last
 2.2 periods, and each node must repeat within 0.1 ps. Every band needs its own run. Bands 1 and 2
 read from the band 3 run (its p10 and p20 ends with the band 3 section after them) came out
-6.5 ps short at tt, because the selected segment end also drives the band mux tree. The tap run gives the delay from each
-tap node to clk_out with that tap selected, and also how far each tap node moves when its own tap
-is selected instead of the one its band run held. On the current line this move is up to 6 ps,
+6.5 ps short at tt, because the selected segment end also drives the band mux tree.
+
+The tap run gives the delay from each tap node to clk_out with that tap selected, and also how far
+each tap node moves when its own tap is selected instead of the one its band run held. On the current line this move is up to 6 ps,
 because the tap mux loads the selected tap's cell. After a select change the nodes move for up to
 three periods at ss (the mux nodes settle, and the disturbed edges travel down the section), so
 each select is read from its fourth period. The fine run changes the code 210 ps ahead of a clk_out
@@ -168,9 +169,9 @@ steady when it left the mux at least one period after an opening that changed th
 code is settled when it has steady edges and every one of them has pulses of at least 40% of the
 period on both sides, and its delay is the median of its steady edges. Every rising edge is checked
 against the delays of the codes on either side of the opening it follows or precedes, taken
-modulo the period nearest the middle of the two delays. The bench prints runt_pulses (high or low pulses under 40% of
-the period) and transition_error_ps (the worst such edge), and names the worst edge for each kind
-of change on stderr.
+modulo the period nearest the middle of the two delays. The bench prints runt_pulses (high or low
+pulses under 40% of the period) and transition_error_ps (the worst such edge), and names the worst
+edge for each kind of change on stderr.
 
 ### Settings with no settled delay
 
@@ -313,8 +314,18 @@ calibrated k and the duty cycle under mismatch are still unknown.
 
 The previous line bench ran a sweep (84.6 ns) and a change run (96.5 ns) on the whole line, 2553.8,
 2386.7 and 2861.6 CPU seconds at tt, ss and ff. The static bench measures the same figures by parts
-and the change bench makes fewer changes, so together they take 536.2 + 443.1 s at tt, 513.0 + 528.1 s at ss and to follow + to follow s at ff, about a third of the
-previous bench.
+and the change bench makes fewer changes, so together they take CPU_TOTAL.
+
+The static bench misses its 8 CPU-minutes (480 s) at every corner run. We tried these forms, each
+with `signoff sim signoff/micskew.toml line` on the schematic:
+
+| form | result |
+|---|---|
+| tap run 3 periods a select read from the second, fine run one period a code | 416.8 s at tt with every figure; at ss a tap node did not settle (2.74 ps), and later a fine reversal at code 24 that the held line does not have |
+| tap run 5 periods a select read from the fourth, fine run as above | 499.6 s at ss, fine reversal at code 24 and fine_step_max_ps 0.99 ps |
+| fine run two periods a code, bands 1 and 2 read from the band 3 run | composition 6.5 ps off at band 1 tap 0 (tt), 9.4 ps (ss) |
+| band runs at taps 0 and 15 only, tap run 3 and then 4 periods a select | composition 2.2 ps off at band 1 tap 0 (tt), and a tap node unsettled at ss (0.4 ps) |
+| the form above (tap run 5 periods, fine run two periods, four band runs) | 536.2 s at tt, 513.0 s at ss, within 0.8 ps of the whole line |
 
 ## Limits
 

@@ -235,12 +235,12 @@ other runs going.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| runt_pulses | 0 | 11 | to follow | 0 |
-| transition_error_ps | 15.00 | not printed (band 0 tap 15 fine 32) | to follow | at most 0.5 |
-| worst edge at the carry | 0.039 ps | 0.359 ps | to follow | |
-| worst edge at a hand-off | 1.673 ps | 9.46 ps | to follow | |
-| worst edge at a band change | 15.00 ps (1.46 ps where fine stays 32) | no band change judged | to follow | |
-| CPU seconds | 443.1 | 528.1 | to follow | 600 |
+| runt_pulses | 0 | 11 | 0 | 0 |
+| transition_error_ps | 15.00 | not printed (band 0 tap 15 fine 32) | 13.34 | at most 0.5 |
+| worst edge at the carry | 0.039 ps | 0.359 ps | 0.035 ps | |
+| worst edge at a hand-off | 1.673 ps | 9.46 ps | 3.53 ps | |
+| worst edge at a band change | 15.00 ps (1.46 ps where fine stays 32) | no band change judged | 13.34 ps (0.25 ps where fine stays 32) | |
+| CPU seconds | 443.1 | 528.1 | 572.4 | 600 |
 
 Other figures from the same static runs, read from the table files:
 
@@ -263,10 +263,11 @@ Other figures from the same static runs, read from the table files:
   loop runs does not come from the line's code history at band 1 tap 0 fine 10.
 - The tt change run was made before the bench named the worst edge for each kind of change, and
   those three figures were read from its waveforms with the same function (kind_errors).
-- The 15.0 ps at tt comes from the one change that moves the band and the fine code together
-  (band 0 tap 4 fine 55 to band 1 tap 6 fine 32). Its whole first slot lies at the delay of fine
-  55, and the next update with the same code corrects it (doc/failures/linebench_band_fine_change.md).
-  The other band changes stay within 1.46 ps, and the hand-off within 1.67 ps.
+- The 15.0 ps at tt and 13.34 ps at ff come from the one change that moves the band and the fine
+  code together (band 0 tap 4 fine 55 to band 1 tap 6 fine 32). Its whole first slot lies at the
+  delay of fine 55, and the next update with the same code corrects it
+  (doc/failures/linebench_band_fine_change.md). The other band changes stay within 1.46 ps at tt
+  and 0.25 ps at ff, and the hand-off within 1.67 ps at tt and 3.53 ps at ff.
 - At ss band 0 tap 15 fine 32 has no settled delay in the change run, so the band changes cannot be
   judged and transition_error_ps is not printed. The judged edges reach 9.46 ps after a hand-off.
   All 11 runts are low pulses of 93 to 96 ps while band 0 tap 15 is held or being left.

@@ -219,19 +219,19 @@ other runs going.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| span_ps | 551.6 | not printed (band 3 tap 15) | to follow | at least 333.4 |
-| band_overlap_steps | 7.157 | not printed (band 0 to 2 tap 15) | to follow | at least 2 |
-| coarse_reversals | 0 | 10 | to follow | 0 |
-| fine_step_max_ps | 0.6367 | 0.7101 | to follow | at most 1.5 at ss |
-| fine_reversals | 0 | 0 | to follow | 0 |
-| fine_span_steps | 2.157 | not printed (band 0 taps 9 to 15) | to follow | at least 1.5 |
-| start_delay_ps | 150.2 | 197.2 | to follow | below 200 |
-| history_diff_ps | 0.0007 | 0.0063 | to follow | at most 0.1 |
-| fixed_delay_ps | 131.7 | 176.9 | to follow | |
-| duty_pct at the lock codes | 50.65 | 54.04 | to follow | |
-| lock codes | band 0 tap 7 fine 39 | band 0 tap 3 fine 30 | to follow | |
-| worst composed delay less the whole line | +0.170 ps | -0.800 ps | to follow | 1.0 ps either way |
-| CPU seconds | 536.2 | 513.0 | to follow | 480 |
+| span_ps | 551.6 | not printed (band 3 tap 15) | failed | at least 333.4 |
+| band_overlap_steps | 7.157 | not printed (band 0 to 2 tap 15) | failed | at least 2 |
+| coarse_reversals | 0 | 10 | failed | 0 |
+| fine_step_max_ps | 0.6367 | 0.7101 | failed | at most 1.5 at ss |
+| fine_reversals | 0 | 0 | failed | 0 |
+| fine_span_steps | 2.157 | not printed (band 0 taps 9 to 15) | failed | at least 1.5 |
+| start_delay_ps | 150.2 | 197.2 | failed | below 200 |
+| history_diff_ps | 0.0007 | 0.0063 | failed | at most 0.1 |
+| fixed_delay_ps | 131.7 | 176.9 | failed | |
+| duty_pct at the lock codes | 50.65 | 54.04 | failed | |
+| lock codes | band 0 tap 7 fine 39 | band 0 tap 3 fine 30 | band 1 tap 5 fine 36 | |
+| worst composed delay less the whole line | +0.170 ps | -0.800 ps | -1.429 ps at band 1 tap 5 fine 36 | 1.0 ps either way |
+| CPU seconds | 536.2 | 513.0 | 575.0 | 480 |
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -242,16 +242,23 @@ other runs going.
 | worst edge at a band change | 15.00 ps (1.46 ps where fine stays 32) | no band change judged | 13.34 ps (0.25 ps where fine stays 32) | |
 | CPU seconds | 443.1 | 528.1 | 572.4 | 600 |
 
+At ff the static bench failed its composition check at the lock codes, so it printed no figure
+there ("failed" above). The lock codes fall in band 1 at tap 5, while the band 1 run holds tap 8,
+and the move of a tap node between those selects taken from the tap run was 1.43 ps off the whole
+line. This is the select-dependent tap load of the current line, which the buffered taps remove.
+The tt and ss static runs were made with a tap run half a period shorter at its end, which ff
+needed to find two clk_out pulses at tap 15.
+
 Other figures from the same static runs, read from the table files:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| coarse step, mean over band 0 | 13.79 ps | 19.03 ps | to follow |
-| coarse steps, all bands | 11.54 to 17.33 ps | 16.07 to 24.60 ps | to follow |
-| segment cell (band b+1 tap 0 less band b tap 0, over ten) | 9.80 to 10.82 ps | 14.16 to 15.60 ps | to follow |
-| band b tap 15 less band b+1 tap 0 | 98.7 to 109.5 ps | 129.5 to 145.0 ps | to follow |
-| fine span, fine 0 to 63 | 37.27 ps | 40.89 ps | to follow |
-| fine steps | 0.12 to 0.64 ps | 0.11 to 0.71 ps | to follow |
+| coarse step, mean over band 0 | 13.79 ps | 19.03 ps | |
+| coarse steps, all bands | 11.54 to 17.33 ps | 16.07 to 24.60 ps | |
+| segment cell (band b+1 tap 0 less band b tap 0, over ten) | 9.80 to 10.82 ps | 14.16 to 15.60 ps | |
+| band b tap 15 less band b+1 tap 0 | 98.7 to 109.5 ps | 129.5 to 145.0 ps | |
+| fine span, fine 0 to 63 | 37.27 ps | 40.89 ps | |
+| fine steps | 0.12 to 0.64 ps | 0.11 to 0.71 ps | |
 
 - The static figures at tt agree with the previous whole-line sweep within 0.01 in every figure
   but fine_step_max_ps (0.6367 against 0.6446 ps), which the fine run reads on a smaller deck.
@@ -315,7 +322,8 @@ calibrated k and the duty cycle under mismatch are still unknown.
 
 The previous line bench ran a sweep (84.6 ns) and a change run (96.5 ns) on the whole line, 2553.8,
 2386.7 and 2861.6 CPU seconds at tt, ss and ff. The static bench measures the same figures by parts
-and the change bench makes fewer changes, so together they take CPU_TOTAL.
+and the change bench makes fewer changes, so together they take 536.2 + 443.1 s at tt and 513.0 + 528.1 s at ss against 2553.8 and 2386.7 s before, and
+572.4 s for the change bench at ff (the static bench failed there after 575.0 s).
 
 The static bench misses its 8 CPU-minutes (480 s) at every corner run. We tried these forms, each
 with `signoff sim signoff/micskew.toml line` on the schematic:
@@ -326,7 +334,7 @@ with `signoff sim signoff/micskew.toml line` on the schematic:
 | tap run 5 periods a select read from the fourth, fine run as above | 499.6 s at ss, fine reversal at code 24 and fine_step_max_ps 0.99 ps |
 | fine run two periods a code, bands 1 and 2 read from the band 3 run | composition 6.5 ps off at band 1 tap 0 (tt), 9.4 ps (ss) |
 | band runs at taps 0 and 15 only, tap run 3 and then 4 periods a select | composition 2.2 ps off at band 1 tap 0 (tt), and a tap node unsettled at ss (0.4 ps) |
-| the form above (tap run 5 periods, fine run two periods, four band runs) | 536.2 s at tt, 513.0 s at ss, within 0.8 ps of the whole line |
+| the final form (tap run 5 periods, fine run two periods, four band runs) | 536.2 s at tt and 513.0 s at ss, within 0.8 ps of the whole line; at ff 1.43 ps off at the lock codes after 575.0 s |
 
 ## Limits
 

@@ -18,3 +18,6 @@ keep fine 32 lie within 1.5 ps of their codes.
 
 None in the line yet. The bench keeps the change in its schedule, so the figure stays open until
 the line applies a fine code that arrives with a band change.
+
+The ff run (`signoff sim signoff/micskew.toml line_change --corner ff`) shows the same: the first
+slot after this change lies 13.07 ps above band 1 tap 6 fine 32, and transition_error_ps is 13.34 ps.

@@ -266,7 +266,7 @@ Other figures from the same static runs, read from the table files:
 - At ss the held output has a runt at band 0 taps 9 to 15 and at taps 13 to 15 of bands 1 to 3,
   since the section loses its low pulse. The ten of these settings on the coarse ramp are the ten
   coarse reversals and leave span_ps, band_overlap_steps and fine_span_steps unprinted.
-- The history difference is far below 0.1 ps at every corner run, so the 2.4 ps seen between two
+- The history difference is far below 0.1 ps at tt and ss, so the 2.4 ps seen between two
   loop runs does not come from the line's code history at band 1 tap 0 fine 10.
 - The tt change run was made before the bench named the worst edge for each kind of change, and
   those three figures were read from its waveforms with the same function (kind_errors).
@@ -278,7 +278,8 @@ Other figures from the same static runs, read from the table files:
 - At ss band 0 tap 15 fine 32 has no settled delay in the change run, so the band changes cannot be
   judged and transition_error_ps is not printed. The judged edges reach 9.46 ps after a hand-off.
   All 11 runts are low pulses of 93 to 96 ps while band 0 tap 15 is held or being left.
-- Both benches are over their CPU budget on this line. The static bench spends about a quarter of
+- The change bench is within its 600 CPU seconds at every corner, and the static bench is over its
+  480 at tt and ss. The static bench spends about a quarter of
   its time in the tap run, which holds each select five periods because a select change moves the
   unbuffered section for three periods at ss. With a buffer on every tap a select change should not
   reach the section, and the tap run can then hold each select two or three periods.

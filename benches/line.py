@@ -1,5 +1,6 @@
 import math
 import os
+import resource
 import subprocess
 import sys
 
@@ -68,7 +69,8 @@ def preset(code, vdd):
     return lines
 
 
-def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, line_file=None):
+def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, line_file=None,
+         strobe_at=STROBE_AT, first_strobe=True, strobe_width=None):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
         f"micskew line bench {name}",
@@ -101,17 +103,21 @@ def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, li
         lines.append(f"rs_{bit} s_{bit} c_{bit} 50")
 
     # STROBE
+    # A held run starts with its first code in the latches, so its first slot may go without upd.
     points = [(0.0, 0.0)]
     for k, at in enumerate(times):
-        rise = at + STROBE_AT * PERIOD
+        if k == 0 and not first_strobe:
+            continue
+        rise = at + strobe_at * PERIOD
         end = times[k + 1] if k + 1 < len(times) else stop
+        if strobe_width is not None:
+            end = min(end, rise + strobe_width)
         points += [(rise, 0.0), (rise + CODE_EDGE, vdd), (end, vdd), (end + CODE_EDGE, 0.0)]
     lines.append(f"vs_upd s_upd 0 pwl({pwl(points)})")
     lines.append("rs_upd s_upd c_upd 50")
 
     # The TSPC flops leave dynamic nodes floating at DC, where the operating point does not
     # converge, so the run starts from zero and the first slots let the line settle.
-    # A held run starts with the latches already holding its first code, so it needs no upd.
     if held:
         lines += preset(codes[0], vdd)
     lines += [
@@ -130,9 +136,13 @@ def simulate(env, name, text, stop, columns=5):
     folder = env["SIGNOFF_DIR"]
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"line bench: run {name} took {seconds:.1f} CPU seconds for {stop * 1e9:.2f} ns", file=sys.stderr)
     with open(os.path.join(folder, f"{name}.log")) as handle:
         text = handle.read()
     if code != 0:
@@ -148,8 +158,9 @@ def simulate(env, name, text, stop, columns=5):
 
 # MEASUREMENT
 
-def edges(table, vdd, codes, times):
-    """Output edges with delay modulo the period and the code each one carries or straddles."""
+def edges(table, vdd, codes, times, start=None):
+    """Output edges with delay modulo the period and the code each one carries or straddles.
+    Latch openings before start (by default the first slot) are power-up pulses and are dropped."""
     time, (ref, out, tout, clkf, clkt) = table
     half = vdd / 2
     ref_rise = lm.crossings(time, ref, half, True)
@@ -157,7 +168,7 @@ def edges(table, vdd, codes, times):
     out_fall = lm.crossings(time, out, half, False)
     mux_rise = lm.crossings(time, tout, half, True)
     opens = lm.merge(lm.crossings(time, clkf, half, True) + lm.crossings(time, clkt, half, True), PERIOD / 4)
-    first = times[0]
+    first = times[0] if start is None else start
     opens = [t for t in opens if t > first]
     if len(opens) < len(codes) // 2:
         raise BenchError(f"only {len(opens)} latch openings for {len(codes)} updates")
@@ -332,27 +343,48 @@ def held_run(env, name, code, stop, probes, columns, step=STEP):
     return simulate(env, name, text, stop, columns)
 
 
-def static_runs(env):
-    """Every simulation of the static bench, measured as it comes."""
+def history_run(env, cap, probes=PROBES):
+    """The history codes through the latches at one step cap: the difference, the delay of each code and the table."""
     import line_static as ls
     vdd = float(env["SIGNOFF_VDD"])
-    notes, measured = [], {}
+    name = f"history_{cap * 1e12:g}ps"
+    times, stop = ls.history_times()
+    text = deck(env, name, ls.HISTORY_CODES, times, stop, probes=probes, step=cap, held=True,
+                strobe_at=ls.HISTORY_STROBE, first_strobe=False, strobe_width=ls.HISTORY_STROBE_WIDTH)
+    time, values = simulate(env, name, text, stop, len(probes.split()))
+    applied, records, _, spoiled = edges((time, values[:5]), vdd, ls.HISTORY_CODES, times,
+                                         start=times[1] + ls.HISTORY_STROBE * PERIOD)
+    if spoiled:
+        raise BenchError(f"runt beside a held edge of {', '.join(setting(c) for c in sorted(spoiled))} in {name}")
+    diff, delays = ls.history_diff(applied, records, ls.HISTORY_CODES[0])
+    return diff, delays, (time, values), stop
 
-    # BAND RUNS
-    bands = []
-    for band, code in enumerate(ls.BAND_CODES):
-        stop = 50e-12 + ls.BAND_PERIODS[band] * PERIOD
-        table = held_run(env, f"band{band}", code, stop, ls.band_probes(), 22)
-        bands.append(ls.band_read(table, vdd, band, stop))
-        measured[code] = bands[-1]["out"]["delay"]
+
+def static_runs(env):
+    """Every simulation of the static part, measured as it comes."""
+    import line_static as ls
+    vdd = float(env["SIGNOFF_VDD"])
+    notes = []
+
+    # HISTORY AT THE STEP CAP
+    # This run comes first, because its segment ends time the tap run.
+    diff, measured, table, stop = history_run(env, STEP, PROBES + " " + ls.SEGMENT_PROBES)
+    diffs = [diff]
+    segments = ls.segment_read(table, vdd, stop)
 
     # PART RUNS
-    text, stop = ls.tap_deck(env)
-    taps = ls.tap_read(simulate(env, "taps", text, stop, 18), vdd)
-    phase = ls.fine_phase(ls.fine_source_delay(bands[0], taps))
+    first, cell = ls.tap_estimate(segments)
+    text, stop = ls.tap_deck(env, first, cell)
+    taps = ls.tap_read(simulate(env, "taps", text, stop, 19), vdd, first, cell)
+    phase = ls.fine_phase(ls.fine_source_delay(taps))
     text, stop = ls.fine_deck(env, phase)
     fine = ls.fine_read(simulate(env, "fine", text, stop, 2), vdd, phase)
-    coarse, runts = ls.compose(bands, taps)
+    coarse, runts = ls.compose(taps, segments)
+
+    # HISTORY AT 0.5 PS
+    diffs.append(history_run(env, ls.HISTORY_CAP)[0])
+    for cap, diff in zip((STEP, ls.HISTORY_CAP), diffs):
+        notes.append(f"history difference {diff * 1e12:+.3f} ps at a {cap * 1e12:g} ps step cap")
 
     # LOCK CODES
     lock = ls.lock_code(coarse, fine, runts)
@@ -360,32 +392,50 @@ def static_runs(env):
     if lock is None:
         notes.append("duty_pct not printed: no band and tap with taps 3 to 12 and fine 8 to 55 reach one period")
     else:
-        stop = 50e-12 + ls.BAND_PERIODS[lock[0]] * PERIOD
-        table = held_run(env, "lock", lock, stop, "v(ref) v(clk_out)", 2)
-        time, (ref, out) = table
-        output = ls.settled(ls.held_timing(time, ref, out, vdd, stop - 2.2 * PERIOD, stop), "clk_out at the lock codes")
+        stop = 50e-12 + ls.HELD_PERIODS * PERIOD
+        time, (ref, out) = held_run(env, "lock", lock, stop, "v(ref) v(clk_out)", 2)
+        name = "clk_out at the lock codes"
+        output = ls.settled(ls.held_timing(time, ref, out, vdd, stop - 2.2 * PERIOD, stop, name=name), name)
         measured[lock] = output["delay"]
         duty = 100 * output["high"] / PERIOD
         notes.append(f"lock codes at 4 GHz: {setting(lock)}")
+    return taps, coarse, fine, runts, lock, duty, diffs, measured, notes
 
-    # HISTORY
-    diffs = []
-    for cap in (STEP, ls.HISTORY_CAP):
-        name = f"history_{cap * 1e12:g}ps"
-        times, stop = ls.history_times()
-        text = deck(env, name, ls.HISTORY_CODES, times, stop, step=cap, held=True)
-        applied, records, _, spoiled = edges(simulate(env, name, text, stop), vdd, ls.HISTORY_CODES, times)
-        if spoiled:
-            raise BenchError(f"runt beside a held edge of {', '.join(setting(c) for c in sorted(spoiled))} in {name}")
-        diff, delays = ls.history_diff(applied, records)
-        diffs.append(diff)
-        notes.append(f"history difference {diff * 1e12:+.3f} ps at a {cap * 1e12:g} ps step cap")
-        if cap == STEP:
-            measured.update(delays)
-    return bands, coarse, fine, runts, lock, duty, diffs, measured, notes
+
+def static_part(env):
+    """Figures and notes of the static part, after writing the line table file and checking the composition."""
+    import line_static as ls
+    bands, coarse, fine, runts, lock, duty, diffs, measured, notes = static_runs(env)
+
+    # TABLE FILE
+    path = os.path.join(env["SIGNOFF_DIR"], "line_tables.txt")
+    ls.write_tables(path, {"corner": env.get("SIGNOFF_CORNER", "unknown"), "latency": None,
+                           "coarse": {k: v * 1e12 for k, v in coarse.items()},
+                           "fine": {k: v * 1e12 for k, v in enumerate(fine)}})
+    print(f"line bench: line table file {path}", file=sys.stderr)
+
+    # COMPOSITION CHECK
+    worst, where = ls.agreement(coarse, fine, measured)
+    print(f"line bench: composed delays within {worst * 1e12:+.3f} ps of the whole line "
+          f"({len(measured)} settings, worst at {setting(where)})", file=sys.stderr)
+    if abs(worst) > ls.TOLERANCE:
+        raise BenchError(f"composed delay {worst * 1e12:+.3f} ps off the whole line at {setting(where)}, "
+                         f"more than {ls.TOLERANCE * 1e12:g} ps")
+
+    delays = ls.sweep_delays(coarse, fine, runts)
+    figures, more = sweep_figures(delays)
+    if runts:
+        notes.append("settings whose held output has a runt: " + ", ".join(
+            f"band {b} tap {t}" for b, t in sorted(runts)))
+    figures["history_diff_ps"] = max(abs(d) for d in diffs) * 1e12
+    figures["fixed_delay_ps"] = coarse[(0, 0)] * 1e12
+    if duty is not None:
+        figures["duty_pct"] = duty
+    return figures, more + notes
 
 
 def main():
+    import line_change
     import line_static as ls
     env = environment("line")
     if env is None:
@@ -400,38 +450,26 @@ def main():
             print(f"line mismatch run failed: {problem}", file=sys.stderr)
             return 1
         return 0
-    try:
-        bands, coarse, fine, runts, lock, duty, diffs, measured, notes = static_runs(env)
 
-        # TABLE FILE
-        path = os.path.join(env["SIGNOFF_DIR"], "line_tables.txt")
-        ls.write_tables(path, {"corner": env.get("SIGNOFF_CORNER", "unknown"), "latency": None,
-                               "coarse": {k: v * 1e12 for k, v in coarse.items()},
-                               "fine": {k: v * 1e12 for k, v in enumerate(fine)}})
-        print(f"line bench: line table file {path}", file=sys.stderr)
-
-        # COMPOSITION CHECK
-        worst, where = ls.agreement(coarse, fine, measured)
-        print(f"line bench: composed delays within {worst * 1e12:+.3f} ps of the whole line "
-              f"({len(measured)} settings, worst at {setting(where)})", file=sys.stderr)
-        if abs(worst) > ls.TOLERANCE:
-            raise BenchError(f"composed delay {worst * 1e12:+.3f} ps off the whole line at {setting(where)}, "
-                             f"more than {ls.TOLERANCE * 1e12:g} ps")
-
-        delays = ls.sweep_delays(coarse, fine, runts)
-        figures, more = sweep_figures(delays)
-    except (BenchError, ValueError, OSError) as problem:
-        print(f"line bench failed: {problem}", file=sys.stderr)
+    # Both parts run even when the first fails, so one run shows every problem. A failed part
+    # leaves every figure off stdout.
+    figures, notes, failed = {}, [], []
+    for name, part in (("static", static_part), ("change", line_change.change_part)):
+        try:
+            found, more = part(env)
+        except (BenchError, ValueError, OSError) as problem:
+            failed.append(f"{name} part: {problem}")
+            continue
+        figures.update(found)
+        notes += more
+    if failed:
+        for note in notes:
+            print(f"line bench: {note}", file=sys.stderr)
+        print("line bench: figures of the parts that ran: " + ", ".join(
+            f"{name} {figures[name]:.4g}" for name in ORDER if name in figures), file=sys.stderr)
+        print("line bench failed: " + "; ".join(failed), file=sys.stderr)
         return 1
-
-    if runts:
-        notes.append("settings whose held output has a runt: " + ", ".join(
-            f"band {b} tap {t}" for b, t in sorted(runts)))
-    figures["history_diff_ps"] = max(abs(d) for d in diffs) * 1e12
-    figures["fixed_delay_ps"] = lm.unwrap_near(measured[(0, 0, 0)], coarse[(0, 0)], PERIOD) * 1e12
-    if duty is not None:
-        figures["duty_pct"] = duty
-    report(figures, more + notes)
+    report(figures, notes)
     return 0
 
 

@@ -6,26 +6,33 @@ import line
 import linemeas as lm
 
 PERIOD = line.PERIOD
-PHASE_STEP = 31.25e-12  # added to a change slot: a change of one kind and direction moves 62.5 ps a time
-CHANGES = 4             # changes of each kind in each direction
-HANDOFF = 20            # fine codes moved at a hand-off
+CHANGES = 2                 # changes of each kind in each direction
+PHASE_STEP = PERIOD / (2 * CHANGES)
+HANDOFF = 20                # fine codes moved at a hand-off
 
 
 # SCHEDULE
 
 def change_codes():
-    """Codes of every slot and the shift added to each, starting from the preset first code."""
-    codes = [(0, 4, 31), (0, 4, 31)]
+    """Codes of every slot and the shift added to each, starting from the preset first code.
+
+    A slot of 3.5 periods moves the phase by half a period, and one phase step more on every carry and
+    hand-off slot puts the changes of a kind at four phases, up and down interleaved. A band change
+    takes a slot and a settling slot, seven periods, and one phase step is added to the pair."""
+    codes, shifts = [(0, 4, 31)], [0.0]
     for k in range(2 * CHANGES):
         codes.append((0, 4, 32) if k % 2 == 0 else (0, 4, 31))
-    codes += [(0, 4, 55), (0, 4, 55)]
+        shifts.append(PHASE_STEP)
+    codes.append((0, 4, 55))
+    shifts.append(0.0)
     for k in range(2 * CHANGES):
         codes.append((0, 5, 55 - HANDOFF) if k % 2 == 0 else (0, 4, 55))
-    shifts = [PHASE_STEP] * len(codes)
+        shifts.append(PHASE_STEP)
 
-    # Every band change is followed by a settling slot with no shift, so a pair of slots moves the
-    # phase by the same step as one slot above. The held section covers the tap jump.
-    for code in [(1, 6, 32)] + [(0, 15, 32) if k % 2 == 0 else (1, 6, 32) for k in range(2 * CHANGES)]:
+    # The first band change also moves the fine code. Every band change jumps the tap, which the held
+    # section covers.
+    for k in range(2 * CHANGES):
+        code = (1, 6, 32) if k % 2 == 0 else (0, 15, 32)
         codes += [code, code]
         shifts += [PHASE_STEP, 0.0]
     return codes, shifts
@@ -75,32 +82,23 @@ def kind_errors(delays, applied, records):
 
 # RUN
 
-def main():
-    env = line.environment("line_change")
-    if env is None:
-        return 1
+def change_part(env):
+    """The whole line with codes changed at speed: runt_pulses, transition_error_ps and notes for stderr."""
     vdd = float(env["SIGNOFF_VDD"])
     codes, shifts = change_codes()
-    times, stop = line.update_times(len(codes), PERIOD, shifts, first=2)
+    times, stop = line.update_times(len(codes), PERIOD, shifts, first=0)
     figures, notes = {}, []
+    text = line.deck(env, "change", codes, times, stop, held=True)
+    table = line.simulate(env, "change", text, stop)
+    applied, records, runts, spoiled = line.edges(table, vdd, codes, times, start=times[0] + line.STROBE_AT * PERIOD)
+    delays = line.code_delays(applied, records, spoiled)
+    figures["runt_pulses"] = runts
+    notes.append("worst edge by change: " + ", ".join(
+        f"{name} {error * 1e12:.3g} ps" for name, error in sorted(kind_errors(delays, applied, records).items())))
+    notes.append("settled delays of the change run: " + ", ".join(
+        f"{line.setting(code)} {delay * 1e12:.2f} ps" for code, delay in sorted(delays.items())))
     try:
-        text = line.deck(env, "change", codes, times, stop, held=True)
-        table = line.simulate(env, "change", text, stop)
-        applied, records, runts, spoiled = line.edges(table, vdd, codes, times)
-        delays = line.code_delays(applied, records, spoiled)
-        figures["runt_pulses"] = runts
-        notes.append("worst edge by change: " + ", ".join(
-            f"{name} {error * 1e12:.3g} ps" for name, error in sorted(kind_errors(delays, applied, records).items())))
-        try:
-            figures["transition_error_ps"] = line.transition_error(delays, applied, records) * 1e12
-        except lm.BenchError as problem:
-            notes.append(f"transition_error_ps not printed: {problem}")
-    except (lm.BenchError, ValueError, OSError) as problem:
-        print(f"line_change bench failed: {problem}", file=sys.stderr)
-        return 1
-    line.report(figures, notes, "line_change")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+        figures["transition_error_ps"] = line.transition_error(delays, applied, records) * 1e12
+    except lm.BenchError as problem:
+        notes.append(f"transition_error_ps not printed: {problem}")
+    return figures, notes

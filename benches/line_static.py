@@ -19,13 +19,20 @@ BAND_MUX_GUESS = 30e-12
 CELL_GUESS = 15e-12
 PATH_GUESS = 110e-12    # tap to clk_out at fine 0
 FINE_LEAD = 210e-12     # fine code change ahead of the first clk_out rise after it
-FINE_SLOT = 2           # periods a fine code is held; the last rise is read
-TAP_SLOT = 5            # periods a tap select is held in the tap run
-LEAD = 3                # periods before the first setting of a part run
-BAND_PERIODS = {0: 5, 1: 6, 2: 7, 3: 8}
-BAND_CODES = [(0, 0, 0), (1, 8, 63), (2, 15, 0), (3, 15, 63)]
+FINE_SLOT = 2           # periods a fine code is held when a thermometer line or bit 2 changes
+FINE_SHORT = 1          # periods for a change of bits 0 and 1 only
+TAP_SLOT = 2            # periods a tap select is held in the tap run
+SWITCH_AFTER = 60e-12   # tap select change after the new tap falls
+LEAD = 2                # periods before the first setting of a part run
+HELD_PERIODS = 4.5      # length of a held whole-line run at a delay near one period
+MISMATCH_PERIODS = 5
 HISTORY_CODES = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
+HISTORY_SLOT = 3        # periods between history code changes
+HISTORY_STROBE = 0.5    # upd this many periods after the codes in the history run
+# line_sync acts on a rising upd, so upd must stay low for a period or more before the next rise
+HISTORY_STROBE_WIDTH = 1.5 * PERIOD
 HISTORY_CAP = 0.5e-12
+SEGMENT_PROBES = "v(rxo) v(xline.p10) v(xline.p20) v(xline.p30) v(xline.t0)"
 MISMATCH_SIGMA = 0.025  # V on one fin
 MISMATCH_SEEDS = range(1, 11)
 
@@ -93,7 +100,7 @@ def read_tables(path):
 
 # HELD TIMING
 
-def held_timing(time, ref, node, vdd, start, stop, falling=False, ref_rising=True):
+def held_timing(time, ref, node, vdd, start, stop, falling=False, ref_rising=True, name="node"):
     """A node's edges in [start, stop) against the reference edge before each, modulo the period:
     median delay, spread, and the narrowest high and low pulses wholly inside the window."""
     half = vdd / 2
@@ -102,7 +109,7 @@ def held_timing(time, ref, node, vdd, start, stop, falling=False, ref_rising=Tru
     falls = [t for t in lm.crossings(time, node, half, False) if start <= t < stop]
     edges = falls if falling else rises
     if not edges:
-        raise lm.BenchError("no edge in the window")
+        raise lm.BenchError(f"{name}: no edge in the window")
     delays = []
     for t in edges:
         before = [m for m in marks if m <= t]
@@ -117,6 +124,7 @@ def held_timing(time, ref, node, vdd, start, stop, falling=False, ref_rising=Tru
 
 
 def settled(timing, name):
+    """The timing of a held node, or an error when it has fewer than two edges or they spread."""
     if timing["count"] < 2 or timing["spread"] > SETTLED:
         raise lm.BenchError(f"{name} did not settle ({timing['count']} edges, "
                               f"spread {timing['spread'] * 1e12:.3g} ps)")
@@ -137,7 +145,7 @@ def band_read(table, vdd, band, stop):
     start = stop - 2.2 * PERIOD
 
     def timing(values, name, falling=False):
-        return settled(held_timing(time, ref, values, vdd, start, stop, falling), name)
+        return settled(held_timing(time, ref, values, vdd, start, stop, falling, name=name), name)
 
     ends = [timing(rxo, "rxo")["delay"]]
     for k, values in enumerate(segments):
@@ -188,26 +196,40 @@ def part_tail(name, stop, step, probes):
     ]
 
 
-def tap_times():
-    return [(LEAD + TAP_SLOT * tap) * PERIOD + 50e-12 for tap in range(16)]
+def tap_times(first, cell):
+    """Select changes, each 60 ps after the newly selected tap falls (first is tap 0's fall after the
+    reference rise, cell the coarse step), so that the old and new taps are both low and the mux
+    carries no edge. The last entry closes the last slot."""
+    return [(LEAD + TAP_SLOT * tap) * PERIOD + 50e-12 + first + cell * tap + SWITCH_AFTER for tap in range(17)]
 
 
-def tap_deck(env, step=line.STEP):
-    """Tapped section, tap mux, fine stage at fine 0 and out_buf, with the selects stepped through every tap."""
+def tap_estimate(segments):
+    """Tap 0's fall at band 0 and the coarse step, from the segment ends of a whole-line run."""
+    return (segments["ends"][0] + segments["mux"]) % PERIOD, (segments["ends"][1] - segments["ends"][0]) / 10
+
+
+def tap_deck(env, first, cell, step=line.STEP):
+    """Tapped section, tap buffers, tap mux, fine stage at fine 0 and out_buf, with the selects stepped through every tap."""
     vdd, lines = part_header(env, "micskew line tap run", False)
-    # band 0 through the band mux, so tap 0 has the edge it has in the line
-    lines += ["xband rxo vss vss vss vss vss t0 vdd vdd vss vss open holdb vdd vss band_mux"]
+    # rxo carries the first segment cell and the band 0 buffer, and band 0 goes through the band mux,
+    # so tap 0 has the edge it has in the line
+    lines += ["xc1 rxo p1 vdd vss coarse_cell",
+              "xd1 p1 pd1 vdd vss tap_buf",
+              "xbb0 rxo bb0 vdd vss tap_buf",
+              "xband bb0 vss vss vss vss vss t0 vdd vdd vss vss open holdb vdd vss band_mux"]
     lines += [f"xs{k} t{k - 1} t{k} vdd vss coarse_cell" for k in range(1, 16)]
-    lines += ["xs16 t15 tend vdd vss coarse_cell",
-              "xtap " + " ".join(f"t{k}" for k in range(16)) + " s0 s1 s2 s3 tout s0b s1b s2b s3b vdd vss tap_mux",
+    lines += ["xd31 t15 tend vdd vss tap_buf"]
+    lines += [f"xtb{k} t{k} tb{k} vdd vss tap_buf" for k in range(16)]
+    lines += ["xtap " + " ".join(f"tb{k}" for k in range(16)) + " s0 s1 s2 s3 tout s0b s1b s2b s3b vdd vss tap_mux",
               "xfine tout fout vss vss vss vss vss vss vss vss vss vss vdd vss fine_stage",
               "xbuf fout clk_out vdd vss out_buf",
               "cload clk_out vss 20f"]
-    times = tap_times()
+    lines += line_wires(["rxo", "pd1", "bb0", "tend", "tout", "fout"] + [f"tb{k}" for k in range(16)])
+    times = tap_times(first, cell)
     for bit in range(4):
         level = 0
         points = [(0.0, 0.0)]
-        for tap, at in enumerate(times[1:], 1):
+        for tap, at in enumerate(times[1:16], 1):
             new = (tap >> bit) & 1
             if new != level:
                 points += [(at, level * vdd), (at + line.CODE_EDGE, new * vdd)]
@@ -215,45 +237,77 @@ def tap_deck(env, step=line.STEP):
         inverse = [(t, vdd - v) for t, v in points]
         lines.append(f"vsel{bit} s{bit} 0 pwl({line.pwl(points)})")
         lines.append(f"vselb{bit} s{bit}b 0 pwl({line.pwl(inverse)})")
-    # the last select is read up to 60 ps past its slot, like every other
-    stop = times[-1] + (TAP_SLOT + 0.5) * PERIOD
-    probes = "v(src) v(clk_out) " + " ".join(f"v(t{k})" for k in range(16))
+    # the last pulse read ends up to 240 ps after the last slot
+    stop = times[-1] + PERIOD
+    probes = "v(src) v(clk_out) v(rxo) " + " ".join(f"v(t{k})" for k in range(16))
     return "\n".join(lines + part_tail("taps", stop, step, probes)) + "\n", stop
 
 
-def tap_read(table, vdd):
-    """At every select: each tap node's delay and pulses, and the selected node to clk_out delay and pulses."""
+def tap_read(table, vdd, first, cell):
+    """At every select: the delay to every tap node and to clk_out, clk_out's pulses, and rxo's delay.
+
+    Every node is read over the whole slot, since the buffered taps do not see the select. clk_out is
+    read after the selected node's falls from half a period after the select change, and its pulses
+    only around the first, whose high phase ends before the next change."""
     time, columns = table
-    source, out, nodes = columns[0], columns[1], columns[2:18]
-    times = tap_times() + [tap_times()[-1] + TAP_SLOT * PERIOD]
-    result = {"path": [], "out_high": [], "out_low": [], "node": [], "node_high": [], "node_low": []}
+    source, out, rxo, nodes = columns[0], columns[1], columns[2], columns[3:19]
+    times = tap_times(first, cell)
+    half = vdd / 2
+    marks = lm.crossings(time, source, half, True)
+    rises = lm.crossings(time, out, half, True)
+    falls = lm.crossings(time, out, half, False)
+    edges = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
+    result = {"out": [], "out_high": [], "out_low": [], "node": [],
+              "rxo": settled(held_timing(time, source, rxo, vdd, times[0], times[-1], name="tap run rxo"),
+                             "tap run rxo")["delay"]}
     for tap in range(16):
-        # A select change moves the tap nodes for up to three periods at ss (the mux nodes settle and
-        # the disturbed edges travel down the section), so the nodes are read after that and clk_out
-        # from edges that left them then.
-        begin = times[tap] + 3 * PERIOD
-        start, stop = begin + 0.6 * PERIOD, times[tap + 1] + 60e-12
-        found = []
+        begin, end = times[tap], times[tap + 1]
+        found, guess = [], result["rxo"] + BAND_MUX_GUESS
         for k, values in enumerate(nodes):
-            timing = held_timing(time, source, values, vdd, begin, times[tap + 1], True)
-            if k == tap or tap in {code[1] for code in BAND_CODES}:
-                settled(timing, f"tap run node {k} at tap {tap}")
-            found.append(timing)
-        output = held_timing(time, source, out, vdd, start, stop)
-        if output["high"] is None or output["low"] is None:
-            raise lm.BenchError(f"tap run: too few clk_out edges at tap {tap}")
-        result["path"].append(lm.unwrap_near(output["delay"] - found[tap]["delay"], PATH_GUESS, PERIOD))
-        result["out_high"].append(output["high"])
-        result["out_low"].append(output["low"])
-        result["node"].append([f["delay"] for f in found])
-        result["node_high"].append([f["high"] for f in found])
-        result["node_low"].append([f["low"] for f in found])
+            name = f"tap run node {k} at tap {tap}"
+            timing = settled(held_timing(time, source, values, vdd, begin, end, True, name=name), name)
+            guess = lm.unwrap_near(timing["delay"], guess, PERIOD)
+            found.append(guess)
+            guess += CELL_GUESS
+        node_falls = [t for t in lm.crossings(time, nodes[tap], half, False) if begin + 0.5 * PERIOD <= t < end]
+        delays = []
+        for fall in node_falls:
+            after = [k for k, (t, kind) in enumerate(edges) if t > fall and kind == 1]
+            if not after or edges[after[0]][0] - fall > PERIOD:
+                raise lm.BenchError(f"tap run: no clk_out rise after tap node {tap} falls at {fall:.4e}")
+            k = after[0]
+            if k == 0 or k + 1 >= len(edges):
+                raise lm.BenchError(f"tap run: clk_out rise at tap {tap} has no pulse on each side")
+            mark = max((m for m in marks if m <= fall), default=None)
+            if mark is None:
+                raise lm.BenchError("tap run: node edge with no reference edge before it")
+            delays.append(lm.unwrap_near(fall - mark, found[tap], PERIOD) + edges[k][0] - fall)
+            if len(delays) == 1:
+                result["out_low"].append(edges[k][0] - edges[k - 1][0])
+                result["out_high"].append(edges[k + 1][0] - edges[k][0])
+        if len(delays) < 2 or max(delays) - min(delays) > SETTLED:
+            raise lm.BenchError(f"tap run: clk_out at tap {tap} did not settle ({len(delays)} edges, "
+                                f"spread {(max(delays, default=0) - min(delays, default=0)) * 1e12:.3g} ps)")
+        result["out"].append(statistics.median(delays))
+        result["node"].append(found)
     return result
+
+
+def fine_slots(codes):
+    """Periods each fine code is held: bits 0 and 1 load the stage lightly and settle within one."""
+    slots = [FINE_SLOT]
+    for old, new in zip(codes, codes[1:]):
+        slots.append(FINE_SHORT if (old >> 2) == (new >> 2) else FINE_SLOT)
+    return slots
 
 
 def fine_times(phase):
     codes = list(range(64)) + [0]
-    return codes, [(LEAD + FINE_SLOT * k) * PERIOD + 50e-12 + phase for k in range(len(codes))]
+    times, at = [], LEAD
+    for slot in fine_slots(codes):
+        times.append(at * PERIOD + 50e-12 + phase)
+        at += slot
+    return codes, times
 
 
 def fine_phase(source_delay):
@@ -261,25 +315,43 @@ def fine_phase(source_delay):
     return (source_delay - FINE_LEAD) % PERIOD
 
 
-def fine_source_delay(band, taps):
-    """The fine run's reference to clk_out delay: rx and one cell from band 0, tap 0 to clk_out from the tap run."""
-    return band["rxo"] + band["cell"] + taps["path"][0]
+def fine_source_delay(taps):
+    """The fine run's reference to clk_out delay: rx and one section cell, then tap 1 to clk_out, from the tap run."""
+    node = taps["node"][1]
+    return taps["rxo"] + (node[1] - node[0]) + (taps["out"][1] - node[1])
+
+
+def tristate(name, out, data, enabled, vdd_net="vdd", vss_net="vss"):
+    """A 4-fin tristate inverter like those of tap_mux; a disabled one only loads out."""
+    on, off = (vss_net, vdd_net) if enabled else (vdd_net, vss_net)
+    return [f"N{name}pi {name}p {data} vdd vdd pmos_lvt nfin=4",
+            f"N{name}pe {out} {on} {name}p vdd pmos_lvt nfin=4",
+            f"N{name}ne {out} {off} {name}n vss nmos_lvt nfin=4",
+            f"N{name}ni {name}n {data} vss vss nmos_lvt nfin=4"]
 
 
 def fine_deck(env, phase, step=line.STEP):
-    """The tap mux output inverter, fine stage, decode, transparent fine latches and out_buf, one fine code a slot."""
-    # This deck has no band mux, so its reference falls where the line's rises and the mux
-    # input falls on it as tap 0 does in the line.
+    """A tap buffer and the tap mux path, fine stage, decode, the fine latches' output stages and out_buf, one fine code a slot."""
+    # This deck has no band mux, so its reference falls where the line's rises and the tap node
+    # falls on it as tap 0 does in the line.
     vdd, lines = part_header(env, "micskew line fine run", True)
-    # the output inverter of tap_mux (4 fins each), driven by a section cell
     lines += ["xdrive rxo t0 vdd vss coarse_cell",
               "xload t0 tl vdd vss coarse_cell",
-              "Nmp tout t0 vdd vdd pmos_lvt nfin=4",
-              "Nmn tout t0 vss vss nmos_lvt nfin=4",
+              "xtb0 t0 tb0 vdd vss tap_buf"]
+    # the selected column and row of tap_mux, with the three idle tristates that share each node
+    lines += tristate("c0", "r0", "tb0", True)
+    for k in (1, 2, 3):
+        lines += tristate(f"c{k}", "r0", "vss", False)
+    lines += tristate("y0", "tout", "r0", True)
+    for k in (1, 2, 3):
+        lines += tristate(f"y{k}", "tout", "vss", False)
+    lines += ["cw_r0 r0 vss {0.15f*wire_scale*wire_spread}",
               "xfine tout fout th0 th1 th2 th3 th4 th5 th6 fq0 fq1 fq2 vdd vss fine_stage",
               "xdec fqb5 fqb4 fqb3 th0 th1 th2 th3 th4 th5 th6 vdd vss fine_decode",
               "xbuf fout clk_out vdd vss out_buf",
               "cload clk_out vss 20f"]
+    lines += line_wires(["tb0", "tout", "fout"] + [f"th{k}" for k in range(7)] + [f"fq{k}" for k in range(3)]
+                        + [f"fqb{k}" for k in (5, 4, 3)])
     codes, times = fine_times(phase)
     for bit in range(6):
         level = 0
@@ -289,10 +361,15 @@ def fine_deck(env, phase, step=line.STEP):
             if new != level:
                 points += [(at, level * vdd), (at + line.CODE_EDGE, new * vdd)]
                 level = new
+        # A latch held transparent only passes its code through its two 4-fin output inverters,
+        # which drive the code lines, so the deck keeps those two and leaves the rest of the latch out.
         lines += [f"vf{bit} sf{bit} 0 pwl({line.pwl(points)})",
                   f"rf{bit} sf{bit} f{bit} 50",
-                  f"xl{bit} f{bit} vdd fq{bit} fqb{bit} vdd vss code_latch"]
-    stop = times[-1] + FINE_SLOT * PERIOD
+                  f"Nl{bit}p1 fqb{bit} f{bit} vdd vdd pmos_lvt nfin=4",
+                  f"Nl{bit}n1 fqb{bit} f{bit} vss vss nmos_lvt nfin=4",
+                  f"Nl{bit}p2 fq{bit} fqb{bit} vdd vdd pmos_lvt nfin=4",
+                  f"Nl{bit}n2 fq{bit} fqb{bit} vss vss nmos_lvt nfin=4"]
+    stop = times[-1] + fine_slots(codes)[-1] * PERIOD
     probes = "v(src) v(clk_out)"
     return "\n".join(lines + part_tail("fine", stop, step, probes)) + "\n", stop
 
@@ -304,8 +381,8 @@ def fine_read(table, vdd, phase):
     rises = lm.crossings(time, out, vdd / 2, True)
     marks = lm.crossings(time, source, vdd / 2, False)
     delays = []
-    for code, at in zip(codes, times):
-        expected = at + FINE_LEAD + (FINE_SLOT - 1) * PERIOD
+    for code, at, slot in zip(codes, times, fine_slots(codes)):
+        expected = at + FINE_LEAD + (slot - 1) * PERIOD
         found = [t for t in rises if expected - 0.35 * PERIOD <= t < expected + 0.25 * PERIOD]
         if len(found) != 1:
             raise lm.BenchError(f"fine run: {len(found)} clk_out rises read for fine {code} in slot {len(delays)}")
@@ -323,24 +400,42 @@ def fine_read(table, vdd, phase):
 
 # COMPOSITION
 
-def compose(bands, taps, held=tuple(code[1] for code in BAND_CODES)):
+def segment_read(table, vdd, stop):
+    """From a whole-line run at band 1: delays and high pulses of rxo and the segment ends, and the band mux path."""
+    time, columns = table
+    ref, nodes = columns[0], columns[5:10]
+    start = stop - 2.2 * PERIOD
+
+    def timing(values, name, falling=False):
+        return settled(held_timing(time, ref, values, vdd, start, stop, falling, name=name), name)
+
+    found = [timing(values, name) for values, name in zip(nodes[:4], ("rxo", "p10", "p20", "p30"))]
+    ends = [found[0]["delay"]]
+    for k in range(1, 4):
+        guess = ends[-1] + SEGMENT_GUESS if k == 1 else 2 * ends[-1] - ends[-2]
+        ends.append(lm.unwrap_near(found[k]["delay"], guess, PERIOD))
+    t0 = lm.unwrap_near(timing(nodes[4], "band 1 tap node 0", falling=True)["delay"], ends[1] + BAND_MUX_GUESS, PERIOD)
+    if None in [f["high"] for f in found]:
+        raise lm.BenchError("a segment end has no whole high pulse in the history run")
+    return {"ends": ends, "high": [f["high"] for f in found], "mux": t0 - ends[1]}
+
+
+def compose(taps, segments):
     """Delay of every band and tap at fine 0, and the settings whose held output has a runt.
 
-    A band run sees its taps with its own select held, so each tap is moved by what the tap run
-    shows between that select and its own."""
+    Band 0 is the tap run. A higher band adds its segment cells, and its band mux path replaces that of
+    band 0; every input from a segment end is taken to have the path of input 1."""
     coarse, runts = {}, set()
-    for band, run in enumerate(bands):
-        fixed = held[band]
+    own = lm.unwrap_near(taps["node"][0][0] - taps["rxo"], BAND_MUX_GUESS, PERIOD)
+    for band in range(4):
+        shift, widen = 0.0, 0.0
+        if band:
+            shift = segments["ends"][band] - segments["ends"][0] + segments["mux"] - own
+            widen = segments["high"][band] - segments["high"][0]
         for tap in range(16):
-            move = lm.unwrap_near(taps["node"][tap][tap] - taps["node"][fixed][tap], 0.0, PERIOD)
-            coarse[(band, tap)] = run["taps"][tap] + move + taps["path"][tap]
-            pulses = (run["high"][tap], run["low"][tap], taps["node_high"][fixed][tap], taps["node_low"][fixed][tap])
-            if None in pulses:
-                runts.add((band, tap))
-                continue
-            low = pulses[0] - pulses[2] + taps["out_low"][tap]
-            high = pulses[1] - pulses[3] + taps["out_high"][tap]
-            if min(low, high) < 0.4 * PERIOD:
+            coarse[(band, tap)] = taps["out"][tap] + shift
+            high, low = taps["out_high"][tap] + widen, taps["out_low"][tap] - widen
+            if min(high, low) < 0.4 * PERIOD:
                 runts.add((band, tap))
     return coarse, runts
 
@@ -388,11 +483,14 @@ def sweep_delays(coarse, fine, runts):
 # HISTORY
 
 def history_times():
-    return line.update_times(len(HISTORY_CODES), PERIOD, 0.0, first=1)
+    """The first code is held from the start, so the first change comes one period in."""
+    times = [0.0] + [(1 + HISTORY_SLOT * k) * PERIOD for k in range(len(HISTORY_CODES) - 1)]
+    return times, times[-1] + (HISTORY_SLOT + 1) * PERIOD
 
 
-def history_diff(applied, records, target=(1, 0, 10)):
-    """Settled delay of target reached from above less that reached from below, and every slot's delay."""
+def history_diff(applied, records, preset, target=(1, 0, 10)):
+    """Settled delay of target reached from above less that reached from below, and every slot's delay.
+    The code held from the start (preset) comes before the first opening."""
     slots = {}
     for k, delay, near in records:
         if not near:
@@ -403,8 +501,9 @@ def history_diff(applied, records, target=(1, 0, 10)):
             continue
         value = lm.circular_median(slots[k], PERIOD)
         delays.setdefault(code, value)
-        if code == target and k > 0 and applied[k - 1] != target:
-            reached["above" if applied[k - 1] > target else "below"] = value
+        before = applied[k - 1] if k > 0 else preset
+        if code == target and before != target:
+            reached["above" if before > target else "below"] = value
     if set(reached) != {"above", "below"}:
         raise lm.BenchError(f"no settled delay at {setting(target)} from "
                               + " and ".join(sorted({"above", "below"} - set(reached))))
@@ -487,7 +586,7 @@ def mismatch_main(env, tables_path):
     with open(os.path.join(line.ROOT, "spice", "dll_line.sp")) as handle:
         line_text = handle.read()
     runs = []
-    stop = 50e-12 + BAND_PERIODS[0] * PERIOD
+    stop = 50e-12 + MISMATCH_PERIODS * PERIOD
     for seed in MISMATCH_SEEDS:
         path = os.path.join(env["SIGNOFF_DIR"], f"dll_line_seed{seed}.sp")
         with open(path, "w") as handle:

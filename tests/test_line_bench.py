@@ -5,6 +5,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import line
+import line_change
 import linemeas as lm
 
 PERIOD = line.PERIOD
@@ -374,6 +375,10 @@ def test_update_times_take_a_shift_for_every_slot():
         line.update_times(3, PERIOD, [0.0, 0.0])
 
 
+def change_results(env):
+    return {"runt_pulses": 0, "transition_error_ps": 0.31}, ["worst edge by change: carry 0.1 ps"]
+
+
 def static_results(runts=frozenset(), diffs=(0.02e-12, -0.05e-12), lock=(0, 8, 30), off=0.0):
     coarse = {(b, t): 130e-12 + 14e-12 * (10 * b + t) for b in range(4) for t in range(16)}
     fine = [0.6e-12 * f for f in range(64)]
@@ -386,6 +391,7 @@ def test_main_prints_the_static_figures_and_writes_the_table(monkeypatch, tmp_pa
                         ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_WIRE_SCALE", "1.0")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(line, "static_runs", lambda env: static_results())
+    monkeypatch.setattr(line_change, "change_part", change_results)
     assert line.main() == 0
     out, err = capsys.readouterr()
     printed = dict(l.split(" = ") for l in out.strip().split("\n"))
@@ -394,7 +400,9 @@ def test_main_prints_the_static_figures_and_writes_the_table(monkeypatch, tmp_pa
     assert float(printed["start_delay_ps"]) == pytest.approx(130 + 32 * 0.6)
     assert float(printed["duty_pct"]) == pytest.approx(49.0)
     assert float(printed["coarse_reversals"]) == 0
-    assert "runt_pulses" not in printed and "transition_error_ps" not in printed
+    assert float(printed["runt_pulses"]) == 0
+    assert float(printed["transition_error_ps"]) == pytest.approx(0.31)
+    assert list(printed) == [name for name in line.ORDER if name in printed]
     path = tmp_path / "line_tables.txt"
     assert str(path) in err
     import line_static
@@ -408,8 +416,12 @@ def test_main_fails_when_the_composition_is_off(monkeypatch, tmp_path, capsys):
                         ("SIGNOFF_VDD", "0.7")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(line, "static_runs", lambda env: static_results(off=1.5e-12))
+    monkeypatch.setattr(line_change, "change_part", change_results)
     assert line.main() == 1
-    assert "band 0 tap 0 fine 0" in capsys.readouterr().err
+    out, err = capsys.readouterr()
+    assert "band 0 tap 0 fine 0" in err
+    # the change part still runs, but no figure reaches stdout
+    assert out == "" and "transition_error_ps 0.31" in err
     monkeypatch.setattr(line, "static_runs", lambda env: static_results(off=-0.9e-12))
     assert line.main() == 0
 
@@ -419,6 +431,7 @@ def test_main_leaves_runt_settings_out_of_the_figures(monkeypatch, tmp_path, cap
                         ("SIGNOFF_VDD", "0.665")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(line, "static_runs", lambda env: static_results(runts={(0, 12), (3, 15)}))
+    monkeypatch.setattr(line_change, "change_part", change_results)
     assert line.main() == 0
     out, err = capsys.readouterr()
     assert "coarse_reversals = 2" in out
@@ -432,3 +445,29 @@ def test_transition_error_places_the_edge_between_codes_far_apart():
     applied = [(0, 4, 55), (1, 6, 32)]
     records = [(1, 355.39e-12 - PERIOD, False)]
     assert line.transition_error(delays, applied, records) == pytest.approx(13.7e-12, abs=0.01e-12)
+
+
+def test_main_fails_when_the_change_part_fails(monkeypatch, tmp_path, capsys):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VDD", "0.7")):
+        monkeypatch.setenv(name, value)
+
+    def stopped(env):
+        raise line.BenchError("ngspice stopped change at 1e-9 s")
+    monkeypatch.setattr(line, "static_runs", lambda env: static_results())
+    monkeypatch.setattr(line_change, "change_part", stopped)
+    assert line.main() == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "change part: ngspice stopped change" in err and "span_ps" in err
+
+
+def test_wire_doubled_run_refuses(monkeypatch, tmp_path, capsys):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_WIRE_SCALE", "2")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(line, "static_runs", lambda env: static_results())
+    monkeypatch.setattr(line_change, "change_part", change_results)
+    assert line.main() == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "not run at wire_scale 2" in err

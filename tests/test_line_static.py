@@ -138,13 +138,14 @@ def test_held_timing_without_edges_fails():
 def fine_table(step_ps, moved=0.0, drop=None, source_delay=140e-12):
     phase = ls.fine_phase(source_delay)
     codes, times = ls.fine_times(phase)
-    stop = times[-1] + ls.FINE_SLOT * PERIOD
+    slots = ls.fine_slots(codes)
+    stop = times[-1] + slots[-1] * PERIOD
     source = square(clock(50e-12, 125e-12, int(stop / PERIOD) + 1, start_high=True), stop)
     edges = []
     for k, (code, at) in enumerate(zip(codes, times)):
         extra = moved if k == len(codes) - 1 else code * step_ps * 1e-12
-        for period in range(ls.FINE_SLOT):
-            last = period == ls.FINE_SLOT - 1
+        for period in range(slots[k]):
+            last = period == slots[k] - 1
             if k == drop and last:
                 continue
             # the first rise of a slot is 0.3 ps early, as if the code had not settled
@@ -174,42 +175,36 @@ def test_fine_read_fails_on_a_missing_edge_or_a_moved_fine_0():
 
 # COMPOSITION
 
-def band_run(base, step=14e-12, high=125e-12):
-    return {"taps": [base + k * step for k in range(16)], "high": [high] * 16, "low": [PERIOD - high] * 16}
+def tap_parts(stretch=0.0):
+    """Tap run results: rxo at 12 ps, tap 0 30 ps after rxo, 14 ps a cell, 100 ps plus 0.5 ps a tap to clk_out."""
+    nodes = [[42e-12 + 14e-12 * k for k in range(16)] for _ in range(16)]
+    return {"rxo": 12e-12, "node": nodes,
+            "out": [42e-12 + 14e-12 * k + 100e-12 + 0.5e-12 * k for k in range(16)],
+            "out_high": [125e-12 - stretch] * 16, "out_low": [125e-12 + stretch] * 16}
 
 
-def tap_parts(path=100e-12, stretch=0.0, load=0.0):
-    """Tap run results: every node 15 ps after the one before, plus load when it is the selected one."""
-    nodes = [[20e-12 + 15e-12 * k + (load if k == select else 0.0) for k in range(16)] for select in range(16)]
-    return {"path": [path + k * 0.5e-12 for k in range(16)],
-            "out_high": [125e-12 - stretch] * 16, "out_low": [125e-12 + stretch] * 16,
-            "node": nodes, "node_high": [[125e-12] * 16 for _ in range(16)],
-            "node_low": [[125e-12] * 16 for _ in range(16)]}
+def segments(mux=31e-12, highs=(125e-12, 124.5e-12, 124e-12, 123.5e-12)):
+    return {"ends": [12e-12 + 140e-12 * b for b in range(4)], "high": list(highs), "mux": mux}
 
 
-def test_compose_adds_tap_path_and_flags_runts():
-    bands = [band_run(30e-12 + 140e-12 * b) for b in range(4)]
-    bands[3]["high"][12] = 95e-12        # output low pulse 95 ps at band 3 tap 12
-    coarse, runts = ls.compose(bands, tap_parts())
-    assert coarse[(0, 0)] == pytest.approx(130e-12)
-    assert coarse[(2, 5)] == pytest.approx(30e-12 + 280e-12 + 70e-12 + 100e-12 + 2.5e-12)
-    assert runts == {(3, 12)}
+def test_compose_adds_segments_and_the_band_mux_path():
+    coarse, runts = ls.compose(tap_parts(), segments())
+    assert coarse[(0, 0)] == pytest.approx(142e-12)
+    assert coarse[(0, 15)] == pytest.approx(142e-12 + 15 * 14.5e-12)
+    # band 2 adds twenty segment cells, and its band mux path is 1 ps longer than band 0's
+    assert coarse[(2, 5)] == pytest.approx(142e-12 + 5 * 14.5e-12 + 280e-12 + 1e-12)
+    assert runts == set()
+
+
+def test_compose_flags_runts_from_the_tap_run_and_the_segments():
     # a tap path that widens the output high pulse by 30 ps leaves a 95 ps low pulse everywhere
-    coarse, runts = ls.compose(bands, tap_parts(stretch=30e-12))
+    coarse, runts = ls.compose(tap_parts(stretch=30e-12), segments())
     assert len(runts) == 64
-    bands[0]["low"][3] = None
-    assert (0, 3) in ls.compose(bands, tap_parts())[1]
-
-
-def test_compose_moves_each_tap_by_its_own_select():
-    # a selected node is 2 ps late; the band runs held taps 0, 8, 15 and 15
-    bands = [band_run(30e-12 + 140e-12 * b) for b in range(4)]
-    for band, held in enumerate([0, 8, 15, 15]):
-        bands[band]["taps"][held] += 2e-12
-    coarse, _ = ls.compose(bands, tap_parts(load=2e-12), held=(0, 8, 15, 15))
-    assert coarse[(1, 8)] == pytest.approx(30e-12 + 140e-12 + 112e-12 + 2e-12 + 104e-12)
-    assert coarse[(1, 3)] == pytest.approx(30e-12 + 140e-12 + 42e-12 + 2e-12 + 101.5e-12)
-    assert coarse[(0, 0)] == pytest.approx(132e-12)
+    # a segment end whose high pulse is 26 ps longer than rxo's leaves band 3 with 99 ps low pulses
+    coarse, runts = ls.compose(tap_parts(), segments(highs=(125e-12, 125e-12, 125e-12, 151e-12)))
+    assert runts == {(3, t) for t in range(16)}
+    coarse, runts = ls.compose(tap_parts(), segments(highs=(125e-12, 125e-12, 125e-12, 99e-12)))
+    assert runts == {(3, t) for t in range(16)}
 
 
 def test_agreement_picks_the_worst_in_either_order():
@@ -255,20 +250,29 @@ def test_history_difference_sign_and_slots():
     applied = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
     records = [(0, 300e-12 % PERIOD, False), (1, 294.1e-12 % PERIOD, False), (1, 294.3e-12 % PERIOD, False),
                (1, 200e-12, True), (2, 288e-12 % PERIOD, False), (3, 294.0e-12 % PERIOD, False)]
-    diff, delays = ls.history_diff(applied, records)
+    diff, delays = ls.history_diff(applied, records, (1, 0, 30))
     assert diff == pytest.approx(0.2e-12, abs=1e-16)
     assert delays[(1, 0, 10)] == pytest.approx(44.2e-12)
     # the other order of approach gives the other sign
     applied = [(1, 0, 0), (1, 0, 10), (1, 0, 20), (1, 0, 10)]
-    diff, _ = ls.history_diff(applied, records)
+    diff, _ = ls.history_diff(applied, records, (1, 0, 30))
     assert diff == pytest.approx(-0.2e-12, abs=1e-16)
+
+
+def test_history_takes_the_held_first_code_as_the_one_before_the_first_opening():
+    applied = [(1, 0, 10), (1, 0, 0), (1, 0, 10)]
+    records = [(0, 44.3e-12, False), (1, 40e-12, False), (2, 44.0e-12, False)]
+    diff, _ = ls.history_diff(applied, records, (1, 0, 20))
+    assert diff == pytest.approx(0.3e-12, abs=1e-16)
+    with pytest.raises(lm.BenchError, match="above"):
+        ls.history_diff(applied, records, (1, 0, 10))
 
 
 def test_history_needs_both_approaches():
     applied = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
     records = [(1, 44e-12, False), (3, 44e-12, True)]
     with pytest.raises(lm.BenchError, match="below"):
-        ls.history_diff(applied, records)
+        ls.history_diff(applied, records, (1, 0, 30))
 
 
 def test_history_schedule_approaches_from_both_sides():
@@ -276,7 +280,25 @@ def test_history_schedule_approaches_from_both_sides():
     assert codes[1] == codes[3] == (1, 0, 10)
     assert codes[0] > codes[1] > codes[2]
     times, stop = ls.history_times()
-    assert len(times) == len(codes) and stop > times[-1] + 2 * PERIOD
+    assert len(times) == len(codes) and times[0] == 0.0
+    assert [b - a for a, b in zip(times[1:], times[2:])] == pytest.approx([ls.HISTORY_SLOT * PERIOD] * 2)
+    assert stop > times[-1] + 3 * PERIOD
+
+
+def test_history_strobe_falls_a_period_before_the_next_rise():
+    env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    times, stop = ls.history_times()
+    text = line.deck(env, "history", ls.HISTORY_CODES, times, stop, held=True, strobe_at=ls.HISTORY_STROBE,
+                     first_strobe=False, strobe_width=ls.HISTORY_STROBE_WIDTH)
+    strobe = [l for l in text.split("\n") if l.startswith("vs_upd")][0]
+    values = [float(x) for x in strobe.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(values[::2], values[1::2]))
+    rises = [t for (t, v), (_, w) in zip(points, points[1:]) if v == 0 and w > 0]
+    falls = [t for (t, v), (_, w) in zip(points, points[1:]) if v > 0 and w == 0]
+    # no upd for the held first code, then one a change
+    assert rises == pytest.approx([t + ls.HISTORY_STROBE * PERIOD for t in times[1:]])
+    for rise, fall in zip(rises[1:], falls):
+        assert rise - fall >= PERIOD
 
 
 # MISMATCH
@@ -408,30 +430,87 @@ def test_band_read_fails_on_a_node_that_does_not_repeat():
         ls.band_read((ref[0], columns), VDD, band, stop)
 
 
-def test_tap_read_path_and_move_at_every_select():
-    times = ls.tap_times()
-    stop = times[-1] + ls.TAP_SLOT * PERIOD
-    ref = square(rising_clock(50e-12, stop), stop)
+FIRST, CELL = 42e-12, 14e-12
+
+
+def tap_table(stop_node=None):
+    """Tap run table: rxo 12 ps after the reference, tap node k falls 42 + 14k ps after it, and clk_out
+    rises 100 + 0.5 t ps after the selected node t falls and falls 120 ps later. Node stop_node stops
+    switching."""
+    times = ls.tap_times(FIRST, CELL)
+    stop = times[-1] + PERIOD
 
     def select_at(t):
-        return max([0] + [k for k, at in enumerate(times) if at <= t])
+        return max([0] + [k for k, at in enumerate(times[:16]) if at <= t])
 
-    def wave(delay, high):
-        edges = []
-        for n in range(int(stop / PERIOD) + 1):
-            base = 50e-12 + n * PERIOD
-            at = base + delay(select_at(base))
-            edges += [(at, True), (at + high, False)]
-        return square(edges, stop)[1]
+    ref = square(rising_clock(50e-12, stop), stop)
+    rxo = square(rising_clock(62e-12, stop), stop)[1]
+    nodes, edges = [], []
+    for k in range(16):
+        falls = falling_clock(50e-12 + FIRST + CELL * k, stop)
+        if k == stop_node:
+            falls = [e for e in falls if e[0] < 3e-9]
+        nodes.append(square(falls, stop)[1])
+        # clk_out follows the selected node inverted, with its high pulse 5 ps short
+        for at, rising in falls:
+            if select_at(at) == k:
+                edges.append((at + 100e-12 + 0.5e-12 * k - (5e-12 if rising else 0.0), not rising))
+    out = square(sorted(edges), stop)[1]
+    return (ref[0], [ref[1], out, rxo] + nodes)
 
-    # the selected node is 2 ps late, and node k falls 23 + 15k ps after the reference
-    nodes = [wave(lambda select, k=k: 23e-12 + 15e-12 * k + (2e-12 if select == k else 0.0) - 125e-12, 125e-12)
-             for k in range(16)]
-    out = wave(lambda select: 23e-12 + 15e-12 * select + 2e-12 + 100e-12 + 0.5e-12 * select, 120e-12)
-    taps = ls.tap_read((ref[0], [ref[1], out] + nodes), VDD)
-    assert taps["path"][0] == pytest.approx(100e-12, abs=0.05e-12)
-    assert taps["path"][15] == pytest.approx(107.5e-12, abs=0.05e-12)
-    assert taps["node"][4][4] - taps["node"][0][4] == pytest.approx(2e-12, abs=0.05e-12)
-    assert taps["out_high"][7] == pytest.approx(120e-12, abs=0.05e-12)
-    assert taps["out_low"][7] == pytest.approx(130e-12, abs=0.05e-12)
-    assert taps["node_high"][3][3] == pytest.approx(125e-12, abs=0.05e-12)
+
+def test_tap_times_fall_between_the_old_and_new_taps():
+    times = ls.tap_times(FIRST, CELL)
+    for tap in range(1, 16):
+        phase = (times[tap] - 50e-12) % PERIOD
+        new = (FIRST + CELL * tap) % PERIOD
+        assert (phase - new) % PERIOD == pytest.approx(ls.SWITCH_AFTER)
+        assert times[tap] - times[tap - 1] == pytest.approx(ls.TAP_SLOT * PERIOD + CELL)
+
+
+def test_tap_read_delay_to_every_node_and_to_clk_out():
+    taps = ls.tap_read(tap_table(), VDD, FIRST, CELL)
+    assert taps["rxo"] == pytest.approx(12e-12, abs=0.05e-12)
+    assert taps["node"][4][0] == pytest.approx(42e-12, abs=0.05e-12)
+    # tap 15 falls 252 ps after the reference, past the period
+    assert taps["node"][9][15] == pytest.approx(252e-12, abs=0.05e-12)
+    assert taps["out"][0] == pytest.approx(142e-12, abs=0.05e-12)
+    assert taps["out"][15] == pytest.approx(252e-12 + 107.5e-12, abs=0.05e-12)
+    assert taps["out_high"][3] == pytest.approx(120e-12, abs=0.05e-12)
+    assert taps["out_low"][3] == pytest.approx(130e-12, abs=0.05e-12)
+    assert min(taps["out_low"]) == pytest.approx(130e-12, abs=0.05e-12)
+    assert ls.fine_source_delay(taps) == pytest.approx(12e-12 + 14e-12 + 100.5e-12, abs=0.05e-12)
+
+
+def test_tap_read_fails_on_a_node_that_stops_or_a_missing_rise():
+    with pytest.raises(lm.BenchError, match="node 6"):
+        ls.tap_read(tap_table(stop_node=6), VDD, FIRST, CELL)
+    table = tap_table()
+    time, columns = table
+    columns[1] = [0.0] * len(time)
+    with pytest.raises(lm.BenchError, match="clk_out"):
+        ls.tap_read(table, VDD, FIRST, CELL)
+
+
+def test_tap_estimate_from_the_segment_ends():
+    first, cell = ls.tap_estimate(segments())
+    assert first == pytest.approx(12e-12 + 31e-12)
+    assert cell == pytest.approx(14e-12)
+
+
+def test_segment_read_ends_pulses_and_band_mux_path():
+    stop = 50e-12 + ls.HELD_PERIODS * PERIOD + 6 * PERIOD
+    ref = square(rising_clock(50e-12, stop), stop)
+    flat = [0.0] * len(ref[0])
+    ends = [12e-12 + 140e-12 * k for k in range(4)]
+    columns = [ref[1]] + [flat] * 4
+    columns += [square(rising_clock(50e-12 + d, stop, high), stop)[1]
+                for d, high in zip(ends, (125e-12, 124.6e-12, 124.2e-12, 123.8e-12))]
+    columns.append(square(falling_clock(50e-12 + ends[1] + 31e-12, stop), stop)[1])
+    found = ls.segment_read((ref[0], columns), VDD, stop)
+    assert found["ends"] == pytest.approx(ends, abs=0.05e-12)
+    assert found["high"][3] == pytest.approx(123.8e-12, abs=0.05e-12)
+    assert found["mux"] == pytest.approx(31e-12, abs=0.05e-12)
+    columns[8] = flat
+    with pytest.raises(lm.BenchError, match="p30"):
+        ls.segment_read((ref[0], columns), VDD, stop)

@@ -386,6 +386,17 @@ def static_runs(env):
     for cap, diff in zip((STEP, ls.HISTORY_CAP), diffs):
         notes.append(f"history difference {diff * 1e12:+.3f} ps at a {cap * 1e12:g} ps step cap")
 
+    # WHOLE-LINE CHECKS
+    # A held setting with a runt has no settled delay to check against.
+    if ls.TOP_CODE[:2] in runts:
+        notes.append(f"composition not checked at {setting(ls.TOP_CODE)}, whose held output has a runt")
+    else:
+        stop = 50e-12 + ls.TOP_PERIODS * PERIOD
+        time, (ref, out) = held_run(env, "top", ls.TOP_CODE, stop, "v(ref) v(clk_out)", 2)
+        name = f"clk_out at {setting(ls.TOP_CODE)}"
+        timing = ls.held_timing(time, ref, out, vdd, stop - 2.2 * PERIOD, stop, name=name)
+        measured[ls.TOP_CODE] = ls.settled(timing, name)["delay"]
+
     # LOCK CODES
     lock = ls.lock_code(coarse, fine, runts)
     duty = None

@@ -25,6 +25,8 @@ TAP_SLOT = 2            # periods a tap select is held in the tap run
 SWITCH_AFTER = 60e-12   # tap select change after the new tap falls
 LEAD = 2                # periods before the first setting of a part run
 HELD_PERIODS = 4.5      # length of a held whole-line run at a delay near one period
+TOP_CODE = (3, 15, 63)  # the longest delay, a whole-line check on band 3 and the top fine codes
+TOP_PERIODS = 7.5       # 3.4 periods of delay at ss, then the edges read
 MISMATCH_PERIODS = 5
 HISTORY_CODES = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
 HISTORY_SLOT = 3        # periods between history code changes
@@ -206,6 +208,20 @@ def tap_times(first, cell):
 def tap_estimate(segments):
     """Tap 0's fall at band 0 and the coarse step, from the segment ends of a whole-line run."""
     return (segments["ends"][0] + segments["mux"]) % PERIOD, (segments["ends"][1] - segments["ends"][0]) / 10
+
+
+def line_wires(nets, path=None):
+    """The wire loads that spice/dll_line.sp puts on the named nets, so a part deck loads them as the line does."""
+    with open(path or os.path.join(line.ROOT, "spice", "dll_line.sp")) as handle:
+        found = {}
+        for text in handle:
+            fields = text.split()
+            if len(fields) == 4 and fields[0].lower().startswith("cw_") and fields[2] == "vss":
+                found[fields[1]] = fields[3]
+    missing = [net for net in nets if net not in found]
+    if missing:
+        raise lm.BenchError("no wire load in dll_line for " + " ".join(missing))
+    return [f"cw_{net} {net} vss {found[net]}" for net in nets]
 
 
 def tap_deck(env, first, cell, step=line.STEP):
@@ -485,7 +501,9 @@ def sweep_delays(coarse, fine, runts):
 def history_times():
     """The first code is held from the start, so the first change comes one period in."""
     times = [0.0] + [(1 + HISTORY_SLOT * k) * PERIOD for k in range(len(HISTORY_CODES) - 1)]
-    return times, times[-1] + (HISTORY_SLOT + 1) * PERIOD
+    # the last opening comes up to 2.3 periods after its change, and the edge after it must leave
+    # the mux one period later
+    return times, times[-1] + 5.5 * PERIOD
 
 
 def history_diff(applied, records, preset, target=(1, 0, 10)):

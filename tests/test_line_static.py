@@ -514,3 +514,32 @@ def test_segment_read_ends_pulses_and_band_mux_path():
     columns[8] = flat
     with pytest.raises(lm.BenchError, match="p30"):
         ls.segment_read((ref[0], columns), VDD, stop)
+
+
+# PART DECKS
+
+ENV = {"SIGNOFF_VDD": "0.7", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+
+
+def test_part_decks_take_their_wire_loads_from_the_line():
+    with open(os.path.join(line.ROOT, "spice", "dll_line.sp")) as handle:
+        loads = {l.split()[1]: l.split()[3] for l in handle if l.startswith("cw_")}
+    text, stop = ls.tap_deck(ENV, FIRST, CELL)
+    assert f"cw_tout tout vss {loads['tout']}" in text and f"cw_tb7 tb7 vss {loads['tb7']}" in text
+    assert stop > ls.tap_times(FIRST, CELL)[-1]
+    assert "xtap tb0 tb1" in text and "band_mux" in text
+    text, stop = ls.fine_deck(ENV, 100e-12)
+    assert f"cw_th3 th3 vss {loads['th3']}" in text and f"cw_fqb5 fqb5 vss {loads['fqb5']}" in text
+    assert "code_latch" not in text and "fine_decode" in text
+    with pytest.raises(lm.BenchError, match="tb99"):
+        ls.line_wires(["tout", "tb99"])
+
+
+def test_tap_deck_steps_the_select_at_every_slot():
+    text, _ = ls.tap_deck(ENV, FIRST, CELL)
+    times = ls.tap_times(FIRST, CELL)
+    source = [l for l in text.split("\n") if l.startswith("vsel0 ")][0]
+    values = [float(x) for x in source.split("pwl(")[1].rstrip(")").split()]
+    # bit 0 toggles at every select change
+    starts = values[2::4]
+    assert starts == pytest.approx(times[1:16], abs=1e-16)

@@ -386,17 +386,6 @@ def static_runs(env):
     for cap, diff in zip((STEP, ls.HISTORY_CAP), diffs):
         notes.append(f"history difference {diff * 1e12:+.3f} ps at a {cap * 1e12:g} ps step cap")
 
-    # WHOLE-LINE CHECKS
-    # A held setting with a runt has no settled delay to check against.
-    if ls.TOP_CODE[:2] in runts:
-        notes.append(f"composition not checked at {setting(ls.TOP_CODE)}, whose held output has a runt")
-    else:
-        stop = 50e-12 + ls.TOP_PERIODS * PERIOD
-        time, (ref, out) = held_run(env, "top", ls.TOP_CODE, stop, "v(ref) v(clk_out)", 2)
-        name = f"clk_out at {setting(ls.TOP_CODE)}"
-        timing = ls.held_timing(time, ref, out, vdd, stop - 2.2 * PERIOD, stop, name=name)
-        measured[ls.TOP_CODE] = ls.settled(timing, name)["delay"]
-
     # LOCK CODES
     lock = ls.lock_code(coarse, fine, runts)
     duty = None
@@ -414,9 +403,10 @@ def static_runs(env):
 
 
 def static_part(env):
-    """Figures and notes of the static part, after writing the line table file and checking the composition."""
+    """Figures and notes of the static part, and the coarse and fine delays with the whole-line
+    delays that check them. The line table file is written first."""
     import line_static as ls
-    bands, coarse, fine, runts, lock, duty, diffs, measured, notes = static_runs(env)
+    taps, coarse, fine, runts, lock, duty, diffs, measured, notes = static_runs(env)
 
     # TABLE FILE
     path = os.path.join(env["SIGNOFF_DIR"], "line_tables.txt")
@@ -424,14 +414,6 @@ def static_part(env):
                            "coarse": {k: v * 1e12 for k, v in coarse.items()},
                            "fine": {k: v * 1e12 for k, v in enumerate(fine)}})
     print(f"line bench: line table file {path}", file=sys.stderr)
-
-    # COMPOSITION CHECK
-    worst, where = ls.agreement(coarse, fine, measured)
-    print(f"line bench: composed delays within {worst * 1e12:+.3f} ps of the whole line "
-          f"({len(measured)} settings, worst at {setting(where)})", file=sys.stderr)
-    if abs(worst) > ls.TOLERANCE:
-        raise BenchError(f"composed delay {worst * 1e12:+.3f} ps off the whole line at {setting(where)}, "
-                         f"more than {ls.TOLERANCE * 1e12:g} ps")
 
     delays = ls.sweep_delays(coarse, fine, runts)
     figures, more = sweep_figures(delays)
@@ -442,7 +424,18 @@ def static_part(env):
     figures["fixed_delay_ps"] = coarse[(0, 0)] * 1e12
     if duty is not None:
         figures["duty_pct"] = duty
-    return figures, more + notes
+    return figures, more + notes, (coarse, fine, measured)
+
+
+def composition_check(coarse, fine, measured):
+    """Fail when a composed delay is further than the tolerance from a whole-line delay."""
+    import line_static as ls
+    worst, where = ls.agreement(coarse, fine, measured)
+    print(f"line bench: composed delays within {worst * 1e12:+.3f} ps of the whole line "
+          f"({len(measured)} settings, worst at {setting(where)})", file=sys.stderr)
+    if abs(worst) > ls.TOLERANCE:
+        raise BenchError(f"composed delay {worst * 1e12:+.3f} ps off the whole line at {setting(where)}, "
+                         f"more than {ls.TOLERANCE * 1e12:g} ps")
 
 
 def main():
@@ -464,15 +457,26 @@ def main():
 
     # Both parts run even when the first fails, so one run shows every problem. A failed part
     # leaves every figure off stdout.
-    figures, notes, failed = {}, [], []
+    figures, notes, failed, found = {}, [], [], {}
     for name, part in (("static", static_part), ("change", line_change.change_part)):
         try:
-            found, more = part(env)
+            more, text, found[name] = part(env)
         except (BenchError, ValueError, OSError) as problem:
             failed.append(f"{name} part: {problem}")
             continue
-        figures.update(found)
-        notes += more
+        figures.update(more)
+        notes += text
+
+    # COMPOSITION CHECK
+    # The settled delays of the change run are whole-line delays too, at taps and fine codes the
+    # static part does not hold.
+    if "static" in found:
+        coarse, fine, measured = found["static"]
+        try:
+            composition_check(coarse, fine, {**found.get("change", {}), **measured})
+        except BenchError as problem:
+            failed.append(f"composition: {problem}")
+
     if failed:
         for note in notes:
             print(f"line bench: {note}", file=sys.stderr)

@@ -83,7 +83,8 @@ def kind_errors(delays, applied, records):
 # RUN
 
 def change_part(env):
-    """The whole line with codes changed at speed: runt_pulses, transition_error_ps and notes for stderr."""
+    """The whole line with codes changed at speed: runt_pulses, transition_error_ps, notes for stderr
+    and the settled delay of every code."""
     vdd = float(env["SIGNOFF_VDD"])
     codes, shifts = change_codes()
     times, stop = line.update_times(len(codes), PERIOD, shifts, first=0)
@@ -101,4 +102,4 @@ def change_part(env):
         figures["transition_error_ps"] = line.transition_error(delays, applied, records) * 1e12
     except lm.BenchError as problem:
         notes.append(f"transition_error_ps not printed: {problem}")
-    return figures, notes
+    return figures, notes, delays

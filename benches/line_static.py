@@ -25,8 +25,6 @@ TAP_SLOT = 2            # periods a tap select is held in the tap run
 SWITCH_AFTER = 60e-12   # tap select change after the new tap falls
 LEAD = 2                # periods before the first setting of a part run
 HELD_PERIODS = 4.5      # length of a held whole-line run at a delay near one period
-TOP_CODE = (3, 15, 63)  # the longest delay, a whole-line check on band 3 and the top fine codes
-TOP_PERIODS = 7.5       # 3.4 periods of delay at ss, then the edges read
 MISMATCH_PERIODS = 5
 HISTORY_CODES = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
 HISTORY_SLOT = 3        # periods between history code changes
@@ -239,8 +237,10 @@ def tap_deck(env, first, cell, step=line.STEP):
     lines += ["xtap " + " ".join(f"tb{k}" for k in range(16)) + " s0 s1 s2 s3 tout s0b s1b s2b s3b vdd vss tap_mux",
               "xfine tout fout vss vss vss vss vss vss vss vss vss vss vdd vss fine_stage",
               "xbuf fout clk_out vdd vss out_buf",
-              "cload clk_out vss 20f"]
-    lines += line_wires(["rxo", "pd1", "bb0", "tend", "tout", "fout"] + [f"tb{k}" for k in range(16)])
+              "cload clk_out vss 20f",
+              # line_sync clocks from tout, and its input inverter adds 1.2 ps to the path
+              "xsync vss tout open holdb clkt clkf vdd vss line_sync"]
+    lines += line_wires(["rxo", "pd1", "bb0", "tend", "tout", "fout", "clkt", "clkf"] + [f"tb{k}" for k in range(16)])
     times = tap_times(first, cell)
     for bit in range(4):
         level = 0
@@ -361,7 +361,10 @@ def fine_deck(env, phase, step=line.STEP):
     lines += tristate("y0", "tout", "r0", True)
     for k in (1, 2, 3):
         lines += tristate(f"y{k}", "tout", "vss", False)
-    lines += ["cw_r0 r0 vss {0.15f*wire_scale*wire_spread}",
+    # the input inverter of line_sync, which tout clocks
+    lines += ["Nsp lcd tout vdd vdd pmos_lvt nfin=2",
+              "Nsn lcd tout vss vss nmos_lvt nfin=2",
+              "cw_r0 r0 vss {0.15f*wire_scale*wire_spread}",
               "xfine tout fout th0 th1 th2 th3 th4 th5 th6 fq0 fq1 fq2 vdd vss fine_stage",
               "xdec fqb5 fqb4 fqb3 th0 th1 th2 th3 th4 th5 th6 vdd vss fine_decode",
               "xbuf fout clk_out vdd vss out_buf",

@@ -375,8 +375,9 @@ def test_update_times_take_a_shift_for_every_slot():
         line.update_times(3, PERIOD, [0.0, 0.0])
 
 
-def change_results(env):
-    return {"runt_pulses": 0, "transition_error_ps": 0.31}, ["worst edge by change: carry 0.1 ps"]
+def change_results(env, delays=None):
+    return ({"runt_pulses": 0, "transition_error_ps": 0.31}, ["worst edge by change: carry 0.1 ps"],
+            delays or {(0, 4, 31): 130e-12 + 14e-12 * 4 + 0.6e-12 * 31})
 
 
 def static_results(runts=frozenset(), diffs=(0.02e-12, -0.05e-12), lock=(0, 8, 30), off=0.0):
@@ -471,3 +472,20 @@ def test_wire_doubled_run_refuses(monkeypatch, tmp_path, capsys):
     assert line.main() == 1
     out, err = capsys.readouterr()
     assert out == "" and "not run at wire_scale 2" in err
+
+
+def test_main_checks_the_composition_against_the_change_run_too(monkeypatch, tmp_path, capsys):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VDD", "0.7")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(line, "static_runs", lambda env: static_results())
+    # band 0 tap 15 fine 32 from the change run, 1.2 ps above its composition
+    off = {(0, 15, 32): (130e-12 + 14e-12 * 15 + 0.6e-12 * 32 + 1.2e-12) % PERIOD}
+    monkeypatch.setattr(line_change, "change_part", lambda env: change_results(env, off))
+    assert line.main() == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "+1.200 ps off the whole line at band 0 tap 15 fine 32" in err
+    off = {(0, 15, 32): (130e-12 + 14e-12 * 15 + 0.6e-12 * 32 - 0.8e-12) % PERIOD}
+    monkeypatch.setattr(line_change, "change_part", lambda env: change_results(env, off))
+    assert line.main() == 0
+    assert "within -0.800 ps of the whole line (3 settings, worst at band 0 tap 15 fine 32)" in capsys.readouterr().err

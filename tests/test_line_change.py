@@ -73,7 +73,8 @@ def test_change_part_gives_runts_and_transition_error(monkeypatch, tmp_path):
     records = [(0, 100e-12, False), (1, 101e-12, False), (1, 103e-12, True), (2, 100e-12, False)]
     monkeypatch.setattr(line, "simulate", lambda env, name, text, stop: "table")
     monkeypatch.setattr(line, "edges", lambda table, vdd, codes, times, start=None: (applied, records, 3, set()))
-    figures, notes = line_change.change_part(dict(ENV, SIGNOFF_DIR=str(tmp_path)))
+    figures, notes, delays = line_change.change_part(dict(ENV, SIGNOFF_DIR=str(tmp_path)))
+    assert delays[(0, 4, 32)] == pytest.approx(101e-12)
     assert figures["runt_pulses"] == 3
     assert figures["transition_error_ps"] == pytest.approx(2.0)
     assert any(note.startswith("worst edge by change: carry 2 ps") for note in notes)
@@ -84,7 +85,8 @@ def test_change_part_leaves_the_error_open_for_an_unsettled_code(monkeypatch, tm
     records = [(0, 100e-12, False), (1, 140e-12, True)]
     monkeypatch.setattr(line, "simulate", lambda env, name, text, stop: "table")
     monkeypatch.setattr(line, "edges", lambda table, vdd, codes, times, start=None: (applied, records, 5, set()))
-    figures, notes = line_change.change_part(dict(ENV, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.665"))
+    figures, notes, delays = line_change.change_part(dict(ENV, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.665"))
+    assert (0, 15, 32) not in delays
     assert figures == {"runt_pulses": 5}
     assert any(note.startswith("transition_error_ps not printed") and "band 0 tap 15 fine 32" in note for note in notes)
 

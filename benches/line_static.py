@@ -504,9 +504,9 @@ def sweep_delays(coarse, fine, runts):
 def history_times():
     """The first code is held from the start, so the first change comes one period in."""
     times = [0.0] + [(1 + HISTORY_SLOT * k) * PERIOD for k in range(len(HISTORY_CODES) - 1)]
-    # the last opening comes up to 2.3 periods after its change, and the edge after it must leave
-    # the mux one period later
-    return times, times[-1] + 5.5 * PERIOD
+    # The last opening comes up to 2.3 periods after its change, a steady edge leaves the mux a
+    # period after that, and clk_out follows 0.3 periods later.
+    return times, times[-1] + 5 * PERIOD
 
 
 def history_diff(applied, records, preset, target=(1, 0, 10)):

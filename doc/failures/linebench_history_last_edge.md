@@ -19,5 +19,6 @@ and the bench drops openings before the first upd.
 
 ## Fix
 
-The history run now stops 5.5 periods after its last change, so the edge after the latest opening
-(2.3 periods after the change) still has a period to leave the mux (12.5 periods in all).
+The history run now stops 5 periods after its last change. An opening 2.3 periods after the change
+(the latest that upd's phase allows) is then followed by a steady edge, which leaves the mux within
+two periods of the opening and reaches clk_out 0.3 periods later (12 periods in all).

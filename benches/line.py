@@ -382,9 +382,13 @@ def static_runs(env):
     coarse, runts = ls.compose(taps, segments)
 
     # HISTORY AT 0.5 PS
-    diffs.append(history_run(env, ls.HISTORY_CAP)[0])
+    diff, fine_cap, _, _ = history_run(env, ls.HISTORY_CAP)
+    diffs.append(diff)
     for cap, diff in zip((STEP, ls.HISTORY_CAP), diffs):
         notes.append(f"history difference {diff * 1e12:+.3f} ps at a {cap * 1e12:g} ps step cap")
+    notes.append("history delays at 0.5 ps less those at the bench's step cap: " + ", ".join(
+        f"{setting(code)} {(lm.unwrap_near(fine_cap[code], delay, PERIOD) - delay) * 1e12:+.3f} ps"
+        for code, delay in sorted(measured.items()) if code in fine_cap))
 
     # LOCK CODES
     lock = ls.lock_code(coarse, fine, runts)

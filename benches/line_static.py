@@ -235,12 +235,17 @@ def tap_deck(env, first, cell, step=line.STEP):
     lines += ["xd31 t15 tend vdd vss tap_buf"]
     lines += [f"xtb{k} t{k} tb{k} vdd vss tap_buf" for k in range(16)]
     lines += ["xtap " + " ".join(f"tb{k}" for k in range(16)) + " s0 s1 s2 s3 tout s0b s1b s2b s3b vdd vss tap_mux",
-              "xfine tout fout vss vss vss vss vss vss vss vss vss vss vdd vss fine_stage",
+              "xfine tout fout th0 th1 th2 th3 th4 th5 th6 fq0 fq1 fq2 vdd vss fine_stage",
+              "xdec fqb5 fqb4 fqb3 th0 th1 th2 th3 th4 th5 th6 vdd vss fine_decode",
               "xbuf fout clk_out vdd vss out_buf",
               "cload clk_out vss 20f",
               # line_sync clocks from tout, and its input inverter adds 1.2 ps to the path
               "xsync vss tout open holdb clkt clkf vdd vss line_sync"]
-    lines += line_wires(["rxo", "pd1", "bb0", "tend", "tout", "fout", "clkt", "clkf"] + [f"tb{k}" for k in range(16)])
+    # Fine 0 through the decode and the latches' output stages, whose drive on the code lines
+    # moves the path by 0.5 ps against ideal code lines.
+    lines += latch_outputs(["vss"] * 6)
+    lines += line_wires(["rxo", "pd1", "bb0", "tend", "tout", "fout", "clkt", "clkf"] + [f"tb{k}" for k in range(16)]
+                        + [f"th{k}" for k in range(7)] + [f"fq{k}" for k in range(3)] + [f"fqb{k}" for k in (5, 4, 3)])
     times = tap_times(first, cell)
     for bit in range(4):
         level = 0
@@ -337,6 +342,20 @@ def fine_source_delay(taps):
     return taps["rxo"] + (node[1] - node[0]) + (taps["out"][1] - node[1])
 
 
+def latch_outputs(codes):
+    """The two 4-fin output inverters of each fine latch, fqb and fq from the code bit's net.
+
+    A latch held transparent only passes its bit through these, and they drive the code lines, so
+    the part decks keep them and leave the rest of the latch out."""
+    lines = []
+    for bit, code in enumerate(codes):
+        lines += [f"Nl{bit}p1 fqb{bit} {code} vdd vdd pmos_lvt nfin=4",
+                  f"Nl{bit}n1 fqb{bit} {code} vss vss nmos_lvt nfin=4",
+                  f"Nl{bit}p2 fq{bit} fqb{bit} vdd vdd pmos_lvt nfin=4",
+                  f"Nl{bit}n2 fq{bit} fqb{bit} vss vss nmos_lvt nfin=4"]
+    return lines
+
+
 def tristate(name, out, data, enabled, vdd_net="vdd", vss_net="vss"):
     """A 4-fin tristate inverter like those of tap_mux; a disabled one only loads out."""
     on, off = (vss_net, vdd_net) if enabled else (vdd_net, vss_net)
@@ -380,14 +399,9 @@ def fine_deck(env, phase, step=line.STEP):
             if new != level:
                 points += [(at, level * vdd), (at + line.CODE_EDGE, new * vdd)]
                 level = new
-        # A latch held transparent only passes its code through its two 4-fin output inverters,
-        # which drive the code lines, so the deck keeps those two and leaves the rest of the latch out.
         lines += [f"vf{bit} sf{bit} 0 pwl({line.pwl(points)})",
-                  f"rf{bit} sf{bit} f{bit} 50",
-                  f"Nl{bit}p1 fqb{bit} f{bit} vdd vdd pmos_lvt nfin=4",
-                  f"Nl{bit}n1 fqb{bit} f{bit} vss vss nmos_lvt nfin=4",
-                  f"Nl{bit}p2 fq{bit} fqb{bit} vdd vdd pmos_lvt nfin=4",
-                  f"Nl{bit}n2 fq{bit} fqb{bit} vss vss nmos_lvt nfin=4"]
+                  f"rf{bit} sf{bit} f{bit} 50"]
+    lines += latch_outputs([f"f{bit}" for bit in range(6)])
     stop = times[-1] + fine_slots(codes)[-1] * PERIOD
     probes = "v(src) v(clk_out)"
     return "\n".join(lines + part_tail("fine", stop, step, probes)) + "\n", stop

@@ -232,51 +232,60 @@ next to within a code. The line bench was not run on this line.
 
 ## Testbench
 
-Two command benches hold the line. Both drive rx from a 50 ohm source with 15 ps edges at 4 GHz,
-load clk_out with 20 fF and run one ngspice at a time with `uic`, one thread, a 1 ps step cap
-and trap integration. A held run starts with every code latch already holding its code (an `.ic`
-on the latch's storage node and both outputs), so it needs no upd. A run that changes codes
-presents them as the logic would: each bit through 50 ohm with 20 ps edges and 5 ps more delay
-than the bit before it, and upd rising 1.2 periods after the codes.
+One command bench, benches/line.py (bench line), holds the line. It runs a static part with the
+codes held and a change part with the codes changed at speed, and prints every line figure. A part
+that fails still lets the other run, but the bench then prints no figure and exits 1. Every run
+drives rx from a 50 ohm source with 15 ps edges at 4 GHz, loads clk_out with 20 fF, and runs one
+ngspice at a time from `uic` with one thread, a 1 ps step cap and trap integration. A held run
+starts with every code latch holding its code (an `.ic` on the latch's storage node and both
+outputs). A run that changes codes presents them as the logic would: each bit through 50 ohm with
+20 ps edges and 5 ps more delay than the bit before it, then upd. The bench names every run and its
+CPU seconds on stderr.
 
-### Static bench (line)
+### Static part
 
-benches/line.py measures the line by parts with the codes held and checks the parts against the
-whole line. The parts are:
+The static part measures the line by parts and composes every band and tap from them:
 
 | run | deck | codes | length |
 |---|---|---|---|
-| band0 .. band3 | whole line | band 0 tap 0 fine 0, band 1 tap 8 fine 63, band 2 tap 15 fine 0, band 3 tap 15 fine 63 | 5, 6, 7 and 8 periods |
-| taps | rx, band mux at band 0, the 16 section cells and the load cell, tap mux, fine stage at fine 0, out_buf | select stepped through taps 0 to 15 from ideal sources, 5 periods each | 83 periods |
-| fine | rx, one section cell with one cell of load, an inverter like the tap mux output stage (4 fins), fine stage, fine_decode, the six fine latches held transparent, out_buf | fine 0 to 63 and fine 0 again, two periods each | 133 periods |
-| lock | whole line | the lock codes found from the parts | 5 to 8 periods |
-| history | whole line through the latches | band 1 tap 0 at fine 20, 10, 0 and 10, 3.5 periods an update | at 1 ps and again at 0.5 ps |
+| history_1ps | whole line through the latches | band 1 tap 0 at fine 20 (held), then 10, 0 and 10, three periods apart from one period in | 12 periods |
+| taps | rx with the first segment cell and band 0 buffer on rxo, band mux at band 0, the 15 section cells with their tap buffers, tap mux, line_sync on tout, fine stage at fine 0 driven by fine_decode and the fine latches' output inverters, out_buf | select stepped through taps 0 to 15 from ideal sources, two periods each | 36 periods |
+| fine | rx, a section cell with one cell of load, a tap buffer, the selected column and row tristates of tap_mux with the three idle ones on each node, line_sync's input inverter on tout, fine stage, fine_decode, the two output inverters of each fine latch, out_buf | fine 0 to 63 and fine 0 again, one period a code when only bits 0 and 1 change, two otherwise | 85 periods |
+| history_0.5ps | as history_1ps at a 0.5 ps step cap | as history_1ps | 12 periods |
+| lock | whole line, held | the lock codes found from the parts | 4.5 periods |
 
-A band run reads the segment ends (p10, p20, p30) and every tap node (t0 .. t15) over its last
-2.2 periods, and each node must repeat within 0.1 ps. Every band needs its own run. Bands 1 and 2
-read from the band 3 run (its p10 and p20 ends with the band 3 section after them) came out
-6.5 ps short at tt, because the selected segment end also drives the band mux tree.
+The part decks take the wire loads of their nets from spice/dll_line.sp, so they follow the line.
 
-The tap run gives the delay from each tap node to clk_out with that tap selected, and also how far
-each tap node moves when its own tap is selected instead of the one its band run held. On the current line this move is up to 6 ps,
-because the tap mux loads the selected tap's cell. After a select change the nodes move for up to
-three periods at ss (the mux nodes settle, and the disturbed edges travel down the section), so
-each select is read from its fourth period. The fine run changes the code 210 ps ahead of a clk_out
-rise and reads the rise one period later, and fine 0 must come back within 0.1 ps at the end. A
-reading one period after the change put the first code of a thermometer segment (24 and 40) about
-0.3 ps low at ss, which made a fine reversal that the line does not have when the code is held.
+- history_1ps also records rxo, the segment ends p10, p20 and p30, and tap node t0 over its last
+  2.2 periods, each of which must repeat within 0.1 ps. These give the segment delays, the change
+  of high pulse along the segments, and the band mux path (t0 less p10 at band 1).
+- taps changes the select 60 ps after the newly selected tap falls, when the old and new taps are
+  both low (doc/failures/linebench_tap_select_timing.md). The fall times are estimated from
+  history_1ps. Every tap node is read over each two-period slot. clk_out is read after the two
+  falls of the selected node from half a period after the change, which must agree within 0.1 ps,
+  and its pulses around the first.
+- fine changes the code 210 ps ahead of a clk_out rise and reads the last rise of each code. Fine 0
+  must come back within 0.1 ps at the end.
 
-The delay at band b, tap t and fine f is then composed as the band run's tap t node, plus the
-tap run's move of that node, plus the tap run's path from the node to clk_out, plus the fine run's
-delay of fine f over fine 0. A held setting has a runt when the composed high or low pulse of
-clk_out is under 40% of the period. The composition is checked against every whole-line delay
-that the bench measures (the four band runs, the lock run and the three codes of the history run).
-The bench fails when any of them differs by more than 1.0 ps, which is under two fine steps at
-every corner and keeps the table file within the resolution the model and the logic bench need.
+The delay at band 0, tap t and fine 0 is the tap run's delay from the reference to clk_out at
+select t. A higher band b adds the delay from rxo to the end of segment b and replaces the band mux
+path of band 0 (taps) with that of band 1 (history_1ps), since inputs 1 to 3 are built alike. The
+fine run adds fine f less fine 0. A held setting has a runt when the tap run's clk_out pulse,
+widened by what the segments add to the high pulse, is under 40% of the period.
 
-The bench writes the line table file line_tables.txt into its run folder (corner, 64 coarse and
-64 fine records, in ps, no latency record) and names it on stderr. benches/line_static.py holds
-write_tables and read_tables for the model fit and the logic bench.
+The composition is checked against every whole-line delay the bench measures: band 1 tap 0 at
+fine 10 and 0 (history_1ps), the lock codes, and the settled delays of the change part (band 0 at
+taps 4, 5 and 15 with fine 31, 32, 35 and 55, and band 1 tap 6 fine 32). The bench fails when one
+differs by more than 1.0 ps, which is under two fine steps at every corner and keeps the table file
+within the resolution the model and the logic bench need. Bands 2 and 3 and the fine codes above 55
+are composed but not checked against the whole line in the bench (see Results for the one check
+made at tt).
+
+The lock codes are the band and tap with taps 3 to 12 free of runts, whose fine code between 8 and
+55 comes within one fine step of 250 ps, with the fine code nearest 32. The bench writes the line
+table file line_tables.txt into its run folder (corner, 64 coarse and 64 fine records in ps, no
+latency record) and names it on stderr. benches/line_static.py holds write_tables and read_tables
+for the model fit and the logic bench.
 
 | figure | meaning |
 |---|---|
@@ -287,30 +296,39 @@ write_tables and read_tables for the model fit and the logic bench.
 | fine_span_steps | fine 63 less fine 0, over the largest coarse step of band 0 |
 | start_delay_ps | ref pin to clk_out at band 0, tap 0, fine 32 |
 | history_diff_ps | band 1 tap 0 fine 10 reached from fine 20 less that reached from fine 0, the larger of the 1 ps and 0.5 ps runs (row code_history) |
-| fixed_delay_ps | ref pin to clk_out at band 0, tap 0, fine 0, from the band 0 run (no row) |
+| fixed_delay_ps | ref pin to clk_out at band 0, tap 0, fine 0, from the tap run (no row) |
 | duty_pct | clk_out high time over the period at the lock codes, from the lock run (no row) |
 
-The lock codes are the band and tap with taps 3 to 12 free of runts, whose fine code between 8
-and 55 comes within one fine step of 250 ps, with the fine code nearest 32. The history run reaches
-each setting through the latches, so it also covers the code update that the held runs skip.
+The history runs hold fine 20 from the start, so their first opening is the change to fine 10. upd
+rises half a period after each change and falls 1.5 periods later, because line_sync acts on its
+rising edge. The latches open 0.8 to 1.8 periods after upd, depending on where it rises against
+the line's own clock, and the run ends five periods after its last change
+(doc/failures/linebench_history_last_edge.md).
 
-### Change bench (line_change)
+### Change part
 
-benches/line_change.py runs the whole line once with codes changed at speed. It makes the
-mid-scale carry (fine 31 and 32 at band 0 tap 4), a hand-off (band 0 tap 4 fine 55 and tap 5
-fine 35) and a band change (band 0 tap 15 and band 1 tap 6, fine 32), each four times in each
-direction, with a settling slot after every band change. A slot is 3.5 periods, and every change
-slot is 31.25 ps longer, so each kind of change in one direction lands at four phases of the
-reference 62.5 ps apart, and the two directions together cover the period in 31.25 ps steps.
-The run has 38 slots (35.2 ns).
+The change part (benches/line_change.py, called by line.py) runs the whole line once with codes
+changed at speed. It makes the mid-scale carry (fine 31 and 32 at band 0 tap 4), the hand-off
+(band 0 tap 4 fine 55 and tap 5 fine 35) and the band change (band 0 tap 15 and band 1 tap 6 at
+fine 32), each twice in each direction. The first band change comes from band 0 tap 4 fine 55, so
+it moves the fine code as well. A slot is 3.5 periods, and upd rises 1.2 periods after the codes.
+Every carry and hand-off slot is 62.5 ps longer. A band change takes a slot and a settling slot
+(the hold lasts about three periods), and the pair is 62.5 ps longer than seven periods. Each kind
+of change therefore lands at four phases of the reference 62.5 ps apart, the two directions
+interleaved (up at 0 and 125 ps, down at 62.5 and 187.5 ps from the first change of the kind). The
+run has 18 slots (17.0 ns).
 
-We chose this from the budget. At about 14 CPU-seconds a nanosecond of the whole line, 10
-CPU-minutes hold about 40 slots. The previous run (25 phases of each change in 10 ps steps,
-96.5 ns) took 2387 to 2862 CPU-seconds with its sweep. The latches open in the line's own clock,
-so the phase of a change against the reference moves only where upd falls against the
-synchroniser's clock. A finer phase step therefore mostly tests the synchroniser, and a phase
-between our steps is not tested. A band change that also changes the fine code is made only once,
-on the way into the band changes, and a tap change of more than one step only with a band change.
+We chose this from the budget. The whole line costs 27 to 30 CPU-seconds a nanosecond at tt on
+this machine, so 10 CPU-minutes hold about 20 ns. The latches open in the line's own clock, so the
+phase of a change against the reference moves only where upd falls against the synchroniser's
+clock, and a finer phase step mostly tests the synchroniser. The run leaves these untested:
+
+- phases between the four of each kind, and each direction's two other phases
+- a carry other than 31 to 32, a hand-off at another tap or fine code, and band changes other than
+  between bands 0 and 1
+- a tap change of more than one step without a band change (a preset or a restart), which the line
+  does not support
+- codes changed with upd coming later than 1.2 periods (the logic raises it half an lclk cycle later)
 
 Each rising edge is given the code of the last latch opening before it left the tap mux. An edge is
 steady when it left the mux at least one period after an opening that changed the code and more than
@@ -318,17 +336,16 @@ steady when it left the mux at least one period after an opening that changed th
 code is settled when it has steady edges and every one of them has pulses of at least 40% of the
 period on both sides, and its delay is the median of its steady edges. Every rising edge is checked
 against the delays of the codes on either side of the opening it follows or precedes, taken
-modulo the period nearest the middle of the two delays. The bench prints runt_pulses (high or low
+modulo the period nearest the middle of the two delays. The part gives runt_pulses (high or low
 pulses under 40% of the period) and transition_error_ps (the worst such edge), and names the worst
-edge for each kind of change on stderr.
+edge for each kind of change and the settled delay of every code on stderr.
 
 ### Settings with no settled delay
 
-At ss the tapped section of the current line loses its low pulse from tap 9 upward, so the held
-output of those settings has runts. The few full-width edges left there come right after a code
-change or a band hold and lie 3 to 15 ps off the setting's steady edges
-(doc/failures/line_ss_settled_edges.md), so such a setting is given no delay at all. It must never
-help a figure, and the benches apply these rules:
+A held setting whose output has runts has no settled delay. The few full-width edges left at such a
+setting come right after a code change or a band hold and lie 3 to 15 ps off its steady edges
+(doc/failures/line_ss_settled_edges.md, first-cut line). It must never help a figure, and the
+bench applies these rules:
 
 | figure | a setting with no settled delay |
 |---|---|
@@ -341,13 +358,11 @@ help a figure, and the benches apply these rules:
 | fine_span_steps | unprinted without fine 63 and every band 0 tap, since the largest coarse step is then unknown |
 | start_delay_ps | unprinted without band 0 tap 0 fine 32 |
 
-In the static bench a held setting with a runt is one with no settled delay. The fine run reads
-one rise a code, so a runt at a fine code other than 0 is seen only at the codes of the whole-line
-runs. A figure left unprinted is named on stderr with the settings it lacks, so its row fails in
-sign-off, and the bench still exits 0. A node that does not repeat in a held run, a composition
-more than 1.0 ps off the whole line, a history code with no settled delay from either side, a
-delay that is not a number, an ngspice error or a table that stops short of the run's end fails
-the bench.
+The fine run reads one rise a code, so a runt at a fine code other than 0 is seen only at the codes
+of the whole-line runs. A figure left unprinted is named on stderr with the settings it lacks, so
+its row fails in sign-off. A node that does not repeat in a held run, a composition more than
+1.0 ps off the whole line, a history code with no settled delay from either side, a delay that is
+not a number, an ngspice error or a table that stops short of the run's end fails the bench.
 
 ### Line mismatch
 

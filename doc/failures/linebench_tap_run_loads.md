@@ -1,4 +1,4 @@
-# Composed delays 1.2 ps short of the whole line
+# Composed delays off the whole line by the tap run's loads
 
 The first composition on the balanced line at tt (`signoff sim signoff/micskew.toml line --corner tt`,
 schematic) came out short of the whole-line held runs of an earlier run of the bench at every
@@ -18,7 +18,15 @@ directly. In the line, tout also clocks line_sync through a 2-fin inverter, and 
 that load off tout. The settings at fine 63 are 0.2 ps further off, which is the fine run's span
 (22.55 ps at tt) about 1% short.
 
+With line_sync on tout, the composed delays came out 0.29 to 0.48 ps above the whole line. The tap
+nodes agreed with the whole line within 0.014 ps, so the rest lay in the path from tap 0 to clk_out
+(80.17 ps against 79.70 ps). The tap run tied the fine stage's code lines to vss, where the line
+drives them from fine_decode and the latches' output inverters. A 1.5 ns copy of the tap run with
+those drivers gave 113.49 ps at tap 0 against 113.96 ps without them and 113.48 ps on the whole
+line.
+
 ## Fix
 
-The tap run now has line_sync on tout, wired to the band mux as in the line, and the fine run has
-line_sync's 2-fin input inverter on its tout.
+The tap run now has line_sync on tout, wired to the band mux as in the line, and drives the code
+lines at fine 0 through fine_decode and the two output inverters of each fine latch. The fine run
+has line_sync's 2-fin input inverter on its tout.

@@ -460,9 +460,16 @@ def main():
         return 0
 
     # Both parts run even when the first fails, so one run shows every problem. A failed part
-    # leaves every figure off stdout.
+    # leaves every figure off stdout. LINE_PART=static or change runs one part, for hand runs.
     figures, notes, failed, found = {}, [], [], {}
-    for name, part in (("static", static_part), ("change", line_change.change_part)):
+    parts = (("static", static_part), ("change", line_change.change_part))
+    chosen = os.environ.get("LINE_PART")
+    if chosen and chosen not in dict(parts):
+        print(f"line bench failed: no part {chosen}", file=sys.stderr)
+        return 1
+    for name, part in parts:
+        if chosen and name != chosen:
+            continue
         try:
             more, text, found[name] = part(env)
         except (BenchError, ValueError, OSError) as problem:

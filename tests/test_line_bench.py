@@ -489,3 +489,20 @@ def test_main_checks_the_composition_against_the_change_run_too(monkeypatch, tmp
     monkeypatch.setattr(line_change, "change_part", lambda env: change_results(env, off))
     assert line.main() == 0
     assert "within -0.800 ps of the whole line (3 settings, worst at band 0 tap 15 fine 32)" in capsys.readouterr().err
+
+
+def test_one_part_by_hand(monkeypatch, tmp_path, capsys):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
+                        ("SIGNOFF_VDD", "0.7"), ("LINE_PART", "change")):
+        monkeypatch.setenv(name, value)
+
+    def never(env):
+        raise AssertionError("the static part ran")
+    monkeypatch.setattr(line, "static_runs", never)
+    monkeypatch.setattr(line_change, "change_part", change_results)
+    assert line.main() == 0
+    out, _ = capsys.readouterr()
+    assert out.split("\n")[:2] == ["runt_pulses = 0", "transition_error_ps = 0.31"]
+    monkeypatch.setenv("LINE_PART", "sweep")
+    assert line.main() == 1
+    assert "no part sweep" in capsys.readouterr().err

@@ -375,85 +375,79 @@ the lock tap and used on the step above it, and the duty cycle range.
 
 ## Results
 
-Every figure below is from the schematic of the current line (before the balanced line) at
-4 GHz, printed by `signoff sim signoff/micskew.toml line --corner C --out build/sim-line-C` and
-`signoff sim signoff/micskew.toml line_change --corner C --out build/sim-line_change-C` for
-C = tt, ss and ff. The CPU time is the bench's own (cpu_seconds), on a shared 8-core machine with
-other runs going.
+Every figure below is from the schematic of the balanced line at 4 GHz, printed by
+`signoff sim signoff/micskew.toml line --corner C --out build/sim-line-C`. CPU seconds are the
+bench's own (cpu_seconds) and those it names for each run, on a shared 8-core machine with other
+runs going.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| span_ps | 551.6 | not printed (band 3 tap 15) | failed | at least 333.4 |
-| band_overlap_steps | 7.157 | not printed (band 0 to 2 tap 15) | failed | at least 2 |
-| coarse_reversals | 0 | 10 | failed | 0 |
-| fine_step_max_ps | 0.6367 | 0.7101 | failed | at most 1.5 at ss |
-| fine_reversals | 0 | 0 | failed | 0 |
-| fine_span_steps | 2.157 | not printed (band 0 taps 9 to 15) | failed | at least 1.5 |
-| start_delay_ps | 150.2 | 197.2 | failed | below 200 |
-| history_diff_ps | 0.0007 | 0.0063 | failed | at most 0.1 |
-| fixed_delay_ps | 131.7 | 176.9 | failed | |
-| duty_pct at the lock codes | 50.65 | 54.04 | failed | |
-| lock codes | band 0 tap 7 fine 39 | band 0 tap 3 fine 30 | band 1 tap 5 fine 36 | |
-| worst composed delay less the whole line | +0.170 ps | -0.800 ps | -1.429 ps at band 1 tap 5 fine 36 | 1.0 ps either way |
-| CPU seconds | 536.2 | 513.0 | 575.0 | 480 |
+| span_ps | 503.1 | 682.1 | 390.8 | at least 333.4 |
+| band_overlap_steps | 4.972 | 5.051 | 4.957 | at least 2 |
+| coarse_reversals | 0 | 0 | 0 | 0 |
+| fine_step_max_ps | 0.3944 | 0.4821 | 0.3545 | at most 1.5 at ss |
+| fine_reversals | 0 | 0 | 0 | 0 |
+| fine_span_steps | 2.104 | 1.768 | 2.475 | at least 1.5 |
+| runt_pulses | 0 | 0 | 0 | 0 |
+| transition_error_ps | 0.5115 | 1.164 | 0.3607 | at most 0.5 |
+| start_delay_ps | 124.9 | 171.6 | 94.64 | below 200 |
+| history_diff_ps | 0.0109 | 0.002196 | 0.01495 | at most 0.1 |
+| fixed_delay_ps | 113.5 | 158 | 84.41 |  |
+| duty_pct | 49.51 | 49.02 | 49.91 |  |
+| lock codes | band 0 tap 12 fine 24 | band 0 tap 5 fine 45 | band 1 tap 9 fine 29 | |
+| worst composed delay less the whole line | +0.123 ps at band 0 tap 4 fine 55 | -0.578 ps at band 1 tap 0 fine 0 | +0.081 ps at band 0 tap 4 fine 55 | 1.0 ps either way |
+| worst edge by change | band 0.307 ps, carry 0.512 ps, handoff 0.0253 ps, other 0 ps | band 1.16 ps, carry 0.924 ps, handoff 0.518 ps | band 0.118 ps, carry 0.361 ps, handoff 0.0194 ps, other 0 ps | |
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| runt_pulses | 0 | 11 | 0 | 0 |
-| transition_error_ps | 15.00 | not printed (band 0 tap 15 fine 32) | 13.34 | at most 0.5 |
-| worst edge at the carry | 0.039 ps | 0.359 ps | 0.035 ps | |
-| worst edge at a hand-off | 1.673 ps | 9.46 ps | 3.53 ps | |
-| worst edge at a band change | 15.00 ps (1.46 ps where fine stays 32) | no band change judged | 13.34 ps (0.25 ps where fine stays 32) | |
-| CPU seconds | 443.1 | 528.1 | 572.4 | 600 |
+These runs were made on commits 3f5a340 (tt), 3d6f9ea (ss, before the tap run drove the fine code
+lines, which left its composition 0.58 ps above the whole line) and 2d71a87 (ff) of this branch,
+before the fine stage rework of the line.
 
-At ff the static bench failed its composition check at the lock codes, so it printed no figure
-there ("failed" above). The lock codes fall in band 1 at tap 5, while the band 1 run holds tap 8,
-and the move of a tap node between those selects taken from the tap run was 1.43 ps off the whole
-line. This is the select-dependent tap load of the current line, which the buffered taps remove.
-The tt and ss static runs were made with a tap run half a period shorter at its end, which ff
-needed to find two clk_out pulses at tap 15.
+- Every static figure is printed at every corner, because the balanced line has no runt with its
+  codes held (design review R13). delay_range, band_overlap, coarse_monotonic, fine_step,
+  fine_monotonic, fine_span, code_glitch, start_delay and code_history are met at tt, ss and ff.
+- code_transition is met at ff (0.36 ps) and missed at tt (0.51 ps) and ss (1.16 ps). The worst
+  edges are each the first rising edge after a latch opening. The fine latches open (clkf rising)
+  33 ps before a clk_out rise at tt and 42 ps before it at ss, so the fine code lines switch while
+  that rising edge is in the fine stage and out_buf. After a carry the first edge lies 0.51 ps above
+  both codes (31 to 32) or 0.48 ps below them (32 to 31) at tt, and up to 0.92 ps outside at ss.
+  The band changes give 0.31, 1.16 and 0.12 ps and the hand-offs 0.03, 0.52 and 0.02 ps at tt, ss
+  and ff (design review R14).
+- The history difference is at most 0.015 ps, so the line's delay does not depend on how a code was
+  reached (design review R21).
+- The duty cycle of clk_out at the lock codes is 49.0 to 49.9%.
 
-Other figures from the same static runs, read from the table files:
+Other figures from the table files of the same runs:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| coarse step, mean over band 0 | 13.79 ps | 19.03 ps | |
-| coarse steps, all bands | 11.54 to 17.33 ps | 16.07 to 24.60 ps | |
-| segment cell (band b+1 tap 0 less band b tap 0, over ten) | 9.80 to 10.82 ps | 14.16 to 15.60 ps | |
-| band b tap 15 less band b+1 tap 0 | 98.7 to 109.5 ps | 129.5 to 145.0 ps | |
-| fine span, fine 0 to 63 | 37.27 ps | 40.89 ps | |
-| fine steps | 0.12 to 0.64 ps | 0.11 to 0.71 ps | |
+| coarse step, mean over band 0 | 10.66 ps | 14.61 ps | 8.21 ps |
+| coarse steps, all bands | 10.30 to 10.75 ps | 14.47 to 15.12 ps | 8.15 to 8.25 ps |
+| band b+1 tap 0 less band b tap 0 | 106.85 to 106.90 ps | 145.37 to 145.39 ps | 82.39 to 82.44 ps |
+| band b tap 15 less band b+1 tap 0 | 53.01 to 53.05 ps | 73.82 to 73.84 ps | 40.69 to 40.74 ps |
+| fine span, fine 0 to 63 | 22.62 ps | 26.73 ps | 20.41 ps |
+| fine steps | 0.103 to 0.394 ps | 0.104 to 0.482 ps | 0.095 to 0.354 ps |
+| k, fine codes in a mean coarse step | 29.7 | 34.4 | 25.3 |
 
-- The static figures at tt agree with the previous whole-line sweep within 0.01 in every figure
-  but fine_step_max_ps (0.6367 against 0.6446 ps), which the fine run reads on a smaller deck.
-  At ss they agree within 0.2 ps and give the same ten settings with no settled delay.
-- At ss the held output has a runt at band 0 taps 9 to 15 and at taps 13 to 15 of bands 1 to 3,
-  since the section loses its low pulse. The ten of these settings on the coarse ramp are the ten
-  coarse reversals and leave span_ps, band_overlap_steps and fine_span_steps unprinted.
-- The history difference is far below 0.1 ps at tt and ss, so the 2.4 ps seen between two
-  loop runs does not come from the line's code history at band 1 tap 0 fine 10.
-- The tt change run was made before the bench named the worst edge for each kind of change, and
-  those three figures were read from its waveforms with the same function (kind_errors).
-- The 15.0 ps at tt and 13.34 ps at ff come from the one change that moves the band and the fine
-  code together (band 0 tap 4 fine 55 to band 1 tap 6 fine 32). Its whole first slot lies at the
-  delay of fine 55, and the next update with the same code corrects it
-  (doc/failures/linebench_band_fine_change.md). The other band changes stay within 1.46 ps at tt
-  and 0.25 ps at ff, and the hand-off within 1.67 ps at tt and 3.53 ps at ff.
-- At ss band 0 tap 15 fine 32 has no settled delay in the change run, so the band changes cannot be
-  judged and transition_error_ps is not printed. The judged edges reach 9.46 ps after a hand-off.
-  All 11 runts are low pulses of 93 to 96 ps while band 0 tap 15 is held or being left.
-- The change bench is within its 600 CPU seconds at every corner, and the static bench is over its
-  480 at tt and ss. The static bench spends about a quarter of
-  its time in the tap run, which holds each select five periods because a select change moves the
-  unbuffered section for three periods at ss. With a buffer on every tap a select change should not
-  reach the section, and the tap run can then hold each select two or three periods.
+The composition was also compared once with the whole-line held runs of an earlier form of the
+bench at tt (four band runs of `signoff sim signoff/micskew.toml line --corner tt` on commit
+62f9e66, same line). The composed delays of the tt run above lie within 0.18 ps of them:
+
+| setting | composed | whole line |
+|---|---|---|
+| band 0 tap 0 fine 0 | 113.489 ps | 113.477 ps |
+| band 1 tap 8 fine 63 | 328.478 ps | 328.610 ps |
+| band 2 tap 15 fine 0 | 487.150 ps | 487.163 ps |
+| band 3 tap 15 fine 63 | 616.615 ps | 616.797 ps |
+
+The band mux path from each band input to t0 was 22.58 ps for band 0 and 22.73 ps for bands 1 to
+3 within 0.01 ps in those runs, which is why the composition takes band 1's path for bands 2 and 3.
 
 ### Step cap
 
-We compared each bench at tt with the 1 ps cap against the same bench at 0.5 ps
-(`LINE_STEP_CAP=0.5e-12 signoff sim ...`, schematic). The static comparison was made with an
-earlier form of the static bench (tap run 3 periods a select, fine run one period a code), whose
-decks were otherwise those above.
+Every run uses a 1 ps step cap except history_0.5ps. The cap was chosen on the first-cut line, where
+both earlier benches were compared with 0.5 ps runs at tt (`LINE_STEP_CAP=0.5e-12 signoff sim ...`,
+schematic, static bench with a tap run of three periods a select and a fine run of one period a
+code):
 
 | figure | 1 ps | 0.5 ps |
 |---|---|---|
@@ -465,41 +459,71 @@ decks were otherwise those above.
 | history_diff_ps | 0.0007 | 0.0005 |
 | fixed_delay_ps | 131.7 | 131.6 |
 | duty_pct | 50.65 | 50.64 |
-| static CPU seconds | 416.8 | 731.8 |
 | runt_pulses | 0 | 0 |
 | transition_error_ps | 15.00 | 15.01 |
 | worst edge at a carry, hand-off, band change | 0.039, 1.673, 15.00 ps | 0.040, 1.727, 15.01 ps |
-| line_change CPU seconds | 443.1 | 884.6 |
 
-At 0.5 ps the composed coarse delays move by -0.05 to -0.94 ps (most at band 3), the coarse
-steps by at most 0.03 ps, the fine delays by at most 0.024 ps and the fine steps by at most
-0.011 ps. The settled delays of the change run move by -0.11 to -0.38 ps. Every figure that
-a row judges is a difference and moves by less than a tenth of its margin or of a fine step, so
-both benches keep the 1 ps cap, which halves their CPU time.
+There the composed coarse delays moved by -0.05 to -0.94 ps at 0.5 ps, the coarse steps by at most
+0.03 ps, the fine steps by at most 0.011 ps and the change run's settled delays by -0.11 to
+-0.38 ps. The transition error moved by 0.01 ps and the worst hand-off edge by 0.05 ps, because an
+edge is judged against settled delays of the same run. On the balanced line the bench prints the
+history codes' delays at 0.5 ps less those at 1 ps at every corner (-0.26 ps at tt and -0.34 ps at ff for both codes, which cancel in the history difference).
+
+The change part has not yet been compared with a 0.5 ps run on the balanced line.
+
+The fine run holds a code one period when only bits 0 and 1 change. We compared this with two
+periods for every code on the fine deck at ss (decks written by benches/line_static.py with the ss
+header and run by hand with `ngspice -b`, the fine latches then still whole): the fine delays agreed
+within 0.0095 ps (at fine 63), the steps within 0.009 ps, and the smallest step was 0.101 ps in
+both, for 81.4 against 147.4 CPU seconds. A reading one period after a thermometer change put
+fine 24 and 40 0.3 ps low at ss on the first-cut line, so those changes keep two periods.
 
 ### Line mismatch
 
-`make line-mismatch` has not been run yet. Its unit tests pass, but the ten seeds at tt and ss wait
-for the line to be final (the balanced line), so the coarse step spread, the hand-off error of a
-calibrated k and the duty cycle under mismatch are still unknown.
+`make line-mismatch` ran at tt on the table file of the tt run above (lock codes band 0 tap 12
+fine 24), ten seeds, schematic, 36 to 41 CPU seconds a seed:
+
+| figure | tt | ss |
+|---|---|---|
+| coarse step, mean | 10.74 ps | |
+| standard deviation of the steps over all seeds | 0.455 ps | |
+| smallest and largest step | 9.59 to 12.20 ps | |
+| hand-off error at the lock tap (step 12 to 13 less step 11 to 12), standard deviation | 0.96 ps | |
+| hand-off error at the lock tap, worst seed | 2.27 ps (6.3 fine codes) | |
+| clk_out duty cycle at the lock codes | 47.7 to 53.3% | |
+
+A k calibrated at one tap is off by up to 2.3 ps (six fine codes) at the next, as in the hand runs
+of the mismatch section above.
 
 ### Run time
 
-The previous line bench ran a sweep (84.6 ns) and a change run (96.5 ns) on the whole line, 2553.8,
-2386.7 and 2861.6 CPU seconds at tt, ss and ff. The static bench measures the same figures by parts
-and the change bench makes fewer changes, so together they take 536.2 + 443.1 s at tt and 513.0 + 528.1 s at ss against 2553.8 and 2386.7 s before, and
-572.4 s for the change bench at ff (the static bench failed there after 575.0 s).
+| run | tt | ss | ff |
+|---|---|---|---|
+| history_1ps | 102.1 | 80.3 | 82.0 |
+| taps | 105.7 | 80.8 | 138.3 |
+| fine | 67.6 | 67.0 | 69.0 |
+| history_0.5ps | 154.5 | 157.1 | 145.1 |
+| lock | 26.1 | 25.3 | 35.0 |
+| change | 467.4 | 411.5 | 485.4 |
+| static part | 456.0 | 410.5 | 469.4 |
+| bench (cpu_seconds) | 931.6 | 829.6 | 963.3 |
 
-The static bench misses its 8 CPU-minutes (480 s) at every corner run. We tried these forms, each
-with `signoff sim signoff/micskew.toml line` on the schematic:
+The static part is within its budget of 480 CPU seconds at every corner, with 10 to 70 s to
+spare, and the change part within its 600. Together they take 830 to 963 CPU seconds a corner,
+against 2387 to 2862 for the previous bench (a sweep of 84.6 ns and a change run of 96.5 ns on the
+first-cut line), so the three corners need about 45 CPU-minutes of CI instead of 134.
+history_0.5ps is a third of the static part. The whole line (809 devices) costs 22 to 35
+CPU-milliseconds a picosecond of simulated time at a 1 ps cap on this machine, depending on the
+load from other runs, and the part decks 3 to 15, so the spare is within the spread of the load.
 
-| form | result |
+The static part was brought under its budget in these steps, each measured with
+`signoff sim signoff/micskew.toml line --corner tt` on the schematic:
+
+| form | static CPU at tt |
 |---|---|
-| tap run 3 periods a select read from the second, fine run one period a code | 416.8 s at tt with every figure; at ss a tap node did not settle (2.74 ps), and later a fine reversal at code 24 that the held line does not have |
-| tap run 5 periods a select read from the fourth, fine run as above | 499.6 s at ss, fine reversal at code 24 and fine_step_max_ps 0.99 ps |
-| fine run two periods a code, bands 1 and 2 read from the band 3 run | composition 6.5 ps off at band 1 tap 0 (tt), 9.4 ps (ss) |
-| band runs at taps 0 and 15 only, tap run 3 and then 4 periods a select | composition 2.2 ps off at band 1 tap 0 (tt), and a tap node unsettled at ss (0.4 ps) |
-| the final form (tap run 5 periods, fine run two periods, four band runs) | 536.2 s at tt and 513.0 s at ss, within 0.8 ps of the whole line; at ff 1.43 ps off at the lock codes after 575.0 s |
+| first-cut form on the balanced line: four whole-line band runs (26 periods), tap run of three periods a select, fine run of two periods a code, history at 17 periods | 789 s (band runs 203 s, taps 149 s, fine 111 s, lock 35 s, history 129 and 163 s) |
+| segment ends and band mux path from the history run instead of band runs, tap run of two periods a select, mixed fine slots, history at 12.5 periods, whole-line check at band 3 tap 15 fine 63 | 546 s (the check 66 s) |
+| the check at band 3 tap 15 fine 63 replaced by the change part's settled delays, history at 12 periods | 456 s |
 
 ## Limits
 

@@ -14,7 +14,6 @@ CODE_EDGE = 20e-12
 SKEW = 5e-12            # each code bit settles this much after the one before
 STROBE_AT = 1.2         # upd rises this many periods after the codes change
 SLOT = 3.5              # periods between code changes
-PHASE_STEP = 5e-12      # added to every slot of the change run: 880 ps moves the phase 130 ps
 BEFORE = 100e-12        # edges leaving the mux this close to a latch opening see a change
 AFTER = PERIOD          # at ss the edge 48 to 91 ps after an opening still carries the old tap
 # The step cap comes from one comparison with a 0.5 ps run at tt, made with LINE_STEP_CAP=0.5e-12.

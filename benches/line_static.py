@@ -17,7 +17,6 @@ REPEAT = 0.1e-12        # fine 0 measured again after the sweep
 SEGMENT_GUESS = 140e-12 # ten cells, within half a period of every corner
 BAND_MUX_GUESS = 30e-12
 CELL_GUESS = 15e-12
-PATH_GUESS = 110e-12    # tap to clk_out at fine 0
 FINE_LEAD = 210e-12     # fine code change ahead of the first clk_out rise after it
 FINE_SLOT = 2           # periods a fine code is held when a thermometer line or bit 2 changes
 FINE_SHORT = 1          # periods for a change of bits 0 and 1 only

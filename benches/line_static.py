@@ -207,18 +207,38 @@ def tap_estimate(segments):
     return (segments["ends"][0] + segments["mux"]) % PERIOD, (segments["ends"][1] - segments["ends"][0]) / 10
 
 
-def line_wires(nets, path=None):
-    """The wire loads that spice/dll_line.sp puts on the named nets, so a part deck loads them as the line does."""
+def line_text(path=None):
     with open(path or os.path.join(line.ROOT, "spice", "dll_line.sp")) as handle:
-        found = {}
-        for text in handle:
-            fields = text.split()
-            if len(fields) == 4 and fields[0].lower().startswith("cw_") and fields[2] == "vss":
-                found[fields[1]] = fields[3]
+        return re.sub(r"\n\+", " ", handle.read())
+
+
+def line_wires(nets, path=None, optional=False):
+    """The wire loads that spice/dll_line.sp puts on the named nets, so a part deck loads them as the
+    line does. A net without one fails, unless optional."""
+    found = {}
+    for text in line_text(path).splitlines():
+        fields = text.split()
+        if len(fields) == 4 and fields[0].lower().startswith("cw_") and fields[2] == "vss":
+            found[fields[1]] = fields[3]
     missing = [net for net in nets if net not in found]
-    if missing:
+    if missing and not optional:
         raise lm.BenchError("no wire load in dll_line for " + " ".join(missing))
-    return [f"cw_{net} {net} vss {found[net]}" for net in nets]
+    return [f"cw_{net} {net} vss {found[net]}" for net in nets if net in found]
+
+
+def fine_path(path=None):
+    """The fine stage, fine_decode and out_buf as dll_line places them, and the code nets they use.
+
+    The part decks take these lines from the line, so they follow its fine code wiring."""
+    lines = []
+    for name in ("xfine", "xdec", "xbuf"):
+        found = [text for text in line_text(path).splitlines() if text.split()[:1] == [name]]
+        if len(found) != 1:
+            raise lm.BenchError(f"no single {name} in dll_line")
+        lines.append(found[0])
+    nets = sorted({net for text in lines for net in text.split()[1:-1]
+                   if re.fullmatch(r"(th|fq|fqb)\d", net)})
+    return lines, nets
 
 
 def tap_deck(env, first, cell, step=line.STEP):
@@ -234,17 +254,15 @@ def tap_deck(env, first, cell, step=line.STEP):
     lines += ["xd31 t15 tend vdd vss tap_buf"]
     lines += [f"xtb{k} t{k} tb{k} vdd vss tap_buf" for k in range(16)]
     lines += ["xtap " + " ".join(f"tb{k}" for k in range(16)) + " s0 s1 s2 s3 tout s0b s1b s2b s3b vdd vss tap_mux",
-              "xfine tout fout th0 th1 th2 th3 th4 th5 th6 fq0 fq1 fq2 vdd vss fine_stage",
-              "xdec fqb5 fqb4 fqb3 th0 th1 th2 th3 th4 th5 th6 vdd vss fine_decode",
-              "xbuf fout clk_out vdd vss out_buf",
               "cload clk_out vss 20f",
               # line_sync clocks from tout, and its input inverter adds 1.2 ps to the path
               "xsync vss tout open holdb clkt clkf vdd vss line_sync"]
     # Fine 0 through the decode and the latches' output stages, whose drive on the code lines
     # moves the path by 0.5 ps against ideal code lines.
-    lines += latch_outputs(["vss"] * 6)
-    lines += line_wires(["rxo", "pd1", "bb0", "tend", "tout", "fout", "clkt", "clkf"] + [f"tb{k}" for k in range(16)]
-                        + [f"th{k}" for k in range(7)] + [f"fq{k}" for k in range(3)] + [f"fqb{k}" for k in (5, 4, 3)])
+    fine, nets = fine_path()
+    lines += fine + latch_outputs(["vss"] * 6)
+    lines += line_wires(["rxo", "pd1", "bb0", "tend", "tout", "fout", "clkt", "clkf"] + [f"tb{k}" for k in range(16)])
+    lines += line_wires(nets, optional=True)
     times = tap_times(first, cell)
     for bit in range(4):
         level = 0
@@ -383,12 +401,9 @@ def fine_deck(env, phase, step=line.STEP):
     lines += ["Nsp lcd tout vdd vdd pmos_lvt nfin=2",
               "Nsn lcd tout vss vss nmos_lvt nfin=2",
               "cw_r0 r0 vss {0.15f*wire_scale*wire_spread}",
-              "xfine tout fout th0 th1 th2 th3 th4 th5 th6 fq0 fq1 fq2 vdd vss fine_stage",
-              "xdec fqb5 fqb4 fqb3 th0 th1 th2 th3 th4 th5 th6 vdd vss fine_decode",
-              "xbuf fout clk_out vdd vss out_buf",
               "cload clk_out vss 20f"]
-    lines += line_wires(["tb0", "tout", "fout"] + [f"th{k}" for k in range(7)] + [f"fq{k}" for k in range(3)]
-                        + [f"fqb{k}" for k in (5, 4, 3)])
+    fine, nets = fine_path()
+    lines += fine + line_wires(["tb0", "tout", "fout"]) + line_wires(nets, optional=True)
     codes, times = fine_times(phase)
     for bit in range(6):
         level = 0

@@ -529,7 +529,7 @@ def test_part_decks_take_their_wire_loads_from_the_line():
     assert stop > ls.tap_times(FIRST, CELL)[-1]
     assert "xtap tb0 tb1" in text and "band_mux" in text
     text, stop = ls.fine_deck(ENV, 100e-12)
-    assert f"cw_th3 th3 vss {loads['th3']}" in text and f"cw_fqb5 fqb5 vss {loads['fqb5']}" in text
+    assert f"cw_th4 th4 vss {loads['th4']}" in text and f"cw_fqb5 fqb5 vss {loads['fqb5']}" in text
     assert "code_latch" not in text and "fine_decode" in text
     with pytest.raises(lm.BenchError, match="tb99"):
         ls.line_wires(["tout", "tb99"])
@@ -543,3 +543,21 @@ def test_tap_deck_steps_the_select_at_every_slot():
     # bit 0 toggles at every select change
     starts = values[2::4]
     assert starts == pytest.approx(times[1:16], abs=1e-16)
+
+
+def test_part_decks_place_the_fine_stage_as_the_line_does(tmp_path):
+    with open(os.path.join(line.ROOT, "spice", "dll_line.sp")) as handle:
+        placed = [l.strip() for l in handle if l.split()[:1] in (["xfine"], ["xdec"], ["xbuf"])]
+    for text in (ls.tap_deck(ENV, FIRST, CELL)[0], ls.fine_deck(ENV, 100e-12)[0]):
+        for instance in placed:
+            assert instance in text.split("\n")
+        # every code bit is driven
+        for bit in range(6):
+            assert f"Nl{bit}p2 fq{bit} fqb{bit} vdd vdd pmos_lvt nfin=4" in text
+    # a line without a decode fails
+    path = tmp_path / "dll_line.sp"
+    path.write_text(".subckt dll_line a b\nxfine a b t0 fine_stage\nxbuf b c vdd vss out_buf\n.ends\n")
+    with pytest.raises(lm.BenchError, match="xdec"):
+        ls.fine_path(str(path))
+    lines, nets = ls.fine_path(os.path.join(line.ROOT, "spice", "dll_line.sp"))
+    assert "fqb5" in nets and "th0" in nets and "tout" not in nets

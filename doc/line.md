@@ -555,7 +555,12 @@ There the composed coarse delays moved by -0.05 to -0.94 ps at 0.5 ps, the coars
 edge is judged against settled delays of the same run. On the balanced line the bench prints the
 history codes' delays at 0.5 ps less those at 1 ps at every corner (-0.26 ps at tt and -0.34 ps at ff for both codes, which cancel in the history difference).
 
-The change part has not yet been compared with a 0.5 ps run on the balanced line.
+The change part was run once at 0.5 ps at tt on the balanced line before the fine stage rework
+(`LINE_PART=change LINE_STEP_CAP=0.5e-12 signoff sim signoff/micskew.toml line --corner tt`,
+commit 2d71a87, 816 CPU seconds against 467). transition_error_ps came out 0.5113 ps against
+0.5115 ps at 1 ps, the worst carry, band and hand-off edges 0.511, 0.29 and 0.010 ps against 0.512,
+0.307 and 0.025 ps, and runt_pulses 0 in both. The settled delays moved by -0.14 to -0.36 ps, and
+the transition error by 0.0002 ps, which is well under a tenth of any margin.
 
 The fine run holds a code one period when only bits 0 and 1 change. We compared this with two
 periods for every code on the fine deck at ss (decks written by benches/line_static.py with the ss

@@ -27,6 +27,7 @@ HELD_PERIODS = 4.5      # length of a held whole-line run at a delay near one pe
 MISMATCH_PERIODS = 5
 HISTORY_CODES = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
 HISTORY_SLOT = 3        # periods between history code changes
+HISTORY_FIRST = 3       # periods to the first history change
 HISTORY_STROBE = 0.5    # upd this many periods after the codes in the history run
 # line_sync acts on a rising upd, so upd must stay low for a period or more before the next rise
 HISTORY_STROBE_WIDTH = 1.5 * PERIOD
@@ -530,8 +531,9 @@ def sweep_delays(coarse, fine, runts):
 # HISTORY
 
 def history_times():
-    """The first code is held from the start, so the first change comes one period in."""
-    times = [0.0] + [(1 + HISTORY_SLOT * k) * PERIOD for k in range(len(HISTORY_CODES) - 1)]
+    """The first code is held from the start. The first change comes after the latches' power-up
+    opening, which lasts until 2.3 to 2.9 periods in from `uic`."""
+    times = [0.0] + [(HISTORY_FIRST + HISTORY_SLOT * k) * PERIOD for k in range(len(HISTORY_CODES) - 1)]
     # The last opening comes up to 2.3 periods after its change, a steady edge leaves the mux a
     # period after that, and clk_out follows 0.3 periods later.
     return times, times[-1] + 5 * PERIOD

@@ -340,10 +340,10 @@ The static part measures the line by parts and composes every band and tap from 
 
 | run | deck | codes | length |
 |---|---|---|---|
-| history_1ps | whole line through the latches | band 1 tap 0 at fine 20 (held), then 10, 0 and 10, three periods apart from one period in | 12 periods |
+| history_1ps | whole line through the latches | band 1 tap 0 at fine 20 (held), then 10, 0 and 10, three periods apart from three periods in | 14 periods |
 | taps | rx with the first segment cell and band 0 buffer on rxo, band mux at band 0, the 15 section cells with their tap buffers, tap mux, line_sync on tout, fine stage at fine 0 driven by fine_decode and the fine latches' output inverters, out_buf | select stepped through taps 0 to 15 from ideal sources, two periods each | 36 periods |
 | fine | rx, a section cell with one cell of load, a tap buffer, the selected column and row tristates of tap_mux with the three idle ones on each node, line_sync's input inverter on tout, fine stage, fine_decode, the two output inverters of each fine latch, out_buf | fine 0 to 63 and fine 0 again, one period a code when only bits 0 and 1 change, two otherwise | 85 periods |
-| history_0.5ps | as history_1ps at a 0.5 ps step cap | as history_1ps | 12 periods |
+| history_0.5ps | as history_1ps at a 0.5 ps step cap | as history_1ps | 14 periods |
 | lock | whole line, held | the lock codes found from the parts | 4.5 periods |
 
 The part decks take the wire loads of their nets from spice/dll_line.sp, so they follow the line.
@@ -391,9 +391,10 @@ for the model fit and the logic bench.
 | fixed_delay_ps | ref pin to clk_out at band 0, tap 0, fine 0, from the tap run (no row) |
 | duty_pct | clk_out high time over the period at the lock codes, from the lock run (no row) |
 
-The history runs hold fine 20 from the start, so their first opening is the change to fine 10. upd
-rises half a period after each change and falls 1.5 periods later, because line_sync acts on its
-rising edge. The latches open 0.8 to 1.8 periods after upd, depending on where it rises against
+The history runs hold fine 20 from the start, so their first opening is the change to fine 10. In
+a run from `uic` the latches also open once at power-up, from about one period in for 1.3 to 1.5
+periods, so the first change comes three periods in. upd rises half a period after each change and
+falls 1.5 periods later, because line_sync acts on its rising edge. The latches open 0.8 to 1.8 periods after upd, depending on where it rises against
 the line's own clock, and the run ends five periods after its last change
 (doc/failures/linebench_history_last_edge.md).
 

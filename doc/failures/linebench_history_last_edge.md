@@ -22,3 +22,13 @@ and the bench drops openings before the first upd.
 The history run now stops 5 periods after its last change. An opening 2.3 periods after the change
 (the latest that upd's phase allows) is then followed by a steady edge, which leaves the mux within
 two periods of the opening and reaches clk_out 0.3 periods later (12 periods in all).
+
+## Power-up opening at ss
+
+On the line with the switched-load fine stage, the ss run (`signoff sim signoff/micskew.toml line
+--corner ss`, schematic) stopped with "no settled delay at band 1 tap 0 fine 10 from above". The
+latches' power-up opening ran from 1.42 to 2.92 periods and took in the upd of the change at one
+period (upd at 1.5 periods), so the bench, which drops openings before the first upd, saw no
+opening for fine 10. The same opening ran from 1.11 to 2.45 periods at tt and from 0.84 to 2.29 at
+ff. The first history change now comes three periods in, after that opening, and the run is 14
+periods long.

@@ -1,5 +1,6 @@
 import math
 import os
+import resource
 import subprocess
 import sys
 
@@ -13,51 +14,35 @@ CODE_EDGE = 20e-12
 SKEW = 5e-12            # each code bit settles this much after the one before
 STROBE_AT = 1.2         # upd rises this many periods after the codes change
 SLOT = 3.5              # periods between code changes
-PHASE_STEP = 5e-12      # added to every slot of the change run: 880 ps moves the phase 130 ps
 BEFORE = 100e-12        # edges leaving the mux this close to a latch opening see a change
 AFTER = PERIOD          # at ss the edge 48 to 91 ps after an opening still carries the old tap
-HANDOFF = 20            # fine codes moved at a hand-off
+# The step cap comes from one comparison with a 0.5 ps run at tt, made with LINE_STEP_CAP=0.5e-12.
+STEP = float(os.environ.get("LINE_STEP_CAP", "1e-12"))
 PROBES = "v(ref) v(clk_out) v(xline.tout) v(xline.clkf) v(xline.clkt)"
 BITS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
         "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
+LATCHES = {"band1": ("xlband1", "bq1", "bqb1"), "band0": ("xlband0", "bq0", "bqb0"),
+           "tap3": ("xltap3", "tq3", "tqb3"), "tap2": ("xltap2", "tq2", "tqb2"),
+           "tap1": ("xltap1", "tq1", "tqb1"), "tap0": ("xltap0", "tq0", "tqb0"),
+           "fine5": ("xlfine5", "fq5", "fqb5"), "fine4": ("xlfine4", "fq4", "fqb4"),
+           "fine3": ("xlfine3", "fq3", "fqb3"), "fine2": ("xlfine2", "fq2", "fqb2"),
+           "fine1": ("xlfine1", "fq1", "fqb1"), "fine0": ("xlfine0", "fq0", "fqb0")}
 
 
-class BenchError(Exception):
-    pass
+BenchError = lm.BenchError
 
 
 # SCHEDULES
 
-def sweep_codes():
-    codes = [(0, 0, 32), (0, 0, 32)]
-    codes += [(0, tap, 0) for tap in range(16)]
-    # every change between band ends is a band change, so the held section covers the tap jump
-    for code in [(1, 0, 0), (2, 0, 0), (3, 0, 0), (1, 15, 0), (2, 15, 0), (3, 15, 0), (0, 0, 0)]:
-        codes += [code, code]
-    codes += [(0, 0, fine) for fine in range(1, 64)]
-    return codes
-
-
-def change_codes():
-    codes = [(0, 4, 31), (0, 4, 31)]
-    for k in range(25):
-        codes.append((0, 4, 32) if k % 2 == 0 else (0, 4, 31))
-    codes += [(0, 4, 55), (0, 4, 55)]
-    for k in range(25):
-        codes.append((0, 5, 55 - HANDOFF) if k % 2 == 0 else (0, 4, 55))
-    # leave the hand-off taps through a band change, so the held section covers the tap jump
-    codes += [(1, 6, 32), (1, 6, 32), (0, 15, 32), (0, 15, 32)]
-    for k in range(25):
-        code = (1, 6, 32) if k % 2 == 0 else (0, 15, 32)
-        codes += [code, code]
-    return codes
-
-
-def update_times(count, period, shift):
-    times, t = [], 4 * period
-    for _ in range(count):
+def update_times(count, period, shift, first=4, slot=SLOT):
+    """Code change times, one slot apart plus shift (a number, or one a slot), and the stop time."""
+    shifts = shift if isinstance(shift, (list, tuple)) else [shift] * count
+    if len(shifts) != count:
+        raise ValueError(f"{len(shifts)} slot shifts for {count} updates")
+    times, t = [], first * period
+    for extra in shifts:
         times.append(t)
-        t += SLOT * period + shift
+        t += slot * period + extra
     return times, t + 2 * period
 
 
@@ -73,16 +58,27 @@ def pwl(points):
     return " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
 
 
-def deck(env, name, codes, times, stop):
+def preset(code, vdd):
+    """Initial conditions that start every code latch holding code."""
+    lines = []
+    for bit, level in zip(BITS, bits_of(code)):
+        latch, q, qb = LATCHES[bit]
+        lines.append(f".ic v(xline.{latch}.s)={level * vdd:g} v(xline.{q})={level * vdd:g} "
+                     f"v(xline.{qb})={(1 - level) * vdd:g}")
+    return lines
+
+
+def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, line_file=None,
+         strobe_at=STROBE_AT, first_strobe=True, strobe_width=None):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
         f"micskew line bench {name}",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {os.path.join(ROOT, 'spice', 'dll_line.sp')}",
+        f".include {line_file or os.path.join(ROOT, 'spice', 'dll_line.sp')}",
         ".options method=trap",
         # keeping only the probes saves memory and time, and leaves every time point as it was
-        f".save {PROBES}",
+        f".save {probes}",
         f"vdd vdd 0 {vdd}",
         "vss vss 0 0",
         f"vref src 0 pulse(0 {vdd} 50p {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
@@ -106,35 +102,46 @@ def deck(env, name, codes, times, stop):
         lines.append(f"rs_{bit} s_{bit} c_{bit} 50")
 
     # STROBE
+    # A held run starts with its first code in the latches, so its first slot may go without upd.
     points = [(0.0, 0.0)]
     for k, at in enumerate(times):
-        rise = at + STROBE_AT * PERIOD
+        if k == 0 and not first_strobe:
+            continue
+        rise = at + strobe_at * PERIOD
         end = times[k + 1] if k + 1 < len(times) else stop
+        if strobe_width is not None:
+            end = min(end, rise + strobe_width)
         points += [(rise, 0.0), (rise + CODE_EDGE, vdd), (end, vdd), (end + CODE_EDGE, 0.0)]
     lines.append(f"vs_upd s_upd 0 pwl({pwl(points)})")
     lines.append("rs_upd s_upd c_upd 50")
 
     # The TSPC flops leave dynamic nodes floating at DC, where the operating point does not
     # converge, so the run starts from zero and the first slots let the line settle.
+    if held:
+        lines += preset(codes[0], vdd)
     lines += [
-        f".tran 1p {stop:.5e} uic",
+        f".tran {step * 1e12:g}p {stop:.5e} uic",
         ".control",
         "set num_threads=1",
         "run",
-        f"wrdata {name}.dat {PROBES}",
+        f"wrdata {name}.dat {probes}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def simulate(env, name, text, stop):
+def simulate(env, name, text, stop, columns=5):
     folder = env["SIGNOFF_DIR"]
     with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
         handle.write(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"line bench: run {name} took {seconds:.1f} CPU seconds for {stop * 1e9:.2f} ns", file=sys.stderr)
     with open(os.path.join(folder, f"{name}.log")) as handle:
         text = handle.read()
     if code != 0:
@@ -142,7 +149,7 @@ def simulate(env, name, text, stop):
     for word in ("Error", "error:", "Timestep too small", "aborted"):
         if word in text:
             raise BenchError(f"ngspice reported '{word}' in {name}")
-    table = lm.read_table(os.path.join(folder, f"{name}.dat"), 5)
+    table = lm.read_table(os.path.join(folder, f"{name}.dat"), columns)
     if table[0][-1] < stop - 1e-12:
         raise BenchError(f"ngspice stopped {name} at {table[0][-1]:.4e} s of {stop:.4e} s")
     return table
@@ -150,8 +157,9 @@ def simulate(env, name, text, stop):
 
 # MEASUREMENT
 
-def edges(table, vdd, codes, times):
-    """Output edges with delay modulo the period and the code each one carries or straddles."""
+def edges(table, vdd, codes, times, start=None):
+    """Output edges with delay modulo the period and the code each one carries or straddles.
+    Latch openings before start (by default the first slot) are power-up pulses and are dropped."""
     time, (ref, out, tout, clkf, clkt) = table
     half = vdd / 2
     ref_rise = lm.crossings(time, ref, half, True)
@@ -159,7 +167,7 @@ def edges(table, vdd, codes, times):
     out_fall = lm.crossings(time, out, half, False)
     mux_rise = lm.crossings(time, tout, half, True)
     opens = lm.merge(lm.crossings(time, clkf, half, True) + lm.crossings(time, clkt, half, True), PERIOD / 4)
-    first = times[0]
+    first = times[0] if start is None else start
     opens = [t for t in opens if t > first]
     if len(opens) < len(codes) // 2:
         raise BenchError(f"only {len(opens)} latch openings for {len(codes)} updates")
@@ -287,7 +295,8 @@ def transition_error(delays, applied, records):
                 continue
             d_old = delays[old]
             d_new = lm.unwrap_near(delays[new], d_old, PERIOD)
-            errors.append(lm.outside(lm.unwrap_near(delay, d_old, PERIOD), d_old, d_new))
+            # a band change moves the delay by up to half a period, so the edge is placed near the middle
+            errors.append(lm.outside(lm.unwrap_near(delay, (d_old + d_new) / 2, PERIOD), d_old, d_new))
         if errors:
             worst = max(worst, min(errors))
     if unsettled:
@@ -298,60 +307,193 @@ def transition_error(delays, applied, records):
 
 
 ORDER = ["span_ps", "band_overlap_steps", "coarse_reversals", "fine_step_max_ps", "fine_reversals",
-         "fine_span_steps", "runt_pulses", "transition_error_ps", "start_delay_ps"]
+         "fine_span_steps", "runt_pulses", "transition_error_ps", "start_delay_ps", "history_diff_ps",
+         "fixed_delay_ps", "duty_pct"]
 
 
-def report(figures, notes):
+def report(figures, notes, bench="line"):
     for name in ORDER:
         if name in figures:
             print(f"{name} = {figures[name]:.4g}")
     for note in notes:
-        print(f"line bench: {note}", file=sys.stderr)
+        print(f"{bench} bench: {note}", file=sys.stderr)
 
 
-def main():
+def environment(bench):
+    """The signoff environment, or None after saying what is missing or why the bench does not run."""
     names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
     missing = [n for n in names if not os.environ.get(n)]
     if missing:
-        print("line bench failed: missing " + " ".join(missing), file=sys.stderr)
-        return 1
-    env = os.environ
+        print(f"{bench} bench failed: missing " + " ".join(missing), file=sys.stderr)
+        return None
 
     # WIRE-DOUBLED RUNS
-    # Two runs of about 30 CPU-minutes each a corner, so the wire-doubled stretch rows are not
-    # run in CI. They wait for make wire2, which is not built yet.
-    scale = float(env.get("SIGNOFF_WIRE_SCALE", "1"))
+    # The wire-doubled stretch rows are not run in CI. They wait for make wire2, which is not built yet.
+    scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
     if scale != 1.0:
-        print(f"line bench not run at wire_scale {scale:g}: the wire-doubled line runs are not made in CI",
+        print(f"{bench} bench not run at wire_scale {scale:g}: the wire-doubled line runs are not made in CI",
               file=sys.stderr)
-        return 1
+        return None
+    return os.environ
 
-    # RUNS
-    # The sweep and change transients run one after the other, to keep one ngspice per bench.
+
+def held_run(env, name, code, stop, probes, columns, step=STEP):
+    text = deck(env, name, [code], [], stop, probes=probes, step=step, held=True)
+    return simulate(env, name, text, stop, columns)
+
+
+def history_run(env, cap, probes=PROBES):
+    """The history codes through the latches at one step cap: the difference, the delay of each code and the table."""
+    import line_static as ls
     vdd = float(env["SIGNOFF_VDD"])
-    figures, notes, errors, runt_count = {}, [], [], 0
-    try:
-        for name, codes, shift in (("sweep", sweep_codes(), 0.0), ("change", change_codes(), PHASE_STEP)):
-            times, stop = update_times(len(codes), PERIOD, shift)
-            table = simulate(env, name, deck(env, name, codes, times, stop), stop)
-            applied, records, runts, spoiled = edges(table, vdd, codes, times)
-            runt_count += runts
-            delays = code_delays(applied, records, spoiled)
-            if name == "sweep":
-                figures, notes = sweep_figures(delays)
-            try:
-                errors.append(transition_error(delays, applied, records))
-            except BenchError as problem:
-                notes.append(f"transition_error_ps not printed: {problem} in the {name} run")
-    except (BenchError, ValueError, OSError) as problem:
-        print(f"line bench failed: {problem}", file=sys.stderr)
+    name = f"history_{cap * 1e12:g}ps"
+    times, stop = ls.history_times()
+    text = deck(env, name, ls.HISTORY_CODES, times, stop, probes=probes, step=cap, held=True,
+                strobe_at=ls.HISTORY_STROBE, first_strobe=False, strobe_width=ls.HISTORY_STROBE_WIDTH)
+    time, values = simulate(env, name, text, stop, len(probes.split()))
+    applied, records, _, spoiled = edges((time, values[:5]), vdd, ls.HISTORY_CODES, times,
+                                         start=times[1] + ls.HISTORY_STROBE * PERIOD)
+    if spoiled:
+        raise BenchError(f"runt beside a held edge of {', '.join(setting(c) for c in sorted(spoiled))} in {name}")
+    diff, delays = ls.history_diff(applied, records, ls.HISTORY_CODES[0])
+    return diff, delays, (time, values), stop
+
+
+def static_runs(env):
+    """Every simulation of the static part, measured as it comes."""
+    import line_static as ls
+    vdd = float(env["SIGNOFF_VDD"])
+    notes = []
+
+    # HISTORY AT THE STEP CAP
+    # This run comes first, because its segment ends time the tap run.
+    diff, measured, table, stop = history_run(env, STEP, PROBES + " " + ls.SEGMENT_PROBES)
+    diffs = [diff]
+    segments = ls.segment_read(table, vdd, stop)
+
+    # PART RUNS
+    first, cell = ls.tap_estimate(segments)
+    text, stop = ls.tap_deck(env, first, cell)
+    taps = ls.tap_read(simulate(env, "taps", text, stop, 19), vdd, first, cell)
+    phase = ls.fine_phase(ls.fine_source_delay(taps))
+    text, stop = ls.fine_deck(env, phase)
+    fine = ls.fine_read(simulate(env, "fine", text, stop, 2), vdd, phase)
+    coarse, runts = ls.compose(taps, segments)
+
+    # HISTORY AT 0.5 PS
+    diff, fine_cap, _, _ = history_run(env, ls.HISTORY_CAP)
+    diffs.append(diff)
+    for cap, diff in zip((STEP, ls.HISTORY_CAP), diffs):
+        notes.append(f"history difference {diff * 1e12:+.3f} ps at a {cap * 1e12:g} ps step cap")
+    notes.append("history delays at 0.5 ps less those at the bench's step cap: " + ", ".join(
+        f"{setting(code)} {(lm.unwrap_near(fine_cap[code], delay, PERIOD) - delay) * 1e12:+.3f} ps"
+        for code, delay in sorted(measured.items()) if code in fine_cap))
+
+    # LOCK CODES
+    lock = ls.lock_code(coarse, fine, runts)
+    duty = None
+    if lock is None:
+        notes.append("duty_pct not printed: no band and tap with taps 3 to 12 and fine 8 to 55 reach one period")
+    else:
+        stop = 50e-12 + ls.HELD_PERIODS * PERIOD
+        time, (ref, out) = held_run(env, "lock", lock, stop, "v(ref) v(clk_out)", 2)
+        name = "clk_out at the lock codes"
+        output = ls.settled(ls.held_timing(time, ref, out, vdd, stop - 2.2 * PERIOD, stop, name=name), name)
+        measured[lock] = output["delay"]
+        duty = 100 * output["high"] / PERIOD
+        notes.append(f"lock codes at 4 GHz: {setting(lock)}")
+    return taps, coarse, fine, runts, lock, duty, diffs, measured, notes
+
+
+def static_part(env):
+    """Figures and notes of the static part, and the coarse and fine delays with the whole-line
+    delays that check them. The line table file is written first."""
+    import line_static as ls
+    taps, coarse, fine, runts, lock, duty, diffs, measured, notes = static_runs(env)
+
+    # TABLE FILE
+    path = os.path.join(env["SIGNOFF_DIR"], "line_tables.txt")
+    ls.write_tables(path, {"corner": env.get("SIGNOFF_CORNER", "unknown"), "latency": None,
+                           "coarse": {k: v * 1e12 for k, v in coarse.items()},
+                           "fine": {k: v * 1e12 for k, v in enumerate(fine)}})
+    print(f"line bench: line table file {path}", file=sys.stderr)
+
+    delays = ls.sweep_delays(coarse, fine, runts)
+    figures, more = sweep_figures(delays)
+    if runts:
+        notes.append("settings whose held output has a runt: " + ", ".join(
+            f"band {b} tap {t}" for b, t in sorted(runts)))
+    figures["history_diff_ps"] = max(abs(d) for d in diffs) * 1e12
+    figures["fixed_delay_ps"] = coarse[(0, 0)] * 1e12
+    if duty is not None:
+        figures["duty_pct"] = duty
+    return figures, more + notes, (coarse, fine, measured)
+
+
+def composition_check(coarse, fine, measured):
+    """Fail when a composed delay is further than the tolerance from a whole-line delay."""
+    import line_static as ls
+    worst, where = ls.agreement(coarse, fine, measured)
+    print(f"line bench: composed delays within {worst * 1e12:+.3f} ps of the whole line "
+          f"({len(measured)} settings, worst at {setting(where)})", file=sys.stderr)
+    if abs(worst) > ls.TOLERANCE:
+        raise BenchError(f"composed delay {worst * 1e12:+.3f} ps off the whole line at {setting(where)}, "
+                         f"more than {ls.TOLERANCE * 1e12:g} ps")
+
+
+def main():
+    import line_change
+    import line_static as ls
+    env = environment("line")
+    if env is None:
         return 1
 
-    figures["runt_pulses"] = runt_count
-    if len(errors) == 2:
-        figures["transition_error_ps"] = max(errors) * 1e12
-    elif errors:
-        notes.append(f"transition_error_ps: the run judged in full reaches {max(errors) * 1e12:.3g} ps")
+    # MISMATCH RUN
+    # make line-mismatch names a nominal table file here, and the bench then runs the seeds only.
+    if os.environ.get("LINE_MISMATCH_TABLES"):
+        try:
+            ls.mismatch_main(env, os.environ["LINE_MISMATCH_TABLES"])
+        except (BenchError, ValueError, OSError) as problem:
+            print(f"line mismatch run failed: {problem}", file=sys.stderr)
+            return 1
+        return 0
+
+    # Both parts run even when the first fails, so one run shows every problem. A failed part
+    # leaves every figure off stdout. LINE_PART=static or change runs one part, for hand runs.
+    figures, notes, failed, found = {}, [], [], {}
+    parts = (("static", static_part), ("change", line_change.change_part))
+    chosen = os.environ.get("LINE_PART")
+    if chosen and chosen not in dict(parts):
+        print(f"line bench failed: no part {chosen}", file=sys.stderr)
+        return 1
+    for name, part in parts:
+        if chosen and name != chosen:
+            continue
+        try:
+            more, text, found[name] = part(env)
+        except (BenchError, ValueError, OSError) as problem:
+            failed.append(f"{name} part: {problem}")
+            continue
+        figures.update(more)
+        notes += text
+
+    # COMPOSITION CHECK
+    # The settled delays of the change run are whole-line delays too, at taps and fine codes the
+    # static part does not hold.
+    if "static" in found:
+        coarse, fine, measured = found["static"]
+        try:
+            composition_check(coarse, fine, {**found.get("change", {}), **measured})
+        except BenchError as problem:
+            failed.append(f"composition: {problem}")
+
+    if failed:
+        for note in notes:
+            print(f"line bench: {note}", file=sys.stderr)
+        print("line bench: figures of the parts that ran: " + ", ".join(
+            f"{name} {figures[name]:.4g}" for name in ORDER if name in figures), file=sys.stderr)
+        print("line bench failed: " + "; ".join(failed), file=sys.stderr)
+        return 1
     report(figures, notes)
     return 0
 

@@ -324,50 +324,121 @@ next to within a code. The line bench was not run on this line.
 
 ## Testbench
 
-benches/line.py is a command bench. It drives rx from a 50 ohm source with 15 ps edges at 4 GHz,
-loads clk_out with 20 fF, and presents the codes as the logic would: each bit through 50 ohm with
-20 ps edges and 5 ps more delay than the bit before it (55 ps from the first bit to the last), and
-upd rising 1.2 periods after the codes. A code changes every 3.5 periods. Two transients run one
-after the other, so the bench never holds more than one ngspice. Both start from power-up (`uic`)
-at 1 ps steps and save only the five probed nodes:
+One command bench, benches/line.py (bench line), holds the line. It runs a static part with the
+codes held and a change part with the codes changed at speed, and prints every line figure. A part
+that fails still lets the other run, but the bench then prints no figure and exits 1. Every run
+drives rx from a 50 ohm source with 15 ps edges at 4 GHz, loads clk_out with 20 fF, and runs one
+ngspice at a time from `uic` with one thread, a 1 ps step cap and trap integration. A held run
+starts with every code latch holding its code (an `.ic` on the latch's storage node and both
+outputs). A run that changes codes presents them as the logic would: each bit through 50 ohm with
+20 ps edges and 5 ps more delay than the bit before it, then upd. The bench names every run and its
+CPU seconds on stderr.
 
-- sweep: band 0 at every tap, the ends of bands 1 to 3 (every step between them is a band change),
-  and fine 0 to 63 at band 0 tap 0 (95 updates, 84.6 ns)
-- change: the mid-scale carry (fine 31 and 32), a hand-off (tap 4 fine 55 and tap 5 fine 35) and a
-  band change (band 0 tap 15 and band 1 tap 6), each in both directions at every phase of the
-  period in 10 ps steps (108 updates, 96.5 ns)
+### Static part
 
-The latch clocks clkt and clkf are recorded, and each output edge is given the code of the last
-latch opening before it left the tap mux. An edge is steady when it left the mux at least one
-period after an opening that changed the code and more than 100 ps before the next such opening,
-and when neither pulse beside it is longer than one period (the first edge after a band hold is
-not steady). A code is settled when it has steady edges and every one of them has pulses of at
-least 40% of the period on both sides. Its delay is then the median of its steady edges. Every
-rising edge, steady or not, is checked against the delays of the codes on either side of the
-opening it follows or precedes. Delays are taken modulo the period and unwrapped along the tap and fine
-ramps. Each band start is placed ten mean coarse steps above the start of the band below, and each
-band end fifteen steps above its own start, because the segment cells are faster than the section
-cells and 30 of them fall 114 ps short of 30 section steps at ss, close to half a period. The
-only assumption is that band 0, tap 0, fine 0 is shorter than one period.
+The static part measures the line by parts and composes every band and tap from them:
+
+| run | deck | codes | length |
+|---|---|---|---|
+| history_1ps | whole line through the latches | band 1 tap 0 at fine 20 (held), then 10, 0 and 10, three periods apart from three periods in | 14 periods |
+| taps | rx with the first segment cell and band 0 buffer on rxo, band mux at band 0, the 15 section cells with their tap buffers, tap mux, line_sync on tout, fine stage at fine 0 driven by fine_decode and the fine latches' output inverters, out_buf | select stepped through taps 0 to 15 from ideal sources, two periods each | 36 periods |
+| fine | rx, a section cell with one cell of load, a tap buffer, the selected column and row tristates of tap_mux with the three idle ones on each node, line_sync's input inverter on tout, fine stage, fine_decode, the two output inverters of each fine latch, out_buf | fine 0 to 63 and fine 0 again, one period a code when only bits 0 and 1 change, two otherwise | 85 periods |
+| history_0.5ps | as history_1ps at a 0.5 ps step cap | as history_1ps | 14 periods |
+| lock | whole line, held | the lock codes found from the parts | 4.5 periods |
+
+The part decks take the wire loads of their nets from spice/dll_line.sp, so they follow the line.
+
+- history_1ps also records rxo, the segment ends p10, p20 and p30, and tap node t0 over its last
+  2.2 periods, each of which must repeat within 0.1 ps. These give the segment delays, the change
+  of high pulse along the segments, and the band mux path (t0 less p10 at band 1).
+- taps changes the select 60 ps after the newly selected tap falls, when the old and new taps are
+  both low (doc/failures/linebench_tap_select_timing.md). The fall times are estimated from
+  history_1ps. Every tap node is read over each two-period slot. clk_out is read after the two
+  falls of the selected node from half a period after the change, which must agree within 0.1 ps,
+  and its pulses around the first.
+- fine changes the code 210 ps ahead of a clk_out rise and reads the last rise of each code. Fine 0
+  must come back within 0.1 ps at the end.
+
+The delay at band 0, tap t and fine 0 is the tap run's delay from the reference to clk_out at
+select t. A higher band b adds the delay from rxo to the end of segment b and replaces the band mux
+path of band 0 (taps) with that of band 1 (history_1ps), since inputs 1 to 3 are built alike. The
+fine run adds fine f less fine 0. A held setting has a runt when the tap run's clk_out pulse,
+widened by what the segments add to the high pulse, is under 40% of the period.
+
+The composition is checked against every whole-line delay the bench measures: band 1 tap 0 at
+fine 10 and 0 (history_1ps), the lock codes, and the settled delays of the change part (band 0 at
+taps 4, 5 and 15 with fine 31, 32, 35 and 55, and band 1 tap 6 fine 32). The bench fails when one
+differs by more than 1.0 ps, which is under two fine steps at every corner and keeps the table file
+within the resolution the model and the logic bench need. Bands 2 and 3 and the fine codes above 55
+are composed but not checked against the whole line in the bench (see Results for the one check
+made at tt).
+
+The lock codes are the band and tap with taps 3 to 12 free of runts, whose fine code between 8 and
+55 comes within one fine step of 250 ps, with the fine code nearest 32. The bench writes the line
+table file line_tables.txt into its run folder (corner, 64 coarse and 64 fine records in ps, no
+latency record) and names it on stderr. benches/line_static.py holds write_tables and read_tables
+for the model fit and the logic bench.
 
 | figure | meaning |
 |---|---|
 | span_ps | band 3 tap 15 plus the fine span, less band 0 tap 0, at fine 0 |
-| band_overlap_steps | least of band b tap 15 less band b+1 tap 0, in mean coarse steps |
+| band_overlap_steps | least of band b tap 15 less band b+1 tap 0, in mean coarse steps of band 0 |
 | coarse_reversals | non-increasing steps along band 0's taps, band starts and band ends |
-| fine_step_max_ps, fine_reversals | over fine 0 to 63 |
+| fine_step_max_ps, fine_reversals | over fine 0 to 63 at band 0 tap 0 |
 | fine_span_steps | fine 63 less fine 0, over the largest coarse step of band 0 |
-| runt_pulses | high or low pulses under 40% of the period in both runs |
-| transition_error_ps | worst edge outside the old and new delays in both runs |
-| start_delay_ps | reference pin to clk_out at band 0, tap 0, fine 32 |
+| start_delay_ps | ref pin to clk_out at band 0, tap 0, fine 32 |
+| history_diff_ps | band 1 tap 0 fine 10 reached from fine 20 less that reached from fine 0, the larger of the 1 ps and 0.5 ps runs (row code_history) |
+| fixed_delay_ps | ref pin to clk_out at band 0, tap 0, fine 0, from the tap run (no row) |
+| duty_pct | clk_out high time over the period at the lock codes, from the lock run (no row) |
+
+The history runs hold fine 20 from the start, so their first opening is the change to fine 10. In
+a run from `uic` the latches also open once at power-up, from about one period in for 1.3 to 1.5
+periods, so the first change comes three periods in. upd rises half a period after each change and
+falls 1.5 periods later, because line_sync acts on its rising edge. The latches open 0.8 to 1.8 periods after upd, depending on where it rises against
+the line's own clock, and the run ends five periods after its last change
+(doc/failures/linebench_history_last_edge.md).
+
+### Change part
+
+The change part (benches/line_change.py, called by line.py) runs the whole line once with codes
+changed at speed. It makes the mid-scale carry (fine 31 and 32 at band 0 tap 4), the hand-off
+(band 0 tap 4 fine 55 and tap 5 fine 35) and the band change (band 0 tap 15 and band 1 tap 6 at
+fine 32), each twice in each direction. The first band change comes from band 0 tap 4 fine 55, so
+it moves the fine code as well. A slot is 3.5 periods, and upd rises 1.2 periods after the codes.
+Every carry and hand-off slot is 62.5 ps longer. A band change takes a slot and a settling slot
+(the hold lasts about three periods), and the pair is 62.5 ps longer than seven periods. Each kind
+of change therefore lands at four phases of the reference 62.5 ps apart, the two directions
+interleaved (up at 0 and 125 ps, down at 62.5 and 187.5 ps from the first change of the kind). The
+run has 18 slots (17.0 ns).
+
+We chose this from the budget. The whole line costs 27 to 30 CPU-seconds a nanosecond at tt on
+this machine, so 10 CPU-minutes hold about 20 ns. The latches open in the line's own clock, so the
+phase of a change against the reference moves only where upd falls against the synchroniser's
+clock, and a finer phase step mostly tests the synchroniser. The run leaves these untested:
+
+- phases between the four of each kind, and each direction's two other phases
+- a carry other than 31 to 32, a hand-off at another tap or fine code, and band changes other than
+  between bands 0 and 1
+- a tap change of more than one step without a band change (a preset or a restart), which the line
+  does not support
+- codes changed with upd coming later than 1.2 periods (the logic raises it half an lclk cycle later)
+
+Each rising edge is given the code of the last latch opening before it left the tap mux. An edge is
+steady when it left the mux at least one period after an opening that changed the code and more than
+100 ps before the next such opening, and when neither pulse beside it is longer than one period. A
+code is settled when it has steady edges and every one of them has pulses of at least 40% of the
+period on both sides, and its delay is the median of its steady edges. Every rising edge is checked
+against the delays of the codes on either side of the opening it follows or precedes, taken
+modulo the period nearest the middle of the two delays. The part gives runt_pulses (high or low
+pulses under 40% of the period) and transition_error_ps (the worst such edge), and names the worst
+edge for each kind of change and the settled delay of every code on stderr.
 
 ### Settings with no settled delay
 
-At ss the tapped section loses its low pulse from tap 9 upward, so the held output of those
-settings has runts. The few full-width edges left there come right after a code change or a band
-hold, and lie 3 to 15 ps off the setting's steady edges (doc/failures/line_ss_settled_edges.md),
-so such a setting is given no delay at all. It must never help a figure, and the bench applies
-these rules:
+A held setting whose output has runts has no settled delay. The few full-width edges left at such a
+setting come right after a code change or a band hold and lie 3 to 15 ps off its steady edges
+(doc/failures/line_ss_settled_edges.md, first-cut line). It must never help a figure, and the
+bench applies these rules:
 
 | figure | a setting with no settled delay |
 |---|---|
@@ -380,121 +451,180 @@ these rules:
 | fine_span_steps | unprinted without fine 63 and every band 0 tap, since the largest coarse step is then unknown |
 | start_delay_ps | unprinted without band 0 tap 0 fine 32 |
 
-A figure left unprinted is named on stderr with the settings it lacks, so its row fails in
-sign-off. When only one of the two runs could be judged in full, its transition error is given on
-stderr as well. The bench still exits 0 when both transients ran, and prints every other figure.
-A missing band 0 tap 0 fine 0, which anchors every delay, a delay that is not a number, an ngspice
-error or a table that stops short of the run's end fails the bench.
+The fine run reads one rise a code, so a runt at a fine code other than 0 is seen only at the codes
+of the whole-line runs. A figure left unprinted is named on stderr with the settings it lacks, so
+its row fails in sign-off. A node that does not repeat in a held run, a composition more than
+1.0 ps off the whole line, a history code with no settled delay from either side, a delay that is
+not a number, an ngspice error or a table that stops short of the run's end fails the bench.
+
+### Line mismatch
+
+`make line-mismatch` runs the whole line at tt and ss over seeds 1 to 10, with delvtrand drawn
+with sigma 25 mV/sqrt(nfin) on every one of its devices (each cell instance gets its own copy of
+its cell). Each seed is a band 0 run held at the lock codes of that corner's table file (made by
+`signoff sim` first if absent) and prints the coarse steps of band 0 and the duty cycle. The run
+ends with the spread of the coarse step, the hand-off error of a k calibrated from the step below
+the lock tap and used on the step above it, and the duty cycle range.
 
 ## Results
 
-Every figure below is from the schematic at 4 GHz, printed by the full bench (both transients,
-one after the other) with `signoff sim signoff/micskew.toml line --corner C --out build/sim-line-C`
-for C = tt, ss and ff. The CPU time is the bench's own (cpu_seconds), with three corners running
-at once on a shared 8-core machine.
+Every figure below is from the schematic of the balanced line at 4 GHz, printed by
+`signoff sim signoff/micskew.toml line --corner C --out build/sim-line-C`. CPU seconds are the
+bench's own (cpu_seconds) and those it names for each run, on a shared 8-core machine with other
+runs going.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| span_ps | 551.7 | not printed (band 3 tap 15) | 408.2 | at least 333.4 |
-| band_overlap_steps | 7.158 | not printed (band 0 to 2 tap 15) | 7.343 | at least 2 |
-| coarse_reversals | 0 | 10 | 0 | 0 |
-| fine_step_max_ps | 0.6446 | 0.7125 | 0.6104 | at most 1.5 at ss |
+| span_ps | 503.1 | 682.1 | 390.8 | at least 333.4 |
+| band_overlap_steps | 4.972 | 5.051 | 4.957 | at least 2 |
+| coarse_reversals | 0 | 0 | 0 | 0 |
+| fine_step_max_ps | 0.3944 | 0.4821 | 0.3545 | at most 1.5 at ss |
 | fine_reversals | 0 | 0 | 0 | 0 |
-| fine_span_steps | 2.145 | not printed (band 0 taps 9 to 15) | 2.772 | at least 1.5 |
-| runt_pulses | 0 | 55 | 0 | 0 |
-| transition_error_ps | 3.101 | not printed (see below) | 3.536 | at most 0.5 |
-| start_delay_ps | 150.3 | 197.4 | 117.9 | below 200 |
-| CPU seconds | 2553.8 | 2386.7 | 2861.6 | |
+| fine_span_steps | 2.104 | 1.768 | 2.475 | at least 1.5 |
+| runt_pulses | 0 | 0 | 0 | 0 |
+| transition_error_ps | 0.5115 | 1.164 | 0.3607 | at most 0.5 |
+| start_delay_ps | 124.9 | 171.6 | 94.64 | below 200 |
+| history_diff_ps | 0.0109 | 0.002196 | 0.01495 | at most 0.1 |
+| fixed_delay_ps | 113.5 | 158 | 84.41 |  |
+| duty_pct | 49.51 | 49.02 | 49.91 |  |
+| lock codes | band 0 tap 12 fine 24 | band 0 tap 5 fine 45 | band 1 tap 9 fine 29 | |
+| worst composed delay less the whole line | +0.123 ps at band 0 tap 4 fine 55 | -0.578 ps at band 1 tap 0 fine 0 | +0.081 ps at band 0 tap 4 fine 55 | 1.0 ps either way |
+| worst edge by change | band 0.307 ps, carry 0.512 ps, handoff 0.0253 ps, other 0 ps | band 1.16 ps, carry 0.924 ps, handoff 0.518 ps | band 0.118 ps, carry 0.361 ps, handoff 0.0194 ps, other 0 ps | |
 
-Other figures from the same runs, read from the sweep:
+These runs were made on commits 3f5a340 (tt), 3d6f9ea (ss, before the tap run drove the fine code
+lines, which left its composition 0.58 ps above the whole line) and 2d71a87 (ff) of this branch,
+before the fine stage rework of the line.
+
+- Every static figure is printed at every corner, because the balanced line has no runt with its
+  codes held (design review R13). delay_range, band_overlap, coarse_monotonic, fine_step,
+  fine_monotonic, fine_span, code_glitch, start_delay and code_history are met at tt, ss and ff.
+- code_transition is met at ff (0.36 ps) and missed at tt (0.51 ps) and ss (1.16 ps). The worst
+  edges are each the first rising edge after a latch opening. The fine latches open (clkf rising)
+  33 ps before a clk_out rise at tt and 42 ps before it at ss, so the fine code lines switch while
+  that rising edge is in the fine stage and out_buf. After a carry the first edge lies 0.51 ps above
+  both codes (31 to 32) or 0.48 ps below them (32 to 31) at tt, and up to 0.92 ps outside at ss.
+  The band changes give 0.31, 1.16 and 0.12 ps and the hand-offs 0.03, 0.52 and 0.02 ps at tt, ss
+  and ff (design review R14).
+- The history difference is at most 0.015 ps, so the line's delay does not depend on how a code was
+  reached (design review R21).
+- The duty cycle of clk_out at the lock codes is 49.0 to 49.9%.
+
+Other figures from the table files of the same runs:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band 0, tap 0, fine 0 from the reference pin (rx included) | 131.7 ps | 176.9 ps | 100.1 ps |
-| coarse step, mean over band 0 | 13.80 ps | 19.39 ps (taps 0 to 8) | 10.15 ps |
-| coarse steps of band 0 | 11.6 to 17.4 ps | 16.2 to 24.5 ps (taps 0 to 8) | 8.4 to 12.8 ps |
-| segment cell (band 1 tap 0 less band 0 tap 0, over ten) | 10.82 ps | 15.58 ps | 7.77 ps |
-| fine span, fine 0 to 63 | 37.30 ps | 40.86 ps | 35.60 ps |
-| fine steps | 0.13 to 0.65 ps | 0.11 to 0.71 ps | 0.12 to 0.61 ps |
+| coarse step, mean over band 0 | 10.66 ps | 14.61 ps | 8.21 ps |
+| coarse steps, all bands | 10.30 to 10.75 ps | 14.47 to 15.12 ps | 8.15 to 8.25 ps |
+| band b+1 tap 0 less band b tap 0 | 106.85 to 106.90 ps | 145.37 to 145.39 ps | 82.39 to 82.44 ps |
+| band b tap 15 less band b+1 tap 0 | 53.01 to 53.05 ps | 73.82 to 73.84 ps | 40.69 to 40.74 ps |
+| fine span, fine 0 to 63 | 22.62 ps | 26.73 ps | 20.41 ps |
+| fine steps | 0.103 to 0.394 ps | 0.104 to 0.482 ps | 0.095 to 0.354 ps |
+| k, fine codes in a mean coarse step | 29.7 | 34.4 | 25.3 |
 
-- The coarse step repeats a four-tap pattern. Edges on the unselected branches of the tap mux
-  couple through the off pass gates, so each tap's delay depends on the phase of its neighbours.
-- The segment cells carry no tap load, so they are faster than the section cells.
-- The mean fine step is 0.59 ps at tt, so k is about 23 codes. Carries into a thermometer segment
-  are the smallest steps, because a segment adds about 6% less than eight binary units.
+The composition was also compared once with the whole-line held runs of an earlier form of the
+bench at tt (four band runs of `signoff sim signoff/micskew.toml line --corner tt` on commit
+62f9e66, same line). The composed delays of the tt run above lie within 0.18 ps of them:
 
-At ss the tapped section loses its low pulse from tap 9 upward. With the codes held, every one of
-band 0 taps 9 to 15 gives output low pulses under 100 ps (86 to 100 ps), and so do the tap 15 ends
-of bands 1 to 3 once the band hold has passed (95 to 100 ps). These ten settings have no settled
-delay. They are the ten coarse reversals, and they leave span_ps, band_overlap_steps and
-fine_span_steps unprinted. The settled taps 0 to 8 and the band starts are in order, and the fine
-sweep at tap 0 is clean. Every one of the 55 runts is a short low pulse at an upper tap: 27 in the
-sweep, while band 0 taps 10 to 15 and the tap 15 ends are held or being left, and 28 in the change
-run, around the band changes between band 0 tap 15 and band 1 tap 6.
-
-transition_error_ps is not printed at ss, because band 0 tap 15 fine 32 in the change run and the
-ten settings above in the sweep have no settled delay. The edges that could be judged reach
-3.82 ps in the sweep and 9.46 ps in the change run, where the first edge after a hand-off step
-down lies 9.46 ps beyond both codes at every phase. The mid-scale carry stays within 0.36 ps.
-
-The change run gives two problems with code changes at tt and ff, with no runt pulse at either
-corner:
-
-- The first edge after a band change lies 3.10 ps outside both codes at tt (1.98 ps at ff).
-- The first edge after a hand-off lies 1.68 ps outside both codes at tt (3.54 ps at ff). The
-  mid-scale carry stays within 0.04 ps at tt and 0.02 ps at ff.
-
-## Run time
-
-The bench used to start its two transients side by side. It took 3440 CPU seconds at tt in CI, and
-2199.9 s at ss on this machine (`--out build/sim-line-ss-old`, the bench before these changes). It
-now runs them one after the other, which took 40 to 49 minutes of wall time a corner here. The
-CPU time did not fall: the runs above took 2553.8, 2386.7 and 2861.6 s, and an earlier run of the
-same decks at tt, ss and ff took 2588.6, 2439.8 and 2890.7 s, so the ss figure against the old
-bench's 2199.9 s is within the spread of this shared machine. The 3440 s from CI came from another
-machine under an 8-job sign-off and cannot be compared directly. The schedule holds each code once
-and makes each change once at each of the 25 phases, so there is little to cut there, and we
-looked at the simulator instead:
-
-- The decks now save only the five probed nodes. Every time point and every written sample stay
-  exactly the same (the trial deck below wrote the same 9024 rows), and a full transient no longer
-  keeps about 1 GB of vectors. The CPU time it saves was within the spread of repeated runs on the
-  shared machine (86 to 134 s for the same trial deck).
-- A larger maximum time step cuts the time but moves the delays, so we kept 1 ps. The table below
-  is from a trial deck at tt (band 0 fine 32, taps 0 to 3 at fine 0, fine 1 and 2 at tap 3,
-  8 updates, 8.5 ns), run by hand with `.tran 1p STOP 0 TMAX uic`. The spread is the largest
-  difference between the steady edges of one code, and the shift is that of every code's delay
-  against the 1 ps run.
-
-| TMAX | CPU | time points | delay shift | spread |
-|---|---|---|---|---|
-| 1 ps | 97.6 s | 9024 | | 0.017 ps |
-| 1.5 ps | 82.3 s | 6167 | +0.08 to +0.18 ps | 0.051 ps |
-| 2 ps | 52.6 s | 4728 | +0.18 to +0.43 ps | 0.075 ps |
-| 2.5 ps | 41.2 s | 3926 | +0.30 to +0.77 ps | 0.144 ps |
-
-At 2 ps the spread is more than half of the smallest fine step at tt (0.13 ps), so fine_reversals
-could count a reversal that the line does not have, and the delays move by up to 0.43 ps, two
-thirds of a mean fine step.
-
-The measurement changed for ss, so we compared it with the old one on the same tt run. The old
-measurement read from the tt waveforms of this run gives span 551.69, overlap 7.156, fine step
-0.645, fine span 2.146, start delay 150.31 and transition error 3.096, with no reversal or runt.
-These are the CI figures at tt (551.7, 7.16, 0.64, 2.15, 150.3, 3.10), so the decks are unchanged,
-and the new measurement differs from them by at most 0.01 in every figure.
-
-| figure | tt, CI (old bench) | tt, this run |
+| setting | composed | whole line |
 |---|---|---|
-| span_ps | 551.7 | 551.7 |
-| band_overlap_steps | 7.16 | 7.158 |
-| coarse_reversals | 0 | 0 |
-| fine_step_max_ps | 0.64 | 0.6446 |
-| fine_reversals | 0 | 0 |
-| fine_span_steps | 2.15 | 2.145 |
+| band 0 tap 0 fine 0 | 113.489 ps | 113.477 ps |
+| band 1 tap 8 fine 63 | 328.478 ps | 328.610 ps |
+| band 2 tap 15 fine 0 | 487.150 ps | 487.163 ps |
+| band 3 tap 15 fine 63 | 616.615 ps | 616.797 ps |
+
+The band mux path from each band input to t0 was 22.58 ps for band 0 and 22.73 ps for bands 1 to
+3 within 0.01 ps in those runs, which is why the composition takes band 1's path for bands 2 and 3.
+
+### Step cap
+
+Every run uses a 1 ps step cap except history_0.5ps. The cap was chosen on the first-cut line, where
+both earlier benches were compared with 0.5 ps runs at tt (`LINE_STEP_CAP=0.5e-12 signoff sim ...`,
+schematic, static bench with a tap run of three periods a select and a fine run of one period a
+code):
+
+| figure | 1 ps | 0.5 ps |
+|---|---|---|
+| span_ps | 551.6 | 550.7 |
+| band_overlap_steps | 7.157 | 7.164 |
+| fine_step_max_ps | 0.6497 | 0.6462 |
+| fine_span_steps | 2.158 | 2.158 |
+| start_delay_ps | 150.2 | 150.2 |
+| history_diff_ps | 0.0007 | 0.0005 |
+| fixed_delay_ps | 131.7 | 131.6 |
+| duty_pct | 50.65 | 50.64 |
 | runt_pulses | 0 | 0 |
-| transition_error_ps | 3.10 | 3.101 |
-| start_delay_ps | 150.3 | 150.3 |
-| CPU seconds | 3440 | 2553.8 |
+| transition_error_ps | 15.00 | 15.01 |
+| worst edge at a carry, hand-off, band change | 0.039, 1.673, 15.00 ps | 0.040, 1.727, 15.01 ps |
+
+There the composed coarse delays moved by -0.05 to -0.94 ps at 0.5 ps, the coarse steps by at most
+0.03 ps, the fine steps by at most 0.011 ps and the change run's settled delays by -0.11 to
+-0.38 ps. The transition error moved by 0.01 ps and the worst hand-off edge by 0.05 ps, because an
+edge is judged against settled delays of the same run. On the balanced line the bench prints the
+history codes' delays at 0.5 ps less those at 1 ps at every corner (-0.26 ps at tt and -0.34 ps at ff for both codes, which cancel in the history difference).
+
+The change part was run once at 0.5 ps at tt on the balanced line before the fine stage rework
+(`LINE_PART=change LINE_STEP_CAP=0.5e-12 signoff sim signoff/micskew.toml line --corner tt`,
+commit 2d71a87, 816 CPU seconds against 467). transition_error_ps came out 0.5113 ps against
+0.5115 ps at 1 ps, the worst carry, band and hand-off edges 0.511, 0.29 and 0.010 ps against 0.512,
+0.307 and 0.025 ps, and runt_pulses 0 in both. The settled delays moved by -0.14 to -0.36 ps, and
+the transition error by 0.0002 ps, which is well under a tenth of any margin.
+
+The fine run holds a code one period when only bits 0 and 1 change. We compared this with two
+periods for every code on the fine deck at ss (decks written by benches/line_static.py with the ss
+header and run by hand with `ngspice -b`, the fine latches then still whole): the fine delays agreed
+within 0.0095 ps (at fine 63), the steps within 0.009 ps, and the smallest step was 0.101 ps in
+both, for 81.4 against 147.4 CPU seconds. A reading one period after a thermometer change put
+fine 24 and 40 0.3 ps low at ss on the first-cut line, so those changes keep two periods.
+
+### Line mismatch
+
+`make line-mismatch` ran at tt and ss on the table files of the tt and ss runs above (lock codes
+band 0 tap 12 fine 24 and band 0 tap 5 fine 45), ten seeds each, schematic, 36 to 41 CPU seconds a
+seed. It was made before the fine stage rework and the larger rx, which leave the coarse cells as
+they were:
+
+| figure | tt | ss |
+|---|---|---|
+| coarse step, mean | 10.74 ps | 14.66 ps |
+| standard deviation of the steps over all seeds | 0.455 ps | 0.664 ps |
+| smallest and largest step | 9.59 to 12.20 ps | 13.00 to 16.79 ps |
+| hand-off error at the lock tap (the step above it less the step below), standard deviation | 0.96 ps | 0.80 ps |
+| hand-off error at the lock tap, worst seed | 2.27 ps (6.3 fine codes) | 1.25 ps (2.9 fine codes) |
+| hand-off error at any tap, worst seed | 2.27 ps | 3.30 ps (7.8 fine codes) |
+| clk_out duty cycle at the lock codes | 47.7 to 53.3% | 45.9 to 53.2% |
+
+A k calibrated at one tap is therefore off by up to six to eight fine codes at the next, as in the
+hand runs of the mismatch section above (design review R22).
+
+### Run time
+
+| run | tt | ss | ff |
+|---|---|---|---|
+| history_1ps | 102.1 | 80.3 | 82.0 |
+| taps | 105.7 | 80.8 | 138.3 |
+| fine | 67.6 | 67.0 | 69.0 |
+| history_0.5ps | 154.5 | 157.1 | 145.1 |
+| lock | 26.1 | 25.3 | 35.0 |
+| change | 467.4 | 411.5 | 485.4 |
+| static part | 456.0 | 410.5 | 469.4 |
+| bench (cpu_seconds) | 931.6 | 829.6 | 963.3 |
+
+The static part is within its budget of 480 CPU seconds at every corner, with 10 to 70 s to
+spare, and the change part within its 600. Together they take 830 to 963 CPU seconds a corner,
+against 2387 to 2862 for the previous bench (a sweep of 84.6 ns and a change run of 96.5 ns on the
+first-cut line), so the three corners need about 45 CPU-minutes of CI instead of 134.
+history_0.5ps is a third of the static part. The whole line (809 devices) costs 22 to 35
+CPU-milliseconds a picosecond of simulated time at a 1 ps cap on this machine, depending on the
+load from other runs, and the part decks 3 to 15, so the spare is within the spread of the load.
+
+The static part was brought under its budget in these steps, each measured with
+`signoff sim signoff/micskew.toml line --corner tt` on the schematic:
+
+| form | static CPU at tt |
+|---|---|
+| first-cut form on the balanced line: four whole-line band runs (26 periods), tap run of three periods a select, fine run of two periods a code, history at 17 periods | 789 s (band runs 203 s, taps 149 s, fine 111 s, lock 35 s, history 129 and 163 s) |
+| segment ends and band mux path from the history run instead of band runs, tap run of two periods a select, mixed fine slots, history at 12.5 periods, whole-line check at band 3 tap 15 fine 63 | 546 s (the check 66 s) |
+| the check at band 3 tap 15 fine 63 replaced by the change part's settled delays, history at 12 periods | 456 s |
 
 ## Limits
 

@@ -1,5 +1,6 @@
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -73,15 +74,18 @@ def corner():
 def run_ngspice(folder, name):
     """Run one deck in batch mode and fail on any error that ngspice reports."""
     log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace")
     for word in ("Error", "error:", "Timestep too small", "aborted", "singular matrix"):
         if word in text:
             raise BenchError(f"{name}: ngspice reports '{word}' (see {log})")
     if done.returncode != 0:
         raise BenchError(f"{name}: ngspice exit code {done.returncode} (see {log})")
+    spent(f"{name} run", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
     return log
 
 
@@ -207,35 +211,38 @@ def line_phases(setting, name, settings):
 
 # SAMPLER OFFSET
 
-def sampler_offset(setting):
-    """Sampler offset with the loop's edges at its pins, in seconds. The mismatch spread and the
-    offset with the first cut's 15 ps fb edge are printed beside it."""
+def sampler_offset(setting, seeds=()):
+    """Sampler offset with the loop's edges at its pins, and with seeds, the mismatch spread and
+    the offset with the first cut's 15 ps fb edge. Offsets in the result are in ps."""
     try:
         result = loopdeck.pd_offset(setting["dir"] / "pd", setting["header"], setting["netlist"],
-                                    setting["vdd"], PERIOD_4G * 1e12)
+                                    setting["vdd"], PERIOD_4G * 1e12, seeds)
     except loopdeck.LoopError as error:
         raise BenchError(f"sampler offset: {error}") from None
     print_figure("pd_offset_ps", result["nominal_ps"])
-    print_figure("pd_seed_mean_ps", result["mean_ps"])
-    print_figure("pd_seed_3sigma_ps", result["three_sigma_ps"])
-    print_figure("pd_offset_15ps_fb_ps", result["first_cut_ps"])
+    if result["seeds"]:
+        print_figure("pd_seed_mean_ps", result["mean_ps"])
+        print_figure("pd_seed_3sigma_ps", result["three_sigma_ps"])
+        print_figure("pd_offset_15ps_fb_ps", result["first_cut_ps"])
     edges = result["edges_ps"]
     print(f"loop.py: sampler edges 20 to 80%: ref {edges['ref']:.2f} ps, fb {edges['fb']:.2f} ps, "
           f"dref {edges['dref']:.2f} ps, ck {edges['ck']:.2f} ps; replayed offset "
-          f"{result['replay_ps']:.3f} ps; {result['cpu_s']:.0f} s of CPU")
-    return result["nominal_ps"] * 1e-12
+          f"{result['replay_ps']:.3f} ps")
+    spent(f"sampler offset, {len(result['seeds'])} seeds", result["cpu_s"])
+    return result
 
 
 # BLOCK FIT
 
-def measure_blocks(setting):
-    """Transistor runs at this corner and the fitted model parameters in ps."""
+def measure_blocks(setting, seeds=()):
+    """Transistor runs at this corner, the fitted model parameters in ps and the sampler's
+    offset result."""
     line_deck(setting, "coarse", COARSE_SETTINGS)
     line_deck(setting, "fine", FINE_SETTINGS)
 
     run_ngspice(setting["dir"], "coarse")
     run_ngspice(setting["dir"], "fine")
-    offset = sampler_offset(setting)
+    offset = sampler_offset(setting, seeds)
 
     phases, first = line_phases(setting, "coarse", COARSE_SETTINGS)
     positions = [10 * b + t for b, t, _, _ in COARSE_SETTINGS]
@@ -247,7 +254,7 @@ def measure_blocks(setting):
     points = [(b, t, f, d) for (b, t, f, _), d in zip(COARSE_SETTINGS, coarse)]
     points += [(b, t, f, d) for (b, t, f, _), d in zip(FINE_SETTINGS[1:], fine[1:])]
     parameters = fit.fit_line(points)
-    parameters["pd_offset_ps"] = offset * 1e12
+    parameters["pd_offset_ps"] = offset["nominal_ps"]
     settings = COARSE_SETTINGS + FINE_SETTINGS
     delays = coarse + fine
 
@@ -269,7 +276,7 @@ def measure_blocks(setting):
     with open(setting["dir"] / "delays.txt", "w") as out:
         for (b, t, f, _), d in zip(settings, delays):
             out.write(f"band {b} tap {t} fine {f} delay_ps {d * 1e12:.3f}\n")
-    return parameters
+    return parameters, offset
 
 
 # MODEL
@@ -305,12 +312,12 @@ def print_figure(name, value):
     print(f"{name} = {value:.4g}")
 
 
-def fitted_model(setting):
-    parameters = measure_blocks(setting)
+def fitted_model(setting, seeds=()):
+    parameters, offset = measure_blocks(setting, seeds)
     for key in ("t_fixed_ps", "t_coarse_ps", "t_segment_ps", "t_fine_ps", "pd_offset_ps",
                 "residual_ps"):
         print_figure(f"fit_{key}", parameters[key])
-    return parameters, agreement.Model(ROOT, setting["dir"] / "model_sim")
+    return parameters, agreement.Model(ROOT, setting["dir"] / "model_sim"), offset
 
 
 def block_tables(setting, parameters):
@@ -330,7 +337,7 @@ def block_tables(setting, parameters):
 
 
 def model_bench(setting):
-    parameters, model = fitted_model(setting)
+    parameters, model, _ = fitted_model(setting)
     lock_time = model_lock_time(setting, block_tables(setting, parameters), model)
     print_figure("lock_time_us", lock_time)
     return parameters, model
@@ -362,6 +369,14 @@ def note(text):
     print(f"loop.py: {text}", file=sys.stderr, flush=True)
 
 
+CPU_PARTS = []
+
+
+def spent(part, seconds):
+    CPU_PARTS.append((part, seconds))
+    note(f"cpu {part}: {seconds:.0f} s")
+
+
 def model_settling(setting, parameters, model, extra_latency):
     """The model fitted at this corner from the whole loop's preset to lock, with the mean error
     and the dither over whole dither cycles after lock."""
@@ -386,9 +401,10 @@ def model_settling(setting, parameters, model, extra_latency):
     return settle
 
 
-def whole_loop(setting, parameters, model):
+def whole_loop(setting, parameters, model, offset):
     preset = loop_preset(parameters, PERIOD_4G * 1e12)
-    result = loopdeck.run_loop(setting, parameters, preset=preset)
+    result = loopdeck.run_loop(setting, parameters, preset=preset, offset=offset)
+    spent("whole loop deck", result["cpu_s"])
     if tuple(result["preset"]) != preset:
         raise BenchError(f"the transistor run started from {result['preset']}, not {preset}")
     extra, percent, count, _ = agreement.fit_latency(model, parameters, PERIOD_4G * 1e12, preset,
@@ -425,12 +441,14 @@ def whole_loop(setting, parameters, model):
     print_figure("dither_codes", max(result["dither_codes"], settle["dither_codes"]))
 
 
-def short_loop(setting, parameters, model, lock):
+def short_loop(setting, parameters, model, offset, lock):
     """The transistor half of the two-run form: a few codes from lock, through the preset and
     three updates after the first move."""
     band, tap, fine = lock
     preset = (band, tap, fine + SHORT_PRESET_STEPS)
-    result = loopdeck.run_loop(setting, parameters, stop_ns=SHORT_STOP_NS, preset=preset)
+    result = loopdeck.run_loop(setting, parameters, stop_ns=SHORT_STOP_NS, preset=preset,
+                               offset=offset)
+    spent("short run deck", result["cpu_s"])
     run = f"short run on transistors from {preset}, {SHORT_STOP_NS:.0f} ns"
 
     counts = result["divider_counts"]
@@ -475,21 +493,69 @@ def short_loop(setting, parameters, model, lock):
         raise BenchError(f"{run}: the first move went with the error, not against it")
 
 
+def step_form(setting):
+    """The short run at several step caps, each compared with the first (the finest).
+
+    LOOP_PRESET ("band tap fine") skips the fit, and LOOP_STEPS lists the caps in ps."""
+    caps = [float(word) for word in os.environ.get("LOOP_STEPS", "0.5 1.25 2").split()]
+    if len(caps) < 2 or caps[0] != min(caps):
+        raise BenchError(f"step caps {caps}: the finest must come first, with one more after it")
+    words = os.environ.get("LOOP_PRESET", "").split()
+    if words:
+        if len(words) != 3 or not all(word.isdigit() for word in words):
+            raise BenchError(f"LOOP_PRESET {' '.join(words)!r} is not 'band tap fine'")
+        preset = tuple(int(word) for word in words)
+    else:
+        parameters, _, _ = fitted_model(setting)
+        band, tap, fine = lock_codes(parameters, PERIOD_4G * 1e12)
+        preset = (band, tap, fine + SHORT_PRESET_STEPS)
+
+    results = []
+    for cap in caps:
+        folder = setting["dir"] / f"step_{cap:g}ps"
+        result = loopdeck.run(folder, setting["header"], setting["netlist"], setting["vdd"],
+                              PERIOD_4G * 1e12, preset, SHORT_STOP_NS, step_ps=cap)
+        spent(f"short run at a {cap:g} ps step cap", result["cpu_s"])
+        results.append(result)
+
+    run = f"short run on transistors from {preset}, {SHORT_STOP_NS:.0f} ns"
+    for cap, result in zip(caps[1:], results[1:]):
+        difference = loopdeck.step_difference(results[0], result)
+        same = difference["first_differing_update"]
+        note(f"{run}, {cap:g} ps against {caps[0]:g} ps: "
+             + ("same codes and decisions" if same is None else f"codes or decision differ from update {same}")
+             + f", update error up to {difference['update_worst_ps']:.3f} ps, edge error "
+             f"{difference['edge_mean_ps']:+.3f} ps mean and {difference['edge_worst_ps']:.3f} ps "
+             f"worst over {difference['edges']} edges")
+        tag = f"{cap:g}".replace(".", "p")
+        print_figure(f"step_{tag}_update_worst_ps", difference["update_worst_ps"])
+        print_figure(f"step_{tag}_edge_mean_ps", difference["edge_mean_ps"])
+        print_figure(f"step_{tag}_edge_worst_ps", difference["edge_worst_ps"])
+
+
 def loop_bench(setting):
     # The wire-doubled loop is not built, so the bench stops there instead of giving a figure.
     scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
     if scale != 1.0:
         raise BenchError(f"the closed loop is run with wire_scale 1 only, not {scale:g}")
 
+    if os.environ.get("LOOP_FORM") == "step":
+        try:
+            step_form(setting)
+        except loopdeck.LoopError as error:
+            raise BenchError(f"step caps: {error}") from None
+        return
+
     # lock_time belongs to the model bench, so the loop bench leaves out its 3 GHz runs.
-    parameters, model = fitted_model(setting)
+    # The sampler's seeds run once, inside the fit, and the closed loop takes their spread.
+    parameters, model, offset = fitted_model(setting, loopdeck.MISMATCH_SEEDS)
     lock = lock_codes(parameters, PERIOD_4G * 1e12)
     try:
         # make loop-corners asks for the whole loop at ss and ff.
         if setting["name"] in WHOLE_LOOP_CORNERS or os.environ.get("LOOP_FORM") == "whole":
-            whole_loop(setting, parameters, model)
+            whole_loop(setting, parameters, model, offset)
         else:
-            short_loop(setting, parameters, model, lock)
+            short_loop(setting, parameters, model, offset, lock)
     except loopdeck.LoopError as error:
         raise BenchError(f"closed loop: {error}") from None
 
@@ -507,6 +573,9 @@ def main(argv):
     except (BenchError, fit.FitError, agreement.AgreementError) as error:
         print(f"loop.py: {error}", file=sys.stderr)
         return 1
+    finally:
+        if CPU_PARTS:
+            note("cpu by part: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in CPU_PARTS))
     return 0
 
 

@@ -306,6 +306,45 @@ def correction(trace):
     return None
 
 
+# STEP CAP
+
+def step_difference(reference, candidate, period_ps=PERIOD_PS):
+    """How far a run at a coarser step cap strays from a reference run of the same deck.
+
+    Both are results of analyse. Returns the first update whose codes or decision differ (None
+    when the traces agree), the largest difference in update error, and the mean and largest
+    difference in the error of the same clk_out edge, in ps, with the number of edges paired.
+    Edges pair when they lie within a quarter period of each other."""
+    first_differing = None
+    count = min(len(reference["trace"]), len(candidate["trace"]))
+    for r, c in zip(reference["trace"][:count], candidate["trace"][:count]):
+        if (r.band, r.tap, r.fine, r.late) != (c.band, c.tap, c.fine, c.late):
+            first_differing = r.index
+            break
+    if first_differing is None and len(reference["trace"]) != len(candidate["trace"]):
+        first_differing = reference["trace"][count - 1].index + 1
+    updates = [c.err_ps - r.err_ps for r, c in zip(reference["trace"][:count], candidate["trace"][:count])
+               if math.isfinite(r.err_ps) and math.isfinite(c.err_ps)]
+    if not updates:
+        raise LoopError("no update has an error in both runs")
+
+    reference_time = np.asarray(reference["edge_time_ns"], dtype=float)
+    reference_error = np.asarray(reference["edge_error_ps"], dtype=float)
+    if len(reference_time) == 0:
+        raise LoopError("the reference run has no clk_out edges")
+    pairs = []
+    for when, error in zip(candidate["edge_time_ns"], candidate["edge_error_ps"]):
+        nearest = int(np.abs(reference_time - when).argmin())
+        if abs(reference_time[nearest] - when) * 1e3 < period_ps / 4:
+            pairs.append(error - reference_error[nearest])
+    if not pairs:
+        raise LoopError("no clk_out edge pairs between the two runs")
+    return {"first_differing_update": first_differing,
+            "update_worst_ps": max(abs(d) for d in updates),
+            "edge_mean_ps": float(np.mean(pairs)), "edge_worst_ps": float(np.max(np.abs(pairs))),
+            "edges": len(pairs)}
+
+
 # DECKS
 
 def bridge_models(vdd):
@@ -849,9 +888,10 @@ def pd_offset(workdir, header, netlist, vdd, period_ps=PERIOD_PS, seeds=MISMATCH
     """Sampler offset at the loop's edges, over fixed mismatch seeds. Returns, in ps, the offset
     of the nominal pd in the loaded deck and replayed, each seed's offset, their mean and three
     standard deviations, the nominal offset with the first cut's 15 ps fb edge, the edges at the
-    pins and the sampling nodes, and the CPU seconds of every run."""
+    pins and the sampling nodes, and the CPU seconds of every run. With no seeds only the
+    nominal offsets are measured, and the spread and the first cut's edge are left out."""
     seeds = list(seeds)
-    if len(seeds) < 2:
+    if len(seeds) == 1:
         raise LoopError("need two seeds or more for a spread")
     workdir = Path(workdir)
     for name in ("pd", "mon_in"):
@@ -882,6 +922,12 @@ def pd_offset(workdir, header, netlist, vdd, period_ps=PERIOD_PS, seeds=MISMATCH
     if abs(loaded - replay) > REPLAY_AGREEMENT_PS:
         raise LoopError(f"replayed pins give {replay:.3f} ps and the loaded deck {loaded:.3f} ps")
 
+    result = {"nominal_ps": loaded, "replay_ps": replay, "offsets_ps": [], "seeds": seeds,
+              "mean_ps": math.nan, "sigma_ps": math.nan, "three_sigma_ps": math.nan,
+              "first_cut_ps": math.nan, "edges_ps": pins["edges_ps"], "cpu_s": sum(cpu)}
+    if not seeds:
+        return result
+
     offsets = []
     for seed in seeds:
         subckt = (mismatch_subckt(nominal[0], f"pd_seed{seed}", seed), f"pd_seed{seed}")
@@ -890,9 +936,9 @@ def pd_offset(workdir, header, netlist, vdd, period_ps=PERIOD_PS, seeds=MISMATCH
     first_cut = narrow_then_wide(replayed(nominal, "pd_first_cut", first_cut=True), replay,
                                  NOMINAL_RAMP)
     spread = float(np.std(offsets, ddof=1))
-    return {"nominal_ps": loaded, "replay_ps": replay, "offsets_ps": offsets, "seeds": seeds,
-            "mean_ps": float(np.mean(offsets)), "sigma_ps": spread, "three_sigma_ps": 3 * spread,
-            "first_cut_ps": first_cut, "edges_ps": pins["edges_ps"], "cpu_s": sum(cpu)}
+    result.update(offsets_ps=offsets, mean_ps=float(np.mean(offsets)), sigma_ps=spread,
+                  three_sigma_ps=3 * spread, first_cut_ps=first_cut, cpu_s=sum(cpu))
+    return result
 
 
 # ENTRY FROM THE LOOP BENCH
@@ -907,18 +953,24 @@ def lock_codes(parameters, period_ps):
     return band, tap, fine
 
 
-def run_loop(setting, parameters, period_ps=PERIOD_PS, stop_ns=STOP_NS, preset=None):
+def run_loop(setting, parameters, period_ps=PERIOD_PS, stop_ns=STOP_NS, preset=None,
+             offset=None, step_ps=STEP_PS):
     """The loop bench's closed-loop run at one corner, with the sampler's mismatch spread.
 
     Without a preset, the run starts PRESET_OFFSET fine codes late of the lock codes that the
-    fitted line parameters give."""
+    fitted line parameters give. offset is a pd_offset result over the mismatch seeds, and it is
+    measured here when none is given."""
     folder = Path(setting["dir"])
     if preset is None:
         band, tap, fine = lock_codes(parameters, period_ps)
         preset = (band, tap, fine + PRESET_OFFSET)
-    result = run(folder / "loop", setting["header"], setting["netlist"], setting["vdd"], period_ps, preset, stop_ns)
-    offset = pd_offset(folder / "offset", setting["header"], setting["netlist"], setting["vdd"], period_ps,
-                       MISMATCH_SEEDS)
+    if offset is not None and len(offset["seeds"]) < 2:
+        raise LoopError("the sampler's offset was measured without mismatch seeds")
+    result = run(folder / "loop", setting["header"], setting["netlist"], setting["vdd"], period_ps,
+                 preset, stop_ns, step_ps)
+    if offset is None:
+        offset = pd_offset(folder / "offset", setting["header"], setting["netlist"], setting["vdd"],
+                           period_ps, MISMATCH_SEEDS)
     result["offset"] = offset
     result["offset_3sigma_ps"] = offset["three_sigma_ps"]
     for line in describe(result):

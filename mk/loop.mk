@@ -16,3 +16,17 @@ loop-corners: netlists cosim
 	      grep -h -E '^[a-z_]+ = |^loop(deck|\.py): ' $(LOOP_CORNERS_OUT)/$$corner/spec/loop/$$corner/command.log \
 	        || echo "no figures or notes: see $(LOOP_CORNERS_OUT)/$$corner.log"; } >> $(LOOP_CORNERS_OUT)/figures.txt; \
 	done; cat $(LOOP_CORNERS_OUT)/figures.txt; exit $$status
+
+# STEP CAP COMPARISON
+# The 40 ns short run at tt at each cap of LOOP_STEPS (finest first), compared edge by edge.
+# LOOP_PRESET="band tap fine" skips the block fit. About 40 CPU-minutes, so it is run by hand only.
+LOOP_STEP_OUT := build/loop-step
+
+.PHONY: loop-step
+
+loop-step: netlists cosim
+	@mkdir -p $(dir $(LOOP_STEP_OUT))
+	@LOOP_FORM=step signoff sim signoff/micskew.toml loop --corner tt --out $(LOOP_STEP_OUT) \
+	    > $(LOOP_STEP_OUT).log 2>&1; \
+	grep -h -E '^[a-z_0-9]+ = |^loop(deck|\.py): ' $(LOOP_STEP_OUT)/spec/loop/tt/command.log \
+	    || { echo "no figures: see $(LOOP_STEP_OUT).log"; exit 1; }

@@ -433,3 +433,48 @@ def test_correction_without_move_or_error():
     moved[2].tap = 6
     with pytest.raises(LoopError):
         loopdeck.correction(moved)
+
+
+# STEP CAP
+
+def step_run(fines, errors, edge_errors_ps, late=0):
+    trace = steps(fines, errors)
+    for update in trace:
+        update.late = late
+    times = 1.0 + 0.25 * np.arange(len(edge_errors_ps))
+    return {"trace": trace, "edge_time_ns": times, "edge_error_ps": np.array(edge_errors_ps)}
+
+
+@pytest.mark.parametrize("shift", [0.3, -0.4])
+def test_step_difference_known_answer(shift):
+    reference = step_run([30, 30, 29], [1.0, 1.2, 0.6], [1.0, 1.2, 0.6, 0.8])
+    coarse = step_run([30, 30, 29], [1.0 + shift, 1.2 + shift, 0.6 + 2 * shift],
+                      [1.0 + shift, 1.2 + shift, 0.6 + shift, 0.8 + 3 * shift])
+    found = loopdeck.step_difference(reference, coarse)
+    assert found["first_differing_update"] is None
+    assert found["update_worst_ps"] == pytest.approx(2 * abs(shift))
+    assert found["edge_mean_ps"] == pytest.approx(1.5 * shift)
+    assert found["edge_worst_ps"] == pytest.approx(3 * abs(shift))
+    assert found["edges"] == 4
+
+
+def test_step_difference_names_the_first_differing_update():
+    reference = step_run([30, 30, 29, 28], [1.0] * 4, [1.0] * 4)
+    assert loopdeck.step_difference(reference, step_run([30, 30, 29, 29], [1.0] * 4, [1.0] * 4))[
+        "first_differing_update"] == 3
+    assert loopdeck.step_difference(reference, step_run([30, 30, 29, 28], [1.0] * 4, [1.0] * 4, late=1))[
+        "first_differing_update"] == 0
+    assert loopdeck.step_difference(reference, step_run([30, 30, 29], [1.0] * 3, [1.0] * 4))[
+        "first_differing_update"] == 3
+
+
+def test_step_difference_needs_errors_and_edges():
+    reference = step_run([30, 30], [1.0, 1.0], [1.0, 1.0])
+    with pytest.raises(LoopError):
+        loopdeck.step_difference(reference, step_run([30, 30], [math.nan] * 2, [1.0, 1.0]))
+    with pytest.raises(LoopError):
+        loopdeck.step_difference(step_run([30, 30], [1.0, 1.0], []), reference)
+    far = step_run([30, 30], [1.0, 1.0], [1.0, 1.0])
+    far["edge_time_ns"] = far["edge_time_ns"] + 0.1
+    with pytest.raises(LoopError):
+        loopdeck.step_difference(reference, far)

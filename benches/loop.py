@@ -385,16 +385,15 @@ def model_settling(setting, parameters, model, extra_latency):
                     extra_latency=extra_latency, log=setting["dir"] / "model_settle.log",
                     allow_unlocked=True)
     trace = agreement.end_of_update(run.trace)
-    held = loopdeck.lock_held(trace)
-    window = loopdeck.dither_window(trace, held) if held is not None else None
+    held, window, dither = loopdeck.locked_dither(trace)
     if window is None:
         note(f"model settling run from {preset}: no lock held for a whole dither cycle")
         return {"locked": False, "preset": preset}
     first, last = window
     settle = {"locked": True, "preset": preset, "lock_update": trace[held].index,
-            "window": (trace[first].index, trace[last].index),
-            "mean_error_ps": sum(u.err_ps for u in trace[first:last]) / (last - first),
-            "dither_codes": loopdeck.dither_codes([(u.band, u.tap, u.fine) for u in trace[first:last]])}
+              "window": (trace[first].index, trace[last].index),
+              "mean_error_ps": sum(u.err_ps for u in trace[first:last]) / (last - first),
+              "dither_codes": dither}
     note(f"model settling run from {preset}: lock held from update {settle['lock_update']}, mean "
          f"error {settle['mean_error_ps']:.3f} ps and {settle['dither_codes']} codes peak-to-peak "
          f"over updates {settle['window'][0]} to {settle['window'][1]}")

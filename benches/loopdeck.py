@@ -265,6 +265,19 @@ def dither_codes(codes):
     return max(fines) - min(fines)
 
 
+def locked_dither(trace):
+    """Fine codes peak-to-peak while locked: high less low over the whole dither cycles that lie
+    between the update at which lock was last asserted and the end of the trace. Returns that
+    update's position, the window (first, last) and the dither. The window and the dither are
+    None when lock is not held to the end or no whole cycle follows it."""
+    held = lock_held(trace)
+    window = dither_window(trace, held) if held is not None else None
+    if window is None:
+        return held, None, None
+    first, last = window
+    return held, window, dither_codes([(u.band, u.tap, u.fine) for u in trace[first:last]])
+
+
 def alternate_edge_ps(clk_edges, start, stop):
     """Half the difference between the mean even and odd clk_out periods in [start, stop), in ps.
 
@@ -481,7 +494,7 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan):
         raise LoopError(f"the logic never held the preset codes {tuple(preset)}")
     trace, starts = trace[begin:], starts[begin:]
 
-    held = lock_held(trace)
+    held, window, dither = locked_dither(trace)
     result = {"trace": trace, "edge_time_ns": edge_time * 1e9, "edge_error_ps": error * 1e12,
               "preset": tuple(preset), "locked": held is not None,
               "lock_update": trace[held].index if held is not None else None,
@@ -497,9 +510,6 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan):
     if move is not None:
         result["held_alternate_edge_ps"] = alternate_edge_ps(
             clk_edges, starts[0] + 0.75 * update_period, starts[move])
-    if held is None:
-        return result
-    window = dither_window(trace, held)
     if window is None:
         result["locked"] = False
         return result
@@ -516,7 +526,7 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan):
     codes = [(u.band, u.tap, u.fine) for u in trace[first:last]]
     result.update(window=(trace[first].index, trace[last].index),
                   window_start_ns=start * 1e9, window_end_ns=stop * 1e9,
-                  window_codes=codes, dither_codes=dither_codes(codes),
+                  window_codes=codes, dither_codes=dither,
                   alternate_edge_ps=alternate_edge_ps(clk_edges, start, stop),
                   mean_error_ps=float(np.mean(error[inside])) * 1e12,
                   power_mw=mean_power(time, wave["i(vdd)"], vdd, start, stop) * 1e3)

@@ -478,3 +478,45 @@ def test_step_difference_needs_errors_and_edges():
     far["edge_time_ns"] = far["edge_time_ns"] + 0.1
     with pytest.raises(LoopError):
         loopdeck.step_difference(reference, far)
+
+
+# LOCKED DITHER
+
+APPROACH = [41, 41, 41, 40, 39, 38, 37, 36, 35, 34, 33, 32]
+TWO_CODE = [35, 35, 35, 34, 34, 34, 35, 35, 35, 34, 34, 34, 35, 35]
+
+
+def test_locked_dither_after_the_two_code_entry():
+    held, window, dither = loopdeck.locked_dither(trace_of(APPROACH + TWO_CODE, lock_from=12))
+    assert (held, window, dither) == (12, (14, 20), 1)
+
+
+def test_locked_dither_counts_the_entry_when_lock_comes_before_it():
+    held, window, dither = loopdeck.locked_dither(trace_of(APPROACH + TWO_CODE, lock_from=9))
+    assert (held, window, dither) == (9, (11, 23), 3)
+
+
+def test_locked_dither_from_a_trough():
+    assert loopdeck.locked_dither(trace_of(APPROACH + TWO_CODE, lock_from=16))[1:] == ((17, 23), 1)
+
+
+def test_locked_dither_leaves_out_a_part_cycle_at_the_end():
+    assert loopdeck.locked_dither(trace_of(APPROACH + TWO_CODE + [36], lock_from=12))[1:] == ((14, 20), 1)
+
+
+def test_locked_dither_on_model_updates():
+    from agreement import Update as ModelUpdate
+    trace = [ModelUpdate(index=i + 5, band=0, tap=9, fine=f, err_ps=0.0, lock=int(i >= 12))
+             for i, f in enumerate(APPROACH + TWO_CODE)]
+    assert loopdeck.locked_dither(trace) == (12, (14, 20), 1)
+
+
+def test_locked_dither_needs_lock_and_a_whole_cycle():
+    assert loopdeck.locked_dither(trace_of(APPROACH + TWO_CODE, lock_from=21)) == (21, None, None)
+    dropped = trace_of(APPROACH + TWO_CODE, lock_from=12)
+    dropped[-1].lock = 0
+    assert loopdeck.locked_dither(dropped) == (None, None, None)
+    moved = trace_of(APPROACH + TWO_CODE, lock_from=12)
+    moved[16].tap = 6
+    with pytest.raises(LoopError):
+        loopdeck.locked_dither(moved)

@@ -23,14 +23,15 @@ LOGIC_LOAD = "1f"
 LOCK_PERIOD_PS = 1e12 / 3.0e9
 
 # SETTINGS
-# Band, tap, fine and the reference cycles each is held. Coarse positions run upward so that
-# each delay can be unwrapped from the ones before it. A band change stops the line for a few
-# cycles and the first edges after it run up to 3 ps slow, so long settings get more cycles.
-COARSE_SETTINGS = [(0, 0, 0, 12), (0, 8, 0, 9), (0, 15, 0, 10), (1, 15, 0, 11), (2, 15, 0, 12),
-                   (3, 15, 0, 13)]
-# The first clk_out edge can come up to about 0.9 ns after the first reference edge, so the
-# first setting of every run is held long enough for four edges after that.
-FINE_SETTINGS = [(0, 0, 0, 12), (0, 0, 21, 8), (0, 0, 42, 8), (0, 0, 63, 8)]
+# Band, tap, fine and the reference cycles each is held, all in one run: fine 63 at band 0 tap 0,
+# then the coarse positions upward, so that each delay can be unwrapped from the ones before it.
+# The line is straight to 0.2 ps between these points (doc/model.md), so taps and fine codes in
+# between are interpolated. The first clk_out edge can come up to about 0.9 ns after the first
+# reference edge, so the first setting is held long enough for four edges after that. A band
+# change stops the line for a few cycles and the first edges after it run up to 3 ps slow, so
+# the band settings get more cycles.
+BLOCK_SETTINGS = [(0, 0, 0, 12), (0, 0, 63, 8), (0, 15, 0, 9), (1, 15, 0, 11), (2, 15, 0, 12),
+                  (3, 15, 0, 13)]
 FIRST_LOAD = 4       # periods before the first setting's upd pulse
 PRESET_STEPS = 6
 LOCK_SPAN = (4, 8)   # fine codes below and above the lock code
@@ -42,6 +43,7 @@ WHOLE_LOOP_CORNERS = ("tt",)
 SHORT_PRESET_STEPS = 3
 SHORT_STOP_NS = 40.0      # preset taken at 12 ns, first move at 28 ns, then three updates
 SETTLE_UPDATES = 200
+STEP_STOP_NS = 24.0       # the preset held from 12 ns for three updates
 DIVIDE = 16
 
 
@@ -169,19 +171,16 @@ def code_sources(settings, vdd):
 # LINE DELAY
 
 def line_deck(setting, name, settings):
-    """The delay path as the loop sees it: the ref pin feeds rx and pd, rx feeds the line and
-    div16's first stage, and clk_out drives the converter load and pd."""
+    """The delay path as the loop holds it: the dll level with clk_out into the converter load,
+    and the logic's pins loaded as in the loop deck."""
     vdd = setting["vdd"]
     lines = deck_head(setting, f"* micskew model bench: line delay, {name} sweep",
-                      ["spice/dll_line.sp"])
+                      ["spice/dll_line.sp", "spice/div16.sp", "spice/dll.sp"])
     lines += clock_source("ref", "ref", vdd, PERIOD_4G, FIRST_EDGE)
-    lines += ["xrx ref rxo vdd vss rx",
-              "xline rxo clk_out " + " ".join(CODE_PINS) + " upd vdd vss dll_line",
+    lines += ["xdll ref clk_out lclk late " + " ".join(CODE_PINS) + " upd vdd vss dll",
               f"Cload clk_out 0 {CLK_LOAD}",
-              "xpd ref clk_out late vdd vss pd",
               f"Clate late 0 {LOGIC_LOAD}",
-              "xdiv1 rxo lq1 lqb1 vdd vss tspc_div2",
-              "xdiv2 lq1 lq2 lqb2 vdd vss tspc_div2"]
+              f"Clclk lclk 0 {LOGIC_LOAD}"]
     lines += code_sources(settings, vdd)
     lines += deck_tail(windows(settings)[-1][1], f"{name}.dat", ["ref", "clk_out"])
     (setting["dir"] / f"{name}.sp").write_text("\n".join(lines) + "\n")
@@ -211,12 +210,12 @@ def line_phases(setting, name, settings):
 
 # SAMPLER OFFSET
 
-def sampler_offset(setting, seeds=()):
+def sampler_offset(setting, seeds=(), loaded=True):
     """Sampler offset with the loop's edges at its pins, and with seeds, the mismatch spread and
     the offset with the first cut's 15 ps fb edge. Offsets in the result are in ps."""
     try:
         result = loopdeck.pd_offset(setting["dir"] / "pd", setting["header"], setting["netlist"],
-                                    setting["vdd"], PERIOD_4G * 1e12, seeds)
+                                    setting["vdd"], PERIOD_4G * 1e12, seeds, loaded)
     except loopdeck.LoopError as error:
         raise BenchError(f"sampler offset: {error}") from None
     print_figure("pd_offset_ps", result["nominal_ps"])
@@ -227,40 +226,38 @@ def sampler_offset(setting, seeds=()):
     edges = result["edges_ps"]
     print(f"loop.py: sampler edges 20 to 80%: ref {edges['ref']:.2f} ps, fb {edges['fb']:.2f} ps, "
           f"dref {edges['dref']:.2f} ps, ck {edges['ck']:.2f} ps; replayed offset "
-          f"{result['replay_ps']:.3f} ps")
+          f"{result['replay_ps']:.3f} ps; pd_offset_ps from the {'loaded deck' if loaded else 'replayed pins'}")
     spent(f"sampler offset, {len(result['seeds'])} seeds", result["cpu_s"])
     return result
 
 
 # BLOCK FIT
 
-def measure_blocks(setting, seeds=()):
+def measure_blocks(setting, seeds=(), lock_point=True):
     """Transistor runs at this corner, the fitted model parameters in ps and the sampler's
-    offset result."""
-    line_deck(setting, "coarse", COARSE_SETTINGS)
-    line_deck(setting, "fine", FINE_SETTINGS)
+    offset result. Without the lock point the fine step is the slope at band 0, tap 0, and the
+    sampler's offset is taken from the replayed pins alone."""
+    settings = list(BLOCK_SETTINGS)
+    line_deck(setting, "blocks", settings)
+    run_ngspice(setting["dir"], "blocks")
+    offset = sampler_offset(setting, seeds, loaded=lock_point)
 
-    run_ngspice(setting["dir"], "coarse")
-    run_ngspice(setting["dir"], "fine")
-    offset = sampler_offset(setting, seeds)
-
-    phases, first = line_phases(setting, "coarse", COARSE_SETTINGS)
-    positions = [10 * b + t for b, t, _, _ in COARSE_SETTINGS]
-    coarse = fit.coarse_delays(phases, positions, PERIOD_4G, first, 12e-12)
-
-    phases, first = line_phases(setting, "fine", FINE_SETTINGS)
-    fine = fit.unwrap(phases, [first] * len(phases), PERIOD_4G)
-
-    points = [(b, t, f, d) for (b, t, f, _), d in zip(COARSE_SETTINGS, coarse)]
-    points += [(b, t, f, d) for (b, t, f, _), d in zip(FINE_SETTINGS[1:], fine[1:])]
-    parameters = fit.fit_line(points)
+    phases, first = line_phases(setting, "blocks", settings)
+    delays = fit.block_delays(settings, phases, first, PERIOD_4G, 12e-12)
+    parameters = fit.fit_line([(b, t, f, d) for (b, t, f, _), d in zip(settings, delays)])
     parameters["pd_offset_ps"] = offset["nominal_ps"]
-    settings = COARSE_SETTINGS + FINE_SETTINGS
-    delays = coarse + fine
+    if lock_point:
+        parameters, settings, delays = measure_lock_point(setting, parameters, settings, delays)
 
-    # LOCK POINT
-    # The tap step is uneven and the fine step varies along the code, so the codes that the
-    # loop uses at 4 GHz are measured as well, and the model is made to meet them.
+    with open(setting["dir"] / "delays.txt", "w") as out:
+        for (b, t, f, _), d in zip(settings, delays):
+            out.write(f"band {b} tap {t} fine {f} delay_ps {d * 1e12:.3f}\n")
+    return parameters, offset
+
+
+def measure_lock_point(setting, parameters, settings, delays):
+    """The codes that the loop uses at 4 GHz, measured and met by the model, because the tap
+    step is uneven and the fine step varies along the code."""
     band, tap, fine_code = lock_codes(parameters, PERIOD_4G * 1e12)
     low, high = max(fine_code - LOCK_SPAN[0], 0), min(fine_code + LOCK_SPAN[1], 63)
     lock_settings = [(band, tap, low, 12), (band, tap, high, 8)]
@@ -270,13 +267,7 @@ def measure_blocks(setting, seeds=()):
     guesses = [agreement.delay_ps(parameters, b, t, f) * 1e-12 for b, t, f, _ in lock_settings]
     lock = fit.unwrap(phases, guesses, PERIOD_4G)
     parameters = fit.anchor(parameters, band, tap, [(f, d) for (_, _, f, _), d in zip(lock_settings, lock)])
-    settings += lock_settings
-    delays += lock
-
-    with open(setting["dir"] / "delays.txt", "w") as out:
-        for (b, t, f, _), d in zip(settings, delays):
-            out.write(f"band {b} tap {t} fine {f} delay_ps {d * 1e12:.3f}\n")
-    return parameters, offset
+    return parameters, settings + lock_settings, delays + lock
 
 
 # MODEL
@@ -312,8 +303,8 @@ def print_figure(name, value):
     print(f"{name} = {value:.4g}")
 
 
-def fitted_model(setting, seeds=()):
-    parameters, offset = measure_blocks(setting, seeds)
+def fitted_model(setting, seeds=(), lock_point=True):
+    parameters, offset = measure_blocks(setting, seeds, lock_point)
     for key in ("t_fixed_ps", "t_coarse_ps", "t_segment_ps", "t_fine_ps", "pd_offset_ps",
                 "residual_ps"):
         print_figure(f"fit_{key}", parameters[key])
@@ -337,7 +328,8 @@ def block_tables(setting, parameters):
 
 
 def model_bench(setting):
-    parameters, model, _ = fitted_model(setting)
+    # lock_time runs on the line tables, which take no lock-point codes and no sampler spread.
+    parameters, model, _ = fitted_model(setting, lock_point=False)
     lock_time = model_lock_time(setting, block_tables(setting, parameters), model)
     print_figure("lock_time_us", lock_time)
     return parameters, model
@@ -493,12 +485,13 @@ def short_loop(setting, parameters, model, offset, lock):
 
 
 def step_form(setting):
-    """The short run at several step caps, each compared with the first (the finest).
+    """The start of the short run at several step caps, each compared with the finest.
 
-    LOOP_PRESET ("band tap fine") skips the fit, and LOOP_STEPS lists the caps in ps."""
-    caps = [float(word) for word in os.environ.get("LOOP_STEPS", "0.5 1.25 2").split()]
-    if len(caps) < 2 or caps[0] != min(caps):
-        raise BenchError(f"step caps {caps}: the finest must come first, with one more after it")
+    LOOP_PRESET ("band tap fine") skips the fit, and LOOP_STEPS lists the caps in ps in the
+    order they run."""
+    caps = [float(word) for word in os.environ.get("LOOP_STEPS", "1.25 2.5 0.5").split()]
+    if len(caps) < 2 or len(set(caps)) != len(caps):
+        raise BenchError(f"step caps {caps}: two or more different caps are needed")
     words = os.environ.get("LOOP_PRESET", "").split()
     if words:
         if len(words) != 3 or not all(word.isdigit() for word in words):
@@ -509,19 +502,21 @@ def step_form(setting):
         band, tap, fine = lock_codes(parameters, PERIOD_4G * 1e12)
         preset = (band, tap, fine + SHORT_PRESET_STEPS)
 
-    results = []
+    results = {}
     for cap in caps:
         folder = setting["dir"] / f"step_{cap:g}ps"
-        result = loopdeck.run(folder, setting["header"], setting["netlist"], setting["vdd"],
-                              PERIOD_4G * 1e12, preset, SHORT_STOP_NS, step_ps=cap)
-        spent(f"short run at a {cap:g} ps step cap", result["cpu_s"])
-        results.append(result)
+        results[cap] = loopdeck.run(folder, setting["header"], setting["netlist"], setting["vdd"],
+                                    PERIOD_4G * 1e12, preset, STEP_STOP_NS, step_ps=cap)
+        spent(f"loop deck at a {cap:g} ps step cap", results[cap]["cpu_s"])
 
-    run = f"short run on transistors from {preset}, {SHORT_STOP_NS:.0f} ns"
-    for cap, result in zip(caps[1:], results[1:]):
-        difference = loopdeck.step_difference(results[0], result)
+    finest = min(caps)
+    run = f"loop deck on transistors from {preset}, {STEP_STOP_NS:.0f} ns"
+    for cap in sorted(caps):
+        if cap == finest:
+            continue
+        difference = loopdeck.step_difference(results[finest], results[cap])
         same = difference["first_differing_update"]
-        note(f"{run}, {cap:g} ps against {caps[0]:g} ps: "
+        note(f"{run}, {cap:g} ps against {finest:g} ps: "
              + ("same codes and decisions" if same is None else f"codes or decision differ from update {same}")
              + f", update error up to {difference['update_worst_ps']:.3f} ps, edge error "
              f"{difference['edge_mean_ps']:+.3f} ps mean and {difference['edge_worst_ps']:.3f} ps "
@@ -547,7 +542,7 @@ def loop_bench(setting):
 
     # lock_time belongs to the model bench, so the loop bench leaves out its 3 GHz runs.
     # The sampler's seeds run once, inside the fit, and the closed loop takes their spread.
-    parameters, model, offset = fitted_model(setting, loopdeck.MISMATCH_SEEDS)
+    parameters, model, offset = fitted_model(setting, seeds=loopdeck.MISMATCH_SEEDS)
     lock = lock_codes(parameters, PERIOD_4G * 1e12)
     try:
         # make loop-corners asks for the whole loop at ss and ff.

@@ -894,12 +894,13 @@ def loaded_ramp(folder, header, netlist, vdd, period_ps, pins, center_ps, ramp):
     return ramp_result(folder, vdd, period_ps, "clk_out", ramp[1]), cpu_s
 
 
-def pd_offset(workdir, header, netlist, vdd, period_ps=PERIOD_PS, seeds=MISMATCH_SEEDS):
+def pd_offset(workdir, header, netlist, vdd, period_ps=PERIOD_PS, seeds=MISMATCH_SEEDS, loaded=True):
     """Sampler offset at the loop's edges, over fixed mismatch seeds. Returns, in ps, the offset
     of the nominal pd in the loaded deck and replayed, each seed's offset, their mean and three
     standard deviations, the nominal offset with the first cut's 15 ps fb edge, the edges at the
     pins and the sampling nodes, and the CPU seconds of every run. With no seeds only the
-    nominal offsets are measured, and the spread and the first cut's edge are left out."""
+    nominal offsets are measured, and the spread and the first cut's edge are left out. Without
+    the loaded ramp the nominal offset is the replayed one."""
     seeds = list(seeds)
     if len(seeds) == 1:
         raise LoopError("need two seeds or more for a spread")
@@ -925,15 +926,17 @@ def pd_offset(workdir, header, netlist, vdd, period_ps=PERIOD_PS, seeds=MISMATCH
     coarse = replayed(nominal, "pd_replay_wide")(0.0, WIDE_RAMP)
     replay = narrow_then_wide(replayed(nominal, "pd_replay"), coarse, NOMINAL_RAMP)
 
-    found, cpu_s = loaded_ramp(workdir / "pd_loaded", header, netlist, vdd, period_ps, pins,
-                               replay, NOMINAL_RAMP)
-    cpu.append(cpu_s)
-    loaded = found * 1e12
-    if abs(loaded - replay) > REPLAY_AGREEMENT_PS:
-        raise LoopError(f"replayed pins give {replay:.3f} ps and the loaded deck {loaded:.3f} ps")
+    offset = replay
+    if loaded:
+        found, cpu_s = loaded_ramp(workdir / "pd_loaded", header, netlist, vdd, period_ps, pins,
+                                   replay, NOMINAL_RAMP)
+        cpu.append(cpu_s)
+        offset = found * 1e12
+        if abs(offset - replay) > REPLAY_AGREEMENT_PS:
+            raise LoopError(f"replayed pins give {replay:.3f} ps and the loaded deck {offset:.3f} ps")
 
-    result = {"nominal_ps": loaded, "replay_ps": replay, "offsets_ps": [], "seeds": seeds,
-              "mean_ps": math.nan, "sigma_ps": math.nan, "three_sigma_ps": math.nan,
+    result = {"nominal_ps": offset, "replay_ps": replay, "loaded": loaded, "offsets_ps": [],
+              "seeds": seeds, "mean_ps": math.nan, "sigma_ps": math.nan, "three_sigma_ps": math.nan,
               "first_cut_ps": math.nan, "edges_ps": pins["edges_ps"], "cpu_s": sum(cpu)}
     if not seeds:
         return result

@@ -18,8 +18,8 @@ loop-corners: netlists cosim
 	done; cat $(LOOP_CORNERS_OUT)/figures.txt; exit $$status
 
 # STEP CAP COMPARISON
-# The 40 ns short run at tt at each cap of LOOP_STEPS (finest first), compared edge by edge.
-# LOOP_PRESET="band tap fine" skips the block fit. About 40 CPU-minutes, so it is run by hand only.
+# The first 24 ns of the short run at tt at each cap of LOOP_STEPS, compared edge by edge with the finest.
+# LOOP_PRESET="band tap fine" skips the block fit. About an hour of CPU, so it is run by hand only.
 LOOP_STEP_OUT := build/loop-step
 
 .PHONY: loop-step

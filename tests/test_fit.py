@@ -242,3 +242,38 @@ def test_bench_without_corner_fails(tmp_path):
                           env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode != 0
     assert " = " not in done.stdout
+
+
+# ONE BLOCK RUN
+
+BLOCK_SETTINGS = [(0, 0, 0, 12), (0, 0, 63, 8), (0, 8, 0, 9), (0, 15, 0, 10), (1, 15, 0, 11),
+                  (2, 15, 0, 12), (3, 15, 0, 13)]
+
+
+def test_block_delays_known_answer():
+    delays = [line_delay(b, t, f) for b, t, f, _ in BLOCK_SETTINGS]
+    phases = [d % PERIOD for d in delays]
+    found = fit.block_delays(BLOCK_SETTINGS, phases, delays[0] + 0.3e-12, PERIOD, 12e-12)
+    assert found == pytest.approx(delays, abs=1e-16)
+    assert found[1] - found[0] == pytest.approx(63 * 0.6e-12)
+
+
+def test_block_delays_fine_below_half_a_period():
+    settings = [(0, 0, 0, 12), (0, 0, 40, 8)]
+    phases = [230e-12, 10e-12]
+    assert fit.block_delays(settings, phases, 230e-12, PERIOD, 12e-12)[1] == pytest.approx(260e-12)
+
+
+@pytest.mark.parametrize("settings", [
+    [(0, 8, 0, 9), (0, 0, 0, 12)],
+    [(0, 0, 0, 12), (0, 15, 0, 9), (0, 8, 0, 9)],
+    [(0, 0, 0, 12), (1, 0, 21, 8)],
+])
+def test_block_delays_reject_bad_orders(settings):
+    with pytest.raises(FitError):
+        fit.block_delays(settings, [100e-12] * len(settings), 100e-12, PERIOD, 12e-12)
+
+
+def test_block_delays_need_a_phase_per_setting():
+    with pytest.raises(FitError):
+        fit.block_delays(BLOCK_SETTINGS, [100e-12], 100e-12, PERIOD, 12e-12)

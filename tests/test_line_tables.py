@@ -55,6 +55,17 @@ def test_known_tables(sources):
     assert len(coarse) == 64 and len(fine) == 64
 
 
+def test_tables_from_the_end_points(tmp_path):
+    delays = tmp_path / "delays.txt"
+    delays.write_text("".join(line + "\n" for line in DELAYS.splitlines()
+                              if " tap 8 " not in line and " fine 21 " not in line and " fine 42 " not in line))
+    tables = lt.build_tables(lt.read_delays(delays), "tt")
+    assert tables["coarse"][(0, 6)] == pytest.approx(100.0 + 166.0 * 6 / 15)
+    assert tables["coarse"][(2, 15)] == pytest.approx(470.0)
+    assert tables["fine"][21] == pytest.approx(13.0)
+    assert tables["fine"][63] == pytest.approx(39.0)
+
+
 def test_round_trip(sources, tmp_path):
     out = tmp_path / "tt.txt"
     assert lt.main(["--corner", "tt", "--delays", str(sources[0]), "--log", str(sources[1]),
@@ -71,7 +82,8 @@ def test_round_trip(sources, tmp_path):
 @pytest.mark.parametrize("garble", [
     lambda text: text.replace("delay_ps 196.0", "delay_ps abc"),
     lambda text: text.replace("band 2 tap 15 fine 0 delay_ps 470.0\n", ""),
-    lambda text: text.replace("band 0 tap 0 fine 42 delay_ps 126.4\n", ""),
+    lambda text: text.replace("band 0 tap 0 fine 63 delay_ps 139.0\n", ""),
+    lambda text: text.replace("band 0 tap 15 fine 0 delay_ps 266.0\n", ""),
     lambda text: text + "band 0 tap 8 fine 0 delay_ps 197.0\n",
     lambda text: text.replace("delay_ps 366.0", "delay_ps -366.0"),
 ])

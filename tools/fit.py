@@ -118,6 +118,33 @@ def coarse_delays(phases, positions, period, first_delay, step_guess):
     return delays
 
 
+def block_delays(settings, phases, first_delay, period, step_guess):
+    """Absolute delays of one block run, from its settings (band, tap, fine, cycles) and their
+    settled phases.
+
+    The run starts at band 0, tap 0, fine 0, whose whole delay is first_delay. Settings at fine 0
+    are unwrapped in order of coarse position, which must rise, and the fine codes, all at band 0
+    tap 0, against the first delay, which holds while the fine span is below half a period."""
+    if len(settings) != len(phases) or not settings:
+        raise FitError("block run: settings and phases differ in number")
+    if tuple(settings[0][:3]) != (0, 0, 0):
+        raise FitError("block run: the first setting must be band 0, tap 0, fine 0")
+    coarse = [i for i, (_, _, fine, _) in enumerate(settings) if fine == 0]
+    fine = [i for i, (_, _, code, _) in enumerate(settings) if code != 0]
+    if any(tuple(settings[i][:2]) != (0, 0) for i in fine):
+        raise FitError("block run: a fine code away from band 0, tap 0")
+    positions = [10 * settings[i][0] + settings[i][1] for i in coarse]
+    if any(b <= a for a, b in zip(positions, positions[1:])):
+        raise FitError("block run: coarse positions do not rise")
+    delays = [0.0] * len(settings)
+    found = coarse_delays([phases[i] for i in coarse], positions, period, first_delay, step_guess)
+    for i, delay in zip(coarse, found):
+        delays[i] = delay
+    for i, delay in zip(fine, unwrap([phases[i] for i in fine], [found[0]] * len(fine), period)):
+        delays[i] = delay
+    return delays
+
+
 # MODEL FIT
 
 def fit_line(points):

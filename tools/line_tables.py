@@ -6,8 +6,6 @@ import sys
 BANDS = 4
 TAPS = 16
 CODES = 64
-TAP_POINTS = (0, 8, 15)
-FINE_POINTS = (0, 21, 42, 63)
 FIT_NAMES = ("fit_t_fixed_ps", "fit_t_coarse_ps", "fit_t_segment_ps", "fit_t_fine_ps")
 
 DELAY_LINE = re.compile(r"^band (\d) tap (\d+) fine (\d+) delay_ps (\S+)$")
@@ -61,15 +59,20 @@ def interpolate(points, x):
 
 
 def build_tables(delays, corner):
-    """Coarse and fine tables in the line table layout."""
+    """Coarse and fine tables in the line table layout.
+
+    Taps are interpolated between those measured at band 0, fine 0, and fine codes between those
+    measured at band 0, tap 0, and each band adds its offset over band 0 at tap 15."""
     def measured(band, tap, fine):
         if (band, tap, fine) not in delays:
             raise ValueError(f"no delay at band {band} tap {tap} fine {fine}")
         return delays[(band, tap, fine)]
 
-    taps = [(tap, measured(0, tap, 0)) for tap in TAP_POINTS]
+    tap_points = sorted({tap for band, tap, fine in delays if band == 0 and fine == 0} | {0, TAPS - 1})
+    fine_points = sorted({fine for band, tap, fine in delays if band == 0 and tap == 0} | {0, CODES - 1})
+    taps = [(tap, measured(0, tap, 0)) for tap in tap_points]
     base = measured(0, 0, 0)
-    fines = [(code, measured(0, 0, code) - base) for code in FINE_POINTS]
+    fines = [(code, measured(0, 0, code) - base) for code in fine_points]
 
     band_offset = [0.0] + [measured(band, 15, 0) - measured(0, 15, 0) for band in range(1, BANDS)]
     coarse = {(band, tap): interpolate(taps, tap) + band_offset[band]

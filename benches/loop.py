@@ -227,7 +227,9 @@ def sampler_offset(setting, seeds=(), loaded=True):
     print(f"loop.py: sampler edges 20 to 80%: ref {edges['ref']:.2f} ps, fb {edges['fb']:.2f} ps, "
           f"dref {edges['dref']:.2f} ps, ck {edges['ck']:.2f} ps; replayed offset "
           f"{result['replay_ps']:.3f} ps; pd_offset_ps from the {'loaded deck' if loaded else 'replayed pins'}")
-    spent(f"sampler offset, {len(result['seeds'])} seeds", result["cpu_s"])
+    spent("sampler offset without mismatch", result["cpu_s"] - result["seed_cpu_s"])
+    if result["seeds"]:
+        spent(f"sampler offset over {len(result['seeds'])} seeds", result["seed_cpu_s"])
     return result
 
 
@@ -256,8 +258,8 @@ def measure_blocks(setting, seeds=(), lock_point=True):
 
 
 def measure_lock_point(setting, parameters, settings, delays):
-    """The codes that the loop uses at 4 GHz, measured and met by the model, because the tap
-    step is uneven and the fine step varies along the code."""
+    """The band and tap that the loop uses at 4 GHz, measured at two fine codes about the lock
+    code, with the model made to meet both."""
     band, tap, fine_code = lock_codes(parameters, PERIOD_4G * 1e12)
     low, high = max(fine_code - LOCK_SPAN[0], 0), min(fine_code + LOCK_SPAN[1], 63)
     lock_settings = [(band, tap, low, 12), (band, tap, high, 8)]

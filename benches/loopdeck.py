@@ -937,20 +937,23 @@ def pd_offset(workdir, header, netlist, vdd, period_ps=PERIOD_PS, seeds=MISMATCH
 
     result = {"nominal_ps": offset, "replay_ps": replay, "loaded": loaded, "offsets_ps": [],
               "seeds": seeds, "mean_ps": math.nan, "sigma_ps": math.nan, "three_sigma_ps": math.nan,
-              "first_cut_ps": math.nan, "edges_ps": pins["edges_ps"], "cpu_s": sum(cpu)}
+              "first_cut_ps": math.nan, "edges_ps": pins["edges_ps"], "cpu_s": sum(cpu),
+              "seed_cpu_s": 0.0}
     if not seeds:
         return result
+    first_cut = narrow_then_wide(replayed(nominal, "pd_first_cut", first_cut=True), replay,
+                                 NOMINAL_RAMP)
+    nominal_cpu = sum(cpu)
 
     offsets = []
     for seed in seeds:
         subckt = (mismatch_subckt(nominal[0], f"pd_seed{seed}", seed), f"pd_seed{seed}")
         offsets.append(narrow_then_wide(replayed(subckt, f"pd_seed{seed}"), replay, SEED_RAMP))
 
-    first_cut = narrow_then_wide(replayed(nominal, "pd_first_cut", first_cut=True), replay,
-                                 NOMINAL_RAMP)
     spread = float(np.std(offsets, ddof=1))
     result.update(offsets_ps=offsets, mean_ps=float(np.mean(offsets)), sigma_ps=spread,
-                  three_sigma_ps=3 * spread, first_cut_ps=first_cut, cpu_s=sum(cpu))
+                  three_sigma_ps=3 * spread, first_cut_ps=first_cut, cpu_s=sum(cpu),
+                  seed_cpu_s=sum(cpu) - nominal_cpu)
     return result
 
 

@@ -26,7 +26,7 @@ LOOP_STEP_OUT := build/loop-step
 
 loop-step: netlists cosim
 	@mkdir -p $(dir $(LOOP_STEP_OUT))
-	@LOOP_FORM=step signoff sim signoff/micskew.toml loop --corner tt --out $(LOOP_STEP_OUT) \
+	@LOOP_FORM=step signoff sim -j 1 signoff/micskew.toml loop --corner tt --out $(LOOP_STEP_OUT) \
 	    > $(LOOP_STEP_OUT).log 2>&1; \
 	grep -h -E '^[a-z_0-9]+ = |^loop(deck|\.py): ' $(LOOP_STEP_OUT)/spec/loop/tt/command.log \
 	    || { echo "no figures: see $(LOOP_STEP_OUT).log"; exit 1; }

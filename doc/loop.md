@@ -62,8 +62,10 @@ late. `loopdeck.pd_offset` measures it with the edges that the loop gives the sa
 - The nominal pd is ramped once more with ref replayed and fb from a 50 ohm source with 15 ps
   edges, as the first cut's bench drove it.
 
-The model bench prints pd_offset_ps (loaded deck), pd_seed_mean_ps, pd_seed_3sigma_ps and
-pd_offset_15ps_fb_ps at every corner, and the fit takes pd_offset_ps as the lock target.
+The loop bench measures all of this once, inside its block fit, prints pd_offset_ps (loaded
+deck), pd_seed_mean_ps, pd_seed_3sigma_ps and pd_offset_15ps_fb_ps, and hands the seeds to the
+closed loop for the 3σ term. The model bench needs only the lock target, so it takes pd_offset_ps
+from the replayed pins and runs neither the loaded ramp nor the seeds.
 
 ### Results
 
@@ -88,14 +90,8 @@ edges are 20 to 80% and come from the loaded run. In these runs spice/dll.sp sti
 rx's output, so ref carried no divider buffer. The threshold moves by 0.12 ps or less between
 the first cut's fb edge and the loop's, against 0.45 ps at tt and 1.5 ps at ss in the first cut.
 
-The model bench calls the same function. With mon_in added to its cell list,
-`signoff sim signoff/micskew.toml model --corner tt` printed the same four figures at tt, and the
-sampler took 276 s of its 772 s of CPU (lock_time_us 0.999). The committed cell list of the model bench does not hold mon_in
-yet, and pd_offset stops when the netlist lacks mon_in or pd, so the model bench fails until it
-does. ss and ff were not run through signoff.
-
-The closed loop has not been run with this sampler. The in-loop threshold is expected at the
-loaded-deck offset above, because that deck holds every load the loop puts on the two pins.
+The closed loop on the first-cut line put its in-loop threshold 0.34 ps early of this offset at
+tt (sampler_error_ps in the results below).
 
 ## Dividers
 
@@ -149,11 +145,22 @@ whole deck. The time step is capped at 1.25 ps (see Time step below).
   the error before it;
 - the CPU time of the ngspice run.
 
-A dither cycle runs from one turn of the fine code to the next turn of the same kind, starting
-at the first turn after lock. Codes act in the low half of lclk, so both the window and each
-update's error are taken three quarters of an lclk cycle after the edge. `loopdeck.run_loop` is
-the entry from the loop bench. It runs the deck from the given preset and then the 30 sampler
-seeds.
+A turn is the last update before the fine code changes direction, so a run of equal codes ends
+at its last update. A dither cycle runs from one turn to the next turn of the same kind (peak to
+peak or trough to trough). The window is every whole cycle between the update at which lock was
+last asserted and the end of the run: it starts at the first turn at or after that update and
+ends at the last turn of the same kind. `dither_codes` is the highest fine code less the lowest
+over the updates of the window, end turn excluded, and `loopdeck.locked_dither` gives it for the
+transistor trace and the model alike. A tap or band move inside the window fails the bench.
+Lock asserts in the update that enters the two-code mode, at a reversal with the code set to the
+centre of the swing (doc/logic.md), so the swing before it falls outside the window. With the
+earlier rule lock came up to five updates before that entry, and the window counted part of the
+swing.
+
+Codes act in the low half of lclk, so both the window and each update's error are taken three
+quarters of an lclk cycle after the edge. `loopdeck.run_loop` is the entry from the loop bench. It
+runs the deck from the given preset and takes the sampler's offsets over the 30 seeds from the
+block fit.
 
 ## Loop bench at each corner
 

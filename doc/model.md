@@ -12,39 +12,48 @@ The delay from the ref pin to clk_out, both at half swing, is
 
 and the phase error of an edge is `err = delay - T`, because the loop locks on the first period. The sampler reads late when `err > pd_offset`. Codes reach the line through upd, which the line model synchronises to its own clock before it takes the new code, and every edge in flight keeps the delay it started with.
 
-The coarse delay is a pair of measured tables rather than one step, for two reasons seen in the schematic runs:
+The coarse delay is a pair of measured tables rather than one step. On the first-cut line a tapped cell took 13.8 ps and a segment cell 10.3 ps at tt, the tap step changed along the section, and band 1 added 6 ps more than the bands above it. On the balanced line every cell drives the same load, and at tt the tap step (10.66 ps) and the segment step (10.69 ps) differ by 0.03 ps.
 
-- A cell of the tapped section drives a tap_mux input as well as the next cell, while a cell of a band segment drives only the next cell. At tt a tapped cell takes 13.8 ps and a segment cell 10.3 ps, so a band is about 35 ps shorter than ten taps.
-- The tap step is not constant (14.1 ps below tap 8 and 13.4 ps above it at tt), and band 1 adds 6 ps more than the bands above it.
-
-The model's line takes a coarse table of 46 delays indexed by position `10 band + tap`. We build it with the band that the logic uses for each position while tracking (positions below 13 in band 0, below 23 in band 1, below 33 in band 2, the rest in band 3), so locked operation follows the measurements. During the band search the logic visits positions 13 to 15, 23 to 25 and 33 to 35 in the band below, and there the model's delay is about 30 ps too short at tt.
+The model's line takes a coarse table of 46 delays indexed by position `10 band + tap`. We build it with the band that the logic uses for each position while tracking (positions below 13 in band 0, below 23 in band 1, below 33 in band 2, the rest in band 3), so locked operation follows the measurements. During the band search the logic visits positions 13 to 15, 23 to 25 and 33 to 35 in the band below, where the table gives the next band's delay.
 
 | parameter | meaning | measured from |
 |---|---|---|
-| t_fixed_ps | delay at band 0, tap 0, fine 0 | fine run, code 0 |
-| t_fine_ps | one fine code, taken as linear | slope over the lock-point run at the 4 GHz lock codes |
-| tap delays | delay of each tap over tap 0 in band 0 | taps 0, 8 and 15, linear between them |
+| t_fixed_ps | delay at band 0, tap 0, fine 0 | block run, first setting |
+| t_fine_ps | one fine code, taken as linear | model bench: fine 0 and 63 at band 0, tap 0; loop bench: slope over the lock-point run |
+| tap delays | delay of each tap over tap 0 in band 0 | taps 0 and 15, linear between them |
 | band delays | delay of each band over band 0 at the same codes | bands 1, 2 and 3 at tap 15 |
 | t_coarse_ps | mean tap step, tap 15 delay over 15 | printed only |
 | t_segment_ps | band 3 delay over 30 | printed only |
-| pd_offset_ps | clk_out minus ref at which the sampler turns late | skew sweep at the pins, no mismatch |
+| pd_offset_ps | clk_out minus ref at which the sampler turns late, no mismatch | model bench: replayed pins; loop bench: loaded deck (doc/loop.md) |
 
-`fit_residual_ps` is the largest distance of a measured setting from the straight line of t_fixed, t_coarse, t_segment and t_fine. It shows how far a single-step model would be off. The tables meet every measured setting within 0.2 ps.
+`fit_residual_ps` is the largest distance of a measured setting from the straight line of t_fixed, t_coarse, t_segment and t_fine. It shows how far a single-step model would be off. The tables meet every measured setting.
 
 ## Block runs
 
-Every deck includes the corner's header and the cells' netlists, and runs at 4 GHz with ref from a 50 ohm source with 15 ps edges. The line decks hold rx, spice/dll_line.sp, pd and the first two divider stages on rx's output, with 20 fF on clk_out, so each block sees its real load. Decks start from zero (`uic`) with the supply ramped in 50 ps, because the TSPC stages and the switched fine loads have no DC operating point.
+Each bench measures the line in one transient. The deck includes the corner's header, the cells' netlists and the dll level (spice/dll.sp), so the line, pd and div16 on its own receiver see the loads they have in the loop, with 20 fF on clk_out. It runs at 4 GHz with ref from a 50 ohm source with 15 ps edges, and starts from zero (`uic`) with the supply ramped in 50 ps, because the TSPC stages and the switched fine loads have no DC operating point. The step is capped at 1 ps.
 
-- **Coarse run.** Six settings in one transient, from band 0 tap 0 to band 3 tap 15, held for 9 to 13 cycles. The codes change at the start of a setting, as at a rising lclk edge, and upd follows a cycle later for two cycles so that line_sync catches it on the line's own clock. Delays longer than a period are unwrapped in order of position, and the first setting takes its whole periods from the first edge after start.
-- **Fine run.** Fine codes 0, 21, 42 and 63 at band 0, tap 0, eight cycles each.
-- **Lock-point run.** The fit above gives the codes at which the loop locks at 4 GHz (fine code between 16 and about 16 plus one tap). These band and tap settings are measured at four fine codes below the lock code and eight above it, which covers the approach from a preset six codes late and the dither, and the model is made to meet both: the fine step becomes their slope and the coarse delay at that band and tap their intercept. The closed-loop comparison runs at exactly these codes, because the tap table, interpolated between taps 0, 8 and 15, put the lock codes 3 ps away from the transistor loop's at tt.
-- **Sampler run.** pd with ref from its source and fb from a second source through rx and out_buf into 20 fF. Each skew is held for four cycles and the settled decision is read at the end. A 1.5 ps sweep over ±12 ps finds the change of decision, and a second sweep in 0.1 ps steps places it.
+| setting | band | tap | fine | cycles |
+|---|---|---|---|---|
+| 1 | 0 | 0 | 0 | 12 |
+| 2 | 0 | 0 | 63 | 8 |
+| 3 | 0 | 15 | 0 | 9 |
+| 4 | 1 | 15 | 0 | 11 |
+| 5 | 2 | 15 | 0 | 12 |
+| 6 | 3 | 15 | 0 | 13 |
 
-Three effects of the netlists set these choices:
+The codes change at the start of a setting, as at a rising lclk edge, and upd follows a cycle later for two cycles so that line_sync catches it on the line's own clock. The first setting takes its whole periods from the first edge after start, fine 63 is unwrapped against it, and the coarse settings are unwrapped in order of position.
 
-- The first divider stage loads rx's output differently on alternate cycles, so successive edges differ by about 0.3 ps. Each delay is the mean of the last two pairs of edges of its setting, and the pair means must agree within 0.3 ps or the run fails.
-- The first one or two edges after a code change run up to 3 ps slow (ss), so a setting is read from its last edges only.
-- A band change holds the tapped section's input low for a few cycles, so no edge leaves the line for up to a nanosecond, and the settings at the higher bands are held longer.
+The loop bench adds a lock-point run. The fit gives the codes at which the loop locks at 4 GHz (fine code between 16 and about 16 plus one tap). That band and tap are measured at four fine codes below the lock code and eight above it, which covers the approach from a preset six codes late and the dither, and the model is made to meet both: the fine step becomes their slope and the coarse delay at that band and tap their intercept. The closed-loop comparison then runs on exactly these codes. The model bench leaves this run out, because its lock-time runs take the line tables, which do not use it.
+
+The sampler's offset comes from `loopdeck.pd_offset` (doc/loop.md). The model bench takes the replayed pins alone, and the loop bench adds the loaded deck, which the replay must meet within 0.1 ps, and the 30 mismatch seeds.
+
+Three effects of the netlists set the hold times:
+
+- Successive edges alternate by about 0.3 ps, so each delay is the mean of the last two pairs of edges of its setting, and the pair means must agree within 0.3 ps or the run fails.
+- The line takes a new code three edges after the setting starts (upd one cycle late, then line_sync and the latches), and the first edges after a band change run up to 3 ps slow (ss). A setting is read from its last four edges only.
+- A band change holds the tapped section's input low for a few cycles, so no edge leaves the line for up to a nanosecond, and the band settings are held longer.
+
+Until this change the model bench also measured taps 8 and fine codes 21 and 42, and the loop bench repeated the fine codes. In the tt loop run on the balanced line (`signoff sim signoff/micskew.toml loop --corner tt`, schematic, divider on rx's output in the block deck) the straight lines through the end points met those settings within 0.20 ps at tap 8 and 0.09 ps at fine 21 and 42, less than one fine code (0.35 ps). The lock-point run put the delay at band 0 tap 12, fine 0 0.15 ps above the line through taps 0 and 15, and its fine step (0.351 ps) 2.7% below the slope from fine 0 to 63 (0.361 ps).
 
 ## Lock time
 

@@ -490,10 +490,19 @@ def step_form(setting):
     """The start of the short run at several step caps, each compared with the finest.
 
     LOOP_PRESET ("band tap fine") skips the fit, and LOOP_STEPS lists the caps in ps in the
-    order they run."""
+    order they run. LOOP_STEP_REFERENCE names the folder of a finished run of the same deck
+    ("CAP:FOLDER"), which is read instead of run."""
     caps = [float(word) for word in os.environ.get("LOOP_STEPS", "1.25 2.5 0.5").split()]
-    if len(caps) < 2 or len(set(caps)) != len(caps):
-        raise BenchError(f"step caps {caps}: two or more different caps are needed")
+    reference = os.environ.get("LOOP_STEP_REFERENCE", "")
+    finished = {}
+    if reference:
+        cap, _, folder = reference.partition(":")
+        try:
+            finished[float(cap)] = Path(folder)
+        except ValueError:
+            raise BenchError(f"LOOP_STEP_REFERENCE {reference!r} is not CAP:FOLDER") from None
+    if len(caps) + len(finished) < 2 or len(set(caps) | set(finished)) != len(caps) + len(finished):
+        raise BenchError(f"step caps {caps} and {sorted(finished)}: two or more different caps are needed")
     words = os.environ.get("LOOP_PRESET", "").split()
     if words:
         if len(words) != 3 or not all(word.isdigit() for word in words):
@@ -504,16 +513,17 @@ def step_form(setting):
         band, tap, fine = lock_codes(parameters, PERIOD_4G * 1e12)
         preset = (band, tap, fine + SHORT_PRESET_STEPS)
 
-    results = {}
+    results = {cap: loopdeck.analyse(folder, setting["vdd"], PERIOD_4G * 1e12, preset)
+               for cap, folder in finished.items()}
     for cap in caps:
         folder = setting["dir"] / f"step_{cap:g}ps"
         results[cap] = loopdeck.run(folder, setting["header"], setting["netlist"], setting["vdd"],
                                     PERIOD_4G * 1e12, preset, STEP_STOP_NS, step_ps=cap)
         spent(f"loop deck at a {cap:g} ps step cap", results[cap]["cpu_s"])
 
-    finest = min(caps)
+    finest = min(results)
     run = f"loop deck on transistors from {preset}, {STEP_STOP_NS:.0f} ns"
-    for cap in sorted(caps):
+    for cap in sorted(results):
         if cap == finest:
             continue
         difference = loopdeck.step_difference(results[finest], results[cap])

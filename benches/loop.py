@@ -109,7 +109,7 @@ def deck_tail(stop, data_file, vectors):
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"tran 1p {stop * 1e9:.4f}n 0 1p uic",
+            f"tran {loopdeck.STEP_PS}p {stop * 1e9:.4f}n 0 {loopdeck.STEP_PS}p uic",
             f"wrdata {data_file} " + " ".join(f"v({v})" for v in vectors),
             "quit",
             ".endc",
@@ -172,7 +172,8 @@ def code_sources(settings, vdd):
 
 def line_deck(setting, name, settings):
     """The delay path as the loop holds it: the dll level with clk_out into the converter load,
-    and the logic's pins loaded as in the loop deck."""
+    mon_in held idle, and the logic's pins loaded as in the loop deck. The step cap is the loop
+    deck's, so that the lock codes found here meet the loop's."""
     vdd = setting["vdd"]
     lines = deck_head(setting, f"* micskew model bench: line delay, {name} sweep",
                       ["spice/dll_line.sp", "spice/div16.sp", "spice/dll.sp"])
@@ -180,7 +181,10 @@ def line_deck(setting, name, settings):
     lines += ["xdll ref clk_out lclk late " + " ".join(CODE_PINS) + " upd vdd vss dll",
               f"Cload clk_out 0 {CLK_LOAD}",
               f"Clate late 0 {LOGIC_LOAD}",
-              f"Clclk lclk 0 {LOGIC_LOAD}"]
+              f"Clclk lclk 0 {LOGIC_LOAD}",
+              "xmon clk_out ref vss vss mon_a mon_b vdd vss mon_in",
+              f"Cmona mon_a 0 {LOGIC_LOAD}",
+              f"Cmonb mon_b 0 {LOGIC_LOAD}"]
     lines += code_sources(settings, vdd)
     lines += deck_tail(windows(settings)[-1][1], f"{name}.dat", ["ref", "clk_out"])
     (setting["dir"] / f"{name}.sp").write_text("\n".join(lines) + "\n")

@@ -277,3 +277,14 @@ def test_block_delays_reject_bad_orders(settings):
 def test_block_delays_need_a_phase_per_setting():
     with pytest.raises(FitError):
         fit.block_delays(BLOCK_SETTINGS, [100e-12], 100e-12, PERIOD, 12e-12)
+
+
+def test_block_deck_holds_the_loop_loads(tmp_path):
+    setting = {"name": "tt", "vdd": 0.7, "dir": tmp_path, "header": tmp_path / "h.sp",
+               "netlist": tmp_path / "n.sp"}
+    loop.line_deck(setting, "blocks", loop.BLOCK_SETTINGS)
+    text = (tmp_path / "blocks.sp").read_text()
+    assert " dll\n" in text and "spice/div16.sp" in text and " mon_in\n" in text
+    assert "tspc_div2" not in text
+    assert f"tran {loop.loopdeck.STEP_PS}p " in text
+    assert "16.2500n" in text

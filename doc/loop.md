@@ -294,14 +294,38 @@ model with the first-cut logic and the step taken from the reference edge.
 
 ## Time step
 
-The loop deck caps the step at 1.25 ps and the model bench's line decks at 1 ps. Neither cap has
-been checked against a 0.5 ps run of the same deck. The comparison planned
-for it (a short loop deck at tt from the whole run's preset, at 0.5 and 1.25 ps, compared update
-by update) was not run, because both ngspice slots went to the corner runs. What the caps rest
-on now is the 10-cell coarse_cell chain at tt, whose tenth edge moved by +0.22 ps at 1 ps and
-+0.38 ps at 1.25 ps against 0.5 ps. The loop's figures are differences between codes and means
-of errors against the same reference, which cancel much of that, but this has not been shown on
-the loop.
+The loop deck and the block fits both cap the step at 1.25 ps. The cap was chosen from one
+comparison at tt on the balanced line, made with
+
+    LOOP_PRESET="0 12 20" make loop-step
+
+which runs the first 24 ns of the loop deck from band 0 tap 12 fine 20 at caps of 1.25, 2.5 and
+0.5 ps (schematic, one ngspice at a time) and compares every clk_out edge with the 0.5 ps run.
+The preset was the lock code of the tt block fit plus three, and it takes hold at update 2
+(11.9 ns). The comparison is in build/loop-step/spec/loop/tt/command.log.
+
+| cap | CPU | mean step | codes and decisions | error at the preset codes (updates 2 to 4) | edge error against 0.5 ps, mean and worst |
+|---|---|---|---|---|---|
+| 0.5 ps | 1246 s | 0.49 ps | | -0.60 ps | |
+| 1.25 ps | 759 s | 1.18 ps | same as 0.5 ps | -0.12 ps | +0.28 ps, 0.52 ps |
+| 2.5 ps | 418 s | 2.22 ps | late at update 3 where 0.5 ps reads early | +1.54 ps | +1.19 ps, 2.26 ps |
+
+The mean step is the run's length over its time points, so the simulator takes the cap almost
+everywhere, and the CPU follows the number of steps. The edges before the preset takes hold
+(fine 32 at tap 0) sit less than 0.3 ps apart at 1.25 ps, and the gap grows to about 0.5 ps once
+the line runs at one period of delay.
+
+We keep 1.25 ps. It makes the same decisions as 0.5 ps and costs 61% of it, while 2.5 ps moves
+the clock by 2.1 ps at the lock codes and changes a decision. The 0.5 ps cap would make the tt
+deck about 2.7 hours of CPU. What the 1.25 ps cap leaves is a line about 0.5 ps long at one
+period, the same at neighbouring codes, so differences between codes (dither, agreement, the
+alternate-edge difference) carry little of it. In the closed loop the chosen code takes up the
+line's share, and the mean error at lock moves only by what the cap does inside the sampler,
+whose two inputs pass through matched stages. That share was not measured on its own.
+
+The block fits ran at 1 ps until now. They take 1.25 ps as well, so that the lock codes they give
+sit where the loop deck at the same cap locks. The sampler's offset bench stays at 0.5 ps,
+because it places a threshold to 0.05 ps.
 
 ## CPU
 

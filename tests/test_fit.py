@@ -126,10 +126,19 @@ def test_fit_known_answer():
     assert result["residual_ps"] == pytest.approx(106.0 - 10.2 * 10)
 
 
+def test_fit_from_the_end_taps():
+    ends = [(b, t, f) for b, t, f, _ in loop.BLOCK_SETTINGS]
+    result = fit.fit_line([(b, t, f, line_delay(b, t, f)) for b, t, f in ends])
+    assert result["tap_ps"][8] == pytest.approx(206.5 * 8 / 15)
+    assert result["tap_ps"][15] == pytest.approx(206.5)
+    assert result["band_ps"] == pytest.approx(BANDS)
+    assert result["t_fine_ps"] == pytest.approx(0.6)
+
+
 def test_fit_rejects_bad_sets():
     points = [(b, t, f, line_delay(b, t, f)) for b, t, f in SETTINGS]
     with pytest.raises(FitError):
-        fit.fit_line([p for p in points if p[1] != 8])
+        fit.fit_line([p for p in points if p[:3] != (0, 15, 0)])
     with pytest.raises(FitError):
         fit.fit_line([p for p in points if p[0] != 2])
     with pytest.raises(FitError):

@@ -174,8 +174,8 @@ def fit_line(points):
     # TAP TABLE
     tap_points = (bands == 0) & (codes == 0)
     measured_taps = sorted(set(taps[tap_points]))
-    if measured_taps[0] != 0 or measured_taps[-1] != 15 or len(measured_taps) < 3:
-        raise FitError("band 0 needs taps 0 and 15 and one between them at fine code 0")
+    if not measured_taps or measured_taps[0] != 0 or measured_taps[-1] != 15:
+        raise FitError("band 0 needs taps 0 and 15 at fine code 0")
     tap_delay = [float(np.mean(delays[tap_points & (taps == t)])) - t_fixed for t in measured_taps]
     tap_ps = [float(x) for x in np.interp(range(16), measured_taps, tap_delay)]
 

@@ -360,43 +360,50 @@ quarter of each short run.
   on the first cut (doc/failures/line_split_attempt.md), and it is not in the tree yet.
 - The whole loop at ss and ff (`make loop-corners`) has not been run.
 
-## Runs on the balanced line attempt
+## Whole loop on the balanced line at tt
 
-The balanced line is not in this tree (doc/failures/line_balanced_attempt.md). The tt whole loop and the ff two-run form on the balanced line with the current logic and sampler
-(commit 866e778) were started with:
+The balanced line of commit e7634f4 (equal cells, a buffer on every tap, div16 on its own
+receiver, the switched-gate fine stage before its rework) ran the whole loop at tt with the
+logic and benches of that commit:
 
     signoff sim signoff/micskew.toml loop --corner tt --out build/sim-loop-tt
-    signoff sim signoff/micskew.toml loop --corner ff --out build/sim-loop-ff
 
-Earlier attempts at both stopped in the block fit (doc/failures/model_first_setting.md). The ss
-two-run form has not been run on the balanced line.
+The block fit put the lock codes at band 0 tap 12 fine 17 and started the deck at fine 23. The
+deck is schematic with the logic in d_cosim, 144 ns at a 1.25 ps cap.
 
-The tt run stopped in its block fit with "fine step -0.370 ps at the lock point is not positive".
-Its lock-point run held band 0 tap 11 from fine 39 and then twelve codes higher, and clk_out
-settled 257.2 ps and then 252.8 ps after the reference edge, so the higher code read 4.5 ps
-shorter. The coarse and fine runs of the same bench had passed. That version of the line did not
-open the fine latches on the band change that follows power-up (doc/failures/line_balanced_attempt.md),
-so there is no closed-loop figure at tt on the balanced line.
+| update | 2 to 5 | 6 to 11 | 12 to 17 | 18 | 19 to 23 | 24 to 26 | 27 to 29 | 30 to 32 | 33 to 35 |
+|---|---|---|---|---|---|---|---|---|---|
+| fine code | 23 | 22 down to 17 | 18 up to 23 | 22 | 21 down to 17 | 20 | 21 | 20 | 19 |
+| lock | 0 | 0 | 0 | 1 | 1 | 1 | 1 | 1 | 1 |
 
-The ff run's block fit (schematic, balanced line) finished before the notes were committed, and
-its short run was still going:
-
-| figure | ff |
+| figure | value |
 |---|---|
-| delay at band 0, tap 0, fine 0 | 87.0 ps |
-| tap step, band 0 tap 0 to 15 | 8.21 ps |
-| segment cell (band 3 over 30) | 8.24 ps |
-| fine step (lock-point slope) | 0.333 ps |
-| largest distance from one straight line | 0.06 ps |
-| sampler offset, loaded deck, no mismatch | +0.069 ps |
-| sampler offset, 30 seeds | mean +0.083 ps, 3σ 0.49 ps |
-| lock codes at 4 GHz | band 1 tap 9 fine 21 |
-| short run preset | band 1 tap 9 fine 24 |
+| lock | asserted at update 18 (75.9 ns) and held to the end |
+| locked | 0: a trough at update 23 and a peak at 29, and the run ended before a second turn of either kind |
+| error per fine code, from the update errors | 0.38 to 0.40 ps |
+| error at fine 20 and 21 | -0.12 ps and +0.26 ps, so the sampler turns between them |
+| error at the preset (fine 23) | +1.05 ps, against 2.1 ps expected from the fit |
+| agreement_pct | 96.4 over 21 updates, model_added_latency 1 |
+| model settling run | lock from update 24, 5 codes peak-to-peak over updates 30 to 189 |
+| lclk cycles | 16 reference periods each |
+| first move | down against +1.05 ps |
+| sampler offset, loaded deck; 3σ over 30 seeds | +0.074 ps; 0.653 ps |
+| bench CPU | 5703 s |
 
-When the notes were committed the ff short run had reached 32 ns: the preset took hold at update
-2 (11.9 ns), the decisions were late throughout, and the fine code moved down at updates 6 and 7.
-Its figures will be in build/sim-loop-ff/spec/loop/ff/command.log.
+The bench stopped at "the transistor loop did not hold lock for a whole dither cycle", so it
+printed no phase error, dither, power or alternate-edge figure. Read from the saved waveform of
+the same run (`loopdeck.analyse` on build/sim-loop-tt/spec/loop/tt/loop, not over whole dither
+cycles), the clk_out edges from the two-code entry at update 24 to the end have a mean error of
+-0.06 ps (164 edges), and alternate edges sit 0.004 ps apart there and 0.001 ps apart while the
+preset codes stand (updates 2 to 6). The first cut gave 0.34 ps, so div16 on its own receiver
+removes the period-2 pattern at tt (design review R26).
 
-The tap step and the segment cell are now equal, and the line fits one straight line to 0.06 ps,
-against 3.2 ps on the first cut at ff. The lock-point run measured 248.8 ps at fine 17 and
-252.8 ps at fine 29.
+The lock asserted five updates before the logic entered its two-code mode, and that mode then
+stepped from 20 to 21 and back to 19 within the run. The logic of this round asserts lock only
+at the entry (doc/logic.md), and the run has not been repeated with it. The large agreement figure
+comes from the block fit, whose deck read the lock point 4.5 codes low, so the phase step was
+about 1 ps instead of 2.1 (doc/failures/model_block_deck_loads.md).
+
+The earlier attempts on the balanced line stopped in the block fit, at tt on the lock-point run
+of a version of the line that did not open the fine latches after power-up, and at ff before the
+short run ended (doc/failures/model_first_setting.md, doc/failures/line_balanced_attempt.md).

@@ -329,36 +329,51 @@ because it places a threshold to 0.05 ps.
 
 ## CPU
 
-| run | corner | CPU |
-|---|---|---|
-| two-run form, first-cut line | ss | 1708 s (28.5 min), of which 571 s for the 40 ns short run |
-| whole loop, first-cut line (CI) | tt | 3744 s, of which 2574 s for the 144 ns deck |
-| model bench coarse and fine runs, balanced line attempt | tt | 566 s and 246 s of wall time, one thread each |
+CPU seconds of one bench at one corner, one ngspice at a time, on a machine shared with other
+runs, so a figure can move by a tenth between runs. Each bench now prints a `loop.py: cpu` line
+for every part and a summary at the end.
 
-Both are above the budget of about 20 CPU-minutes at ss and ff and 45 at tt. In the two-run form
-the model fit takes about 9 minutes, the short run about 10 and the 30 sampler seeds about 10.
-The sampler's offset bench runs its 30 seeds inside the fit (about 250 s at
-tt and ff) and the loop runs them again after the deck, so a loop bench repeats about 4 minutes
-of seeds. The 12 ns before the preset takes hold (reset, dividers and two register writes) are a
-quarter of each short run.
+| part | tt whole loop, commit e7634f4 | now |
+|---|---|---|
+| block runs | coarse 557 s and fine 234 s (103 cycles at a 1 ps cap) | one run of 66 cycles at 1.25 ps: 553 s at tt, 492 s at ss |
+| lock-point run (loop bench only) | 117 s | 20 cycles at 1.25 ps |
+| sampler, no mismatch | about 95 s | 43 s in the model bench (replayed pins only), about 95 s in the loop bench |
+| sampler, 30 seeds | about 216 s in the fit and 273 s again after the deck | once, in the fit |
+| loop deck | 4200 s (144 ns) | the same deck |
+| model runs (Icarus) | about 11 s | about 11 s |
+| bench | 5703 s | |
+
+The first column is the tt run described below, with its parts taken from the file times of its
+folder. The block runs of the second column are the model bench at tt on the line of this round
+(`signoff sim signoff/micskew.toml model --corner tt`, 603 s for the bench) and the loop bench at
+ss (`signoff sim signoff/micskew.toml loop --corner ss`).
+
+The budgets are about 40 CPU-minutes for the tt whole loop, 15 for the loop bench at ss and ff
+and 8 for the model bench. Against them:
+
+- The model bench took 603 s (10.0 minutes) at tt. Its block run is 92% of it, at 8.4 s a
+  reference cycle. At ss the same block run took 389 s on the line before the fine stage's rework
+  and 492 s on the line of this round.
+- The tt loop deck alone is 70 minutes. With the seeds run once and the shorter block run, the
+  whole tt bench comes to about 83 minutes.
+- At ss and ff the block run, the lock-point run and the sampler take about 14 minutes before the
+  40 ns short run, which costs 20 to 30 more at 1.25 ps.
+
+We kept the hold times of the block settings, because the tt block run shows the new code in the
+line from the fourth edge of a setting onward, and a setting is read from its last four edges. A
+shorter hold would read edges that carry the old code.
 
 ## Limits
 
-- The balanced line attempt (doc/failures/line_balanced_attempt.md) makes every deck heavier (up to 180 more devices in the line). The model
-  bench's coarse run alone took 566 s at tt, and the bench's time-out is now 150 minutes because
-  the whole loop at tt is likely to take well over an hour.
-- At ss the loop settles where its sampler turns, which the fit put 2.0 ps early on the first cut,
-  so the settling run's mean error alone was -2.1 ps. The sampler was rebuilt with a low trip
-  point and benched with the loop's edges, and its offset at tt is now -0.18 ps in the loaded
-  deck (model bench fit of the balanced line, 30 seeds give 0.64 ps 3σ). The loop at ss has not
-  been run with it.
-- The alternate-edge difference was 0.33 ps at tt (CI) and 0.50 ps at ss (short run) on the first
-  cut, against 0.05 ps. The balanced line attempt gives the divider its own receiver, and it is
-  not in the line yet.
-- The same codes gave different delays in two first-cut tt runs (band 1 tap 0 fine 10 was 0.60 ps
-  late in one and 1.80 ps early in the other). The history run of the static line bench attempt gave 0.0007 ps at tt
-  on the first cut (doc/failures/line_split_attempt.md), and it is not in the tree yet.
-- The whole loop at ss and ff (`make loop-corners`) has not been run.
+- The whole loop at tt takes about 70 CPU-minutes of deck on the balanced line, against a budget of
+  about 40 for the whole bench (CPU below). The step cap already sits where the decisions still
+  match a 0.5 ps run, so a shorter deck would need a shorter run or a lighter deck.
+- The tt run on the balanced line has not been repeated with the logic that asserts lock at the
+  two-code entry, nor with the block deck that holds the dll level, so lock_typical,
+  locked_dither, alternate_edge and model_agreement have no bench figure at tt on this line.
+- At ss the loop settles where its sampler turns, which the fit put 2.0 ps early on the first cut.
+  The sampler was since rebuilt with a low trip point and benched with the loop's edges.
+- The whole loop at ss and ff (`make loop-corners`) has not been run on the balanced line.
 
 ## Whole loop on the balanced line at tt
 
@@ -398,7 +413,7 @@ cycles), the clk_out edges from the two-code entry at update 24 to the end have 
 preset codes stand (updates 2 to 6). The first cut gave 0.34 ps, so div16 on its own receiver
 removes the period-2 pattern at tt (design review R26).
 
-The lock asserted five updates before the logic entered its two-code mode, and that mode then
+The lock asserted six updates before the logic entered its two-code mode, and that mode then
 stepped from 20 to 21 and back to 19 within the run. The logic of this round asserts lock only
 at the entry (doc/logic.md), and the run has not been repeated with it. The large agreement figure
 comes from the block fit, whose deck read the lock point 4.5 codes low, so the phase step was

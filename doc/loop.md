@@ -336,9 +336,9 @@ for every part and a summary at the end.
 | part | tt whole loop, commit e7634f4 | now |
 |---|---|---|
 | block runs | coarse 557 s and fine 234 s (103 cycles at a 1 ps cap) | one run of 66 cycles at 1.25 ps: 553 s at tt, 492 s at ss |
-| lock-point run (loop bench only) | 117 s | 20 cycles at 1.25 ps |
-| sampler, no mismatch | about 95 s | 43 s in the model bench (replayed pins only), about 95 s in the loop bench |
-| sampler, 30 seeds | about 216 s in the fit and 273 s again after the deck | once, in the fit |
+| lock-point run (loop bench only) | 117 s | 20 cycles at 1.25 ps: 156 s at ss |
+| sampler, no mismatch | about 95 s | 43 s in the model bench at tt (replayed pins only), 120 s in the loop bench at ss |
+| sampler, 30 seeds | about 216 s in the fit and 273 s again after the deck | once, in the fit: 216 s at ss |
 | loop deck | 4200 s (144 ns) | the same deck |
 | model runs (Icarus) | about 11 s | about 11 s |
 | bench | 5703 s | |
@@ -356,8 +356,8 @@ and 8 for the model bench. Against them:
   and 492 s on the line of this round.
 - The tt loop deck alone is 70 minutes. With the seeds run once and the shorter block run, the
   whole tt bench comes to about 83 minutes.
-- At ss and ff the block run, the lock-point run and the sampler take about 14 minutes before the
-  40 ns short run, which costs 20 to 30 more at 1.25 ps.
+- At ss the block run, the lock-point run and the sampler took 984 s (16.4 minutes) before the
+  40 ns short run, which costs 20 to 30 minutes more at 1.25 ps.
 
 We kept the hold times of the block settings, because the tt block run shows the new code in the
 line from the fourth edge of a setting onward, and a setting is read from its last four edges. A

@@ -73,7 +73,7 @@ These runs take the line from a table file (`line_tables.txt` in the bench folde
 | ss | band 1 tap 7 fine 47 | 0.945 |
 | ff | band 0 tap 4 fine 43 | 1.426 |
 
-These are model figures from the block runs of the first-cut line in the clean-clone CI run (commit 2ac22d1, build/signoff/micskew/spec/model), refitted by `model_lock_time` with the logic of merge 99e23ff and the per-band tables. The model bench has not been run on the balanced line for lock time.
+These are model figures from the block runs of the first-cut line in the clean-clone CI run (commit 2ac22d1, build/signoff/micskew/spec/model), refitted by `model_lock_time` with the logic of merge 99e23ff and the per-band tables. The balanced line's figures are below.
 
 ## Agreement with the transistors
 
@@ -95,23 +95,26 @@ When the fit holds a line table file (`line_tables` in the parameters, in the fo
 
 ## Figures
 
-The block parameters are schematic figures and the lock times are model figures. All come from `python3 benches/loop.py model`, run by hand with each corner's supply, temperature and wire spread on the cells netlisted into build/cells, because the sign-off configuration does not yet list line_sync and fine_decode.
+The block parameters are schematic figures and the lock times are model figures. They come from
+`signoff sim signoff/micskew.toml model --corner CORNER` on the line and logic of this round
+(the switched-load fine stage, lock at the two-code entry), one corner at a time. The wire-doubled
+twin of each run was stopped, so it gave no figure.
 
-| corner | t_fixed_ps | t_coarse_ps | t_segment_ps | t_fine_ps | pd_offset_ps | residual_ps | lock_time_us |
-|---|---|---|---|---|---|---|---|
-| tt | 133.5 | 13.78 | 10.26 | 0.597 | -0.61 | 4.30 | 1.009 |
-| ss | 183.0 | 19.07 | 14.84 | 0.647 | -2.00 | 6.28 | 0.785 |
-| ff | 103.8 | 10.15 | 7.35 | 0.565 | 0.20 | 3.20 | 1.180 |
+| corner | t_fixed_ps | t_coarse_ps | t_segment_ps | t_fine_ps | pd_offset_ps | residual_ps | lock_time_us | worst preset | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 109.8 | 10.67 | 10.71 | 0.549 | +0.057 | 0.08 | 1.121 | band 3 tap 4 fine 48 | 603 s |
+| ff | 83.05 | 8.228 | 8.264 | 0.407 | +0.248 | 0.03 | 1.495 | band 3 tap 15 fine 63 | 539 s |
 
-- tt is the model part of the last `loop` run, with the lock-point settings at band 0, tap 7, fine 25 and 37. There the interpolated tap table had been 3.7 ps long.
-- ss and ff are earlier runs of the same coarse, fine and sampler decks, refitted with the tables. They had no lock-point run, so t_fine_ps there is the slope at band 0, tap 0.
-- The largest residual is at band 1, which adds about 6 ps more (tt) than the bands above it.
-- At ss the shortest delay (183 ps) is longer than half a period at 3.0 GHz, so the early preset starts from band 0, tap 0, fine 0 with 150 ps of error.
-- pd_offset_ps is taken with fb driven by out_buf into 20 fF. At ss it is -2.0 ps, so the loop settles with the clock 2 ps early before any mismatch is added.
+- t_fine_ps is the slope from fine 0 to 63 at band 0, tap 0, since the model bench has no
+  lock-point run. The loop bench at ss measured 0.852 ps at its lock codes.
+- pd_offset_ps is the replayed offset. The loop bench's loaded deck must meet it within 0.1 ps.
 - Every lock-time run ended in lock within a quarter period of the reference edge.
-- The model bench takes 8 to 14 CPU-minutes a corner, most of it in the coarse run.
 
-The last `loop` run at tt (model against schematic) started from band 0, tap 7, fine 41, six codes late of the lock code 35 from the lock-point run. It gave `agreement_pct = 6.5` over 12 updates, against the specification's 20%. The transistor loop held lock from update 20, but the closed-loop deck stopped at 112 ns before a whole dither cycle had followed, so the run printed `locked = 0` and no phase error or power.
+The model bench on the first-cut line, with the logic of that time, gave lock times of 1.009,
+0.785 and 1.180 µs at tt, ss and ff. On the balanced line before the fine stage's rework, with
+the logic before this round, the tt bench gave 1.409 µs and ss ended in cal_fail with the fine
+code at 63 (k of 34 codes against the 23 that calibration allows for), and at ss with wire_scale 2
+the same happened.
 
 ## SystemVerilog model
 

@@ -112,9 +112,10 @@ twin of each run was stopped, so it gave no figure.
 
 The model bench on the first-cut line, with the logic of that time, gave lock times of 1.009,
 0.785 and 1.180 µs at tt, ss and ff. On the balanced line before the fine stage's rework, with
-the logic before this round, the tt bench gave 1.409 µs and ss ended in cal_fail with the fine
-code at 63 (k of 34 codes against the 23 that calibration allows for), and at ss with wire_scale 2
-the same happened.
+the logic before this round, the tt bench gave 1.409 µs. At ss one preset ended in cal_fail with
+the fine code held at 63 at band 0 tap 10, where k would be 34 codes, above the 23 for which
+calibration keeps f2 inside 8 to 55 (not traced further). At ss with wire_scale 2 a preset ended
+in cal_fail at band 1 tap 15.
 
 ## SystemVerilog model
 

@@ -351,8 +351,8 @@ ss (`signoff sim signoff/micskew.toml loop --corner ss`).
 The budgets are about 40 CPU-minutes for the tt whole loop, 15 for the loop bench at ss and ff
 and 8 for the model bench. Against them:
 
-- The model bench took 603 s (10.0 minutes) at tt. Its block run is 92% of it, at 8.4 s a
-  reference cycle. At ss the same block run took 389 s on the line before the fine stage's rework
+- The model bench took 603 s at tt, 459 s at ss and 539 s at ff (10.0, 7.7 and 9.0 minutes).
+  Its block run is about 90% of it, at 8.4 s a reference cycle at tt. At ss the same block run took 389 s on the line before the fine stage's rework
   and 492 s on the line of this round.
 - The tt loop deck alone is 70 minutes. With the seeds run once and the shorter block run, the
   whole tt bench comes to about 83 minutes.

@@ -103,6 +103,7 @@ twin of each run was stopped, so it gave no figure.
 | corner | t_fixed_ps | t_coarse_ps | t_segment_ps | t_fine_ps | pd_offset_ps | residual_ps | lock_time_us | worst preset | CPU |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 109.8 | 10.67 | 10.71 | 0.549 | +0.057 | 0.08 | 1.121 | band 3 tap 4 fine 48 | 603 s |
+| ss | 150.9 | 14.62 | 14.55 | 0.791 | -0.140 | 0.15 | 0.839 | band 1 tap 12 fine 35 | 459 s |
 | ff | 83.05 | 8.228 | 8.264 | 0.407 | +0.248 | 0.03 | 1.495 | band 3 tap 15 fine 63 | 539 s |
 
 - t_fine_ps is the slope from fine 0 to 63 at band 0, tap 0, since the model bench has no

@@ -422,3 +422,29 @@ about 1 ps instead of 2.1 (doc/failures/model_block_deck_loads.md).
 The earlier attempts on the balanced line stopped in the block fit, at tt on the lock-point run
 of a version of the line that did not open the fine latches after power-up, and at ff before the
 short run ended (doc/failures/model_first_setting.md, doc/failures/line_balanced_attempt.md).
+
+## Two-run form at ss on the line of this round
+
+`signoff sim -j 1 signoff/micskew.toml loop --corner ss --out build/sim-loop-ss` on the merge of
+the reworked fine stage and the logic that locks at the two-code entry (schematic, wire-doubled
+twin not run). The short run is 40 ns on transistors at a 1.25 ps cap.
+
+| figure | ss |
+|---|---|
+| fit: t_fixed, t_coarse, t_segment | 150.9, 14.62, 14.55 ps |
+| fit: fine step at the lock point | 0.852 ps |
+| sampler offset, loaded deck; replayed; 3σ over 30 seeds | -0.167 ps; -0.140 ps; 0.851 ps |
+| short run preset | band 0 tap 5 fine 39 (lock code 36 plus three) |
+| short run | 7 lclk cycles of 16 reference periods, first move down at update 6 against +2.37 ps |
+| locked | 1 (model settling run from fine 42, lock from update 22, and the short run) |
+| phase_error_ps | 1.296 (model mean -0.445 ps over updates 24 to 198, plus 0.851 ps) |
+| agreement_pct | 3.20 over 4 updates, model_added_latency 0 |
+| dither_codes | 1 (model settling run, updates 24 to 198) |
+| alternate_edge_ps | 0.0006 (short run, updates 2 to 6) |
+| bench CPU | 2181 s: blocks 492, sampler 120 and seeds 216, lock point 156, short run 1191 |
+
+The model settles 0.45 ps early, three times the sampler's offset in its own bench (-0.17 ps),
+which the settling run does not explain on its own and which the whole loop at ss has not been
+run to check. The ff loop bench on the same tree was started with
+`signoff sim -j 1 signoff/micskew.toml loop --corner ff --out build/sim-loop-ff` and had not
+finished when these notes were written.

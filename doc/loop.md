@@ -443,8 +443,9 @@ twin not run). The short run is 40 ns on transistors at a 1.25 ps cap.
 | alternate_edge_ps | 0.0006 (short run, updates 2 to 6) |
 | bench CPU | 2181 s: blocks 492, sampler 120 and seeds 216, lock point 156, short run 1191 |
 
-The model settles 0.45 ps early, three times the sampler's offset in its own bench (-0.17 ps),
-which the settling run does not explain on its own and which the whole loop at ss has not been
-run to check. The ff loop bench on the same tree was started with
+The model's mean sits 0.28 ps below the sampler's offset (-0.17 ps). With a fine step of
+0.85 ps at ss, the two-code dither can hold its mean anywhere within about half a step of the
+threshold, depending on where the two codes fall. The whole loop at ss has not been run on this
+line. The ff loop bench on the same tree was started with
 `signoff sim -j 1 signoff/micskew.toml loop --corner ff --out build/sim-loop-ff` and had not
 finished when these notes were written.

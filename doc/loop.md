@@ -448,4 +448,5 @@ The model's mean sits 0.28 ps below the sampler's offset (-0.17 ps). With a fine
 threshold, depending on where the two codes fall. The whole loop at ss has not been run on this
 line. The ff loop bench on the same tree was started with
 `signoff sim -j 1 signoff/micskew.toml loop --corner ff --out build/sim-loop-ff` and had not
-finished when these notes were written.
+finished when these notes were written. Its block run had taken 537 s, and the sampler, the
+lock-point run and the short run were still to come.

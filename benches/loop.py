@@ -1,5 +1,6 @@
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -22,14 +23,15 @@ LOGIC_LOAD = "1f"
 LOCK_PERIOD_PS = 1e12 / 3.0e9
 
 # SETTINGS
-# Band, tap, fine and the reference cycles each is held. Coarse positions run upward so that
-# each delay can be unwrapped from the ones before it. A band change stops the line for a few
-# cycles and the first edges after it run up to 3 ps slow, so long settings get more cycles.
-COARSE_SETTINGS = [(0, 0, 0, 12), (0, 8, 0, 9), (0, 15, 0, 10), (1, 15, 0, 11), (2, 15, 0, 12),
-                   (3, 15, 0, 13)]
-# The first clk_out edge can come up to about 0.9 ns after the first reference edge, so the
-# first setting of every run is held long enough for four edges after that.
-FINE_SETTINGS = [(0, 0, 0, 12), (0, 0, 21, 8), (0, 0, 42, 8), (0, 0, 63, 8)]
+# Band, tap, fine and the reference cycles each is held, all in one run: fine 63 at band 0 tap 0,
+# then the coarse positions upward, so that each delay can be unwrapped from the ones before it.
+# The line is straight to 0.2 ps between these points (doc/model.md), so taps and fine codes in
+# between are interpolated. The first clk_out edge can come up to about 0.9 ns after the first
+# reference edge, so the first setting is held long enough for four edges after that. A band
+# change stops the line for a few cycles and the first edges after it run up to 3 ps slow, so
+# the band settings get more cycles.
+BLOCK_SETTINGS = [(0, 0, 0, 12), (0, 0, 63, 8), (0, 15, 0, 9), (1, 15, 0, 11), (2, 15, 0, 12),
+                  (3, 15, 0, 13)]
 FIRST_LOAD = 4       # periods before the first setting's upd pulse
 PRESET_STEPS = 6
 LOCK_SPAN = (4, 8)   # fine codes below and above the lock code
@@ -41,6 +43,7 @@ WHOLE_LOOP_CORNERS = ("tt",)
 SHORT_PRESET_STEPS = 3
 SHORT_STOP_NS = 40.0      # preset taken at 12 ns, first move at 28 ns, then three updates
 SETTLE_UPDATES = 200
+STEP_STOP_NS = 24.0       # the preset held from 12 ns for three updates
 DIVIDE = 16
 
 
@@ -73,15 +76,18 @@ def corner():
 def run_ngspice(folder, name):
     """Run one deck in batch mode and fail on any error that ngspice reports."""
     log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace")
     for word in ("Error", "error:", "Timestep too small", "aborted", "singular matrix"):
         if word in text:
             raise BenchError(f"{name}: ngspice reports '{word}' (see {log})")
     if done.returncode != 0:
         raise BenchError(f"{name}: ngspice exit code {done.returncode} (see {log})")
+    spent(f"{name} run", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))
     return log
 
 
@@ -103,7 +109,7 @@ def deck_tail(stop, data_file, vectors):
             "set num_threads=1",
             "set wr_singlescale",
             "set wr_vecnames",
-            f"tran 1p {stop * 1e9:.4f}n 0 1p uic",
+            f"tran {loopdeck.STEP_PS}p {stop * 1e9:.4f}n 0 {loopdeck.STEP_PS}p uic",
             f"wrdata {data_file} " + " ".join(f"v({v})" for v in vectors),
             "quit",
             ".endc",
@@ -165,19 +171,20 @@ def code_sources(settings, vdd):
 # LINE DELAY
 
 def line_deck(setting, name, settings):
-    """The delay path as the loop sees it: the ref pin feeds rx and pd, rx feeds the line and
-    div16's first stage, and clk_out drives the converter load and pd."""
+    """The delay path as the loop holds it: the dll level with clk_out into the converter load,
+    mon_in held idle, and the logic's pins loaded as in the loop deck. The step cap is the loop
+    deck's, so that the lock codes found here meet the loop's."""
     vdd = setting["vdd"]
     lines = deck_head(setting, f"* micskew model bench: line delay, {name} sweep",
-                      ["spice/dll_line.sp"])
+                      ["spice/dll_line.sp", "spice/div16.sp", "spice/dll.sp"])
     lines += clock_source("ref", "ref", vdd, PERIOD_4G, FIRST_EDGE)
-    lines += ["xrx ref rxo vdd vss rx",
-              "xline rxo clk_out " + " ".join(CODE_PINS) + " upd vdd vss dll_line",
+    lines += ["xdll ref clk_out lclk late " + " ".join(CODE_PINS) + " upd vdd vss dll",
               f"Cload clk_out 0 {CLK_LOAD}",
-              "xpd ref clk_out late vdd vss pd",
               f"Clate late 0 {LOGIC_LOAD}",
-              "xdiv1 rxo lq1 lqb1 vdd vss tspc_div2",
-              "xdiv2 lq1 lq2 lqb2 vdd vss tspc_div2"]
+              f"Clclk lclk 0 {LOGIC_LOAD}",
+              "xmon clk_out ref vss vss mon_a mon_b vdd vss mon_in",
+              f"Cmona mon_a 0 {LOGIC_LOAD}",
+              f"Cmonb mon_b 0 {LOGIC_LOAD}"]
     lines += code_sources(settings, vdd)
     lines += deck_tail(windows(settings)[-1][1], f"{name}.dat", ["ref", "clk_out"])
     (setting["dir"] / f"{name}.sp").write_text("\n".join(lines) + "\n")
@@ -207,53 +214,56 @@ def line_phases(setting, name, settings):
 
 # SAMPLER OFFSET
 
-def sampler_offset(setting):
-    """Sampler offset with the loop's edges at its pins, in seconds. The mismatch spread and the
-    offset with the first cut's 15 ps fb edge are printed beside it."""
+def sampler_offset(setting, seeds=(), loaded=True):
+    """Sampler offset with the loop's edges at its pins, and with seeds, the mismatch spread and
+    the offset with the first cut's 15 ps fb edge. Offsets in the result are in ps."""
     try:
         result = loopdeck.pd_offset(setting["dir"] / "pd", setting["header"], setting["netlist"],
-                                    setting["vdd"], PERIOD_4G * 1e12)
+                                    setting["vdd"], PERIOD_4G * 1e12, seeds, loaded)
     except loopdeck.LoopError as error:
         raise BenchError(f"sampler offset: {error}") from None
     print_figure("pd_offset_ps", result["nominal_ps"])
-    print_figure("pd_seed_mean_ps", result["mean_ps"])
-    print_figure("pd_seed_3sigma_ps", result["three_sigma_ps"])
-    print_figure("pd_offset_15ps_fb_ps", result["first_cut_ps"])
+    if result["seeds"]:
+        print_figure("pd_seed_mean_ps", result["mean_ps"])
+        print_figure("pd_seed_3sigma_ps", result["three_sigma_ps"])
+        print_figure("pd_offset_15ps_fb_ps", result["first_cut_ps"])
     edges = result["edges_ps"]
     print(f"loop.py: sampler edges 20 to 80%: ref {edges['ref']:.2f} ps, fb {edges['fb']:.2f} ps, "
           f"dref {edges['dref']:.2f} ps, ck {edges['ck']:.2f} ps; replayed offset "
-          f"{result['replay_ps']:.3f} ps; {result['cpu_s']:.0f} s of CPU")
-    return result["nominal_ps"] * 1e-12
+          f"{result['replay_ps']:.3f} ps; pd_offset_ps from the {'loaded deck' if loaded else 'replayed pins'}")
+    spent("sampler offset without mismatch", result["cpu_s"] - result["seed_cpu_s"])
+    if result["seeds"]:
+        spent(f"sampler offset over {len(result['seeds'])} seeds", result["seed_cpu_s"])
+    return result
 
 
 # BLOCK FIT
 
-def measure_blocks(setting):
-    """Transistor runs at this corner and the fitted model parameters in ps."""
-    line_deck(setting, "coarse", COARSE_SETTINGS)
-    line_deck(setting, "fine", FINE_SETTINGS)
+def measure_blocks(setting, seeds=(), lock_point=True):
+    """Transistor runs at this corner, the fitted model parameters in ps and the sampler's
+    offset result. Without the lock point the fine step is the slope at band 0, tap 0, and the
+    sampler's offset is taken from the replayed pins alone."""
+    settings = list(BLOCK_SETTINGS)
+    line_deck(setting, "blocks", settings)
+    run_ngspice(setting["dir"], "blocks")
+    offset = sampler_offset(setting, seeds, loaded=lock_point)
 
-    run_ngspice(setting["dir"], "coarse")
-    run_ngspice(setting["dir"], "fine")
-    offset = sampler_offset(setting)
+    phases, first = line_phases(setting, "blocks", settings)
+    delays = fit.block_delays(settings, phases, first, PERIOD_4G, 12e-12)
+    parameters = fit.fit_line([(b, t, f, d) for (b, t, f, _), d in zip(settings, delays)])
+    parameters["pd_offset_ps"] = offset["nominal_ps"]
+    if lock_point:
+        parameters, settings, delays = measure_lock_point(setting, parameters, settings, delays)
 
-    phases, first = line_phases(setting, "coarse", COARSE_SETTINGS)
-    positions = [10 * b + t for b, t, _, _ in COARSE_SETTINGS]
-    coarse = fit.coarse_delays(phases, positions, PERIOD_4G, first, 12e-12)
+    with open(setting["dir"] / "delays.txt", "w") as out:
+        for (b, t, f, _), d in zip(settings, delays):
+            out.write(f"band {b} tap {t} fine {f} delay_ps {d * 1e12:.3f}\n")
+    return parameters, offset
 
-    phases, first = line_phases(setting, "fine", FINE_SETTINGS)
-    fine = fit.unwrap(phases, [first] * len(phases), PERIOD_4G)
 
-    points = [(b, t, f, d) for (b, t, f, _), d in zip(COARSE_SETTINGS, coarse)]
-    points += [(b, t, f, d) for (b, t, f, _), d in zip(FINE_SETTINGS[1:], fine[1:])]
-    parameters = fit.fit_line(points)
-    parameters["pd_offset_ps"] = offset * 1e12
-    settings = COARSE_SETTINGS + FINE_SETTINGS
-    delays = coarse + fine
-
-    # LOCK POINT
-    # The tap step is uneven and the fine step varies along the code, so the codes that the
-    # loop uses at 4 GHz are measured as well, and the model is made to meet them.
+def measure_lock_point(setting, parameters, settings, delays):
+    """The band and tap that the loop uses at 4 GHz, measured at two fine codes about the lock
+    code, with the model made to meet both."""
     band, tap, fine_code = lock_codes(parameters, PERIOD_4G * 1e12)
     low, high = max(fine_code - LOCK_SPAN[0], 0), min(fine_code + LOCK_SPAN[1], 63)
     lock_settings = [(band, tap, low, 12), (band, tap, high, 8)]
@@ -263,13 +273,7 @@ def measure_blocks(setting):
     guesses = [agreement.delay_ps(parameters, b, t, f) * 1e-12 for b, t, f, _ in lock_settings]
     lock = fit.unwrap(phases, guesses, PERIOD_4G)
     parameters = fit.anchor(parameters, band, tap, [(f, d) for (_, _, f, _), d in zip(lock_settings, lock)])
-    settings += lock_settings
-    delays += lock
-
-    with open(setting["dir"] / "delays.txt", "w") as out:
-        for (b, t, f, _), d in zip(settings, delays):
-            out.write(f"band {b} tap {t} fine {f} delay_ps {d * 1e12:.3f}\n")
-    return parameters
+    return parameters, settings + lock_settings, delays + lock
 
 
 # MODEL
@@ -305,12 +309,12 @@ def print_figure(name, value):
     print(f"{name} = {value:.4g}")
 
 
-def fitted_model(setting):
-    parameters = measure_blocks(setting)
+def fitted_model(setting, seeds=(), lock_point=True):
+    parameters, offset = measure_blocks(setting, seeds, lock_point)
     for key in ("t_fixed_ps", "t_coarse_ps", "t_segment_ps", "t_fine_ps", "pd_offset_ps",
                 "residual_ps"):
         print_figure(f"fit_{key}", parameters[key])
-    return parameters, agreement.Model(ROOT, setting["dir"] / "model_sim")
+    return parameters, agreement.Model(ROOT, setting["dir"] / "model_sim"), offset
 
 
 def block_tables(setting, parameters):
@@ -330,7 +334,8 @@ def block_tables(setting, parameters):
 
 
 def model_bench(setting):
-    parameters, model = fitted_model(setting)
+    # lock_time runs on the line tables, which take no lock-point codes and no sampler spread.
+    parameters, model, _ = fitted_model(setting, lock_point=False)
     lock_time = model_lock_time(setting, block_tables(setting, parameters), model)
     print_figure("lock_time_us", lock_time)
     return parameters, model
@@ -362,6 +367,14 @@ def note(text):
     print(f"loop.py: {text}", file=sys.stderr, flush=True)
 
 
+CPU_PARTS = []
+
+
+def spent(part, seconds):
+    CPU_PARTS.append((part, seconds))
+    note(f"cpu {part}: {seconds:.0f} s")
+
+
 def model_settling(setting, parameters, model, extra_latency):
     """The model fitted at this corner from the whole loop's preset to lock, with the mean error
     and the dither over whole dither cycles after lock."""
@@ -370,25 +383,25 @@ def model_settling(setting, parameters, model, extra_latency):
                     extra_latency=extra_latency, log=setting["dir"] / "model_settle.log",
                     allow_unlocked=True)
     trace = agreement.end_of_update(run.trace)
-    held = loopdeck.lock_held(trace)
-    window = loopdeck.dither_window(trace, held) if held is not None else None
+    held, window, dither = loopdeck.locked_dither(trace)
     if window is None:
         note(f"model settling run from {preset}: no lock held for a whole dither cycle")
         return {"locked": False, "preset": preset}
     first, last = window
     settle = {"locked": True, "preset": preset, "lock_update": trace[held].index,
-            "window": (trace[first].index, trace[last].index),
-            "mean_error_ps": sum(u.err_ps for u in trace[first:last]) / (last - first),
-            "dither_codes": loopdeck.dither_codes([(u.band, u.tap, u.fine) for u in trace[first:last]])}
+              "window": (trace[first].index, trace[last].index),
+              "mean_error_ps": sum(u.err_ps for u in trace[first:last]) / (last - first),
+              "dither_codes": dither}
     note(f"model settling run from {preset}: lock held from update {settle['lock_update']}, mean "
          f"error {settle['mean_error_ps']:.3f} ps and {settle['dither_codes']} codes peak-to-peak "
          f"over updates {settle['window'][0]} to {settle['window'][1]}")
     return settle
 
 
-def whole_loop(setting, parameters, model):
+def whole_loop(setting, parameters, model, offset):
     preset = loop_preset(parameters, PERIOD_4G * 1e12)
-    result = loopdeck.run_loop(setting, parameters, preset=preset)
+    result = loopdeck.run_loop(setting, parameters, preset=preset, offset=offset)
+    spent("whole loop deck", result["cpu_s"])
     if tuple(result["preset"]) != preset:
         raise BenchError(f"the transistor run started from {result['preset']}, not {preset}")
     extra, percent, count, _ = agreement.fit_latency(model, parameters, PERIOD_4G * 1e12, preset,
@@ -425,12 +438,14 @@ def whole_loop(setting, parameters, model):
     print_figure("dither_codes", max(result["dither_codes"], settle["dither_codes"]))
 
 
-def short_loop(setting, parameters, model, lock):
+def short_loop(setting, parameters, model, offset, lock):
     """The transistor half of the two-run form: a few codes from lock, through the preset and
     three updates after the first move."""
     band, tap, fine = lock
     preset = (band, tap, fine + SHORT_PRESET_STEPS)
-    result = loopdeck.run_loop(setting, parameters, stop_ns=SHORT_STOP_NS, preset=preset)
+    result = loopdeck.run_loop(setting, parameters, stop_ns=SHORT_STOP_NS, preset=preset,
+                               offset=offset)
+    spent("short run deck", result["cpu_s"])
     run = f"short run on transistors from {preset}, {SHORT_STOP_NS:.0f} ns"
 
     counts = result["divider_counts"]
@@ -475,21 +490,82 @@ def short_loop(setting, parameters, model, lock):
         raise BenchError(f"{run}: the first move went with the error, not against it")
 
 
+def step_form(setting):
+    """The start of the short run at several step caps, each compared with the finest.
+
+    LOOP_PRESET ("band tap fine") skips the fit, and LOOP_STEPS lists the caps in ps in the
+    order they run. LOOP_STEP_REFERENCE names the folder of a finished run of the same deck
+    ("CAP:FOLDER"), which is read instead of run."""
+    caps = [float(word) for word in os.environ.get("LOOP_STEPS", "1.25 2.5 0.5").split()]
+    reference = os.environ.get("LOOP_STEP_REFERENCE", "")
+    finished = {}
+    if reference:
+        cap, _, folder = reference.partition(":")
+        try:
+            finished[float(cap)] = Path(folder)
+        except ValueError:
+            raise BenchError(f"LOOP_STEP_REFERENCE {reference!r} is not CAP:FOLDER") from None
+    if len(caps) + len(finished) < 2 or len(set(caps) | set(finished)) != len(caps) + len(finished):
+        raise BenchError(f"step caps {caps} and {sorted(finished)}: two or more different caps are needed")
+    words = os.environ.get("LOOP_PRESET", "").split()
+    if words:
+        if len(words) != 3 or not all(word.isdigit() for word in words):
+            raise BenchError(f"LOOP_PRESET {' '.join(words)!r} is not 'band tap fine'")
+        preset = tuple(int(word) for word in words)
+    else:
+        parameters, _, _ = fitted_model(setting)
+        band, tap, fine = lock_codes(parameters, PERIOD_4G * 1e12)
+        preset = (band, tap, fine + SHORT_PRESET_STEPS)
+
+    results = {cap: loopdeck.analyse(folder, setting["vdd"], PERIOD_4G * 1e12, preset)
+               for cap, folder in finished.items()}
+    for cap in caps:
+        folder = setting["dir"] / f"step_{cap:g}ps"
+        results[cap] = loopdeck.run(folder, setting["header"], setting["netlist"], setting["vdd"],
+                                    PERIOD_4G * 1e12, preset, STEP_STOP_NS, step_ps=cap)
+        spent(f"loop deck at a {cap:g} ps step cap", results[cap]["cpu_s"])
+
+    finest = min(results)
+    run = f"loop deck on transistors from {preset}, {STEP_STOP_NS:.0f} ns"
+    for cap in sorted(results):
+        if cap == finest:
+            continue
+        difference = loopdeck.step_difference(results[finest], results[cap])
+        same = difference["first_differing_update"]
+        note(f"{run}, {cap:g} ps against {finest:g} ps: "
+             + ("same codes and decisions" if same is None else f"codes or decision differ from update {same}")
+             + f", update error up to {difference['update_worst_ps']:.3f} ps, edge error "
+             f"{difference['edge_mean_ps']:+.3f} ps mean and {difference['edge_worst_ps']:.3f} ps "
+             f"worst over {difference['edges']} edges")
+        tag = f"{cap:g}".replace(".", "p")
+        print_figure(f"step_{tag}_update_worst_ps", difference["update_worst_ps"])
+        print_figure(f"step_{tag}_edge_mean_ps", difference["edge_mean_ps"])
+        print_figure(f"step_{tag}_edge_worst_ps", difference["edge_worst_ps"])
+
+
 def loop_bench(setting):
     # The wire-doubled loop is not built, so the bench stops there instead of giving a figure.
     scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
     if scale != 1.0:
         raise BenchError(f"the closed loop is run with wire_scale 1 only, not {scale:g}")
 
+    if os.environ.get("LOOP_FORM") == "step":
+        try:
+            step_form(setting)
+        except loopdeck.LoopError as error:
+            raise BenchError(f"step caps: {error}") from None
+        return
+
     # lock_time belongs to the model bench, so the loop bench leaves out its 3 GHz runs.
-    parameters, model = fitted_model(setting)
+    # The sampler's seeds run once, inside the fit, and the closed loop takes their spread.
+    parameters, model, offset = fitted_model(setting, seeds=loopdeck.MISMATCH_SEEDS)
     lock = lock_codes(parameters, PERIOD_4G * 1e12)
     try:
         # make loop-corners asks for the whole loop at ss and ff.
         if setting["name"] in WHOLE_LOOP_CORNERS or os.environ.get("LOOP_FORM") == "whole":
-            whole_loop(setting, parameters, model)
+            whole_loop(setting, parameters, model, offset)
         else:
-            short_loop(setting, parameters, model, lock)
+            short_loop(setting, parameters, model, offset, lock)
     except loopdeck.LoopError as error:
         raise BenchError(f"closed loop: {error}") from None
 
@@ -507,6 +583,9 @@ def main(argv):
     except (BenchError, fit.FitError, agreement.AgreementError) as error:
         print(f"loop.py: {error}", file=sys.stderr)
         return 1
+    finally:
+        if CPU_PARTS:
+            note("cpu by part: " + ", ".join(f"{part} {seconds:.0f} s" for part, seconds in CPU_PARTS))
     return 0
 
 

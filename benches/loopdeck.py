@@ -265,6 +265,19 @@ def dither_codes(codes):
     return max(fines) - min(fines)
 
 
+def locked_dither(trace):
+    """Fine codes peak-to-peak while locked: high less low over the whole dither cycles that lie
+    between the update at which lock was last asserted and the end of the trace. Returns that
+    update's position, the window (first, last) and the dither. The window and the dither are
+    None when lock is not held to the end or no whole cycle follows it."""
+    held = lock_held(trace)
+    window = dither_window(trace, held) if held is not None else None
+    if window is None:
+        return held, None, None
+    first, last = window
+    return held, window, dither_codes([(u.band, u.tap, u.fine) for u in trace[first:last]])
+
+
 def alternate_edge_ps(clk_edges, start, stop):
     """Half the difference between the mean even and odd clk_out periods in [start, stop), in ps.
 
@@ -304,6 +317,45 @@ def correction(trace):
             return {"error_ps": step, "direction": direction,
                     "right": math.isfinite(step) and step != 0 and direction * step < 0}
     return None
+
+
+# STEP CAP
+
+def step_difference(reference, candidate, period_ps=PERIOD_PS):
+    """How far a run at a coarser step cap strays from a reference run of the same deck.
+
+    Both are results of analyse. Returns the first update whose codes or decision differ (None
+    when the traces agree), the largest difference in update error, and the mean and largest
+    difference in the error of the same clk_out edge, in ps, with the number of edges paired.
+    Edges pair when they lie within a quarter period of each other."""
+    first_differing = None
+    count = min(len(reference["trace"]), len(candidate["trace"]))
+    for r, c in zip(reference["trace"][:count], candidate["trace"][:count]):
+        if (r.band, r.tap, r.fine, r.late) != (c.band, c.tap, c.fine, c.late):
+            first_differing = r.index
+            break
+    if first_differing is None and len(reference["trace"]) != len(candidate["trace"]):
+        first_differing = reference["trace"][count - 1].index + 1
+    updates = [c.err_ps - r.err_ps for r, c in zip(reference["trace"][:count], candidate["trace"][:count])
+               if math.isfinite(r.err_ps) and math.isfinite(c.err_ps)]
+    if not updates:
+        raise LoopError("no update has an error in both runs")
+
+    reference_time = np.asarray(reference["edge_time_ns"], dtype=float)
+    reference_error = np.asarray(reference["edge_error_ps"], dtype=float)
+    if len(reference_time) == 0:
+        raise LoopError("the reference run has no clk_out edges")
+    pairs = []
+    for when, error in zip(candidate["edge_time_ns"], candidate["edge_error_ps"]):
+        nearest = int(np.abs(reference_time - when).argmin())
+        if abs(reference_time[nearest] - when) * 1e3 < period_ps / 4:
+            pairs.append(error - reference_error[nearest])
+    if not pairs:
+        raise LoopError("no clk_out edge pairs between the two runs")
+    return {"first_differing_update": first_differing,
+            "update_worst_ps": max(abs(d) for d in updates),
+            "edge_mean_ps": float(np.mean(pairs)), "edge_worst_ps": float(np.max(np.abs(pairs))),
+            "edges": len(pairs)}
 
 
 # DECKS
@@ -442,7 +494,7 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan):
         raise LoopError(f"the logic never held the preset codes {tuple(preset)}")
     trace, starts = trace[begin:], starts[begin:]
 
-    held = lock_held(trace)
+    held, window, dither = locked_dither(trace)
     result = {"trace": trace, "edge_time_ns": edge_time * 1e9, "edge_error_ps": error * 1e12,
               "preset": tuple(preset), "locked": held is not None,
               "lock_update": trace[held].index if held is not None else None,
@@ -458,9 +510,6 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan):
     if move is not None:
         result["held_alternate_edge_ps"] = alternate_edge_ps(
             clk_edges, starts[0] + 0.75 * update_period, starts[move])
-    if held is None:
-        return result
-    window = dither_window(trace, held)
     if window is None:
         result["locked"] = False
         return result
@@ -477,7 +526,7 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan):
     codes = [(u.band, u.tap, u.fine) for u in trace[first:last]]
     result.update(window=(trace[first].index, trace[last].index),
                   window_start_ns=start * 1e9, window_end_ns=stop * 1e9,
-                  window_codes=codes, dither_codes=dither_codes(codes),
+                  window_codes=codes, dither_codes=dither,
                   alternate_edge_ps=alternate_edge_ps(clk_edges, start, stop),
                   mean_error_ps=float(np.mean(error[inside])) * 1e12,
                   power_mw=mean_power(time, wave["i(vdd)"], vdd, start, stop) * 1e3)
@@ -845,13 +894,15 @@ def loaded_ramp(folder, header, netlist, vdd, period_ps, pins, center_ps, ramp):
     return ramp_result(folder, vdd, period_ps, "clk_out", ramp[1]), cpu_s
 
 
-def pd_offset(workdir, header, netlist, vdd, period_ps=PERIOD_PS, seeds=MISMATCH_SEEDS):
+def pd_offset(workdir, header, netlist, vdd, period_ps=PERIOD_PS, seeds=MISMATCH_SEEDS, loaded=True):
     """Sampler offset at the loop's edges, over fixed mismatch seeds. Returns, in ps, the offset
     of the nominal pd in the loaded deck and replayed, each seed's offset, their mean and three
     standard deviations, the nominal offset with the first cut's 15 ps fb edge, the edges at the
-    pins and the sampling nodes, and the CPU seconds of every run."""
+    pins and the sampling nodes, and the CPU seconds of every run. With no seeds only the
+    nominal offsets are measured, and the spread and the first cut's edge are left out. Without
+    the loaded ramp the nominal offset is the replayed one."""
     seeds = list(seeds)
-    if len(seeds) < 2:
+    if len(seeds) == 1:
         raise LoopError("need two seeds or more for a spread")
     workdir = Path(workdir)
     for name in ("pd", "mon_in"):
@@ -875,24 +926,35 @@ def pd_offset(workdir, header, netlist, vdd, period_ps=PERIOD_PS, seeds=MISMATCH
     coarse = replayed(nominal, "pd_replay_wide")(0.0, WIDE_RAMP)
     replay = narrow_then_wide(replayed(nominal, "pd_replay"), coarse, NOMINAL_RAMP)
 
-    found, cpu_s = loaded_ramp(workdir / "pd_loaded", header, netlist, vdd, period_ps, pins,
-                               replay, NOMINAL_RAMP)
-    cpu.append(cpu_s)
-    loaded = found * 1e12
-    if abs(loaded - replay) > REPLAY_AGREEMENT_PS:
-        raise LoopError(f"replayed pins give {replay:.3f} ps and the loaded deck {loaded:.3f} ps")
+    offset = replay
+    if loaded:
+        found, cpu_s = loaded_ramp(workdir / "pd_loaded", header, netlist, vdd, period_ps, pins,
+                                   replay, NOMINAL_RAMP)
+        cpu.append(cpu_s)
+        offset = found * 1e12
+        if abs(offset - replay) > REPLAY_AGREEMENT_PS:
+            raise LoopError(f"replayed pins give {replay:.3f} ps and the loaded deck {offset:.3f} ps")
+
+    result = {"nominal_ps": offset, "replay_ps": replay, "loaded": loaded, "offsets_ps": [],
+              "seeds": seeds, "mean_ps": math.nan, "sigma_ps": math.nan, "three_sigma_ps": math.nan,
+              "first_cut_ps": math.nan, "edges_ps": pins["edges_ps"], "cpu_s": sum(cpu),
+              "seed_cpu_s": 0.0}
+    if not seeds:
+        return result
+    first_cut = narrow_then_wide(replayed(nominal, "pd_first_cut", first_cut=True), replay,
+                                 NOMINAL_RAMP)
+    nominal_cpu = sum(cpu)
 
     offsets = []
     for seed in seeds:
         subckt = (mismatch_subckt(nominal[0], f"pd_seed{seed}", seed), f"pd_seed{seed}")
         offsets.append(narrow_then_wide(replayed(subckt, f"pd_seed{seed}"), replay, SEED_RAMP))
 
-    first_cut = narrow_then_wide(replayed(nominal, "pd_first_cut", first_cut=True), replay,
-                                 NOMINAL_RAMP)
     spread = float(np.std(offsets, ddof=1))
-    return {"nominal_ps": loaded, "replay_ps": replay, "offsets_ps": offsets, "seeds": seeds,
-            "mean_ps": float(np.mean(offsets)), "sigma_ps": spread, "three_sigma_ps": 3 * spread,
-            "first_cut_ps": first_cut, "edges_ps": pins["edges_ps"], "cpu_s": sum(cpu)}
+    result.update(offsets_ps=offsets, mean_ps=float(np.mean(offsets)), sigma_ps=spread,
+                  three_sigma_ps=3 * spread, first_cut_ps=first_cut, cpu_s=sum(cpu),
+                  seed_cpu_s=sum(cpu) - nominal_cpu)
+    return result
 
 
 # ENTRY FROM THE LOOP BENCH
@@ -907,18 +969,24 @@ def lock_codes(parameters, period_ps):
     return band, tap, fine
 
 
-def run_loop(setting, parameters, period_ps=PERIOD_PS, stop_ns=STOP_NS, preset=None):
+def run_loop(setting, parameters, period_ps=PERIOD_PS, stop_ns=STOP_NS, preset=None,
+             offset=None, step_ps=STEP_PS):
     """The loop bench's closed-loop run at one corner, with the sampler's mismatch spread.
 
     Without a preset, the run starts PRESET_OFFSET fine codes late of the lock codes that the
-    fitted line parameters give."""
+    fitted line parameters give. offset is a pd_offset result over the mismatch seeds, and it is
+    measured here when none is given."""
     folder = Path(setting["dir"])
     if preset is None:
         band, tap, fine = lock_codes(parameters, period_ps)
         preset = (band, tap, fine + PRESET_OFFSET)
-    result = run(folder / "loop", setting["header"], setting["netlist"], setting["vdd"], period_ps, preset, stop_ns)
-    offset = pd_offset(folder / "offset", setting["header"], setting["netlist"], setting["vdd"], period_ps,
-                       MISMATCH_SEEDS)
+    if offset is not None and len(offset["seeds"]) < 2:
+        raise LoopError("the sampler's offset was measured without mismatch seeds")
+    result = run(folder / "loop", setting["header"], setting["netlist"], setting["vdd"], period_ps,
+                 preset, stop_ns, step_ps)
+    if offset is None:
+        offset = pd_offset(folder / "offset", setting["header"], setting["netlist"], setting["vdd"],
+                           period_ps, MISMATCH_SEEDS)
     result["offset"] = offset
     result["offset_3sigma_ps"] = offset["three_sigma_ps"]
     for line in describe(result):

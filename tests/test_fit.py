@@ -126,10 +126,19 @@ def test_fit_known_answer():
     assert result["residual_ps"] == pytest.approx(106.0 - 10.2 * 10)
 
 
+def test_fit_from_the_end_taps():
+    ends = [(b, t, f) for b, t, f, _ in loop.BLOCK_SETTINGS]
+    result = fit.fit_line([(b, t, f, line_delay(b, t, f)) for b, t, f in ends])
+    assert result["tap_ps"][8] == pytest.approx(206.5 * 8 / 15)
+    assert result["tap_ps"][15] == pytest.approx(206.5)
+    assert result["band_ps"] == pytest.approx(BANDS)
+    assert result["t_fine_ps"] == pytest.approx(0.6)
+
+
 def test_fit_rejects_bad_sets():
     points = [(b, t, f, line_delay(b, t, f)) for b, t, f in SETTINGS]
     with pytest.raises(FitError):
-        fit.fit_line([p for p in points if p[1] != 8])
+        fit.fit_line([p for p in points if p[:3] != (0, 15, 0)])
     with pytest.raises(FitError):
         fit.fit_line([p for p in points if p[0] != 2])
     with pytest.raises(FitError):
@@ -242,3 +251,49 @@ def test_bench_without_corner_fails(tmp_path):
                           env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode != 0
     assert " = " not in done.stdout
+
+
+# ONE BLOCK RUN
+
+BLOCK_SETTINGS = [(0, 0, 0, 12), (0, 0, 63, 8), (0, 8, 0, 9), (0, 15, 0, 10), (1, 15, 0, 11),
+                  (2, 15, 0, 12), (3, 15, 0, 13)]
+
+
+def test_block_delays_known_answer():
+    delays = [line_delay(b, t, f) for b, t, f, _ in BLOCK_SETTINGS]
+    phases = [d % PERIOD for d in delays]
+    found = fit.block_delays(BLOCK_SETTINGS, phases, delays[0] + 0.3e-12, PERIOD, 12e-12)
+    assert found == pytest.approx(delays, abs=1e-16)
+    assert found[1] - found[0] == pytest.approx(63 * 0.6e-12)
+
+
+def test_block_delays_fine_below_half_a_period():
+    settings = [(0, 0, 0, 12), (0, 0, 40, 8)]
+    phases = [230e-12, 10e-12]
+    assert fit.block_delays(settings, phases, 230e-12, PERIOD, 12e-12)[1] == pytest.approx(260e-12)
+
+
+@pytest.mark.parametrize("settings", [
+    [(0, 8, 0, 9), (0, 0, 0, 12)],
+    [(0, 0, 0, 12), (0, 15, 0, 9), (0, 8, 0, 9)],
+    [(0, 0, 0, 12), (1, 0, 21, 8)],
+])
+def test_block_delays_reject_bad_orders(settings):
+    with pytest.raises(FitError):
+        fit.block_delays(settings, [100e-12] * len(settings), 100e-12, PERIOD, 12e-12)
+
+
+def test_block_delays_need_a_phase_per_setting():
+    with pytest.raises(FitError):
+        fit.block_delays(BLOCK_SETTINGS, [100e-12], 100e-12, PERIOD, 12e-12)
+
+
+def test_block_deck_holds_the_loop_loads(tmp_path):
+    setting = {"name": "tt", "vdd": 0.7, "dir": tmp_path, "header": tmp_path / "h.sp",
+               "netlist": tmp_path / "n.sp"}
+    loop.line_deck(setting, "blocks", loop.BLOCK_SETTINGS)
+    text = (tmp_path / "blocks.sp").read_text()
+    assert " dll\n" in text and "spice/div16.sp" in text and " mon_in\n" in text
+    assert "tspc_div2" not in text
+    assert f"tran {loop.loopdeck.STEP_PS}p " in text
+    assert "16.2500n" in text

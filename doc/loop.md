@@ -62,8 +62,10 @@ late. `loopdeck.pd_offset` measures it with the edges that the loop gives the sa
 - The nominal pd is ramped once more with ref replayed and fb from a 50 ohm source with 15 ps
   edges, as the first cut's bench drove it.
 
-The model bench prints pd_offset_ps (loaded deck), pd_seed_mean_ps, pd_seed_3sigma_ps and
-pd_offset_15ps_fb_ps at every corner, and the fit takes pd_offset_ps as the lock target.
+The loop bench measures all of this once, inside its block fit, prints pd_offset_ps (loaded
+deck), pd_seed_mean_ps, pd_seed_3sigma_ps and pd_offset_15ps_fb_ps, and hands the seeds to the
+closed loop for the 3σ term. The model bench needs only the lock target, so it takes pd_offset_ps
+from the replayed pins and runs neither the loaded ramp nor the seeds.
 
 ### Results
 
@@ -88,14 +90,8 @@ edges are 20 to 80% and come from the loaded run. In these runs spice/dll.sp sti
 rx's output, so ref carried no divider buffer. The threshold moves by 0.12 ps or less between
 the first cut's fb edge and the loop's, against 0.45 ps at tt and 1.5 ps at ss in the first cut.
 
-The model bench calls the same function. With mon_in added to its cell list,
-`signoff sim signoff/micskew.toml model --corner tt` printed the same four figures at tt, and the
-sampler took 276 s of its 772 s of CPU (lock_time_us 0.999). The committed cell list of the model bench does not hold mon_in
-yet, and pd_offset stops when the netlist lacks mon_in or pd, so the model bench fails until it
-does. ss and ff were not run through signoff.
-
-The closed loop has not been run with this sampler. The in-loop threshold is expected at the
-loaded-deck offset above, because that deck holds every load the loop puts on the two pins.
+The closed loop on the first-cut line put its in-loop threshold 0.34 ps early of this offset at
+tt (sampler_error_ps in the results below).
 
 ## Dividers
 
@@ -149,11 +145,22 @@ whole deck. The time step is capped at 1.25 ps (see Time step below).
   the error before it;
 - the CPU time of the ngspice run.
 
-A dither cycle runs from one turn of the fine code to the next turn of the same kind, starting
-at the first turn after lock. Codes act in the low half of lclk, so both the window and each
-update's error are taken three quarters of an lclk cycle after the edge. `loopdeck.run_loop` is
-the entry from the loop bench. It runs the deck from the given preset and then the 30 sampler
-seeds.
+A turn is the last update before the fine code changes direction, so a run of equal codes ends
+at its last update. A dither cycle runs from one turn to the next turn of the same kind (peak to
+peak or trough to trough). The window is every whole cycle between the update at which lock was
+last asserted and the end of the run: it starts at the first turn at or after that update and
+ends at the last turn of the same kind. `dither_codes` is the highest fine code less the lowest
+over the updates of the window, end turn excluded, and `loopdeck.locked_dither` gives it for the
+transistor trace and the model alike. A tap or band move inside the window fails the bench.
+Lock asserts in the update that enters the two-code mode, at a reversal with the code set to the
+centre of the swing (doc/logic.md), so the swing before it falls outside the window. With the
+earlier rule lock came up to five updates before that entry, and the window counted part of the
+swing.
+
+Codes act in the low half of lclk, so both the window and each update's error are taken three
+quarters of an lclk cycle after the edge. `loopdeck.run_loop` is the entry from the loop bench. It
+runs the deck from the given preset and takes the sampler's offsets over the 30 seeds from the
+block fit.
 
 ## Loop bench at each corner
 
@@ -287,85 +294,159 @@ model with the first-cut logic and the step taken from the reference edge.
 
 ## Time step
 
-The loop deck caps the step at 1.25 ps and the model bench's line decks at 1 ps. Neither cap has
-been checked against a 0.5 ps run of the same deck. The comparison planned
-for it (a short loop deck at tt from the whole run's preset, at 0.5 and 1.25 ps, compared update
-by update) was not run, because both ngspice slots went to the corner runs. What the caps rest
-on now is the 10-cell coarse_cell chain at tt, whose tenth edge moved by +0.22 ps at 1 ps and
-+0.38 ps at 1.25 ps against 0.5 ps. The loop's figures are differences between codes and means
-of errors against the same reference, which cancel much of that, but this has not been shown on
-the loop.
+The loop deck and the block fits both cap the step at 1.25 ps. The cap was chosen from one
+comparison at tt on the balanced line, made with
+
+    LOOP_PRESET="0 12 20" make loop-step
+
+which runs the first 24 ns of the loop deck from band 0 tap 12 fine 20 at caps of 1.25, 2.5 and
+0.5 ps (schematic, one ngspice at a time) and compares every clk_out edge with the 0.5 ps run.
+The preset was the lock code of the tt block fit plus three, and it takes hold at update 2
+(11.9 ns). The comparison is in build/loop-step/spec/loop/tt/command.log.
+
+| cap | CPU | mean step | codes and decisions | error at the preset codes (updates 2 to 4) | edge error against 0.5 ps, mean and worst |
+|---|---|---|---|---|---|
+| 0.5 ps | 1246 s | 0.49 ps | | -0.60 ps | |
+| 1.25 ps | 759 s | 1.18 ps | same as 0.5 ps | -0.12 ps | +0.28 ps, 0.52 ps |
+| 2.5 ps | 418 s | 2.22 ps | late at update 3 where 0.5 ps reads early | +1.54 ps | +1.19 ps, 2.26 ps |
+
+The mean step is the run's length over its time points, so the simulator takes the cap almost
+everywhere, and the CPU follows the number of steps. The edges before the preset takes hold
+(fine 32 at tap 0) sit less than 0.3 ps apart at 1.25 ps, and the gap grows to about 0.5 ps once
+the line runs at one period of delay.
+
+We keep 1.25 ps. It makes the same decisions as 0.5 ps and costs 61% of it, while 2.5 ps moves
+the clock by 2.1 ps at the lock codes and changes a decision. The 0.5 ps cap would make the tt
+deck about 2.7 hours of CPU. What the 1.25 ps cap leaves is a line about 0.5 ps long at one
+period, the same at neighbouring codes, so differences between codes (dither, agreement, the
+alternate-edge difference) carry little of it. In the closed loop the chosen code takes up the
+line's share, and the mean error at lock moves only by what the cap does inside the sampler,
+whose two inputs pass through matched stages. That share was not measured on its own.
+
+The block fits ran at 1 ps until now. They take 1.25 ps as well, so that the lock codes they give
+sit where the loop deck at the same cap locks. The sampler's offset bench stays at 0.5 ps,
+because it places a threshold to 0.05 ps.
 
 ## CPU
 
-| run | corner | CPU |
-|---|---|---|
-| two-run form, first-cut line | ss | 1708 s (28.5 min), of which 571 s for the 40 ns short run |
-| whole loop, first-cut line (CI) | tt | 3744 s, of which 2574 s for the 144 ns deck |
-| model bench coarse and fine runs, balanced line attempt | tt | 566 s and 246 s of wall time, one thread each |
+CPU seconds of one bench at one corner, one ngspice at a time, on a machine shared with other
+runs, so a figure can move by a tenth between runs. Each bench now prints a `loop.py: cpu` line
+for every part and a summary at the end.
 
-Both are above the budget of about 20 CPU-minutes at ss and ff and 45 at tt. In the two-run form
-the model fit takes about 9 minutes, the short run about 10 and the 30 sampler seeds about 10.
-The sampler's offset bench runs its 30 seeds inside the fit (about 250 s at
-tt and ff) and the loop runs them again after the deck, so a loop bench repeats about 4 minutes
-of seeds. The 12 ns before the preset takes hold (reset, dividers and two register writes) are a
-quarter of each short run.
+| part | tt whole loop, commit e7634f4 | now |
+|---|---|---|
+| block runs | coarse 557 s and fine 234 s (103 cycles at a 1 ps cap) | one run of 66 cycles at 1.25 ps: 553 s at tt, 492 s at ss |
+| lock-point run (loop bench only) | 117 s | 20 cycles at 1.25 ps: 156 s at ss |
+| sampler, no mismatch | about 95 s | 43 s in the model bench at tt (replayed pins only), 120 s in the loop bench at ss |
+| sampler, 30 seeds | about 216 s in the fit and 273 s again after the deck | once, in the fit: 216 s at ss |
+| loop deck | 4200 s (144 ns) | the same deck |
+| model runs (Icarus) | about 11 s | about 11 s |
+| bench | 5703 s | |
+
+The first column is the tt run described below, with its parts taken from the file times of its
+folder. The block runs of the second column are the model bench at tt on the line of this round
+(`signoff sim signoff/micskew.toml model --corner tt`, 603 s for the bench) and the loop bench at
+ss (`signoff sim signoff/micskew.toml loop --corner ss`).
+
+The budgets are about 40 CPU-minutes for the tt whole loop, 15 for the loop bench at ss and ff
+and 8 for the model bench. Against them:
+
+- The model bench took 603 s at tt, 459 s at ss and 539 s at ff (10.0, 7.7 and 9.0 minutes).
+  Its block run is about 90% of it, at 8.4 s a reference cycle at tt. At ss the same block run took 389 s on the line before the fine stage's rework
+  and 492 s on the line of this round.
+- The tt loop deck alone is 70 minutes. With the seeds run once and the shorter block run, the
+  whole tt bench comes to about 83 minutes.
+- At ss the block run, the lock-point run and the sampler took 984 s (16.4 minutes) before the
+  40 ns short run, which costs 20 to 30 minutes more at 1.25 ps.
+
+We kept the hold times of the block settings, because the tt block run shows the new code in the
+line from the fourth edge of a setting onward, and a setting is read from its last four edges. A
+shorter hold would read edges that carry the old code.
 
 ## Limits
 
-- The balanced line attempt (doc/failures/line_balanced_attempt.md) makes every deck heavier (up to 180 more devices in the line). The model
-  bench's coarse run alone took 566 s at tt, and the bench's time-out is now 150 minutes because
-  the whole loop at tt is likely to take well over an hour.
-- At ss the loop settles where its sampler turns, which the fit put 2.0 ps early on the first cut,
-  so the settling run's mean error alone was -2.1 ps. The sampler was rebuilt with a low trip
-  point and benched with the loop's edges, and its offset at tt is now -0.18 ps in the loaded
-  deck (model bench fit of the balanced line, 30 seeds give 0.64 ps 3σ). The loop at ss has not
-  been run with it.
-- The alternate-edge difference was 0.33 ps at tt (CI) and 0.50 ps at ss (short run) on the first
-  cut, against 0.05 ps. The balanced line attempt gives the divider its own receiver, and it is
-  not in the line yet.
-- The same codes gave different delays in two first-cut tt runs (band 1 tap 0 fine 10 was 0.60 ps
-  late in one and 1.80 ps early in the other). The history run of the static line bench attempt gave 0.0007 ps at tt
-  on the first cut (doc/failures/line_split_attempt.md), and it is not in the tree yet.
-- The whole loop at ss and ff (`make loop-corners`) has not been run.
+- The whole loop at tt takes about 70 CPU-minutes of deck on the balanced line, against a budget of
+  about 40 for the whole bench (CPU below). The step cap already sits where the decisions still
+  match a 0.5 ps run, so a shorter deck would need a shorter run or a lighter deck.
+- The tt run on the balanced line has not been repeated with the logic that asserts lock at the
+  two-code entry, nor with the block deck that holds the dll level, so lock_typical,
+  locked_dither, alternate_edge and model_agreement have no bench figure at tt on this line.
+- At ss the loop settles where its sampler turns, which the fit put 2.0 ps early on the first cut.
+  The sampler was since rebuilt with a low trip point and benched with the loop's edges.
+- The whole loop at ss and ff (`make loop-corners`) has not been run on the balanced line.
 
-## Runs on the balanced line attempt
+## Whole loop on the balanced line at tt
 
-The balanced line is not in this tree (doc/failures/line_balanced_attempt.md). The tt whole loop and the ff two-run form on the balanced line with the current logic and sampler
-(commit 866e778) were started with:
+The balanced line of commit e7634f4 (equal cells, a buffer on every tap, div16 on its own
+receiver, the switched-gate fine stage before its rework) ran the whole loop at tt with the
+logic and benches of that commit:
 
     signoff sim signoff/micskew.toml loop --corner tt --out build/sim-loop-tt
-    signoff sim signoff/micskew.toml loop --corner ff --out build/sim-loop-ff
 
-Earlier attempts at both stopped in the block fit (doc/failures/model_first_setting.md). The ss
-two-run form has not been run on the balanced line.
+The block fit put the lock codes at band 0 tap 12 fine 17 and started the deck at fine 23. The
+deck is schematic with the logic in d_cosim, 144 ns at a 1.25 ps cap.
 
-The tt run stopped in its block fit with "fine step -0.370 ps at the lock point is not positive".
-Its lock-point run held band 0 tap 11 from fine 39 and then twelve codes higher, and clk_out
-settled 257.2 ps and then 252.8 ps after the reference edge, so the higher code read 4.5 ps
-shorter. The coarse and fine runs of the same bench had passed. That version of the line did not
-open the fine latches on the band change that follows power-up (doc/failures/line_balanced_attempt.md),
-so there is no closed-loop figure at tt on the balanced line.
+| update | 2 to 5 | 6 to 11 | 12 to 17 | 18 | 19 to 23 | 24 to 26 | 27 to 29 | 30 to 32 | 33 to 35 |
+|---|---|---|---|---|---|---|---|---|---|
+| fine code | 23 | 22 down to 17 | 18 up to 23 | 22 | 21 down to 17 | 20 | 21 | 20 | 19 |
+| lock | 0 | 0 | 0 | 1 | 1 | 1 | 1 | 1 | 1 |
 
-The ff run's block fit (schematic, balanced line) finished before the notes were committed, and
-its short run was still going:
-
-| figure | ff |
+| figure | value |
 |---|---|
-| delay at band 0, tap 0, fine 0 | 87.0 ps |
-| tap step, band 0 tap 0 to 15 | 8.21 ps |
-| segment cell (band 3 over 30) | 8.24 ps |
-| fine step (lock-point slope) | 0.333 ps |
-| largest distance from one straight line | 0.06 ps |
-| sampler offset, loaded deck, no mismatch | +0.069 ps |
-| sampler offset, 30 seeds | mean +0.083 ps, 3σ 0.49 ps |
-| lock codes at 4 GHz | band 1 tap 9 fine 21 |
-| short run preset | band 1 tap 9 fine 24 |
+| lock | asserted at update 18 (75.9 ns) and held to the end |
+| locked | 0: a trough at update 23 and a peak at 29, and the run ended before a second turn of either kind |
+| error per fine code, from the update errors | 0.38 to 0.40 ps |
+| error at fine 20 and 21 | -0.12 ps and +0.26 ps, so the sampler turns between them |
+| error at the preset (fine 23) | +1.05 ps, against 2.1 ps expected from the fit |
+| agreement_pct | 96.4 over 21 updates, model_added_latency 1 |
+| model settling run | lock from update 24, 5 codes peak-to-peak over updates 30 to 189 |
+| lclk cycles | 16 reference periods each |
+| first move | down against +1.05 ps |
+| sampler offset, loaded deck; 3σ over 30 seeds | +0.074 ps; 0.653 ps |
+| bench CPU | 5703 s |
 
-When the notes were committed the ff short run had reached 32 ns: the preset took hold at update
-2 (11.9 ns), the decisions were late throughout, and the fine code moved down at updates 6 and 7.
-Its figures will be in build/sim-loop-ff/spec/loop/ff/command.log.
+The bench stopped at "the transistor loop did not hold lock for a whole dither cycle", so it
+printed no phase error, dither, power or alternate-edge figure. Read from the saved waveform of
+the same run (`loopdeck.analyse` on build/sim-loop-tt/spec/loop/tt/loop, not over whole dither
+cycles), the clk_out edges from the two-code entry at update 24 to the end have a mean error of
+-0.06 ps (164 edges), and alternate edges sit 0.004 ps apart there and 0.001 ps apart while the
+preset codes stand (updates 2 to 6). The first cut gave 0.34 ps, so div16 on its own receiver
+removes the period-2 pattern at tt (design review R26).
 
-The tap step and the segment cell are now equal, and the line fits one straight line to 0.06 ps,
-against 3.2 ps on the first cut at ff. The lock-point run measured 248.8 ps at fine 17 and
-252.8 ps at fine 29.
+The lock asserted six updates before the logic entered its two-code mode, and that mode then
+stepped from 20 to 21 and back to 19 within the run. The logic of this round asserts lock only
+at the entry (doc/logic.md), and the run has not been repeated with it. The large agreement figure
+comes from the block fit, whose deck read the lock point 4.5 codes low, so the phase step was
+about 1 ps instead of 2.1 (doc/failures/model_block_deck_loads.md).
+
+The earlier attempts on the balanced line stopped in the block fit, at tt on the lock-point run
+of a version of the line that did not open the fine latches after power-up, and at ff before the
+short run ended (doc/failures/model_first_setting.md, doc/failures/line_balanced_attempt.md).
+
+## Two-run form at ss on the line of this round
+
+`signoff sim -j 1 signoff/micskew.toml loop --corner ss --out build/sim-loop-ss` on the merge of
+the reworked fine stage and the logic that locks at the two-code entry (schematic, wire-doubled
+twin not run). The short run is 40 ns on transistors at a 1.25 ps cap.
+
+| figure | ss |
+|---|---|
+| fit: t_fixed, t_coarse, t_segment | 150.9, 14.62, 14.55 ps |
+| fit: fine step at the lock point | 0.852 ps |
+| sampler offset, loaded deck; replayed; 3σ over 30 seeds | -0.167 ps; -0.140 ps; 0.851 ps |
+| short run preset | band 0 tap 5 fine 39 (lock code 36 plus three) |
+| short run | 7 lclk cycles of 16 reference periods, first move down at update 6 against +2.37 ps |
+| locked | 1 (model settling run from fine 42, lock from update 22, and the short run) |
+| phase_error_ps | 1.296 (model mean -0.445 ps over updates 24 to 198, plus 0.851 ps) |
+| agreement_pct | 3.20 over 4 updates, model_added_latency 0 |
+| dither_codes | 1 (model settling run, updates 24 to 198) |
+| alternate_edge_ps | 0.0006 (short run, updates 2 to 6) |
+| bench CPU | 2181 s: blocks 492, sampler 120 and seeds 216, lock point 156, short run 1191 |
+
+The model's mean sits 0.28 ps below the sampler's offset (-0.17 ps). With a fine step of
+0.85 ps at ss, the two-code dither can hold its mean anywhere within about half a step of the
+threshold, depending on where the two codes fall. The whole loop at ss has not been run on this
+line. The ff loop bench on the same tree was started with
+`signoff sim -j 1 signoff/micskew.toml loop --corner ff --out build/sim-loop-ff` and had not
+finished when these notes were written. Its block run had taken 537 s, and the sampler, the
+lock-point run and the short run were still to come.

@@ -406,7 +406,7 @@ def whole_loop(setting, parameters, model, offset):
         raise BenchError(f"the transistor run started from {result['preset']}, not {preset}")
     extra, percent, count, _ = agreement.fit_latency(model, parameters, PERIOD_4G * 1e12, preset,
                                                      result["trace"], log=setting["dir"] / "model_step.log")
-    run = f"whole loop on transistors from {preset}, {loopdeck.STOP_NS:.0f} ns"
+    run = f"whole loop on transistors from {preset}, {result['end_ns']:.0f} ns"
     note(f"agreement_pct: {run}, against the model with {extra} added updates of latency over "
          f"{count} updates from the first move")
     print_figure("model_added_latency", extra)

@@ -18,7 +18,7 @@ COSIM = ROOT / "build" / "cosim" / "loop_cosim.vvp"
 PERIOD_PS = 250.0
 EDGE_PS = 15.0
 STEP_PS = 1.25
-STOP_NS = 144.0          # 6 codes from lock to one whole dither cycle after lock, with three updates to spare
+STOP_NS = 200.0          # longest whole run; the deck stops two updates after a whole locked dither cycle
 CLK_LOAD = "20f"
 LOGIC_LOAD = "1f"
 MONITOR_LOAD = "1f"
@@ -36,7 +36,7 @@ RESET_RISE_NS = 1.0
 CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
              "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
 LINE_INPUTS = CODE_PINS + ["upd"]
-LOGIC_OUTPUTS = LINE_INPUTS + ["lock", "lol"]
+LOGIC_OUTPUTS = LINE_INPUTS + ["lock", "lol", "done"]
 LOGIC_INPUTS = ["lclk", "rst_n", "late"]
 WAVES = ["v(ref)", "v(clk_out)", "v(lclk)", "i(vdd)"]
 
@@ -417,12 +417,13 @@ def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM, ste
         + " ".join(f'"{a}"' for a in sim_args) + "]",
         "aloop_code [" + " ".join(f"d_{n}" for n in LINE_INPUTS) + "] ["
         + " ".join(f"s_{n}" for n in LINE_INPUTS) + "] loop_code",
-        "aloop_out [d_lock d_lol] [lock lol] loop_out",
+        "aloop_out [d_lock d_lol d_done] [lock lol done] loop_out",
     ]
     lines += [f"Rs_{n} s_{n} {n} {CODE_SOURCE_OHMS}" for n in LINE_INPUTS]
     lines += [
         f"Clock lock vss {LOGIC_LOAD}",
         f"Clol lol vss {LOGIC_LOAD}",
+        f"Cdone done vss {LOGIC_LOAD}",
     ]
     lines += bridge_models(vdd)
     lines += ["",
@@ -430,6 +431,8 @@ def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM, ste
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
+              # The run ends once the logic has a whole locked dither cycle on record, or at stop_ns.
+              f"stop when v(done) > {vdd / 2:.4f}",
               f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p uic",
               "wrdata loop.dat " + " ".join(WAVES),
               "quit",
@@ -498,7 +501,7 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan):
     result = {"trace": trace, "edge_time_ns": edge_time * 1e9, "edge_error_ps": error * 1e12,
               "preset": tuple(preset), "locked": held is not None,
               "lock_update": trace[held].index if held is not None else None,
-              "cpu_s": cpu_s, "mean_error_ps": math.nan, "power_mw": math.nan,
+              "cpu_s": cpu_s, "end_ns": time[-1] * 1e9, "mean_error_ps": math.nan, "power_mw": math.nan,
               "window": None, "window_start_ns": math.nan, "window_end_ns": math.nan,
               "window_codes": [], "dither_codes": math.nan, "alternate_edge_ps": math.nan,
               "divider_counts": divider_counts(ref_edges, lclk_edges[lclk_edges >= starts[0]]),

@@ -19,3 +19,12 @@ first two continuing moves of a still dither for a second decision (doc/logic.md
 with that logic, on the same fit and with no added latency, locks at update 21 and closes its
 first dither cycle at update 29. The transistor loop has not been run again with it, so whether
 144 ns is enough at tt is not shown.
+
+The deck no longer ends at a fixed time. The d_cosim wrapper carries run_end
+(tb/cosim/run_end.sv), which reads lock and the fine code as the bench does and raises done two
+updates after the second turn of one kind since lock was last asserted. The deck stops on done
+(`stop when`) or at 200 ns, whichever comes first. tests/test_run_end.py checks that run_end
+closes at the same update as the bench's own reading of the trace, for a lock from a reversal, for
+turns before lock, for a lock that drops and returns, and for a run that never locks. A stub deck
+(the wrapper alone, with late from a comparator on the fine code) stopped at 121.0 ns, two
+updates after the window the bench reads closed.

@@ -468,62 +468,63 @@ the lock tap and used on the step above it, and the duty cycle range.
 
 ## Results
 
-Every figure below is from the schematic of the balanced line at 4 GHz, printed by
-`signoff sim signoff/micskew.toml line --corner C --out build/sim-line-C`. CPU seconds are the
-bench's own (cpu_seconds) and those it names for each run, on a shared 8-core machine with other
-runs going.
+Every figure below is from the schematic of the balanced line with the switched-load fine stage and
+the larger rx (line commits de6b6d0 and 7c6c952) at 4 GHz, printed by
+`signoff sim signoff/micskew.toml line --corner C --out build/sim-line-C` with the bench of commit
+ecbc25e at ss and ff and of commit 383f11f at tt, whose history runs still made their first change
+one period in. CPU seconds are the bench's own (cpu_seconds) and those it names for each run, on a shared 8-core
+machine with other runs going.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| span_ps | 503.1 | 682.1 | 390.8 | at least 333.4 |
-| band_overlap_steps | 4.972 | 5.051 | 4.957 | at least 2 |
+| span_ps | 515 | 704.9 | 395.9 | at least 333.4 |
+| band_overlap_steps | 4.963 | 5.038 | 4.951 | at least 2 |
 | coarse_reversals | 0 | 0 | 0 | 0 |
-| fine_step_max_ps | 0.3944 | 0.4821 | 0.3545 | at most 1.5 at ss |
+| fine_step_max_ps | 0.7219 | 1.059 | 0.5461 | at most 1.5 at ss |
 | fine_reversals | 0 | 0 | 0 | 0 |
-| fine_span_steps | 2.104 | 1.768 | 2.475 | at least 1.5 |
+| fine_span_steps | 3.204 | 3.267 | 3.091 | at least 1.5 |
 | runt_pulses | 0 | 0 | 0 | 0 |
-| transition_error_ps | 0.5115 | 1.164 | 0.3607 | at most 0.5 |
-| start_delay_ps | 124.9 | 171.6 | 94.64 | below 200 |
-| history_diff_ps | 0.0109 | 0.002196 | 0.01495 | at most 0.1 |
-| fixed_delay_ps | 113.5 | 158 | 84.41 |  |
-| duty_pct | 49.51 | 49.02 | 49.91 |  |
-| lock codes | band 0 tap 12 fine 24 | band 0 tap 5 fine 45 | band 1 tap 9 fine 29 | |
-| worst composed delay less the whole line | +0.123 ps at band 0 tap 4 fine 55 | -0.578 ps at band 1 tap 0 fine 0 | +0.081 ps at band 0 tap 4 fine 55 | 1.0 ps either way |
-| worst edge by change | band 0.307 ps, carry 0.512 ps, handoff 0.0253 ps, other 0 ps | band 1.16 ps, carry 0.924 ps, handoff 0.518 ps | band 0.118 ps, carry 0.361 ps, handoff 0.0194 ps, other 0 ps | |
-
-These runs were made on commits 3f5a340 (tt), 3d6f9ea (ss, before the tap run drove the fine code
-lines, which left its composition 0.58 ps above the whole line) and 2d71a87 (ff) of this branch,
-before the fine stage rework of the line.
+| transition_error_ps | 0.9524 | 2.251 | 0.5396 | at most 0.5 |
+| start_delay_ps | 124.3 | 171.9 | 93.57 | below 200 |
+| history_diff_ps | 0.007655 | 0.01099 | 0.02219 | at most 0.1 |
+| fixed_delay_ps | 108.6 | 149.3 | 82.03 |  |
+| duty_pct | 49.8 | 49.23 | 50.32 |  |
+| lock codes | band 0 tap 12 fine 28 | band 0 tap 5 fine 38 | band 1 tap 9 fine 32 | |
+| worst composed delay less the whole line | +0.230 ps at band 0 tap 4 fine 55 | +0.397 ps at band 0 tap 4 fine 55 | +0.131 ps at band 0 tap 4 fine 55 | 1.0 ps either way |
+| worst edge by change | band 0.952 ps, carry 0.28 ps, handoff 0.375 ps, other 0 ps | band 2.25 ps, carry 0.471 ps, handoff 0.00639 ps | band 0.434 ps, carry 0.197 ps, handoff 0.54 ps, other 0 ps | |
 
 - Every static figure is printed at every corner, because the balanced line has no runt with its
   codes held (design review R13). delay_range, band_overlap, coarse_monotonic, fine_step,
   fine_monotonic, fine_span, code_glitch, start_delay and code_history are met at tt, ss and ff.
-- code_transition is met at ff (0.36 ps) and missed at tt (0.51 ps) and ss (1.16 ps). The worst
-  edges are each the first rising edge after a latch opening. The fine latches open (clkf rising)
-  33 ps before a clk_out rise at tt and 42 ps before it at ss, so the fine code lines switch while
-  that rising edge is in the fine stage and out_buf. After a carry the first edge lies 0.51 ps above
-  both codes (31 to 32) or 0.48 ps below them (32 to 31) at tt, and up to 0.92 ps outside at ss.
-  The band changes give 0.31, 1.16 and 0.12 ps and the hand-offs 0.03, 0.52 and 0.02 ps at tt, ss
-  and ff (design review R14).
-- The history difference is at most 0.015 ps, so the line's delay does not depend on how a code was
+  The composed delays lie within 0.40 ps of the nine whole-line settings at every corner.
+- code_transition is missed at every corner (0.95, 2.25 and 0.54 ps at tt, ss and ff). The worst
+  edge is the first one out of the band hold, which lies 0.95, 2.25 and 0.43 ps outside the settled
+  delays of the two codes at tt, ss and ff. The hand-off gives 0.38, 0.01 and 0.54 ps and the carry
+  0.28, 0.47 and 0.20 ps (design review R14).
+- The history difference is at most 0.022 ps, so the line's delay does not depend on how a code was
   reached (design review R21).
-- The duty cycle of clk_out at the lock codes is 49.0 to 49.9%.
+- The duty cycle of clk_out at the lock codes is 49.2 to 50.3%.
 
 Other figures from the table files of the same runs:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | coarse step, mean over band 0 | 10.66 ps | 14.61 ps | 8.21 ps |
-| coarse steps, all bands | 10.30 to 10.75 ps | 14.47 to 15.12 ps | 8.15 to 8.25 ps |
-| band b+1 tap 0 less band b tap 0 | 106.85 to 106.90 ps | 145.37 to 145.39 ps | 82.39 to 82.44 ps |
-| band b tap 15 less band b+1 tap 0 | 53.01 to 53.05 ps | 73.82 to 73.84 ps | 40.69 to 40.74 ps |
-| fine span, fine 0 to 63 | 22.62 ps | 26.73 ps | 20.41 ps |
-| fine steps | 0.103 to 0.394 ps | 0.104 to 0.482 ps | 0.095 to 0.354 ps |
-| k, fine codes in a mean coarse step | 29.7 | 34.4 | 25.3 |
+| coarse steps, all bands | 10.31 to 10.73 ps | 14.47 to 15.13 ps | 8.17 to 8.24 ps |
+| band b+1 tap 0 less band b tap 0 | 106.84 to 106.99 ps | 145.37 to 145.58 ps | 82.38 to 82.49 ps |
+| band b tap 15 less band b+1 tap 0 | 52.90 to 53.05 ps | 73.62 to 73.83 ps | 40.64 to 40.76 ps |
+| fine span, fine 0 to 63 | 34.38 ps | 49.42 ps | 25.48 ps |
+| fine steps | 0.346 to 0.722 ps | 0.502 to 1.059 ps | 0.236 to 0.546 ps |
+| k, fine codes in a mean coarse step | 19.5 | 18.6 | 20.3 |
+
+Before the fine stage rework the same bench (commits 3f5a340, 3d6f9ea and 2d71a87) gave a fine span
+of 22.6, 26.7 and 20.4 ps at tt, ss and ff (k of 30, 34 and 25), fine steps of at most 0.48 ps,
+and transition_error_ps of 0.51, 1.16 and 0.36 ps, with every other row met.
 
 The composition was also compared once with the whole-line held runs of an earlier form of the
 bench at tt (four band runs of `signoff sim signoff/micskew.toml line --corner tt` on commit
-62f9e66, same line). The composed delays of the tt run above lie within 0.18 ps of them:
+62f9e66, before the fine stage rework). The composed delays of the tt run on commit 3f5a340 lie
+within 0.18 ps of them:
 
 | setting | composed | whole line |
 |---|---|---|
@@ -560,7 +561,9 @@ There the composed coarse delays moved by -0.05 to -0.94 ps at 0.5 ps, the coars
 0.03 ps, the fine steps by at most 0.011 ps and the change run's settled delays by -0.11 to
 -0.38 ps. The transition error moved by 0.01 ps and the worst hand-off edge by 0.05 ps, because an
 edge is judged against settled delays of the same run. On the balanced line the bench prints the
-history codes' delays at 0.5 ps less those at 1 ps at every corner (-0.26 ps at tt and -0.34 ps at ff for both codes, which cancel in the history difference).
+history codes' delays at 0.5 ps less those at 1 ps at every corner. In the runs of the results
+table they are -0.36 to -0.39 ps at tt, -0.24 to -0.27 ps at ss and -0.47 to -0.52 ps at ff, and
+they cancel in the history difference.
 
 The change part was run once at 0.5 ps at tt on the balanced line before the fine stage rework
 (`LINE_PART=change LINE_STEP_CAP=0.5e-12 signoff sim signoff/micskew.toml line --corner tt`,
@@ -600,25 +603,32 @@ hand runs of the mismatch section above (design review R22).
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| history_1ps | 102.1 | 80.3 | 82.0 |
-| taps | 105.7 | 80.8 | 138.3 |
-| fine | 67.6 | 67.0 | 69.0 |
-| history_0.5ps | 154.5 | 157.1 | 145.1 |
-| lock | 26.1 | 25.3 | 35.0 |
-| change | 467.4 | 411.5 | 485.4 |
-| static part | 456.0 | 410.5 | 469.4 |
-| bench (cpu_seconds) | 931.6 | 829.6 | 963.3 |
+| history_1ps | 90.2 | 125.8 | 146.9 |
+| taps | 205.6 | 142.2 | 171.8 |
+| fine | 133.2 | 140.7 | 144.9 |
+| history_0.5ps | 142.5 | 155.7 | 178.0 |
+| lock | 29.1 | 31.5 | 41.9 |
+| change | 484.4 | 453.7 | 545.7 |
+| static part | 600.6 | 595.9 | 683.5 |
+| bench (cpu_seconds) | 1095.0 | 1057.2 | 1238.3 |
 
-The static part is within its budget of 480 CPU seconds at every corner, with 10 to 70 s to
-spare, and the change part within its 600. Together they take 830 to 963 CPU seconds a corner,
-against 2387 to 2862 for the previous bench (a sweep of 84.6 ns and a change run of 96.5 ns on the
-first-cut line), so the three corners need about 45 CPU-minutes of CI instead of 134.
-history_0.5ps is a third of the static part. The whole line (809 devices) costs 22 to 35
-CPU-milliseconds a picosecond of simulated time at a 1 ps cap on this machine, depending on the
-load from other runs, and the part decks 3 to 15, so the spare is within the spread of the load.
+The budget is 480 CPU seconds for the static part and 600 for the change part at each corner. The
+change part is within it. The static part is not: it took 601, 596 and 684 s at tt, ss and ff. Before the fine stage rework it
+took 456, 411 and 469 s at tt, ss and ff. The switched-load fine stage has 142 devices in place of
+24, and both part decks carry it at every time step, so the tap run went from 106 to 206 s and the
+fine run from 68 to 133 s at tt. The first history change also moved from one to three periods in
+(doc/failures/linebench_history_last_edge.md), which adds 0.5 ns to each history run. The whole
+line (925 devices) costs 22 to 42 CPU-milliseconds a picosecond of simulated time at a 1 ps cap on
+this machine, depending on the load from other runs, so a single run's CPU time varies by a third.
 
-The static part was brought under its budget in these steps, each measured with
-`signoff sim signoff/micskew.toml line --corner tt` on the schematic:
+The next saving would be a tap run that ends at tout, loaded by the fine stage's input stage, with
+the path from tout to clk_out taken from the fine run, which would take about 100 s off. We have
+not made it, because the composition check would then also rest on the fine run's copy of the tap
+mux output. Against the previous bench (2387 to 2862 CPU seconds a corner for a sweep of 84.6 ns and
+a change run of 96.5 ns on the first-cut line), the line bench takes 1057 to 1238 CPU seconds a corner, about 57 CPU-minutes for the three corners against 134 before.
+
+The static part came to this form in these steps, each measured with
+`signoff sim signoff/micskew.toml line --corner tt` on the schematic before the fine stage rework:
 
 | form | static CPU at tt |
 |---|---|

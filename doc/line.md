@@ -411,8 +411,8 @@ of change therefore lands at four phases of the reference 62.5 ps apart, the two
 interleaved (up at 0 and 125 ps, down at 62.5 and 187.5 ps from the first change of the kind). The
 run has 18 slots (17.0 ns).
 
-We chose this from the budget. The whole line costs 27 to 30 CPU-seconds a nanosecond at tt on
-this machine, so 10 CPU-minutes hold about 20 ns. The latches open in the line's own clock, so the
+We chose this from the budget. The whole line costs 27 to 32 CPU-seconds a nanosecond on this
+machine, so 10 CPU-minutes hold about 19 ns. The latches open in the line's own clock, so the
 phase of a change against the reference moves only where upd falls against the synchroniser's
 clock, and a finer phase step mostly tests the synchroniser. The run leaves these untested:
 
@@ -613,19 +613,21 @@ hand runs of the mismatch section above (design review R22).
 | bench (cpu_seconds) | 1095.0 | 1057.2 | 1238.3 |
 
 The budget is 480 CPU seconds for the static part and 600 for the change part at each corner. The
-change part is within it. The static part is not: it took 601, 596 and 684 s at tt, ss and ff. Before the fine stage rework it
-took 456, 411 and 469 s at tt, ss and ff. The switched-load fine stage has 142 devices in place of
-24, and both part decks carry it at every time step, so the tap run went from 106 to 206 s and the
-fine run from 68 to 133 s at tt. The first history change also moved from one to three periods in
-(doc/failures/linebench_history_last_edge.md), which adds 0.5 ns to each history run. The whole
-line (925 devices) costs 22 to 42 CPU-milliseconds a picosecond of simulated time at a 1 ps cap on
-this machine, depending on the load from other runs, so a single run's CPU time varies by a third.
+change part is within it. The static part is not: it took 601, 596 and 684 s at tt, ss and ff,
+against 456, 411 and 469 s before the fine stage rework. The switched-load fine stage has 142
+devices in place of 24, and both part decks carry it at every time step, so the tap run went from
+106 to 206 s and the fine run from 68 to 133 s at tt. The first history change also moved from one
+to three periods in (doc/failures/linebench_history_last_edge.md), which adds 0.5 ns to each
+history run. The whole line (925 devices) costs 22 to 42 CPU-milliseconds a picosecond of
+simulated time at a 1 ps cap on this machine, depending on the load from other runs, so one run's
+CPU time varies by a third from run to run.
 
 The next saving would be a tap run that ends at tout, loaded by the fine stage's input stage, with
 the path from tout to clk_out taken from the fine run, which would take about 100 s off. We have
-not made it, because the composition check would then also rest on the fine run's copy of the tap
-mux output. Against the previous bench (2387 to 2862 CPU seconds a corner for a sweep of 84.6 ns and
-a change run of 96.5 ns on the first-cut line), the line bench takes 1057 to 1238 CPU seconds a corner, about 57 CPU-minutes for the three corners against 134 before.
+not made it, because the composition would then also rest on the fine run's copy of the tap mux
+output. The line bench takes 1057 to 1238 CPU seconds a corner, about 57 CPU-minutes for the three
+corners, against 2387 to 2862 CPU seconds a corner (134 CPU-minutes) for the previous bench, a
+sweep of 84.6 ns and a change run of 96.5 ns on the first-cut line.
 
 The static part came to this form in these steps, each measured with
 `signoff sim signoff/micskew.toml line --corner tt` on the schematic before the fine stage rework:

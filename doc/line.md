@@ -346,7 +346,8 @@ The static part measures the line by parts and composes every band and tap from 
 | history_0.5ps | as history_1ps at a 0.5 ps step cap | as history_1ps | 14 periods |
 | lock | whole line, held | the lock codes found from the parts | 4.5 periods |
 
-The part decks take the wire loads of their nets from spice/dll_line.sp, so they follow the line.
+The part decks take the wire loads of their nets and the placement of the fine stage, fine_decode
+and out_buf from spice/dll_line.sp, so they follow the line.
 
 - history_1ps also records rxo, the segment ends p10, p20 and p30, and tap node t0 over its last
   2.2 periods, each of which must repeat within 0.1 ps. These give the segment delays, the change
@@ -394,9 +395,9 @@ for the model fit and the logic bench.
 The history runs hold fine 20 from the start, so their first opening is the change to fine 10. In
 a run from `uic` the latches also open once at power-up, from about one period in for 1.3 to 1.5
 periods, so the first change comes three periods in. upd rises half a period after each change and
-falls 1.5 periods later, because line_sync acts on its rising edge. The latches open 0.8 to 1.8 periods after upd, depending on where it rises against
-the line's own clock, and the run ends five periods after its last change
-(doc/failures/linebench_history_last_edge.md).
+falls 1.5 periods later, because line_sync acts on its rising edge. The latches open 0.8 to 1.8
+periods after upd, depending on where it rises against the line's own clock, and the run ends five
+periods after its last change (doc/failures/linebench_history_last_edge.md).
 
 ### Change part
 

@@ -582,23 +582,23 @@ fine 24 and 40 0.3 ps low at ss on the first-cut line, so those changes keep two
 
 ### Line mismatch
 
-`make line-mismatch` ran at tt and ss on the table files of the tt and ss runs above (lock codes
-band 0 tap 12 fine 24 and band 0 tap 5 fine 45), ten seeds each, schematic, 36 to 41 CPU seconds a
-seed. It was made before the fine stage rework and the larger rx, which leave the coarse cells as
-they were:
+`make line-mismatch` ran at tt and ss on the table files of the results above (lock codes band 0
+tap 12 fine 28 and band 0 tap 5 fine 38), ten seeds each, schematic, 28 to 52 CPU seconds a seed:
 
 | figure | tt | ss |
 |---|---|---|
 | coarse step, mean | 10.74 ps | 14.66 ps |
-| standard deviation of the steps over all seeds | 0.455 ps | 0.664 ps |
-| smallest and largest step | 9.59 to 12.20 ps | 13.00 to 16.79 ps |
+| standard deviation of the steps over all seeds | 0.456 ps | 0.664 ps |
+| smallest and largest step | 9.58 to 12.20 ps | 13.00 to 16.79 ps |
 | hand-off error at the lock tap (the step above it less the step below), standard deviation | 0.96 ps | 0.80 ps |
-| hand-off error at the lock tap, worst seed | 2.27 ps (6.3 fine codes) | 1.25 ps (2.9 fine codes) |
-| hand-off error at any tap, worst seed | 2.27 ps | 3.30 ps (7.8 fine codes) |
-| clk_out duty cycle at the lock codes | 47.7 to 53.3% | 45.9 to 53.2% |
+| hand-off error at the lock tap, worst seed | 2.27 ps (4.2 fine codes) | 1.26 ps (1.6 fine codes) |
+| hand-off error at any tap, worst seed | 2.27 ps | 3.30 ps (4.2 fine codes) |
+| clk_out duty cycle at the lock codes | 48.8 to 52.0% | 46.9 to 51.4% |
 
-A k calibrated at one tap is therefore off by up to six to eight fine codes at the next, as in the
-hand runs of the mismatch section above (design review R22).
+A k calibrated at one tap is therefore off by several fine codes at the next, as in the hand runs
+of the mismatch section above (design review R22). Before the fine stage rework and the larger rx
+the same run gave the same coarse steps and a duty cycle of 47.7 to 53.3% at tt and 45.9 to 53.2%
+at ss.
 
 ### Run time
 

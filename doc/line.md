@@ -470,10 +470,9 @@ the lock tap and used on the step above it, and the duty cycle range.
 ## Results
 
 Every figure below is from the schematic of the balanced line with the switched-load fine stage and
-the larger rx (line commits de6b6d0 and 7c6c952) at 4 GHz, printed by
+the larger rx (line commits de6b6d0 and 7c6c952, unchanged to line commit 0e4430f) at 4 GHz, printed by
 `signoff sim signoff/micskew.toml line --corner C --out build/sim-line-C` with the bench of commit
-ecbc25e at ss and ff and of commit 383f11f at tt, whose history runs still made their first change
-one period in. CPU seconds are the bench's own (cpu_seconds) and those it names for each run, on a shared 8-core
+ecbc25e. CPU seconds are the bench's own (cpu_seconds) and those it names for each run, on a shared 8-core
 machine with other runs going.
 
 | figure | tt | ss | ff | limit |
@@ -487,7 +486,7 @@ machine with other runs going.
 | runt_pulses | 0 | 0 | 0 | 0 |
 | transition_error_ps | 0.9524 | 2.251 | 0.5396 | at most 0.5 |
 | start_delay_ps | 124.3 | 171.9 | 93.57 | below 200 |
-| history_diff_ps | 0.007655 | 0.01099 | 0.02219 | at most 0.1 |
+| history_diff_ps | 0.00868 | 0.01099 | 0.02219 | at most 0.1 |
 | fixed_delay_ps | 108.6 | 149.3 | 82.03 |  |
 | duty_pct | 49.8 | 49.23 | 50.32 |  |
 | lock codes | band 0 tap 12 fine 28 | band 0 tap 5 fine 38 | band 1 tap 9 fine 32 | |
@@ -604,20 +603,20 @@ at ss.
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| history_1ps | 90.2 | 125.8 | 146.9 |
-| taps | 205.6 | 142.2 | 171.8 |
-| fine | 133.2 | 140.7 | 144.9 |
-| history_0.5ps | 142.5 | 155.7 | 178.0 |
-| lock | 29.1 | 31.5 | 41.9 |
-| change | 484.4 | 453.7 | 545.7 |
-| static part | 600.6 | 595.9 | 683.5 |
-| bench (cpu_seconds) | 1095.0 | 1057.2 | 1238.3 |
+| history_1ps | 91.1 | 125.8 | 146.9 |
+| taps | 168.1 | 142.2 | 171.8 |
+| fine | 112.1 | 140.7 | 144.9 |
+| history_0.5ps | 199.7 | 155.7 | 178.0 |
+| lock | 44.6 | 31.5 | 41.9 |
+| change | 582.0 | 453.7 | 545.7 |
+| static part | 615.6 | 595.9 | 683.5 |
+| bench (cpu_seconds) | 1205.0 | 1057.2 | 1238.3 |
 
 The budget is 480 CPU seconds for the static part and 600 for the change part at each corner. The
-change part is within it. The static part is not: it took 601, 596 and 684 s at tt, ss and ff,
+change part is within it. The static part is not: it took 616, 596 and 684 s at tt, ss and ff,
 against 456, 411 and 469 s before the fine stage rework. The switched-load fine stage has 142
 devices in place of 24, and both part decks carry it at every time step, so the tap run went from
-106 to 206 s and the fine run from 68 to 133 s at tt. The first history change also moved from one
+106 to 168 s and the fine run from 68 to 112 s at tt. The first history change also moved from one
 to three periods in (doc/failures/linebench_history_last_edge.md), which adds 0.5 ns to each
 history run. The whole line (925 devices) costs 22 to 42 CPU-milliseconds a picosecond of
 simulated time at a 1 ps cap on this machine, depending on the load from other runs, so one run's
@@ -626,7 +625,7 @@ CPU time varies by a third from run to run.
 The next saving would be a tap run that ends at tout, loaded by the fine stage's input stage, with
 the path from tout to clk_out taken from the fine run, which would take about 100 s off. We have
 not made it, because the composition would then also rest on the fine run's copy of the tap mux
-output. The line bench takes 1057 to 1238 CPU seconds a corner, about 57 CPU-minutes for the three
+output. The line bench takes 1057 to 1238 CPU seconds a corner, about 58 CPU-minutes for the three
 corners, against 2387 to 2862 CPU seconds a corner (134 CPU-minutes) for the previous bench, a
 sweep of 84.6 ns and a change run of 96.5 ns on the first-cut line.
 

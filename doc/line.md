@@ -472,8 +472,8 @@ the lock tap and used on the step above it, and the duty cycle range.
 Every figure below is from the schematic of the balanced line with the switched-load fine stage and
 the larger rx (commits de6b6d0 and 7c6c952, after which only notes changed up to commit 0e4430f) at
 4 GHz, printed by `signoff sim signoff/micskew.toml line --corner C --out build/sim-line-C` with
-the bench of commit ecbc25e. CPU seconds are the bench's own (cpu_seconds) and those it names for each run, on a shared 8-core
-machine with other runs going.
+the bench of commit ecbc25e. CPU seconds are the bench's own (cpu_seconds) and those it names for
+each run, on a shared 8-core machine with other runs going.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|

@@ -16,7 +16,9 @@ LOAD = 20e-15
 RIPPLE = 5e-3               # amplitude, so 10 mV peak-to-peak
 RIPPLE_FREQUENCY = 100e6
 UPD_AT = 50e-12
-SETTLE = 1.0e-9             # first measured reference edge, after the latches have loaded the codes
+# The balanced line opens its latches in the selected tap's low phase, so the codes load only once the
+# first edge has run the line (0.79 ns at ss, 1.57 ns at ss with wire_scale 2).
+SETTLE = 2.0e-9             # first measured reference edge, after the latches have loaded the codes
 STATIC_EDGES = 3
 TOLERANCE = 2e-12           # farthest from one period that still counts as a lock point
 SEGMENT = 10

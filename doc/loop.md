@@ -239,6 +239,36 @@ The dither window at tt holds codes 32, 35, 35, 35, 34 and 34, so its first upda
 into the two-code mode, and the figure counts that move. The logic bench counts its dither over
 300 updates after lock and finds two codes, so the two measures are not yet the same.
 
+### Whole loop at ss and ff (`make loop-corners`)
+
+`make loop-corners` ran once, at commit 5ae5e24 (first-cut line, the logic and benches before the
+balanced line), one ngspice at a time. Each corner ran the whole loop on transistors for 144 ns
+from six codes above the fitted lock point. `signoff sim` exited 1 at both corners, because rows
+failed there (below), and both decks ran to the end.
+
+| figure | ss | ff |
+|---|---|---|
+| fit: t_fixed, t_coarse, t_segment, t_fine; residual | 180.2, 19.04, 14.85, 0.618 ps; 6.33 ps | 102.1, 10.15, 7.35, 0.552 ps; 3.17 ps |
+| preset; lock | band 0 tap 3 fine 30; held from update 19 | band 1 tap 5 fine 41; held from update 20 |
+| locked | 1 | 1 |
+| mean error over whole dither cycles | -0.065 ps (99.0 to 123.0 ns) | -0.070 ps (102.9 to 126.9 ns) |
+| sampler 3σ over 30 seeds | 0.861 ps | 0.497 ps |
+| phase_error_ps | 0.926 | 0.567 |
+| sampler_error_ps | +0.083 | -0.272 |
+| agreement_pct (model added latency) | 52.5 (0), fails | 6.26 (0) |
+| dither_codes | 3 (transistors and model), fails | 3 (transistors and model), fails |
+| alternate_edge_ps | 0.452, fails | 0.278, fails |
+| power_mw | 0.192 | 0.250 |
+| deck CPU | 2321 s | 2719 s |
+
+The ss deck ran to 144 ns without the time-step failure of the earlier hand run
+(doc/failures/loop_ss_timestep.md). The ss agreement misses because the first-cut line cannot be
+fitted at ss, where the tapped section loses its duty cycle: the straight-line fit leaves 6.3 ps of
+residual, so the model's fine step and lock point are not those of the transistors. The dither
+and alternate-edge misses are those of the first-cut line and logic, which the balanced line
+(div16 on its own receiver) and the lock at the two-code entry replace. The whole loop at ss and
+ff has not been run on the balanced line.
+
 ### Two-run form at ss, first-cut line
 
 `signoff sim signoff/micskew.toml loop --corner ss` at commit 967e7a5 (first-cut line and logic,
@@ -373,7 +403,8 @@ shorter hold would read edges that carry the old code.
   locked_dither, alternate_edge and model_agreement have no bench figure at tt on this line.
 - At ss the loop settles where its sampler turns, which the fit put 2.0 ps early on the first cut.
   The sampler was since rebuilt with a low trip point and benched with the loop's edges.
-- The whole loop at ss and ff (`make loop-corners`) has not been run on the balanced line.
+- The whole loop at ss and ff (`make loop-corners`) ran once on the first-cut line (above) and has
+  not been run on the balanced line.
 
 ## Whole loop on the balanced line at tt
 

@@ -152,17 +152,17 @@ from both readings.
      - A 1-fin buffer on every tap, an equal dummy gate on every mid node, the same loads on the
        segment cells.
      - Line bench at ss over all 46 positions with runt_pulses 0, and the duty cycle at the lock
-       codes per corner. Not in the tree: a balanced line ran by hand at ss with clk_out high for
-       124.8 ps at band 3 tap 15, but it is held back (doc/failures/line_balanced_attempt.md), and
-       the ss line rows are pending.
+       codes per corner. Met on the balanced line (schematic, line bench at tt, ss and ff): no runt
+       at any corner, every static line row met at ss, clk_out duty cycle at the lock codes 49.8,
+       49.2 and 50.3%.
    * - R14
      - A tap step moved eight level-1 mux nodes under an edge in flight, and the latches opened in
        the selected tap's high phase, so a hand-off moved the sampling edge by up to 3.6 ps.
      - Misses code_transition
      - Tap buffers, and the latch window in the tap-low phase.
-     - code_transition at most 0.5 ps at every corner (line bench). Pending: the first cut gives
-       3.10 ps at tt and 3.54 ps at ff; the balanced line attempt gave 1.20 ps on a band change at
-       ss in hand runs.
+     - code_transition at most 0.5 ps at every corner (line bench). Pending after three recorded
+       attempts: on the balanced line the first edge after a band hold is 0.95, 2.25 and 0.43 ps
+       out at tt, ss and ff, and a hand-off 0.54 ps at ff (doc/failures/line_fine_band_hold.md).
    * - R15
      - Segment cells were faster than section cells, so a band was up to 31 ps short of ten taps,
        and a cold start at 3.0 GHz tt on band and tap tables set cal_fail.
@@ -178,8 +178,8 @@ from both readings.
      - A fixed path under 150 ps at ss, and a search that ends below position 3 locks on the
        second period.
      - Logic bench: 5 GHz on the ss tables locks on the second period with three taps below
-       (model), passing. The fixed path is still the first cut's (176.9 ps at ss); the balanced line
-       attempt gave 158.2 ps, and neither meets 150 ps.
+       (model), passing. The line bench prints the fixed path: 108.6, 149.3 and 82.0 ps at tt, ss
+       and ff on the balanced line (rx of 4 and 8 fins, switched-load fine stage).
    * - R17
      - With latency L = 3 the bang-bang code follows a five-step, ten-update limit cycle, a 25 MHz
        tone at 4 GHz (2.98 ps peak-to-peak in the model at tt, six codes on transistors).
@@ -187,8 +187,10 @@ from both readings.
      - Once locked, the L - 1 decisions after each fine move are ignored unless six of one sign
        have come; the mode starts at a reversal with the code at the swing's centre.
      - Project row locked_dither (at most two codes) from the loop bench at every corner, and the
-       logic bench's dither cases on every corner's tables (model). The logic bench passes; the
-       row is pending with the figures of the first CI run on the rule.
+       logic bench's dither cases on every corner's tables (model). Lock now asserts in the update
+       that enters the two-code mode, and a still dither holds its first two continuing moves for
+       a second decision (doc/logic.md); the logic bench measures high less low from the lock
+       update on, with and without 0.3 ps rms noise.
    * - R18
      - With the two-code mode, a rule that clears lock after 8 decisions of one sign cleared it 36
        times in 600 updates at 0.3 ps rms of sampler noise; the first cut kept lock for 80 ns with
@@ -222,15 +224,18 @@ from both readings.
      - Unknown until found
      - A band change in the first cut opens only the tap and band latches, so a fine code sent in
        the same update is applied one update late.
-     - A history row (at most 0.1 ps) that approaches one code from both sides. Not in the tree
-       (pending code_history); the attempt gave 0.0007 ps at tt on the first cut, and the change
-       run of that attempt found the late fine code (15 ps at tt).
+     - Project row code_history (at most 0.1 ps), band 1 tap 0 fine 10 approached from both
+       sides at the bench's step and at 0.5 ps: 0.009, 0.011 and 0.022 ps at tt, ss and ff on the
+       balanced line, which opens the fine latches on a band change.
    * - R22
      - The line is nearly all 1-fin devices and was never run with mismatch.
      - Unknown k error at hand-offs
      - A 10-seed static run at tt and ss.
-     - Run by hand on the balanced line attempt: worst hand-off error 1.74 ps at tt and 2.88 ps
-       at ss, well above one fine code, so the logic needs a correction. Pending (line_mismatch).
+     - `make line-mismatch` at tt and ss (ten seeds, balanced line): worst hand-off error 2.27 ps
+       at tt and 3.30 ps at ss, well above one fine code. The logic learns a correction to k for
+       each tap boundary from a still locked dither after a hand-off (doc/logic.md); logic-bench
+       case 18 crosses a boundary whose step is 5 codes off k, and the second crossing lands within
+       one code (model).
    * - R23
      - A model with a linear fine step, three-point taps, built-in latency and no band blanking
        agreed only near a six-code step (an extra update of latency scored 30.8% at 6.5 codes but
@@ -244,18 +249,21 @@ from both readings.
      - CI needed 418 CPU-minutes.
      - CI fails its 120 minutes on a smaller machine
      - One ngspice a bench, the line bench split, the two-run form at ss and ff.
-     - .ci/run prints CPU per bench and corner. One ngspice a bench and the two-run form are built;
-       the split is held back (doc/failures/line_split_attempt.md), and ci_budget is pending.
+     - .ci/run prints CPU per bench and corner. One ngspice a bench and the two-run form are built.
+       The locked rows read every line figure from the bench named line, so the static and change
+       parts run in that one bench (18 to 21 CPU-minutes a corner). The whole loop on the balanced
+       line costs about 70 CPU-minutes of deck at tt, so ci_budget is pending.
    * - R25
      - Select lines, tap nets, thermometer lines and ref carried only their driver's 0.15 fF.
      - Optimistic delays
      - Wire loads from fan-out at the SPICE level.
-     - In the balanced line attempt only (0.15 fF plus 0.1 fF a terminal reached); pending
-       (balanced_line).
+     - In spice/dll_line.sp: 0.15 fF plus 0.1 fF a terminal reached, scaled with wire_scale and
+       wire_spread.
    * - R26
      - The first divider stage loads rx's output differently on alternate cycles, so alternate
        clk_out periods were 250.34 and 249.66 ps at tt.
      - Degrades the converter
      - div16 from its own receiver off the reference pin.
-     - Project row alternate_edge (at most 0.05 ps) from the loop bench at every corner. Pending:
-       the receiver is in the balanced line attempt only.
+     - Project row alternate_edge (at most 0.05 ps) from the loop bench at every corner. div16 now
+       has its own receiver: 0.0006 ps in the ss short run, and 0.004 ps read from the waveform of
+       a tt whole-loop run on the balanced line.

@@ -216,28 +216,31 @@ figure says model.
 
 ### Sign-off run at every corner
 
-The clean-clone run of `.ci/run` on commit 42a42f4 (first-cut line, two-code logic, matched-edge
-sampler). At tt the whole loop ran on transistors for 144 ns from band 0 tap 7 fine 41; at ss and
-ff the two-run form ran, with the short transistor run 40 ns long.
+The clean-clone run of `.ci/run` on commit 2c4de21 (balanced line, logic that asserts lock at the
+two-code entry, one block run a bench). At tt the whole loop ran on transistors from band 0 tap 12
+fine 32 and stopped at 128 ns, two updates after its first whole locked dither cycle; at ss and ff
+the two-run form ran, with the short transistor run 40 ns long.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| fit: t_fixed, t_coarse, t_fine | 134.1, 13.79, 0.598 ps | 180.2, 19.04, 0.618 ps | 102.1, 10.15, 0.552 ps |
-| sampler offset, no mismatch; 3σ over 30 seeds | +0.055; 0.66 ps | -0.148; 0.86 ps | +0.201; 0.50 ps |
-| transistor run | whole loop, lock from update 20 | from band 0 tap 3 fine 27, first move down against +1.81 ps | from band 1 tap 5 fine 38, first move down against +2.21 ps |
-| locked | 1 (whole loop) | 1 (model settling run from fine 30, lock from update 21, and the short run) | 1 (model settling run from fine 41, lock from update 21, and the short run) |
-| mean error over whole dither cycles | -0.283 ps (102.9 to 126.9 ns) | -0.037 ps (model, updates 25 to 193) | +0.318 ps (model, updates 25 to 193) |
-| phase_error_ps | 0.943 | 0.899 | 0.815 |
-| agreement_pct | 5.50 over 22 updates | 11.6 over 4 updates | 7.95 over 4 updates |
-| dither_codes | 3 (transistors and model) | 3 (model) | 3 (model) |
-| alternate_edge_ps | 0.344 | 0.471 (short run) | 0.251 (short run) |
-| sampler_error_ps | -0.338 | not printed | not printed |
-| power_mw | 0.213 | | |
-| bench CPU | 3837 s (deck 2597 s) | 1926 s | 2086 s |
+| fit: t_fixed, t_coarse, t_segment, t_fine | 109.8, 10.67, 10.71, 0.543 ps | 150.9, 14.62, 14.55, 0.852 ps | 83.05, 8.228, 8.264, 0.423 ps |
+| sampler offset, no mismatch; 3σ over 30 seeds | +0.080; 0.659 ps | -0.167; 0.851 ps | +0.219; 0.536 ps |
+| transistor run | whole loop, lock from update 20 | from band 0 tap 5 fine 39, 7 lclk cycles of 16, first move down against +2.37 ps | from band 1 tap 9 fine 32, 7 lclk cycles of 16, first move down against +1.37 ps |
+| locked | 1 (whole loop) | 1 (model settling run from fine 42, and the short run) | 1 (model settling run from fine 35, and the short run) |
+| mean error over whole dither cycles | -0.162 ps (94.9 to 118.9 ns) | -0.445 ps (model, updates 24 to 198) | +0.325 ps (model, updates 23 to 197) |
+| phase_error_ps | 0.822 | 1.296 | 0.861 |
+| agreement_pct | 8.89 over 20 updates | 3.20 over 4 updates | 7.08 over 4 updates |
+| dither_codes | 1 (transistors and model) | 1 (model) | 1 (model) |
+| alternate_edge_ps | 0.0010 | 0.0006 (short run) | 0.00001 (short run) |
+| sampler_error_ps | -0.243 | not printed | not printed |
+| power_mw | 0.405 | | |
+| deck CPU | 4402 s | 1367 s | 1508 s |
 
-The dither window at tt holds codes 32, 35, 35, 35, 34 and 34, so its first update is the move
-into the two-code mode, and the figure counts that move. The logic bench counts its dither over
-300 updates after lock and finds two codes, so the two measures are not yet the same.
+The dither window at tt holds codes 25, 26, 26, 26, 25 and 25, so the two-code mode is in force
+from the update at which lock asserts, and the transistor and logic-bench measures now agree.
+div16 on its own receiver takes the alternate-edge difference from 0.344 ps (first cut) to
+0.001 ps. The locked power rose from 0.213 to 0.405 mW with the balanced line's tap buffers,
+dummies and eight-stage fine stage.
 
 ### Whole loop at ss and ff (`make loop-corners`)
 
@@ -395,12 +398,12 @@ shorter hold would read edges that carry the old code.
 
 ## Limits
 
-- The whole loop at tt takes about 70 CPU-minutes of deck on the balanced line, against a budget of
-  about 40 for the whole bench (CPU below). The step cap already sits where the decisions still
-  match a 0.5 ps run, so a shorter deck would need a shorter run or a lighter deck.
-- The tt run on the balanced line has not been repeated with the logic that asserts lock at the
-  two-code entry, nor with the block deck that holds the dll level, so lock_typical,
-  locked_dither, alternate_edge and model_agreement have no bench figure at tt on this line.
+- The whole loop at tt took 4402 s of deck for 128 ns in the sign-off run above, against a budget
+  of about 40 CPU-minutes for the whole bench. The step cap already sits where the decisions still
+  match a 0.5 ps run, so a cheaper deck needs a shorter run or a lighter deck
+  (doc/failures/ci_budget.md).
+- The 40 ns short run at ss and ff takes 1367 to 1508 s of deck, so the loop bench there is about
+  40 CPU-minutes against 15.
 - At ss the loop settles where its sampler turns, which the fit put 2.0 ps early on the first cut.
   The sampler was since rebuilt with a low trip point and benched with the loop's edges.
 - The whole loop at ss and ff (`make loop-corners`) ran once on the first-cut line (above) and has

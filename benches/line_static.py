@@ -7,8 +7,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
 import line
+import line_tables
 import linemeas as lm
+from line_tables import read_tables  # noqa: F401
 
 PERIOD = line.PERIOD
 SETTLED = 0.1e-12       # largest spread of a held node's edges
@@ -43,59 +46,13 @@ def setting(code):
 
 # TABLE FILE
 
+TABLE_HEADER = ["band tap delay from the ref pin to clk_out at fine 0, ps",
+                "fine code delay over fine 0 at band 0 tap 0, ps"]
+
+
 def write_tables(path, tables):
     """Write the line table file: corner, 64 coarse records, 64 fine records, latency if known."""
-    coarse, fine = tables["coarse"], tables["fine"]
-    lines = ["# band tap delay from the ref pin to clk_out at fine 0, ps",
-             "# fine code delay over fine 0 at band 0 tap 0, ps",
-             f"corner {tables['corner']}"]
-    for band in range(4):
-        for tap in range(16):
-            lines.append(f"coarse {band} {tap} {coarse[(band, tap)]:.4f}")
-    for code in range(64):
-        lines.append(f"fine {code} {fine[code]:.4f}")
-    if tables.get("latency") is not None:
-        lines.append(f"latency {int(tables['latency'])}")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
-def read_tables(path):
-    """Read the line table file; a missing, repeated or unparsed record raises ValueError."""
-    corner, coarse, fine, latency = None, {}, {}, None
-    with open(path) as handle:
-        for number, text in enumerate(handle, 1):
-            fields = text.split("#", 1)[0].split()
-            if not fields:
-                continue
-            where = f"{path}:{number}"
-            try:
-                if fields[0] == "corner" and len(fields) == 2 and corner is None:
-                    corner = fields[1]
-                elif fields[0] == "coarse" and len(fields) == 4:
-                    key = (int(fields[1]), int(fields[2]))
-                    if key in coarse or not (0 <= key[0] < 4 and 0 <= key[1] < 16):
-                        raise ValueError
-                    coarse[key] = float(fields[3])
-                elif fields[0] == "fine" and len(fields) == 3:
-                    key = int(fields[1])
-                    if key in fine or not 0 <= key < 64:
-                        raise ValueError
-                    fine[key] = float(fields[2])
-                elif fields[0] == "latency" and len(fields) == 2 and latency is None:
-                    latency = int(fields[1])
-                else:
-                    raise ValueError
-            except ValueError:
-                raise ValueError(f"{where}: unparsed line: {text.strip()}") from None
-            values = list(coarse.values()) + list(fine.values())
-            if values and not math.isfinite(values[-1]):
-                raise ValueError(f"{where}: delay is not a number")
-    if corner is None:
-        raise ValueError(f"{path}: no corner record")
-    if len(coarse) != 64 or len(fine) != 64:
-        raise ValueError(f"{path}: {len(coarse)} coarse and {len(fine)} fine records, 64 of each needed")
-    return {"corner": corner, "coarse": coarse, "fine": fine, "latency": latency}
+    line_tables.write_tables(path, tables, TABLE_HEADER)
 
 
 # HELD TIMING

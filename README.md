@@ -59,7 +59,7 @@ run gives each figure.
 | start_delay (line.start_delay_ps, project row) | < 200 ps | 124.3 | 171.9 | 93.6 |
 | code_history (line.history_diff_ps, project row) | <= 0.1 ps | 0.0087 | 0.0110 | 0.0222 |
 | supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | | 4.20 (4.45 with wire_scale 2) | |
-| lock_typical, lock_corners (loop.locked) | 1 | 1 (whole loop, 128 ns, lock from update 22) | 1 (two-run form) | 1 (two-run form) |
+| lock_typical, lock_corners (loop.locked) | 1 | 1 (whole loop, 128 ns, lock from update 20) | 1 (two-run form) | 1 (two-run form) |
 | static_phase_error (loop.phase_error_ps) | <= 3 ps | 0.82 (mean -0.16 over whole dither cycles, plus 0.66 sampler 3σ) | 1.30 (model mean, plus sampler 3σ) | 0.86 (model mean, plus sampler 3σ) |
 | model_agreement (loop.agreement_pct) | <= 20% | 8.89 over 20 updates | 3.20 over 4 updates | 7.08 over 4 updates |
 | locked_dither (loop.dither_codes, project row) | <= 2 | 1 (transistors and model) | 1 (model) | 1 (model) |

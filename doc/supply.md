@@ -11,7 +11,7 @@ benches/supply.py is a command bench (`supply` in signoff/micskew.toml). Every r
 - static code inputs through 50 ohm, loaded by one upd strobe at 50 ps, after which the code latches hold them as they do while locked
 - one supply source for rx and the line, at the corner's vdd, or with a sine of 5 mV amplitude (10 mV peak-to-peak) at 100 MHz added to it
 
-The reference source keeps its nominal swing in the ripple run. Runs start from power-up (`uic`) because the line's update flops have no clean operating point. Every run checks that both latch clocks (`clkt`, `clkf`) have closed at least one period before the first measured edge, at 1.0 ns.
+The reference source keeps its nominal swing in the ripple run. Runs start from power-up (`uic`) because the line's update flops have no clean operating point. Every run checks that both latch clocks (`clkt`, `clkf`) have closed at least one period before the first measured edge, at 2.0 ns. On the balanced line the latches open in the selected tap's low phase, so they load the codes only once the first edge has run the line, which took until 0.79 ns at ss (1.57 ns with wire_scale 2); the first measured edge was at 1.0 ns before.
 
 The bench finds the codes itself with short static runs:
 
@@ -28,7 +28,7 @@ Each reference edge is followed stage by stage to its output edge, first to the 
 | figure | meaning |
 |---|---|
 | sij_pp_ps | ripple_pp_ps less quiet_pp_ps |
-| ripple_pp_ps | peak-to-peak delay over one whole ripple period (40 edges from 1.0 ns) |
+| ripple_pp_ps | peak-to-peak delay over one whole ripple period (40 edges from 2.0 ns) |
 | quiet_pp_ps | peak-to-peak delay of three edges at the same codes without ripple, which is the floor of the method |
 | delay_ps | mean delay at the used codes without ripple |
 | band_used, tap_used, fine_used | codes used |
@@ -38,16 +38,17 @@ The search usually takes four static runs of 2.1 ns, and the ripple run takes 11
 
 ## Results
 
-Schematic netlists from build/cells, wire_scale 1. Each row is one run of benches/supply.py outside signoff, with the corner's sign-off header and every cell netlist in build/cells, because the sign-off cell list does not yet hold fine_decode and line_sync (see below).
+Schematic, balanced line, from the clean-clone run of `.ci/run` on commit 2c4de21 (bench supply
+at ss, wire_scale 1 and 2).
 
 | corner | band, tap, fine | delay_ps | quiet_pp_ps | ripple_pp_ps | sij_pp_ps | limit | CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 0, 7, 34 | 250.1 | 0.00004 | 4.02 | 4.02 | | 4.7 min |
-| ss | 0, 3, 18 | 250.1 | 0.00015 | 4.35 | 4.35 | 8 | 5.5 min |
+| ss | 0, 6, 20 | 249.9 | 0.00012 | 4.20 | 4.20 | 8 | 13.8 min |
+| ss, wire_scale 2 | | | | | 4.45 | 8 (stretch) | 16.0 min |
 
-The figure is about 0.4 ps per mV of peak-to-peak ripple at both corners. This is above the budget of 0.3 ps/mV, and the row still has about 3.6 ps of margin at ss. The ff corner and the wire-doubled stretch row have not been run.
-
-`signoff sim signoff/micskew.toml supply --corner ss` fails at present, as it must, with "the cell netlist lacks fine_decode line_sync". spice/dll_line.sp instantiates both cells, and the bench checks for every cell that the line uses before it runs.
+The figure is about 0.42 ps per mV of peak-to-peak ripple, above the budget of 0.3 ps/mV, and the
+row keeps 3.8 ps of margin at ss. The tt and ff corners were run only on the first-cut line (4.02
+ps at tt, by hand), and the balanced line has not been run there.
 
 ## Limitations
 

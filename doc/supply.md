@@ -34,7 +34,7 @@ Each reference edge is followed stage by stage to its output edge, first to the 
 | band_used, tap_used, fine_used | codes used |
 | static_runs | static runs taken by the search |
 
-The search usually takes four static runs of 2.1 ns, and the ripple run takes 11.4 ns, all at 1 ps steps.
+The search takes four or five static runs of 3.1 ns (five in the ss run below), and the ripple run takes 12.4 ns, all at 1 ps steps.
 
 ## Results
 

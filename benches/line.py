@@ -119,7 +119,12 @@ def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, li
     # converge, so the run starts from zero and the first slots let the line settle.
     if held:
         lines += preset(codes[0], vdd)
-    lines += [
+    lines += deck_tail(name, stop, step, probes)
+    return "\n".join(lines) + "\n"
+
+
+def deck_tail(name, stop, step, probes):
+    return [
         f".tran {step * 1e12:g}p {stop:.5e} uic",
         ".control",
         "set num_threads=1",
@@ -128,7 +133,6 @@ def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, li
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def simulate(env, name, text, stop, columns=5):

@@ -141,16 +141,7 @@ def part_header(env, title, inverted):
 
 
 def part_tail(name, stop, step, probes):
-    return [
-        f".save {probes}",
-        f".tran {step * 1e12:g}p {stop:.5e} uic",
-        ".control",
-        "set num_threads=1",
-        "run",
-        f"wrdata {name}.dat {probes}",
-        ".endc",
-        ".end",
-    ]
+    return [f".save {probes}"] + line.deck_tail(name, stop, step, probes)
 
 
 def tap_times(first, cell):

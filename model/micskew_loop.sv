@@ -5,6 +5,7 @@ module micskew_loop;
   localparam logic [6:0] ADDR_CTRL   = 7'h00;
   localparam logic [6:0] ADDR_STATUS = 7'h01;
   localparam logic [6:0] ADDR_PRESET = 7'h02;
+  localparam logic [6:0] ADDR_PRESET_K = 7'h06;
   localparam int HISTORY = 64;
   localparam real T_RX_PS = 10.0;  // receiver delay seen by the divider
 
@@ -141,7 +142,7 @@ module micskew_loop;
   endtask
 
   function automatic bit loop_running(input logic [2:0] state);
-    return state >= 3'd3 && state <= 3'd5;  // calibration or tracking
+    return state >= 3'd3 && state != 3'd6;  // calibration, its check or tracking
   endfunction
 
   always @(band or tap or fine) begin
@@ -182,9 +183,26 @@ module micskew_loop;
     reg_addr  = ADDR_STATUS;
   endtask
 
-  task automatic load_preset(input logic [1:0] preset_band, input logic [3:0] preset_tap, input logic [5:0] preset_fine);
-    write_reg(ADDR_PRESET, {4'd0, preset_band, preset_tap, preset_fine});
-    write_reg(ADDR_CTRL, 16'h0005);
+  // The writes go out on successive falling edges: PRESET, PRESET_K, then the CTRL preset load.
+  // A k below 0 writes PRESET_K with the valid bit clear. The logic's reset is released on the
+  // second rising edge after rst_n, so nothing is written before that edge.
+  task automatic load_preset(input logic [1:0] preset_band, input logic [3:0] preset_tap, input logic [5:0] preset_fine,
+                             input int preset_k = -1);
+    while (updates < 2)
+      @(posedge lclk);
+    @(negedge lclk);
+    reg_we    = 1'b1;
+    reg_addr  = ADDR_PRESET;
+    reg_wdata = {4'd0, preset_band, preset_tap, preset_fine};
+    @(negedge lclk);
+    reg_addr  = ADDR_PRESET_K;
+    reg_wdata = preset_k < 0 ? 16'd0 : {9'd0, 1'b1, 6'(preset_k)};
+    @(negedge lclk);
+    reg_addr  = ADDR_CTRL;
+    reg_wdata = 16'h0005;
+    @(negedge lclk);
+    reg_we    = 1'b0;
+    reg_addr  = ADDR_STATUS;
   endtask
 
   task automatic reset_loop();

@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 module micskew_logic (
   input  logic        lclk,
-  input  logic        rst_n,      // asynchronous, active low
+  input  logic        rst_n,      // asserted asynchronously, released through two flops on lclk
   input  logic        late,       // sampler decision from pd; synchronised inside by two flops
   input  logic        ref_alive,  // from the ref_alive leaf; 1 while the reference toggles
   input  logic        reg_we,
@@ -24,6 +24,7 @@ module micskew_logic (
   localparam logic [6:0] ADDR_CODES    = 7'h03;
   localparam logic [6:0] ADDR_LOCK_CFG = 7'h04;
   localparam logic [6:0] ADDR_CAL      = 7'h05;
+  localparam logic [6:0] ADDR_PRESET_K = 7'h06;
 
   // LOOP CONSTANTS
   localparam logic [5:0] FINE_START  = 6'd32;
@@ -44,6 +45,9 @@ module micskew_logic (
   localparam logic [4:0] WINDOW_MAX  = 5'd31;  // longest dither cycle accepted
   localparam logic signed [7:0] LEARN_MIN = 8'sd4;  // settling error that is learned, half codes
   localparam logic [7:0] LEARN_WINDOW = 8'd64;      // updates after a hand-off in which it is judged
+  localparam logic [7:0] CHECK_MAX   = 8'd8;   // quarter codes the check mean may differ from f1
+  localparam logic [7:0] LOCK_COUNT_MIN = 8'd8;
+  localparam logic [7:0] LOSS_COUNT_MIN = 8'd24;
 
   typedef enum logic [2:0] {
     IDLE   = 3'd0,
@@ -53,14 +57,26 @@ module micskew_logic (
     CAL_F2 = 3'd4,
     TRACK  = 3'd5,
     FAIL   = 3'd6,
-    SLEW   = 3'd7
+    CAL_CHECK = 3'd7
   } state_t;
+
+  // RESET SYNCHRONISER
+  logic reset_meta, reset_n;
+
+  always_ff @(posedge lclk or negedge rst_n)
+    if (!rst_n) begin
+      reset_meta <= 1'b0;
+      reset_n    <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_n    <= reset_meta;
+    end
 
   // DECISION SYNCHRONISER
   logic late_meta, late_sync;
 
-  always_ff @(posedge lclk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge lclk or negedge reset_n)
+    if (!reset_n) begin
       late_meta <= 1'b0;
       late_sync <= 1'b0;
     end else begin
@@ -86,21 +102,27 @@ module micskew_logic (
   // CONFIGURATION REGISTERS
   logic        enable_q, mon_enable_q, mon_mode_q;
   logic [11:0] preset_q;     // band, tap, fine
+  logic [6:0]  preset_k_q;   // valid, k
+  logic [5:0]  preset_k;
+  logic        preset_k_usable;
   logic [7:0]  lock_count_q;
   logic [7:0]  loss_count_q;
   logic        restart_req, preset_req;
 
   assign restart_req = reg_we && reg_addr == ADDR_CTRL && reg_wdata[1];
   assign preset_req  = reg_we && reg_addr == ADDR_CTRL && reg_wdata[2];
+  assign preset_k        = preset_k_q[5:0];
+  assign preset_k_usable = preset_k_q[6] && preset_k >= K_MIN && preset_k <= K_MAX;
 
-  always_ff @(posedge lclk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge lclk or negedge reset_n)
+    if (!reset_n) begin
       enable_q     <= 1'b1;
       mon_enable_q <= 1'b0;
       mon_mode_q   <= 1'b0;
       preset_q     <= {2'd0, 4'd0, FINE_START};
-      lock_count_q <= 8'd8;
-      loss_count_q <= 8'd24;
+      preset_k_q   <= 7'd0;
+      lock_count_q <= LOCK_COUNT_MIN;
+      loss_count_q <= LOSS_COUNT_MIN;
     end else if (reg_we) begin
       case (reg_addr)
         ADDR_CTRL: begin
@@ -109,7 +131,12 @@ module micskew_logic (
           mon_mode_q   <= reg_wdata[4];
         end
         ADDR_PRESET:   preset_q <= reg_wdata[11:0];
-        ADDR_LOCK_CFG: {loss_count_q, lock_count_q} <= reg_wdata;
+        ADDR_PRESET_K: preset_k_q <= reg_wdata[6:0];
+        // Counts below the floors let the loop restart on sampler noise or lock too early.
+        ADDR_LOCK_CFG: begin
+          lock_count_q <= reg_wdata[7:0] < LOCK_COUNT_MIN ? LOCK_COUNT_MIN : reg_wdata[7:0];
+          loss_count_q <= reg_wdata[15:8] < LOSS_COUNT_MIN ? LOSS_COUNT_MIN : reg_wdata[15:8];
+        end
         default: ;
       endcase
     end
@@ -149,10 +176,13 @@ module micskew_logic (
   logic [5:0]  turn2_q, turn2_d;
   logic [5:0]  turn3_q, turn3_d;
   logic [5:0]  turn4_q, turn4_d;
-  logic        slew_up_q, slew_up_d;
   logic [2:0]  moves_q, moves_d;            // acted decisions of one sign, saturating
-  logic        probe_q, probe_d;            // the slew reads its direction first
-  logic        search_slew_q, search_slew_d;  // slew after a range shift, ending in calibration
+  logic        refine_q, refine_d;          // search for the transition in the band of the range shift
+  logic        refine_up_q, refine_up_d;
+  logic        probe_q, probe_d;            // the first dwell of that search reads its direction
+  logic        cal_wait_q, cal_wait_d;      // a preset without k calibrates at its first reversal
+  logic        retried_q, retried_d;        // the search has run again after a failed calibration
+  logic [5:0]  k_found_q, k_found_d;        // k from f1 and f2, taken when the check passes
   logic        changed_q;
   logic [5:0]  fine_previous_q;          // fine code one update back
   logic [5:0]  fine_seen_q;              // fine code seen by the present decision
@@ -207,8 +237,8 @@ module micskew_logic (
                                              : {shifted[4:0], division[6:0], 1'b0};
   endfunction
 
-  always_ff @(posedge lclk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge lclk or negedge reset_n)
+    if (!reset_n) begin
       division_q    <= 13'd0;
       divisor_q     <= 5'd0;
       divide_left_q <= 3'd0;
@@ -291,8 +321,8 @@ module micskew_logic (
   // right after a correction is written could use the step from before the write.
   logic [5:0] k_up_q, k_down_q;
 
-  always_ff @(posedge lclk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge lclk or negedge reset_n)
+    if (!reset_n) begin
       k_up_q   <= K_RESET;
       k_down_q <= K_RESET;
     end else begin
@@ -300,8 +330,8 @@ module micskew_logic (
       k_down_q <= k_with(k_q, adjust_down);
     end
 
-  always_ff @(posedge lclk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge lclk or negedge reset_n)
+    if (!reset_n) begin
       for (int i = 0; i < 15; i++)
         adjust_q[i] <= 5'sd0;
     end else if (adjust_clear) begin
@@ -342,13 +372,6 @@ module micskew_logic (
       shift_code = code < amount ? 6'd0 : code - amount;
   endfunction
 
-  // Half a coarse step back toward the previous tap, saturated
-  logic [6:0] fine_half_back;
-  logic [5:0] slew_back;
-
-  assign fine_half_back = slew_up_q ? {1'b0, fine_q} - {2'b00, k_q[5:1]} : {1'b0, fine_q} + {2'b00, k_q[5:1]};
-  assign slew_back      = fine_half_back[6] ? (slew_up_q ? 6'd0 : FINE_MAX) : fine_half_back[5:0];
-
   // The locked centre is the span of the last three reversal codes, a whole dither cycle,
   // widened on both sides by the largest change between reversals of one kind over two
   // cycles. A ramp near the rate the gated moves can follow runs up to six moves between
@@ -386,6 +409,14 @@ module micskew_logic (
   endfunction
 
   // SEQUENCER
+  logic       cal_begin;        // calibrate at the present position, re-expressed first
+  logic       cal_start;        // calibrate at cal_start_tap of band_d
+  logic [3:0] cal_start_tap;
+  logic       cal_failed;       // a calibration point or its check failed
+  logic       check_match;
+
+  assign check_match = (mean_quarter > f1_q ? mean_quarter - f1_q : f1_q - mean_quarter) <= CHECK_MAX;
+
   always_comb begin
     state_d      = state_q;
     band_d       = band_q;
@@ -413,6 +444,7 @@ module micskew_logic (
     cal_down_d   = cal_down_q;
     f1_pending_d = f1_pending_q;
     k_cal_d      = k_cal_q;
+    k_found_d    = k_found_q;
     skip_d       = skip_q;
     held_d       = held_q;
     turn0_d      = turn0_q;
@@ -420,10 +452,12 @@ module micskew_logic (
     turn2_d      = turn2_q;
     turn3_d      = turn3_q;
     turn4_d      = turn4_q;
-    slew_up_d    = slew_up_q;
     moves_d      = moves_q;
+    refine_d     = refine_q;
+    refine_up_d  = refine_up_q;
     probe_d      = probe_q;
-    search_slew_d = search_slew_q;
+    cal_wait_d   = cal_wait_q;
+    retried_d    = retried_q;
     learn_armed_d    = learn_armed_q;
     learn_up_d       = learn_up_q;
     learn_boundary_d = learn_boundary_q;
@@ -434,6 +468,10 @@ module micskew_logic (
     divide_start = 1'b0;
     acted        = 1'b0;
     asked        = $signed({2'b00, fine_q});
+    cal_begin    = 1'b0;
+    cal_start    = 1'b0;
+    cal_start_tap = tap_q;
+    cal_failed   = 1'b0;
 
     // f1 is written one update after its division ends, well before f2 can be taken.
     if (f1_pending_q && divide_left_q == 3'd0) begin
@@ -450,6 +488,9 @@ module micskew_logic (
       cal_fail_d = 1'b0;
       lock_d     = 1'b0;
       lol_d      = lol_q || (lock_q && !alive_sync);
+      refine_d   = 1'b0;
+      cal_wait_d = 1'b0;
+      retried_d  = 1'b0;
     end else if (!enable_q) begin
       state_d    = IDLE;
       lock_d     = 1'b0;
@@ -465,11 +506,19 @@ module micskew_logic (
       reversals_d  = 2'd0;
       since_move_d = 8'd0;
       run_d        = 8'd0;
+      refine_d     = 1'b0;
+      retried_d    = 1'b0;
       turn0_d      = fine_d;
       turn1_d      = fine_d;
       turn2_d      = fine_d;
       turn3_d      = fine_d;
       turn4_d      = fine_d;
+      // A preset without a usable k calibrates at its first reversal, and lock waits for that.
+      cal_wait_d   = !preset_k_usable;
+      if (preset_k_usable) begin
+        k_d     = preset_k;
+        k_cal_d = 1'b1;
+      end
     end else begin
       case (state_q)
         IDLE: begin
@@ -496,23 +545,22 @@ module micskew_logic (
           count_d = count_q + 8'd1;
           if (count_q == DWELL - 8'd1) begin
             count_d = 8'd0;
-            // A band that is not exactly ten taps long moves the delay at the range
-            // shift, so the tap slews to the transition again in the new band.
-            if (seen_early_q && late_sync && position >= FLOOR) begin
-              state_d      = CAL_F1;
-              band_d       = shift_band;
-              tap_d        = shift_tap;
-              cal_tap_d    = shift_tap;
-              ignore_d     = LATENCY;
-              dir_valid_d  = 1'b0;
-              reversals_d  = 2'd0;
-              window_d     = 1'b0;
-              limit_d      = 4'd0;
-              if (shift_band != band_q) begin
-                state_d       = SLEW;
-                probe_d       = 1'b1;
-                search_slew_d = 1'b1;
+            // A band is not exactly ten taps long, so after a range shift that changes the
+            // band the search reads the decision at the new tap and steps toward the transition.
+            if (refine_q) begin
+              probe_d = 1'b0;
+              if (probe_q)
+                refine_up_d = step_up;
+              if (!probe_q && step_up != refine_up_q) begin
+                cal_start     = 1'b1;
+                cal_start_tap = refine_up_q ? tap_q : tap_q + 4'd1;
+              end else if (refine_up_d ? tap_q == 4'd15 : tap_q == 4'd0) begin
+                cal_start     = 1'b1;
+              end else begin
+                tap_d = refine_up_d ? tap_q + 4'd1 : tap_q - 4'd1;
               end
+            end else if (seen_early_q && late_sync && position >= FLOOR) begin
+              cal_begin = 1'b1;
             end else begin
               seen_early_d = !late_sync || (seen_early_q && position >= FLOOR);
               if (tap_q != 4'd15) begin
@@ -528,33 +576,49 @@ module micskew_logic (
           end
         end
 
-        CAL_F1, CAL_F2: begin
-          // The codes hold while f2 is divided, and the decisions of those updates are dropped.
+        CAL_F1, CAL_F2, CAL_CHECK: begin
+          // The codes hold while f2 or the check is divided, and the decisions of those
+          // updates are dropped.
           if (mean_wait_q) begin
             mean_wait_d = 1'b1;
             if (divide_left_q == 3'd0 && !f1_pending_q) begin
               mean_wait_d = 1'b0;
-              if (!k_valid) begin
-                state_d    = FAIL;
-                cal_fail_d = 1'b1;
-              end else begin
+              if (state_q == CAL_F2) begin
+                if (!k_valid) begin
+                  cal_failed = 1'b1;
+                end else begin
+                  // Back to the found tap, where the mean must come out at f1 again.
+                  state_d     = CAL_CHECK;
+                  k_found_d   = k_value;
+                  tap_d       = cal_tap_q;
+                  fine_d      = 6'((f1_q + 8'd2) >> 2);
+                  ignore_d    = LATENCY;
+                  dir_valid_d = 1'b0;
+                  reversals_d = 2'd0;
+                  window_d    = 1'b0;
+                  limit_d     = 4'd0;
+                  count_d     = 8'd0;
+                end
+              end else if (check_match) begin
                 state_d      = TRACK;
-                k_d          = k_value;
+                k_d          = k_found_q;
                 k_cal_d      = 1'b1;
                 adjust_clear = 1'b1;
-                tap_d        = cal_tap_q;
-                fine_d       = 6'((f1_q + 8'd2) >> 2);
-                ignore_d     = LATENCY;
+                retried_d    = 1'b0;
+                ignore_d     = 2'd0;
                 dir_valid_d  = 1'b0;
                 reversals_d  = 2'd0;
                 since_move_d = 8'd0;
                 run_d        = 8'd0;
                 skip_d       = 2'd0;
-                turn0_d      = fine_d;
-                turn1_d      = fine_d;
-                turn2_d      = fine_d;
-                turn3_d      = fine_d;
-                turn4_d      = fine_d;
+                turn0_d      = fine_q;
+                turn1_d      = fine_q;
+                turn2_d      = fine_q;
+                turn3_d      = fine_q;
+                turn4_d      = fine_q;
+              end else begin
+                // The lock point moved during calibration, so k cannot be trusted.
+                cal_begin = 1'b1;
               end
             end
           end else begin
@@ -578,8 +642,7 @@ module micskew_logic (
               end
 
               if (window_q && samples_q == WINDOW_MAX) begin
-                state_d    = FAIL;
-                cal_fail_d = 1'b1;
+                cal_failed = 1'b1;
               end else if (window_q && peak) begin
                 window_d     = 1'b0;
                 dir_valid_d  = 1'b0;
@@ -606,11 +669,8 @@ module micskew_logic (
               end
             end
 
-            if (count_q == CAL_TIMEOUT || limit_q == LIMIT_HOLD) begin
-              state_d     = FAIL;
-              cal_fail_d  = 1'b1;
-              mean_wait_d = 1'b0;
-            end
+            if (count_q == CAL_TIMEOUT || limit_q == LIMIT_HOLD)
+              cal_failed = 1'b1;
           end
         end
 
@@ -695,8 +755,11 @@ module micskew_logic (
           // Lock asserts only at a reversal, where the two-code mode starts from the centre
           // of the plain bang-bang swing, so the update that asserts lock already holds the
           // locked code.
-          if (!lock_q && acted && reversal && tap_d == tap_q && since_move_d >= lock_count_q
-              && reversals_d >= 2'd2) begin
+          if (cal_wait_q && acted && reversal) begin
+            cal_begin = 1'b1;
+            fine_d    = fine_step;
+          end else if (!lock_q && acted && reversal && tap_d == tap_q && since_move_d >= lock_count_q
+              && reversals_d >= 2'd2 && !cal_wait_q) begin
             lock_d = 1'b1;
             lol_d  = 1'b0;
             fine_d = swing_centre;
@@ -710,100 +773,20 @@ module micskew_logic (
             since_move_d = 8'd0;
           end
 
-          // A long run of one sign is a step or a false lock point, and the tap slews
-          // in the direction of the decisions.
+          // A long run of one sign is a reference step, a preset too far off or a false lock
+          // point. The run goes on through hand-offs, which come every k updates after a step.
           if (run_d >= loss_count_q) begin
             lock_d       = 1'b0;
             lol_d        = 1'b1;
-            slew_up_d    = step_up;
+            cal_begin    = 1'b0;
+            cal_wait_d   = 1'b0;
+            state_d      = SEARCH;
+            band_d       = 2'd0;
+            tap_d        = 4'd0;
+            fine_d       = FINE_START;
             count_d      = 8'd0;
-            if (step_up ? tap_q == 4'd15 : tap_q == 4'd0) begin
-              state_d      = SEARCH;
-              band_d       = 2'd0;
-              tap_d        = 4'd0;
-              fine_d       = FINE_START;
-              seen_early_d = 1'b0;
-            end else begin
-              state_d       = SLEW;
-              search_slew_d = 1'b0;
-              probe_d       = 1'b0;
-              fine_d        = fine_q;
-              tap_d   = step_up ? tap_q + 4'd1 : tap_q - 4'd1;
-            end
-          end
-        end
-
-        // One tap every dwell until the first decision of the other sign. Tracking
-        // resumes there, or calibration starts when k has not been calibrated.
-        // After a range shift the first dwell only reads the direction, and the slew
-        // ends in calibration even at the end of the band.
-        SLEW: begin
-          count_d = count_q + 8'd1;
-          if (count_q == DWELL - 8'd1) begin
-            count_d = 8'd0;
-            probe_d = 1'b0;
-            if (probe_q) begin
-              slew_up_d = step_up;
-              if (step_up ? tap_q == 4'd15 : tap_q == 4'd0) begin
-                state_d     = CAL_F1;
-                cal_tap_d   = tap_q;
-                ignore_d    = 2'd0;
-                dir_valid_d = 1'b0;
-                reversals_d = 2'd0;
-                window_d    = 1'b0;
-                limit_d     = 4'd0;
-              end else begin
-                tap_d = step_up ? tap_q + 4'd1 : tap_q - 4'd1;
-              end
-            end else if (step_up != slew_up_q || (search_slew_q && (slew_up_q ? tap_q == 4'd15 : tap_q == 4'd0))) begin
-              ignore_d     = 2'd0;
-              dir_valid_d  = 1'b0;
-              reversals_d  = 2'd0;
-              since_move_d = 8'd0;
-              run_d        = 8'd0;
-              skip_d       = 2'd0;
-              turn0_d      = fine_q;
-              turn1_d      = fine_q;
-              turn2_d      = fine_q;
-              turn3_d      = fine_q;
-              turn4_d      = fine_q;
-              // The lock point lies within one coarse step behind the reversal tap, so
-              // tracking starts half a step back to stay clear of the slew rule.
-              if (k_cal_q && !search_slew_q) begin
-                state_d        = TRACK;
-                fine_d         = slew_back;
-                ignore_d       = LATENCY;
-                turn0_d        = slew_back;
-                turn1_d        = slew_back;
-                turn2_d        = slew_back;
-                turn3_d        = slew_back;
-                turn4_d        = slew_back;
-              end else begin
-                state_d   = CAL_F1;
-                cal_tap_d = tap_q;
-                window_d  = 1'b0;
-                limit_d   = 4'd0;
-                // The lock point lies within one coarse step of the reversal, so the
-                // calibration tap is the one that puts it inside the fine range.
-                if (step_up != slew_up_q && slew_up_q && fine_q < FINE_START && tap_q != 4'd0) begin
-                  tap_d     = tap_q - 4'd1;
-                  cal_tap_d = tap_q - 4'd1;
-                  ignore_d  = LATENCY;
-                end else if (step_up != slew_up_q && !slew_up_q && fine_q >= FINE_START && tap_q != 4'd15) begin
-                  tap_d     = tap_q + 4'd1;
-                  cal_tap_d = tap_q + 4'd1;
-                  ignore_d  = LATENCY;
-                end
-              end
-            end else if (slew_up_q ? tap_q == 4'd15 : tap_q == 4'd0) begin
-              state_d      = SEARCH;
-              band_d       = 2'd0;
-              tap_d        = 4'd0;
-              fine_d       = FINE_START;
-              seen_early_d = 1'b0;
-            end else begin
-              tap_d = slew_up_q ? tap_q + 4'd1 : tap_q - 4'd1;
-            end
+            seen_early_d = 1'b0;
+            refine_d     = 1'b0;
           end
         end
 
@@ -814,14 +797,66 @@ module micskew_logic (
 
         default: state_d = SETTLE;
       endcase
+
+      // CALIBRATION ENTRY
+      // Calibration starts in the band that leaves three taps on either side of the position.
+      // When that changes the band, the search first finds the transition again in the new band.
+      if (cal_begin) begin
+        cal_wait_d = 1'b0;
+        band_d     = shift_band;
+        if (shift_band != band_q) begin
+          state_d     = SEARCH;
+          tap_d       = shift_tap;
+          fine_d      = FINE_START;
+          count_d     = 8'd0;
+          refine_d    = 1'b1;
+          probe_d     = 1'b1;
+        end else begin
+          cal_start     = 1'b1;
+          cal_start_tap = shift_tap;
+        end
+      end
+
+      if (cal_start) begin
+        state_d     = CAL_F1;
+        tap_d       = cal_start_tap;
+        cal_tap_d   = cal_start_tap;
+        refine_d    = 1'b0;
+        ignore_d    = LATENCY;
+        dir_valid_d = 1'b0;
+        reversals_d = 2'd0;
+        window_d    = 1'b0;
+        limit_d     = 4'd0;
+        count_d     = 8'd0;
+        mean_wait_d = 1'b0;
+      end
+
+      // A failed calibration searches once more from band 0, because a reference step
+      // during calibration can leave the lock point anywhere.
+      if (cal_failed) begin
+        mean_wait_d = 1'b0;
+        if (retried_q) begin
+          state_d    = FAIL;
+          cal_fail_d = 1'b1;
+        end else begin
+          retried_d    = 1'b1;
+          state_d      = SEARCH;
+          band_d       = 2'd0;
+          tap_d        = 4'd0;
+          fine_d       = FINE_START;
+          count_d      = 8'd0;
+          seen_early_d = 1'b0;
+          refine_d     = 1'b0;
+        end
+      end
     end
 
     if (state_d != TRACK || preset_req)
       learn_armed_d = 1'b0;
   end
 
-  always_ff @(posedge lclk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge lclk or negedge reset_n)
+    if (!reset_n) begin
       fine_previous_q <= FINE_START;
       fine_seen_q     <= FINE_START;
     end else begin
@@ -829,8 +864,8 @@ module micskew_logic (
       fine_seen_q     <= fine_previous_q;
     end
 
-  always_ff @(posedge lclk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge lclk or negedge reset_n)
+    if (!reset_n) begin
       state_q      <= SETTLE;
       band_q       <= 2'd0;
       tap_q        <= 4'd0;
@@ -865,10 +900,13 @@ module micskew_logic (
       turn2_q      <= FINE_START;
       turn3_q      <= FINE_START;
       turn4_q      <= FINE_START;
-      slew_up_q    <= 1'b0;
       moves_q      <= 3'd0;
+      refine_q     <= 1'b0;
+      refine_up_q  <= 1'b0;
       probe_q      <= 1'b0;
-      search_slew_q <= 1'b0;
+      cal_wait_q   <= 1'b0;
+      retried_q    <= 1'b0;
+      k_found_q    <= K_RESET;
       learn_armed_q    <= 1'b0;
       learn_up_q       <= 1'b0;
       learn_boundary_q <= 4'd0;
@@ -909,10 +947,13 @@ module micskew_logic (
       turn2_q      <= turn2_d;
       turn3_q      <= turn3_d;
       turn4_q      <= turn4_d;
-      slew_up_q    <= slew_up_d;
       moves_q      <= moves_d;
+      refine_q     <= refine_d;
+      refine_up_q  <= refine_up_d;
       probe_q      <= probe_d;
-      search_slew_q <= search_slew_d;
+      cal_wait_q   <= cal_wait_d;
+      retried_q    <= retried_d;
+      k_found_q    <= k_found_d;
       learn_armed_q    <= learn_armed_d;
       learn_up_q       <= learn_up_d;
       learn_boundary_q <= learn_boundary_d;
@@ -943,6 +984,7 @@ module micskew_logic (
       ADDR_CODES:    reg_rdata = {4'd0, band_q, tap_q, fine_q};
       ADDR_LOCK_CFG: reg_rdata = {loss_count_q, lock_count_q};
       ADDR_CAL:      reg_rdata = {f1_q, 1'b0, k_cal_q, k_q};
+      ADDR_PRESET_K: reg_rdata = {9'd0, preset_k_q};
       default:       reg_rdata = 16'd0;
     endcase
 

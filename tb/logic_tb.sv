@@ -27,6 +27,7 @@ module logic_tb;
   int  lock_at_two;
   int  tap_moves;
   int  restarts;
+  int  check_misses;      // calibrations run again after their check
   real err_sum;
   int  err_count;
   real err_peak;
@@ -68,6 +69,7 @@ module logic_tb;
     lock_at_two   = 0;
     tap_moves     = 0;
     restarts      = 0;
+    check_misses  = 0;
     err_sum       = 0.0;
     err_count     = 0;
     err_peak      = 0.0;
@@ -108,8 +110,10 @@ module logic_tb;
         lock_at_two++;
       if (position_now() != prev_position)
         tap_moves++;
-      if (state_now() == 3'd2 && prev_state != 3'd2)
+      if (state_now() == 3'd2 && prev_state != 3'd2 && !loop.logic_core.refine_q)
         restarts++;
+      if (prev_state == 3'd7 && (state_now() == 3'd3 || (state_now() == 3'd2 && loop.logic_core.refine_q)))
+        check_misses++;
       if (loop.lock && (whole_err() > err_peak || -whole_err() > err_peak))
         err_peak = whole_err() > 0.0 ? whole_err() : -whole_err();
       if (loop.lock && first_lock >= 0) begin
@@ -291,6 +295,12 @@ module logic_tb;
     tap  = 4'(position - 10 * band_index);
   endtask
 
+  function automatic string k_text(input int k);
+    if (k < 0)
+      return "no k";
+    return $sformatf("k %0d", k);
+  endfunction
+
   // COMMON LOCK CHECKS
   task automatic check_locked(input int budget, input real err_bound);
     check(first_lock >= 0 && first_lock <= budget,
@@ -359,7 +369,7 @@ module logic_tb;
       offset = offset_set[i];
       set_line(250.0, fixed_for(250.0, 10, 30.5, 12.0, 0.8), 12.0, 0.8);
       start_cold($sformatf("preset %0d codes from lock", offset));
-      loop.load_preset(2'd0, 4'd10, 6'(30 + offset + (offset > 0 ? 1 : 0)));
+      loop.load_preset(2'd0, 4'd10, 6'(30 + offset + (offset > 0 ? 1 : 0)), 15);
       begin_case(case_name);
       run_to_lock(60, 10);
       note($sformatf("lock at update %0d, tap moves %0d", first_lock, tap_moves));
@@ -369,25 +379,28 @@ module logic_tb;
   endtask
 
   task automatic case_half_period_presets();
-    int  corner, sign;
+    int  corner, sign, with_k, k;
     real period, target;
     logic [1:0] band;
     logic [3:0] tap;
     period = 1000.0 / 3.0;
     for (corner = 0; corner < 3; corner++)
-      for (sign = -1; sign <= 1; sign += 2) begin
-        set_line(period, fixed_set[corner], coarse_set[corner], fine_set[corner]);
-        target = period + sign * period / 2.0;
-        start_cold($sformatf("preset half a period %s, %s 3.0 GHz", sign > 0 ? "long" : "short",
-                             corner_names[corner]));
-        codes_for(target, band, tap);
-        loop.load_preset(band, tap, 6'd32);
-        begin_case(case_name);
-        run_to_lock(LOCK_BUDGET + 100, 40);
-        note($sformatf("preset band %0d tap %0d, lock at update %0d, restarts %0d", band, tap, first_lock,
-                       restarts));
-        check_locked(LOCK_BUDGET, 2.0 * fine_set[corner]);
-      end
+      for (with_k = 0; with_k < 2; with_k++)
+        for (sign = -1; sign <= 1; sign += 2) begin
+          set_line(period, fixed_set[corner], coarse_set[corner], fine_set[corner]);
+          target = period + sign * period / 2.0;
+          k = with_k ? $rtoi(k_expected + 0.5) : -1;
+          start_cold($sformatf("preset half a period %s, %s 3.0 GHz, %s", sign > 0 ? "long" : "short",
+                               corner_names[corner], k_text(k)));
+          codes_for(target, band, tap);
+          loop.load_preset(band, tap, 6'd32, k);
+          begin_case(case_name);
+          run_to_lock(LOCK_BUDGET + 100, 40);
+          note($sformatf("preset band %0d tap %0d, lock at update %0d, restarts %0d, k %0d", band, tap, first_lock,
+                         restarts, loop.logic_core.k_q));
+          check_locked(LOCK_BUDGET, 2.0 * fine_set[corner]);
+          check(restarts == 1, $sformatf("one restart of the search (%0d)", restarts));
+        end
   endtask
 
   task automatic case_reference_step();
@@ -397,7 +410,6 @@ module logic_tb;
     check(first_lock >= 0, "locked at 3.0 GHz before the step");
     loop.period_ps = 200.0;
     begin_case(case_name);
-    second_allowed = 1;
     while (loop.lock && case_updates < 40)
       run_updates(1);
     note($sformatf("lock cleared %0d updates after the step", case_updates));
@@ -406,7 +418,8 @@ module logic_tb;
     note($sformatf("relock at update %0d after the step, restarts %0d, delay %0.1f ps", first_lock, restarts,
                    loop.delay_ps));
     check(lol_events >= 1, "lol asserted after the step");
-    check_locked(LOCK_BUDGET + 50, 2.0 * 0.8);
+    check(restarts == 1, $sformatf("the search restarted once (%0d)", restarts));
+    check_locked(LOCK_BUDGET, 2.0 * 0.8);
   endtask
 
   task automatic case_fine_sweep();
@@ -508,16 +521,21 @@ module logic_tb;
     loop.load_preset(2'd0, 4'd10, 6'd48);
     begin_case(case_name);
     fine_peak = 0;
-    for (i = 0; i < 60; i++) begin
+    // tracking up to the first reversal, which starts the calibration
+    for (i = 0; i < 60 && state_now() == 3'd5; i++) begin
       run_updates(1);
-      if (loop.fine > fine_peak)
+      if (loop.fine > fine_peak && state_now() == 3'd5)
         fine_peak = loop.fine;
     end
-    note($sformatf("tap %0d fine %0d, highest fine %0d, tap moves %0d, lock at %0d", loop.tap, loop.fine, fine_peak,
-                   tap_moves, first_lock));
+    note($sformatf("tap %0d fine %0d, highest fine %0d, tap moves %0d before calibration at update %0d", loop.tap,
+                   loop.fine, fine_peak, tap_moves, case_updates));
     check(tap_moves == 0 && fine_peak > 55, $sformatf("no hand-off above fine 55 (peak %0d, %0d tap moves)",
                                                       fine_peak, tap_moves));
-    check(first_lock >= 0 && lol_events == 0, "locked at the preset tap");
+    check(first_lock < 0 && state_now() == 3'd3, "calibration at the first reversal, before lock");
+    run_to_lock(LOCK_BUDGET, 20);
+    note($sformatf("lock at update %0d, tap %0d fine %0d, k %0d", first_lock, loop.tap, loop.fine, loop.logic_core.k_q));
+    check(first_lock >= 0 && lol_events == 0 && loop.logic_core.k_q >= 18 && loop.logic_core.k_q <= 22,
+          $sformatf("locked after calibrating k 20 (k %0d)", loop.logic_core.k_q));
 
     start_cold("preset start with the kept k");
     run_to_lock(LOCK_BUDGET, 20);
@@ -536,7 +554,7 @@ module logic_tb;
     check(loop.tap == tap_before + 1, "tap stepped up at the top of the fine range");
     check(fine_before + 1 - fine_after == loop.logic_core.k_q && loop.logic_core.k_q >= 18 && loop.logic_core.k_q <= 22,
           $sformatf("fine moved by the calibrated k (%0d, k %0d)", fine_before + 1 - fine_after, loop.logic_core.k_q));
-    run_to_lock(60, 20);
+    run_to_lock(LOCK_BUDGET, 20);
     check(first_lock >= 0 && lol_events == 0, "locked after the hand-off");
   endtask
 
@@ -673,7 +691,7 @@ module logic_tb;
     loop.load_preset(band, tap, fine);
     begin_case(case_name);
     check_entry("half-period preset");
-    check(loop.logic_core.k_cal_q, "k calibrated after the slew");
+    check(loop.logic_core.k_cal_q && restarts == 1, $sformatf("k calibrated after one restart of the search (%0d)", restarts));
 
     // 4.0 to 3.8 GHz: the code leaves the locked swing
     loop.period_ps = 1000.0 / 3.8;
@@ -847,9 +865,9 @@ module logic_tb;
     end
   endtask
 
-  // Presets at 0.5 T and 1.5 T and one fine code either side, with no calibrated k
+  // Presets at 0.5 T and 1.5 T and one fine code either side, with no calibrated k and with k
   task automatic case_table_presets();
-    int  corner, half, side, periods;
+    int  corner, half, side, periods, with_k, k;
     real period, target;
     logic [1:0] band;
     logic [3:0] tap;
@@ -857,31 +875,179 @@ module logic_tb;
     int code;
     period = 1000.0 / 3.0;
     for (corner = 0; corner < 3; corner++)
-      for (half = 0; half < 2; half++)
-        for (side = -1; side <= 1; side++) begin
-          set_tables(period, corner, 0.0);
-          target = (half == 0 ? 0.5 : 1.5) * period;
-          table_codes_for(target, band, tap, fine);
-          code = fine + side;
-          if (code < 0)  code = 0;
-          if (code > 63) code = 63;
-          start_cold($sformatf("preset %s T %+0d code, %s 3.0 GHz", half == 0 ? "0.5" : "1.5", side,
+      for (with_k = 0; with_k < 2; with_k++)
+        for (half = 0; half < 2; half++)
+          for (side = -1; side <= 1; side++) begin
+            set_tables(period, corner, 0.0);
+            target = (half == 0 ? 0.5 : 1.5) * period;
+            table_codes_for(target, band, tap, fine);
+            code = fine + side;
+            if (code < 0)  code = 0;
+            if (code > 63) code = 63;
+            k = with_k ? $rtoi(table_step[corner] / table_fine_step[corner] + 0.5) : -1;
+            start_cold($sformatf("preset %s T %+0d code, %s 3.0 GHz, %s", half == 0 ? "0.5" : "1.5", side,
+                                 table_corners[corner], k_text(k)));
+            loop.load_preset(band, tap, 6'(code), k);
+            begin_case(case_name);
+            run_to_lock(LOCK_BUDGET + 100, 40);
+            periods = $rtoi(loop.delay_ps / period + 0.5);
+            note($sformatf("band %0d tap %0d fine %0d is %0.1f ps for %0.1f ps; lock at update %0d, %0d period(s), restarts %0d, k %0d",
+                           band, tap, code, table_delay(band, tap, code), target, first_lock, periods, restarts,
+                           loop.logic_core.k_q));
+            check(first_lock >= 0 && first_lock <= LOCK_BUDGET, $sformatf("lock within %0d updates (at %0d)",
+                                                                          LOCK_BUDGET, first_lock));
+            check(cal_fail_seen == 0, "no cal_fail");
+            check(periods == periods_expected(period), $sformatf("lock on %0d period(s)", periods));
+            check(mean_err() < 2.0 * table_fine_step[corner] && mean_err() > -2.0 * table_fine_step[corner],
+                  $sformatf("mean locked error %0.2f ps within two fine steps", mean_err()));
+          end
+  endtask
+
+  // RECOVERY, PRESETS WITH K, LOCK_CFG AND CALIBRATION CHECK
+  // Reference steps while locked restart the search, which relocks on the period a cold start finds.
+  real step_from [0:3] = '{3.0, 3.0, 5.0, 4.0};
+  real step_to   [0:3] = '{4.6, 5.0, 3.0, 3.8};
+
+  task automatic case_table_steps();
+    int corner, step, periods;
+    for (corner = 0; corner < 3; corner++)
+      for (step = 0; step < 4; step++) begin
+        set_tables(1000.0 / step_from[step], corner, 0.0);
+        start_cold($sformatf("reference step %0.1f to %0.1f GHz while locked, %s", step_from[step], step_to[step],
+                             table_corners[corner]));
+        run_to_lock(LOCK_BUDGET + 50, 40);
+        check(first_lock >= 0 && loop.lock, "locked before the step");
+        loop.period_ps = 1000.0 / step_to[step];
+        periods = periods_expected(loop.period_ps);
+        begin_case(case_name);
+        run_to_lock(LOCK_BUDGET + 100, 40);
+        note($sformatf("relock at update %0d after the step, restarts %0d, lol %0d, band %0d tap %0d fine %0d, delay %0.1f ps, k %0d",
+                       first_lock, restarts, lol_events, loop.band, loop.tap, loop.fine, loop.delay_ps,
+                       loop.logic_core.k_q));
+        check(restarts == 1 && lol_events >= 1, $sformatf("the search restarted once with lol (%0d restarts)", restarts));
+        check_table_lock(LOCK_BUDGET, corner, periods);
+      end
+  endtask
+
+  // The search after a preset without k at a band end, where calibration could not step its tap
+  task automatic case_band_end_presets();
+    int corner, which, position;
+    real lock_position;
+    for (corner = 0; corner < 3; corner++)
+      for (which = 0; which < 2; which++) begin
+        lock_position = which == 0 ? 9.5 : 15.5;
+        set_line(250.0, fixed_for(250.0, 0, 32.0, coarse_set[corner], fine_set[corner])
+                        - lock_position * coarse_set[corner], coarse_set[corner], fine_set[corner]);
+        start_cold($sformatf("preset %s fine 32, lock at position %0.1f, %s", which == 0 ? "band 1 tap 0" : "band 0 tap 15",
+                             lock_position, corner_names[corner]));
+        if (which == 0)
+          loop.load_preset(2'd1, 4'd0, 6'd32);
+        else
+          loop.load_preset(2'd0, 4'd15, 6'd32);
+        begin_case(case_name);
+        run_to_lock(LOCK_BUDGET + 50, 40);
+        position = position_now();
+        note($sformatf("lock at update %0d, band %0d tap %0d fine %0d, k %0d, restarts %0d", first_lock, loop.band,
+                       loop.tap, loop.fine, loop.logic_core.k_q, restarts));
+        check_locked(LOCK_BUDGET, 2.0 * fine_set[corner]);
+        check(loop.logic_core.k_cal_q && loop.logic_core.k_q >= $rtoi(k_expected) - 2
+              && loop.logic_core.k_q <= $rtoi(k_expected) + 3, $sformatf("k within 2 codes of %0.1f (%0d)", k_expected,
+                                                                     loop.logic_core.k_q));
+      end
+  endtask
+
+  // A preset near lock, with and without k, then the drift ramps of case 7
+  task automatic case_preset_ramps();
+    int with_k, offset, start_band;
+    for (with_k = 0; with_k < 2; with_k++)
+      foreach (offset_set[i]) begin
+        offset = offset_set[i];
+        set_line(250.0, fixed_for(250.0, 10, 35.0, 12.0, 0.8), 12.0, 0.8);
+        start_cold($sformatf("preset %0d codes from lock %s, then drift ramps", offset, with_k ? "with k 15" : "without k"));
+        loop.load_preset(2'd0, 4'd10, 6'(35 + offset), with_k ? 15 : -1);
+        begin_case(case_name);
+        run_to_lock(LOCK_BUDGET, 20);
+        note($sformatf("lock at update %0d, tap moves %0d, k %0d calibrated %0d", first_lock, tap_moves,
+                       loop.logic_core.k_q, loop.logic_core.k_cal_q));
+        check(first_lock >= 0 && first_lock <= LOCK_BUDGET && loop.logic_core.k_cal_q, "locked with k calibrated");
+        if (with_k)
+          check(first_lock <= 20 && tap_moves == 0, $sformatf("lock within 20 updates with no tap move (%0d, %0d moves)",
+                                                                first_lock, tap_moves));
+        start_band = loop.band;
+        begin_case(case_name);
+        ramp_scale(1.0, 1.1, 300);
+        ramp_scale(1.1, 0.9, 600);
+        ramp_scale(0.9, 1.0, 300);
+        note($sformatf("final tap %0d fine %0d, lock drops %0d, lol %0d, peak error %0.2f ps", loop.tap, loop.fine,
+                       lock_drops, lol_events, err_peak));
+        check(lock_drops == 0 && lol_events == 0 && loop.lock, "lock held through +-10% ramps");
+        check(loop.band == start_band && restarts == 0, "no restart");
+        check(err_peak < 6.0 * 0.8, $sformatf("error within 6 fine steps during the ramps (%0.2f ps)", err_peak));
+      end
+  endtask
+
+  // LOCK_CFG written to 0 while locked reads back the floors and holds lock through sampler noise.
+  task automatic case_lock_cfg_floor();
+    logic [15:0] readback;
+    set_tables(250.0, 0, 0.0);
+    start_cold("LOCK_CFG written to 0 while locked, tt 4 GHz with 0.3 ps rms noise");
+    loop.sampler.noise_seed   = 31;
+    loop.sampler.noise_rms_ps = 0.3;
+    run_to_lock(LOCK_BUDGET + 50, 20);
+    check(first_lock >= 0, "locked before the write");
+    loop.write_reg(7'h04, 16'h0000);
+    loop.reg_addr = 7'h04;
+    #1;
+    readback = loop.reg_rdata;
+    loop.reg_addr = 7'h01;
+    check(readback == 16'h1808, $sformatf("LOCK_CFG reads back loss 24 and lock 8 (0x%04x)", readback));
+    begin_case(case_name);
+    run_updates(2000);
+    note($sformatf("lock drops %0d, lol %0d, tap moves %0d, restarts %0d", lock_drops, lol_events, tap_moves, restarts));
+    check(lol_events == 0 && loop.lock, $sformatf("no lol over 2000 noisy updates (%0d)", lol_events));
+    check(tap_moves == 0 && restarts == 0, $sformatf("no tap move and no restart (%0d moves)", tap_moves));
+  endtask
+
+  // A reference step at f1, at f2 or at the return to the found tap must end in a right k.
+  real cal_step_to [0:3] = '{3.8, 3.97, 4.03, 4.2};
+  string cal_points [0:2] = '{"f1", "f2", "the return"};
+
+  task automatic case_calibration_steps();
+    int corner, point, step, k_true, limit;
+    logic [2:0] target_state;
+    real lo_code, hi_code;
+    int  lo_tap, hi_tap;
+    for (corner = 0; corner < 3; corner++)
+      for (point = 0; point < 3; point++)
+        for (step = 0; step < 4; step++) begin
+          set_tables(250.0, corner, 0.0);
+          start_cold($sformatf("reference step 4.0 to %0.2f GHz at %s, %s", cal_step_to[step], cal_points[point],
                                table_corners[corner]));
-          loop.load_preset(band, tap, 6'(code));
+          target_state = point == 0 ? 3'd3 : point == 1 ? 3'd4 : 3'd7;
+          limit = 0;
+          while (state_now() != target_state && limit < LOCK_BUDGET) begin
+            run_updates(1);
+            limit++;
+          end
+          // at f1 the step comes in the middle of its tracking
+          if (point == 0)
+            run_updates(12);
+          check(state_now() == target_state, $sformatf("reached %s (state %0d)", cal_points[point], state_now()));
+          loop.period_ps = 1000.0 / cal_step_to[step];
           begin_case(case_name);
-          // a preset just above 1.5 T reads early and may lock on the second period
-          second_allowed = half == 1 && table_delay(band, tap, code) >= target;
-          run_to_lock(LOCK_BUDGET + 100, 40);
-          periods = $rtoi(loop.delay_ps / period + 0.5);
-          note($sformatf("band %0d tap %0d fine %0d is %0.1f ps for %0.1f ps; lock at update %0d, %0d period(s), restarts %0d, k %0d",
-                         band, tap, code, table_delay(band, tap, code), target, first_lock, periods, restarts,
-                         loop.logic_core.k_q));
-          check(first_lock >= 0 && first_lock <= LOCK_BUDGET, $sformatf("lock within %0d updates (at %0d)",
-                                                                        LOCK_BUDGET, first_lock));
-          check(cal_fail_seen == 0, "no cal_fail");
-          check(periods == 1 || (second_allowed && periods == 2), $sformatf("lock on %0d period(s)", periods));
-          check(mean_err() < 2.0 * table_fine_step[corner] && mean_err() > -2.0 * table_fine_step[corner],
-                $sformatf("mean locked error %0.2f ps within two fine steps", mean_err()));
+          run_to_lock(LOCK_BUDGET + 150, 40);
+          lo_tap  = loop.logic_core.cal_down_q ? loop.logic_core.cal_tap_q - 1 : loop.logic_core.cal_tap_q;
+          hi_tap  = lo_tap + 1;
+          lo_code = lock_code(loop.band, lo_tap, loop.period_ps);
+          hi_code = lock_code(loop.band, hi_tap, loop.period_ps);
+          k_true  = $rtoi(lo_code - hi_code + 0.5);
+          note($sformatf("lock at update %0d, band %0d tap %0d fine %0d, k %0d for %0.2f (taps %0d and %0d), check misses %0d, restarts %0d",
+                         first_lock, loop.band, loop.tap, loop.fine, loop.logic_core.k_q, lo_code - hi_code, lo_tap,
+                         hi_tap, check_misses, restarts));
+          check(first_lock >= 0 && cal_fail_seen == 0, "locked with no cal_fail");
+          check(lo_code >= 0.0 && hi_code >= 0.0 && loop.logic_core.k_q >= k_true - 2 && loop.logic_core.k_q <= k_true + 2,
+                $sformatf("k within 2 codes of the step between the calibration taps (%0d for %0.2f)",
+                          loop.logic_core.k_q, lo_code - hi_code));
         end
   endtask
 
@@ -915,6 +1081,11 @@ module logic_tb;
     if (only_case == 0 || only_case == 16) case_table_presets();
     if (only_case == 0 || only_case == 17) case_table_lock_dither();
     if (only_case == 0 || only_case == 18) case_table_handoff();
+    if (only_case == 0 || only_case == 19) case_table_steps();
+    if (only_case == 0 || only_case == 20) case_band_end_presets();
+    if (only_case == 0 || only_case == 21) case_preset_ramps();
+    if (only_case == 0 || only_case == 22) case_lock_cfg_floor();
+    if (only_case == 0 || only_case == 23) case_calibration_steps();
 
     if (loop.assert_failures != 0) begin
       failures += loop.assert_failures;

@@ -522,8 +522,11 @@ module micskew_logic (
     end else begin
       case (state_q)
         IDLE: begin
-          state_d = SETTLE;
-          count_d = 8'd0;
+          state_d    = SETTLE;
+          count_d    = 8'd0;
+          refine_d   = 1'b0;
+          cal_wait_d = 1'b0;
+          retried_d  = 1'b0;
         end
 
         SETTLE: begin

@@ -9,7 +9,7 @@ module model_top;
   int    latency_edges, band_blank_edges, noise_seed;
   real   noise_rms_ps;
   string coarse_file, fine_file, tables_file;
-  string tap_step_text, step_rest;
+  string tap_step_text, step_rest, preset_k_text;
   int    step_band, step_tap;
   real   step_ps;
 
@@ -47,7 +47,10 @@ module model_top;
     if (!$value$plusargs("preset_band=%d", preset_band))   preset_band = 0;
     if (!$value$plusargs("preset_tap=%d", preset_tap))     preset_tap = 0;
     if (!$value$plusargs("preset_fine=%d", preset_fine))   preset_fine = 32;
-    if (!$value$plusargs("preset_k=%d", preset_k))         preset_k = -1;
+    preset_k = -1;
+    if ($value$plusargs("preset_k=%s", preset_k_text))
+      if ($sscanf(preset_k_text, "%d%s", preset_k, step_rest) != 1 || preset_k < 0 || preset_k > 63)
+        $fatal(1, "preset_k must be a whole number from 0 to 63");
     if (!$value$plusargs("max_updates=%d", max_updates))   max_updates = 600;
     if (!$value$plusargs("period_step_at=%d", period_step_at)) period_step_at = -1;
     if (!$value$plusargs("period2_ps=%f", period2_ps))     period2_ps = period_ps;
@@ -61,8 +64,6 @@ module model_top;
       $fatal(1, "extra_latency must be 0 to 15");
     if (preset_band < 0 || preset_band > 3 || preset_tap < 0 || preset_tap > 15 || preset_fine < 0 || preset_fine > 63)
       $fatal(1, "preset codes out of range");
-    if (preset_k != -1 && (preset_k < 0 || preset_k > 63))
-      $fatal(1, "preset_k must be 0 to 63");
     if (band_blank_edges < 0 || band_blank_edges > 64)
       $fatal(1, "band_blank_edges must be 0 to 64");
     if (noise_rms_ps < 0.0)

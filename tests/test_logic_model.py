@@ -69,3 +69,33 @@ def test_bad_table_fails(model, tmp_path, content):
     result, _ = run(model, f"+fine_table={table}", "+max_updates=50")
     assert result.returncode != 0
     assert "lock_time_us" not in result.stdout
+
+
+def preset_run(model, *extra):
+    # band 0 tap 10 fine 30 is 6 ps early at 250 ps, and the lock point lies at tap 10 fine 37.5
+    result, updates = run(model, "+period_ps=250", "+preset=1", "+preset_tap=10", "+preset_fine=30",
+                          "+max_updates=200", *extra)
+    assert result.returncode == 0
+    start = next(i for i, u in enumerate(updates) if u[3] == "10")
+    lock = next(i for i, u in enumerate(updates) if u[6] == "1")
+    return updates[start:lock + 1], lock - start
+
+
+def test_preset_with_k_locks_without_calibration(model):
+    held, lock_after = preset_run(model, "+preset_k=15")
+    assert all(u[2:4] == ("0", "10") for u in held)
+    assert lock_after <= 25
+
+
+@pytest.mark.parametrize("extra", [(), ("+preset_k=5",), ("+preset_k=41",)])
+def test_preset_without_usable_k_calibrates(model, extra):
+    held, lock_after = preset_run(model, *extra)
+    assert any(u[3] != "10" for u in held), "no calibration tap move before lock"
+    assert lock_after > 50
+
+
+@pytest.mark.parametrize("value", ["abc", "64", "-1", "15x", ""])
+def test_bad_preset_k_fails(model, value):
+    result, _ = run(model, "+preset=1", f"+preset_k={value}", "+max_updates=50")
+    assert result.returncode != 0
+    assert "lock_time_us" not in result.stdout

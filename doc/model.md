@@ -136,7 +136,9 @@ The line synchronises upd to its own clock and takes the codes `latency_edges` e
 
 The sampler's noise is `noise_rms_ps` times a draw of `$dist_normal` on `noise_seed`, taken once per fb edge, so a run is repeatable for a given seed. A positive pd_offset_ps makes the loop settle with clk_out that much after the reference edge.
 
-The model asserts that no code changes while upd is high, that no code is unknown, that the fine code never jumps by more than 32 and the tap never passes between 0 and 15 within one band, and that lock is never asserted with cal_fail.
+`load_preset(band, tap, fine, k)` in micskew_loop writes PRESET, PRESET_K and then CTRL 0x0005 on successive falling edges of lclk, as software would. A k below 0 (the default) writes PRESET_K with the valid bit clear. The logic releases its reset on the second rising edge of lclk after rst_n, so the task waits for that edge before the first write.
+
+The model asserts that no code changes while upd is high, that no code is unknown, that the fine code never jumps by more than 32 and the tap never passes between 0 and 15 within one band, and that lock is never asserted with cal_fail. The tap and fine checks apply between two updates in calibration, its check or tracking.
 
 ### Line tables
 
@@ -175,8 +177,9 @@ tests/cases/line_tables/{tt,ss,ff}.txt hold interim tables until the line's stat
 | +tap_step | none | BAND,TAP,PS: the step from TAP - 1 to TAP of BAND made PS longer, the taps from TAP up moved (needs +line_tables) |
 | +noise_rms_ps | 0 | rms of the sampler's Gaussian timing noise |
 | +noise_seed | 1 | seed of the noise |
-| +preset | 0 | 1 loads PRESET and starts tracking from it right after reset |
+| +preset | 0 | 1 loads PRESET and starts tracking from it as soon as the logic takes writes after reset |
 | +preset_band, +preset_tap, +preset_fine | 0, 0, 32 | preset codes |
+| +preset_k | none | k written to PRESET_K with the valid bit (0 to 63), none writes PRESET_K as 0 |
 | +max_updates | 600 | length of the run |
 | +period_step_at | none | update index at which the period changes |
 | +period2_ps | period_ps | period after the change |
@@ -189,4 +192,4 @@ Each update prints one line after the logic has acted:
 update N t_ns T band B tap P fine F late L lock K lol O cal_fail C err_ps E
 ```
 
-N counts updates from the end of reset, late is the decision the logic used, and E is the last clk_out edge minus the reference edge one period after the edge that launched it. At the end the run prints `lock_time_us = X`, the time from the end of reset to the first lock. The run exits non-zero when lock never asserts, when a model assertion fails, or when a plusarg or table is invalid. tests/test_model_tables.py checks the table delays at three presets, a tap step error on both sides of its boundary, garbled table files and tap step settings, the settings that must fail, and that the noise repeats on one seed and changes with another.
+N counts updates from the end of reset, late is the decision the logic used, and E is the last clk_out edge minus the reference edge one period after the edge that launched it. At the end the run prints `lock_time_us = X`, the time from the end of reset to the first lock. The run exits non-zero when lock never asserts, when a model assertion fails, or when a plusarg or table is invalid. tests/test_logic_model.py checks that a preset with k locks with no tap move and that one without a usable k (none, 5 or 41) calibrates first, and that a garbled or out-of-range +preset_k stops the run. tests/test_model_tables.py checks the table delays at three presets, a tap step error on both sides of its boundary, garbled table files and tap step settings, the settings that must fail, and that the noise repeats on one seed and changes with another.

@@ -5,3 +5,5 @@ A preset start with no calibrated k slews and then calibrates at the reversal ta
 The three presets near 0.5 T on the ss tables (logic bench, model, 3.0 GHz) failed this way.
 
 At the reversal the logic now picks the calibration tap from the fine code. Slewing up to a late decision, it calibrates at the tap below when the code is under 32, and slewing down to an early decision, at the tap above when the code is 32 or more. The lock point then lies within k codes of the fine code on the side where the range is. The three presets locked at 146 and 147 updates.
+
+The slew has since been removed. The search in the new band after a range shift ends at the taps that this rule chose, because it reads at fine 32 (doc/logic.md, Range shift).

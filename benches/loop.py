@@ -32,19 +32,23 @@ LOCK_PERIOD_PS = 1e12 / 3.0e9
 # the band settings get more cycles.
 BLOCK_SETTINGS = [(0, 0, 0, 12), (0, 0, 63, 8), (0, 15, 0, 9), (1, 15, 0, 11), (2, 15, 0, 12),
                   (3, 15, 0, 13)]
+# The loop bench needs only the lock point, which its own run measures, so its block run places
+# that point from band 0 alone and leaves the band settings out (doc/model.md).
+LOOP_BLOCK_SETTINGS = BLOCK_SETTINGS[:3]
 FIRST_LOAD = 4       # periods before the first setting's upd pulse
-PRESET_STEPS = 6
+LOCK_ROOM = 6        # fine codes kept clear of the hand-off codes on either side of the lock code
 LOCK_SPAN = (4, 8)   # fine codes below and above the lock code
 CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
              "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
 
 
-WHOLE_LOOP_CORNERS = ("tt",)
-SHORT_PRESET_STEPS = 3
-SHORT_STOP_NS = 40.0      # preset taken at 12 ns, first move at 28 ns, then three updates
-SETTLE_UPDATES = 200
+SHORT_PRESET_STEPS = 2
+SHORT_STOP_NS = 56.0      # the deck stops itself one update after the turn, by 52 ns when the fit holds
+WHOLE_PRESET_STEPS = 3
+SETTLE_STOP_NS = 200.0
 STEP_STOP_NS = 24.0       # the preset held from 12 ns for three updates
 DIVIDE = 16
+K_RANGE = (8, 40)
 
 
 class BenchError(Exception):
@@ -98,7 +102,7 @@ def deck_head(setting, title, includes=()):
     lines += [f".include {ROOT / path}" for path in includes]
     # The TSPC nodes and the fine stage's switched loads have no DC operating point, so every
     # deck starts from zero (uic) with the supply ramped before the first edge.
-    lines += [".options method=trap",
+    lines += [".options method=trap klu",
               f"Vdd vdd 0 PWL(0 0 {SUPPLY_RAMP * 1e12:.0f}p {setting['vdd']:.4f})",
               "Vss vss 0 0"]
     return lines
@@ -239,18 +243,19 @@ def sampler_offset(setting, seeds=(), loaded=True):
 
 # BLOCK FIT
 
-def measure_blocks(setting, seeds=(), lock_point=True):
+def measure_blocks(setting, seeds=(), lock_point=True, settings=BLOCK_SETTINGS):
     """Transistor runs at this corner, the fitted model parameters in ps and the sampler's
     offset result. Without the lock point the fine step is the slope at band 0, tap 0, and the
     sampler's offset is taken from the replayed pins alone."""
-    settings = list(BLOCK_SETTINGS)
+    settings = list(settings)
     line_deck(setting, "blocks", settings)
     run_ngspice(setting["dir"], "blocks")
     offset = sampler_offset(setting, seeds, loaded=lock_point)
 
     phases, first = line_phases(setting, "blocks", settings)
     delays = fit.block_delays(settings, phases, first, PERIOD_4G, 12e-12)
-    parameters = fit.fit_line([(b, t, f, d) for (b, t, f, _), d in zip(settings, delays)])
+    bands = sorted({b for b, _, _, _ in settings} - {0})
+    parameters = fit.fit_line([(b, t, f, d) for (b, t, f, _), d in zip(settings, delays)], bands)
     parameters["pd_offset_ps"] = offset["nominal_ps"]
     if lock_point:
         parameters, settings, delays = measure_lock_point(setting, parameters, settings, delays)
@@ -279,13 +284,21 @@ def measure_lock_point(setting, parameters, settings, delays):
 # MODEL
 
 def lock_presets(parameters, period_ps):
-    """Codes half a period long and short of lock, clamped to the line, and the two ends of the
-    band that holds the lock point."""
+    """Codes half a period short of lock, half a period long of it where the line reaches that
+    far, and the two ends of the band that holds the lock point.
+
+    The long preset is rounded to the short side of 1.5 T, so that it reads late and tracks back
+    to the first period. Where the line ends short of 1.5 T (ff at 3.0 GHz) the short preset is
+    the half-period start."""
     lock_band = agreement.codes_for_delay(parameters, period_ps)[0]
-    return [agreement.codes_for_delay(parameters, period_ps * 1.5),
-            agreement.codes_for_delay(parameters, period_ps * 0.5),
-            (lock_band, 0, 32),
-            (lock_band, 15, 32)]
+    presets = []
+    if agreement.delay_ps(parameters, 3, 15, 63) >= 1.5 * period_ps:
+        band, tap, fine = agreement.codes_for_delay(parameters, period_ps * 1.5)
+        if agreement.delay_ps(parameters, band, tap, fine) > 1.5 * period_ps:
+            fine -= 1
+        presets.append((band, tap, fine))
+    presets.append(agreement.codes_for_delay(parameters, period_ps * 0.5))
+    return presets + [(lock_band, 0, 32), (lock_band, 15, 32)]
 
 
 def model_lock_time(setting, parameters, model):
@@ -309,11 +322,17 @@ def print_figure(name, value):
     print(f"{name} = {value:.4g}")
 
 
-def fitted_model(setting, seeds=(), lock_point=True):
-    parameters, offset = measure_blocks(setting, seeds, lock_point)
-    for key in ("t_fixed_ps", "t_coarse_ps", "t_segment_ps", "t_fine_ps", "pd_offset_ps",
-                "residual_ps"):
+def fitted_model(setting, seeds=(), lock_point=True, settings=BLOCK_SETTINGS):
+    parameters, offset = measure_blocks(setting, seeds, lock_point, settings)
+    keys = ["t_fixed_ps", "t_coarse_ps", "t_segment_ps", "t_fine_ps", "pd_offset_ps", "residual_ps"]
+    if 3 not in parameters["bands_measured"]:
+        keys.remove("t_segment_ps")
+    for key in keys:
         print_figure(f"fit_{key}", parameters[key])
+    anchor = parameters.get("anchor")
+    if anchor:
+        note(f"fit: t_fine_ps is the slope at band {anchor['band']} tap {anchor['tap']} (lock-point "
+             f"run), and that tap's delay is measured there")
     return parameters, agreement.Model(ROOT, setting["dir"] / "model_sim"), offset
 
 
@@ -345,7 +364,7 @@ def model_bench(setting):
 
 def lock_codes(parameters, period_ps):
     """Codes at which the sampler turns, with the fine code between 16 and about 16 plus one
-    tap, so that neither a preset six codes away nor its approach reaches a hand-off."""
+    tap, so that neither a preset a few codes away nor its approach reaches a hand-off."""
     target = period_ps + parameters["pd_offset_ps"]
     fixed_point = parameters.get("anchor")
     if fixed_point:
@@ -353,14 +372,18 @@ def lock_codes(parameters, period_ps):
         fine = round((target - agreement.delay_ps(parameters, band, tap, 0)) / parameters["t_fine_ps"])
     else:
         band, tap, fine = agreement.codes_for_delay(parameters, target, fine_base=16)
-    if not (8 < fine - PRESET_STEPS and fine + PRESET_STEPS < 55):
-        raise BenchError(f"lock fine code {fine} leaves no room for a {PRESET_STEPS}-code step")
+    if not (8 < fine - LOCK_ROOM and fine + LOCK_ROOM < 55):
+        raise BenchError(f"lock fine code {fine} leaves no room for a {LOCK_ROOM}-code step")
     return band, tap, fine
 
 
-def loop_preset(parameters, period_ps):
-    band, tap, fine = lock_codes(parameters, period_ps)
-    return band, tap, fine + PRESET_STEPS
+def fitted_k(parameters):
+    """Fine codes in one tap step at the lock point, as the logic's calibration would find it."""
+    k = round(parameters["t_coarse_ps"] / parameters["t_fine_ps"])
+    if not K_RANGE[0] <= k <= K_RANGE[1]:
+        raise BenchError(f"fitted k {k} ({parameters['t_coarse_ps']:.3f} over "
+                         f"{parameters['t_fine_ps']:.4f} ps) is outside {K_RANGE[0]} to {K_RANGE[1]}")
+    return k
 
 
 def note(text):
@@ -375,43 +398,31 @@ def spent(part, seconds):
     note(f"cpu {part}: {seconds:.0f} s")
 
 
-def model_settling(setting, parameters, model, extra_latency):
-    """The model fitted at this corner from the whole loop's preset to lock, with the mean error
-    and the dither over whole dither cycles after lock."""
-    preset = loop_preset(parameters, PERIOD_4G * 1e12)
-    run = model.run(parameters, PERIOD_4G * 1e12, preset=preset, max_updates=SETTLE_UPDATES,
-                    extra_latency=extra_latency, log=setting["dir"] / "model_settle.log",
-                    allow_unlocked=True)
-    trace = agreement.end_of_update(run.trace)
-    held, window, dither = loopdeck.locked_dither(trace)
-    if window is None:
-        note(f"model settling run from {preset}: no lock held for a whole dither cycle")
-        return {"locked": False, "preset": preset}
-    first, last = window
-    settle = {"locked": True, "preset": preset, "lock_update": trace[held].index,
-              "window": (trace[first].index, trace[last].index),
-              "mean_error_ps": sum(u.err_ps for u in trace[first:last]) / (last - first),
-              "dither_codes": dither}
-    note(f"model settling run from {preset}: lock held from update {settle['lock_update']}, mean "
-         f"error {settle['mean_error_ps']:.3f} ps and {settle['dither_codes']} codes peak-to-peak "
-         f"over updates {settle['window'][0]} to {settle['window'][1]}")
-    return settle
+def registers_taken(result, k):
+    """A failure text when the logic did not hold the preset words written before the load."""
+    words = result["registers"]
+    if words is None or set(words) != {"preset", "preset_k"}:
+        return "the logic wrapper left no read-back of PRESET and PRESET_K"
+    wrong = [f"{name} wrote {wrote} read {read}" for name, (wrote, read) in sorted(words.items())
+             if wrote != read]
+    if wrong:
+        return "the logic did not hold the preset registers (" + ", ".join(wrong) + f"), so k {k} was not in the preset"
+    return None
 
 
-def whole_loop(setting, parameters, model, offset):
-    preset = loop_preset(parameters, PERIOD_4G * 1e12)
-    result = loopdeck.run_loop(setting, parameters, preset=preset, offset=offset)
+def whole_loop(setting, parameters, model, offset, lock, k):
+    """The whole loop on transistors, from a few codes late with k in the preset, to one whole
+    dither cycle after lock. make loop-whole runs it; CI takes the two-run form."""
+    band, tap, fine = lock
+    preset = (band, tap, fine + WHOLE_PRESET_STEPS)
+    result = loopdeck.run_loop(setting, parameters, preset=preset, offset=offset, preset_k=k)
     spent("whole loop deck", result["cpu_s"])
-    if tuple(result["preset"]) != preset:
-        raise BenchError(f"the transistor run started from {result['preset']}, not {preset}")
-    extra, percent, count, _ = agreement.fit_latency(model, parameters, PERIOD_4G * 1e12, preset,
-                                                     result["trace"], log=setting["dir"] / "model_step.log")
-    run = f"whole loop on transistors from {preset}, {result['end_ns']:.0f} ns"
-    note(f"agreement_pct: {run}, against the model with {extra} added updates of latency over "
-         f"{count} updates from the first move")
-    print_figure("model_added_latency", extra)
+    run = f"whole loop on transistors from {preset} with k {k}, {result['end_ns']:.0f} ns"
+    percent, count, _ = agreement.compare(model, parameters, PERIOD_4G * 1e12, preset, result["trace"],
+                                          log=setting["dir"] / "model_whole.log", preset_k=k)
+    note(f"agreement_pct: {run}, against the model (latency of the logic and line pipeline) over "
+         f"{count} updates from the update before the first move to one after the third turn")
     print_figure("agreement_pct", percent)
-    settle = model_settling(setting, parameters, model, extra)
 
     note(f"locked: {run}, lock held to the end and one whole dither cycle after it")
     print_figure("locked", 1 if result["locked"] else 0)
@@ -425,69 +436,99 @@ def whole_loop(setting, parameters, model, offset):
     note(f"sampler_error_ps: mean error {window}, less the sampler's offset in its own bench "
          f"({offset['nominal_ps']:.3f} ps)")
     print_figure("sampler_error_ps", result["mean_error_ps"] - offset["nominal_ps"])
-    note(f"power_mw, alternate_edge_ps: {window}")
+    note(f"power_mw, alternate_edge_ps, dither_codes: {window}")
     print_figure("power_mw", result["power_mw"])
     print_figure("alternate_edge_ps", result["alternate_edge_ps"])
+    print_figure("dither_codes", result["dither_codes"])
     print_figure("window_start_ns", result["window_start_ns"])
     print_figure("window_end_ns", result["window_end_ns"])
-    if not settle["locked"]:
-        raise BenchError("the model settling run did not hold lock for a whole dither cycle, "
-                         "so it gives no dither")
-    note(f"dither_codes: the worse of {result['dither_codes']} ({window}) and "
-         f"{settle['dither_codes']} (model settling run)")
-    print_figure("dither_codes", max(result["dither_codes"], settle["dither_codes"]))
+    failure = registers_taken(result, k)
+    if failure:
+        raise BenchError(f"{run}: {failure}")
 
 
-def short_loop(setting, parameters, model, offset, lock):
-    """The transistor half of the two-run form: a few codes from lock, through the preset and
-    three updates after the first move."""
+def settling_run(setting, parameters, preset, k):
+    """The settling half of the two-run form: the line and div16 behavioural beside the logic,
+    and rx, the divider's receiver, out_buf and pd on transistors (benches/settledeck.py)."""
+    try:
+        import settledeck
+    except ImportError as error:
+        raise BenchError(f"no settling run: benches/settledeck.py cannot be imported ({error})") from None
+    try:
+        settle = settledeck.settle(setting["dir"] / "settle", setting["header"], setting["netlist"],
+                                   setting["vdd"], parameters, preset, k,
+                                   period_ps=PERIOD_4G * 1e12, stop_ns=SETTLE_STOP_NS)
+    except loopdeck.LoopError as error:
+        raise BenchError(f"settling run: {error}") from None
+    spent("settling run", settle["cpu_s"])
+    return settle
+
+
+def two_run(setting, parameters, model, offset, lock, k):
+    """The short run on transistors and the settling run, both from a few codes late of the
+    lock codes with k in the preset."""
     band, tap, fine = lock
     preset = (band, tap, fine + SHORT_PRESET_STEPS)
     result = loopdeck.run_loop(setting, parameters, stop_ns=SHORT_STOP_NS, preset=preset,
-                               offset=offset)
+                               offset=offset, preset_k=k, short_form=True)
     spent("short run deck", result["cpu_s"])
-    run = f"short run on transistors from {preset}, {SHORT_STOP_NS:.0f} ns"
+    run = f"short run on transistors from {preset} with k {k}, {result['end_ns']:.1f} ns"
 
     counts = result["divider_counts"]
-    if len(counts) < 2 or any(count != DIVIDE for count in counts):
-        raise BenchError(f"{run}: lclk cycles of {counts} reference periods, not {DIVIDE}")
+    divided = len(counts) >= 2 and all(count == DIVIDE for count in counts)
     move = result["correction"]
     if move is None:
         raise BenchError(f"{run}: the codes never left the preset")
-    note(f"{run}: {len(counts)} lclk cycles of {DIVIDE} reference periods, first move "
-         f"{'up' if move['direction'] > 0 else 'down'} against {move['error_ps']:+.2f} ps")
+    note(f"{run}: {len(counts)} lclk cycles of {counts if not divided else DIVIDE} reference "
+         f"periods, first move {'up' if move['direction'] > 0 else 'down'} against "
+         f"{move['error_ps']:+.2f} ps")
 
-    # An update whose last quarter the run did not reach has no error.
-    trace = list(result["trace"])
-    while trace and not math.isfinite(trace[-1].err_ps):
-        trace.pop()
-    extra, percent, count, _ = agreement.fit_latency(model, parameters, PERIOD_4G * 1e12, preset,
-                                                     trace, log=setting["dir"] / "model_short.log",
-                                                     measure=agreement.held_agreement)
-    note(f"agreement_pct: {run}, against the model with {extra} added updates of latency on all "
-         f"{count} updates from the first move")
-    print_figure("model_added_latency", extra)
+    # The short window ends with the update after the first turn, which must have its error.
+    try:
+        trace = agreement.short_window(result["trace"], preset)
+    except agreement.AgreementError as error:
+        raise BenchError(f"{run}: {error}") from None
+    if not math.isfinite(trace[-1].err_ps):
+        raise BenchError(f"{run}: the update after the first turn has no error, so the deck "
+                         f"stopped before its cycle ended")
+    percent, count, _ = agreement.compare(model, parameters, PERIOD_4G * 1e12, preset, trace,
+                                          log=setting["dir"] / "model_short.log",
+                                          measure=agreement.held_agreement, preset_k=k)
+    note(f"agreement_pct: {run}, against the model (latency of the logic and line pipeline) on "
+         f"all {count} updates from the update before the first move to the update after the "
+         f"first turn (update {trace[-1].index})")
     print_figure("agreement_pct", percent)
-    settle = model_settling(setting, parameters, model, extra)
-
-    locked = settle["locked"] and move["right"]
-    note(f"locked: model settling run from {loop_preset(parameters, PERIOD_4G * 1e12)} "
-         f"({'held lock' if settle['locked'] else 'no lock held'}), and the {run} with the "
-         f"divider count and a correction {'of the right sign' if move['right'] else 'of the wrong sign'}")
-    print_figure("locked", 1 if locked else 0)
-    if not settle["locked"]:
-        raise BenchError("the model did not hold lock for a whole dither cycle")
-    offset = result["offset"]
-    note(f"phase_error_ps: model settling run, mean error over updates {settle['window'][0]} "
-         f"to {settle['window'][1]}, plus the sampler's 3 sigma offset over "
-         f"{len(offset['seeds'])} seeds on transistors")
-    print_figure("phase_error_ps", abs(settle["mean_error_ps"]) + result["offset_3sigma_ps"])
-    note(f"dither_codes: model settling run, updates {settle['window'][0]} to {settle['window'][1]}")
-    print_figure("dither_codes", settle["dither_codes"])
+    start, stop = result["held_window_ns"] or (math.nan, math.nan)
+    note(f"power_mw: {run}, preset codes standing, {start:.1f} to {stop:.1f} ns (whole lclk cycles)")
+    print_figure("power_mw", result["held_power_mw"])
     note(f"alternate_edge_ps: {run}, clk_out edges while the preset codes stand")
     print_figure("alternate_edge_ps", result["held_alternate_edge_ps"])
+
+    settle = settling_run(setting, parameters, preset, k)
+    settled = settle["run"]
+    locked = settle["locked"] and divided and move["right"]
+    note(f"locked: {settled} ({'held lock' if settle['locked'] else 'no lock held'}), and the "
+         f"{run} ({'' if divided else 'not '}16 reference periods an lclk cycle, a first move "
+         f"{'against' if move['right'] else 'with'} the error)")
+    print_figure("locked", 1 if locked else 0)
+    if not settle["locked"]:
+        raise BenchError(f"{settled}: no lock held for a whole dither cycle")
+    offset = result["offset"]
+    first, last = settle["window"]
+    note(f"phase_error_ps: {settled}, mean error {settle['mean_error_ps']:+.3f} ps over whole "
+         f"dither cycles (updates {first} to {last}), plus the sampler's 3 sigma offset over "
+         f"{len(offset['seeds'])} seeds on transistors ({result['offset_3sigma_ps']:.3f} ps)")
+    print_figure("phase_error_ps", abs(settle["mean_error_ps"]) + result["offset_3sigma_ps"])
+    note(f"dither_codes: {settled}, updates {first} to {last}")
+    print_figure("dither_codes", settle["dither_codes"])
+
+    if not divided:
+        raise BenchError(f"{run}: lclk cycles of {counts} reference periods, not {DIVIDE}")
     if not move["right"]:
         raise BenchError(f"{run}: the first move went with the error, not against it")
+    failure = registers_taken(result, k)
+    if failure:
+        raise BenchError(f"{run}: {failure}")
 
 
 def step_form(setting):
@@ -544,12 +585,10 @@ def step_form(setting):
 
 
 def loop_bench(setting):
-    # The wire-doubled loop is not built, so the bench stops there instead of giving a figure.
-    scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
-    if scale != 1.0:
-        raise BenchError(f"the closed loop is run with wire_scale 1 only, not {scale:g}")
-
-    if os.environ.get("LOOP_FORM") == "step":
+    form = os.environ.get("LOOP_FORM", "two-run")
+    if form not in ("two-run", "whole", "step"):
+        raise BenchError(f"LOOP_FORM {form!r} is not two-run, whole or step")
+    if form == "step":
         try:
             step_form(setting)
         except loopdeck.LoopError as error:
@@ -558,14 +597,17 @@ def loop_bench(setting):
 
     # lock_time belongs to the model bench, so the loop bench leaves out its 3 GHz runs.
     # The sampler's seeds run once, inside the fit, and the closed loop takes their spread.
-    parameters, model, offset = fitted_model(setting, seeds=loopdeck.MISMATCH_SEEDS)
+    parameters, model, offset = fitted_model(setting, seeds=loopdeck.MISMATCH_SEEDS,
+                                             settings=LOOP_BLOCK_SETTINGS)
     lock = lock_codes(parameters, PERIOD_4G * 1e12)
+    k = fitted_k(parameters)
+    note(f"lock codes {lock}, fitted k {k} ({parameters['t_coarse_ps']:.3f} ps a tap over "
+         f"{parameters['t_fine_ps']:.4f} ps a code)")
     try:
-        # make loop-corners asks for the whole loop at ss and ff.
-        if setting["name"] in WHOLE_LOOP_CORNERS or os.environ.get("LOOP_FORM") == "whole":
-            whole_loop(setting, parameters, model, offset)
+        if form == "whole":
+            whole_loop(setting, parameters, model, offset, lock, k)
         else:
-            short_loop(setting, parameters, model, offset, lock)
+            two_run(setting, parameters, model, offset, lock, k)
     except loopdeck.LoopError as error:
         raise BenchError(f"closed loop: {error}") from None
 

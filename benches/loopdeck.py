@@ -32,6 +32,7 @@ PROGRESS_SECONDS = 20
 SUPPLY_RAMP_PS = 50.0      # decks start from zero (uic): the TSPC nodes have no DC operating point
 RESET_FALL_NS = 0.2
 RESET_RISE_NS = 1.0
+WRITE_EDGE = 0             # falling lclk edge after reset that carries the first register write
 
 CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
              "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
@@ -303,6 +304,40 @@ def divider_counts(ref_edges, lclk_edges):
     return [int(round(length / period)) for length in np.diff(lclk_edges)]
 
 
+def first_turn(trace):
+    """Position of the first turn after the first move off trace[0]'s codes: the last update
+    before the fine code first changes direction. None when the code never turns."""
+    direction = 0
+    for i in range(1, len(trace)):
+        step = trace[i].fine - trace[i - 1].fine
+        if step == 0:
+            continue
+        if direction != 0 and (step > 0) != (direction > 0):
+            return i - 1
+        direction = 1 if step > 0 else -1
+    return None
+
+
+REGISTER_LINE = re.compile(r"^(preset|preset_k) wrote ([0-9a-fA-F]{4}) read ([0-9a-fA-Fxz]{4})$")
+
+
+def read_registers(path):
+    """Register words the logic wrapper wrote and read back, by name, as (wrote, read) strings.
+    None when the run left no file; a garbled or repeated line fails."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    words = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = REGISTER_LINE.match(line.strip())
+        if not match or match.group(1) in words:
+            raise LoopError(f"{path}: garbled or repeated line {line!r}")
+        words[match.group(1)] = (match.group(2).lower(), match.group(3).lower())
+    return words
+
+
 def correction(trace):
     """Phase error before the first move off the preset, and the direction of that move
     (+1 up, -1 down). Right when the move is against the error. None before any move."""
@@ -370,13 +405,22 @@ def bridge_models(vdd):
             f"t_rise={CODE_EDGE_PS}p t_fall={CODE_EDGE_PS}p"]
 
 
-def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM, step_ps=STEP_PS):
+def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM, step_ps=STEP_PS,
+              preset_k=None, short_form=False, write_edge=WRITE_EDGE):
+    """The closed loop from preset codes, with k in the preset when preset_k is given. The
+    short form stops one update after the first turn that follows the first move."""
     band, tap, fine = preset
     if not (0 <= band <= 3 and 0 <= tap <= 15 and 0 <= fine <= 63):
         raise LoopError(f"preset {preset} is outside the code ranges")
+    if preset_k is not None and not 0 <= preset_k <= 63:
+        raise LoopError(f"preset k {preset_k} does not fit six bits")
     width = period_ps / 2 - EDGE_PS
     sim_args = [str(cosim), "+preset", f"+preset_band={band}", f"+preset_tap={tap}",
-                f"+preset_fine={fine}", "+trace"]
+                f"+preset_fine={fine}", f"+write_edge={write_edge}", "+trace"]
+    if preset_k is not None:
+        sim_args.append(f"+preset_k={preset_k}")
+    if short_form:
+        sim_args.append("+short_form")
     lines = [
         "* micskew closed loop on transistors, logic in d_cosim",
         f".include {header}",
@@ -384,7 +428,7 @@ def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM, ste
         f".include {ROOT / 'spice' / 'dll_line.sp'}",
         f".include {ROOT / 'spice' / 'div16.sp'}",
         f".include {ROOT / 'spice' / 'dll.sp'}",
-        ".options method=trap",
+        ".options method=trap klu",
         "* The bridges would otherwise cut trtol to 1 for the whole deck.",
         ".options xtrtol=7",
         "",
@@ -431,7 +475,7 @@ def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM, ste
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              # The run ends once the logic has a whole locked dither cycle on record, or at stop_ns.
+              # The run ends when the logic marks done (run_end), or at stop_ns.
               f"stop when v(done) > {vdd / 2:.4f}",
               f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p uic",
               "wrdata loop.dat " + " ".join(WAVES),
@@ -444,7 +488,7 @@ def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM, ste
 # CLOSED LOOP
 
 def run(workdir, header, netlist, vdd, period_ps=PERIOD_PS, preset=(0, 0, 32), stop_ns=STOP_NS,
-        step_ps=STEP_PS):
+        step_ps=STEP_PS, preset_k=None, short_form=False):
     """Closed loop from preset codes. Returns the trace, the phase error of every clk_out edge,
     lock, the mean phase error and supply power over whole dither cycles after lock, and the
     CPU seconds of the run."""
@@ -453,10 +497,11 @@ def run(workdir, header, netlist, vdd, period_ps=PERIOD_PS, preset=(0, 0, 32), s
     build = subprocess.run(["make", "-s", "-C", str(ROOT), "cosim"], capture_output=True, text=True)
     if build.returncode != 0 or not COSIM.is_file():
         raise LoopError("make cosim failed:\n" + build.stdout + build.stderr)
-    for name in ("loop_trace.txt", "loop.dat"):
+    for name in ("loop_trace.txt", "loop_registers.txt", "loop.dat"):
         (workdir / name).unlink(missing_ok=True)
     (workdir / "loop.sp").write_text(loop_deck(header, netlist, vdd, period_ps, preset, stop_ns,
-                                               step_ps=step_ps))
+                                               step_ps=step_ps, preset_k=preset_k,
+                                               short_form=short_form))
     cpu_s = run_ngspice(workdir, "loop", TraceProgress(workdir / "loop_trace.txt", stop_ns))
     return analyse(workdir, vdd, period_ps, preset, cpu_s)
 
@@ -498,6 +543,7 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan):
     trace, starts = trace[begin:], starts[begin:]
 
     held, window, dither = locked_dither(trace)
+    turn = first_turn(trace)
     result = {"trace": trace, "edge_time_ns": edge_time * 1e9, "edge_error_ps": error * 1e12,
               "preset": tuple(preset), "locked": held is not None,
               "lock_update": trace[held].index if held is not None else None,
@@ -505,14 +551,21 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan):
               "window": None, "window_start_ns": math.nan, "window_end_ns": math.nan,
               "window_codes": [], "dither_codes": math.nan, "alternate_edge_ps": math.nan,
               "divider_counts": divider_counts(ref_edges, lclk_edges[lclk_edges >= starts[0]]),
-              "correction": correction(trace)}
+              "correction": correction(trace), "turn": turn,
+              "registers": read_registers(workdir / "loop_registers.txt"),
+              "held_alternate_edge_ps": math.nan, "held_power_mw": math.nan, "held_window_ns": None}
 
     # Until the first move the preset codes stand still, which the short runs use for the
-    # alternate-edge difference.
+    # alternate-edge difference and the power. The preset codes reach the line in the low half
+    # of the update that sets them, so the power is taken over whole lclk cycles from the next.
     move = next((i for i, u in enumerate(trace) if (u.band, u.tap, u.fine) != tuple(preset)), None)
     if move is not None:
         result["held_alternate_edge_ps"] = alternate_edge_ps(
             clk_edges, starts[0] + 0.75 * update_period, starts[move])
+        if move >= 2:
+            result["held_power_mw"] = mean_power(time, wave["i(vdd)"], vdd, starts[1],
+                                                 starts[move]) * 1e3
+            result["held_window_ns"] = (starts[1] * 1e9, starts[move] * 1e9)
     if window is None:
         result["locked"] = False
         return result
@@ -555,6 +608,8 @@ def describe(result):
                      f"codes {codes}")
         lines.append(f"loopdeck: mean error {result['mean_error_ps']:.3f} ps, "
                      f"power {result['power_mw']:.4f} mW")
+    lines.append("loopdeck: update:fine:error_ps " + " ".join(
+        f"{u.index}:{u.fine}:{u.err_ps:+.2f}" for u in result["trace"]))
     return lines
 
 
@@ -973,7 +1028,7 @@ def lock_codes(parameters, period_ps):
 
 
 def run_loop(setting, parameters, period_ps=PERIOD_PS, stop_ns=STOP_NS, preset=None,
-             offset=None, step_ps=STEP_PS):
+             offset=None, step_ps=STEP_PS, preset_k=None, short_form=False):
     """The loop bench's closed-loop run at one corner, with the sampler's mismatch spread.
 
     Without a preset, the run starts PRESET_OFFSET fine codes late of the lock codes that the
@@ -985,8 +1040,8 @@ def run_loop(setting, parameters, period_ps=PERIOD_PS, stop_ns=STOP_NS, preset=N
         preset = (band, tap, fine + PRESET_OFFSET)
     if offset is not None and len(offset["seeds"]) < 2:
         raise LoopError("the sampler's offset was measured without mismatch seeds")
-    result = run(folder / "loop", setting["header"], setting["netlist"], setting["vdd"], period_ps,
-                 preset, stop_ns, step_ps)
+    result = run(folder / ("short" if short_form else "loop"), setting["header"], setting["netlist"],
+                 setting["vdd"], period_ps, preset, stop_ns, step_ps, preset_k, short_form)
     if offset is None:
         offset = pd_offset(folder / "offset", setting["header"], setting["netlist"], setting["vdd"],
                            period_ps, MISMATCH_SEEDS)

@@ -1,21 +1,40 @@
-LOOP_CORNERS_OUT := build/loop-corners
+LOOP_WHOLE_OUT := build/loop-whole
+LOOP_WHOLE_CORNERS := tt ss ff
+LOOP_WHOLE_SIM ?= signoff sim
+LOOP_WHOLE_POLL ?= 60
 
-.PHONY: loop-corners
+.PHONY: loop-whole $(LOOP_WHOLE_CORNERS:%=loop-whole-%)
 
-# WHOLE LOOP AT SS AND FF
-# About an hour of CPU a corner, so it is run by hand and never by CI. The corners run one
-# after the other to keep to one ngspice, and a failed corner still leaves its log and lines.
-loop-corners: netlists cosim
-	@mkdir -p $(LOOP_CORNERS_OUT)
-	@rm -f $(LOOP_CORNERS_OUT)/figures.txt
-	@status=0; for corner in ss ff; do \
-	    LOOP_FORM=whole signoff sim signoff/micskew.toml loop --corner $$corner \
-	        --out $(LOOP_CORNERS_OUT)/$$corner > $(LOOP_CORNERS_OUT)/$$corner.log 2>&1; \
-	    code=$$?; [ $$code -eq 0 ] || status=1; \
-	    { echo "# $$corner, signoff sim exit $$code"; \
-	      grep -h -E '^[a-z_]+ = |^loop(deck|\.py): ' $(LOOP_CORNERS_OUT)/$$corner/spec/loop/$$corner/command.log \
-	        || echo "no figures or notes: see $(LOOP_CORNERS_OUT)/$$corner.log"; } >> $(LOOP_CORNERS_OUT)/figures.txt; \
-	done; cat $(LOOP_CORNERS_OUT)/figures.txt; exit $$status
+# WHOLE LOOP ON TRANSISTORS
+# 46 to 67 CPU-minutes a corner, so it is run by hand once per change of the delay path or the
+# logic, never by CI. Each corner is its own signoff sim with one ngspice at a time, and
+# make -j3 loop-whole runs the three corners side by side. A corner recipe always succeeds so
+# that the others finish and every figure is collected; the collection fails if a corner did.
+loop-whole: $(LOOP_WHOLE_CORNERS:%=loop-whole-%)
+	@cat $(LOOP_WHOLE_CORNERS:%=$(LOOP_WHOLE_OUT)/%.figures) > $(LOOP_WHOLE_OUT)/figures.txt
+	@cat $(LOOP_WHOLE_OUT)/figures.txt
+	@! grep -q -E '^# [a-z0-9]+, signoff sim exit [^0]' $(LOOP_WHOLE_OUT)/figures.txt
+
+# Progress is the bench's own notes, printed as they reach its log.
+$(LOOP_WHOLE_CORNERS:%=loop-whole-%): loop-whole-%: netlists cosim
+	@mkdir -p $(LOOP_WHOLE_OUT)
+	@rm -rf $(LOOP_WHOLE_OUT)/$*; rm -f $(LOOP_WHOLE_OUT)/$*.figures
+	@log=$(LOOP_WHOLE_OUT)/$*/spec/loop/$*/command.log; \
+	LOOP_FORM=whole $(LOOP_WHOLE_SIM) signoff/micskew.toml loop --corner $* --out $(LOOP_WHOLE_OUT)/$* \
+	    > $(LOOP_WHOLE_OUT)/$*.log 2>&1 & job=$$!; \
+	seen=0; \
+	while kill -0 $$job 2>/dev/null; do \
+	    sleep $(LOOP_WHOLE_POLL); \
+	    [ -f $$log ] || continue; \
+	    lines=$$(wc -l < $$log); \
+	    sed -n "$$((seen + 1)),$${lines}p" $$log | grep -E '^loop(deck|\.py): ' | sed 's/^/$*: /'; \
+	    seen=$$lines; \
+	done; \
+	wait $$job; code=$$?; \
+	{ echo "# $*, signoff sim exit $$code"; \
+	  grep -h -E '^[a-z_0-9]+ = |^loop(deck|\.py): ' $$log 2>/dev/null | grep -v -E '^loopdeck: +[0-9.]+ of ' \
+	    || echo "no figures or notes: see $(LOOP_WHOLE_OUT)/$*.log"; } > $(LOOP_WHOLE_OUT)/$*.figures; \
+	echo "$*: signoff sim exit $$code"
 
 # STEP CAP COMPARISON
 # The first 24 ns of the short run at tt at each cap of LOOP_STEPS, compared edge by edge with the finest.

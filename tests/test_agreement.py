@@ -268,22 +268,6 @@ def test_model_that_never_locks_fails(model):
         model.run(NOMINAL, 250.0, preset=PRESET, max_updates=6)
 
 
-def test_latency_taken_from_the_trace(model):
-    line = line_for(9.5)
-    slow = model.run(line, 250.0, preset=PRESET, max_updates=80, extra_latency=1, allow_unlocked=True)
-    reference = agreement.end_of_update(slow.trace)
-    extra, percent, _, _ = agreement.fit_latency(model, line, 250.0, PRESET, reference)
-    assert (extra, percent) == (1, pytest.approx(0.0, abs=1.0))
-    nominal = agreement.end_of_update(model.run(line, 250.0, preset=PRESET, max_updates=80,
-                                                allow_unlocked=True).trace)
-    assert agreement.fit_latency(model, line, 250.0, PRESET, nominal)[0] == 0
-
-
-def test_latency_fit_needs_a_comparison(model):
-    with pytest.raises(AgreementError):
-        agreement.fit_latency(model, NOMINAL, 250.0, PRESET, trace(ERRORS[:6], FINES[:6]))
-
-
 def test_line_tables_replace_the_coarse_table(model, tmp_path):
     tables = tmp_path / "line_tables.txt"
     line = dict(NOMINAL, band_ps=[0.0, 106.0, 206.0, 306.0], tap_ps=[14.0 * t for t in range(16)],
@@ -332,3 +316,64 @@ def test_step_is_taken_from_the_lock_point():
         agreement.agreement_pct(reference, reference, PRESET, lock_ps=-4.0)
     with pytest.raises(AgreementError):
         agreement.held_agreement(short, short, PRESET, lock_ps=-4.0)
+
+
+# SHORT WINDOW
+
+def test_short_window_ends_after_the_first_turn():
+    reference = trace(ERRORS, FINES, lead=2)
+    window = agreement.short_window(reference, PRESET)
+    assert [u.fine for u in window] == [31, 31, 31, 32, 33, 34, 35, 36, 35]
+    plateau = trace([0.0] * 8, [32, 33, 33, 33, 32, 31, 32, 33])
+    assert [u.fine for u in agreement.short_window(plateau, PRESET)][-2:] == [33, 32]
+
+
+def test_short_window_needs_a_move_and_a_turn():
+    with pytest.raises(AgreementError):
+        agreement.short_window(trace(ERRORS[:6], FINES[:6]), PRESET)
+    with pytest.raises(AgreementError):
+        agreement.short_window(trace([0.0] * 4, [31] * 4), PRESET)
+
+
+# The bench's short run starts two codes late of the fitted lock code, so the sampler turns 1.5
+# to 2.5 codes below the preset.
+SHORT_STEPS = [-1.6, -2.1, -2.4]
+
+
+@pytest.fixture(scope="module", params=SHORT_STEPS)
+def short_run(request, model):
+    line = line_for(request.param)
+    run = model.run(line, 250.0, preset=PRESET, max_updates=40, allow_unlocked=True)
+    return line, agreement.short_window(agreement.end_of_update(run.trace), PRESET)
+
+
+def test_short_window_is_the_bench_window(short_run):
+    _, reference = short_run
+    move = agreement.first_move(reference, PRESET)
+    assert reference[move].fine == PRESET[2] - 1
+    assert 3 <= len(reference) - move + 1 <= 7
+
+
+def test_short_nominal_model_agrees_with_itself(model, short_run):
+    line, reference = short_run
+    shifted = dict(line, t_fixed_ps=line["t_fixed_ps"] + 0.3)
+    percent, count, _ = agreement.compare(model, shifted, 250.0, PRESET, reference,
+                                          measure=agreement.held_agreement)
+    assert percent < 1.0
+    assert count == len(reference) - agreement.first_move(reference, PRESET) + 1
+
+
+def test_short_window_sees_one_more_update_of_latency(model, short_run):
+    line, reference = short_run
+    percent, _, _ = agreement.compare(model, line, 250.0, PRESET, reference, extra_latency=1,
+                                      measure=agreement.held_agreement)
+    assert percent > 20
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_short_window_sees_a_fine_step_off_by_two(model, short_run, factor):
+    line, reference = short_run
+    off = dict(line, t_fine_ps=factor * line["t_fine_ps"])
+    percent, _, _ = agreement.compare(model, off, 250.0, PRESET, reference,
+                                      measure=agreement.held_agreement)
+    assert percent > 20

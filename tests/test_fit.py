@@ -212,29 +212,59 @@ def test_lock_presets_half_a_period_off():
     period = 1e12 / 3.0e9
     long, short, low_end, high_end = loop.lock_presets(parameters, period)
     delay = lambda b, t, f: 100.0 + 100.0 * b + 12.0 * t + f * 0.8  # noqa: E731
-    assert delay(*long) - period == pytest.approx(period / 2, abs=0.5)
+    assert delay(*long) - period == pytest.approx(period / 2, abs=0.8)
+    assert delay(*long) <= 1.5 * period
+    assert delay(*long[:2], long[2] + 1) > 1.5 * period
     assert delay(*short) - period == pytest.approx(-period / 2, abs=0.5)
     assert (low_end[1], high_end[1]) == (0, 15)
     assert low_end[0] == high_end[0] == 1
 
 
-def test_loop_preset_uses_the_anchored_tap():
+def test_long_preset_rounds_to_the_short_side():
+    # 1.5 T falls 0.7 of a code above fine 40 at band 1 tap 10, so the nearest code would be 41
+    period = 200.0
+    parameters = {"t_fixed_ps": 39.3, "t_coarse_ps": 12.0, "t_segment_ps": 10.0, "t_fine_ps": 1.0,
+                  "pd_offset_ps": 0.0}
+    assert loop.lock_presets(parameters, period)[0] == (1, 10, 40)
+
+
+def test_short_line_drops_the_long_preset():
+    # The line ends at 445.2 ps, short of 1.5 T at 3.0 GHz (500 ps)
+    parameters = {"t_fixed_ps": 60.0, "t_coarse_ps": 8.0, "t_segment_ps": 8.0,
+                  "t_fine_ps": 0.4, "pd_offset_ps": 0.0}
+    period = 1e12 / 3.0e9
+    assert 60.0 + 240.0 + 120.0 + 63 * 0.4 < 1.5 * period
+    presets = loop.lock_presets(parameters, period)
+    assert len(presets) == 3
+    delay = lambda b, t, f: 60.0 + 80.0 * b + 8.0 * t + f * 0.4  # noqa: E731
+    assert delay(*presets[0]) - period == pytest.approx(-period / 2, abs=0.3)
+
+
+def test_lock_codes_use_the_anchored_tap():
     parameters = {"t_fixed_ps": 133.5, "t_coarse_ps": 14.0, "t_fine_ps": 0.6, "pd_offset_ps": 0.0,
                   "tap_ps": TAPS, "band_ps": BANDS,
                   "anchor": {"band": 0, "tap": 7, "coarse_ps": 95.0}}
     assert loop.lock_codes(parameters, 250.0) == (0, 7, round((250.0 - 228.5) / 0.6))
-    assert loop.loop_preset(parameters, 250.0)[2] == 36 + 6
 
 
-def test_loop_preset_six_codes_late():
+def test_lock_codes_land_on_the_sampler_threshold():
     parameters = {"t_fixed_ps": 133.5, "t_coarse_ps": 14.0, "t_fine_ps": 0.6, "pd_offset_ps": -0.5,
                   "tap_ps": TAPS, "band_ps": BANDS}
-    band, tap, fine = loop.loop_preset(parameters, 250.0)
+    band, tap, fine = loop.lock_codes(parameters, 250.0)
     assert (band, tap) == (0, 7)
     error = 133.5 + TAPS[7] + fine * 0.6 - 250.0 - (-0.5)
-    assert error == pytest.approx(6 * 0.6, abs=0.31)
+    assert abs(error) <= 0.31
     with pytest.raises(loop.BenchError):
-        loop.loop_preset(dict(parameters, t_fine_ps=0.05), 250.0)
+        loop.lock_codes(dict(parameters, t_fine_ps=0.05), 250.0)
+
+
+def test_fitted_k_is_one_tap_in_fine_codes():
+    assert loop.fitted_k({"t_coarse_ps": 10.67, "t_fine_ps": 0.543}) == 20
+    assert loop.fitted_k({"t_coarse_ps": 14.62, "t_fine_ps": 0.852}) == 17
+    with pytest.raises(loop.BenchError):
+        loop.fitted_k({"t_coarse_ps": 10.67, "t_fine_ps": 0.2})
+    with pytest.raises(loop.BenchError):
+        loop.fitted_k({"t_coarse_ps": 10.67, "t_fine_ps": 1.5})
 
 
 def test_ngspice_error_fails_the_bench(tmp_path):

@@ -25,10 +25,10 @@ def image(tmp_path_factory):
     return out
 
 
-def done_update(image, tmp_path, updates):
+def done_update(image, tmp_path, updates, short_form=False):
     (tmp_path / "trace.txt").write_text("".join(f"{lock} {fine}\n" for lock, fine in updates))
-    run = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, check=True,
-                         capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(image)] + (["+short_form"] if short_form else []),
+                         cwd=tmp_path, check=True, capture_output=True, text=True)
     word = [line for line in run.stdout.splitlines() if line.startswith("done ")][-1].split()[1]
     return None if word == "none" else int(word)
 
@@ -86,3 +86,31 @@ def test_garbled_trace_gives_no_done(image, tmp_path):
     run = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, check=True, capture_output=True,
                          text=True)
     assert "done none" in run.stdout
+
+
+# SHORT FORM
+
+def short_done(fines):
+    """Update at which the bench's own reading of a short run has the update after its first
+    turn whole, which is one update after that update."""
+    trace = trace_of([(0, fine) for fine in fines])
+    turn = loopdeck.first_turn(trace)
+    return None if turn is None else turn + 2
+
+
+@pytest.mark.parametrize("fines, answer", [
+    ([30, 30, 29, 28, 27, 26, 27, 28], 7),
+    ([30, 30, 30, 31, 32, 33, 33, 33, 32, 31], 9),
+    ([30, 29, 28, 28, 28, 29, 29, 30], 6),
+])
+def test_short_form_stops_one_update_after_the_turn(image, tmp_path, fines, answer):
+    updates = [(0, fine) for fine in fines]
+    assert done_update(image, tmp_path, updates, short_form=True) == answer
+    assert short_done(fines) == answer
+
+
+def test_short_form_ignores_lock_and_needs_a_turn(image, tmp_path):
+    fines = [30, 29, 28, 27, 26, 25, 24, 23]
+    assert done_update(image, tmp_path, [(1, fine) for fine in fines], short_form=True) is None
+    assert short_done(fines) is None
+    assert done_update(image, tmp_path, [(0, 30)] * 12, short_form=True) is None

@@ -95,7 +95,7 @@ class Model:
             raise AgreementError("iverilog failed:\n" + done.stderr)
 
     def run(self, parameters, period_ps, preset=None, max_updates=2000, extra_latency=0, log=None,
-            allow_unlocked=False):
+            allow_unlocked=False, preset_k=None):
         if self.binary is None:
             self.compile()
         arguments = [f"+period_ps={period_ps:.4f}",
@@ -115,6 +115,8 @@ class Model:
             band, tap, fine = preset
             arguments += ["+preset=1", f"+preset_band={band}", f"+preset_tap={tap}",
                           f"+preset_fine={fine}"]
+            if preset_k is not None:
+                arguments.append(f"+preset_k={preset_k}")
         done = subprocess.run(["vvp", "-n", str(self.binary)] + arguments, capture_output=True,
                               text=True, cwd=self.folder)
         if log is not None:
@@ -270,6 +272,22 @@ def held_agreement(reference, candidate, preset, lock_ps=0.0):
     return 100.0 * worst / step, count
 
 
+def short_window(trace, preset):
+    """The trace from its start through the update after the first turn that follows the first
+    move off the preset codes: the window of the short transistor run. A trace that never turns
+    fails."""
+    move = first_move(trace, preset)
+    direction = 0
+    for i in range(move, len(trace)):
+        step = trace[i].fine - trace[i - 1].fine
+        if step == 0:
+            continue
+        if direction != 0 and (step > 0) != (direction > 0):
+            return trace[:i + 1]
+        direction = 1 if step > 0 else -1
+    raise AgreementError("the trace never turns after its first move")
+
+
 def end_of_update(trace):
     """The model's trace with each update carrying the error seen at the end of its own cycle.
 
@@ -308,7 +326,7 @@ def step_error(trace, preset):
 
 
 def compare(model, parameters, period_ps, preset, reference, extra_latency=0, log=None,
-            measure=agreement_pct):
+            measure=agreement_pct, preset_k=None):
     """Run the model from the reference's preset with its fixed delay set so that it starts from
     the reference's phase error, and return the agreement, the updates compared and the run.
     The reference takes its errors at the end of each update, as the transistor trace does.
@@ -322,7 +340,7 @@ def compare(model, parameters, period_ps, preset, reference, extra_latency=0, lo
         raise AgreementError("the reference has no phase error before its first move")
     length = len(reference) + 64
     first = model.run(parameters, period_ps, preset=preset, max_updates=length,
-                      extra_latency=extra_latency, allow_unlocked=True)
+                      extra_latency=extra_latency, allow_unlocked=True, preset_k=preset_k)
     shift = target - step_error(end_of_update(first.trace), preset)
     aligned = dict(parameters)
     aligned["t_fixed_ps"] = parameters["t_fixed_ps"] + shift
@@ -330,29 +348,7 @@ def compare(model, parameters, period_ps, preset, reference, extra_latency=0, lo
         aligned["line_tables"] = shift_tables(parameters["line_tables"], shift,
                                               model.folder / "line_tables_aligned.txt")
     run = model.run(aligned, period_ps, preset=preset, max_updates=length,
-                    extra_latency=extra_latency, log=log, allow_unlocked=True)
+                    extra_latency=extra_latency, log=log, allow_unlocked=True, preset_k=preset_k)
     percent, count = measure(reference, end_of_update(run.trace), preset,
                              lock_ps=parameters["pd_offset_ps"])
     return percent, count, run
-
-
-def fit_latency(model, parameters, period_ps, preset, reference, log=None, measure=agreement_pct,
-                choices=(0, 1, 2)):
-    """The model's added latency taken from the transistor trace: the number of whole updates,
-    out of choices, with which the model agrees best with the reference. Returns the added
-    latency, the agreement, the updates compared and the model run."""
-    best = None
-    for extra in choices:
-        try:
-            percent, count, run = compare(model, parameters, period_ps, preset, reference,
-                                          extra_latency=extra, measure=measure)
-        except AgreementError:
-            continue
-        if best is None or percent < best[1]:
-            best = (extra, percent, count, run)
-    if best is None:
-        raise AgreementError(f"no added latency of {list(choices)} gives a comparison")
-    if log is not None:
-        compare(model, parameters, period_ps, preset, reference, extra_latency=best[0], log=log,
-                measure=measure)
-    return best

@@ -147,7 +147,7 @@ def block_delays(settings, phases, first_delay, period, step_guess):
 
 # MODEL FIT
 
-def fit_line(points):
+def fit_line(points, bands=(1, 2, 3)):
     """Delay tables of the line from its measured settings.
 
     points holds (band, tap, fine, delay in s). The fine step is the least-squares slope over the
@@ -156,23 +156,29 @@ def fit_line(points):
     at the same codes, because the band mux inputs are not matched. The model built from these
     meets every measured setting. t_coarse is the mean tap step and t_segment the band delay per
     segment cell, and residual_ps is the largest distance of a setting from the straight line
-    that these two steps and t_fine draw."""
+    that these two steps and t_fine draw.
+
+    Only the bands listed in bands are measured. The others are taken as ten mean tap steps a
+    band, and t_segment is then the mean tap step, so such a fit can place a lock point but
+    must be anchored there (anchor) before it stands for the line."""
     if any(len(point) != 4 for point in points):
         raise FitError("a measured setting is incomplete")
     array = np.array(points, dtype=float)
     if not np.all(np.isfinite(array)):
         raise FitError("a measured delay is not a number")
-    bands, taps, codes, delays = array[:, 0], array[:, 1], array[:, 2], array[:, 3] * 1e12
+    if any(band not in (1, 2, 3) for band in bands):
+        raise FitError(f"bands {list(bands)}: only 1, 2 and 3 can be listed")
+    band_of, taps, codes, delays = array[:, 0], array[:, 1], array[:, 2], array[:, 3] * 1e12
 
     # FINE STEP
-    fine_points = (bands == 0) & (taps == 0)
+    fine_points = (band_of == 0) & (taps == 0)
     if len(set(codes[fine_points])) < 2 or not np.any(fine_points & (codes == 0)):
         raise FitError("band 0 tap 0 needs fine code 0 and one more fine code")
     t_fine, _ = np.polyfit(codes[fine_points], delays[fine_points], 1)
     t_fixed = float(np.mean(delays[fine_points & (codes == 0)]))
 
     # TAP TABLE
-    tap_points = (bands == 0) & (codes == 0)
+    tap_points = (band_of == 0) & (codes == 0)
     measured_taps = sorted(set(taps[tap_points]))
     if not measured_taps or measured_taps[0] != 0 or measured_taps[-1] != 15:
         raise FitError("band 0 needs taps 0 and 15 at fine code 0")
@@ -180,9 +186,15 @@ def fit_line(points):
     tap_ps = [float(x) for x in np.interp(range(16), measured_taps, tap_delay)]
 
     # BAND DELAYS
+    measured_bands = [0] + sorted(bands)
     band_ps = [0.0]
     for band in (1, 2, 3):
-        mine = bands == band
+        mine = array[:, 0] == band
+        if band not in measured_bands:
+            if np.any(mine):
+                raise FitError(f"band {band} is measured but not listed")
+            band_ps.append(10 * band * tap_ps[15] / 15)
+            continue
         if not np.any(mine):
             raise FitError(f"no setting in band {band}")
         base = [t_fixed + tap_ps[int(t)] + f * t_fine for t, f in zip(taps[mine], codes[mine])]
@@ -196,7 +208,7 @@ def fit_line(points):
 
     t_coarse = tap_ps[15] / 15
     t_segment = band_ps[3] / 30
-    straight = t_fixed + 10 * bands * t_segment + taps * t_coarse + codes * t_fine
+    straight = t_fixed + 10 * band_of * t_segment + taps * t_coarse + codes * t_fine
     return {
         "t_fixed_ps": t_fixed,
         "t_coarse_ps": t_coarse,
@@ -205,6 +217,7 @@ def fit_line(points):
         "tap_ps": tap_ps,
         "band_ps": band_ps,
         "residual_ps": float(np.max(np.abs(delays - straight))),
+        "bands_measured": measured_bands,
     }
 
 

@@ -10,52 +10,94 @@ module loop_cosim (
   output logic       upd,
   output logic       lock,
   output logic       lol,
-  output logic       done       // a whole locked dither cycle is on record, so the deck can stop
+  output logic       done       // the deck can stop: see run_end
 );
 
   // SETTINGS
   int unsigned preset_band = 0;
   int unsigned preset_tap  = 0;
   int unsigned preset_fine = 32;
+  int unsigned preset_k    = 0;
   bit          preset      = 0;
+  bit          k_valid     = 0;
+  bit          short_form  = 0;
+  int unsigned write_edge  = 0;   // falling lclk edge after reset that carries the PRESET write
   int          trace_file  = 0;
+  int          register_file = 0;
 
   initial begin
     preset = $test$plusargs("preset");
     void'($value$plusargs("preset_band=%d", preset_band));
     void'($value$plusargs("preset_tap=%d", preset_tap));
     void'($value$plusargs("preset_fine=%d", preset_fine));
-    if ($test$plusargs("trace"))
-      trace_file = $fopen("loop_trace.txt", "w");
+    k_valid = $value$plusargs("preset_k=%d", preset_k);
+    void'($value$plusargs("write_edge=%d", write_edge));
+    short_form = $test$plusargs("short_form");
+    if (k_valid && preset_k > 63)
+      $fatal(1, "preset_k %0d does not fit bits 5:0", preset_k);
+    if ($test$plusargs("trace")) begin
+      trace_file    = $fopen("loop_trace.txt", "w");
+      register_file = $fopen("loop_registers.txt", "w");
+    end
   end
 
   // REGISTER PORT
+  localparam logic [6:0] ADDR_CTRL     = 7'h00;
+  localparam logic [6:0] ADDR_PRESET   = 7'h02;
+  localparam logic [6:0] ADDR_PRESET_K = 7'h06;
+
   logic        reg_we;
   logic [6:0]  reg_addr;
   logic [15:0] reg_wdata;
   logic [15:0] reg_rdata;
+  logic [15:0] preset_word, preset_k_word;
   int unsigned cycle;
 
-  // Writes are driven on the falling edge, half an lclk cycle ahead of the edge that takes them.
-  // The logic restarts itself until two edges after reset have passed, and a preset load
-  // taken earlier is lost, so the writes wait for falling edges 1 and 2.
+  assign preset_word   = 16'((preset_band << 10) | (preset_tap << 6) | preset_fine);
+  assign preset_k_word = {9'd0, k_valid, 6'(preset_k)};
+
+  // Writes are driven on the falling edge, half an lclk cycle ahead of the rising edge that takes
+  // them. The logic restarts itself until two rising edges after reset, so the preset load (the
+  // third write) must be taken at the third rising edge or later. write_edge moves all three
+  // writes together, for a logic whose reset release is synchronised.
   always @(negedge lclk or negedge rst_n)
     if (!rst_n) begin
       cycle     <= 0;
       reg_we    <= 1'b0;
-      reg_addr  <= 7'h00;
+      reg_addr  <= ADDR_CTRL;
       reg_wdata <= 16'h0000;
     end else begin
       cycle     <= cycle + 1;
       reg_we    <= 1'b0;
-      if (preset && cycle == 1) begin
+      reg_addr  <= ADDR_CTRL;
+      if (preset && cycle == write_edge) begin
         reg_we    <= 1'b1;
-        reg_addr  <= 7'h02;
-        reg_wdata <= 16'((preset_band << 10) | (preset_tap << 6) | preset_fine);
-      end else if (preset && cycle == 2) begin
+        reg_addr  <= ADDR_PRESET;
+        reg_wdata <= preset_word;
+      end else if (preset && cycle == write_edge + 1) begin
         reg_we    <= 1'b1;
-        reg_addr  <= 7'h00;
+        reg_addr  <= ADDR_PRESET_K;
+        reg_wdata <= preset_k_word;
+      end else if (preset && cycle == write_edge + 2) begin
+        reg_we    <= 1'b1;
+        reg_addr  <= ADDR_CTRL;
         reg_wdata <= 16'h0005;
+      end else if (preset && cycle == write_edge + 3) begin
+        reg_addr  <= ADDR_PRESET;
+      end else if (preset && cycle == write_edge + 4) begin
+        reg_addr  <= ADDR_PRESET_K;
+      end
+    end
+
+  // Read back in the high half after each read address is set.
+  always @(posedge lclk)
+    if (register_file != 0 && preset && rst_n && !reg_we) begin
+      #1;
+      if (reg_addr == ADDR_PRESET && cycle == write_edge + 4)
+        $fdisplay(register_file, "preset wrote %04h read %04h", preset_word, reg_rdata);
+      else if (reg_addr == ADDR_PRESET_K && cycle == write_edge + 5) begin
+        $fdisplay(register_file, "preset_k wrote %04h read %04h", preset_k_word, reg_rdata);
+        $fflush(register_file);
       end
     end
 
@@ -101,12 +143,22 @@ module loop_cosim (
     end
 
   // RUN END
+  // The preset codes are on the pins from the edge that takes the preset load, so the short
+  // form watches the codes from the edge after it.
+  bit preset_taken = 0;
+
+  always @(posedge lclk)
+    if (preset && rst_n && cycle > write_edge + 2)
+      preset_taken <= 1'b1;
+
   run_end #(.EXTRA(2)) run_end_mark (
-    .lclk   (lclk),
-    .active (reset_seen && rst_n),
-    .lock   (lock),
-    .fine   (fine),
-    .done   (done)
+    .lclk       (lclk),
+    .active     (reset_seen && rst_n),
+    .short_form (short_form),
+    .tracking   (preset_taken),
+    .lock       (lock),
+    .fine       (fine),
+    .done       (done)
   );
 
 endmodule

@@ -1,10 +1,12 @@
-// End-of-run marker for the closed-loop deck: a whole locked dither cycle on record, then a few updates.
+// End-of-run marker for the closed-loop deck: a whole locked dither cycle on record, or in the short form one turn after the first move.
 `timescale 1ps/1ps
 module run_end #(
   parameter int EXTRA = 2                 // updates kept after the closing turn is seen
 ) (
   input  logic       lclk,
   input  logic       active,              // reset seen and released
+  input  logic       short_form,
+  input  logic       tracking,            // short form: codes watched from here, the preset on the pins
   input  logic       lock,
   input  logic [5:0] fine,
   output logic       done
@@ -12,6 +14,8 @@ module run_end #(
 
   // A turn is the update after which the fine code changes direction. The window closes at the
   // second turn of the kind met first since lock was last asserted, as the loop bench reads it.
+  // The short form closes one update after the first change of direction, so that the update
+  // after the turn has a whole lclk cycle of clk_out edges.
   int  previous_fine = -1;
   bit  previous_lock = 0;
   int  direction     = 0;
@@ -21,8 +25,23 @@ module run_end #(
 
   initial done = 1'b0;
 
+  // SHORT FORM
   always @(posedge lclk)
-    if (active) begin
+    if (active && short_form && tracking) begin
+      #1;
+      if (after >= 0) begin
+        done = 1'b1;
+      end else if (previous_fine >= 0 && fine != previous_fine) begin
+        if (direction != 0 && (fine > previous_fine) != (direction > 0))
+          after = 0;
+        direction = fine > previous_fine ? 1 : -1;
+      end
+      previous_fine = fine;
+    end
+
+  // WHOLE FORM
+  always @(posedge lclk)
+    if (active && !short_form) begin
       #1;
       if (!lock) begin
         first_kind = 0;

@@ -5,12 +5,15 @@ module run_end_tb;
   logic       lclk = 0;
   logic       lock = 0;
   logic [5:0] fine = 0;
+  logic       short_form;
   logic       done;
   int         file, count, lock_value, fine_value, update;
 
-  run_end #(.EXTRA(2)) dut (.lclk(lclk), .active(1'b1), .lock(lock), .fine(fine), .done(done));
+  run_end #(.EXTRA(2)) dut (.lclk(lclk), .active(1'b1), .short_form(short_form), .tracking(1'b1),
+                            .lock(lock), .fine(fine), .done(done));
 
   initial begin
+    short_form = $test$plusargs("short_form");
     file = $fopen("trace.txt", "r");
     if (file == 0) $fatal(1, "no trace.txt");
     update = 0;

@@ -42,8 +42,8 @@ CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
              "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
 
 
-SHORT_PRESET_STEPS = 2
-SHORT_STOP_NS = 56.0      # the deck stops itself one update after the turn, by 52 ns when the fit holds
+SHORT_PRESET_STEPS = 2      # codes above the threshold
+SHORT_STOP_NS = 56.0      # the deck stops itself one update after the turn, at 48 ns when the fit holds
 WHOLE_PRESET_STEPS = 3
 SETTLE_STOP_NS = 200.0
 STEP_STOP_NS = 24.0       # the preset held from 12 ns for three updates
@@ -355,26 +355,47 @@ def block_tables(setting, parameters):
 def model_bench(setting):
     # lock_time runs on the line tables, which take no lock-point codes and no sampler spread.
     parameters, model, _ = fitted_model(setting, lock_point=False)
-    lock_time = model_lock_time(setting, block_tables(setting, parameters), model)
+    before = children_cpu()
+    try:
+        lock_time = model_lock_time(setting, block_tables(setting, parameters), model)
+    finally:
+        spent("model runs for lock_time", children_cpu() - before)
     print_figure("lock_time_us", lock_time)
     return parameters, model
 
 
 # CLOSED LOOP
 
-def lock_codes(parameters, period_ps):
-    """Codes at which the sampler turns, with the fine code between 16 and about 16 plus one
-    tap, so that neither a preset a few codes away nor its approach reaches a hand-off."""
+def lock_point(parameters, period_ps):
+    """Band, tap and the fine code, with its fraction, at which the sampler turns. The tap is
+    the anchored one where the fit has a lock-point run, and otherwise the one that puts the
+    fine code between 16 and about 16 plus one tap."""
     target = period_ps + parameters["pd_offset_ps"]
     fixed_point = parameters.get("anchor")
     if fixed_point:
         band, tap = fixed_point["band"], fixed_point["tap"]
-        fine = round((target - agreement.delay_ps(parameters, band, tap, 0)) / parameters["t_fine_ps"])
     else:
-        band, tap, fine = agreement.codes_for_delay(parameters, target, fine_base=16)
+        band, tap, _ = agreement.codes_for_delay(parameters, target, fine_base=16)
+    return band, tap, (target - agreement.delay_ps(parameters, band, tap, 0)) / parameters["t_fine_ps"]
+
+
+def lock_codes(parameters, period_ps):
+    """Codes nearest the sampler's threshold, with room for a preset a few codes away and its
+    approach before a hand-off."""
+    band, tap, position = lock_point(parameters, period_ps)
+    fine = round(position)
     if not (8 < fine - LOCK_ROOM and fine + LOCK_ROOM < 55):
         raise BenchError(f"lock fine code {fine} leaves no room for a {LOCK_ROOM}-code step")
     return band, tap, fine
+
+
+def short_preset(parameters, period_ps):
+    """The short run's preset: the second code above the threshold, so that the code two below
+    it is the first to read early. The preset then sits one to two codes late, and the turn
+    comes at the same update whatever the threshold's fraction."""
+    lock_codes(parameters, period_ps)
+    band, tap, position = lock_point(parameters, period_ps)
+    return band, tap, math.ceil(position) + SHORT_PRESET_STEPS - 1
 
 
 def fitted_k(parameters):
@@ -398,6 +419,20 @@ def spent(part, seconds):
     note(f"cpu {part}: {seconds:.0f} s")
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def compare_timed(*args, **keywords):
+    """agreement.compare with its Icarus runs counted as a part of the bench's CPU."""
+    before = children_cpu()
+    try:
+        return agreement.compare(*args, **keywords)
+    finally:
+        spent("model runs for the agreement", children_cpu() - before)
+
+
 def registers_taken(result, k):
     """A failure text when the logic did not hold the preset words written before the load."""
     words = result["registers"]
@@ -418,8 +453,8 @@ def whole_loop(setting, parameters, model, offset, lock, k):
     result = loopdeck.run_loop(setting, parameters, preset=preset, offset=offset, preset_k=k)
     spent("whole loop deck", result["cpu_s"])
     run = f"whole loop on transistors from {preset} with k {k}, {result['end_ns']:.0f} ns"
-    percent, count, _ = agreement.compare(model, parameters, PERIOD_4G * 1e12, preset, result["trace"],
-                                          log=setting["dir"] / "model_whole.log", preset_k=k)
+    percent, count, _ = compare_timed(model, parameters, PERIOD_4G * 1e12, preset, result["trace"],
+                                      log=setting["dir"] / "model_whole.log", preset_k=k)
     note(f"agreement_pct: {run}, against the model (latency of the logic and line pipeline) over "
          f"{count} updates from the update before the first move to one after the third turn")
     print_figure("agreement_pct", percent)
@@ -464,11 +499,10 @@ def settling_run(setting, parameters, preset, k):
     return settle
 
 
-def two_run(setting, parameters, model, offset, lock, k):
+def two_run(setting, parameters, model, offset, k):
     """The short run on transistors and the settling run, both from a few codes late of the
     lock codes with k in the preset."""
-    band, tap, fine = lock
-    preset = (band, tap, fine + SHORT_PRESET_STEPS)
+    preset = short_preset(parameters, PERIOD_4G * 1e12)
     result = loopdeck.run_loop(setting, parameters, stop_ns=SHORT_STOP_NS, preset=preset,
                                offset=offset, preset_k=k, short_form=True)
     spent("short run deck", result["cpu_s"])
@@ -491,9 +525,9 @@ def two_run(setting, parameters, model, offset, lock, k):
     if not math.isfinite(trace[-1].err_ps):
         raise BenchError(f"{run}: the update after the first turn has no error, so the deck "
                          f"stopped before its cycle ended")
-    percent, count, _ = agreement.compare(model, parameters, PERIOD_4G * 1e12, preset, trace,
-                                          log=setting["dir"] / "model_short.log",
-                                          measure=agreement.held_agreement, preset_k=k)
+    percent, count, _ = compare_timed(model, parameters, PERIOD_4G * 1e12, preset, trace,
+                                      log=setting["dir"] / "model_short.log",
+                                      measure=agreement.held_agreement, preset_k=k)
     note(f"agreement_pct: {run}, against the model (latency of the logic and line pipeline) on "
          f"all {count} updates from the update before the first move to the update after the "
          f"first turn (update {trace[-1].index})")
@@ -554,9 +588,8 @@ def step_form(setting):
             raise BenchError(f"LOOP_PRESET {' '.join(words)!r} is not 'band tap fine'")
         preset = tuple(int(word) for word in words)
     else:
-        parameters, _, _ = fitted_model(setting)
-        band, tap, fine = lock_codes(parameters, PERIOD_4G * 1e12)
-        preset = (band, tap, fine + SHORT_PRESET_STEPS)
+        parameters, _, _ = fitted_model(setting, settings=LOOP_BLOCK_SETTINGS)
+        preset = short_preset(parameters, PERIOD_4G * 1e12)
 
     results = {cap: loopdeck.analyse(folder, setting["vdd"], PERIOD_4G * 1e12, preset)
                for cap, folder in finished.items()}
@@ -607,7 +640,7 @@ def loop_bench(setting):
         if form == "whole":
             whole_loop(setting, parameters, model, offset, lock, k)
         else:
-            two_run(setting, parameters, model, offset, lock, k)
+            two_run(setting, parameters, model, offset, k)
     except loopdeck.LoopError as error:
         raise BenchError(f"closed loop: {error}") from None
 

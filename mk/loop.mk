@@ -19,20 +19,22 @@ loop-whole: $(LOOP_WHOLE_CORNERS:%=loop-whole-%)
 $(LOOP_WHOLE_CORNERS:%=loop-whole-%): loop-whole-%: netlists cosim
 	@mkdir -p $(LOOP_WHOLE_OUT)
 	@rm -rf $(LOOP_WHOLE_OUT)/$*; rm -f $(LOOP_WHOLE_OUT)/$*.figures
-	@log=$(LOOP_WHOLE_OUT)/$*/spec/loop/$*/command.log; \
-	LOOP_FORM=whole $(LOOP_WHOLE_SIM) signoff/micskew.toml loop --corner $* --out $(LOOP_WHOLE_OUT)/$* \
-	    > $(LOOP_WHOLE_OUT)/$*.log 2>&1 & job=$$!; \
+	@LOOP_FORM=whole $(LOOP_WHOLE_SIM) signoff/micskew.toml loop --corner $* --at wire_scale=1 \
+	    --out $(LOOP_WHOLE_OUT)/$* > $(LOOP_WHOLE_OUT)/$*.log 2>&1 & job=$$!; \
+	logs="$(LOOP_WHOLE_OUT)/$*/spec/loop/$*_wire_scale_1.0/command.log $(LOOP_WHOLE_OUT)/$*/spec/loop/$*/command.log"; \
 	seen=0; \
 	while kill -0 $$job 2>/dev/null; do \
 	    sleep $(LOOP_WHOLE_POLL); \
-	    [ -f $$log ] || continue; \
+	    log=$$(ls $$logs 2>/dev/null | head -n 1); \
+	    [ -n "$$log" ] || continue; \
 	    lines=$$(wc -l < $$log); \
 	    sed -n "$$((seen + 1)),$${lines}p" $$log | grep -E '^loop(deck|\.py): ' | sed 's/^/$*: /'; \
 	    seen=$$lines; \
 	done; \
 	wait $$job; code=$$?; \
+	log=$$(ls $$logs 2>/dev/null | head -n 1); \
 	{ echo "# $*, signoff sim exit $$code"; \
-	  grep -h -E '^[a-z_0-9]+ = |^loop(deck|\.py): ' $$log 2>/dev/null | grep -v -E '^loopdeck: +[0-9.]+ of ' \
+	  grep -h -E '^[a-z_0-9]+ = |^loop(deck|\.py): ' $${log:-/dev/null} | grep -v -E '^loopdeck: +[0-9.]+ of ' \
 	    || echo "no figures or notes: see $(LOOP_WHOLE_OUT)/$*.log"; } > $(LOOP_WHOLE_OUT)/$*.figures; \
 	echo "$*: signoff sim exit $$code"
 
@@ -45,7 +47,7 @@ LOOP_STEP_OUT := build/loop-step
 
 loop-step: netlists cosim
 	@mkdir -p $(dir $(LOOP_STEP_OUT))
-	@LOOP_FORM=step signoff sim -j 1 signoff/micskew.toml loop --corner tt --out $(LOOP_STEP_OUT) \
+	@LOOP_FORM=step signoff sim -j 1 signoff/micskew.toml loop --corner tt --at wire_scale=1 --out $(LOOP_STEP_OUT) \
 	    > $(LOOP_STEP_OUT).log 2>&1; \
-	grep -h -E '^[a-z_0-9]+ = |^loop(deck|\.py): ' $(LOOP_STEP_OUT)/spec/loop/tt/command.log \
+	grep -h -E '^[a-z_0-9]+ = |^loop(deck|\.py): ' $(LOOP_STEP_OUT)/spec/loop/tt_wire_scale_1.0/command.log \
 	    || { echo "no figures: see $(LOOP_STEP_OUT).log"; exit 1; }

@@ -258,6 +258,16 @@ def test_lock_codes_land_on_the_sampler_threshold():
         loop.lock_codes(dict(parameters, t_fine_ps=0.05), 250.0)
 
 
+@pytest.mark.parametrize("fraction", [0.2, 0.5, 0.8])
+def test_short_preset_is_the_second_code_above_the_threshold(fraction):
+    # threshold at fine 21 plus the fraction, at the anchored band 0 tap 7
+    parameters = {"t_fixed_ps": 133.5, "t_coarse_ps": 14.0, "t_fine_ps": 0.6, "pd_offset_ps": 0.0,
+                  "tap_ps": TAPS, "band_ps": BANDS, "anchor": {"band": 0, "tap": 7, "coarse_ps": 95.0}}
+    parameters["pd_offset_ps"] = 133.5 + 95.0 + (21 + fraction) * 0.6 - 250.0
+    assert loop.short_preset(parameters, 250.0) == (0, 7, 23)
+    assert loop.lock_codes(parameters, 250.0)[2] == (21 if fraction < 0.5 else 22)
+
+
 def test_fitted_k_is_one_tap_in_fine_codes():
     assert loop.fitted_k({"t_coarse_ps": 10.67, "t_fine_ps": 0.543}) == 20
     assert loop.fitted_k({"t_coarse_ps": 14.62, "t_fine_ps": 0.852}) == 17

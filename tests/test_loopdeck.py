@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).absolute().parents[1] / "benches"))
 
 import loopdeck  # noqa: E402
+import loop  # noqa: E402
 from loopdeck import LoopError, Update  # noqa: E402
 
 PERIOD = 250e-12
@@ -326,6 +327,10 @@ def test_analysis_known_run(tmp_path, offset_ps):
     assert set(result["divider_counts"]) == {16}
     assert result["correction"]["direction"] == 1
     assert result["correction"]["right"]
+    assert result["held_power_mw"] == pytest.approx(0.7, rel=1e-3)
+    start, stop = result["held_window_ns"]
+    assert stop - start == pytest.approx(4.0)
+    assert result["registers"] is None
 
 
 def test_analysis_without_lock(tmp_path):
@@ -520,3 +525,38 @@ def test_locked_dither_needs_lock_and_a_whole_cycle():
     moved[16].tap = 6
     with pytest.raises(LoopError):
         loopdeck.locked_dither(moved)
+
+
+# REGISTER READ-BACK
+
+def test_registers_read_back(tmp_path):
+    path = tmp_path / "loop_registers.txt"
+    path.write_text("preset wrote 031c read 031c\npreset_k wrote 0053 read 0000\n")
+    words = loopdeck.read_registers(path)
+    assert words == {"preset": ("031c", "031c"), "preset_k": ("0053", "0000")}
+    result = {"registers": words}
+    assert "preset_k wrote 0053 read 0000" in loop.registers_taken(result, 19)
+    result["registers"]["preset_k"] = ("0053", "0053")
+    assert loop.registers_taken(result, 19) is None
+    assert loop.registers_taken({"registers": None}, 19) is not None
+    assert loop.registers_taken({"registers": {"preset": ("031c", "031c")}}, 19) is not None
+
+
+@pytest.mark.parametrize("text", ["preset wrote 031c read\n", "preset wrote 031c read 031c\npreset wrote 031c read 031c\n",
+                                  "k wrote 0053 read 0053\n"])
+def test_garbled_registers_fail(tmp_path, text):
+    path = tmp_path / "loop_registers.txt"
+    path.write_text(text)
+    with pytest.raises(LoopError):
+        loopdeck.read_registers(path)
+    assert loopdeck.read_registers(tmp_path / "none.txt") is None
+
+
+def test_deck_carries_k_and_the_short_form():
+    deck = loopdeck.loop_deck("h.sp", "n.sp", 0.7, 250.0, (0, 12, 28), 48.0, preset_k=19,
+                              short_form=True)
+    assert '"+preset_k=19"' in deck and '"+short_form"' in deck and '"+write_edge=0"' in deck
+    plain = loopdeck.loop_deck("h.sp", "n.sp", 0.7, 250.0, (0, 12, 28), 48.0)
+    assert "preset_k" not in plain and "short_form" not in plain
+    with pytest.raises(LoopError):
+        loopdeck.loop_deck("h.sp", "n.sp", 0.7, 250.0, (0, 12, 28), 48.0, preset_k=64)

@@ -552,5 +552,6 @@ def describe(result):
         first, last = result["window"]
         state = (f"lock held from update {result['lock_update']}, window {first} to {last}, "
                  f"mean error {result['mean_error_ps']:.3f} ps, dither {result['dither_codes']} codes")
-    lines.append(f"settledeck: {state}, {result['end_ns']:.1f} ns, cpu {result['cpu_s']:.0f} s")
+    lines.append(f"settledeck: {state}, {result['end_ns']:.1f} ns, cpu {result['settle_cpu_s']:.0f} s "
+                 f"and {cal['cpu_s']:.0f} s for the calibration")
     return lines

@@ -327,3 +327,16 @@ def test_registers_held():
         settledeck.registers_held(None)
     with pytest.raises(LoopError):
         settledeck.registers_held({"preset": ("3128", "3128")})
+
+
+def test_describe_names_the_run():
+    result = {"run": "settling run", "calibration": dict(CAL), "out_buf_ps": 17.5,
+              "edge_mean_ps": 0.02, "edge_worst_ps": 0.03, "edges_checked": 256, "lock_update": 17,
+              "window": (22, 34), "mean_error_ps": -0.059, "dither_codes": 2, "end_ns": 152.2,
+              "settle_cpu_s": 370.0}
+    lines = settledeck.describe(result)
+    assert lines[0] == "settledeck: settling run"
+    assert "window 22 to 34, mean error -0.059 ps, dither 2 codes" in lines[-1]
+    assert "cpu 370 s and 1 s for the calibration" in lines[-1]
+    result.update(lock_update=None, window=None)
+    assert "lock never held" in settledeck.describe(result)[-1]

@@ -434,6 +434,18 @@ def settle_deck(header, netlist, vdd, period_ps, preset, k, cal, fine_table, sto
     return "\n".join(lines) + "\n"
 
 
+def sync_margins(cal, table, codes, period_ps):
+    """Where upd reaches the line's pins against the falling tout edges at the given codes, in ps:
+    after the edge before it and before the edge that samples it. An error in the line_sync
+    timing smaller than both leaves the first edge with a new code where it is."""
+    band, tap, fine = codes
+    tout_ps = cal["tout_fout_ps"] - table["fine"][fine]
+    sample = period_ps / 2 + cal["rx_ps"] + table["coarse"][(band, tap)] - tout_ps
+    upd = 8 * period_ps + cal["div_fall_ps"] + CODE_PS
+    after = (upd - sample) % period_ps
+    return after, period_ps - after
+
+
 # BEHAVIOURAL EDGES
 
 def edge_residuals(result, coarse, fine, period_ps):
@@ -524,7 +536,7 @@ def settle(workdir, header, netlist, vdd, parameters, preset, k, period_ps=loopd
     result.update(
         calibration=cal, k=k, k_held=k_held, cpu_s=cpu_s + cal["cpu_s"], settle_cpu_s=cpu_s,
         edge_mean_ps=float(np.mean(residuals)), edge_worst_ps=edge_worst,
-        edges_checked=len(residuals),
+        edges_checked=len(residuals), sync_margins_ps=sync_margins(cal, table, preset, period_ps),
         out_buf_ps=out_buf_delay(fout_time, fout_wave["v(fout)"], result["edge_time_ns"], vdd,
                                  period_ps),
         run=(f"settling run in ngspice, behavioural line and div16, rx/out_buf/pd on transistors, "
@@ -542,6 +554,8 @@ def describe(result):
              f"settledeck: rx {cal['rx_ps']:.3f} ps, out_buf {cal['out_buf_ps']:.3f} ps "
              f"({result['out_buf_ps']:.3f} ps behind the bridge), divider {cal['div_rise_ps']:.3f} "
              f"ps, fine stage edge {cal['fout_rise_ps']:.2f}/{cal['fout_fall_ps']:.2f} ps",
+             f"settledeck: upd reaches the line {result['sync_margins_ps'][0]:.0f} ps after a falling "
+             f"tout edge and {result['sync_margins_ps'][1]:.0f} ps before the one that samples it",
              f"settledeck: clk_out against the fitted delay {result['edge_mean_ps']:+.3f} ps mean, "
              f"{result['edge_worst_ps']:.3f} ps worst over {result['edges_checked']} edges"]
     if result["lock_update"] is None:

@@ -333,10 +333,51 @@ def test_describe_names_the_run():
     result = {"run": "settling run", "calibration": dict(CAL), "out_buf_ps": 17.5,
               "edge_mean_ps": 0.02, "edge_worst_ps": 0.03, "edges_checked": 256, "lock_update": 17,
               "window": (22, 34), "mean_error_ps": -0.059, "dither_codes": 2, "end_ns": 152.2,
-              "settle_cpu_s": 370.0}
+              "settle_cpu_s": 370.0, "sync_margins_ps": (31.0, 219.0)}
     lines = settledeck.describe(result)
     assert lines[0] == "settledeck: settling run"
     assert "window 22 to 34, mean error -0.059 ps, dither 2 codes" in lines[-1]
     assert "cpu 370 s and 1 s for the calibration" in lines[-1]
     result.update(lock_update=None, window=None)
     assert "lock never held" in settledeck.describe(result)[-1]
+
+
+# BEHAVIOURAL DIVIDER
+
+DIV_TB = """`timescale 1ps/1fs
+module settle_div_tb;
+  logic lclk, lclk_pin;
+  settle_div divider (.lclk(lclk), .lclk_pin(lclk_pin));
+  always @(lclk) $display("lclk %0d %0.3f", lclk, $realtime);
+  always @(lclk_pin) $display("pin %0d %0.3f", lclk_pin, $realtime);
+  initial #(9000.0) $finish;
+endmodule
+"""
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
+def test_divider_known_edges(tmp_path):
+    (tmp_path / "tb.sv").write_text(DIV_TB)
+    subprocess.run(["iverilog", "-g2012", "-s", "settle_div_tb", "-o", "tb.vvp",
+                    str(ROOT / "tb" / "cosim" / "settle_div.sv"), "tb.sv"], cwd=tmp_path, check=True)
+    run = subprocess.run(["vvp", "-n", "tb.vvp", "+first_ref_ps=100", "+div_rise_ps=70",
+                          "+div_fall_ps=80", "+lclk_lead_ps=25"],
+                         cwd=tmp_path, capture_output=True, text=True)
+    events = [line.split() for line in run.stdout.splitlines() if line.split()[:1] in (["lclk"], ["pin"])]
+    lclk = [(int(level), float(when)) for name, level, when in events if name == "lclk"]
+    pin = [(int(level), float(when)) for name, level, when in events if name == "pin"]
+    # rising 70 ps after ref edges 0 and 16, falling 80 ps after ref edges 8 and 24
+    assert lclk[1:] == [(1, 170.0), (0, 2180.0), (1, 4170.0), (0, 6180.0), (1, 8170.0)]
+    assert pin[1:] == [(1, 145.0), (0, 2155.0), (1, 4145.0), (0, 6155.0), (1, 8145.0)]
+
+
+def test_sync_margins_known_answer():
+    table = settledeck.line_table(FIT, CAL["rx_ps"], CAL["out_buf_ps"])
+    # falling tout 125 + 9 + (100 + 120 - 26.5) - (40 - 14) = 301.5 ps after its ref edge, against
+    # upd at 8 periods + 72 + 30
+    sample = 125 + 9 + (100 + 120 - 26.5) - (40 - 14)
+    upd = 2000 + 72 + 30
+    after, before = settledeck.sync_margins(CAL, table, (0, 12, 28), 250.0)
+    assert after == pytest.approx((upd - sample) % 250, abs=1e-9)
+    assert after + before == pytest.approx(250.0)
+    assert after == pytest.approx(50.5, abs=1e-9)

@@ -81,7 +81,12 @@ sample that sees upd high opens the latches in the following tout high phase: th
 launched one cycle after that sample keeps the old code, the next is the first with the new
 code, and the falling edge between them takes it. This is line_sync's rule (doc/line.md, Code
 update), so the code lands in the same lclk half cycle as on transistors and the loop's latency
-stays three updates. A band change is taken from the pins without upd and blanks three rising
+stays three updates. tout's timing is
+estimated (the fine stage in the calibration is driven from a source, not from tap_mux), but
+only the falling tout edge nearest upd matters. At the runs' band and tap upd reaches the pins
+32 ps (tt) and 84 ps (ss) after the falling tout edge before the one that samples it, and 218
+and 166 ps ahead of that one (`sync_margins`), so an error below those leaves the first edge
+with the new code where it is. A band change is taken from the pins without upd and blanks three rising
 edges, a rough stand-in for the band mux's hold that has not been fitted. The settling run starts
 a few codes off lock and never changes band, and a band or tap move inside the dither window
 fails the bench.
@@ -141,5 +146,5 @@ after the clk_out edges it judged. It came back up to fine 25, and the reversal 
 two-code mode at fine 22 at update 17. The dither then swung between fine 21 and 23 about 22,
 with three updates on each code. At ss the same pattern ended in the two-code mode at fine 32 at
 update 15, and the dither took fine 32 and 33 for three updates each. The threshold there lies
-at fine 32.9 in the fit (-0.72 ps at fine 32 and +0.07 ps at fine 33 against the reference, with
+at fine 32.73 in the fit (-0.72 ps at fine 32 and +0.07 ps at fine 33 against the reference, with
 the sampler's offset at -0.14 ps), so the clock spends half the cycle 0.7 ps early.

@@ -106,6 +106,13 @@ strays by more than 0.5 ps. Because the behavioural edges are timed from the ref
 edges, the step cap adds no jitter to them. What remains is the bridge and out_buf against the
 second calibration run, and the loading of ref in the settling deck against the first.
 
+The step cap was checked at tt by running the first 48 ns of the tt run below again at 0.5 ps,
+calibration included (`loopdeck.step_difference` against the 0.5 ps run). Both runs made the same
+decisions and codes on updates 2 to 10, their update errors differ by 0.028 ps at most, and the
+same clk_out edges differ by +0.015 ps on average (0.028 ps at most, 191 edges). At 0.5 ps clk_out
+met the fitted delay within 0.002 ps. That run took 230 s for the calibration and 296 s for the
+deck (6.2 CPU-s per simulated ns).
+
 ### Figures
 
 The runs below were made by calling `settledeck.settle` from a script outside the tree, with the

@@ -5,7 +5,8 @@ line and div16 are behavioural, fitted to the block runs of the same corner and 
 beside micskew_logic, while rx, the divider's rx, out_buf, pd and mon_in (held idle) stay on
 transistors. The sampler therefore sees out_buf's real edge into its real load, and the run costs
 about a tenth of the whole loop on transistors. `settledeck.settle` in benches/settledeck.py
-makes the run and returns the same figures as `loopdeck.run`, read by the same `loopdeck.analyse`.
+makes the run and returns the same figures as `loopdeck.run`, read by the same `loopdeck.analyse`,
+except the power and the alternate-edge difference, which belong to the transistor line.
 
 ### Deck
 
@@ -36,8 +37,8 @@ takes hold at update 2.
 
 ### Calibration runs
 
-The behavioural parts need five delays of the transistor parts. Two short runs at the corner
-measure them before the settling deck is written:
+The behavioural parts need the delays and edges of the transistor parts around them. Two short
+runs at the corner measure them before the settling deck is written:
 
 1. The transistor parts alone for 10 ns: the reference and both receivers with their loads, the
    whole div16 on transistors, and the fine stage at the preset's fine code driving out_buf into
@@ -81,13 +82,16 @@ sample that sees upd high opens the latches in the following tout high phase: th
 launched one cycle after that sample keeps the old code, the next is the first with the new
 code, and the falling edge between them takes it. This is line_sync's rule (doc/line.md, Code
 update), so the code lands in the same lclk half cycle as on transistors and the loop's latency
-stays three updates. tout's timing is
-estimated (the fine stage in the calibration is driven from a source, not from tap_mux), but
-only the falling tout edge nearest upd matters. At the runs' band and tap upd reaches the pins
-32 ps (tt) and 84 ps (ss) after the falling tout edge before the one that samples it, and 218
-and 166 ps ahead of that one (`sync_margins`), so an error below those leaves the first edge
-with the new code where it is. A band change is taken from the pins without upd and blanks three rising
-edges, a rough stand-in for the band mux's hold that has not been fitted. The settling run starts
+stays three updates.
+
+tout's timing is estimated, because the fine stage in the calibration is driven from a source
+rather than from tap_mux. Only the falling tout edge nearest upd matters, though. At the runs'
+band and tap upd reaches the pins 32 ps (tt) and 84 ps (ss) after the falling tout edge before
+the one that samples it, and 218 and 166 ps ahead of that one (`sync_margins`), so an error
+below those leaves the first edge with the new code where it is.
+
+A band change is taken from the pins without upd and blanks three rising edges, a rough
+stand-in for the band mux's hold that has not been fitted. The settling run starts
 a few codes off lock and never changes band, and a band or tap move inside the dither window
 fails the bench.
 
@@ -142,10 +146,9 @@ rest on the schematic.
 
 The calibration took about 100 s of the tt run and 90 s of the ss run (from the run folders'
 file times, with other jobs on the machine), so the settling deck ran at about 2.4 CPU-s per
-simulated ns at both corners. An earlier tt run
-from fine 28 with the fit parameters of doc/model.md instead of the table locked at update 22
-with a mean error of -0.061 ps and 2 codes of dither, and ran to 200 ns
-(doc/failures/settle_run_end_ports.md).
+simulated ns at both corners. An earlier tt run from fine 28, with the fit parameters of
+doc/model.md instead of the table, locked at update 22 with a mean error of -0.061 ps and 2 codes
+of dither, and ran to 200 ns (doc/failures/settle_run_end_ports.md).
 
 Before lock the tt run moved down from the preset one code an update to fine 19, three codes
 past the threshold (fine 22.25 in the fit), because each decision reaches the logic three updates

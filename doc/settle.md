@@ -11,7 +11,7 @@ except the power and the alternate-edge difference, which belong to the transist
 ### Deck
 
 | part | form | notes |
-|---|---|---|
+|---|---|---|---|
 | ref | PULSE, 4 GHz, 15 ps edges, 50 ohm | as in the closed-loop deck |
 | rx | transistors | rxo loaded by the line's first coarse_cell, the band 0 tap_buf and their wire loads |
 | divider's rx | transistors | refd loaded by the first tspc_div2 and its wire load |
@@ -86,9 +86,9 @@ stays three updates.
 
 tout's timing is estimated, because the fine stage in the calibration is driven from a source
 rather than from tap_mux. Only the falling tout edge nearest upd matters, though. At the runs'
-band and tap upd reaches the pins 32 ps (tt) and 84 ps (ss) after the falling tout edge before
-the one that samples it, and 218 and 166 ps ahead of that one (`sync_margins`), so an error
-below those leaves the first edge with the new code where it is.
+band and tap upd reaches the pins 32 ps (tt), 84 ps (ss) and 5 ps (ff) after the falling tout
+edge before the one that samples it, and 218, 166 and 245 ps ahead of that one
+(`sync_margins`), so an error below those leaves the first edge with the new code where it is.
 
 A band change is taken from the pins without upd and blanks three rising edges, a rough
 stand-in for the band mux's hold that has not been fitted. The settling run starts
@@ -128,25 +128,26 @@ this branch does not decode PRESET_K yet, so its read-back was zero and the pres
 Every figure is from the settling deck, with the line and div16 from the model's fit and the
 rest on the schematic.
 
-| figure | tt | ss |
+| figure | tt | ss | ff |
 |---|---|---|
-| preset (band, tap, fine), k written | (0, 12, 24), 19 | (0, 5, 34), 18 |
-| locked | yes | yes |
-| lock_update | 17 | 15 |
-| window (updates) | 22 to 34 | 17 to 23 |
-| mean_error_ps | -0.059 | -0.315 |
-| dither_codes | 2 | 1 |
-| end of run | 152.2 ns | 108.2 ns |
-| CPU, calibration and settling deck | 473 s | 351 s |
-| rx_ps | 9.107 | 11.372 |
-| out_buf_ps (linear edge) | 17.460 | 24.627 |
-| fine stage edge, rise and fall (20 to 80%) | 6.81 and 5.87 ps | 11.40 and 9.81 ps |
-| div_rise_ps | 67.33 | 89.09 |
-| clk_out against the fitted delay, mean and worst | +0.020 and 0.025 ps over 256 edges | +0.008 and 0.011 ps over 160 edges |
+| preset (band, tap, fine), k written | (0, 12, 24), 19 | (0, 5, 34), 18 | (1, 9, 27), 20 |
+| locked | yes | yes | yes |
+| lock_update | 17 | 15 | 15 |
+| window (updates) | 22 to 34 | 17 to 23 | 17 to 23 |
+| mean_error_ps | -0.059 | -0.315 | +0.155 |
+| dither_codes | 2 | 1 | 1 |
+| end of run | 152.2 ns | 108.2 ns | 108.2 ns |
+| CPU, calibration and settling deck | 473 s | 351 s | 397 s |
+| rx_ps | 9.107 | 11.372 | 7.461 |
+| out_buf_ps (linear edge) | 17.460 | 24.627 | 13.199 |
+| fine stage edge, rise and fall (20 to 80%) | 6.81 and 5.87 ps | 11.40 and 9.81 ps | 5.07 and 4.60 ps |
+| div_rise_ps | 67.33 | 89.09 | 53.12 |
+| clk_out against the fitted delay, mean and worst | +0.020 and 0.025 ps over 256 edges | +0.008 and 0.011 ps over 160 edges | +0.009 and 0.014 ps over 160 edges |
 
 The calibration took about 100 s of the tt run and 90 s of the ss run (from the run folders'
 file times, with other jobs on the machine), so the settling deck ran at about 2.4 CPU-s per
-simulated ns at both corners. An earlier tt run from fine 28, with the fit parameters of
+simulated ns at both corners. The ff run printed its parts: 108 s for the calibration and 289 s
+for the deck, 2.7 CPU-s per simulated ns. An earlier tt run from fine 28, with the fit parameters of
 doc/model.md instead of the table, locked at update 22 with a mean error of -0.061 ps and 2 codes
 of dither, and ran to 200 ns (doc/failures/settle_run_end_ports.md).
 
@@ -157,4 +158,13 @@ two-code mode at fine 22 at update 17. The dither then swung between fine 21 and
 with three updates on each code. At ss the same pattern ended in the two-code mode at fine 32 at
 update 15, and the dither took fine 32 and 33 for three updates each. The threshold there lies
 at fine 32.73 in the fit (-0.72 ps at fine 32 and +0.07 ps at fine 33 against the reference, with
-the sampler's offset at -0.14 ps), so the clock spends half the cycle 0.7 ps early.
+the sampler's offset at -0.14 ps), so the clock spends half the cycle 0.7 ps early. ff went the
+same way to the two-code mode at fine 25 at update 15 and dithered between fine 25 and 26
+(-0.06 and +0.35 ps, threshold at fine 25.75 with the sampler's offset at +0.25 ps).
+
+At ff upd reached the pins only 5 ps after a falling tout edge, against 32 ps at tt and 84 ps at
+ss. An error of that size in the estimated tout timing would let the earlier edge take the code,
+one reference period sooner. That moves the first clk_out edge with the new code by one period
+but not the update that judges it, so the latency stays three updates. As far as the calibrated
+delays tell, the transistor line has upd just as close to that edge at these codes, so there too
+its two-flop synchroniser decides which edge takes the code.

@@ -42,8 +42,8 @@ CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
              "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
 
 
-SHORT_PRESET_STEPS = 2      # codes above the threshold
-SHORT_STOP_NS = 56.0      # the deck stops itself one update after the turn, at 48 ns when the fit holds
+SHORT_PRESET_STEPS = 3      # codes above the threshold
+SHORT_STOP_NS = 60.0      # the deck stops itself one update after the turn, at 52 ns when the fit holds
 WHOLE_PRESET_STEPS = 3
 SETTLE_STOP_NS = 200.0
 STEP_STOP_NS = 24.0       # the preset held from 12 ns for three updates
@@ -325,8 +325,10 @@ def print_figure(name, value):
 def fitted_model(setting, seeds=(), lock_point=True, settings=BLOCK_SETTINGS):
     parameters, offset = measure_blocks(setting, seeds, lock_point, settings)
     keys = ["t_fixed_ps", "t_coarse_ps", "t_segment_ps", "t_fine_ps", "pd_offset_ps", "residual_ps"]
+    # Three settings on band 0 meet the straight line exactly, so the residual says nothing there.
     if 3 not in parameters["bands_measured"]:
         keys.remove("t_segment_ps")
+        keys.remove("residual_ps")
     for key in keys:
         print_figure(f"fit_{key}", parameters[key])
     anchor = parameters.get("anchor")
@@ -390,8 +392,8 @@ def lock_codes(parameters, period_ps):
 
 
 def short_preset(parameters, period_ps):
-    """The short run's preset: the second code above the threshold, so that the code two below
-    it is the first to read early. The preset then sits one to two codes late, and the turn
+    """The short run's preset: the third code above the threshold, so that the code three below
+    it is the first to read early. The preset then sits two to three codes late, and the turn
     comes at the same update whatever the threshold's fraction."""
     lock_codes(parameters, period_ps)
     band, tap, position = lock_point(parameters, period_ps)

@@ -335,9 +335,9 @@ def test_short_window_needs_a_move_and_a_turn():
         agreement.short_window(trace([0.0] * 4, [31] * 4), PRESET)
 
 
-# The bench's short run starts two codes late of the fitted lock code, so the sampler turns 1.5
-# to 2.5 codes below the preset.
-SHORT_STEPS = [-1.6, -2.1, -2.4]
+# The bench's short run starts at the third code above the sampler's threshold, so the sampler
+# turns 2 to 3 codes below the preset.
+SHORT_STEPS = [-2.1, -2.5, -2.9]
 
 
 @pytest.fixture(scope="module", params=SHORT_STEPS)

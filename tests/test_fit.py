@@ -135,6 +135,20 @@ def test_fit_from_the_end_taps():
     assert result["t_fine_ps"] == pytest.approx(0.6)
 
 
+def test_fit_of_band_0_alone():
+    ends = [(b, t, f) for b, t, f, _ in loop.LOOP_BLOCK_SETTINGS]
+    assert ends == [(0, 0, 0), (0, 0, 63), (0, 15, 0)]
+    result = fit.fit_line([(b, t, f, line_delay(b, t, f)) for b, t, f in ends], bands=())
+    assert result["bands_measured"] == [0]
+    assert result["t_fine_ps"] == pytest.approx(0.6)
+    assert result["band_ps"] == pytest.approx([0.0, 206.5 * 10 / 15, 206.5 * 20 / 15, 206.5 * 30 / 15])
+    assert result["t_segment_ps"] == pytest.approx(206.5 / 15)
+    with pytest.raises(FitError):
+        fit.fit_line([(b, t, f, line_delay(b, t, f)) for b, t, f in ends + [(1, 15, 0)]], bands=())
+    with pytest.raises(FitError):
+        fit.fit_line([(b, t, f, line_delay(b, t, f)) for b, t, f in ends], bands=(4,))
+
+
 def test_fit_rejects_bad_sets():
     points = [(b, t, f, line_delay(b, t, f)) for b, t, f in SETTINGS]
     with pytest.raises(FitError):
@@ -259,12 +273,12 @@ def test_lock_codes_land_on_the_sampler_threshold():
 
 
 @pytest.mark.parametrize("fraction", [0.2, 0.5, 0.8])
-def test_short_preset_is_the_second_code_above_the_threshold(fraction):
+def test_short_preset_is_the_third_code_above_the_threshold(fraction):
     # threshold at fine 21 plus the fraction, at the anchored band 0 tap 7
     parameters = {"t_fixed_ps": 133.5, "t_coarse_ps": 14.0, "t_fine_ps": 0.6, "pd_offset_ps": 0.0,
                   "tap_ps": TAPS, "band_ps": BANDS, "anchor": {"band": 0, "tap": 7, "coarse_ps": 95.0}}
     parameters["pd_offset_ps"] = 133.5 + 95.0 + (21 + fraction) * 0.6 - 250.0
-    assert loop.short_preset(parameters, 250.0) == (0, 7, 23)
+    assert loop.short_preset(parameters, 250.0) == (0, 7, 24)
     assert loop.lock_codes(parameters, 250.0)[2] == (21 if fraction < 0.5 else 22)
 
 

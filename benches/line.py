@@ -27,6 +27,8 @@ LATCHES = {"band1": ("xlband1", "bq1", "bqb1"), "band0": ("xlband0", "bq0", "bqb
            "fine5": ("xlfine5", "fq5", "fqb5"), "fine4": ("xlfine4", "fq4", "fqb4"),
            "fine3": ("xlfine3", "fq3", "fqb3"), "fine2": ("xlfine2", "fq2", "fqb2"),
            "fine1": ("xlfine1", "fq1", "fqb1"), "fine0": ("xlfine0", "fq0", "fqb0")}
+LATE = {"fine5": ("xlate5", "lq5", "lqb5"), "fine4": ("xlate4", "lq4", "lqb4"),
+        "fine3": ("xlate3", "lq3", "lqb3"), "fine2": ("xlate2", "lq2", "lqb2")}
 
 
 BenchError = lm.BenchError
@@ -62,14 +64,14 @@ def preset(code, vdd):
     """Initial conditions that start every code latch holding code."""
     lines = []
     for bit, level in zip(BITS, bits_of(code)):
-        latch, q, qb = LATCHES[bit]
-        lines.append(f".ic v(xline.{latch}.s)={level * vdd:g} v(xline.{q})={level * vdd:g} "
-                     f"v(xline.{qb})={(1 - level) * vdd:g}")
+        for latch, q, qb in [LATCHES[bit]] + ([LATE[bit]] if bit in LATE else []):
+            lines.append(f".ic v(xline.{latch}.s)={level * vdd:g} v(xline.{q})={level * vdd:g} "
+                         f"v(xline.{qb})={(1 - level) * vdd:g}")
     return lines
 
 
 def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, line_file=None,
-         strobe_at=STROBE_AT, first_strobe=True, strobe_width=None):
+         strobe_at=STROBE_AT, first_strobe=True, strobe_width=None, period=PERIOD):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
         f"micskew line bench {name}",
@@ -81,7 +83,7 @@ def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, li
         f".save {probes}",
         f"vdd vdd 0 {vdd}",
         "vss vss 0 0",
-        f"vref src 0 pulse(0 {vdd} 50p {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+        f"vref src 0 pulse(0 {vdd} 50p {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
         "rref src ref 50",
         "xrx ref rxo vdd vss rx",
         "xline rxo clk_out " + " ".join(f"c_{b}" for b in BITS) + " c_upd vdd vss dll_line",
@@ -107,7 +109,7 @@ def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, li
     for k, at in enumerate(times):
         if k == 0 and not first_strobe:
             continue
-        rise = at + strobe_at * PERIOD
+        rise = at + strobe_at * period
         end = times[k + 1] if k + 1 < len(times) else stop
         if strobe_width is not None:
             end = min(end, rise + strobe_width)
@@ -161,16 +163,17 @@ def simulate(env, name, text, stop, columns=5):
 
 # MEASUREMENT
 
-def edges(table, vdd, codes, times, start=None):
-    """Output edges with delay modulo the period and the code each one carries or straddles.
-    Latch openings before start (by default the first slot) are power-up pulses and are dropped."""
+def edges(table, vdd, codes, times, start=None, falling=False, period=PERIOD):
+    """Output edges with delay modulo the period and the code each one carries or straddles, the
+    rising edges or with falling the falling ones. Latch openings before start (by default the
+    first slot) are power-up pulses and are dropped."""
     time, (ref, out, tout, clkf, clkt) = table
     half = vdd / 2
     ref_rise = lm.crossings(time, ref, half, True)
-    out_rise = lm.crossings(time, out, half, True)
-    out_fall = lm.crossings(time, out, half, False)
-    mux_rise = lm.crossings(time, tout, half, True)
-    opens = lm.merge(lm.crossings(time, clkf, half, True) + lm.crossings(time, clkt, half, True), PERIOD / 4)
+    out_rise = lm.crossings(time, out, half, not falling)
+    out_fall = lm.crossings(time, out, half, falling)
+    mux_rise = lm.crossings(time, tout, half, not falling)
+    opens = lm.merge(lm.crossings(time, clkf, half, True) + lm.crossings(time, clkt, half, True), period / 4)
     first = times[0] if start is None else start
     opens = [t for t in opens if t > first]
     if len(opens) < len(codes) // 2:
@@ -188,10 +191,11 @@ def edges(table, vdd, codes, times, start=None):
     # code: away from the openings that change it and from the pulse that a band hold stretches.
     # A code is spoiled when one of its steady edges borders a runt, because at ss the few full
     # pulses left at such a setting come right after a change or a hold and lie 3 to 15 ps off.
-    full = set(lm.drop_runts(out_rise, out_fall, PERIOD))
-    clean = set(lm.drop_runts(out_rise, out_fall, PERIOD, longest=PERIOD))
+    after = AFTER * period / PERIOD
+    full = set(lm.drop_runts(out_rise, out_fall, period))
+    clean = set(lm.drop_runts(out_rise, out_fall, period, longest=period))
     records, spoiled = [], set()
-    for t_out in (t for t in out_rise if t > opens[0] + PERIOD):
+    for t_out in (t for t in out_rise if t > opens[0] + period):
         mux = max((m for m in mux_rise if m < t_out), default=None)
         ref_edge = max((r for r in ref_rise if r < t_out), default=None)
         if mux is None or ref_edge is None:
@@ -201,21 +205,21 @@ def edges(table, vdd, codes, times, start=None):
             continue
         # an opening that applies the code already held changes nothing
         near = (k + 1 < len(opens) and applied[k + 1] != applied[k] and opens[k + 1] - mux < BEFORE) or \
-            ((k == 0 or applied[k] != applied[k - 1]) and mux - opens[k] < AFTER)
+            ((k == 0 or applied[k] != applied[k - 1]) and mux - opens[k] < after)
         if not near and t_out not in full:
             spoiled.add(applied[k])
         records.append((k, t_out - ref_edge, near or t_out not in clean))
-    runts = lm.runts([t for t in out_rise if t > opens[0]], [t for t in out_fall if t > opens[0]], PERIOD)
+    runts = lm.runts([t for t in out_rise if t > opens[0]], [t for t in out_fall if t > opens[0]], period)
     return applied, records, runts, spoiled
 
 
-def code_delays(applied, records, spoiled=()):
+def code_delays(applied, records, spoiled=(), period=PERIOD):
     """Median delay of every code but the spoiled ones, over the edges that are not marked."""
     by_code = {}
     for k, delay, near in records:
         if not near and applied[k] not in spoiled:
             by_code.setdefault(applied[k], []).append(delay)
-    return {code: lm.circular_median(values, PERIOD) for code, values in by_code.items()}
+    return {code: lm.circular_median(values, period) for code, values in by_code.items()}
 
 
 def setting(code):
@@ -287,20 +291,24 @@ def sweep_figures(delays):
     return figures, notes
 
 
-def transition_error(delays, applied, records):
-    """Worst edge outside the delays of the codes on either side of the opening it follows or precedes."""
+def transition_error(delays, applied, records, period=PERIOD, keep=None):
+    """Worst edge outside the delays of the codes on either side of the opening it follows or precedes.
+    With keep, an edge beside a change that keep refuses is judged against the other changes beside
+    it alone, and not at all when there are none."""
     worst, unsettled = 0.0, set()
     for k, delay, _ in records:
         pairs = [(applied[j], applied[j + 1]) for j in (k - 1, k) if 0 <= j and j + 1 < len(applied)]
+        if keep is not None and not all(keep(old, new) for old, new in pairs if old != new):
+            pairs = [(old, new) for old, new in pairs if old != new and keep(old, new)]
         errors = []
         for old, new in pairs:
             if old not in delays or new not in delays:
                 unsettled.update(c for c in (old, new) if c not in delays)
                 continue
             d_old = delays[old]
-            d_new = lm.unwrap_near(delays[new], d_old, PERIOD)
+            d_new = lm.unwrap_near(delays[new], d_old, period)
             # a band change moves the delay by up to half a period, so the edge is placed near the middle
-            errors.append(lm.outside(lm.unwrap_near(delay, (d_old + d_new) / 2, PERIOD), d_old, d_new))
+            errors.append(lm.outside(lm.unwrap_near(delay, (d_old + d_new) / 2, period), d_old, d_new))
         if errors:
             worst = max(worst, min(errors))
     if unsettled:
@@ -311,7 +319,7 @@ def transition_error(delays, applied, records):
 
 
 ORDER = ["span_ps", "band_overlap_steps", "coarse_reversals", "fine_step_max_ps", "fine_reversals",
-         "fine_span_steps", "runt_pulses", "transition_error_ps", "start_delay_ps", "history_diff_ps",
+         "fine_span_steps", "runt_pulses", "transition_error_ps", "falling_error_ps", "start_delay_ps", "history_diff_ps",
          "fixed_delay_ps", "duty_pct"]
 
 
@@ -329,14 +337,6 @@ def environment(bench):
     missing = [n for n in names if not os.environ.get(n)]
     if missing:
         print(f"{bench} bench failed: missing " + " ".join(missing), file=sys.stderr)
-        return None
-
-    # WIRE-DOUBLED RUNS
-    # The wire-doubled stretch rows are not run in CI. They wait for make wire2, which is not built yet.
-    scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
-    if scale != 1.0:
-        print(f"{bench} bench not run at wire_scale {scale:g}: the wire-doubled line runs are not made in CI",
-              file=sys.stderr)
         return None
     return os.environ
 

@@ -6,12 +6,20 @@ import line
 import linemeas as lm
 
 PERIOD = line.PERIOD
+FAST_PERIOD = 200e-12       # 5 GHz
 CHANGES = 2                 # changes of each kind in each direction
 PHASE_STEP = PERIOD / (2 * CHANGES)
 HANDOFF = 20                # fine codes moved at a hand-off
+HIGH_HANDOFF = ((0, 4, 55), (0, 5, 55 - HANDOFF))
+LOW_HANDOFF = ((0, 4, 8 + HANDOFF), (0, 5, 8))
 
 
 # SCHEDULE
+
+def alternate(pair):
+    """Two changes of a pair each way, starting from its first code."""
+    return [pair[(k + 1) % 2] for k in range(2 * CHANGES)]
+
 
 def change_codes():
     """Codes of every slot and the shift added to each, starting from the preset first code.
@@ -20,14 +28,13 @@ def change_codes():
     hand-off slot puts the changes of a kind at four phases, up and down interleaved. A band change
     takes a slot and a settling slot, seven periods, and one phase step is added to the pair."""
     codes, shifts = [(0, 4, 31)], [0.0]
-    for k in range(2 * CHANGES):
-        codes.append((0, 4, 32) if k % 2 == 0 else (0, 4, 31))
-        shifts.append(PHASE_STEP)
-    codes.append((0, 4, 55))
-    shifts.append(0.0)
-    for k in range(2 * CHANGES):
-        codes.append((0, 5, 55 - HANDOFF) if k % 2 == 0 else (0, 4, 55))
-        shifts.append(PHASE_STEP)
+    codes += alternate(((0, 4, 31), (0, 4, 32)))
+    shifts += [PHASE_STEP] * 2 * CHANGES
+    for pair in (HIGH_HANDOFF, LOW_HANDOFF):
+        codes.append(pair[0])
+        shifts.append(0.0)
+        codes += alternate(pair)
+        shifts += [PHASE_STEP] * 2 * CHANGES
 
     # The first band change also moves the fine code. Every band change jumps the tap, which the held
     # section covers.
@@ -38,30 +45,45 @@ def change_codes():
     return codes, shifts
 
 
+def handoff_codes(period):
+    """Hand-offs at fine 55 and at fine 8, each twice each way, one phase step of the period apart."""
+    step = period / (2 * CHANGES)
+    codes, shifts = [HIGH_HANDOFF[0]], [0.0]
+    codes += alternate(HIGH_HANDOFF)
+    shifts += [step] * 2 * CHANGES
+    codes.append(LOW_HANDOFF[0])
+    shifts.append(0.0)
+    codes += alternate(LOW_HANDOFF)
+    shifts += [step] * 2 * CHANGES
+    return codes, shifts
+
+
 def kind(old, new):
     if old[0] != new[0]:
         return "band"
     if old[1] != new[1]:
-        return "handoff"
+        # named by the end of the fine range that the hand-off leaves
+        lower, upper = sorted((old, new), key=lambda code: code[1])
+        return f"handoff at fine {lower[2] if lower[2] >= 32 else upper[2]}"
     if {old[2], new[2]} == {31, 32}:
         return "carry"
     return "other"
 
 
-def change_phases(codes, times):
+def change_phases(codes, times, period=PERIOD):
     """Phase of each kind of change in each direction, in ps modulo the period."""
     phases = {}
     for k in range(1, len(codes)):
         old, new = codes[k - 1], codes[k]
         if old != new:
             key = (kind(old, new), "up" if new > old else "down")
-            phases.setdefault(key, []).append(round((times[k] % PERIOD) * 1e12, 2) % round(PERIOD * 1e12))
+            phases.setdefault(key, []).append(round((times[k] % period) * 1e12, 2) % round(period * 1e12))
     return phases
 
 
-def kind_errors(delays, applied, records):
-    """Worst edge outside its two codes for each kind of change, by the opening the edge follows or precedes."""
-    worst = {}
+def edge_errors(delays, applied, records, period=PERIOD):
+    """Each judged edge: its opening index, delay, error outside its two codes and the kind of change."""
+    found = []
     for k, delay, _ in records:
         errors = []
         for j in (k - 1, k):
@@ -71,35 +93,99 @@ def kind_errors(delays, applied, records):
             if old not in delays or new not in delays:
                 continue
             d_old = delays[old]
-            d_new = lm.unwrap_near(delays[new], d_old, PERIOD)
+            d_new = lm.unwrap_near(delays[new], d_old, period)
             middle = (d_old + d_new) / 2
-            errors.append((lm.outside(lm.unwrap_near(delay, middle, PERIOD), d_old, d_new), kind(old, new)))
+            errors.append((lm.outside(lm.unwrap_near(delay, middle, period), d_old, d_new), kind(old, new)))
         if errors:
             error, name = min(errors)
-            worst[name] = max(worst.get(name, 0.0), error)
+            found.append((k, delay, error, name))
+    return found
+
+
+def kind_errors(delays, applied, records, period=PERIOD):
+    """Worst edge outside its two codes for each kind of change, by the opening the edge follows or precedes."""
+    worst = {}
+    for _, _, error, name in edge_errors(delays, applied, records, period):
+        worst[name] = max(worst.get(name, 0.0), error)
     return worst
+
+
+def not_band(old, new):
+    return old[0] == new[0]
 
 
 # RUN
 
-def change_part(env):
-    """The whole line with codes changed at speed: runt_pulses, transition_error_ps, notes for stderr
-    and the settled delay of every code."""
+def measure(table, vdd, codes, times, period):
+    """Rising and falling edges of one run: the code openings, records, runts and settled delays of each."""
+    found = {}
+    for name, falling in (("rising", False), ("falling", True)):
+        applied, records, runts, spoiled = line.edges(table, vdd, codes, times, start=times[0] + line.STROBE_AT * period,
+                                                      falling=falling, period=period)
+        found[name] = (applied, records, runts, line.code_delays(applied, records, spoiled, period))
+    return found
+
+
+def errors_of(found, period, notes, label):
+    """Transition error of the rising edges, and that of the falling edges at tap and fine changes."""
+    figures = {}
+    for name, figure, keep in (("rising", "transition_error_ps", None), ("falling", "falling_error_ps", not_band)):
+        applied, records, _, delays = found[name]
+        try:
+            figures[figure] = line.transition_error(delays, applied, records, period, keep=keep) * 1e12
+        except lm.BenchError as problem:
+            notes.append(f"{label}: {figure} not printed: {problem}")
+        notes.append(f"{label}: worst {name} edge by change: " + ", ".join(
+            f"{kind_name} {error * 1e12:.3g} ps"
+            for kind_name, error in sorted(kind_errors(delays, applied, records, period).items())))
+    return figures
+
+
+def edge_notes(found, times, period, label, select=lambda kind_name: True):
+    """One note a judged edge around a change: time, direction, kind and error."""
+    notes = []
+    for name in ("rising", "falling"):
+        applied, records, _, delays = found[name]
+        for k, delay, error, kind_name in edge_errors(delays, applied, records, period):
+            if select(kind_name):
+                notes.append(f"{label}: {name} edge after opening {k} ({line.setting(applied[k])}), "
+                             f"{kind_name}, delay {delay * 1e12:.2f} ps, outside by {error * 1e12:.3f} ps")
+    return notes
+
+
+def run(env, name, codes, shifts, period):
     vdd = float(env["SIGNOFF_VDD"])
-    codes, shifts = change_codes()
-    times, stop = line.update_times(len(codes), PERIOD, shifts, first=0)
+    times, stop = line.update_times(len(codes), period, shifts, first=0)
+    text = line.deck(env, name, codes, times, stop, held=True, period=period)
+    return measure(line.simulate(env, name, text, stop), vdd, codes, times, period), times
+
+
+def change_part(env):
+    """The whole line with codes changed at speed: runt_pulses, transition_error_ps, falling_error_ps,
+    notes for stderr and the settled delay of every code at 4 GHz. At ss the hand-offs run again at
+    5 GHz."""
     figures, notes = {}, []
-    text = line.deck(env, "change", codes, times, stop, held=True)
-    table = line.simulate(env, "change", text, stop)
-    applied, records, runts, spoiled = line.edges(table, vdd, codes, times, start=times[0] + line.STROBE_AT * PERIOD)
-    delays = line.code_delays(applied, records, spoiled)
-    figures["runt_pulses"] = runts
-    notes.append("worst edge by change: " + ", ".join(
-        f"{name} {error * 1e12:.3g} ps" for name, error in sorted(kind_errors(delays, applied, records).items())))
+    codes, shifts = change_codes()
+    found, times = run(env, "change", codes, shifts, PERIOD)
+    figures["runt_pulses"] = found["rising"][2]
+    delays = found["rising"][3]
+    figures.update(errors_of(found, PERIOD, notes, "4 GHz"))
+    notes += edge_notes(found, times, PERIOD, "4 GHz", lambda kind_name: kind_name.startswith("handoff"))
     notes.append("settled delays of the change run: " + ", ".join(
         f"{line.setting(code)} {delay * 1e12:.2f} ps" for code, delay in sorted(delays.items())))
-    try:
-        figures["transition_error_ps"] = line.transition_error(delays, applied, records) * 1e12
-    except lm.BenchError as problem:
-        notes.append(f"transition_error_ps not printed: {problem}")
+
+    # FAST HAND-OFFS
+    # At 5 GHz the falling edge follows the sampling edge by 100 ps, so the slow corner is where the
+    # fine banks have least room.
+    if env.get("SIGNOFF_CORNER") == "ss":
+        codes, shifts = handoff_codes(FAST_PERIOD)
+        fast, times = run(env, "handoff_5ghz", codes, shifts, FAST_PERIOD)
+        figures["runt_pulses"] += fast["rising"][2]
+        more = errors_of(fast, FAST_PERIOD, notes, "5 GHz")
+        notes += edge_notes(fast, times, FAST_PERIOD, "5 GHz")
+        for figure in ("transition_error_ps", "falling_error_ps"):
+            if figure in figures and figure in more:
+                figures[figure] = max(figures[figure], more[figure])
+            else:
+                figures.pop(figure, None)
     return figures, notes, delays

@@ -180,13 +180,13 @@ def fine_path(path=None):
 
     The part decks take these lines from the line, so they follow its fine code wiring."""
     lines = []
-    for name in ("xfine", "xdec", "xbuf"):
+    for name in ("xfine", "xdec", "xdecl", "xbuf"):
         found = [text for text in line_text(path).splitlines() if text.split()[:1] == [name]]
         if len(found) != 1:
             raise lm.BenchError(f"no single {name} in dll_line")
         lines.append(found[0])
     nets = sorted({net for text in lines for net in text.split()[1:-1]
-                   if re.fullmatch(r"(th|fq|fqb)\d", net)})
+                   if re.fullmatch(r"(th|uh|fq|fqb|lq|lqb)\d", net)})
     return lines, nets
 
 
@@ -205,12 +205,13 @@ def tap_deck(env, first, cell, step=line.STEP):
     lines += ["xtap " + " ".join(f"tb{k}" for k in range(16)) + " s0 s1 s2 s3 tout s0b s1b s2b s3b vdd vss tap_mux",
               "cload clk_out vss 20f",
               # line_sync clocks from tout, and its input inverter adds 1.2 ps to the path
-              "xsync vss tout open holdb clkt clkf vdd vss line_sync"]
+              "xsync vss tout open holdb clkt clkf fend clkg vdd vss line_sync"]
     # Fine 0 through the decode and the latches' output stages, whose drive on the code lines
     # moves the path by 0.5 ps against ideal code lines.
     fine, nets = fine_path()
     lines += fine + latch_outputs(["vss"] * 6)
-    lines += line_wires(["rxo", "pd1", "bb0", "tend", "tout", "fout", "clkt", "clkf"] + [f"tb{k}" for k in range(16)])
+    lines += line_wires(["rxo", "pd1", "bb0", "tend", "tout", "fout", "fend", "clkt", "clkf", "clkg"]
+                        + [f"tb{k}" for k in range(16)])
     lines += line_wires(nets, optional=True)
     times = tap_times(first, cell)
     for bit in range(4):
@@ -309,16 +310,18 @@ def fine_source_delay(taps):
 
 
 def latch_outputs(codes):
-    """The two 4-fin output inverters of each fine latch, fqb and fq from the code bit's net.
+    """The two 4-fin output inverters of each fine latch, fqb and fq from the code bit's net, and
+    lqb and lq for the late bank's latches of bits 2 to 5.
 
     A latch held transparent only passes its bit through these, and they drive the code lines, so
     the part decks keep them and leave the rest of the latch out."""
     lines = []
     for bit, code in enumerate(codes):
-        lines += [f"Nl{bit}p1 fqb{bit} {code} vdd vdd pmos_lvt nfin=4",
-                  f"Nl{bit}n1 fqb{bit} {code} vss vss nmos_lvt nfin=4",
-                  f"Nl{bit}p2 fq{bit} fqb{bit} vdd vdd pmos_lvt nfin=4",
-                  f"Nl{bit}n2 fq{bit} fqb{bit} vss vss nmos_lvt nfin=4"]
+        for name, bank in (("l", "f"), ("m", "l")) if bit >= 2 else (("l", "f"),):
+            lines += [f"N{name}{bit}p1 {bank}qb{bit} {code} vdd vdd pmos_lvt nfin=4",
+                      f"N{name}{bit}n1 {bank}qb{bit} {code} vss vss nmos_lvt nfin=4",
+                      f"N{name}{bit}p2 {bank}q{bit} {bank}qb{bit} vdd vdd pmos_lvt nfin=4",
+                      f"N{name}{bit}n2 {bank}q{bit} {bank}qb{bit} vss vss nmos_lvt nfin=4"]
     return lines
 
 
@@ -346,13 +349,13 @@ def fine_deck(env, phase, step=line.STEP):
     lines += tristate("y0", "tout", "r0", True)
     for k in (1, 2, 3):
         lines += tristate(f"y{k}", "tout", "vss", False)
-    # the input inverter of line_sync, which tout clocks
-    lines += ["Nsp lcd tout vdd vdd pmos_lvt nfin=2",
-              "Nsn lcd tout vss vss nmos_lvt nfin=2",
+    # line_sync loads tout and both fine stage taps as in the line, with no update
+    lines += ["xsync vss tout vss vdd clkt clkf fend clkg vdd vss line_sync",
               "cw_r0 r0 vss {0.15f*wire_scale*wire_spread}",
               "cload clk_out vss 20f"]
     fine, nets = fine_path()
-    lines += fine + line_wires(["tb0", "tout", "fout"]) + line_wires(nets, optional=True)
+    lines += fine + line_wires(["tb0", "tout", "fout", "fend", "clkt", "clkf", "clkg"])
+    lines += line_wires(nets, optional=True)
     codes, times = fine_times(phase)
     for bit in range(6):
         level = 0

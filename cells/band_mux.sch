@@ -259,42 +259,42 @@ C {lab_pin.sym} 1380 1420 0 0 {name=lab158 lab=in3}
 C {lab_pin.sym} 1420 1450 0 0 {name=lab159 lab=vss}
 C {lab_pin.sym} 1420 1420 0 0 {name=lab160 lab=vss}
 T {4 fins: drives m and the hold logic} 1460 1460 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 1420 0 0 {name=pg1 model=pmos_lvt nfin=2}
+C {pfet.sym} 1800 1420 0 0 {name=pg1 model=pmos_lvt nfin=4}
 C {lab_pin.sym} 1820 1390 0 0 {name=lab161 lab=out}
 C {lab_pin.sym} 1780 1420 0 0 {name=lab162 lab=m}
-C {lab_pin.sym} 1820 1450 0 0 {name=lab163 lab=vdd}
+C {lab_pin.sym} 1820 1450 0 0 {name=lab163 lab=px}
 C {lab_pin.sym} 1820 1420 0 0 {name=lab164 lab=vdd}
-T {2 fins: drives tap 0 like a coarse cell} 1860 1460 0 0 0.2 0.2 {}
-C {pfet.sym} 2200 1420 0 0 {name=pg2 model=pmos_lvt nfin=2}
-C {lab_pin.sym} 2220 1390 0 0 {name=lab165 lab=out}
-C {lab_pin.sym} 2180 1420 0 0 {name=lab166 lab=holdb}
+T {4 fins: series pair, drives tap 0 like a coarse cell} 1860 1460 0 0 0.2 0.2 {}
+C {pfet.sym} 2200 1420 0 0 {name=pg2 model=pmos_lvt nfin=4}
+C {lab_pin.sym} 2220 1390 0 0 {name=lab165 lab=px}
+C {lab_pin.sym} 2180 1420 0 0 {name=lab166 lab=hold}
 C {lab_pin.sym} 2220 1450 0 0 {name=lab167 lab=vdd}
 C {lab_pin.sym} 2220 1420 0 0 {name=lab168 lab=vdd}
-T {2 fins: matches the other pull-up} 2260 1460 0 0 0.2 0.2 {}
-C {nfet.sym} 200 1640 0 0 {name=ng1 model=nmos_lvt nfin=4}
+T {4 fins: series pair} 2260 1460 0 0 0.2 0.2 {}
+C {nfet.sym} 200 1640 0 0 {name=ng1 model=nmos_lvt nfin=2}
 C {lab_pin.sym} 220 1610 0 0 {name=lab169 lab=out}
 C {lab_pin.sym} 180 1640 0 0 {name=lab170 lab=m}
-C {lab_pin.sym} 220 1670 0 0 {name=lab171 lab=ng}
+C {lab_pin.sym} 220 1670 0 0 {name=lab171 lab=vss}
 C {lab_pin.sym} 220 1640 0 0 {name=lab172 lab=vss}
-T {4 fins: series pair, drives like the pull-up} 260 1680 0 0 0.2 0.2 {}
-C {nfet.sym} 600 1640 0 0 {name=ng2 model=nmos_lvt nfin=4}
-C {lab_pin.sym} 620 1610 0 0 {name=lab173 lab=ng}
-C {lab_pin.sym} 580 1640 0 0 {name=lab174 lab=holdb}
+T {2 fins: drives tap 0 like a coarse cell} 260 1680 0 0 0.2 0.2 {}
+C {nfet.sym} 600 1640 0 0 {name=ng2 model=nmos_lvt nfin=2}
+C {lab_pin.sym} 620 1610 0 0 {name=lab173 lab=out}
+C {lab_pin.sym} 580 1640 0 0 {name=lab174 lab=hold}
 C {lab_pin.sym} 620 1670 0 0 {name=lab175 lab=vss}
 C {lab_pin.sym} 620 1640 0 0 {name=lab176 lab=vss}
-T {4 fins: series pair} 660 1680 0 0 0.2 0.2 {}
+T {2 fins: matches the other pull-down} 660 1680 0 0 0.2 0.2 {}
 C {pfet.sym} 1000 1640 0 0 {name=pm model=pmos_lvt nfin=1}
 C {lab_pin.sym} 1020 1610 0 0 {name=lab177 lab=mb}
 C {lab_pin.sym} 980 1640 0 0 {name=lab178 lab=m}
 C {lab_pin.sym} 1020 1670 0 0 {name=lab179 lab=vdd}
 C {lab_pin.sym} 1020 1640 0 0 {name=lab180 lab=vdd}
-T {1 fin: clocks the hold flops on a falling band edge} 1060 1680 0 0 0.2 0.2 {}
+T {1 fin: light load on m} 1060 1680 0 0 0.2 0.2 {}
 C {nfet.sym} 1400 1640 0 0 {name=nm model=nmos_lvt nfin=1}
 C {lab_pin.sym} 1420 1610 0 0 {name=lab181 lab=mb}
 C {lab_pin.sym} 1380 1640 0 0 {name=lab182 lab=m}
 C {lab_pin.sym} 1420 1670 0 0 {name=lab183 lab=vss}
 C {lab_pin.sym} 1420 1640 0 0 {name=lab184 lab=vss}
-T {1 fin: clocks the hold flops on a falling band edge} 1460 1680 0 0 0.2 0.2 {}
+T {1 fin: light load on m} 1460 1680 0 0 0.2 0.2 {}
 C {pfet.sym} 1800 1640 0 0 {name=ph model=pmos_lvt nfin=1}
 C {lab_pin.sym} 1820 1610 0 0 {name=lab185 lab=holdb}
 C {lab_pin.sym} 1780 1640 0 0 {name=lab186 lab=hold}
@@ -411,7 +411,7 @@ C {lab_pin.sym} 1820 2300 0 0 {name=lab260 lab=vdd}
 T {1 fin: dynamic flop, light load} 1860 2340 0 0 0.2 0.2 {}
 C {pfet.sym} 2200 2300 0 0 {name=phb model=pmos_lvt nfin=1}
 C {lab_pin.sym} 2220 2270 0 0 {name=lab261 lab=hx}
-C {lab_pin.sym} 2180 2300 0 0 {name=lab262 lab=mb}
+C {lab_pin.sym} 2180 2300 0 0 {name=lab262 lab=mc}
 C {lab_pin.sym} 2220 2330 0 0 {name=lab263 lab=hx1}
 C {lab_pin.sym} 2220 2300 0 0 {name=lab264 lab=vdd}
 T {1 fin: dynamic flop, light load} 2260 2340 0 0 0.2 0.2 {}
@@ -423,7 +423,7 @@ C {lab_pin.sym} 220 2520 0 0 {name=lab268 lab=vss}
 T {1 fin: dynamic flop, light load} 260 2560 0 0 0.2 0.2 {}
 C {pfet.sym} 600 2520 0 0 {name=phc model=pmos_lvt nfin=1}
 C {lab_pin.sym} 620 2490 0 0 {name=lab269 lab=hy}
-C {lab_pin.sym} 580 2520 0 0 {name=lab270 lab=mb}
+C {lab_pin.sym} 580 2520 0 0 {name=lab270 lab=mc}
 C {lab_pin.sym} 620 2550 0 0 {name=lab271 lab=vdd}
 C {lab_pin.sym} 620 2520 0 0 {name=lab272 lab=vdd}
 T {1 fin: dynamic flop, light load} 660 2560 0 0 0.2 0.2 {}
@@ -435,7 +435,7 @@ C {lab_pin.sym} 1020 2520 0 0 {name=lab276 lab=vss}
 T {1 fin: dynamic flop, light load} 1060 2560 0 0 0.2 0.2 {}
 C {nfet.sym} 1400 2520 0 0 {name=nhc model=nmos_lvt nfin=1}
 C {lab_pin.sym} 1420 2490 0 0 {name=lab277 lab=hx2}
-C {lab_pin.sym} 1380 2520 0 0 {name=lab278 lab=mb}
+C {lab_pin.sym} 1380 2520 0 0 {name=lab278 lab=mc}
 C {lab_pin.sym} 1420 2550 0 0 {name=lab279 lab=vss}
 C {lab_pin.sym} 1420 2520 0 0 {name=lab280 lab=vss}
 T {1 fin: dynamic flop, light load} 1460 2560 0 0 0.2 0.2 {}
@@ -447,7 +447,7 @@ C {lab_pin.sym} 1820 2520 0 0 {name=lab284 lab=vdd}
 T {1 fin: dynamic flop, light load} 1860 2560 0 0 0.2 0.2 {}
 C {nfet.sym} 2200 2520 0 0 {name=nhd model=nmos_lvt nfin=1}
 C {lab_pin.sym} 2220 2490 0 0 {name=lab285 lab=hold}
-C {lab_pin.sym} 2180 2520 0 0 {name=lab286 lab=mb}
+C {lab_pin.sym} 2180 2520 0 0 {name=lab286 lab=mc}
 C {lab_pin.sym} 2220 2550 0 0 {name=lab287 lab=hx3}
 C {lab_pin.sym} 2220 2520 0 0 {name=lab288 lab=vss}
 T {1 fin: dynamic flop, light load} 2260 2560 0 0 0.2 0.2 {}
@@ -465,7 +465,7 @@ C {lab_pin.sym} 620 2740 0 0 {name=lab296 lab=vdd}
 T {1 fin: dynamic flop, light load} 660 2780 0 0 0.2 0.2 {}
 C {pfet.sym} 1000 2740 0 0 {name=pgb model=pmos_lvt nfin=1}
 C {lab_pin.sym} 1020 2710 0 0 {name=lab297 lab=gx}
-C {lab_pin.sym} 980 2740 0 0 {name=lab298 lab=mb}
+C {lab_pin.sym} 980 2740 0 0 {name=lab298 lab=mc}
 C {lab_pin.sym} 1020 2770 0 0 {name=lab299 lab=gx1}
 C {lab_pin.sym} 1020 2740 0 0 {name=lab300 lab=vdd}
 T {1 fin: dynamic flop, light load} 1060 2780 0 0 0.2 0.2 {}
@@ -477,7 +477,7 @@ C {lab_pin.sym} 1420 2740 0 0 {name=lab304 lab=vss}
 T {1 fin: dynamic flop, light load} 1460 2780 0 0 0.2 0.2 {}
 C {pfet.sym} 1800 2740 0 0 {name=pgc model=pmos_lvt nfin=1}
 C {lab_pin.sym} 1820 2710 0 0 {name=lab305 lab=gy}
-C {lab_pin.sym} 1780 2740 0 0 {name=lab306 lab=mb}
+C {lab_pin.sym} 1780 2740 0 0 {name=lab306 lab=mc}
 C {lab_pin.sym} 1820 2770 0 0 {name=lab307 lab=vdd}
 C {lab_pin.sym} 1820 2740 0 0 {name=lab308 lab=vdd}
 T {1 fin: dynamic flop, light load} 1860 2780 0 0 0.2 0.2 {}
@@ -489,7 +489,7 @@ C {lab_pin.sym} 2220 2740 0 0 {name=lab312 lab=vss}
 T {1 fin: dynamic flop, light load} 2260 2780 0 0 0.2 0.2 {}
 C {nfet.sym} 200 2960 0 0 {name=ngc model=nmos_lvt nfin=1}
 C {lab_pin.sym} 220 2930 0 0 {name=lab313 lab=gx2}
-C {lab_pin.sym} 180 2960 0 0 {name=lab314 lab=mb}
+C {lab_pin.sym} 180 2960 0 0 {name=lab314 lab=mc}
 C {lab_pin.sym} 220 2990 0 0 {name=lab315 lab=vss}
 C {lab_pin.sym} 220 2960 0 0 {name=lab316 lab=vss}
 T {1 fin: dynamic flop, light load} 260 3000 0 0 0.2 0.2 {}
@@ -501,7 +501,7 @@ C {lab_pin.sym} 620 2960 0 0 {name=lab320 lab=vdd}
 T {1 fin: dynamic flop, light load} 660 3000 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 2960 0 0 {name=ngd model=nmos_lvt nfin=1}
 C {lab_pin.sym} 1020 2930 0 0 {name=lab321 lab=h1b}
-C {lab_pin.sym} 980 2960 0 0 {name=lab322 lab=mb}
+C {lab_pin.sym} 980 2960 0 0 {name=lab322 lab=mc}
 C {lab_pin.sym} 1020 2990 0 0 {name=lab323 lab=gx3}
 C {lab_pin.sym} 1020 2960 0 0 {name=lab324 lab=vss}
 T {1 fin: dynamic flop, light load} 1060 3000 0 0 0.2 0.2 {}
@@ -519,7 +519,7 @@ C {lab_pin.sym} 1820 2960 0 0 {name=lab332 lab=vdd}
 T {1 fin: dynamic flop, light load} 1860 3000 0 0 0.2 0.2 {}
 C {pfet.sym} 2200 2960 0 0 {name=pkb model=pmos_lvt nfin=1}
 C {lab_pin.sym} 2220 2930 0 0 {name=lab333 lab=kx}
-C {lab_pin.sym} 2180 2960 0 0 {name=lab334 lab=mb}
+C {lab_pin.sym} 2180 2960 0 0 {name=lab334 lab=mc}
 C {lab_pin.sym} 2220 2990 0 0 {name=lab335 lab=kx1}
 C {lab_pin.sym} 2220 2960 0 0 {name=lab336 lab=vdd}
 T {1 fin: dynamic flop, light load} 2260 3000 0 0 0.2 0.2 {}
@@ -531,7 +531,7 @@ C {lab_pin.sym} 220 3180 0 0 {name=lab340 lab=vss}
 T {1 fin: dynamic flop, light load} 260 3220 0 0 0.2 0.2 {}
 C {pfet.sym} 600 3180 0 0 {name=pkc model=pmos_lvt nfin=1}
 C {lab_pin.sym} 620 3150 0 0 {name=lab341 lab=ky}
-C {lab_pin.sym} 580 3180 0 0 {name=lab342 lab=mb}
+C {lab_pin.sym} 580 3180 0 0 {name=lab342 lab=mc}
 C {lab_pin.sym} 620 3210 0 0 {name=lab343 lab=vdd}
 C {lab_pin.sym} 620 3180 0 0 {name=lab344 lab=vdd}
 T {1 fin: dynamic flop, light load} 660 3220 0 0 0.2 0.2 {}
@@ -543,7 +543,7 @@ C {lab_pin.sym} 1020 3180 0 0 {name=lab348 lab=vss}
 T {1 fin: dynamic flop, light load} 1060 3220 0 0 0.2 0.2 {}
 C {nfet.sym} 1400 3180 0 0 {name=nkc model=nmos_lvt nfin=1}
 C {lab_pin.sym} 1420 3150 0 0 {name=lab349 lab=kx2}
-C {lab_pin.sym} 1380 3180 0 0 {name=lab350 lab=mb}
+C {lab_pin.sym} 1380 3180 0 0 {name=lab350 lab=mc}
 C {lab_pin.sym} 1420 3210 0 0 {name=lab351 lab=vss}
 C {lab_pin.sym} 1420 3180 0 0 {name=lab352 lab=vss}
 T {1 fin: dynamic flop, light load} 1460 3220 0 0 0.2 0.2 {}
@@ -555,7 +555,7 @@ C {lab_pin.sym} 1820 3180 0 0 {name=lab356 lab=vdd}
 T {1 fin: dynamic flop, light load} 1860 3220 0 0 0.2 0.2 {}
 C {nfet.sym} 2200 3180 0 0 {name=nkd model=nmos_lvt nfin=1}
 C {lab_pin.sym} 2220 3150 0 0 {name=lab357 lab=open}
-C {lab_pin.sym} 2180 3180 0 0 {name=lab358 lab=mb}
+C {lab_pin.sym} 2180 3180 0 0 {name=lab358 lab=mc}
 C {lab_pin.sym} 2220 3210 0 0 {name=lab359 lab=kx3}
 C {lab_pin.sym} 2220 3180 0 0 {name=lab360 lab=vss}
 T {1 fin: dynamic flop, light load} 2260 3220 0 0 0.2 0.2 {}
@@ -632,7 +632,7 @@ C {capa.sym} 350 4020 0 0 {name=C22 m=1 value="\{0.15f*wire_scale*wire_spread\}"
 C {lab_pin.sym} 350 3990 0 0 {name=lab407 lab=out}
 C {lab_pin.sym} 350 4050 0 0 {name=lab408 lab=vss}
 C {capa.sym} 500 4020 0 0 {name=C23 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 500 3990 0 0 {name=lab409 lab=ng}
+C {lab_pin.sym} 500 3990 0 0 {name=lab409 lab=px}
 C {lab_pin.sym} 500 4050 0 0 {name=lab410 lab=vss}
 C {capa.sym} 650 4020 0 0 {name=C24 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
 C {lab_pin.sym} 650 3990 0 0 {name=lab411 lab=mb}
@@ -712,3 +712,18 @@ C {lab_pin.sym} 1250 4350 0 0 {name=lab460 lab=vss}
 C {capa.sym} 1400 4320 0 0 {name=C49 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
 C {lab_pin.sym} 1400 4290 0 0 {name=lab461 lab=kx3}
 C {lab_pin.sym} 1400 4350 0 0 {name=lab462 lab=vss}
+C {pfet.sym} 200 4750 0 0 {name=pc model=pmos_lvt nfin=2}
+C {lab_pin.sym} 220 4720 0 0 {name=lab463 lab=mc}
+C {lab_pin.sym} 180 4750 0 0 {name=lab464 lab=mb}
+C {lab_pin.sym} 220 4780 0 0 {name=lab465 lab=vdd}
+C {lab_pin.sym} 220 4750 0 0 {name=lab466 lab=vdd}
+T {2 fins: clocks the hold flops on a rising band edge} 260 4790 0 0 0.2 0.2 {}
+C {nfet.sym} 200 4970 0 0 {name=nc model=nmos_lvt nfin=2}
+C {lab_pin.sym} 220 4940 0 0 {name=lab467 lab=mc}
+C {lab_pin.sym} 180 4970 0 0 {name=lab468 lab=mb}
+C {lab_pin.sym} 220 5000 0 0 {name=lab469 lab=vss}
+C {lab_pin.sym} 220 4970 0 0 {name=lab470 lab=vss}
+T {2 fins: clocks the hold flops on a rising band edge} 260 5010 0 0 0.2 0.2 {}
+C {capa.sym} 200 5190 0 0 {name=C50 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
+C {lab_pin.sym} 200 5160 0 0 {name=lab471 lab=mc}
+C {lab_pin.sym} 200 5220 0 0 {name=lab472 lab=vss}

@@ -10,6 +10,8 @@ C {ipin.sym} -200 80 0 0 {name=pin3 lab=open}
 C {ipin.sym} -200 120 0 0 {name=pin4 lab=holdb}
 C {opin.sym} -200 160 0 0 {name=pin5 lab=clkt}
 C {opin.sym} -200 200 0 0 {name=pin6 lab=clkf}
+C {ipin.sym} -200 320 0 0 {name=pin9 lab=fo}
+C {opin.sym} -200 360 0 0 {name=pin10 lab=clkg}
 C {iopin.sym} -200 240 0 0 {name=pin7 lab=vdd}
 C {iopin.sym} -200 280 0 0 {name=pin8 lab=vss}
 C {pfet.sym} 200 100 0 0 {name=pc2 model=pmos_lvt nfin=2}
@@ -321,3 +323,18 @@ C {lab_pin.sym} 350 2070 0 0 {name=lab204 lab=vss}
 C {capa.sym} 500 2040 0 0 {name=C23 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
 C {lab_pin.sym} 500 2010 0 0 {name=lab205 lab=clkt}
 C {lab_pin.sym} 500 2070 0 0 {name=lab206 lab=vss}
+C {pfet.sym} 200 2470 0 0 {name=pg3 model=pmos_lvt nfin=6}
+C {lab_pin.sym} 220 2440 0 0 {name=lab207 lab=clkg}
+C {lab_pin.sym} 180 2470 0 0 {name=lab208 lab=fo}
+C {lab_pin.sym} 220 2500 0 0 {name=lab209 lab=vdd}
+C {lab_pin.sym} 220 2470 0 0 {name=lab210 lab=vdd}
+T {6 fins: four latch clocks, open while the fine stage output is high} 260 2510 0 0 0.2 0.2 {}
+C {nfet.sym} 200 2690 0 0 {name=ng3 model=nmos_lvt nfin=6}
+C {lab_pin.sym} 220 2660 0 0 {name=lab211 lab=clkg}
+C {lab_pin.sym} 180 2690 0 0 {name=lab212 lab=fo}
+C {lab_pin.sym} 220 2720 0 0 {name=lab213 lab=vss}
+C {lab_pin.sym} 220 2690 0 0 {name=lab214 lab=vss}
+T {6 fins: four latch clocks, open while the fine stage output is high} 260 2730 0 0 0.2 0.2 {}
+C {capa.sym} 200 2910 0 0 {name=C24 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
+C {lab_pin.sym} 200 2880 0 0 {name=lab215 lab=clkg}
+C {lab_pin.sym} 200 2940 0 0 {name=lab216 lab=vss}

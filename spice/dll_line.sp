@@ -63,7 +63,7 @@ xc30 p29 p30 vdd vss coarse_cell
 xd30 p30 pd30 vdd vss tap_buf
 
 * BAND SELECT
-* A band change holds the section high until the new band has been latched.
+* A band change parks the section low, with clk_out high, until the new band has been latched.
 xbb0 rxo bb0 vdd vss tap_buf
 xbb1 p10 bb1 vdd vss tap_buf
 xbb2 p20 bb2 vdd vss tap_buf
@@ -108,12 +108,16 @@ xtap tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tq0 t
 + tqb0 tqb1 tqb2 tqb3 vdd vss tap_mux
 
 * FINE STAGE AND OUTPUT
-xfine tout fout th0 th1 th2 fq5 th4 th5 th6 fq0 fq1 fq2 vdd vss fine_stage
+* n1 to n4 take their loads from the early bank and n5 to out from the late bank
+xfine tout fout th0 th1 th2 fq5 th4 th5 th6 fq0 fq1 lq2 uh0 uh1 uh2 lq5 uh4 uh5 uh6 fend vdd vss fine_stage
 xdec fqb5 fqb4 fqb3 th0 th1 th2 th4 th5 th6 vdd vss fine_decode
+xdecl lqb5 lqb4 lqb3 uh0 uh1 uh2 uh4 uh5 uh6 vdd vss fine_decode
 xbuf fout clk_out vdd vss out_buf
 
 * CODE UPDATE
-xsync upd tout open holdb clkt clkf vdd vss line_sync
+* The late bank follows the early one while fout is high, so n5 to out change their loads only
+* after the sampling edge has left the fine stage, and ahead of the falling edge.
+xsync upd tout open holdb clkt clkf fend clkg vdd vss line_sync
 xlband1 band1 clkt bq1 bqb1 vdd vss code_latch
 xlband0 band0 clkt bq0 bqb0 vdd vss code_latch
 xltap3 tap3 clkt tq3 tqb3 vdd vss code_latch
@@ -126,6 +130,10 @@ xlfine3 fine3 clkf fq3 fqb3 vdd vss code_latch
 xlfine2 fine2 clkf fq2 fqb2 vdd vss code_latch
 xlfine1 fine1 clkf fq1 fqb1 vdd vss code_latch
 xlfine0 fine0 clkf fq0 fqb0 vdd vss code_latch
+xlate5 fq5 clkg lq5 lqb5 vdd vss code_latch
+xlate4 fq4 clkg lq4 lqb4 vdd vss code_latch
+xlate3 fq3 clkg lq3 lqb3 vdd vss code_latch
+xlate2 fq2 clkg lq2 lqb2 vdd vss code_latch
 
 * WIRE LOADS
 * A net between cells carries 0.15 fF, plus 0.1 fF for every device terminal it reaches.
@@ -162,23 +170,38 @@ cw_bq0 bq0 vss {0.75f*wire_scale*wire_spread}
 cw_bqb0 bqb0 vss {0.75f*wire_scale*wire_spread}
 cw_bq1 bq1 vss {0.75f*wire_scale*wire_spread}
 cw_bqb1 bqb1 vss {0.75f*wire_scale*wire_spread}
-cw_th0 th0 vss {0.95f*wire_scale*wire_spread}
-cw_th1 th1 vss {0.95f*wire_scale*wire_spread}
-cw_th2 th2 vss {0.95f*wire_scale*wire_spread}
-cw_th4 th4 vss {0.95f*wire_scale*wire_spread}
-cw_th5 th5 vss {0.95f*wire_scale*wire_spread}
-cw_th6 th6 vss {0.95f*wire_scale*wire_spread}
+cw_th0 th0 vss {0.55f*wire_scale*wire_spread}
+cw_th1 th1 vss {0.55f*wire_scale*wire_spread}
+cw_th2 th2 vss {0.55f*wire_scale*wire_spread}
+cw_th4 th4 vss {0.55f*wire_scale*wire_spread}
+cw_th5 th5 vss {0.55f*wire_scale*wire_spread}
+cw_th6 th6 vss {0.55f*wire_scale*wire_spread}
+cw_uh0 uh0 vss {0.55f*wire_scale*wire_spread}
+cw_uh1 uh1 vss {0.55f*wire_scale*wire_spread}
+cw_uh2 uh2 vss {0.55f*wire_scale*wire_spread}
+cw_uh4 uh4 vss {0.55f*wire_scale*wire_spread}
+cw_uh5 uh5 vss {0.55f*wire_scale*wire_spread}
+cw_uh6 uh6 vss {0.55f*wire_scale*wire_spread}
 cw_fq0 fq0 vss {0.25f*wire_scale*wire_spread}
 cw_fq1 fq1 vss {0.35f*wire_scale*wire_spread}
-cw_fq2 fq2 vss {0.55f*wire_scale*wire_spread}
-cw_fq5 fq5 vss {0.95f*wire_scale*wire_spread}
+cw_fq5 fq5 vss {0.75f*wire_scale*wire_spread}
+cw_fq4 fq4 vss {0.35f*wire_scale*wire_spread}
+cw_fq3 fq3 vss {0.35f*wire_scale*wire_spread}
+cw_fq2 fq2 vss {0.35f*wire_scale*wire_spread}
+cw_lq2 lq2 vss {0.55f*wire_scale*wire_spread}
+cw_lq5 lq5 vss {0.55f*wire_scale*wire_spread}
 cw_fqb5 fqb5 vss {1.35f*wire_scale*wire_spread}
 cw_fqb4 fqb4 vss {1.35f*wire_scale*wire_spread}
 cw_fqb3 fqb3 vss {0.95f*wire_scale*wire_spread}
+cw_lqb5 lqb5 vss {1.35f*wire_scale*wire_spread}
+cw_lqb4 lqb4 vss {1.35f*wire_scale*wire_spread}
+cw_lqb3 lqb3 vss {0.95f*wire_scale*wire_spread}
 cw_tout tout vss {0.55f*wire_scale*wire_spread}
 cw_fout fout vss {0.35f*wire_scale*wire_spread}
+cw_fend fend vss {0.35f*wire_scale*wire_spread}
 cw_clkt clkt vss {1.95f*wire_scale*wire_spread}
 cw_clkf clkf vss {1.95f*wire_scale*wire_spread}
+cw_clkg clkg vss {1.35f*wire_scale*wire_spread}
 * Dummy outputs carry a tap net's load, so every tap_buf switches the same charge.
 cw_pd1 pd1 vss {0.35f*wire_scale*wire_spread}
 cw_pd2 pd2 vss {0.35f*wire_scale*wire_spread}

@@ -260,6 +260,33 @@ def test_glitch_at_a_change_is_judged_but_sets_no_delay():
     assert line.transition_error(delays, applied, records) == pytest.approx(4e-12, abs=0.05e-12)
 
 
+def test_falling_edges_are_judged_apart_from_the_rising_ones():
+    # the first falling edge after the change comes 4 ps late, every rising edge is on time
+    table, vdd = line_table({3561: 3565})
+    times, _ = line.update_times(len(EDGE_CODES), PERIOD, 0.0)
+    errors = {}
+    for falling in (False, True):
+        applied, records, runts, spoiled = line.edges(table, vdd, EDGE_CODES, times, falling=falling)
+        assert runts == 0 and spoiled == set()
+        delays = line.code_delays(applied, records, spoiled)
+        errors[falling] = line.transition_error(delays, applied, records)
+    # falling edges are timed from the reference's rising edge, half a period and 130 ps later
+    assert delays[(0, 0, 0)] == pytest.approx(5e-12, abs=0.05e-12)
+    assert delays[(0, 0, 1)] == pytest.approx(11e-12, abs=0.05e-12)
+    assert errors[False] == pytest.approx(0.0, abs=0.05e-12)
+    assert errors[True] == pytest.approx(4e-12, abs=0.05e-12)
+
+
+def test_keep_judges_an_edge_by_the_changes_it_keeps():
+    delays = {(0, 4, 55): 225e-12, (0, 5, 35): 227e-12, (1, 6, 32): 140e-12}
+    applied = [(0, 4, 55), (0, 5, 35), (1, 6, 32), (1, 6, 32)]
+    # 3 ps late at the hand-off, bordering the band change; the edge after the band change is skipped
+    records = [(1, 230e-12, True), (2, 130e-12, True)]
+    assert line.transition_error(delays, applied, records, keep=lambda old, new: old[0] == new[0]) == \
+        pytest.approx(3e-12)
+    assert line.transition_error(delays, applied, records) == pytest.approx(10e-12)
+
+
 def test_runt_in_a_held_code_spoils_it():
     # a 70 ps low pulse ahead of a steady edge of the first code
     table, vdd = line_table({2055: 2120, 2180: 2190})
@@ -463,15 +490,15 @@ def test_main_fails_when_the_change_part_fails(monkeypatch, tmp_path, capsys):
     assert "change part: ngspice stopped change" in err and "span_ps" in err
 
 
-def test_wire_doubled_run_refuses(monkeypatch, tmp_path, capsys):
+def test_wire_doubled_run_prints_its_figures(monkeypatch, tmp_path, capsys):
     for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"),
                         ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_WIRE_SCALE", "2")):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(line, "static_runs", lambda env: static_results())
     monkeypatch.setattr(line_change, "change_part", change_results)
-    assert line.main() == 1
-    out, err = capsys.readouterr()
-    assert out == "" and "not run at wire_scale 2" in err
+    assert line.main() == 0
+    out, _ = capsys.readouterr()
+    assert "transition_error_ps = 0.31" in out and "span_ps = " in out
 
 
 def test_main_checks_the_composition_against_the_change_run_too(monkeypatch, tmp_path, capsys):

@@ -31,10 +31,13 @@ def test_band_changes_are_followed_by_a_settling_slot():
             assert codes[k + 1] == codes[k]
 
 
+KINDS = ("carry", "handoff at fine 55", "handoff at fine 8", "band")
+
+
 def test_every_change_in_each_direction_at_two_phases_125_ps_apart():
     codes, times, _ = schedule()
     phases = line_change.change_phases(codes, times)
-    for kind in ("carry", "handoff", "band"):
+    for kind in KINDS:
         for direction in ("up", "down"):
             found = sorted(set(phases[(kind, direction)]))
             assert len(found) == 2, (kind, direction)
@@ -44,10 +47,22 @@ def test_every_change_in_each_direction_at_two_phases_125_ps_apart():
         assert [b - a for a, b in zip(both, both[1:])] == pytest.approx([62.5] * 3)
 
 
+def test_fast_handoffs_at_four_phases_of_the_5_ghz_period():
+    period = line_change.FAST_PERIOD
+    codes, shifts = line_change.handoff_codes(period)
+    times, stop = line.update_times(len(codes), period, shifts, first=0)
+    phases = line_change.change_phases(codes, times, period)
+    for kind in KINDS[1:3]:
+        both = sorted(set(phases[(kind, "up")]) | set(phases[(kind, "down")]))
+        assert [b - a for a, b in zip(both, both[1:])] == pytest.approx([50.0] * 3)
+    assert {kind for kind, _ in phases} == {"handoff at fine 55", "handoff at fine 8", "other"}
+    assert 6e-9 < stop < 8e-9
+
+
 def test_change_run_fits_its_budget():
-    # about 27 CPU-s a ns on the whole line at tt, against 10 CPU-minutes
+    # about 30 CPU-s a ns on the whole line at ss, against 10 CPU-minutes
     _, _, stop = schedule()
-    assert 15e-9 < stop < 18e-9
+    assert 19e-9 < stop < 22e-9
 
 
 def test_first_band_change_moves_the_fine_code_too():
@@ -60,7 +75,10 @@ def test_first_band_change_moves_the_fine_code_too():
 
 def test_kinds_of_change():
     assert line_change.kind((0, 4, 31), (0, 4, 32)) == "carry"
-    assert line_change.kind((0, 4, 55), (0, 5, 35)) == "handoff"
+    assert line_change.kind((0, 4, 55), (0, 5, 35)) == "handoff at fine 55"
+    assert line_change.kind((0, 5, 35), (0, 4, 55)) == "handoff at fine 55"
+    assert line_change.kind((0, 5, 8), (0, 4, 28)) == "handoff at fine 8"
+    assert line_change.kind((0, 4, 28), (0, 5, 8)) == "handoff at fine 8"
     assert line_change.kind((0, 15, 32), (1, 6, 32)) == "band"
     assert line_change.kind((0, 4, 31), (0, 4, 55)) == "other"
 
@@ -68,27 +86,80 @@ def test_kinds_of_change():
 ENV = {"SIGNOFF_DIR": "", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "0.7"}
 
 
-def test_change_part_gives_runts_and_transition_error(monkeypatch, tmp_path):
-    applied = [(0, 4, 31), (0, 4, 32), (0, 4, 31)]
-    records = [(0, 100e-12, False), (1, 101e-12, False), (1, 103e-12, True), (2, 100e-12, False)]
+RISING = ([(0, 4, 31), (0, 4, 32), (0, 4, 31)],
+          [(0, 100e-12, False), (1, 101e-12, False), (1, 103e-12, True), (2, 100e-12, False)])
+# falling edges: a hand-off edge 3 ps late, then a band change edge 5 ps late, which the falling
+# figure leaves to the band hold
+FALLING = ([(0, 4, 55), (0, 5, 35), (1, 6, 32)],
+           [(0, 225e-12, False), (1, 229e-12, True), (1, 227e-12, False), (2, 140e-12, False), (2, 135e-12, True)])
+
+
+def fake_edges(rising, falling):
+    def edges(table, vdd, codes, times, start=None, falling_edges=False, period=PERIOD, **more):
+        applied, records = falling if more.get("falling", falling_edges) else rising
+        return applied, records, 3, set()
+    return edges
+
+
+def test_change_part_gives_runts_and_both_edge_errors(monkeypatch, tmp_path):
     monkeypatch.setattr(line, "simulate", lambda env, name, text, stop: "table")
-    monkeypatch.setattr(line, "edges", lambda table, vdd, codes, times, start=None: (applied, records, 3, set()))
+    monkeypatch.setattr(line, "edges", fake_edges(RISING, FALLING))
     figures, notes, delays = line_change.change_part(dict(ENV, SIGNOFF_DIR=str(tmp_path)))
     assert delays[(0, 4, 32)] == pytest.approx(101e-12)
     assert figures["runt_pulses"] == 3
     assert figures["transition_error_ps"] == pytest.approx(2.0)
-    assert any(note.startswith("worst edge by change: carry 2 ps") for note in notes)
+    assert figures["falling_error_ps"] == pytest.approx(2.0)
+    assert any(note.startswith("4 GHz: worst rising edge by change: carry 2 ps") for note in notes)
+    assert any(note.startswith("4 GHz: worst falling edge by change: band 5 ps")
+               for note in notes)
+
+
+def test_falling_error_judges_the_falling_edges_alone(monkeypatch, tmp_path):
+    # the same records in the other order: the rising edges now carry the hand-off
+    monkeypatch.setattr(line, "simulate", lambda env, name, text, stop: "table")
+    monkeypatch.setattr(line, "edges", fake_edges(FALLING, RISING))
+    figures, _, _ = line_change.change_part(dict(ENV, SIGNOFF_DIR=str(tmp_path)))
+    assert figures["transition_error_ps"] == pytest.approx(5.0)
+    assert figures["falling_error_ps"] == pytest.approx(2.0)
+
+
+def test_slow_corner_adds_the_5_ghz_handoffs(monkeypatch, tmp_path):
+    runs = []
+    late = ([(0, 4, 55), (0, 5, 35)], [(0, 25e-12, False), (1, 36e-12, True), (1, 30e-12, False)])
+
+    def simulate(env, name, text, stop):
+        runs.append(name)
+        return name
+
+    def edges(table, vdd, codes, times, start=None, falling=False, period=PERIOD):
+        if table == "handoff_5ghz":
+            assert period == pytest.approx(200e-12)
+            return late[0], late[1], 1, set()
+        return fake_edges(RISING, RISING)(table, vdd, codes, times, start, falling=falling, period=period)
+    monkeypatch.setattr(line, "simulate", simulate)
+    monkeypatch.setattr(line, "edges", edges)
+    figures, notes, delays = line_change.change_part(dict(ENV, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="ss"))
+    assert runs == ["change", "handoff_5ghz"]
+    assert figures["runt_pulses"] == 4
+    assert figures["transition_error_ps"] == pytest.approx(6.0)
+    assert figures["falling_error_ps"] == pytest.approx(6.0)
+    assert (0, 5, 35) not in delays
+    assert any(note.startswith("5 GHz: rising edge after opening 1") and "outside by 6.000 ps" in note for note in notes)
+    runs.clear()
+    figures, _, _ = line_change.change_part(dict(ENV, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="tt"))
+    assert runs == ["change"] and figures["transition_error_ps"] == pytest.approx(2.0)
 
 
 def test_change_part_leaves_the_error_open_for_an_unsettled_code(monkeypatch, tmp_path):
     applied = [(0, 4, 31), (0, 15, 32)]
     records = [(0, 100e-12, False), (1, 140e-12, True)]
     monkeypatch.setattr(line, "simulate", lambda env, name, text, stop: "table")
-    monkeypatch.setattr(line, "edges", lambda table, vdd, codes, times, start=None: (applied, records, 5, set()))
+    monkeypatch.setattr(line, "edges", lambda table, vdd, codes, times, start=None, falling=False, period=PERIOD:
+                        (applied, records, 5, set()))
     figures, notes, delays = line_change.change_part(dict(ENV, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.665"))
     assert (0, 15, 32) not in delays
     assert figures == {"runt_pulses": 5}
-    assert any(note.startswith("transition_error_ps not printed") and "band 0 tap 15 fine 32" in note for note in notes)
+    assert any("transition_error_ps not printed" in note and "band 0 tap 15 fine 32" in note for note in notes)
 
 
 def test_change_part_fails_on_a_failed_run(monkeypatch, tmp_path):
@@ -105,8 +176,8 @@ def test_kind_errors_name_the_change_each_edge_borders():
     records = [(1, 98e-12, True), (2, 100e-12, False), (3, 116e-12, True), (3, 114e-12, False)]
     worst = line_change.kind_errors(delays, applied, records)
     assert worst["carry"] == pytest.approx(2e-12)
-    assert worst["handoff"] == pytest.approx(2e-12)
+    assert worst["handoff at fine 35"] == pytest.approx(2e-12)
     records = [(1, 101.5e-12, True), (3, 113e-12, True)]
     worst = line_change.kind_errors(delays, applied, records)
     assert worst["carry"] == pytest.approx(0.5e-12)
-    assert worst["handoff"] == pytest.approx(0.0)
+    assert worst["handoff at fine 35"] == pytest.approx(0.0)

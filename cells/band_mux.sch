@@ -271,18 +271,18 @@ C {lab_pin.sym} 2180 1420 0 0 {name=lab166 lab=hold}
 C {lab_pin.sym} 2220 1450 0 0 {name=lab167 lab=vdd}
 C {lab_pin.sym} 2220 1420 0 0 {name=lab168 lab=vdd}
 T {4 fins: series pair} 2260 1460 0 0 0.2 0.2 {}
-C {nfet.sym} 200 1640 0 0 {name=ng1 model=nmos_lvt nfin=2}
+C {nfet.sym} 200 1640 0 0 {name=ng1 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 220 1610 0 0 {name=lab169 lab=out}
 C {lab_pin.sym} 180 1640 0 0 {name=lab170 lab=m}
 C {lab_pin.sym} 220 1670 0 0 {name=lab171 lab=vss}
 C {lab_pin.sym} 220 1640 0 0 {name=lab172 lab=vss}
-T {2 fins: drives tap 0 like a coarse cell} 260 1680 0 0 0.2 0.2 {}
-C {nfet.sym} 600 1640 0 0 {name=ng2 model=nmos_lvt nfin=2}
+T {4 fins: the section's falling edge, as fast as the NAND's series pair was} 260 1680 0 0 0.2 0.2 {}
+C {nfet.sym} 600 1640 0 0 {name=ng2 model=nmos_lvt nfin=4}
 C {lab_pin.sym} 620 1610 0 0 {name=lab173 lab=out}
 C {lab_pin.sym} 580 1640 0 0 {name=lab174 lab=hold}
 C {lab_pin.sym} 620 1670 0 0 {name=lab175 lab=vss}
 C {lab_pin.sym} 620 1640 0 0 {name=lab176 lab=vss}
-T {2 fins: matches the other pull-down} 660 1680 0 0 0.2 0.2 {}
+T {4 fins: matches the other pull-down} 660 1680 0 0 0.2 0.2 {}
 C {pfet.sym} 1000 1640 0 0 {name=pm model=pmos_lvt nfin=1}
 C {lab_pin.sym} 1020 1610 0 0 {name=lab177 lab=mb}
 C {lab_pin.sym} 980 1640 0 0 {name=lab178 lab=m}

@@ -30,7 +30,9 @@ def change_codes():
     codes, shifts = [(0, 4, 31)], [0.0]
     codes += alternate(((0, 4, 31), (0, 4, 32)))
     shifts += [PHASE_STEP] * 2 * CHANGES
-    for pair in (HIGH_HANDOFF, LOW_HANDOFF):
+    # The step between the two hand-off pairs goes up, because a step of 20 ps or more down cuts
+    # one high pulse below 40% of the period at ss (a runt of the schedule, not of the line).
+    for pair in (LOW_HANDOFF, HIGH_HANDOFF):
         codes.append(pair[0])
         shifts.append(0.0)
         codes += alternate(pair)
@@ -46,14 +48,14 @@ def change_codes():
 
 
 def handoff_codes(period):
-    """Hand-offs at fine 55 and at fine 8, each twice each way, one phase step of the period apart."""
+    """Hand-offs at fine 8 and at fine 55, each twice each way, one phase step of the period apart."""
     step = period / (2 * CHANGES)
-    codes, shifts = [HIGH_HANDOFF[0]], [0.0]
-    codes += alternate(HIGH_HANDOFF)
-    shifts += [step] * 2 * CHANGES
-    codes.append(LOW_HANDOFF[0])
-    shifts.append(0.0)
+    codes, shifts = [LOW_HANDOFF[0]], [0.0]
     codes += alternate(LOW_HANDOFF)
+    shifts += [step] * 2 * CHANGES
+    codes.append(HIGH_HANDOFF[0])
+    shifts.append(0.0)
+    codes += alternate(HIGH_HANDOFF)
     shifts += [step] * 2 * CHANGES
     return codes, shifts
 

@@ -65,6 +65,14 @@ def test_change_run_fits_its_budget():
     assert 19e-9 < stop < 22e-9
 
 
+@pytest.mark.parametrize("codes", [line_change.change_codes()[0], line_change.handoff_codes(200e-12)[0]])
+def test_no_step_down_beyond_one_hand_off(codes):
+    # a fine step of 27 codes down cut a high pulse to 95.8 ps at ss, under 40% of the period
+    for old, new in zip(codes, codes[1:]):
+        if old[0] == new[0]:
+            assert (new[1] - old[1]) * 20 + new[2] - old[2] > -8
+
+
 def test_first_band_change_moves_the_fine_code_too():
     codes = line_change.change_codes()[0]
     band = [(old, new) for old, new in zip(codes, codes[1:]) if old[0] != new[0]]

@@ -36,6 +36,7 @@ module micskew_logic (
   localparam logic [5:0] K_MAX       = 6'd40;
   localparam logic [1:0] LATENCY     = 2'd3;   // updates from a code change to the decision that sees it
   localparam logic [2:0] RUN_OVERRIDE = 3'd6;  // acted decisions of one sign that end the locked skipping
+  localparam logic signed [7:0] SWING_MAX = 8'sd5;  // widest swing of a settled bang-bang cycle
   localparam logic [5:0] FLOOR       = 6'd3;   // lowest position a search may end at
   localparam logic signed [7:0] STRAY_MAX = 8'sd3;  // codes outside the locked centre that clear lock
   localparam logic [7:0] SETTLE_TIME = 8'd16;  // updates for the dividers after reset
@@ -170,7 +171,7 @@ module micskew_logic (
   logic        mean_wait_q, mean_wait_d;    // f2 in the divider
   logic        k_cal_q, k_cal_d;            // k calibrated since reset
   logic [1:0]  skip_q, skip_d;              // locked decisions still to skip after a fine move
-  logic        held_q, held_d;              // a locked move away from the two codes waits for a second decision
+  logic [1:0]  edge_run_q, edge_run_d;      // decisions of one sign that saw the code at or past the edge of the swing
   logic [5:0]  turn0_q, turn0_d;            // fine codes at the last five reversals, turn0 the latest
   logic [5:0]  turn1_q, turn1_d;
   logic [5:0]  turn2_q, turn2_d;
@@ -359,8 +360,10 @@ module micskew_logic (
 
   // LOCKED DITHER
   logic [5:0] swing_centre;
+  logic       swing_narrow;
 
   assign swing_centre = 6'(({1'b0, fine_q} + {1'b0, turn0_q} + {6'd0, step_up}) >> 1);
+  assign swing_narrow = turn_change(fine_q, turn0_q) <= SWING_MAX;
 
   // Shift a reversal code with the hand-off, saturated
   function automatic logic [5:0] shift_code(input logic [5:0] code, input logic up, input logic [5:0] amount);
@@ -385,6 +388,14 @@ module micskew_logic (
     larger = first > second ? first : second;
   endfunction
 
+  function automatic logic [5:0] larger_code(input logic [5:0] first, input logic [5:0] second);
+    larger_code = first > second ? first : second;
+  endfunction
+
+  function automatic logic [5:0] smaller_code(input logic [5:0] first, input logic [5:0] second);
+    smaller_code = first < second ? first : second;
+  endfunction
+
   logic signed [7:0] turn_drift;  // largest change between reversals of one kind over two cycles
   logic [5:0] recent0, recent1, recent2, recent3, recent4;  // reversal codes with this update's reversal
 
@@ -396,6 +407,27 @@ module micskew_logic (
 
   assign turn_drift = larger(larger(turn_change(turn0_q, turn2_q), turn_change(turn1_q, turn3_q)),
                              turn_change(turn2_q, turn4_q));
+
+  // Edges of the swing, from the last two reversals of each kind
+  logic [5:0] edge_high, edge_low;
+  logic       seen_out, code_out;
+
+  assign edge_high = larger_code(larger_code(turn0_q, turn1_q), larger_code(turn2_q, turn3_q));
+  assign edge_low  = smaller_code(smaller_code(turn0_q, turn1_q), smaller_code(turn2_q, turn3_q));
+  assign seen_out  = step_up ? fine_seen_q >= edge_high : fine_seen_q <= edge_low;
+  assign code_out  = step_up ? fine_q >= edge_high : fine_q <= edge_low;
+
+  // Two wrong decisions in a row near the lock point would take the code past the swing, so
+  // in a still dither a move that continues past its edge waits until three decisions of one
+  // sign, skipped ones included, have seen the code there. Further moves then follow the run
+  // at once, so a step still clears lock in time. A drifting lock point is not held.
+  logic [1:0] edge_run_next;
+  logic       held;
+
+  assign edge_run_next = !seen_out ? 2'd0
+                       : (edge_run_q != 2'd0 && run_late_q == late_sync) ? (edge_run_q == 2'd3 ? 2'd3 : edge_run_q + 2'd1)
+                       : 2'd1;
+  assign held          = lock_q && dir_valid_q && !reversal && turn_drift <= 8'sd1 && code_out && edge_run_next != 2'd3;
 
   function automatic logic stray_of(input logic signed [7:0] level, input logic [5:0] turn0, input logic [5:0] turn1,
                                     input logic [5:0] turn2, input logic [5:0] turn3, input logic [5:0] turn4);
@@ -446,7 +478,7 @@ module micskew_logic (
     k_cal_d      = k_cal_q;
     k_found_d    = k_found_q;
     skip_d       = skip_q;
-    held_d       = held_q;
+    edge_run_d   = 2'd0;
     turn0_d      = turn0_q;
     turn1_d      = turn1_q;
     turn2_d      = turn2_q;
@@ -684,6 +716,8 @@ module micskew_logic (
           count_d      = count_q == 8'hff ? count_q : count_q + 8'd1;
           if (count_q >= LEARN_WINDOW)
             learn_armed_d = 1'b0;
+          if (lock_q && ignore_q == 2'd0)
+            edge_run_d = edge_run_next;
 
           if (ignore_q != 2'd0) begin
             ignore_d = ignore_q - 2'd1;
@@ -691,14 +725,8 @@ module micskew_logic (
           // too lets the return from one overshoot fire the next, a six-code cycle.
           end else if (lock_q && skip_q != 2'd0 && moves_q < RUN_OVERRIDE) begin
             skip_d = skip_q - 2'd1;
-          // A wrong decision near the lock point would leave the two codes, so in a still
-          // dither the first two moves that continue the last one wait for the next decision
-          // to agree. A drifting lock point needs every move, and is not held.
-          end else if (lock_q && dir_valid_q && !reversal && moves_q < 3'd3 && !held_q && turn_drift <= 8'sd1) begin
-            held_d = 1'b1;
-          end else begin
+          end else if (!held) begin
             acted       = 1'b1;
-            held_d      = 1'b0;
             moves_d     = reversal || !dir_valid_q ? 3'd1 : (moves_q == 3'd7 ? moves_q : moves_q + 3'd1);
             fine_d      = fine_step;
             dir_valid_d = 1'b1;
@@ -763,10 +791,18 @@ module micskew_logic (
             fine_d    = fine_step;
           end else if (!lock_q && acted && reversal && tap_d == tap_q && since_move_d >= lock_count_q
               && reversals_d >= 2'd2 && !cal_wait_q) begin
-            lock_d = 1'b1;
-            lol_d  = 1'b0;
-            fine_d = swing_centre;
-            skip_d = LATENCY - 2'd1;
+            lock_d  = 1'b1;
+            lol_d   = 1'b0;
+            fine_d  = swing_centre;
+            skip_d  = LATENCY - 2'd1;
+            // The locked swing counts as still from here. A swing wider than a settled
+            // bang-bang cycle was still closing in, so its centre is no estimate of the lock
+            // point and the swing itself is kept.
+            turn0_d = swing_narrow ? swing_centre : recent0;
+            turn1_d = swing_narrow ? swing_centre : recent1;
+            turn2_d = swing_narrow ? swing_centre : recent0;
+            turn3_d = swing_narrow ? swing_centre : recent1;
+            turn4_d = swing_narrow ? swing_centre : recent0;
           // A hand-off lands on the shifted reversal codes by construction, so the stray is
           // judged only without one, against the codes before any shift. That keeps the
           // shift out of the stray logic.
@@ -897,7 +933,7 @@ module micskew_logic (
       mean_wait_q  <= 1'b0;
       k_cal_q      <= 1'b0;
       skip_q       <= 2'd0;
-      held_q       <= 1'b0;
+      edge_run_q   <= 2'd0;
       turn0_q      <= FINE_START;
       turn1_q      <= FINE_START;
       turn2_q      <= FINE_START;
@@ -944,7 +980,7 @@ module micskew_logic (
       mean_wait_q  <= mean_wait_d;
       k_cal_q      <= k_cal_d;
       skip_q       <= skip_d;
-      held_q       <= held_d;
+      edge_run_q   <= edge_run_d;
       turn0_q      <= turn0_d;
       turn1_q      <= turn1_d;
       turn2_q      <= turn2_d;

@@ -55,8 +55,8 @@ After reset the codes sit at band 0, tap 0, fine 32 for 16 updates while the div
 - **Calibration retry.** The first failed calibration after a search, a preset or a restart starts the search again from band 0 tap 0, because a reference step during calibration can leave the lock point anywhere. The second sets cal_fail. A calibration that passes its check clears the retry. A search that steps past band 3 tap 15 sets cal_fail at once.
 - **Mean division.** A sequential restoring divider gives two quotient bits an update, so each mean is ready four updates after its dither cycle closes. The calibration direction is taken at the close from the window sum (sum below 32 times the sample count), so it does not wait for the division. The step back to the found tap comes five updates after the f2 cycle closes, and the check ends five updates after its own cycle closes. Meanwhile the codes hold and the decisions are dropped.
 - **Tracking.** The fine code moves one step per update in the direction of the decision (late moves it down). When it would reach 55 the tap goes up and the fine code drops by the step of that tap boundary, and when it would reach 8 the tap goes down and the fine code rises by it. The step is k until a correction has been learned for the boundary (see Hand-off correction). Codes saturate and never wrap. The L decisions after any tap move are ignored. With no calibrated k since reset no hand-off is taken, and the fine code saturates instead.
-- **Locked dither.** The two-code mode starts in the update that asserts lock, which is always a reversal, and the fine code is set there to the centre of the swing between that reversal and the one before. From then on the two decisions (L - 1) after each fine move are skipped unless six acted decisions of one sign have come. A plain bang-bang loop with a latency of three updates settles in a five-step, ten-update cycle, and the two-code mode holds the code on two adjacent codes instead. The code of the lock update is already the locked one, so the dither counted from lock has no swing in it.
-- **Held moves.** While locked in a still dither, the first two moves that continue the previous move (not a reversal) each wait for the next decision, and are made only if it agrees. A decision that disagrees is acted on as a reversal, and a held decision does not count toward the six. A still dither is one in which no two reversals of one kind over the last two cycles differ by more than one code. A drifting lock point is followed without the wait.
+- **Locked dither.** The two-code mode starts in the update that asserts lock, which is always a reversal, and the fine code is set there to the centre of the swing between that reversal and the one before. From then on the two decisions (L - 1) after each fine move are skipped unless six acted decisions of one sign have come. A plain bang-bang loop with a latency of three updates settles in a five-step, ten-update cycle, and the two-code mode holds the code on two adjacent codes instead. The code of the lock update is already the locked one, so the dither counted from lock has no swing in it. The stored reversal codes are set to that code as well, so the dither counts as still from lock. A swing wider than five codes was still closing in, and its centre is no estimate of the lock point, so then the last two reversal codes are kept and repeated instead.
+- **Held moves.** The edges of the swing are the highest and the lowest of the last four reversal codes. While locked in a still dither, a move that continues the previous move (not a reversal) from a code at or past the edge waits until three decisions of one sign in a row have seen a code at or past that edge. Skipped and held decisions count toward the three, so after a move past the edge the run carries the next move at once. A decision that disagrees is acted on as a reversal, and a held decision does not count toward the six. Moves inside the swing are not held. A still dither is one in which no two reversals of one kind over the last two cycles differ by more than one code. A drifting lock point is followed without the wait.
 - **Lock.** lock is asserted at the first acted reversal after LOCK_CFG lock count updates (8) with no tap move and at least two reversals. It stays asserted through hand-offs. It clears when an acted decision asks for a code more than three codes outside the locked centre, or when a run of one sign restarts the search. The locked centre is the span of the last three reversal codes (one whole dither cycle), widened on both sides by the largest change between reversals of one kind over the last two cycles. The code asked for is the code the decision saw, moved by one step, so moves still in flight after the override are not counted. A hand-off moves the five stored reversal codes with the fine code, and the stray is not judged in the update of a hand-off, which lands on the shifted codes by construction. After a preset without k, lock waits for the calibration that the first reversal starts.
 - **Loss of lock.** LOCK_CFG loss count (24) decisions of one sign while tracking raise lol, clear lock and restart the search from band 0 tap 0, fine 32, without the divider wait. The count runs on through hand-offs and ignored decisions, because after a step the hand-offs come every k updates, and it ends only at a decision of the other sign. It is not kept during a search or calibration. Lock has usually cleared about ten updates before the restart, and the search then finds the first period again (the second where the range floor applies).
 - **Hand-off correction.** The logic keeps a signed 5-bit correction to k for each of the 15 tap boundaries of the band, cleared when k is calibrated and at a preset load. A hand-off across boundary b (between taps b and b + 1) shifts the fine code by k plus the correction of b, limited to 8 to 40, so the code lands inside 15 to 48 and never reaches a hand-off point. The two steps next to the tap are registered and lag the tap, k and the table by one update. Three decisions are ignored after every tap move, calibration and preset, so the lag matters only for a hand-off in the update after a correction is written. That needs the code to run from the landing point to a hand-off point and sit still there within the 64 updates of the judgement, and that hand-off would then use the step from before the write. A hand-off is judged when it fires while locked from a still dither (three reversals at the old tap, the last two of each kind equal). The lock point is then taken to be the code next to the hand-off point (54 going up, 9 going down), moved by the shift. Within 64 updates of the hand-off, at the first reversal that is at least the third since the move and whose swing is still (the last two reversals of its kind within one code), the centre of the last swing is compared with that estimate. When they differ by two codes or more, the difference, rounded to whole codes, is added to the correction of b with the sign that would have made the shift right. Another tap move, a calibration or a restart drops the judgement.
@@ -67,7 +67,7 @@ Several choices in these rules are ours:
 - Only acted decisions count toward the six that end the skipping. Counting the skipped ones as well let the return from one overshoot fire the next, and one wrong decision started a six-code cycle (doc/failures/logic_override_cycle.md). Lock now clears 15 updates after a 3.0 to 5.0 GHz or 4.0 to 3.8 GHz step (three updates of latency and four moves, one every three updates), against 10 updates for the 3.0 to 5.0 GHz step of case 5 with every decision counted.
 - The locked centre is taken as the span of the last three reversal codes, so that one wrong decision does not move it past the codes before it. On the second period a ramp can move the lock point as fast as the gated moves follow it, so the span is widened by the recent drift between reversals and the moves in flight are left out (doc/failures/logic_second_period_drift.md). A still dither shows no drift, so a step from it clears lock after the same four codes.
 - Lock waits for a reversal so that the two-code mode can start with it. Before, lock asserted at the eighth update with no tap move and the two-code mode followed at the next reversal, so the first locked updates held part of a five-code swing, and the locked_dither row read three codes from lock (doc/loop.md). The wait costs at most half a swing, and the cold starts then still locked within 124 to 166 updates at tt, as before the change.
-- The held moves came from the sampler noise. With 0.3 ps rms of noise, about half a fine code, a lock point near one code makes single wrong decisions common, and each one moved the code off the pair. Holding every continuing move also made the steps clear lock later and the second-period ramps lose it, so the hold is limited to the first two moves and to a still dither (doc/failures/logic_noise_dither.md).
+- The held moves came from the sampler noise. With 0.3 ps rms of noise, about half a fine code, a lock point near one code makes single wrong decisions common, and each one moved the code off the pair. Holding every continuing move also made the steps clear lock later and the second-period ramps lose it, so the hold was first limited to the first two moves and to a still dither (doc/failures/logic_noise_dither.md). With one agreeing decision asked at each of those moves, two wrong decisions in a row still took the code to a fourth code on the ff tables, so the wait now sits at the edge of the swing, where it costs a step the same two updates (doc/failures/logic_noise_spread.md). A further wait past the edge made the second-period ramps lose lock.
 - The hand-off correction is judged only from a still dither and against the code next to the hand-off point, because drift during the judgement would be learned as a step error, and the swing centre before the hand-off lies half a code behind the lock point that has just crossed it (doc/failures/logic_handoff_judging.md). A correction below two codes is not learned, so a line without mismatch keeps k at every boundary.
 - The search in the new band after a range shift came from the measured tables, where a band is up to 2.4 coarse steps shorter than ten taps (doc/failures/logic_range_shift_band.md). It ends at the same taps as the slew that it replaced (doc/failures/logic_slew_calibration.md).
 - A run of one sign restarts the search instead of slewing. The slew stopped at the first reversal with no period check, so a 3.0 to 4.6 or 5.0 GHz step relocked on two periods, and a preset carrying k could not leave its band (doc/failures/logic_slew_periods.md). The restart costs up to 24 + 184 + 60 + 40 updates.
@@ -130,15 +130,15 @@ A restart is counted when the state enters SEARCH other than for the search afte
 
 ### Results
 
-Logic bench, model, all cases as above, on the RTL with the restart on a run of one sign, the presets with k, the calibration check and retry, the LOCK_CFG floors and the reset synchroniser. `signoff sim signoff/micskew.toml logic --out /tmp/logicwork/logicrun` took 218.5 s of CPU with the lint and compile:
+Logic bench, model, all cases as above, on the RTL with the restart on a run of one sign, the presets with k, the calibration check and retry, the LOCK_CFG floors, the reset synchroniser and the held moves at the edge of the swing. `signoff sim signoff/micskew.toml logic --out /tmp/logicwork/final/logicrun` took 153 s of CPU with the lint and compile:
 
 | figure | value |
 |---|---|
-| failures | 3 of 1472 checks |
+| failures | 0 of 1472 checks |
 | cal_fail_flagged | 1 |
 | reset_unknown_outputs | 0 |
 
-The three failures are noise runs whose fine code spread over four codes with lock held (case 15 at ff, case 17 seed 22 at tt and ff). They stay in the bench as misses, and doc/failures/logic_noise_spread.md gives the cause and the seed runs behind it.
+Before the held moves moved to the edge of the swing, three noise runs failed with their fine code spread over four codes and lock held (case 15 at ff, case 17 seed 22 at tt and ff). doc/failures/logic_noise_spread.md gives the cause, the three attempts and the seed runs that show the margin left.
 
 | case | result |
 |---|---|
@@ -156,29 +156,29 @@ The three failures are noise runs whose fine code spread over four codes with lo
 | range floor | ss 5 GHz locks at band 0 tap 11 on the second period at update 186 |
 | locked dither | two adjacent codes at all nine points |
 | lock entries and steps | all five entries followed by the two-code dither, the two steps cleared lock 15 updates after the step |
-| sampler noise | no lock drop and no lol in 2000 updates at tt, ss and ff, fine code high less low 2 at tt and ss and 3 at ff (miss), peak error 1.01 ps |
+| sampler noise | no lock drop and no lol in 2000 updates at tt, ss and ff, fine code high less low 2 at every corner, peak error 0.77 ps |
 | table presets | all 36 lock at one period, at 200 to 215 updates on the tt tables, 146 to 167 on ss and 240 to 248 on ff |
-| dither from lock | high less low 1 at all nine points without noise. With noise 2 in seven runs and 3 in two (seed 22 at tt and ff, misses), no tap move and no lock drop |
+| dither from lock | high less low 1 at all nine points without noise. With noise 2 in eight runs and 1 in one (seed 23 at ff), no tap move and no lock drop |
 | hand-off correction | see below |
 | reference steps | all 12 restart once with lol and relock on the period a cold start finds, 146 to 243 updates after the step |
 | band-end presets | all six lock at 116 or 117 updates, position 10 fine 24 to 26 and position 16 fine 24 to 26, k 15, 16 and 13 at tt, ff and ss |
-| preset and ramps | with k, lock at 17 and 18 updates with no tap move, without k at 100 and 106 after calibration. No lock drop or lol in any of the four ramps, peak error 1.23 ps |
+| preset and ramps | with k, lock at 17 and 18 updates with no tap move, without k at 100 and 106 after calibration. No lock drop or lol in any of the four ramps, peak error 1.24 ps |
 | LOCK_CFG floors | reads back 0x1808 after the write of 0, no lol, no tap move and no restart in 2000 noisy updates |
 | steps during calibration | all 36 lock with no cal_fail and k within 2 codes, at 82 to 234 updates. The check ran calibration again in 20 and the search ran again in 7 |
 
-Case 18 gave the same shifts as before this change, on the boundary next to the lock tap (band 0 taps 7 and 8 at tt, band 0 taps 3 and 4 at ss, band 1 taps 6 and 7 at ff), as the shift less the step in fine codes:
+Case 18 gave these shifts on the boundary next to the lock tap (band 0 taps 7 and 8 at tt, band 0 taps 3 and 4 at ss, band 1 taps 6 and 7 at ff), as the shift less the step in fine codes. They are the same as before the held moves changed, except at the first ff crossing, where the step read 18.28 codes instead of 18.29:
 
 | corner | k | step as measured, crossings 1, 2, 3 | step +5 codes, crossings 1, 2, 3 | step -5 codes, crossings 1, 2, 3 |
 |---|---|---|---|---|
 | tt | 24 | +0.23, +0.03, +0.23 | -4.82, -0.03, +0.18 | +5.29, -0.91, -0.71 |
 | ss | 30 | -0.08, -0.08, -0.08 | -5.11, +0.89, +0.89 | +5.01, -0.99, -0.99 |
-| ff | 18 | -0.29, -0.54, -0.29 | -5.33, +0.42, +0.67 | +4.76, -0.50, -0.24 |
+| ff | 18 | -0.28, -0.54, -0.29 | -5.33, +0.42, +0.67 | +4.76, -0.50, -0.24 |
 
 - With the tables as measured, nothing was learned and every crossing shifted by exactly k.
 - With a step error, the first crossing learned 5 or 6 codes (-6 or -5 for the shorter step). The second and third crossings held lock at every corner.
 - The first crossing cleared lock and relocked in five of the six runs with a step error, because the code then strays more than three codes from the locked centre.
 - Calibration stepped down at every corner, so every run crossed up first and the step error was always put above the lock tap. The bench's other branch, with the error below the lock tap, was not used.
-- Where the code landed against the lock code of the new tap was within 0.69 to 1.51 codes on the line as measured, and within 0.04 to 1.94 codes on the second and third crossings with a step error.
+- Where the code landed against the lock code of the new tap was within 0.72 to 1.48 codes on the line as measured, and within 0.04 to 1.94 codes on the second and third crossings with a step error.
 
 Case 7 from positions 1 and 2 failed with lock cleared 19 times in each ramp before the locked centre was widened. The three attempts and the margin left are in doc/failures/logic_second_period_drift.md. The attempts at the held moves, with the margin left against sampler noise, are in doc/failures/logic_noise_dither.md.
 
@@ -196,3 +196,5 @@ The flow was run once on this RTL (`signoff sim signoff/micskew.toml flow --out 
 | cell area | 524.3 µm² | |
 
 The same flow on the RTL before this change (slew and no calibration check) gave +97.7 ps of setup slack, +19.1 ps of hold slack, 0 violations, 0.254 mW, 300 flops and 526.8 µm². The reset synchroniser, PRESET_K, k_found, the retry and the wait for calibration after a preset add flops, and the slew's arithmetic went, so the area is about the same. A run on an earlier RTL failed setup by 257.2 ps at the slow library before the hand-off steps were registered (doc/failures/logic_handoff_timing.md).
+
+The flow has not been run since the held moves moved to the edge of the swing. That change adds one flop (the one-bit hold flag gave way to a two-bit run count) and puts the edge comparators (the largest and smallest of four reversal codes, then a compare with the code) in front of the hold, which gates the next fine code. The figures above are from the RTL before it.

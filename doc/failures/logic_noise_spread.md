@@ -18,7 +18,7 @@ Case 15 was run with 8 more seed sets (100, 110 up to 170, plus the corner index
 
 ## Attempts
 
-Three rules were tried. Each was first run on the cases that it could break (5, 7, 11, 13 to 15, 17, 18 and 21, model, interim tables) and on more seeds of the noise cases, and the first and third were run on the whole bench. The seed figures come from cases 15 and 17 run alone with `+case` and a copy of tb/logic_tb.sv whose seed bases are plusargs: case 15 with bases 100, 110 up to 170 (24 runs of 2000 updates) and case 17 with bases 31, 41 up to 81 (54 noise runs of 300 updates). On the RTL before the attempts (commit 65de388), 11 of the 24 case 15 runs spread over four codes (tt 4, ss 1 and ff 6 of 8 each) and 7 of the 54 case 17 runs did.
+Three rules were tried. Each was first run on some of the cases that it could break (from 5, 7, 11, 13 to 15, 17, 18, 21 and 22, model, interim tables) and on more seeds of the noise cases, and the first and third were run on the whole bench. The seed figures come from cases 15 and 17 run alone with `+case` and a copy of tb/logic_tb.sv whose seed bases are plusargs: case 15 with bases 100, 110 up to 170 (24 runs of 2000 updates) and case 17 with bases 31, 41 up to 81 (54 noise runs of 300 updates). On the RTL before the attempts (commit 65de388), 11 of the 24 case 15 runs spread over four codes (tt 4, ss 1 and ff 6 of 8 each) and 7 of the 54 case 17 runs did.
 
 | attempt | rule | steps cleared after | noise runs over three codes (case 15, case 17) | other failures |
 |---|---|---|---|---|

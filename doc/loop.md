@@ -123,15 +123,32 @@ bridges with 20 ps edges and reach the line's pins through 50 ohm, as in the lin
 lol leave through dac bridges with 10 ps edges into 1 fF.
 
 The deck starts from zero volts with a 50 ps supply ramp, because the TSPC nodes have no DC
-operating point. rst_n is pulsed low from 0.2 to 1 ns. The wrapper then writes PRESET and a
-preset load through the register port on the second and third falling lclk edges, so tracking
-starts from the preset at the second or third update. It writes one line per rising lclk edge to
-loop_trace.txt with the decision it sampled and the codes it set. While ngspice runs, the bench
-prints each new line of that trace to stderr (simulated time, update, codes, late and lock), so
-a run of tens of minutes can be followed.
+operating point. rst_n is pulsed low from 0.2 to 1 ns. The wrapper then makes three register
+writes on successive falling lclk edges, from the first after reset:
+
+| write | register | word |
+|---|---|---|
+| 1 | PRESET (0x02) | band, tap and fine of the preset |
+| 2 | PRESET_K (0x06) | k in bits 5:0, bit 6 set when the bench gives `+preset_k=N` |
+| 3 | CTRL (0x00) | 0x0005, enable and preset load |
+
+The logic restarts itself until two rising edges after reset have passed, so the load is taken
+at update 2 (12 ns), the earliest it can be. `+write_edge=N` moves the three writes N falling
+edges later together (loopdeck.WRITE_EDGE), for a logic that synchronises the release of rst_n.
+On the next two falling edges the wrapper sets the read address to PRESET and then PRESET_K and
+writes what it reads back to loop_registers.txt. The bench fails when a word read back differs
+from the word written, after the figures of the run have been printed.
+
+The wrapper writes one line per rising lclk edge to loop_trace.txt with the decision it sampled
+and the codes it set. While ngspice runs, the bench prints each new line of that trace to stderr
+(simulated time, update, codes, late and lock), so a run of tens of minutes can be followed.
+tb/cosim/run_end.sv raises `done`, on which the deck stops: in the whole form two updates after
+the first whole locked dither cycle, and in the short form (`+short_form`) one update after the
+first change of direction that follows the first move, so that the update after the turn has a
+whole lclk cycle of clk_out edges.
 
 The deck sets `.options xtrtol=7`, because the bridges would otherwise cut trtol to 1 for the
-whole deck. The time step is capped at 1.25 ps (see Time step below).
+whole deck, and `.options klu`. The time step is capped at 1.25 ps (see Time step below).
 
 `loopdeck.run` returns:
 
@@ -164,55 +181,117 @@ block fit.
 
 ## Loop bench at each corner
 
-At tt the bench runs the whole loop on transistors. It starts 6 fine codes late of the lock codes
-from the fitted line, lasts 144 ns, and must hold lock to the end with one whole dither cycle
-after lock. At ss and ff it runs the two-run form instead:
+The bench runs the two-run form at tt, ss and ff, and for the wire-doubled twin at tt. Both runs
+start from the same preset with the fitted k in it:
 
-- the settling run, on the model fitted at that corner, from the same 6-code preset for 200
-  updates;
-- a short run on transistors that starts 3 codes late of the lock codes and lasts 40 ns. The
-  preset takes hold at update 2 (12 ns) and the first move comes at update 6 (28 ns). From the
-  preset to the end the run spans 112 reference cycles, and updates 2 to 8 have an error, which
-  covers three moves.
+- a short run on transistors alone (the deck above);
+- the settling run, with the line and div16 behavioural in d_cosim beside the logic and rx, the
+  divider's receiver, out_buf and pd on transistors, until one whole dither cycle after lock or
+  200 ns (benches/settledeck.py, doc/settle.md).
 
-The short run must show lclk cycles of exactly 16 reference periods and a first move against the
-error before it, or the bench fails. The model is compared with it on every update it holds.
+The whole loop on transistors is left to `make loop-whole` (below).
 
-| figure | tt | ss, ff |
-|---|---|---|
-| locked | whole loop: lock held to the end, one whole dither cycle after lock | settling run holds lock for a whole dither cycle, and the short run shows the divider count and a correction of the right sign |
-| phase_error_ps | whole loop: mean error over whole dither cycles, plus the sampler's 3σ offset over 30 seeds | settling run: mean error over whole dither cycles, plus the sampler's 3σ offset over 30 seeds on transistors |
-| agreement_pct | whole loop against the model, from the update before the first move to one update after the third turn | short run against the model on every update it holds |
-| dither_codes | the larger of the whole loop and the settling run, fine codes peak-to-peak over whole dither cycles | settling run |
-| alternate_edge_ps | whole loop, over whole dither cycles | short run, while the preset codes stand (updates 2 to 6) |
-| sampler_error_ps | whole loop: mean error over whole dither cycles less the sampler's offset in its own bench | not printed |
-| power_mw | whole loop, over whole dither cycles | not printed |
-| model_added_latency | updates of latency added to the model, chosen on the whole loop | chosen on the short run |
+The preset is the third fine code above the sampler's threshold at the lock-point tap, so the
+code three below it is the first to read early. The threshold is where the fitted delay is one
+period plus the sampler's offset (pd_offset_ps, loaded deck), and the preset then sits two to
+three codes late of it. k is the fitted tap step over the fitted fine step, rounded, and must lie
+within 8 to 40.
 
-Each printed figure is preceded on stderr by a `loop.py:` line that names its run. The model's
-added latency (0, 1 or 2 updates) is the one that agrees best with the transistor trace
-(doc/model.md), and the settling run uses it.
+The short run takes the preset at update 2 (12 ns). The logic ignores the three decisions after
+a preset, so the first move comes at update 6 (28 ns) and sees the error of the preset codes. The
+loop moves one code an update, and a decision sees the code of three updates before, so the
+first early decision comes at update 11, the code turns at update 10 and the deck stops at the
+start of update 12 (52 ns), whatever the threshold's fraction. The second code above the
+threshold would stop at 48 ns, but its step of one to two codes let the model's straight fine
+step miss by 20.8% at tt (doc/failures/loop_short_step.md), and a preset one code late could
+leave no step at all. The deck stops at 60 ns at the latest, and a run that has not turned by
+then fails.
+
+The short run must show lclk cycles of exactly 16 reference periods, a first move against the
+error before it, a turn after it, and an error in the update after the turn, or the bench fails.
+
+| figure | run |
+|---|---|
+| locked | settling run holds lock for a whole dither cycle, and the short run shows the divider count and a first move of the right sign |
+| phase_error_ps | settling run: mean error over whole dither cycles, plus the sampler's 3σ offset over 30 seeds on transistors |
+| agreement_pct | short run against the model, on every update from the one before the first move to the one after the first turn |
+| dither_codes | settling run, fine codes peak-to-peak over whole dither cycles |
+| alternate_edge_ps | short run, while the preset codes stand (updates 2 to 6) |
+| power_mw | short run, over the whole lclk cycles in which the preset codes stand (updates 3 to 5) |
+| pd_offset_ps, pd_seed_mean_ps, pd_seed_3sigma_ps, pd_offset_15ps_fb_ps | sampler offset bench inside the fit |
+| fit_t_fixed_ps, fit_t_coarse_ps, fit_t_fine_ps, fit_pd_offset_ps, fit_residual_ps | block and lock-point runs |
+
+Each printed figure is preceded on stderr by a `loop.py:` line that names its run, and every
+part prints its CPU (`loop.py: cpu PART`), with a summary at the end. The short run holds its
+codes two codes from lock for the power figure, which differs from the locked power only by the
+line's fine code. The model's latency is that of the logic and line pipeline, with no added
+updates (doc/model.md).
 
 `alternate_edge_ps` is half the difference between the mean even and odd clk_out periods, which
 is how far every second edge sits from the middle of its neighbours. An odd period at the end of
 the span is dropped. In the first cut's CI run at tt the periods alternated 250.34 and 249.66 ps,
 which gives 0.33 ps.
 
+### Whole loop (`make loop-whole`)
+
+`make -j3 loop-whole` runs the whole closed loop on transistors at tt, ss and ff, each corner as
+its own `signoff sim` (`LOOP_FORM=whole`, `--at wire_scale=1`) with one ngspice at a time, the
+three side by side. Each starts three codes late of the lock codes with the fitted k in the
+preset, holds mon_in idle, and stops two updates after one whole dither cycle after lock, or at
+200 ns. The recipe prints the bench's notes (the trace lines and the CPU of each part) with the
+corner in front as they reach the log, and writes every figure, note and exit status to
+build/loop-whole/figures.txt. It costs 46 to 67 CPU-minutes a corner, so it is run once for each
+change of the delay path or the logic and never by CI.
+
+| figure | whole form |
+|---|---|
+| locked | lock held to the end, one whole dither cycle after lock |
+| phase_error_ps | mean error over whole dither cycles, plus the sampler's 3σ offset over 30 seeds |
+| agreement_pct | against the model, from the update before the first move to one update after the third turn |
+| dither_codes, alternate_edge_ps, power_mw | over whole dither cycles |
+| sampler_error_ps | mean error over whole dither cycles less the sampler's offset in its own bench |
+
 `sampler_error_ps` is where the sampler's threshold sits in the loop against its own bench. The
 mean error over whole dither cycles is the clock error at the pd input, since pd takes ref and
 clk_out at the pins, and the nominal offset (no mismatch) from the sampler's own bench
-(`pd_offset`) is taken off. The budget is 0.5 ps. The short runs do not reach lock, so it has no figure at ss
-and ff from the two-run form, only from `make loop-corners`.
-
-`make loop-corners` runs the whole loop on transistors at ss and then ff, one ngspice at a time,
-into build/loop-corners, and collects every figure and note line in
-build/loop-corners/figures.txt, with the exit status of each corner. It is about an hour of CPU
-a corner and is not part of CI.
+(`pd_offset`) is taken off. The budget is 0.5 ps. The settling run's sampler is on transistors
+too, so doc/settle.md gives the same figure for it.
 
 ## Results
 
 Every run below is a transistor run of the schematic with the logic in d_cosim, except where a
-figure says model.
+figure says model or settling run.
+
+### Two-run form at tt and ss, short run from the second code above the threshold
+
+`signoff sim signoff/micskew.toml loop --corner tt --at wire_scale=1` and the same at ss, on
+commit ea90915, side by side with other benches on the machine. The logic of this branch has no
+PRESET_K register, so k was written but not held (read back as 0), and each bench printed its
+figures and then exited 1 on that check, which leaves every loop row unmeasured in signoff's
+table. The settling run is benches/settledeck.py as it stood in the tree then.
+
+| figure | tt | ss | run |
+|---|---|---|---|
+| fit: t_fixed, t_coarse; fine step at the lock point | 109.8, 10.67; 0.5431 ps | 150.9, 14.62; 0.8518 ps | block and lock-point runs |
+| lock codes, fitted k | band 0 tap 12 fine 26, k 20 | band 0 tap 5 fine 36, k 17 | fit |
+| sampler offset, loaded deck; 3σ over 30 seeds | +0.080; 0.659 ps | -0.167; 0.851 ps | sampler bench |
+| preset | fine 27 | fine 37 | short run |
+| lclk cycles | 9 of 16 reference periods each | 9 of 16 | short run |
+| first move | down at update 6 against +0.66 ps | down at update 6 against +0.73 ps | short run |
+| errors from update 5 to 10 | +0.66, +0.09, -0.42, -0.99, -1.63, -0.99 ps | +0.73, -0.11, -0.92, -1.76, -2.53, -1.76 ps | short run, 48 ns |
+| agreement_pct | 20.82 over 6 updates, fails | 15.1 over 6 updates | short run against the model |
+| alternate_edge_ps | 0.00077 | 0.00059 | short run, updates 2 to 6 |
+| power_mw | 0.400 | 0.364 | short run, updates 3 to 5 |
+| locked | 1 | 1 | settling run (lock held, window updates 17 to 23) and short run |
+| mean error over whole dither cycles | -0.121 ps | -0.435 ps | settling run |
+| phase_error_ps | 0.780 | 1.286 | settling run and sampler seeds |
+| dither_codes | 1 | 1 | settling run |
+| bench CPU | 3349 s | 3234 s | doc/failures/loop_bench_budget.md |
+
+At tt the model's straight fine step missed the transistors' steps between fine 27 and 23 by
+0.12 ps, on a step of one code (doc/failures/loop_short_step.md), and the preset moved to the
+third code above the threshold. The fit's lock codes and fine steps are those of the full block
+deck in the clean-clone run below, so the lighter block run changes none of them.
 
 ### Sign-off run at every corner
 
@@ -363,34 +442,25 @@ because it places a threshold to 0.05 ps.
 ## CPU
 
 CPU seconds of one bench at one corner, one ngspice at a time, on a machine shared with other
-runs, so a figure can move by a tenth between runs. Each bench now prints a `loop.py: cpu` line
-for every part and a summary at the end.
+runs. The loop decks ran at 42 to 45 CPU-s per simulated ns in the runs of this round, against
+26.6 for the same deck on a quieter machine (design review R35), so a figure can move by half
+between runs. Each bench prints a `loop.py: cpu` line for every part and a summary at the end.
 
-| part | tt whole loop, commit e7634f4 | now |
+| part | tt whole loop, clean-clone run of 2c4de21 | two-run form, commit ea90915, tt and ss |
 |---|---|---|
-| block runs | coarse 557 s and fine 234 s (103 cycles at a 1 ps cap) | one run of 66 cycles at 1.25 ps: 553 s at tt, 492 s at ss |
-| lock-point run (loop bench only) | 117 s | 20 cycles at 1.25 ps: 156 s at ss |
-| sampler, no mismatch | about 95 s | 43 s in the model bench at tt (replayed pins only), 120 s in the loop bench at ss |
-| sampler, 30 seeds | about 216 s in the fit and 273 s again after the deck | once, in the fit: 216 s at ss |
-| loop deck | 4200 s (144 ns) | the same deck |
-| model runs (Icarus) | about 11 s | about 11 s |
-| bench | 5703 s | |
+| block run | 66 cycles at 1.25 ps (553 s at tt in the model bench) | band 0 alone, 29 cycles with klu: 303 s and 278 s |
+| sampler, no mismatch | 120 s at ss | 156 s and 159 s |
+| sampler, 30 seeds | 216 s at ss | 296 s and 285 s |
+| lock-point run | 156 s at ss | 162 s and 189 s |
+| transistor deck | whole loop, 4402 s (128 ns) | short run, 2140 s and 2017 s (48 ns) |
+| settling run | model only, about 11 s | 292 s and 306 s |
+| bench | 5418 s (90.3 minutes) | 3349 s and 3234 s (55.8 and 53.9 minutes) |
 
-The first column is the tt run described below, with its parts taken from the file times of its
-folder. The block runs of the second column are the model bench at tt on the line of this round
-(`signoff sim signoff/micskew.toml model --corner tt`, 603 s for the bench) and the loop bench at
-ss (`signoff sim signoff/micskew.toml loop --corner ss`).
+The bench stays above its budget of 30 CPU-minutes a corner (doc/failures/loop_bench_budget.md).
+The short run is about two thirds of it, and 28 of its 52 ns pass before the first move.
 
-The budgets are about 40 CPU-minutes for the tt whole loop, 15 for the loop bench at ss and ff
-and 8 for the model bench. Against them:
-
-- The model bench took 603 s at tt, 459 s at ss and 539 s at ff (10.0, 7.7 and 9.0 minutes).
-  Its block run is about 90% of it, at 8.4 s a reference cycle at tt. At ss the same block run took 389 s on the line before the fine stage's rework
-  and 492 s on the line of this round.
-- The tt loop deck alone is 70 minutes. With the seeds run once and the shorter block run, the
-  whole tt bench comes to about 83 minutes.
-- At ss the block run, the lock-point run and the sampler took 984 s (16.4 minutes) before the
-  40 ns short run, which costs 20 to 30 minutes more at 1.25 ps.
+The model bench at tt took 696 s for its block run and 63 s for the sampler on commit f2ec4cf
+(doc/model.md), against a budget of 8 CPU-minutes.
 
 We kept the hold times of the block settings, because the tt block run shows the new code in the
 line from the fourth edge of a setting onward, and a setting is read from its last four edges. A
@@ -398,16 +468,16 @@ shorter hold would read edges that carry the old code.
 
 ## Limits
 
-- The whole loop at tt took 4402 s of deck for 128 ns in the sign-off run above, against a budget
-  of about 40 CPU-minutes for the whole bench. The step cap already sits where the decisions still
-  match a 0.5 ps run, so a cheaper deck needs a shorter run or a lighter deck
-  (doc/failures/ci_budget.md).
-- The 40 ns short run at ss and ff takes 1367 to 1508 s of deck, so the loop bench there is about
-  40 CPU-minutes against 15.
-- At ss the loop settles where its sampler turns, which the fit put 2.0 ps early on the first cut.
-  The sampler was since rebuilt with a low trip point and benched with the loop's edges.
-- The whole loop at ss and ff (`make loop-corners`) ran once on the first-cut line (above) and has
-  not been run on the balanced line.
+- The loop bench takes 54 to 56 CPU-minutes at tt and ss, against 30 (above).
+- The logic of this branch has no PRESET_K register, so the short and settling runs wrote k but
+  the logic did not hold it, and the bench fails on that read-back until the logic that honours
+  it is merged.
+- The whole loop on transistors (`make loop-whole`) has not been run on the balanced line at ss
+  and ff, and at tt only before the logic's two-code lock entry (below). It ran once at ss and ff
+  on the first-cut line, as `make loop-corners`.
+- The short run's agreement compares the model's straight fine step with the transistors' steps
+  between the preset and one code past the turn, about 0.1 ps apart, so a step of one code cannot
+  meet 20% (doc/failures/loop_short_step.md).
 
 ## Whole loop on the balanced line at tt
 

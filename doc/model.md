@@ -30,7 +30,7 @@ The model's line takes a coarse table of 46 delays indexed by position `10 band 
 
 ## Block runs
 
-Each bench measures the line in one transient. The deck includes the corner's header, the cells' netlists and the dll level (spice/dll.sp), so the line, pd and div16 on its own receiver see the loads they have in the loop, with 20 fF on clk_out. It runs at 4 GHz with ref from a 50 ohm source with 15 ps edges, and starts from zero (`uic`) with the supply ramped in 50 ps, because the TSPC stages and the switched fine loads have no DC operating point. The step is capped at 1 ps.
+Each bench measures the line in one transient. The deck includes the corner's header, the cells' netlists and the dll level (spice/dll.sp), so the line, pd and div16 on its own receiver see the loads they have in the loop, with 20 fF on clk_out. It runs at 4 GHz with ref from a 50 ohm source with 15 ps edges, and starts from zero (`uic`) with the supply ramped in 50 ps, because the TSPC stages and the switched fine loads have no DC operating point. The step is capped at 1.25 ps, as in the loop deck, and the deck uses `.options klu`.
 
 | setting | band | tap | fine | cycles |
 |---|---|---|---|---|
@@ -43,7 +43,9 @@ Each bench measures the line in one transient. The deck includes the corner's he
 
 The codes change at the start of a setting, as at a rising lclk edge, and upd follows a cycle later for two cycles so that line_sync catches it on the line's own clock. The first setting takes its whole periods from the first edge after start, fine 63 is unwrapped against it, and the coarse settings are unwrapped in order of position.
 
-The loop bench adds a lock-point run. The fit gives the codes at which the loop locks at 4 GHz (fine code between 16 and about 16 plus one tap). That band and tap are measured at four fine codes below the lock code and eight above it, which covers the approach from a preset six codes late and the dither, and the model is made to meet both: the fine step becomes their slope and the coarse delay at that band and tap their intercept. The closed-loop comparison then runs on exactly these codes. The model bench leaves this run out, because its lock-time runs take the line tables, which do not use it.
+The loop bench runs settings 1 to 3 only and adds a lock-point run. Settings 1 to 3 place the lock point (fine code between 16 and about 16 plus one tap), with the bands above band 0 taken as ten mean tap steps each. That band and tap are then measured at four fine codes below the lock code and eight above it, which covers the approach from a preset a few codes late and the dither, and the model is made to meet both: the fine step becomes their slope and the coarse delay at that band and tap their intercept. The closed-loop runs start at exactly these codes and stay at that tap, so the band settings, which the lock-point run replaces, are left out. At ff the lock point lies in band 1, where the guess from band 0 only chooses the tap to measure. The model bench leaves the lock-point run out, because its lock-time runs take the line tables, which do not use it, and it keeps every band for them.
+
+The pd, div16 and mon_in stay in both decks, because they load ref and clk_out, whose edges set the delay. Without them the deck would hold 929 devices instead of 1051, a saving of about an eighth.
 
 The sampler's offset comes from `loopdeck.pd_offset` (doc/loop.md). The model bench takes the replayed pins alone, and the loop bench adds the loaded deck, which the replay must meet within 0.1 ps, and the 30 mismatch seeds.
 
@@ -57,13 +59,15 @@ Until this change the model bench also measured taps 8 and fine codes 21 and 42,
 
 ## Lock time
 
-The model then runs at 3.0 GHz from four presets, and `lock_time_us` is the longest time from the end of reset to lock:
+The model then runs at 3.0 GHz from three or four presets, and `lock_time_us` is the longest time from the end of reset to lock:
 
-- codes whose model delay is 1.5 T (half a period late), clamped to the end of the line where it is shorter,
 - codes whose model delay is 0.5 T (half a period early),
+- codes whose model delay is 1.5 T (half a period late), rounded down to the fine code on the short side of 1.5 T, where the line reaches 1.5 T,
 - tap 0 and tap 15, fine 32, of the band that holds the lock point.
 
-A lock two periods long looks the same to the sampler. Each run's final error must therefore lie within a quarter period of the reference edge, or the bench fails.
+Where the line ends short of 1.5 T (ff, about 480 ps at band 3 tap 15 fine 63 from the fit below against 500 ps), the half-period start is the short preset alone. Before this change the long preset was clamped to the end of the line, which at ff is about 0.44 T late rather than half a period.
+
+A lock two periods long looks the same to the sampler. Each run's final error must therefore lie within a quarter period of the reference edge, or the bench fails. A long preset on the short side of 1.5 T reads late, and it is more than a coarse step off, so the logic meets 24 decisions of one sign and restarts the search from band 0 tap 0 (doc/logic.md), which locks on the first period. The wire-doubled model bench at ss stopped on such a preset because the logic of that time slewed to the nearest reversal, and its preset, rounded to the nearest code, read early and slewed to 2 T. With the restart rule the bench takes the restart's lock time, and the quarter-period check stays, so a lock on another period still fails the bench. That case has not been rerun here, because the logic with the restart rule is not on this branch.
 
 These runs take the line from a table file (`line_tables.txt` in the bench folder) built from the same block delays by tools/line_tables.py, with a delay for every band and tap. The search and calibration visit taps 13 to 15 of bands 0 to 2, where the coarse table of 46 positions gives the next band's delay, about 30 ps short at tt. With the logic's calibration rules, the early preset at tt then ended in cal_fail at band 0 tap 13 fine 63 with -12.9 ps of error. On the per-band tables every preset locks:
 
@@ -77,19 +81,30 @@ These are model figures from the block runs of the first-cut line in the clean-c
 
 ## Agreement with the transistors
 
-At tt the `loop` bench takes the lock codes at 4 GHz from the lock-point run and starts the transistor loop of `benches/loopdeck.py` six fine codes late of them. At ss and ff the transistor run is the short one of the two-run form (doc/loop.md), three codes late. The model then runs from the same preset codes on the same corner's fit. The transistor trace gives each update the mean error of the clk_out edges in the last quarter of its lclk cycle. The model prints the error of the last edge before each rising lclk edge, so its errors are moved back by one update to match.
+The `loop` bench takes the lock point at 4 GHz from the lock-point run and starts the short transistor run of the two-run form (doc/loop.md) at the second fine code above it, with the fitted k in the preset. `make loop-whole` starts the whole loop three codes late of the lock codes. The model then runs from the same preset codes and k on the same corner's fit. The transistor trace gives each update the mean error of the clk_out edges in the last quarter of its lclk cycle. The model prints the error of the last edge before each rising lclk edge, so its errors are moved back by one update to match.
 
 The two runs are compared on the response to the phase step:
 
 - Both traces are lined up at their first fine move away from the preset.
-- The step is the transistor error just before that move, measured from the fitted sampler offset (pd_offset_ps), where the loop settles. At ss the sampler turns about 2 ps early, so a preset three codes late put the clock only 0.2 ps late of the reference edge but 2.2 ps from lock.
+- The step is the transistor error just before that move, measured from the fitted sampler offset (pd_offset_ps), where the loop settles. On the first-cut line the sampler turned about 2 ps early at ss, so a preset three codes late put the clock only 0.2 ps late of the reference edge but 2.2 ps from lock.
 - The model's fixed delay is set so that its error before the move equals the transistors'. The comparison is on the response, so the fit's error in t_fixed must not count.
 - The whole run is compared from the update before the first move to one update after the third turn of the transistor fine code. That covers the approach and one whole dither cycle after it.
-- A short run is compared on every update it holds from the update before the first move.
+- The short run is compared on every update from the one before the first move to the one after the first turn (`agreement.short_window`), which is where its deck stops.
 
-`agreement_pct` is the largest difference in phase error at the same update over that span, as a percentage of the step. The span runs past the approach because an extra update of latency shows as one more code of overshoot at each turn, which a large step hides (doc/failures/model_agreement_large_step.md). tests/test_agreement.py runs the nominal model at steps of 6, 9.5 and 12.5 codes. At each of them a model whose fine step is twice or half the fit's, or whose decisions come one update later (`+extra_latency=1`), gives more than 20%.
+`agreement_pct` is the largest difference in phase error at the same update over that span, as a percentage of the step. The span runs past the approach because an extra update of latency shows as one more code of overshoot at each turn, which a large step hides (doc/failures/model_agreement_large_step.md), and the short window ends one update after the turn for the same reason: a model with one more update of latency holds the same codes up to the turn and first differs in the update after it.
 
-The model's latency is taken from the transistor trace. The bench runs the comparison with 0, 1 and 2 added updates of latency and keeps the one that agrees best, and prints it as `model_added_latency`. agreement_pct therefore judges the line and the shape of the response, not the latency, and the model's settling run uses the same added latency.
+The model's latency is that of its own pipeline, with no added updates (`+extra_latency=0`): the logic's two synchroniser flops on late, and the line model, which synchronises upd to its own clock and takes the codes two line edges after the edge that first sees it, as line_sync and the code latches do on transistors (the block run sees the new code from the fourth edge of a setting). Until this change the bench chose 0, 1 or 2 added updates by the best agreement with the transistor trace. Over the four updates of the 40 ns short run those choices tied, so the settling runs took an arbitrary latency, and a latency error could not be seen (design review R33).
+
+tests/test_agreement.py checks both windows against the nominal model. On the whole window, at steps of 6, 9.5 and 12.5 codes, a model whose fine step is twice or half the fit's, or whose decisions come one update later (`+extra_latency=1`), gives more than 20%. On the short window, from presets 2.1, 2.5 and 2.9 codes late (the range the bench's preset gives), the same models give:
+
+| model | 2.1 codes | 2.5 codes | 2.9 codes |
+|---|---|---|---|
+| nominal, t_fixed 0.3 ps off | 0.0% | 0.0% | 0.0% |
+| one more update of latency | 95.2% | 80.0% | 69.0% |
+| fine step doubled | 190% | 160% | 138% |
+| fine step halved | 119% | 100% | 86.2% |
+
+The window holds 7 updates. These are model against model figures, from the Icarus runs of the test.
 
 When the fit holds a line table file (`line_tables` in the parameters, in the format that the static line run writes), the model is given `+line_tables=PATH` in place of the coarse table. The model side of that option and the static line run are not on this branch yet, so every figure below comes from the block runs described above.
 
@@ -110,6 +125,23 @@ twin of each run was stopped, so it gave no figure.
   lock-point run. The loop bench at ss measured 0.852 ps at its lock codes.
 - pd_offset_ps is the replayed offset. The loop bench's loaded deck must meet it within 0.1 ps.
 - Every lock-time run ended in lock within a quarter period of the reference edge.
+
+The model bench at tt with the presets rounded to the short side of 1.5 T and `.options klu` in
+the block deck (`signoff sim signoff/micskew.toml model --corner tt`, commit f2ec4cf, schematic,
+both wire scales) gave:
+
+| run | t_fixed_ps | t_coarse_ps | t_segment_ps | t_fine_ps | pd_offset_ps | residual_ps | lock_time_us | worst preset | CPU, blocks and sampler |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 109.8 | 10.67 | 10.71 | 0.5491 | +0.0568 | 0.0800 | 1.121 | band 3 tap 4 fine 47 | 696 s and 63 s |
+| tt, wire_scale 2 | 134.4 | 12.99 | 12.97 | 0.7653 | -0.2441 | 0.163 | 1.036 | band 2 tap 6 fine 36 | 651 s and 62 s |
+
+The model bench of commit b7bb50a (no klu) ran the same tt netlists on the machine at the same
+time and gave the same fit to four figures (residual 0.0799 ps against 0.0800 ps) for a block
+run of 751 s against 696 s, so klu saves about 7% there. The long preset at tt moved from fine 48
+to 47, 499.5 ps against 500 ps. It reads late, and with the logic of this branch it tracked down
+to fine 27, raised lol at update 28 after 24 late decisions, slewed the tap down and locked on the
+first period at update 211 (1.29 ps of error). The lock-time runs' CPU was not counted in that run; the bench now prints it as
+`cpu model runs for lock_time`.
 
 The model bench on the first-cut line, with the logic of that time, gave lock times of 1.009,
 0.785 and 1.180 µs at tt, ss and ff. On the balanced line before the fine stage's rework, with

@@ -23,6 +23,6 @@ Both gave the same error on every update to 0.001 ps (+0.198 ps at the preset, t
 
 ## Open
 
-What differs after lock is that the sampler sees a skew near its threshold on every update, so its TSPC stages resolve slowly and `late` can sit near half the supply, where the adc bridge on `late` switches. That is where we would look next, but it has not been shown. The deck that would show whether the abort returns is the whole loop at ss past 122 ns, which `make loop-corners` runs. It was not run, because it takes about an hour of CPU.
+What differs after lock is that the sampler sees a skew near its threshold on every update, so its TSPC stages resolve slowly and `late` can sit near half the supply, where the adc bridge on `late` switches. That is where we would look next, but it has not been shown. The deck that would show whether the abort returns is the whole loop at ss past 122 ns, which `make loop-whole` runs (it replaced `make loop-corners`). It was not run, because it takes about an hour of CPU a corner.
 
 The current deck keeps xtrtol=7 and the 50 ohm code drivers, so it differs from the one that stopped in both respects named above.

@@ -31,7 +31,7 @@ loads, so a band is ten coarse steps. Tap t is the output of t section cells, wi
 band mux output, and a tap_buf stands in for a sixteenth cell on tap 15. Position p = 10b + t
 therefore runs from 0 to 45 coarse steps.
 
-The band path has three inversions (band buffer, band tristate and the hold NAND), so the section
+The band path has three inversions (band buffer, band tristate and the hold NOR), so the section
 is inverted against rxo and clk_out. A tap's low phase comes just before clk_out's falling edge,
 which is where the code update needs it.
 
@@ -42,8 +42,9 @@ is a tristate inverter with its input devices at the rails and its enable device
 node, so a disabled input keeps its edges off that node. The enables come from a one-hot decode of
 two select bits (a NOR and an inverter for each line), which sits off the clock path.
 
-- band_mux: four 4-fin tristates on node m, then a NAND with holdb that drives tap 0 like a
-  coarse cell (2-fin pull-ups, 4-fin series pull-downs). The hold logic is unchanged.
+- band_mux: four 4-fin tristates on node m, then a NOR with hold that drives tap 0 like a
+  coarse cell (4-fin series pull-ups, 4-fin pull-downs). A held section stands low, with tout and
+  clk_out high.
 - tap_mux: sixteen 4-fin tristates in four rows of four, enabled by the decode of tap1 and tap0,
   then four 4-fin row tristates, enabled by the decode of tap3 and tap2, onto tout. Every path has
   the same devices and loads, but not the same delay, because the unselected rows keep switching
@@ -65,14 +66,13 @@ b1 two (n3, n4) and b0 one (n1). Because every segment is spread over the whole 
 the same edges as the binary units below it, and a carry changes the delay by about one unit.
 Loads grouped on a few nodes did not behave this way (doc/failures/line_fine_switched_load.md).
 Each segment loads four rising and four falling nodes, so both clk_out edges move by the same
-amount. b0 loads n1 alone, which moves the rising edge of clk_out less than the falling edge
+amount. The units on n1 to n4 take their lines from the early bank (th0 .. th6, fq0, fq1) and those
+on n5 to out from the late bank (uh0 .. uh6, lq2), see Code update. b0 loads n1 alone, which moves the rising edge of clk_out less than the falling edge
 (0.55 and 1.11 ps at ss).
 
-fine_decode turns fine5 .. fine3 into the thermometer lines after the latches, from the latch
-complements. t3 is fine5 itself, so the fine5 latch's true output drives that line directly. The
-true outputs of the fine4 and fine3 latches stay open. Their output inverters remain, so every
-latch's qb carries the same load. Each thermometer line reaches eight switch gates and is static
-between updates.
+One fine_decode for each bank turns fine5 .. fine3 into the thermometer lines after the latches,
+from the latch complements. t3 is fine5 itself, so the fine5 latch's true output drives that line
+directly. Each thermometer line reaches four switch gates and is static between updates.
 
 out_buf is an 8-fin inverter and a 32-fin inverter into the 20 fF load.
 
@@ -87,17 +87,35 @@ line never uses a code until upd has been taken into its own clock domain:
    corner, where the window is tightest.
 2. The enable is high for the first low phase of the selected tap after upd was seen. During it
    the taps on either side of the selected one are low as well, and the edge that follows is
-   clk_out's falling edge. The sampling edge comes half a period later.
-3. All twelve latches open in that window: clkt for band and tap, clkf for fine.
+   clk_out's falling edge. The sampling edge comes half a period later. At ss the tap select
+   reaches the mux only after the lower neighbour has risen, so a hand-off down moves that
+   falling edge by about a coarse step (doc/failures/line_falling_handoff.md).
+3. The band, tap and early fine latches open in that window: clkt for band and tap, clkf for
+   fine. The early bank (six latches) drives the units on n1 to n4. clkf opens 41 ps after tout
+   rises at ss (schematic hold deck in doc/failures/line_band_park_fine_banks.md), and the
+   latch and the decode come after it, so these loads change once the sampling edge has passed
+   n4 and before the falling edge enters the stage.
+4. The late bank (four latches, bits 5 to 2) takes the early bank's outputs and is open while
+   fout is high (clkg, an inverter on the fine stage's 2-fin tap of its output, 23 ps after fout
+   rises at ss). It drives the
+   units on n5 to out, which therefore change only after the sampling edge has left the fine
+   stage. A single bank on clkf changed these loads while the sampling edge was still on them
+   (design review R28), and a single bank clocked from fout would leave only about 17 ps before
+   the falling edge at 5 GHz ss (R37).
 
 A band change needs more, because adjacent band inputs are ten cells apart and can be in opposite
 phase. The band mux compares the band code from the logic with the latched band. On a difference,
-a flop clocked on the falling edge of m holds the section high, two more falling edges later
-(enough for the section to empty at every corner) open all twelve latches through clkt and clkf,
-and the next falling edge of m releases the section. The fine latches open as well, because the
-logic may change the fine code in the same update, and the fine stage is empty by then. The hold
-also blocks the ordinary enable from clkt, so the tap mux cannot switch while edges are still in
-the section. The clock pulses lost during a band change are acceptable, since band changes happen
+a flop clocked on the rising edge of m (through two inverters, so m itself carries one 1-fin
+gate) parks the section low, two more rising edges later (enough for the section to empty at
+every corner) open the latches through clkt and clkf, and the next rising edge of m releases the
+section. m is high at both moments, so the NOR's output is already low and no edge is cut. The
+first edge out after the hold is a rising tap edge, which is clk_out's falling edge. The nodes
+that stood still during the hold (the tap mux's tristate series nodes and the fine units' gates)
+put their memory on that edge, and the sampling edge half a period later is clean. Parked the
+other way, as in the first cut, the sampling edge took it (2.25 ps at ss). The fine latches open
+as well, because the logic may change the fine code in the same update. fout stands high during
+the hold, so the late bank follows. The hold also blocks the ordinary enable from clkt, so the
+tap mux cannot switch while edges are still in the section. The clock pulses lost during a band change are acceptable, since band changes happen
 only during the search.
 
 Note that the latches can change a tap safely only by one step at a time unless the band changes
@@ -110,7 +128,8 @@ state never loads the line's input.
 
 Nets between cells carry 0.15 fF plus 0.1 fF for every device terminal they reach, times
 wire_scale and wire_spread. These are the tap and band buffer outputs, rxo, the select and code
-lines, tout, the fine stage output, and clkt and clkf, each of which reaches eighteen terminals.
+lines, tout, the fine stage output and its tap, and clkt, clkf and clkg (eighteen, eighteen and
+twelve terminals).
 Coarse nodes are abutted and carry only their cell's own 0.15 fF.
 
 ## Device count
@@ -119,20 +138,21 @@ Coarse nodes are abutted and carry only their cell's own 0.15 fF.
 |---|---|---|---|
 | coarse_cell | 6 | 45 | 270 |
 | tap_buf | 2 | 49 | 98 |
-| band_mux | 91 | 1 | 91 |
+| band_mux | 93 | 1 | 93 |
 | tap_mux | 128 | 1 | 128 |
-| fine_stage | 142 | 1 | 142 |
-| fine_decode | 32 | 1 | 32 |
+| fine_stage | 144 | 1 | 144 |
+| fine_decode | 32 | 2 | 64 |
 | out_buf | 4 | 1 | 4 |
-| code_latch | 10 | 12 | 120 |
-| line_sync | 40 | 1 | 40 |
-| dll_line | | | 925 |
+| code_latch | 10 | 16 | 160 |
+| line_sync | 42 | 1 | 42 |
+| dll_line | | | 1003 |
 
 The first cut had 539 devices. Balancing the cells costs 184 (a dummy on every mid node and a
 tap_buf on every cell output), and the decoded tristate muxes cost 94 more than the pass-gate trees
 they replaced. The switched-load fine stage has 118 more devices than the two-inverter stage before
-it, and fine_decode lost the inverter that made t3. At 36 us per device and time step the line
-costs about 33 ms a step.
+it, and fine_decode lost the inverter that made t3. The late fine bank costs 78 (four latches, a
+second decode, the clkg inverter and the fout tap). At 36 us per device and time step the line
+costs about 36 ms a step.
 
 ## Hand runs
 
@@ -325,7 +345,8 @@ next to within a code. The line bench was not run on this line.
 ## Testbench
 
 One command bench, benches/line.py (bench line), holds the line. It runs a static part with the
-codes held and a change part with the codes changed at speed, and prints every line figure. A part
+codes held and a change part with the codes changed at speed, and prints every line figure. It
+runs at wire_scale 1 and 2 alike, so the wire-doubled stretch rows have their figures. A part
 that fails still lets the other run, but the bench then prints no figure and exits 1. Every run
 drives rx from a 50 ohm source with 15 ps edges at 4 GHz, loads clk_out with 20 fF, and runs one
 ngspice at a time from `uic` with one thread, a 1 ps step cap and trap integration. A held run
@@ -341,8 +362,8 @@ The static part measures the line by parts and composes every band and tap from 
 | run | deck | codes | length |
 |---|---|---|---|
 | history_1ps | whole line through the latches | band 1 tap 0 at fine 20 (held), then 10, 0 and 10, three periods apart from three periods in | 14 periods |
-| taps | rx with the first segment cell and band 0 buffer on rxo, band mux at band 0, the 15 section cells with their tap buffers, tap mux, line_sync on tout, fine stage at fine 0 driven by fine_decode and the fine latches' output inverters, out_buf | select stepped through taps 0 to 15 from ideal sources, two periods each | 36 periods |
-| fine | rx, a section cell with one cell of load, a tap buffer, the selected column and row tristates of tap_mux with the three idle ones on each node, line_sync's input inverter on tout, fine stage, fine_decode, the two output inverters of each fine latch, out_buf | fine 0 to 63 and fine 0 again, one period a code when only bits 0 and 1 change, two otherwise | 85 periods |
+| taps | rx with the first segment cell and band 0 buffer on rxo, band mux at band 0, the 15 section cells with their tap buffers, tap mux, line_sync on tout and the fine stage's output tap, fine stage at fine 0 driven by the decodes and the output inverters of both fine banks, out_buf | select stepped through taps 0 to 15 from ideal sources, two periods each | 36 periods |
+| fine | rx, a section cell with one cell of load, a tap buffer, the selected column and row tristates of tap_mux with the three idle ones on each node, line_sync (no update) on tout and the fine stage's output tap, fine stage, both decodes, the two output inverters of each latch of both fine banks, out_buf | fine 0 to 63 and fine 0 again, one period a code when only bits 0 and 1 change, two otherwise | 85 periods |
 | history_0.5ps | as history_1ps at a 0.5 ps step cap | as history_1ps | 14 periods |
 | lock | whole line, held | the lock codes found from the parts | 4.5 periods |
 
@@ -402,37 +423,56 @@ periods after its last change (doc/failures/linebench_history_last_edge.md).
 ### Change part
 
 The change part (benches/line_change.py, called by line.py) runs the whole line once with codes
-changed at speed. It makes the mid-scale carry (fine 31 and 32 at band 0 tap 4), the hand-off
-(band 0 tap 4 fine 55 and tap 5 fine 35) and the band change (band 0 tap 15 and band 1 tap 6 at
-fine 32), each twice in each direction. The first band change comes from band 0 tap 4 fine 55, so
-it moves the fine code as well. A slot is 3.5 periods, and upd rises 1.2 periods after the codes.
-Every carry and hand-off slot is 62.5 ps longer. A band change takes a slot and a settling slot
-(the hold lasts about three periods), and the pair is 62.5 ps longer than seven periods. Each kind
-of change therefore lands at four phases of the reference 62.5 ps apart, the two directions
-interleaved (up at 0 and 125 ps, down at 62.5 and 187.5 ps from the first change of the kind). The
-run has 18 slots (17.0 ns).
+changed at speed. It makes the mid-scale carry (fine 31 and 32 at band 0 tap 4), the hand-off at
+fine 8 (band 0 tap 5 fine 8 and tap 4 fine 28), the hand-off at fine 55 (band 0 tap 4 fine 55 and
+tap 5 fine 35) and the band change (band 0 tap 15 and band 1 tap 6 at fine 32), each twice in each
+direction. The step from the first pair to the second goes up (fine 28 to 55 at tap 4), because a
+step of 20 ps or more down shortens one high pulse by that much and makes a runt at ss whatever
+the line does. The first band change comes from band 0 tap 4 fine 55, so it moves the fine code
+as well. A slot is 3.5 periods, and upd rises 1.2 periods after the codes. Every carry and hand-off
+slot is 62.5 ps longer. A band change takes a slot and a settling slot (the hold lasts about three
+periods), and the pair is 62.5 ps longer than seven periods. Each kind of change therefore lands at
+four phases of the reference 62.5 ps apart, the two directions interleaved (up at 0 and 125 ps,
+down at 62.5 and 187.5 ps from the first change of the kind). The run has 23 slots (21.6 ns).
+
+At ss a second run makes both hand-offs again at 5 GHz (10 slots of 3.5 periods, 50 ps of phase
+step, 7.8 ns). There the falling edge follows the sampling edge by 100 ps, so the fine banks and
+the tap select have the least room. Its runts and edge errors join the figures of the 4 GHz run,
+and every judged edge around a hand-off, at both frequencies, is named on stderr with its error.
 
 We chose this from the budget. The whole line costs 27 to 32 CPU-seconds a nanosecond on this
 machine, so 10 CPU-minutes hold about 19 ns. The latches open in the line's own clock, so the
 phase of a change against the reference moves only where upd falls against the synchroniser's
-clock, and a finer phase step mostly tests the synchroniser. The run leaves these untested:
+clock, and a finer phase step mostly tests the synchroniser. The runs leave these untested:
 
 - phases between the four of each kind, and each direction's two other phases
-- a carry other than 31 to 32, a hand-off at another tap or fine code, and band changes other than
-  between bands 0 and 1
+- a carry other than 31 to 32, a hand-off at another tap, and band changes other than between
+  bands 0 and 1
+- the 5 GHz hand-offs at tt and ff, and any change at 3 GHz
 - a tap change of more than one step without a band change (a preset or a restart), which the line
   does not support
 - codes changed with upd coming later than 1.2 periods (the logic raises it half an lclk cycle later)
 
-Each rising edge is given the code of the last latch opening before it left the tap mux. An edge is
-steady when it left the mux at least one period after an opening that changed the code and more than
-100 ps before the next such opening, and when neither pulse beside it is longer than one period. A
-code is settled when it has steady edges and every one of them has pulses of at least 40% of the
-period on both sides, and its delay is the median of its steady edges. Every rising edge is checked
-against the delays of the codes on either side of the opening it follows or precedes, taken
-modulo the period nearest the middle of the two delays. The part gives runt_pulses (high or low
-pulses under 40% of the period) and transition_error_ps (the worst such edge), and names the worst
-edge for each kind of change and the settled delay of every code on stderr.
+Each edge is given the code of the last latch opening before it left the tap mux (tout rising for
+a rising clk_out edge, falling for a falling one). An edge is steady when it left the mux at least
+one period after an opening that changed the code and more than 100 ps before the next such
+opening, and when neither pulse beside it is longer than one period. A code is settled when it has
+steady edges and every one of them has pulses of at least 40% of the period on both sides, and its
+delay is the median of its steady edges. Rising and falling edges are measured apart, each from
+the reference's rising edge. Every edge is checked against the delays of the codes on either side
+of the opening it follows or precedes, taken modulo the period nearest the middle of the two
+delays.
+
+| figure | meaning |
+|---|---|
+| runt_pulses | high or low pulses under 40% of the period |
+| transition_error_ps | the worst rising (sampling) edge outside its codes, every kind of change (row code_transition) |
+| falling_error_ps | the worst falling edge outside its codes at tap and fine changes (row falling_edge) |
+
+A falling edge beside a band change is judged against the other change beside it alone, or not at
+all, because the first edge out of a band hold is a falling edge and band changes happen only
+during the search. The part names the worst edge for each kind of change and edge, and the settled
+delay of every code at 4 GHz, on stderr.
 
 ### Settings with no settled delay
 
@@ -469,9 +509,67 @@ the lock tap and used on the step above it, and the duty cycle range.
 
 ## Results
 
-Every figure below is from the schematic of the balanced line with the switched-load fine stage and
-the larger rx (commits de6b6d0 and 7c6c952, after which only notes changed up to commit 0e4430f) at
-4 GHz, printed by `signoff sim signoff/micskew.toml line --corner C --out build/sim-line-C` with
+Every figure below is from the schematic of the line with the band park, the two fine banks and
+the 4-fin NOR pull-downs (commits 0304f81 and 13acf72), printed by
+`signoff sim signoff/micskew.toml line --corner C --at wire_scale=1 --out /tmp/line4_C` with the
+bench of commit f7efef6. CPU seconds are the bench's own (cpu_seconds), on a shared 8-core machine
+with other runs going.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| span_ps | 515.2 | 705.3 | 396.1 | at least 333.4 |
+| band_overlap_steps | 4.969 | 5.044 | 4.956 | at least 2 |
+| coarse_reversals | 0 | 0 | 0 | 0 |
+| fine_step_max_ps | 0.7265 | 1.06 | 0.5364 | at most 1.5 at ss |
+| fine_reversals | 0 | 0 | 0 | 0 |
+| fine_span_steps | 3.217 | 3.28 | 3.092 | at least 1.5 |
+| runt_pulses | 0 | 4 | 0 | 0 |
+| transition_error_ps | 0.0208 | 1.124 | 0.06174 | at most 0.5 |
+| falling_error_ps | 0.8142 | 22.17 | 0.15 | at most 2 |
+| start_delay_ps | 124.1 | 171.7 | 93.36 | below 200 |
+| history_diff_ps | 0.008566 | 0.0104 | 0.0286 | at most 0.1 |
+| fixed_delay_ps | 108.3 | 149 | 81.76 |  |
+| duty_pct | 50.25 | 49.64 | 50.74 |  |
+| lock codes | band 0 tap 12 fine 29 | band 0 tap 5 fine 38 | band 1 tap 9 fine 33 | |
+| worst composed delay less the whole line | +0.193 ps | +0.308 ps | +0.098 ps | 1.0 ps either way |
+| worst rising edge at 4 GHz | 0.021 ps (band) | 0.166 ps (hand-off at fine 8) | 0.062 ps (hand-off at fine 55) | |
+| worst falling edge at 4 GHz, tap and fine changes | 0.814 ps (hand-off at fine 8) | 13.1 ps (hand-off at fine 8) | 0.150 ps (hand-off at fine 8) | |
+| worst rising and falling edge at 5 GHz | | 1.12 and 22.2 ps (hand-off at fine 8) | | |
+
+- tt and ff meet every line row, code_transition and falling_edge included. The first edge out of
+  a band hold no longer moves the sampling edge (0.021 ps at tt, 0.025 ps at ss and 0.012 ps at
+  ff, against 0.95, 2.25 and 0.43 ps before). At 4 GHz the sampling edge after a carry or a
+  hand-off stays within 0.07 ps of its codes at tt and ff and within 0.17 ps at ss.
+- ss misses three rows, all through the tap select (doc/failures/line_falling_handoff.md). At
+  4 GHz a hand-off moves the falling edge by up to 13.1 ps, with no runt and the sampling edge
+  within 0.17 ps. At 5 GHz a hand-off down moves the falling edge by up to 22.2 ps, which leaves
+  four low pulses of 77.4 to 77.7 ps (under the 80 ps of 40%), and the sampling edge after the
+  hand-off down at fine 8 lies 1.12 ps outside its codes.
+- delay_range, band_overlap, coarse_monotonic, fine_step, fine_monotonic, fine_span, start_delay
+  and code_history are met at tt, ss and ff. code_glitch is met at tt and ff, and at ss in the
+  4 GHz run alone.
+- The fixed path is 149.0 ps at ss and the clk_out duty cycle at the lock codes 49.6 to 50.7%.
+
+Other figures from the table files of the same runs:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| coarse step, mean over band 0 | 10.67 ps | 14.62 ps | 8.21 ps |
+| coarse steps, all bands | 10.37 to 10.72 ps | 14.47 to 15.12 ps | 8.14 to 8.27 ps |
+| band b+1 tap 0 less band b tap 0 | 106.84 to 106.99 ps | 145.37 to 145.58 ps | 82.38 to 82.50 ps |
+| band b tap 15 less band b+1 tap 0 | 52.99 to 53.15 ps | 73.75 to 73.96 ps | 40.70 to 40.82 ps |
+| fine span, fine 0 to 63 | 34.50 ps | 49.61 ps | 25.56 ps |
+| fine steps | 0.340 to 0.727 ps | 0.502 to 1.060 ps | 0.244 to 0.536 ps |
+| k, fine codes in a mean coarse step | 19.5 | 18.6 | 20.2 |
+
+The wire-doubled runs (`--at wire_scale=2`) were not made for this line. The bench no longer
+refuses them.
+
+### Line before the band park and the two fine banks
+
+Every figure in this subsection is from the schematic of the balanced line with the switched-load
+fine stage and the larger rx (commits de6b6d0 and 7c6c952, after which only notes changed up to
+commit 0e4430f) at 4 GHz, printed by `signoff sim signoff/micskew.toml line --corner C --out build/sim-line-C` with
 the bench of commit ecbc25e. CPU seconds are the bench's own (cpu_seconds) and those it names for
 each run, on a shared 8-core machine with other runs going.
 
@@ -601,6 +699,27 @@ at ss.
 
 ### Run time
 
+CPU seconds of the runs in the results table (bench of commit f7efef6, line of commit 13acf72),
+with three line benches and other helpers' runs sharing the machine:
+
+| run | tt | ss | ff |
+|---|---|---|---|
+| history_1ps | 127.2 | 136.2 | 140.3 |
+| taps | 232.8 | 190.7 | 194.6 |
+| fine | 212.5 | 218.7 | 223.9 |
+| history_0.5ps | 213.4 | 218.2 | 236.5 |
+| lock | 47.6 | 38.6 | 54.6 |
+| change, 4 GHz | 842.1 | 791.1 | 922.8 |
+| change, 5 GHz | | 278.6 | |
+| bench (cpu_seconds) | 1687.7 | 1883.6 | 1784.3 |
+
+The change part grew from 17.0 to 21.6 ns with the hand-offs at fine 8, the ss change part has
+the 5 GHz run (7.8 ns) as well, and the line has 1003 devices instead of 925. On the per-nanosecond
+cost of the runs below (26.7 CPU seconds a nanosecond for the ss change run) the bench would take
+about 25 CPU-minutes at ss. In these runs the whole line cost 36.6 to 42.7 (change runs) CPU seconds a nanosecond.
+
+The runs below are those of the line before the band park and the fine banks:
+
 | run | tt | ss | ff |
 |---|---|---|---|
 | history_1ps | 91.1 | 125.8 | 146.9 |
@@ -640,30 +759,27 @@ The static part came to this form in these steps, each measured with
 
 ## Limits
 
-- The fixed path is 149.2 ps at ss, 0.8 ps under the 150 ps of the plan
-  (doc/failures/line_fixed_path.md has every version we tried). The start delay at ss (172.1 ps)
-  leaves 28 ps to its 200 ps row.
-- The fine span is about 3.3 coarse steps (3.41 at ss, 3.24 at tt, 3.12 at ff), so k is 18.7
-  to 20.5 codes, not the four steps and k near 15 of the plan. It meets the three steps (k at most
-  21) that calibration needs at every corner. More span needs weaker drivers or more units on a
-  node, which pass the 20 ps edge limit at ss.
+- At ss the tap select reaches the tap mux after the lower neighbour of the selected tap has risen,
+  so a hand-off down moves the falling clk_out edge by about a coarse step, and a hand-off up clips
+  it. falling_error_ps is 22.17 ps at ss against the 2 ps of falling_edge. At 5 GHz ss the
+  select lands after the falling edge, and the sampling edge after a hand-off down at fine 8 is
+  then the first through the new tap (1.12 ps, against the 0.5 ps of code_transition). The cause
+  and two ways to fix it are in doc/failures/line_falling_handoff.md.
+- The fixed path is 149.0 ps at ss (doc/failures/line_fixed_path.md has every version we
+  tried), and the start delay 171.7 ps, under its 200 ps row.
+- The fine span is about 3.2 coarse steps, so k is 18.6 to 20.2 codes, not the four steps and k
+  near 15 of the plan. It meets the three steps (k at most 21) that calibration needs at every
+  corner. More span needs weaker drivers or more units on a node, which pass the 20 ps edge limit
+  at ss.
 - The tap mux is not equal on every path. At ss the delay from a tap to tout spreads by 0.98 ps,
   against 0.3 ps in the plan, because the unselected rows keep switching.
-- At ss the update is late in the tap-low window. On the two-inverter stage, a hand-off down with
-  a fine change (tap 5 fine 35 to tap 4 fine 55) put the first edge 1.47 ps outside both codes
-  with the earlier line_sync sizes and 0.51 ps with the present ones. With the present fine stage
-  that hand-off lies between the two delays at every corner, and the hand-off up lies 0.53 ps
-  beyond the new delay at ff (0.38 ps at tt), just over the 0.5 ps of code_transition. At 5 GHz
-  the window would be shorter still.
-- The first edge after a band change up lies 2.40 ps beyond the new delay at ss (0.94 ps at tt,
-  0.43 ps at ff) at fine 32, against 1.20 ps at ss on the two-inverter stage. It is the first edge
-  into a section that has been held for about 0.9 ns. On the two-inverter stage the tap mux made
-  1.0 ps of it, because the internal nodes of its tristate stacks sit closer to the rail after the
-  pause (doc/failures/line_band_change_first_slot.md). The present fine stage adds about 1.2 ps
-  more, probably through its units on the nodes that stand high during the hold
-  (doc/failures/line_fine_band_hold.md). The band change back lies between the two delays.
-- With mismatch, neighbouring coarse steps differ by up to 1.74 ps at tt and 2.88 ps at ss (ten
-  seeds, run on the line with the two-inverter fine stage). That is 3 to 4 codes of the present
-  fine stage (0.55 ps a code at tt, 0.79 ps at ss), so k calibrated at one tap is off by that much
-  at the next. The new fine stage has not been run with mismatch.
+- The fine units' nmos switches still pass the high level only partly. After the band park their
+  memory lands on the falling edge, which falling_edge does not judge because band changes happen
+  only during the search (the bench names it with the kind band, up to 0.91 ps at tt and 0.46 ps
+  at ff). A pmos beside each switch (design review R27) was not built.
+- The bench takes 1688 to 1884 CPU seconds a corner on this machine with other runs going (ss
+  is the longest, 31.4 CPU-minutes), against the 30 CPU-minutes it is allowed (see Run time).
+- With mismatch, neighbouring coarse steps differ by up to 2.27 ps at tt and 3.30 ps at ss (ten
+  seeds, line before the fine banks), several fine codes, so k calibrated at one tap is off by that
+  much at the next. The present line has not been run with mismatch.
 - A deck holding dll_line has no DC operating point and must start with `uic`.

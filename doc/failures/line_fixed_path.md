@@ -34,3 +34,20 @@ What we learned on the way:
 The two-inverter stage with its final wire loads gave 158.2 ps. The last two rows are static line
 decks at band 0 tap 0 (8.5 ns), and the last one is the schematic, 0.8 ps under the 150 ps limit
 at ss.
+
+The band park (the section's input became NOR(m, hold) instead of NAND(m, holdb)) and the late
+fine bank's 2-fin tap on fout took the fixed path to 152.6 ps at ss in the line bench (commit
+0304f81). A tap deck cut to tap 0 (1.3 ns, schematic, ss) split the increase: rxo to t0 +2.62 ps,
+tout to fout +0.42 ps and fout to clk_out +0.31 ps. The NOR pulls t0 down through one 2-fin
+device, where the NAND had a 4-fin series pair with its lower device always on. The same deck
+gave:
+
+| NOR pull-downs | rxo to t0 | fixed path |
+|---|---|---|
+| 2 fins | 32.89 ps | 152.58 ps |
+| 3 fins | 31.16 ps | 150.20 ps |
+| 4 fins | 30.25 ps | 148.99 ps |
+| NAND of the line before (reference) | 30.27 ps | 149.26 ps |
+
+The line has 4-fin pull-downs (commit 13acf72).
+

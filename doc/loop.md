@@ -262,6 +262,38 @@ too, so doc/settle.md gives the same figure for it.
 Every run below is a transistor run of the schematic with the logic in d_cosim, except where a
 figure says model or settling run.
 
+### Two-run form at tt, both wire scales
+
+`signoff sim signoff/micskew.toml loop --corner tt --at wire_scale=1` and the same with
+`wire_scale=2`, on commit fa539c9, side by side with other benches on the machine. The logic of
+this branch has no PRESET_K register, so k was written but not held (read back as 0), and each
+bench printed its figures and then exited 1 on that check, which leaves every loop row
+unmeasured in signoff's table. The settling run is benches/settledeck.py as it stood in the tree
+then.
+
+| figure | tt | tt, wire_scale 2 | run |
+|---|---|---|---|
+| fit: t_fixed, t_coarse; fine step at the lock point | 109.8, 10.67; 0.5431 ps | 134.4, 12.99; 0.8371 ps | block and lock-point runs |
+| lock codes, fitted k | band 0 tap 12 fine 26, k 20 | band 0 tap 7 fine 36, k 16 | fit |
+| sampler offset, loaded deck; 3σ over 30 seeds | +0.080; 0.659 ps | -0.272; 0.682 ps | sampler bench |
+| preset, taken at | fine 28, update 2 | fine 38, update 3 | short run |
+| lclk cycles | 10 of 16 reference periods each | 10 of 16 | short run |
+| first move | down against +1.21 ps | down against +1.45 ps | short run |
+| errors from the update before the first move to the one after the turn | +1.21, +0.66, +0.09, -0.42, -0.99, -1.63, -0.99 ps | +1.45, +0.67, -0.16, -0.97, -1.78, -2.57, -1.78 ps | short run, 52 and 55 ns |
+| agreement_pct | 10.66 over 7 updates | 9.77 over 7 updates | short run against the model |
+| alternate_edge_ps | 0.00068 | 0.00041 | short run, preset codes standing |
+| power_mw | 0.400 | 0.522 | short run, preset codes standing |
+| locked | 1 | 1 | settling run (lock held) and short run |
+| mean error over whole dither cycles | -0.135 ps (updates 18 to 24) | -0.454 ps (updates 18 to 24) | settling run |
+| phase_error_ps | 0.794 | 1.136 | settling run and sampler seeds |
+| dither_codes | 1 | 1 | settling run |
+| bench CPU | 2770 s | 2669 s | below |
+
+In the wire-doubled run the divider's first edges fell so that the three writes began one
+falling edge later, the preset took hold at update 3 and the deck stopped one update later, at
+55 ns. The errors at tt are those of the earlier run below, one code higher, and the model now
+meets them to 0.12 ps on a step of 2.1 codes.
+
 ### Two-run form at tt and ss, short run from the second code above the threshold
 
 `signoff sim signoff/micskew.toml loop --corner tt --at wire_scale=1` and the same at ss, on
@@ -442,19 +474,20 @@ because it places a threshold to 0.05 ps.
 ## CPU
 
 CPU seconds of one bench at one corner, one ngspice at a time, on a machine shared with other
-runs. The loop decks ran at 42 to 45 CPU-s per simulated ns in the runs of this round, against
+runs. The loop decks ran at 32 to 45 CPU-s per simulated ns in the runs of this round, against
 26.6 for the same deck on a quieter machine (design review R35), so a figure can move by half
 between runs. Each bench prints a `loop.py: cpu` line for every part and a summary at the end.
 
-| part | tt whole loop, clean-clone run of 2c4de21 | two-run form, commit ea90915, tt and ss |
-|---|---|---|
-| block run | 66 cycles at 1.25 ps (553 s at tt in the model bench) | band 0 alone, 29 cycles with klu: 303 s and 278 s |
-| sampler, no mismatch | 120 s at ss | 156 s and 159 s |
-| sampler, 30 seeds | 216 s at ss | 296 s and 285 s |
-| lock-point run | 156 s at ss | 162 s and 189 s |
-| transistor deck | whole loop, 4402 s (128 ns) | short run, 2140 s and 2017 s (48 ns) |
-| settling run | model only, about 11 s | 292 s and 306 s |
-| bench | 5418 s (90.3 minutes) | 3349 s and 3234 s (55.8 and 53.9 minutes) |
+| part | tt whole loop, clean-clone run of 2c4de21 | two-run form, commit ea90915, tt and ss | two-run form, commit fa539c9, tt and tt wire_scale 2 |
+|---|---|---|---|
+| block run | 66 cycles at 1.25 ps (553 s at tt in the model bench) | band 0 alone, 29 cycles with klu: 303 s and 278 s | 266 s and 230 s |
+| sampler, no mismatch | 120 s at ss | 156 s and 159 s | 107 s and 101 s |
+| sampler, 30 seeds | 216 s at ss | 296 s and 285 s | 226 s and 209 s |
+| lock-point run | 156 s at ss | 162 s and 189 s | 162 s and 149 s |
+| transistor deck | whole loop, 4402 s (128 ns) | short run, 2140 s and 2017 s (48 ns) | short run, 1768 s (52 ns) and 1732 s (55 ns) |
+| model runs | about 11 s | below 1 s | below 1 s |
+| settling run | model only | 292 s and 306 s | 241 s and 248 s |
+| bench | 5418 s (90.3 minutes) | 3349 s and 3234 s (55.8 and 53.9 minutes) | 2770 s and 2669 s (46.2 and 44.5 minutes) |
 
 The bench stays above its budget of 30 CPU-minutes a corner (doc/failures/loop_bench_budget.md).
 The short run is about two thirds of it, and 28 of its 52 ns pass before the first move.
@@ -468,7 +501,7 @@ shorter hold would read edges that carry the old code.
 
 ## Limits
 
-- The loop bench takes 54 to 56 CPU-minutes at tt and ss, against 30 (above).
+- The loop bench takes 44 to 56 CPU-minutes a corner, against 30 (above).
 - The logic of this branch has no PRESET_K register, so the short and settling runs wrote k but
   the logic did not hold it, and the bench fails on that read-back until the logic that honours
   it is merged.

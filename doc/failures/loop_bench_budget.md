@@ -21,6 +21,10 @@ The loop bench must stay under 30 CPU-minutes a corner with its block fit and th
 
 These are the runs of doc/failures/loop_short_step.md (commit ea90915), made side by side with other benches on the machine. The short run's deck ran at 44.6 and 42.0 CPU-s per ns, against 26.6 measured for the same deck on a quieter machine (design review R35). At 26.6 the bench would come to about 36 minutes. The preset moved to the third code above the threshold after these runs (doc/failures/loop_short_step.md), which adds 4 ns to the short run.
 
+## Attempt 2: the final form
+
+With the preset at the third code above the threshold, on commit fa539c9, the tt bench took 2770 s (46.2 minutes: block run 266 s, sampler 107 s and seeds 226 s, lock-point run 162 s, short run 1768 s for 52 ns, settling run 241 s) and the wire-doubled twin at tt 2669 s (44.5 minutes, short run 1732 s for 55 ns). The short run's deck ran at 34 and 31 CPU-s per ns there.
+
 ## What is left
 
 The short run spends 28 ns before its first move: 12 ns until the logic takes a preset (the divider's first rising edge at 4 ns and two more before the logic leaves its restart) and 16 ns in which the logic ignores the three decisions after the preset. Neither can be shortened on the bench's side. Of the rest, the 30 sampler seeds could share one deck, and the loaded sampler ramp (about 80 s) only confirms the replayed one to 0.1 ps. The bench stays above its budget.

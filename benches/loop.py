@@ -43,7 +43,7 @@ CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
 
 
 SHORT_PRESET_STEPS = 3      # codes above the threshold
-SHORT_STOP_NS = 60.0      # the deck stops itself one update after the turn, at 52 ns when the fit holds
+SHORT_STOP_NS = 68.0      # the deck stops itself one update after the turn, at about 60 ns when the fit holds
 WHOLE_PRESET_STEPS = 3
 SETTLE_STOP_NS = 200.0
 STEP_STOP_NS = 24.0       # the preset held from 12 ns for three updates

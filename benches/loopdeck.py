@@ -32,7 +32,7 @@ PROGRESS_SECONDS = 20
 SUPPLY_RAMP_PS = 50.0      # decks start from zero (uic): the TSPC nodes have no DC operating point
 RESET_FALL_NS = 0.2
 RESET_RISE_NS = 1.0
-WRITE_EDGE = 0             # falling lclk edge after reset that carries the first register write
+WRITE_EDGE = 2             # falling lclk edge after reset that carries the first register write
 
 CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
              "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]

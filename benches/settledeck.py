@@ -357,7 +357,7 @@ def sim_arguments(preset, k, cal, fine_table, period_ps):
     # tout to fout at fine 0, from the calibration at the preset code
     tout_ps = cal["tout_fout_ps"] - fine_table[fine]
     arguments = [str(COSIM), "+preset", f"+preset_band={band}", f"+preset_tap={tap}",
-                 f"+preset_fine={fine}"]
+                 f"+preset_fine={fine}", f"+write_edge={loopdeck.WRITE_EDGE}"]
     if k is not None:
         arguments.append(f"+preset_k={int(k)}")
     arguments += ["+trace",

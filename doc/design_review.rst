@@ -267,3 +267,143 @@ from both readings.
      - Project row alternate_edge (at most 0.05 ps) from the loop bench at every corner. div16 now
        has its own receiver: 0.0006 ps in the ss short run, and 0.004 ps read from the waveform of
        a tt whole-loop run on the balanced line.
+
+Review of the balanced-line landing
+-----------------------------------
+
+The balanced line, the loop rules and the two-run form were read again with the line's netlists,
+the RTL, the model, the benches and their CPU, and the sign-off run of a clean clone. The cases
+below came with short schematic runs, extra logic-bench cases and timing runs of the closed-loop
+deck. Figures in the last column name their run. The line figures come from the line bench at each
+corner on line commit 13acf72 (schematic), the logic figures from the logic bench (model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R27
+     - band_mux made the section's input NAND(m, holdb), so a band hold parked clk_out low and the
+       first edge after the release was the sampling edge, carrying the memory of the idle tap_mux
+       series nodes and fine unit gates (+1.10 ps tt, +2.62 ps ss, +0.52 ps ff).
+     - Misses code_transition
+     - The section's input is NOR(m, hold), with the hold flops clocked on the rising edge of m, so
+       clk_out stands high during a hold and the first edge out is a falling edge.
+     - Line bench, band changes at four phases: the first sampling edge after a hold is 0.021,
+       0.025 and 0.012 ps outside its codes at tt, ss and ff (doc/failures/line_band_park_fine_banks.md).
+   * - R28
+     - One fine latch bank opened 22 to 42 ps after a tout rise, while that edge was still inside
+       the fine stage (a hand-off edge 0.54 ps early at ff).
+     - Misses code_transition at ff
+     - The fine loads are split into an early bank (nodes n1 to n4) and a late bank (n5 to the
+       output) whose latches open while the stage's output is high.
+     - Line bench, hand-offs and carries at four phases: code_transition 0.021 ps at tt and 0.062 ps
+       at ff (met). At ss the 4 GHz run gives 0.166 ps; the 5 GHz hand-off down gives 1.124 ps,
+       from the tap select of R29, so code_transition is pending at ss.
+   * - R29
+     - A hand-off down moved one falling clk_out edge by +12.2 ps at ss while locked.
+     - Pulse-width glitch on the track phase
+     - Cause found: on a hand-off down the tap select (tq0) switches 70.8 ps after tout rises, and
+       the new lower tap has already risen at 67.9 ps (doc/failures/line_falling_handoff.md). Two
+       fixes are written up there, a second tap mux with a 2:1 stage or select latches clocked
+       ahead of the mux; neither is built.
+     - Project row falling_edge (at most 2 ps) from the line bench: 0.814 ps at tt, 0.150 ps at ff,
+       22.17 ps at ss, pending. The 5 GHz hand-off down at ss also leaves four low pulses of 77.4
+       to 77.7 ps against the 80 ps of code_glitch, pending at ss.
+   * - R30
+     - 24 decisions of one sign always slewed, and the slew stopped at the first reversal with no
+       period check: 3.0 to 4.6 and 3.0 to 5.0 GHz steps relocked on two periods at tt.
+     - Misses supply_jitter in that state
+     - 24 decisions of one sign restart the search from band 0 tap 0. The slew is removed.
+     - Logic bench case 19: the four reference steps at every table corner restart once with lol
+       and relock on the cold-start period, 146 to 243 updates after the step. The same case on the
+       earlier RTL relocked at 435.2 and 399.6 ps at tt.
+   * - R31
+     - A preset near lock never calibrated k, so it could never hand off, and the ±10% ramps then
+       raised lol.
+     - Normal drift asserts lol
+     - PRESET_K (0x06) carries k with a valid bit. A preset with k from 8 to 40 marks k calibrated;
+       without it, the first reversal after the preset enters calibration and lock waits for it.
+     - Logic bench case 21: presets near lock with and without k, each followed by the ramps, hold
+       lock with no lol (peak error 1.24 ps).
+   * - R32
+     - LOCK_CFG had no floor: loss count 0 slewed for ever, 8 dropped lock on sampler noise.
+     - A register write breaks the loop
+     - Clamped on write to a lock count of at least 8 and a loss count of at least 24.
+     - Logic bench case 22: 0 written to both while locked reads back 8 and 24, with no restart or
+       lol over a noisy run.
+   * - R33
+     - Over the 4 updates of the 40 ns short run a model with one more update of latency scored
+       0.0%, and the latency was fitted as the best of 0, 1 and 2 added updates.
+     - model_agreement says little at ss and ff
+     - The model's latency comes from its own pipeline (two synchroniser flops and the line's upd
+       synchroniser), with no added updates. The short run lasts one update past its first turn.
+       Lock-time presets are rounded to the short side of 1.5 T, and where the line cannot reach
+       1.5 T the short half-period preset starts the run.
+     - tests/test_agreement.py: on the short window, from presets 2.1 to 2.9 codes late, one more
+       update of latency and a fine step twice or half the fit's each give over 20%
+       (doc/model.md).
+   * - R34
+     - A reference step during calibration ended in cal_fail or in a wrong k (27 against 24).
+     - The loop stops or hands off by a wrong step
+     - After f2 the codes return to the found tap and the mean over one dither cycle must match f1
+       within 2 codes, or calibration runs again. A failed calibration restarts the search once
+       before cal_fail.
+     - Logic bench case 23: steps at f1, at f2 and at the return, 36 runs, all lock with no
+       cal_fail and k within 2 codes.
+   * - R35
+     - The whole loop on transistors costs 46 to 67 CPU-minutes a corner, and CI took 101 of its
+       120 minutes with parts still to come.
+     - CI cannot hold the specification
+     - The two-run form at every corner in CI, tt included, and for the wire-doubled twin. The
+       whole loop is `make loop-whole`, run once per change of the delay path or the logic.
+     - .ci/run prints CPU per bench and corner; doc/failures/ci_budget.md. The loop bench still
+       takes more than 30 CPU-minutes a corner (doc/failures/loop_bench_budget.md), so ci_budget
+       stays pending.
+   * - R36
+     - The monitor cannot place its own window on the die.
+     - Blocks the monitor in the product
+     - The sequencer sweeps all 64 codes, and the mean-period word is m·s + n̄.
+     - Not built (monitor_logic, pending).
+   * - R37
+     - A fine latch bank clocked at the stage's output leaves about 17 ps before the falling edge
+       at 5 GHz ss.
+     - Falling edge meets a half-new fine code
+     - Each fine bank is clocked from the part of the stage that it loads (early and late banks,
+       R28).
+     - Line bench at ss: hand-offs at fine 8 and 55 at 4.0 and 5.0 GHz, with the error of every
+       edge printed. The falling-edge error that remains comes from the tap select (R29).
+   * - R38
+     - After a 3.0 to 4.6 GHz step lock cleared about 16 updates before the 24th decision of one
+       sign, so a restart from the locked state never fired.
+     - R30 stays
+     - The count of 24 runs at any time after a lock or a preset, whether or not lock is still
+       asserted, through hand-offs, and ends only at a decision of the other sign.
+     - Logic bench case 19 checks that the restart took place.
+   * - R39
+     - A preset carrying k tracked with hand-offs and could not leave its band.
+     - The loop stalls
+     - The rule of R38: a preset more than about a coarse step off meets 24 decisions of one sign
+       and restarts the search.
+     - Logic bench case 4: half-period presets at 3.0 GHz with and without k at every corner
+       restart once and lock on the first period in 148 to 240 updates (model).
+   * - R40
+     - Calibration after a preset at a band end had to step its tap past the band end.
+     - cal_fail on an ordinary preset
+     - Before every calibration the position is re-expressed in the band that leaves three taps on
+       either side, and a failed calibration restarts the search once before cal_fail.
+     - Logic bench case 20: band 1 tap 0 fine 32 and band 0 tap 15 without k lock at 116 to 117
+       updates with k correct.
+   * - R41
+     - The settling run had no transistors in it, so the loop rows could not see the sampler's
+       in-loop threshold.
+     - Loop rows blind to the sampler
+     - The settling run is an ngspice run with the line and div16 behavioural in d_cosim beside
+       the logic, and rx, the divider's receiver, out_buf and pd on transistors
+       (benches/settledeck.py, doc/settle.md).
+     - The loop bench names the settling run for locked, phase_error_ps and dither_codes at every
+       corner.

@@ -555,7 +555,7 @@ def test_garbled_registers_fail(tmp_path, text):
 def test_deck_carries_k_and_the_short_form():
     deck = loopdeck.loop_deck("h.sp", "n.sp", 0.7, 250.0, (0, 12, 28), 48.0, preset_k=19,
                               short_form=True)
-    assert '"+preset_k=19"' in deck and '"+short_form"' in deck and '"+write_edge=0"' in deck
+    assert '"+preset_k=19"' in deck and '"+short_form"' in deck and '"+write_edge=2"' in deck
     plain = loopdeck.loop_deck("h.sp", "n.sp", 0.7, 250.0, (0, 12, 28), 48.0)
     assert "preset_k" not in plain and "short_form" not in plain
     with pytest.raises(LoopError):

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).absolute().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -190,15 +192,37 @@ def line_deck(setting, name, settings):
               f"Cmona mon_a 0 {LOGIC_LOAD}",
               f"Cmonb mon_b 0 {LOGIC_LOAD}"]
     lines += code_sources(settings, vdd)
-    lines += deck_tail(windows(settings)[-1][1], f"{name}.dat", ["ref", "clk_out"])
+    lines += deck_tail(windows(settings)[-1][1], f"{name}.dat", ["ref", "clk_out", HOLD_NODE])
     (setting["dir"] / f"{name}.sp").write_text("\n".join(lines) + "\n")
+
+
+HOLD_NODE = "xdll.xline.xband.hold"
+
+
+def start_polarity(time, clk_out, hold, vdd):
+    """None when clk_out stands as it must before the first reference edge, else the fault.
+
+    The band hold flop is dynamic and takes no clock before the first edge on m, so after a
+    start from zero it can stand anywhere between the rails (0.35 V at every corner). Released,
+    clk_out follows ref and must be low, which checks the whole path's polarity. Not released,
+    the section is parked and clk_out must stand high, which checks the path from the section to
+    clk_out but not the band mux ahead of it."""
+    held = float(np.interp(FIRST_EDGE, time, hold)) > 0.2 * vdd
+    level = fit.level_at(time, clk_out, FIRST_EDGE, vdd)
+    if not held and level != 0:
+        return "clk_out is high before the first reference edge with the band hold released, so the path inverts"
+    if held and level != 1:
+        return "clk_out is low before the first reference edge with the band hold parking the section, so the path inverts"
+    return None
 
 
 def line_phases(setting, name, settings):
     vdd = setting["vdd"]
-    time, wave = fit.read_wrdata(setting["dir"] / f"{name}.dat", ["v(ref)", "v(clk_out)"])
-    if fit.level_at(time, wave["v(clk_out)"], FIRST_EDGE, vdd) != 0:
-        raise BenchError(f"{name}: clk_out is high before the first reference edge, so the path inverts")
+    hold = f"v({HOLD_NODE})"
+    time, wave = fit.read_wrdata(setting["dir"] / f"{name}.dat", ["v(ref)", "v(clk_out)", hold])
+    fault = start_polarity(time, wave["v(clk_out)"], wave[hold], vdd)
+    if fault is not None:
+        raise BenchError(f"{name}: {fault}")
     ref_edges = fit.crossings(time, wave["v(ref)"], vdd / 2)
     out_edges = fit.crossings(time, wave["v(clk_out)"], vdd / 2)
     if len(ref_edges) == 0:

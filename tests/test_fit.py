@@ -351,3 +351,24 @@ def test_block_deck_holds_the_loop_loads(tmp_path):
     assert "tspc_div2" not in text
     assert f"tran {loop.loopdeck.STEP_PS}p " in text
     assert "16.2500n" in text
+
+
+# START POLARITY
+
+def polarity_waves(clk_level, hold_level, vdd=0.7):
+    time = np.array([0.0, 0.2e-9, 0.45e-9, 0.55e-9])
+    return time, np.full(4, clk_level * vdd), np.full(4, hold_level * vdd)
+
+
+@pytest.mark.parametrize("clk, hold, good", [(0, 0, True), (1, 0, False), (1, 1, True),
+                                             (1, 0.5, True), (0, 1, False), (0, 0.5, False)])
+def test_start_polarity(clk, hold, good):
+    time, clk_out, held = polarity_waves(clk, hold)
+    fault = loop.start_polarity(time, clk_out, held, 0.7)
+    assert (fault is None) == good
+
+
+def test_start_polarity_fails_on_a_clock_between_the_rails():
+    time, clk_out, held = polarity_waves(0.5, 0)
+    with pytest.raises(fit.FitError):
+        loop.start_polarity(time, clk_out, held, 0.7)

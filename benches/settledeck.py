@@ -189,8 +189,16 @@ def calibration_deck(header, netlist, vdd, period_ps, fine, step_ps=loopdeck.STE
               f"{loopdeck.EDGE_PS:.0f}p {width:.3f}p {period_ps:.3f}p)",
               "Rtout tout_src tout 50",
               "cw_tout tout vss {0.55f*wire_scale*wire_spread}",
-              "xfine tout fout s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 vdd vss fine_stage"]
-    lines += [f"Vs{i} s{i} 0 {vdd * level:.4f}" for i, level in enumerate(thermometer(fine))]
+              "xfine tout fout s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 u0 u1 u2 u3 u4 u5 u6 fend vdd vss fine_stage",
+              # fend drives line_sync's clkg inverter in the line
+              "Nfendp clkg fend vdd vdd pmos_lvt nfin=6",
+              "Nfendn clkg fend vss vss nmos_lvt nfin=6",
+              "cw_fend fend vss {0.35f*wire_scale*wire_spread}",
+              "cw_clkg clkg vss {1.35f*wire_scale*wire_spread}"]
+    levels = thermometer(fine)
+    lines += [f"Vs{i} s{i} 0 {vdd * level:.4f}" for i, level in enumerate(levels)]
+    # both banks hold the same code once the late bank has opened
+    lines += [f"Vu{i} u{i} 0 {vdd * level:.4f}" for i, level in enumerate(levels[:7])]
     lines += ["", "* OUTPUT"] + output_lines()
     lines += ["",
               ".control",

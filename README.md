@@ -27,6 +27,7 @@ real-number SystemVerilog block models around that same logic.
 |---|---|---|
 | rx, coarse line, tap_buf, band_mux, tap_mux, fine_stage, fine_decode, code_latch, line_sync, out_buf | cells/, spice/dll_line.sp | doc/line.md |
 | pd, tspc_div2, div16, dll level, closed-loop deck | cells/, spice/dll.sp, spice/div16.sp, benches/loopdeck.py | doc/loop.md |
+| settling run of the two-run form | tb/cosim/settle_*.sv, benches/settledeck.py | doc/settle.md |
 | logic | rtl/micskew_logic.sv | doc/logic.md |
 | model and its fit | model/, tools/fit.py, tools/agreement.py, benches/loop.py | doc/model.md |
 | monitor | cells/, spice/opd.sp, spice/vernier.sp, spice/monitor.sp, tools/histogram.py | doc/monitor.md |
@@ -36,62 +37,55 @@ real-number SystemVerilog block models around that same logic.
 ## Results
 
 Every figure below is from the schematic (transistor netlists of the xschem leaves, no layout)
-unless it says model. They come from the clean-clone run of `.ci/run` on commit 2c4de21 (8 cores,
-empty HOME; report in build/signoff/micskew/report.json). Hand runs are named in the block
-documents.
+unless it says model. They come from the clean-clone run of `.ci/run` on commit 79524dc (8 cores,
+empty HOME, with `make -j3 loop-whole` running beside it), read from each bench's log in
+build/signoff/micskew/spec. That run stopped every loop bench at its settling run, on a
+calibration deck that still named the fine stage's old ports, so the settling figures (locked,
+phase_error_ps, dither_codes) come from the settling run alone, made by hand on the same block
+fits after the fix (doc/settle.md). The sign-off run was not repeated after the fix.
 
-At ss and ff the closed loop runs in the specification's two-run form: a settling run of the model
-fitted at that corner, then 40 ns on transistors started three codes from lock, which must show
-16 reference periods in every lclk cycle and a first move against the error. At tt the whole loop
-runs on transistors until two updates after a whole locked dither cycle. doc/loop.md says which
-run gives each figure.
+The closed loop runs in the specification's two-run form at every corner. The settling run is
+ngspice with the line and div16 behavioural in d_cosim beside the logic, fitted at that corner,
+and rx, the divider's receiver, out_buf and pd on transistors. The short run is the whole deck
+on transistors from three codes above the threshold with the fitted k in the preset, through the
+update after its first turn. doc/loop.md says which run gives each figure. The whole loop on
+transistors is `make loop-whole` (doc/loop.md).
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| delay_range (line.span_ps) | >= 333.4 ps | 515.0 | 704.9 | 395.9 |
-| band_overlap (line.band_overlap_steps) | >= 2 | 4.96 | 5.04 | 4.95 |
-| coarse_monotonic (line.coarse_reversals) | 0 | 0 | 0 | 0 |
-| fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.722 | 1.059 | 0.546 |
-| fine_monotonic (line.fine_reversals) | 0 | 0 | 0 | 0 |
-| fine_span (line.fine_span_steps) | >= 1.5 | 3.20 | 3.27 | 3.09 |
-| code_glitch (line.runt_pulses) | 0 | 0 | 0 | 0 |
-| code_transition (line.transition_error_ps) | <= 0.5 ps | 0.952 | 2.251 | 0.540 |
-| start_delay (line.start_delay_ps, project row) | < 200 ps | 124.3 | 171.9 | 93.6 |
-| code_history (line.history_diff_ps, project row) | <= 0.1 ps | 0.0087 | 0.0110 | 0.0222 |
-| supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | | 4.20 (4.45 with wire_scale 2) | |
-| lock_typical, lock_corners (loop.locked) | 1 | 1 (whole loop, 128 ns, lock from update 20) | 1 (two-run form) | 1 (two-run form) |
-| static_phase_error (loop.phase_error_ps) | <= 3 ps | 0.82 (mean -0.16 over whole dither cycles, plus 0.66 sampler 3σ) | 1.30 (model mean, plus sampler 3σ) | 0.86 (model mean, plus sampler 3σ) |
-| model_agreement (loop.agreement_pct) | <= 20% | 8.89 over 20 updates | 3.20 over 4 updates | 7.08 over 4 updates |
-| locked_dither (loop.dither_codes, project row) | <= 2 | 1 (transistors and model) | 1 (model) | 1 (model) |
-| alternate_edge (loop.alternate_edge_ps, project row) | <= 0.05 ps | 0.0010 | 0.0006 (short run) | 0.00001 (short run) |
-| power_locked (loop.power_mw) | <= 1.2 mW | 0.405 | | |
-| lock_time (model.lock_time_us) | <= 2 us | 1.12 | 0.84 | 1.50 |
-| monitor_error (monitor.error_ps) | <= 2 ps | 0.602 (0.282 with wire_scale 2) | 0.598 | 0.452 |
-| monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 | 0.048 | 0.228 |
+| delay_range (line.span_ps) | >= 333.4 ps | 515.2 | 705.3 | 396.1 |
+| band_overlap (line.band_overlap_steps) | >= 2 | 4.97 | 5.04 | 4.96 |
+| coarse_monotonic, fine_monotonic | 0 | 0, 0 | 0, 0 | 0, 0 |
+| fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.727 | 1.060 | 0.536 |
+| fine_span (line.fine_span_steps) | >= 1.5 | 3.22 | 3.28 | 3.09 |
+| code_glitch (line.runt_pulses) | 0 | 0 | 4 (5 GHz hand-off down, pending) | 0 |
+| code_transition (line.transition_error_ps) | <= 0.5 ps | 0.021 | 1.124 (pending) | 0.062 |
+| falling_edge (line.falling_error_ps, project row) | <= 2 ps | 0.814 | 22.17 (pending) | 0.150 |
+| start_delay (line.start_delay_ps, project row) | < 200 ps | 124.1 | 171.7 | 93.4 |
+| code_history (line.history_diff_ps, project row) | <= 0.1 ps | 0.0086 | 0.0104 | 0.0286 |
+| supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | | 4.20 | |
+| model_agreement (loop.agreement_pct) | <= 20% | 78.02 (pending) | 97.23 (pending) | 10.17 |
+| alternate_edge (loop.alternate_edge_ps, project row) | <= 0.05 ps | 0.0007 | 0.0004 | 0.0004 |
+| power_locked (loop.power_mw) | <= 1.2 mW | 0.414 (short run, preset codes standing) | | |
+| lock_time (model.lock_time_us) | <= 2 us | 1.175 | 0.929 | 1.319 |
+| monitor_error (monitor.error_ps) | <= 2 ps | 0.602 | | |
+| monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 | | |
 | monitor_power (monitor.power_mw, stretch) | no limit | 0.253 | | |
-| logic_power (flow.power_mw, stretch) | no limit | 0.254 (flow estimate, routed logic) | | |
-| power_monitor_total_mw (goal) | <= 2.0 mW | 0.912 (loop 0.405, logic 0.254, monitor 0.253) | | |
-| logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 0, 1, 0 (model, Icarus) | | |
-| flow_setup_slack, flow_hold_slack, flow_violations | >= 0, >= 0, 0 | +97.7 ps, +19.1 ps, 0 (routed and extracted logic) | | |
+| logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 0 of 1472, 1, 0 (model, Icarus) | | |
 
-The line is the balanced line: equal cells with a dummy gate on every mid node and a buffer on
-every tap, decoded tristate muxes, code latches that open in the selected tap's low phase, a
-switched-load fine stage of about three coarse steps, and div16 on its own receiver. Its fixed
-path (band 0, tap 0, fine 0) is 108.6, 149.3 and 82.0 ps at tt, ss and ff, and clk_out's duty
-cycle at the lock codes is 49.8, 49.2 and 50.3%. The first edge after a band hold still lands
-outside the old and new delays, so code_transition is pending.
+The monitor rows at ss and ff, the flow rows and the wire-doubled rows had not finished when
+these notes were written; doc/failures/ci_budget.md has what the run gave by then.
 
-With every local wire load doubled, the model bench gives lock_time_us 1.111 at tt and 1.319 at ff
-(stretch row lock_time_wire2); at ss one of its lock presets (band 1 tap 4 fine 47) locked a whole
-period away from the reference edge, and the bench stopped. The wire-doubled line and loop runs are
-not made in CI (pending wire2).
+The line parks the tapped section with clk_out high during a band hold, so the first edge after
+a hold is a falling edge, and its fine loads sit in an early bank (first four stages) and a late
+bank whose latches open while the stage's output is high. The first sampling edge after a band
+hold now lands 0.021, 0.025 and 0.012 ps outside its codes (tt, ss, ff). What is left at ss comes
+from the tap select, which reaches the tap mux after the new lower tap has risen on a hand-off
+down (doc/failures/line_falling_handoff.md). Its fixed path is 108.3, 149.0 and 81.8 ps.
 
-The clean-clone run took 101 minutes and 407.7 CPU-minutes of benches on 8 cores, with 585 s of
-fault runs after them, and ended SIGNOFF OPEN. That is above the budget of 45 minutes and 240
-CPU-minutes (pending ci_budget, doc/failures/ci_budget.md). The tt whole loop (90.3 CPU-minutes,
-4402 s of it the 128 ns deck) is the critical path. The line bench takes 64 CPU-minutes over three
-corners (134 before it was rebuilt by parts), the loop bench 39 and 42 at ss and ff, the model
-bench 61 (half at wire_scale 2), the monitor 53 and the supply bench 30.
+The logic restarts the search after 24 decisions of one sign at any time after a lock or a
+preset, takes k with a preset through PRESET_K, checks every calibration against f1 and retries
+once, clamps LOCK_CFG and synchronises the release of rst_n (doc/logic.md).
 
 ## Tools
 
@@ -105,9 +99,13 @@ reason.
 
 ## Use
 
-The main job, the closed loop on transistors at the typical corner:
+The main job, the whole closed loop on transistors at the typical corner (from three codes off with
+the fitted k in the preset, mon_in held idle, until one whole dither cycle after lock). It prints
+the loop's progress and takes about an hour of CPU on one core:
 
-    make all && signoff sim signoff/micskew.toml loop --corner tt
+    make all && make loop-whole-tt
+
+`make -j3 loop-whole` runs tt, ss and ff side by side and writes build/loop-whole/figures.txt.
 
 The tests (netlists, RTL lint and compile, and the unit tests of every measurement the project writes):
 

@@ -64,6 +64,9 @@ transistors is `make loop-whole` (doc/loop.md).
 | start_delay (line.start_delay_ps, project row) | < 200 ps | 124.1 | 171.7 | 93.4 |
 | code_history (line.history_diff_ps, project row) | <= 0.1 ps | 0.0086 | 0.0104 | 0.0286 |
 | supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | | 4.20 | |
+| lock_typical, lock_corners (loop.locked) | 1 | 1 | 1 | 1 |
+| static_phase_error (loop.phase_error_ps) | <= 3 ps | 0.940 (mean -0.281, sampler 3σ 0.659) | 1.348 (-0.497, 0.851) | 0.642 (+0.106, 0.536) |
+| locked_dither (loop.dither_codes, project row) | <= 2 | 1 | 1 | 1 |
 | model_agreement (loop.agreement_pct) | <= 20% | 78.02 (pending) | 97.23 (pending) | 10.17 |
 | alternate_edge (loop.alternate_edge_ps, project row) | <= 0.05 ps | 0.0007 | 0.0004 | 0.0004 |
 | power_locked (loop.power_mw) | <= 1.2 mW | 0.414 (short run, preset codes standing) | | |

@@ -501,16 +501,60 @@ shorter hold would read edges that carry the old code.
 
 ## Limits
 
-- The loop bench takes 44 to 56 CPU-minutes a corner, against 30 (above).
-- The logic of this branch has no PRESET_K register, so the short and settling runs wrote k but
-  the logic did not hold it, and the bench fails on that read-back until the logic that honours
-  it is merged.
-- The whole loop on transistors (`make loop-whole`) has not been run on the balanced line at ss
-  and ff, and at tt only before the logic's two-code lock entry (below). It ran once at ss and ff
-  on the first-cut line, as `make loop-corners`.
-- The short run's agreement compares the model's straight fine step with the transistors' steps
-  between the preset and one code past the turn, about 0.1 ps apart, so a step of one code cannot
-  meet 20% (doc/failures/loop_short_step.md).
+- The loop bench takes 62 to 67 CPU-minutes a corner in the clean-clone run of 79524dc, on a
+  machine loaded with the whole sign-off run and three whole-loop decks, against 30
+  (doc/failures/loop_bench_budget.md).
+- model_agreement misses at tt and ss on the short window, because one decision within about
+  0.1 ps of the sampler's threshold turns the transistor loop one code lower than the model
+  (doc/failures/loop_short_turn.md).
+- `make loop-whole` has been started once on the delay path and logic of this landing and was
+  stopped before lock (below).
+
+## Runs on the band park, the two fine banks and the restart logic
+
+### Sign-off run of a clean clone, commit 79524dc
+
+`.ci/run` on a clean clone, with `make -j3 loop-whole` running beside it for most of the run.
+Every loop bench stopped at its settling run, whose calibration deck still named the fine
+stage's old ports, after printing the short run's figures. The short runs are schematic with the
+logic in d_cosim, from three codes above the threshold with the fitted k in the preset.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock codes, fitted k | band 0 tap 12 fine 26, k 20 | band 0 tap 5 fine 36, k 17 | band 1 tap 9 fine 30, k 19 |
+| sampler offset, loaded deck; 3σ over 30 seeds | +0.080; 0.659 ps | -0.167; 0.851 ps | +0.219; 0.536 ps |
+| short run | 64.0 ns, 11 lclk cycles of 16 periods | 60.0 ns, 10 cycles | 59.9 ns, 10 cycles |
+| first move | down against +1.64 ps | down against +1.45 ps | down against +1.18 ps |
+| agreement_pct | 78.02 | 97.23 | 10.17 |
+| power_mw, preset codes standing | 0.414 | 0.376 | 0.488 |
+| alternate_edge_ps | 0.0007 | 0.0004 | 0.0004 |
+| CPU: blocks, sampler, seeds, lock point, short run | 274, 105, 220, 201, 2656 s | 262, 109, 234, 189, 2320 s | 280, 99, 225, 203, 2583 s |
+
+### Settling runs after the fix, commit 243fa65
+
+The settling run alone (`settledeck.settle` through `loop.settling_run`), on the block and
+lock-point data of the clean-clone run above with their sampler offsets, at a 1.25 ps cap. The
+logic read back PRESET and PRESET_K in every run, so the preset carried k.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| preset | (0, 12, 29) k 20 | (0, 5, 38) k 17 | (1, 9, 32) k 19 |
+| lock held from update | 19 | 18 | 18 |
+| whole dither cycle | updates 21 to 27 | 20 to 26 | 20 to 26 |
+| mean error over it | -0.281 ps | -0.497 ps | +0.106 ps |
+| phase_error_ps (with the short run's sampler 3σ) | 0.940 | 1.348 | 0.642 |
+| dither_codes | 1 | 1 | 1 |
+| simulated, CPU | 124.2 ns, 416 s | 120.2 ns, 430 s | 120.2 ns, 415 s |
+
+With the short runs' divider count and first move, locked is 1 at every corner. These figures
+were not made by `signoff run`; the sign-off run was not repeated after the fix.
+
+### Whole loop (`make -j3 loop-whole`) on commit ac9dc90, stopped
+
+The three corners were started side by side beside the sign-off run and stopped by hand at 56 to
+60 ns of the deck, before lock, to free the cores for that run. No figure came out of them. Up to
+there the traces matched the short runs (first move down four updates after the preset, turn at
+fine 23 at tt and 33 at ss). The whole loop on this landing is still to be run.
 
 ## Whole loop on the balanced line at tt
 

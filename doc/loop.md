@@ -549,7 +549,7 @@ logic read back PRESET and PRESET_K in every run, so the preset carried k.
 With the short runs' divider count and first move, locked is 1 at every corner. These figures
 were not made by `signoff run`; the sign-off run was not repeated after the fix.
 
-### Whole loop (`make -j3 loop-whole`) on commit ac9dc90, stopped
+### Whole loop (`make -j3 loop-whole`) on commit 79524dc, stopped
 
 The three corners were started side by side beside the sign-off run and stopped by hand at 56 to
 60 ns of the deck, before lock, to free the cores for that run. No figure came out of them. Up to

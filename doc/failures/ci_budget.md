@@ -45,3 +45,46 @@ at 2.5 ps the loop deck moved the clock by 2.1 ps and changed a decision (doc/lo
 
 What is left is a lighter loop deck or a shorter whole run at tt, and a cheaper short run at ss
 and ff. The row stays pending (ci_budget).
+
+## Attempt 3: the two-run form at every corner
+
+The tt whole loop left CI and became `make loop-whole`. Every corner, and the wire-doubled twin at
+tt, now runs the two-run form: a settling run in ngspice with the line and div16 behavioural (about
+7 CPU-minutes) and a short run on the whole transistor deck through the update after its first
+turn. The loop and model benches measure the blocks on band 0 alone, with `.options klu`. The line
+bench now also runs at wire_scale 2 at every corner, for the wire-doubled stretch rows.
+
+The clean-clone run of commit 79524dc ran with three whole-loop decks beside it for its first 75
+minutes, so its CPU figures are high by up to about a third against a quiet machine. CPU minutes
+of one bench at one corner (from each bench's cpu_seconds):
+
+| bench | tt | ss | ff | wire_scale 2 |
+|---|---|---|---|---|
+| line | 31.3 | 34.8 | 33.5 | tt, ss, ff not finished when read |
+| loop (stopped before its settling run) | 57.7 | 52.0 | 56.6 | tt not finished when read |
+| settling run, run alone after the fix | 6.9 | 7.2 | 6.9 | |
+| model | 10.7 | 11.4 | 12.9 | not finished when read |
+| monitor | 14.9 | 15.0 | | |
+| supply | | 18.5 | | not finished when read |
+| logic | 3.3 | | | |
+
+The loop bench is the critical path. Its short run alone took 39 to 44 CPU-minutes: the deck now
+holds about 1130 devices (the line grew from 925 to 1003 with the band park and the late fine
+bank), and the logic takes the preset two lclk cycles later behind its reset synchroniser, so the
+short run lasts 60 to 64 ns. The sampler's 30 seeds and the loaded ramp take about 5.5 minutes.
+
+Counting the wire-doubled runs at the single-run figures above, the whole sign-off comes to about
+660 CPU-minutes, so about 85 minutes on 8 cores before the faults, against 60 minutes and 420
+CPU-minutes. The parts still to come add about 80 CPU-minutes by estimate: ref_alive about 2 a
+corner (a small leaf, 60 ns with the reference stopped and restarted), the jitter estimate about 10
+a corner, the model-moving circuit fault about 12 a corner on the model bench, and the line fault
+about 5 a corner on a short line deck.
+
+What is left:
+
+- A shorter short run. 28 of its 60 ns pass before the first move (reset synchroniser, three
+  register writes, three ignored decisions), all on the full deck.
+- The sampler's seeds on one deck instead of thirty.
+- The line bench at 31 to 35 CPU-minutes, which the 5 GHz hand-offs at ss and the late bank raised.
+
+ci_budget stays pending.

@@ -346,7 +346,9 @@ corner on line commit 13acf72 (schematic), the logic figures from the logic benc
        1.5 T the short half-period preset starts the run.
      - tests/test_agreement.py: on the short window, from presets 2.1 to 2.9 codes late, one more
        update of latency and a fine step twice or half the fit's each give over 20%
-       (doc/model.md).
+       (doc/model.md). In the clean-clone run of 79524dc the short window gave 10.17% at ff but
+       78.02% at tt and 97.23% at ss, from one decision next to the sampler threshold
+       (doc/failures/loop_short_turn.md), so model_agreement is pending.
    * - R34
      - A reference step during calibration ended in cal_fail or in a wrong k (27 against 24).
      - The loop stops or hands off by a wrong step
@@ -406,4 +408,6 @@ corner on line commit 13acf72 (schematic), the logic figures from the logic benc
        the logic, and rx, the divider's receiver, out_buf and pd on transistors
        (benches/settledeck.py, doc/settle.md).
      - The loop bench names the settling run for locked, phase_error_ps and dither_codes at every
-       corner.
+       corner. Run alone on the block data of the clean-clone run of 79524dc it locked at tt, ss
+       and ff with k in the preset, phase_error_ps 0.940, 1.348 and 0.642, dither 1 code
+       (doc/loop.md).

@@ -372,3 +372,10 @@ def test_start_polarity_fails_on_a_clock_between_the_rails():
     time, clk_out, held = polarity_waves(0.5, 0)
     with pytest.raises(fit.FitError):
         loop.start_polarity(time, clk_out, held, 0.7)
+
+
+def test_loop_bench_refuses_the_wire_doubled_twin(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "2")
+    monkeypatch.delenv("LOOP_FORM", raising=False)
+    with pytest.raises(loop.BenchError, match="wire_scale 2"):
+        loop.loop_bench({})

@@ -509,6 +509,8 @@ shorter hold would read edges that carry the old code.
   (doc/failures/loop_short_turn.md).
 - `make loop-whole` has been started once on the delay path and logic of this landing and was
   stopped before lock (below).
+- The loop bench refuses wire_scale 2 in CI, because signoff starts that twin after every other
+  bench and it would put CI past 120 minutes (doc/failures/ci_budget.md).
 
 ## Runs on the band park, the two fine banks and the restart logic
 

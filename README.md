@@ -77,7 +77,11 @@ transistors is `make loop-whole` (doc/loop.md).
 | logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 0 of 1472, 1, 0 (model, Icarus) | | |
 
 The monitor rows at ss and ff, the flow rows and the wire-doubled rows had not finished when
-these notes were written; doc/failures/ci_budget.md has what the run gave by then.
+these notes were written, and the run itself had not ended after 82 minutes, with three
+whole-loop decks beside it for most of that time. By the benches measured there, the whole
+sign-off comes to about 570 CPU-minutes now that the loop bench refuses its wire-doubled twin, so
+about 75 to 90 minutes on 8 cores with the faults, against a budget of 60 minutes and 420
+CPU-minutes (pending ci_budget, doc/failures/ci_budget.md).
 
 The line parks the tapped section with clk_out high during a band hold, so the first edge after
 a hold is a falling edge, and its fine loads sit in an early bank (first four stages) and a late

@@ -41,7 +41,7 @@ unless it says model. They come from the clean-clone run of `.ci/run` on commit 
 empty HOME, with `make -j3 loop-whole` running beside it), read from each bench's log in
 build/signoff/micskew/spec. That run stopped every loop bench at its settling run, on a
 calibration deck that still named the fine stage's old ports, so the settling figures (locked,
-phase_error_ps, dither_codes) come from the settling run alone, made by hand on the same block
+phase_error_ps, dither_codes) come from the settling run alone, run outside signoff through the bench's own settling function on the same block
 fits after the fix (doc/settle.md). The sign-off run was not repeated after the fix.
 
 The closed loop runs in the specification's two-run form at every corner. The settling run is

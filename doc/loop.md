@@ -553,7 +553,7 @@ were not made by `signoff run`; the sign-off run was not repeated after the fix.
 
 ### Whole loop (`make -j3 loop-whole`) on commit 79524dc, stopped
 
-The three corners were started side by side beside the sign-off run and stopped by hand at 56 to
+The three corners were started side by side beside the sign-off run and stopped at 56 to
 60 ns of the deck, before lock, to free the cores for that run. No figure came out of them. Up to
 there the traces matched the short runs (first move down four updates after the preset, turn at
 fine 23 at tt and 33 at ss). The whole loop on this landing is still to be run.

@@ -8,7 +8,7 @@ tt, 97.23 at ss and 10.17 at ff, against 20%. Before the merge the same bench ga
 ## What the traces show
 
 Short run on transistors against the model's run (`loopdeck.analyse` on the short folders and the
-model's log of that run, read again by hand), errors of the codes in ps:
+model's log of that run, read again with the same functions), errors of the codes in ps:
 
 | corner | sampler offset (replay bench) | codes and errors on the way down | transistor | model |
 |---|---|---|---|---|

@@ -9,7 +9,7 @@ inverts". The check reads clk_out at the first reference edge of a deck that sta
 
 The band hold flop in band_mux is a TSPC stage clocked by the rising edge of m, so it is dynamic
 and has no defined state before the first edge reaches m. In the first 0.6 ns of the block deck
-(saved with the hold node and m, `make loop-whole` folders of commit ac9dc90, rerun by hand) the
+(saved with the hold node and m, `make loop-whole` folders of commit ac9dc90, rerun outside signoff for 0.6 ns) the
 hold node stood at 0.354 V (tt), 0.347 V (ss) and 0.359 V (ff) until the first reference edge, and
 NOR(m, hold) held the section parked, so clk_out stood high. The path itself was right: the first
 rising clk_out edges then followed the reference as before (tt: from 0.87 ns, one every 250 ps).

@@ -93,6 +93,5 @@ In that run signoff started the wire-doubled twins only after every base corner,
 minutes, and the loop bench's twin at tt had not started at 82 minutes. On a quiet machine it would
 start at about 50 minutes and end at about 105, with the faults after it, too close to CI's 120
 minutes. The loop bench therefore refuses wire_scale 2 again in CI, with a failure that names this
-note, and the wire-doubled loop rows stay without a figure (pending wire2). The tt twin of the
-merged line has been run once outside CI, before the merge (doc/loop.md: agreement 9.77%,
-phase_error_ps 1.136, power 0.522 mW, on the line and logic before this landing).
+note, and the wire-doubled loop rows stay without a figure (pending wire2). The tt twin was run once outside CI on the line and logic before this landing (doc/loop.md,
+commit fa539c9: agreement 9.77%, phase_error_ps 1.136, power 0.522 mW).

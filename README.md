@@ -71,15 +71,15 @@ transistors is `make loop-whole` (doc/loop.md).
 | alternate_edge (loop.alternate_edge_ps, project row) | <= 0.05 ps | 0.0007 | 0.0004 | 0.0004 |
 | power_locked (loop.power_mw) | <= 1.2 mW | 0.414 (short run, preset codes standing) | | |
 | lock_time (model.lock_time_us) | <= 2 us | 1.175 | 0.929 | 1.319 |
-| monitor_error (monitor.error_ps) | <= 2 ps | 0.602 | 0.598 | |
-| monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 | 0.048 | |
+| monitor_error (monitor.error_ps) | <= 2 ps | 0.602 | 0.598 | 0.452 |
+| monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 | 0.048 | 0.228 |
 | monitor_power (monitor.power_mw, stretch) | no limit | 0.253 | | |
 | logic_power (flow.power_mw, stretch) | no limit | 0.271 (flow estimate, routed logic) | | |
 | power_monitor_total_mw (goal) | <= 2.0 mW | 0.938 (loop 0.414, logic 0.271, monitor 0.253) | | |
 | flow_setup_slack, flow_hold_slack, flow_violations | >= 0, >= 0, 0 | +100.8 ps, +19.8 ps, 0 (routed and extracted logic) | | |
 | logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 0 of 1472, 1, 0 (model, Icarus) | | |
 
-The monitor rows at ff and the wire-doubled rows had not finished when
+The wire-doubled rows had not finished when
 these notes were written, and the run itself had not ended after 82 minutes, with three
 whole-loop decks beside it for most of that time. By the benches measured there, the whole
 sign-off comes to about 570 CPU-minutes now that the loop bench refuses its wire-doubled twin, so

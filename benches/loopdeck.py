@@ -405,6 +405,21 @@ def bridge_models(vdd):
             f"t_rise={CODE_EDGE_PS}p t_fall={CODE_EDGE_PS}p"]
 
 
+def control_lines(step_ps, stop_ns, writes, stop_when=None):
+    """The .control block of a transient deck: one thread, the run, and one wrdata line for each
+    (file, vectors) pair. stop_when, if given, ends the run early."""
+    lines = ["",
+             ".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames"]
+    if stop_when is not None:
+        lines.append(f"stop when {stop_when}")
+    lines.append(f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p uic")
+    lines += [f"wrdata {name} " + " ".join(vectors) for name, vectors in writes]
+    return lines + ["quit", ".endc", ".end"]
+
+
 def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM, step_ps=STEP_PS,
               preset_k=None, short_form=False, write_edge=WRITE_EDGE):
     """The closed loop from preset codes, with k in the preset when preset_k is given. The
@@ -470,18 +485,8 @@ def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM, ste
         f"Cdone done vss {LOGIC_LOAD}",
     ]
     lines += bridge_models(vdd)
-    lines += ["",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              # The run ends when the logic marks done (run_end), or at stop_ns.
-              f"stop when v(done) > {vdd / 2:.4f}",
-              f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p uic",
-              "wrdata loop.dat " + " ".join(WAVES),
-              "quit",
-              ".endc",
-              ".end"]
+    # The run ends when the logic marks done (run_end), or at stop_ns.
+    lines += control_lines(step_ps, stop_ns, [("loop.dat", WAVES)], f"v(done) > {vdd / 2:.4f}")
     return "\n".join(lines) + "\n"
 
 

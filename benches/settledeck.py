@@ -200,16 +200,7 @@ def calibration_deck(header, netlist, vdd, period_ps, fine, step_ps=loopdeck.STE
     # both banks hold the same code once the late bank has opened
     lines += [f"Vu{i} u{i} 0 {vdd * level:.4f}" for i, level in enumerate(levels[:7])]
     lines += ["", "* OUTPUT"] + output_lines()
-    lines += ["",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p uic",
-              "wrdata calibration.dat " + " ".join(CAL_WAVES),
-              "quit",
-              ".endc",
-              ".end"]
+    lines += loopdeck.control_lines(step_ps, stop_ns, [("calibration.dat", CAL_WAVES)])
     return "\n".join(lines) + "\n"
 
 
@@ -308,16 +299,7 @@ def bridge_deck(header, netlist, vdd, period_ps, rise_ps, fall_ps, step_ps=loopd
               f"Vfout fout 0 PULSE(0 {vdd:.4f} {REF_DELAY_PS + 60:.0f}p {rise_ps:.4f}p {fall_ps:.4f}p "
               f"{width:.4f}p {period_ps:.3f}p)",
               "", "* OUTPUT"] + output_lines()
-    lines += ["",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p uic",
-              "wrdata bridge.dat v(fout) v(clk_out)",
-              "quit",
-              ".endc",
-              ".end"]
+    lines += loopdeck.control_lines(step_ps, stop_ns, [("bridge.dat", ["v(fout)", "v(clk_out)"])])
     return "\n".join(lines) + "\n"
 
 
@@ -426,19 +408,9 @@ def settle_deck(header, netlist, vdd, period_ps, preset, k, cal, fine_table, sto
               f".model settle_fine dac_bridge out_low=0 out_high={vdd:.4f} "
               f"t_rise={rise:.4f}p t_fall={fall:.4f}p",
               f".model settle_out dac_bridge out_low=0 out_high={vdd:.4f} "
-              f"t_rise={LCLK_EDGE_PS}p t_fall={LCLK_EDGE_PS}p",
-              "",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"stop when v(done) > {half:.4f}",
-              f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p uic",
-              "wrdata loop.dat " + " ".join(loopdeck.WAVES),
-              "wrdata fout.dat " + " ".join(FOUT_WAVES),
-              "quit",
-              ".endc",
-              ".end"]
+              f"t_rise={LCLK_EDGE_PS}p t_fall={LCLK_EDGE_PS}p"]
+    lines += loopdeck.control_lines(step_ps, stop_ns, [("loop.dat", loopdeck.WAVES),
+                                                       ("fout.dat", FOUT_WAVES)], f"v(done) > {half:.4f}")
     return "\n".join(lines) + "\n"
 
 

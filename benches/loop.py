@@ -45,7 +45,7 @@ CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
 
 
 SHORT_PRESET_STEPS = 3      # codes above the threshold
-SHORT_STOP_NS = 68.0      # the deck stops itself one update after the turn, at about 60 ns when the fit holds
+SHORT_STOP_NS = 52.0      # the deck stops itself one update after the turn, at about 40 ns when the fit holds
 WHOLE_PRESET_STEPS = 3
 SETTLE_STOP_NS = 200.0
 STEP_STOP_NS = 24.0       # the preset held from 12 ns for three updates
@@ -267,20 +267,21 @@ def sampler_offset(setting, seeds=(), loaded=True):
 
 # BLOCK FIT
 
-def measure_blocks(setting, seeds=(), lock_point=True, settings=BLOCK_SETTINGS):
+def measure_blocks(setting, seeds=(), lock_point=True, settings=BLOCK_SETTINGS, sampler=True):
     """Transistor runs at this corner, the fitted model parameters in ps and the sampler's
     offset result. Without the lock point the fine step is the slope at band 0, tap 0, and the
-    sampler's offset is taken from the replayed pins alone."""
+    sampler's offset is taken from the replayed pins alone. Without the sampler its offset is
+    zero and the result None."""
     settings = list(settings)
     line_deck(setting, "blocks", settings)
     run_ngspice(setting["dir"], "blocks")
-    offset = sampler_offset(setting, seeds, loaded=lock_point)
+    offset = sampler_offset(setting, seeds, loaded=lock_point) if sampler else None
 
     phases, first = line_phases(setting, "blocks", settings)
     delays = fit.block_delays(settings, phases, first, PERIOD_4G, 12e-12)
     bands = sorted({b for b, _, _, _ in settings} - {0})
     parameters = fit.fit_line([(b, t, f, d) for (b, t, f, _), d in zip(settings, delays)], bands)
-    parameters["pd_offset_ps"] = offset["nominal_ps"]
+    parameters["pd_offset_ps"] = offset["nominal_ps"] if sampler else 0.0
     if lock_point:
         parameters, settings, delays = measure_lock_point(setting, parameters, settings, delays)
 
@@ -346,13 +347,15 @@ def print_figure(name, value):
     print(f"{name} = {value:.4g}")
 
 
-def fitted_model(setting, seeds=(), lock_point=True, settings=BLOCK_SETTINGS):
-    parameters, offset = measure_blocks(setting, seeds, lock_point, settings)
+def fitted_model(setting, seeds=(), lock_point=True, settings=BLOCK_SETTINGS, sampler=True):
+    parameters, offset = measure_blocks(setting, seeds, lock_point, settings, sampler)
     keys = ["t_fixed_ps", "t_coarse_ps", "t_segment_ps", "t_fine_ps", "pd_offset_ps", "residual_ps"]
     # Three settings on band 0 meet the straight line exactly, so the residual says nothing there.
     if 3 not in parameters["bands_measured"]:
         keys.remove("t_segment_ps")
         keys.remove("residual_ps")
+    if not sampler:
+        keys.remove("pd_offset_ps")
     for key in keys:
         print_figure(f"fit_{key}", parameters[key])
     anchor = parameters.get("anchor")
@@ -380,7 +383,10 @@ def block_tables(setting, parameters):
 
 def model_bench(setting):
     # lock_time runs on the line tables, which take no lock-point codes and no sampler spread.
-    parameters, model, _ = fitted_model(setting, lock_point=False)
+    # It takes the sampler at zero offset, because an offset of 0.5 ps either way moves it by two
+    # updates at most (doc/model.md), so the sampler is left to the loop bench.
+    parameters, model, _ = fitted_model(setting, lock_point=False, sampler=False)
+    note("lock_time_us: the sampler is taken at zero offset")
     before = children_cpu()
     try:
         lock_time = model_lock_time(setting, block_tables(setting, parameters), model)
@@ -422,6 +428,16 @@ def short_preset(parameters, period_ps):
     lock_codes(parameters, period_ps)
     band, tap, position = lock_point(parameters, period_ps)
     return band, tap, math.ceil(position) + SHORT_PRESET_STEPS - 1
+
+
+def short_period(parameters):
+    """Reference period of the short run in ps: 4 GHz moved by at most half a fine step, so that
+    the sampler's fitted threshold lies midway between two fine codes. Every code of the approach
+    then sits at least half a step from the threshold, and no single decision near it decides
+    the agreement."""
+    _, _, position = lock_point(parameters, PERIOD_4G * 1e12)
+    middle = math.floor(position) + 0.5
+    return PERIOD_4G * 1e12 + (middle - position) * parameters["t_fine_ps"]
 
 
 def fitted_k(parameters):
@@ -528,11 +544,18 @@ def settling_run(setting, parameters, preset, k):
 def two_run(setting, parameters, model, offset, k):
     """The short run on transistors and the settling run, both from a few codes late of the
     lock codes with k in the preset."""
-    preset = short_preset(parameters, PERIOD_4G * 1e12)
-    result = loopdeck.run_loop(setting, parameters, stop_ns=SHORT_STOP_NS, preset=preset,
-                               offset=offset, preset_k=k, short_form=True)
+    period_ps = short_period(parameters)
+    preset = short_preset(parameters, period_ps)
+    _, _, position = lock_point(parameters, PERIOD_4G * 1e12)
+    note(f"short run period {period_ps:.4f} ps ({period_ps - PERIOD_4G * 1e12:+.4f} ps, "
+         f"{(period_ps - PERIOD_4G * 1e12) / parameters['t_fine_ps']:+.3f} fine steps from 4 GHz), "
+         f"which moves the fitted threshold from fine {position:.3f} to {math.floor(position) + 0.5:.1f}")
+    print_figure("short_period_ps", period_ps)
+    result = loopdeck.run_loop(setting, parameters, period_ps=period_ps, stop_ns=SHORT_STOP_NS,
+                               preset=preset, offset=offset, preset_k=k, short_form=True, boot=True)
     spent("short run deck", result["cpu_s"])
-    run = f"short run on transistors from {preset} with k {k}, {result['end_ns']:.1f} ns"
+    run = (f"short run on transistors from {preset} with k {k} at {period_ps:.3f} ps, "
+           f"{result['end_ns']:.1f} ns")
 
     counts = result["divider_counts"]
     divided = len(counts) >= 2 and all(count == DIVIDE for count in counts)
@@ -551,7 +574,7 @@ def two_run(setting, parameters, model, offset, k):
     if not math.isfinite(trace[-1].err_ps):
         raise BenchError(f"{run}: the update after the first turn has no error, so the deck "
                          f"stopped before its cycle ended")
-    percent, count, _ = compare_timed(model, parameters, PERIOD_4G * 1e12, preset, trace,
+    percent, count, _ = compare_timed(model, parameters, period_ps, preset, trace,
                                       log=setting["dir"] / "model_short.log",
                                       measure=agreement.held_agreement, preset_k=k)
     note(f"agreement_pct: {run}, against the model (latency of the logic and line pipeline) on "

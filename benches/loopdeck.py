@@ -33,6 +33,7 @@ SUPPLY_RAMP_PS = 50.0      # decks start from zero (uic): the TSPC nodes have no
 RESET_FALL_NS = 0.2
 RESET_RISE_NS = 1.0
 WRITE_EDGE = 2             # falling lclk edge after reset that carries the first register write
+BOOT_WRITE_EDGE = 1        # the same, counted from the wrapper's first boot edge
 
 CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
              "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
@@ -421,10 +422,13 @@ def control_lines(step_ps, stop_ns, writes, stop_when=None):
 
 
 def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM, step_ps=STEP_PS,
-              preset_k=None, short_form=False, write_edge=WRITE_EDGE):
+              preset_k=None, short_form=False, boot=False):
     """The closed loop from preset codes, with k in the preset when preset_k is given. The
-    short form stops one update after the first turn that follows the first move."""
+    short form stops one update after the first turn that follows the first move. With boot the
+    wrapper clocks the reset release and the three writes itself before lclk's first rising
+    edge, so the preset codes stand from the first update."""
     band, tap, fine = preset
+    write_edge = BOOT_WRITE_EDGE if boot else WRITE_EDGE
     if not (0 <= band <= 3 and 0 <= tap <= 15 and 0 <= fine <= 63):
         raise LoopError(f"preset {preset} is outside the code ranges")
     if preset_k is not None and not 0 <= preset_k <= 63:
@@ -436,6 +440,8 @@ def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM, ste
         sim_args.append(f"+preset_k={preset_k}")
     if short_form:
         sim_args.append("+short_form")
+    if boot:
+        sim_args.append("+boot")
     lines = [
         "* micskew closed loop on transistors, logic in d_cosim",
         f".include {header}",
@@ -493,7 +499,7 @@ def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM, ste
 # CLOSED LOOP
 
 def run(workdir, header, netlist, vdd, period_ps=PERIOD_PS, preset=(0, 0, 32), stop_ns=STOP_NS,
-        step_ps=STEP_PS, preset_k=None, short_form=False):
+        step_ps=STEP_PS, preset_k=None, short_form=False, boot=False):
     """Closed loop from preset codes. Returns the trace, the phase error of every clk_out edge,
     lock, the mean phase error and supply power over whole dither cycles after lock, and the
     CPU seconds of the run."""
@@ -506,12 +512,15 @@ def run(workdir, header, netlist, vdd, period_ps=PERIOD_PS, preset=(0, 0, 32), s
         (workdir / name).unlink(missing_ok=True)
     (workdir / "loop.sp").write_text(loop_deck(header, netlist, vdd, period_ps, preset, stop_ns,
                                                step_ps=step_ps, preset_k=preset_k,
-                                               short_form=short_form))
+                                               short_form=short_form, boot=boot))
     cpu_s = run_ngspice(workdir, "loop", TraceProgress(workdir / "loop_trace.txt", stop_ns))
-    return analyse(workdir, vdd, period_ps, preset, cpu_s)
+    return analyse(workdir, vdd, period_ps, preset, cpu_s, preset_before_trace=boot)
 
 
-def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan):
+def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan, preset_before_trace=False):
+    """The run's measures from its folder. preset_before_trace says that the preset codes
+    reached the line before lclk's first traced edge (the wrapper's boot edges), so that the
+    first update already stands at them."""
     workdir = Path(workdir)
     period = period_ps * 1e-12
     time, wave = read_wrdata(workdir / "loop.dat", WAVES)
@@ -545,6 +554,8 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan):
     begin = next((i for i, u in enumerate(trace) if (u.band, u.tap, u.fine) == tuple(preset)), None)
     if begin is None:
         raise LoopError(f"the logic never held the preset codes {tuple(preset)}")
+    if preset_before_trace and begin != 0:
+        raise LoopError(f"the preset codes {tuple(preset)} were not on the pins at lclk's first edge")
     trace, starts = trace[begin:], starts[begin:]
 
     held, window, dither = locked_dither(trace)
@@ -563,14 +574,16 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan):
     # Until the first move the preset codes stand still, which the short runs use for the
     # alternate-edge difference and the power. The preset codes reach the line in the low half
     # of the update that sets them, so the power is taken over whole lclk cycles from the next.
+    # Codes set by the boot edges are on the line before the first update.
     move = next((i for i, u in enumerate(trace) if (u.band, u.tap, u.fine) != tuple(preset)), None)
     if move is not None:
-        result["held_alternate_edge_ps"] = alternate_edge_ps(
-            clk_edges, starts[0] + 0.75 * update_period, starts[move])
-        if move >= 2:
-            result["held_power_mw"] = mean_power(time, wave["i(vdd)"], vdd, starts[1],
+        held = 0 if preset_before_trace else 1
+        edges_from = starts[0] if preset_before_trace else starts[0] + 0.75 * update_period
+        result["held_alternate_edge_ps"] = alternate_edge_ps(clk_edges, edges_from, starts[move])
+        if move >= held + 1:
+            result["held_power_mw"] = mean_power(time, wave["i(vdd)"], vdd, starts[held],
                                                  starts[move]) * 1e3
-            result["held_window_ns"] = (starts[1] * 1e9, starts[move] * 1e9)
+            result["held_window_ns"] = (starts[held] * 1e9, starts[move] * 1e9)
     if window is None:
         result["locked"] = False
         return result
@@ -1033,7 +1046,7 @@ def lock_codes(parameters, period_ps):
 
 
 def run_loop(setting, parameters, period_ps=PERIOD_PS, stop_ns=STOP_NS, preset=None,
-             offset=None, step_ps=STEP_PS, preset_k=None, short_form=False):
+             offset=None, step_ps=STEP_PS, preset_k=None, short_form=False, boot=False):
     """The loop bench's closed-loop run at one corner, with the sampler's mismatch spread.
 
     Without a preset, the run starts PRESET_OFFSET fine codes late of the lock codes that the
@@ -1046,7 +1059,7 @@ def run_loop(setting, parameters, period_ps=PERIOD_PS, stop_ns=STOP_NS, preset=N
     if offset is not None and len(offset["seeds"]) < 2:
         raise LoopError("the sampler's offset was measured without mismatch seeds")
     result = run(folder / ("short" if short_form else "loop"), setting["header"], setting["netlist"],
-                 setting["vdd"], period_ps, preset, stop_ns, step_ps, preset_k, short_form)
+                 setting["vdd"], period_ps, preset, stop_ns, step_ps, preset_k, short_form, boot)
     if offset is None:
         offset = pd_offset(folder / "offset", setting["header"], setting["netlist"], setting["vdd"],
                            period_ps, MISMATCH_SEEDS)

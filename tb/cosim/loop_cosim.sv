@@ -21,7 +21,8 @@ module loop_cosim (
   bit          preset      = 0;
   bit          k_valid     = 0;
   bit          short_form  = 0;
-  int unsigned write_edge  = 0;   // falling lclk edge after reset that carries the PRESET write
+  bit          boot        = 0;   // the wrapper clocks the reset release and the writes itself
+  int unsigned write_edge  = 0;   // falling clock edge after reset that carries the PRESET write
   int          trace_file  = 0;
   int          register_file = 0;
 
@@ -33,6 +34,7 @@ module loop_cosim (
     k_valid = $value$plusargs("preset_k=%d", preset_k);
     void'($value$plusargs("write_edge=%d", write_edge));
     short_form = $test$plusargs("short_form");
+    boot = $test$plusargs("boot");
     if (k_valid && preset_k > 63)
       $fatal(1, "preset_k %0d does not fit bits 5:0", preset_k);
     if ($test$plusargs("trace")) begin
@@ -40,6 +42,56 @@ module loop_cosim (
       register_file = $fopen("loop_registers.txt", "w");
     end
   end
+
+  // BOOT CLOCK
+  // lclk powers up high, falls about 2 ns in and gives its first rising edge about 4 ns in. With
+  // +boot the wrapper clocks the logic itself while lclk first stands low: two edges release the
+  // reset synchroniser and three take the PRESET, PRESET_K and CTRL writes, so the preset codes
+  // reach the line before lclk's first rising edge. lclk must stay low through the boot edges and
+  // rise no sooner than BOOT_GAP_PS after the last one, which leaves the line time to load the
+  // codes, or the run stops.
+  localparam int BOOT_EDGES     = 5;
+  localparam int BOOT_PERIOD_PS = 100;
+  localparam int BOOT_GAP_PS    = 1000;
+
+  logic boot_clk = 1'b0;
+  bit   booting  = 0;
+  bit   boot_rose = 0;
+  bit   booted   = 0;
+  int   boot_end_ps = 0;
+  logic clk;
+
+  assign clk = lclk | boot_clk;
+
+  initial
+    if (boot) begin
+      @(negedge rst_n);
+      @(posedge rst_n);
+      if (lclk !== 1'b0)
+        @(negedge lclk);
+      booting = 1;
+      repeat (BOOT_EDGES) begin
+        #(BOOT_PERIOD_PS / 2);
+        if (lclk !== 1'b0)
+          $fatal(1, "lclk is not low at %0t ps, inside the wrapper's boot edges", $time);
+        boot_rose = 1;
+        boot_clk  = 1'b1;
+        #(BOOT_PERIOD_PS / 2);
+        boot_clk = 1'b0;
+      end
+      booting     = 0;
+      booted      = 1;
+      boot_end_ps = $time;
+    end
+
+  always @(posedge lclk)
+    if (booting)
+      $fatal(1, "lclk rose at %0t ps, inside the wrapper's boot edges", $time);
+    else if (booted && boot_end_ps != 0) begin
+      if ($time - boot_end_ps < BOOT_GAP_PS)
+        $fatal(1, "lclk rose at %0t ps, %0d ps after the last boot edge", $time, $time - boot_end_ps);
+      boot_end_ps = 0;
+    end
 
   // REGISTER PORT
   localparam logic [6:0] ADDR_CTRL     = 7'h00;
@@ -56,16 +108,19 @@ module loop_cosim (
   assign preset_word   = 16'((preset_band << 10) | (preset_tap << 6) | preset_fine);
   assign preset_k_word = {9'd0, k_valid, 6'(preset_k)};
 
-  // Writes are driven on the falling edge, half an lclk cycle ahead of the rising edge that takes
-  // them. The logic restarts itself until two rising edges after reset, so the preset load (the
-  // third write) must be taken at the third rising edge or later. write_edge moves all three
-  // writes together, for a logic whose reset release is synchronised.
-  always @(negedge lclk or negedge rst_n)
+  // Writes are driven on the falling edge, half a clock cycle ahead of the rising edge that takes
+  // them. The logic releases its reset two rising edges after rst_n, so the first write must be
+  // taken at the third rising edge or later. write_edge moves all three writes together. With
+  // +boot the falling edges are counted from the first boot edge, so lclk's power-up fall is
+  // left out.
+  always @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       cycle     <= 0;
       reg_we    <= 1'b0;
       reg_addr  <= ADDR_CTRL;
       reg_wdata <= 16'h0000;
+    end else if (boot && !boot_rose) begin
+      cycle     <= 0;
     end else begin
       cycle     <= cycle + 1;
       reg_we    <= 1'b0;
@@ -105,7 +160,7 @@ module loop_cosim (
   // d_cosim sets every input to 0 before the first event, so a deck that holds rst_n low from
   // time zero gives no falling edge and the logic is never reset. The deck must pulse rst_n low.
   micskew_logic logic_core (
-    .lclk      (lclk),
+    .lclk      (clk),
     .rst_n     (rst_n),
     .late      (late),
     .ref_alive (1'b1),

@@ -579,6 +579,13 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan, preset_before_trace
     if move is not None:
         held = 0 if preset_before_trace else 1
         edges_from = starts[0] if preset_before_trace else starts[0] + 0.75 * update_period
+        # A band change in the preset stops clk_out for up to a nanosecond, which must end
+        # before the windows begin.
+        count = np.count_nonzero((clk_edges >= edges_from) & (clk_edges < starts[move]))
+        expected = (starts[move] - edges_from) / period
+        if count < expected - 1:
+            raise LoopError(f"{count} clk_out edges while the preset codes stand, against "
+                            f"{expected:.0f} reference periods, so the line was not yet running")
         result["held_alternate_edge_ps"] = alternate_edge_ps(clk_edges, edges_from, starts[move])
         if move >= held + 1:
             result["held_power_mw"] = mean_power(time, wave["i(vdd)"], vdd, starts[held],

@@ -335,8 +335,8 @@ def test_short_window_needs_a_move_and_a_turn():
         agreement.short_window(trace([0.0] * 4, [31] * 4), PRESET)
 
 
-# The bench's short run starts at the third code above the sampler's threshold, so the sampler
-# turns 2 to 3 codes below the preset.
+# The bench's short run starts 2.5 codes above the fitted threshold, and the other two steps cover
+# a threshold in the loop up to 0.4 codes away from it.
 SHORT_STEPS = [-2.1, -2.5, -2.9]
 
 

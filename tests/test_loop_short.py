@@ -80,3 +80,17 @@ def test_booted_run_must_start_at_the_preset(tmp_path):
     with pytest.raises(LoopError):
         loopdeck.analyse(tmp_path, 0.7, 250.0, (1, 5, 14), preset_before_trace=True)
     assert loopdeck.analyse(tmp_path, 0.7, 250.0, (1, 5, 14))["trace"][0].fine == 14
+
+
+def test_booted_run_fails_when_clk_out_stops_in_the_preset_cycles(tmp_path):
+    from test_loopdeck import DITHER, write_run
+    write_run(tmp_path, [14, 14, 14] + DITHER, 12, 0.3, -1e-3)
+    path = tmp_path / "loop.dat"
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        if 1.1e-9 <= float(row[0]) < 2.3e-9:
+            row[2] = "0.000000e+00"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(LoopError, match="not yet running"):
+        loopdeck.analyse(tmp_path, 0.7, 250.0, (1, 5, 14), preset_before_trace=True)

@@ -64,8 +64,8 @@ late. `loopdeck.pd_offset` measures it with the edges that the loop gives the sa
 
 The loop bench measures all of this once, inside its block fit, prints pd_offset_ps (loaded
 deck), pd_seed_mean_ps, pd_seed_3sigma_ps and pd_offset_15ps_fb_ps, and hands the seeds to the
-closed loop for the 3σ term. The model bench needs only the lock target, so it takes pd_offset_ps
-from the replayed pins and runs neither the loaded ramp nor the seeds.
+closed loop for the 3σ term. The model bench does not run the sampler, because lock_time moves by
+one update at most when the offset goes to zero (doc/model.md).
 
 ### Results
 
@@ -132,12 +132,25 @@ writes on successive falling lclk edges, from the first after reset:
 | 2 | PRESET_K (0x06) | k in bits 5:0, bit 6 set when the bench gives `+preset_k=N` |
 | 3 | CTRL (0x00) | 0x0005, enable and preset load |
 
-The logic restarts itself until two rising edges after reset have passed, so the load is taken
-at update 2 (12 ns), the earliest it can be. `+write_edge=N` moves the three writes N falling
-edges later together (loopdeck.WRITE_EDGE), for a logic that synchronises the release of rst_n.
+The logic releases its reset through two flops on lclk, so the first write can be taken at the
+third rising edge after reset and the load at the fifth (update 4, about 20 ns).
+`+write_edge=N` moves the three writes N falling edges later together (loopdeck.WRITE_EDGE).
 On the next two falling edges the wrapper sets the read address to PRESET and then PRESET_K and
 writes what it reads back to loop_registers.txt. The bench fails when a word read back differs
 from the word written, after the figures of the run have been printed.
+
+lclk powers up high, falls at 1.9 to 2.0 ns and first rises at 3.9 to 4.0 ns at every corner, and
+in the wire-doubled decks falls at 0.94, 1.97 and 1.42 ns and rises at 2.93, 3.96 and 3.41 ns (tt,
+ss, ff). These come from a deck of rx, the divider's receiver and div16 behind the 50 ohm source,
+run by hand at each corner and wire scale. The short run gives the wrapper `+boot`, and the
+wrapper then clocks the logic itself while lclk first stands low: five edges 100 ps apart, from 50
+ps after rst_n is released and lclk is low, two for the reset synchroniser and three for the
+writes, counted with `+write_edge=1` (loopdeck.BOOT_WRITE_EDGE). upd for the preset codes then
+rises about 1.4 ns before lclk's first rising edge, which is update 0 with the preset standing.
+The wrapper stops the run with $fatal when lclk is not low at a boot edge or rises less than 1 ns
+after the last one, which would leave the line too little time to load the codes. The logic sees
+the same reset release, writes and preset as without the boot edges, and only the clock of those
+five edges differs. The whole form keeps the writes on lclk.
 
 The wrapper writes one line per rising lclk edge to loop_trace.txt with the decision it sampled
 and the codes it set. While ngspice runs, the bench prints each new line of that trace to stderr
@@ -193,19 +206,25 @@ The whole loop on transistors is left to `make loop-whole` (below).
 
 The preset is the third fine code above the sampler's threshold at the lock-point tap, so the
 code three below it is the first to read early. The threshold is where the fitted delay is one
-period plus the sampler's offset (pd_offset_ps, loaded deck), and the preset then sits two to
-three codes late of it. k is the fitted tap step over the fitted fine step, rounded, and must lie
-within 8 to 40.
+period plus the sampler's offset (pd_offset_ps, loaded deck). k is the fitted tap step over the
+fitted fine step, rounded, and must lie within 8 to 40.
 
-The short run takes the preset at update 2 (12 ns). The logic ignores the three decisions after
-a preset, so the first move comes at update 6 (28 ns) and sees the error of the preset codes. The
-loop moves one code an update, and a decision sees the code of three updates before, so the
-first early decision comes at update 11, the code turns at update 10 and the deck stops at the
-start of update 12 (52 ns), whatever the threshold's fraction. The second code above the
-threshold would stop at 48 ns, but its step of one to two codes let the model's straight fine
-step miss by 20.8% at tt (doc/failures/loop_short_step.md), and a preset one code late could
-leave no step at all. The deck stops at 60 ns at the latest, and a run that has not turned by
-then fails.
+The short run's reference period is moved from 250 ps by at most half a fine step
+(`loop.short_period`), so that the fitted threshold lies midway between two fine codes. The preset
+then stands 2.5 codes late, and every code of the approach sits at least half a step (0.21 ps at
+ff, 0.27 ps at tt, 0.43 ps at ss) from the fitted threshold. At 250 ps a code could sit within 0.1
+ps of it, and one decision there turned the transistor loop a code lower than the model
+(doc/failures/loop_short_turn.md). The bench prints the period as short_period_ps and the move in
+fine steps. The settling run stays at 250 ps.
+
+The short run takes the preset before update 0 (boot edges above). The logic ignores the three
+decisions after a preset, so the first move comes at update 3 (about 16 ns) and sees the error of
+the preset codes. The loop moves one code an update, and a decision sees the code of three
+updates before, so the first early decision comes at update 8, the code turns at update 7 and the
+deck stops at the start of update 9 (about 40 ns). The second code above the threshold would stop
+one update sooner, but its step of one to two codes let the model's straight fine step miss by
+20.8% at tt (doc/failures/loop_short_step.md). The deck stops at 52 ns at the latest, and a run
+that has not turned by then fails.
 
 The short run must show lclk cycles of exactly 16 reference periods, a first move against the
 error before it, a turn after it, and an error in the update after the turn, or the bench fails.
@@ -216,16 +235,16 @@ error before it, a turn after it, and an error in the update after the turn, or 
 | phase_error_ps | settling run: mean error over whole dither cycles, plus the sampler's 3σ offset over 30 seeds on transistors |
 | agreement_pct | short run against the model, on every update from the one before the first move to the one after the first turn |
 | dither_codes | settling run, fine codes peak-to-peak over whole dither cycles |
-| alternate_edge_ps | short run, while the preset codes stand (updates 2 to 6) |
-| power_mw | short run, over the whole lclk cycles in which the preset codes stand (updates 3 to 5) |
+| alternate_edge_ps | short run, while the preset codes stand (updates 0 to 3) |
+| power_mw | short run, over the whole lclk cycles in which the preset codes stand (updates 0 to 2) |
 | pd_offset_ps, pd_seed_mean_ps, pd_seed_3sigma_ps, pd_offset_15ps_fb_ps | sampler offset bench inside the fit |
 | fit_t_fixed_ps, fit_t_coarse_ps, fit_t_fine_ps, fit_pd_offset_ps, fit_residual_ps | block and lock-point runs |
 
-Each printed figure is preceded on stderr by a `loop.py:` line that names its run, and every
-part prints its CPU (`loop.py: cpu PART`), with a summary at the end. The short run holds its
-codes two codes from lock for the power figure, which differs from the locked power only by the
-line's fine code. The model's latency is that of the logic and line pipeline, with no added
-updates (doc/model.md).
+Each printed figure is preceded on stderr by a `loop.py:` line that names its run, and every part
+prints its CPU (`loop.py: cpu PART`), with a summary at the end. The short run holds its codes 2.5
+codes from the threshold for the power figure, which differs from the locked power only by the
+line's fine code and by the short run's period, at most 0.17% from 4 GHz (0.43 ps at ss). The
+model's latency is that of the logic and line pipeline, with no added updates (doc/model.md).
 
 `alternate_edge_ps` is half the difference between the mean even and odd clk_out periods, which
 is how far every second edge sits from the middle of its neighbours. An odd period at the end of
@@ -261,6 +280,42 @@ too, so doc/settle.md gives the same figure for it.
 
 Every run below is a transistor run of the schematic with the logic in d_cosim, except where a
 figure says model or settling run.
+
+### Two-run form with the boot edges and the period between codes, commit b84c5d8
+
+`signoff sim signoff/micskew.toml loop --corner tt|ss --at wire_scale=1` on commit b84c5d8, one
+corner at a time beside three whole-loop decks. At ff the short run was made by hand
+(`loopdeck.run` with boot edges, then `agreement.compare` as the bench calls it) on the fit of a
+separate block, sampler and lock-point run at ff, without the seeds or the settling run. The
+wire-doubled twin was not run.
+
+| figure | tt | ss | ff (short run by hand) | run |
+|---|---|---|---|---|
+| fit: t_fixed, t_coarse; fine step at the lock point | 109.5, 10.68; 0.5473 ps | 150.6, 14.63; 0.8522 ps | 82.82, 8.231; 0.4285 ps | block and lock-point runs |
+| lock codes, fitted k | band 0 tap 12 fine 26, k 20 | band 0 tap 5 fine 36, k 17 | band 1 tap 9 fine 30, k 19 | fit |
+| sampler offset, loaded deck; 3σ over 30 seeds | +0.080; 0.659 ps | -0.167; 0.851 ps | +0.219 ps; seeds not run | sampler bench |
+| fitted threshold at 250 ps; short run period | fine 26.16; 250.185 ps | fine 35.90; 249.662 ps | fine 29.78; 249.879 ps | fit |
+| preset | fine 29 | fine 38 | fine 32 | short run |
+| lclk cycles | 9 of 16 reference periods | 9 of 16 | 9 of 16 | short run |
+| first move | down at update 3 against +1.46 ps | down at update 3 against +1.79 ps | down at update 3 against +1.30 ps | short run |
+| errors from the update before the first move to the one after the turn | +1.46, +0.91, +0.33, -0.21, -0.74, -1.29, -0.74 ps | +1.79, +1.02, +0.16, -0.64, -1.49, -2.27, -1.49 ps | +1.30, +0.78, +0.37, -0.03, -0.44, -0.89, -0.44 ps | short run |
+| agreement_pct | 2.45 over 7 updates | 10.31 over 7 updates | 8.14 over 7 updates | short run against the model |
+| power_mw, preset codes standing (updates 0 to 2) | 0.4135 | 0.3763 | 0.4882 | short run |
+| alternate_edge_ps | 0.00077 | 0.00044 | 0.00058 | short run |
+| locked | 1 | 1 | not run | settling run and short run |
+| phase_error_ps | 0.940 (mean -0.281 ps, updates 21 to 27) | 1.349 (mean -0.497 ps, updates 20 to 26) | not run | settling run and sampler seeds |
+| dither_codes | 1 | 1 | not run | settling run |
+| short run, CPU | 40.0 ns, 1796 s | 39.9 ns, 1660 s | 39.9 ns, 1836 s | |
+
+PRESET and PRESET_K read back as written in every short run. Against the clean-clone run of
+79524dc the short run is 20 to 24 ns shorter, agreement_pct fell from 78.02 to 2.45 at tt, from
+97.23 to 10.31 at ss and from 10.17 to 8.14 at ff, power_mw moved by less than 0.1% (0.414 to
+0.4135 at tt, 0.376 to 0.3763 at ss, 0.488 to 0.4882 at ff), and the settling runs gave the same
+figures as after the fix (phase_error_ps 0.940 at tt and 1.349 at ss, dither 1). The model meets
+the transistor errors to 0.03 ps at tt, 0.20 ps at ss and 0.09 ps at ff. At ss the transistor
+steps between fine 38 and 33 run from 0.77 to 0.86 ps against the lock-point run's slope of 0.852
+ps, and the model's straight step gathers 0.20 ps of difference over the five codes (10.3% of a
+1.96 ps step).
 
 ### Two-run form at tt, both wire scales
 
@@ -489,11 +544,26 @@ between runs. Each bench prints a `loop.py: cpu` line for every part and a summa
 | settling run | model only | 292 s and 306 s | 241 s and 248 s |
 | bench | 5418 s (90.3 minutes) | 3349 s and 3234 s (55.8 and 53.9 minutes) | 2770 s and 2669 s (46.2 and 44.5 minutes) |
 
+With the boot edges and the reset synchroniser in the logic, on commit b84c5d8 (`signoff sim
+signoff/micskew.toml loop --corner tt|ss --at wire_scale=1`, load average 7 to 9 on 8 cores):
+
+| part | tt, clean-clone run of 79524dc | tt, commit b84c5d8 | ss, clean-clone run of 79524dc | ss, commit b84c5d8 |
+|---|---|---|---|---|
+| block run | 274 s | 301 s | 262 s | 299 s |
+| sampler, no mismatch | 105 s | 144 s | 109 s | 158 s |
+| sampler, 30 seeds | 220 s | 303 s | 234 s | 307 s |
+| lock-point run | 201 s | 243 s | 189 s | 207 s |
+| short run | 2656 s (64.0 ns) | 1796 s (40.0 ns) | 2320 s (60.0 ns) | 1660 s (39.9 ns) |
+| settling run | 416 s (run alone after the fix) | 423 s | 430 s (run alone after the fix) | 429 s |
+| bench | about 3870 s (64.5 minutes) | 3219 s (53.7 minutes) | about 3540 s (59 minutes) | 3069 s (51.1 minutes) |
+
 The bench stays above its budget of 30 CPU-minutes a corner (doc/failures/loop_bench_budget.md).
-The short run is about two thirds of it, and 28 of its 52 ns pass before the first move.
+The short run is more than half of it. The block, sampler and lock-point runs took 10 to 45%
+more CPU than in the clean-clone run with the same decks, so the machine was busier in these runs.
 
 The model bench at tt took 696 s for its block run and 63 s for the sampler on commit f2ec4cf
-(doc/model.md), against a budget of 8 CPU-minutes.
+(doc/model.md), against a budget of 8 CPU-minutes. It no longer runs the sampler, and on commit
+b84c5d8 it took 709.6 s at tt and 624.7 s at ss, nearly all of it the block run (doc/model.md).
 
 We kept the hold times of the block settings, because the tt block run shows the new code in the
 line from the fourth edge of a setting onward, and a setting is read from its last four edges. A
@@ -501,16 +571,15 @@ shorter hold would read edges that carry the old code.
 
 ## Limits
 
-- The loop bench takes 62 to 67 CPU-minutes a corner in the clean-clone run of 79524dc, on a
-  machine loaded with the whole sign-off run and three whole-loop decks, against 30
+- The loop bench takes 53.7 CPU-minutes at tt and 51.1 at ss on commit b84c5d8, on a machine
+  loaded with three whole-loop decks and other benches, against 30
   (doc/failures/loop_bench_budget.md).
-- model_agreement misses at tt and ss on the short window, because one decision within about
-  0.1 ps of the sampler's threshold turns the transistor loop one code lower than the model
-  (doc/failures/loop_short_turn.md).
+- The model bench takes 11.8 CPU-minutes at tt and 10.4 at ss on the same commit, against 8.
 - `make loop-whole` has been started once on the delay path and logic of this landing and was
   stopped before lock (below).
 - The loop bench refuses wire_scale 2 in CI, because signoff starts that twin after every other
-  bench and it would put CI past 120 minutes (doc/failures/ci_budget.md).
+  bench and it would put CI past 120 minutes (doc/failures/ci_budget.md). The refusal stays until
+  the bench meets its budget, and the twin was not run on commit b84c5d8.
 
 ## Runs on the band park, the two fine banks and the restart logic
 

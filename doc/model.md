@@ -24,7 +24,7 @@ The model's line takes a coarse table of 46 delays indexed by position `10 band 
 | band delays | delay of each band over band 0 at the same codes | bands 1, 2 and 3 at tap 15 |
 | t_coarse_ps | mean tap step, tap 15 delay over 15 | printed only |
 | t_segment_ps | band 3 delay over 30 | printed only |
-| pd_offset_ps | clk_out minus ref at which the sampler turns late, no mismatch | model bench: replayed pins; loop bench: loaded deck (doc/loop.md) |
+| pd_offset_ps | clk_out minus ref at which the sampler turns late, no mismatch | loop bench: loaded deck (doc/loop.md); the model bench takes zero |
 
 `fit_residual_ps` is the largest distance of a measured setting from the straight line of t_fixed, t_coarse, t_segment and t_fine. It shows how far a single-step model would be off. The tables meet every measured setting.
 
@@ -47,7 +47,7 @@ The loop bench runs settings 1 to 3 only and adds a lock-point run. Settings 1 t
 
 The pd, div16 and mon_in stay in both decks, because they load ref and clk_out, whose edges set the delay. Without them the deck would hold 929 devices instead of 1051, a saving of about an eighth.
 
-The sampler's offset comes from `loopdeck.pd_offset` (doc/loop.md). The model bench takes the replayed pins alone, and the loop bench adds the loaded deck, which the replay must meet within 0.1 ps, and the 30 mismatch seeds.
+The sampler's offset comes from `loopdeck.pd_offset` (doc/loop.md) in the loop bench, with the loaded deck, which the replayed pins must meet within 0.1 ps, and the 30 mismatch seeds. The model bench no longer measures the sampler and takes its offset as zero (Lock time, below).
 
 Three effects of the netlists set the hold times:
 
@@ -69,6 +69,16 @@ Where the line ends short of 1.5 T (ff, about 480 ps at band 3 tap 15 fine 63 fr
 
 A lock two periods long looks the same to the sampler. Each run's final error must therefore lie within a quarter period of the reference edge, or the bench fails. A long preset on the short side of 1.5 T reads late, and it is more than a coarse step off, so the logic meets 24 decisions of one sign and restarts the search from band 0 tap 0 (doc/logic.md), which locks on the first period. The wire-doubled model bench at ss stopped on such a preset because the logic of that time slewed to the nearest reversal, and its preset, rounded to the nearest code, read early and slewed to 2 T. With the restart rule the bench takes the restart's lock time, and the quarter-period check stays, so a lock on another period still fails the bench. That case has not been rerun here, because the logic with the restart rule is not on this branch.
 
+The lock-time runs take the sampler at zero offset. The sampler only decides where the loop settles, and a fraction of a picosecond moves the lock code by less than one fine code. We ran `model_lock_time` at four offsets on the interim tables of tests/cases/line_tables, with the presets placed by the fits of the Figures table below (model runs in Icarus, called from a script outside the tree, so the lock times differ from that table's):
+
+| corner | measured offset | lock_time_us at the measured offset | at 0 | at +0.5 ps | at -0.5 ps |
+|---|---|---|---|---|---|
+| tt | +0.057 ps | 1.169 | 1.164 | 1.159 | 1.164 |
+| ss | -0.140 ps | 0.908 | 0.908 | 0.903 | 0.908 |
+| ff | +0.248 ps | 1.345 | 1.340 | 1.335 | 1.351 |
+
+The largest move is one update at 3 GHz (0.0053 µs) from the measured offset to zero, and two updates for 0.5 ps either way, against a limit of 2 µs. The sampler's replayed ramps took 63 s of the model bench at tt, so the bench leaves them out and prints no fit_pd_offset_ps.
+
 These runs take the line from a table file (`line_tables.txt` in the bench folder) built from the same block delays by tools/line_tables.py, with a delay for every band and tap. The search and calibration visit taps 13 to 15 of bands 0 to 2, where the coarse table of 46 positions gives the next band's delay, about 30 ps short at tt. With the logic's calibration rules, the early preset at tt then ended in cal_fail at band 0 tap 13 fine 63 with -12.9 ps of error. On the per-band tables every preset locks:
 
 | corner | worst preset | lock_time_us (model) |
@@ -81,7 +91,7 @@ These are model figures from the block runs of the first-cut line in the clean-c
 
 ## Agreement with the transistors
 
-The `loop` bench takes the lock point at 4 GHz from the lock-point run and starts the short transistor run of the two-run form (doc/loop.md) at the second fine code above it, with the fitted k in the preset. `make loop-whole` starts the whole loop three codes late of the lock codes. The model then runs from the same preset codes and k on the same corner's fit. The transistor trace gives each update the mean error of the clk_out edges in the last quarter of its lclk cycle. The model prints the error of the last edge before each rising lclk edge, so its errors are moved back by one update to match.
+The `loop` bench takes the lock point at 4 GHz from the lock-point run and starts the short transistor run of the two-run form (doc/loop.md) at the third fine code above it, with the fitted k in the preset. The short run's reference period is moved from 250 ps by at most half a fine step, so that the fitted threshold lies midway between two fine codes, and the model runs at the same period. `make loop-whole` starts the whole loop three codes late of the lock codes. The model then runs from the same preset codes and k on the same corner's fit. The transistor trace gives each update the mean error of the clk_out edges in the last quarter of its lclk cycle. The model prints the error of the last edge before each rising lclk edge, so its errors are moved back by one update to match.
 
 The two runs are compared on the response to the phase step:
 
@@ -95,7 +105,7 @@ The two runs are compared on the response to the phase step:
 
 The model's latency is that of its own pipeline, with no added updates (`+extra_latency=0`): the logic's two synchroniser flops on late, and the line model, which synchronises upd to its own clock and takes the codes two line edges after the edge that first sees it, as line_sync and the code latches do on transistors (the block run sees the new code from the fourth edge of a setting). Until this change the bench chose 0, 1 or 2 added updates by the best agreement with the transistor trace. Over the four updates of the 40 ns short run those choices tied, so the settling runs took an arbitrary latency, and a latency error could not be seen (design review R33).
 
-tests/test_agreement.py checks both windows against the nominal model. On the whole window, at steps of 6, 9.5 and 12.5 codes, a model whose fine step is twice or half the fit's, or whose decisions come one update later (`+extra_latency=1`), gives more than 20%. On the short window, from presets 2.1, 2.5 and 2.9 codes late (the range the bench's preset gives), the same models give:
+tests/test_agreement.py checks both windows against the nominal model. On the whole window, at steps of 6, 9.5 and 12.5 codes, a model whose fine step is twice or half the fit's, or whose decisions come one update later (`+extra_latency=1`), gives more than 20%. On the short window, from presets 2.1, 2.5 and 2.9 codes late, the same models give the figures below. The bench's preset stands 2.5 codes late of the fitted threshold, and the other two cover a threshold in the loop up to 0.4 codes away from the fitted one.
 
 | model | 2.1 codes | 2.5 codes | 2.9 codes |
 |---|---|---|---|
@@ -125,6 +135,23 @@ twin of each run was stopped, so it gave no figure.
   lock-point run. The loop bench at ss measured 0.852 ps at its lock codes.
 - pd_offset_ps is the replayed offset. The loop bench's loaded deck must meet it within 0.1 ps.
 - Every lock-time run ended in lock within a quarter period of the reference edge.
+
+Without the sampler, on commit b84c5d8 (`signoff sim signoff/micskew.toml model --corner tt|ss
+--at wire_scale=1`, schematic, beside three whole-loop decks and other benches), the line with the
+band park and the two fine banks gave:
+
+| corner | t_fixed_ps | t_coarse_ps | t_segment_ps | t_fine_ps | residual_ps | lock_time_us | worst presets | CPU: blocks, lock-time runs, bench |
+|---|---|---|---|---|---|---|---|---|
+| tt | 109.5 | 10.68 | 10.71 | 0.5501 | 0.0846 | 1.185 | band 0 tap 3 fine 46 and band 1 tap 0 fine 32 | 700 s, 9 s, 709.6 s |
+| ss | 150.6 | 14.63 | 14.55 | 0.7924 | 0.1496 | 0.929 | band 0 tap 0 fine 20, band 0 tap 15 fine 32 and band 1 tap 12 fine 35 | 616 s, 8 s, 624.7 s |
+
+The bench is its block run. That run took 700 s at tt against 696 s on commit f2ec4cf, with the
+same 65 cycles, and the bench came to 11.8 CPU-minutes against 10.7 (sampler included) in the
+clean-clone run of 79524dc, so the 63 s of the sampler are hidden by a busier machine. At ss it
+came to 10.4 CPU-minutes against 11.4. On a quiet machine the 16.75 ns of the
+1130-device deck would take about 480 s by estimate (28.6 CPU-s per ns), which is the budget of
+8 minutes. The hold times of the band settings, which the blank after a band change sets, are the
+only other part left to shorten, and no run here measured how much of them the line needs.
 
 The model bench at tt with the presets rounded to the short side of 1.5 T and `.options klu` in
 the block deck (`signoff sim signoff/micskew.toml model --corner tt`, commit f2ec4cf, schematic,

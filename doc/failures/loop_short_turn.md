@@ -31,3 +31,34 @@ place the preset so that no code on the way sits that close to the threshold, an
 threshold is not measured. The row is pending (model_agreement). Not tried in this round:
 placing the model's threshold from the transistor run's own decisions, and a preset that keeps
 every code of the approach at least a quarter step from the threshold.
+
+## Attempt: the threshold midway between two codes
+
+The short run's reference period is moved from 250 ps by at most half a fine step, so that the
+fitted threshold (one period plus the sampler's loaded offset, at the lock-point run's delays) lies
+midway between two fine codes. Every code of the approach then sits at least half a step from the
+fitted threshold, against 0.003 to 0.11 ps before. The preset stays the third code above the
+threshold, so it now stands exactly 2.5 codes late, and the model runs at the same period. We did
+not take the model's threshold from the transistor decisions, because that would fit the one
+parameter that the comparison is meant to check.
+
+| corner | threshold at 250 ps | period | preset | errors from the update before the first move to the one after the turn | agreement_pct |
+|---|---|---|---|---|---|
+| tt | fine 26.16 of band 0 tap 12 | 250.185 ps (+0.34 steps) | (0, 12, 29) | +1.46, +0.91, +0.33, -0.21, -0.74, -1.29, -0.74 ps (model +1.46, +0.91, +0.36, -0.19, -0.73, -1.28, -0.73 ps) | 2.45 (78.02 before) |
+| ss | fine 35.90 of band 0 tap 5 | 249.662 ps (-0.40 steps) | (0, 5, 38) | +1.79, +1.02, +0.16, -0.64, -1.49, -2.27, -1.49 ps (model +1.79, +0.94, +0.09, -0.76, -1.61, -2.47, -1.61 ps) | 10.31 (97.23 before) |
+| ff | fine 29.78 of band 1 tap 9 | 249.879 ps (-0.28 steps) | (1, 9, 32) | +1.30, +0.78, +0.37, -0.03, -0.44, -0.89, -0.44 ps (model +1.30, +0.87, +0.44, +0.01, -0.41, -0.84, -0.41 ps) | 8.14 (10.17 before) |
+
+The tt and ss rows come from `signoff sim signoff/micskew.toml loop --corner tt|ss --at
+wire_scale=1`. The ff row comes from the short run alone, called by hand through
+`loopdeck.run` with the fit of a separate block and lock-point run at ff (sampler offset +0.219 ps,
+fine step 0.428 ps, k 19), and compared by `agreement.compare` as the bench does. All three are
+schematic runs with the logic in d_cosim, on the short run with the wrapper's boot edges
+(doc/loop.md).
+
+At every corner the transistor loop now turns at the same code and update as the model, and the
+figure measures the response: at ss the 0.20 ps that remain are the straight fine step of the
+model against transistor steps of 0.77 to 0.86 ps over the five codes of the approach. The code
+nearest the sampler's offset sat 0.25 ps above it at tt (fine 27, +0.33 ps against +0.08 ps), 0.33
+ps above it at ss (fine 36) and 0.15 ps above it at ff (fine 30), so the in-loop threshold would
+have to move by that much before a decision turned again. model_agreement meets its limit at tt
+and ss in these runs, on the same 20% and the same window.

@@ -49,7 +49,7 @@ parameter that the comparison is meant to check.
 | ff | fine 29.78 of band 1 tap 9 | 249.879 ps (-0.28 steps) | (1, 9, 32) | +1.30, +0.78, +0.37, -0.03, -0.44, -0.89, -0.44 ps (model +1.30, +0.87, +0.44, +0.01, -0.41, -0.84, -0.41 ps) | 8.14 (10.17 before) |
 
 The tt and ss rows come from `signoff sim signoff/micskew.toml loop --corner tt|ss --at
-wire_scale=1`. The ff row comes from the short run alone, called by hand through
+wire_scale=1` on commit b84c5d8. The ff row comes from the short run alone, called by hand through
 `loopdeck.run` with the fit of a separate block and lock-point run at ff (sampler offset +0.219 ps,
 fine step 0.428 ps, k 19), and compared by `agreement.compare` as the bench does. All three are
 schematic runs with the logic in d_cosim, on the short run with the wrapper's boot edges

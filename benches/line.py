@@ -105,14 +105,19 @@ def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, li
 
     # STROBE
     # A held run starts with its first code in the latches, so its first slot may go without upd.
+    # strobe_at and strobe_width may give one value a slot, and a width of None holds upd to the next change.
+    rises = strobe_at if isinstance(strobe_at, (list, tuple)) else [strobe_at] * len(times)
+    widths = strobe_width if isinstance(strobe_width, (list, tuple)) else [strobe_width] * len(times)
+    if len(rises) != len(times) or len(widths) != len(times):
+        raise ValueError(f"{len(rises)} strobe times and {len(widths)} widths for {len(times)} slots")
     points = [(0.0, 0.0)]
     for k, at in enumerate(times):
         if k == 0 and not first_strobe:
             continue
-        rise = at + strobe_at * period
+        rise = at + rises[k] * period
         end = times[k + 1] if k + 1 < len(times) else stop
-        if strobe_width is not None:
-            end = min(end, rise + strobe_width)
+        if widths[k] is not None:
+            end = min(end, rise + widths[k])
         points += [(rise, 0.0), (rise + CODE_EDGE, vdd), (end, vdd), (end + CODE_EDGE, 0.0)]
     lines.append(f"vs_upd s_upd 0 pwl({pwl(points)})")
     lines.append("rs_upd s_upd c_upd 50")
@@ -174,6 +179,7 @@ def edges(table, vdd, codes, times, start=None, falling=False, period=PERIOD):
     out_fall = lm.crossings(time, out, half, falling)
     mux_rise = lm.crossings(time, tout, half, not falling)
     opens = lm.merge(lm.crossings(time, clkf, half, True) + lm.crossings(time, clkt, half, True), period / 4)
+    clocks = [(lm.crossings(time, clock, half, True), lm.crossings(time, clock, half, False)) for clock in (clkf, clkt)]
     first = times[0] if start is None else start
     opens = [t for t in opens if t > first]
     if len(opens) < len(codes) // 2:
@@ -185,6 +191,11 @@ def edges(table, vdd, codes, times, start=None, falling=False, period=PERIOD):
         changed = index > 0 and codes[index] != codes[index - 1]
         if changed and at - times[index] < len(BITS) * SKEW + CODE_EDGE:
             raise BenchError(f"latches opened at {at:.4e} while the codes were changing")
+        # short slots leave little room after an opening, so a window still open when the next
+        # code starts to change fails the run instead of loading that code early
+        later = [t for t, code in zip(times[index + 1:], codes[index + 1:]) if code != codes[index]]
+        if later and window_end(clocks, at, period) >= later[0]:
+            raise BenchError(f"latches opened at {at:.4e} were still open when the codes changed at {later[0]:.4e}")
         applied.append(codes[index])
 
     # Every rising edge is kept for the transition error, but only steady edges set the delay of a
@@ -211,6 +222,15 @@ def edges(table, vdd, codes, times, start=None, falling=False, period=PERIOD):
         records.append((k, t_out - ref_edge, near or t_out not in clean))
     runts = lm.runts([t for t in out_rise if t > opens[0]], [t for t in out_fall if t > opens[0]], period)
     return applied, records, runts, spoiled
+
+
+def window_end(clocks, at, period):
+    """When the last latch clock that rose with the opening at at falls again, or infinity."""
+    end = -math.inf
+    for rises, falls in clocks:
+        if any(abs(t - at) < period / 4 for t in rises):
+            end = max(end, min((t for t in falls if t > at), default=math.inf))
+    return end
 
 
 def code_delays(applied, records, spoiled=(), period=PERIOD):

@@ -8,10 +8,21 @@ import linemeas as lm
 PERIOD = line.PERIOD
 FAST_PERIOD = 200e-12       # 5 GHz
 CHANGES = 2                 # changes of each kind in each direction
-PHASE_STEP = PERIOD / (2 * CHANGES)
 HANDOFF = 20                # fine codes moved at a hand-off
 HIGH_HANDOFF = ((0, 4, 55), (0, 5, 55 - HANDOFF))
 LOW_HANDOFF = ((0, 4, 8 + HANDOFF), (0, 5, 8))
+
+# SLOTS
+# Lengths in periods. A slot of 2.75 periods moves the phase of the next change by three quarters of
+# a period, so the four changes of a kind land at four phases a quarter period apart.
+FIRST_SLOT = 3.5            # preset code, until the latches' power-up openings have closed
+SLOT = 2.75                 # carry and hand-off
+STEP_SLOT = 2.5             # the step from one pair of codes to the next
+BAND_SLOTS = (3.75, 3.5)    # band change and settling slot, as the hold lasts about three periods
+STROBE = 0.2                # upd after a carry, hand-off or step, at the phase 1.2 periods gave
+STROBE_WIDTH = 1.3          # leaves upd low for a period or more before the next rise
+BAND_STROBE = 1.2           # after a band change upd comes once the section is parked
+PRESET_STROBE = 1.2
 
 
 # SCHEDULE
@@ -21,43 +32,46 @@ def alternate(pair):
     return [pair[(k + 1) % 2] for k in range(2 * CHANGES)]
 
 
-def change_codes():
-    """Codes of every slot and the shift added to each, starting from the preset first code.
+def slot(code, length, strobe=STROBE, width=STROBE_WIDTH):
+    return code, length, strobe, width
 
-    A slot of 3.5 periods moves the phase by half a period, and one phase step more on every carry and
-    hand-off slot puts the changes of a kind at four phases, up and down interleaved. A band change
-    takes a slot and a settling slot, seven periods, and one phase step is added to the pair."""
-    codes, shifts = [(0, 4, 31)], [0.0]
-    codes += alternate(((0, 4, 31), (0, 4, 32)))
-    shifts += [PHASE_STEP] * 2 * CHANGES
+
+def pair_slots(pair):
+    """The step to the pair's first code, then its four changes."""
+    return [slot(pair[0], STEP_SLOT)] + [slot(code, SLOT) for code in alternate(pair)]
+
+
+def change_codes():
+    """Every slot of the 4 GHz run as code, length and upd rise and width in periods, from the preset code.
+
+    Carries and hand-offs land at four phases, up and down interleaved. A band change takes a slot and
+    a settling slot, 7.25 periods, so band changes land at four phases too."""
+    slots = [slot((0, 4, 31), FIRST_SLOT, PRESET_STROBE)]
+    slots += [slot(code, SLOT) for code in alternate(((0, 4, 31), (0, 4, 32)))]
     # The step between the two hand-off pairs goes up, because a step of 20 ps or more down cuts
     # one high pulse below 40% of the period at ss (a runt of the schedule, not of the line).
-    for pair in (LOW_HANDOFF, HIGH_HANDOFF):
-        codes.append(pair[0])
-        shifts.append(0.0)
-        codes += alternate(pair)
-        shifts += [PHASE_STEP] * 2 * CHANGES
+    slots += pair_slots(LOW_HANDOFF) + pair_slots(HIGH_HANDOFF)
 
     # The first band change also moves the fine code. Every band change jumps the tap, which the held
-    # section covers.
+    # section covers. upd stays high to the next change, as the hold blocks it anyway.
     for k in range(2 * CHANGES):
         code = (1, 6, 32) if k % 2 == 0 else (0, 15, 32)
-        codes += [code, code]
-        shifts += [PHASE_STEP, 0.0]
-    return codes, shifts
+        slots += [slot(code, length, BAND_STROBE, None) for length in BAND_SLOTS]
+    return slots
 
 
-def handoff_codes(period):
-    """Hand-offs at fine 8 and at fine 55, each twice each way, one phase step of the period apart."""
-    step = period / (2 * CHANGES)
-    codes, shifts = [LOW_HANDOFF[0]], [0.0]
-    codes += alternate(LOW_HANDOFF)
-    shifts += [step] * 2 * CHANGES
-    codes.append(HIGH_HANDOFF[0])
-    shifts.append(0.0)
-    codes += alternate(HIGH_HANDOFF)
-    shifts += [step] * 2 * CHANGES
-    return codes, shifts
+def handoff_codes():
+    """Hand-offs at fine 8 and at fine 55, each twice each way, for the 5 GHz run."""
+    slots = [slot(LOW_HANDOFF[0], FIRST_SLOT, PRESET_STROBE)]
+    slots += [slot(code, SLOT) for code in alternate(LOW_HANDOFF)]
+    return slots + pair_slots(HIGH_HANDOFF)
+
+
+def schedule(slots, period):
+    """Codes, change times, upd rises in periods and widths in seconds, and the stop two periods after the last slot."""
+    codes, lengths, strobes, widths = zip(*slots)
+    times, stop = line.update_times(len(slots), period, [length * period for length in lengths], first=0, slot=0)
+    return list(codes), times, list(strobes), [None if w is None else w * period for w in widths], stop
 
 
 def kind(old, new):
@@ -118,11 +132,11 @@ def not_band(old, new):
 
 # RUN
 
-def measure(table, vdd, codes, times, period):
+def measure(table, vdd, codes, times, period, start):
     """Rising and falling edges of one run: the code openings, records, runts and settled delays of each."""
     found = {}
     for name, falling in (("rising", False), ("falling", True)):
-        applied, records, runts, spoiled = line.edges(table, vdd, codes, times, start=times[0] + line.STROBE_AT * period,
+        applied, records, runts, spoiled = line.edges(table, vdd, codes, times, start=start,
                                                       falling=falling, period=period)
         found[name] = (applied, records, runts, line.code_delays(applied, records, spoiled, period))
     return found
@@ -155,11 +169,12 @@ def edge_notes(found, times, period, label, select=lambda kind_name: True):
     return notes
 
 
-def run(env, name, codes, shifts, period):
+def run(env, name, slots, period):
     vdd = float(env["SIGNOFF_VDD"])
-    times, stop = line.update_times(len(codes), period, shifts, first=0)
-    text = line.deck(env, name, codes, times, stop, held=True, period=period)
-    return measure(line.simulate(env, name, text, stop), vdd, codes, times, period), times
+    codes, times, strobes, widths, stop = schedule(slots, period)
+    text = line.deck(env, name, codes, times, stop, held=True, period=period, strobe_at=strobes, strobe_width=widths)
+    table = line.simulate(env, name, text, stop)
+    return measure(table, vdd, codes, times, period, times[0] + strobes[0] * period), times
 
 
 def change_part(env):
@@ -167,8 +182,7 @@ def change_part(env):
     notes for stderr and the settled delay of every code at 4 GHz. At ss the hand-offs run again at
     5 GHz."""
     figures, notes = {}, []
-    codes, shifts = change_codes()
-    found, times = run(env, "change", codes, shifts, PERIOD)
+    found, times = run(env, "change", change_codes(), PERIOD)
     figures["runt_pulses"] = found["rising"][2]
     delays = found["rising"][3]
     figures.update(errors_of(found, PERIOD, notes, "4 GHz"))
@@ -180,8 +194,7 @@ def change_part(env):
     # At 5 GHz the falling edge follows the sampling edge by 100 ps, so the slow corner is where the
     # fine banks have least room.
     if env.get("SIGNOFF_CORNER") == "ss":
-        codes, shifts = handoff_codes(FAST_PERIOD)
-        fast, times = run(env, "handoff_5ghz", codes, shifts, FAST_PERIOD)
+        fast, times = run(env, "handoff_5ghz", handoff_codes(), FAST_PERIOD)
         figures["runt_pulses"] += fast["rising"][2]
         more = errors_of(fast, FAST_PERIOD, notes, "5 GHz")
         notes += edge_notes(fast, times, FAST_PERIOD, "5 GHz")

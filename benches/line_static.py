@@ -21,12 +21,13 @@ SEGMENT_GUESS = 140e-12 # ten cells, within half a period of every corner
 BAND_MUX_GUESS = 30e-12
 CELL_GUESS = 15e-12
 FINE_LEAD = 210e-12     # fine code change ahead of the first clk_out rise after it
-FINE_SLOT = 2           # periods a fine code is held when a thermometer line or bit 2 changes
-FINE_SHORT = 1          # periods for a change of bits 0 and 1 only
+FINE_SLOT = 2           # periods a fine code is held when a thermometer line changes
+FINE_SHORT = 1          # periods for a change of bits 0 to 2 only
 TAP_SLOT = 2            # periods a tap select is held in the tap run
 SWITCH_AFTER = 60e-12   # tap select change after the new tap falls
-LEAD = 2                # periods before the first setting of a part run
-HELD_PERIODS = 4.5      # length of a held whole-line run at a delay near one period
+LEAD = 2                # periods before the first fine code
+TAP_LEAD = 1            # periods before the first select; every tap node repeats from its first fall
+HELD_PERIODS = 3.5      # held whole-line run at a delay near one period, read over its last 2.2 periods
 MISMATCH_PERIODS = 5
 HISTORY_CODES = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
 HISTORY_SLOT = 3        # periods between history code changes
@@ -148,7 +149,7 @@ def tap_times(first, cell):
     """Select changes, each 60 ps after the newly selected tap falls (first is tap 0's fall after the
     reference rise, cell the coarse step), so that the old and new taps are both low and the mux
     carries no edge. The last entry closes the last slot."""
-    return [(LEAD + TAP_SLOT * tap) * PERIOD + 50e-12 + first + cell * tap + SWITCH_AFTER for tap in range(17)]
+    return [(TAP_LEAD + TAP_SLOT * tap) * PERIOD + 50e-12 + first + cell * tap + SWITCH_AFTER for tap in range(17)]
 
 
 def tap_estimate(segments):
@@ -282,10 +283,11 @@ def tap_read(table, vdd, first, cell):
 
 
 def fine_slots(codes):
-    """Periods each fine code is held: bits 0 and 1 load the stage lightly and settle within one."""
+    """Periods each fine code is held. The binary bits settle within one period (bit 2 within 0.002 ps
+    at ss), and a thermometer change needs two (0.31 ps short after one at ss)."""
     slots = [FINE_SLOT]
     for old, new in zip(codes, codes[1:]):
-        slots.append(FINE_SHORT if (old >> 2) == (new >> 2) else FINE_SLOT)
+        slots.append(FINE_SHORT if (old >> 3) == (new >> 3) else FINE_SLOT)
     return slots
 
 

@@ -248,6 +248,32 @@ def test_edges_mark_the_first_edge_after_a_change_only():
     assert delays[(0, 0, 1)] == pytest.approx(136e-12, abs=0.05e-12)
 
 
+@pytest.mark.parametrize("close, fails", [(2740, False), (2760, True)])
+def test_latch_window_open_into_the_next_change_fails(close, fails):
+    # the opening at 2230 ps must close before the fine code changes at 2750 ps
+    table, vdd = line_table({})
+    time, columns = table
+    opens = sorted([(1230e-12, True), (1280e-12, False), (2230e-12, True), (close * 1e-12, False),
+                    (3230e-12, True), (3280e-12, False), (4230e-12, True), (4280e-12, False)])
+    columns[4] = clock(opens, time, vdd)
+    columns[3] = clock(opens, time, vdd)
+    times, _ = line.update_times(len(EDGE_CODES), PERIOD, 0.0)
+    if fails:
+        with pytest.raises(line.BenchError, match="still open when the codes changed at 2.75"):
+            line.edges(table, vdd, EDGE_CODES, times)
+    else:
+        assert line.edges(table, vdd, EDGE_CODES, times)[0] == EDGE_CODES
+
+
+def test_latch_window_that_never_closes_fails():
+    table, vdd = line_table({})
+    time, columns = table
+    columns[4] = clock([(1230e-12, True), (1280e-12, False), (2230e-12, True)], time, vdd)
+    times, _ = line.update_times(len(EDGE_CODES), PERIOD, 0.0)
+    with pytest.raises(line.BenchError, match="still open"):
+        line.edges(table, vdd, EDGE_CODES, times)
+
+
 def test_glitch_at_a_change_is_judged_but_sets_no_delay():
     # a 70 ps low pulse ahead of the first edge after the change, which comes 10 ps late
     table, vdd = line_table({3305: 3370, 3430: 3440})
@@ -378,6 +404,19 @@ def test_deck_saves_and_writes_the_same_probes():
     assert ".ic" not in text
     text = line.deck(env, "history", codes, times, stop, step=0.5e-12, held=True)
     assert f".tran 0.5p {stop:.5e} uic\n" in text
+
+
+def test_deck_takes_an_upd_rise_and_width_for_every_slot():
+    env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    codes = [(0, 4, 31), (0, 4, 32), (1, 6, 32)]
+    times = [0.0, 875e-12, 1562.5e-12]
+    text = line.deck(env, "sweep", codes, times, 3e-9, strobe_at=[1.2, 0.2, 1.2], strobe_width=[325e-12, 325e-12, None])
+    strobe = [l for l in text.split("\n") if l.startswith("vs_upd")][0]
+    points = [float(x) for x in strobe[strobe.index("(") + 1:-1].split()][2:]
+    edges = [round(t * 1e12, 1) for t in points[0::2]]
+    assert edges == [300.0, 320.0, 625.0, 645.0, 925.0, 945.0, 1250.0, 1270.0, 1862.5, 1882.5, 3000.0, 3020.0]
+    with pytest.raises(ValueError, match="2 strobe times"):
+        line.deck(env, "sweep", codes, times, 3e-9, strobe_at=[1.2, 0.2])
 
 
 def test_held_deck_presets_every_latch_to_the_first_code():

@@ -11,13 +11,16 @@ import line_static
 PERIOD = line.PERIOD
 
 
-def schedule():
-    codes, shifts = line_change.change_codes()
-    times, stop = line.update_times(len(codes), PERIOD, shifts, first=0)
+def schedule(slots=None, period=PERIOD):
+    codes, times, _, _, stop = line_change.schedule(slots or line_change.change_codes(), period)
     return codes, times, stop
 
 
-@pytest.mark.parametrize("codes", [line_change.change_codes()[0], line_static.HISTORY_CODES])
+CHANGE_CODES = schedule()[0]
+FAST_CODES = schedule(line_change.handoff_codes(), line_change.FAST_PERIOD)[0]
+
+
+@pytest.mark.parametrize("codes", [CHANGE_CODES, line_static.HISTORY_CODES])
 def test_taps_move_by_one_unless_the_band_changes(codes):
     for old, new in zip(codes, codes[1:]):
         if old[0] == new[0]:
@@ -25,7 +28,7 @@ def test_taps_move_by_one_unless_the_band_changes(codes):
 
 
 def test_band_changes_are_followed_by_a_settling_slot():
-    codes = line_change.change_codes()[0]
+    codes = CHANGE_CODES
     for k in range(1, len(codes) - 1):
         if codes[k][0] != codes[k - 1][0]:
             assert codes[k + 1] == codes[k]
@@ -49,23 +52,63 @@ def test_every_change_in_each_direction_at_two_phases_125_ps_apart():
 
 def test_fast_handoffs_at_four_phases_of_the_5_ghz_period():
     period = line_change.FAST_PERIOD
-    codes, shifts = line_change.handoff_codes(period)
-    times, stop = line.update_times(len(codes), period, shifts, first=0)
+    codes, times, stop = schedule(line_change.handoff_codes(), period)
     phases = line_change.change_phases(codes, times, period)
     for kind in KINDS[1:3]:
         both = sorted(set(phases[(kind, "up")]) | set(phases[(kind, "down")]))
         assert [b - a for a, b in zip(both, both[1:])] == pytest.approx([50.0] * 3)
     assert {kind for kind, _ in phases} == {"handoff at fine 55", "handoff at fine 8", "other"}
-    assert 6e-9 < stop < 8e-9
+    assert stop == pytest.approx(6.0e-9)
 
 
 def test_change_run_fits_its_budget():
-    # about 30 CPU-s a ns on the whole line at ss, against 10 CPU-minutes
+    # about 37 CPU-s a ns on the whole line on a loaded machine
     _, _, stop = schedule()
-    assert 19e-9 < stop < 22e-9
+    assert stop == pytest.approx(18.125e-9)
 
 
-@pytest.mark.parametrize("codes", [line_change.change_codes()[0], line_change.handoff_codes(200e-12)[0]])
+@pytest.mark.parametrize("period", [PERIOD, line_change.FAST_PERIOD])
+def test_upd_falls_a_period_before_the_next_rise(period):
+    slots = line_change.change_codes() if period == PERIOD else line_change.handoff_codes()
+    _, times, strobes, widths, stop = line_change.schedule(slots, period)
+    for k in range(len(times) - 1):
+        rise = times[k] + strobes[k] * period
+        fall = times[k + 1] if widths[k] is None else min(times[k + 1], rise + widths[k])
+        assert times[k + 1] + strobes[k + 1] * period - fall - line.CODE_EDGE >= period
+
+
+@pytest.mark.parametrize("period", [PERIOD, line_change.FAST_PERIOD])
+def test_latch_window_closes_before_the_next_change(period):
+    # In the runs the latches opened 0.77 to 1.58 periods after upd and stayed open up to 0.68 periods.
+    slots = line_change.change_codes() if period == PERIOD else line_change.handoff_codes()
+    codes, times, strobes, _, _ = line_change.schedule(slots, period)
+    for k in range(len(times) - 1):
+        if strobes[k] == line_change.STROBE:
+            assert times[k] + (strobes[k] + 1.58 + 0.68) * period < times[k + 1]
+
+
+@pytest.mark.parametrize("period", [PERIOD, line_change.FAST_PERIOD])
+def test_upd_keeps_the_phases_of_upd_a_period_after_the_codes(period):
+    # upd 0.2 periods after a change lands where upd 1.2 periods after it did, against the reference
+    slots = line_change.change_codes() if period == PERIOD else line_change.handoff_codes()
+    _, times, strobes, _, _ = line_change.schedule(slots, period)
+    for at, strobe in zip(times, strobes):
+        assert strobe in (line_change.STROBE, line_change.BAND_STROBE, line_change.PRESET_STROBE)
+        assert round(((at + strobe * period) % period) / period * 4, 6) % 1 == pytest.approx(0.0) or \
+            round(((at + strobe * period) % period) / period * 4 - 0.8, 6) % 1 == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("period", [PERIOD, line_change.FAST_PERIOD])
+def test_codes_settle_before_the_earliest_opening(period):
+    # upd may rise while the last fine bits move, since the latches open 0.77 periods after it at the earliest
+    assert (line_change.STROBE + 0.77) * period > (len(line.BITS) - 1) * line.SKEW + line.CODE_EDGE
+
+
+def test_upd_stays_high_over_a_whole_period():
+    assert line_change.STROBE_WIDTH * PERIOD - line.CODE_EDGE > PERIOD
+
+
+@pytest.mark.parametrize("codes", [CHANGE_CODES, FAST_CODES])
 def test_no_step_down_beyond_one_hand_off(codes):
     # a fine step of 27 codes down cut a high pulse to 95.8 ps at ss, under 40% of the period
     for old, new in zip(codes, codes[1:]):
@@ -74,7 +117,7 @@ def test_no_step_down_beyond_one_hand_off(codes):
 
 
 def test_first_band_change_moves_the_fine_code_too():
-    codes = line_change.change_codes()[0]
+    codes = CHANGE_CODES
     band = [(old, new) for old, new in zip(codes, codes[1:]) if old[0] != new[0]]
     assert len(band) == 4
     assert band[0][0][2] != band[0][1][2]

@@ -164,6 +164,20 @@ def test_fine_read_known_steps():
     assert fine[63] == pytest.approx(37.8e-12, abs=0.02e-12)
 
 
+def test_fine_slots_hold_two_periods_at_a_thermometer_change():
+    codes, times = ls.fine_times(0.0)
+    slots = ls.fine_slots(codes)
+    assert [code for code, slot in zip(codes, slots) if slot == 2] == [0, 8, 16, 24, 32, 40, 48, 56, 0]
+    assert slots[4] == 1 and slots[12] == 1 and slots[7] == 1
+    assert times[-1] - times[0] == pytest.approx((64 + 8) * PERIOD)
+    assert ls.fine_slots([5, 6, 7, 8, 16, 17]) == [2, 1, 1, 2, 2, 1]
+
+
+def test_tap_run_starts_a_period_in():
+    times = ls.tap_times(FIRST, CELL)
+    assert times[0] == pytest.approx(PERIOD + 50e-12 + FIRST + ls.SWITCH_AFTER)
+
+
 def test_fine_read_fails_on_a_missing_edge_or_a_moved_fine_0():
     table, phase = fine_table(0.6, drop=20)
     with pytest.raises(lm.BenchError, match="fine 20"):

@@ -362,10 +362,10 @@ The static part measures the line by parts and composes every band and tap from 
 | run | deck | codes | length |
 |---|---|---|---|
 | history_1ps | whole line through the latches | band 1 tap 0 at fine 20 (held), then 10, 0 and 10, three periods apart from three periods in | 14 periods |
-| taps | rx with the first segment cell and band 0 buffer on rxo, band mux at band 0, the 15 section cells with their tap buffers, tap mux, line_sync on tout and the fine stage's output tap, fine stage at fine 0 driven by the decodes and the output inverters of both fine banks, out_buf | select stepped through taps 0 to 15 from ideal sources, two periods each | 36 periods |
-| fine | rx, a section cell with one cell of load, a tap buffer, the selected column and row tristates of tap_mux with the three idle ones on each node, line_sync (no update) on tout and the fine stage's output tap, fine stage, both decodes, the two output inverters of each latch of both fine banks, out_buf | fine 0 to 63 and fine 0 again, one period a code when only bits 0 and 1 change, two otherwise | 85 periods |
+| taps | rx with the first segment cell and band 0 buffer on rxo, band mux at band 0, the 15 section cells with their tap buffers, tap mux, line_sync on tout and the fine stage's output tap, fine stage at fine 0 driven by the decodes and the output inverters of both fine banks, out_buf | select stepped through taps 0 to 15 from ideal sources, two periods each from one period in | 35 periods |
+| fine | rx, a section cell with one cell of load, a tap buffer, the selected column and row tristates of tap_mux with the three idle ones on each node, line_sync (no update) on tout and the fine stage's output tap, fine stage, both decodes, the two output inverters of each latch of both fine banks, out_buf | fine 0 to 63 and fine 0 again, one period a code when only bits 0 to 2 change, two when a thermometer line changes | 77 periods |
 | history_0.5ps | as history_1ps at a 0.5 ps step cap | as history_1ps | 14 periods |
-| lock | whole line, held | the lock codes found from the parts | 4.5 periods |
+| lock | whole line, held | the lock codes found from the parts | 3.5 periods |
 
 The part decks take the wire loads of their nets and the placement of the fine stage, fine_decode
 and out_buf from spice/dll_line.sp, so they follow the line.
@@ -377,9 +377,12 @@ and out_buf from spice/dll_line.sp, so they follow the line.
   both low (doc/failures/linebench_tap_select_timing.md). The fall times are estimated from
   history_1ps. Every tap node is read over each two-period slot. clk_out is read after the two
   falls of the selected node from half a period after the change, which must agree within 0.1 ps,
-  and its pulses around the first.
+  and its pulses around the first. The first select comes a period in, because in the tap runs of the
+  results table every tap node repeated within 0.001 ps from its first fall, 1.3 periods in.
 - fine changes the code 210 ps ahead of a clk_out rise and reads the last rise of each code. Fine 0
   must come back within 0.1 ps at the end.
+- lock reads clk_out over its last 2.2 periods. In the 4.5-period lock runs of the earlier form
+  (results table) every clk_out rise from 2.2 periods in lay within 0.004 ps of the last.
 
 The delay at band 0, tap t and fine 0 is the tap run's delay from the reference to clk_out at
 select t. A higher band b adds the delay from rxo to the end of segment b and replaces the band mux
@@ -429,21 +432,40 @@ tap 5 fine 35) and the band change (band 0 tap 15 and band 1 tap 6 at fine 32), 
 direction. The step from the first pair to the second goes up (fine 28 to 55 at tap 4), because a
 step of 20 ps or more down shortens one high pulse by that much and makes a runt at ss whatever
 the line does. The first band change comes from band 0 tap 4 fine 55, so it moves the fine code
-as well. A slot is 3.5 periods, and upd rises 1.2 periods after the codes. Every carry and hand-off
-slot is 62.5 ps longer. A band change takes a slot and a settling slot (the hold lasts about three
-periods), and the pair is 62.5 ps longer than seven periods. Each kind of change therefore lands at
-four phases of the reference 62.5 ps apart, the two directions interleaved (up at 0 and 125 ps,
-down at 62.5 and 187.5 ps from the first change of the kind). The run has 23 slots (21.6 ns).
+as well. The run has 23 slots (18.1 ns):
 
-At ss a second run makes both hand-offs again at 5 GHz (10 slots of 3.5 periods, 50 ps of phase
-step, 7.8 ns). There the falling edge follows the sampling edge by 100 ps, so the fine banks and
+| slot | length | upd |
+|---|---|---|
+| preset code | 3.5 periods | from 1.2 periods, 1.3 periods long |
+| carry or hand-off | 2.75 periods | from 0.2 periods, 1.3 periods long |
+| step to the next pair | 2.5 periods | from 0.2 periods, 1.3 periods long |
+| band change | 3.75 periods | from 1.2 periods to the next change |
+| settling slot after a band change (the hold lasts about three periods) | 3.5 periods | from 1.2 periods to the next change |
+
+Each kind of change therefore lands at four phases of the reference 62.5 ps apart, the two
+directions interleaved (up at 0 and 125 ps, down at 62.5 and 187.5 ps from the first change of the
+kind). upd is low for at least a period before it rises, because line_sync acts on its rising edge.
+After a carry, a hand-off or a step it rises 0.2 periods after the codes, while the last fine bits
+may still move, since the latches open 0.77 periods after upd at the earliest. That is the phase of
+the reference at which upd rose 1.2 periods after the codes in the earlier form of the part (slots
+of 3.5 periods plus 62.5 ps), so the latches open where they did, one period sooner after each
+change. After a band change upd still comes 1.2 periods later, once the section is parked. In the
+earlier runs the latches opened 0.77 to 1.58 periods after upd and stayed open up to 0.68 periods,
+and in the runs of Run time every window closed at least 0.096 periods before the next change. A
+run fails when a window is still open when the next code starts to change. Of every four slots in a
+row, three leave a steady edge for the code they hold and one may leave none, so every code of a
+pair has at least one steady edge (one in all for three codes at tt and two at 5 GHz).
+
+At ss a second run makes both hand-offs again at 5 GHz (10 slots, 6.0 ns, the same lengths in
+periods of 200 ps). There the falling edge follows the sampling edge by 100 ps, so the fine banks and
 the tap select have the least room. Its runts and edge errors join the figures of the 4 GHz run,
 and every judged edge around a hand-off, at both frequencies, is named on stderr with its error.
 
-We chose this from the budget. The whole line costs 27 to 32 CPU-seconds a nanosecond on this
-machine, so 10 CPU-minutes hold about 19 ns. The latches open in the line's own clock, so the
-phase of a change against the reference moves only where upd falls against the synchroniser's
-clock, and a finer phase step mostly tests the synchroniser. The runs leave these untested:
+We chose this from the budget. The whole line costs 36 to 48 CPU-seconds a nanosecond on this
+machine with other runs going, so 10 CPU-minutes hold 12 to 16 ns. The latches open in the line's
+own clock, so the phase of a change against the reference moves only where upd falls against the
+synchroniser's clock, and a finer phase step mostly tests the synchroniser. The runs leave these
+untested:
 
 - phases between the four of each kind, and each direction's two other phases
 - a carry other than 31 to 32, a hand-off at another tap, and band changes other than between
@@ -451,7 +473,8 @@ clock, and a finer phase step mostly tests the synchroniser. The runs leave thes
 - the 5 GHz hand-offs at tt and ff, and any change at 3 GHz
 - a tap change of more than one step without a band change (a preset or a restart), which the line
   does not support
-- codes changed with upd coming later than 1.2 periods (the logic raises it half an lclk cycle later)
+- codes changed with upd coming later than 0.2 periods after a carry or hand-off, or later than 1.2
+  periods after a band change (the logic raises it half an lclk cycle later)
 
 Each edge is given the code of the last latch opening before it left the tap mux (tout rising for
 a rising clk_out edge, falling for a falling one). An edge is steady when it left the mux at least
@@ -513,7 +536,8 @@ Every figure below is from the schematic of the line with the band park, the two
 the 4-fin NOR pull-downs (commits 0304f81 and 13acf72), printed by
 `signoff sim signoff/micskew.toml line --corner C --at wire_scale=1 --out /tmp/line4_C` with the
 bench of commit f7efef6. CPU seconds are the bench's own (cpu_seconds), on a shared 8-core machine
-with other runs going.
+with other runs going. The bench of commit 998e6a8 moves the transition and falling-edge errors by
+up to 0.02 ps at tt and ss (see Run time), and was not run at ff.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
@@ -677,6 +701,12 @@ within 0.0095 ps (at fine 63), the steps within 0.009 ps, and the smallest step 
 both, for 81.4 against 147.4 CPU seconds. A reading one period after a thermometer change put
 fine 24 and 40 0.3 ps low at ss on the first-cut line, so those changes keep two periods.
 
+Bit 2 changes (fine 4, 12 and so on to 60) held two periods as well until the runs of the results
+table. In their fine runs the first rise after each such change lay within 0.0001 ps (tt and ff)
+and 0.0019 ps (ss) of the rise a period later, so these codes now hold one period, which takes 8
+of the 85 periods off the run. The first rise after a thermometer change still lay up to 0.025 ps
+(tt), 0.31 ps (ss, fine 24) and 0.003 ps (ff) short of the next one, so those keep two periods.
+
 ### Line mismatch
 
 `make line-mismatch` ran at tt and ss on the table files of the results above (lock codes band 0
@@ -698,6 +728,50 @@ the same run gave the same coarse steps and a duty cycle of 47.7 to 53.3% at tt 
 at ss.
 
 ### Run time
+
+The bench now takes shorter waits in the change part, the fine run and the lock run
+(doc/failures/linebench_cpu_budget.md). CPU seconds of the runs of the bench before (commit
+0309428, the bench of commit f7efef6) and after this change (commit 998e6a8), both made with
+`signoff sim signoff/micskew.toml line --corner C --at wire_scale=1` on the schematic, with three
+whole-loop decks and other benches on the machine. The run folders were /tmp/line2_before_C and
+/tmp/line2_final_C.
+
+| run | devices | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|---|
+| history_1ps, 3.5 ns | 1007 | 139.6 | 163.3 | 119.9 | 147.9 |
+| taps, 36 to 35 periods | 654 | 250.1 | 225.4 | 208.5 | 225.3 |
+| fine, 85 to 77 periods | 345 | 220.1 | 257.1 | 214.9 | 239.5 |
+| history_0.5ps, 3.5 ns | 1007 | 252.8 | 269.6 | 217.9 | 285.9 |
+| lock, 1.18 to 0.93 ns | 1007 | 48.6 | 46.7 | 45.6 | 43.7 |
+| change at 4 GHz, 21.6 to 18.1 ns | 1007 | 1015.2 | 863.7 | 918.8 | 765.9 |
+| change at 5 GHz, 7.8 to 6.0 ns | 1007 | | | 344.0 | 272.4 |
+| bench (cpu_seconds) | | 1942.1 | 1841.5 | 2082.6 | 1996.7 |
+
+The machine was busier during the runs after the change: the two history runs, whose decks did not
+change, took 10% (tt) and 28% (ss) more. Devices times simulated time, with the 0.5 ps run counted
+twice, fell by 9.9% at tt and 11.8% at ss. Applied to the runs of the results table below (1688 and
+1884 CPU seconds) that gives about 1520 CPU seconds at tt and 1660 at ss (25 and 28 CPU-minutes),
+against the 18 CPU-minutes of the plan. doc/failures/linebench_cpu_budget.md lists what would close
+the gap.
+
+The figures that moved, before and after:
+
+| figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| transition_error_ps | 0.0208 | 0.0411 | 1.124 | 1.133 |
+| falling_error_ps | 0.8142 | 0.8188 | 22.17 | 22.14 |
+| fine_span_steps | 3.217 | 3.216 | 3.28 | 3.28 |
+| fine_step_max_ps | 0.7265 | 0.7264 | 1.06 | 1.06 |
+| duty_pct | 50.25 | 50.25 | 49.64 | 49.63 |
+| composed delays less the whole line, worst | +0.193 ps | +0.187 ps | +0.308 ps | +0.304 ps |
+
+Every other figure printed the same four digits, the lock codes did not change, and runt_pulses
+stayed 0 at tt and 4 at ss. The line table files agree within 0.0007 ps (coarse) and 0.0022 ps
+(fine, at ss) before and after. The transition errors moved because the settled delay of a carry or
+hand-off code now comes from 1 to 4 steady edges instead of 3 to 7 (tt), and the edges one to two
+periods after an opening still lie up to 0.03 ps short of the later ones (at tt band 0 tap 4 fine 32
+settled at 166.92 against 166.95 ps). Each move is under a tenth of the figure's margin, and ss
+still misses code_glitch, code_transition and falling_edge.
 
 CPU seconds of the runs in the results table (bench of commit f7efef6, line of commit 13acf72),
 with three line benches and other helpers' runs sharing the machine:
@@ -777,8 +851,9 @@ The static part came to this form in these steps, each measured with
   memory lands on the falling edge, which falling_edge does not judge because band changes happen
   only during the search (the bench names it with the kind band, up to 0.91 ps at tt and 0.46 ps
   at ff). A pmos beside each switch (design review R27) was not built.
-- The bench takes 1688 to 1884 CPU seconds a corner on this machine with other runs going (ss
-  is the longest, 31.4 CPU-minutes), against the 30 CPU-minutes it is allowed (see Run time).
+- The bench takes 1842 (tt) and 1997 (ss) CPU seconds a corner on this machine with other runs
+  going, about 25 and 28 CPU-minutes at the load of the results table, against the 18 CPU-minutes
+  of the plan and the 30 it is allowed (see Run time).
 - With mismatch, neighbouring coarse steps differ by up to 2.27 ps at tt and 3.30 ps at ss (ten
   seeds, line before the fine banks), several fine codes, so k calibrated at one tap is off by that
   much at the next. The present line has not been run with mismatch.

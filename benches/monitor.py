@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import resource
 import subprocess
 import sys
 
@@ -20,8 +21,12 @@ WINDOW = 12e-12
 CELLS = 24
 LOADS = 64
 GUESS_CELLS = 11
+GUESS_CELL_STEP = 20e-12
+GUESS_LOAD_STEP = 1e-12
+PLACE_DELAY = 1.6e-9          # longest line delay expected before placement
 FILL = 6                      # clock edges before the first edge that crosses both lines
-GAP = 7                       # edges dropped after m or mode changes
+SAMPLES = 2                   # settled edges a placement setting, one after each period
+CHANGE_MARGIN = 20e-12        # first sample after a change of m or mode enters this much after it settles
 STEP = 2e-12                  # step cap, checked against 0.5 ps in doc/monitor.md
 SKEWS = [1e-12 * s for s in range(-1, 24)]   # ref_end after del_end, skew run
 ZERO_WINDOW = 6e-12
@@ -174,6 +179,11 @@ def controls(slots, delay_of):
 
 
 # SIMULATION
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(env, name, slots, delay_of, probes):
     folder = env["SIGNOFF_DIR"]
     stop = slots[-1].clk + delay_of(slots[-1]) + 2 * PERIOD
@@ -184,7 +194,9 @@ def run(env, name, slots, delay_of, probes):
     waves = os.path.join(folder, f"{name}.txt")
     if os.path.exists(waves):
         os.remove(waves)
+    before = children_cpu()
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    print(f"cpu {name}: {children_cpu() - before:.0f} s", file=sys.stderr)
     log = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
@@ -214,44 +226,73 @@ def value_at(time, wave, t):
 
 
 def line_edges(waves, slots, vdd):
-    """Line-end edges paired with slots from the last one back, so that stray
-    edges from power-up cannot shift the pairing."""
-    time = waves["time"]
+    """Rising line-end edges after the power-up transient, delayed line first."""
     settled = slots[0].clk + 0.3e-9
-    pairs = []
+    result = []
     for probe in ("v(xmon.del_end)", "v(xmon.ref_end)"):
-        edges = rising(time, waves[probe], vdd / 2)
-        edges = edges[edges > settled]
-        missing = len(slots) - len(edges)
-        if missing > FILL:
-            fail(f"{probe} has {len(edges)} edges for {len(slots)} clock edges")
-        pairs.append([None] * max(missing, 0) + list(edges[max(-missing, 0):]))
-    return pairs
+        edges = rising(waves["time"], waves[probe], vdd / 2)
+        result.append(edges[edges > settled])
+    return result
 
 
 def edge_near(edges, t, what):
+    if len(edges) == 0:
+        fail(f"no line edge at all for {what}")
     index = int(np.argmin(np.abs(edges - t)))
     if abs(edges[index] - t) > 0.4 * PERIOD:
-        fail(f"no delayed-line edge within {0.4e12 * PERIOD:.0f} ps of {what}")
+        fail(f"no line edge within {0.4e12 * PERIOD:.0f} ps of {what}")
     return index
 
 
+def delay_from_end(edges, launches, what):
+    """Mean delay of the last setting of a run, from its last two edges, one after each
+    period. No clock edge follows them and no setting changes under them, so they
+    cannot be mispaired."""
+    if len(edges) < 2 or len(launches) < 2:
+        fail(f"{what} has {len(edges)} line edges")
+    last, before = edges[-1] - launches[-1], edges[-2] - launches[-2]
+    if abs(last - before) > 0.1 * PERIOD:
+        fail(f"{what} ends with delays of {1e12 * before:.1f} and {1e12 * last:.1f} ps")
+    return (last + before) / 2
+
+
+def delays_near(edges, launches, delay, what):
+    """Delay of each launch to the edge nearest its predicted arrival."""
+    return [edges[edge_near(edges, t + delay, what)] - t for t in launches]
+
+
 # PLACEMENT
-# Short runs measure the line delays at fixed settings, so that m and the windows
-# can be set directly, as the logic would after its OPD search. Each run holds one
-# OPD setting and is paired from its end, because a change of m can drop an edge.
-def settled_delays(env, vdd, name, plan):
-    slots = [Slot(0, cells, code) for cells, code in plan]
+# One run measures the line delays at fixed settings, so that m and the windows
+# can be set directly, as the logic would after its OPD search. The last setting
+# is paired from the end of the run and every earlier one from a prediction
+# within a few picoseconds, because a change of m can drop an edge.
+def settled_slots(settings):
+    slots = []
+    for cells, code in settings:
+        slots += [Slot(0, cells, code) for _ in range(FILL)]
+        slots += [Slot(0, cells, code, ("settled", cells, code)) for _ in range(SAMPLES)]
+    return slots
+
+
+def picks(slots, use):
+    return [k for k, slot in enumerate(slots) if slot.use == use]
+
+
+def settled_delay(slots, delayed, cells, code, guess):
+    """Mean delayed-line delay at one setting, and the slots it was taken from."""
+    chosen = picks(slots, ("settled", cells, code))
+    found = delays_near(delayed, [slots[k].clk for k in chosen], guess, f"m = {cells}, code {code}")
+    return float(np.mean(found)), chosen
+
+
+def settled_run(env, vdd, name, cells):
+    """Delays at one m and code 0, for an m away from the placement run."""
+    slots = settled_slots([(cells, 0)])
     clock_times(slots, START)
-    guess = lambda slot: 1.6e-9
-    waves = run(env, name, slots, guess, ["v(xmon.del_end)", "v(xmon.ref_end)"])
-    delayed, reference = line_edges(waves, slots, vdd)
-    result = []
-    for first in range(0, len(plan), 10):
-        picks = [k for k in range(first + FILL, first + 10)]
-        result.append((np.mean([delayed[k] - slots[k].clk for k in picks]),
-                       np.mean([reference[k] - slots[k].ref for k in picks])))
-    return result
+    waves = run(env, name, slots, lambda slot: PLACE_DELAY, ["v(xmon.del_end)", "v(xmon.ref_end)"])
+    delayed, _ = line_edges(waves, slots, vdd)
+    chosen = picks(slots, ("settled", cells, 0))
+    return delay_from_end(delayed, [slots[k].clk for k in chosen], name)
 
 
 def read_hit(time, hit, t, vdd, what):
@@ -276,39 +317,56 @@ def decision_offset(pairs):
     return (max(ones) + min(zeros)) / 2
 
 
-def skew_run(env, vdd):
-    """Phase mode with both lines fast: the sources set a known skew on every slot,
-    and the line-end edges and the hit flop show where the flop decides."""
+PLACEMENT_SETTINGS = [(GUESS_CELLS, 0), (GUESS_CELLS, 32), (GUESS_CELLS - 1, 32)]
+
+
+def placement_slots():
+    """The skew scan first, in phase mode with both lines fast: the sources set a known
+    skew on every slot. Then m = 11 at codes 0 and 32, and m = 10 at code 32."""
     slots = [Slot(1, 0, 0, lag=-SKEWS[0], slow=0) for _ in range(FILL)]
     slots += [Slot(1, 0, 0, ("skew", k), lag=-skew, slow=0) for k, skew in enumerate(SKEWS)]
-    slots += [Slot(1, 0, 0, slow=0) for _ in range(2)]
+    slots += settled_slots(PLACEMENT_SETTINGS)
     clock_times(slots, START)
-    waves = run(env, "placement_c", slots, lambda slot: 1.6e-9,
-                ["v(xmon.del_end)", "v(xmon.ref_end)", "v(hit)"])
-    delayed, reference = line_edges(waves, slots, vdd)
-    picks = [k for k, slot in enumerate(slots) if slot.use is not None]
-    if any(delayed[k] is None or reference[k] is None for k in picks):
-        fail("skew run lost a line edge")
-    pairs = []
-    for k in picks:
-        level = read_hit(waves["time"], waves["v(hit)"], delayed[k + 1] - 10e-12, vdd, f"skew run slot {k}")
-        pairs.append((reference[k] - delayed[k], level))
-    fast = np.mean([delayed[k] - slots[k].clk for k in picks])
-    reference_fast = np.mean([reference[k] - slots[k].ref for k in picks])
-    return fast, reference_fast, decision_offset(pairs)
+    return slots
 
 
 def place(env, vdd):
-    (at_zero, reference_delay), (at_load, _) = settled_delays(
-        env, vdd, "placement_a", [(GUESS_CELLS, 0)] * 10 + [(GUESS_CELLS, 32)] * 10)
-    (one_less, _), = settled_delays(env, vdd, "placement_b", [(GUESS_CELLS - 1, 32)] * 10)
-    fast, reference_fast, offset = skew_run(env, vdd)
+    slots = placement_slots()
+    waves = run(env, "placement", slots, lambda slot: PLACE_DELAY,
+                ["v(xmon.del_end)", "v(xmon.ref_end)", "v(hit)"])
+    delayed, reference = line_edges(waves, slots, vdd)
+
+    # SETTLED DELAYS
+    last_cells, last_code = PLACEMENT_SETTINGS[-1]
+    last = picks(slots, ("settled", last_cells, last_code))
+    one_less = delay_from_end(delayed, [slots[k].clk for k in last], "placement run")
+    reference_delay = delay_from_end(reference, [slots[k].ref for k in last], "placement run")
+    at_load, _ = settled_delay(slots, delayed, GUESS_CELLS, 32, one_less + GUESS_CELL_STEP)
+    at_zero, chosen = settled_delay(slots, delayed, GUESS_CELLS, 0, at_load - 32 * GUESS_LOAD_STEP)
     load_step = (at_load - at_zero) / 32
     cell_step = at_load - one_less
     base = at_zero - GUESS_CELLS * cell_step
     if not 0.3e-12 < load_step < 3e-12 or not 5e-12 < cell_step < 50e-12:
         fail(f"placement gave a load step of {1e12 * load_step:.2f} ps and T_O of {1e12 * cell_step:.1f} ps")
-    return base, cell_step, load_step, reference_delay, fast, reference_fast, offset
+    references = delays_near(reference, [slots[k].ref for k in chosen], reference_delay, "the reference line")
+    reference_delay = float(np.mean(references))
+
+    # SKEW SCAN
+    # The hit flop is read just before the next delayed-line edge.
+    scan = [k for k, slot in enumerate(slots) if slot.use is not None and slot.use[0] == "skew"]
+    launches = [slots[k].clk for k in scan]
+    fast = delays_near(delayed, launches, at_zero - GUESS_CELLS * cell_step, "the skew scan")
+    references = delays_near(reference, [slots[k].ref for k in scan], reference_delay, "the skew scan")
+    pairs = []
+    for k, delay, reference_delay_k in zip(scan, fast, references):
+        edge = slots[k].clk + delay
+        later = delayed[delayed > edge + 1e-12]
+        if len(later) == 0 or not 0.5 * PERIOD <= later[0] - edge <= 1.5 * PERIOD:
+            fail(f"skew scan slot {k} has no quiet time to read the hit flop")
+        level = read_hit(waves["time"], waves["v(hit)"], later[0] - 10e-12, vdd, f"skew scan slot {k}")
+        pairs.append((slots[k].ref + reference_delay_k - edge, level))
+    return (base, cell_step, load_step, reference_delay, float(np.mean(fast)),
+            float(np.mean(references)), decision_offset(pairs))
 
 
 def stride_for(load_step):
@@ -350,6 +408,14 @@ def zero_lag(cell_step, fast, reference_fast, offset, top):
     return zero
 
 
+def gap_after(delay):
+    """Slots dropped after a change of m or mode. The change waits until the last edge
+    with the old setting has left del_end, and the first sample after it must enter
+    both lines CHANGE_MARGIN after it has settled, whatever the swing or lag."""
+    span = delay + 20e-12 + CODE_EDGE + CHANGE_MARGIN + SWING + max(abs(lag) for lag in LAGS)
+    return max(0, math.ceil(span / PERIOD) - 1)
+
+
 def window(centre, half, code_step):
     first = max(0, math.floor((centre - half) / code_step + 1e-6))
     last = math.ceil((centre + half) / code_step - 1e-6)
@@ -368,7 +434,7 @@ def main():
     # runs is measured once more rather than extrapolated by whole cells.
     correction = 0.0
     if cells != GUESS_CELLS:
-        (at_cells, _), = settled_delays(env, vdd, "placement_d", [(cells, 0)] * 10)
+        at_cells = settled_run(env, vdd, "placement_d", cells)
         correction = at_cells - (base + cells * cell_step)
         centre -= correction
         if not fits(centre, cell_step, code_step, top):
@@ -380,30 +446,27 @@ def main():
     codes_z = window(zero, ZERO_WINDOW, code_step)
     codes_c = window(zero, WINDOW, code_step)
 
-    slots = [Slot(0, cells, codes_a[0]) for _ in range(FILL)]
-    for code in codes_a:
-        slots += [Slot(0, cells, code, ("a", code)) for _ in range(2)]
-    slots += [Slot(0, cells - 1, codes_b[0]) for _ in range(GAP)]
-    for code in codes_b:
-        slots += [Slot(0, cells - 1, code, ("b", code)) for _ in range(2)]
-    slots += [Slot(0, 0, codes_z[0], slow=1) for _ in range(GAP)]
-    for code in codes_z:
-        slots += [Slot(0, 0, code, ("z", code), slow=1) for _ in range(2)]
-    slots += [Slot(1, 0, codes_c[0]) for _ in range(GAP + 1)]
-    for code in codes_c:
-        slots += [Slot(1, 0, code, ("c", code)) for _ in range(2)]
-    slots += [Slot(1, 0, codes_c[-1]) for _ in range(2)]
-    for k, slot in enumerate(slots):
-        if slot.mode == 1:
-            slot.lag = LAGS[k % 2]
-    clock_times(slots, START)
-    for slot in slots:
-        slot.code *= stride
-
     def delay_of(slot):
         if slot.mode == 1 or slot.cells == 0:
             return fast + slot.code * load_step
         return base + correction + slot.cells * cell_step + slot.code * load_step
+
+    # SWEEP SLOTS
+    # Codes are counted in strides here and in loads on the slots.
+    sweeps = [("a", 0, cells, 0, codes_a), ("b", 0, cells - 1, 0, codes_b),
+              ("z", 0, 0, 1, codes_z), ("c", 1, 0, 1, codes_c)]
+    slots = [Slot(0, cells, stride * codes_a[0]) for _ in range(FILL)]
+    for name, mode, sweep_cells, slow, codes in sweeps:
+        if name != "a":
+            dropped = gap_after(delay_of(slots[-1]))
+            slots += [Slot(mode, sweep_cells, stride * codes[0], slow=slow) for _ in range(dropped)]
+        for code in codes:
+            slots += [Slot(mode, sweep_cells, stride * code, (name, code), slow=slow) for _ in range(2)]
+    slots += [Slot(1, 0, stride * codes_c[-1]) for _ in range(2)]
+    for k, slot in enumerate(slots):
+        if slot.mode == 1:
+            slot.lag = LAGS[k % 2]
+    clock_times(slots, START)
 
     probes = ["v(xmon.del_end)", "v(xmon.ref_end)", "v(hit)", "v(smp)", "v(sample)", "i(vdd)"]
     waves = run(env, "sweep", slots, delay_of, probes)

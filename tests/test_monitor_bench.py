@@ -125,7 +125,7 @@ def first_change(points):
 
 def test_settings_wait_for_the_last_edge_with_the_old_ones():
     slots = [monitor.Slot(0, 11, 5, ("a", 5)) for _ in range(4)]
-    slots += [monitor.Slot(0, 10, 5) for _ in range(monitor.GAP)]
+    slots += [monitor.Slot(0, 10, 5) for _ in range(monitor.gap_after(1.1e-9))]
     slots += [monitor.Slot(0, 10, 6, ("b", 6)) for _ in range(2)]
     monitor.clock_times(slots, 0.0)
     delay = 1.1e-9
@@ -146,7 +146,7 @@ def test_sample_slot_inside_a_setting_change_fails():
 
 def test_zero_sweep_sets_ref_slow_in_period_mode():
     slots = [monitor.Slot(0, 10, 5, ("b", 5)) for _ in range(2)]
-    slots += [monitor.Slot(0, 0, 5, slow=1) for _ in range(monitor.GAP)]
+    slots += [monitor.Slot(0, 0, 5, slow=1) for _ in range(monitor.gap_after(1.1e-9))]
     slots += [monitor.Slot(0, 0, 6, ("z", 6), slow=1) for _ in range(2)]
     monitor.clock_times(slots, 0.0)
     delay = 1.1e-9
@@ -162,3 +162,137 @@ def test_sample_slot_inside_a_ref_slow_change_fails():
     monitor.clock_times(slots, 0.0)
     with pytest.raises(SystemExit):
         monitor.controls(slots, lambda slot: 1.1e-9)
+
+
+def sweep_change(mode, dropped, delay):
+    slots = [monitor.Slot(0, 11, 5, ("a", 5)) for _ in range(2)]
+    slots += [monitor.Slot(mode, 10 - 10 * mode, 5) for _ in range(dropped)]
+    slots += [monitor.Slot(mode, 10 - 10 * mode, 6, ("b", 6)) for _ in range(2)]
+    for k, slot in enumerate(slots):
+        if slot.mode == 1:
+            slot.lag = monitor.LAGS[k % 2]
+    monitor.clock_times(slots, 0.0)
+    return monitor.controls(slots, lambda slot: delay)
+
+
+@pytest.mark.parametrize("delay", [0.8e-9, 1.1e-9, 1.4e-9])
+@pytest.mark.parametrize("mode", [0, 1])
+def test_gap_is_the_shortest_the_settings_check_accepts(delay, mode):
+    dropped = monitor.gap_after(delay)
+    sweep_change(mode, dropped, delay)
+    with pytest.raises(SystemExit):
+        sweep_change(mode, dropped - 2, delay)
+
+
+def test_gap_known_answer():
+    # 1.1 ns plus 64 ps of margins needs five periods, so four slots are dropped
+    assert monitor.gap_after(1.1e-9) == 4
+    assert monitor.gap_after(1.2e-9) == 5
+    assert monitor.gap_after(0.1e-9) == 0
+
+
+def settled_edges(slots, delays):
+    return np.array([slot.clk + delays(slot) for slot in slots])
+
+
+def test_placement_slots_hold_each_setting_after_the_skew_scan():
+    slots = monitor.placement_slots()
+    scan = [s for s in slots if s.use is not None and s.use[0] == "skew"]
+    assert len(scan) == len(monitor.SKEWS) and all(s.mode == 1 and s.cells == 0 for s in scan)
+    settings = [s.use[1:] for s in slots if s.use is not None and s.use[0] == "settled"]
+    assert settings == [(11, 0)] * 2 + [(11, 32)] * 2 + [(10, 32)] * 2
+    assert slots[-1].use == ("settled", 10, 32)
+    # every m and mode change settles before the next sample enters the lines
+    monitor.controls(slots, lambda slot: monitor.PLACE_DELAY)
+
+
+def test_delay_from_the_end_ignores_stray_edges_at_the_start():
+    launches = [k * 250e-12 for k in range(6)]
+    edges = np.array([0.1e-9, 0.2e-9] + [t + 1.05e-9 + 1e-12 * (k % 2) for k, t in enumerate(launches[2:])])
+    # the mean of the last two, one after each period
+    assert monitor.delay_from_end(edges, launches, "test") == pytest.approx(1.0505e-9)
+
+
+def test_delay_from_the_end_fails_on_a_lost_edge():
+    launches = [k * 250e-12 for k in range(6)]
+    edges = np.array([t + 1.05e-9 for t in launches[:-2]] + [launches[-1] + 1.05e-9])
+    with pytest.raises(SystemExit):
+        monitor.delay_from_end(edges, launches, "test")
+    with pytest.raises(SystemExit):
+        monitor.delay_from_end(edges[:1], launches, "test")
+
+
+def test_predicted_pairing_takes_the_right_edge_either_side():
+    launches = [k * 250e-12 for k in range(8)]
+    edges = np.array([t + 1.07e-9 for t in launches])
+    for guess in (0.99e-9, 1.15e-9):
+        assert monitor.delays_near(edges, launches[2:5], guess, "test") == pytest.approx([1.07e-9] * 3)
+
+
+def test_predicted_pairing_fails_without_a_near_edge():
+    launches = [k * 250e-12 for k in range(8)]
+    edges = np.array([t + 1.07e-9 for t in launches])
+    with pytest.raises(SystemExit):
+        monitor.delays_near(edges, [launches[-1]], 1.2e-9, "test")
+    with pytest.raises(SystemExit):
+        monitor.delays_near(np.array([]), launches, 1.07e-9, "test")
+
+
+# PLACEMENT RUN ON MADE-UP WAVEFORMS
+# Line delays follow fast + m T_O + n T_F exactly, the hit flop reads 1 while ref_end
+# trails del_end by less than the offset, and power-up leaves two stray edges.
+FAST, CELL, LOAD, REFERENCE, OFFSET = 0.83e-9, 19.8e-12, 1.01e-12, 0.827e-9, 8.4e-12
+
+
+def wave_with_edges(time, edges, vdd, width=100e-12):
+    wave = np.zeros_like(time)
+    for t in edges:
+        wave += vdd * np.clip((time - t) / 10e-12 + 0.5, 0, 1) * np.clip((t + width - time) / 10e-12 + 0.5, 0, 1)
+    return wave
+
+
+def fake_placement(monkeypatch, drop_at_change=False, cell=CELL):
+    def fake_run(env, name, slots, delay_of, probes):
+        vdd = 0.7
+        stop = slots[-1].clk + 1.6e-9 + 2 * monitor.PERIOD
+        time = np.arange(0, stop, 1e-12)
+        # each edge meets the last setting applied before it entered the lines
+        applied = [0.0] + [s.clk + 1.62e-9 for s in slots[:-1]]
+        settings = [max((j for j in range(len(slots)) if applied[j] <= s.clk), default=0) for s in slots]
+        delayed = [s.clk + FAST + slots[j].cells * cell + slots[j].code * LOAD
+                   for s, j in list(zip(slots, settings))[2:]]
+        reference = [s.ref + REFERENCE for s in slots[2:]]
+        if drop_at_change:
+            change = next(k for k, s in enumerate(slots[2:]) if s.cells == 10)
+            del delayed[change]
+        delayed = [0.4e-9, 0.45e-9] + delayed
+        reference = [0.4e-9, 0.45e-9] + reference
+        hit = np.zeros_like(time)
+        scan = {k: s for k, s in enumerate(slots) if s.use is not None and s.use[0] == "skew"}
+        for k, s in scan.items():
+            edge = s.clk + FAST
+            level = 1.0 if (s.ref + REFERENCE) - edge < OFFSET else 0.0
+            hit[(time > edge + 20e-12) & (time < edge + monitor.PERIOD - 5e-12)] = vdd * level
+        return {"time": time, "v(xmon.del_end)": wave_with_edges(time, delayed, vdd),
+                "v(xmon.ref_end)": wave_with_edges(time, reference, vdd), "v(hit)": hit}
+    monkeypatch.setattr(monitor, "run", fake_run)
+
+
+@pytest.mark.parametrize("drop_at_change", [False, True])
+def test_placement_known_answer(monkeypatch, drop_at_change):
+    fake_placement(monkeypatch, drop_at_change)
+    base, cell, load, reference, fast, reference_fast, offset = monitor.place({}, 0.7)
+    assert 1e12 * load == pytest.approx(1e12 * LOAD, abs=1e-6)
+    assert 1e12 * cell == pytest.approx(1e12 * CELL, abs=1e-6)
+    assert 1e12 * base == pytest.approx(1e12 * FAST, abs=1e-6)
+    assert 1e12 * fast == pytest.approx(1e12 * FAST, abs=1e-6)
+    assert 1e12 * reference == pytest.approx(1e12 * REFERENCE, abs=1e-6)
+    assert 1e12 * reference_fast == pytest.approx(1e12 * REFERENCE, abs=1e-6)
+    # skews of -1 .. 23 ps; the flop reads 1 up to 8 ps and 0 from 9 ps
+    assert 1e12 * offset == pytest.approx(8.5)
+
+
+def test_placement_with_a_cell_step_out_of_range_fails(monkeypatch):
+    fake_placement(monkeypatch, cell=60e-12)
+    with pytest.raises(SystemExit):
+        monitor.place({}, 0.7)

@@ -1,6 +1,7 @@
 import bisect
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -17,9 +18,13 @@ RIPPLE = 5e-3               # amplitude, so 10 mV peak-to-peak
 RIPPLE_FREQUENCY = 100e6
 UPD_AT = 50e-12
 # The balanced line opens its latches in the selected tap's low phase, so the codes load only once the
-# first edge has run the line (0.79 ns at ss, 1.57 ns at ss with wire_scale 2).
-SETTLE = 2.0e-9             # first measured reference edge, after the latches have loaded the codes
-STATIC_EDGES = 3
+# first edge has run the line. Both latch clocks closed by 0.70 ns at ss, with wire_scale 1 and 2.
+SETTLE = 1.25e-9            # first measured reference edge, after the latches have loaded the codes
+LATE_SETTLE = 2.0e-9        # taken instead when the latches close too late for SETTLE
+STATIC_EDGES = 1            # delays at fixed codes repeat to well under a femtosecond
+STEP = 1e-12                # step cap of the static runs, which set the codes from absolute delays
+RIPPLE_STEP = 2e-12         # step cap of the ripple run, whose figures are differences of delays
+QUIET_EDGES = 3             # the ripple run's quiet edges, ahead of the ripple
 TOLERANCE = 2e-12           # farthest from one period that still counts as a lock point
 SEGMENT = 10
 TAPS = 16
@@ -31,6 +36,10 @@ LOG_ERRORS = ("Error", "error:", "Timestep too small", "aborted", "doAnalyses")
 
 
 class BenchError(Exception):
+    pass
+
+
+class LateLatches(BenchError):
     pass
 
 
@@ -151,10 +160,10 @@ def bits_of(band, tap, fine):
             (fine >> 5) & 1, (fine >> 4) & 1, (fine >> 3) & 1, (fine >> 2) & 1, (fine >> 1) & 1, fine & 1]
 
 
-def deck(env, name, codes, stop, ripple, probes):
+def deck(env, name, codes, stop, ripple_from, probes, step=STEP):
     vdd = float(env["SIGNOFF_VDD"])
-    if ripple:
-        supply = f"vdd vdd 0 sin({vdd} {RIPPLE:.4e} {RIPPLE_FREQUENCY:.4e} 0 0 0)"
+    if ripple_from is not None:
+        supply = f"vdd vdd 0 sin({vdd} {RIPPLE:.4e} {RIPPLE_FREQUENCY:.4e} {ripple_from:.4e} 0 0)"
     else:
         supply = f"vdd vdd 0 {vdd}"
     lines = [
@@ -184,7 +193,7 @@ def deck(env, name, codes, stop, ripple, probes):
 
     vectors = " ".join(f"v({node})" for node in ["ref", "clk_out"] + list(probes))
     lines += [
-        f".tran 1p {stop:.4e} uic",
+        f".tran {step:.3e} {stop:.4e} uic",
         ".control",
         "set num_threads=1",
         "run",
@@ -201,11 +210,18 @@ def check_log(text):
             raise BenchError(f"ngspice reported '{word}'")
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def simulate(env, name, text, columns):
     run_dir = env["SIGNOFF_DIR"]
     with open(os.path.join(run_dir, f"{name}.sp"), "w") as handle:
         handle.write(text)
+    before = children_cpu()
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True, text=True)
+    note(f"cpu {name}: {children_cpu() - before:.0f} s")
     log = result.stdout + result.stderr
     with open(os.path.join(run_dir, f"{name}.log"), "w") as handle:
         handle.write(log)
@@ -236,10 +252,26 @@ class Bench:
         self.env = env
         self.vdd = float(env["SIGNOFF_VDD"])
         self.runs = 0
+        self.settle = SETTLE
 
-    def run(self, name, codes, stop, ripple, probes):
+    def run(self, name, codes, length, probes, ripple=False):
+        """One run from power-up that measures from self.settle for length, with the ripple
+        after QUIET_EDGES periods if asked. A run whose latches close too late for SETTLE is
+        taken again from LATE_SETTLE, and so is every later run."""
+        try:
+            return self.attempt(name, codes, length, probes, ripple)
+        except LateLatches as late:
+            if self.settle == LATE_SETTLE:
+                raise
+            note(f"{late}; measuring from {LATE_SETTLE * 1e9:.2f} ns from now on")
+            self.settle = LATE_SETTLE
+            return self.attempt(name, codes, length, probes, ripple)
+
+    def attempt(self, name, codes, length, probes, ripple):
         nodes = ["ref", "clk_out", "xline.tout", "xline.clkt", "xline.clkf"] + list(probes)
-        text = deck(self.env, name, codes, stop, ripple, nodes[2:])
+        ripple_from = self.settle + (QUIET_EDGES + 1) * PERIOD if ripple else None
+        step = RIPPLE_STEP if ripple else STEP
+        text = deck(self.env, name, codes, self.settle + length, ripple_from, nodes[2:], step)
         time, columns = simulate(self.env, name, text, len(nodes))
         waves = dict(zip(nodes, columns))
         half = self.vdd / 2
@@ -247,17 +279,16 @@ class Bench:
             closes = lm.crossings(time, waves[clock], half, False)
             if not closes or waves[clock][-1] >= half:
                 raise BenchError(f"{name}: the code latches on {clock} never closed")
-            if closes[-1] > SETTLE - PERIOD:
-                raise BenchError(f"{name}: {clock} closed at {closes[-1]:.4e} s, too late for the window")
+            if closes[-1] > self.settle - PERIOD:
+                raise LateLatches(f"{name}: {clock} closed at {closes[-1]:.4e} s, too late for the window")
         return {node: lm.crossings(time, waves[node], half, True) for node in nodes}
 
     def static(self, codes, probes=()):
-        """Three edges at fixed codes with a quiet supply: delays, the part after the tap mux, and arrivals."""
+        """Edges at fixed codes with a quiet supply: delays, the part after the tap mux, and arrivals."""
         self.runs += 1
         name = f"static{self.runs}"
-        stop = SETTLE + (STATIC_EDGES + 1.5) * PERIOD
-        rises = self.run(name, codes, stop, False, probes)
-        ref = [t for t in rises["ref"] if t >= SETTLE]
+        rises = self.run(name, codes, (STATIC_EDGES + 1.5) * PERIOD, probes)
+        ref = [t for t in rises["ref"] if t >= self.settle]
         pairs = chained_delays(ref, [rises["xline.tout"], rises["clk_out"]], PERIOD)
         mux = chained_delays(ref, [rises["xline.tout"]], PERIOD)
         if len(pairs) < STATIC_EDGES:
@@ -269,11 +300,18 @@ class Bench:
         return delays, after_mux, arrival
 
     def ripple(self, codes):
-        stop = SETTLE + 1 / RIPPLE_FREQUENCY + 1.5 * PERIOD
-        rises = self.run("ripple", codes, stop, True, ())
-        ref = [t for t in rises["ref"] if t >= SETTLE]
+        """Delays of QUIET_EDGES edges on a quiet supply, then of every edge over one ripple period.
+        The ripple starts a period after the quiet edges, once the last of them has left the line."""
+        quiet_length = QUIET_EDGES * PERIOD
+        rises = self.run("ripple", codes, quiet_length + PERIOD + 1 / RIPPLE_FREQUENCY + 1.5 * PERIOD, (),
+                         ripple=True)
+        start = self.settle + quiet_length + PERIOD
+        ref = [t for t in rises["ref"] if t >= self.settle]
         pairs = chained_delays(ref, [rises["xline.tout"], rises["clk_out"]], PERIOD)
-        return in_window(pairs, SETTLE, 1 / RIPPLE_FREQUENCY, PERIOD)
+        quiet = in_window(pairs, self.settle, quiet_length, PERIOD)
+        if len(quiet) != QUIET_EDGES:
+            raise BenchError(f"ripple: {len(quiet)} quiet edges where {QUIET_EDGES} were expected")
+        return quiet, in_window(pairs, start, 1 / RIPPLE_FREQUENCY, PERIOD)
 
 
 def profile_arrivals(ref, rises):
@@ -311,7 +349,7 @@ def search(bench, target):
 
     # Code 0 at this tap is known from the two runs, since the fine stage follows the tap mux.
     estimate = {0: top - fine_high + fine_low, FINE_CODES - 1: top}
-    measured, quiet = {FINE_CODES - 1: top}, {FINE_CODES - 1: delays}
+    measured = {FINE_CODES - 1: top}
     while True:
         fine = next_fine(estimate, target)
         if fine is None:
@@ -322,12 +360,11 @@ def search(bench, target):
             raise BenchError("fine search did not converge")
         delays, _, _ = bench.static((band, tap, fine))
         measured[fine] = estimate[fine] = mean(delays)
-        quiet[fine] = delays
     fine = closest(measured, target)
     if abs(measured[fine] - target) > TOLERANCE:
         raise BenchError(f"no code within {TOLERANCE * 1e12:.1f} ps of one period: best "
                          f"{measured[fine] * 1e12:.2f} ps at band {band} tap {tap} fine {fine}")
-    return (band, tap, fine), measured[fine], quiet[fine]
+    return (band, tap, fine), measured[fine]
 
 
 def main():
@@ -345,8 +382,8 @@ def main():
 
     bench = Bench(env)
     try:
-        codes, delay, quiet = search(bench, PERIOD)
-        ripple = bench.ripple(codes)
+        codes, delay = search(bench, PERIOD)
+        quiet, ripple = bench.ripple(codes)
         figures = {
             "sij_pp_ps": supply_jitter(ripple, quiet) * 1e12,
             "ripple_pp_ps": peak_to_peak(ripple) * 1e12,

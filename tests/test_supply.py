@@ -235,3 +235,64 @@ def test_bench_without_environment_fails():
                           env=env, capture_output=True, text=True)
     assert done.returncode != 0
     assert " = " not in done.stdout
+
+
+# WAIT FOR THE LATCHES
+
+def fake_line(monkeypatch, closes_at, runs, ripple_step=0.0):
+    """simulate() stands in for ngspice: the latch clocks close at closes_at and clk_out follows
+    the reference by 250 ps, and by ripple_step more where its output edge comes after the
+    ripple's start in the deck."""
+    def fake(env, name, text, columns):
+        stop = float(text.split(".tran ")[1].split()[1])
+        runs.append((name, stop))
+        source = next(line for line in text.splitlines() if line.startswith("vdd "))
+        start = float(source.split()[6]) if "sin(" in source else math.inf
+        ref = [at for at in reference_edges(int(stop / PERIOD) + 1) if at < stop - 20e-12]
+        time, ref_wave = clock(sorted([(at, True) for at in ref] + [(at + PERIOD / 2, False) for at in ref]), stop)
+        _, mux = clock(sorted([(at + 100e-12, True) for at in ref] + [(at + 225e-12, False) for at in ref]), stop)
+        late = [ripple_step if at + PERIOD >= start else 0.0 for at in ref]
+        _, out = clock(sorted([(at + PERIOD + step, True) for at, step in zip(ref, late)]
+                              + [(at + 1.4 * PERIOD, False) for at in ref]), stop)
+        _, latch = clock([(20e-12, True), (closes_at, False)], stop)
+        return time, [ref_wave, out, mux, latch, latch][:columns]
+    monkeypatch.setattr(supply, "simulate", fake)
+    return supply.Bench({"SIGNOFF_VDD": str(VDD), "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"})
+
+
+def test_static_run_measures_from_the_settle_time(monkeypatch):
+    runs = []
+    bench = fake_line(monkeypatch, 0.70e-9, runs)
+    delays, _, _ = bench.static((0, 6, 20))
+    assert delays == pytest.approx([PERIOD] * supply.STATIC_EDGES, abs=1e-15)
+    assert runs == [("static1", pytest.approx(supply.SETTLE + (supply.STATIC_EDGES + 1.5) * PERIOD))]
+    assert bench.settle == supply.SETTLE
+
+
+def test_late_latches_rerun_from_the_late_settle_time(monkeypatch):
+    runs = []
+    bench = fake_line(monkeypatch, 1.10e-9, runs)
+    bench.static((0, 6, 20))
+    bench.static((0, 6, 21))
+    length = (supply.STATIC_EDGES + 1.5) * PERIOD
+    assert [stop for _, stop in runs] == pytest.approx(
+        [supply.SETTLE + length] + [supply.LATE_SETTLE + length] * 2)
+    assert bench.settle == supply.LATE_SETTLE
+
+
+def test_latches_too_late_for_either_settle_time_fail(monkeypatch):
+    bench = fake_line(monkeypatch, 1.80e-9, [])
+    with pytest.raises(supply.BenchError):
+        bench.static((0, 6, 20))
+
+
+@pytest.mark.parametrize("closes_at, settle", [(0.70e-9, supply.SETTLE), (1.10e-9, supply.LATE_SETTLE)])
+def test_ripple_starts_after_the_quiet_edges(monkeypatch, closes_at, settle):
+    runs = []
+    bench = fake_line(monkeypatch, closes_at, runs, ripple_step=1e-12)
+    quiet, ripple = bench.ripple((0, 6, 20))
+    start = settle + (supply.QUIET_EDGES + 1) * PERIOD
+    assert runs[-1] == ("ripple", pytest.approx(start + 1 / supply.RIPPLE_FREQUENCY + 1.5 * PERIOD))
+    assert quiet == pytest.approx([PERIOD] * 3, abs=1e-15)
+    assert ripple == pytest.approx([PERIOD + 1e-12] * 40, abs=1e-15)
+    assert supply.supply_jitter(ripple, quiet) == pytest.approx(0.0, abs=1e-15)

@@ -267,9 +267,11 @@ def delays_near(edges, launches, delay, what):
 # is paired from the end of the run and every earlier one from a prediction
 # within a few picoseconds, because a change of m can drop an edge.
 def settled_slots(settings):
+    # One edge more than FILL, so that the low phase before the first settled edge
+    # also comes after the change: at ss the first edge read 0.6 ps late.
     slots = []
     for cells, code in settings:
-        slots += [Slot(0, cells, code) for _ in range(FILL)]
+        slots += [Slot(0, cells, code) for _ in range(FILL + 1)]
         slots += [Slot(0, cells, code, ("settled", cells, code)) for _ in range(SAMPLES)]
     return slots
 
@@ -410,10 +412,11 @@ def zero_lag(cell_step, fast, reference_fast, offset, top):
 
 def gap_after(delay):
     """Slots dropped after a change of m or mode. The change waits until the last edge
-    with the old setting has left del_end, and the first sample after it must enter
-    both lines CHANGE_MARGIN after it has settled, whatever the swing or lag."""
+    with the old setting has left del_end. The edge before the first sample must then
+    enter both lines CHANGE_MARGIN after the change has settled, whatever the swing or
+    lag, because a switched load only settles over the low phase that precedes an edge."""
     span = delay + 20e-12 + CODE_EDGE + CHANGE_MARGIN + SWING + max(abs(lag) for lag in LAGS)
-    return max(0, math.ceil(span / PERIOD) - 1)
+    return max(0, math.ceil(span / PERIOD))
 
 
 def window(centre, half, code_step):

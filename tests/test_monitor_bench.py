@@ -177,18 +177,20 @@ def sweep_change(mode, dropped, delay):
 
 @pytest.mark.parametrize("delay", [0.8e-9, 1.1e-9, 1.4e-9])
 @pytest.mark.parametrize("mode", [0, 1])
-def test_gap_is_the_shortest_the_settings_check_accepts(delay, mode):
+def test_gap_is_one_more_than_the_settings_check_needs(delay, mode):
     dropped = monitor.gap_after(delay)
     sweep_change(mode, dropped, delay)
+    sweep_change(mode, dropped - 1, delay)
     with pytest.raises(SystemExit):
-        sweep_change(mode, dropped - 2, delay)
+        sweep_change(mode, dropped - 3, delay)
 
 
 def test_gap_known_answer():
-    # 1.1 ns plus 64 ps of margins needs five periods, so four slots are dropped
-    assert monitor.gap_after(1.1e-9) == 4
-    assert monitor.gap_after(1.2e-9) == 5
-    assert monitor.gap_after(0.1e-9) == 0
+    # 1.1 ns plus 64 ps of margins needs five periods, and the edge before the
+    # first sample must also enter after the change
+    assert monitor.gap_after(1.1e-9) == 5
+    assert monitor.gap_after(1.2e-9) == 6
+    assert monitor.gap_after(0.1e-9) == 1
 
 
 def settled_edges(slots, delays):

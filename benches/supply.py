@@ -23,7 +23,7 @@ SETTLE = 1.25e-9            # first measured reference edge, after the latches h
 LATE_SETTLE = 2.0e-9        # taken instead when the latches close too late for SETTLE
 STATIC_EDGES = 1            # delays at fixed codes repeat to well under a femtosecond
 STEP = 1e-12                # step cap of the static runs, which set the codes from absolute delays
-RIPPLE_STEP = 2e-12         # step cap of the ripple run, whose figures are differences of delays
+RIPPLE_STEP = 2e-12         # step cap of the ripple run, checked against 1 ps in doc/supply.md
 QUIET_EDGES = 3             # the ripple run's quiet edges, ahead of the ripple
 TOLERANCE = 2e-12           # farthest from one period that still counts as a lock point
 SEGMENT = 10
@@ -256,8 +256,8 @@ class Bench:
 
     def run(self, name, codes, length, probes, ripple=False):
         """One run from power-up that measures from self.settle for length, with the ripple
-        after QUIET_EDGES periods if asked. A run whose latches close too late for SETTLE is
-        taken again from LATE_SETTLE, and so is every later run."""
+        if asked. A run whose latches close too late for SETTLE is taken again from
+        LATE_SETTLE, and so is every later run."""
         try:
             return self.attempt(name, codes, length, probes, ripple)
         except LateLatches as late:

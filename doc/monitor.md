@@ -91,20 +91,19 @@ tests/test_histogram.py holds known-answer cases: two clean steps at codes 12 an
 
 benches/monitor.py is the `monitor` command bench. Every run holds mon_in, opd, vernier, the hit and mirror flops and div9 from spice/monitor.sp, driven from 50 ohm sources with 15 ps edges. The hit output drives a tspc_dff clocked by smp, as the logic's first counter flop, on its own supply. Codes and modes come from PWL sources, as the logic would set them. Every run starts from rest (`uic`) because the TSPC stages leave no operating point (doc/failures/monitor_operating_point.md). The runs go one after another, one ngspice process at a time.
 
-1. **Placement runs.** Short runs at 250 ps, each with one OPD setting. placement_a holds m = 11 at code 0 and then code 32, and placement_b holds m = 10 at code 32. Their line-end delays give the load step, T_O and the delays at code 0.
-2. **Skew run.** placement_c is phase mode with m = 0, code 0 and both lines fast. The sample clock leads the reference by 1 ps more on every slot, so that ref_end trails del_end by -1 to +23 ps. The bench measures that skew on the line-end edges of each slot and reads the hit flop, and the decision offset is taken halfway between the last skew that reads 1 and the first that reads 0. The run fails if the readings are not all 1 below and all 0 above one point, or if they do not change at all. It also gives the delays of both fast lines.
-3. **Choice of m.** The bench picks the stride and, of the m whose period window and gain window both fit the 64 loads, the one that needs the fewest loads (doc/failures/monitor_vernier_duty.md). The period window is centred where the delayed line trails the next reference edge by the decision offset, not where the two edges coincide (doc/failures/monitor_window_offset.md). If this m is not 11, placement_d measures it at code 0, because the cell increments are not equal along the line, and the windows are placed from that delay. The logic would reach the same setting after its OPD search and one more back-off where the window allows it.
-4. **Sweep run.** The clock period alternates 242 and 258 ps. Sweep A holds m and steps the vernier over ±12 ps around the nominal transition. Sweep B holds m - 1 and covers ±6 ps around the shorter period's transition. Sweep Z (the zero sweep) is mode 0 with m = 0 and the first reference cell slow, over ±6 ps around the predicted zero lag. Sweep C is phase mode with a 250 ps reference and the sample clock 6 ps behind it on even cycles and 2 ps ahead on odd cycles, over ±12 ps around the predicted zero lag. The phase window is cut at code 0, so it spans lags from -12 ps up to the zero-lag delay (about +11 ps).
+1. **Placement run.** One run at 250 ps holds the skew scan and then three OPD settings. The skew scan is phase mode with m = 0, code 0 and both lines fast. The sample clock leads the reference by 1 ps more on every slot, so that ref_end trails del_end by -1 to +23 ps. The bench measures that skew on the line-end edges of each slot and reads the hit flop, and the decision offset is taken halfway between the last skew that reads 1 and the first that reads 0. The run fails if the readings are not all 1 below and all 0 above one point, or if they do not change at all. The scan also gives the delays of both fast lines. The run then holds m = 11 at code 0, m = 11 at code 32 and m = 10 at code 32, each for seven dropped edges and two settled ones (one after each period), which give the load step, T_O and the delays at code 0.
+2. **Choice of m.** The bench picks the stride and, of the m whose period window and gain window both fit the 64 loads, the one that needs the fewest loads (doc/failures/monitor_vernier_duty.md). The period window is centred where the delayed line trails the next reference edge by the decision offset, not where the two edges coincide (doc/failures/monitor_window_offset.md). If this m is not 11, placement_d measures it at code 0 (seven dropped edges and two settled ones), because the cell increments are not equal along the line, and the windows are placed from that delay. The logic would reach the same setting after its OPD search and one more back-off where the window allows it.
+3. **Sweep run.** The clock period alternates 242 and 258 ps. Sweep A holds m and steps the vernier over ±12 ps around the nominal transition. Sweep B holds m - 1 and covers ±6 ps around the shorter period's transition. Sweep Z (the zero sweep) is mode 0 with m = 0 and the first reference cell slow, over ±6 ps around the predicted zero lag. Sweep C is phase mode with a 250 ps reference and the sample clock 6 ps behind it on even cycles and 2 ps ahead on odd cycles, over ±12 ps around the predicted zero lag. The phase window is cut at code 0, so it spans lags from -12 ps up to the zero-lag delay (about +11 ps).
 
 Every code gets two samples, one on an even and one on an odd cycle, so each period or lag is sampled once a code. The hit flop decides at every del_end edge, and the bench reads each decision half a period after its edge rather than only at the strobe. For a clock that repeats every two cycles, two consecutive decisions equal two strobed samples nine cycles apart, and this cuts the run by a factor of 9. The strobe is still checked in the same run: smp must rise every ninth del_end edge (two strobe intervals may span the dropped edges of the setting changes), and the counter flop must hold the hit that preceded each strobe.
 
 The transient step is capped at 2 ps. The line edges take 15 to 60 ps, and the cap sets the run time because a line edge is always in flight somewhere. A comparison with a 0.5 ps cap at tt is under Results.
 
-Power-up leaves a few stray edges at the line ends, and a change of m can drop an edge from the delayed line, so no edge is paired by counting across a change. A placement run is paired from its last edge back, and in the sweep run every sample takes the delayed-line edge nearest to its predicted time (doc/failures/monitor_edge_pairing.md). Every setting changes 20 ps after the previous slot's edge leaves del_end, so no sample edge meets a load or an OPD cell while it switches. A change of m or mode therefore waits for the last edge launched with the old setting, and the seven slots that follow it are dropped. The bench fails before simulating if a sample slot would enter the lines before such a change has settled (doc/failures/monitor_vernier_duty.md). Waveforms stay in the run folder as placement_a.txt to placement_d.txt and sweep.txt, and the hit counts as counts.json.
+Power-up leaves a few stray edges at the line ends, and a change of m can drop an edge from the delayed line, so no edge is paired by counting across a change (doc/failures/monitor_edge_pairing.md). The last setting of a placement run is paired from the run's last two edges, which no later clock edge or change can disturb. Every earlier setting, and every sample of the sweep run, takes the edge nearest to its predicted time. In the placement run each prediction is built from the setting after it (T_O taken as 20 ps and a load as 1 ps, then the measured values), so it is off by a few picoseconds against the 100 ps that the pairing allows. Every setting changes 20 ps after the previous slot's edge leaves del_end, so no sample edge meets a load or an OPD cell while it switches. The placement runs take 1.6 ns as that delay, since they run before it is known. A change of m or mode therefore waits for the last edge launched with the old setting. In the sweep run the slots that follow it are dropped until the edge before the first sample can enter both lines 20 ps after the change has settled, allowing for the 8 ps swing and the 6 ps lag. This is five slots at about 1.05 ns of line delay. A switched load settles only over the low phase that precedes an edge, so the first edge that enters after a change is not yet settled (at ss the first edge after m went from 0 to 11 read 0.6 ps late). The placement runs drop seven edges after a change for the same reason. The bench fails before simulating if a sample slot would enter the lines before such a change has settled (doc/failures/monitor_vernier_duty.md). Waveforms stay in the run folder as placement.txt, placement_d.txt and sweep.txt, and the hit counts as counts.json. The bench prints the CPU time of each ngspice run (`cpu NAME: N s`).
 
-The bench fails on any ngspice error in its logs, a waveform file that is short or garbled, a line edge more than 0.4 of a period from its expected time, a hit output between 20% and 80% of vdd when read (in the skew run too), a skew run that does not bracket one decision point, windows that no longer fit after placement_d, a wrong strobe spacing or capture, or any decoding error.
+The bench fails on any ngspice error in its logs, a waveform file that is short or garbled, a line edge more than 0.4 of a period from its expected time, a hit output between 20% and 80% of vdd when read (in the skew scan too), a skew scan that does not bracket one decision point, placement delays that disagree between the last two edges of a run, windows that no longer fit after placement_d, a wrong strobe spacing or capture, or any decoding error.
 
-tests/test_monitor_bench.py checks the bench's own arithmetic without ngspice: slot timing and settings, edge crossings, windows, the choice of m with and without a decision offset, the decision offset from known readings in either order (readings reversed, never changing or garbled must fail), the zero-lag point and its fit, and the hit level check.
+tests/test_monitor_bench.py checks the bench's own arithmetic without ngspice: slot timing and settings, edge crossings, windows, the choice of m with and without a decision offset, the decision offset from known readings in either order (readings reversed, never changing or garbled must fail), the zero-lag point and its fit, the hit level check, the slots dropped after a change (one more than the settings check needs), the pairing from the end of a run and from a prediction, and the whole placement run on made-up waveforms with two stray power-up edges and an edge lost at the change of m (a known load step, T_O, fast delays and offset).
 
 | figure | meaning |
 |---|---|
@@ -114,7 +113,7 @@ tests/test_monitor_bench.py checks the bench's own arithmetic without ngspice: s
 
 ## Results
 
-Every figure below is from the schematic, one `signoff sim signoff/micskew.toml monitor --corner CORNER -j 1 --out build/sim-monitor-CORNER` run a corner, which also runs the corner with wire_scale = 2. CPU is the bench's own (cpu_seconds in the run folder), with one ngspice process at a time inside the bench while other benches ran on the machine. In a scratch run of the same bench on a less loaded machine ff took 720 s.
+Every figure in the table is from the schematic and from the bench as it was before the placement runs were merged (see Bench CPU below), one `signoff sim signoff/micskew.toml monitor --corner CORNER -j 1 --out build/sim-monitor-CORNER` run a corner, which also runs the corner with wire_scale = 2. CPU is the bench's own (cpu_seconds in the run folder), with one ngspice process at a time inside the bench while other benches ran on the machine. In a scratch run of the same bench on a less loaded machine ff took 720 s.
 
 | corner | load step (ps) | T_O (ps) | flop offset (ps) | m | stride | T_F decoded (ps) | periods (ps) | error_ps | lags (ps) | phase_error_ps | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -127,7 +126,7 @@ Every figure below is from the schematic, one `signoff sim signoff/micskew.toml 
 
 power_mw at tt is 0.253 mW (monitor running at 4 GHz over sweep A, logic not included), 0.215 mW at ss and 0.307 mW at ff.
 
-At ss, m = 8 measured 3.3 ps below its extrapolation from m = 11 and the windows were placed from the measured delay. At ff (m = 13) the same check gave +0.01 ps. Every transition lies inside its window, but not by the same margin at every corner. The period window sits centred within a code at ss, and the period transitions sit 2 codes (tt) and 3 codes (ff) above the window centre, so at ff the long period's transition is 1.5 codes below the window end. The line-end edges of the tt sweep show three parts of that shift. The flop decided at 7.3 ps for the short period, whose transition follows a 0, and at 8.2 ps for the long period, whose transition follows a 1, while the skew run (stepped upwards, so each transition follows a 1) gave 8.42 ps. The skew at the window start was 0.46 ps above the prediction from placement_a. The step that differs between the two periods (below) moves their mean up by about 0.6 code. In the ff sweep the flop decided at 5.9 ps, 0.6 ps below the skew run.
+At ss, m = 8 measured 3.3 ps below its extrapolation from m = 11 and the windows were placed from the measured delay. At ff (m = 13) the same check gave +0.01 ps. Every transition lies inside its window, but not by the same margin at every corner. The period window sits centred within a code at ss, and the period transitions sit 2 codes (tt) and 3 codes (ff) above the window centre, so at ff the long period's transition is 1.5 codes below the window end. The line-end edges of the tt sweep show three parts of that shift. The flop decided at 7.3 ps for the short period, whose transition follows a 0, and at 8.2 ps for the long period, whose transition follows a 1, while the skew run (stepped upwards, so each transition follows a 1) gave 8.42 ps. The skew at the window start was 0.46 ps above the prediction from the placement run. The step that differs between the two periods (below) moves their mean up by about 0.6 code. In the ff sweep the flop decided at 5.9 ps, 0.6 ps below the skew run.
 
 The period errors come mostly from the gain. T_F came out 6.0% (tt), 9.3% (ss) and 0.7% (ff) above the load step of the placement runs, so both periods sit about 0.6 ps outside 242 and 258 ps at tt and ss. Three terms add up here. The equation for T_F takes the lines as equal at code 0 and the flop as deciding at coincidence, and the decision offset alone is 12 ps at ss, 5% of the period. The shift s is also read to half a code, and it enters m times. The vernier step also depends on the low phase that precedes the edge. Read from the line-end edges of sweep A, a code moved the edges that follow a 258 ps period by 1.070 ps at tt, 1.358 ps at ss and 0.914 ps at ff, and those that follow a 242 ps period by 0.966, 1.169 and 0.820 ps. The likely cause is the loads' inversion charge, which builds up while the node is low and is less complete after a 117 ps low phase than after a 133 ps one. The two periods are therefore read with steps about 10% apart, which is the main term at ff and widens the decoded swing there. The lags keep up to 0.9 ps of flop memory (doc/failures/monitor_flop_memory.md) and one code of quantisation from the zero sweep and the phase sweep together.
 
@@ -138,6 +137,28 @@ The first ss run with wire_scale = 2 stopped before its sweep run, because the z
 The transient step was 1 ps before and is 2 ps now. On placement_a at tt (scratch runs of the bench's `settled_delays`, schematic, with the first, unclocked keeper in the hit flop) the CPU time was 151 s at 0.5 ps, 86.5 s at 1 ps, 39.4 s at 2 ps and 38.0 s at 4 ps, so the error control sets the step above 2 ps. Against 0.5 ps, the 2 ps cap moved the delay difference of the two lines by 0.18 ps at code 0 and 0.21 ps at code 32, and the load step by less than 0.001 ps. Both shifts are common to every code of a sweep.
 
 The whole bench was also run at tt with the cap set to 0.5 ps (STEP = 0.5e-12 set before `main()` in a scratch copy of the command, same header and netlists as the tt run above, schematic). Every hit count in counts.json came out the same, so the decoded figures are the same: error_ps 0.602, phase_error_ps 0.925, m = 11 and the same windows. The decision offset was 8.37 ps against 8.42 ps, T_O 19.81 ps against 19.80 ps and power_mw 0.2528 against 0.2529. That run took 2043 s of CPU against 505 s.
+
+### Bench CPU
+
+The bench was planned at about 10 CPU-minutes a corner and took 15 in the last clean-clone sign-off run (doc/failures/ci_budget.md). Its cost is simulated time times about 620 devices at the 2 ps cap, so we cut simulated time and left every sweep, window and sample count as it was:
+
+- The two placement runs and the skew run are now one placement run, which saves two starts and two tails of 2.4 ns. Each setting keeps seven dropped edges and two settled ones, one after each period, where the separate runs dropped six and averaged four. The edges after a short and a long period differ by up to 1 ps at code 32 and repeat to 0.02 ps, so two edges give the same mean.
+- In the sweep run the slots dropped after a change of m or mode follow from the line delay, which gives five, five and four slots at tt where the bench dropped seven, seven and eight.
+
+The two runs below ran side by side, `signoff sim signoff/micskew.toml monitor --corner tt --at wire_scale=1 -j 1 --out DIR` on the schematic, before on commit 0309428 and after on this bench, on a machine with a load average of 4 to 5. CPU of each run is from the bench's `cpu` lines, or before, which printed none, from the ngspice process's own CPU time. The bench total is cpu_seconds.
+
+| run | simulated before (ns) | CPU before (s) | simulated after (ns) | CPU after (s) |
+|---|---|---|---|---|
+| placement_a, placement_b, placement_c | 7.14, 4.64, 10.40 | 98, 60, 139 | | |
+| placement | | | 16.65 | 222 |
+| sweep (184 and 176 clock edges) | 47.40 | 670 | 45.40 | 626 |
+| bench | 69.6 | 970.1 | 62.1 | 848.6 |
+
+Simulated time fell by 11% and CPU by 12.5%. An earlier pair of runs one after the other, with an intermediate version of this bench that dropped one slot fewer after each change, gave 766.7 s before and 842.8 s after, because the machine was busier during the second (the sweep cost 11.0 and 14.5 CPU-s per simulated ns). At 848.6 s the bench stays at about 14 CPU-minutes on this machine against 10 in the plan, and doc/failures/monitor_bench_cpu.md lists what is left.
+
+Every printed figure came out the same: error_ps 0.602, power_mw 0.2529, phase_error_ps 0.925, periods 241.40 and 258.60 ps, lags 6.45 and -1.08 ps, T_F 1.075 ps, shift 19.00 codes, m = 11, a flop offset of 8.42 ps and windows from codes 9, 27, 3 and 0, and every hit count was the same. The load step came out 1.012 ps against 1.014 ps and T_O 19.74 ps against 19.80 ps. The last edge of each separate run read a little early (0.03 ps at tt, and 0.45 ps at m = 11 and 1.2 ps at m = 10 at ss in a scratch run of the old placement runs), and the old means took it in with three other edges. The merged run takes its m = 10 edges at its end as well, but there they read as the edges before them.
+
+At ss the intermediate version (`signoff sim signoff/micskew.toml monitor --corner ss --at wire_scale=1 -j 1`, 770.5 s of CPU: placement 211 s, placement_d 49 s, sweep 510 s) gave error_ps 0.598, phase_error_ps 0.048 and power_mw 0.2148, as in the table, with m = 8 and T_F 1.323 ps. Its first edge after m went from 0 to 11 read 0.6 ps late, which moved the load step to 1.196 ps and T_O to 23.79 ps against 1.210 and 24.20 ps, and m = 8 came out 4.84 ps below its extrapolation against 3.3 ps. The bench now drops one edge more after every change.
 
 ### Earlier runs
 

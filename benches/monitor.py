@@ -27,6 +27,7 @@ PLACE_DELAY = 1.6e-9          # longest line delay expected before placement
 FILL = 6                      # clock edges before the first edge that crosses both lines
 SAMPLES = 2                   # settled edges a placement setting, one after each period
 CHANGE_MARGIN = 20e-12        # first sample after a change of m or mode enters this much after it settles
+FIRST_PARITY = {"a": 0, "b": 1, "z": 0, "c": 0}   # slot index of each sweep's first sample, modulo 2
 STEP = 2e-12                  # step cap, checked against 0.5 ps in doc/monitor.md
 SKEWS = [1e-12 * s for s in range(-1, 24)]   # ref_end after del_end, skew run
 ZERO_WINDOW = 6e-12
@@ -245,15 +246,16 @@ def edge_near(edges, t, what):
 
 
 def delay_from_end(edges, launches, what):
-    """Mean delay of the last setting of a run, from its last two edges, one after each
-    period. No clock edge follows them and no setting changes under them, so they
-    cannot be mispaired."""
-    if len(edges) < 2 or len(launches) < 2:
+    """Mean delay of the settled edges of a run's last setting, one after each period,
+    paired with its last edges but one. Only the closing edge follows them and no
+    setting changes under them, so they cannot be mispaired."""
+    count = len(launches) + 1
+    if len(launches) < 2 or len(edges) < count:
         fail(f"{what} has {len(edges)} line edges")
-    last, before = edges[-1] - launches[-1], edges[-2] - launches[-2]
-    if abs(last - before) > 0.1 * PERIOD:
-        fail(f"{what} ends with delays of {1e12 * before:.1f} and {1e12 * last:.1f} ps")
-    return (last + before) / 2
+    delays = [edge - launch for edge, launch in zip(edges[-count:-1], launches)]
+    if max(delays) - min(delays) > 0.1 * PERIOD:
+        fail(f"{what} ends with delays of " + " and ".join(f"{1e12 * d:.1f}" for d in delays) + " ps")
+    return sum(delays) / len(delays)
 
 
 def delays_near(edges, launches, delay, what):
@@ -268,11 +270,13 @@ def delays_near(edges, launches, delay, what):
 # within a few picoseconds, because a change of m can drop an edge.
 def settled_slots(settings):
     # One edge more than FILL, so that the low phase before the first settled edge
-    # also comes after the change: at ss the first edge read 0.6 ps late.
+    # also comes after the change: at ss the first edge read 0.6 ps late. One more
+    # edge ends the run, because the last edge of a run read up to 1.3 ps early at ss.
     slots = []
     for cells, code in settings:
         slots += [Slot(0, cells, code) for _ in range(FILL + 1)]
         slots += [Slot(0, cells, code, ("settled", cells, code)) for _ in range(SAMPLES)]
+    slots.append(Slot(0, cells, code))
     return slots
 
 
@@ -425,6 +429,29 @@ def window(centre, half, code_step):
     return list(range(first, last + 1))
 
 
+def sweep_slots(cells, stride, codes_a, codes_b, codes_z, codes_c, delay_of):
+    """Slots of the sweep run. Codes are counted in strides here and in loads on the slots."""
+    sweeps = [("a", 0, cells, 0, codes_a), ("b", 0, cells - 1, 0, codes_b),
+              ("z", 0, 0, 1, codes_z), ("c", 1, 0, 1, codes_c)]
+    slots = [Slot(0, cells, stride * codes_a[0]) for _ in range(FILL)]
+    for name, mode, sweep_cells, slow, codes in sweeps:
+        if name != "a":
+            dropped = gap_after(delay_of(slots[-1]))
+            # Each sweep starts on the slot parity it always had. The hit flop leans
+            # towards its last decision, so swapping the two samples of every code moved
+            # the +6 ps lag by a code at ss.
+            dropped += (len(slots) + dropped + FIRST_PARITY[name]) % 2
+            slots += [Slot(mode, sweep_cells, stride * codes[0], slow=slow) for _ in range(dropped)]
+        for code in codes:
+            slots += [Slot(mode, sweep_cells, stride * code, (name, code), slow=slow) for _ in range(2)]
+    slots += [Slot(1, 0, stride * codes_c[-1]) for _ in range(2)]
+    for k, slot in enumerate(slots):
+        if slot.mode == 1:
+            slot.lag = LAGS[k % 2]
+    clock_times(slots, START)
+    return slots
+
+
 # MAIN RUN
 def main():
     env = environment()
@@ -454,22 +481,7 @@ def main():
             return fast + slot.code * load_step
         return base + correction + slot.cells * cell_step + slot.code * load_step
 
-    # SWEEP SLOTS
-    # Codes are counted in strides here and in loads on the slots.
-    sweeps = [("a", 0, cells, 0, codes_a), ("b", 0, cells - 1, 0, codes_b),
-              ("z", 0, 0, 1, codes_z), ("c", 1, 0, 1, codes_c)]
-    slots = [Slot(0, cells, stride * codes_a[0]) for _ in range(FILL)]
-    for name, mode, sweep_cells, slow, codes in sweeps:
-        if name != "a":
-            dropped = gap_after(delay_of(slots[-1]))
-            slots += [Slot(mode, sweep_cells, stride * codes[0], slow=slow) for _ in range(dropped)]
-        for code in codes:
-            slots += [Slot(mode, sweep_cells, stride * code, (name, code), slow=slow) for _ in range(2)]
-    slots += [Slot(1, 0, stride * codes_c[-1]) for _ in range(2)]
-    for k, slot in enumerate(slots):
-        if slot.mode == 1:
-            slot.lag = LAGS[k % 2]
-    clock_times(slots, START)
+    slots = sweep_slots(cells, stride, codes_a, codes_b, codes_z, codes_c, delay_of)
 
     probes = ["v(xmon.del_end)", "v(xmon.ref_end)", "v(hit)", "v(smp)", "v(sample)", "i(vdd)"]
     waves = run(env, "sweep", slots, delay_of, probes)

@@ -203,25 +203,27 @@ def test_placement_slots_hold_each_setting_after_the_skew_scan():
     assert len(scan) == len(monitor.SKEWS) and all(s.mode == 1 and s.cells == 0 for s in scan)
     settings = [s.use[1:] for s in slots if s.use is not None and s.use[0] == "settled"]
     assert settings == [(11, 0)] * 2 + [(11, 32)] * 2 + [(10, 32)] * 2
-    assert slots[-1].use == ("settled", 10, 32)
+    assert slots[-2].use == ("settled", 10, 32)
+    assert slots[-1].use is None and (slots[-1].cells, slots[-1].code) == (10, 32)
     # every m and mode change settles before the next sample enters the lines
     monitor.controls(slots, lambda slot: monitor.PLACE_DELAY)
 
 
-def test_delay_from_the_end_ignores_stray_edges_at_the_start():
-    launches = [k * 250e-12 for k in range(6)]
-    edges = np.array([0.1e-9, 0.2e-9] + [t + 1.05e-9 + 1e-12 * (k % 2) for k, t in enumerate(launches[2:])])
-    # the mean of the last two, one after each period
-    assert monitor.delay_from_end(edges, launches, "test") == pytest.approx(1.0505e-9)
+def test_delay_from_the_end_ignores_stray_edges_and_the_closing_edge():
+    launches = [k * 250e-12 for k in range(7)]
+    edges = np.array([0.1e-9, 0.2e-9] + [t + 1.05e-9 + 1e-12 * (k % 2) for k, t in enumerate(launches[2:-1])]
+                     + [launches[-1] + 1.0487e-9])
+    # the mean of the two settled edges, one after each period; the closing edge reads early
+    assert monitor.delay_from_end(edges, launches[-3:-1], "test") == pytest.approx(1.0505e-9)
 
 
 def test_delay_from_the_end_fails_on_a_lost_edge():
-    launches = [k * 250e-12 for k in range(6)]
-    edges = np.array([t + 1.05e-9 for t in launches[:-2]] + [launches[-1] + 1.05e-9])
+    launches = [k * 250e-12 for k in range(7)]
+    edges = np.array([t + 1.05e-9 for t in launches[:-3]] + [t + 1.05e-9 for t in launches[-2:]])
     with pytest.raises(SystemExit):
-        monitor.delay_from_end(edges, launches, "test")
+        monitor.delay_from_end(edges, launches[-3:-1], "test")
     with pytest.raises(SystemExit):
-        monitor.delay_from_end(edges[:1], launches, "test")
+        monitor.delay_from_end(edges[:2], launches[-3:-1], "test")
 
 
 def test_predicted_pairing_takes_the_right_edge_either_side():
@@ -298,3 +300,17 @@ def test_placement_with_a_cell_step_out_of_range_fails(monkeypatch):
     fake_placement(monkeypatch, cell=60e-12)
     with pytest.raises(SystemExit):
         monitor.place({}, 0.7)
+
+
+@pytest.mark.parametrize("delay", [0.83e-9, 1.05e-9, 1.3e-9, 1.42e-9])
+def test_sweeps_keep_their_first_slot_parity(delay):
+    slots = monitor.sweep_slots(11, 1, list(range(9, 34)), list(range(27, 40)), list(range(3, 17)),
+                                list(range(0, 23)), lambda slot: delay)
+    for name, parity in monitor.FIRST_PARITY.items():
+        first = next(k for k, slot in enumerate(slots) if slot.use is not None and slot.use[0] == name)
+        assert first % 2 == parity
+    # the +6 ps lag comes first in every code of the phase sweep
+    phase = [slot for slot in slots if slot.use is not None and slot.use[0] == "c"]
+    assert 1e12 * (phase[0].clk - phase[0].ref) == pytest.approx(6.0)
+    assert 1e12 * (phase[1].clk - phase[1].ref) == pytest.approx(-2.0)
+    monitor.controls(slots, lambda slot: delay)

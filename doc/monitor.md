@@ -158,7 +158,7 @@ Simulated time fell by 11% and CPU by 12.5%. An earlier pair of runs one after t
 
 Every printed figure came out the same: error_ps 0.602, power_mw 0.2529, phase_error_ps 0.925, periods 241.40 and 258.60 ps, lags 6.45 and -1.08 ps, T_F 1.075 ps, shift 19.00 codes, m = 11, a flop offset of 8.42 ps and windows from codes 9, 27, 3 and 0, and every hit count was the same. The load step came out 1.012 ps against 1.014 ps and T_O 19.74 ps against 19.80 ps. The last edge of each separate run read early (0.03 ps at tt, and 0.45 ps at m = 11 and 1.3 ps at m = 10 at ss in a scratch run of the old placement runs), and the old means took it in with three other edges. The placement runs now end with a closing edge that is not measured. It came after the runs above and adds 0.25 ns to each placement run.
 
-At ss the intermediate version (`signoff sim signoff/micskew.toml monitor --corner ss --at wire_scale=1 -j 1`, 770.5 s of CPU: placement 211 s, placement_d 49 s, sweep 510 s) gave error_ps 0.598, phase_error_ps 0.048 and power_mw 0.2148, as in the table, with m = 8 and T_F 1.323 ps. Its first edge after m went from 0 to 11 read 0.6 ps late, which moved the load step to 1.196 ps and T_O to 23.79 ps against 1.210 and 24.20 ps, and m = 8 came out 4.84 ps below its extrapolation against 3.3 ps. The bench now drops one edge more after every change. At ss that version (`--out build/mon-final-ss`, 770 s: placement 181 s, placement_d 37 s, sweep 552 s) gave error_ps 0.598 and power_mw 0.2148 as before, but phase_error_ps 1.275 with lags of 7.28 and -1.98 ps. Its gaps had moved the phase sweep to odd slots, so every code took its -2 ps sample before its +6 ps one, and the hit flop's memory moved the +6 ps transition by a code. The sweeps now start on the slot parity they always had (A, Z and C even, B odd), at most one slot more a change. Its T_O, 24.35 ps, also took in the early last edge of the run. A scratch run of the placement run with the closing edge at ss (the bench's `place`, same header and netlists) gave a load step of 1.205 ps, T_O 23.78 ps and a flop offset of 12.12 ps, against 1.210, 24.20 and 12.12 ps from the old runs, whose T_O took in a quarter of their early last edge. The bench with the parity rule and the closing edge has not been run whole yet.
+At ss the intermediate version (`signoff sim signoff/micskew.toml monitor --corner ss --at wire_scale=1 -j 1`, 770.5 s of CPU: placement 211 s, placement_d 49 s, sweep 510 s) gave error_ps 0.598, phase_error_ps 0.048 and power_mw 0.2148, as in the table, with m = 8 and T_F 1.323 ps. Its first edge after m went from 0 to 11 read 0.6 ps late, which moved the load step to 1.196 ps and T_O to 23.79 ps against 1.210 and 24.20 ps, and m = 8 came out 4.84 ps below its extrapolation against 3.3 ps. The bench now drops one edge more after every change. At ss that version (`signoff sim signoff/micskew.toml monitor --corner ss --at wire_scale=1 -j 1`, 770 s: placement 181 s, placement_d 37 s, sweep 552 s) gave error_ps 0.598 and power_mw 0.2148 as before, but phase_error_ps 1.275 with lags of 7.28 and -1.98 ps. Its gaps had moved the phase sweep to odd slots, so every code took its -2 ps sample before its +6 ps one, and the hit flop's memory moved the +6 ps transition by a code. The sweeps now start on the slot parity they always had (A, Z and C even, B odd), at most one slot more a change. Its T_O, 24.35 ps, also took in the early last edge of the run. A scratch run of the placement run with the closing edge at ss (the bench's `place`, same header and netlists) gave a load step of 1.205 ps, T_O 23.78 ps and a flop offset of 12.12 ps, against 1.210, 24.20 and 12.12 ps from the old runs, whose T_O took in a quarter of their early last edge. The bench with the parity rule and the closing edge has not been run whole yet.
 
 ### Earlier runs
 

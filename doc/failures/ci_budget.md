@@ -95,3 +95,55 @@ start at about 50 minutes and end at about 105, with the faults after it, too cl
 minutes. The loop bench therefore refuses wire_scale 2 again in CI, with a failure that names this
 note, and the wire-doubled loop rows stay without a figure (pending wire2). The tt twin was run once outside CI on the line and logic before this landing (doc/loop.md,
 commit fa539c9: agreement 9.77%, phase_error_ps 1.136, power 0.522 mW).
+
+## Attempt 4: a shorter short run, a lighter model bench, and shorter waits in the other benches
+
+No circuit, logic or limit changed. Each bench was cut where it waited or read more than its
+figures need:
+
+- The loop bench's short run clocks the logic through its reset release and three register
+  writes while lclk first stands low, so the preset stands on the line before the first update
+  and the short run lasts 40 ns instead of 60 to 64 (doc/loop.md). Its period is placed between two
+  fine codes, which also met model_agreement at every corner.
+- The model bench no longer measures the sampler, which moved lock_time by at most one update.
+- The line bench raises upd one period sooner after carries, hand-offs and steps, holds fine codes
+  that change only bit 2 for one period, and starts the tap and lock runs earlier
+  (doc/failures/linebench_cpu_budget.md).
+- The monitor bench makes one placement run instead of three, and the supply bench measures from
+  1.25 ns with one edge a static run and a 2 ps cap on its ripple run (doc/monitor.md,
+  doc/supply.md).
+
+CPU minutes of one bench at one corner, each from the bench's cpu_seconds. The after figures are
+`signoff sim` runs made side by side with other benches and three whole-loop decks (load average 7
+to 9 on 8 cores). The before figures of the loop and model benches are from the clean-clone run of
+79524dc, the others from runs of 0309428 made on the same loaded machine as the after runs:
+
+| bench | before | after | plan |
+|---|---|---|---|
+| loop, tt and ss | 64.5, 59.0 | 53.7, 51.1 | 30 |
+| model, tt and ss | 10.7, 11.4 | 11.8, 10.4 | 8 |
+| line, tt and ss | 32.4, 34.7 | 30.7, 33.3 | 18 |
+| monitor, tt | 16.2 | 14.1 | about 10 |
+| supply, ss | 19.4 | 12.1 | 5 |
+
+The line bench's devices times simulated time fell by 10% at tt and 12% at ss, more than its CPU
+shows, because the machine was busier for the later runs.
+
+Counting each bench where the rows ask for it (line and model six times, loop three, monitor four,
+supply twice) at these loaded figures, with flow and logic at 30, the sign-off comes to about 530
+CPU-minutes without the loop's wire-doubled twin and about 580 with it. signoff starts the
+wire-doubled runs after every base run, so the loop's twin at tt would start at about an hour and
+end near 110 minutes, with the faults after it, too close to CI's 120. The loop bench therefore
+still refuses wire_scale 2 in CI. The twin was run once outside CI on the bench of this attempt
+(doc/loop.md).
+
+The plan is not met. The short run (about 30 CPU-minutes of 40 ns on the 1130-device deck) is most
+of the loop bench, and the block, sampler and lock-point runs that both the loop and model benches
+make are about 15 more. What is left:
+
+- a short-run deck that holds fewer devices, or a short run that ends at the first turn;
+- one fit of the blocks shared by the loop and model benches instead of two;
+- the line bench's change runs without the segments that no change passes through, and the 1.25 ps
+  cap on its static runs, each to be shown against runs at both settings.
+
+ci_budget stays pending.

@@ -317,6 +317,26 @@ steps between fine 38 and 33 run from 0.77 to 0.86 ps against the lock-point run
 ps, and the model's straight step gathers 0.20 ps of difference over the five codes (10.3% of a
 1.96 ps step).
 
+### Wire-doubled twin at tt, commit 37222f2
+
+`signoff sim signoff/micskew.toml loop --corner tt --at wire_scale=2` on the bench of commit
+37222f2 with its refusal of wire_scale 2 taken out for this run only (schematic, logic in d_cosim,
+beside other benches and whole-loop decks). It is the run behind the wire-doubled loop figures; CI
+still leaves the twin out (doc/failures/ci_budget.md).
+
+| figure | tt, wire_scale 2 | run |
+|---|---|---|
+| fit: t_fixed, t_coarse; fine step at the lock point | 133.5, 13.00; 0.8428 ps | block and lock-point runs |
+| lock codes, fitted k | band 0 tap 7 fine 36, k 15 | fit |
+| sampler offset, loaded deck; 3σ over 30 seeds | -0.272; 0.682 ps | sampler bench |
+| short run | from fine 39 at 250.053 ps, 39.0 ns, 9 lclk cycles of 16 periods, first move down against +1.63 ps | short run |
+| agreement_pct | 6.958 over 7 updates | short run against the model |
+| power_mw, alternate_edge_ps | 0.5412, 0.00037 | short run |
+| locked, phase_error_ps, dither_codes | 1, 0.884 (mean -0.202 ps, updates 20 to 26), 1 | settling run and sampler seeds |
+| CPU | blocks 314, sampler 159, seeds 318, lock point 206, short run 1625, settling run 384 s; bench 3016 s | |
+
+Every wire-doubled loop row at tt is met on this run.
+
 ### Two-run form at tt, both wire scales
 
 `signoff sim signoff/micskew.toml loop --corner tt --at wire_scale=1` and the same with
@@ -580,7 +600,7 @@ shorter hold would read edges that carry the old code.
   time-out before its dither cycle closed (below).
 - The loop bench refuses wire_scale 2 in CI, because signoff starts that twin after every other
   bench and it would put CI past 120 minutes (doc/failures/ci_budget.md). The refusal stays until
-  the bench meets its budget, and the twin was not run on commit b84c5d8.
+  the bench meets its budget. The twin was run once outside CI on commit 37222f2 (above).
 
 ## Runs on the band park, the two fine banks and the restart logic
 

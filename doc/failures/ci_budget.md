@@ -134,8 +134,8 @@ supply twice) at these loaded figures, with flow and logic at 30, the sign-off c
 CPU-minutes without the loop's wire-doubled twin and about 580 with it. signoff starts the
 wire-doubled runs after every base run, so the loop's twin at tt would start at about an hour and
 end near 110 minutes, with the faults after it, too close to CI's 120. The loop bench therefore
-still refuses wire_scale 2 in CI. The twin was run once outside CI on the bench of this attempt
-(doc/loop.md).
+still refuses wire_scale 2 in CI. The twin was run once outside CI on the bench of this attempt, in
+50.3 CPU-minutes, and met every wire-doubled loop row at tt (doc/loop.md).
 
 The plan is not met. The short run (about 30 CPU-minutes of 40 ns on the 1130-device deck) is most
 of the loop bench, and the block, sampler and lock-point runs that both the loop and model benches

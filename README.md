@@ -37,19 +37,17 @@ real-number SystemVerilog block models around that same logic.
 ## Results
 
 Every figure below is from the schematic (transistor netlists of the xschem leaves, no layout)
-unless it says model. They come from the clean-clone run of `.ci/run` on commit 79524dc (8 cores,
-empty HOME, with `make -j3 loop-whole` running beside it), read from each bench's log in
-build/signoff/micskew/spec. That run stopped every loop bench at its settling run, on a
-calibration deck that still named the fine stage's old ports, so the settling figures (locked,
-phase_error_ps, dither_codes) come from the settling run alone, run outside signoff through the bench's own settling function on the same block
-fits after the fix (doc/settle.md). The sign-off run was not repeated after the fix.
+unless it says model. They come from the clean-clone run of `.ci/run` on commit 0f4ab2a (8 cores,
+empty HOME, with one whole-loop deck running beside it), read from each bench's log in
+build/signoff/micskew/spec.
 
 The closed loop runs in the specification's two-run form at every corner. The settling run is
 ngspice with the line and div16 behavioural in d_cosim beside the logic, fitted at that corner,
 and rx, the divider's receiver, out_buf and pd on transistors. The short run is the whole deck
-on transistors from three codes above the threshold with the fitted k in the preset, through the
-update after its first turn. doc/loop.md says which run gives each figure. The whole loop on
-transistors is `make loop-whole` (doc/loop.md).
+on transistors from three codes above the threshold with the fitted k in the preset, at a
+reference period placed within half a fine step of 4 GHz so that the threshold lies between two
+codes, through the update after its first turn. doc/loop.md says which run gives each figure. The
+whole loop on transistors is `make loop-whole` (doc/loop.md).
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -59,18 +57,18 @@ transistors is `make loop-whole` (doc/loop.md).
 | fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.727 | 1.060 | 0.536 |
 | fine_span (line.fine_span_steps) | >= 1.5 | 3.22 | 3.28 | 3.09 |
 | code_glitch (line.runt_pulses) | 0 | 0 | 4 (5 GHz hand-off down, pending) | 0 |
-| code_transition (line.transition_error_ps) | <= 0.5 ps | 0.021 | 1.124 (pending) | 0.062 |
-| falling_edge (line.falling_error_ps, project row) | <= 2 ps | 0.814 | 22.17 (pending) | 0.150 |
+| code_transition (line.transition_error_ps) | <= 0.5 ps | 0.041 | 1.133 (pending) | 0.035 |
+| falling_edge (line.falling_error_ps, project row) | <= 2 ps | 0.819 | 22.14 (pending) | 0.149 |
 | start_delay (line.start_delay_ps, project row) | < 200 ps | 124.1 | 171.7 | 93.4 |
 | code_history (line.history_diff_ps, project row) | <= 0.1 ps | 0.0086 | 0.0104 | 0.0286 |
-| supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | | 4.20 | |
+| supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | | 4.15 | |
 | lock_typical, lock_corners (loop.locked) | 1 | 1 | 1 | 1 |
-| static_phase_error (loop.phase_error_ps) | <= 3 ps | 0.940 (mean -0.281, sampler 3σ 0.659) | 1.348 (-0.497, 0.851) | 0.642 (+0.106, 0.536) |
+| static_phase_error (loop.phase_error_ps) | <= 3 ps | 0.940 (mean -0.281, sampler 3σ 0.659) | 1.349 (-0.497, 0.851) | 0.642 (+0.106, 0.536) |
 | locked_dither (loop.dither_codes, project row) | <= 2 | 1 | 1 | 1 |
-| model_agreement (loop.agreement_pct) | <= 20% | 78.02 (pending) | 97.23 (pending) | 10.17 |
-| alternate_edge (loop.alternate_edge_ps, project row) | <= 0.05 ps | 0.0007 | 0.0004 | 0.0004 |
+| model_agreement (loop.agreement_pct) | <= 20% | 2.45 | 10.31 | 8.14 |
+| alternate_edge (loop.alternate_edge_ps, project row) | <= 0.05 ps | 0.0008 | 0.0004 | 0.0006 |
 | power_locked (loop.power_mw) | <= 1.2 mW | 0.414 (short run, preset codes standing) | | |
-| lock_time (model.lock_time_us) | <= 2 us | 1.175 | 0.929 | 1.319 |
+| lock_time (model.lock_time_us) | <= 2 us | 1.185 | 0.929 | 1.324 |
 | monitor_error (monitor.error_ps) | <= 2 ps | 0.602 | 0.598 | 0.452 |
 | monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 | 0.048 | 0.228 |
 | monitor_power (monitor.power_mw, stretch) | no limit | 0.253 | | |
@@ -79,12 +77,14 @@ transistors is `make loop-whole` (doc/loop.md).
 | flow_setup_slack, flow_hold_slack, flow_violations | >= 0, >= 0, 0 | +100.8 ps, +19.8 ps, 0 (routed and extracted logic) | | |
 | logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 0 of 1472, 1, 0 (model, Icarus) | | |
 
-The wire-doubled rows had not finished when
-these notes were written, and the run itself had not ended after 82 minutes, with three
-whole-loop decks beside it for most of that time. By the benches measured there, the whole
-sign-off comes to about 570 CPU-minutes now that the loop bench refuses its wire-doubled twin, so
-about 75 to 90 minutes on 8 cores with the faults, against a budget of 60 minutes and 420
-CPU-minutes (pending ci_budget, doc/failures/ci_budget.md).
+In that run the benches took 520.6 CPU-minutes (flow 47.2 with its four threads) and the
+specification part 81 minutes on 8 cores, against a budget of 60 minutes and 420 CPU-minutes
+(pending ci_budget, doc/failures/ci_budget.md). The loop bench took 48.3 to 51.0 CPU-minutes a
+corner, the line bench 26.0 to 31.4. The loop bench still refuses its wire-doubled twin, which was
+run once outside CI and met every wire-doubled loop row at tt (doc/loop.md). The line bench at
+wire_scale 2 gave its figures at ff only, because its shorter slots stopped it at tt and ss
+(doc/failures/linebench_wire2_slots.md). Of the other wire-doubled rows, supply_jitter_wire2 is
+4.41 ps at ss, lock_time_wire2 0.78 to 1.24 us (model) and monitor_error_wire2 0.282 ps at tt.
 
 The line parks the tapped section with clk_out high during a band hold, so the first edge after
 a hold is a falling edge, and its fine loads sit in an early bank (first four stages) and a late

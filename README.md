@@ -111,7 +111,7 @@ reason.
 
 The main job, the whole closed loop on transistors at the typical corner (from three codes off with
 the fitted k in the preset, mon_in held idle, until one whole dither cycle after lock). It prints
-the loop's progress and takes about 100 CPU-minutes on one core (ss and ff on commit 0309428, doc/loop.md):
+the loop's progress and takes 100 to 133 CPU-minutes on one core (doc/loop.md):
 
     make all && make loop-whole-tt
 

@@ -259,7 +259,7 @@ three side by side. Each starts three codes late of the lock codes with the fitt
 preset, holds mon_in idle, and stops two updates after one whole dither cycle after lock, or at
 200 ns. The recipe prints the bench's notes (the trace lines and the CPU of each part) with the
 corner in front as they reach the log, and writes every figure, note and exit status to
-build/loop-whole/figures.txt. It took 100 (ss) and 110 (ff) CPU-minutes a corner on commit 0309428 with the machine loaded, so it is run once for each
+build/loop-whole/figures.txt. It took 133 (tt), 100 (ss) and 110 (ff) CPU-minutes a corner on the line and logic of commit 0309428 with the machine loaded, so it is run once for each
 change of the delay path or the logic and never by CI.
 
 | figure | whole form |
@@ -595,9 +595,9 @@ shorter hold would read edges that carry the old code.
   loaded with three whole-loop decks and other benches, against 30
   (doc/failures/loop_bench_budget.md).
 - The model bench takes 11.8 CPU-minutes at tt and 10.4 at ss on the same commit, against 8.
-- `make loop-whole` ran ss and ff to their end on the delay path and logic of this landing; the
-  whole-run agreement misses at ss (68.92%), and the first tt deck was stopped by the bench's
-  time-out before its dither cycle closed (below).
+- `make loop-whole` ran at tt, ss and ff on the delay path and logic of this landing and locked at
+  every corner; its whole-run agreement misses at tt (105.2%) and ss (68.92%), where a code lies
+  within 0.16 code of the threshold at 4.0 GHz (below).
 - The loop bench refuses wire_scale 2 in CI, because signoff starts that twin after every other
   bench and it would put CI past 120 minutes (doc/failures/ci_budget.md). The refusal stays until
   the bench meets its budget. The twin was run once outside CI on commit 37222f2 (above).
@@ -647,35 +647,36 @@ were not made by `signoff run`; the sign-off run was not repeated after the fix.
 the search restart, PRESET_K and the reset synchroniser), schematic with the logic in d_cosim,
 from three codes above the lock codes with the fitted k in the preset, mon_in idle, at 4.0 GHz.
 The three corners ran side by side with three other benches on the machine. ss and ff ran to their
-end. The tt deck reached 136 ns and was stopped by the bench's two-hour time-out one or two
-updates before the end of its dither cycle, so it gave no figure; the time-out is now four hours
-and tt was run again (below).
+end. The first tt deck reached 136 ns and was stopped by the bench's two-hour time-out one or two
+updates before the end of its dither cycle. The time-out is now four hours, and tt was run again
+with `make loop-whole-tt` on commit 8955e88 (same line, logic and whole-form deck), beside the
+clean-clone sign-off run of 0f4ab2a.
 
-| figure | ss | ff |
-|---|---|---|
-| lock codes, fitted k | band 0 tap 5 fine 36, k 17 | band 1 tap 9 fine 30, k 19 |
-| preset | fine 39 | fine 33 |
-| first move, turn | down at update 8, turns at fine 33 (update 13) | down at update 8, turns at fine 27 (update 13) |
-| lock held from | update 19 (79.9 ns) | update 19 (79.9 ns) |
-| whole dither cycle | updates 21 to 27, fine 35 and 36 | updates 21 to 27, fine 29 and 30 |
-| locked | 1 | 1 |
-| mean error over the cycle | -0.577 ps | +0.048 ps |
-| phase_error_ps (with the 3σ of 30 sampler seeds) | 1.428 | 0.584 |
-| sampler_error_ps | -0.410 | -0.171 |
-| dither_codes | 1 | 1 |
-| power_mw | 0.3806 | 0.4912 |
-| alternate_edge_ps | 0.00018 | 0.00108 |
-| agreement_pct, 17 updates | 68.92 (missed) | 5.65 |
-| deck, CPU | 124 ns, 5115 s | 124 ns, 5738 s |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock codes, fitted k | band 0 tap 12 fine 26, k 20 | band 0 tap 5 fine 36, k 17 | band 1 tap 9 fine 30, k 19 |
+| preset | fine 29 | fine 39 | fine 33 |
+| first move, turn | down at update 8, turns at fine 23 (update 13) | down at update 8, turns at fine 33 (update 13) | down at update 8, turns at fine 27 (update 13) |
+| lock held from | update 20 (83.9 ns) | update 19 (79.9 ns) | update 19 (79.9 ns) |
+| whole dither cycle | updates 25 to 37, fine 25 to 27 | updates 21 to 27, fine 35 and 36 | updates 21 to 27, fine 29 and 30 |
+| locked | 1 | 1 | 1 |
+| mean error over the cycle | -0.027 ps | -0.577 ps | +0.048 ps |
+| phase_error_ps (with the 3σ of 30 sampler seeds) | 0.686 | 1.428 | 0.584 |
+| sampler_error_ps | -0.107 | -0.410 | -0.171 |
+| dither_codes | 2 | 1 | 1 |
+| power_mw | 0.4180 | 0.3806 | 0.4912 |
+| alternate_edge_ps | 0.00043 | 0.00018 | 0.00108 |
+| agreement_pct, 17 updates | 105.2 (missed) | 68.92 (missed) | 5.65 |
+| deck, CPU | 164 ns, 6980 s | 124 ns, 5115 s | 124 ns, 5738 s |
 
-Every figure but agreement_pct meets its row at ss and ff, on the whole loop. At ss the fitted
+Every figure but agreement_pct meets its row at every corner on the whole loop. At tt the
+fitted threshold lies at fine 26.16, so fine 26 sits 0.16 code from it, and the loop holds each
+of fine 25, 26 and 27 for three updates, a dither of two codes (the limit) against one code in the
+settling run. At ss the fitted
 threshold at 250 ps lies at fine 35.90, so fine 36 sits about 0.1 code from it, and the whole run
 turns one code away from the model at each turn, as the short run did before its period was placed
 between codes (doc/failures/loop_short_turn.md). The whole form runs at exactly 4.0 GHz and its
 agreement is not a CI row.
-
-At tt the trace up to 136 ns shows lock from update 20 (83.9 ns) and the codes 26, 25, 26, 27, 26
-in groups of three updates, a dither of two codes against the settling run's one.
 
 ## Whole loop on the balanced line at tt
 

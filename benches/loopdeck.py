@@ -577,7 +577,7 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan, preset_before_trace
     # Codes set by the boot edges are on the line before the first update.
     move = next((i for i, u in enumerate(trace) if (u.band, u.tap, u.fine) != tuple(preset)), None)
     if move is not None:
-        held = 0 if preset_before_trace else 1
+        first_cycle = 0 if preset_before_trace else 1
         edges_from = starts[0] if preset_before_trace else starts[0] + 0.75 * update_period
         # A band change in the preset stops clk_out for up to a nanosecond, which must end
         # before the windows begin.
@@ -587,10 +587,10 @@ def analyse(workdir, vdd, period_ps, preset, cpu_s=math.nan, preset_before_trace
             raise LoopError(f"{count} clk_out edges while the preset codes stand, against "
                             f"{expected:.0f} reference periods, so the line was not yet running")
         result["held_alternate_edge_ps"] = alternate_edge_ps(clk_edges, edges_from, starts[move])
-        if move >= held + 1:
-            result["held_power_mw"] = mean_power(time, wave["i(vdd)"], vdd, starts[held],
+        if move >= first_cycle + 1:
+            result["held_power_mw"] = mean_power(time, wave["i(vdd)"], vdd, starts[first_cycle],
                                                  starts[move]) * 1e3
-            result["held_window_ns"] = (starts[held] * 1e9, starts[move] * 1e9)
+            result["held_window_ns"] = (starts[first_cycle] * 1e9, starts[move] * 1e9)
     if window is None:
         result["locked"] = False
         return result

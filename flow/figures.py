@@ -89,7 +89,29 @@ def figures(route_log, slow, fast, typical):
     }
 
 
+def clock_tree_gate(slow):
+    text = read(slow)
+    constrained(section(text, "setup check"))
+    return worst_slack(section(text, "setup"), "max")
+
+
+def gate(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--slow", required=True)
+    args = parser.parse_args(argv)
+    try:
+        slack = clock_tree_gate(args.slow)
+    except ReportError as error:
+        print(f"flow report unreadable: {error}", file=sys.stderr)
+        return 1
+    print(f"setup slack after the clock tree at the slow library: {slack:.1f} ps", file=sys.stderr)
+    return 0 if slack >= 0 else 1
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["gate"]:
+        return gate(argv[1:])
     parser = argparse.ArgumentParser()
     parser.add_argument("--route-log", required=True)
     parser.add_argument("--slow", required=True)

@@ -14,13 +14,22 @@ foreach lib $::env(MICSKEW_LIBS) {
   read_liberty $lib
 }
 read_db $::env(MICSKEW_ODB)
-read_spef $::env(MICSKEW_SPEF)
+set routed [expr {$::env(MICSKEW_SPEF) ne ""}]
+if {$routed} {
+  read_spef $::env(MICSKEW_SPEF)
+}
 
 # CONSTRAINTS
 # Each session loads one corner, so that clock latencies never mix corners.
 set ::clock_tree_built 1
 set_propagated_clock [all_clocks]
 source $::env(MICSKEW_SDC)
+
+# Before routing the wires are estimated from placement with the platform's layer RC.
+if {!$routed} {
+  source $::env(MICSKEW_RC)
+  estimate_parasitics -placement
+}
 
 # TIMING
 capture setup {report_worst_slack -max -digits 2}

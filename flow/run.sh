@@ -34,37 +34,57 @@ orfs=(make -C "$FLOW_HOME" --no-print-directory
   MICSKEW_FLOW="$root/flow")
 export MICSKEW_SDC=$root/flow/constraint.sdc
 
-# STOCK FLOW THROUGH ROUTE
-start=$SECONDS
-if ! "${orfs[@]}" finish > "$log" 2>&1; then
-  tail -n 30 "$log" >&2
-  fail "the stock flow stopped, see $log"
-fi
-echo "stock flow took $((SECONDS - start)) s on $cores cores" >&2
-
-results=$work/results/asap7/micskew/base
-route_log=$work/logs/asap7/micskew/base/5_2_route.log
-for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds" "$route_log"; do
-  [[ -s "$file" ]] || fail "$file is missing"
-done
-
 library() {
   "${orfs[@]}" -s "print-$1" | sed -n "s/^$1: //p"
 }
 
-# SIGN-OFF TIMING, ONE CORNER A SESSION
-export MICSKEW_ODB=$results/6_final.odb
-export MICSKEW_SPEF=$results/6_final.spef
-for corner in slow fast typical; do
+# Each timing session loads one corner, with the routed SPEF or, without it, placement estimates.
+timing() {
+  local corner=$1 libs
   case $corner in
     slow) libs=$(library WC_NLDM_LIB_FILES) ;;
     fast) libs=$(library BC_NLDM_LIB_FILES) ;;
     typical) libs=$(library TC_NLDM_LIB_FILES) ;;
   esac
   [[ -n "$libs" ]] || fail "no Liberty files for the $corner corner"
-  export MICSKEW_CORNER=$corner MICSKEW_LIBS=$libs MICSKEW_REPORT=$work/sta_$corner.rpt
-  openroad -no_init -no_splash -exit "$root/flow/report.tcl" > "$work/sta_$corner.log" 2>&1 \
-    || fail "timing at the $corner corner stopped, see $work/sta_$corner.log"
+  MICSKEW_CORNER=$corner MICSKEW_LIBS=$libs MICSKEW_REPORT=$work/sta_$2.rpt \
+    openroad -no_init -no_splash -exit "$root/flow/report.tcl" > "$work/sta_$2.log" 2>&1 \
+    || fail "timing at the $corner corner stopped, see $work/sta_$2.log"
+}
+
+results=$work/results/asap7/micskew/base
+export MICSKEW_RC=$FLOW_HOME/platforms/asap7/setRC.tcl
+
+# STOCK FLOW THROUGH THE CLOCK TREE
+start=$SECONDS
+if ! "${orfs[@]}" cts > "$log" 2>&1; then
+  tail -n 30 "$log" >&2
+  fail "the stock flow stopped, see $log"
+fi
+
+# Routing is three quarters of the flow's time, so a netlist that already fails setup at the slow
+# library after the clock tree is not routed.
+MICSKEW_ODB=$results/4_cts.odb MICSKEW_SPEF= timing slow cts_slow
+python3 "$root/flow/figures.py" gate --slow "$work/sta_cts_slow.rpt" \
+  || fail "setup slack is negative after the clock tree, so the netlist was not routed (see $work/sta_cts_slow.rpt)"
+
+# STOCK FLOW THROUGH ROUTE
+if ! "${orfs[@]}" finish >> "$log" 2>&1; then
+  tail -n 30 "$log" >&2
+  fail "the stock flow stopped, see $log"
+fi
+echo "stock flow took $((SECONDS - start)) s on $cores cores" >&2
+
+route_log=$work/logs/asap7/micskew/base/5_2_route.log
+for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds" "$route_log"; do
+  [[ -s "$file" ]] || fail "$file is missing"
+done
+
+# SIGN-OFF TIMING
+export MICSKEW_ODB=$results/6_final.odb
+export MICSKEW_SPEF=$results/6_final.spef
+for corner in slow fast typical; do
+  timing $corner $corner
 done
 
 # FIGURES

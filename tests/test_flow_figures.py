@@ -123,3 +123,45 @@ def test_garbled_route_log_fails(tmp_path, capsys, old, new):
     code, captured = run(capsys, route_log=tmp_path / "route.log")
     assert code == 1
     assert captured.out == ""
+
+
+# CLOCK-TREE GATE
+def gate(capsys, path):
+    code = figures.main(["gate", "--slow", str(path)])
+    return code, capsys.readouterr()
+
+
+def test_gate_passes_positive_slack(capsys):
+    code, captured = gate(capsys, CASES / "flow_sta_slow.rpt")
+    assert code == 0
+    assert "812.3 ps" in captured.err
+
+
+@pytest.mark.parametrize("slack, code", [("-0.50", 1), ("0.00", 0), ("-812.34", 1)])
+def test_gate_stops_on_negative_slack(tmp_path, capsys, slack, code):
+    text = (CASES / "flow_sta_slow.rpt").read_text().replace("worst slack max 812.34", f"worst slack max {slack}")
+    (tmp_path / "slow.rpt").write_text(text)
+    assert gate(capsys, tmp_path / "slow.rpt")[0] == code
+
+
+def test_gate_reads_setup_not_hold(tmp_path, capsys):
+    text = (CASES / "flow_sta_slow.rpt").read_text().replace("worst slack min 45.10", "worst slack min -45.10")
+    (tmp_path / "slow.rpt").write_text(text)
+    assert gate(capsys, tmp_path / "slow.rpt")[0] == 0
+
+
+@pytest.mark.parametrize("old, new", [
+    ("worst slack max 812.34", "worst slack max INF"),
+    ("worst slack max 812.34", ""),
+    ("== setup check\n", ""),
+    ("== setup check\n", "== setup check\nWarning: There is 1 unconstrained endpoint.\n  upd\n"),
+])
+def test_gate_fails_on_garbled_report(tmp_path, capsys, old, new):
+    text = (CASES / "flow_sta_slow.rpt").read_text()
+    assert old in text
+    (tmp_path / "slow.rpt").write_text(text.replace(old, new))
+    assert gate(capsys, tmp_path / "slow.rpt")[0] == 1
+
+
+def test_gate_fails_on_missing_report(tmp_path, capsys):
+    assert gate(capsys, tmp_path / "absent.rpt")[0] == 1

@@ -28,18 +28,19 @@ LOCK_PERIOD_PS = 1e12 / 3.0e9
 # Band, tap, fine and the reference cycles each is held, all in one run: fine 63 at band 0 tap 0,
 # then the coarse positions upward, so that each delay can be unwrapped from the ones before it.
 # The line is straight to 0.2 ps between these points (doc/model.md), so taps and fine codes in
-# between are interpolated. The first clk_out edge can come up to about 0.9 ns after the first
-# reference edge, so the first setting is held long enough for four edges after that. A band
-# change stops the line for a few cycles and the first edges after it run up to 3 ps slow, so
-# the band settings get more cycles.
-BLOCK_SETTINGS = [(0, 0, 0, 12), (0, 0, 63, 8), (0, 15, 0, 9), (1, 15, 0, 11), (2, 15, 0, 12),
-                  (3, 15, 0, 13)]
+# between are interpolated. Each hold ends about a cycle after the fourth settled edge of the
+# slowest corner in the block runs of doc/model.md: the first edges come 3.5 cycles after start,
+# a fine or tap move lands on the fourth edge of its setting, and a band change stops the line
+# for about four cycles.
+BLOCK_SETTINGS = [(0, 0, 0, 9), (0, 0, 63, 8), (0, 15, 0, 8), (1, 15, 0, 10), (2, 15, 0, 11),
+                  (3, 15, 0, 10)]
 # The loop bench needs only the lock point, which its own run measures, so its block run places
 # that point from band 0 alone and leaves the band settings out (doc/model.md).
 LOOP_BLOCK_SETTINGS = BLOCK_SETTINGS[:3]
 FIRST_LOAD = 4       # periods before the first setting's upd pulse
 LOCK_ROOM = 6        # fine codes kept clear of the hand-off codes on either side of the lock code
 LOCK_SPAN = (4, 8)   # fine codes below and above the lock code
+LOCK_FIRST_HOLD = 10  # the lock tap's first edges settle up to 9 cycles after start (ss)
 CODE_PINS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
              "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
 
@@ -296,7 +297,7 @@ def measure_lock_point(setting, parameters, settings, delays):
     code, with the model made to meet both."""
     band, tap, fine_code = lock_codes(parameters, PERIOD_4G * 1e12)
     low, high = max(fine_code - LOCK_SPAN[0], 0), min(fine_code + LOCK_SPAN[1], 63)
-    lock_settings = [(band, tap, low, 12), (band, tap, high, 8)]
+    lock_settings = [(band, tap, low, LOCK_FIRST_HOLD), (band, tap, high, 8)]
     line_deck(setting, "lock", lock_settings)
     run_ngspice(setting["dir"], "lock")
     phases, _ = line_phases(setting, "lock", lock_settings)

@@ -693,7 +693,7 @@ def mismatch_subckt(text, new_name, seed):
 # records one cycle of ref and clk_out, and every ramp after it replays those cycles into pd alone.
 
 OFFSET_STEP_PS = 0.5       # time step, finer than the loop's for a sub-ps threshold
-RAMP_SETTLE = 3            # cycles before the ramp counts
+RAMP_SETTLE = 1            # cycles before the ramp counts
 WIDE_RAMP = (9.0, 60)      # span in ps and cycles
 NOMINAL_RAMP = (1.6, 32)
 SEED_RAMP = (2.0, 20)

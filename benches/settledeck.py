@@ -347,7 +347,7 @@ def sim_arguments(preset, k, cal, fine_table, period_ps):
     # tout to fout at fine 0, from the calibration at the preset code
     tout_ps = cal["tout_fout_ps"] - fine_table[fine]
     arguments = [str(COSIM), "+preset", f"+preset_band={band}", f"+preset_tap={tap}",
-                 f"+preset_fine={fine}", f"+write_edge={loopdeck.WRITE_EDGE}"]
+                 f"+preset_fine={fine}", f"+write_edge={loopdeck.BOOT_WRITE_EDGE}", "+boot"]
     if k is not None:
         arguments.append(f"+preset_k={int(k)}")
     arguments += ["+trace",
@@ -501,7 +501,7 @@ def settle(workdir, header, netlist, vdd, parameters, preset, k, period_ps=loopd
         if word in log:
             raise LoopError(f"settle: the log reports '{word}' (see {workdir / 'settle.log'})")
 
-    result = loopdeck.analyse(workdir, vdd, period_ps, preset, cpu_s)
+    result = loopdeck.analyse(workdir, vdd, period_ps, preset, cpu_s, preset_before_trace=True)
     # The transistor parts draw a small share of the line's power, and the behavioural line
     # repeats every edge alike, so neither figure belongs to this run.
     for key in ("power_mw", "alternate_edge_ps", "held_alternate_edge_ps", "held_power_mw"):

@@ -350,7 +350,7 @@ def test_block_deck_holds_the_loop_loads(tmp_path):
     assert " dll\n" in text and "spice/div16.sp" in text and " mon_in\n" in text
     assert "tspc_div2" not in text
     assert f"tran {loop.loopdeck.STEP_PS}p " in text
-    assert "16.2500n" in text
+    assert "14.0000n" in text
 
 
 # START POLARITY

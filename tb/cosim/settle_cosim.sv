@@ -17,6 +17,7 @@ module settle_cosim (
   int unsigned preset_k    = 0;
   bit          preset      = 0;
   bit          k_valid     = 0;
+  bit          boot        = 0;     // the wrapper clocks the reset release and the writes itself
   int unsigned write_edge  = 0;     // falling lclk edge after reset that carries the PRESET write
   real         code_ps     = 30.0;  // logic output to the line's pins, mid-supply
   int          trace_file  = 0;
@@ -30,6 +31,7 @@ module settle_cosim (
     k_valid = $value$plusargs("preset_k=%d", preset_k);
     void'($value$plusargs("write_edge=%d", write_edge));
     void'($value$plusargs("code_ps=%f", code_ps));
+    boot = $test$plusargs("boot");
     if (k_valid && preset_k > 63)
       $fatal(1, "preset_k %0d does not fit bits 5:0", preset_k);
     if ($test$plusargs("trace")) begin
@@ -45,6 +47,52 @@ module settle_cosim (
     .lclk     (lclk),
     .lclk_pin (lclk_pin)
   );
+
+  // BOOT CLOCK
+  // As in loop_cosim: with +boot five edges while lclk first stands low after reset release the
+  // reset synchroniser and take the three writes, so the preset codes stand from update 0.
+  localparam int BOOT_EDGES     = 5;
+  localparam int BOOT_PERIOD_PS = 100;
+  localparam int BOOT_GAP_PS    = 1000;
+
+  logic boot_clk  = 1'b0;
+  bit   booting   = 0;
+  bit   boot_rose = 0;
+  bit   booted    = 0;
+  int   boot_end_ps = 0;
+  logic clk;
+
+  assign clk = lclk | boot_clk;
+
+  initial
+    if (boot) begin
+      @(negedge rst_n);
+      @(posedge rst_n);
+      if (lclk !== 1'b0)
+        @(negedge lclk);
+      booting = 1;
+      repeat (BOOT_EDGES) begin
+        #(BOOT_PERIOD_PS / 2);
+        if (lclk !== 1'b0)
+          $fatal(1, "lclk is not low at %0t ps, inside the wrapper's boot edges", $time);
+        boot_rose = 1;
+        boot_clk  = 1'b1;
+        #(BOOT_PERIOD_PS / 2);
+        boot_clk = 1'b0;
+      end
+      booting     = 0;
+      booted      = 1;
+      boot_end_ps = $time;
+    end
+
+  always @(posedge lclk)
+    if (booting)
+      $fatal(1, "lclk rose at %0t ps, inside the wrapper's boot edges", $time);
+    else if (booted && boot_end_ps != 0) begin
+      if ($time - boot_end_ps < BOOT_GAP_PS)
+        $fatal(1, "lclk rose at %0t ps, %0d ps after the last boot edge", $time, $time - boot_end_ps);
+      boot_end_ps = 0;
+    end
 
   // REGISTER PORT
   localparam logic [6:0] ADDR_CTRL     = 7'h00;
@@ -63,12 +111,14 @@ module settle_cosim (
 
   // The same writes and read-back as loop_cosim: PRESET, PRESET_K and the preset load on
   // successive falling edges, then PRESET and PRESET_K read in the high halves that follow.
-  always @(negedge lclk or negedge rst_n)
+  always @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       cycle     <= 0;
       reg_we    <= 1'b0;
       reg_addr  <= ADDR_CTRL;
       reg_wdata <= 16'h0000;
+    end else if (boot && !boot_rose) begin
+      cycle     <= 0;
     end else begin
       cycle     <= cycle + 1;
       reg_we    <= 1'b0;
@@ -111,7 +161,7 @@ module settle_cosim (
   logic       upd;
 
   micskew_logic logic_core (
-    .lclk      (lclk),
+    .lclk      (clk),
     .rst_n     (rst_n),
     .late      (late),
     .ref_alive (1'b1),
@@ -169,7 +219,9 @@ module settle_cosim (
     end
 
   // RUN END
-  run_end #(.EXTRA(2)) run_end_mark (
+  // The closing turn is known at the update after it, whose edge ends the last window update
+  // a quarter cycle later, so the run needs no update beyond it.
+  run_end #(.EXTRA(0)) run_end_mark (
     .lclk       (lclk),
     .active     (reset_seen && rst_n),
     .short_form (1'b0),

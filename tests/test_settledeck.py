@@ -63,7 +63,7 @@ def test_deck_bridges_and_leads():
 def test_deck_preset_and_k():
     text = deck(k=19, preset=(1, 3, 30))
     for word in ('"+preset"', '"+preset_band=1"', '"+preset_tap=3"', '"+preset_fine=30"',
-                 '"+preset_k=19"', '"+trace"'):
+                 '"+preset_k=19"', '"+trace"', '"+boot"', f'"+write_edge={loopdeck.BOOT_WRITE_EDGE}"'):
         assert word in text
     assert "preset_k" not in deck(k=None)
     with pytest.raises(LoopError):

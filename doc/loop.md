@@ -53,7 +53,9 @@ late. `loopdeck.pd_offset` measures it with the edges that the loop gives the sa
   through rx, so fb can be placed at any skew.
 - One recorded cycle of each pin is replayed into pd alone by B sources, with fb running slightly
   slow so that the skew ramps across the threshold. The early decisions are counted, which puts
-  the threshold within half a ramp step. The nominal pd is ramped at 0.05 ps a cycle.
+  the threshold within half a ramp step. The nominal pd is ramped at 0.05 ps a cycle. The first
+  decision after the supply ramp is left out and the ramp counts from the second, because pd
+  starts from zero volts.
 - The same ramp is run on the loaded deck with the nominal pd, and the bench fails when the
   loaded and replayed offsets differ by more than 0.1 ps.
 - Mismatch is delvtrand on every device of pd, drawn with 25 mV/sqrt(nfin) for seeds 1 to 30,
@@ -199,8 +201,9 @@ start from the same preset with the fitted k in it:
 
 - a short run on transistors alone (the deck above);
 - the settling run, with the line and div16 behavioural in d_cosim beside the logic and rx, the
-  divider's receiver, out_buf and pd on transistors, until one whole dither cycle after lock or
-  200 ns (benches/settledeck.py, doc/settle.md).
+  divider's receiver, out_buf and pd on transistors, from the same boot edges as the short run
+  until the update that closes one whole dither cycle after lock, or 200 ns (benches/settledeck.py,
+  doc/settle.md).
 
 The whole loop on transistors is left to `make loop-whole` (below).
 
@@ -281,6 +284,53 @@ too, so doc/settle.md gives the same figure for it.
 Every run below is a transistor run of the schematic with the logic in d_cosim, except where a
 figure says model or settling run.
 
+### Shorter block holds and the booted settling run, commit cb52107
+
+`signoff sim -j 1 signoff/micskew.toml loop --corner tt|ss --at wire_scale=1` on commit cb52107,
+both corners side by side with other benches and a flow run on the machine (load average 8 to
+10 on 8 cores). The "before" figures are those of the clean-clone sign-off run of 0f4ab2a, whose
+benches are those of f6004f6. Only the benches changed: the block and lock-point holds
+(doc/model.md), one settle cycle before each sampler ramp instead of three, and the settling run
+with the boot edges, a 7 ns calibration and its end at the update that closes its dither cycle
+(doc/settle.md). The short run's deck is unchanged. The runs were started on commit b27ad1f,
+which differs only in the calibration's length, and they loaded benches/settledeck.py at their
+settling runs, after commit cb52107 was made, so every part ran as that commit has it.
+
+| figure | tt before | tt now | ss before | ss now |
+|---|---|---|---|---|
+| fit: t_fixed, t_coarse, t_fine at the lock point | 109.5, 10.68, 0.5473 ps | 109.5, 10.68, 0.5472 ps | 150.6, 14.63, 0.8522 ps | 150.6, 14.63, 0.8521 ps |
+| pd_offset_ps, pd_seed_mean_ps, pd_seed_3sigma_ps, pd_offset_15ps_fb_ps | 0.08027, 0.1179, 0.6591, 0.1645 | the same | -0.1673, -0.09889, 0.8512, -0.01782 | the same |
+| lock codes, k | band 0 tap 12 fine 26, 20 | the same | band 0 tap 5 fine 36, 17 | the same |
+| short_period_ps (printed to four figures) | 250.1846 | 250.1852 | 249.6620 | 249.6628 |
+| short run errors from update 2 to update 8 | +1.46, +0.91, +0.33, -0.21, -0.74, -1.29, -0.74 ps | the same to 0.001 ps | +1.79, +1.02, +0.16, -0.64, -1.49, -2.27, -1.49 ps | 0.001 ps lower |
+| agreement_pct | 2.449 | 2.447 | 10.31 | 9.757 |
+| power_mw | 0.4135 | 0.4135 | 0.3763 | 0.3763 |
+| alternate_edge_ps | 0.0007691 | 0.0007691 | 0.0004379 | 0.000438 |
+| settling run: lock held from, window, end | update 19, 21 to 27, 124.2 ns | update 14, 16 to 22, 96.2 ns | update 18, 20 to 26, 120.2 ns | update 13, 15 to 21, 92.2 ns |
+| mean error over the window | -0.281 ps | -0.281 ps | -0.497 ps | -0.497 ps |
+| locked, phase_error_ps, dither_codes | 1, 0.9403, 1 | 1, 0.9398, 1 | 1, 1.349, 1 | 1, 1.348, 1 |
+
+The sampler figures are the same to every printed digit, and the fit moved by 0.0001 ps a code,
+because the shorter holds read the same settled edges. The short period moved with the fit by
+0.0006 ps at tt and 0.0008 ps at ss, and every transistor error with it. At ss agreement_pct
+moved by 0.55, because the model prints its errors to 0.01 ps: its error at the turn read
+-2.46 ps against -2.47 ps before, which is 0.01 ps of a 1.96 ps step. That is less than a tenth
+of the margin to 20%. The settling runs take the preset at update 0 instead of update 4, so every
+update after it comes five updates sooner, and end at the update that shows the closing turn,
+two updates sooner than before. They hold the same codes and give the same mean error to
+0.001 ps.
+
+At ff the short run was not repeated. The bench's fit, nominal sampler bench and settling run
+were called by hand on commit cb52107 (a script outside the tree calling `loop.fitted_model` and
+`loop.settling_run` with the clean-clone run's ff header and netlist). They gave the same lock
+codes, preset (band 1 tap 9 fine 32), k (19) and pd_offset_ps (0.2193), a fine step of 0.4283 ps
+against 0.4285 ps, and a short period of 249.8795 ps against 249.8790 ps, so the short run's deck
+would differ only by that period. The settling run held lock from update 13 and gave a mean
+error of +0.107 ps over updates 15 to 21 (+0.106 ps before), phase_error_ps 0.6429 with the
+clean-clone run's 3σ of 0.5361 ps (0.6424 before) and dither 1, ending at 92.2 ns. Its parts took
+276 s (block run), 135 s (sampler without mismatch), 203 s (lock point) and 237 s (settling run),
+against 311, 150, 208 and 383 s.
+
 ### Two-run form with the boot edges and the period between codes, commit b84c5d8
 
 `signoff sim signoff/micskew.toml loop --corner tt|ss --at wire_scale=1` on commit b84c5d8, one
@@ -316,6 +366,29 @@ the transistor errors to 0.03 ps at tt, 0.20 ps at ss and 0.09 ps at ff. At ss t
 steps between fine 38 and 33 run from 0.77 to 0.86 ps against the lock-point run's slope of 0.852
 ps, and the model's straight step gathers 0.20 ps of difference over the five codes (10.3% of a
 1.96 ps step).
+
+### Wire-doubled twin at tt, commit cb52107
+
+`signoff sim -j 1 signoff/micskew.toml loop --corner tt --at wire_scale=2` on commit cb52107 with
+the bench's refusal of wire_scale 2 taken out, as the commit after it does (schematic, logic in
+d_cosim, beside the tt and ss runs above, other benches and a flow run). Every wire-doubled loop
+row at tt is met.
+
+| figure | tt, wire_scale 2 | run |
+|---|---|---|
+| fit: t_fixed, t_coarse; fine step at the lock point | 133.5, 13.00; 0.8427 ps | block and lock-point runs |
+| lock codes, fitted k | band 0 tap 7 fine 36, k 15 | fit |
+| sampler offset, loaded deck; seed mean; 3σ over 30 seeds; 15 ps fb edge | -0.2721; -0.219; 0.682; -0.1412 ps | sampler bench |
+| short run | from fine 39 at 250.053 ps, 39.0 ns, 9 lclk cycles of 16 periods, first move down against +1.63 ps | short run |
+| errors from update 2 to update 8 | +1.63, +0.82, +0.02, -0.81, -1.60, -2.44, -1.60 ps | short run |
+| agreement_pct | 7.483 over 7 updates | short run against the model |
+| power_mw, alternate_edge_ps | 0.5412, 0.0003678 | short run |
+| locked, phase_error_ps, dither_codes | 1, 0.884 (mean -0.202 ps, updates 15 to 21), 1 | settling run and sampler seeds |
+| CPU | blocks 233, sampler 142, seeds 222, lock point 149, short run 1488, settling run 309 s; bench 2549.8 s (42.5 minutes) | |
+
+Against the run of commit 37222f2 below, every figure is the same to its printed digits except the
+fine step (0.8428 ps there), agreement_pct (6.958 there, not traced further) and the settling
+window, which comes five updates sooner with the boot edges.
 
 ### Wire-doubled twin at tt, commit 37222f2
 
@@ -553,6 +626,26 @@ runs. The loop decks ran at 32 to 45 CPU-s per simulated ns in the runs of this 
 26.6 for the same deck on a quieter machine (design review R35), so a figure can move by half
 between runs. Each bench prints a `loop.py: cpu` line for every part and a summary at the end.
 
+CPU seconds of the runs of commit cb52107 above, against the clean-clone sign-off run of 0f4ab2a
+(`cpu by part` and cpu_seconds of each run folder):
+
+| part | simulated, before and now | tt before | tt now | ss before | ss now |
+|---|---|---|---|---|---|
+| block run | 29 and 25 cycles | 288 | 265 | 283 | 241 |
+| sampler, no mismatch | each ramp 2 cycles shorter | 143 | 130 | 148 | 139 |
+| sampler, 30 seeds | 24 and 22 cycles a seed | 255 | 259 | 269 | 274 |
+| lock-point run | 20 and 18 cycles | 207 | 180 | 189 | 166 |
+| short run | 40 ns, unchanged | 1659 | 1612 | 1577 | 1475 |
+| settling run, calibration included | 124 and 96 ns at tt, 120 and 92 ns at ss | 413 | 302 | 425 | 294 |
+| bench (cpu_seconds) | | 2973.4 (49.6 min) | 2755.1 (45.9 min) | 2899.6 (48.3 min) | 2597.7 (43.3 min) |
+
+The short run's deck is the same in both, and it took 3% less CPU at tt and 6% less at ss in
+these runs, so the machine ran about as fast as in the clean-clone run. The seeds' ramps are 8%
+shorter but took 1 to 2% more CPU, so the seed runs vary by about a tenth between runs. The
+settling run is 23% shorter in simulated time and took 27 and 31% less CPU.
+
+Earlier runs:
+
 | part | tt whole loop, clean-clone run of 2c4de21 | two-run form, commit ea90915, tt and ss | two-run form, commit fa539c9, tt and tt wire_scale 2 |
 |---|---|---|---|
 | block run | 66 cycles at 1.25 ps (553 s at tt in the model bench) | band 0 alone, 29 cycles with klu: 303 s and 278 s | 266 s and 230 s |
@@ -585,16 +678,18 @@ The model bench at tt took 696 s for its block run and 63 s for the sampler on c
 (doc/model.md), against a budget of 8 CPU-minutes. It no longer runs the sampler, and on commit
 b84c5d8 it took 709.6 s at tt and 624.7 s at ss, nearly all of it the block run (doc/model.md).
 
-We kept the hold times of the block settings, because the tt block run shows the new code in the
-line from the fourth edge of a setting onward, and a setting is read from its last four edges. A
-shorter hold would read edges that carry the old code.
+Until commit b27ad1f we kept the hold times of the block settings, because the tt block run shows
+the new code in the line from the fourth edge of a setting onward, and a setting is read from its
+last four edges. The edges of every corner and both wire scales in the clean-clone run of 0f4ab2a
+then showed how much of each hold the fit reads, and each hold now ends about a cycle after its
+fourth settled edge (doc/model.md).
 
 ## Limits
 
-- The loop bench takes 53.7 CPU-minutes at tt and 51.1 at ss on commit b84c5d8, on a machine
-  loaded with three whole-loop decks and other benches, against 30
-  (doc/failures/loop_bench_budget.md).
-- The model bench takes 11.8 CPU-minutes at tt and 10.4 at ss on the same commit, against 8.
+- The loop bench takes 45.9 CPU-minutes at tt and 43.3 at ss on commit cb52107, against 30
+  (doc/failures/loop_bench_budget.md). The short run alone takes 25 to 27 minutes.
+- The model bench takes 10.2 CPU-minutes at tt and 9.4 at ss on the same benches, against 8
+  (doc/model.md).
 - `make loop-whole` ran at tt, ss and ff on the delay path and logic of this landing and locked at
   every corner; its whole-run agreement misses at tt (105.2%) and ss (68.92%), where a code lies
   within 0.16 code of the threshold at 4.0 GHz (below).

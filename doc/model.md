@@ -34,12 +34,12 @@ Each bench measures the line in one transient. The deck includes the corner's he
 
 | setting | band | tap | fine | cycles |
 |---|---|---|---|---|
-| 1 | 0 | 0 | 0 | 12 |
+| 1 | 0 | 0 | 0 | 9 |
 | 2 | 0 | 0 | 63 | 8 |
-| 3 | 0 | 15 | 0 | 9 |
-| 4 | 1 | 15 | 0 | 11 |
-| 5 | 2 | 15 | 0 | 12 |
-| 6 | 3 | 15 | 0 | 13 |
+| 3 | 0 | 15 | 0 | 8 |
+| 4 | 1 | 15 | 0 | 10 |
+| 5 | 2 | 15 | 0 | 11 |
+| 6 | 3 | 15 | 0 | 10 |
 
 The codes change at the start of a setting, as at a rising lclk edge, and upd follows a cycle later for two cycles so that line_sync catches it on the line's own clock. The first setting takes its whole periods from the first edge after start, fine 63 is unwrapped against it, and the coarse settings are unwrapped in order of position.
 
@@ -52,8 +52,23 @@ The sampler's offset comes from `loopdeck.pd_offset` (doc/loop.md) in the loop b
 Three effects of the netlists set the hold times:
 
 - Successive edges alternate by about 0.3 ps, so each delay is the mean of the last two pairs of edges of its setting, and the pair means must agree within 0.3 ps or the run fails.
-- The line takes a new code three edges after the setting starts (upd one cycle late, then line_sync and the latches), and the first edges after a band change run up to 3 ps slow (ss). A setting is read from its last four edges only.
-- A band change holds the tapped section's input low for a few cycles, so no edge leaves the line for up to a nanosecond, and the band settings are held longer.
+- The first clk_out edges after power-up leave 3.4 to 3.9 cycles in, and a fine or tap move reaches clk_out on the fourth edge of its setting. The edge that carries a tap move sits up to 0.13 ps early, and every later edge is within 0.01 ps of the setting's delay.
+- A band change holds the tapped section's input low, so no edge leaves the line for four to five cycles. The first edge after it already carries the new delay.
+
+Each setting holds about a cycle more than it takes to give four settled edges after the last one that is not, in the slowest of the block runs below. A shorter hold would put an edge of the old code among the last four, which the pair check catches for a band or tap setting, since the old delay is many ps away, but not for the first edge of a tap move, which would bias the delay by 0.03 ps. The lock-point run holds its first setting 10 cycles and its second 8.
+
+| setting | cycles now (before) | fourth settled edge, cycles into the setting: tt, ss, ff | tt, ss, ff at wire_scale 2 |
+|---|---|---|---|
+| 1: band 0 tap 0 fine 0 | 9 (12) | 6.47, 7.63, 6.36 | 7.57, 7.79, 6.42 |
+| 2: fine 63 | 8 (8) | 6.61, 7.83, 6.47 | 7.76, 7.08, 6.56 |
+| 3: tap 15 | 8 (9) | 7.11, 7.51, 6.86 | 7.35, 6.89, 7.00 |
+| 4: band 1 | 10 (11) | 8.54, 9.09, 8.19 | 8.87, 8.62, 8.39 |
+| 5: band 2 | 11 (12) | 8.97, 9.68, 8.52 | 9.38, 9.34, 8.77 |
+| 6: band 3 | 10 (13) | 9.39, 9.26, 8.85 | 8.90, 9.07, 9.16 |
+| lock-point run, first setting | 10 (12) | 7.02, 9.01, 7.02 | not read |
+| lock-point run, second setting | 8 (8) | 6.04, 7.05, 6.04 | not read |
+
+A settled edge lies within 0.02 ps of the mean of its setting's last four. The edges were read from blocks.dat and lock.dat of the model and loop benches in the clean-clone sign-off run of 0f4ab2a (schematic), which held every setting at the old length, with a script outside the tree that calls `fit.crossings` and `loop.windows`.
 
 Until this change the model bench also measured taps 8 and fine codes 21 and 42, and the loop bench repeated the fine codes. In the tt loop run on the balanced line (`signoff sim signoff/micskew.toml loop --corner tt`, schematic, divider on rx's output in the block deck) the straight lines through the end points met those settings within 0.20 ps at tap 8 and 0.09 ps at fine 21 and 42, less than one fine code (0.35 ps). The lock-point run put the delay at band 0 tap 12, fine 0 0.15 ps above the line through taps 0 and 15, and its fine step (0.351 ps) 2.7% below the slope from fine 0 to 63 (0.361 ps).
 
@@ -119,6 +134,26 @@ The window holds 7 updates. These are model against model figures, from the Icar
 When the fit holds a line table file (`line_tables` in the parameters, in the format that the static line run writes), the model is given `+line_tables=PATH` in place of the coarse table. The model side of that option and the static line run are not on this branch yet, so every figure below comes from the block runs described above.
 
 ## Figures
+
+With the shorter holds, `signoff sim -j 1 signoff/micskew.toml model --corner tt|ss --at
+wire_scale=1` on commit b27ad1f at tt and cb52107 at ss, whose model benches are the same
+(schematic, beside the loop benches, other benches and a flow run), gave the figures below, against the model benches of the clean-clone sign-off run of 0f4ab2a.
+
+| figure | tt before | tt now | ss before | ss now |
+|---|---|---|---|---|
+| fit_t_fixed_ps, fit_t_coarse_ps, fit_t_segment_ps | 109.5, 10.68, 10.71 | 109.5, 10.68, 10.71 | 150.6, 14.63, 14.55 | 150.6, 14.63, 14.55 |
+| fit_t_fine_ps | 0.5501 | 0.5501 | 0.7924 | 0.7924 |
+| fit_residual_ps | 0.08462 | 0.083 | 0.1496 | 0.1485 |
+| lock_time_us (model) | 1.185 | 1.185 | 0.9293 | 0.9293 |
+| CPU: block run, lock-time runs | 653 s, 9 s | 601 s, 8 s | 633 s, 8 s | 556 s, 9 s |
+| bench (cpu_seconds) | 663.0 s (11.1 min) | 610.2 s (10.2 min) | 641.7 s (10.7 min) | 566.1 s (9.4 min) |
+
+The block run holds 56 cycles against 65 (14.0 ns against 16.25 ns). It took 10.7 CPU-s a cycle
+at tt against 10.0 in the clean-clone run, because the machine was busier, so the tt bench came
+down by 8% rather than 14%. At ss it took 9.9 against 9.7 and came down by 12%. At the
+clean-clone run's rates the benches would take about 570 s at tt and 550 s at ss, 9.5 and 9.2
+minutes, still above the 8 minutes of the plan. The residual moved by 0.002 ps and no other
+printed figure moved.
 
 The block parameters are schematic figures and the lock times are model figures. They come from
 `signoff sim signoff/micskew.toml model --corner CORNER` on the line and logic of this round

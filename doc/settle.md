@@ -24,23 +24,26 @@ except the power and the alternate-edge difference, which belong to the transist
 
 The deck holds 99 devices. It starts from zero with the supply ramped in 50 ps, pulses rst_n low
 from 0.2 to 1 ns, caps the step at 1.25 ps, sets `.options xtrtol=7` and stops once run_end
-raises done (a whole locked dither cycle and two more updates) or at the stop time (200 ns by
-default). `make settle-cosim`, which `make all` includes, compiles build/cosim/settle_cosim.vvp.
+raises done or at the stop time (200 ns by default). done rises at the update that shows the
+closing turn of a whole locked dither cycle. The window ends three quarters of an lclk cycle after
+that turn, before the update that shows it, so no later update is needed. `make settle-cosim`, which `make all` includes, compiles build/cosim/settle_cosim.vvp.
 
-The wrapper writes PRESET (0x02), PRESET_K (0x06) and CTRL 0x0005 on successive lclk falling
-edges after reset and reads PRESET and PRESET_K back, as loop_cosim does, into
-loop_registers.txt. `settle(..., k=N)` passes `+preset_k=N`, which writes k with the valid bit
+The wrapper writes PRESET (0x02), PRESET_K (0x06) and CTRL 0x0005 on successive falling edges
+after reset and reads PRESET and PRESET_K back, as loop_cosim does, into loop_registers.txt. As
+in the short run, it is given `+boot`: the behavioural lclk stands high from 0.2 to 2.2 ns and
+low until its first traced edge at 4.2 ns, and the wrapper clocks the logic with five edges of its
+own in that low phase (doc/loop.md), so the preset codes stand from update 0. `settle(..., k=N)` passes `+preset_k=N`, which writes k with the valid bit
 (bit 6). Without k the wrapper writes PRESET_K without the valid bit, which leaves k to be
 calibrated. The bench fails when PRESET does not read back. A PRESET_K that does not read back
-means the logic ignored it and the preset carried no k, and the run's name says so. The preset
-takes hold at update 2.
+means the logic ignored it and the preset carried no k, and the run's name says so. The bench
+fails when the first update does not stand at the preset codes.
 
 ### Calibration runs
 
 The behavioural parts need the delays and edges of the transistor parts around them. Two short
 runs at the corner measure them before the settling deck is written:
 
-1. The transistor parts alone for 10 ns: the reference and both receivers with their loads, the
+1. The transistor parts alone for 7 ns: the reference and both receivers with their loads, the
    whole div16 on transistors, and the fine stage at the preset's fine code driving out_buf into
    the settling deck's load. tout is driven from its own 15 ps source through 50 ohm.
 2. The same loads for 2.5 ns with fout driven by a PULSE with the bridge's linear edges.
@@ -53,6 +56,12 @@ runs at the corner measure them before the settling deck is written:
 | out_buf_ps | run 2, linear fout edge to clk_out | taken off the table |
 | tout_fout_ps | run 1, tout to fout | the line_sync sampling time |
 | div_rise_ps, div_fall_ps | run 1, last ref edge before lclk to lclk | the behavioural divider |
+
+Run 1 lasted 10 ns until the loop bench's CPU was cut. The calibration runs of the clean-clone
+sign-off run of 0f4ab2a, read again up to 7 ns, give the same figures to 0.005 ps except
+div_fall_ps, which moves by 0.03 ps at tt, 0.08 ps at ss and 0.04 ps at ff, because lclk's fall
+after power-up (about 2 ns in) weighs more in the mean. upd then reaches the line's pins that much
+earlier, against sync margins of 166 ps or more (below).
 
 Behind the real fine-stage edge out_buf is 0.5 ps slower than behind a linear edge with the same
 20 to 80% time, so the table takes out_buf's delay from the second run
@@ -118,6 +127,15 @@ met the fitted delay within 0.002 ps. That run took 230 s for the calibration an
 deck (6.2 CPU-s per simulated ns).
 
 ### Figures
+
+With the boot edges and the earlier end, the loop bench's settling runs on commit cb52107
+(`signoff sim signoff/micskew.toml loop --corner tt|ss --at wire_scale=1`) held lock from update
+14 at tt and 13 at ss, ended at 96.2 and 92.2 ns against 124.2 and 120.2 ns in the clean-clone
+sign-off run of 0f4ab2a, and gave the same codes, dither and mean error (-0.281 ps at tt, -0.497
+ps at ss) to 0.001 ps. They took 302 and 294 CPU-s with the calibration, against 413 and 425 s
+(doc/loop.md).
+
+The runs below are older.
 
 The runs below were made by calling `settledeck.settle` from a script outside the tree, with the
 header and cell netlists of `signoff sim signoff/micskew.toml model --corner CORNER` (schematic,

@@ -72,13 +72,47 @@ from 41.5 to 44.9 CPU-s per simulated ns at tt (38.7 to 41.6 at ss) for 37.5% (3
 simulated time, and at the clean-clone run's rates it would take about 1660 s at tt and 1540 s
 at ss. The ff short run by hand took 1836 s for 39.9 ns against 2583 s for 59.9 ns.
 
+## Attempt 4: holds read from the settled edges, the settling run booted
+
+Every part was weighed against the clean-clone sign-off run of 0f4ab2a (49.6 CPU-minutes at tt,
+48.3 at ss), whose folders hold every edge the bench read.
+
+- Block and lock-point holds. In that run's block and lock-point decks at tt, ss and ff, both
+  wire scales, the fourth settled edge of each setting came at most 7.8 cycles into the first
+  setting, 7.8 into fine 63, 7.5 into tap 15, 9.1, 9.7 and 9.4 into the band settings and 9.0
+  into the lock-point run's first setting. The holds now end about a cycle after those edges
+  (table in doc/model.md): 25 cycles against 29 for the loop's block run, 18 against 20 for the
+  lock-point run and 56 against 65 for the model bench.
+- Sampler ramps. The first decision of all 102 ramps of that run read early, as each ramp's
+  start puts it, so each ramp now lets one cycle pass instead of three before it counts. The
+  offsets came out the same to every printed digit. Thirty seeds on one deck were tried again
+  at tt (the seeds' subcircuits of that run on their shared pins): after 369 CPU-s it had not
+  ended, against 11.8 s for one seed deck on the machine at the same time, so the seeds stay on
+  thirty decks, as attempt 3 found.
+- Settling run. It now takes the short run's boot edges, so the preset stands from update 0
+  instead of update 4, and it ends at the update that shows its closing turn instead of two
+  updates later. The calibration lasts 7 ns instead of 10. At tt the run ends at 96.2 ns against
+  124.2 ns, with the same codes and the same mean error to 0.001 ps.
+- `.options bypass=1` on the first 1.5 ns of the tt block deck took 61.5 CPU-s against 60.9 s
+  without it, so the OSDI devices are evaluated at every step either way.
+- The short run's step cap is already 1.25 ps, and its 40 ns are the boot, the three updates in
+  which the logic ignores its decisions after a preset, the approach and the update after the
+  turn, all of which a figure needs (attempt 3).
+
+On commit cb52107 (`signoff sim -j 1 signoff/micskew.toml loop --corner tt|ss --at
+wire_scale=1`, load average 8 to 10 on 8 cores) the bench took 2755.1 s (45.9 minutes) at tt and
+2597.7 s (43.3 minutes) at ss, against 2973.4 s and 2899.6 s before. The parts are in doc/loop.md
+(CPU). Every printed figure kept its value except agreement_pct at ss (10.31 to 9.757, from the
+model's 0.01 ps print) and phase_error_ps (0.9403 to 0.9398 at tt, 1.349 to 1.348 at ss). The
+model bench, on the same holds, took 610.2 s at tt and 566.1 s at ss against 663.0 s and 641.7 s,
+with the same lock_time_us (doc/model.md), and stays above its 8 minutes too.
+
 ## What is left
 
-The bench stays above its budget: 53.7 CPU-minutes at tt and 51.1 at ss on this machine, against
-30. The short run is now 40 ns, of which 4 ns pass before lclk's first edge and 12 ns while the
-logic ignores the decisions after the preset, and the rest is the approach and its turn, which the
-agreement needs. By estimate, at the 26.6 CPU-s per ns of a quiet machine (about 28.6 for the 1130
-devices of this deck) the short run would take about 1140 s, and the other parts about 900 s,
-which is still about 34 minutes. Closing the rest needs a cheaper sampler bench (the seeds take
-270 to 300 s), or a short run that holds fewer devices, which would be a different deck from the
-whole loop.
+The bench stays above its budget: 45.9 CPU-minutes at tt and 43.3 at ss, against 30. The short
+run takes 1475 to 1612 s of it, 25 to 27 minutes, and every other part together about 1100 s.
+By the rates of these runs, meeting 30 minutes needs about 16 minutes less, which no bench
+option found here gives. Even without every other part the short run would leave only 3 to 5
+minutes. It would take a short run that holds fewer devices or fewer nanoseconds, for example
+without the 12 ns in which the logic ignores its decisions after a preset, which is the logic's
+rule and not the bench's.

@@ -28,10 +28,9 @@ LOCK_PERIOD_PS = 1e12 / 3.0e9
 # Band, tap, fine and the reference cycles each is held, all in one run: fine 63 at band 0 tap 0,
 # then the coarse positions upward, so that each delay can be unwrapped from the ones before it.
 # The line is straight to 0.2 ps between these points (doc/model.md), so taps and fine codes in
-# between are interpolated. Each hold ends about a cycle after the fourth settled edge of the
-# slowest corner in the block runs of doc/model.md: the first edges come 3.5 cycles after start,
-# a fine or tap move lands on the fourth edge of its setting, and a band change stops the line
-# for about four cycles.
+# between are interpolated. The first edges come 3.5 cycles after start, a fine or tap move lands
+# on the fourth edge of its setting, and a band change stops the line for about four cycles. Each
+# hold ends about a cycle after the fourth settled edge at the slowest corner (doc/model.md).
 BLOCK_SETTINGS = [(0, 0, 0, 9), (0, 0, 63, 8), (0, 15, 0, 8), (1, 15, 0, 10), (2, 15, 0, 11),
                   (3, 15, 0, 10)]
 # The loop bench needs only the lock point, which its own run measures, so its block run places

@@ -219,8 +219,8 @@ module settle_cosim (
     end
 
   // RUN END
-  // The closing turn is known at the update after it, whose edge ends the last window update
-  // a quarter cycle later, so the run needs no update beyond it.
+  // The dither window ends three quarters of a cycle after its closing turn, before the update
+  // that shows the turn, so the run stops at that update.
   run_end #(.EXTRA(0)) run_end_mark (
     .lclk       (lclk),
     .active     (reset_seen && rst_n),

@@ -23,7 +23,7 @@ LCLK_EDGE_PS = loopdeck.LOGIC_EDGE_PS
 CODE_PS = loopdeck.LOGIC_DELAY_PS + loopdeck.CODE_EDGE_PS / 2   # logic to the line's pins in the whole loop
 BLANK_EDGES = 3
 STOP_NS = 200.0
-CAL_STOP_NS = 10.0
+CAL_STOP_NS = 7.0          # holds a rising and a falling lclk edge after CAL_SETTLED_NS at every corner and wire scale
 CAL_SETTLED_NS = 1.0
 BRIDGE_STOP_NS = 2.5
 EDGE_TOLERANCE_PS = 0.5     # behavioural clk_out edge against the fitted delay
@@ -347,7 +347,7 @@ def sim_arguments(preset, k, cal, fine_table, period_ps):
     # tout to fout at fine 0, from the calibration at the preset code
     tout_ps = cal["tout_fout_ps"] - fine_table[fine]
     arguments = [str(COSIM), "+preset", f"+preset_band={band}", f"+preset_tap={tap}",
-                 f"+preset_fine={fine}", f"+write_edge={loopdeck.WRITE_EDGE}"]
+                 f"+preset_fine={fine}", f"+write_edge={loopdeck.BOOT_WRITE_EDGE}", "+boot"]
     if k is not None:
         arguments.append(f"+preset_k={int(k)}")
     arguments += ["+trace",
@@ -501,7 +501,7 @@ def settle(workdir, header, netlist, vdd, parameters, preset, k, period_ps=loopd
         if word in log:
             raise LoopError(f"settle: the log reports '{word}' (see {workdir / 'settle.log'})")
 
-    result = loopdeck.analyse(workdir, vdd, period_ps, preset, cpu_s)
+    result = loopdeck.analyse(workdir, vdd, period_ps, preset, cpu_s, preset_before_trace=True)
     # The transistor parts draw a small share of the line's power, and the behavioural line
     # repeats every edge alike, so neither figure belongs to this run.
     for key in ("power_mw", "alternate_edge_ps", "held_alternate_edge_ps", "held_power_mw"):

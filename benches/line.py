@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -48,6 +49,46 @@ def update_times(count, period, shift, first=4, slot=SLOT):
     return times, t + 2 * period
 
 
+# SHORT LINE
+
+def short_line(text):
+    """dll_line without the segment cells past p12, their dummies and the band 2 and 3 buffers, with band
+    inputs 2 and 3 held low. A code at band 0 or 1 passes none of them, and p10 keeps two cells of load."""
+    dropped = {f"xc{k}" for k in range(13, 31)} | {f"xd{k}" for k in range(13, 31)} | {"xbb2", "xbb3"}
+    dropped |= {f"cw_pd{k}" for k in range(13, 31)} | {"cw_bb2", "cw_bb3"}
+    kept, found = [], set()
+    for row in re.sub(r"\n\+", " ", text).splitlines():
+        fields = row.split()
+        name = fields[0].lower() if fields else ""
+        if name in dropped:
+            found.add(name)
+            continue
+        if name == "xband":
+            if fields[3:5] != ["bb2", "bb3"]:
+                raise BenchError("band mux inputs 2 and 3 are not bb2 and bb3 in dll_line")
+            row = " ".join(fields[:3] + ["vss", "vss"] + fields[5:])
+            found.add(name)
+        kept.append(row)
+    for name in ("xc13", "xc30", "xbb2", "xbb3", "xband"):
+        if name not in found:
+            raise BenchError(f"no {name} in dll_line")
+    gone = re.compile(r"^(p(1[3-9]|2\d|30)|pd(1[3-9]|2\d|30)|bb[23])$")
+    for row in kept:
+        if row.split()[:1] and not row.startswith("*") and any(gone.match(net) for net in row.split()[1:]):
+            raise BenchError(f"short line still reaches a dropped net: {row}")
+    return "\n".join(kept) + "\n"
+
+
+def short_line_file(env):
+    """The short line in the run folder, for runs that hold bands 0 and 1 only."""
+    with open(os.path.join(ROOT, "spice", "dll_line.sp")) as handle:
+        text = short_line(handle.read())
+    path = os.path.join(env["SIGNOFF_DIR"], "dll_line_short.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
 # DECK
 
 def bits_of(code):
@@ -79,6 +120,7 @@ def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, li
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {line_file or os.path.join(ROOT, 'spice', 'dll_line.sp')}",
         ".options method=trap",
+        ".options klu",
         # keeping only the probes saves memory and time, and leaves every time point as it was
         f".save {probes}",
         f"vdd vdd 0 {vdd}",
@@ -366,13 +408,13 @@ def held_run(env, name, code, stop, probes, columns, step=STEP):
     return simulate(env, name, text, stop, columns)
 
 
-def history_run(env, cap, probes=PROBES):
+def history_run(env, cap, probes=PROBES, line_file=None):
     """The history codes through the latches at one step cap: the difference, the delay of each code and the table."""
     import line_static as ls
     vdd = float(env["SIGNOFF_VDD"])
     name = f"history_{cap * 1e12:g}ps"
     times, stop = ls.history_times()
-    text = deck(env, name, ls.HISTORY_CODES, times, stop, probes=probes, step=cap, held=True,
+    text = deck(env, name, ls.HISTORY_CODES, times, stop, probes=probes, step=cap, held=True, line_file=line_file,
                 strobe_at=ls.HISTORY_STROBE, first_strobe=False, strobe_width=ls.HISTORY_STROBE_WIDTH)
     time, values = simulate(env, name, text, stop, len(probes.split()))
     applied, records, _, spoiled = edges((time, values[:5]), vdd, ls.HISTORY_CODES, times,
@@ -400,12 +442,14 @@ def static_runs(env):
     text, stop = ls.tap_deck(env, first, cell)
     taps = ls.tap_read(simulate(env, "taps", text, stop, 19), vdd, first, cell)
     phase = ls.fine_phase(ls.fine_source_delay(taps))
-    text, stop = ls.fine_deck(env, phase)
-    fine = ls.fine_read(simulate(env, "fine", text, stop, 2), vdd, phase)
+    span = ls.fine_span_guess(taps)
+    text, stop = ls.fine_deck(env, phase, span)
+    fine = ls.fine_read(simulate(env, "fine", text, stop, 2), vdd, phase, span)
     coarse, runts = ls.compose(taps, segments)
 
     # HISTORY AT 0.5 PS
-    diff, fine_cap, _, _ = history_run(env, ls.HISTORY_CAP)
+    # The history codes sit in band 1, so this run leaves out the segment cells that only bands 2 and 3 use.
+    diff, fine_cap, _, _ = history_run(env, ls.HISTORY_CAP, line_file=short_line_file(env))
     diffs.append(diff)
     for cap, diff in zip((STEP, ls.HISTORY_CAP), diffs):
         notes.append(f"history difference {diff * 1e12:+.3f} ps at a {cap * 1e12:g} ps step cap")

@@ -18,7 +18,10 @@ LOW_HANDOFF = ((0, 4, 8 + HANDOFF), (0, 5, 8))
 FIRST_SLOT = 3.5            # preset code, until the latches' power-up openings have closed
 SLOT = 2.75                 # carry and hand-off
 STEP_SLOT = 2.5             # the step from one pair of codes to the next
-BAND_SLOTS = (3.75, 3.5)    # band change and settling slot, as the hold lasts about three periods
+# The band hold's latch window closed up to 7.32 periods after a band change (tt, wire_scale 2) and
+# its end did not follow the line's delay, so a band change keeps 8.25 periods, which lands the
+# four band changes a quarter period apart.
+BAND_SLOT = 8.25
 STROBE = 0.2                # upd after a carry, hand-off or step, at the phase 1.2 periods gave
 STROBE_WIDTH = 1.3          # leaves upd low for a period or more before the next rise
 BAND_STROBE = 1.2           # after a band change upd comes once the section is parked
@@ -44,8 +47,7 @@ def pair_slots(pair):
 def change_codes():
     """Every slot of the 4 GHz run as code, length and upd rise and width in periods, from the preset code.
 
-    Carries and hand-offs land at four phases, up and down interleaved. A band change takes a slot and
-    a settling slot, 7.25 periods, so band changes land at four phases too."""
+    Carries, hand-offs and band changes each land at four phases, up and down interleaved."""
     slots = [slot((0, 4, 31), FIRST_SLOT, PRESET_STROBE)]
     slots += [slot(code, SLOT) for code in alternate(((0, 4, 31), (0, 4, 32)))]
     # The step between the two hand-off pairs goes up, because a step of 20 ps or more down cuts
@@ -53,10 +55,11 @@ def change_codes():
     slots += pair_slots(LOW_HANDOFF) + pair_slots(HIGH_HANDOFF)
 
     # The first band change also moves the fine code. Every band change jumps the tap, which the held
-    # section covers. upd stays high to the next change, as the hold blocks it anyway.
+    # section covers. upd stays high to the next change, as the hold blocks it anyway. A band change
+    # gets one upd, as from the logic, because a second one inside the hold window can open the
+    # latches again after it.
     for k in range(2 * CHANGES):
-        code = (1, 6, 32) if k % 2 == 0 else (0, 15, 32)
-        slots += [slot(code, length, BAND_STROBE, None) for length in BAND_SLOTS]
+        slots.append(slot((1, 6, 32) if k % 2 == 0 else (0, 15, 32), BAND_SLOT, BAND_STROBE, None))
     return slots
 
 
@@ -172,7 +175,10 @@ def edge_notes(found, times, period, label, select=lambda kind_name: True):
 def run(env, name, slots, period):
     vdd = float(env["SIGNOFF_VDD"])
     codes, times, strobes, widths, stop = schedule(slots, period)
-    text = line.deck(env, name, codes, times, stop, held=True, period=period, strobe_at=strobes, strobe_width=widths)
+    if any(code[0] > 1 for code in codes):
+        raise lm.BenchError(f"{name} reaches band 2 or 3, which the short line leaves out")
+    text = line.deck(env, name, codes, times, stop, held=True, period=period, strobe_at=strobes, strobe_width=widths,
+                     line_file=line.short_line_file(env))
     table = line.simulate(env, name, text, stop)
     return measure(table, vdd, codes, times, period, times[0] + strobes[0] * period), times
 

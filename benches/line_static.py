@@ -23,6 +23,8 @@ CELL_GUESS = 15e-12
 FINE_LEAD = 210e-12     # fine code change ahead of the first clk_out rise after it
 FINE_SLOT = 2           # periods a fine code is held when a thermometer line changes
 FINE_SHORT = 1          # periods for a change of bits 0 to 2 only
+FINE_LAST = 3           # periods of fine 0 after fine 63
+FINE_SPAN_GUESS = 3.0   # coarse steps in the fine span, on the low side of the 3.1 to 3.6 measured
 TAP_SLOT = 2            # periods a tap select is held in the tap run
 SWITCH_AFTER = 60e-12   # tap select change after the new tap falls
 LEAD = 2                # periods before the first fine code
@@ -291,13 +293,39 @@ def fine_slots(codes):
     return slots
 
 
-def fine_times(phase):
+def fine_span_guess(taps):
+    """Fine 63 less fine 0 guessed from band 0's mean coarse step in the tap run."""
+    node = taps["node"][0]
+    return FINE_SPAN_GUESS * (node[15] - node[0]) / 15
+
+
+def fine_schedule(phase, span=0.0):
+    """Codes, change times and the clk_out rise each code is read at.
+
+    A code's change comes FINE_LEAD ahead of its rise at the delay guessed from span, so the lead and
+    the gap after the rise before do not shrink as the fine delay grows with a slow corner or doubled
+    wires. The return to fine 0 keeps fine 63's shift, so it still comes after fine 63's rise, and
+    it is held a period longer for that."""
     codes = list(range(64)) + [0]
-    times, at = [], LEAD
-    for slot in fine_slots(codes):
-        times.append(at * PERIOD + 50e-12 + phase)
+    slots = fine_periods(codes)
+    times, rises, at = [], [], LEAD
+    for k, (code, slot) in enumerate(zip(codes, slots)):
+        grid = at * PERIOD + 50e-12 + phase
+        guess = span * code / 63
+        times.append(grid + (guess if k < 64 else span))
+        rises.append(grid + FINE_LEAD + (slot - 1) * PERIOD + guess)
         at += slot
+    return codes, times, rises
+
+
+def fine_times(phase, span=0.0):
+    codes, times, _ = fine_schedule(phase, span)
     return codes, times
+
+
+def fine_periods(codes):
+    """fine_slots of the sweep, with the return to fine 0 held FINE_LAST periods."""
+    return fine_slots(codes)[:-1] + [FINE_LAST]
 
 
 def fine_phase(source_delay):
@@ -336,7 +364,12 @@ def tristate(name, out, data, enabled, vdd_net="vdd", vss_net="vss"):
             f"N{name}ni {name}n {data} vss vss nmos_lvt nfin=4"]
 
 
-def fine_deck(env, phase, step=line.STEP):
+def fine_deck_stop(rises):
+    """One period after the last rise read."""
+    return rises[-1] + PERIOD
+
+
+def fine_deck(env, phase, span=0.0, step=line.STEP):
     """A tap buffer and the tap mux path, fine stage, decode, the fine latches' output stages and out_buf, one fine code a slot."""
     # This deck has no band mux, so its reference falls where the line's rises and the tap node
     # falls on it as tap 0 does in the line.
@@ -358,7 +391,7 @@ def fine_deck(env, phase, step=line.STEP):
     fine, nets = fine_path()
     lines += fine + line_wires(["tb0", "tout", "fout", "fend", "clkt", "clkf", "clkg"])
     lines += line_wires(nets, optional=True)
-    codes, times = fine_times(phase)
+    codes, times, rises = fine_schedule(phase, span)
     for bit in range(6):
         level = 0
         points = [(0.0, 0.0)]
@@ -370,20 +403,19 @@ def fine_deck(env, phase, step=line.STEP):
         lines += [f"vf{bit} sf{bit} 0 pwl({line.pwl(points)})",
                   f"rf{bit} sf{bit} f{bit} 50"]
     lines += latch_outputs([f"f{bit}" for bit in range(6)])
-    stop = times[-1] + fine_slots(codes)[-1] * PERIOD
+    stop = fine_deck_stop(rises)
     probes = "v(src) v(clk_out)"
     return "\n".join(lines + part_tail("fine", stop, step, probes)) + "\n", stop
 
 
-def fine_read(table, vdd, phase):
+def fine_read(table, vdd, phase, span=0.0):
     """Delay of every fine code over fine 0, from the last clk_out rise of each code's slot."""
     time, (source, out) = table
-    codes, times = fine_times(phase)
+    codes, _, expected_rises = fine_schedule(phase, span)
     rises = lm.crossings(time, out, vdd / 2, True)
     marks = lm.crossings(time, source, vdd / 2, False)
     delays = []
-    for code, at, slot in zip(codes, times, fine_slots(codes)):
-        expected = at + FINE_LEAD + (slot - 1) * PERIOD
+    for code, expected in zip(codes, expected_rises):
         found = [t for t in rises if expected - 0.35 * PERIOD <= t < expected + 0.25 * PERIOD]
         if len(found) != 1:
             raise lm.BenchError(f"fine run: {len(found)} clk_out rises read for fine {code} in slot {len(delays)}")

@@ -27,11 +27,16 @@ def test_taps_move_by_one_unless_the_band_changes(codes):
             assert abs(old[1] - new[1]) <= 1
 
 
-def test_band_changes_are_followed_by_a_settling_slot():
-    codes = CHANGE_CODES
-    for k in range(1, len(codes) - 1):
-        if codes[k][0] != codes[k - 1][0]:
-            assert codes[k + 1] == codes[k]
+def test_band_change_outlasts_the_hold_window_with_one_upd():
+    # the band hold's window closed up to 7.32 periods after the change (tt, wire_scale 2)
+    codes, times, strobes, widths, stop = line_change.schedule(line_change.change_codes(), PERIOD)
+    band = [k for k in range(1, len(codes)) if codes[k][0] != codes[k - 1][0]]
+    assert len(band) == 4
+    for k in band:
+        end = times[k + 1] if k + 1 < len(times) else stop
+        assert end - times[k] >= (7.32 + 0.5) * PERIOD
+        assert strobes[k] == line_change.BAND_STROBE and widths[k] is None
+    assert all(codes[k] != codes[k - 1] for k in range(1, len(codes)))
 
 
 KINDS = ("carry", "handoff at fine 55", "handoff at fine 8", "band")
@@ -64,7 +69,7 @@ def test_fast_handoffs_at_four_phases_of_the_5_ghz_period():
 def test_change_run_fits_its_budget():
     # about 37 CPU-s a ns on the whole line on a loaded machine
     _, _, stop = schedule()
-    assert stop == pytest.approx(18.125e-9)
+    assert stop == pytest.approx(19.125e-9)
 
 
 @pytest.mark.parametrize("period", [PERIOD, line_change.FAST_PERIOD])

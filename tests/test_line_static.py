@@ -135,21 +135,23 @@ def test_held_timing_without_edges_fails():
 
 # FINE RUN
 
-def fine_table(step_ps, moved=0.0, drop=None, source_delay=140e-12):
+def fine_table(step_ps, moved=0.0, drop=None, source_delay=140e-12, span=0.0):
+    """A fine run whose codes are step_ps apart, read with span as the guessed fine span."""
     phase = ls.fine_phase(source_delay)
-    codes, times = ls.fine_times(phase)
-    slots = ls.fine_slots(codes)
-    stop = times[-1] + slots[-1] * PERIOD
+    codes, times, rises = ls.fine_schedule(phase, span)
+    slots = ls.fine_periods(codes)
+    stop = rises[-1] + PERIOD
     source = square(clock(50e-12, 125e-12, int(stop / PERIOD) + 1, start_high=True), stop)
     edges = []
-    for k, (code, at) in enumerate(zip(codes, times)):
+    for k, (code, slot) in enumerate(zip(codes, slots)):
+        grid = rises[k] - ls.FINE_LEAD - (slot - 1) * PERIOD - span * code / 63
         extra = moved if k == len(codes) - 1 else code * step_ps * 1e-12
-        for period in range(slots[k]):
-            last = period == slots[k] - 1
+        for period in range(slot):
+            last = period == slot - 1
             if k == drop and last:
                 continue
             # the first rise of a slot is 0.3 ps early, as if the code had not settled
-            rise = at + ls.FINE_LEAD + period * PERIOD + extra - (0.0 if last else 0.3e-12)
+            rise = grid + ls.FINE_LEAD + period * PERIOD + extra - (0.0 if last else 0.3e-12)
             edges += [(rise, True), (rise + 120e-12, False)]
     out = square(edges, stop)
     return (source[0], [source[1], out[1]]), phase
@@ -164,6 +166,29 @@ def test_fine_read_known_steps():
     assert fine[63] == pytest.approx(37.8e-12, abs=0.02e-12)
 
 
+def test_fine_read_follows_a_wide_span_with_its_guess():
+    # 1.1 ps a code puts fine 63 69.3 ps late, past the window of a fixed schedule
+    span = 3.0 * 19e-12
+    table, phase = fine_table(1.1, span=span)
+    fine = ls.fine_read(table, VDD, phase, span)
+    assert fine[63] == pytest.approx(69.3e-12, abs=0.02e-12)
+    assert fine[40] == pytest.approx(44.0e-12, abs=0.02e-12)
+    table, phase = fine_table(1.1)
+    with pytest.raises(lm.BenchError, match="0 clk_out rises read for fine 5"):
+        ls.fine_read(table, VDD, phase)
+
+
+@pytest.mark.parametrize("span", [0.0, 40e-12, 60e-12])
+def test_fine_changes_keep_their_lead_and_follow_the_rise_before(span):
+    # actual delays up to a fifth above the guess, as a span of 3.6 coarse steps gives against 3.0
+    codes, times, rises = ls.fine_schedule(ls.fine_phase(140e-12), span)
+    late = [1.2 * span * code / 63 for code in codes]
+    for k in range(1, len(codes)):
+        assert rises[k] + late[k] - span * codes[k] / 63 - times[k] >= ls.FINE_LEAD - 1e-15
+        assert times[k] - (rises[k - 1] + late[k - 1] - span * codes[k - 1] / 63) >= 25e-12
+    assert ls.fine_deck_stop(rises) == pytest.approx(rises[-1] + PERIOD)
+
+
 def test_fine_slots_hold_two_periods_at_a_thermometer_change():
     codes, times = ls.fine_times(0.0)
     slots = ls.fine_slots(codes)
@@ -171,6 +196,7 @@ def test_fine_slots_hold_two_periods_at_a_thermometer_change():
     assert slots[4] == 1 and slots[12] == 1 and slots[7] == 1
     assert times[-1] - times[0] == pytest.approx((64 + 8) * PERIOD)
     assert ls.fine_slots([5, 6, 7, 8, 16, 17]) == [2, 1, 1, 2, 2, 1]
+    assert ls.fine_periods(codes)[-1] == ls.FINE_LAST == 3
 
 
 def test_tap_run_starts_a_period_in():

@@ -29,7 +29,10 @@ TAP_SLOT = 2            # periods a tap select is held in the tap run
 SWITCH_AFTER = 60e-12   # tap select change after the new tap falls
 LEAD = 2                # periods before the first fine code
 TAP_LEAD = 1            # periods before the first select; every tap node repeats from its first fall
-HELD_PERIODS = 3.5      # held whole-line run at a delay near one period, read over its last 2.2 periods
+# A held whole-line run at a delay near one period is read over its last 2.2 periods, which must start
+# after the latches' power-up opening (up to 2.9 periods in) and the first edge through the line,
+# which lay 0.28 ps off the next at ss with doubled wires.
+HELD_PERIODS = 5
 MISMATCH_PERIODS = 5
 HISTORY_CODES = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
 HISTORY_SLOT = 3        # periods between history code changes

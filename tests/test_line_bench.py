@@ -572,3 +572,47 @@ def test_one_part_by_hand(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("LINE_PART", "sweep")
     assert line.main() == 1
     assert "no part sweep" in capsys.readouterr().err
+
+
+# SHORT LINE
+
+def line_source():
+    with open(os.path.join(line.ROOT, "spice", "dll_line.sp")) as handle:
+        return handle.read()
+
+
+def test_short_line_keeps_bands_0_and_1_and_two_cells_of_load_on_p10():
+    text = line.short_line(line_source())
+    names = [row.split()[0] for row in text.splitlines() if row.split() and not row.startswith("*")]
+    assert "xc12" in names and "xd12" in names and "xc13" not in names and "xd30" not in names
+    assert "xbb0" in names and "xbb1" in names and "xbb2" not in names and "xbb3" not in names
+    assert "cw_pd12" in names and "cw_pd13" not in names and "cw_bb2" not in names
+    band = [row for row in text.splitlines() if row.startswith("xband ")][0]
+    assert band.split()[1:5] == ["bb0", "bb1", "vss", "vss"]
+    # every other instance and load of the line stays: 18 cells, 17 dummies, 2 band buffers and 19 loads go
+    whole = [row.split()[0] for row in line_source().replace("\n+", " ").splitlines()
+             if row.split() and not row.startswith("*")]
+    assert len(whole) - len(names) == 18 + 17 + 2 + 19
+    assert all(name in whole for name in names)
+
+
+def test_short_line_fails_on_a_line_it_does_not_know():
+    with pytest.raises(line.BenchError, match="xbb3"):
+        line.short_line(line_source().replace("xbb3 p30 bb3", "xbq3 p30 bb3"))
+    with pytest.raises(line.BenchError, match="band mux inputs"):
+        line.short_line(line_source().replace("xband bb0 bb1 bb2 bb3", "xband bb0 bb1 bb3 bb2"))
+    with pytest.raises(line.BenchError, match="dropped net"):
+        line.short_line(line_source().replace("cw_tend tend vss", "cw_tend p17 vss"))
+
+
+def test_change_runs_use_the_short_line_and_refuse_band_2(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(line, "simulate", lambda env, name, text, stop: decks.append(text) or "table")
+    monkeypatch.setattr(line, "edges", lambda table, vdd, codes, times, start=None, falling=False, period=PERIOD:
+                        ([(0, 4, 31)], [(0, 100e-12, False)], 0, set()))
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "0.7"}
+    line_change.run(env, "change", line_change.change_codes(), PERIOD)
+    assert f".include {tmp_path / 'dll_line_short.sp'}\n" in decks[0]
+    assert "xbb2" not in (tmp_path / "dll_line_short.sp").read_text()
+    with pytest.raises(line.BenchError, match="band 2 or 3"):
+        line_change.run(env, "change", [line_change.slot((2, 4, 31), 3.5)], PERIOD)

@@ -601,3 +601,10 @@ def test_part_decks_place_the_fine_stage_as_the_line_does(tmp_path):
         ls.fine_path(str(path))
     lines, nets = ls.fine_path(os.path.join(line.ROOT, "spice", "dll_line.sp"))
     assert "fqb5" in nets and "th0" in nets and "tout" not in nets
+
+
+def test_lock_run_reads_after_the_power_up_opening():
+    start = 50e-12 + (ls.HELD_PERIODS - 2.2) * PERIOD
+    assert start > 2.9 * PERIOD
+    # the first clk_out edge through the line at a delay of one period leaves the line two periods in
+    assert start > 50e-12 + 2 * PERIOD + 15e-12

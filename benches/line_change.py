@@ -18,7 +18,7 @@ LOW_HANDOFF = ((0, 4, 8 + HANDOFF), (0, 5, 8))
 FIRST_SLOT = 3.5            # preset code, until the latches' power-up openings have closed
 SLOT = 2.75                 # carry and hand-off
 STEP_SLOT = 2.5             # the step from one pair of codes to the next
-# The band hold's latch window closed up to 7.32 periods after a band change (tt, wire_scale 2) and
+# The band hold's latch window closed up to 7.36 periods after a band change (tt, wire_scale 2) and
 # its end did not follow the line's delay, so a band change keeps 8.25 periods, which lands the
 # four band changes a quarter period apart.
 BAND_SLOT = 8.25

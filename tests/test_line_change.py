@@ -28,13 +28,13 @@ def test_taps_move_by_one_unless_the_band_changes(codes):
 
 
 def test_band_change_outlasts_the_hold_window_with_one_upd():
-    # the band hold's window closed up to 7.32 periods after the change (tt, wire_scale 2)
+    # the band hold's window closed up to 7.36 periods after the change (tt, wire_scale 2)
     codes, times, strobes, widths, stop = line_change.schedule(line_change.change_codes(), PERIOD)
     band = [k for k in range(1, len(codes)) if codes[k][0] != codes[k - 1][0]]
     assert len(band) == 4
     for k in band:
         end = times[k + 1] if k + 1 < len(times) else stop
-        assert end - times[k] >= (7.32 + 0.5) * PERIOD
+        assert end - times[k] >= (7.36 + 0.5) * PERIOD
         assert strobes[k] == line_change.BAND_STROBE and widths[k] is None
     assert all(codes[k] != codes[k - 1] for k in range(1, len(codes)))
 

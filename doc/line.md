@@ -349,7 +349,7 @@ codes held and a change part with the codes changed at speed, and prints every l
 runs at wire_scale 1 and 2 alike, so the wire-doubled stretch rows have their figures. A part
 that fails still lets the other run, but the bench then prints no figure and exits 1. Every run
 drives rx from a 50 ohm source with 15 ps edges at 4 GHz, loads clk_out with 20 fF, and runs one
-ngspice at a time from `uic` with one thread, a 1 ps step cap and trap integration. A held run
+ngspice at a time from `uic` with one thread, a 1 ps step cap, trap integration and the KLU solver. A held run
 starts with every code latch holding its code (an `.ic` on the latch's storage node and both
 outputs). A run that changes codes presents them as the logic would: each bit through 50 ohm with
 20 ps edges and 5 ps more delay than the bit before it, then upd. The bench names every run and its
@@ -363,9 +363,9 @@ The static part measures the line by parts and composes every band and tap from 
 |---|---|---|---|
 | history_1ps | whole line through the latches | band 1 tap 0 at fine 20 (held), then 10, 0 and 10, three periods apart from three periods in | 14 periods |
 | taps | rx with the first segment cell and band 0 buffer on rxo, band mux at band 0, the 15 section cells with their tap buffers, tap mux, line_sync on tout and the fine stage's output tap, fine stage at fine 0 driven by the decodes and the output inverters of both fine banks, out_buf | select stepped through taps 0 to 15 from ideal sources, two periods each from one period in | 35 periods |
-| fine | rx, a section cell with one cell of load, a tap buffer, the selected column and row tristates of tap_mux with the three idle ones on each node, line_sync (no update) on tout and the fine stage's output tap, fine stage, both decodes, the two output inverters of each latch of both fine banks, out_buf | fine 0 to 63 and fine 0 again, one period a code when only bits 0 to 2 change, two when a thermometer line changes | 77 periods |
-| history_0.5ps | as history_1ps at a 0.5 ps step cap | as history_1ps | 14 periods |
-| lock | whole line, held | the lock codes found from the parts | 3.5 periods |
+| fine | rx, a section cell with one cell of load, a tap buffer, the selected column and row tristates of tap_mux with the three idle ones on each node, line_sync (no update) on tout and the fine stage's output tap, fine stage, both decodes, the two output inverters of each latch of both fine banks, out_buf | fine 0 to 63 and fine 0 again, one period a code when only bits 0 to 2 change, two when a thermometer line changes, three for the return to fine 0 | 78 periods and the fine span |
+| history_0.5ps | short line (below) through the latches, 0.5 ps step cap | as history_1ps | 14 periods |
+| lock | whole line, held | the lock codes found from the parts | 5 periods |
 
 The part decks take the wire loads of their nets and the placement of the fine stage, fine_decode
 and out_buf from spice/dll_line.sp, so they follow the line.
@@ -379,10 +379,22 @@ and out_buf from spice/dll_line.sp, so they follow the line.
   falls of the selected node from half a period after the change, which must agree within 0.1 ps,
   and its pulses around the first. The first select comes a period in, because in the tap runs of the
   results table every tap node repeated within 0.001 ps from its first fall, 1.3 periods in.
-- fine changes the code 210 ps ahead of a clk_out rise and reads the last rise of each code. Fine 0
-  must come back within 0.1 ps at the end.
-- lock reads clk_out over its last 2.2 periods. In the 4.5-period lock runs of the earlier form
-  (results table) every clk_out rise from 2.2 periods in lay within 0.004 ps of the last.
+- fine changes each code 210 ps ahead of the clk_out rise it reads. That rise is placed at the
+  code's delay guessed from a fine span of three mean coarse steps of band 0 in the tap run (3.1 to
+  3.9 were measured), so the lead and the gap after the rise before stay near 210 and 40 ps at
+  every corner and wire load. A fixed schedule put fine 63's rise after the next change at ss with
+  doubled wires (doc/failures/linebench_wire2_slots.md). The rise must lie between 87.5 ps before
+  and 62.5 ps after its guessed time, and the run ends a period after the last one. Fine 0 must come
+  back within 0.1 ps at the end, held a period longer because its change keeps fine 63's shift.
+- lock reads clk_out over its last 2.2 periods, which start after the latches' power-up opening
+  (up to 2.9 periods in) and after the first edge through the line. That first edge lay 0.28 ps off
+  the next at ss with doubled wires, in a lock run of 3.5 periods.
+
+The change runs and history_0.5ps hold bands 0 and 1 alone, so they run a short line that the
+bench writes into its run folder from spice/dll_line.sp (dll_line_short.sp). It leaves out the
+segment cells past p12 with their dummies and the band 2 and 3 buffers (146 of the 1003 devices),
+holds band inputs 2 and 3 of the band mux low, and keeps two cells of load on p10. The settled
+delays of the tt change run on it agreed with those on the whole line to 0.01 ps (see Run time).
 
 The delay at band 0, tap t and fine 0 is the tap run's delay from the reference to clk_out at
 select t. A higher band b adds the delay from rxo to the end of segment b and replaces the band mux
@@ -391,7 +403,7 @@ fine run adds fine f less fine 0. A held setting has a runt when the tap run's c
 widened by what the segments add to the high pulse, is under 40% of the period.
 
 The composition is checked against every whole-line delay the bench measures: band 1 tap 0 at
-fine 10 and 0 (history_1ps), the lock codes, and the settled delays of the change part (band 0 at
+fine 10 and 0 (history_1ps), the lock codes, and the settled delays of the change part on the short line (band 0 at
 taps 4, 5 and 15 with fine 31, 32, 35 and 55, and band 1 tap 6 fine 32). The bench fails when one
 differs by more than 1.0 ps, which is under two fine steps at every corner and keeps the table file
 within the resolution the model and the logic bench need. Bands 2 and 3 and the fine codes above 55
@@ -412,7 +424,7 @@ for the model fit and the logic bench.
 | fine_step_max_ps, fine_reversals | over fine 0 to 63 at band 0 tap 0 |
 | fine_span_steps | fine 63 less fine 0, over the largest coarse step of band 0 |
 | start_delay_ps | ref pin to clk_out at band 0, tap 0, fine 32 |
-| history_diff_ps | band 1 tap 0 fine 10 reached from fine 20 less that reached from fine 0, the larger of the 1 ps and 0.5 ps runs (row code_history) |
+| history_diff_ps | band 1 tap 0 fine 10 reached from fine 20 less that reached from fine 0, the larger of the 1 ps and 0.5 ps runs (row code_history, the 0.5 ps run on the short line) |
 | fixed_delay_ps | ref pin to clk_out at band 0, tap 0, fine 0, from the tap run (no row) |
 | duty_pct | clk_out high time over the period at the lock codes, from the lock run (no row) |
 
@@ -432,15 +444,14 @@ tap 5 fine 35) and the band change (band 0 tap 15 and band 1 tap 6 at fine 32), 
 direction. The step from the first pair to the second goes up (fine 28 to 55 at tap 4), because a
 step of 20 ps or more down shortens one high pulse by that much and makes a runt at ss whatever
 the line does. The first band change comes from band 0 tap 4 fine 55, so it moves the fine code
-as well. The run has 23 slots (18.1 ns):
+as well. The run has 19 slots (19.1 ns):
 
 | slot | length | upd |
 |---|---|---|
 | preset code | 3.5 periods | from 1.2 periods, 1.3 periods long |
 | carry or hand-off | 2.75 periods | from 0.2 periods, 1.3 periods long |
 | step to the next pair | 2.5 periods | from 0.2 periods, 1.3 periods long |
-| band change | 3.75 periods | from 1.2 periods to the next change |
-| settling slot after a band change (the hold lasts about three periods) | 3.5 periods | from 1.2 periods to the next change |
+| band change | 8.25 periods | from 1.2 periods to the next change |
 
 Each kind of change therefore lands at four phases of the reference 62.5 ps apart, the two
 directions interleaved (up at 0 and 125 ps, down at 62.5 and 187.5 ps from the first change of the
@@ -449,10 +460,14 @@ After a carry, a hand-off or a step it rises 0.2 periods after the codes, while 
 may still move, since the latches open 0.77 periods after upd at the earliest. That is the phase of
 the reference at which upd rose 1.2 periods after the codes in the earlier form of the part (slots
 of 3.5 periods plus 62.5 ps), so the latches open where they did, one period sooner after each
-change. After a band change upd still comes 1.2 periods later, once the section is parked. In the
-earlier runs the latches opened 0.77 to 1.58 periods after upd and stayed open up to 0.68 periods,
-and in the runs of Run time every window closed at least 0.096 periods before the next change. A
-run fails when a window is still open when the next code starts to change. Of every four slots in a
+change. After a band change upd still comes 1.2 periods later, once the section is parked, and
+only once, as from the logic. The band hold's window opened 2.0 to 3.4 periods after the change and
+closed 5.5 to 7.36 periods after it in the runs of Run time and of
+doc/failures/linebench_wire2_slots.md, latest at tt with doubled wires. Its end does not follow the
+line's delay, so the band slot is a fixed 8.25 periods, which keeps the four phases. The ordinary
+windows opened 0.77 to 1.58 periods after upd and stayed open up to 0.68 periods, and every window
+closed at least 0.10 periods (carry and hand-off) and 0.89 periods (band change) before the next
+change. A run fails when a window is still open when the next code starts to change. Of every four slots in a
 row, three leave a steady edge for the code they hold and one may leave none, so every code of a
 pair has at least one steady edge (one in all for three codes at tt and two at 5 GHz).
 
@@ -586,8 +601,36 @@ Other figures from the table files of the same runs:
 | fine steps | 0.340 to 0.727 ps | 0.502 to 1.060 ps | 0.244 to 0.536 ps |
 | k, fine codes in a mean coarse step | 19.5 | 18.6 | 20.2 |
 
-The wire-doubled runs (`--at wire_scale=2`) were not made for this line. The bench no longer
-refuses them.
+With every local wire load doubled (`--at wire_scale=2`, the stretch rows), the bench printed the
+figures below: tt from commit 5dbc7cf and ss from commit 23489f3 (`--out /tmp/line3_r1_tt_w2` and
+`/tmp/line3_r2_ss_w2`), ff from the clean-clone sign-off run of commit 0f4ab2a (bench of commit
+f6004f6). doc/failures/linebench_wire2_slots.md has the two runs that stopped before.
+
+| figure | tt | ss | ff | limit of the stretch row |
+|---|---|---|---|---|
+| span_ps | 631.7 | 891 | 467.6 | at least 333.4 |
+| band_overlap_steps | 5.007 | 4.991 | 5.008 | at least 2 |
+| coarse_reversals | 0 | 0 | 0 | 0 |
+| fine_step_max_ps | 1.045 | 1.587 | 0.7433 | at most 1.5 at ss |
+| fine_reversals | 0 | 0 | 0 | 0 |
+| fine_span_steps | 3.629 | 3.886 | 3.374 | at least 1.5 |
+| runt_pulses | 0 | 0 | 0 | 0 |
+| transition_error_ps | 0.03688 | 6.818 | 0.06027 | at most 0.5 |
+| falling_error_ps | 0.6781 | 11.32 | 0.3032 | |
+| start_delay_ps | 153.6 | 220.8 | 111.2 | |
+| history_diff_ps | 0.01218 | 0.01055 | 0.01838 | |
+| fixed_delay_ps | 132.3 | 189.1 | 96.32 | |
+| duty_pct | 50.13 | 48.97 | 50.64 | |
+| lock codes | band 0 tap 7 fine 39 | band 0 tap 3 fine 8 | band 1 tap 4 fine 38 | |
+| composed delays less the whole line, worst | +0.359 ps | +0.593 ps | +0.236 ps | 1.0 ps either way |
+
+- tt and ff meet every wire-doubled row.
+- ss misses fine_step_wire2 and code_transition_wire2. The largest fine step is 1.587 ps (fine 55
+  to 56, a thermometer line, as at wire_scale 1), since the fine span grows from 49.6 to 71.5 ps.
+  At 5 GHz the sampling edge after a hand-off lies up to 6.82 ps (fine 8) and 4.98 ps (fine 55)
+  outside its codes, against 1.13 ps at wire_scale 1, and at 4 GHz up to 1.23 ps (fine 8). The
+  sign-off run's change part gave the same figures. We take it to be the late tap select of Limits,
+  but have not probed these runs.
 
 ### Line before the band park and the two fine banks
 
@@ -729,7 +772,67 @@ at ss.
 
 ### Run time
 
-The bench now takes shorter waits in the change part, the fine run and the lock run
+The bench of commit 23489f3 runs the change runs and history_0.5ps on the short line, uses the KLU
+solver, gives a band change one 8.25-period slot, shifts each fine code by its guessed delay and
+holds the lock run five periods (doc/failures/linebench_cpu_budget.md, attempt 3, and
+doc/failures/linebench_wire2_slots.md). CPU seconds of each run before, from the clean-clone
+sign-off run of commit 0f4ab2a (its run folders, bench of commit f6004f6), and after, from
+`signoff sim signoff/micskew.toml line --corner C --at wire_scale=1 --out /tmp/line3_r2_C_w1`, all on
+the schematic with other benches and a flow run sharing the machine. The work column is devices
+times simulated nanoseconds at the 1 ps cap, with the 0.5 ps run counted twice.
+
+| run | devices | simulated | work | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|---|---|---|
+| history_1ps | 1007 | 3.50 ns | 3524 | 158.6 | 161.1 | 148.0 | 146.8 |
+| taps | 654 | 8.81 ns | 5762 | 250.5 | 226.3 | 228.3 | 209.7 |
+| fine | 345 | 19.19 to 19.65 ns | 6621 to 6779 | 208.0 | 162.6 | 202.3 | 165.1 |
+| history_0.5ps | 1007 to 861 | 3.50 ns | 7049 to 6027 | 261.2 | 177.6 | 263.7 | 179.6 |
+| lock | 1007 | 0.93 to 1.30 ns | 931 to 1309 | 41.7 | 53.0 | 28.9 | 35.5 |
+| change, 4 GHz | 1007 to 861 | 18.13 to 19.13 ns | 18252 to 16467 | 832.3 | 710.2 | 756.6 | 646.8 |
+| change, 5 GHz (ss) | 1007 to 861 | 6.00 ns | 6042 to 5166 | | | 243.4 | 216.0 |
+| bench (cpu_seconds) | | | | 1765.1 | 1507.4 | 1886.0 | 1614.2 |
+
+The work fell by 5.4% at tt (42139 to 39868) and 6.5% at ss (48181 to 45034), and KLU took
+about 3% off every run in a hand comparison (a 0.5 ns lock deck at tt, 15.1 against 14.7 CPU
+seconds, the same clk_out edge to 0.01 fs). The bench's CPU fell by 14.6% at tt and 14.4% at ss.
+The rest is load: the unchanged fine deck took 251.1 s in the tt run of commit 5dbc7cf and
+162.6 s in the run above. The wire-doubled runs took 1482.6 s at tt (commit 5dbc7cf) and
+1537.1 s at ss, where the sign-off run stopped after 1719.1 and 1559.3 s.
+
+Every figure printed at tt and ss, before and after:
+
+| figure | tt before | tt after | ss before | ss after |
+|---|---|---|---|---|
+| span_ps | 515.2 | 515.2 | 705.3 | 705.3 |
+| band_overlap_steps | 4.969 | 4.969 | 5.044 | 5.044 |
+| coarse_reversals | 0 | 0 | 0 | 0 |
+| fine_step_max_ps | 0.7264 | 0.7247 | 1.06 | 1.053 |
+| fine_reversals | 0 | 0 | 0 | 0 |
+| fine_span_steps | 3.216 | 3.217 | 3.28 | 3.281 |
+| runt_pulses | 0 | 0 | 4 | 4 |
+| transition_error_ps | 0.0411 | 0.04174 | 1.133 | 1.133 |
+| falling_error_ps | 0.8188 | 0.8198 | 22.14 | 22.1 |
+| start_delay_ps | 124.1 | 124.1 | 171.7 | 171.7 |
+| history_diff_ps | 0.008566 | 0.008566 | 0.0104 | 0.0104 |
+| fixed_delay_ps | 108.3 | 108.3 | 149 | 149 |
+| duty_pct | 50.25 | 50.25 | 49.63 | 49.64 |
+| lock codes | band 0 tap 12 fine 29 | same | band 0 tap 5 fine 38 | same |
+| composed delays less the whole line, worst | +0.187 ps | +0.185 ps | +0.304 ps | +0.295 ps |
+
+The coarse table did not move. The fine table moved by at most 0.004 ps at tt and its steps by at
+most 0.008 ps, because the high codes are now read about 210 ps after their change instead of up
+to 245 ps (tt) and 260 ps (ss) after it. The settled delays of the tt change run on the short line
+were those of the whole line to 0.01 ps (164.59 to 180.75 ps at band 0, 34.15 and 45.32 ps at the
+band change codes), and the worst rising edge at a band change moved from 0.0208 to 0.0231 ps with
+the single upd. ss still misses code_glitch, code_transition and falling_edge with the same
+figures. Each move is under a tenth of its figure's margin.
+
+The bench stays above the plan's 18 CPU-minutes: 25.1 (tt) and 26.9 (ss) CPU-minutes here.
+doc/failures/linebench_cpu_budget.md lists what would close the gap.
+
+#### Earlier runs
+
+The bench of commit 998e6a8 took shorter waits in the change part, the fine run and the lock run
 (doc/failures/linebench_cpu_budget.md). CPU seconds of the runs of the bench before (commit
 0309428, the bench of commit f7efef6) and after this change (commit 998e6a8), both made with
 `signoff sim signoff/micskew.toml line --corner C --at wire_scale=1` on the schematic, with three
@@ -851,9 +954,9 @@ The static part came to this form in these steps, each measured with
   memory lands on the falling edge, which falling_edge does not judge because band changes happen
   only during the search (the bench names it with the kind band, up to 0.91 ps at tt and 0.46 ps
   at ff). A pmos beside each switch (design review R27) was not built.
-- The bench takes 1842 (tt) and 1997 (ss) CPU seconds a corner on this machine with other runs
-  going, about 25 and 28 CPU-minutes at the load of the results table, against the 18 CPU-minutes
-  of the plan and the 30 it is allowed (see Run time).
+- The bench takes 1507 (tt) and 1614 (ss) CPU seconds a corner on this machine with other runs
+  going, 25 and 27 CPU-minutes, against the 18 CPU-minutes of the plan and the 30 it is allowed
+  (see Run time).
 - With mismatch, neighbouring coarse steps differ by up to 2.27 ps at tt and 3.30 ps at ss (ten
   seeds, line before the fine banks), several fine codes, so k calibrated at one tap is off by that
   much at the next. The present line has not been run with mismatch.

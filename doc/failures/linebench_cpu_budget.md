@@ -53,23 +53,47 @@ fell by 9.9% at tt and 11.8% at ss, which puts the bench at about 25 and 28 CPU-
 of the runs in doc/line.md's results table. The limit stays missed by 7 to 10 CPU-minutes a
 corner. doc/line.md (Run time) has every run and every figure before and after.
 
+## Attempt 3: the short line, KLU and what the wire-doubled runs needed
+
+The clean-clone sign-off run of commit 0f4ab2a took 1765 (tt), 1886 (ss) and 1868 (ff) CPU seconds
+a corner at wire_scale 1, with every bench of the run sharing the machine. No circuit, limit or
+case changed.
+
+- The change runs (4 and 5 GHz) and history_0.5ps hold bands 0 and 1 alone and now run a short
+  line with 861 of the deck's 1007 devices (doc/line.md, Static part). The tt change run's settled
+  delays came out the same to 0.01 ps as on the whole line. history_1ps keeps the whole line,
+  because it gives the segment ends of bands 2 and 3.
+- Every deck uses the KLU solver, about 3% less CPU for the same edges.
+- Two changes cost time, as the wire-doubled runs needed them (doc/failures/linebench_wire2_slots.md):
+  a band change is one 8.25-period slot instead of a 7.25-period pair (the 4 GHz run grew from
+  72.5 to 76.5 periods), and the lock run lasts 5 periods instead of 3.5. The fine run grew by
+  1.84 periods (19.19 to 19.65 ns at tt), as fine 0 is held a period longer at the end and the run
+  ends a period after the last rise read.
+
+Devices times simulated time fell by 5.4% at tt and 6.5% at ss, and the bench's CPU by 14.6% and
+14.4% (1507 and 1614 CPU seconds, runs and figures in doc/line.md, Run time). The bench is still
+7 (tt) and 9 (ss) CPU-minutes above the plan's 18.
+
+Two ideas were weighed and not taken:
+
+- The 0.5 ps history run starting from the state of the 1 ps run before its first change was not
+  tried, so it still runs its first three periods.
+- A band pair of 6.25 periods without the settling slot's upd: without that upd the band window
+  still closed 7.36 periods after a change (tt, wire_scale 2), so the band slot could not shrink.
+
 ## What is left
 
-Most of the cost is now three whole-line decks of 1007 devices: the change runs (18.1 ns, and 6.0 ns
-more at ss), the two history runs (3.5 ns each, the 0.5 ps run at twice the steps) and the lock run.
-These would close most of the gap, and none has been run:
+The bench's work is now the whole line in history_1ps, the lock run and, on the short line, the
+change runs and history_0.5ps (about two thirds at tt), with the tap and fine part decks the rest.
+None of the following has been adopted:
 
 - A step cap of 1.25 ps for every run but history_0.5ps, as the loop decks use, takes about a fifth
-  off those runs (about 300 CPU seconds a corner). It needs runs at both caps showing that every
-  printed figure moves by less than a tenth of its margin, and history_diff_ps, whose margin is
-  0.09 ps, is the tightest.
-- The change runs use bands 0 and 1 only. A deck without segments 2 and 3 (164 of the 1007 devices)
-  would take about 16% off them (about 140 CPU seconds at ss), but its settled delays then no longer
-  check the composition against the whole line, and the idle band inputs must be shown not to move
-  the delays.
-- The 0.5 ps history run could start from the state of the 1 ps run just before its first change,
-  three of its fourteen periods (about 50 CPU seconds).
-- The band changes take 29 of the 72.5 periods of the 4 GHz run, because the band window stays open
-  up to 6.97 periods after the change at ss while the settling slot's own upd reopens it. Without
-  that upd the window may close sooner and a pair of 6.25 periods keep the phases (about 40 CPU
-  seconds).
+  off those runs (about 250 CPU seconds a corner). It needs runs at both caps at every corner
+  showing that every printed figure moves by less than a tenth of its margin, and history_diff_ps,
+  whose margin is 0.09 ps, is the tightest. CAP_RESULT
+- The latches' power-up opening costs three periods at the start of each history run, 3.5 of the
+  change run and most of the lock run. Presetting line_sync's flops (s1b high, so en stays low) with
+  `.ic` might remove it, which would save about 120 CPU seconds a corner. It needs runs showing
+  the same figures.
+- The band hold takes 33 of the 76.5 periods of the 4 GHz run. A hold window that closed sooner is
+  a circuit change.

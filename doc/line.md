@@ -737,6 +737,14 @@ commit 2d71a87, 816 CPU seconds against 467). transition_error_ps came out 0.511
 0.307 and 0.025 ps, and runt_pulses 0 in both. The settled delays moved by -0.14 to -0.36 ps, and
 the transition error by 0.0002 ps, which is well under a tenth of any margin.
 
+The bench of commit 23489f3 was also run at a 1.25 ps cap at tt and ss (`LINE_STEP_CAP=1.25e-12`,
+wire_scale 1, history_0.5ps still at 0.5 ps). Against its 1 ps runs of Run time, history_diff_ps
+rose from 0.008566 to 0.01676 ps (tt) and from 0.0104 to 0.02266 ps (ss), more than a tenth of its
+margin at ss, so the cap stays at 1 ps. The other figures moved by less than a tenth of their
+margins (span_ps +0.5 ps, fine_step_max_ps +0.005 ps, transition_error_ps +0.027 ps at tt and
++0.005 ps at ss, falling_error_ps at most 0.01 ps), ss kept runt_pulses 4, and the composed coarse
+delays rose by 0.09 to 0.73 ps. The lock codes at tt moved from fine 29 to 28.
+
 The fine run holds a code one period when only bits 0 and 1 change. We compared this with two
 periods for every code on the fine deck at ss (decks written by benches/line_static.py with the ss
 header and run by hand with `ngspice -b`, the fine latches then still whole): the fine delays agreed
@@ -824,10 +832,18 @@ most 0.008 ps, because the high codes are now read about 210 ps after their chan
 to 245 ps (tt) and 260 ps (ss) after it. The settled delays of the tt change run on the short line
 were those of the whole line to 0.01 ps (164.59 to 180.75 ps at band 0, 34.15 and 45.32 ps at the
 band change codes), and the worst rising edge at a band change moved from 0.0208 to 0.0231 ps with
-the single upd. ss still misses code_glitch, code_transition and falling_edge with the same
+the single upd. The history delays at 0.5 ps, now on the short line, less those at 1 ps moved by
+0.002 ps at tt (-0.381 to -0.379 ps) and 0.004 ps at ss, and the 0.5 ps history difference from
+-0.001 to -0.001 ps (tt) and +0.000 to +0.001 ps (ss). With doubled wires at ss it is +0.011 ps
+against +0.004 ps at 1 ps, the one run where the 0.5 ps run gives the larger difference. ss still misses code_glitch, code_transition and falling_edge with the same
 figures. Each move is under a tenth of its figure's margin.
 
-The bench stays above the plan's 18 CPU-minutes: 25.1 (tt) and 26.9 (ss) CPU-minutes here.
+At ff the same bench (`--out /tmp/line3_r3_ff_w1`) took 1661.9 CPU seconds against 1868.4 in the
+sign-off run, with the same figures but fine_step_max_ps 0.5365 (0.5364), transition_error_ps
+0.03717 (0.0354), falling_error_ps 0.1483 (0.1494) and the composition +0.084 ps (+0.083 ps).
+
+The bench stays above the plan's 18 CPU-minutes: 25.1 (tt), 26.9 (ss) and 27.7 (ff) CPU-minutes
+here.
 doc/failures/linebench_cpu_budget.md lists what would close the gap.
 
 #### Earlier runs

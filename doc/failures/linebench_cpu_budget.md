@@ -90,7 +90,15 @@ None of the following has been adopted:
 - A step cap of 1.25 ps for every run but history_0.5ps, as the loop decks use, takes about a fifth
   off those runs (about 250 CPU seconds a corner). It needs runs at both caps at every corner
   showing that every printed figure moves by less than a tenth of its margin, and history_diff_ps,
-  whose margin is 0.09 ps, is the tightest. CAP_RESULT
+  whose margin is 0.09 ps, is the tightest. We ran the bench of commit 23489f3 with
+  `LINE_STEP_CAP=1.25e-12` at tt and ss (wire_scale 1, every run but history_0.5ps at 1.25 ps,
+  run folders /tmp/line3_r3_C_w1_cap125). history_diff_ps rose from 0.008566 to 0.01676 ps at tt
+  and from 0.0104 to 0.02266 ps at ss, a move of 0.0123 ps against the 0.0090 ps that a tenth of
+  its margin allows, so the cap was not taken. The lock codes at tt moved from fine 29 to 28. The
+  bench took 1338 (tt) and 1478 (ss) CPU seconds, 11% and 8% less, almost all in the whole-line
+  runs: the tap and fine decks took about the same time at either cap. Keeping history_1ps at 1 ps
+  would save about 140 CPU seconds a corner, but the row code_history then no longer reads "the
+  bench's step cap".
 - The latches' power-up opening costs three periods at the start of each history run, 3.5 of the
   change run and most of the lock run. Presetting line_sync's flops (s1b high, so en stays low) with
   `.ic` might remove it, which would save about 120 CPU seconds a corner. It needs runs showing

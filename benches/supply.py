@@ -19,13 +19,21 @@ RIPPLE_FREQUENCY = 100e6
 UPD_AT = 50e-12
 # The balanced line opens its latches in the selected tap's low phase, so the codes load only once the
 # first edge has run the line. Both latch clocks closed by 0.70 ns at ss, with wire_scale 1 and 2.
-SETTLE = 1.25e-9            # first measured reference edge, after the latches have loaded the codes
+# The first reference edge measured crosses 57.5 ps after SETTLE, as it did from 1.25 ns, so the
+# ripple meets the edges at the same phases.
+SETTLE = 1.0e-9             # measuring starts here, after the latches have loaded the codes
 LATE_SETTLE = 2.0e-9        # taken instead when the latches close too late for SETTLE
 STATIC_EDGES = 1            # delays at fixed codes repeat to well under a femtosecond
+# The profile's edge reaches p30 0.56 ns after its reference edge at ss with wire_scale 2, so the
+# profile run lasts a period longer than the other static runs.
+PROFILE_PERIODS = 1
 STEP = 1e-12                # step cap of the static runs, which set the codes from absolute delays
 RIPPLE_STEP = 2e-12         # step cap of the ripple run, checked against 1 ps in doc/supply.md
 QUIET_EDGES = 3             # the ripple run's quiet edges, ahead of the ripple
 TOLERANCE = 2e-12           # farthest from one period that still counts as a lock point
+# The fine delay rises faster at high codes, about as (code / 63) ** 1.16 over the span in the ss
+# searches at wire_scale 1 and 2, so the first fine run is aimed along that curve.
+FINE_BOW = 1.16
 SEGMENT = 10
 TAPS = 16
 FINE_CODES = 64
@@ -119,6 +127,18 @@ def choose_position(predicted, target):
         return (-min(tap, TAPS - 1 - tap), abs(delay - target))
 
     return min(near, key=rank)[0]
+
+
+def first_fine(low, high, target):
+    """Fine code to run first, from the delays at codes 0 and 63 of the chosen tap."""
+    if high <= low:
+        raise ValueError("fine delay does not rise with the code")
+    fraction = (target - low) / (high - low)
+    if fraction <= 0:
+        return 0
+    if fraction >= 1:
+        return FINE_CODES - 1
+    return round((FINE_CODES - 1) * fraction ** (1 / FINE_BOW))
 
 
 def next_fine(measured, target):
@@ -287,7 +307,8 @@ class Bench:
         """Edges at fixed codes with a quiet supply: delays, the part after the tap mux, and arrivals."""
         self.runs += 1
         name = f"static{self.runs}"
-        rises = self.run(name, codes, (STATIC_EDGES + 1.5) * PERIOD, probes)
+        periods = STATIC_EDGES + 1 + (PROFILE_PERIODS if probes else 0)
+        rises = self.run(name, codes, periods * PERIOD, probes)
         ref = [t for t in rises["ref"] if t >= self.settle]
         pairs = chained_delays(ref, [rises["xline.tout"], rises["clk_out"]], PERIOD)
         mux = chained_delays(ref, [rises["xline.tout"]], PERIOD)
@@ -303,7 +324,7 @@ class Bench:
         """Delays of QUIET_EDGES edges on a quiet supply, then of every edge over one ripple period.
         The ripple starts a period after the quiet edges, once the last of them has left the line."""
         quiet_length = QUIET_EDGES * PERIOD
-        rises = self.run("ripple", codes, quiet_length + PERIOD + 1 / RIPPLE_FREQUENCY + 1.5 * PERIOD, (),
+        rises = self.run("ripple", codes, quiet_length + PERIOD + 1 / RIPPLE_FREQUENCY + PERIOD, (),
                          ripple=True)
         start = self.settle + quiet_length + PERIOD
         ref = [t for t in rises["ref"] if t >= self.settle]
@@ -350,16 +371,15 @@ def search(bench, target):
     # Code 0 at this tap is known from the two runs, since the fine stage follows the tap mux.
     estimate = {0: top - fine_high + fine_low, FINE_CODES - 1: top}
     measured = {FINE_CODES - 1: top}
-    while True:
-        fine = next_fine(estimate, target)
-        if fine is None:
-            fine = closest(estimate, target)
-            if fine in measured:
-                break
+    fine = first_fine(estimate[0], top, target)
+    while fine not in measured:
         if len(measured) == 5:
             raise BenchError("fine search did not converge")
         delays, _, _ = bench.static((band, tap, fine))
         measured[fine] = estimate[fine] = mean(delays)
+        fine = next_fine(estimate, target)
+        if fine is None:
+            fine = closest(estimate, target)
     fine = closest(measured, target)
     if abs(measured[fine] - target) > TOLERANCE:
         raise BenchError(f"no code within {TOLERANCE * 1e12:.1f} ps of one period: best "

@@ -198,6 +198,53 @@ def test_fine_search_stops_at_the_ends():
     assert run_fine(curve, 150e-12)[0] == 0
 
 
+def bowed(code, low=236.56e-12, span=49.97e-12):
+    return low + span * (code / 63) ** supply.FINE_BOW
+
+
+def test_first_fine_code_on_the_bowed_curve():
+    # 250 ps lies at code 20.3 of this curve, where a straight line from 0 to 63 gives 16.9
+    assert supply.first_fine(bowed(0), bowed(63), 250e-12) == 20
+    assert supply.first_fine(bowed(0), bowed(63), bowed(7)) == 7
+    assert supply.first_fine(bowed(0), bowed(63), bowed(0) - 1e-12) == 0
+    assert supply.first_fine(bowed(0), bowed(63), bowed(63) + 1e-12) == 63
+    with pytest.raises(ValueError):
+        supply.first_fine(bowed(63), bowed(0), 250e-12)
+
+
+class FakeSearch:
+    """Stands in for the static runs: tap 0 at 149 ps, 14.5 ps a tap, the fine curve after the tap."""
+    def __init__(self, fine_curve):
+        self.fine_curve = fine_curve
+        self.codes = []
+
+    def static(self, codes, probes=()):
+        self.codes.append(codes)
+        band, tap, fine = codes
+        after_mux = 64e-12 + self.fine_curve(fine) - self.fine_curve(0)
+        delay = 149e-12 + 14.5e-12 * tap + self.fine_curve(fine) - self.fine_curve(0)
+        arrival = {}
+        if probes:
+            arrival = {"rxo": 10e-12}
+            for band_input in (1, 2, 3):
+                arrival[f"xline.p{10 * band_input}"] = 10e-12 + band_input * 145e-12
+            for k in range(16):
+                arrival[f"xline.t{k}"] = 160e-12 + 14.5e-12 * k
+        return [delay], after_mux, arrival
+
+
+@pytest.mark.parametrize("curve, runs", [(lambda c: 50e-12 * (c / 63) ** supply.FINE_BOW, 4),
+                                         (lambda c: 0.8e-12 * c, 5)])
+def test_search_finds_the_closest_code(curve, runs):
+    bench = FakeSearch(curve)
+    codes, delay = supply.search(bench, 250e-12)
+    band, tap, fine = codes
+    best = min(range(64), key=lambda c: abs(149e-12 + 14.5e-12 * tap + curve(c) - curve(0) - 250e-12))
+    assert (band, fine) == (0, best)
+    assert delay == pytest.approx(149e-12 + 14.5e-12 * tap + curve(best) - curve(0))
+    assert len(bench.codes) == runs
+
+
 def test_falling_fine_curve_fails():
     with pytest.raises(ValueError):
         supply.next_fine({16: 260e-12, 48: 240e-12}, 250e-12)
@@ -265,8 +312,25 @@ def test_static_run_measures_from_the_settle_time(monkeypatch):
     bench = fake_line(monkeypatch, 0.70e-9, runs)
     delays, _, _ = bench.static((0, 6, 20))
     assert delays == pytest.approx([PERIOD] * supply.STATIC_EDGES, abs=1e-15)
-    assert runs == [("static1", pytest.approx(supply.SETTLE + (supply.STATIC_EDGES + 1.5) * PERIOD))]
+    assert runs == [("static1", pytest.approx(supply.SETTLE + (supply.STATIC_EDGES + 1) * PERIOD))]
     assert bench.settle == supply.SETTLE
+
+
+def test_profile_run_lasts_long_enough_for_the_band_inputs(monkeypatch):
+    lengths = []
+
+    def fake_run(self, name, codes, length, probes, ripple=False):
+        lengths.append(length)
+        raise supply.BenchError("stop")
+
+    monkeypatch.setattr(supply.Bench, "run", fake_run)
+    bench = supply.Bench({"SIGNOFF_VDD": str(VDD)})
+    for probes in (supply.PROFILE, ()):
+        with pytest.raises(supply.BenchError):
+            bench.static((0, 0, 0), probes)
+    # the first measured edge crosses 57.5 ps after the settle time and reaches p30 0.56 ns later
+    assert supply.SETTLE + lengths[0] > supply.SETTLE + 57.5e-12 + 0.56e-9 + 100e-12
+    assert lengths == pytest.approx([3 * PERIOD, 2 * PERIOD])
 
 
 def test_late_latches_rerun_from_the_late_settle_time(monkeypatch):
@@ -274,7 +338,7 @@ def test_late_latches_rerun_from_the_late_settle_time(monkeypatch):
     bench = fake_line(monkeypatch, 1.10e-9, runs)
     bench.static((0, 6, 20))
     bench.static((0, 6, 21))
-    length = (supply.STATIC_EDGES + 1.5) * PERIOD
+    length = (supply.STATIC_EDGES + 1) * PERIOD
     assert [stop for _, stop in runs] == pytest.approx(
         [supply.SETTLE + length] + [supply.LATE_SETTLE + length] * 2)
     assert bench.settle == supply.LATE_SETTLE
@@ -292,7 +356,7 @@ def test_ripple_starts_after_the_quiet_edges(monkeypatch, closes_at, settle):
     bench = fake_line(monkeypatch, closes_at, runs, ripple_step=1e-12)
     quiet, ripple = bench.ripple((0, 6, 20))
     start = settle + (supply.QUIET_EDGES + 1) * PERIOD
-    assert runs[-1] == ("ripple", pytest.approx(start + 1 / supply.RIPPLE_FREQUENCY + 1.5 * PERIOD))
+    assert runs[-1] == ("ripple", pytest.approx(start + 1 / supply.RIPPLE_FREQUENCY + PERIOD))
     assert quiet == pytest.approx([PERIOD] * 3, abs=1e-15)
     assert ripple == pytest.approx([PERIOD + 1e-12] * 40, abs=1e-15)
     assert supply.supply_jitter(ripple, quiet) == pytest.approx(0.0, abs=1e-15)

@@ -91,19 +91,19 @@ tests/test_histogram.py holds known-answer cases: two clean steps at codes 12 an
 
 benches/monitor.py is the `monitor` command bench. Every run holds mon_in, opd, vernier, the hit and mirror flops and div9 from spice/monitor.sp, driven from 50 ohm sources with 15 ps edges. The hit output drives a tspc_dff clocked by smp, as the logic's first counter flop, on its own supply. Codes and modes come from PWL sources, as the logic would set them. Every run starts from rest (`uic`) because the TSPC stages leave no operating point (doc/failures/monitor_operating_point.md). The runs go one after another, one ngspice process at a time.
 
-1. **Placement run.** One run at 250 ps holds the skew scan and then three OPD settings. The skew scan is phase mode with m = 0, code 0 and both lines fast. The sample clock leads the reference by 1 ps more on every slot, so that ref_end trails del_end by -1 to +23 ps. The bench measures that skew on the line-end edges of each slot and reads the hit flop, and the decision offset is taken halfway between the last skew that reads 1 and the first that reads 0. The run fails if the readings are not all 1 below and all 0 above one point, or if they do not change at all. The scan also gives the delays of both fast lines. The run then holds m = 11 at code 0, m = 11 at code 32 and m = 10 at code 32, each for seven dropped edges and two settled ones (one after each period), which give the load step, T_O and the delays at code 0. One more edge closes the run.
+1. **Placement run.** One run at 250 ps holds the skew scan and then three OPD settings. The skew scan is phase mode with m = 0, code 0 and both lines fast. The sources set ref_end behind del_end by 4 and 6 ps, then 8 to 22 ps in steps of 1 ps, then 24 ps. The fast lines and mon_in take 3 to 6 ps off the set skew, so every decision offset seen so far (6.5 to 15 ps) falls in the 1 ps part. Below a set skew of about 3 ps the measured skew stopped falling at every corner of the clean-clone run of 0f4ab2a, so the scan starts above that. The bench measures that skew on the line-end edges of each slot and reads the hit flop, and the decision offset is taken halfway between the last skew that reads 1 and the first that reads 0. The run fails if the readings are not all 1 below and all 0 above one point, or if they do not change at all. The scan also gives the delays of both fast lines. The run then holds m = 11 at code 0, m = 11 at code 32 and m = 10 at code 32, each for seven dropped edges and two settled ones (one after each period), which give the load step, T_O and the delays at code 0. One more edge closes the run.
 2. **Choice of m.** The bench picks the stride and, of the m whose period window and gain window both fit the 64 loads, the one that needs the fewest loads (doc/failures/monitor_vernier_duty.md). The period window is centred where the delayed line trails the next reference edge by the decision offset, not where the two edges coincide (doc/failures/monitor_window_offset.md). If this m is not 11, placement_d measures it at code 0 (seven dropped edges, two settled ones and a closing edge), because the cell increments are not equal along the line, and the windows are placed from that delay. The logic would reach the same setting after its OPD search and one more back-off where the window allows it.
-3. **Sweep run.** The clock period alternates 242 and 258 ps. Sweep A holds m and steps the vernier over ±12 ps around the nominal transition. Sweep B holds m - 1 and covers ±6 ps around the shorter period's transition. Sweep Z (the zero sweep) is mode 0 with m = 0 and the first reference cell slow, over ±6 ps around the predicted zero lag. Sweep C is phase mode with a 250 ps reference and the sample clock 6 ps behind it on even cycles and 2 ps ahead on odd cycles, over ±12 ps around the predicted zero lag. The phase window is cut at code 0, so it spans lags from -12 ps up to the zero-lag delay (about +11 ps).
+3. **Sweep run.** The clock period alternates 242 and 258 ps. Sweep A holds m and steps the vernier over ±12 ps around the nominal transition. Sweep B holds m - 1 and covers ±6 ps around the shorter period's transition. Sweep Z (the zero sweep) is mode 0 with m = 0 and the first reference cell slow, over ±6 ps around the predicted zero lag. Sweep C is phase mode with a 250 ps reference and the sample clock 6 ps behind it on even cycles and 2 ps ahead on odd cycles, over ±12 ps around the predicted zero lag. The phase window is cut at code 0, so it spans lags from -12 ps up to the zero-lag delay (about +11 ps). One closing slot follows the last sample so that its decision can be read, and the run ends 100 ps after that slot's edge is due at del_end.
 
 Every code gets two samples, one on an even and one on an odd cycle, so each period or lag is sampled once a code. The hit flop decides at every del_end edge, and the bench reads each decision half a period after its edge rather than only at the strobe. For a clock that repeats every two cycles, two consecutive decisions equal two strobed samples nine cycles apart, and this cuts the run by a factor of 9. The strobe is still checked in the same run: smp must rise every ninth del_end edge (two strobe intervals may span the dropped edges of the setting changes), and the counter flop must hold the hit that preceded each strobe.
 
 The transient step is capped at 2 ps. The line edges take 15 to 60 ps, and the cap sets the run time because a line edge is always in flight somewhere. A comparison with a 0.5 ps cap at tt is under Results.
 
-Power-up leaves a few stray edges at the line ends, and a change of m can drop an edge from the delayed line, so no edge is paired by counting across a change (doc/failures/monitor_edge_pairing.md). The last setting of a placement run is paired from the run's last edges, which no later change can disturb. The closing edge is not measured, because the last edge of a run read up to 1.3 ps early at ss. Every earlier setting, and every sample of the sweep run, takes the edge nearest to its predicted time. In the placement run each prediction is built from the setting after it (T_O taken as 20 ps and a load as 1 ps, then the measured values), so it is off by a few picoseconds against the 100 ps that the pairing allows. Every setting changes 20 ps after the previous slot's edge leaves del_end, so no sample edge meets a load or an OPD cell while it switches. The placement runs take 1.6 ns as that delay, since they run before it is known. A change of m or mode therefore waits for the last edge launched with the old setting. In the sweep run the slots that follow it are dropped until the edge before the first sample can enter both lines 20 ps after the change has settled, allowing for the 8 ps swing and the 6 ps lag. This is five slots at about 1.05 ns of line delay. A switched load settles only over the low phase that precedes an edge, so the first edge that enters after a change is not yet settled (at ss the first edge after m went from 0 to 11 read 0.6 ps late). The placement runs drop seven edges after a change for the same reason. The bench fails before simulating if a sample slot would enter the lines before such a change has settled (doc/failures/monitor_vernier_duty.md). Waveforms stay in the run folder as placement.txt, placement_d.txt and sweep.txt, and the hit counts as counts.json. The bench prints the CPU time of each ngspice run (`cpu NAME: N s`).
+Power-up leaves a few stray edges at the line ends, and a change of m can drop an edge from the delayed line, so no edge is paired by counting across a change (doc/failures/monitor_edge_pairing.md). The last setting of a placement run is paired from the run's last edges, which no later change can disturb. The closing edge is not measured, because the last edge of a run read up to 1.3 ps early at ss. Every earlier setting, and every sample of the sweep run, takes the edge nearest to its predicted time. In the placement run each prediction is built from the setting after it (T_O taken as 20 ps and a load as 1 ps, then the measured values), so it is off by a few picoseconds against the 100 ps that the pairing allows. Every setting changes 20 ps after the previous slot's edge leaves del_end, so no sample edge meets a load or an OPD cell while it switches. The placement runs take 1.6 ns as that delay, since they run before it is known. A change of m or mode therefore waits for the last edge launched with the old setting. In the sweep run the slots that follow it are dropped until the edge before the first sample can enter both lines 20 ps after the change has settled, allowing for the 8 ps swing and the 6 ps lag. This is five slots at about 1.05 ns of line delay. A change of mode alone, from sweep Z to sweep C, switches only mon_in. It is made 50 ps after the last zero-sweep pulse has fallen at both clock inputs, while both stand low, so one slot is dropped (two where the slot parity asks for it). A switched load settles only over the low phase that precedes an edge, so the first edge that enters after a change is not yet settled (at ss the first edge after m went from 0 to 11 read 0.6 ps late). The placement runs drop seven edges after a change for the same reason. The bench fails before simulating if a sample slot would enter the lines before such a change has settled (doc/failures/monitor_vernier_duty.md). Waveforms stay in the run folder as placement.txt, placement_d.txt and sweep.txt, and the hit counts as counts.json. The bench prints the CPU time of each ngspice run (`cpu NAME: N s`).
 
 The bench fails on any ngspice error in its logs, a waveform file that is short or garbled, a line edge more than 0.4 of a period from its expected time, a hit output between 20% and 80% of vdd when read (in the skew scan too), a skew scan that does not bracket one decision point, placement delays that disagree between the last two edges of a run, windows that no longer fit after placement_d, a wrong strobe spacing or capture, or any decoding error.
 
-tests/test_monitor_bench.py checks the bench's own arithmetic without ngspice: slot timing and settings, edge crossings, windows, the choice of m with and without a decision offset, the decision offset from known readings in either order (readings reversed, never changing or garbled must fail), the zero-lag point and its fit, the hit level check, the slots dropped after a change (one more than the settings check needs), the pairing from the end of a run and from a prediction, and the whole placement run on made-up waveforms with two stray power-up edges and an edge lost at the change of m (a known load step, T_O, fast delays and offset).
+tests/test_monitor_bench.py checks the bench's own arithmetic without ngspice: slot timing and settings, edge crossings, windows, the choice of m with and without a decision offset, the decision offset from known readings in either order (readings reversed, never changing or garbled must fail), the zero-lag point and its fit, the hit level check, the slots dropped after a change (one more than the settings check needs, one for a change of mode alone), the pairing from the end of a run and from a prediction, and the whole placement run on made-up waveforms with two stray power-up edges and an edge lost at the change of m (a known load step, T_O, fast delays and offset).
 
 | figure | meaning |
 |---|---|
@@ -159,6 +159,26 @@ Simulated time fell by 11% and CPU by 12.5%. An earlier pair of runs one after t
 Every printed figure came out the same: error_ps 0.602, power_mw 0.2529, phase_error_ps 0.925, periods 241.40 and 258.60 ps, lags 6.45 and -1.08 ps, T_F 1.075 ps, shift 19.00 codes, m = 11, a flop offset of 8.42 ps and windows from codes 9, 27, 3 and 0, and every hit count was the same. The load step came out 1.012 ps against 1.014 ps and T_O 19.74 ps against 19.80 ps. The last edge of each separate run read early (0.03 ps at tt, and 0.45 ps at m = 11 and 1.3 ps at m = 10 at ss in a scratch run of the old placement runs), and the old means took it in with three other edges. The placement runs now end with a closing edge that is not measured. It came after the runs above and adds 0.25 ns to each placement run.
 
 At ss the intermediate version (`signoff sim signoff/micskew.toml monitor --corner ss --at wire_scale=1 -j 1`, 770.5 s of CPU: placement 211 s, placement_d 49 s, sweep 510 s) gave error_ps 0.598, phase_error_ps 0.048 and power_mw 0.2148, as in the table, with m = 8 and T_F 1.323 ps. Its first edge after m went from 0 to 11 read 0.6 ps late, which moved the load step to 1.196 ps and T_O to 23.79 ps against 1.210 and 24.20 ps, and m = 8 came out 4.84 ps below its extrapolation against 3.3 ps. The bench now drops one edge more after every change. At ss that version (`signoff sim signoff/micskew.toml monitor --corner ss --at wire_scale=1 -j 1`, 770 s: placement 181 s, placement_d 37 s, sweep 552 s) gave error_ps 0.598 and power_mw 0.2148 as before, but phase_error_ps 1.275 with lags of 7.28 and -1.98 ps. Its gaps had moved the phase sweep to odd slots, so every code took its -2 ps sample before its +6 ps one, and the hit flop's memory moved the +6 ps transition by a code. The sweeps now start on the slot parity they always had (A, Z and C even, B odd), at most one slot more a change. Its T_O, 24.35 ps, also took in the early last edge of the run. A scratch run of the placement run with the closing edge at ss (the bench's `place`, same header and netlists) gave a load step of 1.205 ps, T_O 23.78 ps and a flop offset of 12.12 ps, against 1.210, 24.20 and 12.12 ps from the old runs, whose T_O took in a quarter of their early last edge. The bench with the parity rule and the closing edge has not been run whole yet.
+
+### Second cut
+
+Three more parts of the runs were cut, with every sweep, window and sample count as it was:
+
+- The skew scan holds 18 slots instead of 25 (see Testbench).
+- The change of mode alone between sweeps Z and C drops one or two slots instead of four or five.
+- The sweep run ends on one closing slot, 100 ps after its edge, instead of two slots and 500 ps.
+
+The before figures are from the clean-clone sign-off run of 0f4ab2a (its run folder), and the after figures from `signoff sim signoff/micskew.toml monitor --corner tt --at wire_scale=1 -j 1 --out DIR` on this bench. Both are from the schematic, on a machine with a load average of about 8 on 8 cores. CPU of each run is from the bench's `cpu` lines and the bench total from cpu_seconds.
+
+| run | simulated before (ns) | CPU before (s) | simulated after (ns) | CPU after (s) |
+|---|---|---|---|---|
+| placement | 16.91 | 221 | 15.14 | 191 |
+| sweep | 45.40 | 564 | 44.26 | 533 |
+| bench | 62.3 | 785.7 | 59.4 | 724.6 |
+
+Every printed figure and every hit count in counts.json came out the same: error_ps 0.602, power_mw 0.2529, phase_error_ps 0.925, a load step of 1.012 ps, T_O 19.76 ps, a flop offset of 8.42 ps, m = 11, shift 19.00 codes, T_F 1.075 ps and windows from codes 9, 27, 3 and 0.
+
+At 724.6 s the bench takes 12.1 CPU-minutes at tt against about 10 in the plan. The 152 sample slots alone are 38 ns, about 7.6 minutes at 12 CPU-s per ns, and doc/failures/monitor_bench_cpu.md lists what could take the rest.
 
 ### Earlier runs
 

@@ -10,10 +10,18 @@ The supply bench was planned at 5 CPU-minutes a corner. In the clean-clone sign-
 
 `signoff sim signoff/micskew.toml supply --corner ss --at wire_scale=1 -j 1` took 1161.1 s on commit 0309428 and 726.4 s on this bench, for 28.0 and 22.0 ns of simulation, with sij_pp_ps at 4.1999 and 4.1457 ps (doc/supply.md, Bench CPU). That is 12.1 minutes against 5.
 
+## Attempt 2: an earlier window, shorter runs and a better first fine code
+
+- Every run measures from 1.0 ns. Both latch clocks must close a period earlier, by 0.75 ns, and they closed by 0.70 ns in every run seen. A first version measured from 1.05 ns (`signoff sim signoff/micskew.toml supply --corner ss --at wire_scale=1 -j 1`, 515.2 s). Its first ripple edge then crossed 7.5 ps after the sine started where every earlier run had 57.5 ps, and sij_pp_ps came out 4.139 ps against 4.146 ps. From 1.0 ns the phases are those of every earlier run.
+- The static runs end a period after their reference edge. A version that ended the profile run there too stopped on its first run (57 s), because the profile's edge reaches p30 0.45 ns after its reference at ss (0.56 ns with wire_scale 2). The profile run now lasts a period longer. The 1.05 ns version above had passed only because its window started 50 ps later, and it would have stopped with wire_scale 2.
+- The ripple run ends a period after its window instead of 1.5.
+- The first fine run is aimed along the fine curve, which rises about as (code / 63)^1.16, so the search takes four static runs instead of five at ss with wire_scale 1 and 2.
+
+At ss the bench took 512.8 s against 704.5 s in the clean-clone run of 0f4ab2a, and 491.9 s against 669.6 s with wire_scale 2, with the same codes and sij_pp_ps within 0.001 ps (doc/supply.md, Bench CPU). That is 8.5 CPU-minutes against 5.
+
 ## What is left
 
-The ripple run covers one whole 10 ns ripple period on the whole line and takes 336 s at 2 ps, more than the plan on its own, and the five static runs take 390 s. The following would cut more, and none has been tried:
+The ripple run covers one whole 10 ns ripple period on the whole line and takes about 250 s at 2 ps, close to the plan on its own, and the four static runs take about 260 s, of which 1.0 ns each goes to loading the codes. The following would cut more, and none has been tried:
 
-- The search in one run, with the tap and fine codes loaded by upd strobes inside the deck, so that the four runs after the profile share one start. By estimate this saves about 1.5 ns of the 9.4 ns, 60 s.
-- The search and the ripple run in one ngspice session driven from the bench through the shared library, which is installed, so that the codes change between stops of one transient. By estimate this leaves about 17 ns in all, at most 9 minutes.
-- A deck without the coarse segment past p1 (xc2 to xc30 and their 28 tap_bufs, about 236 devices) when band 0 is used, as it is at ss. It would cut a quarter of every run. The segment loads rxo and drives the band mux's unused inputs, so such a deck must first be checked against the whole line to a tenth of the margin.
+- The search and the ripple run in one ngspice session driven from the bench through the shared library, which is installed, so that the codes change between stops of one transient. upd passes two synchroniser flops on the line's own clock before the latches open (doc/line.md, Code update), so by estimate this would leave about 12 ns of ripple run and about 1 ns a static setting, near 6 minutes in all. A code history can move a delay by up to 0.1 ps on this line, so the session's delays must first be checked against separate runs, because the fine code is chosen to 0.2 ps at ss.
+- A deck without the coarse segment past p1 (xc2 to xc30 and their 28 tap_bufs, about 236 devices) for the static runs after the profile when band 0 is used, as it is at ss. It would cut a quarter of those runs. The segment loads rxo and drives the band mux's unused inputs, so such a deck must first be checked against the whole line to a tenth of the margin, and the ripple run must keep the whole line.

@@ -178,6 +178,15 @@ The before figures are from the clean-clone sign-off run of 0f4ab2a (its run fol
 
 Every printed figure and every hit count in counts.json came out the same: error_ps 0.602, power_mw 0.2529, phase_error_ps 0.925, a load step of 1.012 ps, T_O 19.76 ps, a flop offset of 8.42 ps, m = 11, shift 19.00 codes, T_F 1.075 ps and windows from codes 9, 27, 3 and 0.
 
+The same bench was run at ss and at tt with wire_scale 2 (`--corner ss --at wire_scale=1` and `--corner tt --at wire_scale=2`), against the same corners of the clean-clone run:
+
+| corner | CPU before (s) | CPU after (s) | runs after (s) |
+|---|---|---|---|
+| ss | 724.3 | 695.8 | placement 147, placement_d 36, sweep 512 |
+| tt, wire_scale 2 | 823.5 | 692.3 | placement 151, sweep 540 |
+
+The machine was less loaded for these two runs, so their CPU fell by more than their simulated time. Every printed figure came out the same at both, with two exceptions. With wire_scale 2, T_O read 19.72 ps against 19.73 ps. At ss the zero sweep started at code 3 instead of 2, and the phase sweep held one code more at its top. The predicted zero lag moved from 9.61 to 9.84 ps (at tt from 9.75 to 9.87 ps), because the mean fast-line delays of the skew scan no longer take in the slots below a set skew of 3 ps, where the two edges meet in mon_in. Every hit count at the codes both runs hold is the same, and so are the zero lag (code 9.00), the lags (5.95 and -1.98 ps), error_ps 0.598, phase_error_ps 0.048 and power_mw 0.2148.
+
 At 724.6 s the bench takes 12.1 CPU-minutes at tt against about 10 in the plan. The 152 sample slots alone are 38 ns, about 7.6 minutes at 12 CPU-s per ns, and doc/failures/monitor_bench_cpu.md lists what could take the rest.
 
 ### Earlier runs

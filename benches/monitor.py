@@ -27,13 +27,12 @@ PLACE_DELAY = 1.6e-9          # longest line delay expected before placement
 FILL = 6                      # clock edges before the first edge that crosses both lines
 SAMPLES = 2                   # settled edges a placement setting, one after each period
 CHANGE_MARGIN = 20e-12        # first sample after a change of m or mode enters this much after it settles
-MODE_WAIT = 50e-12            # mode alone changes this long after the previous slot's clock and reference fall
 FIRST_PARITY = {"a": 0, "b": 1, "z": 0, "c": 0}   # slot index of each sweep's first sample, modulo 2
 STEP = 2e-12                  # step cap, checked against 0.5 ps in doc/monitor.md
-# Skews set at the sources, ref_end after del_end. The fast lines and mon_in take 3 to 6 ps
-# off them, and below a set skew of about 3 ps the measured skew stops falling. Offsets of
-# 6.5 to 15 ps have been seen, so the scan steps 1 ps over that span and 2 ps outside it.
-SKEWS = [1e-12 * s for s in [4, 6] + list(range(8, 23)) + [24]]
+# Skews set at the sources, ref_end after del_end. The lines take 1 to 2.5 ps off them, and the
+# hit flop has turned between set skews of 7 and 18 ps, so the scan steps 1 ps from 5 to 19 ps
+# and 2 ps outside that.
+SKEWS = [1e-12 * s for s in [1, 3] + list(range(5, 20)) + [21, 23]]
 ZERO_WINDOW = 6e-12
 START = 300e-12               # first clock edge, after the power-up transient
 SWEEP_TAIL = 100e-12          # sweep run end after the last slot's edge leaves del_end
@@ -148,10 +147,6 @@ def deck(env, name, slots, changes, stop, probes):
     return "\n".join(lines) + "\n"
 
 
-def mode_only(previous, slot):
-    return slot.mode != previous.mode and (slot.cells, slot.slow) == (previous.cells, previous.slow)
-
-
 def controls(slots, delay_of):
     """Level changes of mode, ref_slow, m1..m24 and n1..n64, one list per net."""
     nets = {"mode": [], "ref_slow": []}
@@ -174,11 +169,7 @@ def controls(slots, delay_of):
             # waits for the last edge with the old setting, and the slots in flight
             # across it must be dropped ones.
             t_code = t_settings = previous.clk + delay_of(previous) + 20e-12
-            if mode_only(previous, slot):
-                # mode steers only mon_in, so it changes while both of its inputs stand low
-                t_settings = max(previous.clk, previous.ref) + HIGH + EDGE + MODE_WAIT
-                changed = t_settings + CODE_EDGE
-            elif (slot.mode, slot.cells, slot.slow) != (previous.mode, previous.cells, previous.slow):
+            if (slot.mode, slot.cells, slot.slow) != (previous.mode, previous.cells, previous.slow):
                 changed = t_settings + CODE_EDGE
         if slot.use is not None and slot.clk < changed:
             fail(f"sample slot at {1e9 * slot.clk:.3f} ns enters the lines before m or mode settles")
@@ -427,14 +418,12 @@ def zero_lag(cell_step, fast, reference_fast, offset, top):
     return zero
 
 
-def gap_after(delay, mode_change_only=False):
+def gap_after(delay):
     """Slots dropped after a change of m or mode. The change waits until the last edge
-    with the old setting has left del_end, or for a change of mode alone until the last
-    pulse has left the clock inputs. The edge before the first sample must then enter
-    both lines CHANGE_MARGIN after the change has settled, whatever the swing or lag,
-    because a switched load only settles over the low phase that precedes an edge."""
-    wait = HIGH + EDGE + MODE_WAIT if mode_change_only else delay + 20e-12
-    span = wait + CODE_EDGE + CHANGE_MARGIN + SWING + max(abs(lag) for lag in LAGS)
+    with the old setting has left del_end. The edge before the first sample must then
+    enter both lines CHANGE_MARGIN after the change has settled, whatever the swing or
+    lag, because a switched load only settles over the low phase that precedes an edge."""
+    span = delay + 20e-12 + CODE_EDGE + CHANGE_MARGIN + SWING + max(abs(lag) for lag in LAGS)
     return max(0, math.ceil(span / PERIOD))
 
 
@@ -451,7 +440,7 @@ def sweep_slots(cells, stride, codes_a, codes_b, codes_z, codes_c, delay_of):
     slots = [Slot(0, cells, stride * codes_a[0]) for _ in range(FILL)]
     for name, mode, sweep_cells, slow, codes in sweeps:
         if name != "a":
-            dropped = gap_after(delay_of(slots[-1]), mode_only(slots[-1], Slot(mode, sweep_cells, 0, slow=slow)))
+            dropped = gap_after(delay_of(slots[-1]))
             # Each sweep starts on the slot parity it always had. The hit flop leans
             # towards its last decision, so swapping the two samples of every code moved
             # the +6 ps lag by a code at ss.

@@ -191,52 +191,15 @@ def test_gap_known_answer():
     assert monitor.gap_after(1.1e-9) == 5
     assert monitor.gap_after(1.2e-9) == 6
     assert monitor.gap_after(0.1e-9) == 1
-    # mode alone waits 190 ps for the last pulse, not for the line delay
-    assert monitor.gap_after(1.1e-9, True) == 1
 
 
-def zero_to_phase(dropped):
-    slots = [monitor.Slot(0, 0, 9, ("z", 9), slow=1) for _ in range(2)]
-    slots += [monitor.Slot(1, 0, 0, slow=1) for _ in range(dropped)]
-    slots += [monitor.Slot(1, 0, 0, ("c", 0), slow=1) for _ in range(2)]
-    for k, slot in enumerate(slots):
-        if slot.mode == 1:
-            slot.lag = monitor.LAGS[k % 2]
-    monitor.clock_times(slots, 0.0)
-    return slots
-
-
-def test_mode_alone_changes_once_the_last_pulse_has_passed():
-    slots = zero_to_phase(monitor.gap_after(0.85e-9, True))
-    delay = 0.85e-9
-    nets = monitor.controls(slots, lambda slot: delay)
-    last = slots[1]
-    assert first_change(nets["mode"]) == pytest.approx(last.clk + 190e-12)
-    assert nets["ref_slow"] == [(0.0, 1)] and nets["m1"] == [(0.0, 0)]
-    # the vernier code still waits for the last zero-sweep edge to leave del_end
-    assert nets["n9"][1][0] == pytest.approx(last.clk + delay + 20e-12)
-
-
-def test_sample_inside_a_mode_change_fails():
-    slots = zero_to_phase(0)
-    slots[2].clk = slots[2].ref = slots[1].clk + 150e-12
-    with pytest.raises(SystemExit):
-        monitor.controls(slots, lambda slot: 0.85e-9)
-
-
-def test_sweep_drops_one_slot_for_mode_alone_and_ends_on_one_closing_slot():
+def test_sweep_ends_on_one_closing_slot():
     def delay_of(slot):
         return 0.83e-9 + slot.cells * 19.8e-12 + slot.code * 1e-12
 
     slots = monitor.sweep_slots(11, 1, list(range(9, 35)), list(range(27, 41)), list(range(3, 17)),
                                 list(range(0, 23)), delay_of)
     monitor.controls(slots, delay_of)
-    last_zero = max(k for k, slot in enumerate(slots) if slot.use is not None and slot.use[0] == "z")
-    first_phase = min(k for k, slot in enumerate(slots) if slot.use is not None and slot.use[0] == "c")
-    assert first_phase - last_zero - 1 in (1, 2) and first_phase % 2 == 0
-    last_b = max(k for k, slot in enumerate(slots) if slot.use is not None and slot.use[0] == "b")
-    first_zero = min(k for k, slot in enumerate(slots) if slot.use is not None and slot.use[0] == "z")
-    assert first_zero - last_b - 1 >= monitor.gap_after(delay_of(slots[last_b]))
     assert slots[-2].use == ("c", 22) and slots[-1].use is None and slots[-1].mode == 1
 
 

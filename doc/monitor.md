@@ -91,7 +91,7 @@ tests/test_histogram.py holds known-answer cases: two clean steps at codes 12 an
 
 benches/monitor.py is the `monitor` command bench. Every run holds mon_in, opd, vernier, the hit and mirror flops and div9 from spice/monitor.sp, driven from 50 ohm sources with 15 ps edges. The hit output drives a tspc_dff clocked by smp, as the logic's first counter flop, on its own supply. Codes and modes come from PWL sources, as the logic would set them. Every run starts from rest (`uic`) because the TSPC stages leave no operating point (doc/failures/monitor_operating_point.md). The runs go one after another, one ngspice process at a time.
 
-1. **Placement run.** One run at 250 ps holds the skew scan and then three OPD settings. The skew scan is phase mode with m = 0, code 0 and both lines fast. The sources set ref_end behind del_end by 4 and 6 ps, then 8 to 22 ps in steps of 1 ps, then 24 ps. The fast lines and mon_in take 3 to 6 ps off the set skew, so every decision offset seen so far (6.5 to 15 ps) falls in the 1 ps part. Below a set skew of about 3 ps the measured skew stopped falling at every corner of the clean-clone run of 0f4ab2a, so the scan starts above that. The bench measures that skew on the line-end edges of each slot and reads the hit flop, and the decision offset is taken halfway between the last skew that reads 1 and the first that reads 0. The run fails if the readings are not all 1 below and all 0 above one point, or if they do not change at all. The scan also gives the delays of both fast lines. The run then holds m = 11 at code 0, m = 11 at code 32 and m = 10 at code 32, each for seven dropped edges and two settled ones (one after each period), which give the load step, T_O and the delays at code 0. One more edge closes the run.
+1. **Placement run.** One run at 250 ps holds the skew scan and then three OPD settings. The skew scan is phase mode with m = 0, code 0 and both lines fast. The sources set ref_end behind del_end by 1 and 3 ps, then 5 to 19 ps in steps of 1 ps, then 21 and 23 ps. The lines take 1 to 2.5 ps off the set skew, and the hit flop turned between set skews of 7 and 8 ps (ff) and 13 and 14 ps (ss) in the clean-clone run of 0f4ab2a, so every decision offset seen so far (6.5 to 15 ps) is read in the 1 ps part. The bench measures that skew on the line-end edges of each slot and reads the hit flop, and the decision offset is taken halfway between the last skew that reads 1 and the first that reads 0. The run fails if the readings are not all 1 below and all 0 above one point, or if they do not change at all. The scan also gives the delays of both fast lines. The run then holds m = 11 at code 0, m = 11 at code 32 and m = 10 at code 32, each for seven dropped edges and two settled ones (one after each period), which give the load step, T_O and the delays at code 0. One more edge closes the run.
 2. **Choice of m.** The bench picks the stride and, of the m whose period window and gain window both fit the 64 loads, the one that needs the fewest loads (doc/failures/monitor_vernier_duty.md). The period window is centred where the delayed line trails the next reference edge by the decision offset, not where the two edges coincide (doc/failures/monitor_window_offset.md). If this m is not 11, placement_d measures it at code 0 (seven dropped edges, two settled ones and a closing edge), because the cell increments are not equal along the line, and the windows are placed from that delay. The logic would reach the same setting after its OPD search and one more back-off where the window allows it.
 3. **Sweep run.** The clock period alternates 242 and 258 ps. Sweep A holds m and steps the vernier over ±12 ps around the nominal transition. Sweep B holds m - 1 and covers ±6 ps around the shorter period's transition. Sweep Z (the zero sweep) is mode 0 with m = 0 and the first reference cell slow, over ±6 ps around the predicted zero lag. Sweep C is phase mode with a 250 ps reference and the sample clock 6 ps behind it on even cycles and 2 ps ahead on odd cycles, over ±12 ps around the predicted zero lag. The phase window is cut at code 0, so it spans lags from -12 ps up to the zero-lag delay (about +11 ps). One closing slot follows the last sample so that its decision can be read, and the run ends 100 ps after that slot's edge is due at del_end.
 
@@ -99,11 +99,11 @@ Every code gets two samples, one on an even and one on an odd cycle, so each per
 
 The transient step is capped at 2 ps. The line edges take 15 to 60 ps, and the cap sets the run time because a line edge is always in flight somewhere. A comparison with a 0.5 ps cap at tt is under Results.
 
-Power-up leaves a few stray edges at the line ends, and a change of m can drop an edge from the delayed line, so no edge is paired by counting across a change (doc/failures/monitor_edge_pairing.md). The last setting of a placement run is paired from the run's last edges, which no later change can disturb. The closing edge is not measured, because the last edge of a run read up to 1.3 ps early at ss. Every earlier setting, and every sample of the sweep run, takes the edge nearest to its predicted time. In the placement run each prediction is built from the setting after it (T_O taken as 20 ps and a load as 1 ps, then the measured values), so it is off by a few picoseconds against the 100 ps that the pairing allows. Every setting changes 20 ps after the previous slot's edge leaves del_end, so no sample edge meets a load or an OPD cell while it switches. The placement runs take 1.6 ns as that delay, since they run before it is known. A change of m or mode therefore waits for the last edge launched with the old setting. In the sweep run the slots that follow it are dropped until the edge before the first sample can enter both lines 20 ps after the change has settled, allowing for the 8 ps swing and the 6 ps lag. This is five slots at about 1.05 ns of line delay. A change of mode alone, from sweep Z to sweep C, switches only mon_in. It is made 50 ps after the last zero-sweep pulse has fallen at both clock inputs, while both stand low, so one slot is dropped (two where the slot parity asks for it). A switched load settles only over the low phase that precedes an edge, so the first edge that enters after a change is not yet settled (at ss the first edge after m went from 0 to 11 read 0.6 ps late). The placement runs drop seven edges after a change for the same reason. The bench fails before simulating if a sample slot would enter the lines before such a change has settled (doc/failures/monitor_vernier_duty.md). Waveforms stay in the run folder as placement.txt, placement_d.txt and sweep.txt, and the hit counts as counts.json. The bench prints the CPU time of each ngspice run (`cpu NAME: N s`).
+Power-up leaves a few stray edges at the line ends, and a change of m can drop an edge from the delayed line, so no edge is paired by counting across a change (doc/failures/monitor_edge_pairing.md). The last setting of a placement run is paired from the run's last edges, which no later change can disturb. The closing edge is not measured, because the last edge of a run read up to 1.3 ps early at ss. Every earlier setting, and every sample of the sweep run, takes the edge nearest to its predicted time. In the placement run each prediction is built from the setting after it (T_O taken as 20 ps and a load as 1 ps, then the measured values), so it is off by a few picoseconds against the 100 ps that the pairing allows. Every setting changes 20 ps after the previous slot's edge leaves del_end, so no sample edge meets a load or an OPD cell while it switches. The placement runs take 1.6 ns as that delay, since they run before it is known. A change of m or mode therefore waits for the last edge launched with the old setting. In the sweep run the slots that follow it are dropped until the edge before the first sample can enter both lines 20 ps after the change has settled, allowing for the 8 ps swing and the 6 ps lag. This is five slots at about 1.05 ns of line delay. A switched load settles only over the low phase that precedes an edge, so the first edge that enters after a change is not yet settled (at ss the first edge after m went from 0 to 11 read 0.6 ps late). The placement runs drop seven edges after a change for the same reason. The bench fails before simulating if a sample slot would enter the lines before such a change has settled (doc/failures/monitor_vernier_duty.md). Waveforms stay in the run folder as placement.txt, placement_d.txt and sweep.txt, and the hit counts as counts.json. The bench prints the CPU time of each ngspice run (`cpu NAME: N s`).
 
 The bench fails on any ngspice error in its logs, a waveform file that is short or garbled, a line edge more than 0.4 of a period from its expected time, a hit output between 20% and 80% of vdd when read (in the skew scan too), a skew scan that does not bracket one decision point, placement delays that disagree between the last two edges of a run, windows that no longer fit after placement_d, a wrong strobe spacing or capture, or any decoding error.
 
-tests/test_monitor_bench.py checks the bench's own arithmetic without ngspice: slot timing and settings, edge crossings, windows, the choice of m with and without a decision offset, the decision offset from known readings in either order (readings reversed, never changing or garbled must fail), the zero-lag point and its fit, the hit level check, the slots dropped after a change (one more than the settings check needs, one for a change of mode alone), the pairing from the end of a run and from a prediction, and the whole placement run on made-up waveforms with two stray power-up edges and an edge lost at the change of m (a known load step, T_O, fast delays and offset).
+tests/test_monitor_bench.py checks the bench's own arithmetic without ngspice: slot timing and settings, edge crossings, windows, the choice of m with and without a decision offset, the decision offset from known readings in either order (readings reversed, never changing or garbled must fail), the zero-lag point and its fit, the hit level check, the slots dropped after a change (one more than the settings check needs), the pairing from the end of a run and from a prediction, and the whole placement run on made-up waveforms with two stray power-up edges and an edge lost at the change of m (a known load step, T_O, fast delays and offset).
 
 | figure | meaning |
 |---|---|
@@ -162,32 +162,24 @@ At ss the intermediate version (`signoff sim signoff/micskew.toml monitor --corn
 
 ### Second cut
 
-Three more parts of the runs were cut, with every sweep, window and sample count as it was:
+Two more parts of the runs were cut, with every sweep, window and sample count as it was:
 
-- The skew scan holds 18 slots instead of 25 (see Testbench).
-- The change of mode alone between sweeps Z and C drops one or two slots instead of four or five.
+- The skew scan holds 19 slots instead of 25 (see Testbench).
 - The sweep run ends on one closing slot, 100 ps after its edge, instead of two slots and 500 ps.
 
-The before figures are from the clean-clone sign-off run of 0f4ab2a (its run folder), and the after figures from `signoff sim signoff/micskew.toml monitor --corner tt --at wire_scale=1 -j 1 --out DIR` on this bench. Both are from the schematic, on a machine with a load average of about 8 on 8 cores. CPU of each run is from the bench's `cpu` lines and the bench total from cpu_seconds.
+The before figures are from the clean-clone sign-off run of 0f4ab2a (its run folders), and the after figures from `signoff sim signoff/micskew.toml monitor --corner C --at wire_scale=1 -j 1 --out DIR` on this bench. Both are from the schematic. CPU of each run is from the bench's `cpu` lines and the bench total from cpu_seconds.
 
-| run | simulated before (ns) | CPU before (s) | simulated after (ns) | CPU after (s) |
+| corner, run | simulated before (ns) | CPU before (s) | simulated after (ns) | CPU after (s) |
 |---|---|---|---|---|
-| placement | 16.91 | 221 | 15.14 | 191 |
-| sweep | 45.40 | 564 | 44.26 | 533 |
-| bench | 62.3 | 785.7 | 59.4 | 724.6 |
+| tt, placement | 16.91 | 221 | 15.41 | 143 |
+| tt, sweep | 45.40 | 564 | 44.76 | 478 |
+| tt, bench | 62.3 | 785.7 | 60.2 | 622.0 |
 
-Every printed figure and every hit count in counts.json came out the same: error_ps 0.602, power_mw 0.2529, phase_error_ps 0.925, a load step of 1.012 ps, T_O 19.76 ps, a flop offset of 8.42 ps, m = 11, shift 19.00 codes, T_F 1.075 ps and windows from codes 9, 27, 3 and 0.
+At tt every printed figure and every hit count in counts.json came out the same: error_ps 0.602, power_mw 0.2529, phase_error_ps 0.925, a load step of 1.012 ps, a flop offset of 8.42 ps, m = 11, shift 19.00 codes, T_F 1.075 ps and windows from codes 9, 27, 3 and 0. T_O read 19.75 ps against 19.76 ps. Simulated time fell by 3.4%. The machine held a load average of about 4.5 during the after run against about 8 during the sign-off run, so the CPU fell by more (9.3 and 10.7 CPU-s per ns against 13.1 and 12.4). At the sign-off run's rate the bench would take about 757 s, 12.6 CPU-minutes against about 10 in the plan.
 
-The same bench was run at ss and at tt with wire_scale 2 (`--corner ss --at wire_scale=1` and `--corner tt --at wire_scale=2`), against the same corners of the clean-clone run:
+Two other cuts were tried and taken out again (doc/failures/monitor_bench_cpu.md, Attempt 2). A change of mode alone, from sweep Z to sweep C, was made 50 ps after the last zero-sweep pulse instead of after the whole line delay, which dropped one or two slots instead of four or five. A first scan held set skews of 4, 6, 8 to 22 and 24 ps. With both, the bench gave every printed figure and hit count of the clean-clone run at tt (724.6 s: placement 191 s, sweep 533 s, 59.4 ns). At ss (695.8 s against 724.3 s) and at tt with wire_scale 2 (692.3 s against 823.5 s) every decoded figure came out the same. At ss the zero sweep started a code higher, because the predicted zero lag moved from 9.61 to 9.84 ps. The line-end delays of the skew scan vary with the skew by up to 1.2 ps (the reference line's rises as ref leaves clk behind, and the delayed line's steps by 0.6 ps where the hit flop turns), so their means depend on the skews the scan holds. With wire_scale 2, T_O read 19.72 ps against 19.73 ps. At ff (984.7 s against 966.2 s) the flop turned between set skews of 7 and 8 ps, outside the 1 ps part of that scan, so the offset read 6.00 ps against 6.54 ps and the windows moved up a code, with the same decoded figures and power_mw 0.3068 against 0.3066. The scan now steps 1 ps from 5 to 19 ps. With it and the short change of mode, the ff sweep run stopped at 43.2 ns on 'Timestep too small' at the code source of n64 (see Hazards), so the change of mode again waits for the whole line delay, and the sweep deck is the one of the clean-clone run up to its closing slot.
 
-| corner | CPU before (s) | CPU after (s) | runs after (s) |
-|---|---|---|---|
-| ss | 724.3 | 695.8 | placement 147, placement_d 36, sweep 512 |
-| tt, wire_scale 2 | 823.5 | 692.3 | placement 151, sweep 540 |
-
-The machine was less loaded for these two runs, so their CPU fell by more than their simulated time. Every printed figure came out the same at both, with two exceptions. With wire_scale 2, T_O read 19.72 ps against 19.73 ps. At ss the zero sweep started at code 3 instead of 2, and the phase sweep held one code more at its top. The predicted zero lag moved from 9.61 to 9.84 ps (at tt from 9.75 to 9.87 ps), because the mean fast-line delays of the skew scan no longer take in the slots below a set skew of 3 ps, where the two edges meet in mon_in. Every hit count at the codes both runs hold is the same, and so are the zero lag (code 9.00), the lags (5.95 and -1.98 ps), error_ps 0.598, phase_error_ps 0.048 and power_mw 0.2148.
-
-At 724.6 s the bench takes 12.1 CPU-minutes at tt against about 10 in the plan. The 152 sample slots alone are 38 ns, about 7.6 minutes at 12 CPU-s per ns, and doc/failures/monitor_bench_cpu.md lists what could take the rest.
+The 152 sample slots alone are 38 ns, about 7.6 minutes at 12 CPU-s per ns, and doc/failures/monitor_bench_cpu.md lists what could take the rest.
 
 ### Earlier runs
 
@@ -195,5 +187,5 @@ Before these changes no sweep had decoded at any corner. At tt every slot was re
 
 ## Hazards
 
-- The switched loads draw their channel charge from the code nets. When the loads' channels were tied straight to the vdd rail in a scratch run, trap integration stalled at steps of 0.02 ps. The code nets are driven from their own sources here, as they will be from logic outputs on the die.
+- The switched loads draw their channel charge from the code nets. When the loads' channels were tied straight to the vdd rail in a scratch run, trap integration stalled at steps of 0.02 ps. The code nets are driven from their own sources here, as they will be from logic outputs on the die. A sweep deck at ff whose phase sweep started 0.75 ns earlier than usual stopped at 43.2 ns on 'Timestep too small' at the source of n64, so a change to a sweep's timeline must be run at every corner.
 - T_O is about 20 ps and the fast cell is about 26 ps at tt, so each OPD line is near 0.8 ns long and holds three clock edges at once. Every setting must be held until the edges in flight have left the cell that changed.

@@ -11,7 +11,7 @@ The placement runs and the skew run became one run, with two settled edges a set
 - The skew scan steps 1 ps over set skews of 5 to 19 ps, where the hit flop has turned at every corner so far (between 7 and 8 ps at ff and between 13 and 14 ps at ss), and 2 ps outside it, from 1 to 23 ps. It holds 19 slots instead of 25.
 - The sweep run ends on one closing slot, 100 ps after its edge is due at del_end, instead of two slots and 500 ps.
 
-At tt (`signoff sim signoff/micskew.toml monitor --corner tt --at wire_scale=1 -j 1 --out DIR`, schematic) the placement run fell from 16.91 to 15.41 ns and the sweep run from 45.40 to 44.76 ns, 3.4% in all, with every printed figure and hit count as in the clean-clone run of 0f4ab2a except T_O (19.75 ps against 19.76 ps). The bench took 622.0 s against 785.7 s, most of the difference from a quieter machine, and about 757 s at the sign-off run's CPU per ns. That is 12.6 CPU-minutes against about 10.
+At tt (`signoff sim signoff/micskew.toml monitor --corner tt --at wire_scale=1 -j 1 --out DIR`, schematic) the placement run fell from 16.91 to 15.41 ns and the sweep run from 45.40 to 44.76 ns, 3.4% in all, with every printed figure and hit count as in the clean-clone run of 0f4ab2a except T_O (19.75 ps against 19.76 ps). The bench took 622.0 s against 785.7 s, most of the difference from a quieter machine, and about 757 s at the sign-off run's CPU per ns. That is 12.6 CPU-minutes against about 10. At ff every figure and hit count came out the same, in 767.4 s against 966.2 s.
 
 Two more cuts were tried and taken out:
 

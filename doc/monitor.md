@@ -179,7 +179,7 @@ The before figures are from the clean-clone sign-off run of 0f4ab2a (its run fol
 | ff, sweep | 50.18 | 689 | 49.53 | 567 |
 | ff, bench | 71.7 | 966.2 | 69.6 | 767.4 |
 
-At tt every printed figure and every hit count in counts.json came out the same: error_ps 0.602, power_mw 0.2529, phase_error_ps 0.925, a load step of 1.012 ps, a flop offset of 8.42 ps, m = 11, shift 19.00 codes, T_F 1.075 ps and windows from codes 9, 27, 3 and 0. T_O read 19.75 ps against 19.76 ps. Simulated time fell by 3.4%. The machine held a load average of about 4.5 during the after run against about 8 during the sign-off run, so the CPU fell by more (9.3 and 10.7 CPU-s per ns against 13.1 and 12.4). At the sign-off run's rate the bench would take about 757 s, 12.6 CPU-minutes against about 10 in the plan. At ff every printed figure and every hit count came out as in the clean-clone run, T_O included.
+At tt every printed figure and every hit count in counts.json came out the same: error_ps 0.602, power_mw 0.2529, phase_error_ps 0.925, a load step of 1.012 ps, a flop offset of 8.42 ps, m = 11, shift 19.00 codes, T_F 1.075 ps and windows from codes 9, 27, 3 and 0. T_O read 19.75 ps against 19.76 ps. Simulated time fell by 3.4%. The machine held a load average of about 4.5 during the after run against about 8 during the sign-off run, so the CPU fell by more (9.3 and 10.7 CPU-s per ns against 13.1 and 12.4). At the sign-off run's rate the bench would take about 757 s, 12.6 CPU-minutes against about 10 in the plan. At ff every printed figure and every hit count came out as in the clean-clone run, T_O included. The final bench has not been run at ss or at tt with wire_scale 2, which only the runs of the first version below cover.
 
 Two other cuts were tried and taken out again (doc/failures/monitor_bench_cpu.md, Attempt 2). A change of mode alone, from sweep Z to sweep C, was made 50 ps after the last zero-sweep pulse instead of after the whole line delay, which dropped one or two slots instead of four or five. A first scan held set skews of 4, 6, 8 to 22 and 24 ps. With both, the bench gave every printed figure and hit count of the clean-clone run at tt (724.6 s: placement 191 s, sweep 533 s, 59.4 ns). At ss (695.8 s against 724.3 s) and at tt with wire_scale 2 (692.3 s against 823.5 s) every decoded figure came out the same. At ss the zero sweep started a code higher, because the predicted zero lag moved from 9.61 to 9.84 ps. The line-end delays of the skew scan vary with the skew by up to 1.2 ps (the reference line's rises as ref leaves clk behind, and the delayed line's steps by 0.6 ps where the hit flop turns), so their means depend on the skews the scan holds. With wire_scale 2, T_O read 19.72 ps against 19.73 ps. At ff (984.7 s against 966.2 s) the flop turned between set skews of 7 and 8 ps, outside the 1 ps part of that scan, so the offset read 6.00 ps against 6.54 ps and the windows moved up a code, with the same decoded figures and power_mw 0.3068 against 0.3066. The scan now steps 1 ps from 5 to 19 ps. With it and the short change of mode, the ff sweep run stopped at 43.2 ns on 'Timestep too small' at the code source of n64 (see Hazards), so the change of mode again waits for the whole line delay, and the sweep deck is the one of the clean-clone run up to its closing slot.
 

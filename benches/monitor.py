@@ -29,9 +29,13 @@ SAMPLES = 2                   # settled edges a placement setting, one after eac
 CHANGE_MARGIN = 20e-12        # first sample after a change of m or mode enters this much after it settles
 FIRST_PARITY = {"a": 0, "b": 1, "z": 0, "c": 0}   # slot index of each sweep's first sample, modulo 2
 STEP = 2e-12                  # step cap, checked against 0.5 ps in doc/monitor.md
-SKEWS = [1e-12 * s for s in range(-1, 24)]   # ref_end after del_end, skew run
+# Skews set at the sources, ref_end after del_end. The lines take 1 to 2.5 ps off them, and the
+# hit flop has turned between set skews of 7 and 18 ps, so the scan steps 1 ps from 5 to 19 ps
+# and 2 ps outside that.
+SKEWS = [1e-12 * s for s in [1, 3] + list(range(5, 20)) + [21, 23]]
 ZERO_WINDOW = 6e-12
 START = 300e-12               # first clock edge, after the power-up transient
+SWEEP_TAIL = 100e-12          # sweep run end after the last slot's edge leaves del_end
 
 
 def fail(message):
@@ -185,9 +189,9 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(env, name, slots, delay_of, probes):
+def run(env, name, slots, delay_of, probes, tail=2 * PERIOD):
     folder = env["SIGNOFF_DIR"]
-    stop = slots[-1].clk + delay_of(slots[-1]) + 2 * PERIOD
+    stop = slots[-1].clk + delay_of(slots[-1]) + tail
     text = deck(env, name, slots, controls(slots, delay_of), stop, probes)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -444,7 +448,8 @@ def sweep_slots(cells, stride, codes_a, codes_b, codes_z, codes_c, delay_of):
             slots += [Slot(mode, sweep_cells, stride * codes[0], slow=slow) for _ in range(dropped)]
         for code in codes:
             slots += [Slot(mode, sweep_cells, stride * code, (name, code), slow=slow) for _ in range(2)]
-    slots += [Slot(1, 0, stride * codes_c[-1]) for _ in range(2)]
+    # One closing slot gives the last sample an edge to be read before.
+    slots.append(Slot(1, 0, stride * codes_c[-1], slow=1))
     for k, slot in enumerate(slots):
         if slot.mode == 1:
             slot.lag = LAGS[k % 2]
@@ -484,7 +489,7 @@ def main():
     slots = sweep_slots(cells, stride, codes_a, codes_b, codes_z, codes_c, delay_of)
 
     probes = ["v(xmon.del_end)", "v(xmon.ref_end)", "v(hit)", "v(smp)", "v(sample)", "i(vdd)"]
-    waves = run(env, "sweep", slots, delay_of, probes)
+    waves = run(env, "sweep", slots, delay_of, probes, SWEEP_TAIL)
     time = waves["time"]
     edges = rising(time, waves["v(xmon.del_end)"], vdd / 2)
 

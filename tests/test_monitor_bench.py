@@ -193,6 +193,16 @@ def test_gap_known_answer():
     assert monitor.gap_after(0.1e-9) == 1
 
 
+def test_sweep_ends_on_one_closing_slot():
+    def delay_of(slot):
+        return 0.83e-9 + slot.cells * 19.8e-12 + slot.code * 1e-12
+
+    slots = monitor.sweep_slots(11, 1, list(range(9, 35)), list(range(27, 41)), list(range(3, 17)),
+                                list(range(0, 23)), delay_of)
+    monitor.controls(slots, delay_of)
+    assert slots[-2].use == ("c", 22) and slots[-1].use is None and slots[-1].mode == 1
+
+
 def settled_edges(slots, delays):
     return np.array([slot.clk + delays(slot) for slot in slots])
 
@@ -292,7 +302,7 @@ def test_placement_known_answer(monkeypatch, drop_at_change):
     assert 1e12 * fast == pytest.approx(1e12 * FAST, abs=1e-6)
     assert 1e12 * reference == pytest.approx(1e12 * REFERENCE, abs=1e-6)
     assert 1e12 * reference_fast == pytest.approx(1e12 * REFERENCE, abs=1e-6)
-    # skews of -1 .. 23 ps; the flop reads 1 up to 8 ps and 0 from 9 ps
+    # skews of 1 to 21 ps after the line mismatch; the flop reads 1 up to 8 ps and 0 from 9 ps
     assert 1e12 * offset == pytest.approx(8.5)
 
 

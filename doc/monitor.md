@@ -91,9 +91,9 @@ tests/test_histogram.py holds known-answer cases: two clean steps at codes 12 an
 
 benches/monitor.py is the `monitor` command bench. Every run holds mon_in, opd, vernier, the hit and mirror flops and div9 from spice/monitor.sp, driven from 50 ohm sources with 15 ps edges. The hit output drives a tspc_dff clocked by smp, as the logic's first counter flop, on its own supply. Codes and modes come from PWL sources, as the logic would set them. Every run starts from rest (`uic`) because the TSPC stages leave no operating point (doc/failures/monitor_operating_point.md). The runs go one after another, one ngspice process at a time.
 
-1. **Placement run.** One run at 250 ps holds the skew scan and then three OPD settings. The skew scan is phase mode with m = 0, code 0 and both lines fast. The sample clock leads the reference by 1 ps more on every slot, so that ref_end trails del_end by -1 to +23 ps. The bench measures that skew on the line-end edges of each slot and reads the hit flop, and the decision offset is taken halfway between the last skew that reads 1 and the first that reads 0. The run fails if the readings are not all 1 below and all 0 above one point, or if they do not change at all. The scan also gives the delays of both fast lines. The run then holds m = 11 at code 0, m = 11 at code 32 and m = 10 at code 32, each for seven dropped edges and two settled ones (one after each period), which give the load step, T_O and the delays at code 0. One more edge closes the run.
+1. **Placement run.** One run at 250 ps holds the skew scan and then three OPD settings. The skew scan is phase mode with m = 0, code 0 and both lines fast. The sources set ref_end behind del_end by 1 and 3 ps, then 5 to 19 ps in steps of 1 ps, then 21 and 23 ps. The lines take 1 to 2.5 ps off the set skew, and the hit flop turned between set skews of 7 and 8 ps (ff) and 13 and 14 ps (ss) in the clean-clone run of 0f4ab2a, so every decision offset seen so far (6.5 to 15 ps) is read in the 1 ps part. The bench measures that skew on the line-end edges of each slot and reads the hit flop, and the decision offset is taken halfway between the last skew that reads 1 and the first that reads 0. The run fails if the readings are not all 1 below and all 0 above one point, or if they do not change at all. The scan also gives the delays of both fast lines. The run then holds m = 11 at code 0, m = 11 at code 32 and m = 10 at code 32, each for seven dropped edges and two settled ones (one after each period), which give the load step, T_O and the delays at code 0. One more edge closes the run.
 2. **Choice of m.** The bench picks the stride and, of the m whose period window and gain window both fit the 64 loads, the one that needs the fewest loads (doc/failures/monitor_vernier_duty.md). The period window is centred where the delayed line trails the next reference edge by the decision offset, not where the two edges coincide (doc/failures/monitor_window_offset.md). If this m is not 11, placement_d measures it at code 0 (seven dropped edges, two settled ones and a closing edge), because the cell increments are not equal along the line, and the windows are placed from that delay. The logic would reach the same setting after its OPD search and one more back-off where the window allows it.
-3. **Sweep run.** The clock period alternates 242 and 258 ps. Sweep A holds m and steps the vernier over ±12 ps around the nominal transition. Sweep B holds m - 1 and covers ±6 ps around the shorter period's transition. Sweep Z (the zero sweep) is mode 0 with m = 0 and the first reference cell slow, over ±6 ps around the predicted zero lag. Sweep C is phase mode with a 250 ps reference and the sample clock 6 ps behind it on even cycles and 2 ps ahead on odd cycles, over ±12 ps around the predicted zero lag. The phase window is cut at code 0, so it spans lags from -12 ps up to the zero-lag delay (about +11 ps).
+3. **Sweep run.** The clock period alternates 242 and 258 ps. Sweep A holds m and steps the vernier over ±12 ps around the nominal transition. Sweep B holds m - 1 and covers ±6 ps around the shorter period's transition. Sweep Z (the zero sweep) is mode 0 with m = 0 and the first reference cell slow, over ±6 ps around the predicted zero lag. Sweep C is phase mode with a 250 ps reference and the sample clock 6 ps behind it on even cycles and 2 ps ahead on odd cycles, over ±12 ps around the predicted zero lag. The phase window is cut at code 0, so it spans lags from -12 ps up to the zero-lag delay (about +11 ps). One closing slot follows the last sample so that its decision can be read, and the run ends 100 ps after that slot's edge is due at del_end.
 
 Every code gets two samples, one on an even and one on an odd cycle, so each period or lag is sampled once a code. The hit flop decides at every del_end edge, and the bench reads each decision half a period after its edge rather than only at the strobe. For a clock that repeats every two cycles, two consecutive decisions equal two strobed samples nine cycles apart, and this cuts the run by a factor of 9. The strobe is still checked in the same run: smp must rise every ninth del_end edge (two strobe intervals may span the dropped edges of the setting changes), and the counter flop must hold the hit that preceded each strobe.
 
@@ -160,11 +160,36 @@ Every printed figure came out the same: error_ps 0.602, power_mw 0.2529, phase_e
 
 At ss the intermediate version (`signoff sim signoff/micskew.toml monitor --corner ss --at wire_scale=1 -j 1`, 770.5 s of CPU: placement 211 s, placement_d 49 s, sweep 510 s) gave error_ps 0.598, phase_error_ps 0.048 and power_mw 0.2148, as in the table, with m = 8 and T_F 1.323 ps. Its first edge after m went from 0 to 11 read 0.6 ps late, which moved the load step to 1.196 ps and T_O to 23.79 ps against 1.210 and 24.20 ps, and m = 8 came out 4.84 ps below its extrapolation against 3.3 ps. The bench now drops one edge more after every change. At ss that version (`signoff sim signoff/micskew.toml monitor --corner ss --at wire_scale=1 -j 1`, 770 s: placement 181 s, placement_d 37 s, sweep 552 s) gave error_ps 0.598 and power_mw 0.2148 as before, but phase_error_ps 1.275 with lags of 7.28 and -1.98 ps. Its gaps had moved the phase sweep to odd slots, so every code took its -2 ps sample before its +6 ps one, and the hit flop's memory moved the +6 ps transition by a code. The sweeps now start on the slot parity they always had (A, Z and C even, B odd), at most one slot more a change. Its T_O, 24.35 ps, also took in the early last edge of the run. A scratch run of the placement run with the closing edge at ss (the bench's `place`, same header and netlists) gave a load step of 1.205 ps, T_O 23.78 ps and a flop offset of 12.12 ps, against 1.210, 24.20 and 12.12 ps from the old runs, whose T_O took in a quarter of their early last edge. The bench with the parity rule and the closing edge has not been run whole yet.
 
+### Second cut
+
+Two more parts of the runs were cut, with every sweep, window and sample count as it was:
+
+- The skew scan holds 19 slots instead of 25 (see Testbench).
+- The sweep run ends on one closing slot, 100 ps after its edge, instead of two slots and 500 ps.
+
+The before figures are from the clean-clone sign-off run of 0f4ab2a (its run folders), and the after figures from `signoff sim signoff/micskew.toml monitor --corner C --at wire_scale=1 -j 1 --out DIR` on this bench. Both are from the schematic. CPU of each run is from the bench's `cpu` lines and the bench total from cpu_seconds.
+
+| corner, run | simulated before (ns) | CPU before (s) | simulated after (ns) | CPU after (s) |
+|---|---|---|---|---|
+| tt, placement | 16.91 | 221 | 15.41 | 143 |
+| tt, sweep | 45.40 | 564 | 44.76 | 478 |
+| tt, bench | 62.3 | 785.7 | 60.2 | 622.0 |
+| ff, placement | 16.91 | 224 | 15.41 | 157 |
+| ff, placement_d | 4.64 | 52 | 4.64 | 42 |
+| ff, sweep | 50.18 | 689 | 49.53 | 567 |
+| ff, bench | 71.7 | 966.2 | 69.6 | 767.4 |
+
+At tt every printed figure and every hit count in counts.json came out the same: error_ps 0.602, power_mw 0.2529, phase_error_ps 0.925, a load step of 1.012 ps, a flop offset of 8.42 ps, m = 11, shift 19.00 codes, T_F 1.075 ps and windows from codes 9, 27, 3 and 0. T_O read 19.75 ps against 19.76 ps. Simulated time fell by 3.4%. The machine held a load average of about 4.5 during the after run against about 8 during the sign-off run, so the CPU fell by more (9.3 and 10.7 CPU-s per ns against 13.1 and 12.4). At the sign-off run's rate the bench would take about 757 s, 12.6 CPU-minutes against about 10 in the plan. At ff every printed figure and every hit count came out as in the clean-clone run, T_O included. The final bench has not been run at ss or at tt with wire_scale 2, which only the runs of the first version below cover.
+
+Two other cuts were tried and taken out again (doc/failures/monitor_bench_cpu.md, Attempt 2). A change of mode alone, from sweep Z to sweep C, was made 50 ps after the last zero-sweep pulse instead of after the whole line delay, which dropped one or two slots instead of four or five. A first scan held set skews of 4, 6, 8 to 22 and 24 ps. With both, the bench gave every printed figure and hit count of the clean-clone run at tt (724.6 s: placement 191 s, sweep 533 s, 59.4 ns). At ss (695.8 s against 724.3 s) and at tt with wire_scale 2 (692.3 s against 823.5 s) every decoded figure came out the same. At ss the zero sweep started a code higher, because the predicted zero lag moved from 9.61 to 9.84 ps. The line-end delays of the skew scan vary with the skew by up to 1.2 ps (the reference line's rises as ref leaves clk behind, and the delayed line's steps by 0.6 ps where the hit flop turns), so their means depend on the skews the scan holds. With wire_scale 2, T_O read 19.72 ps against 19.73 ps. At ff (984.7 s against 966.2 s) the flop turned between set skews of 7 and 8 ps, outside the 1 ps part of that scan, so the offset read 6.00 ps against 6.54 ps and the windows moved up a code, with the same decoded figures and power_mw 0.3068 against 0.3066. The scan now steps 1 ps from 5 to 19 ps. With it and the short change of mode, the ff sweep run stopped at 43.2 ns on 'Timestep too small' at the code source of n64 (see Hazards), so the change of mode again waits for the whole line delay, and the sweep deck is the one of the clean-clone run up to its closing slot.
+
+The 152 sample slots alone are 38 ns, about 7.6 minutes at 12 CPU-s per ns, and doc/failures/monitor_bench_cpu.md lists what could take the rest.
+
 ### Earlier runs
 
 Before these changes no sweep had decoded at any corner. At tt every slot was read, but decoding failed because the short period's transition lay below the period window (doc/failures/monitor_window_offset.md). At ss the period and gain sweeps were read and the bench stopped on the hit flop level in the first phase sample (doc/failures/monitor_hit_flop.md). At ff an earlier bench version stopped on edge pairing (doc/failures/monitor_edge_pairing.md). The last CI run took 20 to 25 CPU-minutes a corner for the monitor bench.
 
 ## Hazards
 
-- The switched loads draw their channel charge from the code nets. When the loads' channels were tied straight to the vdd rail in a scratch run, trap integration stalled at steps of 0.02 ps. The code nets are driven from their own sources here, as they will be from logic outputs on the die.
+- The switched loads draw their channel charge from the code nets. When the loads' channels were tied straight to the vdd rail in a scratch run, trap integration stalled at steps of 0.02 ps. The code nets are driven from their own sources here, as they will be from logic outputs on the die. A sweep deck at ff whose phase sweep started 0.75 ns earlier than usual stopped at 43.2 ns on 'Timestep too small' at the source of n64, so a change to a sweep's timeline must be run at every corner.
 - T_O is about 20 ps and the fast cell is about 26 ps at tt, so each OPD line is near 0.8 ns long and holds three clock edges at once. Every setting must be held until the edges in flight have left the cell that changed.

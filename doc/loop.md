@@ -196,7 +196,8 @@ block fit.
 
 ## Loop bench at each corner
 
-The bench runs the two-run form at tt, ss and ff, and for the wire-doubled twin at tt. Both runs
+The bench runs the two-run form at tt, ss and ff. The wire-doubled twin at tt runs the same form
+outside CI, because the bench refuses wire_scale 2 in CI (Limits). Both runs
 start from the same preset with the fitted k in it:
 
 - a short run on transistors alone (the deck above);
@@ -370,7 +371,7 @@ ps, and the model's straight step gathers 0.20 ps of difference over the five co
 ### Wire-doubled twin at tt, commit cb52107
 
 `signoff sim -j 1 signoff/micskew.toml loop --corner tt --at wire_scale=2` on commit cb52107 with
-the bench's refusal of wire_scale 2 taken out, as the commit after it does (schematic, logic in
+the bench's refusal of wire_scale 2 taken out for this run only (schematic, logic in
 d_cosim, beside the tt and ss runs above, other benches and a flow run). Every wire-doubled loop
 row at tt is met.
 
@@ -695,7 +696,8 @@ fourth settled edge (doc/model.md).
   within 0.16 code of the threshold at 4.0 GHz (below).
 - The loop bench refuses wire_scale 2 in CI, because signoff starts that twin after every other
   bench and it would put CI past 120 minutes (doc/failures/ci_budget.md). The refusal stays until
-  the bench meets its budget. The twin was run once outside CI on commit 37222f2 (above).
+  the bench meets its budget. The twin was run outside CI on commits 37222f2 and cb52107 (above),
+  and met every wire-doubled loop row both times.
 
 ## Runs on the band park, the two fine banks and the restart logic
 

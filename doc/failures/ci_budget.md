@@ -147,3 +147,39 @@ make are about 15 more. What is left:
   cap on its static runs, each to be shown against runs at both settings.
 
 ci_budget stays pending.
+
+## Attempt 5: shorter holds and waits, a short line for the change runs, and a flow that stops before routing a failing netlist
+
+No circuit, logic or limit changed. Each bench was cut again where it held, waited or simulated
+more than its figures need:
+
+- The loop and model benches hold each block and lock-point setting only as long as the settled
+  edges need (29 to 25 cycles, 20 to 18, and 65 to 56 for the model's block run), each sampler ramp
+  waits one cycle before it counts decisions, and the settling run uses the short run's boot edges
+  and stops at the update that shows its closing turn (doc/loop.md, doc/settle.md).
+- The line bench runs each band change in one 8.25-period slot, places each fine code's read at
+  its expected delay, and runs the change runs and the 0.5 ps history run on a line cut after
+  segment cell 12, which bands 0 and 1 use (861 of 1007 devices), with `.options klu`. The same
+  change made the bench work at wire_scale 2 at tt and ss again (doc/line.md,
+  doc/failures/linebench_wire2_slots.md).
+- The monitor bench's skew scan has 19 slots instead of 25 and its sweep ends one slot sooner. The
+  supply bench aims its first fine code along the bowed fine curve, so it makes four static runs
+  instead of five, each a period shorter (doc/monitor.md, doc/supply.md).
+- The flow stops after the clock tree when the setup slack at the slow library is already negative
+  there (doc/flow.md). The flow fault then costs about five minutes instead of a whole flow with
+  its 15 minutes of detailed routing.
+
+CPU minutes of one bench at one corner, each from the bench's cpu_seconds in `signoff sim` runs
+made beside the other helpers' runs (before: the clean-clone run of 0f4ab2a):
+
+| bench | before | after | plan |
+|---|---|---|---|
+| loop, tt and ss | 49.6, 48.3 | 45.9, 43.3 | 30 |
+| loop twin at tt (outside CI) | 50.3 | 42.5 | 30 |
+| model, tt and ss | 11.1, 10.7 | 10.2, 9.4 | 8 |
+| line, tt, ss and ff | 29.4, 31.4, 31.1 | 25.1, 26.9, 27.7 | 18 |
+| line at wire_scale 2, tt and ss | stopped | 24.7, 25.6 | 18 |
+| monitor, tt and ff | 13.1, 16.1 | 10.4, 12.8 | about 10 |
+| supply at ss, and at wire_scale 2 | 11.7, 11.2 | 8.5, 8.2 | 5 |
+
+Part of each fall is a quieter machine, so the clean-clone run below is the figure to compare.

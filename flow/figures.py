@@ -96,6 +96,8 @@ def clock_tree_gate(slow):
 
 
 def gate(argv):
+    """0 when setup is met after the clock tree, 3 when it is not (with the estimate printed as
+    setup_slack_ps), 1 when the report cannot be read."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--slow", required=True)
     args = parser.parse_args(argv)
@@ -105,7 +107,10 @@ def gate(argv):
         print(f"flow report unreadable: {error}", file=sys.stderr)
         return 1
     print(f"setup slack after the clock tree at the slow library: {slack:.1f} ps", file=sys.stderr)
-    return 0 if slack >= 0 else 1
+    if slack >= 0:
+        return 0
+    print(f"setup_slack_ps = {slack:.1f}")
+    return 3
 
 
 def main(argv=None):

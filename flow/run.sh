@@ -65,8 +65,16 @@ fi
 # Routing is three quarters of the flow's time, so a netlist that already fails setup at the slow
 # library after the clock tree is not routed.
 MICSKEW_ODB=$results/4_cts.odb MICSKEW_SPEF= timing slow cts_slow
-python3 "$root/flow/figures.py" gate --slow "$work/sta_cts_slow.rpt" \
-  || fail "setup slack is negative after the clock tree, so the netlist was not routed (see $work/sta_cts_slow.rpt)"
+# The stopped flow prints the placement estimate as its setup figure and no other figure, so the
+# setup row fails on its value and the other rows fail unmeasured.
+gate=0
+python3 "$root/flow/figures.py" gate --slow "$work/sta_cts_slow.rpt" || gate=$?
+case $gate in
+  0) ;;
+  3) echo "flow stopped: setup slack is negative after the clock tree, so the netlist was not routed (see $work/sta_cts_slow.rpt)" >&2
+     exit 0 ;;
+  *) fail "the timing report after the clock tree is unreadable, see $work/sta_cts_slow.rpt" ;;
+esac
 
 # STOCK FLOW THROUGH ROUTE
 if ! "${orfs[@]}" finish >> "$log" 2>&1; then

@@ -134,14 +134,21 @@ def gate(capsys, path):
 def test_gate_passes_positive_slack(capsys):
     code, captured = gate(capsys, CASES / "flow_sta_slow.rpt")
     assert code == 0
+    assert captured.out == ""
     assert "812.3 ps" in captured.err
 
 
-@pytest.mark.parametrize("slack, code", [("-0.50", 1), ("0.00", 0), ("-812.34", 1)])
-def test_gate_stops_on_negative_slack(tmp_path, capsys, slack, code):
+@pytest.mark.parametrize("slack, code, out", [
+    ("-0.50", 3, "setup_slack_ps = -0.5\n"),
+    ("0.00", 0, ""),
+    ("-812.34", 3, "setup_slack_ps = -812.3\n"),
+])
+def test_gate_stops_on_negative_slack(tmp_path, capsys, slack, code, out):
     text = (CASES / "flow_sta_slow.rpt").read_text().replace("worst slack max 812.34", f"worst slack max {slack}")
     (tmp_path / "slow.rpt").write_text(text)
-    assert gate(capsys, tmp_path / "slow.rpt")[0] == code
+    result, captured = gate(capsys, tmp_path / "slow.rpt")
+    assert result == code
+    assert captured.out == out
 
 
 def test_gate_reads_setup_not_hold(tmp_path, capsys):

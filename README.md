@@ -37,8 +37,8 @@ real-number SystemVerilog block models around that same logic.
 ## Results
 
 Every figure below is from the schematic (transistor netlists of the xschem leaves, no layout)
-unless it says model. They come from the clean-clone run of `.ci/run` on commit 0f4ab2a (8 cores,
-empty HOME, with one whole-loop deck running beside it), read from each bench's log in
+unless it says model. They come from the clean-clone run of `.ci/run` on commit 60453db (8 cores,
+empty HOME), read from each bench's log in
 build/signoff/micskew/spec.
 
 The closed loop runs in the specification's two-run form at every corner. The settling run is
@@ -54,18 +54,18 @@ whole loop on transistors is `make loop-whole` (doc/loop.md).
 | delay_range (line.span_ps) | >= 333.4 ps | 515.2 | 705.3 | 396.1 |
 | band_overlap (line.band_overlap_steps) | >= 2 | 4.97 | 5.04 | 4.96 |
 | coarse_monotonic, fine_monotonic | 0 | 0, 0 | 0, 0 | 0, 0 |
-| fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.727 | 1.060 | 0.536 |
+| fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.725 | 1.053 | 0.536 |
 | fine_span (line.fine_span_steps) | >= 1.5 | 3.22 | 3.28 | 3.09 |
 | code_glitch (line.runt_pulses) | 0 | 0 | 4 (5 GHz hand-off down, pending) | 0 |
-| code_transition (line.transition_error_ps) | <= 0.5 ps | 0.041 | 1.133 (pending) | 0.035 |
-| falling_edge (line.falling_error_ps, project row) | <= 2 ps | 0.819 | 22.14 (pending) | 0.149 |
+| code_transition (line.transition_error_ps) | <= 0.5 ps | 0.042 | 1.133 (pending) | 0.037 |
+| falling_edge (line.falling_error_ps, project row) | <= 2 ps | 0.820 | 22.1 (pending) | 0.148 |
 | start_delay (line.start_delay_ps, project row) | < 200 ps | 124.1 | 171.7 | 93.4 |
 | code_history (line.history_diff_ps, project row) | <= 0.1 ps | 0.0086 | 0.0104 | 0.0286 |
 | supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | | 4.15 | |
 | lock_typical, lock_corners (loop.locked) | 1 | 1 | 1 | 1 |
-| static_phase_error (loop.phase_error_ps) | <= 3 ps | 0.940 (mean -0.281, sampler 3σ 0.659) | 1.349 (-0.497, 0.851) | 0.642 (+0.106, 0.536) |
+| static_phase_error (loop.phase_error_ps) | <= 3 ps | 0.940 | 1.348 | 0.643 |
 | locked_dither (loop.dither_codes, project row) | <= 2 | 1 | 1 | 1 |
-| model_agreement (loop.agreement_pct) | <= 20% | 2.45 | 10.31 | 8.14 |
+| model_agreement (loop.agreement_pct) | <= 20% | 2.45 | 9.76 | 8.14 |
 | alternate_edge (loop.alternate_edge_ps, project row) | <= 0.05 ps | 0.0008 | 0.0004 | 0.0006 |
 | power_locked (loop.power_mw) | <= 1.2 mW | 0.414 (short run, preset codes standing) | | |
 | lock_time (model.lock_time_us) | <= 2 us | 1.185 | 0.929 | 1.324 |
@@ -77,14 +77,15 @@ whole loop on transistors is `make loop-whole` (doc/loop.md).
 | flow_setup_slack, flow_hold_slack, flow_violations | >= 0, >= 0, 0 | +100.8 ps, +19.8 ps, 0 (routed and extracted logic) | | |
 | logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 0 of 1472, 1, 0 (model, Icarus) | | |
 
-In that run the benches took 520.6 CPU-minutes (flow 47.2 with its four threads) and the
-specification part 81 minutes on 8 cores, against a budget of 60 minutes and 420 CPU-minutes
-(pending ci_budget, doc/failures/ci_budget.md). The loop bench took 48.3 to 51.0 CPU-minutes a
-corner, the line bench 26.0 to 31.4. The loop bench still refuses its wire-doubled twin, which was
-run once outside CI and met every wire-doubled loop row at tt (doc/loop.md). The line bench at
-wire_scale 2 gave its figures at ff only, because its shorter slots stopped it at tt and ss
-(doc/failures/linebench_wire2_slots.md). Of the other wire-doubled rows, supply_jitter_wire2 is
-4.41 ps at ss, lock_time_wire2 0.78 to 1.24 us (model) and monitor_error_wire2 0.282 ps at tt.
+In that run the benches took 458.8 CPU-minutes (flow 44.8 with its four threads) and the whole
+of CI 67 minutes on 8 cores, against a budget of 60 minutes and 420 CPU-minutes with every part of
+the specification built (pending ci_budget, doc/failures/ci_budget.md). The loop bench took 45.1 to
+46.8 CPU-minutes a corner against 30, and the line bench 22.0 to 27.9 against 18. The loop bench
+still refuses its wire-doubled twin in CI, which was run outside CI and met every wire-doubled loop
+row at tt (doc/loop.md). The line bench at wire_scale 2 gave every figure at tt, ss and ff; at ss
+the stretch rows fine_step_wire2 (1.587 ps) and code_transition_wire2 (6.818 ps) miss (doc/line.md).
+Of the other wire-doubled rows, supply_jitter_wire2 is 4.41 ps at ss, lock_time_wire2 0.78 to
+1.24 us (model) and monitor_error_wire2 0.282 ps at tt.
 
 The line parks the tapped section with clk_out high during a band hold, so the first edge after
 a hold is a falling edge, and its fine loads sit in an early bank (first four stages) and a late

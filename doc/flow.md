@@ -4,7 +4,7 @@ The loop logic (`micskew_logic`, rtl/micskew_logic.sv) is placed and routed with
 
 The script works in build/flow, or in the run folder that signoff gives it, and empties its own outputs first because the stock Makefile does not see a change to config.mk. It uses at most 4 cores and a fixed router seed. It exits non-zero when a flow step fails or when a report it reads is missing or does not parse. It also fails when `check_setup` finds an unconstrained port or endpoint, so that a new port cannot drop out of the slack figures unnoticed.
 
-The script stops after the clock tree when the setup slack at the slow library is already negative there, timed on the placed database with the platform's layer RC (`estimate_parasitics -placement`). Detailed routing is about three quarters of the flow's time, so a netlist that cannot meet setup is not routed, and the flow fault (tests/faults/flow_status_budget.patch) stops there. In a run of the script on commit f6004f6's RTL with 2 cores, the estimate after the clock tree gave 102.2 ps against 100.8 ps after routing and extraction, and the flow took 1631 s. The same run with the flow fault patched in stopped at -380.7 ps after the clock tree, about five minutes in.
+The script stops after the clock tree when the setup slack at the slow library is already negative there, timed on the placed database with the platform's layer RC (`estimate_parasitics -placement`). Detailed routing is about three quarters of the flow's time, so a netlist that cannot meet setup is not routed. The stopped flow prints the placement estimate as setup_slack_ps and no other figure, so flow_setup_slack fails on its value and the other three flow rows fail unmeasured. The flow fault (tests/faults/flow_status_budget.patch) stops there. In a run of the script on commit f6004f6's RTL with 2 cores, the estimate after the clock tree gave 102.2 ps against 100.8 ps after routing and extraction, and the flow took 1631 s. The same run with the flow fault patched in stopped at -380.7 ps after the clock tree, about five minutes in.
 
 ## Flow settings
 

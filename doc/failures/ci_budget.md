@@ -183,3 +183,34 @@ made beside the other helpers' runs (before: the clean-clone run of 0f4ab2a):
 | supply at ss, and at wire_scale 2 | 11.7, 11.2 | 8.5, 8.2 | 5 |
 
 Part of each fall is a quieter machine, so the clean-clone run below is the figure to compare.
+
+The clean-clone `.ci/run` of commit 60453db (8 cores, empty HOME, a loop deck at ff running beside
+it for its first ten minutes) took 67 minutes in all, against 101 for 0f4ab2a, and 458.8
+CPU-minutes of benches against 520.6. CPU minutes a bench and corner:
+
+| bench | tt | ss | ff | wire_scale 2 |
+|---|---|---|---|---|
+| line | 26.2 | 27.9 | 27.7 | 22.0, 24.8, 24.0 |
+| loop | 46.8 | 45.1 | 46.5 | refused |
+| model | 9.3 | 9.7 | 10.3 | 7.5, 6.8, 8.2 |
+| monitor | 12.9 | 12.3 | 15.4 | 10.4 at tt |
+| supply | | 9.1 | | 7.6 at ss |
+| flow, logic | 44.8, 3.3 | | | |
+
+The faults took 259 s after the benches. In that run the flow fault was not caught, because the
+stopped flow exited non-zero and left flow_setup_slack without a value, which signoff does not take
+as a failing row. The flow now prints the estimate after the clock tree as its setup figure when it
+stops, and exits zero (doc/flow.md).
+
+The plan is not met: 67 minutes against 60, 459 CPU-minutes against 420 before ref_alive, the
+jitter estimate and two more faults, and the loop bench at 45 to 47 CPU-minutes a corner against
+30. Its short run (40 ns on 1130 devices, 25 to 27 CPU-minutes) is most of it, and 12 ns of that
+run pass while the logic ignores its decisions after the preset, which the RTL sets. What is left:
+
+- the loop's short run on fewer devices or fewer nanoseconds;
+- the line bench's power-up opening preset with `.ic` (about 2 CPU-minutes a corner);
+- the monitor's placement and sweep, and the supply bench's search and ripple, each in one
+  shared-library session.
+
+The loop's wire-doubled twin (42.5 CPU-minutes outside CI) would start after every other bench and
+add about 30 minutes, so the bench still refuses it in CI. ci_budget stays pending.

@@ -677,13 +677,6 @@ def loop_bench(setting):
             raise BenchError(f"step caps: {error}") from None
         return
 
-    # The wire-doubled twin would start after every other bench and run about an hour on the
-    # critical path, past CI's 120 minutes, so it is left out until the short run is cheaper.
-    scale = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
-    if scale != 1.0 and form == "two-run":
-        raise BenchError(f"the loop bench is not run at wire_scale {scale:g} in CI: its twin would "
-                         f"put the sign-off past 120 minutes (doc/failures/ci_budget.md)")
-
     # lock_time belongs to the model bench, so the loop bench leaves out its 3 GHz runs.
     # The sampler's seeds run once, inside the fit, and the closed loop takes their spread.
     parameters, model, offset = fitted_model(setting, seeds=loopdeck.MISMATCH_SEEDS,

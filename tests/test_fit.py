@@ -374,8 +374,17 @@ def test_start_polarity_fails_on_a_clock_between_the_rails():
         loop.start_polarity(time, clk_out, held, 0.7)
 
 
-def test_loop_bench_refuses_the_wire_doubled_twin(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "2")
+class FitReached(Exception):
+    pass
+
+
+@pytest.mark.parametrize("scale", ["1", "2"])
+def test_loop_bench_runs_at_both_wire_scales(monkeypatch, scale):
+    def fitted_model(*args, **keywords):
+        raise FitReached
+
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", scale)
     monkeypatch.delenv("LOOP_FORM", raising=False)
-    with pytest.raises(loop.BenchError, match="wire_scale 2"):
+    monkeypatch.setattr(loop, "fitted_model", fitted_model)
+    with pytest.raises(FitReached):
         loop.loop_bench({})

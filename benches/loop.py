@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import agreement  # noqa: E402
 import fit  # noqa: E402
 import line_tables  # noqa: E402
+import logcheck  # noqa: E402
 import loopdeck  # noqa: E402
 
 PERIOD_4G = 250e-12
@@ -87,10 +88,10 @@ def run_ngspice(folder, name):
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    for word in ("Error", "error:", "Timestep too small", "aborted", "singular matrix"):
-        if word in text:
-            raise BenchError(f"{name}: ngspice reports '{word}' (see {log})")
+    try:
+        logcheck.check(log)
+    except logcheck.LogError as error:
+        raise BenchError(f"{name}: ngspice reports a failure ({error})") from None
     if done.returncode != 0:
         raise BenchError(f"{name}: ngspice exit code {done.returncode} (see {log})")
     spent(f"{name} run", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime))

@@ -12,6 +12,7 @@ ROOT = Path(__file__).absolute().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import agreement  # noqa: E402
+import logcheck  # noqa: E402
 
 COSIM = ROOT / "build" / "cosim" / "loop_cosim.vvp"
 
@@ -44,9 +45,6 @@ WAVES = ["v(ref)", "v(clk_out)", "v(lclk)", "i(vdd)"]
 
 MISMATCH_SEEDS = range(1, 31)
 MISMATCH_SIGMA_V = 0.025   # one fin
-
-LOG_ERRORS = ("Error", "error:", "Timestep too small", "aborted", "fatal", "Icarus shim failed",
-              "Transient op failed")
 
 
 class LoopError(Exception):
@@ -89,10 +87,10 @@ def run_ngspice(folder, name, progress=None):
     if progress is not None:
         progress()
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    for word in LOG_ERRORS:
-        if word in text:
-            raise LoopError(f"{name}: ngspice reports '{word}' (see {log})")
+    try:
+        logcheck.check(log)
+    except logcheck.LogError as error:
+        raise LoopError(f"{name}: ngspice reports a failure ({error})") from None
     if job.returncode != 0:
         raise LoopError(f"{name}: ngspice exit code {job.returncode} (see {log})")
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)

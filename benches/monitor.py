@@ -10,6 +10,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import histogram
+import logcheck
 
 PERIOD = 250e-12
 SWING = 8e-12                 # periods alternate PERIOD - SWING, PERIOD + SWING
@@ -205,9 +206,9 @@ def run(env, name, slots, delay_of, probes, tail=2 * PERIOD):
     log = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    for bad in ("Error", "error:", "Timestep too small", "aborted", "doAnalyses", "singular"):
-        if bad in log:
-            fail(f"ngspice reports '{bad}' in {name}.log")
+    line = logcheck.failure(log)
+    if line is not None:
+        fail(f"ngspice reports '{line}' in {name}.log")
     if done.returncode != 0:
         fail(f"ngspice exited {done.returncode} on {name}")
     if not os.path.exists(waves):

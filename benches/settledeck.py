@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import agreement  # noqa: E402
 import line_tables  # noqa: E402
+import logcheck  # noqa: E402
 import loopdeck  # noqa: E402
 from loopdeck import LoopError  # noqa: E402
 
@@ -28,8 +29,8 @@ CAL_SETTLED_NS = 1.0
 BRIDGE_STOP_NS = 2.5
 EDGE_TOLERANCE_PS = 0.5     # behavioural clk_out edge against the fitted delay
 TABLE_NAME = "settle_line.txt"  # read by settle_line from the run folder
-# The logic's $fatal, and d_cosim's notes on output it could not place in time
-COSIM_FAILURES = ("FATAL", "impossible delay", "in the past")
+# d_cosim's notes on output it could not place in time
+COSIM_FAILURES = ("impossible delay", "in the past")
 FOUT_WAVES = ["v(ref)", "v(fout)"]
 CAL_WAVES = ["v(ref)", "v(rxo)", "v(tout)", "v(fout)", "v(clk_out)", "v(lclk)"]
 
@@ -496,10 +497,10 @@ def settle(workdir, header, netlist, vdd, parameters, preset, k, period_ps=loopd
                                                    table["fine"], stop_ns, step_ps))
     cpu_s = loopdeck.run_ngspice(workdir, "settle",
                                  loopdeck.TraceProgress(workdir / "loop_trace.txt", stop_ns))
-    log = (workdir / "settle.log").read_text(errors="replace")
-    for word in COSIM_FAILURES:
-        if word in log:
-            raise LoopError(f"settle: the log reports '{word}' (see {workdir / 'settle.log'})")
+    try:
+        logcheck.check(workdir / "settle.log", COSIM_FAILURES)
+    except logcheck.LogError as error:
+        raise LoopError(f"settle: the log reports a failure ({error})") from None
 
     result = loopdeck.analyse(workdir, vdd, period_ps, preset, cpu_s, preset_before_trace=True)
     # The transistor parts draw a small share of the line's power, and the behavioural line

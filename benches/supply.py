@@ -5,10 +5,12 @@ import resource
 import subprocess
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import linemeas as lm
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import linemeas as lm
+import logcheck
+
 LINE = os.path.join(ROOT, "spice", "dll_line.sp")
 PERIOD = 250e-12
 EDGE = 15e-12
@@ -40,7 +42,6 @@ FINE_CODES = 64
 BITS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
         "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
 PROFILE = ["rxo"] + [f"xline.p{SEGMENT * b}" for b in (1, 2, 3)] + [f"xline.t{k}" for k in range(TAPS)]
-LOG_ERRORS = ("Error", "error:", "Timestep too small", "aborted", "doAnalyses")
 
 
 class BenchError(Exception):
@@ -225,9 +226,9 @@ def deck(env, name, codes, stop, ripple_from, probes, step=STEP):
 
 
 def check_log(text):
-    for word in LOG_ERRORS:
-        if word in text:
-            raise BenchError(f"ngspice reported '{word}'")
+    line = logcheck.failure(text)
+    if line is not None:
+        raise BenchError(f"ngspice reported '{line}'")
 
 
 def children_cpu():

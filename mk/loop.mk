@@ -2,21 +2,30 @@ LOOP_WHOLE_OUT := build/loop-whole
 LOOP_WHOLE_CORNERS := tt ss ff
 LOOP_WHOLE_SIM ?= signoff sim
 LOOP_WHOLE_POLL ?= 60
+LOOP_VERDICT = $(PYTHON) tools/loop_verdict.py
 
-.PHONY: loop-whole $(LOOP_WHOLE_CORNERS:%=loop-whole-%)
+.PHONY: loop-whole $(LOOP_WHOLE_CORNERS:%=loop-whole-%) $(LOOP_WHOLE_CORNERS:%=loop-whole-run-%)
 
 # WHOLE LOOP ON TRANSISTORS
 # 46 to 67 CPU-minutes a corner, so it is run by hand once per change of the delay path or the
 # logic, never by CI. Each corner is its own signoff sim with one ngspice at a time, and
-# make -j3 loop-whole runs the three corners side by side. A corner recipe always succeeds so
-# that the others finish and every figure is collected; the collection fails if a corner did.
-loop-whole: $(LOOP_WHOLE_CORNERS:%=loop-whole-%)
+# make -j3 loop-whole runs the three corners side by side. The run of a corner always succeeds
+# so that the others finish and every figure is collected. The verdict of each corner, its
+# figures against the loop rows at wire_scale 1, then decides the exit.
+loop-whole: $(LOOP_WHOLE_CORNERS:%=loop-whole-run-%)
 	@cat $(LOOP_WHOLE_CORNERS:%=$(LOOP_WHOLE_OUT)/%.figures) > $(LOOP_WHOLE_OUT)/figures.txt
-	@cat $(LOOP_WHOLE_OUT)/figures.txt
-	@! grep -q -E '^# [a-z0-9]+, signoff sim exit [^0]' $(LOOP_WHOLE_OUT)/figures.txt
+	@status=0; \
+	for corner in $(LOOP_WHOLE_CORNERS); do \
+	    $(LOOP_VERDICT) --corner $$corner $(LOOP_WHOLE_OUT)/$$corner.figures >> $(LOOP_WHOLE_OUT)/figures.txt || status=1; \
+	done; \
+	cat $(LOOP_WHOLE_OUT)/figures.txt; \
+	exit $$status
+
+$(LOOP_WHOLE_CORNERS:%=loop-whole-%): loop-whole-%: loop-whole-run-%
+	@$(LOOP_VERDICT) --corner $* $(LOOP_WHOLE_OUT)/$*.figures
 
 # Progress is the bench's own notes, printed as they reach its log.
-$(LOOP_WHOLE_CORNERS:%=loop-whole-%): loop-whole-%: netlists cosim
+$(LOOP_WHOLE_CORNERS:%=loop-whole-run-%): loop-whole-run-%: netlists cosim
 	@mkdir -p $(LOOP_WHOLE_OUT)
 	@rm -rf $(LOOP_WHOLE_OUT)/$*; rm -f $(LOOP_WHOLE_OUT)/$*.figures
 	@LOOP_FORM=whole $(LOOP_WHOLE_SIM) signoff/micskew.toml loop --corner $* --at wire_scale=1 \

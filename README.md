@@ -36,46 +36,57 @@ real-number SystemVerilog block models around that same logic.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists of the xschem leaves, no layout)
-unless it says model. They come from the clean-clone run of `.ci/run` on commit 60453db (8 cores,
-empty HOME), read from each bench's log in
-build/signoff/micskew/spec.
+The figures below come from the clean-clone run of `.ci/run` on commit 60453db (8 cores, empty
+HOME), read from each bench's log in build/signoff/micskew/spec, except where a cell names another
+run. The run column says which run gave each figure and what stood in it. A run on transistors is
+of the schematic (transistor netlists of the xschem leaves, no layout).
 
-The closed loop runs in the specification's two-run form at every corner. The settling run is
-ngspice with the line and div16 behavioural in d_cosim beside the logic, fitted at that corner,
-and rx, the divider's receiver, out_buf and pd on transistors. The short run is the whole deck
-on transistors from three codes above the threshold with the fitted k in the preset, at a
-reference period placed within half a fine step of 4 GHz so that the threshold lies between two
-codes, through the update after its first turn. doc/loop.md says which run gives each figure. The
-whole loop on transistors is `make loop-whole` (doc/loop.md).
+The closed loop runs in the specification's two-run form at every corner, and its figures come
+from these runs:
 
-| row | limit | tt | ss | ff |
-|---|---|---|---|---|
-| delay_range (line.span_ps) | >= 333.4 ps | 515.2 | 705.3 | 396.1 |
-| band_overlap (line.band_overlap_steps) | >= 2 | 4.97 | 5.04 | 4.96 |
-| coarse_monotonic, fine_monotonic | 0 | 0, 0 | 0, 0 | 0, 0 |
-| fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.725 | 1.053 | 0.536 |
-| fine_span (line.fine_span_steps) | >= 1.5 | 3.22 | 3.28 | 3.09 |
-| code_glitch (line.runt_pulses) | 0 | 0 | 4 (5 GHz hand-off down, pending) | 0 |
-| code_transition (line.transition_error_ps) | <= 0.5 ps | 0.042 | 1.133 (pending) | 0.037 |
-| falling_edge (line.falling_error_ps, project row) | <= 2 ps | 0.820 | 22.1 (pending) | 0.148 |
-| start_delay (line.start_delay_ps, project row) | < 200 ps | 124.1 | 171.7 | 93.4 |
-| code_history (line.history_diff_ps, project row) | <= 0.1 ps | 0.0086 | 0.0104 | 0.0286 |
-| supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | | 4.15 | |
-| lock_typical, lock_corners (loop.locked) | 1 | 1 | 1 | 1 |
-| static_phase_error (loop.phase_error_ps) | <= 3 ps | 0.940 | 1.348 | 0.643 |
-| locked_dither (loop.dither_codes, project row) | <= 2 | 1 | 1 | 1 |
-| model_agreement (loop.agreement_pct) | <= 20% | 2.45 | 9.76 | 8.14 |
-| alternate_edge (loop.alternate_edge_ps, project row) | <= 0.05 ps | 0.0008 | 0.0004 | 0.0006 |
-| power_locked (loop.power_mw) | <= 1.2 mW | 0.414 (short run, preset codes standing) | | |
-| lock_time (model.lock_time_us) | <= 2 us | 1.185 | 0.929 | 1.324 |
-| monitor_error (monitor.error_ps) | <= 2 ps | 0.602 | 0.598 | 0.452 |
-| monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 | 0.048 | 0.228 |
-| monitor_power (monitor.power_mw, stretch) | no limit | 0.253 | | |
-| logic_power (flow.power_mw, stretch) | no limit | 0.271 (flow estimate, routed logic) | | |
-| power_monitor_total_mw (goal) | <= 2.0 mW | 0.938 (loop 0.414, logic 0.271, monitor 0.253) | | |
-| flow_setup_slack, flow_hold_slack, flow_violations | >= 0, >= 0, 0 | +100.8 ps, +19.8 ps, 0 (routed and extracted logic) | | |
-| logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 0 of 1472, 1, 0 (model, Icarus) | | |
+- The settling run is ngspice at 250 ps with the line and div16 behavioural in d_cosim beside the
+  logic, fitted at that corner, and out_buf and pd on transistors. rx and the divider's receiver
+  are on transistors as loads only, because their delays enter the behavioural line as constants
+  from the same bench's calibration run.
+- The short run is the whole deck on transistors with the logic in d_cosim, from three codes above
+  the threshold with the fitted k in the preset, through the update after its first turn. It runs
+  at the period of the short run, 250 ps moved by up to half a fine step so that the threshold lies
+  between two codes. The bench prints that period as short_period_ps in its log. It is not recorded
+  for the run of 60453db, and the runs of commit b84c5d8 gave 250.185, 249.662 and 249.879 ps (tt,
+  ss, ff, doc/loop.md).
+- The sampler seeds are pd alone on transistors, with the loop's edges replayed at its pins, over
+  30 mismatch seeds inside the loop bench's fit.
+- The whole loop is `make -j3 loop-whole` on commit 0309428 (tt from `make loop-whole-tt` on commit
+  8955e88), every block on transistors with the logic in d_cosim at 250 ps, until one whole dither
+  cycle after lock. It is not a CI run (doc/loop.md).
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| delay_range (line.span_ps) | >= 333.4 ps | 515.2 | 705.3 | 396.1 | line bench, static part: the line on transistors, composed from part runs at 4 GHz |
+| band_overlap (line.band_overlap_steps) | >= 2 | 4.97 | 5.04 | 4.96 | line bench, static part |
+| coarse_monotonic, fine_monotonic | 0 | 0, 0 | 0, 0 | 0, 0 | line bench, static part |
+| fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.725 | 1.053 | 0.536 | line bench, static part (fine run) |
+| fine_span (line.fine_span_steps) | >= 1.5 | 3.22 | 3.28 | 3.09 | line bench, static part |
+| code_glitch (line.runt_pulses) | 0 | 0 | 4 (5 GHz hand-off down, pending) | 0 | line bench, change part: the short line (bands 0 and 1) on transistors, codes changed at speed at 4 GHz and, at ss, 5 GHz |
+| code_transition (line.transition_error_ps) | <= 0.5 ps | 0.042 | 1.133 (pending) | 0.037 | line bench, change part |
+| falling_edge (line.falling_error_ps, project row) | <= 2 ps | 0.820 | 22.1 (pending) | 0.148 | line bench, change part |
+| start_delay (line.start_delay_ps, project row) | < 200 ps | 124.1 | 171.7 | 93.4 | line bench, static part |
+| code_history (line.history_diff_ps, project row) | <= 0.1 ps | 0.0086 | 0.0104 | 0.0286 | line bench, history runs on the whole line and, at 0.5 ps, on the short line |
+| supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | | 4.15 | | supply bench: rx and the line on transistors at the locked 4 GHz codes, 5 mV of 100 MHz ripple |
+| lock_typical, lock_corners (loop.locked) | 1 | 1 | 1 | 1 | settling run holds lock for a whole dither cycle, and the short run shows the divider count and a first move of the right sign |
+| static_phase_error (loop.phase_error_ps) | <= 3 ps | 0.940 | 1.348 | 0.643 | settling run's mean error over whole dither cycles, plus the 3σ offset of the sampler seeds |
+| locked_dither (loop.dither_codes, project row) | <= 2 | 1 | 1 | 1 | settling run, over whole dither cycles |
+| model_agreement (loop.agreement_pct) | <= 20% | 2.45 | 9.76 | 8.14 | short run against the model, at the period of the short run |
+| alternate_edge (loop.alternate_edge_ps, project row) | <= 0.05 ps | 0.0008 | 0.0004 | 0.0006 | short run, while the preset codes stand (updates 0 to 3) |
+| power_locked (loop.power_mw) | <= 1.2 mW | 0.414 (short run); 0.4180 locked (whole loop) | 0.3806 locked (whole loop) | 0.4912 locked (whole loop) | short run over updates 0 to 2, with the preset codes standing before lock asserts; whole loop over whole dither cycles after lock |
+| lock_time (model.lock_time_us) | <= 2 us | 1.185 | 0.929 | 1.324 | model bench: block models around the RTL in Icarus (model), on the line tables of its own block run, at 3.0 GHz |
+| monitor_error (monitor.error_ps) | <= 2 ps | 0.602 | 0.598 | 0.452 | monitor bench on transistors, a 4 GHz clock whose period alternates by 8 ps either way |
+| monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 | 0.048 | 0.228 | monitor bench on transistors, phase mode on known skews |
+| monitor_power (monitor.power_mw, stretch) | no limit | 0.253 | | | monitor bench on transistors, running at 4 GHz |
+| logic_power (flow.power_mw, stretch) | no limit | 0.271 | | | flow estimate, routed logic |
+| power_monitor_total_mw (goal) | <= 2.0 mW | 0.938 (loop 0.414, logic 0.271, monitor 0.253) | | | sum of the short run, the flow estimate and the monitor bench |
+| flow_setup_slack, flow_hold_slack, flow_violations | >= 0, >= 0, 0 | +100.8 ps, +19.8 ps, 0 | | | flow, routed and extracted logic |
+| logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 0 of 1472, 1, 0 | | | logic bench and reset test, RTL around the block models in Icarus (model) |
 
 In that run the benches took 458.8 CPU-minutes (flow 44.8 with its four threads) and the whole
 of CI 67 minutes on 8 cores, against a budget of 60 minutes and 420 CPU-minutes with every part of
@@ -112,11 +123,22 @@ reason.
 
 The main job, the whole closed loop on transistors at the typical corner (from three codes off with
 the fitted k in the preset, mon_in held idle, until one whole dither cycle after lock). It prints
-the loop's progress and takes 100 to 133 CPU-minutes on one core (doc/loop.md):
+the loop's progress and took 133 CPU-minutes on one core, with the machine loaded, on the line
+and logic of commit 0309428 (doc/loop.md):
 
     make all && make loop-whole-tt
 
-`make -j3 loop-whole` runs tt, ss and ff side by side and writes build/loop-whole/figures.txt.
+It ends with one verdict line from tools/loop_verdict.py, which holds the run's figures against
+every loop row at wire_scale 1 at tt, the locked limits' and the project's own (lock_typical,
+lock_corners, static_phase_error, model_agreement, power_locked, locked_dither, alternate_edge).
+A stretch row is printed and does not fail. The target fails when signoff sim failed, a figure
+is missing or unreadable, or a figure misses its row. The last recorded run at tt (commit 8955e88)
+gave agreement_pct 105.2% against 20%, so its verdict would fail on model_agreement, which is
+pending (loop_whole_agreement).
+
+`make -j3 loop-whole` runs tt, ss and ff side by side (100 and 110 CPU-minutes at ss and ff on
+commit 0309428), lets every corner finish, writes build/loop-whole/figures.txt with a verdict for
+each corner, and fails when any corner fails.
 
 The tests (netlists, RTL lint and compile, and the unit tests of every measurement the project writes):
 

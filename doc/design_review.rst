@@ -411,3 +411,46 @@ corner on line commit 13acf72 (schematic), the logic figures from the logic benc
        corner. Run alone on the block data of the clean-clone run of 79524dc it locked at tt, ss
        and ff with k in the preset, phase_error_ps 0.940, 1.348 and 0.642, dither 1 code
        (doc/loop.md).
+   * - R50
+     - The README said every figure came from the schematic unless it said model, but locked,
+       static_phase_error and locked_dither come from the settling run, with the line and div16
+       behavioural and rx and the divider's receiver on transistors only as loads, whose delays
+       enter as constants from the same bench's calibration run. power_mw is the short run's over
+       updates 0 to 2, with the preset codes standing before lock asserts, and agreement_pct is
+       taken at a period moved by up to half a fine step from 250 ps.
+     - A reader takes settling-run figures for transistor figures
+     - Every cell of the README's results table names its run and what stood in it. The period of
+       the short run stands beside agreement_pct, and the whole loop's locked power (0.4180,
+       0.3806 and 0.4912 mW at tt, ss and ff, ``make loop-whole``) beside the short run's.
+     - Read at review (README.md, Results).
+   * - R51
+     - The short run's log check looked for "fatal" in lower case while Icarus prints "FATAL", so
+       the wrapper's boot guards were not caught by it, and ``make loop-whole-tt`` exited 0 whatever
+       the run gave.
+     - A failed run reads as a run
+     - The loop, loop deck, settling, supply and monitor benches check their logs through
+       tools/logcheck.py, in any letter case. A deck's title line and its own stop ("doAnalyses:
+       pause requested", seen in every passing settling run) are not read as failures. Each
+       ``make loop-whole-CORNER`` ends with the verdict of tools/loop_verdict.py against the loop
+       rows at wire_scale 1 and fails when signoff sim failed, a figure is missing or unparsed, or
+       a figure misses. ``make loop-whole`` lets every corner finish and fails when any corner does.
+     - tests/test_logcheck.py: logs holding FATAL or ERROR fail, the log of a passing settling run
+       passes, a missing or empty log fails, and the loop bench's and loop deck's runs of a deck
+       that prints FATAL fail. tests/test_loop_verdict.py: figures that meet every limit pass, and
+       a miss, a missing figure, a garbled file or a failed signoff sim fails. The make targets run
+       there with a stand-in for signoff sim. The line bench's own check (benches/line.py) is not
+       changed yet.
+   * - R57
+     - Five recorded attempts cut benches against a CI budget read from runs beside other loads. A
+       clean-clone ``.ci/run`` of commit c096a55 on a quiet 8-core machine (Intel Xeon at 2.6 GHz,
+       empty HOME) took 37 minutes and 249.4 CPU-minutes, against 67 minutes and 458.8 CPU-minutes
+       for the clean-clone run of 60453db with a loop deck beside it. signoff starts runs in the
+       order of the rows, and the loop's wire-doubled rows stood last, so its twin would have
+       started after every other run.
+     - The loop's wire-doubled twin stayed out of CI
+     - The README's CI figures come from a clean-clone run with nothing beside it, naming the
+       machine. The locked limits list the loop's wire-doubled rows beside its base rows, so the
+       twin starts with them, and the loop bench takes wire_scale 2 in CI again.
+     - The clean-clone ``.ci/run`` at the end of this landing, on a quiet machine, with its CPU
+       table and the twin's figures, is still to be made, so ci_budget stays pending.
+       tests/test_fit.py checks that the loop bench runs at both wire scales.

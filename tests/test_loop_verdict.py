@@ -127,8 +127,12 @@ def make_loop_whole(tmp_path, target, cases, sim_exit=0):
     folder.mkdir(exist_ok=True)
     for corner, name in cases.items():
         (folder / f"{corner}.log").write_text((CASES / name).read_text())
-    environment = dict(os.environ, FAKE_SIM_CASES=str(folder), FAKE_SIM_EXIT=str(sim_exit))
-    return subprocess.run(["make", "-o", "netlists", "-o", "cosim", f"LOOP_WHOLE_OUT={tmp_path / 'out'}",
+    # A make above this one (make test) would pass its flags down through the environment.
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    environment.update(FAKE_SIM_CASES=str(folder), FAKE_SIM_EXIT=str(sim_exit))
+    return subprocess.run(["make", "--no-print-directory", "-o", "netlists", "-o", "cosim",
+                           f"LOOP_WHOLE_OUT={tmp_path / 'out'}",
                            f"LOOP_WHOLE_SIM=bash {CASES / 'fake_sim.sh'}", "LOOP_WHOLE_POLL=0", target],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
 

@@ -185,7 +185,7 @@ def line_deck(setting, name, settings):
     lines = deck_head(setting, f"* micskew model bench: line delay, {name} sweep",
                       ["spice/dll_line.sp", "spice/div16.sp", "spice/dll.sp"])
     lines += clock_source("ref", "ref", vdd, PERIOD_4G, FIRST_EDGE)
-    lines += ["xdll ref clk_out lclk late " + " ".join(CODE_PINS) + " upd vdd vss dll",
+    lines += ["xdll ref clk_out lclk late " + " ".join(CODE_PINS) + " upd vss vdd vss dll",
               f"Cload clk_out 0 {CLK_LOAD}",
               f"Clate late 0 {LOGIC_LOAD}",
               f"Clclk lclk 0 {LOGIC_LOAD}",

@@ -459,7 +459,7 @@ def loop_deck(header, netlist, vdd, period_ps, preset, stop_ns, cosim=COSIM, ste
         "Rref ref_src ref 50",
         "",
         "* DELAY PATH",
-        "xdll ref clk_out lclk late " + " ".join(CODE_PINS) + " upd vdd vss dll",
+        "xdll ref clk_out lclk late " + " ".join(CODE_PINS) + " upd vss vdd vss dll",
         f"Cload clk_out vss {CLK_LOAD}",
         f"Clate late vss {LOGIC_LOAD}",
         f"Clclk lclk vss {LOGIC_LOAD}",
@@ -789,7 +789,7 @@ def ramp_timing(period_ps, center_ps, ramp):
 def stub_line(vdd, fb_cycle_ps, fb_delay_ps):
     """dll_line in place of the line: rxo carries the line's first cell, and clk_out comes from
     its own 15 ps source through rx and out_buf, as the fine stage would drive it."""
-    return [".subckt dll_line rxo clk_out " + " ".join(CODE_PINS) + " upd vdd vss",
+    return [".subckt dll_line rxo clk_out " + " ".join(CODE_PINS) + " upd rst vdd vss",
             "xc1 rxo p1 vdd vss coarse_cell",
             f"Vfb fb_src 0 PULSE(0 {vdd:.4f} {fb_delay_ps:.4f}p {EDGE_PS:.0f}p {EDGE_PS:.0f}p "
             f"{fb_cycle_ps / 2 - EDGE_PS:.4f}p {fb_cycle_ps:.4f}p)",
@@ -828,7 +828,7 @@ def pins_deck(header, netlist, vdd, period_ps, fb_cycle_ps, fb_delay_ps, stop_ps
               f"Vref ref_src 0 PULSE(0 {vdd:.4f} {FIRST_REF_PS - EDGE_PS / 2:.3f}p {EDGE_PS:.0f}p "
               f"{EDGE_PS:.0f}p {width:.3f}p {period_ps:.3f}p)",
               "Rref ref_src ref 50",
-              f"xdll ref clk_out lclk late {codes} vss vdd vss dll",
+              f"xdll ref clk_out lclk late {codes} vss vss vdd vss dll",
               f"Cload clk_out vss {CLK_LOAD}",
               f"Clate late vss {LOGIC_LOAD}",
               f"Clclk lclk vss {LOGIC_LOAD}",

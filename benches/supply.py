@@ -199,7 +199,7 @@ def deck(env, name, codes, stop, ripple_from, probes, step=STEP):
         f"vref src 0 pulse(0 {vdd} {FIRST_EDGE:.3e} {EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
         "rref src ref 50",
         "xrx ref rxo vdd vss rx",
-        "xline rxo clk_out " + " ".join(f"c_{b}" for b in BITS) + " c_upd vdd vss dll_line",
+        "xline rxo clk_out " + " ".join(f"c_{b}" for b in BITS) + " c_upd vss vdd vss dll_line",
         f"cload clk_out vss {LOAD:.3e}",
     ]
 

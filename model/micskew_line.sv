@@ -22,7 +22,7 @@ module micskew_line (
   real coarse_delay [0:3][0:15];  // ref pin to clk_out at fine 0, ps
   real fine_delay   [0:63];       // over fine 0, ps
   bit  use_tables = 0;
-  int  latency_edges    = 2;      // line edges from the one that first sees upd to the one that takes the code
+  int  latency_edges    = 3;      // line edges from the one that first sees upd to the one that takes the code
   int  band_blank_edges = 0;      // input cycles with the output held low after a band change
   int  table_latency    = -1;     // latency record of the loaded file, reference cycles
 

@@ -1,4 +1,4 @@
-.subckt dll_line rxo clk_out band1 band0 tap3 tap2 tap1 tap0 fine5 fine4 fine3 fine2 fine1 fine0 upd vdd vss
+.subckt dll_line rxo clk_out band1 band0 tap3 tap2 tap1 tap0 fine5 fine4 fine3 fine2 fine1 fine0 upd rst vdd vss
 
 * COARSE SEGMENTS
 * Every coarse node drives the next cell and one tap_buf (tap buffer, band buffer or dummy), so
@@ -104,36 +104,72 @@ xtb12 t12 tb12 vdd vss tap_buf
 xtb13 t13 tb13 vdd vss tap_buf
 xtb14 t14 tb14 vdd vss tap_buf
 xtb15 t15 tb15 vdd vss tap_buf
-xtap tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tq0 tq1 tq2 tq3 tout
-+ tqb0 tqb1 tqb2 tqb3 vdd vss tap_mux
+xtap tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 en0 en1 en2 en3
++ en0b en1b en2b en3b k00 k01 k02 k03 k10 k11 k12 k13 k20 k21 k22 k23 k30 k31 k32 k33
++ k00b k01b k02b k03b k10b k11b k12b k13b k20b k21b k22b k23b k30b k31b k32b k33b tout vdd vss tap_mux
+
+* TAP SELECT
+* Tap t sits in row t%4 and column t/4, so a one-tap step is always a swap of row enables. The row
+* latches open on clkr, two stages after tout, while both taps of the step are low. A column latch
+* follows the code while its row is idle, and in the window only when the code stays in its row.
+* Row 0's latches store complements, so reset and power-up land on tap 0.
+xtdec tap3 tap2 tap1 tap0 e0 e0b e1 e2 e3 c0 c0b c1 c2 c3 vdd vss tap_decode
+xrow0 e0b clkr clkrb rst en0b en0 vdd vss rst_latch
+xrow1 e1 clkr clkrb rst en1 en1b vdd vss rst_latch
+xrow2 e2 clkr clkrb rst en2 en2b vdd vss rst_latch
+xrow3 e3 clkr clkrb rst en3 en3b vdd vss rst_latch
+xcg0 en0b clkt e0 ck0 ck0b vdd vss col_gate
+xcg1 en1b clkt e1 ck1 ck1b vdd vss col_gate
+xcg2 en2b clkt e2 ck2 ck2b vdd vss col_gate
+xcg3 en3b clkt e3 ck3 ck3b vdd vss col_gate
+xcol00 c0b ck0 ck0b rst k00b k00 vdd vss rst_latch
+xcol01 c1 ck0 ck0b rst k01 k01b vdd vss rst_latch
+xcol02 c2 ck0 ck0b rst k02 k02b vdd vss rst_latch
+xcol03 c3 ck0 ck0b rst k03 k03b vdd vss rst_latch
+xcol10 c0 ck1 ck1b k10 k10b vdd vss sel_latch
+xcol11 c1 ck1 ck1b k11 k11b vdd vss sel_latch
+xcol12 c2 ck1 ck1b k12 k12b vdd vss sel_latch
+xcol13 c3 ck1 ck1b k13 k13b vdd vss sel_latch
+xcol20 c0 ck2 ck2b k20 k20b vdd vss sel_latch
+xcol21 c1 ck2 ck2b k21 k21b vdd vss sel_latch
+xcol22 c2 ck2 ck2b k22 k22b vdd vss sel_latch
+xcol23 c3 ck2 ck2b k23 k23b vdd vss sel_latch
+xcol30 c0 ck3 ck3b k30 k30b vdd vss sel_latch
+xcol31 c1 ck3 ck3b k31 k31b vdd vss sel_latch
+xcol32 c2 ck3 ck3b k32 k32b vdd vss sel_latch
+xcol33 c3 ck3 ck3b k33 k33b vdd vss sel_latch
 
 * FINE STAGE AND OUTPUT
 * n1 to n4 take their loads from the early bank and n5 to out from the late bank
 xfine tout fout th0 th1 th2 fq5 th4 th5 th6 fq0 fq1 lq2 uh0 uh1 uh2 lq5 uh4 uh5 uh6 fend vdd vss fine_stage
-xdec fqb5 fqb4 fqb3 th0 th1 th2 th4 th5 th6 vdd vss fine_decode
-xdecl lqb5 lqb4 lqb3 uh0 uh1 uh2 uh4 uh5 uh6 vdd vss fine_decode
+xdec fine5 fine4 fine3 tc0 tc1 tc2 tc4 tc5 tc6 vdd vss fine_decode
 xbuf fout clk_out vdd vss out_buf
 
 * CODE UPDATE
-* The late bank follows the early one while fout is high, so n5 to out change their loads only
-* after the sampling edge has left the fine stage, and ahead of the falling edge.
-xsync upd tout open holdb clkt clkf fend clkg vdd vss line_sync
+* The late bank follows the early bank's thermometer lines while fout is high, so n5 to out change
+* their loads only after the sampling edge has left the fine stage. It latches the decoded lines,
+* because a decode after it settled after the falling edge of a 5 GHz hand-off down at ss.
+xsync upd tout open holdb clkt clkf fend clkg clkr clkrb clkgb vdd vss line_sync
 xlband1 band1 clkt bq1 bqb1 vdd vss code_latch
 xlband0 band0 clkt bq0 bqb0 vdd vss code_latch
-xltap3 tap3 clkt tq3 tqb3 vdd vss code_latch
-xltap2 tap2 clkt tq2 tqb2 vdd vss code_latch
-xltap1 tap1 clkt tq1 tqb1 vdd vss code_latch
-xltap0 tap0 clkt tq0 tqb0 vdd vss code_latch
 xlfine5 fine5 clkf fq5 fqb5 vdd vss code_latch
-xlfine4 fine4 clkf fq4 fqb4 vdd vss code_latch
-xlfine3 fine3 clkf fq3 fqb3 vdd vss code_latch
 xlfine2 fine2 clkf fq2 fqb2 vdd vss code_latch
 xlfine1 fine1 clkf fq1 fqb1 vdd vss code_latch
 xlfine0 fine0 clkf fq0 fqb0 vdd vss code_latch
-xlate5 fq5 clkg lq5 lqb5 vdd vss code_latch
-xlate4 fq4 clkg lq4 lqb4 vdd vss code_latch
-xlate3 fq3 clkg lq3 lqb3 vdd vss code_latch
-xlate2 fq2 clkg lq2 lqb2 vdd vss code_latch
+xlth0 tc0 clkf th0 thb0 vdd vss code_latch
+xlth1 tc1 clkf th1 thb1 vdd vss code_latch
+xlth2 tc2 clkf th2 thb2 vdd vss code_latch
+xlth4 tc4 clkf th4 thb4 vdd vss code_latch
+xlth5 tc5 clkf th5 thb5 vdd vss code_latch
+xlth6 tc6 clkf th6 thb6 vdd vss code_latch
+xlate5 fq5 clkg clkgb lq5 lqb5 vdd vss sel_latch
+xlate2 fq2 clkg clkgb lq2 lqb2 vdd vss sel_latch
+xluh0 th0 clkg clkgb uh0 uhb0 vdd vss sel_latch
+xluh1 th1 clkg clkgb uh1 uhb1 vdd vss sel_latch
+xluh2 th2 clkg clkgb uh2 uhb2 vdd vss sel_latch
+xluh4 th4 clkg clkgb uh4 uhb4 vdd vss sel_latch
+xluh5 th5 clkg clkgb uh5 uhb5 vdd vss sel_latch
+xluh6 th6 clkg clkgb uh6 uhb6 vdd vss sel_latch
 
 * WIRE LOADS
 * A net between cells carries 0.15 fF, plus 0.1 fF for every device terminal it reaches.
@@ -158,24 +194,83 @@ cw_bb0 bb0 vss {0.35f*wire_scale*wire_spread}
 cw_bb1 bb1 vss {0.35f*wire_scale*wire_spread}
 cw_bb2 bb2 vss {0.35f*wire_scale*wire_spread}
 cw_bb3 bb3 vss {0.35f*wire_scale*wire_spread}
-cw_tq0 tq0 vss {0.55f*wire_scale*wire_spread}
-cw_tq1 tq1 vss {0.55f*wire_scale*wire_spread}
-cw_tq2 tq2 vss {0.55f*wire_scale*wire_spread}
-cw_tq3 tq3 vss {0.55f*wire_scale*wire_spread}
-cw_tqb0 tqb0 vss {0.55f*wire_scale*wire_spread}
-cw_tqb1 tqb1 vss {0.55f*wire_scale*wire_spread}
-cw_tqb2 tqb2 vss {0.55f*wire_scale*wire_spread}
-cw_tqb3 tqb3 vss {0.55f*wire_scale*wire_spread}
+cw_e0 e0 vss {0.35f*wire_scale*wire_spread}
+cw_e0b e0b vss {0.35f*wire_scale*wire_spread}
+cw_e1 e1 vss {0.55f*wire_scale*wire_spread}
+cw_e2 e2 vss {0.55f*wire_scale*wire_spread}
+cw_e3 e3 vss {0.55f*wire_scale*wire_spread}
+cw_c0 c0 vss {0.75f*wire_scale*wire_spread}
+cw_c0b c0b vss {0.35f*wire_scale*wire_spread}
+cw_c1 c1 vss {0.95f*wire_scale*wire_spread}
+cw_c2 c2 vss {0.95f*wire_scale*wire_spread}
+cw_c3 c3 vss {0.95f*wire_scale*wire_spread}
+cw_clkr clkr vss {0.55f*wire_scale*wire_spread}
+cw_clkrb clkrb vss {0.55f*wire_scale*wire_spread}
+cw_rst rst vss {1.75f*wire_scale*wire_spread}
+cw_en0 en0 vss {0.25f*wire_scale*wire_spread}
+cw_en0b en0b vss {0.45f*wire_scale*wire_spread}
+cw_ck0 ck0 vss {0.55f*wire_scale*wire_spread}
+cw_ck0b ck0b vss {0.55f*wire_scale*wire_spread}
+cw_k00 k00 vss {0.25f*wire_scale*wire_spread}
+cw_k00b k00b vss {0.25f*wire_scale*wire_spread}
+cw_k01 k01 vss {0.25f*wire_scale*wire_spread}
+cw_k01b k01b vss {0.25f*wire_scale*wire_spread}
+cw_k02 k02 vss {0.25f*wire_scale*wire_spread}
+cw_k02b k02b vss {0.25f*wire_scale*wire_spread}
+cw_k03 k03 vss {0.25f*wire_scale*wire_spread}
+cw_k03b k03b vss {0.25f*wire_scale*wire_spread}
+cw_en1 en1 vss {0.25f*wire_scale*wire_spread}
+cw_en1b en1b vss {0.45f*wire_scale*wire_spread}
+cw_ck1 ck1 vss {0.55f*wire_scale*wire_spread}
+cw_ck1b ck1b vss {0.55f*wire_scale*wire_spread}
+cw_k10 k10 vss {0.25f*wire_scale*wire_spread}
+cw_k10b k10b vss {0.25f*wire_scale*wire_spread}
+cw_k11 k11 vss {0.25f*wire_scale*wire_spread}
+cw_k11b k11b vss {0.25f*wire_scale*wire_spread}
+cw_k12 k12 vss {0.25f*wire_scale*wire_spread}
+cw_k12b k12b vss {0.25f*wire_scale*wire_spread}
+cw_k13 k13 vss {0.25f*wire_scale*wire_spread}
+cw_k13b k13b vss {0.25f*wire_scale*wire_spread}
+cw_en2 en2 vss {0.25f*wire_scale*wire_spread}
+cw_en2b en2b vss {0.45f*wire_scale*wire_spread}
+cw_ck2 ck2 vss {0.55f*wire_scale*wire_spread}
+cw_ck2b ck2b vss {0.55f*wire_scale*wire_spread}
+cw_k20 k20 vss {0.25f*wire_scale*wire_spread}
+cw_k20b k20b vss {0.25f*wire_scale*wire_spread}
+cw_k21 k21 vss {0.25f*wire_scale*wire_spread}
+cw_k21b k21b vss {0.25f*wire_scale*wire_spread}
+cw_k22 k22 vss {0.25f*wire_scale*wire_spread}
+cw_k22b k22b vss {0.25f*wire_scale*wire_spread}
+cw_k23 k23 vss {0.25f*wire_scale*wire_spread}
+cw_k23b k23b vss {0.25f*wire_scale*wire_spread}
+cw_en3 en3 vss {0.25f*wire_scale*wire_spread}
+cw_en3b en3b vss {0.45f*wire_scale*wire_spread}
+cw_ck3 ck3 vss {0.55f*wire_scale*wire_spread}
+cw_ck3b ck3b vss {0.55f*wire_scale*wire_spread}
+cw_k30 k30 vss {0.25f*wire_scale*wire_spread}
+cw_k30b k30b vss {0.25f*wire_scale*wire_spread}
+cw_k31 k31 vss {0.25f*wire_scale*wire_spread}
+cw_k31b k31b vss {0.25f*wire_scale*wire_spread}
+cw_k32 k32 vss {0.25f*wire_scale*wire_spread}
+cw_k32b k32b vss {0.25f*wire_scale*wire_spread}
+cw_k33 k33 vss {0.25f*wire_scale*wire_spread}
+cw_k33b k33b vss {0.25f*wire_scale*wire_spread}
 cw_bq0 bq0 vss {0.75f*wire_scale*wire_spread}
 cw_bqb0 bqb0 vss {0.75f*wire_scale*wire_spread}
 cw_bq1 bq1 vss {0.75f*wire_scale*wire_spread}
 cw_bqb1 bqb1 vss {0.75f*wire_scale*wire_spread}
-cw_th0 th0 vss {0.55f*wire_scale*wire_spread}
-cw_th1 th1 vss {0.55f*wire_scale*wire_spread}
-cw_th2 th2 vss {0.55f*wire_scale*wire_spread}
-cw_th4 th4 vss {0.55f*wire_scale*wire_spread}
-cw_th5 th5 vss {0.55f*wire_scale*wire_spread}
-cw_th6 th6 vss {0.55f*wire_scale*wire_spread}
+cw_tc0 tc0 vss {0.35f*wire_scale*wire_spread}
+cw_tc1 tc1 vss {0.35f*wire_scale*wire_spread}
+cw_tc2 tc2 vss {0.35f*wire_scale*wire_spread}
+cw_tc4 tc4 vss {0.35f*wire_scale*wire_spread}
+cw_tc5 tc5 vss {0.35f*wire_scale*wire_spread}
+cw_tc6 tc6 vss {0.35f*wire_scale*wire_spread}
+cw_th0 th0 vss {0.75f*wire_scale*wire_spread}
+cw_th1 th1 vss {0.75f*wire_scale*wire_spread}
+cw_th2 th2 vss {0.75f*wire_scale*wire_spread}
+cw_th4 th4 vss {0.75f*wire_scale*wire_spread}
+cw_th5 th5 vss {0.75f*wire_scale*wire_spread}
+cw_th6 th6 vss {0.75f*wire_scale*wire_spread}
 cw_uh0 uh0 vss {0.55f*wire_scale*wire_spread}
 cw_uh1 uh1 vss {0.55f*wire_scale*wire_spread}
 cw_uh2 uh2 vss {0.55f*wire_scale*wire_spread}
@@ -185,23 +280,16 @@ cw_uh6 uh6 vss {0.55f*wire_scale*wire_spread}
 cw_fq0 fq0 vss {0.25f*wire_scale*wire_spread}
 cw_fq1 fq1 vss {0.35f*wire_scale*wire_spread}
 cw_fq5 fq5 vss {0.75f*wire_scale*wire_spread}
-cw_fq4 fq4 vss {0.35f*wire_scale*wire_spread}
-cw_fq3 fq3 vss {0.35f*wire_scale*wire_spread}
 cw_fq2 fq2 vss {0.35f*wire_scale*wire_spread}
 cw_lq2 lq2 vss {0.55f*wire_scale*wire_spread}
 cw_lq5 lq5 vss {0.55f*wire_scale*wire_spread}
-cw_fqb5 fqb5 vss {1.35f*wire_scale*wire_spread}
-cw_fqb4 fqb4 vss {1.35f*wire_scale*wire_spread}
-cw_fqb3 fqb3 vss {0.95f*wire_scale*wire_spread}
-cw_lqb5 lqb5 vss {1.35f*wire_scale*wire_spread}
-cw_lqb4 lqb4 vss {1.35f*wire_scale*wire_spread}
-cw_lqb3 lqb3 vss {0.95f*wire_scale*wire_spread}
 cw_tout tout vss {0.55f*wire_scale*wire_spread}
 cw_fout fout vss {0.35f*wire_scale*wire_spread}
 cw_fend fend vss {0.35f*wire_scale*wire_spread}
-cw_clkt clkt vss {1.95f*wire_scale*wire_spread}
-cw_clkf clkf vss {1.95f*wire_scale*wire_spread}
-cw_clkg clkg vss {1.35f*wire_scale*wire_spread}
+cw_clkt clkt vss {1.55f*wire_scale*wire_spread}
+cw_clkf clkf vss {3.15f*wire_scale*wire_spread}
+cw_clkg clkg vss {0.95f*wire_scale*wire_spread}
+cw_clkgb clkgb vss {0.95f*wire_scale*wire_spread}
 * Dummy outputs carry a tap net's load, so every tap_buf switches the same charge.
 cw_pd1 pd1 vss {0.35f*wire_scale*wire_spread}
 cw_pd2 pd2 vss {0.35f*wire_scale*wire_spread}

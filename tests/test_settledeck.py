@@ -299,10 +299,10 @@ def test_line_takes_codes_on_its_own_clock(tmp_path):
     new = [i for i, n in enumerate(launches) if round(n - 0.02, 6) == int(round(n - 0.02, 6))]
     assert old and new and max(old) < min(new)
     # upd rises at 2000 ps. Falling tout edges come at 100 + 125 + 10 + 130 - 30 = 335 ps past
-    # each launch, so the one at 2085 ps (launch 7) sees it first, launch 8 keeps the old code
-    # and launch 9 is the first with the new one.
+    # each launch, so the one at 2085 ps (launch 7) sees it first, the second flop takes it a
+    # cycle later, launches 8 and 9 keep the old code and launch 10 is the first with the new one.
     first_new = round((rises[min(new)] - (100 + 10 + 130 + 10 - 25)) / 250.0)
-    assert first_new == 9
+    assert first_new == 10
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")

@@ -82,10 +82,11 @@ module settle_line (
   bit         band_moving = 0;
 
   // LINE_SYNC
-  // upd is sampled at every falling tout edge. The first sample that sees it high opens the
-  // latches in the following tout high phase, so the rising edge launched one cycle after that
-  // sample keeps the old code and the next one is the first with the new code. The falling edge
-  // that follows the window is the first falling edge with it.
+  // upd is sampled at every falling tout edge and passes a second flop before the window. The
+  // latches open in the tout high phase after the sample that follows the first one to see upd,
+  // so the rising edges launched one and two cycles after that first sample keep the old code and
+  // the next one is the first with the new code. The falling edge that follows the window is the
+  // first falling edge with it.
   localparam int DEPTH = 64;
   real sample_time [0:DEPTH-1];
   int  samples_due = 0;
@@ -100,8 +101,8 @@ module settle_line (
       next_band = band;
       next_tap  = tap;
       next_fine = fine;
-      rise_from = samples_done + 2;
-      fall_from = samples_done + 1;
+      rise_from = samples_done + 3;
+      fall_from = samples_done + 2;
     end
     upd_seen = upd;
     samples_done++;

@@ -22,14 +22,7 @@ STEP = float(os.environ.get("LINE_STEP_CAP", "1e-12"))
 PROBES = "v(ref) v(clk_out) v(xline.tout) v(xline.clkf) v(xline.clkt)"
 BITS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
         "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
-LATCHES = {"band1": ("xlband1", "bq1", "bqb1"), "band0": ("xlband0", "bq0", "bqb0"),
-           "tap3": ("xltap3", "tq3", "tqb3"), "tap2": ("xltap2", "tq2", "tqb2"),
-           "tap1": ("xltap1", "tq1", "tqb1"), "tap0": ("xltap0", "tq0", "tqb0"),
-           "fine5": ("xlfine5", "fq5", "fqb5"), "fine4": ("xlfine4", "fq4", "fqb4"),
-           "fine3": ("xlfine3", "fq3", "fqb3"), "fine2": ("xlfine2", "fq2", "fqb2"),
-           "fine1": ("xlfine1", "fq1", "fqb1"), "fine0": ("xlfine0", "fq0", "fqb0")}
-LATE = {"fine5": ("xlate5", "lq5", "lqb5"), "fine4": ("xlate4", "lq4", "lqb4"),
-        "fine3": ("xlate3", "lq3", "lqb3"), "fine2": ("xlate2", "lq2", "lqb2")}
+LATCH_CELLS = ("code_latch", "sel_latch", "rst_latch")
 
 
 BenchError = lm.BenchError
@@ -101,18 +94,58 @@ def pwl(points):
     return " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
 
 
-def preset(code, vdd):
-    """Initial conditions that start every code latch holding code."""
-    lines = []
-    for bit, level in zip(BITS, bits_of(code)):
-        for latch, q, qb in [LATCHES[bit]] + ([LATE[bit]] if bit in LATE else []):
-            lines.append(f".ic v(xline.{latch}.s)={level * vdd:g} v(xline.{q})={level * vdd:g} "
-                         f"v(xline.{qb})={(1 - level) * vdd:g}")
-    return lines
+def latches(path=None):
+    """Every code latch of dll_line as name, d net, q net and qb net, in netlist order."""
+    with open(path or os.path.join(ROOT, "spice", "dll_line.sp")) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    found = []
+    for row in text.splitlines():
+        fields = row.split()
+        if len(fields) > 5 and fields[0][:1].lower() == "x" and fields[-1] in LATCH_CELLS:
+            found.append((fields[0].lower(), fields[1], fields[-5], fields[-4]))
+    if not found:
+        raise BenchError("no code latch in dll_line")
+    return found
+
+
+def net_level(net, code, select=True):
+    """Logic level of a latch input net when the line holds code: a code pin, a fine bit (f, fq),
+    a thermometer line of fine >> 3 before or after the early latches (tc, th; t3 is fine5), or a
+    row (e) or column (c) decode of the tap, each with a b before or after its index for the
+    complement. Tap t sits in row t & 3 and column t >> 2. With select False every row and
+    column decode is off, which leaves every row and column enable off."""
+    band, tap, fine = code
+    pins = dict(zip(BITS, bits_of(code)))
+    if net in pins:
+        return pins[net]
+    match = re.fullmatch(r"(fq|f|tc|th|e|c)(b?)(\d)(b?)", net)
+    if not match or (match.group(2) and match.group(4)):
+        raise BenchError(f"no preset level for the latch input {net}")
+    kind, index, inverse = match.group(1), int(match.group(3)), bool(match.group(2) or match.group(4))
+    if kind in ("f", "fq"):
+        level = (fine >> index) & 1
+    elif kind in ("tc", "th"):
+        level = int((fine >> 3) > index)
+    elif kind == "e":
+        level = select and (tap & 3) == index
+    else:
+        level = select and (tap >> 2) == index
+    return int(bool(level) != inverse)
+
+
+def preset(code, vdd, select=True, path=None):
+    """Initial conditions that start every code latch of dll_line holding code: its storage node
+    and both outputs. With select False every row and column enable starts off instead.
+
+    Row 0's latches store complements (en0b, k00b), which their inputs e0b and c0b carry."""
+    return [f".ic v(xline.{name}.s)={level * vdd:g} v(xline.{q})={level * vdd:g} v(xline.{qb})={(1 - level) * vdd:g}"
+            for name, d, q, qb in latches(path) for level in [net_level(d, code, select)]]
 
 
 def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, line_file=None,
-         strobe_at=STROBE_AT, first_strobe=True, strobe_width=None, period=PERIOD):
+         strobe_at=STROBE_AT, first_strobe=True, strobe_width=None, period=PERIOD, reset=None):
+    """A run of the line with codes[k] presented from times[k]. With reset, rst stands high from
+    the start until reset and every row and column enable starts off; otherwise rst is tied to vss."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
         f"micskew line bench {name}",
@@ -128,9 +161,13 @@ def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, li
         f"vref src 0 pulse(0 {vdd} 50p {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})",
         "rref src ref 50",
         "xrx ref rxo vdd vss rx",
-        "xline rxo clk_out " + " ".join(f"c_{b}" for b in BITS) + " c_upd vdd vss dll_line",
+        "xline rxo clk_out " + " ".join(f"c_{b}" for b in BITS) + f" c_upd {'vss' if reset is None else 'c_rst'} "
+        "vdd vss dll_line",
         "cload clk_out vss 20f",
     ]
+    if reset is not None:
+        lines += [f"vs_rst s_rst 0 pwl({pwl([(0.0, vdd), (reset, vdd), (reset + CODE_EDGE, 0.0)])})",
+                  "rs_rst s_rst c_rst 50"]
 
     # CODE SOURCES
     for index, bit in enumerate(BITS):
@@ -167,7 +204,7 @@ def deck(env, name, codes, times, stop, probes=PROBES, step=STEP, held=False, li
     # The TSPC flops leave dynamic nodes floating at DC, where the operating point does not
     # converge, so the run starts from zero and the first slots let the line settle.
     if held:
-        lines += preset(codes[0], vdd)
+        lines += preset(codes[0], vdd, select=reset is None)
     lines += deck_tail(name, stop, step, probes)
     return "\n".join(lines) + "\n"
 
@@ -213,18 +250,20 @@ def simulate(env, name, text, stop, columns=5):
 def edges(table, vdd, codes, times, start=None, falling=False, period=PERIOD):
     """Output edges with delay modulo the period and the code each one carries or straddles, the
     rising edges or with falling the falling ones. Latch openings before start (by default the
-    first slot) are power-up pulses and are dropped."""
-    time, (ref, out, tout, clkf, clkt) = table
+    first slot) are power-up pulses and are dropped. The table holds ref, clk_out, tout, clkf and
+    clkt, and may go on with more latch clocks (clkr), which open the latches as well."""
+    time, (ref, out, tout, clkf, clkt, *more) = table
     half = vdd / 2
     ref_rise = lm.crossings(time, ref, half, True)
     out_rise = lm.crossings(time, out, half, not falling)
     out_fall = lm.crossings(time, out, half, falling)
     mux_rise = lm.crossings(time, tout, half, not falling)
-    opens = lm.merge(lm.crossings(time, clkf, half, True) + lm.crossings(time, clkt, half, True), period / 4)
-    clocks = [(lm.crossings(time, clock, half, True), lm.crossings(time, clock, half, False)) for clock in (clkf, clkt)]
+    latch_clocks = [clkf, clkt] + more
+    opens = lm.merge([t for clock in latch_clocks for t in lm.crossings(time, clock, half, True)], period / 4)
+    clocks = [(lm.crossings(time, clock, half, True), lm.crossings(time, clock, half, False)) for clock in latch_clocks]
     first = times[0] if start is None else start
     opens = [t for t in opens if t > first]
-    if len(opens) < len(codes) // 2:
+    if not opens or len(opens) < len(codes) // 2:
         raise BenchError(f"only {len(opens)} latch openings for {len(codes)} updates")
 
     applied = []
@@ -382,7 +421,7 @@ def transition_error(delays, applied, records, period=PERIOD, keep=None):
 
 ORDER = ["span_ps", "band_overlap_steps", "coarse_reversals", "fine_step_max_ps", "fine_reversals",
          "fine_span_steps", "runt_pulses", "transition_error_ps", "falling_error_ps", "start_delay_ps", "history_diff_ps",
-         "fixed_delay_ps", "duty_pct"]
+         "fixed_delay_ps", "duty_pct", "row_start_margin_ps", "row_end_margin_ps", "late_margin_ps"]
 
 
 def report(figures, notes, bench="line"):

@@ -27,16 +27,20 @@ FINE_LAST = 3           # periods of fine 0 after fine 63
 FINE_SPAN_GUESS = 3.0   # coarse steps in the fine span, on the low side of the 3.1 to 3.9 measured
 TAP_SLOT = 2            # periods a tap select is held in the tap run
 SWITCH_AFTER = 60e-12   # tap select change after the new tap falls
-LEAD = 2                # periods before the first fine code
-TAP_LEAD = 1            # periods before the first select; every tap node repeats from its first fall
-# A held whole-line run at a delay near one period is read over its last 2.2 periods, which must start
-# after the latches' power-up opening (up to 2.9 periods in) and the first edge through the line,
-# which lay 0.28 ps off the next at ss with doubled wires.
-HELD_PERIODS = 5
-MISMATCH_PERIODS = 5
+# line_sync opens its windows twice after `uic` whatever its inputs, up to 3.65 periods in (ss,
+# doubled wires), and its clock drivers moved a clk_out edge in the tap run by 0.11 ps meanwhile.
+# So every read starts after that: the part decks begin a period later than before, and a held
+# whole-line run is read over its last 2.2 periods of six.
+LEAD = 3                # periods before the first fine code
+TAP_LEAD = 3            # periods before the first select
+HELD_PERIODS = 6
+MISMATCH_PERIODS = 6
 HISTORY_CODES = [(1, 0, 20), (1, 0, 10), (1, 0, 0), (1, 0, 10)]
-HISTORY_SLOT = 3        # periods between history code changes
-HISTORY_FIRST = 3       # periods to the first history change
+# The windows opened 1.73 (ss) to 2.12 (ss, doubled wires) periods after the end of the upd edge
+# and stayed open up to 0.63 periods, so a slot of three periods with upd half a period in left
+# no room at ss with doubled wires.
+HISTORY_SLOT = 4        # periods between history code changes
+HISTORY_FIRST = 4       # periods to the first history change
 HISTORY_STROBE = 0.5    # upd this many periods after the codes in the history run
 # line_sync acts on a rising upd, so upd must stay low for a period or more before the next rise
 HISTORY_STROBE_WIDTH = 1.5 * PERIOD
@@ -181,18 +185,81 @@ def line_wires(nets, path=None, optional=False):
     return [f"cw_{net} {net} vss {found[net]}" for net in nets if net in found]
 
 
-def fine_path(path=None):
-    """The fine stage, fine_decode and out_buf as dll_line places them, and the code nets they use.
+def instance(name, path=None):
+    found = [text for text in line_text(path).splitlines() if text.split()[:1] == [name]]
+    if len(found) != 1:
+        raise lm.BenchError(f"no single {name} in dll_line")
+    return found[0]
 
-    The part decks take these lines from the line, so they follow its fine code wiring."""
-    lines = []
-    for name in ("xfine", "xdec", "xdecl", "xbuf"):
-        found = [text for text in line_text(path).splitlines() if text.split()[:1] == [name]]
-        if len(found) != 1:
-            raise lm.BenchError(f"no single {name} in dll_line")
-        lines.append(found[0])
-    nets = sorted({net for text in lines for net in text.split()[1:-1]
-                   if re.fullmatch(r"(th|uh|fq|fqb|lq|lqb)\d", net)})
+
+def tap_path(path=None):
+    """The tap mux as dll_line places it, and its select nets (row and column enables), in order."""
+    mux = instance("xtap", path)
+    fields = mux.split()
+    if fields[1:17] != [f"tb{k}" for k in range(16)] or fields[-4:] != ["tout", "vdd", "vss", "tap_mux"]:
+        raise lm.BenchError(f"tap mux of dll_line not wired as tb0 .. tb15, selects, tout: {mux}")
+    selects = fields[17:-4]
+    unknown = [net for net in selects if select_level(net, 0) is None]
+    if unknown:
+        raise lm.BenchError("tap mux select nets the tap run does not drive: " + " ".join(unknown))
+    return mux, selects
+
+
+def select_level(net, tap):
+    """Level of a row enable (en0 .. en3, and en0b ..) or a column enable (k00 .. k33, and k00b ..)
+    at tap: row tap & 3 is enabled, and every row takes column tap >> 2 as the line's idle rows do.
+    None for any other net."""
+    match = re.fullmatch(r"(en(\d)|k(\d)(\d))(b?)", net)
+    if not match:
+        return None
+    if match.group(2) is not None:
+        on = int(match.group(2)) == tap & 3
+    else:
+        on = int(match.group(4)) == tap >> 2
+    return int(on != bool(match.group(5)))
+
+
+def sync_path(nets, path=None):
+    """line_sync as dll_line places it, with the named ports tied elsewhere (upd, open, holdb)."""
+    fields = instance("xsync", path).split()
+    ports = ["upd", "tout", "open", "holdb"]
+    if fields[1:5] != ports:
+        raise lm.BenchError(f"line_sync of dll_line does not start with {' '.join(ports)}")
+    return " ".join([fields[0]] + [nets.get(net, net) for net in fields[1:5]] + fields[5:])
+
+
+def fine_path(path=None):
+    """The fine stage, fine_decode and out_buf as dll_line places them, the latches that carry the
+    code from the pins fine5 .. fine0 to the fine stage held open, and the code nets among them.
+
+    A latch held open passes its d net through its two 4-fin output inverters (qb, then q), which
+    drive the code lines, so the part decks keep those and leave the rest of the latch out. The
+    decks take all of it from the line, so they follow its fine code wiring."""
+    lines = [instance(name, path) for name in ("xfine", "xdec", "xbuf")]
+    pins = {f"fine{bit}" for bit in range(6)}
+    decoded = set(lines[1].split()[1:-1]) - pins - {"vdd", "vss"}
+    # the fine stage may take a latch's q net or its qb net
+    by_output = {net: (name, d, q, qb) for name, d, q, qb in line.latches(path) for net in (q, qb)}
+    wanted = [net for net in lines[0].split()[1:-1] if net in by_output]
+    if not wanted:
+        raise lm.BenchError("no latch drives the fine stage in dll_line")
+    chain, seen = [], set()
+    while wanted:
+        name, d, q, qb = by_output[wanted.pop(0)]
+        if name in seen:
+            continue
+        seen.add(name)
+        chain.append((name, d, q, qb))
+        if d in by_output:
+            wanted.append(d)
+        elif d not in pins | decoded:
+            raise lm.BenchError(f"{name} takes {d}, which is neither a fine pin, a decode line nor a latch output")
+    for name, d, q, qb in sorted(chain):
+        lines += [f"N{name}p1 {qb} {d} vdd vdd pmos_lvt nfin=4",
+                  f"N{name}n1 {qb} {d} vss vss nmos_lvt nfin=4",
+                  f"N{name}p2 {q} {qb} vdd vdd pmos_lvt nfin=4",
+                  f"N{name}n2 {q} {qb} vss vss nmos_lvt nfin=4"]
+    nets = sorted(decoded | {net for _, _, q, qb in chain for net in (q, qb)})
     return lines, nets
 
 
@@ -208,29 +275,27 @@ def tap_deck(env, first, cell, step=line.STEP):
     lines += [f"xs{k} t{k - 1} t{k} vdd vss coarse_cell" for k in range(1, 16)]
     lines += ["xd31 t15 tend vdd vss tap_buf"]
     lines += [f"xtb{k} t{k} tb{k} vdd vss tap_buf" for k in range(16)]
-    lines += ["xtap " + " ".join(f"tb{k}" for k in range(16)) + " s0 s1 s2 s3 tout s0b s1b s2b s3b vdd vss tap_mux",
-              "cload clk_out vss 20f",
+    mux, selects = tap_path()
+    lines += [mux, "cload clk_out vss 20f",
               # line_sync clocks from tout, and its input inverter adds 1.2 ps to the path
-              "xsync vss tout open holdb clkt clkf fend clkg vdd vss line_sync"]
+              sync_path({"upd": "vss"})]
     # Fine 0 through the decode and the latches' output stages, whose drive on the code lines
     # moves the path by 0.5 ps against ideal code lines.
     fine, nets = fine_path()
-    lines += fine + latch_outputs(["vss"] * 6)
+    lines += fine + [f"vpin{bit} fine{bit} 0 0" for bit in range(6)]
     lines += line_wires(["rxo", "pd1", "bb0", "tend", "tout", "fout", "fend", "clkt", "clkf", "clkg"]
                         + [f"tb{k}" for k in range(16)])
-    lines += line_wires(nets, optional=True)
+    lines += line_wires(nets + ["clkr", "clkrb"] + selects, optional=True)
     times = tap_times(first, cell)
-    for bit in range(4):
-        level = 0
-        points = [(0.0, 0.0)]
+    for net in selects:
+        level = select_level(net, 0)
+        points = [(0.0, level * vdd)]
         for tap, at in enumerate(times[1:16], 1):
-            new = (tap >> bit) & 1
+            new = select_level(net, tap)
             if new != level:
                 points += [(at, level * vdd), (at + line.CODE_EDGE, new * vdd)]
                 level = new
-        inverse = [(t, vdd - v) for t, v in points]
-        lines.append(f"vsel{bit} s{bit} 0 pwl({line.pwl(points)})")
-        lines.append(f"vselb{bit} s{bit}b 0 pwl({line.pwl(inverse)})")
+        lines.append(f"vsel_{net} {net} 0 pwl({line.pwl(points)})")
     # the last pulse read ends up to 240 ps after the last slot
     stop = times[-1] + PERIOD
     probes = "v(src) v(clk_out) v(rxo) " + " ".join(f"v(t{k})" for k in range(16))
@@ -342,22 +407,6 @@ def fine_source_delay(taps):
     return taps["rxo"] + (node[1] - node[0]) + (taps["out"][1] - node[1])
 
 
-def latch_outputs(codes):
-    """The two 4-fin output inverters of each fine latch, fqb and fq from the code bit's net, and
-    lqb and lq for the late bank's latches of bits 2 to 5.
-
-    A latch held transparent only passes its bit through these, and they drive the code lines, so
-    the part decks keep them and leave the rest of the latch out."""
-    lines = []
-    for bit, code in enumerate(codes):
-        for name, bank in (("l", "f"), ("m", "l")) if bit >= 2 else (("l", "f"),):
-            lines += [f"N{name}{bit}p1 {bank}qb{bit} {code} vdd vdd pmos_lvt nfin=4",
-                      f"N{name}{bit}n1 {bank}qb{bit} {code} vss vss nmos_lvt nfin=4",
-                      f"N{name}{bit}p2 {bank}q{bit} {bank}qb{bit} vdd vdd pmos_lvt nfin=4",
-                      f"N{name}{bit}n2 {bank}q{bit} {bank}qb{bit} vss vss nmos_lvt nfin=4"]
-    return lines
-
-
 def tristate(name, out, data, enabled, vdd_net="vdd", vss_net="vss"):
     """A 4-fin tristate inverter like those of tap_mux; a disabled one only loads out."""
     on, off = (vss_net, vdd_net) if enabled else (vdd_net, vss_net)
@@ -388,12 +437,12 @@ def fine_deck(env, phase, span=0.0, step=line.STEP):
     for k in (1, 2, 3):
         lines += tristate(f"y{k}", "tout", "vss", False)
     # line_sync loads tout and both fine stage taps as in the line, with no update
-    lines += ["xsync vss tout vss vdd clkt clkf fend clkg vdd vss line_sync",
+    lines += [sync_path({"upd": "vss", "open": "vss", "holdb": "vdd"}),
               "cw_r0 r0 vss {0.15f*wire_scale*wire_spread}",
               "cload clk_out vss 20f"]
     fine, nets = fine_path()
     lines += fine + line_wires(["tb0", "tout", "fout", "fend", "clkt", "clkf", "clkg"])
-    lines += line_wires(nets, optional=True)
+    lines += line_wires(nets + ["clkr", "clkrb"], optional=True)
     codes, times, rises = fine_schedule(phase, span)
     for bit in range(6):
         level = 0
@@ -404,8 +453,7 @@ def fine_deck(env, phase, span=0.0, step=line.STEP):
                 points += [(at, level * vdd), (at + line.CODE_EDGE, new * vdd)]
                 level = new
         lines += [f"vf{bit} sf{bit} 0 pwl({line.pwl(points)})",
-                  f"rf{bit} sf{bit} f{bit} 50"]
-    lines += latch_outputs([f"f{bit}" for bit in range(6)])
+                  f"rf{bit} sf{bit} fine{bit} 50"]
     stop = fine_deck_stop(rises)
     probes = "v(src) v(clk_out)"
     return "\n".join(lines + part_tail("fine", stop, step, probes)) + "\n", stop
@@ -520,11 +568,11 @@ def sweep_delays(coarse, fine, runts):
 
 def history_times():
     """The first code is held from the start. The first change comes after the latches' power-up
-    opening, which lasts until 2.3 to 2.9 periods in from `uic`."""
+    openings, which last until 3.65 periods in from `uic`."""
     times = [0.0] + [(HISTORY_FIRST + HISTORY_SLOT * k) * PERIOD for k in range(len(HISTORY_CODES) - 1)]
-    # The last opening comes up to 2.3 periods after its change, a steady edge leaves the mux a
-    # period after that, and clk_out follows 0.3 periods later.
-    return times, times[-1] + 5 * PERIOD
+    # The last opening comes up to 3.3 periods after its change, a steady edge leaves the mux a
+    # period after that, and clk_out follows up to 0.7 periods later.
+    return times, times[-1] + 6 * PERIOD
 
 
 def history_diff(applied, records, preset, target=(1, 0, 10)):

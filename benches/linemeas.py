@@ -132,3 +132,82 @@ def circular_median(values, period):
     if not values:
         raise ValueError("no delays")
     return statistics.median(unwrap_near(v, values[0], period) for v in values)
+
+
+# SWITCH WINDOWS
+
+def node_edges(time, values, level):
+    """Every crossing of level as (time, rising), in order."""
+    return sorted([(t, True) for t in crossings(time, values, level, True)] +
+                  [(t, False) for t in crossings(time, values, level, False)])
+
+
+def same_level_spans(first, second):
+    """Spans (start, end, high) in which two nodes given by their edges stand at the same level.
+
+    Each node starts at the level its first edge leaves, so a node needs one edge at least."""
+    if not first or not second:
+        raise BenchError("a node has no edge to place its level")
+    levels = [not first[0][1], not second[0][1]]
+    marks = sorted([(t, 0, rising) for t, rising in first] + [(t, 1, rising) for t, rising in second])
+    spans, last = [], None
+    for t, which, rising in marks:
+        if last is not None and levels[0] == levels[1] and t > last:
+            spans.append((last, t, levels[0]))
+        levels[which] = rising
+        last = t
+    return spans
+
+
+def switch_margins(old, new, crossings_at):
+    """Margins of a switch made at crossings_at (the two enable crossings) against the span in
+    which the old and new nodes stand at the same level: the start margin is the earlier crossing
+    less the span's start, the end margin the span's end less the later crossing.
+
+    The span is the one that holds the earlier crossing. A switch that starts where the two
+    nodes differ is measured against the nearer span on either side, so one margin is negative."""
+    early, late = min(crossings_at), max(crossings_at)
+    if not any(t < early for t, _ in old) or not any(t < early for t, _ in new):
+        raise BenchError(f"a node has no edge before the switch at {early:.4e} s")
+    spans = same_level_spans(old, new)
+    holding = [span for span in spans if span[0] <= early < span[1]]
+    before = [span for span in spans if span[1] <= early][-1:]
+    after = [span for span in spans if span[0] > early][:1]
+    if holding:
+        start, end, high = holding[0]
+    elif before and after:
+        # the smaller of the two overruns: past the end of the span before, or ahead of the next
+        start, end, high = before[0] if late - before[0][1] <= after[0][0] - early else after[0]
+    elif before or after:
+        start, end, high = (before or after)[0]
+    else:
+        raise BenchError(f"the two nodes never stand at the same level around the switch at {early:.4e} s")
+    return {"start": start, "end": end, "high": high, "start_margin": early - start, "end_margin": end - late}
+
+
+# LATE BANK
+
+def late_settling(line_crossings, stage_edges, out_edges):
+    """The falling output edge's arrival at a fine stage node less the last crossing of the code
+    lines that load it.
+
+    line_crossings are the code lines' crossings in one slot, stage_edges and out_edges the
+    node's and the output's edges as (time, rising). The falling edge is the first output fall
+    after the first line crossing when the output is high there, and the fall before it when it
+    is already low, so a line that moves after that edge gives a negative margin."""
+    if not line_crossings:
+        raise BenchError("no code line moved")
+    first, last = min(line_crossings), max(line_crossings)
+    before = [rising for t, rising in out_edges if t <= first]
+    if not before:
+        raise BenchError("no output edge before the code lines moved")
+    if before[-1]:
+        falls = [t for t, rising in out_edges if not rising and t > first]
+    else:
+        falls = [t for t, rising in out_edges if not rising and t <= first][-1:]
+    if not falls:
+        raise BenchError("no falling output edge after the code lines moved")
+    arrival = [t for t, _ in stage_edges if t < falls[0]]
+    if not arrival:
+        raise BenchError("no fine stage edge ahead of the falling output edge")
+    return arrival[-1] - last

@@ -274,6 +274,23 @@ def test_latch_window_that_never_closes_fails():
         line.edges(table, vdd, EDGE_CODES, times)
 
 
+def test_row_latch_clock_opens_the_latches_too():
+    # the openings on a sixth column (clkr) alone, with clkf and clkt standing still
+    table, vdd = line_table({})
+    time, columns = table
+    opens = columns[4]
+    flat = [0.0] * len(time)
+    times, _ = line.update_times(len(EDGE_CODES), PERIOD, 0.0)
+    applied, records, runts, _ = line.edges((time, columns[:3] + [flat, flat, opens]), vdd, EDGE_CODES, times)
+    assert applied == EDGE_CODES and runts == 0
+    with pytest.raises(line.BenchError, match="only 0 latch openings"):
+        line.edges((time, columns[:3] + [flat, flat]), vdd, EDGE_CODES, times)
+    # clkr still open when the fine code changes at 2750 ps
+    late = clock(sorted([(1230e-12, True), (1280e-12, False), (2230e-12, True), (2760e-12, False)]), time, vdd)
+    with pytest.raises(line.BenchError, match="still open when the codes changed at 2.75"):
+        line.edges((time, columns + [late]), vdd, EDGE_CODES, times)
+
+
 def test_glitch_at_a_change_is_judged_but_sets_no_delay():
     # a 70 ps low pulse ahead of the first edge after the change, which comes 10 ps late
     table, vdd = line_table({3305: 3370, 3430: 3440})
@@ -424,13 +441,88 @@ def test_held_deck_presets_every_latch_to_the_first_code():
     text = line.deck(env, "band1", [(2, 9, 33)], [], 1e-9, held=True)
     assert ".ic v(xline.xlband1.s)=0.7 v(xline.bq1)=0.7 v(xline.bqb1)=0\n" in text
     assert ".ic v(xline.xlband0.s)=0 v(xline.bq0)=0 v(xline.bqb0)=0.7\n" in text
-    assert ".ic v(xline.xltap3.s)=0.7 " in text and ".ic v(xline.xltap0.s)=0.7 " in text
-    assert ".ic v(xline.xltap1.s)=0 " in text
-    assert ".ic v(xline.xlfine5.s)=0.7 " in text and ".ic v(xline.xlfine0.s)=0.7 " in text
-    assert ".ic v(xline.xlfine1.s)=0 " in text
-    # a held run has no strobe edge
+    assert "xltap" not in text
+    # tap 9 is row 1, column 2, and every row holds column 2; xrow0 and xcol00 store complements
+    assert ".ic v(xline.xrow0.s)=0.7 v(xline.en0b)=0.7 v(xline.en0)=0\n" in text
+    assert ".ic v(xline.xrow1.s)=0.7 v(xline.en1)=0.7 v(xline.en1b)=0\n" in text
+    assert ".ic v(xline.xrow2.s)=0 v(xline.en2)=0 v(xline.en2b)=0.7\n" in text
+    assert ".ic v(xline.xcol00.s)=0.7 v(xline.k00b)=0.7 v(xline.k00)=0\n" in text
+    for row in range(4):
+        assert f".ic v(xline.xcol{row}2.s)=0.7 v(xline.k{row}2)=0.7 v(xline.k{row}2b)=0\n" in text
+        assert f".ic v(xline.xcol{row}3.s)=0 v(xline.k{row}3)=0 v(xline.k{row}3b)=0.7\n" in text
+    assert len([l for l in text.split("\n") if ".ic v(xline.xrow" in l or ".ic v(xline.xcol" in l]) == 20
+    # every latch of the line is preset
+    assert len([l for l in text.split("\n") if l.startswith(".ic ")]) == len(line.latches())
+    # a held run has no strobe edge, and rst stays low
     strobe = [l for l in text.split("\n") if l.startswith("vs_upd")][0]
     assert strobe == "vs_upd s_upd 0 pwl(0.00000e+00 0.0000)"
+    assert " c_upd vss vdd vss dll_line" in text and "vs_rst" not in text
+
+
+LATCHES = """.subckt dll_line a b
+xlfine5 fb5 clkf fqb5 fq5 vdd vss code_latch
+xlfine1 fine1 clkf fq1
++ fqb1 vdd vss code_latch
+xlth4 tcb4 clkf thb4 th4 vdd vss code_latch
+xlth2 tc2 clkf th2 thb2 vdd vss code_latch
+xluh4 thb4 clkg clkgb uhb4 uh4 vdd vss sel_latch
+xrow0 e0b clkr clkrb rst en0b en0 vdd vss rst_latch
+xcol31 c1 ck3 ck3b k31 k31b vdd vss sel_latch
+xfine tout fout th4 fq5 uh4 fend vdd vss fine_stage
+.ends
+"""
+
+
+@pytest.mark.parametrize("fine, fine5, fine1, therm4, therm2", [(33, 1, 0, 0, 1), (46, 1, 1, 1, 1), (12, 0, 0, 0, 0)])
+def test_preset_follows_each_latch_input(tmp_path, fine, fine5, fine1, therm4, therm2):
+    path = tmp_path / "dll_line.sp"
+    path.write_text(LATCHES)
+    text = "\n".join(line.preset((0, 7, fine), 0.7, path=str(path)))
+    # fb5 and tcb4 are complements, so those latches store the inverse of the bit and the line
+    assert f".ic v(xline.xlfine5.s)={0.7 * (1 - fine5):g} v(xline.fqb5)={0.7 * (1 - fine5):g} v(xline.fq5)={0.7 * fine5:g}" in text
+    assert f".ic v(xline.xlfine1.s)={0.7 * fine1:g} v(xline.fq1)={0.7 * fine1:g} v(xline.fqb1)={0.7 * (1 - fine1):g}" in text
+    assert f".ic v(xline.xlth4.s)={0.7 * (1 - therm4):g} v(xline.thb4)={0.7 * (1 - therm4):g}" in text
+    assert f".ic v(xline.xlth2.s)={0.7 * therm2:g} " in text
+    assert f"v(xline.uh4)={0.7 * therm4:g}" in text
+    # tap 7 is row 3, column 1
+    assert ".ic v(xline.xrow0.s)=0.7 " in text and ".ic v(xline.xcol31.s)=0.7 " in text
+    assert len(text.split("\n")) == 7
+
+
+def test_preset_fails_on_an_input_it_cannot_place(tmp_path):
+    path = tmp_path / "dll_line.sp"
+    path.write_text(LATCHES.replace("xlth2 tc2", "xlth2 zz2"))
+    with pytest.raises(line.BenchError, match="zz2"):
+        line.preset((0, 7, 33), 0.7, path=str(path))
+    path.write_text(".subckt dll_line a b\n.ends\n")
+    with pytest.raises(line.BenchError, match="no code latch"):
+        line.preset((0, 7, 33), 0.7, path=str(path))
+    with pytest.raises(line.BenchError):
+        line.net_level("fb5b", (0, 7, 33))
+
+
+@pytest.mark.parametrize("tap, row0, column00", [(0, 0, 0), (4, 0, 0.7), (3, 0.7, 0)])
+def test_row_0_and_column_00_store_complements(tap, row0, column00):
+    text = "\n".join(line.preset((0, tap, 0), 0.7))
+    assert f".ic v(xline.xrow0.s)={row0:g} v(xline.en0b)={row0:g} v(xline.en0)={0.7 - row0:g}" in text
+    assert f".ic v(xline.xcol00.s)={column00:g} v(xline.k00b)={column00:g} v(xline.k00)={0.7 - column00:g}" in text
+    enabled = [r for r in range(4) if f"v(xline.en{r})=0.7" in text]
+    assert enabled == [tap & 3]
+
+
+def test_reset_deck_starts_with_every_enable_off_and_rst_high():
+    env = {"SIGNOFF_VDD": "0.7", "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    text = line.deck(env, "reset", [(0, 0, 32)], [], 2e-9, held=True, reset=750e-12)
+    assert " c_upd c_rst vdd vss dll_line" in text
+    assert "vs_rst s_rst 0 pwl(0.00000e+00 0.7000 7.50000e-10 0.7000 7.70000e-10 0.0000)" in text
+    assert "rs_rst s_rst c_rst 50" in text
+    assert ".ic v(xline.xrow0.s)=0.7 v(xline.en0b)=0.7 v(xline.en0)=0\n" in text
+    assert ".ic v(xline.xcol00.s)=0.7 v(xline.k00b)=0.7 v(xline.k00)=0\n" in text
+    assert all(f".ic v(xline.xrow{r}.s)=0 " in text for r in (1, 2, 3))
+    ics = [l for l in text.split("\n") if l.startswith(".ic v(xline.xcol")]
+    assert len(ics) == 16 and sum("s)=0.7" in l for l in ics) == 1
+    # band and fine latches still hold the code
+    assert ".ic v(xline.xlband0.s)=0 " in text and "v(xline.fq5)=0.7" in text
 
 
 def test_update_times_take_a_shift_for_every_slot():
@@ -603,16 +695,3 @@ def test_short_line_fails_on_a_line_it_does_not_know():
         line.short_line(line_source().replace("xband bb0 bb1 bb2 bb3", "xband bb0 bb1 bb3 bb2"))
     with pytest.raises(line.BenchError, match="dropped net"):
         line.short_line(line_source().replace("cw_tend tend vss", "cw_tend p17 vss"))
-
-
-def test_change_runs_use_the_short_line_and_refuse_band_2(monkeypatch, tmp_path):
-    decks = []
-    monkeypatch.setattr(line, "simulate", lambda env, name, text, stop: decks.append(text) or "table")
-    monkeypatch.setattr(line, "edges", lambda table, vdd, codes, times, start=None, falling=False, period=PERIOD:
-                        ([(0, 4, 31)], [(0, 100e-12, False)], 0, set()))
-    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "0.7"}
-    line_change.run(env, "change", line_change.change_codes(), PERIOD)
-    assert f".include {tmp_path / 'dll_line_short.sp'}\n" in decks[0]
-    assert "xbb2" not in (tmp_path / "dll_line_short.sp").read_text()
-    with pytest.raises(line.BenchError, match="band 2 or 3"):
-        line_change.run(env, "change", [line_change.slot((2, 4, 31), 3.5)], PERIOD)

@@ -199,9 +199,13 @@ def test_fine_slots_hold_two_periods_at_a_thermometer_change():
     assert ls.fine_periods(codes)[-1] == ls.FINE_LAST == 3
 
 
-def test_tap_run_starts_a_period_in():
+def test_tap_run_reads_after_the_power_up_windows():
+    # line_sync's power-up windows last up to 3.65 periods, and tap 0 is read from half a period after its select
     times = ls.tap_times(FIRST, CELL)
-    assert times[0] == pytest.approx(PERIOD + 50e-12 + FIRST + ls.SWITCH_AFTER)
+    assert times[0] == pytest.approx(3 * PERIOD + 50e-12 + FIRST + ls.SWITCH_AFTER)
+    assert times[0] + 0.5 * PERIOD > 3.65 * PERIOD
+    codes, _, rises = ls.fine_schedule(0.0)
+    assert rises[0] > 3.65 * PERIOD
 
 
 def test_fine_read_fails_on_a_missing_edge_or_a_moved_fine_0():
@@ -569,42 +573,138 @@ def test_part_decks_take_their_wire_loads_from_the_line():
     assert stop > ls.tap_times(FIRST, CELL)[-1]
     assert "xtap tb0 tb1" in text and "band_mux" in text
     text, stop = ls.fine_deck(ENV, 100e-12)
-    assert f"cw_th4 th4 vss {loads['th4']}" in text and f"cw_fqb5 fqb5 vss {loads['fqb5']}" in text
+    _, nets = ls.fine_path()
+    assert [net for net in nets if net in loads]
+    assert all(f"cw_{net} {net} vss {loads[net]}" in text for net in nets if net in loads)
     assert "code_latch" not in text and "fine_decode" in text
     with pytest.raises(lm.BenchError, match="tb99"):
         ls.line_wires(["tout", "tb99"])
 
 
+def pwl_level(text, net, at):
+    """Level of the ideal source on net at a time, from its pwl points."""
+    source = [l for l in text.split("\n") if l.startswith(f"vsel_{net} ")][0]
+    values = [float(x) for x in source.split("pwl(")[1].rstrip(")").split()]
+    level = values[1]
+    for t, v in zip(values[0::2], values[1::2]):
+        if t <= at:
+            level = v
+    return level
+
+
 def test_tap_deck_steps_the_select_at_every_slot():
     text, _ = ls.tap_deck(ENV, FIRST, CELL)
     times = ls.tap_times(FIRST, CELL)
-    source = [l for l in text.split("\n") if l.startswith("vsel0 ")][0]
-    values = [float(x) for x in source.split("pwl(")[1].rstrip(")").split()]
-    # bit 0 toggles at every select change
-    starts = values[2::4]
-    assert starts == pytest.approx(times[1:16], abs=1e-16)
+    for tap in range(16):
+        middle = (times[tap] + times[tap + 1]) / 2
+        rows = [r for r in range(4) if pwl_level(text, f"en{r}", middle) == pytest.approx(VDD)]
+        assert rows == [tap & 3]
+        assert all(pwl_level(text, f"en{r}b", middle) == pytest.approx(VDD - pwl_level(text, f"en{r}", middle))
+                   for r in range(4))
+        # every row takes the tap's column, as the line's idle rows do
+        for r in range(4):
+            columns = [j for j in range(4) if pwl_level(text, f"k{r}{j}", middle) == pytest.approx(VDD)]
+            assert columns == [tap >> 2]
+            assert pwl_level(text, f"k{r}{tap >> 2}b", middle) == pytest.approx(0.0)
+    # en0 and en1 swap at the first select change
+    source = [l for l in text.split("\n") if l.startswith("vsel_en1 ")][0]
+    assert float(source.split("pwl(")[1].split()[2]) == pytest.approx(times[1], abs=1e-16)
 
 
-def test_part_decks_place_the_fine_stage_as_the_line_does(tmp_path):
-    with open(os.path.join(line.ROOT, "spice", "dll_line.sp")) as handle:
-        placed = [l.strip() for l in handle if l.split()[:1] in (["xfine"], ["xdec"], ["xbuf"])]
-    for text in (ls.tap_deck(ENV, FIRST, CELL)[0], ls.fine_deck(ENV, 100e-12)[0]):
-        for instance in placed:
-            assert instance in text.split("\n")
-        # every code bit is driven
-        for bit in range(6):
-            assert f"Nl{bit}p2 fq{bit} fqb{bit} vdd vdd pmos_lvt nfin=4" in text
-    # a line without a decode fails
+def test_select_levels_of_rows_and_columns():
+    assert ls.select_level("en1", 5) == 1 and ls.select_level("en1b", 5) == 0
+    assert ls.select_level("en0", 5) == 0 and ls.select_level("en0b", 5) == 1
+    assert ls.select_level("k31", 5) == 1 and ls.select_level("k31b", 5) == 0
+    assert ls.select_level("k30", 5) == 0 and ls.select_level("k13", 12) == 1
+    assert ls.select_level("s0", 5) is None and ls.select_level("tq0", 5) is None
+
+
+def test_tap_and_sync_paths_follow_the_line(tmp_path):
+    mux, selects = ls.tap_path()
+    assert mux.startswith("xtap tb0 tb1 ") and mux.endswith(" tout vdd vss tap_mux")
+    assert len(selects) == 40 and "en3b" in selects and "k23b" in selects
+    assert ls.sync_path({"upd": "vss", "open": "vss", "holdb": "vdd"}).startswith("xsync vss tout vss vdd clkt ")
+    path = tmp_path / "dll_line.sp"
+    path.write_text(".subckt dll_line a b\nxtap tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15"
+                    " s0 s1 tout vdd vss tap_mux\nxsync tout upd open holdb clkt vdd vss line_sync\n.ends\n")
+    with pytest.raises(lm.BenchError, match="s0 s1"):
+        ls.tap_path(str(path))
+    with pytest.raises(lm.BenchError, match="upd tout open holdb"):
+        ls.sync_path({}, str(path))
+    path.write_text(".subckt dll_line a b\n.ends\n")
+    with pytest.raises(lm.BenchError, match="no single xtap"):
+        ls.tap_path(str(path))
+
+
+SHORT_FINE = """.subckt dll_line a b
+xfine tout fout th0 fq5 lq5 uh0 fend vdd vss fine_stage
+xdec fine5 fine4 fine3 fine2 fine1 fine0 tcb0 fb5 vdd vss fine_decode
+xbuf fout clk_out vdd vss out_buf
+xlfine5 fb5 clkf fqb5 fq5 vdd vss code_latch
+xlth0 tcb0 clkf thb0 th0 vdd vss code_latch
+xlate5 fqb5 clkg clkgb lqb5 lq5 vdd vss sel_latch
+xluh0 thb0 clkg clkgb uhb0 uh0 vdd vss sel_latch
+xlband0 band0 clkt bq0 bqb0 vdd vss code_latch
+.ends
+"""
+
+
+def test_fine_path_follows_the_latches_from_the_pins_to_the_fine_stage(tmp_path):
+    path = tmp_path / "dll_line.sp"
+    path.write_text(SHORT_FINE)
+    lines, nets = ls.fine_path(str(path))
+    assert lines[:3] == SHORT_FINE.split("\n")[1:4]
+    # each latch held open: the inverter next to the storage node drives its qb net, the next one its q net
+    for stage in ("Nxlfine5p1 fq5 fb5 vdd vdd pmos_lvt nfin=4", "Nxlfine5n2 fqb5 fq5 vss vss nmos_lvt nfin=4",
+                  "Nxlate5p1 lq5 fqb5 vdd vdd pmos_lvt nfin=4", "Nxluh0p1 uh0 thb0 vdd vdd pmos_lvt nfin=4",
+                  "Nxlth0p2 thb0 th0 vdd vdd pmos_lvt nfin=4"):
+        assert stage in lines
+    assert not any(l.startswith("Nxlband0") for l in lines)
+    assert len(lines) == 3 + 4 * 4
+    assert set(nets) == {"tcb0", "fb5", "fq5", "fqb5", "th0", "thb0", "lq5", "lqb5", "uh0", "uhb0"}
+
+
+def test_fine_path_fails_on_a_line_it_cannot_follow(tmp_path):
     path = tmp_path / "dll_line.sp"
     path.write_text(".subckt dll_line a b\nxfine a b t0 fine_stage\nxbuf b c vdd vss out_buf\n.ends\n")
     with pytest.raises(lm.BenchError, match="xdec"):
         ls.fine_path(str(path))
-    lines, nets = ls.fine_path(os.path.join(line.ROOT, "spice", "dll_line.sp"))
-    assert "fqb5" in nets and "th0" in nets and "tout" not in nets
+    path.write_text(SHORT_FINE.replace("xluh0 thb0", "xluh0 zz"))
+    with pytest.raises(lm.BenchError, match="xluh0 takes zz"):
+        ls.fine_path(str(path))
+    path.write_text(SHORT_FINE.replace("th0 fq5 lq5 uh0", "t0 f5 l5 u0"))
+    with pytest.raises(lm.BenchError, match="no latch drives the fine stage"):
+        ls.fine_path(str(path))
+
+
+def test_part_decks_place_the_fine_stage_as_the_line_does():
+    with open(os.path.join(line.ROOT, "spice", "dll_line.sp")) as handle:
+        placed = [l.strip() for l in handle if l.split()[:1] in (["xfine"], ["xdec"], ["xbuf"])]
+    assert len(placed) == 3
+    fine_nets = placed[0].split()[3:-4]
+    for text in (ls.tap_deck(ENV, FIRST, CELL)[0], ls.fine_deck(ENV, 100e-12)[0]):
+        rows = text.split("\n")
+        for instance in placed:
+            assert instance in rows
+        # every code line of the fine stage is driven by a latch's output stage
+        driven = {row.split()[1] for row in rows if row.startswith("N") and " pmos_lvt nfin=4" in row}
+        assert set(fine_nets) <= driven
+        assert "code_latch" not in text and "sel_latch" not in text
+    assert "vpin5 fine5 0 0" in ls.tap_deck(ENV, FIRST, CELL)[0]
+    assert "rf5 sf5 fine5 50" in ls.fine_deck(ENV, 100e-12)[0]
+
+
+@pytest.mark.parametrize("cell, stages", [("code_latch", ("Np3 qb s", "Np5 q qb")), ("sel_latch", ("Np2 qb s", "Np3 q qb"))])
+def test_latch_output_stages_have_the_fins_the_part_decks_give_them(cell, stages):
+    with open(os.path.join(line.ROOT, "build", "cells", f"{cell}.spice")) as handle:
+        text = handle.read()
+    for stage in stages:
+        (row,) = [l for l in text.split("\n") if l.startswith(stage)]
+        assert row.endswith("nfin=4")
 
 
 def test_lock_run_reads_after_the_power_up_opening():
     start = 50e-12 + (ls.HELD_PERIODS - 2.2) * PERIOD
-    assert start > 2.9 * PERIOD
+    assert start > 3.65 * PERIOD
     # the first clk_out edge through the line at a delay of one period leaves the line two periods in
     assert start > 50e-12 + 2 * PERIOD + 15e-12

@@ -14,21 +14,22 @@ C {ipin.sym} -200 240 0 0 {name=pin7 lab=fo}
 C {opin.sym} -200 280 0 0 {name=pin8 lab=clkg}
 C {opin.sym} -200 320 0 0 {name=pin9 lab=clkr}
 C {opin.sym} -200 360 0 0 {name=pin10 lab=clkrb}
-C {opin.sym} -200 400 0 0 {name=pin11 lab=clkgb}
-C {iopin.sym} -200 440 0 0 {name=pin12 lab=vdd}
-C {iopin.sym} -200 480 0 0 {name=pin13 lab=vss}
-C {pfet.sym} 200 100 0 0 {name=pc2 model=pmos_lvt nfin=4}
+C {opin.sym} -200 400 0 0 {name=pin11 lab=clkfb}
+C {opin.sym} -200 440 0 0 {name=pin12 lab=clkgb}
+C {iopin.sym} -200 480 0 0 {name=pin13 lab=vdd}
+C {iopin.sym} -200 520 0 0 {name=pin14 lab=vss}
+C {pfet.sym} 200 100 0 0 {name=pc2 model=pmos_lvt nfin=3}
 C {lab_pin.sym} 220 70 0 0 {name=lab1 lab=lcd}
 C {lab_pin.sym} 180 100 0 0 {name=lab2 lab=lc}
 C {lab_pin.sym} 220 130 0 0 {name=lab3 lab=vdd}
 C {lab_pin.sym} 220 100 0 0 {name=lab4 lab=vdd}
-T {4 fins: the only load on the line, clocks the flops, the enable and the row clock} 260 140 0 0 0.2 0.2 {}
-C {nfet.sym} 600 100 0 0 {name=nc2 model=nmos_lvt nfin=4}
+T {3 fins: the only load on the line, clocks the flops, the enable and the row and fine clocks} 260 140 0 0 0.2 0.2 {}
+C {nfet.sym} 600 100 0 0 {name=nc2 model=nmos_lvt nfin=3}
 C {lab_pin.sym} 620 70 0 0 {name=lab5 lab=lcd}
 C {lab_pin.sym} 580 100 0 0 {name=lab6 lab=lc}
 C {lab_pin.sym} 620 130 0 0 {name=lab7 lab=vss}
 C {lab_pin.sym} 620 100 0 0 {name=lab8 lab=vss}
-T {4 fins: the only load on the line, clocks the flops, the enable and the row clock} 660 140 0 0 0.2 0.2 {}
+T {3 fins: the only load on the line, clocks the flops, the enable and the row and fine clocks} 660 140 0 0 0.2 0.2 {}
 C {pfet.sym} 1000 100 0 0 {name=pf1a model=pmos_lvt nfin=1}
 C {lab_pin.sym} 1020 70 0 0 {name=lab9 lab=f1x1}
 C {lab_pin.sym} 980 100 0 0 {name=lab10 lab=upd}
@@ -371,18 +372,18 @@ C {lab_pin.sym} 1780 2080 0 0 {name=lab234 lab=open}
 C {lab_pin.sym} 1820 2110 0 0 {name=lab235 lab=vss}
 C {lab_pin.sym} 1820 2080 0 0 {name=lab236 lab=vss}
 T {1 fin: static} 1860 2120 0 0 0.2 0.2 {}
-C {pfet.sym} 2200 2080 0 0 {name=pr1 model=pmos_lvt nfin=6}
+C {pfet.sym} 2200 2080 0 0 {name=pr1 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 2220 2050 0 0 {name=lab237 lab=r1}
 C {lab_pin.sym} 2180 2080 0 0 {name=lab238 lab=wenb}
 C {lab_pin.sym} 2220 2110 0 0 {name=lab239 lab=vdd}
 C {lab_pin.sym} 2220 2080 0 0 {name=lab240 lab=vdd}
-T {6 fins: series pair, the row clock rises two stages after tout} 2260 2120 0 0 0.2 0.2 {}
-C {pfet.sym} 200 2300 0 0 {name=pr2 model=pmos_lvt nfin=6}
+T {8 fins: series pair, the row clock rises two stages after tout} 2260 2120 0 0 0.2 0.2 {}
+C {pfet.sym} 200 2300 0 0 {name=pr2 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 220 2270 0 0 {name=lab241 lab=clkr}
 C {lab_pin.sym} 180 2300 0 0 {name=lab242 lab=lcd}
 C {lab_pin.sym} 220 2330 0 0 {name=lab243 lab=r1}
 C {lab_pin.sym} 220 2300 0 0 {name=lab244 lab=vdd}
-T {6 fins: series pair, the row clock rises two stages after tout} 260 2340 0 0 0.2 0.2 {}
+T {8 fins: series pair, the row clock rises two stages after tout} 260 2340 0 0 0.2 0.2 {}
 C {pfet.sym} 600 2300 0 0 {name=pr3 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 620 2270 0 0 {name=lab245 lab=clkr}
 C {lab_pin.sym} 580 2300 0 0 {name=lab246 lab=openb}
@@ -419,177 +420,192 @@ C {lab_pin.sym} 180 2520 0 0 {name=lab266 lab=clkr}
 C {lab_pin.sym} 220 2550 0 0 {name=lab267 lab=vss}
 C {lab_pin.sym} 220 2520 0 0 {name=lab268 lab=vss}
 T {4 fins: four pass gates} 260 2560 0 0 0.2 0.2 {}
-C {pfet.sym} 600 2520 0 0 {name=pq1 model=pmos_lvt nfin=10}
+C {pfet.sym} 600 2520 0 0 {name=pq1 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 620 2490 0 0 {name=lab269 lab=q1}
 C {lab_pin.sym} 580 2520 0 0 {name=lab270 lab=wenb}
 C {lab_pin.sym} 620 2550 0 0 {name=lab271 lab=vdd}
 C {lab_pin.sym} 620 2520 0 0 {name=lab272 lab=vdd}
-T {10 fins: series pair, six latch clocks two stages after tout} 660 2560 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 2520 0 0 {name=pq2 model=pmos_lvt nfin=10}
+T {8 fins: series pair, ten latch clocks two stages after tout} 660 2560 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 2520 0 0 {name=pq2 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 1020 2490 0 0 {name=lab273 lab=clkf}
 C {lab_pin.sym} 980 2520 0 0 {name=lab274 lab=lcd}
 C {lab_pin.sym} 1020 2550 0 0 {name=lab275 lab=q1}
 C {lab_pin.sym} 1020 2520 0 0 {name=lab276 lab=vdd}
-T {10 fins: series pair, six latch clocks two stages after tout} 1060 2560 0 0 0.2 0.2 {}
+T {8 fins: series pair, ten latch clocks two stages after tout} 1060 2560 0 0 0.2 0.2 {}
 C {pfet.sym} 1400 2520 0 0 {name=pq3 model=pmos_lvt nfin=3}
 C {lab_pin.sym} 1420 2490 0 0 {name=lab277 lab=clkf}
 C {lab_pin.sym} 1380 2520 0 0 {name=lab278 lab=openb}
 C {lab_pin.sym} 1420 2550 0 0 {name=lab279 lab=vdd}
 C {lab_pin.sym} 1420 2520 0 0 {name=lab280 lab=vdd}
 T {3 fins: a band change loads the fine code too} 1460 2560 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 2520 0 0 {name=nq1 model=nmos_lvt nfin=4}
+C {nfet.sym} 1800 2520 0 0 {name=nq1 model=nmos_lvt nfin=3}
 C {lab_pin.sym} 1820 2490 0 0 {name=lab281 lab=clkf}
 C {lab_pin.sym} 1780 2520 0 0 {name=lab282 lab=lcd}
 C {lab_pin.sym} 1820 2550 0 0 {name=lab283 lab=q2}
 C {lab_pin.sym} 1820 2520 0 0 {name=lab284 lab=vss}
-T {4 fins: closes the fine latches as tout falls} 1860 2560 0 0 0.2 0.2 {}
-C {nfet.sym} 2200 2520 0 0 {name=nq2 model=nmos_lvt nfin=4}
+T {3 fins: closes the fine latches as tout falls} 1860 2560 0 0 0.2 0.2 {}
+C {nfet.sym} 2200 2520 0 0 {name=nq2 model=nmos_lvt nfin=3}
 C {lab_pin.sym} 2220 2490 0 0 {name=lab285 lab=clkf}
 C {lab_pin.sym} 2180 2520 0 0 {name=lab286 lab=wenb}
 C {lab_pin.sym} 2220 2550 0 0 {name=lab287 lab=q2}
 C {lab_pin.sym} 2220 2520 0 0 {name=lab288 lab=vss}
-T {4 fins: parallel pair} 2260 2560 0 0 0.2 0.2 {}
-C {nfet.sym} 200 2740 0 0 {name=nq3 model=nmos_lvt nfin=4}
+T {3 fins: parallel pair} 2260 2560 0 0 0.2 0.2 {}
+C {nfet.sym} 200 2740 0 0 {name=nq3 model=nmos_lvt nfin=3}
 C {lab_pin.sym} 220 2710 0 0 {name=lab289 lab=q2}
 C {lab_pin.sym} 180 2740 0 0 {name=lab290 lab=openb}
 C {lab_pin.sym} 220 2770 0 0 {name=lab291 lab=vss}
 C {lab_pin.sym} 220 2740 0 0 {name=lab292 lab=vss}
-T {4 fins: series with the pair} 260 2780 0 0 0.2 0.2 {}
-C {pfet.sym} 600 2740 0 0 {name=pgb model=pmos_lvt nfin=4}
-C {lab_pin.sym} 620 2710 0 0 {name=lab293 lab=clkgb}
-C {lab_pin.sym} 580 2740 0 0 {name=lab294 lab=clkg}
+T {3 fins: series with the pair} 260 2780 0 0 0.2 0.2 {}
+C {pfet.sym} 600 2740 0 0 {name=pfb model=pmos_lvt nfin=6}
+C {lab_pin.sym} 620 2710 0 0 {name=lab293 lab=clkfb}
+C {lab_pin.sym} 580 2740 0 0 {name=lab294 lab=clkf}
 C {lab_pin.sym} 620 2770 0 0 {name=lab295 lab=vdd}
 C {lab_pin.sym} 620 2740 0 0 {name=lab296 lab=vdd}
-T {4 fins: pmos side of eight late latches} 660 2780 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 2740 0 0 {name=ngb model=nmos_lvt nfin=4}
-C {lab_pin.sym} 1020 2710 0 0 {name=lab297 lab=clkgb}
-C {lab_pin.sym} 980 2740 0 0 {name=lab298 lab=clkg}
+T {6 fins: pmos side of ten early latches} 660 2780 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 2740 0 0 {name=nfb model=nmos_lvt nfin=6}
+C {lab_pin.sym} 1020 2710 0 0 {name=lab297 lab=clkfb}
+C {lab_pin.sym} 980 2740 0 0 {name=lab298 lab=clkf}
 C {lab_pin.sym} 1020 2770 0 0 {name=lab299 lab=vss}
 C {lab_pin.sym} 1020 2740 0 0 {name=lab300 lab=vss}
-T {4 fins: pmos side of eight late latches} 1060 2780 0 0 0.2 0.2 {}
+T {6 fins: pmos side of ten early latches} 1060 2780 0 0 0.2 0.2 {}
+C {pfet.sym} 1400 2740 0 0 {name=pgb model=pmos_lvt nfin=4}
+C {lab_pin.sym} 1420 2710 0 0 {name=lab301 lab=clkgb}
+C {lab_pin.sym} 1380 2740 0 0 {name=lab302 lab=clkg}
+C {lab_pin.sym} 1420 2770 0 0 {name=lab303 lab=vdd}
+C {lab_pin.sym} 1420 2740 0 0 {name=lab304 lab=vdd}
+T {4 fins: pmos side of eight late latches} 1460 2780 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 2740 0 0 {name=ngb model=nmos_lvt nfin=4}
+C {lab_pin.sym} 1820 2710 0 0 {name=lab305 lab=clkgb}
+C {lab_pin.sym} 1780 2740 0 0 {name=lab306 lab=clkg}
+C {lab_pin.sym} 1820 2770 0 0 {name=lab307 lab=vss}
+C {lab_pin.sym} 1820 2740 0 0 {name=lab308 lab=vss}
+T {4 fins: pmos side of eight late latches} 1860 2780 0 0 0.2 0.2 {}
 C {capa.sym} 200 3060 0 0 {name=C1 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 200 3030 0 0 {name=lab301 lab=lcd}
-C {lab_pin.sym} 200 3090 0 0 {name=lab302 lab=vss}
+C {lab_pin.sym} 200 3030 0 0 {name=lab309 lab=lcd}
+C {lab_pin.sym} 200 3090 0 0 {name=lab310 lab=vss}
 C {capa.sym} 350 3060 0 0 {name=C2 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 350 3030 0 0 {name=lab303 lab=f1x1}
-C {lab_pin.sym} 350 3090 0 0 {name=lab304 lab=vss}
+C {lab_pin.sym} 350 3030 0 0 {name=lab311 lab=f1x1}
+C {lab_pin.sym} 350 3090 0 0 {name=lab312 lab=vss}
 C {capa.sym} 500 3060 0 0 {name=C3 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 500 3030 0 0 {name=lab305 lab=f1x}
-C {lab_pin.sym} 500 3090 0 0 {name=lab306 lab=vss}
+C {lab_pin.sym} 500 3030 0 0 {name=lab313 lab=f1x}
+C {lab_pin.sym} 500 3090 0 0 {name=lab314 lab=vss}
 C {capa.sym} 650 3060 0 0 {name=C4 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 650 3030 0 0 {name=lab307 lab=f1y}
-C {lab_pin.sym} 650 3090 0 0 {name=lab308 lab=vss}
+C {lab_pin.sym} 650 3030 0 0 {name=lab315 lab=f1y}
+C {lab_pin.sym} 650 3090 0 0 {name=lab316 lab=vss}
 C {capa.sym} 800 3060 0 0 {name=C5 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 800 3030 0 0 {name=lab309 lab=f1x2}
-C {lab_pin.sym} 800 3090 0 0 {name=lab310 lab=vss}
+C {lab_pin.sym} 800 3030 0 0 {name=lab317 lab=f1x2}
+C {lab_pin.sym} 800 3090 0 0 {name=lab318 lab=vss}
 C {capa.sym} 950 3060 0 0 {name=C6 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 950 3030 0 0 {name=lab311 lab=s1b}
-C {lab_pin.sym} 950 3090 0 0 {name=lab312 lab=vss}
+C {lab_pin.sym} 950 3030 0 0 {name=lab319 lab=s1b}
+C {lab_pin.sym} 950 3090 0 0 {name=lab320 lab=vss}
 C {capa.sym} 1100 3060 0 0 {name=C7 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1100 3030 0 0 {name=lab313 lab=f1x3}
-C {lab_pin.sym} 1100 3090 0 0 {name=lab314 lab=vss}
+C {lab_pin.sym} 1100 3030 0 0 {name=lab321 lab=f1x3}
+C {lab_pin.sym} 1100 3090 0 0 {name=lab322 lab=vss}
 C {capa.sym} 1250 3060 0 0 {name=C8 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1250 3030 0 0 {name=lab315 lab=f2x1}
-C {lab_pin.sym} 1250 3090 0 0 {name=lab316 lab=vss}
+C {lab_pin.sym} 1250 3030 0 0 {name=lab323 lab=f2x1}
+C {lab_pin.sym} 1250 3090 0 0 {name=lab324 lab=vss}
 C {capa.sym} 1400 3060 0 0 {name=C9 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1400 3030 0 0 {name=lab317 lab=f2x}
-C {lab_pin.sym} 1400 3090 0 0 {name=lab318 lab=vss}
+C {lab_pin.sym} 1400 3030 0 0 {name=lab325 lab=f2x}
+C {lab_pin.sym} 1400 3090 0 0 {name=lab326 lab=vss}
 C {capa.sym} 1550 3060 0 0 {name=C10 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1550 3030 0 0 {name=lab319 lab=f2y}
-C {lab_pin.sym} 1550 3090 0 0 {name=lab320 lab=vss}
+C {lab_pin.sym} 1550 3030 0 0 {name=lab327 lab=f2y}
+C {lab_pin.sym} 1550 3090 0 0 {name=lab328 lab=vss}
 C {capa.sym} 1700 3060 0 0 {name=C11 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1700 3030 0 0 {name=lab321 lab=f2x2}
-C {lab_pin.sym} 1700 3090 0 0 {name=lab322 lab=vss}
+C {lab_pin.sym} 1700 3030 0 0 {name=lab329 lab=f2x2}
+C {lab_pin.sym} 1700 3090 0 0 {name=lab330 lab=vss}
 C {capa.sym} 1850 3060 0 0 {name=C12 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1850 3030 0 0 {name=lab323 lab=s2}
-C {lab_pin.sym} 1850 3090 0 0 {name=lab324 lab=vss}
+C {lab_pin.sym} 1850 3030 0 0 {name=lab331 lab=s2}
+C {lab_pin.sym} 1850 3090 0 0 {name=lab332 lab=vss}
 C {capa.sym} 200 3210 0 0 {name=C13 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 200 3180 0 0 {name=lab325 lab=f2x3}
-C {lab_pin.sym} 200 3240 0 0 {name=lab326 lab=vss}
+C {lab_pin.sym} 200 3180 0 0 {name=lab333 lab=f2x3}
+C {lab_pin.sym} 200 3240 0 0 {name=lab334 lab=vss}
 C {capa.sym} 350 3210 0 0 {name=C14 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 350 3180 0 0 {name=lab327 lab=e1}
-C {lab_pin.sym} 350 3240 0 0 {name=lab328 lab=vss}
+C {lab_pin.sym} 350 3180 0 0 {name=lab335 lab=e1}
+C {lab_pin.sym} 350 3240 0 0 {name=lab336 lab=vss}
 C {capa.sym} 500 3210 0 0 {name=C15 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 500 3180 0 0 {name=lab329 lab=e2}
-C {lab_pin.sym} 500 3240 0 0 {name=lab330 lab=vss}
+C {lab_pin.sym} 500 3180 0 0 {name=lab337 lab=e2}
+C {lab_pin.sym} 500 3240 0 0 {name=lab338 lab=vss}
 C {capa.sym} 650 3210 0 0 {name=C16 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 650 3180 0 0 {name=lab331 lab=en}
-C {lab_pin.sym} 650 3240 0 0 {name=lab332 lab=vss}
+C {lab_pin.sym} 650 3180 0 0 {name=lab339 lab=en}
+C {lab_pin.sym} 650 3240 0 0 {name=lab340 lab=vss}
 C {capa.sym} 800 3210 0 0 {name=C17 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 800 3180 0 0 {name=lab333 lab=clkf}
-C {lab_pin.sym} 800 3240 0 0 {name=lab334 lab=vss}
+C {lab_pin.sym} 800 3180 0 0 {name=lab341 lab=clkf}
+C {lab_pin.sym} 800 3240 0 0 {name=lab342 lab=vss}
 C {capa.sym} 950 3210 0 0 {name=C18 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 950 3180 0 0 {name=lab335 lab=o1}
-C {lab_pin.sym} 950 3240 0 0 {name=lab336 lab=vss}
+C {lab_pin.sym} 950 3180 0 0 {name=lab343 lab=o1}
+C {lab_pin.sym} 950 3240 0 0 {name=lab344 lab=vss}
 C {capa.sym} 1100 3210 0 0 {name=C19 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1100 3180 0 0 {name=lab337 lab=ob}
-C {lab_pin.sym} 1100 3240 0 0 {name=lab338 lab=vss}
+C {lab_pin.sym} 1100 3180 0 0 {name=lab345 lab=ob}
+C {lab_pin.sym} 1100 3240 0 0 {name=lab346 lab=vss}
 C {capa.sym} 1250 3210 0 0 {name=C20 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1250 3180 0 0 {name=lab339 lab=o2}
-C {lab_pin.sym} 1250 3240 0 0 {name=lab340 lab=vss}
+C {lab_pin.sym} 1250 3180 0 0 {name=lab347 lab=o2}
+C {lab_pin.sym} 1250 3240 0 0 {name=lab348 lab=vss}
 C {capa.sym} 1400 3210 0 0 {name=C21 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1400 3180 0 0 {name=lab341 lab=clkt}
-C {lab_pin.sym} 1400 3240 0 0 {name=lab342 lab=vss}
+C {lab_pin.sym} 1400 3180 0 0 {name=lab349 lab=clkt}
+C {lab_pin.sym} 1400 3240 0 0 {name=lab350 lab=vss}
 C {capa.sym} 1550 3210 0 0 {name=C22 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1550 3180 0 0 {name=lab343 lab=clkg}
-C {lab_pin.sym} 1550 3240 0 0 {name=lab344 lab=vss}
+C {lab_pin.sym} 1550 3180 0 0 {name=lab351 lab=clkg}
+C {lab_pin.sym} 1550 3240 0 0 {name=lab352 lab=vss}
 C {capa.sym} 1700 3210 0 0 {name=C23 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1700 3180 0 0 {name=lab345 lab=s2b}
-C {lab_pin.sym} 1700 3240 0 0 {name=lab346 lab=vss}
+C {lab_pin.sym} 1700 3180 0 0 {name=lab353 lab=s2b}
+C {lab_pin.sym} 1700 3240 0 0 {name=lab354 lab=vss}
 C {capa.sym} 1850 3210 0 0 {name=C24 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1850 3180 0 0 {name=lab347 lab=f3x1}
-C {lab_pin.sym} 1850 3240 0 0 {name=lab348 lab=vss}
+C {lab_pin.sym} 1850 3180 0 0 {name=lab355 lab=f3x1}
+C {lab_pin.sym} 1850 3240 0 0 {name=lab356 lab=vss}
 C {capa.sym} 200 3360 0 0 {name=C25 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 200 3330 0 0 {name=lab349 lab=f3x}
-C {lab_pin.sym} 200 3390 0 0 {name=lab350 lab=vss}
+C {lab_pin.sym} 200 3330 0 0 {name=lab357 lab=f3x}
+C {lab_pin.sym} 200 3390 0 0 {name=lab358 lab=vss}
 C {capa.sym} 350 3360 0 0 {name=C26 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 350 3330 0 0 {name=lab351 lab=f3y}
-C {lab_pin.sym} 350 3390 0 0 {name=lab352 lab=vss}
+C {lab_pin.sym} 350 3330 0 0 {name=lab359 lab=f3y}
+C {lab_pin.sym} 350 3390 0 0 {name=lab360 lab=vss}
 C {capa.sym} 500 3360 0 0 {name=C27 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 500 3330 0 0 {name=lab353 lab=f3x2}
-C {lab_pin.sym} 500 3390 0 0 {name=lab354 lab=vss}
+C {lab_pin.sym} 500 3330 0 0 {name=lab361 lab=f3x2}
+C {lab_pin.sym} 500 3390 0 0 {name=lab362 lab=vss}
 C {capa.sym} 650 3360 0 0 {name=C28 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 650 3330 0 0 {name=lab355 lab=s3}
-C {lab_pin.sym} 650 3390 0 0 {name=lab356 lab=vss}
+C {lab_pin.sym} 650 3330 0 0 {name=lab363 lab=s3}
+C {lab_pin.sym} 650 3390 0 0 {name=lab364 lab=vss}
 C {capa.sym} 800 3360 0 0 {name=C29 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 800 3330 0 0 {name=lab357 lab=f3x3}
-C {lab_pin.sym} 800 3390 0 0 {name=lab358 lab=vss}
+C {lab_pin.sym} 800 3330 0 0 {name=lab365 lab=f3x3}
+C {lab_pin.sym} 800 3390 0 0 {name=lab366 lab=vss}
 C {capa.sym} 950 3360 0 0 {name=C30 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 950 3330 0 0 {name=lab359 lab=hold}
-C {lab_pin.sym} 950 3390 0 0 {name=lab360 lab=vss}
+C {lab_pin.sym} 950 3330 0 0 {name=lab367 lab=hold}
+C {lab_pin.sym} 950 3390 0 0 {name=lab368 lab=vss}
 C {capa.sym} 1100 3360 0 0 {name=C31 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1100 3330 0 0 {name=lab361 lab=w1}
-C {lab_pin.sym} 1100 3390 0 0 {name=lab362 lab=vss}
+C {lab_pin.sym} 1100 3330 0 0 {name=lab369 lab=w1}
+C {lab_pin.sym} 1100 3390 0 0 {name=lab370 lab=vss}
 C {capa.sym} 1250 3360 0 0 {name=C32 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1250 3330 0 0 {name=lab363 lab=w2}
-C {lab_pin.sym} 1250 3390 0 0 {name=lab364 lab=vss}
+C {lab_pin.sym} 1250 3330 0 0 {name=lab371 lab=w2}
+C {lab_pin.sym} 1250 3390 0 0 {name=lab372 lab=vss}
 C {capa.sym} 1400 3360 0 0 {name=C33 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1400 3330 0 0 {name=lab365 lab=wen}
-C {lab_pin.sym} 1400 3390 0 0 {name=lab366 lab=vss}
+C {lab_pin.sym} 1400 3330 0 0 {name=lab373 lab=wen}
+C {lab_pin.sym} 1400 3390 0 0 {name=lab374 lab=vss}
 C {capa.sym} 1550 3360 0 0 {name=C34 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1550 3330 0 0 {name=lab367 lab=wenb}
-C {lab_pin.sym} 1550 3390 0 0 {name=lab368 lab=vss}
+C {lab_pin.sym} 1550 3330 0 0 {name=lab375 lab=wenb}
+C {lab_pin.sym} 1550 3390 0 0 {name=lab376 lab=vss}
 C {capa.sym} 1700 3360 0 0 {name=C35 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1700 3330 0 0 {name=lab369 lab=openb}
-C {lab_pin.sym} 1700 3390 0 0 {name=lab370 lab=vss}
+C {lab_pin.sym} 1700 3330 0 0 {name=lab377 lab=openb}
+C {lab_pin.sym} 1700 3390 0 0 {name=lab378 lab=vss}
 C {capa.sym} 1850 3360 0 0 {name=C36 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1850 3330 0 0 {name=lab371 lab=r1}
-C {lab_pin.sym} 1850 3390 0 0 {name=lab372 lab=vss}
+C {lab_pin.sym} 1850 3330 0 0 {name=lab379 lab=r1}
+C {lab_pin.sym} 1850 3390 0 0 {name=lab380 lab=vss}
 C {capa.sym} 200 3510 0 0 {name=C37 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 200 3480 0 0 {name=lab373 lab=r2}
-C {lab_pin.sym} 200 3540 0 0 {name=lab374 lab=vss}
+C {lab_pin.sym} 200 3480 0 0 {name=lab381 lab=r2}
+C {lab_pin.sym} 200 3540 0 0 {name=lab382 lab=vss}
 C {capa.sym} 350 3510 0 0 {name=C38 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 350 3480 0 0 {name=lab375 lab=clkr}
-C {lab_pin.sym} 350 3540 0 0 {name=lab376 lab=vss}
+C {lab_pin.sym} 350 3480 0 0 {name=lab383 lab=clkr}
+C {lab_pin.sym} 350 3540 0 0 {name=lab384 lab=vss}
 C {capa.sym} 500 3510 0 0 {name=C39 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 500 3480 0 0 {name=lab377 lab=clkrb}
-C {lab_pin.sym} 500 3540 0 0 {name=lab378 lab=vss}
+C {lab_pin.sym} 500 3480 0 0 {name=lab385 lab=clkrb}
+C {lab_pin.sym} 500 3540 0 0 {name=lab386 lab=vss}
 C {capa.sym} 650 3510 0 0 {name=C40 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 650 3480 0 0 {name=lab379 lab=q1}
-C {lab_pin.sym} 650 3540 0 0 {name=lab380 lab=vss}
+C {lab_pin.sym} 650 3480 0 0 {name=lab387 lab=q1}
+C {lab_pin.sym} 650 3540 0 0 {name=lab388 lab=vss}
 C {capa.sym} 800 3510 0 0 {name=C41 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 800 3480 0 0 {name=lab381 lab=q2}
-C {lab_pin.sym} 800 3540 0 0 {name=lab382 lab=vss}
+C {lab_pin.sym} 800 3480 0 0 {name=lab389 lab=q2}
+C {lab_pin.sym} 800 3540 0 0 {name=lab390 lab=vss}
 C {capa.sym} 950 3510 0 0 {name=C42 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 950 3480 0 0 {name=lab383 lab=clkgb}
-C {lab_pin.sym} 950 3540 0 0 {name=lab384 lab=vss}
+C {lab_pin.sym} 950 3480 0 0 {name=lab391 lab=clkfb}
+C {lab_pin.sym} 950 3540 0 0 {name=lab392 lab=vss}
+C {capa.sym} 1100 3510 0 0 {name=C43 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
+C {lab_pin.sym} 1100 3480 0 0 {name=lab393 lab=clkgb}
+C {lab_pin.sym} 1100 3540 0 0 {name=lab394 lab=vss}

@@ -142,34 +142,35 @@ xcol33 c3 ck3 ck3b k33 k33b vdd vss sel_latch
 * FINE STAGE AND OUTPUT
 * n1 to n4 take their loads from the early bank and n5 to out from the late bank
 xfine tout fout th0 th1 th2 fq5 th4 th5 th6 fq0 fq1 lq2 uh0 uh1 uh2 lq5 uh4 uh5 uh6 fend vdd vss fine_stage
-xdec fine5 fine4 fine3 tc0 tc1 tc2 tc4 tc5 tc6 vdd vss fine_decode
+xdec fine5 fine4 fine3 fine2 fine1 fine0 tcb0 tcb1 tcb2 tcb4 tcb5 tcb6 fb5 fb2 fb1 fb0 vdd vss fine_decode
 xbuf fout clk_out vdd vss out_buf
 
 * CODE UPDATE
-* The late bank follows the early bank's thermometer lines while fout is high, so n5 to out change
-* their loads only after the sampling edge has left the fine stage. It latches the decoded lines,
-* because a decode after it settled after the falling edge of a 5 GHz hand-off down at ss.
-xsync upd tout open holdb clkt clkf fend clkg clkr clkrb clkgb vdd vss line_sync
+* The late bank follows the early bank while fout is high, so n5 to out change their loads only
+* after the sampling edge has left the fine stage. Both banks latch decoded lines and drive them
+* from the inverter next to the storage node, because one more stage put them behind the falling
+* edge of a 5 GHz hand-off down at ss.
+xsync upd tout open holdb clkt clkf fend clkg clkr clkrb clkfb clkgb vdd vss line_sync
 xlband1 band1 clkt bq1 bqb1 vdd vss code_latch
 xlband0 band0 clkt bq0 bqb0 vdd vss code_latch
-xlfine5 fine5 clkf fq5 fqb5 vdd vss code_latch
-xlfine2 fine2 clkf fq2 fqb2 vdd vss code_latch
-xlfine1 fine1 clkf fq1 fqb1 vdd vss code_latch
-xlfine0 fine0 clkf fq0 fqb0 vdd vss code_latch
-xlth0 tc0 clkf th0 thb0 vdd vss code_latch
-xlth1 tc1 clkf th1 thb1 vdd vss code_latch
-xlth2 tc2 clkf th2 thb2 vdd vss code_latch
-xlth4 tc4 clkf th4 thb4 vdd vss code_latch
-xlth5 tc5 clkf th5 thb5 vdd vss code_latch
-xlth6 tc6 clkf th6 thb6 vdd vss code_latch
-xlate5 fq5 clkg clkgb lq5 lqb5 vdd vss sel_latch
-xlate2 fq2 clkg clkgb lq2 lqb2 vdd vss sel_latch
-xluh0 th0 clkg clkgb uh0 uhb0 vdd vss sel_latch
-xluh1 th1 clkg clkgb uh1 uhb1 vdd vss sel_latch
-xluh2 th2 clkg clkgb uh2 uhb2 vdd vss sel_latch
-xluh4 th4 clkg clkgb uh4 uhb4 vdd vss sel_latch
-xluh5 th5 clkg clkgb uh5 uhb5 vdd vss sel_latch
-xluh6 th6 clkg clkgb uh6 uhb6 vdd vss sel_latch
+xlfine5 fb5 clkf clkfb fqb5 fq5 vdd vss sel_latch
+xlfine2 fb2 clkf clkfb fqb2 fq2 vdd vss sel_latch
+xlfine1 fb1 clkf clkfb fqb1 fq1 vdd vss sel_latch
+xlfine0 fb0 clkf clkfb fqb0 fq0 vdd vss sel_latch
+xlth0 tcb0 clkf clkfb thb0 th0 vdd vss sel_latch
+xlth1 tcb1 clkf clkfb thb1 th1 vdd vss sel_latch
+xlth2 tcb2 clkf clkfb thb2 th2 vdd vss sel_latch
+xlth4 tcb4 clkf clkfb thb4 th4 vdd vss sel_latch
+xlth5 tcb5 clkf clkfb thb5 th5 vdd vss sel_latch
+xlth6 tcb6 clkf clkfb thb6 th6 vdd vss sel_latch
+xlate5 fqb5 clkg clkgb lqb5 lq5 vdd vss sel_latch
+xlate2 fqb2 clkg clkgb lqb2 lq2 vdd vss sel_latch
+xluh0 thb0 clkg clkgb uhb0 uh0 vdd vss sel_latch
+xluh1 thb1 clkg clkgb uhb1 uh1 vdd vss sel_latch
+xluh2 thb2 clkg clkgb uhb2 uh2 vdd vss sel_latch
+xluh4 thb4 clkg clkgb uhb4 uh4 vdd vss sel_latch
+xluh5 thb5 clkg clkgb uhb5 uh5 vdd vss sel_latch
+xluh6 thb6 clkg clkgb uhb6 uh6 vdd vss sel_latch
 
 * WIRE LOADS
 * A net between cells carries 0.15 fF, plus 0.1 fF for every device terminal it reaches.
@@ -259,18 +260,30 @@ cw_bq0 bq0 vss {0.75f*wire_scale*wire_spread}
 cw_bqb0 bqb0 vss {0.75f*wire_scale*wire_spread}
 cw_bq1 bq1 vss {0.75f*wire_scale*wire_spread}
 cw_bqb1 bqb1 vss {0.75f*wire_scale*wire_spread}
-cw_tc0 tc0 vss {0.35f*wire_scale*wire_spread}
-cw_tc1 tc1 vss {0.35f*wire_scale*wire_spread}
-cw_tc2 tc2 vss {0.35f*wire_scale*wire_spread}
-cw_tc4 tc4 vss {0.35f*wire_scale*wire_spread}
-cw_tc5 tc5 vss {0.35f*wire_scale*wire_spread}
-cw_tc6 tc6 vss {0.35f*wire_scale*wire_spread}
-cw_th0 th0 vss {0.75f*wire_scale*wire_spread}
-cw_th1 th1 vss {0.75f*wire_scale*wire_spread}
-cw_th2 th2 vss {0.75f*wire_scale*wire_spread}
-cw_th4 th4 vss {0.75f*wire_scale*wire_spread}
-cw_th5 th5 vss {0.75f*wire_scale*wire_spread}
-cw_th6 th6 vss {0.75f*wire_scale*wire_spread}
+cw_fb5 fb5 vss {0.35f*wire_scale*wire_spread}
+cw_fb2 fb2 vss {0.35f*wire_scale*wire_spread}
+cw_fb1 fb1 vss {0.35f*wire_scale*wire_spread}
+cw_fb0 fb0 vss {0.35f*wire_scale*wire_spread}
+cw_thb0 thb0 vss {0.35f*wire_scale*wire_spread}
+cw_thb1 thb1 vss {0.35f*wire_scale*wire_spread}
+cw_thb2 thb2 vss {0.35f*wire_scale*wire_spread}
+cw_thb4 thb4 vss {0.35f*wire_scale*wire_spread}
+cw_thb5 thb5 vss {0.35f*wire_scale*wire_spread}
+cw_thb6 thb6 vss {0.35f*wire_scale*wire_spread}
+cw_fqb5 fqb5 vss {0.35f*wire_scale*wire_spread}
+cw_fqb2 fqb2 vss {0.35f*wire_scale*wire_spread}
+cw_tcb0 tcb0 vss {0.35f*wire_scale*wire_spread}
+cw_tcb1 tcb1 vss {0.35f*wire_scale*wire_spread}
+cw_tcb2 tcb2 vss {0.35f*wire_scale*wire_spread}
+cw_tcb4 tcb4 vss {0.35f*wire_scale*wire_spread}
+cw_tcb5 tcb5 vss {0.35f*wire_scale*wire_spread}
+cw_tcb6 tcb6 vss {0.35f*wire_scale*wire_spread}
+cw_th0 th0 vss {0.55f*wire_scale*wire_spread}
+cw_th1 th1 vss {0.55f*wire_scale*wire_spread}
+cw_th2 th2 vss {0.55f*wire_scale*wire_spread}
+cw_th4 th4 vss {0.55f*wire_scale*wire_spread}
+cw_th5 th5 vss {0.55f*wire_scale*wire_spread}
+cw_th6 th6 vss {0.55f*wire_scale*wire_spread}
 cw_uh0 uh0 vss {0.55f*wire_scale*wire_spread}
 cw_uh1 uh1 vss {0.55f*wire_scale*wire_spread}
 cw_uh2 uh2 vss {0.55f*wire_scale*wire_spread}
@@ -280,14 +293,14 @@ cw_uh6 uh6 vss {0.55f*wire_scale*wire_spread}
 cw_fq0 fq0 vss {0.25f*wire_scale*wire_spread}
 cw_fq1 fq1 vss {0.35f*wire_scale*wire_spread}
 cw_fq5 fq5 vss {0.75f*wire_scale*wire_spread}
-cw_fq2 fq2 vss {0.35f*wire_scale*wire_spread}
 cw_lq2 lq2 vss {0.55f*wire_scale*wire_spread}
 cw_lq5 lq5 vss {0.55f*wire_scale*wire_spread}
 cw_tout tout vss {0.55f*wire_scale*wire_spread}
 cw_fout fout vss {0.35f*wire_scale*wire_spread}
 cw_fend fend vss {0.35f*wire_scale*wire_spread}
 cw_clkt clkt vss {1.55f*wire_scale*wire_spread}
-cw_clkf clkf vss {3.15f*wire_scale*wire_spread}
+cw_clkf clkf vss {1.15f*wire_scale*wire_spread}
+cw_clkfb clkfb vss {1.15f*wire_scale*wire_spread}
 cw_clkg clkg vss {0.95f*wire_scale*wire_spread}
 cw_clkgb clkgb vss {0.95f*wire_scale*wire_spread}
 * Dummy outputs carry a tap net's load, so every tap_buf switches the same charge.

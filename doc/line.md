@@ -14,6 +14,7 @@ and spice/dll.sp places it behind rx, beside pd and div16.
 | tap3 .. tap0 | in | tap code from the logic |
 | fine5 .. fine0 | in | fine code from the logic, binary |
 | upd | in | strobe, high for the lclk low phase after a code change |
+| rst | in | chip reset, sets the tap select to tap 0 without a clock |
 | vdd, vss | supply | |
 
 ## Coarse line
@@ -39,18 +40,38 @@ which is where the code update needs it.
 
 Both muxes take buffered inputs, so a select change never reaches the coarse line. Every mux input
 is a tristate inverter with its input devices at the rails and its enable devices at the shared
-node, so a disabled input keeps its edges off that node. The enables come from a one-hot decode of
-two select bits (a NOR and an inverter for each line), which sits off the clock path.
+node, so a disabled input keeps its edges off that node.
 
-- band_mux: four 4-fin tristates on node m, then a NOR with hold that drives tap 0 like a
-  coarse cell (4-fin series pull-ups, 4-fin pull-downs). A held section stands low, with tout and
-  clk_out high.
-- tap_mux: sixteen 4-fin tristates in four rows of four, enabled by the decode of tap1 and tap0,
-  then four 4-fin row tristates, enabled by the decode of tap3 and tap2, onto tout. Every path has
-  the same devices and loads, but not the same delay, because the unselected rows keep switching
-  (0.98 ps spread over the 16 inputs at ss, see Hand runs).
+- band_mux: four 4-fin tristates on node m, enabled by a one-hot decode of the band latches, then
+  a NOR with hold that drives tap 0 like a coarse cell (4-fin series pull-ups, 4-fin pull-downs).
+  A held section stands low, with tout and clk_out high.
+- tap_mux: sixteen 4-fin tristates in four rows, then four 4-fin row tristates onto tout. Tap t
+  sits in row t mod 4 and column t / 4, so adjacent taps are always in different rows, the row
+  crossings of a decoded select (3 and 4, 7 and 8, 11 and 12) included. Every path has the same
+  devices and loads.
 
-tout is inverted against the tap, and line_sync clocks from it through one 2-fin inverter.
+A one-tap step is therefore a swap of row enables while both rows' column selects stand still.
+
+| signal | source | when it changes |
+|---|---|---|
+| en0 .. en3 (and complements) | four rst_latch, one-hot, opened by clkr | in the update window, while both taps of the step are low |
+| k{row}{column} (and complements) | one latch per row and column | while the row is idle, or in the window when the code stays in the row |
+| clkr | line_sync, two stages after tout rises | once per update window, and in a band change's opening |
+
+tap_decode turns the tap pins into the one-hot row and column codes ahead of every latch (an AND
+of two literals and a 3-fin output inverter per line), so no gate follows a latch on the select
+path. A column latch is transparent while its row is idle (col_gate), so an idle row's column
+follows the code at once and is ready long before the window. A step from tap t to t + 1 leaves the
+columns of both rows where they are, because each row's column already holds its own tap. A jump
+within one row (tap 0 to tap 8, say) changes the active row's column in the window, which can give
+one short pulse, as any tap jump within a band could before. Band changes and restarts that jump
+the tap do so under the band hold.
+
+Row 0's latches store complements, so a latch cleared by rst or powered up from zero selects tap 0.
+rst reaches the storage node through the keeper's own pull-down, so it needs no clock. This
+matters because an empty row enable stops tout, and clkr comes from tout.
+
+tout is inverted against the tap, and line_sync clocks from it through one 3-fin inverter (lcd).
 
 ## Fine stage
 
@@ -70,9 +91,9 @@ amount. The units on n1 to n4 take their lines from the early bank (th0 .. th6, 
 on n5 to out from the late bank (uh0 .. uh6, lq2), see Code update. b0 loads n1 alone, which moves the rising edge of clk_out less than the falling edge
 (0.55 and 1.11 ps at ss).
 
-One fine_decode for each bank turns fine5 .. fine3 into the thermometer lines after the latches,
-from the latch complements. t3 is fine5 itself, so the fine5 latch's true output drives that line
-directly. Each thermometer line reaches four switch gates and is static between updates.
+fine_decode turns the fine5 .. fine3 pins into the thermometer lines ahead of the latches, so
+both banks latch decoded lines and no gate follows a latch. t3 is fine5 itself. Each thermometer
+line reaches four switch gates and is static between updates.
 
 out_buf is an 8-fin inverter and a 32-fin inverter into the 20 fF load.
 
@@ -81,27 +102,53 @@ out_buf is an 8-fin inverter and a 32-fin inverter into the 20 fF load.
 The logic changes its codes at a rising lclk edge, and upd rises at the next falling edge. The
 line never uses a code until upd has been taken into its own clock domain:
 
-1. line_sync samples upd on two TSPC flops clocked by the inverse of tout through one 2-fin
-   inverter, which keeps the flops' state-dependent load off the line. The enable stack
-   (6 fins), the clkt pull-down pair (5 fins) and the 8-fin clock drivers are sized for the ss
-   corner, where the window is tightest.
-2. The enable is high for the first low phase of the selected tap after upd was seen. During it
-   the taps on either side of the selected one are low as well, and the edge that follows is
-   clk_out's falling edge. The sampling edge comes half a period later. At ss the tap select
-   reaches the mux only after the lower neighbour has risen, so a hand-off down moves that
-   falling edge by about a coarse step (doc/failures/line_falling_handoff.md).
-3. The band, tap and early fine latches open in that window: clkt for band and tap, clkf for
-   fine. The early bank (six latches) drives the units on n1 to n4. clkf opens 41 ps after tout
-   rises at ss (schematic hold deck in doc/failures/line_band_park_fine_banks.md), and the
-   latch and the decode come after it, so these loads change once the sampling edge has passed
-   n4 and before the falling edge enters the stage.
-4. The late bank (four latches, bits 5 to 2) takes the early bank's outputs and is open while
-   fout is high (clkg, an inverter on the fine stage's 2-fin tap of its output, 23 ps after fout
-   rises at ss). It drives the
-   units on n5 to out, which therefore change only after the sampling edge has left the fine
-   stage. A single bank on clkf changed these loads while the sampling edge was still on them
-   (design review R28), and a single bank clocked from fout would leave only about 17 ps before
-   the falling edge at 5 GHz ss (R37).
+1. line_sync samples upd on three TSPC flops clocked by lcd, the inverse of tout through one
+   4-fin inverter, which keeps the flops' state-dependent load off the line. The window is taken
+   from the second and third flops, with the second's output regenerated by an inverter, so an
+   upd edge that lands on a tout edge leaves the first flop's output mid-rail for at most one
+   period and never the window (design review R44). This costs one line period, which the
+   16-period update absorbs.
+2. The window is the first high phase of tout after the second flop has taken upd, that is the
+   first low phase of the selected tap. During it the taps on either side of the selected one are
+   low as well, and the edge that follows is clk_out's falling edge. The sampling edge comes half
+   a period later.
+3. Three clocks open in that window. clkr (an OAI of lcd, the window and the band opening, two
+   stages after tout) opens the row latches, and clkf (a second OAI of the same inputs, with its
+   complement clkfb) the early fine bank. clkt (four stages) opens the band latches and lets the column latch of the row that
+   keeps the code follow it. At 5 GHz ss a hand-off down must swap rows before the new tap rises,
+   T/2 - s = 85 ps after the old tap falls, and on a step up after the new tap has fallen, s
+   after the old one.
+4. The early bank (ten sel_latch: six thermometer lines, fine5, and bits 2 to 0) drives the units on
+   n1 to n4 and changes them once the sampling edge has passed n4 and before the falling edge
+   enters the stage. On a hand-off down that falling edge comes through the new tap, s earlier
+   than the half period.
+5. The late bank (eight sel_latch: six thermometer lines, fine5 and bit 2) takes the early bank's
+   outputs and is open while fout is high (clkg, an inverter on the fine stage's 2-fin tap of its
+   output, and its complement clkgb). It drives the units on n5 to out, which therefore change
+   only after the sampling edge has left the fine stage. Its keepers are off while it is open. A
+   single bank on clkf changed these loads while the sampling edge was still on them (design
+   review R28), and with a decode after it this bank settled after the falling edge of a 5 GHz
+   hand-off down at ss (doc/failures/line_fine_bank_decode.md).
+
+Timing at 5 GHz ss from the hand deck of a hand-off down (band 0 tap 5 fine 8 to tap 4 fine 28,
+schematic, 1 ps cap, the line of this section), from the tout rise that opens the window:
+
+| event | time |
+|---|---|
+| sampling edge leaves n4 | +23.8 ps |
+| clkr rises | +27.9 ps |
+| new row's enable rises, old row's falls | +49.0 ps, +54.5 ps |
+| clkf rises | +35.5 ps |
+| early thermometer line (th2) crosses half supply | +58.9 ps |
+| clkg rises | +67.3 ps |
+| late thermometer line (uh2) crosses half supply | +85.4 ps |
+| falling edge reaches n1 | +93.4 ps |
+| falling edge reaches n5 | +118.8 ps |
+
+The first edge through a newly enabled row leaves the tap mux 1.6 ps early at 5 GHz ss, because
+the idle row tristate's series nodes stand at the rails while the active one's follow tout (same
+deck). That edge is clk_out's falling edge, which the fine stage's new loads move 0.8 ps more, so
+a hand-off down moves it 2.2 to 2.8 ps (doc/failures/line_falling_handoff.md).
 
 A band change needs more, because adjacent band inputs are ten cells apart and can be in opposite
 phase. The band mux compares the band code from the logic with the latched band. On a difference,
@@ -114,8 +161,8 @@ that stood still during the hold (the tap mux's tristate series nodes and the fi
 put their memory on that edge, and the sampling edge half a period later is clean. Parked the
 other way, as in the first cut, the sampling edge took it (2.25 ps at ss). The fine latches open
 as well, because the logic may change the fine code in the same update. fout stands high during
-the hold, so the late bank follows. The hold also blocks the ordinary enable from clkt, so the
-tap mux cannot switch while edges are still in the section. The clock pulses lost during a band change are acceptable, since band changes happen
+the hold, so the late bank follows. The hold also blocks the ordinary window from clkr and clkt,
+so the tap mux cannot switch while edges are still in the section. The clock pulses lost during a band change are acceptable, since band changes happen
 only during the search.
 
 Note that the latches can change a tap safely only by one step at a time unless the band changes
@@ -139,20 +186,25 @@ Coarse nodes are abutted and carry only their cell's own 0.15 fF.
 | coarse_cell | 6 | 45 | 270 |
 | tap_buf | 2 | 49 | 98 |
 | band_mux | 93 | 1 | 93 |
-| tap_mux | 128 | 1 | 128 |
+| tap_mux | 80 | 1 | 80 |
+| tap_decode | 56 | 1 | 56 |
+| rst_latch | 10 | 8 | 80 |
+| sel_latch | 10 | 20 | 200 |
+| col_gate | 8 | 4 | 32 |
 | fine_stage | 144 | 1 | 144 |
-| fine_decode | 32 | 2 | 64 |
+| fine_decode | 38 | 1 | 38 |
 | out_buf | 4 | 1 | 4 |
-| code_latch | 10 | 16 | 160 |
-| line_sync | 42 | 1 | 42 |
-| dll_line | | | 1003 |
+| code_latch | 10 | 12 | 120 |
+| line_sync | 75 | 1 | 75 |
+| dll_line | | | 1290 |
 
 The first cut had 539 devices. Balancing the cells costs 184 (a dummy on every mid node and a
 tap_buf on every cell output), and the decoded tristate muxes cost 94 more than the pass-gate trees
 they replaced. The switched-load fine stage has 118 more devices than the two-inverter stage before
-it, and fine_decode lost the inverter that made t3. The late fine bank costs 78 (four latches, a
-second decode, the clkg inverter and the fout tap). At 36 us per device and time step the line
-costs about 36 ms a step.
+it. The row-swap tap select costs 287 over the decoded one (1003 devices): per-row column latches,
+one-hot row latches, the decode ahead of them, the third flop and the two row and fine clocks,
+and a late bank that latches decoded lines. At 36 us per device and time step the line costs
+about 46 ms a step.
 
 ## Hand runs
 

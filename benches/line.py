@@ -22,7 +22,7 @@ STEP = float(os.environ.get("LINE_STEP_CAP", "1e-12"))
 PROBES = "v(ref) v(clk_out) v(xline.tout) v(xline.clkf) v(xline.clkt)"
 BITS = ["band1", "band0", "tap3", "tap2", "tap1", "tap0",
         "fine5", "fine4", "fine3", "fine2", "fine1", "fine0"]
-LATCH_CELLS = ("code_latch", "sel_latch", "rst_latch")
+LATCH_CELLS = ("code_latch", "sel_latch", "rst_latch", "set_latch")
 
 
 BenchError = lm.BenchError

@@ -8,18 +8,23 @@ C {ipin.sym} -200 0 0 0 {name=pin1 lab=tap3}
 C {ipin.sym} -200 40 0 0 {name=pin2 lab=tap2}
 C {ipin.sym} -200 80 0 0 {name=pin3 lab=tap1}
 C {ipin.sym} -200 120 0 0 {name=pin4 lab=tap0}
-C {opin.sym} -200 160 0 0 {name=pin5 lab=e0}
-C {opin.sym} -200 200 0 0 {name=pin6 lab=e0b}
-C {opin.sym} -200 240 0 0 {name=pin7 lab=e1}
-C {opin.sym} -200 280 0 0 {name=pin8 lab=e2}
-C {opin.sym} -200 320 0 0 {name=pin9 lab=e3}
-C {opin.sym} -200 360 0 0 {name=pin10 lab=c0}
-C {opin.sym} -200 400 0 0 {name=pin11 lab=c0b}
-C {opin.sym} -200 440 0 0 {name=pin12 lab=c1}
-C {opin.sym} -200 480 0 0 {name=pin13 lab=c2}
-C {opin.sym} -200 520 0 0 {name=pin14 lab=c3}
-C {iopin.sym} -200 560 0 0 {name=pin15 lab=vdd}
-C {iopin.sym} -200 600 0 0 {name=pin16 lab=vss}
+C {ipin.sym} -200 160 0 0 {name=pin5 lab=rst}
+C {opin.sym} -200 200 0 0 {name=pin6 lab=e0}
+C {opin.sym} -200 240 0 0 {name=pin7 lab=e0b}
+C {opin.sym} -200 280 0 0 {name=pin8 lab=e1}
+C {opin.sym} -200 320 0 0 {name=pin9 lab=e1b}
+C {opin.sym} -200 360 0 0 {name=pin10 lab=e2}
+C {opin.sym} -200 400 0 0 {name=pin11 lab=e2b}
+C {opin.sym} -200 440 0 0 {name=pin12 lab=e3}
+C {opin.sym} -200 480 0 0 {name=pin13 lab=e3b}
+C {opin.sym} -200 520 0 0 {name=pin14 lab=c0}
+C {opin.sym} -200 560 0 0 {name=pin15 lab=c0b}
+C {opin.sym} -200 600 0 0 {name=pin16 lab=c1}
+C {opin.sym} -200 640 0 0 {name=pin17 lab=c2}
+C {opin.sym} -200 680 0 0 {name=pin18 lab=c3}
+C {opin.sym} -200 720 0 0 {name=pin19 lab=rstb}
+C {iopin.sym} -200 760 0 0 {name=pin20 lab=vdd}
+C {iopin.sym} -200 800 0 0 {name=pin21 lab=vss}
 C {pfet.sym} 200 100 0 0 {name=pi0 model=pmos_lvt nfin=1}
 C {lab_pin.sym} 220 70 0 0 {name=lab1 lab=tap0b}
 C {lab_pin.sym} 180 100 0 0 {name=lab2 lab=tap0}
@@ -356,57 +361,60 @@ C {lab_pin.sym} 580 2080 0 0 {name=lab222 lab=c3b}
 C {lab_pin.sym} 620 2110 0 0 {name=lab223 lab=vss}
 C {lab_pin.sym} 620 2080 0 0 {name=lab224 lab=vss}
 T {3 fins: overdrives the keepers of four latches} 660 2120 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 2080 0 0 {name=prst model=pmos_lvt nfin=2}
+C {lab_pin.sym} 1020 2050 0 0 {name=lab225 lab=rstb}
+C {lab_pin.sym} 980 2080 0 0 {name=lab226 lab=rst}
+C {lab_pin.sym} 1020 2110 0 0 {name=lab227 lab=vdd}
+C {lab_pin.sym} 1020 2080 0 0 {name=lab228 lab=vdd}
+T {2 fins: reset complement for three row latches} 1060 2120 0 0 0.2 0.2 {}
+C {nfet.sym} 1400 2080 0 0 {name=nrst model=nmos_lvt nfin=2}
+C {lab_pin.sym} 1420 2050 0 0 {name=lab229 lab=rstb}
+C {lab_pin.sym} 1380 2080 0 0 {name=lab230 lab=rst}
+C {lab_pin.sym} 1420 2110 0 0 {name=lab231 lab=vss}
+C {lab_pin.sym} 1420 2080 0 0 {name=lab232 lab=vss}
+T {2 fins: reset complement for three row latches} 1460 2120 0 0 0.2 0.2 {}
 C {capa.sym} 200 2400 0 0 {name=C1 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 200 2370 0 0 {name=lab225 lab=tap0b}
-C {lab_pin.sym} 200 2430 0 0 {name=lab226 lab=vss}
+C {lab_pin.sym} 200 2370 0 0 {name=lab233 lab=tap0b}
+C {lab_pin.sym} 200 2430 0 0 {name=lab234 lab=vss}
 C {capa.sym} 350 2400 0 0 {name=C2 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 350 2370 0 0 {name=lab227 lab=tap1b}
-C {lab_pin.sym} 350 2430 0 0 {name=lab228 lab=vss}
+C {lab_pin.sym} 350 2370 0 0 {name=lab235 lab=tap1b}
+C {lab_pin.sym} 350 2430 0 0 {name=lab236 lab=vss}
 C {capa.sym} 500 2400 0 0 {name=C3 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 500 2370 0 0 {name=lab229 lab=tap2b}
-C {lab_pin.sym} 500 2430 0 0 {name=lab230 lab=vss}
+C {lab_pin.sym} 500 2370 0 0 {name=lab237 lab=tap2b}
+C {lab_pin.sym} 500 2430 0 0 {name=lab238 lab=vss}
 C {capa.sym} 650 2400 0 0 {name=C4 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 650 2370 0 0 {name=lab231 lab=tap3b}
-C {lab_pin.sym} 650 2430 0 0 {name=lab232 lab=vss}
+C {lab_pin.sym} 650 2370 0 0 {name=lab239 lab=tap3b}
+C {lab_pin.sym} 650 2430 0 0 {name=lab240 lab=vss}
 C {capa.sym} 800 2400 0 0 {name=C5 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 800 2370 0 0 {name=lab233 lab=xe0}
-C {lab_pin.sym} 800 2430 0 0 {name=lab234 lab=vss}
+C {lab_pin.sym} 800 2370 0 0 {name=lab241 lab=xe0}
+C {lab_pin.sym} 800 2430 0 0 {name=lab242 lab=vss}
 C {capa.sym} 950 2400 0 0 {name=C6 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 950 2370 0 0 {name=lab235 lab=xe1}
-C {lab_pin.sym} 950 2430 0 0 {name=lab236 lab=vss}
+C {lab_pin.sym} 950 2370 0 0 {name=lab243 lab=xe1}
+C {lab_pin.sym} 950 2430 0 0 {name=lab244 lab=vss}
 C {capa.sym} 1100 2400 0 0 {name=C7 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1100 2370 0 0 {name=lab237 lab=xe2}
-C {lab_pin.sym} 1100 2430 0 0 {name=lab238 lab=vss}
+C {lab_pin.sym} 1100 2370 0 0 {name=lab245 lab=xe2}
+C {lab_pin.sym} 1100 2430 0 0 {name=lab246 lab=vss}
 C {capa.sym} 1250 2400 0 0 {name=C8 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1250 2370 0 0 {name=lab239 lab=xe3}
-C {lab_pin.sym} 1250 2430 0 0 {name=lab240 lab=vss}
+C {lab_pin.sym} 1250 2370 0 0 {name=lab247 lab=xe3}
+C {lab_pin.sym} 1250 2430 0 0 {name=lab248 lab=vss}
 C {capa.sym} 1400 2400 0 0 {name=C9 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1400 2370 0 0 {name=lab241 lab=xc0}
-C {lab_pin.sym} 1400 2430 0 0 {name=lab242 lab=vss}
+C {lab_pin.sym} 1400 2370 0 0 {name=lab249 lab=xc0}
+C {lab_pin.sym} 1400 2430 0 0 {name=lab250 lab=vss}
 C {capa.sym} 1550 2400 0 0 {name=C10 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1550 2370 0 0 {name=lab243 lab=xc1}
-C {lab_pin.sym} 1550 2430 0 0 {name=lab244 lab=vss}
+C {lab_pin.sym} 1550 2370 0 0 {name=lab251 lab=xc1}
+C {lab_pin.sym} 1550 2430 0 0 {name=lab252 lab=vss}
 C {capa.sym} 1700 2400 0 0 {name=C11 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1700 2370 0 0 {name=lab245 lab=xc2}
-C {lab_pin.sym} 1700 2430 0 0 {name=lab246 lab=vss}
+C {lab_pin.sym} 1700 2370 0 0 {name=lab253 lab=xc2}
+C {lab_pin.sym} 1700 2430 0 0 {name=lab254 lab=vss}
 C {capa.sym} 1850 2400 0 0 {name=C12 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 1850 2370 0 0 {name=lab247 lab=xc3}
-C {lab_pin.sym} 1850 2430 0 0 {name=lab248 lab=vss}
+C {lab_pin.sym} 1850 2370 0 0 {name=lab255 lab=xc3}
+C {lab_pin.sym} 1850 2430 0 0 {name=lab256 lab=vss}
 C {capa.sym} 200 2550 0 0 {name=C13 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 200 2520 0 0 {name=lab249 lab=e1b}
-C {lab_pin.sym} 200 2580 0 0 {name=lab250 lab=vss}
+C {lab_pin.sym} 200 2520 0 0 {name=lab257 lab=c1b}
+C {lab_pin.sym} 200 2580 0 0 {name=lab258 lab=vss}
 C {capa.sym} 350 2550 0 0 {name=C14 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 350 2520 0 0 {name=lab251 lab=e2b}
-C {lab_pin.sym} 350 2580 0 0 {name=lab252 lab=vss}
+C {lab_pin.sym} 350 2520 0 0 {name=lab259 lab=c2b}
+C {lab_pin.sym} 350 2580 0 0 {name=lab260 lab=vss}
 C {capa.sym} 500 2550 0 0 {name=C15 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 500 2520 0 0 {name=lab253 lab=e3b}
-C {lab_pin.sym} 500 2580 0 0 {name=lab254 lab=vss}
-C {capa.sym} 650 2550 0 0 {name=C16 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 650 2520 0 0 {name=lab255 lab=c1b}
-C {lab_pin.sym} 650 2580 0 0 {name=lab256 lab=vss}
-C {capa.sym} 800 2550 0 0 {name=C17 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 800 2520 0 0 {name=lab257 lab=c2b}
-C {lab_pin.sym} 800 2580 0 0 {name=lab258 lab=vss}
-C {capa.sym} 950 2550 0 0 {name=C18 m=1 value="\{0.15f*wire_scale*wire_spread\}"}
-C {lab_pin.sym} 950 2520 0 0 {name=lab259 lab=c3b}
-C {lab_pin.sym} 950 2580 0 0 {name=lab260 lab=vss}
+C {lab_pin.sym} 500 2520 0 0 {name=lab261 lab=c3b}
+C {lab_pin.sym} 500 2580 0 0 {name=lab262 lab=vss}

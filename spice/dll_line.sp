@@ -112,12 +112,13 @@ xtap tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 en0 e
 * Tap t sits in row t%4 and column t/4, so a one-tap step is always a swap of row enables. The row
 * latches open on clkr, two stages after tout, while both taps of the step are low. A column latch
 * follows the code while its row is idle, and in the window only when the code stays in its row.
-* Row 0's latches store complements, so reset and power-up land on tap 0.
-xtdec tap3 tap2 tap1 tap0 e0 e0b e1 e2 e3 c0 c0b c1 c2 c3 vdd vss tap_decode
+* Every row latch stores the complement, so its enable rises one inverter after the storage node.
+* rst clears row 0's latches and sets the other rows', so reset lands on tap 0 without a clock.
+xtdec tap3 tap2 tap1 tap0 rst e0 e0b e1 e1b e2 e2b e3 e3b c0 c0b c1 c2 c3 rstb vdd vss tap_decode
 xrow0 e0b clkr clkrb rst en0b en0 vdd vss rst_latch
-xrow1 e1 clkr clkrb rst en1 en1b vdd vss rst_latch
-xrow2 e2 clkr clkrb rst en2 en2b vdd vss rst_latch
-xrow3 e3 clkr clkrb rst en3 en3b vdd vss rst_latch
+xrow1 e1b clkr clkrb rstb en1b en1 vdd vss set_latch
+xrow2 e2b clkr clkrb rstb en2b en2 vdd vss set_latch
+xrow3 e3b clkr clkrb rstb en3b en3 vdd vss set_latch
 xcg0 en0b clkt e0 ck0 ck0b vdd vss col_gate
 xcg1 en1b clkt e1 ck1 ck1b vdd vss col_gate
 xcg2 en2b clkt e2 ck2 ck2b vdd vss col_gate
@@ -197,9 +198,12 @@ cw_bb2 bb2 vss {0.35f*wire_scale*wire_spread}
 cw_bb3 bb3 vss {0.35f*wire_scale*wire_spread}
 cw_e0 e0 vss {0.35f*wire_scale*wire_spread}
 cw_e0b e0b vss {0.35f*wire_scale*wire_spread}
-cw_e1 e1 vss {0.55f*wire_scale*wire_spread}
-cw_e2 e2 vss {0.55f*wire_scale*wire_spread}
-cw_e3 e3 vss {0.55f*wire_scale*wire_spread}
+cw_e1 e1 vss {0.35f*wire_scale*wire_spread}
+cw_e1b e1b vss {0.35f*wire_scale*wire_spread}
+cw_e2 e2 vss {0.35f*wire_scale*wire_spread}
+cw_e2b e2b vss {0.35f*wire_scale*wire_spread}
+cw_e3 e3 vss {0.35f*wire_scale*wire_spread}
+cw_e3b e3b vss {0.35f*wire_scale*wire_spread}
 cw_c0 c0 vss {0.75f*wire_scale*wire_spread}
 cw_c0b c0b vss {0.35f*wire_scale*wire_spread}
 cw_c1 c1 vss {0.95f*wire_scale*wire_spread}
@@ -207,7 +211,8 @@ cw_c2 c2 vss {0.95f*wire_scale*wire_spread}
 cw_c3 c3 vss {0.95f*wire_scale*wire_spread}
 cw_clkr clkr vss {0.55f*wire_scale*wire_spread}
 cw_clkrb clkrb vss {0.55f*wire_scale*wire_spread}
-cw_rst rst vss {1.75f*wire_scale*wire_spread}
+cw_rst rst vss {1.35f*wire_scale*wire_spread}
+cw_rstb rstb vss {0.75f*wire_scale*wire_spread}
 cw_en0 en0 vss {0.25f*wire_scale*wire_spread}
 cw_en0b en0b vss {0.45f*wire_scale*wire_spread}
 cw_ck0 ck0 vss {0.55f*wire_scale*wire_spread}

@@ -54,7 +54,7 @@ A one-tap step is therefore a swap of row enables while both rows' column select
 
 | signal | source | when it changes |
 |---|---|---|
-| en0 .. en3 (and complements) | four rst_latch, one-hot, opened by clkr | in the update window, while both taps of the step are low |
+| en0 .. en3 (and complements) | one rst_latch (row 0) and three set_latch, one-hot, opened by clkr | in the update window, while both taps of the step are low |
 | k{row}{column} (and complements) | one latch per row and column | while the row is idle, or in the window when the code stays in the row |
 | clkr | line_sync, two stages after tout rises | once per update window, and in a band change's opening |
 
@@ -67,8 +67,12 @@ within one row (tap 0 to tap 8, say) changes the active row's column in the wind
 one short pulse, as any tap jump within a band could before. Band changes and restarts that jump
 the tap do so under the band hold.
 
-Row 0's latches store complements, so a latch cleared by rst or powered up from zero selects tap 0.
-rst reaches the storage node through the keeper's own pull-down, so it needs no clock. This
+Every row latch stores the complement of its enable, so the enable that turns a row on rises one
+inverter after the storage node. With the true value stored, rows 1 to 3 turned on 69 ps after
+tout rose at 5 GHz ss, and a hand-off down from tap 4 to tap 3 swapped rows 0.7 ps after its
+window had closed (line bench at ss, commit b685fc0). rst clears row 0's latch and row 0's column
+latches (rst_latch) and sets the other row latches (set_latch), through the keepers, so it needs
+no clock and lands on tap 0. This
 matters because an empty row enable stops tout, and clkr comes from tout.
 
 tout is inverted against the tap, and line_sync clocks from it through one 3-fin inverter (lcd).
@@ -137,7 +141,7 @@ schematic, 1 ps cap, the line of this section), from the tout rise that opens th
 |---|---|
 | sampling edge leaves n4 | +23.8 ps |
 | clkr rises | +27.9 ps |
-| new row's enable rises, old row's falls | +49.0 ps, +54.5 ps |
+| new row's enable rises, old row's falls | +48.4 ps, +52.8 ps |
 | clkf rises | +35.5 ps |
 | early thermometer line (th2) crosses half supply | +58.9 ps |
 | clkg rises | +67.3 ps |
@@ -187,8 +191,9 @@ Coarse nodes are abutted and carry only their cell's own 0.15 fF.
 | tap_buf | 2 | 49 | 98 |
 | band_mux | 93 | 1 | 93 |
 | tap_mux | 80 | 1 | 80 |
-| tap_decode | 56 | 1 | 56 |
-| rst_latch | 10 | 8 | 80 |
+| tap_decode | 58 | 1 | 58 |
+| rst_latch | 10 | 5 | 50 |
+| set_latch | 10 | 3 | 30 |
 | sel_latch | 10 | 20 | 200 |
 | col_gate | 8 | 4 | 32 |
 | fine_stage | 144 | 1 | 144 |
@@ -196,12 +201,12 @@ Coarse nodes are abutted and carry only their cell's own 0.15 fF.
 | out_buf | 4 | 1 | 4 |
 | code_latch | 10 | 12 | 120 |
 | line_sync | 75 | 1 | 75 |
-| dll_line | | | 1290 |
+| dll_line | | | 1292 |
 
 The first cut had 539 devices. Balancing the cells costs 184 (a dummy on every mid node and a
 tap_buf on every cell output), and the decoded tristate muxes cost 94 more than the pass-gate trees
 they replaced. The switched-load fine stage has 118 more devices than the two-inverter stage before
-it. The row-swap tap select costs 287 over the decoded one (1003 devices): per-row column latches,
+it. The row-swap tap select costs 289 over the decoded one (1003 devices): per-row column latches,
 one-hot row latches, the decode ahead of them, the third flop and the two row and fine clocks,
 and a late bank that latches decoded lines. At 36 us per device and time step the line costs
 about 46 ms a step.

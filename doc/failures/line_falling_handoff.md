@@ -70,3 +70,23 @@ Two ways that would:
 
 The falling_edge row (at most 2 ps) is missed until one of these is built. The sampling edge is
 not affected (code_transition).
+
+## Row swap
+
+The tap mux was rebuilt so that adjacent taps sit in different rows and every one-tap step is a
+swap of latched one-hot row enables on clkr, two stages after tout (doc/line.md, Band and tap
+selection). In the 5 GHz ss hand deck of hand-offs at fine 8 and 55, within a column and across
+the row crossing at taps 3 and 4 (schematic, 1 ps cap, commit b685fc0), every swap fell inside
+both windows, 49 to 69 ps after tout rose, with 13 to 28 ps to the window's end and 56 to 76 ps
+from its start. The falling edge of a hand-off down then came 2.2 and 2.8 ps early (limit 2 ps),
+the rising edges stayed within 0.03 ps of their codes and no pulse was shorter than 96 ps.
+
+The early edge is the first one through the newly enabled row. Its row tristate's series nodes
+stand at the rails while the row is idle and follow tout while it is active, so that edge left
+the tap mux 1.6 ps early, and the new fine loads, which had settled 35 ps before it reached n1,
+moved it 0.8 ps more (same deck, edges per node).
+
+A row tristate with its enable devices at the rails and its input devices at tout (scratch copy,
+same deck) brought the first edge through the row to 1.0 ps early and clk_out's to 2.0 ps, but
+the idle rows' edges then reached tout through the input devices: the settled rising delays of
+taps 4 and 5 came 2.2 ps apart and the fixed path grew by 4.6 ps. It was not kept.

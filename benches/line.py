@@ -6,7 +6,9 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools"))
 import linemeas as lm
+import logcheck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 250e-12        # 4 GHz
@@ -236,9 +238,9 @@ def simulate(env, name, text, stop, columns=5):
         text = handle.read()
     if code != 0:
         raise BenchError(f"ngspice exit {code} in {name}")
-    for word in ("Error", "error:", "Timestep too small", "aborted"):
-        if word in text:
-            raise BenchError(f"ngspice reported '{word}' in {name}")
+    failure = logcheck.failure(text)
+    if failure is not None:
+        raise BenchError(f"ngspice reported '{failure}' in {name}")
     table = lm.read_table(os.path.join(folder, f"{name}.dat"), columns)
     if table[0][-1] < stop - 1e-12:
         raise BenchError(f"ngspice stopped {name} at {table[0][-1]:.4e} s of {stop:.4e} s")

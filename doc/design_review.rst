@@ -411,6 +411,45 @@ corner on line commit 13acf72 (schematic), the logic figures from the logic benc
        corner. Run alone on the block data of the clean-clone run of 79524dc it locked at tt, ss
        and ff with k in the preset, phase_error_ps 0.940, 1.348 and 0.642, dither 1 code
        (doc/loop.md).
+   * - R42
+     - At 5 GHz ss a one-tap change must switch the tap mux while both taps are low, within 85 ps of
+       the old tap's fall on a step down and from s to 100 ps on a step up. The decoded select,
+       latched four stages after tout, switched 132 to 150 ps after it: a hand-off down moved a
+       falling clk_out edge by 22.1 ps and left low pulses of 77.4 ps.
+     - Misses code_glitch, code_transition and falling_edge at ss while locked
+     - Tap t sits in row t mod 4 and column t / 4, so every one-tap step is a swap of one-hot row
+       enables, latched on clkr two stages after tout. Columns load while their row is idle, every
+       decode sits ahead of its latch, and every row latch drives its enable from the inverter next
+       to its storage node (doc/line.md, doc/failures/line_falling_handoff.md).
+     - Line bench change run: hand-offs up and down at fine 8 and 55, within a column and across
+       the row crossing at taps 3 and 4, at 4 GHz at every corner and at 5 GHz at ss and ff, every
+       edge judged, and the row-enable switch printed against both windows (row_start_margin_ps,
+       row_end_margin_ps). Figures in doc/line.md, Results.
+   * - R43
+     - The row crossings 3/4, 7/8 and 11/12 changed row and column enables together and were not
+       run; the four taps involved span more than the half period at 5 GHz ss.
+     - A glitch at a row crossing
+     - R42's row swap makes a crossing like any other one-tap step.
+     - The change run's hand-offs across taps 3 and 4 at 4 and 5 GHz.
+   * - R44
+     - line_sync's first TSPC stage fed the window enable directly, so an upd edge near a tout edge
+       could leave the enable mid-rail for half a period at every update at a fixed frequency.
+     - A partial window, a code applied at a random time
+     - upd passes a second regenerating flop (and an inverter) before the window is formed, which
+       costs one line period. The model's line and the settling run's line take the code one edge
+       later to match.
+     - The line bench's upd run places upd's rising edge within 2 ps of a tout fall and judges a
+       row-crossing hand-off's edges as in R42.
+   * - R45
+     - Once R42 is built, the falling edge of a 5 GHz ss hand-off down reaches the fine stage about
+       15 ps earlier, close to where the late bank's loads settled.
+     - A falling-edge error while locked
+     - Both fine banks latch decoded thermometer lines on sel_latch, whose keepers are off while
+       open, and the early bank opens on clkf two stages after tout. In a 5 GHz ss hand deck the
+       late lines settled 33 ps before the falling edge reached n5
+       (doc/failures/line_fine_bank_decode.md).
+     - The change run prints the late bank's settling against the falling edge at n5
+       (late_margin_ps).
    * - R50
      - The README said every figure came from the schematic unless it said model, but locked,
        static_phase_error and locked_dither come from the settling run, with the line and div16
@@ -428,7 +467,7 @@ corner on line commit 13acf72 (schematic), the logic figures from the logic benc
        the wrapper's boot guards were not caught by it, and ``make loop-whole-tt`` exited 0 whatever
        the run gave.
      - A failed run reads as a run
-     - The loop, loop deck, settling, supply and monitor benches check their logs through
+     - The line, loop, loop deck, settling, supply and monitor benches check their logs through
        tools/logcheck.py, in any letter case. A deck's title line and its own stop ("doAnalyses:
        pause requested", seen in every passing settling run) are not read as failures. Each
        ``make loop-whole-CORNER`` ends with the verdict of tools/loop_verdict.py against the loop
@@ -436,10 +475,18 @@ corner on line commit 13acf72 (schematic), the logic figures from the logic benc
        a figure misses. ``make loop-whole`` lets every corner finish and fails when any corner does.
      - tests/test_logcheck.py: logs holding FATAL or ERROR fail, the log of a passing settling run
        passes, a missing or empty log fails, and the loop bench's and loop deck's runs of a deck
-       that prints FATAL fail. tests/test_loop_verdict.py: figures that meet every limit pass, and
+       that prints FATAL fail, and so do the line bench's. tests/test_loop_verdict.py: figures that meet every limit pass, and
        a miss, a missing figure, a garbled file or a failed signoff sim fails. The make targets run
-       there with a stand-in for signoff sim. The line bench's own check (benches/line.py) is not
-       changed yet.
+       there with a stand-in for signoff sim.
+   * - R52
+     - Latches holding one-hot row enables power up in any state, and with no row enabled tout stops,
+       and with it the clock of those latches. A decoded select always chose a tap.
+     - No clock after power-up or reset, so every enable ends in cal_fail
+     - dll_line has a rst pin that clears row 0's latch and column latches and sets the other row
+       latches through their keepers, with no clock. The decks start from zero, which also lands on
+       tap 0. ref_alive will drive the same pin once it is built.
+     - The line bench's reset run starts with every row and column enable off and rst high, and
+       after rst falls the line gives tap 0's settled delay (doc/line.md, Results).
    * - R57
      - Five recorded attempts cut benches against a CI budget read from runs beside other loads. A
        clean-clone ``.ci/run`` of commit c096a55 on a quiet 8-core machine (Intel Xeon at 2.6 GHz,

@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 import logcheck  # noqa: E402
+import line  # noqa: E402
 import loop  # noqa: E402
 import loopdeck  # noqa: E402
 import settledeck  # noqa: E402
@@ -108,6 +109,12 @@ def test_loop_deck_run_fails_on_fatal(tmp_path):
         loopdeck.run_ngspice(tmp_path, "boot")
     (tmp_path / "good.sp").write_text(FATAL_DECK.replace('echo "FATAL: lclk rose inside the boot edges"\n', ""))
     assert loopdeck.run_ngspice(tmp_path, "good") >= 0
+
+
+def test_line_bench_run_fails_on_fatal(tmp_path):
+    env = {"SIGNOFF_DIR": str(tmp_path)}
+    with pytest.raises(line.BenchError, match="FATAL"):
+        line.simulate(env, "boot", FATAL_DECK, 0.0)
 
 
 def test_supply_bench_log_fails_on_upper_case():

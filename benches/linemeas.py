@@ -192,22 +192,25 @@ def late_settling(line_crossings, stage_edges, out_edges):
     lines that load it.
 
     line_crossings are the code lines' crossings in one slot, stage_edges and out_edges the
-    node's and the output's edges as (time, rising). The falling edge is the first output fall
-    after the first line crossing when the output is high there, and the fall before it when it
-    is already low, so a line that moves after that edge gives a negative margin."""
+    node's and the output's edges as (time, rising). The node's edge just ahead of an output fall
+    gives the direction in which the falling edge crosses the node. The falling edge judged is the
+    first one at the node after its last sampling edge ahead of the lines, so a line that moves
+    after that edge has passed gives a negative margin."""
     if not line_crossings:
         raise BenchError("no code line moved")
     first, last = min(line_crossings), max(line_crossings)
-    before = [rising for t, rising in out_edges if t <= first]
-    if not before:
-        raise BenchError("no output edge before the code lines moved")
-    if before[-1]:
-        falls = [t for t, rising in out_edges if not rising and t > first]
-    else:
-        falls = [t for t, rising in out_edges if not rising and t <= first][-1:]
-    if not falls:
-        raise BenchError("no falling output edge after the code lines moved")
-    arrival = [t for t, _ in stage_edges if t < falls[0]]
+    direction = None
+    for fall in (t for t, rising in out_edges if not rising):
+        ahead = [rising for t, rising in stage_edges if t < fall]
+        if ahead:
+            direction = ahead[-1]
+            break
+    if direction is None:
+        raise BenchError("no fine stage edge ahead of a falling output edge")
+    sampling = [t for t, rising in stage_edges if rising != direction and t <= first]
+    if not sampling:
+        raise BenchError("no sampling edge at the fine stage node before the code lines moved")
+    arrival = [t for t, rising in stage_edges if rising == direction and t > sampling[-1]]
     if not arrival:
-        raise BenchError("no fine stage edge ahead of the falling output edge")
-    return arrival[-1] - last
+        raise BenchError("no falling edge at the fine stage node after the code lines moved")
+    return arrival[0] - last

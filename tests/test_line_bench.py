@@ -442,14 +442,14 @@ def test_held_deck_presets_every_latch_to_the_first_code():
     assert ".ic v(xline.xlband1.s)=0.7 v(xline.bq1)=0.7 v(xline.bqb1)=0\n" in text
     assert ".ic v(xline.xlband0.s)=0 v(xline.bq0)=0 v(xline.bqb0)=0.7\n" in text
     assert "xltap" not in text
-    # tap 9 is row 1, column 2, and every row holds column 2; xrow0 and xcol00 store complements
-    assert ".ic v(xline.xrow0.s)=0.7 v(xline.en0b)=0.7 v(xline.en0)=0\n" in text
-    assert ".ic v(xline.xrow1.s)=0.7 v(xline.en1)=0.7 v(xline.en1b)=0\n" in text
-    assert ".ic v(xline.xrow2.s)=0 v(xline.en2)=0 v(xline.en2b)=0.7\n" in text
-    assert ".ic v(xline.xcol00.s)=0.7 v(xline.k00b)=0.7 v(xline.k00)=0\n" in text
-    for row in range(4):
-        assert f".ic v(xline.xcol{row}2.s)=0.7 v(xline.k{row}2)=0.7 v(xline.k{row}2b)=0\n" in text
-        assert f".ic v(xline.xcol{row}3.s)=0 v(xline.k{row}3)=0 v(xline.k{row}3b)=0.7\n" in text
+    # tap 9 is row 1, column 2, and every row holds column 2
+    levels = ic_levels(text)
+    for r in range(4):
+        assert (levels[f"en{r}"], levels[f"en{r}b"]) == ((0.7, 0) if r == 1 else (0, 0.7))
+        for j in range(4):
+            assert (levels[f"k{r}{j}"], levels[f"k{r}{j}b"]) == ((0.7, 0) if j == 2 else (0, 0.7))
+    # each latch stores what its q net carries, so row 0's latch stores en0b
+    assert levels["xrow0.s"] == levels["en0b"] and levels["xcol00.s"] == levels["k00b"]
     assert len([l for l in text.split("\n") if ".ic v(xline.xrow" in l or ".ic v(xline.xcol" in l]) == 20
     # every latch of the line is preset
     assert len([l for l in text.split("\n") if l.startswith(".ic ")]) == len(line.latches())
@@ -501,13 +501,24 @@ def test_preset_fails_on_an_input_it_cannot_place(tmp_path):
         line.net_level("fb5b", (0, 7, 33))
 
 
-@pytest.mark.parametrize("tap, row0, column00", [(0, 0, 0), (4, 0, 0.7), (3, 0.7, 0)])
-def test_row_0_and_column_00_store_complements(tap, row0, column00):
-    text = "\n".join(line.preset((0, tap, 0), 0.7))
-    assert f".ic v(xline.xrow0.s)={row0:g} v(xline.en0b)={row0:g} v(xline.en0)={0.7 - row0:g}" in text
-    assert f".ic v(xline.xcol00.s)={column00:g} v(xline.k00b)={column00:g} v(xline.k00)={0.7 - column00:g}" in text
-    enabled = [r for r in range(4) if f"v(xline.en{r})=0.7" in text]
-    assert enabled == [tap & 3]
+def ic_levels(text):
+    """Node and level of every .ic in a deck, without the xline prefix."""
+    levels = {}
+    for row in text.split("\n"):
+        if row.startswith(".ic "):
+            for item in row.split()[1:]:
+                node, value = item.split("=")
+                levels[node[len("v(xline."):-1]] = float(value)
+    return levels
+
+
+@pytest.mark.parametrize("tap", [0, 3, 4, 9, 15])
+def test_one_row_and_one_column_a_row_enabled(tap):
+    levels = ic_levels("\n".join(line.preset((0, tap, 0), 0.7)))
+    assert [r for r in range(4) if levels[f"en{r}"] == 0.7] == [tap & 3]
+    assert all(levels[f"en{r}b"] == 0.7 - levels[f"en{r}"] for r in range(4))
+    for r in range(4):
+        assert [j for j in range(4) if levels[f"k{r}{j}"] == 0.7] == [tap >> 2]
 
 
 def test_reset_deck_starts_with_every_enable_off_and_rst_high():
@@ -516,11 +527,9 @@ def test_reset_deck_starts_with_every_enable_off_and_rst_high():
     assert " c_upd c_rst vdd vss dll_line" in text
     assert "vs_rst s_rst 0 pwl(0.00000e+00 0.7000 7.50000e-10 0.7000 7.70000e-10 0.0000)" in text
     assert "rs_rst s_rst c_rst 50" in text
-    assert ".ic v(xline.xrow0.s)=0.7 v(xline.en0b)=0.7 v(xline.en0)=0\n" in text
-    assert ".ic v(xline.xcol00.s)=0.7 v(xline.k00b)=0.7 v(xline.k00)=0\n" in text
-    assert all(f".ic v(xline.xrow{r}.s)=0 " in text for r in (1, 2, 3))
-    ics = [l for l in text.split("\n") if l.startswith(".ic v(xline.xcol")]
-    assert len(ics) == 16 and sum("s)=0.7" in l for l in ics) == 1
+    levels = ic_levels(text)
+    assert all(levels[f"en{r}"] == 0 and levels[f"en{r}b"] == 0.7 for r in range(4))
+    assert all(levels[f"k{r}{j}"] == 0 and levels[f"k{r}{j}b"] == 0.7 for r in range(4) for j in range(4))
     # band and fine latches still hold the code
     assert ".ic v(xline.xlband0.s)=0 " in text and "v(xline.fq5)=0.7" in text
 

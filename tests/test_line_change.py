@@ -295,7 +295,7 @@ def test_late_lines_follow_the_thermometer_and_bits_2_and_5():
 
 def test_late_settling_against_the_falling_edge_at_the_node():
     # clk_out high from 100 to 225 ps, n5 carries the falling edge 30 ps ahead of it
-    out = [(100e-12, True), (225e-12, False), (350e-12, True)]
+    out = [(-25e-12, False), (100e-12, True), (225e-12, False), (350e-12, True)]
     stage = [(70e-12, False), (195e-12, True), (320e-12, False)]
     assert lm.late_settling([150e-12, 170e-12], stage, out) == pytest.approx(25e-12)
     assert lm.late_settling([170e-12, 150e-12], stage, out) == pytest.approx(25e-12)
@@ -303,6 +303,11 @@ def test_late_settling_against_the_falling_edge_at_the_node():
     assert lm.late_settling([150e-12, 200e-12], stage, out) == pytest.approx(-5e-12)
     # lines that move once clk_out is low again are judged against the edge they missed
     assert lm.late_settling([240e-12, 250e-12], stage, out) == pytest.approx(-55e-12)
+    # lines that move after the sampling edge has passed the node but before it reaches clk_out
+    assert lm.late_settling([85e-12, 90e-12], stage, out) == pytest.approx(105e-12)
+    # a node of the other polarity (n1 follows tout inverted as n5 does, n2 does not)
+    other = [(t, not rising) for t, rising in stage]
+    assert lm.late_settling([150e-12, 170e-12], other, out) == pytest.approx(25e-12)
 
 
 def test_late_settling_fails_without_its_edges():
@@ -310,12 +315,14 @@ def test_late_settling_fails_without_its_edges():
     stage = [(70e-12, False), (195e-12, True)]
     with pytest.raises(lm.BenchError, match="no code line"):
         lm.late_settling([], stage, out)
-    with pytest.raises(lm.BenchError, match="no output edge"):
+    with pytest.raises(lm.BenchError, match="no sampling edge"):
         lm.late_settling([50e-12], stage, out)
-    with pytest.raises(lm.BenchError, match="no falling output edge"):
+    with pytest.raises(lm.BenchError, match="ahead of a falling output edge"):
         lm.late_settling([150e-12], stage, out[:1])
-    with pytest.raises(lm.BenchError, match="fine stage edge"):
+    with pytest.raises(lm.BenchError, match="ahead of a falling output edge"):
         lm.late_settling([150e-12], [], out)
+    with pytest.raises(lm.BenchError, match="no falling edge at the fine stage node"):
+        lm.late_settling([330e-12], stage + [(320e-12, False)], out)
 
 
 def late_nodes(moves, stop=1e-9):
@@ -422,6 +429,17 @@ def held_waveforms(delay, stop, period=PERIOD):
     return ref[0], [ref[1], out[1]]
 
 
+def preset_levels(text):
+    """Node and level of every .ic in a deck."""
+    levels = {}
+    for row in text.split("\n"):
+        if row.startswith(".ic "):
+            for item in row.split()[1:]:
+                node, value = item.split("=")
+                levels[node[len("v(xline."):-1]] = float(value)
+    return levels
+
+
 def test_reset_run_gives_the_settled_delay(monkeypatch, tmp_path):
     decks = []
 
@@ -435,9 +453,9 @@ def test_reset_run_gives_the_settled_delay(monkeypatch, tmp_path):
     text = decks[0]
     assert "c_upd c_rst vdd vss dll_line" in text and "dll_line_short.sp" in text
     assert f"vs_rst s_rst 0 pwl(0.00000e+00 0.7000 {3 * PERIOD:.5e} 0.7000" in text
-    assert ".ic v(xline.xrow0.s)=0.7 v(xline.en0b)=0.7 v(xline.en0)=0\n" in text
-    assert ".ic v(xline.xcol00.s)=0.7 v(xline.k00b)=0.7 v(xline.k00)=0\n" in text
-    assert ".ic v(xline.xrow1.s)=0 " in text and ".ic v(xline.xcol10.s)=0 " in text
+    levels = preset_levels(text)
+    assert all(levels[f"en{r}"] == 0 and levels[f"en{r}b"] == 0.7 for r in range(4))
+    assert all(levels[f"k{r}{j}"] == 0 and levels[f"k{r}{j}b"] == 0.7 for r in range(4) for j in range(4))
 
 
 def test_reset_run_fails_without_clock_edges(monkeypatch, tmp_path):

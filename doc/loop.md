@@ -196,8 +196,8 @@ block fit.
 
 ## Loop bench at each corner
 
-The bench runs the two-run form at tt, ss and ff. The wire-doubled twin at tt runs the same form
-outside CI, because the bench refuses wire_scale 2 in CI (Limits). Both runs
+The bench runs the two-run form at tt, ss and ff, and the wire-doubled twin at tt runs the same
+form in CI beside them. Both runs
 start from the same preset with the fitted k in it:
 
 - a short run on transistors alone (the deck above);
@@ -284,6 +284,28 @@ too, so doc/settle.md gives the same figure for it.
 
 Every run below is a transistor run of the schematic with the logic in d_cosim, except where a
 figure says model or settling run.
+
+### Row-swap tap select at ss, commit b685fc0
+
+`signoff sim signoff/micskew.toml loop --corner ss --at wire_scale=1 --out /tmp/loop_ss` on the
+line of commit b685fc0 (the row-swap tap select with its fine banks, before rows 1 to 3 moved to
+set_latch in 03dd6a4, which changes no static delay), on a shared machine with three line benches
+beside it. The line now takes a code one line period later after upd, and the model and the
+settling run's line take it one edge later to match.
+
+| figure | value | run |
+|---|---|---|
+| locked | 1 | settling run (line and div16 behavioural) and short run on transistors |
+| phase_error_ps | 0.935 | settling run, with the sampler seeds' 3σ offset |
+| dither_codes | 1 | settling run |
+| agreement_pct | 9.166 | short run at 250.077 ps against the model, from band 0 tap 5 fine 39 with k 17 |
+| power_mw | 0.3792 | short run, updates 0 to 2 with the preset codes standing |
+| alternate_edge_ps | 0.00013 | short run |
+| fit_t_fixed_ps, fit_t_coarse_ps, fit_t_fine_ps | 150.2, 14.6, 0.8572 | block run fit |
+
+The bench took 2517 CPU seconds (42 minutes), of which the short run's deck took 1502 s on the
+1417-device deck. Against the ss run of commit cb52107 (agreement 9.76%, phase error 1.348 ps),
+lock and dither are unchanged. `make loop-whole` has not been run on this line.
 
 ### Shorter block holds and the booted settling run, commit cb52107
 
@@ -691,13 +713,13 @@ fourth settled edge (doc/model.md).
   (doc/failures/loop_bench_budget.md). The short run alone takes 25 to 27 minutes.
 - The model bench takes 10.2 CPU-minutes at tt and 9.4 at ss on the same benches, against 8
   (doc/model.md).
-- `make loop-whole` ran at tt, ss and ff on the delay path and logic of this landing and locked at
+- `make loop-whole` ran at tt, ss and ff on the delay path and logic of commit 0309428 and locked at
   every corner; its whole-run agreement misses at tt (105.2%) and ss (68.92%), where a code lies
-  within 0.16 code of the threshold at 4.0 GHz (below).
-- The loop bench refuses wire_scale 2 in CI, because signoff starts that twin after every other
-  bench and it would put CI past 120 minutes (doc/failures/ci_budget.md). The refusal stays until
-  the bench meets its budget. The twin was run outside CI on commits 37222f2 and cb52107 (above),
-  and met every wire-doubled loop row both times.
+  within 0.16 code of the threshold at 4.0 GHz (below). It has not been run on the row-swap tap
+  select.
+- The loop bench runs its wire-doubled twin at tt in CI, and the locked limits list the twin's rows
+  beside the base rows, so signoff starts it with them. Each `make loop-whole-CORNER` ends with the
+  verdict of tools/loop_verdict.py against the loop rows and exits non-zero on a miss.
 
 ## Runs on the band park, the two fine banks and the restart logic
 

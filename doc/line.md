@@ -604,6 +604,50 @@ the lock tap and used on the step above it, and the duty cycle range.
 
 ## Results
 
+Every figure below is from the schematic of the row-swap tap select (commit 03dd6a4), printed by
+`signoff sim signoff/micskew.toml line --corner C --at wire_scale=1 --out /tmp/lb_C` with the
+three corners side by side on a shared 8-core machine, with the bench of commit 1eae96e. CPU minutes are the sum of the bench's run
+times on that loaded machine.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| span_ps | 515.7 | 705.0 | 396.2 | at least 333.4 |
+| band_overlap_steps | 4.992 | 5.019 | 4.964 | at least 2 |
+| coarse_reversals | 0 | 0 | 0 | 0 |
+| fine_step_max_ps | 0.7234 | 1.068 | 0.547 | at most 1.5 at ss |
+| fine_reversals | 0 | 0 | 0 | 0 |
+| fine_span_steps | 3.227 | 3.401 | 3.108 | at least 1.5 |
+| runt_pulses | 0 | 0 | 0 | 0 |
+| transition_error_ps | 0.0237 | 0.1009 | 0.078 | at most 0.5 |
+| falling_error_ps | 0.1331 | 1.584 | 0.0800 | at most 2 |
+| start_delay_ps | 123.4 | 171.1 | 92.93 | below 200 |
+| history_diff_ps | 0.00709 | 0.00934 | 0.01185 | at most 0.1 |
+| fixed_delay_ps | 107.5 | 148.3 | 81.28 | below 150 at ss (plan) |
+| duty_pct | 50.1 | 49.47 | 50.62 | |
+| row_start_margin_ps | 39.42 | 54.46 | 29.15 | |
+| row_end_margin_ps | 49.16 | 15.38 | 34.71 | |
+| late_margin_ps | 73.65 | 26.32 | 62.85 | |
+| reset run, tap 0 fine 32 after rst | 123.62 ps | 171.52 ps | 93.13 ps | |
+| CPU minutes | 34.2 | 37.4 | 41.7 | |
+
+- Every line row is met at every corner. code_glitch, code_transition and falling_edge were
+  missed at ss on the decoded tap select (below) and are met now, at 5 GHz too.
+- The worst falling edge is the hand-off down at fine 8 across the row crossing at 5 GHz ss
+  (1.58 ps). Its first edge through the newly enabled row leaves the tap mux early, because an
+  idle row tristate's series nodes stand at the rails (doc/failures/line_falling_handoff.md).
+  At 4 GHz ss the worst falling edge is 0.30 ps, and at 5 GHz ff 0.08 ps.
+- The row swap lies at least 15.4 ps inside its window at 5 GHz ss and 29 ps or more elsewhere.
+  The late fine bank settles 26 ps before the falling edge reaches n5 at 5 GHz ss.
+- The upd run, with upd's rising edge within 2 ps of a tout fall, moved no edge by more than
+  0.10 ps at any corner.
+- The reset run starts with every row and column enable off and rst high. After rst falls the line
+  gives band 0 tap 0 fine 32 at its static delay (start_delay_ps) within 0.4 ps at every corner.
+- The line has 1292 devices against 1003, and the bench took 34 to 42 CPU-minutes a corner on the
+  loaded machine. A quiet clean-clone run gives the CPU that the budget is held to (README).
+- The wire-doubled rows come from the sign-off run, not from these runs.
+
+### Decoded tap select, before the row swap
+
 Every figure below is from the schematic of the line with the band park, the two fine banks and
 the 4-fin NOR pull-downs (commits 0304f81 and 13acf72), printed by
 `signoff sim signoff/micskew.toml line --corner C --at wire_scale=1 --out /tmp/line4_C` with the

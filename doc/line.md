@@ -407,10 +407,12 @@ runs at wire_scale 1 and 2 alike, so the wire-doubled stretch rows have their fi
 that fails still lets the other run, but the bench then prints no figure and exits 1. Every run
 drives rx from a 50 ohm source with 15 ps edges at 4 GHz, loads clk_out with 20 fF, and runs one
 ngspice at a time from `uic` with one thread, a 1 ps step cap, trap integration and the KLU solver. A held run
-starts with every code latch holding its code (an `.ic` on the latch's storage node and both
-outputs). A run that changes codes presents them as the logic would: each bit through 50 ohm with
-20 ps edges and 5 ps more delay than the bit before it, then upd. The bench names every run and its
-CPU seconds on stderr.
+starts with every latch of the line holding its code (an `.ic` on the latch's storage node and both
+outputs), the row and column latches of the tap select included. The bench finds the latches in
+spice/dll_line.sp and gives each the level that its input net carries at that code, so it follows
+the netlist. rst is tied low in every run but the reset run. A run that changes codes presents them
+as the logic would: each bit through 50 ohm with 20 ps edges and 5 ps more delay than the bit before
+it, then upd. The bench names every run and its CPU seconds on stderr.
 
 ### Static part
 
@@ -418,24 +420,30 @@ The static part measures the line by parts and composes every band and tap from 
 
 | run | deck | codes | length |
 |---|---|---|---|
-| history_1ps | whole line through the latches | band 1 tap 0 at fine 20 (held), then 10, 0 and 10, three periods apart from three periods in | 14 periods |
-| taps | rx with the first segment cell and band 0 buffer on rxo, band mux at band 0, the 15 section cells with their tap buffers, tap mux, line_sync on tout and the fine stage's output tap, fine stage at fine 0 driven by the decodes and the output inverters of both fine banks, out_buf | select stepped through taps 0 to 15 from ideal sources, two periods each from one period in | 35 periods |
-| fine | rx, a section cell with one cell of load, a tap buffer, the selected column and row tristates of tap_mux with the three idle ones on each node, line_sync (no update) on tout and the fine stage's output tap, fine stage, both decodes, the two output inverters of each latch of both fine banks, out_buf | fine 0 to 63 and fine 0 again, one period a code when only bits 0 to 2 change, two when a thermometer line changes, three for the return to fine 0 | 78 periods and the fine span |
-| history_0.5ps | short line (below) through the latches, 0.5 ps step cap | as history_1ps | 14 periods |
-| lock | whole line, held | the lock codes found from the parts | 5 periods |
+| history_1ps | whole line through the latches | band 1 tap 0 at fine 20 (held), then 10, 0 and 10, four periods apart from four periods in | 18 periods |
+| taps | rx with the first segment cell and band 0 buffer on rxo, band mux at band 0, the 15 section cells with their tap buffers, tap mux, line_sync on tout and the fine stage's output tap, fine stage at fine 0 driven by fine_decode and the latches of both fine banks, out_buf | row and column enables stepped through taps 0 to 15 from ideal sources, two periods each from three periods in | 37 periods |
+| fine | rx, a section cell with one cell of load, a tap buffer, the selected column and row tristates of tap_mux with the three idle ones on each node, line_sync (no update) on tout and the fine stage's output tap, fine stage, fine_decode, the latches of both fine banks, out_buf | fine 0 to 63 and fine 0 again, one period a code when only bits 0 to 2 change, two when a thermometer line changes, three for the return to fine 0 | 79 periods and the fine span |
+| history_0.5ps | short line (below) through the latches, 0.5 ps step cap | as history_1ps | 18 periods |
+| lock | whole line, held | the lock codes found from the parts | 6 periods |
 
-The part decks take the wire loads of their nets and the placement of the fine stage, fine_decode
-and out_buf from spice/dll_line.sp, so they follow the line.
+The part decks take the tap mux, line_sync, the fine stage, fine_decode and out_buf as
+spice/dll_line.sp places them, with the wire loads of their nets, so they follow the line. The
+latches between the fine pins and the fine stage are found in the same file, and each is held open
+and kept as its two 4-fin output inverters, which are all that a held code passes through and what
+drives the code lines.
 
 - history_1ps also records rxo, the segment ends p10, p20 and p30, and tap node t0 over its last
   2.2 periods, each of which must repeat within 0.1 ps. These give the segment delays, the change
   of high pulse along the segments, and the band mux path (t0 less p10 at band 1).
 - taps changes the select 60 ps after the newly selected tap falls, when the old and new taps are
-  both low (doc/failures/linebench_tap_select_timing.md). The fall times are estimated from
-  history_1ps. Every tap node is read over each two-period slot. clk_out is read after the two
+  both low (doc/failures/linebench_tap_select_timing.md). Only the selected tap's row is enabled,
+  and every row takes that tap's column, as the line's idle rows do. The fall times are estimated
+  from history_1ps. Every tap node is read over each two-period slot. clk_out is read after the two
   falls of the selected node from half a period after the change, which must agree within 0.1 ps,
-  and its pulses around the first. The first select comes a period in, because in the tap runs of the
-  results table every tap node repeated within 0.001 ps from its first fall, 1.3 periods in.
+  and its pulses around the first. The first select comes three periods in. line_sync opens its
+  windows twice after `uic` whatever its inputs, up to 3.65 periods in (ss, doubled wires), and
+  its clock drivers moved tap 0's clk_out edge at 2.8 periods by 0.11 ps at ss, where the select
+  came a period in. The fine run starts a period later than before for the same reason.
 - fine changes each code 210 ps ahead of the clk_out rise it reads. That rise is placed at the
   code's delay guessed from a fine span of three mean coarse steps of band 0 in the tap run (3.1 to
   3.9 were measured), so the lead and the gap after the rise before stay near 210 and 40 ps at
@@ -443,8 +451,8 @@ and out_buf from spice/dll_line.sp, so they follow the line.
   doubled wires (doc/failures/linebench_wire2_slots.md). The rise must lie between 87.5 ps before
   and 62.5 ps after its guessed time, and the run ends a period after the last one. Fine 0 must come
   back within 0.1 ps at the end, held a period longer because its change keeps fine 63's shift.
-- lock reads clk_out over its last 2.2 periods, which start after the latches' power-up opening
-  (up to 2.9 periods in) and after the first edge through the line. That first edge lay 0.28 ps off
+- lock reads clk_out over its last 2.2 periods, which start after line_sync's power-up windows
+  (up to 3.65 periods in) and after the first edge through the line. That first edge lay 0.28 ps off
   the next at ss with doubled wires, in a lock run of 3.5 periods.
 
 The change runs and history_0.5ps hold bands 0 and 1 alone, so they run a short line that the
@@ -461,7 +469,8 @@ widened by what the segments add to the high pulse, is under 40% of the period.
 
 The composition is checked against every whole-line delay the bench measures: band 1 tap 0 at
 fine 10 and 0 (history_1ps), the lock codes, and the settled delays of the change part on the short line (band 0 at
-taps 4, 5 and 15 with fine 31, 32, 35 and 55, and band 1 tap 6 fine 32). The bench fails when one
+taps 3, 4 and 5 with fine 8, 28, 35 and 55, band 0 tap 15 and band 1 tap 6 at fine 32, and band 0
+tap 0 fine 32 from the reset run). The bench fails when one
 differs by more than 1.0 ps, which is under two fine steps at every corner and keeps the table file
 within the resolution the model and the logic bench need. Bands 2 and 3 and the fine codes above 55
 are composed but not checked against the whole line in the bench (see Results for the one check
@@ -486,88 +495,130 @@ for the model fit and the logic bench.
 | duty_pct | clk_out high time over the period at the lock codes, from the lock run (no row) |
 
 The history runs hold fine 20 from the start, so their first opening is the change to fine 10. In
-a run from `uic` the latches also open once at power-up, from about one period in for 1.3 to 1.5
-periods, so the first change comes three periods in. upd rises half a period after each change and
-falls 1.5 periods later, because line_sync acts on its rising edge. The latches open 0.8 to 1.8
-periods after upd, depending on where it rises against the line's own clock, and the run ends five
-periods after its last change (doc/failures/linebench_history_last_edge.md).
+a run from `uic` line_sync also opens the latches twice at power-up, up to 3.65 periods in, so the
+first change comes four periods in. upd rises half a period after each change and falls 1.5
+periods later, because line_sync acts on its rising edge. The latches opened 1.73 (ss) to 2.12
+(ss, doubled wires) periods after upd had risen and stayed open up to 0.63 periods, which left no
+room in a slot of three periods with doubled wires, so the changes are four periods apart. The run
+ends six periods after its last change (doc/failures/linebench_history_last_edge.md).
 
 ### Change part
 
-The change part (benches/line_change.py, called by line.py) runs the whole line once with codes
-changed at speed. It makes the mid-scale carry (fine 31 and 32 at band 0 tap 4), the hand-off at
-fine 8 (band 0 tap 5 fine 8 and tap 4 fine 28), the hand-off at fine 55 (band 0 tap 4 fine 55 and
-tap 5 fine 35) and the band change (band 0 tap 15 and band 1 tap 6 at fine 32), each twice in each
-direction. The step from the first pair to the second goes up (fine 28 to 55 at tap 4), because a
-step of 20 ps or more down shortens one high pulse by that much and makes a runt at ss whatever
-the line does. The first band change comes from band 0 tap 4 fine 55, so it moves the fine code
-as well. The run has 19 slots (19.1 ns):
+The change part (benches/line_change.py, called by line.py) changes the codes at speed on the
+short line:
+
+| run | corners | codes | length |
+|---|---|---|---|
+| change | tt, ss, ff at 4 GHz | the hand-offs below, then a band change each way | 16.6 ns |
+| handoff_5ghz | ss and ff at 5 GHz | the hand-offs below | 9.6 ns |
+| upd_tout | tt, ss, ff at 4 GHz | the change run's first hand-off, with upd on a tout fall | 3.2 ns |
+| reset | tt, ss, ff at 4 GHz | band 0 tap 0 fine 32 held, from every row and column enable off and rst high | 2.0 ns |
+
+A hand-off moves the tap by one and the fine code by 20, and is made at both ends of the fine range
+on both kinds of tap pair:
+
+| pair | hand-off |
+|---|---|
+| band 0 tap 3 fine 28 and tap 4 fine 8 | at fine 8, row crossing (rows 3 and 0, columns 0 and 1) |
+| band 0 tap 4 fine 28 and tap 5 fine 8 | at fine 8, one column (rows 0 and 1) |
+| band 0 tap 4 fine 35 and tap 3 fine 55 | at fine 55, row crossing |
+| band 0 tap 4 fine 55 and tap 5 fine 35 | at fine 55, one column |
+
+Each pair is changed once each way, in this order, from the first pair's first code. The steps
+between pairs (tap 3 to 4 at fine 28, fine 28 to 35 and fine 35 to 55 at tap 4) go up, because a
+step of 20 ps or more down shortens one high pulse by that much and makes a runt at ss whatever the
+line does. The step from tap 3 to 4 is itself a row crossing, and fine 28 to 35 moves every line
+that the mid-scale carry moves. The change run then goes from band 0 tap 4 fine 55 to band 1 tap 6
+fine 32 and on to band 0 tap 15 fine 32. Both band changes jump the tap and swap rows and columns
+under the held section, and the first moves the fine code as well.
 
 | slot | length | upd |
 |---|---|---|
-| preset code | 3.5 periods | from 1.2 periods, 1.3 periods long |
-| carry or hand-off | 2.75 periods | from 0.2 periods, 1.3 periods long |
-| step to the next pair | 2.5 periods | from 0.2 periods, 1.3 periods long |
-| band change | 8.25 periods | from 1.2 periods to the next change |
+| preset code | 4.75 periods | from 1.2 periods, 1.3 periods long |
+| hand-off or step | 3.75 periods | from 0.2 periods, 1.3 periods long |
+| band change | 9.25 periods | from 1.2 periods to the next change |
 
-Each kind of change therefore lands at four phases of the reference 62.5 ps apart, the two
-directions interleaved (up at 0 and 125 ps, down at 62.5 and 187.5 ps from the first change of the
-kind). upd is low for at least a period before it rises, because line_sync acts on its rising edge.
-After a carry, a hand-off or a step it rises 0.2 periods after the codes, while the last fine bits
-may still move, since the latches open 0.77 periods after upd at the earliest. That is the phase of
-the reference at which upd rose 1.2 periods after the codes in the earlier form of the part (slots
-of 3.5 periods plus 62.5 ps), so the latches open where they did, one period sooner after each
-change. After a band change upd still comes 1.2 periods later, once the section is parked, and
-only once, as from the logic. The band hold's window opened 2.0 to 3.4 periods after the change and
-closed 5.5 to 7.36 periods after it in the runs of Run time and of
-doc/failures/linebench_wire2_slots.md, latest at tt with doubled wires. Its end does not follow the
-line's delay, so the band slot is a fixed 8.25 periods, which keeps the four phases. The ordinary
-windows opened 0.77 to 1.58 periods after upd and stayed open up to 0.68 periods, and every window
-closed at least 0.10 periods (carry and hand-off) and 0.89 periods (band change) before the next
-change. A run fails when a window is still open when the next code starts to change. Of every four slots in a
-row, three leave a steady edge for the code they hold and one may leave none, so every code of a
-pair has at least one steady edge (one in all for three codes at tt and two at 5 GHz).
+upd is low for at least a period before it rises, because line_sync acts on its rising edge. After
+a hand-off or a step it rises 0.2 periods after the codes, while the last fine bits may still move.
+line_sync takes upd through three flops, so each window opens a period later than with two. In the
+runs of Results (tt, ss and ff, 4 and 5 GHz, commits 6e7826e and 03dd6a4) the ordinary windows
+opened 1.62 to 2.60 periods after upd and closed at most 3.44 periods after their change. A slot of
+3.75 periods holds that and moves each change a quarter period on, so the changes of a run cover
+the four quarters of the period and the two directions of each hand-off land at different phases.
+After a band change line_sync sees upd only once the hold has released the section, and that
+window closed up to 7.98 periods after the change (ss), hence the band slot of 9.25 periods.
+line_sync's power-up windows and the window of the preset's upd closed up to 4.35 periods in (ff,
+5 GHz), within the preset slot of 4.75. A run fails when a window is still open when the next
+code starts to change.
 
-At ss a second run makes both hand-offs again at 5 GHz (10 slots, 6.0 ns, the same lengths in
-periods of 200 ps). There the falling edge follows the sampling edge by 100 ps, so the fine banks and
-the tap select have the least room. Its runts and edge errors join the figures of the 4 GHz run,
-and every judged edge around a hand-off, at both frequencies, is named on stderr with its error.
+The upd run repeats the change run's first two slots, but upd crosses half supply at the first
+tout fall of the change run that comes 0.2 periods or more after the second slot's codes. The two
+runs are the same deck up to there, so that fall is the upd run's own, and the 20 ps pwl edge of
+upd crosses half supply 10 ps after it starts. line_sync's first flop samples on the inverse of
+tout, so upd lands on its sampling edge (design review R44). The run fails when upd's crossing lies
+more than 2 ps from the nearest tout fall, and its edges are judged like the change run's.
 
-We chose this from the budget. The whole line costs 36 to 48 CPU-seconds a nanosecond on this
-machine with other runs going, so 10 CPU-minutes hold 12 to 16 ns. The latches open in the line's
-own clock, so the phase of a change against the reference moves only where upd falls against the
-synchroniser's clock, and a finer phase step mostly tests the synchroniser. The runs leave these
-untested:
+The reset run starts with every row and column enable off (xrow0 and xcol00 storing a one, every
+other row and column latch a zero), the band and fine latches holding the code, band 0 tap 0
+fine 32 at the pins and rst high. rst falls three periods in, and clk_out is read over the last
+2.2 periods of eight, where its edges must repeat within 0.1 ps (design review R52). That delay
+joins the composition check as a whole-line delay, so the bench fails when clk_out has no edge or
+lands more than 1.0 ps from the static part's delay of the same code.
 
-- phases between the four of each kind, and each direction's two other phases
-- a carry other than 31 to 32, a hand-off at another tap, and band changes other than between
-  bands 0 and 1
-- the 5 GHz hand-offs at tt and ff, and any change at 3 GHz
-- a tap change of more than one step without a band change (a preset or a restart), which the line
-  does not support
-- codes changed with upd coming later than 0.2 periods after a carry or hand-off, or later than 1.2
-  periods after a band change (the logic raises it half an lclk cycle later)
+At 5 GHz the falling edge follows the sampling edge by 100 ps, so the fine banks and the tap select
+have the least room. The runts and edge errors of every run join the figures, and every judged
+edge around a hand-off is named on stderr with its error.
 
 Each edge is given the code of the last latch opening before it left the tap mux (tout rising for
-a rising clk_out edge, falling for a falling one). An edge is steady when it left the mux at least
-one period after an opening that changed the code and more than 100 ps before the next such
-opening, and when neither pulse beside it is longer than one period. A code is settled when it has
-steady edges and every one of them has pulses of at least 40% of the period on both sides, and its
-delay is the median of its steady edges. Rising and falling edges are measured apart, each from
-the reference's rising edge. Every edge is checked against the delays of the codes on either side
-of the opening it follows or precedes, taken modulo the period nearest the middle of the two
-delays.
+a rising clk_out edge, falling for a falling one). An opening is a rising edge of clkf, clkt or
+clkr. An edge is steady when it left the mux at least one period after an opening that changed the
+code and more than 100 ps before the next such opening, and when neither pulse beside it is longer
+than one period. A code is settled when it has steady edges and every one of them has pulses of at
+least 40% of the period on both sides, and its delay is the median of its steady edges. Rising and
+falling edges are measured apart, each from the reference's rising edge. Every edge is checked
+against the delays of the codes on either side of the opening it follows or precedes, taken modulo
+the period nearest the middle of the two delays.
+
+For every tap change within a band the part prints the row-enable switch against the window of the
+two rows (design review R42). The window is the span in which the old and new row nodes
+(xline.xtap.row0 to row3) stand at the same level, from the later of their two edges before the
+switch to the earlier of their next edges. The switch is the new row's enable (en0 to en3)
+crossing half supply rising and the old row's falling, each exactly once in the slot, or the run
+fails. The start margin is the earlier crossing less the window's start, and the end margin the
+window's end less the later crossing. A switch that starts where the two rows differ is measured
+against the nearer window, so one of its margins is negative.
+
+For every change that moves a late-bank line (uh0 to uh6, lq2 and lq5), the part prints the
+falling clk_out edge's arrival at the fine stage node n5 (xline.xfine.n5) less the last crossing of
+those lines in the slot (design review R45). The falling edge is the first one after the lines
+start to move, or the one before when clk_out is already low there, so a line that settles late
+gives a negative margin. Every line that the codes move must cross, or the run fails.
 
 | figure | meaning |
 |---|---|
-| runt_pulses | high or low pulses under 40% of the period |
+| runt_pulses | high or low pulses under 40% of the period (100 ps at 4 GHz, 80 ps at 5 GHz) |
 | transition_error_ps | the worst rising (sampling) edge outside its codes, every kind of change (row code_transition) |
 | falling_error_ps | the worst falling edge outside its codes at tap and fine changes (row falling_edge) |
+| row_start_margin_ps, row_end_margin_ps | the least start and end margins of the row-enable switch (no row) |
+| late_margin_ps | the least settling of the late bank ahead of the falling edge at n5 (no row) |
 
 A falling edge beside a band change is judged against the other change beside it alone, or not at
 all, because the first edge out of a band hold is a falling edge and band changes happen only
-during the search. The part names the worst edge for each kind of change and edge, and the settled
-delay of every code at 4 GHz, on stderr.
+during the search. The part names the worst edge for each kind of change and edge, the settled
+delay of every code at 4 GHz, each row switch and each late-bank settling on stderr.
+
+The latches open in the line's own clock, so the phase of a change against the reference moves
+only where upd falls against the synchroniser's clock, and a finer phase step mostly tests the
+synchroniser. The runs leave these untested:
+
+- a hand-off at each phase, and each direction at more than one phase
+- hand-offs at other taps and the row crossings at taps 7 and 8 and 11 and 12, band changes other
+  than between bands 0 and 1, and the carry from fine 31 to 32 on its own
+- the 5 GHz hand-offs at tt, band changes at 5 GHz, and any change at 3 GHz
+- a tap jump within one band (a preset or a restart), which can give one short pulse
+- codes changed with upd later than 0.2 periods after a hand-off or 1.2 periods after a band change
+  (the logic raises it half an lclk cycle later), upd on a tout rise, and rst released at other
+  phases of the reference
 
 ### Settings with no settled delay
 
@@ -645,6 +696,55 @@ times on that loaded machine.
 - The line has 1292 devices against 1003, and the bench took 34 to 42 CPU-minutes a corner on the
   loaded machine. A quiet clean-clone run gives the CPU that the budget is held to (README).
 - The wire-doubled rows come from the sign-off run, not from these runs.
+
+The same bench with its late-bank margin read from n5's own edges (commit 9a638f2, same figures on
+these runs) was run on commit 03dd6a4 at tt and ss as well (`--out /tmp/linebench2_C`, schematic),
+and printed every figure of the table above to the last digit, in 1912.8 (tt) and 2167.7 (ss) CPU
+seconds.
+
+### Row swap as it landed
+
+The row-swap line as it first landed (commit 6e7826e: row latches 1 to 3 storing their enable, the
+early fine bank on clkf four stages from tout and a decode behind the late latches) was run with the
+bench of commit 9ffd7e0, `signoff sim signoff/micskew.toml line --corner C --at wire_scale=1 --out
+/tmp/linebench_C` from an export of that commit, schematic, two corners at a time on the shared
+machine:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| span_ps | 515.8 | 705.2 | 396.3 | at least 333.4 |
+| band_overlap_steps | 4.991 | 5.02 | 4.964 | at least 2 |
+| coarse_reversals, fine_reversals | 0, 0 | 0, 0 | 0, 0 | 0 |
+| fine_step_max_ps | 0.7327 | 1.066 | 0.5401 | at most 1.5 at ss |
+| fine_span_steps | 3.24 | 3.415 | 3.113 | at least 1.5 |
+| runt_pulses | 0 | 0 | 0 | 0 |
+| transition_error_ps | 0.02722 | 0.1783 | 0.06084 | at most 0.5 |
+| falling_error_ps | 0.1658 | 4.62 | 0.09855 | at most 2 |
+| start_delay_ps | 124 | 172.1 | 93.48 | below 200 |
+| history_diff_ps | 0.01243 | 0.01373 | 0.01427 | at most 0.1 |
+| fixed_delay_ps | 108.1 | 149.1 | 81.77 | |
+| duty_pct | 49.98 | 49.25 | 50.55 | |
+| row_start_margin_ps | 40.87 | 56.43 | 30.77 | |
+| row_end_margin_ps | 40.3 | -0.7048 | 30.19 | |
+| late_margin_ps | 67.46 | 12.06 | 59.02 | |
+| reset run, band 0 tap 0 fine 32 | 124.31 ps | 172.50 ps | 93.67 ps | |
+| lock codes | band 0 tap 12 fine 28 | band 0 tap 5 fine 38 | band 1 tap 9 fine 32 | |
+| worst composed delay less the whole line | +0.316 ps | +0.429 ps | +0.210 ps | 1.0 ps either way |
+| CPU seconds (cpu_seconds) | 1637.6 | 1925.0 | 2425.7 | |
+
+- ss missed falling_edge at 5 GHz alone (0.82 ps at 4 GHz). Every miss was a hand-off down: 4.62 ps
+  from tap 4 to tap 3 at fine 55 (row crossing), 3.25 ps from tap 5 to tap 4 at fine 8, 2.42 ps from
+  tap 4 to tap 3 at fine 8 and 1.38 ps from tap 5 to tap 4 at fine 55.
+- On the row crossings down the new row's enable (en3, the latch's second inverter) rose 0.7 ps
+  after rows 0 and 3 stopped standing low, and 14.5 ps later than en0 rose on the step down within
+  a column.
+- The same 5 GHz ss deck run by hand with the early bank's lines and n1 saved
+  (/tmp/lb_probe_ss5, schematic) put the last early line 3.5 to 4.3 ps (th2, hand-offs down at
+  fine 8) and 10.0 to 10.3 ps (th5, at fine 55) ahead of the falling edge at n1, against 39 to 45 ps
+  on the steps up. The late bank settled 12.1 ps or more ahead of n5.
+- Commits b685fc0 (both fine banks on sel_latch, the early one on a clock two stages from tout) and
+  03dd6a4 (every row latch storing the complement of its enable) answer these two, and the first
+  table under Results is from them.
 
 ### Decoded tap select, before the row swap
 

@@ -36,9 +36,9 @@ real-number SystemVerilog block models around that same logic.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 60453db (8 cores, empty
-HOME), read from each bench's log in build/signoff/micskew/spec, except where a cell names another
-run. The run column says which run gave each figure and what stood in it. A run on transistors is
+The figures below come from the clean-clone run of `.ci/run` on commit ef7d3d0 (AMD EPYC, 8
+cores, empty HOME, nothing else running on the machine), read from each bench's log in
+build/signoff/micskew/spec, except where a cell names another run. That run ended SIGNOFF PASS. The run column says which run gave each figure and what stood in it. A run on transistors is
 of the schematic (transistor netlists of the xschem leaves, no layout).
 
 The closed loop runs in the specification's two-run form at every corner, and its figures come
@@ -51,59 +51,60 @@ from these runs:
 - The short run is the whole deck on transistors with the logic in d_cosim, from three codes above
   the threshold with the fitted k in the preset, through the update after its first turn. It runs
   at the period of the short run, 250 ps moved by up to half a fine step so that the threshold lies
-  between two codes. The bench prints that period as short_period_ps in its log. It is not recorded
-  for the run of 60453db, and the runs of commit b84c5d8 gave 250.185, 249.662 and 249.879 ps (tt,
-  ss, ff, doc/loop.md).
+  between two codes. The bench prints that period as short_period_ps in its log (250.0, 250.1 and
+  250.1 ps at tt, ss and ff in the run of ef7d3d0).
 - The sampler seeds are pd alone on transistors, with the loop's edges replayed at its pins, over
   30 mismatch seeds inside the loop bench's fit.
 - The whole loop is `make -j3 loop-whole` on commit 0309428 (tt from `make loop-whole-tt` on commit
   8955e88), every block on transistors with the logic in d_cosim at 250 ps, until one whole dither
-  cycle after lock. It is not a CI run (doc/loop.md).
+  cycle after lock. It is not a CI run, and it ran on the line before the row-swap tap select
+  (doc/loop.md).
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| delay_range (line.span_ps) | >= 333.4 ps | 515.2 | 705.3 | 396.1 | line bench, static part: the line on transistors, composed from part runs at 4 GHz |
-| band_overlap (line.band_overlap_steps) | >= 2 | 4.97 | 5.04 | 4.96 | line bench, static part |
+| delay_range (line.span_ps) | >= 333.4 ps | 515.7 | 705.0 | 396.2 | line bench, static part: the line on transistors, composed from part runs at 4 GHz |
+| band_overlap (line.band_overlap_steps) | >= 2 | 4.99 | 5.02 | 4.96 | line bench, static part |
 | coarse_monotonic, fine_monotonic | 0 | 0, 0 | 0, 0 | 0, 0 | line bench, static part |
-| fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.725 | 1.053 | 0.536 | line bench, static part (fine run) |
-| fine_span (line.fine_span_steps) | >= 1.5 | 3.22 | 3.28 | 3.09 | line bench, static part |
-| code_glitch (line.runt_pulses) | 0 | 0 | 4 (5 GHz hand-off down, pending) | 0 | line bench, change part: the short line (bands 0 and 1) on transistors, codes changed at speed at 4 GHz and, at ss, 5 GHz |
-| code_transition (line.transition_error_ps) | <= 0.5 ps | 0.042 | 1.133 (pending) | 0.037 | line bench, change part |
-| falling_edge (line.falling_error_ps, project row) | <= 2 ps | 0.820 | 22.1 (pending) | 0.148 | line bench, change part |
-| start_delay (line.start_delay_ps, project row) | < 200 ps | 124.1 | 171.7 | 93.4 | line bench, static part |
-| code_history (line.history_diff_ps, project row) | <= 0.1 ps | 0.0086 | 0.0104 | 0.0286 | line bench, history runs on the whole line and, at 0.5 ps, on the short line |
-| supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | | 4.15 | | supply bench: rx and the line on transistors at the locked 4 GHz codes, 5 mV of 100 MHz ripple |
+| fine_step (line.fine_step_max_ps) | <= 1.5 ps at ss | 0.723 | 1.068 | 0.547 | line bench, static part (fine run) |
+| fine_span (line.fine_span_steps) | >= 1.5 | 3.23 | 3.40 | 3.11 | line bench, static part |
+| code_glitch (line.runt_pulses) | 0 | 0 | 0 | 0 | line bench, change part: the short line (bands 0 and 1) on transistors, hand-offs and band changes at speed at 4 GHz, and hand-offs at 5 GHz at ss and ff |
+| code_transition (line.transition_error_ps) | <= 0.5 ps | 0.024 | 0.101 | 0.078 | line bench, change part |
+| falling_edge (line.falling_error_ps, project row) | <= 2 ps | 0.133 | 1.584 | 0.080 | line bench, change part |
+| start_delay (line.start_delay_ps, project row) | < 200 ps | 123.4 | 171.1 | 92.9 | line bench, static part |
+| code_history (line.history_diff_ps, project row) | <= 0.1 ps | 0.0071 | 0.0093 | 0.0119 | line bench, history runs on the whole line and, at 0.5 ps, on the short line |
+| supply_jitter (supply.sij_pp_ps) | <= 8 ps at ss | | 4.11 | | supply bench: rx and the line on transistors at the locked 4 GHz codes, 5 mV of 100 MHz ripple |
 | lock_typical, lock_corners (loop.locked) | 1 | 1 | 1 | 1 | settling run holds lock for a whole dither cycle, and the short run shows the divider count and a first move of the right sign |
-| static_phase_error (loop.phase_error_ps) | <= 3 ps | 0.940 | 1.348 | 0.643 | settling run's mean error over whole dither cycles, plus the 3σ offset of the sampler seeds |
-| locked_dither (loop.dither_codes, project row) | <= 2 | 1 | 1 | 1 | settling run, over whole dither cycles |
-| model_agreement (loop.agreement_pct) | <= 20% | 2.45 | 9.76 | 8.14 | short run against the model, at the period of the short run |
-| alternate_edge (loop.alternate_edge_ps, project row) | <= 0.05 ps | 0.0008 | 0.0004 | 0.0006 | short run, while the preset codes stand (updates 0 to 3) |
-| power_locked (loop.power_mw) | <= 1.2 mW | 0.414 (short run); 0.4180 locked (whole loop) | 0.3806 locked (whole loop) | 0.4912 locked (whole loop) | short run over updates 0 to 2, with the preset codes standing before lock asserts; whole loop over whole dither cycles after lock |
-| lock_time (model.lock_time_us) | <= 2 us | 1.185 | 0.929 | 1.324 | model bench: block models around the RTL in Icarus (model), on the line tables of its own block run, at 3.0 GHz |
+| static_phase_error (loop.phase_error_ps) | <= 3 ps | 0.760 | 0.939 | 0.636 | settling run's mean error over whole dither cycles, plus the 3σ offset of the sampler seeds |
+| locked_dither (loop.dither_codes, project row) | <= 2 | 1 | 1 | 2 | settling run, over whole dither cycles |
+| model_agreement (loop.agreement_pct) | <= 20% | 1.96 | 9.19 | 7.57 | short run against the model, at the period of the short run (250.0, 250.1 and 250.1 ps) |
+| alternate_edge (loop.alternate_edge_ps, project row) | <= 0.05 ps | 0.0003 | 0.0001 | 0.0009 | short run, while the preset codes stand (updates 0 to 3) |
+| power_locked (loop.power_mw) | <= 1.2 mW | 0.417 (short run); 0.4180 locked (whole loop) | 0.379 (short run); 0.3806 locked (whole loop) | 0.492 (short run); 0.4912 locked (whole loop) | short run over updates 0 to 2, with the preset codes standing before lock asserts; whole loop over whole dither cycles after lock, on the line of commit 0309428 |
+| lock_time (model.lock_time_us) | <= 2 us | 1.180 | 0.924 | 1.329 | model bench: block models around the RTL in Icarus (model), on the line tables of its own block run, at 3.0 GHz |
 | monitor_error (monitor.error_ps) | <= 2 ps | 0.602 | 0.598 | 0.452 | monitor bench on transistors, a 4 GHz clock whose period alternates by 8 ps either way |
 | monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 | 0.048 | 0.228 | monitor bench on transistors, phase mode on known skews |
 | monitor_power (monitor.power_mw, stretch) | no limit | 0.253 | | | monitor bench on transistors, running at 4 GHz |
 | logic_power (flow.power_mw, stretch) | no limit | 0.271 | | | flow estimate, routed logic |
-| power_monitor_total_mw (goal) | <= 2.0 mW | 0.938 (loop 0.414, logic 0.271, monitor 0.253) | | | sum of the short run, the flow estimate and the monitor bench |
+| power_monitor_total_mw (goal) | <= 2.0 mW | 0.941 (loop 0.417, logic 0.271, monitor 0.253) | | | sum of the short run, the flow estimate and the monitor bench |
 | flow_setup_slack, flow_hold_slack, flow_violations | >= 0, >= 0, 0 | +100.8 ps, +19.8 ps, 0 | | | flow, routed and extracted logic |
 | logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 0 of 1472, 1, 0 | | | logic bench and reset test, RTL around the block models in Icarus (model) |
 
-In that run the benches took 458.8 CPU-minutes (flow 44.8 with its four threads) and the whole
-of CI 67 minutes on 8 cores, against a budget of 60 minutes and 420 CPU-minutes with every part of
-the specification built (pending ci_budget, doc/failures/ci_budget.md). The loop bench took 45.1 to
-46.8 CPU-minutes a corner against 30, and the line bench 22.0 to 27.9 against 18. The loop bench
-still refuses its wire-doubled twin in CI, which was run outside CI and met every wire-doubled loop
-row at tt (doc/loop.md). The line bench at wire_scale 2 gave every figure at tt, ss and ff; at ss
-the stretch rows fine_step_wire2 (1.587 ps) and code_transition_wire2 (6.818 ps) miss (doc/line.md).
-Of the other wire-doubled rows, supply_jitter_wire2 is 4.41 ps at ss, lock_time_wire2 0.78 to
-1.24 us (model) and monitor_error_wire2 0.282 ps at tt.
+In that run the benches took 279.7 CPU-minutes (flow 18.5 with its four threads) and the whole of
+CI 45 minutes, against a budget of 60 minutes on 8 cores and about 420 CPU-minutes. No bench took
+more than 25.0 CPU-minutes at a corner (loop 21.8 to 25.0, line 14.6 to 19.9, model 4.6 to 5.3,
+monitor 4.7 to 6.3, supply 5.5 and 7.6, logic 1.1, faults 2.0). Not yet in that figure are the
+ref_alive bench, the jitter estimate, the monitor sequencer and two faults. Earlier figures of 67
+minutes and 459 CPU-minutes came from runs beside other loads (doc/failures/ci_budget.md).
 
-The line parks the tapped section with clk_out high during a band hold, so the first edge after
-a hold is a falling edge, and its fine loads sit in an early bank (first four stages) and a late
-bank whose latches open while the stage's output is high. The first sampling edge after a band
-hold now lands 0.021, 0.025 and 0.012 ps outside its codes (tt, ss, ff). What is left at ss comes
-from the tap select, which reaches the tap mux after the new lower tap has risen on a hand-off
-down (doc/failures/line_falling_handoff.md). Its fixed path is 108.3, 149.0 and 81.8 ps.
+The wire-doubled rows ran in the same run. The loop's twin at tt met every wire-doubled loop row
+(locked 1, phase error 1.075 ps, agreement 11.62%, power 0.5345 mW). At ss fine_step_wire2 misses
+(1.621 ps against 1.5, pending) and code_transition_wire2 is met (0.149 ps). supply_jitter_wire2
+is 4.32 ps at ss, lock_time_wire2 0.77 to 1.23 us (model) and monitor_error_wire2 0.282 ps at tt
+(doc/line.md).
+
+Every one-tap change of the line, the row crossings included, is a swap of one-hot row enables
+latched two stages after tout, so the tap select switches while both taps are low. The fixed path
+is 107.5, 148.3 and 81.3 ps (tt, ss, ff), and reset sets the select to tap 0 without a clock
+(doc/line.md).
 
 The logic restarts the search after 24 decisions of one sign at any time after a lock or a
 preset, takes k with a preset through PRESET_K, checks every calibration against f1 and retries

@@ -694,8 +694,40 @@ times on that loaded machine.
 - The reset run starts with every row and column enable off and rst high. After rst falls the line
   gives band 0 tap 0 fine 32 at its static delay (start_delay_ps) within 0.4 ps at every corner.
 - The line has 1292 devices against 1003, and the bench took 34 to 42 CPU-minutes a corner on the
-  loaded machine. A quiet clean-clone run gives the CPU that the budget is held to (README).
-- The wire-doubled rows come from the sign-off run, not from these runs.
+  loaded machine. In the clean-clone CI run of commit ef7d3d0 with nothing else running it took
+  15.6, 17.8 and 19.9 CPU-minutes (tt, ss, ff) and printed every figure of the table above to the
+  last digit.
+- The wire-doubled rows come from the sign-off run, not from these runs (below).
+
+### Wire-doubled line, clean-clone CI run of ef7d3d0
+
+The same bench at wire_scale 2, from the clean-clone `.ci/run` of commit ef7d3d0 (schematic):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| span_ps | 631.8 | 892.1 | 467.4 | at least 333.4 |
+| fine_step_max_ps | 1.055 | 1.621 | 0.7413 | at most 1.5 at ss (stretch) |
+| fine_span_steps | 3.68 | 3.899 | 3.5 | at least 1.5 |
+| runt_pulses | 0 | 0 | 0 | 0 |
+| transition_error_ps | 0.0318 | 0.1491 | 0.0276 | at most 0.5 (stretch) |
+| falling_error_ps | 0.1043 | 6.792 | 0.0674 | project row at wire_scale 1 only |
+| start_delay_ps | 152.2 | 217.9 | 110.7 | project row at wire_scale 1 only |
+| fixed_delay_ps | 130.9 | 186.0 | 95.7 | |
+| row_start_margin_ps | 49.83 | -10.21 | 36.02 | |
+| row_end_margin_ps | 48.97 | -3.437 | 43.98 | |
+| late_margin_ps | 54.49 | -2.737 | 51.14 | |
+| CPU minutes | 14.6 | 16.3 | 18.5 | |
+
+- code_transition_wire2 is met at every corner on the row swap. On the decoded tap select it was
+  6.818 ps at ss with doubled wires.
+- fine_step_wire2 misses at ss (1.621 ps, pending). The doubled wire load on the fine stage's
+  switched nodes widens the fine span from 3.40 to 3.90 coarse steps over the same 64 codes.
+- At ss with doubled wires the row swap falls outside its window at 5 GHz (start margin -10.2 ps,
+  end margin -3.4 ps) and the late bank settles 2.7 ps after the falling edge reaches n5, so a
+  falling edge moves by 6.8 ps. No sampling edge moves by more than 0.15 ps and no pulse is a runt.
+  The fixed path grows to 186 ps, so the first edge after start-up lands at 217.9 ps.
+  Neither falling_edge nor start_delay has a wire-doubled row, and these runs were not probed
+  further.
 
 The same bench with its late-bank margin read from n5's own edges (commit 9a638f2, same figures on
 these runs) was run on commit 03dd6a4 at tt and ss as well (`--out /tmp/linebench2_C`, schematic),

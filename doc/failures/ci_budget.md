@@ -214,3 +214,23 @@ run pass while the logic ignores its decisions after the preset, which the RTL s
 
 The loop's wire-doubled twin (42.5 CPU-minutes outside CI) would start after every other bench and
 add about 30 minutes, so the bench still refuses it in CI. ci_budget stays pending.
+
+## Quiet clean-clone run, commit ef7d3d0
+
+With nothing else running on the machine (AMD EPYC, 8 cores, empty HOME), `.ci/run` on a clean
+clone of commit ef7d3d0 took 45 minutes and 279.7 CPU-minutes of benches, and ended SIGNOFF PASS
+with the loop's wire-doubled twin in it. The same benches cost about half the CPU-minutes of the
+loaded runs above, so the budget was met once measured as the README states it, and ci_budget left
+the pending list. CPU minutes a bench and corner:
+
+| bench | tt | ss | ff | wire_scale 2 |
+|---|---|---|---|---|
+| line | 15.6 | 17.8 | 19.9 | 14.6, 16.3, 18.5 |
+| loop | 23.8 | 22.7 | 25.0 | 21.8 at tt |
+| model | 5.1 | 4.8 | 5.2 | 5.2, 4.6, 5.3 |
+| monitor | 5.0 | 4.7 | 6.3 | 4.8 at tt |
+| supply | | 5.5 | | 7.6 at ss |
+| flow, logic | 18.5, 1.1 | | | |
+
+The faults took 121 s after the benches. The line grew from 1003 to 1292 devices for the row-swap
+tap select between the loaded runs and this one.

@@ -723,11 +723,12 @@ The same bench at wire_scale 2, from the clean-clone `.ci/run` of commit ef7d3d0
 - fine_step_wire2 misses at ss (1.621 ps, pending). The doubled wire load on the fine stage's
   switched nodes widens the fine span from 3.40 to 3.90 coarse steps over the same 64 codes.
 - At ss with doubled wires the row swap falls outside its window at 5 GHz (start margin -10.2 ps,
-  end margin -3.4 ps) and the late bank settles 2.7 ps after the falling edge reaches n5, so a
-  falling edge moves by 6.8 ps. No sampling edge moves by more than 0.15 ps and no pulse is a runt.
+  end margin -3.4 ps), the late bank settles up to 2.7 ps after the falling edge reaches n5 (lq2,
+  hand-offs up at fine 55), and the hand-offs at fine 55 move a falling edge by 5.1 to 6.8 ps. Which
+  of the two moves it was not probed. No sampling edge moves by more than 0.15 ps and no pulse is a
+  runt.
   The fixed path grows to 186 ps, so the first edge after start-up lands at 217.9 ps.
-  Neither falling_edge nor start_delay has a wire-doubled row, and these runs were not probed
-  further.
+  Neither falling_edge nor start_delay has a wire-doubled row.
 
 The same bench with its late-bank margin read from n5's own edges (commit 9a638f2, same figures on
 these runs) was run on commit 03dd6a4 at tt and ss as well (`--out /tmp/linebench2_C`, schematic),

@@ -498,6 +498,8 @@ corner on line commit 13acf72 (schematic), the logic figures from the logic benc
      - The README's CI figures come from a clean-clone run with nothing beside it, naming the
        machine. The locked limits list the loop's wire-doubled rows beside its base rows, so the
        twin starts with them, and the loop bench takes wire_scale 2 in CI again.
-     - The clean-clone ``.ci/run`` at the end of this landing, on a quiet machine, with its CPU
-       table and the twin's figures, is still to be made, so ci_budget stays pending.
-       tests/test_fit.py checks that the loop bench runs at both wire scales.
+     - The clean-clone ``.ci/run`` of commit ef7d3d0 with nothing else running (AMD EPYC, 8 cores)
+       took 45 minutes and 279.7 CPU-minutes and ended SIGNOFF PASS, with the twin at tt meeting
+       every wire-doubled loop row, so ci_budget left the pending list (README.md,
+       doc/failures/ci_budget.md). tests/test_fit.py checks that the loop bench runs at both wire
+       scales.

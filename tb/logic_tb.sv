@@ -1051,6 +1051,369 @@ module logic_tb;
         end
   endtask
 
+  // DRIFT, BAND ENDS AND REFERENCE STEPS
+  // A point of these cases that fails a check also prints one miss line with its figures.
+  int point_failures;
+
+  task automatic begin_point();
+    point_failures = failures;
+  endtask
+
+  task automatic end_point(input int number, input string figures);
+    if (failures > point_failures) begin
+      $display("miss: case %0d, %s: %s", number, case_name, figures);
+      $fdisplay(log_file, "miss: case %0d, %s: %s", number, case_name, figures);
+    end
+  endtask
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  // Totals of the ramp runs of one point
+  int  point_runs, point_unlocked, point_drops, point_lol, point_restarts;
+  real point_peak;
+
+  task automatic clear_point();
+    point_runs     = 0;
+    point_unlocked = 0;
+    point_drops    = 0;
+    point_lol      = 0;
+    point_restarts = 0;
+    point_peak     = 0.0;
+  endtask
+
+  // Lock from a cold start, then the ramps of case 7
+  task automatic ramps_from_lock();
+    bit locked;
+    run_to_lock(LOCK_BUDGET + 50, 20);
+    locked = first_lock >= 0 && loop.lock;
+    note($sformatf("lock at update %0d, band %0d tap %0d fine %0d, k %0d", first_lock, loop.band, loop.tap, loop.fine,
+                   loop.logic_core.k_q));
+    begin_case(case_name);
+    ramp_scale(1.0, 1.1, 300);
+    ramp_scale(1.1, 0.9, 600);
+    ramp_scale(0.9, 1.0, 300);
+    note($sformatf("after the ramps band %0d tap %0d fine %0d, lock drops %0d, lol %0d, restarts %0d, peak error %0.2f ps",
+                   loop.band, loop.tap, loop.fine, lock_drops, lol_events, restarts, err_peak));
+    point_runs++;
+    if (!locked)
+      point_unlocked++;
+    point_drops    += lock_drops;
+    point_lol      += lol_events;
+    point_restarts += restarts;
+    if (err_peak > point_peak)
+      point_peak = err_peak;
+  endtask
+
+  task automatic check_ramp_point(input int number, input string name, input real fine_step);
+    string figures;
+    case_name = name;
+    figures = $sformatf("%0d run(s), %0d not locked before the ramps, lock drops %0d, lol %0d, restarts %0d, peak error %0.2f ps (%0.1f fine steps)",
+                        point_runs, point_unlocked, point_drops, point_lol, point_restarts, point_peak,
+                        point_peak / fine_step);
+    note(figures);
+    check(point_unlocked == 0, $sformatf("locked before the ramps in every run (%0d not)", point_unlocked));
+    check(point_drops == 0 && point_lol == 0, $sformatf("no lock drop and no lol through the ramps (%0d drops, %0d lol)",
+                                                        point_drops, point_lol));
+    check(point_restarts == 0, $sformatf("no restart (%0d)", point_restarts));
+    check(point_peak < 6.0 * fine_step, $sformatf("error within 6 fine steps while locked (%0.2f ps)", point_peak));
+    end_point(number, figures);
+  endtask
+
+  // Case 7's ramps on each corner's tables with sampler noise
+  int  ramp_seeds [0:5] = '{41, 42, 43, 44, 45, 46};
+  real ramp_frequencies [0:2] = '{3.0, 4.0, 5.0};
+
+  task automatic case_table_ramps();
+    int  corner, step;
+    real frequency;
+    for (corner = 0; corner < 3; corner++)
+      for (step = 0; step < 3; step++) begin
+        frequency = ramp_frequencies[step];
+        begin_point();
+        clear_point();
+        foreach (ramp_seeds[i]) begin
+          set_tables(1000.0 / frequency, corner, 0.0);
+          start_cold($sformatf("ramps with 0.3 ps rms noise, %s %0.1f GHz, seed %0d", table_corners[corner], frequency,
+                               ramp_seeds[i]));
+          loop.sampler.noise_seed   = ramp_seeds[i];
+          loop.sampler.noise_rms_ps = 0.3;
+          ramps_from_lock();
+        end
+        check_ramp_point(24, $sformatf("ramps with 0.3 ps rms noise, %s %0.1f GHz", table_corners[corner], frequency),
+                         table_fine_step[corner]);
+      end
+  endtask
+
+  // Case 7's ramps on the nominal line tables and on them with each mismatch seed's band 0 coarse steps
+  string mismatch_corners [0:1] = '{"tt", "ss"};
+  int    mismatch_seeds [0:9] = '{1, 2, 3, 4, 5, 6, 7, 8, 9, 10};
+  real   mismatch_frequencies [0:2] = '{3.0, 4.0, 5.0};
+  real   file_fine_step;
+
+  task automatic set_table_file(input real period, input string path);
+    set_line(period, 0.0, 1.0, 1.0);
+    loop.line.load_tables(path);
+    loop.line.band_blank_edges = BLANK_EDGES;
+    file_fine_step = loop.line.fine_delay[63] / 63.0;
+    k_expected     = (loop.line.coarse_delay[0][15] - loop.line.coarse_delay[0][0]) / 15.0 / file_fine_step;
+  endtask
+
+  task automatic case_mismatch_ramps();
+    int    corner;
+    real   frequency;
+    string path;
+    for (corner = 0; corner < 2; corner++)
+      foreach (mismatch_frequencies[j]) begin
+        frequency = mismatch_frequencies[j];
+        begin_point();
+        clear_point();
+        set_table_file(1000.0 / frequency, $sformatf("tests/cases/mismatch_tables/%s_nominal.txt", mismatch_corners[corner]));
+        start_cold($sformatf("ramps on the %s nominal tables, %0.1f GHz", mismatch_corners[corner], frequency));
+        ramps_from_lock();
+        check_ramp_point(25, case_name, file_fine_step);
+
+        begin_point();
+        clear_point();
+        foreach (mismatch_seeds[i]) begin
+          path = $sformatf("tests/cases/mismatch_tables/%s_seed%0d.txt", mismatch_corners[corner], mismatch_seeds[i]);
+          set_table_file(1000.0 / frequency, path);
+          start_cold($sformatf("ramps on the %s mismatch seed %0d tables, %0.1f GHz", mismatch_corners[corner],
+                               mismatch_seeds[i], frequency));
+          ramps_from_lock();
+        end
+        check_ramp_point(25, $sformatf("ramps on the %s mismatch tables, %0.1f GHz", mismatch_corners[corner], frequency),
+                         file_fine_step);
+      end
+  endtask
+
+  // A preset with k at band 0 tap 15 on case 20's line, then delays ramped down by 10%
+  task automatic case_band_end_ramp();
+    int    corner, k, i, over;
+    real   bound;
+    string figures;
+    for (corner = 0; corner < 3; corner++) begin
+      set_line(250.0, fixed_for(250.0, 0, 32.0, coarse_set[corner], fine_set[corner]) - 15.5 * coarse_set[corner],
+               coarse_set[corner], fine_set[corner]);
+      k = $rtoi(k_expected + 0.5);
+      start_cold($sformatf("preset band 0 tap 15 fine 32 with k %0d, lock at position 15.5, then a -10%% ramp, %s", k,
+                           corner_names[corner]));
+      begin_point();
+      loop.load_preset(2'd0, 4'd15, 6'd32, k);
+      begin_case(case_name);
+      run_to_lock(LOCK_BUDGET + 50, 40);
+      note($sformatf("lock at update %0d, band %0d tap %0d fine %0d, k %0d", first_lock, loop.band, loop.tap, loop.fine,
+                     loop.logic_core.k_q));
+      check(first_lock >= 0 && loop.lock, "locked before the ramp");
+      begin_case(case_name);
+      bound = 6.0 * fine_set[corner];
+      over  = 0;
+      for (i = 1; i <= 400; i++) begin
+        loop.line.scale = i < 300 ? 1.0 - 0.1 * i / 300.0 : 0.9;
+        run_updates(1);
+        if (loop.lock && magnitude(whole_err()) >= bound)
+          over++;
+        if (i % 25 == 0)
+          note($sformatf("update %0d scale %0.3f band %0d tap %0d fine %0d lock %0d lol %0d error %+0.2f ps", i,
+                         loop.line.scale, loop.band, loop.tap, loop.fine, loop.lock, loop.lol, whole_err()));
+      end
+      figures = $sformatf("peak error while locked %0.2f ps (%0.1f fine steps), %0d locked updates at 6 fine steps or more, lock drops %0d, lol %0d, restarts %0d, end at band %0d tap %0d fine %0d with error %+0.2f ps and lock %0d",
+                          err_peak, err_peak / fine_set[corner], over, lock_drops, lol_events, restarts, loop.band,
+                          loop.tap, loop.fine, whole_err(), loop.lock);
+      note(figures);
+      check(err_peak < bound, $sformatf("error within 6 fine steps while locked (%0.2f ps)", err_peak));
+      check(lock_drops == 0 && lol_events == 0 && restarts == 0 && loop.lock,
+            $sformatf("lock held through the ramp with no lol and no restart (%0d drops, %0d restarts)", lock_drops,
+                      restarts));
+      end_point(26, figures);
+    end
+  endtask
+
+  // Lock within three codes of a band or line end, then a reference step that pushes past it.
+  // The whole periods are the fewest that leave a fixed delay of 60 ps or more.
+  int  limit_band [0:2] = '{0, 3, 0};
+  int  limit_tap  [0:2] = '{15, 15, 0};
+  real limit_code [0:2] = '{60.5, 60.5, 2.5};
+  real limit_step [0:2] = '{1.04, 1.04, 0.96};   // period factor
+
+  task automatic case_limit_steps();
+    int    corner, point, periods, position, k, cleared, i, held;
+    real   t_coarse, t_fine;
+    string figures;
+    for (corner = 0; corner < 3; corner++)
+      for (point = 0; point < 3; point++) begin
+        t_coarse = coarse_set[corner];
+        t_fine   = fine_set[corner];
+        position = 10 * limit_band[point] + limit_tap[point];
+        periods  = 1;
+        while (periods * 250.0 - position * t_coarse - limit_code[point] * t_fine < 60.0)
+          periods++;
+        set_line(250.0, periods * 250.0 - position * t_coarse - limit_code[point] * t_fine, t_coarse, t_fine);
+        k = $rtoi(k_expected + 0.5);
+        start_cold($sformatf("step of the period by %0.2f, locked at band %0d tap %0d fine %0.1f on %0d period(s), %s",
+                             limit_step[point], limit_band[point], limit_tap[point], limit_code[point], periods,
+                             corner_names[corner]));
+        begin_point();
+        loop.load_preset(2'(limit_band[point]), 4'(limit_tap[point]), 6'($rtoi(limit_code[point])), k);
+        begin_case(case_name);
+        run_to_lock(LOCK_BUDGET + 50, 40);
+        note($sformatf("lock at update %0d, band %0d tap %0d fine %0d, k %0d", first_lock, loop.band, loop.tap, loop.fine,
+                       loop.logic_core.k_q));
+        check(first_lock >= 0 && loop.lock, "locked before the step");
+
+        loop.period_ps = 250.0 * limit_step[point];
+        begin_case(case_name);
+        cleared = -1;
+        for (i = 0; i < 100 && cleared < 0; i++) begin
+          run_updates(1);
+          if (!loop.lock)
+            cleared = case_updates;
+        end
+        note($sformatf("lock cleared at update %0d after the step, band %0d tap %0d fine %0d, peak error while locked %0.2f ps",
+                       cleared, loop.band, loop.tap, loop.fine, err_peak));
+        run_to_lock(LOCK_BUDGET + 100, 40);
+        held = $rtoi(loop.delay_ps / loop.period_ps + 0.5);
+        figures = $sformatf("lock cleared %0d updates after the step, lol %0d, restarts %0d, relock at update %0d on %0d period(s) at band %0d tap %0d fine %0d, mean error %0.2f ps",
+                            cleared, lol_events, restarts, first_lock, held, loop.band, loop.tap, loop.fine, mean_err());
+        note(figures);
+        check(cleared >= 0, "lock cleared after the step");
+        check(lol_events >= 1, "lol asserted after the step");
+        check(first_lock >= 0 && first_lock <= LOCK_BUDGET, $sformatf("relock within %0d updates of the step (at %0d)",
+                                                                     LOCK_BUDGET, first_lock));
+        check(cal_fail_seen == 0, "no cal_fail");
+        check(mean_err() < 2.0 * t_fine && mean_err() > -2.0 * t_fine,
+              $sformatf("mean locked error %0.2f ps within two fine steps", mean_err()));
+        end_point(27, figures);
+      end
+  endtask
+
+  // A 3.0 to 4.6 GHz step some updates after CAL_CHECK hands over to tracking. Lock follows the
+  // hand-over by about ten updates on the tables, so the step after 5 falls before lock.
+  int step_delays [0:1] = '{20, 5};
+
+  task automatic case_step_after_calibration();
+    int    corner, i, periods, ended_at;
+    bit    ended, locked_at_step;
+    logic [2:0] state_then;
+    string figures;
+    for (corner = 0; corner < 3; corner++)
+      foreach (step_delays[j]) begin
+        set_tables(1000.0 / 3.0, corner, 0.0);
+        start_cold($sformatf("reference step 3.0 to 4.6 GHz %0d updates after calibration, %s", step_delays[j],
+                             table_corners[corner]));
+        begin_point();
+        ended = 0;
+        for (i = 0; i < LOCK_BUDGET + 100 && !ended; i++) begin
+          state_then = state_now();
+          run_updates(1);
+          ended = state_then == 3'd7 && state_now() == 3'd5;
+        end
+        ended_at = case_updates;
+        check(ended, "calibration ended");
+        run_updates(step_delays[j]);
+        locked_at_step = loop.lock;
+        note($sformatf("calibration ended at update %0d with k %0d, first lock at update %0d, at the step band %0d tap %0d fine %0d, lock %0d",
+                       ended_at, loop.logic_core.k_q, first_lock, loop.band, loop.tap, loop.fine, locked_at_step));
+        loop.period_ps = 1000.0 / 4.6;
+        periods = periods_expected(loop.period_ps);
+        begin_case(case_name);
+        run_to_lock(LOCK_BUDGET + 100, 40);
+        figures = $sformatf("lock %0d at the step, relock at update %0d after it on %0d period(s) (%0d expected), lol %0d, restarts %0d, band %0d tap %0d fine %0d",
+                            locked_at_step, first_lock, $rtoi(loop.delay_ps / loop.period_ps + 0.5), periods, lol_events,
+                            restarts, loop.band, loop.tap, loop.fine);
+        note(figures);
+        check_table_lock(LOCK_BUDGET, corner, periods);
+        end_point(28, figures);
+      end
+  endtask
+
+  // Case 20's presets, then case 7's ramps
+  task automatic case_band_end_preset_ramps();
+    int    corner, which, start_band;
+    real   lock_position;
+    string figures, preset;
+    for (corner = 0; corner < 3; corner++)
+      for (which = 0; which < 2; which++) begin
+        lock_position = which == 0 ? 9.5 : 15.5;
+        preset = "band 0 tap 15";
+        if (which == 0)
+          preset = "band 1 tap 0";
+        set_line(250.0, fixed_for(250.0, 0, 32.0, coarse_set[corner], fine_set[corner])
+                        - lock_position * coarse_set[corner], coarse_set[corner], fine_set[corner]);
+        start_cold($sformatf("preset %s fine 32, lock at position %0.1f, then drift ramps, %s", preset, lock_position,
+                             corner_names[corner]));
+        begin_point();
+        if (which == 0)
+          loop.load_preset(2'd1, 4'd0, 6'd32);
+        else
+          loop.load_preset(2'd0, 4'd15, 6'd32);
+        begin_case(case_name);
+        run_to_lock(LOCK_BUDGET + 50, 40);
+        note($sformatf("lock at update %0d, band %0d tap %0d fine %0d, k %0d", first_lock, loop.band, loop.tap, loop.fine,
+                       loop.logic_core.k_q));
+        check(first_lock >= 0 && loop.lock, "locked before the ramps");
+        start_band = loop.band;
+        begin_case(case_name);
+        ramp_scale(1.0, 1.1, 300);
+        ramp_scale(1.1, 0.9, 600);
+        ramp_scale(0.9, 1.0, 300);
+        figures = $sformatf("band %0d to %0d, final tap %0d fine %0d, lock drops %0d, lol %0d, restarts %0d, peak error %0.2f ps",
+                            start_band, loop.band, loop.tap, loop.fine, lock_drops, lol_events, restarts, err_peak);
+        note(figures);
+        check(lock_drops == 0 && lol_events == 0 && loop.lock, "lock held through +-10% ramps");
+        check(loop.band == start_band && restarts == 0, "no restart");
+        check(err_peak < 6.0 * fine_set[corner], $sformatf("error within 6 fine steps during the ramps (%0.2f ps)",
+                                                           err_peak));
+        end_point(29, figures);
+      end
+  endtask
+
+  // cal_fail with t_fine 2.4 ps, then t_fine 0.8 ps and CTRL written 0 and 1
+  task automatic case_cal_fail_enable();
+    int          i, both, settled;
+    bit          failed;
+    logic [15:0] status;
+    string       figures;
+    set_line(250.0, 100.0, 12.0, 2.4);
+    start_cold("cal_fail, then the fine step mended and enable cleared and set");
+    begin_point();
+    run_updates(600);
+    failed = loop.logic_core.cal_fail_q;
+    note($sformatf("cal_fail %0d, state %0d after 600 updates with t_fine 2.4 ps", failed, state_now()));
+    check(failed && first_lock < 0, "cal_fail set and no lock with t_fine 2.4 ps");
+
+    loop.line.t_fine = 0.8;
+    k_expected       = 12.0 / 0.8;
+    loop.write_reg(7'h00, 16'h0000);
+    run_updates(4);
+    loop.write_reg(7'h00, 16'h0001);
+    begin_case(case_name);
+    both    = 0;
+    settled = 0;
+    for (i = 0; i < LOCK_BUDGET + 100 && settled < 40; i++) begin
+      run_updates(1);
+      if (loop.lock && (loop.logic_core.cal_fail_q || loop.cal_fail))
+        both++;
+      if (first_lock >= 0)
+        settled++;
+    end
+    loop.reg_addr = 7'h01;
+    #1;
+    status = loop.reg_rdata;
+    figures = $sformatf("lock at update %0d after the enable, STATUS lock %0d cal_fail %0d, %0d updates with lock and cal_fail, k %0d calibrated %0d",
+                        first_lock, status[0], status[2], both, loop.logic_core.k_q, loop.logic_core.k_cal_q);
+    note(figures);
+    check(first_lock >= 0 && first_lock <= LOCK_BUDGET, $sformatf("lock within %0d updates of the enable (at %0d)",
+                                                                  LOCK_BUDGET, first_lock));
+    check(status[0] && !status[2], $sformatf("STATUS reads lock 1 and cal_fail 0 (lock %0d, cal_fail %0d)", status[0],
+                                             status[2]));
+    check(both == 0, $sformatf("never lock with cal_fail (%0d updates)", both));
+    check(loop.logic_core.k_cal_q && loop.logic_core.k_q >= 13 && loop.logic_core.k_q <= 17,
+          $sformatf("k within 2 codes of 15 (%0d)", loop.logic_core.k_q));
+    end_point(30, figures);
+  endtask
+
   // SEQUENCE
   initial begin
     log_file = $fopen("build/logic/logic_cases.log", "w");
@@ -1086,6 +1449,13 @@ module logic_tb;
     if (only_case == 0 || only_case == 21) case_preset_ramps();
     if (only_case == 0 || only_case == 22) case_lock_cfg_floor();
     if (only_case == 0 || only_case == 23) case_calibration_steps();
+    if (only_case == 0 || only_case == 24) case_table_ramps();
+    if (only_case == 0 || only_case == 25) case_mismatch_ramps();
+    if (only_case == 0 || only_case == 26) case_band_end_ramp();
+    if (only_case == 0 || only_case == 27) case_limit_steps();
+    if (only_case == 0 || only_case == 28) case_step_after_calibration();
+    if (only_case == 0 || only_case == 29) case_band_end_preset_ramps();
+    if (only_case == 0 || only_case == 30) case_cal_fail_enable();
 
     if (loop.assert_failures != 0) begin
       failures += loop.assert_failures;

@@ -198,3 +198,93 @@ The flow was run once on this RTL (`signoff sim signoff/micskew.toml flow --out 
 The same flow on the RTL before this change (slew and no calibration check) gave +97.7 ps of setup slack, +19.1 ps of hold slack, 0 violations, 0.254 mW, 300 flops and 526.8 µm². The reset synchroniser, PRESET_K, k_found, the retry and the wait for calibration after a preset add flops, and the slew's arithmetic went, so the area is about the same. A run on an earlier RTL failed setup by 257.2 ps at the slow library before the hand-off steps were registered (doc/failures/logic_handoff_timing.md).
 
 The flow has not been run since the held moves moved to the edge of the swing. That change adds one flop (the one-bit hold flag gave way to a two-bit run count) and puts the edge comparators (the largest and smallest of four reversal codes, then a compare with the code) in front of the hold, which gates the next fine code. The figures above are from the RTL before it.
+
+## Drift, band-end and step cases
+
+Cases 24 to 30 of tb/logic_tb.sv take the loop through slow drift, to the ends of the code range and through reference steps, at the points where the design review found gaps (R46 to R48, R53 to R56). They use the model, table files and plusargs of cases 1 to 23, the parametric lines of cases 1 to 10 (tt 100/12/0.8, ff 70/8/0.5, ss 150/18/1.3) and the interim tables in tests/cases/line_tables. A point of these cases that fails a check also prints a `miss:` line on the bench output with the case number, the point and its figures, so `grep '^miss:'` lists the misses. Its failed checks count in `failures` like any other.
+
+| case | what it shows | runs |
+|---|---|---|
+| 24 ramps with noise | case 7's ramps (+10%, to -10% and back over 1200 updates) after a cold-start lock on the tt, ss and ff tables at 3.0, 4.0 and 5.0 GHz, with 0.3 ps rms sampler noise on seeds 41 to 46. Each corner and frequency must show no lock drop, no lol and no restart over its six seeds, and a peak locked error below 6 fine steps of its table, the bound of case 7 (R46) | 54 |
+| 25 ramps on the mismatch steps | the same ramps without noise on the line bench's nominal tables at tt and ss, and on the ten mismatch tables of each corner, at 3.0, 4.0 and 5.0 GHz. The nominal table and the ten seeds are judged as separate points with the checks of case 24 (R53) | 66 |
+| 26 band-end preset with k under a ramp | on case 20's line with the lock point at position 15.5, a preset at band 0 tap 15 fine 32 carrying k (t_coarse / t_fine, rounded), then every delay ramped down by 10% over 300 updates and held 100 more. The codes, lock and phase error are logged every 25 updates. Lock must hold with no lol and no restart, and the locked error must stay below 6 fine steps (R54, R55) | 3 |
+| 27 steps at the code limits | a preset carrying k locks within three codes of a limit (band 0 tap 15 and band 3 tap 15 with the lock point at fine 60.5, band 0 tap 0 with it at fine 2.5) on the fewest whole periods at 4 GHz that leave 60 ps of fixed delay. The period then steps by +4% at the upper limits and -4% at the lower, which asks for 10 ps a period past the limit. Lock must clear and lol must be asserted, and the loop must relock within 375 updates with no cal_fail and a mean locked error within two fine steps (R54) | 9 |
+| 28 step after calibration | on each corner's tables at 3.0 GHz, a step to 4.6 GHz 20 updates and 5 updates after CAL_CHECK hands over to tracking must relock within 375 updates on the period a cold start finds, with the checks of case 19 (R56) | 6 |
+| 29 band-end presets under ramps | case 20's six presets without k, then the ramps of case 7 with its checks (R48) | 6 |
+| 30 cal_fail and an enable cycle | with t_fine 2.4 ps the loop ends in cal_fail. t_fine then goes back to 0.8 ps and CTRL is written 0, then 1. The loop must lock within 375 updates with STATUS lock 1 and cal_fail 0, never show lock with cal_fail, and calibrate k within 2 codes of 15 (R47) | 1 |
+
+Some choices in these cases:
+
+- In case 27 the points at band 3 tap 15 and band 0 tap 0 are the ends of the line, which no re-expression can move. Band 0 tap 15 is a limit only while a preset with k skips the re-expression (R55). Once it does not, that preset tracks in band 1 and the point becomes an ordinary step.
+- In case 28 lock followed the hand-over to tracking by 10 updates on all three tables, so the step 20 updates after it comes while locked. The step after 5 updates falls in the window before the first lock that R56 describes.
+- The period a cold start finds is the first, except at ss 4.6 GHz, where the range floor puts it on the second.
+
+### Mismatch tables
+
+The line-mismatch run holds ten seeds of the whole line at the lock codes of the nominal tables, and prints each seed's 15 coarse steps of band 0 (section cells 1 to 15, tap to tap). Every band drives the same tapped section after its segments, so the same cells set the tap steps of every band. tools/mismatch_tables.py therefore writes, for each seed, the nominal tables with every band's taps spaced by that seed's steps from the band's own tap 0. Band starts, the fine table and the latency record stay nominal, because the run does not measure the segment cells or the fine stage per seed. The tap mux's own mismatch is not in the steps. The tool also writes the nominal tables, so that case 25 can separate the effect of the steps from that of the ramp. A log with a missing, garbled, repeated or short seed line, or with no closing line of the run, stops the tool (tests/test_mismatch_tables.py).
+
+The 22 files in tests/cases/mismatch_tables (tt_nominal.txt, tt_seed1.txt to tt_seed10.txt and the same for ss) were made as follows, and each file's header gives the command:
+
+1. The nominal tables came from the clean-clone CI run of commit ef7d3d0 (build/signoff/micskew/spec/line/{tt,ss}/line_tables.txt, schematic). They were copied to build/sim-line-CORNER/spec/line/CORNER/ so that `make line-mismatch` did not run the line bench again.
+2. `make line-mismatch` ran on the same commit (schematic, one ngspice at a time). The steps were read from the wire_scale 1 command.log at each corner.
+3. `python3 tools/mismatch_tables.py --corner CORNER --nominal build/sim-line-CORNER/spec/line/CORNER/line_tables.txt --log build/line-mismatch-CORNER/spec/line/CORNER/command.log --run ... --out-dir tests/cases/mismatch_tables` wrote the files.
+
+| figure, from that run (schematic) | tt | ss |
+|---|---|---|
+| lock codes of the seeds | band 0 tap 12 fine 29 | band 0 tap 5 fine 39 |
+| mean coarse step of band 0, nominal table | 10.69 ps | 14.59 ps |
+| mean coarse step over the seeds | 10.66 ps | 14.55 ps |
+| standard deviation of the steps | 0.436 ps | 0.630 ps |
+| smallest and largest step | 9.53 to 11.87 ps | 13.01 to 16.32 ps |
+| hand-off error, worst at the lock tap | 1.419 ps | 1.615 ps |
+| hand-off error, worst at any tap | 1.928 ps | 2.696 ps |
+| mean fine step, nominal table | 0.550 ps | 0.791 ps |
+
+`make line-mismatch` took 1,211 CPU-s (20.2 CPU-minutes) and 10.5 minutes, because the rule also runs the ten seeds at wire_scale 2. The wire_scale 1 seeds took 331 CPU-s at tt and 295 CPU-s at ss (cpu_seconds of each run), and the wire_scale 2 seeds 299 and 281 CPU-s. The wire_scale 2 steps are not used. The run has no ff corner, so case 25 has no ff point.
+
+Case 25 runs all ten seeds at all three frequencies, because its 66 runs take about 30 CPU-s and the whole bench then stays near 2.3 CPU-minutes. It runs without sampler noise so that its misses come from the line and the logic alone, and case 24 covers the noise.
+
+### Results on the present logic
+
+`make logic-bench` at commit 11bcdb2 (model, RTL as at ef7d3d0) gave failures 82, that is 42 of its 1678 checks and 40 model assertions, all of the assertions in case 30. cal_fail_flagged was 1 and reset_unknown_outputs 0. Cases 1 to 23 had no failure. The make target took 135.6 CPU-s on one thread, with the lint, compile and reset test, on the 8-core machine of this run with little else running. The bench as it was before cases 24 to 30 took 74.4 CPU-s of vvp on the same machine, so the new cases add about 62 CPU-s. The 3.3 CPU-minutes of the `logic` bench in CI came from a loaded machine, so about 6 CPU-minutes there is an estimate from the same ratio.
+
+The figures below are from that whole-bench run. A single case run with `+case=N` starts at another simulation time, and its noisy runs can give other counts (case 24 alone gave 3 lol and 4 restarts at tt 3.0 GHz, against 4 and 6 in the whole bench). The whole bench gives the same log on every run.
+
+Case 24 missed at every corner and frequency:
+
+| corner | GHz | lock drops | lol | restarts | peak locked error |
+|---|---|---|---|---|---|
+| tt | 3.0 | 33 | 4 | 6 | 2.16 ps (3.6 fine steps) |
+| tt | 4.0 | 7 | 1 | 2 | 4.53 ps (7.7) |
+| tt | 5.0 | 6 | 2 | 3 | 2.27 ps (3.8) |
+| ss | 3.0 | 18 | 1 | 1 | 2.65 ps (4.1) |
+| ss | 4.0 | 2 | 1 | 2 | 2.06 ps (3.2) |
+| ss | 5.0 | 14 | 2 | 3 | 2.70 ps (4.2) |
+| ff | 3.0 | 17 | 5 | 8 | 3.32 ps (5.9) |
+| ff | 4.0 | 7 | 2 | 3 | 5.86 ps (10.4) |
+| ff | 5.0 | 12 | 3 | 5 | 2.78 ps (4.9) |
+
+Every run locked before its ramps. The counts are totals over the six seeds.
+
+Case 25, with the nominal table as one run and the ten seeds as totals:
+
+| corner | GHz | nominal: drops, lol, restarts, peak | ten seeds: drops, lol, restarts, peak | result |
+|---|---|---|---|---|
+| tt | 3.0 | 0, 0, 0, 1.93 ps | 20, 2, 4, 3.65 ps (6.6 fine steps) | seeds miss |
+| tt | 4.0 | 0, 0, 0, 1.63 ps | 3, 1, 2, 2.48 ps | seeds miss |
+| tt | 5.0 | 1, 1, 2, 1.84 ps | 10, 8, 14, 2.57 ps | both miss |
+| ss | 3.0 | 1, 1, 1, 2.68 ps | 9, 2, 3, 3.40 ps | both miss |
+| ss | 4.0 | 0, 0, 0, 1.44 ps | 2, 2, 4, 3.39 ps | seeds miss |
+| ss | 5.0 | 1, 0, 0, 1.71 ps | 3, 3, 4, 2.85 ps | both miss |
+
+At tt 3.0 and 4.0 GHz and ss 4.0 GHz the nominal line held lock and the mismatch seeds did not, which is the hand-off error of R53. Where the nominal line also missed, the ramp alone already restarted the search (R46).
+
+Case 26 missed at tt and ff. The code reached fine 63 at band 0 tap 15 about 225 updates into the ramp at tt and 150 at ff, and lock held there with the locked error within 2.17 ps (tt) and 1.66 ps (ff) until the loss run, which this RTL counts while locked, restarted the search. The search then relocked in band 1 (at tt by the end of the hold, at ff not yet). At ss the code ended at fine 61 with lock held, no restart and a peak error of 1.64 ps.
+
+Case 27 met every check. Lock cleared 25 or 26 updates after the step (17 at ss band 3 tap 15), always through a restart by the loss run, and the loop relocked 132 to 226 updates after the step. While lock still held, the error reached the whole step, 10.25 to 39.35 ps (10 ps a period).
+
+Case 28 met every check. Every step restarted the search once with lol and relocked 143 to 210 updates after it, on the first period at tt and ff and on the second at ss.
+
+Case 29 met every check. The presets locked in band 0 at tap 10 and band 1 at tap 6, and held lock through the ramps with peak errors of 1.23 ps (tt), 0.91 ps (ff) and 2.14 ps (ss).
+
+Case 30 missed. cal_fail was set after 600 updates with t_fine 2.4 ps. After the enable cycle the loop locked at update 161 with k 15, but STATUS read cal_fail 1, all 40 locked updates that the case ran showed lock with cal_fail, and the model's assertion fired 40 times.

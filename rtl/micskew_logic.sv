@@ -172,6 +172,7 @@ module micskew_logic (
   logic        k_cal_q, k_cal_d;            // k calibrated since reset
   logic [1:0]  skip_q, skip_d;              // locked decisions still to skip after a fine move
   logic [1:0]  edge_run_q, edge_run_d;      // decisions of one sign that saw the code at or past the edge of the swing
+  logic [1:0]  pinned_q, pinned_d;          // decisions pushing past a band end, saturating at L
   logic [5:0]  turn0_q, turn0_d;            // fine codes at the last five reversals, turn0 the latest
   logic [5:0]  turn1_q, turn1_d;
   logic [5:0]  turn2_q, turn2_d;
@@ -189,6 +190,7 @@ module micskew_logic (
   logic [5:0]  fine_seen_q;              // fine code seen by the present decision
   logic        acted;
   logic signed [7:0] asked;              // code the present decision asks for, less the moves in flight
+  logic signed [7:0] follow;             // codes the locked centre has followed a run of gated moves
   logic        learn_armed_q, learn_armed_d;   // a hand-off from a still dither waits for its settling
   logic        learn_up_q, learn_up_d;
   logic [3:0]  learn_boundary_q, learn_boundary_d;
@@ -268,14 +270,22 @@ module micskew_logic (
   assign k_valid = k_round >= $signed({4'd0, K_MIN}) && k_round <= $signed({4'd0, K_MAX});
   assign k_value = k_round[5:0];
 
-  // RANGE SHIFT BEFORE CALIBRATION
-  logic [5:0] position;
-  logic [1:0] shift_band;
-  logic [3:0] shift_tap;
+  // RANGE SHIFT
+  // Band that leaves three taps on either side of a position
+  function automatic logic [1:0] band_for(input logic [5:0] place);
+    band_for = place < 6'd13 ? 2'd0 : place < 6'd23 ? 2'd1 : place < 6'd33 ? 2'd2 : 2'd3;
+  endfunction
 
-  assign position   = 6'd10 * {4'd0, band_q} + {2'd0, tap_q};
-  assign shift_band = position < 6'd13 ? 2'd0 : position < 6'd23 ? 2'd1 : position < 6'd33 ? 2'd2 : 2'd3;
-  assign shift_tap  = 4'(position - 6'd10 * {4'd0, shift_band});
+  logic [5:0] position, preset_position;
+  logic [1:0] shift_band, preset_band;
+  logic [3:0] shift_tap, preset_tap;
+
+  assign position        = 6'd10 * {4'd0, band_q} + {2'd0, tap_q};
+  assign shift_band      = band_for(position);
+  assign shift_tap       = 4'(position - 6'd10 * {4'd0, shift_band});
+  assign preset_position = 6'd10 * {4'd0, preset_q[11:10]} + {2'd0, preset_q[9:6]};
+  assign preset_band     = band_for(preset_position);
+  assign preset_tap      = 4'(preset_position - 6'd10 * {4'd0, preset_band});
 
   // HAND-OFF ARITHMETIC
   logic [6:0] fine_minus_k, fine_plus_k;
@@ -377,9 +387,10 @@ module micskew_logic (
 
   // The locked centre is the span of the last three reversal codes, a whole dither cycle,
   // widened on both sides by the largest change between reversals of one kind over two
-  // cycles. A ramp near the rate the gated moves can follow runs up to six moves between
-  // reversals and can turn within a cycle. A still dither shows no change, so a step from
-  // it clears lock after four codes, and one wrong decision moves only one reversal code.
+  // cycles, and in the direction of a run by its gated moves. A ramp near the rate the gated
+  // moves can follow runs up to six moves between reversals and can turn within a cycle.
+  // A step from a still dither clears lock four codes after the override has ended the
+  // skipping, and one wrong decision moves only one reversal code.
   function automatic logic signed [7:0] turn_change(input logic [5:0] later, input logic [5:0] earlier);
     turn_change = later > earlier ? $signed({2'b00, later - earlier}) : $signed({2'b00, earlier - later});
   endfunction
@@ -430,15 +441,22 @@ module micskew_logic (
   assign held          = lock_q && dir_valid_q && !reversal && turn_drift <= 8'sd1 && code_out && edge_run_next != 2'd3;
 
   function automatic logic stray_of(input logic signed [7:0] level, input logic [5:0] turn0, input logic [5:0] turn1,
-                                    input logic [5:0] turn2, input logic [5:0] turn3, input logic [5:0] turn4);
+                                    input logic [5:0] turn2, input logic [5:0] turn3, input logic [5:0] turn4,
+                                    input logic up, input logic signed [7:0] followed);
     logic signed [7:0] low, high, drift;
     low   = $signed({2'b00, turn0 < turn1 ? turn0 : turn1});
     low   = $signed({2'b00, turn2}) < low ? $signed({2'b00, turn2}) : low;
     high  = $signed({2'b00, turn0 > turn1 ? turn0 : turn1});
     high  = $signed({2'b00, turn2}) > high ? $signed({2'b00, turn2}) : high;
     drift = larger(larger(turn_change(turn0, turn2), turn_change(turn1, turn3)), turn_change(turn2, turn4));
-    stray_of = level + STRAY_MAX < low - drift || level > high + drift + STRAY_MAX;
+    stray_of = level + STRAY_MAX + (up ? 8'sd0 : followed) < low - drift
+            || level > high + drift + STRAY_MAX + (up ? followed : 8'sd0);
   endfunction
+
+  // BAND ENDS
+  logic pushed_out;  // the decision asks for a code past the end of the band
+
+  assign pushed_out = step_up ? tap_q == 4'd15 && fine_q == FINE_MAX : tap_q == 4'd0 && fine_q == 6'd0;
 
   // SEQUENCER
   logic       cal_begin;        // calibrate at the present position, re-expressed first
@@ -479,6 +497,7 @@ module micskew_logic (
     k_found_d    = k_found_q;
     skip_d       = skip_q;
     edge_run_d   = 2'd0;
+    pinned_d     = 2'd0;
     turn0_d      = turn0_q;
     turn1_d      = turn1_q;
     turn2_d      = turn2_q;
@@ -500,6 +519,7 @@ module micskew_logic (
     divide_start = 1'b0;
     acted        = 1'b0;
     asked        = $signed({2'b00, fine_q});
+    follow       = 8'sd0;
     cal_begin    = 1'b0;
     cal_start    = 1'b0;
     cal_start_tap = tap_q;
@@ -547,7 +567,10 @@ module micskew_logic (
       turn4_d      = fine_d;
       // A preset without a usable k calibrates at its first reversal, and lock waits for that.
       cal_wait_d   = !preset_k_usable;
+      // With k the preset tracks at once, so it enters in the band that leaves room either side.
       if (preset_k_usable) begin
+        band_d  = preset_band;
+        tap_d   = preset_tap;
         k_d     = preset_k;
         k_cal_d = 1'b1;
       end
@@ -556,6 +579,7 @@ module micskew_logic (
         IDLE: begin
           state_d    = SETTLE;
           count_d    = 8'd0;
+          cal_fail_d = 1'b0;
           refine_d   = 1'b0;
           cal_wait_d = 1'b0;
           retried_d  = 1'b0;
@@ -711,7 +735,8 @@ module micskew_logic (
 
         TRACK: begin
           run_late_d   = late_sync;
-          run_d        = (run_q != 8'd0 && run_late_q == late_sync) ? (run_q == 8'hff ? run_q : run_q + 8'd1) : 8'd1;
+          run_d        = lock_q ? 8'd0
+                       : (run_q != 8'd0 && run_late_q == late_sync) ? (run_q == 8'hff ? run_q : run_q + 8'd1) : 8'd1;
           since_move_d = since_move_q == 8'hff ? since_move_q : since_move_q + 8'd1;
           count_d      = count_q == 8'hff ? count_q : count_q + 8'd1;
           if (count_q >= LEARN_WINDOW)
@@ -749,11 +774,12 @@ module micskew_logic (
               fine_d = fine_step + k_down_q;
             end
 
-            // Judge the hand-off by the first still swing after it, at least three reversals
-            // on. Only a hand-off from a still dither is armed, so drift is not learned as a
-            // step error.
+            // Judge the hand-off by the first swing after it, at least three reversals on, that
+            // is still over two cycles. Only a hand-off from a dither still over three cycles is
+            // armed, so the drift of a ramp is not learned as a step error.
             if (learn_armed_q && reversal && reversals_q >= 2'd2 && tap_d == tap_q
-                && turn_change(fine_q, turn1_q) <= 8'sd1) begin
+                && turn_change(fine_q, turn1_q) <= 8'sd1 && turn_change(turn0_q, turn2_q) <= 8'sd1
+                && turn_change(turn1_q, turn3_q) <= 8'sd1) begin
               learn_armed_d = 1'b0;
               learn_write   = settle_half >= LEARN_MIN || settle_half <= -LEARN_MIN;
             end
@@ -765,7 +791,8 @@ module micskew_logic (
               since_move_d     = 8'd0;
               // From a still two-code dither the hand-off fires as the lock point passes the
               // code next to the hand-off point, which is then the best estimate of it.
-              learn_armed_d    = lock_q && reversals_inc == 2'd3 && turn0_d == turn2_d && turn1_d == turn3_d;
+              learn_armed_d    = lock_q && reversals_inc == 2'd3 && turn0_d == turn2_d && turn1_d == turn3_d
+                                 && turn2_d == turn4_d;
               count_d          = 8'd0;
               learn_up_d       = step_up;
               learn_boundary_d = step_up ? tap_q : tap_q - 4'd1;
@@ -781,6 +808,10 @@ module micskew_logic (
             // lock point lies. They are up to two codes when the override has ended the
             // skipping, and none in the two-code mode.
             asked = $signed({2'b00, fine_step}) - ($signed({2'b00, fine_q}) - $signed({2'b00, fine_seen_q}));
+
+            // A ramp is followed one code every three updates, so the centre moves with every
+            // gated move of a run. A step runs on after the override at a code an update.
+            follow = reversal ? 8'sd0 : $signed({5'd0, moves_d > RUN_OVERRIDE ? RUN_OVERRIDE : moves_d});
           end
 
           // Lock asserts only at a reversal, where the two-code mode starts from the centre
@@ -806,14 +837,28 @@ module micskew_logic (
           // A hand-off lands on the shifted reversal codes by construction, so the stray is
           // judged only without one, against the codes before any shift. That keeps the
           // shift out of the stray logic.
-          end else if (lock_q && acted && tap_d == tap_q && stray_of(asked, recent0, recent1, recent2, recent3, recent4)) begin
+          end else if (lock_q && acted && tap_d == tap_q && stray_of(asked, recent0, recent1, recent2, recent3, recent4, step_up, follow)) begin
             lock_d       = 1'b0;
             reversals_d  = 2'd0;
             since_move_d = 8'd0;
           end
 
+          // A code at a band end cannot follow the lock point past it, and its locked centre
+          // would follow the code. The locked dither there pushes past the end for at most
+          // L - 1 decisions in a row, so L + 1 clear lock and the loss run takes over.
+          if (ignore_q == 2'd0 && pushed_out) begin
+            pinned_d = pinned_q == LATENCY ? pinned_q : pinned_q + 2'd1;
+            if (lock_q && pinned_q == LATENCY) begin
+              lock_d       = 1'b0;
+              reversals_d  = 2'd0;
+              since_move_d = 8'd0;
+            end
+          end
+
           // A long run of one sign is a reference step, a preset too far off or a false lock
-          // point. The run goes on through hand-offs, which come every k updates after a step.
+          // point. It is counted only while lock is clear, so a locked loop follows a ramp
+          // without restarting, and it goes on through hand-offs, which come every k updates
+          // after a step.
           if (run_d >= loss_count_q) begin
             lock_d       = 1'b0;
             lol_d        = 1'b1;
@@ -934,6 +979,7 @@ module micskew_logic (
       k_cal_q      <= 1'b0;
       skip_q       <= 2'd0;
       edge_run_q   <= 2'd0;
+      pinned_q     <= 2'd0;
       turn0_q      <= FINE_START;
       turn1_q      <= FINE_START;
       turn2_q      <= FINE_START;
@@ -981,6 +1027,7 @@ module micskew_logic (
       k_cal_q      <= k_cal_d;
       skip_q       <= skip_d;
       edge_run_q   <= edge_run_d;
+      pinned_q     <= pinned_d;
       turn0_q      <= turn0_d;
       turn1_q      <= turn1_d;
       turn2_q      <= turn2_d;

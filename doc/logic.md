@@ -26,8 +26,8 @@ The monitor registers have addresses but are not built yet, and they read 0. Eve
 
 - restart and preset_load are strobes. They act in the cycle of the write and read back as 0.
 - A write to CTRL also writes enable, so a preset load is written as 0x0005 and a restart as 0x0003.
-- enable = 0 holds the codes and clears lock. Setting it again restarts from the divider wait.
-- A preset load starts tracking from the PRESET codes and clears cal_fail. PRESET and PRESET_K are written before the CTRL strobe. With the valid bit set and k from 8 to 40 the load sets k and marks it calibrated. Otherwise it keeps k and the calibrated flag, and calibration follows at the first reversal.
+- enable = 0 holds the codes and clears lock. Setting it again clears cal_fail and restarts from the divider wait, as the restart strobe does.
+- A preset load starts tracking from the PRESET codes and clears cal_fail. PRESET and PRESET_K are written before the CTRL strobe. With the valid bit set and k from 8 to 40 the load sets k and marks it calibrated, and the PRESET position is re-expressed in the band that leaves three taps on either side (see Range shift), so CODES can read another band and tap than PRESET. Otherwise it keeps k and the calibrated flag, the codes are taken as written, and calibration follows at the first reversal.
 - A LOCK_CFG write below a floor stores the floor (lock count 8, loss count 24), and the register reads back what is stored.
 - STATUS lock and lol read the pin values, which include ref_alive.
 - lol is latched. It is set when a run of one sign restarts the search, and when the reference stops while locked, and it stays set until the next lock asserts. A restart does not clear it.
@@ -50,30 +50,56 @@ After reset the codes sit at band 0, tap 0, fine 32 for 16 updates while the div
 
 - **Search.** The position p = 10 band + tap moves up one coarse step every four updates. The decision is read only at the fourth update of each position, the first one that saw it. Until an early decision has been seen, the search steps whatever the decision, because a delay below half a period reads late. The search ends at the first late decision after that. After tap 15 the band steps and the tap goes to 6, so each step adds exactly one coarse step. Stepping past band 3 tap 15 sets cal_fail.
 - **Range floor.** A search that would end below position 3 forgets the early decisions and goes on to the next early-to-late transition, so the loop locks on the second period with room for drift below it. This serves 5 GHz at ss, where the fixed path leaves too few taps below one period.
-- **Range shift.** Before every calibration the position p is re-expressed in the band that leaves at least three taps on either side (band 0 below p = 13, band 1 below 23, band 2 below 33, else band 3), whether calibration follows a search, a preset or a failed check. A band is not exactly ten taps long on the line, so when the band changes the fine code goes to 32 and the search goes on in the new band. The first dwell reads the direction, and the tap then steps one every dwell until the decision changes sign. Calibration starts at the tap of the first late decision going up, or the tap above the first early decision going down, and at the band end when none is met.
+- **Range shift.** On every entry to tracking the position p is re-expressed in the band that leaves at least three taps on either side (band 0 below p = 13, band 1 below 23, band 2 below 33, else band 3). This is done before every calibration, whether it follows a search, a preset without k or a failed check, and at the load of a preset with k, which keeps its fine code and tracks from the new band and tap at once. Band changes happen only in the search, in these re-expressions and at a restart. A band is not exactly ten taps long on the line, so when the band changes the fine code goes to 32 and the search goes on in the new band. The first dwell reads the direction, and the tap then steps one every dwell until the decision changes sign. Calibration starts at the tap of the first late decision going up, or the tap above the first early decision going down, and at the band end when none is met.
 - **Calibration.** The fine code tracks at the found tap until a dither cycle starts (a turn from rising to falling after at least two reversals), and f1 is the mean code over that whole cycle in quarter codes. The tap then steps down when f1 is below 32 and up otherwise (up from tap 0, down from tap 15), the fine code is moved by the present k, and f2 is taken the same way. f2 then stays within 8 to 55 for any k up to 23, whichever way the range shift or a band offset moved the found tap. k = |f2 - f1|, rounded. The codes then return to the found tap with fine at f1, and the mean over one more dither cycle must lie within 2 codes of f1 (CAL_CHECK). When it does, k is taken and tracking starts from the present codes. When it does not, the lock point has moved during calibration and calibration runs again from the range shift. k outside 8 to 40, a fine code held at 0 or 63 for 12 updates, a dither cycle longer than 31 updates or 120 updates without a result is a failed calibration.
 - **Calibration retry.** The first failed calibration after a search, a preset or a restart starts the search again from band 0 tap 0, because a reference step during calibration can leave the lock point anywhere. The second sets cal_fail. A calibration that passes its check clears the retry. A search that steps past band 3 tap 15 sets cal_fail at once.
 - **Mean division.** A sequential restoring divider gives two quotient bits an update, so each mean is ready four updates after its dither cycle closes. The calibration direction is taken at the close from the window sum (sum below 32 times the sample count), so it does not wait for the division. The step back to the found tap comes five updates after the f2 cycle closes, and the check ends five updates after its own cycle closes. Meanwhile the codes hold and the decisions are dropped.
 - **Tracking.** The fine code moves one step per update in the direction of the decision (late moves it down). When it would reach 55 the tap goes up and the fine code drops by the step of that tap boundary, and when it would reach 8 the tap goes down and the fine code rises by it. The step is k until a correction has been learned for the boundary (see Hand-off correction). Codes saturate and never wrap. The L decisions after any tap move are ignored. With no calibrated k since reset no hand-off is taken, and the fine code saturates instead.
 - **Locked dither.** The two-code mode starts in the update that asserts lock, which is always a reversal, and the fine code is set there to the centre of the swing between that reversal and the one before. From then on the two decisions (L - 1) after each fine move are skipped unless six acted decisions of one sign have come. A plain bang-bang loop with a latency of three updates settles in a five-step, ten-update cycle, and the two-code mode holds the code on two adjacent codes instead. The code of the lock update is already the locked one, so the dither counted from lock has no swing in it. The stored reversal codes are set to that code as well, so the dither counts as still from lock. A swing wider than five codes was still closing in, and its centre is no estimate of the lock point, so then the last two reversal codes are kept and repeated instead.
 - **Held moves.** The edges of the swing are the highest and the lowest of the last four reversal codes. While locked in a still dither, a move that continues the previous move (not a reversal) from a code at or past the edge waits until three decisions of one sign in a row have seen a code at or past that edge. Skipped and held decisions count toward the three, so after a move past the edge the run carries the next move at once. A decision that disagrees is acted on as a reversal, and a held decision does not count toward the six. Moves inside the swing are not held. A still dither is one in which no two reversals of one kind over the last two cycles differ by more than one code. A drifting lock point is followed without the wait.
-- **Lock.** lock is asserted at the first acted reversal after LOCK_CFG lock count updates (8) with no tap move and at least two reversals. It stays asserted through hand-offs. It clears when an acted decision asks for a code more than three codes outside the locked centre, or when a run of one sign restarts the search. The locked centre is the span of the last three reversal codes (one whole dither cycle), widened on both sides by the largest change between reversals of one kind over the last two cycles. The code asked for is the code the decision saw, moved by one step, so moves still in flight after the override are not counted. A hand-off moves the five stored reversal codes with the fine code, and the stray is not judged in the update of a hand-off, which lands on the shifted codes by construction. After a preset without k, lock waits for the calibration that the first reversal starts.
-- **Loss of lock.** LOCK_CFG loss count (24) decisions of one sign while tracking raise lol, clear lock and restart the search from band 0 tap 0, fine 32, without the divider wait. The count runs on through hand-offs and ignored decisions, because after a step the hand-offs come every k updates, and it ends only at a decision of the other sign. It is not kept during a search or calibration. Lock has usually cleared about ten updates before the restart, and the search then finds the first period again (the second where the range floor applies).
-- **Hand-off correction.** The logic keeps a signed 5-bit correction to k for each of the 15 tap boundaries of the band, cleared when k is calibrated and at a preset load. A hand-off across boundary b (between taps b and b + 1) shifts the fine code by k plus the correction of b, limited to 8 to 40, so the code lands inside 15 to 48 and never reaches a hand-off point. The two steps next to the tap are registered and lag the tap, k and the table by one update. Three decisions are ignored after every tap move, calibration and preset, so the lag matters only for a hand-off in the update after a correction is written. That needs the code to run from the landing point to a hand-off point and sit still there within the 64 updates of the judgement, and that hand-off would then use the step from before the write. A hand-off is judged when it fires while locked from a still dither (three reversals at the old tap, the last two of each kind equal). The lock point is then taken to be the code next to the hand-off point (54 going up, 9 going down), moved by the shift. Within 64 updates of the hand-off, at the first reversal that is at least the third since the move and whose swing is still (the last two reversals of its kind within one code), the centre of the last swing is compared with that estimate. When they differ by two codes or more, the difference, rounded to whole codes, is added to the correction of b with the sign that would have made the shift right. Another tap move, a calibration or a restart drops the judgement.
+- **Lock.** lock is asserted at the first acted reversal after LOCK_CFG lock count updates (8) with no tap move and at least two reversals. It stays asserted through hand-offs and ramps. It clears when an acted decision asks for a code more than three codes outside the locked centre, when a code held at a band end is pushed past it (see Band ends), or when a run of one sign restarts the search. The locked centre is the span of the last three reversal codes (one whole dither cycle), widened on both sides by the largest change between reversals of one kind over the last two cycles. In the direction of a run it is widened further by the acted moves of the run, up to six, so it follows a ramp of one code every three updates. Once six acted decisions of one sign have ended the skipping, the code moves one code an update and leaves the centre, so a step clears lock four codes after that. The code asked for is the code the decision saw, moved by one step, so moves still in flight after the override are not counted. A hand-off moves the five stored reversal codes with the fine code, and the stray is not judged in the update of a hand-off, which lands on the shifted codes by construction. After a preset without k, lock waits for the calibration that the first reversal starts.
+- **Band ends.** A code at a limit of its band (tap 15 with fine 63, tap 0 with fine 0) cannot follow the lock point past it. The locked dither there pushes past the limit for at most L - 1 decisions in a row, so L + 1 = 4 decisions in a row that push past it clear lock, and the loss count then runs.
+- **Loss of lock.** LOCK_CFG loss count (24) decisions of one sign while lock is clear raise lol and restart the search from band 0 tap 0, fine 32, without the divider wait. The count starts at every entry to tracking (after calibration, after a preset and when lock clears) and is held at zero while lock is asserted, so a locked loop that follows a ramp never restarts. It runs on through hand-offs and ignored decisions, because after a step the hand-offs come every k updates, and it ends only at a decision of the other sign. It is not kept during a search or calibration. After a step from a still dither lock clears first, 25 updates after the step, and the restart follows 24 decisions later. The search then finds the first period again (the second where the range floor applies). A step small enough for tracking to reach the new lock point within those 24 decisions (4.0 to 3.8 GHz) relocks there without lol or a restart.
+- **Hand-off correction.** Each tap boundary has its own step, learned at its hand-offs (see Hand-off correction below).
 - **Preset.** A preset load starts tracking from the PRESET codes. With a usable k in PRESET_K the preset is tracked with hand-offs at once. Without one, hand-offs use k only when it has been calibrated since reset, and the first reversal starts calibration (range shift first), so a preset at band 1 tap 0 or band 0 tap 15 calibrates in the band that leaves room on both sides. A preset more than about a coarse step from the lock point meets the loss count before any reversal and restarts the search.
+
 
 Several choices in these rules are ours:
 
-- Only acted decisions count toward the six that end the skipping. Counting the skipped ones as well let the return from one overshoot fire the next, and one wrong decision started a six-code cycle (doc/failures/logic_override_cycle.md). Lock now clears 15 updates after a 3.0 to 5.0 GHz or 4.0 to 3.8 GHz step (three updates of latency and four moves, one every three updates), against 10 updates for the 3.0 to 5.0 GHz step of case 5 with every decision counted.
-- The locked centre is taken as the span of the last three reversal codes, so that one wrong decision does not move it past the codes before it. On the second period a ramp can move the lock point as fast as the gated moves follow it, so the span is widened by the recent drift between reversals and the moves in flight are left out (doc/failures/logic_second_period_drift.md). A still dither shows no drift, so a step from it clears lock after the same four codes.
+- Only acted decisions count toward the six that end the skipping. Counting the skipped ones as well let the return from one overshoot fire the next, and one wrong decision started a six-code cycle (doc/failures/logic_override_cycle.md). Lock then cleared 15 updates after a 3.0 to 5.0 GHz or 4.0 to 3.8 GHz step (three updates of latency and four moves, one every three updates), against 10 updates for the 3.0 to 5.0 GHz step of case 5 with every decision counted. Since the centre follows the gated moves (below) it clears 25 updates after those steps.
+- The locked centre is taken as the span of the last three reversal codes, so that one wrong decision does not move it past the codes before it. On the second period a ramp can move the lock point as fast as the gated moves follow it, so the span is widened by the recent drift between reversals and the moves in flight are left out (doc/failures/logic_second_period_drift.md). A still dither shows no drift.
 - Lock waits for a reversal so that the two-code mode can start with it. Before, lock asserted at the eighth update with no tap move and the two-code mode followed at the next reversal, so the first locked updates held part of a five-code swing, and the locked_dither row read three codes from lock (doc/loop.md). The wait costs at most half a swing, and the cold starts then still locked within 124 to 166 updates at tt, as before the change.
 - The held moves came from the sampler noise. With 0.3 ps rms of noise, about half a fine code, a lock point near one code makes single wrong decisions common, and each one moved the code off the pair. Holding every continuing move also made the steps clear lock later and the second-period ramps lose it, so the hold was first limited to the first two moves and to a still dither (doc/failures/logic_noise_dither.md). With one agreeing decision asked at each of those moves, two wrong decisions in a row still took the code to a fourth code on the ff tables, so the wait now sits at the edge of the swing, where it costs a step the same two updates (doc/failures/logic_noise_spread.md). A further wait past the edge made the second-period ramps lose lock.
-- The hand-off correction is judged only from a still dither and against the code next to the hand-off point, because drift during the judgement would be learned as a step error, and the swing centre before the hand-off lies half a code behind the lock point that has just crossed it (doc/failures/logic_handoff_judging.md). A correction below two codes is not learned, so a line without mismatch keeps k at every boundary.
+- The hand-off correction is judged only from a still dither and against the code next to the hand-off point, because drift during the judgement would be learned as a step error, and the swing centre before the hand-off lies half a code behind the lock point that has just crossed it (doc/failures/logic_handoff_judging.md). With sampler noise a ramp looked still over two cycles often enough to be learned as a step error of up to eight codes, which the next hand-off across that boundary then put on the phase, so the dither must be still over three cycles before the hand-off and over two after it (doc/failures/logic_ramp_lock.md). A correction below two codes is not learned, so a line without mismatch keeps k at every boundary.
 - The search in the new band after a range shift came from the measured tables, where a band is up to 2.4 coarse steps shorter than ten taps (doc/failures/logic_range_shift_band.md). It ends at the same taps as the slew that it replaced (doc/failures/logic_slew_calibration.md).
 - A run of one sign restarts the search instead of slewing. The slew stopped at the first reversal with no period check, so a 3.0 to 4.6 or 5.0 GHz step relocked on two periods, and a preset carrying k could not leave its band (doc/failures/logic_slew_periods.md). The restart costs up to 24 + 184 + 60 + 40 updates.
+- The loss count runs only while lock is clear, and the locked centre follows the gated moves of a run. With the count running while locked, the ramps of case 7 on each corner's tables with sampler noise restarted the search 31 times in 54 runs, and with a centre that only moved at reversals they still cleared lock 142 times, because a ramp that starts from a still dither looks like a step for its first 15 updates (doc/failures/logic_ramp_lock.md). A ramp and a step cannot be told apart in those updates, so a step now clears lock 10 updates later, once the override has ended the skipping.
+- A code pinned at a band end would hold lock with the edge drifting away, because the centre follows the code and the loss count waits for lock to clear. L + 1 decisions past the end are the fewest that the locked dither at the end never gives.
+- A preset with k is re-expressed at its load because it tracks from there at once, and a band end would leave it no room for drift. On the measured line a band is not exactly ten taps, so the re-expressed preset can start a few codes off, which tracking with hand-offs takes up.
 - The calibration check costs one dither cycle and five updates at every calibration. Without it a step to 3.97 GHz as f2 started was accepted with k 27 against 24. A check that fails runs calibration again with no limit, so a lock point that keeps moving delays lock until it stops instead of setting cal_fail.
 
 When ref_alive falls, the lock pin clears and the lol pin is asserted at once without a clock, because lclk stops with the reference. The two ref_alive synchroniser flops clear asynchronously with it and return high only two lclk edges after the reference does. Until then the logic holds in restart, clears lock_q and sets lol_q if it had been locked, and the pins are gated so that lock cannot pulse and lol cannot drop during those edges. The whole start-up then runs again.
+
+## Hand-off correction
+
+A hand-off moves the fine code by the step of the tap boundary it crosses, and the line's mismatch makes that step differ from k by up to about four codes. The logic therefore keeps a signed correction to k for each of the 15 tap boundaries of the band, and learns it from the hand-offs across that boundary. Boundary b lies between taps b and b + 1.
+
+| register | bits | content |
+|---|---|---|
+| adjust_q[0] to adjust_q[14] | 5 each, signed | correction of boundary b in fine codes, -16 to 15 |
+| k_up_q | 6 | step of the boundary above the tap, k plus its correction, limited to 8 to 40 |
+| k_down_q | 6 | the same for the boundary below the tap |
+| learn_armed_q | 1 | a hand-off waits for its judgement |
+| learn_up_q | 1 | direction of that hand-off |
+| learn_boundary_q | 4 | its boundary |
+| learn_expect_q | 7 | lock point the shift predicts, in half codes |
+
+The table is cleared when k is calibrated and at a preset load, so every boundary starts at k.
+
+- **Use.** A hand-off up from tap t lowers the fine code by k_up_q and a hand-off down raises it by k_down_q, so the code lands inside 15 to 48 and never reaches a hand-off point. The five stored reversal codes move by the same step, so the locked centre moves with the fine code and the stray is not judged in the update of the hand-off. The two steps are registered and lag the tap, k and the table by one update. Three decisions are ignored after every tap move, calibration and preset, so the lag matters only for a hand-off in the update after a correction is written. That needs the code to run from the landing point to a hand-off point and sit still there within the 64 updates of the judgement, and that hand-off would then use the step from before the write.
+- **Arming.** A hand-off is judged only when it fires while locked from a dither that is still over three cycles, which means at least three reversals at the old tap and the last five reversal codes alternating between two values. The lock point is then taken to be the code next to the hand-off point (54 going up, 9 going down), moved by the shift.
+- **Judgement.** Within 64 updates of the hand-off, at the first acted reversal that is at least the third since the move and whose last two cycles are still (each of the last three pairs of reversals of one kind within one code), the centre of the last swing is compared with that estimate. When they differ by two codes or more, the difference, rounded to whole codes away from zero, is added to the correction of the boundary with the sign that would have made the shift right, and the sum is limited to -16 to 15.
+- **Dropping.** Another tap move, a calibration, a preset or a restart drops a judgement that has not been made.
 
 ## Code update
 

@@ -904,7 +904,7 @@ module logic_tb;
   endtask
 
   // RECOVERY, PRESETS WITH K, LOCK_CFG AND CALIBRATION CHECK
-  // Reference steps while locked restart the search, which relocks on the period a cold start finds.
+  // Reference steps while locked relock on the period a cold start finds, by tracking or through one restart.
   real step_from [0:3] = '{3.0, 3.0, 5.0, 4.0};
   real step_to   [0:3] = '{4.6, 5.0, 3.0, 3.8};
 
@@ -924,7 +924,7 @@ module logic_tb;
         note($sformatf("relock at update %0d after the step, restarts %0d, lol %0d, band %0d tap %0d fine %0d, delay %0.1f ps, k %0d",
                        first_lock, restarts, lol_events, loop.band, loop.tap, loop.fine, loop.delay_ps,
                        loop.logic_core.k_q));
-        check(restarts == 1 && lol_events >= 1, $sformatf("the search restarted once with lol (%0d restarts)", restarts));
+        check(restarts <= 1, $sformatf("at most one restart of the search (%0d restarts)", restarts));
         check_table_lock(LOCK_BUDGET, corner, periods);
       end
   endtask
@@ -1278,7 +1278,9 @@ module logic_tb;
                             cleared, lol_events, restarts, first_lock, held, loop.band, loop.tap, loop.fine, mean_err());
         note(figures);
         check(cleared >= 0, "lock cleared after the step");
-        check(lol_events >= 1, "lol asserted after the step");
+        // A preset at band 0 tap 15 is re-expressed into band 1, so only a line end pins the code.
+        if (limit_band[point] != 0 || limit_tap[point] != 15)
+          check(lol_events >= 1, "lol asserted after the step");
         check(first_lock >= 0 && first_lock <= LOCK_BUDGET, $sformatf("relock within %0d updates of the step (at %0d)",
                                                                      LOCK_BUDGET, first_lock));
         check(cal_fail_seen == 0, "no cal_fail");

@@ -5,12 +5,14 @@ LOGIC_BUILD   := build/logic
 .PHONY: rtl model-top logic-bench reset-test
 
 # LINT AND COMPILE
+# read_slang defines SYNTHESIS, so the assertions are read again without it.
 rtl: build/rtl/micskew_logic.vvp
 
 build/rtl/micskew_logic.vvp: $(RTL_SOURCES)
 	@mkdir -p build/rtl
 	@verilator --lint-only -Wall --top-module micskew_logic $(RTL_SOURCES) >build/rtl/lint.log 2>&1 || { cat build/rtl/lint.log >&2; exit 1; }
 	@yosys -q -l build/rtl/yosys.log -p "read_slang $(RTL_SOURCES); hierarchy -check -top micskew_logic; proc; check -assert" >/dev/null 2>&1 || { cat build/rtl/yosys.log >&2; exit 1; }
+	@yosys -q -l build/rtl/yosys_assert.log -p "read_slang --no-synthesis-define $(RTL_SOURCES); hierarchy -check -top micskew_logic; proc" >/dev/null 2>&1 || { cat build/rtl/yosys_assert.log >&2; exit 1; }
 	@iverilog -g2012 -s micskew_logic -o $@ $(RTL_SOURCES) 2>build/rtl/iverilog.log || { cat build/rtl/iverilog.log >&2; exit 1; }
 
 # CLOSED-LOOP MODEL
@@ -35,8 +37,9 @@ reset-test: $(LOGIC_BUILD)/reset_tb.vvp
 	@grep -q '^reset_unknown_outputs = [0-9]*$$' $(LOGIC_BUILD)/reset_tb.out || { echo "reset test did not finish" >&2; exit 1; }
 	@cat $(LOGIC_BUILD)/reset_tb.out
 
+# Every RTL assertion that fires prints an ERROR line, and each one is added to the failures.
 logic-bench: rtl $(LOGIC_BUILD)/logic_tb.vvp reset-test
 	@vvp -n $(LOGIC_BUILD)/logic_tb.vvp > $(LOGIC_BUILD)/logic_tb.out
 	@grep -q '^failures = [0-9]*$$' $(LOGIC_BUILD)/logic_tb.out || { echo "logic bench did not finish" >&2; exit 1; }
 	@grep -q '^cal_fail_flagged = [01]$$' $(LOGIC_BUILD)/logic_tb.out || { echo "logic bench did not finish" >&2; exit 1; }
-	@cat $(LOGIC_BUILD)/logic_tb.out
+	@$(PYTHON) tools/logic_failures.py $(LOGIC_BUILD)/logic_tb.out

@@ -139,11 +139,12 @@ module logic_tb;
       if (trace)
         $fdisplay(log_file, {"    update %0d state %0d band %0d tap %0d fine %0d late %0d run %0d lock %0d lol %0d err_ps %0.2f",
                              " moves %0d reversal_codes %0d %0d %0d %0d %0d judged %0d boundary %0d expect_half %0d"},
-                  case_updates, state_now(), loop.band, loop.tap, loop.fine, loop.logic_core.run_late_q,
-                  loop.logic_core.run_q, loop.lock, loop.lol, loop.err_ps,
-                  loop.logic_core.moves_q, loop.logic_core.turn4_q, loop.logic_core.turn3_q,
+                  case_updates, state_now(), loop.band, loop.tap, loop.fine, loop.logic_core.tracker.run_late_q,
+                  loop.logic_core.tracker.run_q, loop.lock, loop.lol, loop.err_ps,
+                  loop.logic_core.tracker.moves_q, loop.logic_core.tracker.turn4_q, loop.logic_core.turn3_q,
                   loop.logic_core.turn2_q, loop.logic_core.turn1_q, loop.logic_core.turn0_q,
-                  loop.logic_core.learn_armed_q, loop.logic_core.learn_boundary_q, loop.logic_core.learn_expect_q);
+                  loop.logic_core.handoff.learn_armed_q, loop.logic_core.handoff.learn_boundary_q,
+                  loop.logic_core.handoff.learn_expect_q);
       prev_lock     = loop.lock;
       prev_lol      = loop.lol;
       prev_position = 6'(position_now());

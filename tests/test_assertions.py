@@ -109,3 +109,12 @@ def test_a_quiet_bench_keeps_its_failures():
 def test_missing_or_garbled_failures_line_fails(text):
     with pytest.raises(logic_failures.BenchOutputError):
         logic_failures.counted(text)
+
+
+# EQUIVALENCE SCRIPT
+
+def test_equivalence_needs_a_readable_reference(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "logic_equiv.py"), "nosuchcommit", "--work", str(tmp_path)],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "no rtl/micskew_logic.sv at nosuchcommit" in done.stderr

@@ -1,6 +1,25 @@
 # Loop logic
 
-The loop logic (rtl/micskew_logic.sv, module `micskew_logic`) runs on lclk, the reference divided by 16, and makes one update a cycle. It reads the sampler decision `late` through two flops, searches for the coarse position one period long, calibrates k (fine codes in one coarse step), then tracks with the fine code and hands off to the tap at the ends of the fine range. Once locked it holds a two-code dither, and it learns the step of every tap boundary it hands off across. `rst_n` resets every flop asynchronously, and its release passes through a two-flop synchroniser on lclk, so the logic leaves reset at the second rising edge after `rst_n` rises and acts first at the third. The two ref_alive synchroniser flops are reset by `rst_n` directly and are also cleared by ref_alive.
+The loop logic (module `micskew_logic`, in rtl/ with one block a file) runs on lclk, the reference divided by 16, and makes one update a cycle. It reads the sampler decision `late` through two flops, searches for the coarse position one period long, calibrates k (fine codes in one coarse step), then tracks with the fine code and hands off to the tap at the ends of the fine range. Once locked it holds a two-code dither, and it learns the step of every tap boundary it hands off across. `rst_n` resets every flop asynchronously, and its release passes through a two-flop synchroniser on lclk, so the logic leaves reset at the second rising edge after `rst_n` rises and acts first at the third. The two ref_alive synchroniser flops are reset by `rst_n` directly and are also cleared by ref_alive.
+
+
+## Blocks
+
+`micskew_logic` keeps the ports and only wires its blocks together. Each file holds one module, and each block's assertions sit beside the logic they guard (see Assertions).
+
+| file | module | contents |
+|---|---|---|
+| rtl/micskew_logic.sv | micskew_logic | ports and the wiring of the blocks |
+| rtl/micskew_sync.sv | micskew_sync | reset, decision and ref_alive synchronisers |
+| rtl/micskew_registers.sv | micskew_registers | CTRL, PRESET, PRESET_K and LOCK_CFG, and the register read |
+| rtl/micskew_sequencer.sv | micskew_sequencer | state, band, tap and fine registers, the divider wait, the band search, the range shift, restarts, cal_fail and upd |
+| rtl/micskew_calibration.sv | micskew_calibration | f1, f2 and the check, the mean divider, k |
+| rtl/micskew_tracking.sv | micskew_tracking | fine steps and reversals (for calibration as well), lock, the locked dither, band ends, the loss count, and the lock and lol pins |
+| rtl/micskew_handoff.sv | micskew_handoff | the hand-off condition and step, and the correction table with its judgement |
+
+The sequencer holds the codes. In a calibration state it takes the next codes and count from calibration, and while tracking from tracking, and restarts, presets, the range shift and a failed calibration then override them. Calibration and tracking each tell the sequencer what they decided (a point taken, the check passed or failed, a failed calibration, the first reversal of a preset without k, a loss of lock), and the sequencer alone moves the state. The monitor sequencer is not built yet and will be one more block.
+
+Flops, reset values and next-state functions are those of the single module of commit 1afb390. `python3 tools/logic_equiv.py 1afb390` (Yosys, both designs read with read_slang, flattened and run through async2sync) matched the 68 registers and 14 ports by name and proved all 352 of their bit pairs equivalent with equiv_simple and equiv_induct, in 191 s of CPU on the RTL of commit b2481fd. The same script with STRAY_MAX set to 4 in a copy of rtl/ left 12 of them unproven. The logic bench prints the same lines for both commits, and its case log is the same file.
 
 ## Registers
 
@@ -101,6 +120,35 @@ The table is cleared when k is calibrated and at a preset load, so every boundar
 - **Judgement.** Within 64 updates of the hand-off, at the first acted reversal that is at least the third since the move and whose last two cycles are still (each of the last three pairs of reversals of one kind within one code), the centre of the last swing is compared with that estimate. When they differ by two codes or more, the difference, rounded to whole codes away from zero, is added to the correction of the boundary with the sign that would have made the shift right, and the sum is limited to -16 to 15.
 - **Dropping.** Another tap move, a calibration, a preset or a restart drops a judgement that has not been made.
 
+
+## Assertions
+
+Immediate assertions in clocked blocks guard the loop's invariants. They sit in `ifndef SYNTHESIS` blocks, and read_slang defines SYNTHESIS, so the flow and the synthesis lint never see them. `make rtl` reads them once more with `read_slang --no-synthesis-define`, Verilator lints them with the rest, and Icarus runs them. A reset that is still unknown before rst_n first falls is not judged.
+
+| assertion | block | judged | message after `micskew assertion:` |
+|---|---|---|---|
+| codes never wrap | sequencer | fine 63 to 0 or 0 to 63, tap 15 to 0 or 0 to 15, between two updates that both calibrate or track | code wrapped |
+| the tap never jumps | sequencer | a tap change of more than one between two tracking updates | tap jumped |
+| no band change outside the search | sequencer | a band change into any state but SEARCH or SETTLE, except at a preset load, whose re-expression may change it | band changed |
+| never lock with cal_fail | tracking | lock_q and cal_fail_q both set | lock asserted with cal_fail |
+| no code change while upd is high | sequencer | after a cycle with a code change, the codes at the rising edge against those at the falling edge before it | codes changed |
+
+The range shift before calibration changes the band only when it enters the search in the new band, so it passes the band assertion as part of the search.
+
+A firing assertion prints `ERROR: file:line: micskew assertion: ...` with Icarus. The logic bench passes its output through tools/logic_failures.py, which adds one failure for each such line and prints `check failed: RTL assertions: N fired`, and signoff also takes an ERROR line as a failed run. No assertion fired in the logic bench, the reset test, or three model_top runs (a cold start, a preset and a line too short to lock), on the RTL of commit b2481fd.
+
+tests/test_assertions.py shows each assertion firing. It copies rtl/ to a temporary folder, applies one patch of tests/mutants/ (each a deliberate test bug), and runs tests/assert_tb.sv in Icarus, which drives micskew_logic against a delay counted in fine codes (100 + 15 per tap + the fine code, a period of 280) instead of the model. The unchanged RTL must print no assertion in any scenario, and each scenario must reach the state it is there for.
+
+| mutant | scenario | assertion that fires |
+|---|---|---|
+| fine_wrap: the upward fine step no longer saturates | preset with k at band 3 tap 15 fine 60, every decision early | code wrapped from tap 15 fine 63 to tap 15 fine 0 |
+| tap_jump: a hand-off up moves the tap by two | preset with k at band 0 tap 10 fine 50, every decision early | tap jumped from 10 to 12 |
+| band_in_tracking: tracking takes the band of the range shift | preset with k at band 0 tap 12 fine 50, every decision early | band changed from 0 to 1 |
+| cal_fail_kept: leaving idle keeps cal_fail | every decision late until cal_fail, then the delay, CTRL written 0 and 1 | lock asserted with cal_fail |
+| code_on_falling_edge: the fine register takes the falling edge | cold start against the delay | codes changed while upd was high |
+
+`python3 -m pytest -q tests/test_assertions.py` ran its 18 tests (these 10 runs, the failure count of the bench and the equivalence script's refusal of an unknown commit) in 0.6 s on commit 58dd790.
+
 ## Code update
 
 Codes change at a rising lclk edge and hold for the whole cycle. upd is high for the lclk low phase after every cycle in which a code changed, and also after reset, because the line latches still hold the codes from before the reset. upd is the registered change flag gated by the low phase of lclk, which cannot glitch because the flag only moves while lclk is high. The line synchronises upd to its own clock and opens all its code latches once per pulse.
@@ -111,7 +159,7 @@ The loop model that closes the RTL in Icarus, its table files and its plusargs a
 
 ## Logic bench
 
-`make -s logic-bench` lints and compiles the RTL (`make rtl`, into build/rtl/), runs the reset test and then tb/logic_tb.sv, which closes the loop around the model in Icarus. It prints `failures`, `cal_fail_flagged` and `reset_unknown_outputs`, and a line for every check that fails. Each case and check is written to build/logic/logic_cases.log. On the vvp command line, `+case=N` runs a single case and `+trace` adds one line an update to the log, with the codes, the decision, lock, the five stored reversal codes and the hand-off under judgement. The bench exits non-zero only when it could not run to the end, and a missing or garbled table file stops it.
+`make -s logic-bench` lints and compiles the RTL (`make rtl`, into build/rtl/), runs the reset test and then tb/logic_tb.sv, which closes the loop around the model in Icarus. It prints `failures`, `cal_fail_flagged` and `reset_unknown_outputs`, and a line for every check that fails. `failures` includes every RTL assertion that fired (see Assertions). Each case and check is written to build/logic/logic_cases.log. On the vvp command line, `+case=N` runs a single case and `+trace` adds one line an update to the log, with the codes, the decision, lock, the five stored reversal codes and the hand-off under judgement, read from the tracking and hand-off blocks. The bench exits non-zero only when it could not run to the end, and a missing or garbled table file stops it.
 
 Cases 1 to 10 use the parametric line (tt 100/12/0.8, ff 70/8/0.5 and ss 150/18/1.3 for t_fixed, t_coarse and t_fine in ps) at 4 GHz unless they say otherwise. Cases 11 to 19, 22 and 23 use the line tables in tests/cases/line_tables/{tt,ss,ff}.txt with four reference cycles of band blanking and the default latency. The tables there now are interim ones, built by tools/line_tables.py from the first-cut line's model bench at each corner, and the line's static bench will replace them. A case that locks checks that cal_fail never rose, that the lock is on the expected period, and that the mean error while locked is within two fine steps.
 
@@ -156,13 +204,20 @@ A restart is counted when the state enters SEARCH other than for the search afte
 
 ### Results
 
-Logic bench, model, all cases as above, on the RTL with the restart on a run of one sign, the presets with k, the calibration check and retry, the LOCK_CFG floors, the reset synchroniser and the held moves at the edge of the swing. `signoff sim signoff/micskew.toml logic --out /tmp/logicwork/final/logicrun` took 153 s of CPU with the lint and compile:
+Logic bench, model, all cases as above, on the split RTL of commit 1210ebc, whose bench output is that of the single module of commit 1afb390. `make -s logic-bench` took 78 s of CPU with the lint and compile:
 
 | figure | value |
 |---|---|
-| failures | 0 of 1472 checks |
+| failures | 6 of 1472 checks |
 | cal_fail_flagged | 1 |
 | reset_unknown_outputs | 0 |
+
+The six failures stay in the bench as listed misses. Each is a check written for the rules before commit 1afb390, and none is a limit of the specification:
+
+- Cases 5 and 14 ask for lock to clear within 15 updates of the 3.0 to 5.0 GHz step and of the 4.0 to 3.8 GHz step. It clears after 25 updates in all three, because the locked centre now follows the gated moves of a run (doc/failures/logic_ramp_lock.md).
+- Case 19 asks for a restart with lol after each step. After the 4.0 to 3.8 GHz step at tt, ss and ff the code is tracked to the new lock point within the 24 decisions that the loss count now waits for after lock clears, so the loop relocks there on the first period at 51, 46 and 48 updates, with no lol and no restart.
+
+On the RTL of commit ef7d3d0 the same bench gave 0 failures. Besides those six, only these figures moved: the relock after the steps of cases 5, 14 and 19 that restart the search comes 25 to 30 updates later, the 4.0 to 3.8 GHz step of case 14 relocks 105 updates sooner, and the first crossings of case 18 with a step error no longer clear lock.
 
 Before the held moves moved to the edge of the swing, three noise runs failed with their fine code spread over four codes and lock held (case 15 at ff, case 17 seed 22 at tt and ff). doc/failures/logic_noise_spread.md gives the cause, the three attempts and the seed runs that show the margin left.
 
@@ -172,7 +227,7 @@ Before the held moves moved to the edge of the swing, three noise runs failed wi
 | lock position sweep | positions 3 to 45 lock at their own position by update 291, positions 1 and 2 pass their transition and set cal_fail |
 | preset 6 codes | lock at 18 updates either side with k 15, no tap move |
 | half-period presets | each of the 12 restarts the search once and locks at one period, at 197 updates at tt, 239 to 240 at ff and 148 to 151 at ss, with or without k |
-| reference step | lock cleared 15 updates after the step, one restart, relock at 155 updates on the first period (200.0 ps) |
+| reference step | lock cleared 25 updates after the step, one restart, relock at 180 updates on the first period (200.0 ps) |
 | lock point sweep | 150 points at tt and 139 at ss, no cal_fail, every k within 2 codes |
 | drift ramps | lock held from every end position, peak error 1.22 ps from positions 3 to 15 and 1.63 ps from positions 1 and 2 on the second period |
 | stopped reference | lock cleared 20.6 ns after the stop, relock at 162 updates |
@@ -181,12 +236,12 @@ Before the held moves moved to the edge of the swing, three noise runs failed wi
 | table cold starts | all 81 lock, at 141 to 206 updates on the tt tables, 151 to 237 on ss and 152 to 251 on ff |
 | range floor | ss 5 GHz locks at band 0 tap 11 on the second period at update 186 |
 | locked dither | two adjacent codes at all nine points |
-| lock entries and steps | all five entries followed by the two-code dither, the two steps cleared lock 15 updates after the step |
+| lock entries and steps | all five entries followed by the two-code dither, the two steps cleared lock 25 updates after the step. The 4.0 to 3.8 GHz step relocked by tracking 45 updates after it, and the 3.0 to 5.0 GHz step relocked after one restart at 171 updates |
 | sampler noise | no lock drop and no lol in 2000 updates at tt, ss and ff, fine code high less low 2 at every corner, peak error 0.77 ps |
 | table presets | all 36 lock at one period, at 200 to 215 updates on the tt tables, 146 to 167 on ss and 240 to 248 on ff |
 | dither from lock | high less low 1 at all nine points without noise. With noise 2 in eight runs and 1 in one (seed 23 at ff), no tap move and no lock drop |
 | hand-off correction | see below |
-| reference steps | all 12 restart once with lol and relock on the period a cold start finds, 146 to 243 updates after the step |
+| reference steps | the nine steps to and from 3.0 GHz restart once with lol and relock on the period a cold start finds, 173 to 270 updates after the step. The three 4.0 to 3.8 GHz steps relock by tracking on the first period, 46 to 51 updates after the step, with no lol and no restart |
 | band-end presets | all six lock at 116 or 117 updates, position 10 fine 24 to 26 and position 16 fine 24 to 26, k 15, 16 and 13 at tt, ff and ss |
 | preset and ramps | with k, lock at 17 and 18 updates with no tap move, without k at 100 and 106 after calibration. No lock drop or lol in any of the four ramps, peak error 1.24 ps |
 | LOCK_CFG floors | reads back 0x1808 after the write of 0, no lol, no tap move and no restart in 2000 noisy updates |
@@ -202,7 +257,7 @@ Case 18 gave these shifts on the boundary next to the lock tap (band 0 taps 7 an
 
 - With the tables as measured, nothing was learned and every crossing shifted by exactly k.
 - With a step error, the first crossing learned 5 or 6 codes (-6 or -5 for the shorter step). The second and third crossings held lock at every corner.
-- The first crossing cleared lock and relocked in five of the six runs with a step error, because the code then strays more than three codes from the locked centre.
+- No crossing cleared lock. Before the locked centre followed the gated moves (commit ef7d3d0), the first crossing cleared lock and relocked in five of the six runs with a step error, because the code then strayed more than three codes from the locked centre.
 - Calibration stepped down at every corner, so every run crossed up first and the step error was always put above the lock tap. The bench's other branch, with the error below the lock tap, was not used.
 - Where the code landed against the lock code of the new tap was within 0.72 to 1.48 codes on the line as measured, and within 0.04 to 1.94 codes on the second and third crossings with a step error.
 

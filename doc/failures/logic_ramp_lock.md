@@ -39,4 +39,4 @@ Attempt 4 is the rule now (commit 1afb390). The sweep set then gives no drop and
 
 ## Cost
 
-A ramp and a step look the same until the override ends the skipping, so the centre now follows a step for its first six moves as well. Lock clears 25 updates after the 3.0 to 5.0 GHz and 4.0 to 3.8 GHz steps of cases 5 and 14 instead of 15, and those three checks (within 15 updates) fail in the logic bench. The loss count then starts, so the restart after a step comes 24 decisions after the clear, and the steps of case 19 relock 27 to 30 updates later than before (146 to 270 updates after the step). The 4.0 to 3.8 GHz step is tracked to its new lock point within those 24 decisions and relocks there, 46 to 51 updates after the step, with no lol and no restart, so the three checks of case 19 that ask for a restart after it fail.
+A ramp and a step look the same until the override ends the skipping, so the centre now follows a step for its first six moves as well. Lock clears 25 updates after the 3.0 to 5.0 GHz and 4.0 to 3.8 GHz steps of cases 5 and 14 instead of 15, and those three checks (within 15 updates) fail in the logic bench. The loss count then starts, so the restart after a step comes 24 decisions after the clear, and the steps of case 19 that restart relock 27 to 30 updates later than before (173 to 270 updates after the step). The 4.0 to 3.8 GHz step is tracked to its new lock point within those 24 decisions and relocks there, 46 to 51 updates after the step, with no lol and no restart, so the three checks of case 19 that ask for a restart after it fail.

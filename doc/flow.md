@@ -1,6 +1,6 @@
 # Logic layout
 
-The loop logic (`micskew_logic`, rtl/micskew_logic.sv) is placed and routed with the stock OpenROAD-flow-scripts on the asap7 platform with RVT cells. `bash flow/run.sh` runs synthesis through detailed routing, times the routed and extracted layout at the slow and fast libraries, estimates power at the typical library, and prints four figures. The same script is the `flow` command bench in signoff/micskew.toml.
+The loop logic (`micskew_logic` in rtl/, one block a file) is placed and routed with the stock OpenROAD-flow-scripts on the asap7 platform with RVT cells. `bash flow/run.sh` runs synthesis through detailed routing, times the routed and extracted layout at the slow and fast libraries, estimates power at the typical library, and prints four figures. The same script is the `flow` command bench in signoff/micskew.toml.
 
 The script works in build/flow, or in the run folder that signoff gives it, and empties its own outputs first because the stock Makefile does not see a change to config.mk. It uses at most 4 cores and a fixed router seed. It exits non-zero when a flow step fails or when a report it reads is missing or does not parse. It also fails when `check_setup` finds an unconstrained port or endpoint, so that a new port cannot drop out of the slack figures unnoticed.
 
@@ -53,28 +53,30 @@ Power is the OpenSTA estimate on the routed layout at the typical library, with 
 
 ## Results
 
-Run `bash flow/run.sh`, as the flow bench runs it, on rtl/micskew_logic.sv with sha1 7729d9c2d9 (commit 0148e7a, the lock at a reversal, the held moves and the hand-off correction), extracted layout. Later commits changed only comments in the RTL.
+Run `bash flow/run.sh`, as the flow bench runs it, on the split logic of commit 1210ebc (rtl/micskew_logic.sv and its six blocks, the loss count while unlocked, the band ends and the centre that follows gated moves), extracted layout, with the run limited to two cores.
 
 | figure | value | corner |
 |---|---|---|
-| setup slack | 97.7 ps | slow (worst) |
-| setup slack | 215.9 ps | fast |
-| setup slack | 174.1 ps | typical |
-| hold slack | 60.3 ps | slow |
-| hold slack | 19.1 ps | fast (worst) |
-| hold slack | 36.1 ps | typical |
+| setup slack | 146.1 ps | slow (worst) |
+| setup slack | 238.1 ps | fast |
+| setup slack | 205.6 ps | typical |
+| hold slack | 64.5 ps | slow |
+| hold slack | 20.2 ps | fast (worst) |
+| hold slack | 38.6 ps | typical |
 | detailed-route violations | 0 | |
-| power | 0.254 mW | typical, 250 MHz |
+| power | 0.296 mW | typical, 250 MHz |
 
-The block has 4,544 standard cells besides fill and tap cells (300 of them flops and 301 tie cells), 526.8 µm² of them, on a 42.7 µm square die with the core at 32% after repair. The stock flow took 871 s on 4 cores, and the whole run used 1,567 s of CPU time.
+The block has 4,917 standard cells besides fill and tap cells (320 of them flops and 322 tie cells), 562.2 µm² of them, on a 44.6 µm square die with the core at 32% after repair. The estimate after the clock tree gave 145.0 ps of setup slack at the slow library. The stock flow took 609 s on 2 cores, and the whole run used 1,053 s of CPU time.
 
-The worst setup path at every library runs from ref_alive through the status read to `reg_rdata`, within the 1600 ps bound of the asynchronous inputs. The longest register-to-register path (`late_sync` to `since_move_q`) has 500.3 ps of slack at the slow library, from a separate OpenSTA session on the same layout (`report_checks` from all registers to all registers). The fast hold slack of 19.1 ps is just under the 20 ps repair margin, which is a repair target and not a limit.
+The worst setup path at every library runs from ref_alive through the status read to `reg_rdata`, within the 1600 ps bound of the asynchronous inputs. The fast hold slack of 20.2 ps lies on the reset synchroniser (`reset_meta` to `reset_n`), at the 20 ps repair margin, which is a repair target and not a limit. The register-to-register paths were not timed in a separate session for this run.
 
-Power is 32% clock tree, 37% combinational and 32% registers.
+Power is 37% clock tree, 34% combinational and 29% registers. The same estimate on the RTL of commit 0148e7a gave 0.254 mW (below), and a run on the single module before commit 1afb390 gave 0.258 mW with 317 flops (doc/logic.md). The split was proven equivalent to the single module of commit 1afb390 (doc/logic.md, Blocks), so the rise is that of the logic added in that commit, through synthesis. The flow was not run on commit 1afb390 itself.
 
-The same script on the RTL before these rules (`bash flow/run.sh` with MICSKEW_RTL pointing at a copy of rtl/micskew_logic.sv from commit e7634f4, 1,181 s of CPU) gave the figures below. The hand-off correction is most of the difference: 75 flops of correction table, 12 of registered steps and 13 for the hand-off under judgement.
+The run on the RTL of commit 0148e7a (sha1 7729d9c2d9, the lock at a reversal, the held moves and the hand-off correction) gave 97.7, 215.9 and 174.1 ps of setup slack and 60.3, 19.1 and 36.1 ps of hold slack at the slow, fast and typical libraries, 0 violations and 0.254 mW, with 4,544 cells besides fill and tap (300 flops), 526.8 µm², on a 42.7 µm square die. Its stock flow took 871 s on 4 cores and the whole run 1,567 s of CPU. The longest register-to-register path of that layout (`late_sync` to `since_move_q`) had 500.3 ps of slack at the slow library, from a separate OpenSTA session (`report_checks` from all registers to all registers).
 
-| figure | before | now |
+The same script on the RTL before the hand-off correction (`bash flow/run.sh` with MICSKEW_RTL pointing at a copy of rtl/micskew_logic.sv from commit e7634f4, 1,181 s of CPU) gave the figures below against those of commit 0148e7a. The hand-off correction is most of the difference: 75 flops of correction table, 12 of registered steps and 13 for the hand-off under judgement.
+
+| figure | e7634f4 | 0148e7a |
 |---|---|---|
 | setup slack, slow | 61.1 ps | 97.7 ps |
 | hold slack, fast | 19.4 ps | 19.1 ps |

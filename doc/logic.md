@@ -265,17 +265,15 @@ Case 7 from positions 1 and 2 failed with lock cleared 19 times in each ramp bef
 
 ### Layout
 
-The flow was run once on this RTL (`signoff sim signoff/micskew.toml flow --out /tmp/logicwork/flow/run`, which runs `bash flow/run.sh`, routed and extracted layout, doc/flow.md) with OpenROAD on two threads, and took 2,599 s of CPU.
+The flow was run once on the split RTL (`bash flow/run.sh` as the flow bench runs it, on commit 1210ebc, routed and extracted layout, doc/flow.md) with OpenROAD on two cores, and took 1,053 s of CPU.
 
 | figure | value | library |
 |---|---|---|
-| setup slack | +145.3 ps | slow (worst), on the path from ref_alive to `reg_rdata[1]` |
-| hold slack | +19.7 ps | fast (worst) |
+| setup slack | +146.1 ps | slow (worst), on the path from ref_alive to `reg_rdata[1]` |
+| hold slack | +20.2 ps | fast (worst), from `reset_meta` to `reset_n` |
 | detailed-route violations | 0 | |
-| power | 0.258 mW | typical, 250 MHz |
-| flops | 317 | |
-| cell area | 524.3 µm² | |
+| power | 0.296 mW | typical, 250 MHz |
+| flops | 320 | |
+| cell area | 562.2 µm² | standard cells besides fill and tap |
 
-The same flow on the RTL before this change (slew and no calibration check) gave +97.7 ps of setup slack, +19.1 ps of hold slack, 0 violations, 0.254 mW, 300 flops and 526.8 µm². The reset synchroniser, PRESET_K, k_found, the retry and the wait for calibration after a preset add flops, and the slew's arithmetic went, so the area is about the same. A run on an earlier RTL failed setup by 257.2 ps at the slow library before the hand-off steps were registered (doc/failures/logic_handoff_timing.md).
-
-The flow has not been run since the held moves moved to the edge of the swing. That change adds one flop (the one-bit hold flag gave way to a two-bit run count) and puts the edge comparators (the largest and smallest of four reversal codes, then a compare with the code) in front of the hold, which gates the next fine code. The figures above are from the RTL before it.
+The run before, on the single module before commit 1afb390 (`signoff sim signoff/micskew.toml flow`, 2,599 s of CPU), gave +145.3 ps of setup slack, +19.7 ps of hold slack, 0 violations, 0.258 mW, 317 flops and 524.3 µm². The band-end count adds two flops, and the centre that follows the gated moves, the re-expression of a preset with k and the longer stillness tests of the hand-off judgement add the rest of the logic. A run on an earlier RTL failed setup by 257.2 ps at the slow library before the hand-off steps were registered (doc/failures/logic_handoff_timing.md).

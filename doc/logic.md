@@ -205,7 +205,7 @@ A restart is counted when the state enters SEARCH other than for the search afte
 
 ### Fault
 
-tests/faults/logic_band_step.patch makes the search enter the next band at tap 10 instead of tap 6, in rtl/micskew_sequencer.sv, and the logic_bench row must fail with it. On a copy of commit 1210ebc (`git archive`, the patch, `make rtl`, `make -s logic-bench`) the bench gave 64 failures against 6 on the clean copy: 30 in the lock position sweep, 12 in the half-period presets, 10 in the cold starts, 2 in the table cold starts and 10 in the reference steps. signoff judges a fault against a row that passes without it, and the logic_bench row does not pass while the six misses below stand, so the faults check cannot pass until they are cleared. `signoff run signoff/micskew.toml --only faults` also runs every spec bench on the clean copy, so it was stopped after about a minute and the fault was run by hand as above.
+tests/faults/logic_band_step.patch makes the search enter the next band at tap 10 instead of tap 6, in rtl/micskew_sequencer.sv, and the logic_bench row must fail with it. On a copy of commit 1210ebc (`git archive`, the patch, `make rtl`, `make -s logic-bench`) the bench gave 64 failures against 6 on the clean copy: 30 in the lock position sweep, 12 in the half-period presets, 10 in the cold starts, 2 in the table cold starts and 10 in the reference steps, the six misses of the clean copy among them. signoff judges a fault against a row that passes without it, and the logic_bench row does not pass while the six misses below stand, so the faults check cannot pass until they are cleared. `signoff run signoff/micskew.toml --only faults` also runs every spec bench on the clean copy, so it was stopped after about a minute and the fault was run by hand as above.
 
 ### Results
 

@@ -2,7 +2,6 @@
 
 The loop logic (module `micskew_logic`, in rtl/ with one block a file) runs on lclk, the reference divided by 16, and makes one update a cycle. It reads the sampler decision `late` through two flops, searches for the coarse position one period long, calibrates k (fine codes in one coarse step), then tracks with the fine code and hands off to the tap at the ends of the fine range. Once locked it holds a two-code dither, and it learns the step of every tap boundary it hands off across. `rst_n` resets every flop asynchronously, and its release passes through a two-flop synchroniser on lclk, so the logic leaves reset at the second rising edge after `rst_n` rises and acts first at the third. The two ref_alive synchroniser flops are reset by `rst_n` directly and are also cleared by ref_alive.
 
-
 ## Blocks
 
 `micskew_logic` keeps the ports and only wires its blocks together. Each file holds one module, and each block's assertions sit beside the logic they guard (see Assertions).
@@ -147,7 +146,7 @@ tests/test_assertions.py shows each assertion firing. It copies rtl/ to a tempor
 | cal_fail_kept: leaving idle keeps cal_fail | every decision late until cal_fail, then the delay, CTRL written 0 and 1 | lock asserted with cal_fail |
 | code_on_falling_edge: the fine register takes the falling edge | cold start against the delay | codes changed while upd was high |
 
-`python3 -m pytest -q tests/test_assertions.py` ran its 18 tests (these 10 runs, the failure count of the bench and the equivalence script's refusal of an unknown commit) in 0.6 s on commit 58dd790.
+`python3 -m pytest -q tests/test_assertions.py` ran its 18 tests (the ten runs above, one that every patch has its run, six on the failure count of the bench and one on the equivalence script's refusal of an unknown commit) in 0.6 s on commit 58dd790.
 
 ## Code update
 

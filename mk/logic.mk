@@ -2,7 +2,7 @@ RTL_SOURCES   := $(sort $(wildcard rtl/*.sv))
 MODEL_SOURCES := model/micskew_line.sv model/micskew_sampler.sv model/micskew_div16.sv model/micskew_loop.sv
 LOGIC_BUILD   := build/logic
 
-.PHONY: rtl model-top logic-bench reset-test
+.PHONY: rtl model-top logic-bench reset-test logic-case
 
 # LINT AND COMPILE
 # read_slang defines SYNTHESIS, so the assertions are read again without it.
@@ -43,3 +43,14 @@ logic-bench: rtl $(LOGIC_BUILD)/logic_tb.vvp reset-test
 	@grep -q '^failures = [0-9]*$$' $(LOGIC_BUILD)/logic_tb.out || { echo "logic bench did not finish" >&2; exit 1; }
 	@grep -q '^cal_fail_flagged = [01]$$' $(LOGIC_BUILD)/logic_tb.out || { echo "logic bench did not finish" >&2; exit 1; }
 	@$(PYTHON) tools/logic_failures.py $(LOGIC_BUILD)/logic_tb.out
+
+# ONE CASE
+# The fault runs use this, so a slip is judged by the case that exercises it whatever the rest of the bench gives.
+logic-case: rtl $(LOGIC_BUILD)/logic_tb.vvp
+	@test -n "$(CASE)" || { echo "logic-case: set CASE to a case number" >&2; exit 1; }
+	@rm -f $(LOGIC_BUILD)/logic_cases.log
+	@vvp -n $(LOGIC_BUILD)/logic_tb.vvp +case=$(CASE) > $(LOGIC_BUILD)/logic_case.out
+	@grep -q '^checks [1-9][0-9]*,' $(LOGIC_BUILD)/logic_cases.log || { echo "logic-case: case $(CASE) ran no check" >&2; exit 1; }
+	@$(PYTHON) tools/logic_failures.py $(LOGIC_BUILD)/logic_case.out > $(LOGIC_BUILD)/logic_case.counted
+	@cat $(LOGIC_BUILD)/logic_case.counted
+	@grep -q '^failures = 0$$' $(LOGIC_BUILD)/logic_case.counted || { echo "logic-case: case $(CASE) failed"; exit 1; }

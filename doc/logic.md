@@ -182,7 +182,7 @@ Cases 1 to 10 use the parametric line (tt 100/12/0.8, ff 70/8/0.5 and ss 150/18/
 | 16 table presets | presets at 0.5 T and 1.5 T at 3.0 GHz and one fine code either side, with no k and with the tables' mean k, lock within 375 updates on the period a cold start finds, on each corner's tables (R19) | 36 presets |
 | 17 dither from lock | from the update that asserts lock, over 300 updates, the fine code high less low is at most 1 without noise (3.0, 4.0 and 5.0 GHz) and at most 2 with 0.3 ps rms sampler noise (4 GHz, seeds 21, 22 and 23), with lock held and no tap move, on each corner's tables (R17) | 18 starts |
 | 18 hand-off correction | at 4 GHz on each corner's tables, the period is ramped so that the lock point crosses the tap boundary away from the calibration taps up, down and up again (0.1 fine codes an update, a tenth of that within six codes of a hand-off point, held for 80 updates after each crossing). With the tables as measured every crossing shifts the fine code by exactly k and nothing is learned. With that boundary's step moved by +5 and by -5 fine codes, the first crossing shifts by k, and the second and third shift within one code of the step and hold lock (R22) | 9 starts, 27 crossings |
-| 19 reference steps | after lock, 3.0 to 4.6, 3.0 to 5.0, 5.0 to 3.0 and 4.0 to 3.8 GHz steps on each corner's tables assert lol, restart the search exactly once and relock within 375 updates on the period a cold start finds (R30, R38) | 12 steps |
+| 19 reference steps | after lock, 3.0 to 4.6, 3.0 to 5.0, 5.0 to 3.0 and 4.0 to 3.8 GHz steps on each corner's tables relock within 375 updates on the period a cold start finds, by tracking or after at most one restart (R30, R38, R46) | 12 steps |
 | 20 band-end presets | with no k, presets at band 1 tap 0 fine 32 with the lock point at position 9.5, and at band 0 tap 15 fine 32 with it at 15.5, lock within 375 updates with k within 2 codes, at tt, ff and ss (R40) | 6 presets |
 | 21 preset and ramps | presets 6 codes either side of the lock point at tap 10, with no k and with k 15, lock (with k within 20 updates and no tap move) and then hold lock through the ramps of case 7 with no lol and no restart (R31) | 4 presets |
 | 22 LOCK_CFG floors | 0 written to LOCK_CFG while locked at 4 GHz on the tt tables reads back 0x1808, and 2000 updates with 0.3 ps rms sampler noise (seed 31) give no lol, no tap move and no restart (R32) | 1 run |
@@ -204,7 +204,7 @@ A restart is counted when the state enters SEARCH other than for the search afte
 
 ### Fault
 
-tests/faults/logic_band_step.patch makes the search enter the next band at tap 10 instead of tap 6, in rtl/micskew_sequencer.sv, and the logic_bench row must fail with it. On a copy of commit 1210ebc (`git archive`, the patch, `make rtl`, `make -s logic-bench`) the bench gave 64 failures against 6 on the clean copy: 30 in the lock position sweep, 12 in the half-period presets, 10 in the cold starts, 2 in the table cold starts and 10 in the reference steps, the six misses of the clean copy among them. signoff judges a fault against a row that passes without it, and the logic_bench row does not pass while the six misses below stand, so the faults check cannot pass until they are cleared. `signoff run signoff/micskew.toml --only faults` also runs every spec bench on the clean copy, so it was stopped after about a minute and the fault was run by hand as above.
+tests/faults/logic_band_step.patch makes the search enter the next band at tap 10 instead of tap 6, in rtl/micskew_sequencer.sv. The fault runs `make -s logic-case CASE=2`, the lock position sweep alone, which must print `logic-case: case 2 failed`. signoff judges a fault only against a check that passes without it, and the whole bench keeps its listed misses (below), so the fault is aimed at the case that exercises the band change. On a copy of the merged tree (`git archive`, the patch, `make rtl`) case 2 gave 30 failures in 4 CPU-s, and 0 on the clean copy. `make logic-case` fails when CASE is not set or the case ran no check. The whole bench gave 64 failures with the patch on commit 1210ebc: 30 in the lock position sweep, 12 in the half-period presets, 10 in the cold starts, 2 in the table cold starts and 10 in the reference steps, the six misses of that commit among them.
 
 ### Results
 
@@ -212,14 +212,16 @@ Logic bench, model, all cases as above, on the split RTL of commit 1210ebc, whos
 
 | figure | value |
 |---|---|
-| failures | 6 of 1472 checks |
+| failures | 6 of 1472 checks (4 of 1675 once cases 24 to 30 joined, below) |
 | cal_fail_flagged | 1 |
 | reset_unknown_outputs | 0 |
 
-The six failures stay in the bench as listed misses. Each is a check written for the rules before commit 1afb390, and none is a limit of the specification:
+The six failures were checks written for the rules before commit 1afb390, and none is a limit of the specification:
 
 - Cases 5 and 14 ask for lock to clear within 15 updates of the 3.0 to 5.0 GHz step and of the 4.0 to 3.8 GHz step. It clears after 25 updates in all three, because the locked centre now follows the gated moves of a run (doc/failures/logic_ramp_lock.md).
-- Case 19 asks for a restart with lol after each step. After the 4.0 to 3.8 GHz step at tt, ss and ff the code is tracked to the new lock point within the 24 decisions that the loss count now waits for after lock clears, so the loop relocks there on the first period at 51, 46 and 48 updates, with no lol and no restart.
+- Case 19 asked for a restart with lol after each step. After the 4.0 to 3.8 GHz step at tt, ss and ff the code is tracked to the new lock point within the 24 decisions that the loss count now waits for after lock clears, so the loop relocks there on the first period at 51, 46 and 48 updates, with no lol and no restart. Design review R46 names that outcome, so the check now asks for at most one restart, and the period check of the case stands.
+
+The three checks of cases 5 and 14 stay in the bench as listed misses (signoff/pending). A ramp at the rate of the gated moves and a step give the same decisions until the override ends the skipping, so a centre that follows such a ramp cannot tell a step before then, and lock clears 3 + 6 x 3 updates plus the stray margin after a step. No attempt was made beyond the rule of doc/failures/logic_ramp_lock.md.
 
 On the RTL of commit ef7d3d0 the same bench gave 0 failures. Besides those six, only these figures moved: the relock after the steps of cases 5, 14 and 19 that restart the search comes 25 to 30 updates later, the 4.0 to 3.8 GHz step of case 14 relocks 105 updates sooner, and the first crossings of case 18 with a step error no longer clear lock.
 
@@ -327,7 +329,31 @@ The 22 files in tests/cases/mismatch_tables (tt_nominal.txt, tt_seed1.txt to tt_
 
 Case 25 runs all ten seeds at all three frequencies, because its 66 runs take about 30 CPU-s and the whole bench then stays near 2.3 CPU-minutes. It runs without sampler noise so that its misses come from the line and the logic alone, and case 24 covers the noise.
 
-### Results on the present logic
+### Results
+
+`make -s logic-bench` on the merged tree (split RTL of commit 28c5f20 with cases 24 to 30, model) gave failures 4 of 1675 checks, cal_fail_flagged 1 and reset_unknown_outputs 0, with no RTL or model assertion fired. Three are the step checks of cases 5 and 14 (above). The fourth is case 25 on the tt mismatch tables at 3.0 GHz, where seed 10 reached a peak locked error of 3.65 ps (6.6 fine steps) against 6 fine steps (3.30 ps). The other nine seeds there stayed within 2.54 ps, and the run was not probed further. Every run of cases 24 and 25 held lock with no lol and no restart.
+
+| case 24, six seeds with 0.3 ps rms noise | 3.0 GHz | 4.0 GHz | 5.0 GHz |
+|---|---|---|---|
+| tt, peak locked error | 2.16 ps | 1.80 ps | 2.27 ps |
+| ss | 2.15 ps | 1.76 ps | 2.09 ps |
+| ff | 2.08 ps | 1.75 ps | 1.70 ps |
+
+| case 25, peak locked error | 3.0 GHz | 4.0 GHz | 5.0 GHz |
+|---|---|---|---|
+| tt nominal table | 1.93 ps | 1.63 ps | 1.84 ps |
+| tt, ten seeds | 3.65 ps (miss) | 2.48 ps | 2.57 ps |
+| ss nominal table | 2.68 ps | 1.44 ps | 1.69 ps |
+| ss, ten seeds | 3.27 ps | 3.39 ps | 2.85 ps |
+
+- Case 26 held lock through the -10% ramp at every corner. The preset with k at band 0 tap 15 loaded at band 1 tap 5, locked at update 18 or 19, and the peak locked error was 1.20, 1.64 and 0.89 ps (tt, ss, ff).
+- Case 27 at the line ends (band 3 tap 15 and band 0 tap 0) cleared lock 9 to 17 updates after the step, with the code pinned at fine 63 or 0, then raised lol, restarted once and relocked 148 to 241 updates after the step. At band 0 tap 15 the preset loaded at band 1 tap 6, so the step was tracked: lock cleared 32 to 34 updates after it and relocked 46 to 58 updates after it with no lol, on the same period. The check for lol at that point was dropped, since the point is no longer a limit.
+- Case 28 relocked on the period a cold start finds after every step, 143 to 237 updates after it, each time through one restart with lol.
+- Case 29 locked every preset and held lock through the ramps.
+- Case 30 locked 161 updates after the enable with STATUS lock 1 and cal_fail 0, and never showed lock with cal_fail.
+
+### Results on the rules before commit 1afb390
+
 
 `make logic-bench` at commit 11bcdb2 (model, RTL as at ef7d3d0) gave failures 82, that is 42 of its 1678 checks and 40 model assertions, all of the assertions in case 30. cal_fail_flagged was 1 and reset_unknown_outputs 0. Cases 1 to 23 had no failure. The make target took 135.6 CPU-s on one thread, with the lint, compile and reset test, on the 8-core machine of this run with little else running. The bench as it was before cases 24 to 30 took 74.4 CPU-s of vvp on the same machine, so the new cases add about 62 CPU-s. The 3.3 CPU-minutes of the `logic` bench in CI came from a loaded machine, so about 6 CPU-minutes there is an estimate from the same ratio.
 

@@ -450,6 +450,47 @@ corner on line commit 13acf72 (schematic), the logic figures from the logic benc
        (doc/failures/line_fine_bank_decode.md).
      - The change run prints the late bank's settling against the falling edge at n5
        (late_margin_ps).
+   * - R46
+     - The loss run counted while lock was asserted, and a locked loop follows a ramp at one code every
+       three updates with every decision of one sign, so case 7's ramps restarted the search with lock
+       high, at ss 4.25 and 5.0 GHz without noise and in up to four of six seeds with 0.3 ps rms
+       sampler noise.
+     - A search from band 0 with lock asserted
+     - The loss run counts 24 decisions of one sign only while lock is clear, from every entry to
+       tracking. The locked centre is widened in the direction of a run by its acted moves, up to
+       six, so it follows a ramp of one code every three updates, and a hand-off is learned only from
+       a dither still over three cycles (doc/logic.md, doc/failures/logic_ramp_lock.md).
+     - Logic bench case 24: case 7's ramps on the tt, ss and ff tables at 3.0, 4.0 and 5.0 GHz with
+       0.3 ps rms noise over six seeds, with no lock drop, lol or restart and peak locked errors of
+       1.70 to 2.27 ps (model). A step now clears lock 25 updates after it against the bench's 15
+       (cases 5 and 14, listed misses in signoff/pending).
+   * - R47
+     - With t_fine 2.4 ps the loop ended in cal_fail, and after CTRL was written 0 then 1 with t_fine
+       mended it locked with cal_fail still high.
+     - Lock reported with cal_fail
+     - Leaving idle clears cal_fail, as the restart strobe does. An assertion in the tracking block
+       fires on lock with cal_fail.
+     - Logic bench case 30: lock at update 161 after the enable with STATUS cal_fail 0 and no update
+       with both. tests/test_assertions.py fires the assertion under a deliberate bug.
+   * - R48
+     - A mutant that calibrates at the preset's own band and tap passed case 20, locking at band
+       ends with no room for drift.
+     - A preset locks with no room for drift
+     - None needed in the logic.
+     - Logic bench case 29: case 20's six presets, then case 7's ramps with their checks, all held.
+   * - R49
+     - The logic was one 1030-line module with no assertion, and one always_comb assigned about 45
+       signals.
+     - No place for the monitor sequencer, invariants checked only in the model
+     - micskew_logic wires micskew_sync, micskew_registers, micskew_sequencer (sequencer and search),
+       micskew_calibration, micskew_tracking and micskew_handoff, one module a file. Assertions sit
+       beside the logic they guard: no code wrap and no tap jump, no band change outside the search
+       and the re-expression, never cal_fail with lock, no code change while upd is high.
+     - tools/logic_equiv.py proved the split equal to the single module of commit 1afb390 in Yosys
+       (352 bit pairs). tests/test_assertions.py fires each assertion under its own deliberate bug
+       in a copy of rtl/, and none on the clean RTL. The reset test gives 0 unknown outputs, and the
+       flow on the split logic gave +146.1 ps setup, +20.2 ps hold and no route violation
+       (doc/flow.md).
    * - R50
      - The README said every figure came from the schematic unless it said model, but locked,
        static_phase_error and locked_dither come from the settling run, with the line and div16
@@ -487,6 +528,42 @@ corner on line commit 13acf72 (schematic), the logic figures from the logic benc
        tap 0. ref_alive will drive the same pin once it is built.
      - The line bench's reset run starts with every row and column enable off and rst high, and
        after rst falls the line gives tap 0's settled delay (doc/line.md, Results).
+   * - R53
+     - The line's 10-seed run gave hand-off errors up to 2.27 ps at tt and 3.30 ps at ss, and a
+       ramp crosses one or two hand-offs each way, while case 7 ran on equal-step tables.
+     - Lock drops while locked
+     - A hand-off moves the locked centre by the step it uses, k with the learned correction of
+       that boundary, and the centre that follows gated moves takes up what is left
+       (doc/logic.md, Hand-off correction).
+     - Logic bench case 25: case 7's ramps on tables with each seed's tap steps from
+       ``make line-mismatch`` at tt and ss, 3.0, 4.0 and 5.0 GHz, with no lock drop, lol or restart.
+       At tt 3.0 GHz seed 10 reached a peak locked error of 3.65 ps against 6 fine steps (listed
+       miss).
+   * - R54
+     - At tap 15 fine 63 no hand-off is possible, so a locked centre that follows the code never
+       clears and the loss count, which waits for a clear, never runs.
+     - Lock asserted with the edge drifting away
+     - L + 1 = 4 decisions in a row that push past a band end (tap 15 fine 63, tap 0 fine 0) clear
+       lock, so the loss count runs.
+     - Logic bench case 27: at the line ends the step clears lock 9 to 17 updates after it, and the
+       loop raises lol and relocks after one restart. Case 26: a preset with k at band 0 tap 15
+       under a -10% ramp holds lock, peak error 0.89 to 1.64 ps.
+   * - R55
+     - A preset with k kept its band end, and one without k changed band at its first reversal,
+       outside the search.
+     - A preset with no room for drift, or a band change the assertion forbids
+     - The position is re-expressed in the band that leaves three taps on either side at every entry
+       to tracking, at the load of a preset with k too. The band-change assertion allows only the
+       search and the re-expression.
+     - Logic bench cases 26 and 27: the band 0 tap 15 presets with k load at band 1 tap 5 or 6.
+       tests/test_assertions.py fires the band assertion under a deliberate bug.
+   * - R56
+     - Between calibration and the first lock a 3.0 to 4.6 GHz step could pin the code at a band end
+       with lock, lol and cal_fail low for good.
+     - No recovery, or a lock on the second period
+     - The loss count runs from every entry to tracking while lock is clear, with R54's rule.
+     - Logic bench case 28: the step 5 and 20 updates after calibration at tt, ss and ff relocks on
+       the period a cold start finds after one restart with lol.
    * - R57
      - Five recorded attempts cut benches against a CI budget read from runs beside other loads. A
        clean-clone ``.ci/run`` of commit c096a55 on a quiet 8-core machine (Intel Xeon at 2.6 GHz,

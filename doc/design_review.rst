@@ -555,7 +555,7 @@ corner on line commit 13acf72 (schematic), the logic figures from the logic benc
      - The position is re-expressed in the band that leaves three taps on either side at every entry
        to tracking, at the load of a preset with k too. The band-change assertion allows only the
        search and the re-expression.
-     - Logic bench cases 26 and 27: the band 0 tap 15 presets with k load at band 1 tap 5 or 6.
+     - Logic bench cases 26 and 27: the band 0 tap 15 presets with k load at band 1 tap 5.
        tests/test_assertions.py fires the band assertion under a deliberate bug.
    * - R56
      - Between calibration and the first lock a 3.0 to 4.6 GHz step could pin the code at a band end

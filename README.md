@@ -28,7 +28,7 @@ real-number SystemVerilog block models around that same logic.
 | rx, coarse line, tap_buf, band_mux, tap_mux, fine_stage, fine_decode, code_latch, line_sync, out_buf | cells/, spice/dll_line.sp | doc/line.md |
 | pd, tspc_div2, div16, dll level, closed-loop deck | cells/, spice/dll.sp, spice/div16.sp, benches/loopdeck.py | doc/loop.md |
 | settling run of the two-run form | tb/cosim/settle_*.sv, benches/settledeck.py | doc/settle.md |
-| logic | rtl/micskew_logic.sv | doc/logic.md |
+| logic (micskew_logic wiring synchronisers, registers, sequencer and search, calibration, tracking, hand-off) | rtl/ | doc/logic.md |
 | model and its fit | model/, tools/fit.py, tools/agreement.py, benches/loop.py | doc/model.md |
 | monitor | cells/, spice/opd.sp, spice/vernier.sp, spice/monitor.sp, tools/histogram.py | doc/monitor.md |
 | supply-induced jitter | benches/supply.py | doc/supply.md |
@@ -106,9 +106,11 @@ latched two stages after tout, so the tap select switches while both taps are lo
 is 107.5, 148.3 and 81.3 ps (tt, ss, ff), and reset sets the select to tap 0 without a clock
 (doc/line.md).
 
-The logic restarts the search after 24 decisions of one sign at any time after a lock or a
-preset, takes k with a preset through PRESET_K, checks every calibration against f1 and retries
-once, clamps LOCK_CFG and synchronises the release of rst_n (doc/logic.md).
+The logic holds lock through ramps of one code every three updates: the loss run counts 24
+decisions of one sign only while lock is clear, from every entry to tracking, and a code pinned at a
+band end clears lock after four decisions that push past it. A preset with k is re-expressed into
+the band that leaves three taps on either side, and leaving idle clears cal_fail. Each block of the
+logic is its own module with its assertions beside it (doc/logic.md).
 
 ## Tools
 

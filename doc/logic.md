@@ -352,6 +352,8 @@ Case 25 runs all ten seeds at all three frequencies, because its 66 runs take ab
 - Case 29 locked every preset and held lock through the ramps.
 - Case 30 locked 161 updates after the enable with STATUS lock 1 and cal_fail 0, and never showed lock with cal_fail.
 
+The model bench at ss (`signoff sim signoff/micskew.toml model --corner ss`, on the merged tree of commit 63b545f, block runs on the schematic, lock time from the model) gave lock_time_us 0.924 at wire_scale 1 and 0.7693 at wire_scale 2, the figures of the clean-clone CI run of ef7d3d0 on the single module, with fit_t_fine_ps 0.7923 and fit_t_coarse_ps 14.59. Its block runs took 269 and 241 CPU-s.
+
 ### Results on the rules before commit 1afb390
 
 

@@ -1007,6 +1007,13 @@ tap 12 fine 28 and band 0 tap 5 fine 38), ten seeds each, schematic, 28 to 52 CP
 | hand-off error at any tap, worst seed | 2.27 ps | 3.30 ps (4.2 fine codes) |
 | clk_out duty cycle at the lock codes | 48.8 to 52.0% | 46.9 to 51.4% |
 
+On the row-swap line (commit ef7d3d0, nominal tables from the clean-clone CI run of that commit,
+lock codes band 0 tap 12 fine 29 at tt and band 0 tap 5 fine 39 at ss, schematic) the same target
+gave a step standard deviation of 0.436 and 0.630 ps, steps of 9.53 to 11.87 and 13.01 to 16.32 ps,
+and a worst hand-off error of 1.419 and 1.615 ps at the lock tap and 1.928 and 2.696 ps at any tap
+(tt, ss). The table above is from the line before the row swap. The logic bench's mismatch tables
+come from this run (doc/logic.md).
+
 A k calibrated at one tap is therefore off by several fine codes at the next, as in the hand runs
 of the mismatch section above (design review R22). Before the fine stage rework and the larger rx
 the same run gave the same coarse steps and a duty cycle of 47.7 to 53.3% at tt and 45.9 to 53.2%

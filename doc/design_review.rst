@@ -84,7 +84,11 @@ and the item is listed in ``signoff/pending``.
      - Blocks a safe product
      - A ref_alive leaf clears lock and sets lol asynchronously; the search restarts when the
        reference returns.
-     - Logic bench: a stopped reference clears lock and sets lol, and the search restarts (model). The ref_alive leaf and its transistor bench are not built yet and are pending.
+     - Logic bench: a stopped reference clears lock and sets lol, and the search restarts (model).
+       The ref_alive bench (schematic) stops the reference for 30 ns at 3.0 and 5.0 GHz at tt, ss
+       and ff: ref_alive falls 16.1 to 25.7 ns after the last edge and rises within 0.56 ns of the
+       first edge back, with no fall while the reference runs (doc/ref_alive.md). The loop deck
+       and the line's reset do not use the leaf yet (pending ref_alive).
    * - S1
      - Code bits leave the logic on lclk with tens of ps of skew and cross to the line's clock with no
        common enable, so a latch could close between the bits of a hand-off (0111 to 1000).

@@ -31,6 +31,7 @@ real-number SystemVerilog block models around that same logic.
 | logic (micskew_logic wiring synchronisers, registers, sequencer and search, calibration, tracking, hand-off) | rtl/ | doc/logic.md |
 | model and its fit | model/, tools/fit.py, tools/agreement.py, benches/loop.py | doc/model.md |
 | monitor | cells/, spice/opd.sp, spice/vernier.sp, spice/monitor.sp, tools/histogram.py | doc/monitor.md |
+| ref_alive (reference presence) | cells/ref_alive.sch, benches/ref_alive.py | doc/ref_alive.md |
 | supply-induced jitter | benches/supply.py | doc/supply.md |
 | logic layout | flow/ | doc/flow.md |
 

@@ -1,6 +1,6 @@
 # Reference activity detector
 
-lclk is the reference divided by 16, so the logic stops when the reference stops and would hold lock high with no sample clock (design review R12). ref_alive watches rx's output and falls about 20 ns after the last reference edge (16 to 26 ns over the corners). The architecture has the logic take it as an asynchronous clear of lock and set of lol, and restarts the search once it rises again. It also sets the row and column latches of the tap mux to tap 0 (R52). The leaf is drawn in cells/ref_alive.sch, on the kit's BSIM-CMG devices, 30 transistors in all.
+lclk is the reference divided by 16, so the logic stops when the reference stops and would hold lock high with no sample clock (design review R12). ref_alive watches rx's output and falls about 20 ns after the last reference edge (16 to 26 ns over the corners). In the architecture the logic takes it as an asynchronous clear of lock and set of lol and restarts the search once it rises again, and it also sets the row and column latches of the tap mux to tap 0 (R52). Neither connection is made yet: the closed-loop deck, the settling run and the logic bench take an ideal ref_alive, and the line's rst pin is tied low there (signoff/pending, ref_alive). The leaf is drawn in cells/ref_alive.sch, on the kit's BSIM-CMG devices, 30 transistors in all.
 
 | port | direction | meaning |
 |---|---|---|

@@ -285,6 +285,35 @@ too, so doc/settle.md gives the same figure for it.
 Every run below is a transistor run of the schematic with the logic in d_cosim, except where a
 figure says model or settling run.
 
+### Whole loop on the row-swap line and the split logic
+
+`make -j3 loop-whole` ran in a worktree at commit dac586c: the row-swap line of ef7d3d0, which
+this landing keeps, and the logic of 1afb390, the single module with the drift and band-end rules.
+tools/logic_equiv.py proved the split logic of this landing equal to it (doc/logic.md), so the run
+stands for the landed logic. Every block was on transistors with the logic in d_cosim at 250 ps
+(schematic). The machine ran the logic bench, the model bench at ss and the ref_alive bench's decks
+beside it.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| preset, k | band 0 tap 12 fine 29, k 20 | band 0 tap 5 fine 39, k 17 | band 1 tap 9 fine 33, k 19 | |
+| locked | 1 | 1 | 1 | 1 |
+| phase_error_ps | 0.7359 | 1.011 | 0.5812 | at most 3 |
+| model_agreement (agreement_pct) | 2.144 | 8.362 | 111.4 | at most 20 |
+| power_mw | 0.4217 | 0.3835 | 0.498 | at most 1.2 at tt |
+| dither_codes | 1 | 1 | 2 | at most 2 |
+| alternate_edge_ps | 0.00031 | 0.00048 | 0.00131 | at most 0.05 |
+| sampler_error_ps | -0.0035 | 0.0077 | -0.1742 | budget 0.5 |
+| simulated, dither window | 120 ns, 86.9 to 110.9 ns | 120 ns, 87.0 to 110.9 ns | 164 ns, 106.9 to 154.9 ns | |
+| whole loop deck CPU | 2934 s | 2717 s | 4157 s | |
+| verdict | PASS | PASS | FAIL (model_agreement) | |
+
+- The loop locked at every corner and held lock to the end. The agreement now meets its row at tt
+  and ss, where the run of commit 0309428 gave 105.2% and 68.92%, and misses at ff, where that run
+  gave 5.65%. The mechanism is the one of doc/failures/loop_short_turn.md: a code near the
+  threshold turns one code away from the model. It was not probed on this run.
+- The bench took 56, 52 and 77 CPU-minutes a corner in all, 81 minutes side by side.
+
 ### Row-swap tap select at ss, commit b685fc0
 
 `signoff sim signoff/micskew.toml loop --corner ss --at wire_scale=1 --out /tmp/loop_ss` on the
@@ -305,7 +334,7 @@ settling run's line take it one edge later to match.
 
 The bench took 2517 CPU seconds (42 minutes), of which the short run's deck took 1502 s on the
 1417-device deck. Against the ss run of commit cb52107 (agreement 9.76%, phase error 1.348 ps),
-lock and dither are unchanged. `make loop-whole` has not been run on this line.
+lock and dither are unchanged. `make loop-whole` ran on this line later (above).
 
 ### Shorter block holds and the booted settling run, commit cb52107
 
@@ -715,9 +744,9 @@ fourth settled edge (doc/model.md).
   machine (doc/failures/loop_bench_budget.md).
 - The model bench took 4.6 to 5.3 CPU-minutes a corner in the same run, within 8 (doc/model.md).
 - `make loop-whole` ran at tt, ss and ff on the delay path and logic of commit 0309428 and locked at
-  every corner; its whole-run agreement misses at tt (105.2%) and ss (68.92%), where a code lies
-  within 0.16 code of the threshold at 4.0 GHz (below). It has not been run on the row-swap tap
-  select.
+  every corner; its whole-run agreement missed at tt (105.2%) and ss (68.92%), where a code lies
+  within 0.16 code of the threshold at 4.0 GHz (below). On the row-swap line and the split logic
+  it met agreement at tt (2.144%) and ss (8.362%) and missed at ff (111.4%).
 - The loop bench runs its wire-doubled twin at tt in CI, and the locked limits list the twin's rows
   beside the base rows, so signoff starts it with them. In the CI run of ef7d3d0 the twin locked
   with phase error 1.075 ps, agreement 11.62% at 249.9 ps and power 0.5345 mW (schematic). Each `make loop-whole-CORNER` ends with the

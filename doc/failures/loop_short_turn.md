@@ -62,3 +62,13 @@ nearest the sampler's offset sat 0.25 ps above it at tt (fine 27, +0.33 ps again
 ps above it at ss (fine 36) and 0.15 ps above it at ff (fine 30), so the in-loop threshold would
 have to move by that much before a decision turned again. model_agreement meets its limit at tt
 and ss in these runs, on the same 20% and the same window.
+
+## Whole loop on the row-swap line
+
+`make -j3 loop-whole` on commit dac586c (row-swap line, drift-rule logic, schematic, doc/loop.md)
+gave agreement_pct 2.144 at tt and 8.362 at ss, within the 20% of model_agreement, and 111.4 at ff,
+over 21 updates from the update before the first move to one after the third turn. In the run of
+commit 0309428 the misses were at tt and ss and ff met its row. The ff run started at band 1 tap 9
+fine 33 with k 19 and dithered over two codes, against one at tt and ss. Which update the
+transistor loop turned at against the model was not read from this run, so the cause is taken to be
+the one above and is not confirmed. loop_whole_agreement stays pending.

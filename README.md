@@ -56,10 +56,9 @@ from these runs:
   250.1 ps at tt, ss and ff in the run of ef7d3d0).
 - The sampler seeds are pd alone on transistors, with the loop's edges replayed at its pins, over
   30 mismatch seeds inside the loop bench's fit.
-- The whole loop is `make -j3 loop-whole` on commit 0309428 (tt from `make loop-whole-tt` on commit
-  8955e88), every block on transistors with the logic in d_cosim at 250 ps, until one whole dither
-  cycle after lock. It is not a CI run, and it ran on the line before the row-swap tap select
-  (doc/loop.md).
+- The whole loop is `make -j3 loop-whole` on commit dac586c (the row-swap line and the drift-rule
+  logic, which the landed split logic equals), every block on transistors with the logic in
+  d_cosim at 250 ps, until one whole dither cycle after lock. It is not a CI run (doc/loop.md).
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -79,7 +78,7 @@ from these runs:
 | locked_dither (loop.dither_codes, project row) | <= 2 | 1 | 1 | 2 | settling run, over whole dither cycles |
 | model_agreement (loop.agreement_pct) | <= 20% | 1.96 | 9.19 | 7.57 | short run against the model, at the period of the short run (250.0, 250.1 and 250.1 ps) |
 | alternate_edge (loop.alternate_edge_ps, project row) | <= 0.05 ps | 0.0003 | 0.0001 | 0.0009 | short run, while the preset codes stand (updates 0 to 3) |
-| power_locked (loop.power_mw) | <= 1.2 mW | 0.417 (short run); 0.4180 locked (whole loop) | 0.379 (short run); 0.3806 locked (whole loop) | 0.492 (short run); 0.4912 locked (whole loop) | short run over updates 0 to 2, with the preset codes standing before lock asserts; whole loop over whole dither cycles after lock, on the line of commit 0309428 |
+| power_locked (loop.power_mw) | <= 1.2 mW | 0.417 (short run); 0.4217 locked (whole loop) | 0.379 (short run); 0.3835 locked (whole loop) | 0.492 (short run); 0.498 locked (whole loop) | short run over updates 0 to 2, with the preset codes standing before lock asserts; whole loop over whole dither cycles after lock |
 | lock_time (model.lock_time_us) | <= 2 us | 1.180 | 0.924 | 1.329 | model bench: block models around the RTL in Icarus (model), on the line tables of its own block run, at 3.0 GHz |
 | monitor_error (monitor.error_ps) | <= 2 ps | 0.602 | 0.598 | 0.452 | monitor bench on transistors, a 4 GHz clock whose period alternates by 8 ps either way |
 | monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 | 0.048 | 0.228 | monitor bench on transistors, phase mode on known skews |
@@ -127,8 +126,8 @@ reason.
 
 The main job, the whole closed loop on transistors at the typical corner (from three codes off with
 the fitted k in the preset, mon_in held idle, until one whole dither cycle after lock). It prints
-the loop's progress and took 133 CPU-minutes on one core, with the machine loaded, on the line
-and logic of commit 0309428 (doc/loop.md):
+the loop's progress and took 56 CPU-minutes on one core on commit dac586c, with other runs on the
+machine (doc/loop.md):
 
     make all && make loop-whole-tt
 
@@ -136,13 +135,13 @@ It ends with one verdict line from tools/loop_verdict.py, which holds the run's 
 every loop row at wire_scale 1 at tt, the locked limits' and the project's own (lock_typical,
 lock_corners, static_phase_error, model_agreement, power_locked, locked_dither, alternate_edge).
 A stretch row is printed and does not fail. The target fails when signoff sim failed, a figure
-is missing or unreadable, or a figure misses its row. The last recorded run at tt (commit 8955e88)
-gave agreement_pct 105.2% against 20%, so its verdict would fail on model_agreement, which is
-pending (loop_whole_agreement).
+is missing or unreadable, or a figure misses its row. The last recorded run at tt (commit dac586c)
+passed, with agreement_pct 2.144%.
 
-`make -j3 loop-whole` runs tt, ss and ff side by side (100 and 110 CPU-minutes at ss and ff on
-commit 0309428), lets every corner finish, writes build/loop-whole/figures.txt with a verdict for
-each corner, and fails when any corner fails.
+`make -j3 loop-whole` runs tt, ss and ff side by side (52 and 77 CPU-minutes at ss and ff, 81
+minutes in all, on commit dac586c), lets every corner finish, writes build/loop-whole/figures.txt
+with a verdict for each corner, and fails when any corner fails. On that commit ss passed and ff
+failed on model_agreement (111.4%, pending loop_whole_agreement).
 
 The tests (netlists, RTL lint and compile, and the unit tests of every measurement the project writes):
 

@@ -7,7 +7,7 @@ LOOP_VERDICT = $(PYTHON) tools/loop_verdict.py
 .PHONY: loop-whole $(LOOP_WHOLE_CORNERS:%=loop-whole-%) $(LOOP_WHOLE_CORNERS:%=loop-whole-run-%)
 
 # WHOLE LOOP ON TRANSISTORS
-# 46 to 67 CPU-minutes a corner, so it is run by hand once per change of the delay path or the
+# 52 to 77 CPU-minutes a corner, so it is run by hand once per change of the delay path or the
 # logic, never by CI. Each corner is its own signoff sim with one ngspice at a time, and
 # make -j3 loop-whole runs the three corners side by side. The run of a corner always succeeds
 # so that the others finish and every figure is collected. The verdict of each corner, its

@@ -37,9 +37,10 @@ real-number SystemVerilog block models around that same logic.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit ef7d3d0 (AMD EPYC, 8
+The figures below come from the clean-clone run of `.ci/run` on commit 28ebd3f (AMD EPYC, 8
 cores, empty HOME, nothing else running on the machine), read from each bench's log in
-build/signoff/micskew/spec, except where a cell names another run. That run ended SIGNOFF PASS. The run column says which run gave each figure and what stood in it. A run on transistors is
+build/signoff/micskew/spec, except where a cell names another run. That run ended SIGNOFF OPEN,
+with logic_bench open on its four listed misses (signoff/pending). The run column says which run gave each figure and what stood in it. A run on transistors is
 of the schematic (transistor netlists of the xschem leaves, no layout).
 
 The closed loop runs in the specification's two-run form at every corner, and its figures come
@@ -53,7 +54,7 @@ from these runs:
   the threshold with the fitted k in the preset, through the update after its first turn. It runs
   at the period of the short run, 250 ps moved by up to half a fine step so that the threshold lies
   between two codes. The bench prints that period as short_period_ps in its log (250.0, 250.1 and
-  250.1 ps at tt, ss and ff in the run of ef7d3d0).
+  250.1 ps at tt, ss and ff in the run of 28ebd3f).
 - The sampler seeds are pd alone on transistors, with the loop's edges replayed at its pins, over
   30 mismatch seeds inside the loop bench's fit.
 - The whole loop is `make -j3 loop-whole` on commit dac586c (the row-swap line and the drift-rule
@@ -83,19 +84,21 @@ from these runs:
 | monitor_error (monitor.error_ps) | <= 2 ps | 0.602 | 0.598 | 0.452 | monitor bench on transistors, a 4 GHz clock whose period alternates by 8 ps either way |
 | monitor_phase (monitor.phase_error_ps, stretch) | <= 2 ps | 0.925 | 0.048 | 0.228 | monitor bench on transistors, phase mode on known skews |
 | monitor_power (monitor.power_mw, stretch) | no limit | 0.253 | | | monitor bench on transistors, running at 4 GHz |
-| logic_power (flow.power_mw, stretch) | no limit | 0.271 | | | flow estimate, routed logic |
-| power_monitor_total_mw (goal) | <= 2.0 mW | 0.941 (loop 0.417, logic 0.271, monitor 0.253) | | | sum of the short run, the flow estimate and the monitor bench |
-| flow_setup_slack, flow_hold_slack, flow_violations | >= 0, >= 0, 0 | +100.8 ps, +19.8 ps, 0 | | | flow, routed and extracted logic |
-| logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 0 of 1472, 1, 0 | | | logic bench and reset test, RTL around the block models in Icarus (model) |
+| logic_power (flow.power_mw, stretch) | no limit | 0.296 | | | flow estimate, routed logic |
+| power_monitor_total_mw (goal) | <= 2.0 mW | 0.966 (loop 0.417, logic 0.296, monitor 0.253) | | | sum of the short run, the flow estimate and the monitor bench |
+| flow_setup_slack, flow_hold_slack, flow_violations | >= 0, >= 0, 0 | +146.1 ps, +20.2 ps, 0 | | | flow, routed and extracted logic |
+| logic_bench, logic_cal_fail, logic_reset | 0, 1, 0 | 4 of 1675 (pending), 1, 0 | | | logic bench and reset test, RTL around the block models in Icarus (model) |
+| ref_alive_stop, ref_alive_stop_max (ref_alive.stop_min_ns, stop_max_ns, project rows) | >= 5 ns, <= 40 ns | 19.38, 19.43 | 25.63, 25.68 | 16.14, 16.24 | ref_alive bench: rx and the leaf on transistors, the reference stopped for 30 ns at 3.0 and 5.0 GHz |
+| ref_alive_return, ref_alive_drops (project rows) | <= 2 ns, 0 | 0.562, 0 | 0.294, 0 | 0.549, 0 | ref_alive bench |
 
-In that run the benches took 279.7 CPU-minutes (flow 18.5 with its four threads) and the whole of
-CI 45 minutes, against a budget of 60 minutes on 8 cores and about 420 CPU-minutes. No bench took
-more than 25.0 CPU-minutes at a corner (loop 21.8 to 25.0, line 14.6 to 19.9, model 4.6 to 5.3,
-monitor 4.7 to 6.3, supply 5.5 and 7.6, logic 1.1, faults 2.0). Not yet in that figure are the
-ref_alive bench, the jitter estimate, the monitor sequencer and two faults. Earlier figures of 67
+In that run the benches took 292.8 CPU-minutes (flow 17.7 with its four threads) and the whole of
+CI 48 minutes, against a budget of 60 minutes on 8 cores and about 420 CPU-minutes. No bench took
+more than 26.2 CPU-minutes at a corner (loop 23.3 to 26.2, line 15.0 to 20.9, model 4.2 to 5.7,
+monitor 4.6 to 6.1, supply 6.3 and 7.3, ref_alive 0.5, logic 2.4, faults 2.4). Not yet in that
+figure are the jitter estimate, the monitor sequencer and two faults. Earlier figures of 67
 minutes and 459 CPU-minutes came from runs beside other loads (doc/failures/ci_budget.md).
 
-The wire-doubled rows ran in the same run. The loop's twin at tt met every wire-doubled loop row
+The wire-doubled rows ran in the same run, with the figures of the run of ef7d3d0. The loop's twin at tt met every wire-doubled loop row
 (locked 1, phase error 1.075 ps, agreement 11.62%, power 0.5345 mW). At ss fine_step_wire2 misses
 (1.621 ps against 1.5, pending) and code_transition_wire2 is met (0.149 ps). supply_jitter_wire2
 is 4.32 ps at ss, lock_time_wire2 0.77 to 1.23 us (model) and monitor_error_wire2 0.282 ps at tt

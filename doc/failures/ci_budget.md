@@ -234,3 +234,11 @@ the pending list. CPU minutes a bench and corner:
 
 The faults took 121 s after the benches. The line grew from 1003 to 1292 devices for the row-swap
 tap select between the loaded runs and this one.
+
+## Quiet clean-clone run, commit 28ebd3f
+
+The same kind of run on commit 28ebd3f (the split logic with its drift cases, the ref_alive bench)
+took 48 minutes and 292.8 CPU-minutes and ended SIGNOFF OPEN, with logic_bench open on its listed
+misses. The ref_alive bench took 0.5 CPU-minutes a corner and the logic bench 2.4. The other benches
+gave the figures of the run of ef7d3d0 and took within 1.5 CPU-minutes of it a corner (loop 23.3 to
+26.2, line 15.0 to 20.9). The faults took 146 s.

@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -277,7 +276,6 @@ endmodule
 """
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
 def test_line_takes_codes_on_its_own_clock(tmp_path):
     table = {"coarse": {(b, t): 100.0 + 10 * t + 40 * b for b in range(4) for t in range(16)},
              "fine": {f: 0.5 * f for f in range(64)}}
@@ -305,7 +303,6 @@ def test_line_takes_codes_on_its_own_clock(tmp_path):
     assert first_new == 10
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
 def test_line_garbled_table_stops_the_run(tmp_path):
     (tmp_path / "settle_line.txt").write_text("span rxo_fout\ncoarse 0 0 x\n")
     (tmp_path / "tb.sv").write_text(LINE_TB)
@@ -355,7 +352,6 @@ endmodule
 """
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
 def test_divider_known_edges(tmp_path):
     (tmp_path / "tb.sv").write_text(DIV_TB)
     subprocess.run(["iverilog", "-g2012", "-s", "settle_div_tb", "-o", "tb.vvp",

@@ -117,7 +117,7 @@ def deck(env, name, points, stop):
 # MEASUREMENT
 
 def edges(time, values, level):
-    return sorted(lm.crossings(time, values, level, True) + lm.crossings(time, values, level, False))
+    return [at for at, _ in lm.node_edges(time, values, level)]
 
 
 def find_stop(ref_edges):
